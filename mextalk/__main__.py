@@ -1,0 +1,5 @@
+import sys
+
+from mextalk.cli import main
+
+sys.exit(main())

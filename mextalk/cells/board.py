@@ -1,0 +1,228 @@
+"""The cells stage's board: every arc and holder of the stage side by side in one deck."""
+
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from mextalk.cells import measure
+from mextalk.kit import Corner, Kit
+from mextalk.liberty.reader import Header
+from mextalk.spice.deck import expand
+from mextalk.spice.pool import Point
+from mextalk.spice.session import SimulationError
+
+SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+
+# The run's time frame, fixed for the deck: each edge gets a window long enough for the
+# slowest kit grid point (buf_8 at a 5 ns input slew into 5 pF) to settle.
+T_RISE = 1e-9
+WINDOW = 40e-9
+STEP = 1e-9
+RELTOL = 1e-6
+TRTOL = 1
+
+# Holding curves run from 0.3 V below ground to 0.3 V above the supply.
+SWEEP_MARGIN = 0.3
+SWEEP_STEP = 0.01
+SETTLE_SHARE = 0.02
+
+
+def subcircuit_ports(netlist: Path, cell: str) -> list[str]:
+    text = Path(netlist).read_text()
+    match = re.search(r"^\.subckt\s+" + re.escape(cell) + r"\s+((?:.*\n\+.*)*.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise SimulationError(f"the netlist {netlist} has no subcircuit {cell}")
+    ports = match.group(1).replace("\n+", " ").split()
+    return [port for port in ports if "=" not in port]
+
+
+def _tag(*parts: str) -> str:
+    return "_".join(re.sub(r"[^a-z0-9]+", "", part.lower().replace("sky130_fd_sc_hd__", "")) for part in parts if part)
+
+
+@dataclass
+class ArcFixture:
+    cell: str
+    related_pin: str
+    output: str
+    side: dict[str, int]
+    sense: str
+    ports: list[str] = field(default_factory=list)
+
+    @property
+    def tag(self) -> str:
+        state = "".join(f"{pin}{level}" for pin, level in self.side.items())
+        return _tag("a", self.cell, self.related_pin, self.output, state)
+
+    def connections(self) -> str:
+        nodes = []
+        for port in self.ports:
+            if port in SUPPLIES:
+                nodes.append(SUPPLIES[port])
+            elif port == self.related_pin:
+                nodes.append(f"in_{self.tag}")
+            elif port == self.output:
+                nodes.append(f"out_{self.tag}")
+            elif port in self.side:
+                nodes.append("vpwr" if self.side[port] else "0")
+            else:
+                nodes.append(f"open_{self.tag}_{port.lower()}")
+        return " ".join(nodes)
+
+
+@dataclass
+class HolderFixture:
+    cell: str
+    output: str
+    level: int
+    state: dict[str, int]
+    ports: list[str] = field(default_factory=list)
+
+    @property
+    def tag(self) -> str:
+        state = "".join(f"{pin}{level}" for pin, level in self.state.items())
+        return _tag("h", self.cell, self.output, str(self.level), state)
+
+    def connections(self) -> str:
+        nodes = []
+        for port in self.ports:
+            if port in SUPPLIES:
+                nodes.append(SUPPLIES[port])
+            elif port == self.output:
+                nodes.append(f"out_{self.tag}")
+            elif port in self.state:
+                nodes.append("vpwr" if self.state[port] else "0")
+            else:
+                nodes.append(f"open_{self.tag}_{port.lower()}")
+        return " ".join(nodes)
+
+
+class _Board:
+    base = Path(".")
+
+    @staticmethod
+    def _common(kit: Kit, corner: Corner, cells: list[str]) -> dict:
+        return {
+            "corner": corner.name,
+            "models": kit.models,
+            "process": corner.process,
+            "netlist": kit.subcircuits(list(dict.fromkeys(cells))),
+            "temp": f"{corner.temp:g}",
+            "vdd": f"{corner.vdd:g}",
+        }
+
+
+class TimingBoard(_Board):
+    """Every sensitised arc, each with its own ramp source and lumped load."""
+
+    def __init__(self, kit: Kit, corner: Corner, header: Header, arcs: list[ArcFixture]):
+        self.corner = corner
+        self.header = header
+        self.arcs = arcs
+        ramp = {edge: header.slew_derate / (header.threshold("slew_upper", edge) - header.threshold("slew_lower", edge)) for edge in ("rise", "fall")}
+        fixtures = [
+            expand("cells_arc.sp", tag=arc.tag, slew=f"{100e-12:.6g}", load=f"{1e-15:.6g}", rise_ramp=f"{ramp['rise']:.9g}", fall_ramp=f"{ramp['fall']:.9g}", ports=arc.connections(), cell=arc.cell)
+            for arc in arcs
+        ]
+        self.text = expand(
+            "cells_timing.sp",
+            **self._common(kit, corner, [arc.cell for arc in arcs]),
+            t_rise=f"{T_RISE:g}",
+            t_fall=f"{T_RISE + WINDOW:g}",
+            reltol=f"{RELTOL:g}",
+            trtol=f"{TRTOL:g}",
+            fixtures="\n".join(fixtures),
+            step=f"{STEP:g}",
+            stop=f"{T_RISE + 2 * WINDOW:g}",
+        )
+
+    def point(self, settings: dict[str, tuple[float, float]]) -> Point:
+        """One transient with each arc fixture at its (slew, load), in library units."""
+        alters = []
+        for arc in self.arcs:
+            slew, load = settings[arc.tag]
+            alters.append((f"slew_{arc.tag}", f"{slew * self.header.time_scale:.9g}"))
+            alters.append((f"load_{arc.tag}", f"{load * self.header.capacitance_scale:.9g}"))
+        return Point(tuple(alters))
+
+    def measure(self, session, point: Point) -> dict:
+        vdd = self.corner.vdd
+        time = session.vector("time")
+        stop = T_RISE + 2 * WINDOW
+        if abs(time[-1] - stop) > 1e-3 * stop:
+            raise SimulationError(f"the transient ended at {time[-1]:.4g} s, not {stop:.4g} s", session.deck, session.log_path)
+        values = dict(point.alters)
+        results = {}
+        for arc in self.arcs:
+            try:
+                results[arc.tag] = self._measure_arc(session, arc, time, vdd, values)
+            except SimulationError as error:
+                results[arc.tag] = {"error": str(error)}
+        return results
+
+    def _measure_arc(self, session, arc: ArcFixture, time, vdd, values) -> dict:
+        vin = session.vector(f"in_{arc.tag}")
+        vout = session.vector(f"out_{arc.tag}")
+        current = session.vector(f"v_{arc.tag}#branch")
+        positive = arc.sense == "positive_unate"
+        result = {
+            "slew": float(values[f"slew_{arc.tag}"]) / self.header.time_scale,
+            "load": float(values[f"load_{arc.tag}"]) / self.header.capacitance_scale,
+        }
+        windows = {"rise": (T_RISE, T_RISE + WINDOW), "fall": (T_RISE + WINDOW, T_RISE + 2 * WINDOW)}
+        for input_edge, (start, stop) in windows.items():
+            input_rises = input_edge == "rise"
+            output_rises = input_rises == positive
+            out_edge = "rise" if output_rises else "fall"
+            measure.settled(time, vout, start, 0.0 if output_rises else vdd, SETTLE_SHARE * vdd)
+            measure.settled(time, vout, stop, vdd if output_rises else 0.0, SETTLE_SHARE * vdd)
+            delay, slew = measure.edge(time, vin, vout, start, stop, vdd, input_rises, output_rises, self.header)
+            result[f"cell_{out_edge}"] = delay / self.header.time_scale
+            result[f"{out_edge}_transition"] = slew / self.header.time_scale
+            # The source's current flows out of its positive node while it charges the pin.
+            drawn = -measure.charge(time, current, start, stop)
+            if (drawn <= 0) == input_rises:
+                raise SimulationError(f"the input charge of the {input_edge} edge has the wrong sign")
+            result[f"{input_edge}_capacitance"] = abs(drawn) / vdd / self.header.capacitance_scale
+        return result
+
+
+class HoldingBoard(_Board):
+    """Every holding state of every output, all forced to one swept voltage."""
+
+    def __init__(self, kit: Kit, corner: Corner, holders: list[HolderFixture]):
+        self.corner = corner
+        self.holders = holders
+        fixtures = [expand("cells_holder.sp", tag=holder.tag, ports=holder.connections(), cell=holder.cell) for holder in holders]
+        self.low = -SWEEP_MARGIN
+        self.high = corner.vdd + SWEEP_MARGIN
+        self.text = expand(
+            "cells_holding.sp",
+            **self._common(kit, corner, [holder.cell for holder in holders]),
+            reltol=f"{RELTOL:g}",
+            fixtures="\n".join(fixtures),
+            low=f"{self.low:g}",
+            high=f"{self.high:g}",
+            step=f"{SWEEP_STEP:g}",
+        )
+
+    def point(self) -> Point:
+        return Point(())
+
+    def measure(self, session, point: Point) -> dict:
+        sweep = session.vector("sweep")
+        expected = int(round((self.high - self.low) / SWEEP_STEP)) + 1
+        if len(sweep) != expected:
+            raise SimulationError(f"the holding sweep has {len(sweep)} points, not {expected}", session.deck, session.log_path)
+        results = {"voltage": [round(float(v), 6) for v in sweep]}
+        for holder in self.holders:
+            # positive out of the output pin, as in Liberty's current tables
+            current = -session.vector(f"v_{holder.tag}#branch")
+            if not np.all(np.isfinite(current)):
+                raise SimulationError(f"the holding current of {holder.tag} is not finite", session.deck, session.log_path)
+            results[holder.tag] = [float(i) for i in current]
+        return results

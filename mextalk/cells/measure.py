@@ -1,0 +1,59 @@
+"""Delay, slew, charge and settling measured on ngspice vectors."""
+
+from __future__ import annotations
+
+import numpy as np
+
+from mextalk.spice.session import SimulationError
+
+
+def crossing(time: np.ndarray, wave: np.ndarray, level: float, start: float, stop: float, rising: bool) -> float:
+    """The last time within [start, stop] at which the wave crosses level in the given sense."""
+    if len(time) != len(wave) or len(time) < 2:
+        raise SimulationError(f"a waveform of {len(wave)} samples against {len(time)} times")
+    inside = (time >= start) & (time <= stop)
+    indices = np.nonzero(inside)[0]
+    if len(indices) < 2:
+        raise SimulationError(f"no samples between {start:.4g} s and {stop:.4g} s")
+    t = time[indices]
+    v = wave[indices] - level
+    if rising:
+        found = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    else:
+        found = np.nonzero((v[:-1] > 0) & (v[1:] <= 0))[0]
+    if len(found) == 0:
+        sense = "rising" if rising else "falling"
+        raise SimulationError(f"no {sense} crossing of {level:.4g} V between {start:.4g} s and {stop:.4g} s")
+    k = found[-1]
+    return float(t[k] + (t[k + 1] - t[k]) * (0.0 - v[k]) / (v[k + 1] - v[k]))
+
+
+def settled(time: np.ndarray, wave: np.ndarray, at: float, target: float, tolerance: float) -> None:
+    """The wave must sit within tolerance of target at the given time."""
+    value = float(np.interp(at, time, wave))
+    if abs(value - target) > tolerance:
+        raise SimulationError(f"the output is at {value:.4g} V at {at:.4g} s, not settled at {target:.4g} V")
+
+
+def charge(time: np.ndarray, current: np.ndarray, start: float, stop: float) -> float:
+    """The integral of a current over [start, stop], by the trapezoid rule on the run's own points."""
+    inside = (time >= start) & (time <= stop)
+    t = time[inside]
+    i = current[inside]
+    if len(t) < 2:
+        raise SimulationError(f"no samples between {start:.4g} s and {stop:.4g} s")
+    return float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)))
+
+
+def edge(time, vin, vout, start, stop, vdd, input_rises: bool, output_rises: bool, header) -> tuple[float, float]:
+    """Delay and table slew of one edge, by the thresholds of the library header."""
+    in_edge = "rise" if input_rises else "fall"
+    out_edge = "rise" if output_rises else "fall"
+    t_in = crossing(time, vin, header.threshold("input", in_edge) * vdd, start, stop, input_rises)
+    t_out = crossing(time, vout, header.threshold("output", out_edge) * vdd, start, stop, output_rises)
+    t_lower = crossing(time, vout, header.threshold("slew_lower", out_edge) * vdd, start, stop, output_rises)
+    t_upper = crossing(time, vout, header.threshold("slew_upper", out_edge) * vdd, start, stop, output_rises)
+    measured = (t_upper - t_lower) if output_rises else (t_lower - t_upper)
+    if measured <= 0:
+        raise SimulationError(f"the output {out_edge} crosses its slew thresholds out of order")
+    return t_out - t_in, measured / header.slew_derate

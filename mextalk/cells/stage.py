@@ -1,0 +1,272 @@
+"""The cells stage: timing tables, pin capacitances and holding curves from ngspice."""
+
+from __future__ import annotations
+
+import json
+import statistics
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from mextalk import kit as kit_module
+from mextalk import logic
+from mextalk.cells import grid, holding
+from mextalk.cells.board import ArcFixture, HolderFixture, HoldingBoard, TimingBoard, subcircuit_ports
+from mextalk.liberty.lef import cell_area
+from mextalk.liberty.reader import KitLiberty
+from concurrent.futures import ThreadPoolExecutor
+
+from mextalk.spice.pool import Workers, jobs
+from mextalk.spice.session import SimulationError, ngspice_version
+
+# Index points are added until the timer's interpolation between points is within half of
+# sign-off's bar (5 % or 2 ps) everywhere we probe, for at most this many rounds.
+TARGET_PCT = 2.5
+TARGET_PS = 1.0
+SIGNOFF_PCT = 5.0
+SIGNOFF_PS = 2.0
+ROUNDS = 3
+MOST_INDEX_POINTS = 20
+
+# Liberty's current tables take one voltage in ten of the sweep.
+CURRENT_TABLE_STRIDE = 10
+
+
+@dataclass
+class ArcPlan:
+    """One kit timing arc and the side states that sensitise it."""
+
+    cell: str
+    related_pin: str
+    output: str
+    timing_sense: str
+    timing_type: str
+    index_1: list[float]
+    index_2: list[float]
+    fixtures: list[ArcFixture]
+    measured: dict = field(default_factory=dict)
+    failure: str = ""
+
+
+def slowest(results: list[dict], kind: str) -> float:
+    """The greatest value of one table entry over the side states."""
+    if not results:
+        raise ValueError("no side state to choose from")
+    return max(result[kind] for result in results)
+
+
+def plan_cell(liberty: KitLiberty, kit: kit_module.Kit, name: str) -> tuple[list[ArcPlan], list[HolderFixture], dict]:
+    cell = liberty.cell(name)
+    ports = subcircuit_ports(kit.netlist, name)
+    inputs = list(cell.inputs)
+    plans = []
+    holders = []
+    for output, facts in cell.outputs.items():
+        function = logic.parse_function(facts["function"])
+        unknown = function.pins() - set(inputs)
+        if unknown:
+            raise kit_module.KitError(f"{name}: the function of {output} names {sorted(unknown)}, which are not inputs")
+        for level in (0, 1):
+            for state in logic.holding_states(function, inputs, level):
+                holders.append(HolderFixture(name, output, level, state, ports))
+        for arc in (arc for arc in cell.arcs if arc.pin == output):
+            states = logic.sensitising_states(function, arc.related_pin, inputs)
+            if arc.timing_sense != "non_unate":
+                states = [state for state in states if state["sense"] == arc.timing_sense]
+            if not states:
+                raise kit_module.KitError(f"{name}: no side state sensitises {arc.related_pin} to {output} as {arc.timing_sense}")
+            fixtures = [ArcFixture(name, arc.related_pin, output, state["side"], state["sense"], ports) for state in states]
+            plans.append(ArcPlan(name, arc.related_pin, output, arc.timing_sense, arc.timing_type, list(arc.index_1), list(arc.index_2), fixtures))
+    facts = {"area": cell_area(kit.lef, name), "inputs": inputs, "outputs": {pin: data["function"] for pin, data in cell.outputs.items()}}
+    return plans, holders, facts
+
+
+def _timing_points(board: TimingBoard, plans: list[ArcPlan], wanted: dict[int, list]) -> list:
+    """Runs that cover the wanted (slew, load) points of every plan, sharing each run across plans."""
+    points = []
+    for k in range(max((len(keys) for keys in wanted.values()), default=0)):
+        settings = {}
+        for number, plan in enumerate(plans):
+            chosen = wanted.get(number) or [(plan.index_1[0], plan.index_2[0])]
+            slew, load = chosen[min(k, len(chosen) - 1)]
+            for fixture in plan.fixtures:
+                settings[fixture.tag] = (slew, load)
+        points.append(board.point(settings))
+    return points
+
+
+def _file_results(plans: list[ArcPlan], wanted: dict[int, list], results: list) -> None:
+    for k, result in enumerate(results):
+        for number, plan in enumerate(plans):
+            chosen = wanted.get(number)
+            if not chosen or k >= len(chosen):
+                continue
+            key = chosen[k]
+            if isinstance(result, SimulationError):
+                plan.failure = plan.failure or f"run at slew {key[0]:g}, load {key[1]:g}: {result}"
+                continue
+            per_state = [result[fixture.tag] for fixture in plan.fixtures]
+            errors = [state["error"] for state in per_state if "error" in state]
+            if errors:
+                plan.failure = plan.failure or f"slew {key[0]:g}, load {key[1]:g}: {errors[0]}"
+                continue
+            plan.measured[key] = per_state
+
+
+def _merged(plan: ArcPlan) -> dict:
+    """Each point's tables as Liberty writes them: the slowest side state."""
+    return {key: {kind: slowest(states, kind) for kind in grid.TABLES} for key, states in plan.measured.items()}
+
+
+def characterise(corner_name: str, root: Path = Path("."), out: Path | None = None, run_root: Path | None = None) -> dict:
+    kit = kit_module.Kit.from_environment()
+    corner = kit_module.corner(corner_name, root)
+    names = kit_module.cells(root)
+    liberty = KitLiberty(kit.liberty(corner))
+    header = liberty.header
+    if abs(header.nom_voltage - corner.vdd) > 1e-6 or abs(header.nom_temperature - corner.temp) > 1e-6:
+        raise kit_module.KitError(f"the kit's Liberty for {corner.name} is at {header.nom_voltage} V and {header.nom_temperature} C")
+    out = out or root / "build/cells" / corner.name
+    run_root = run_root or root / "build/run/cells" / corner.name
+
+    plans: list[ArcPlan] = []
+    holders: list[HolderFixture] = []
+    facts = {}
+    for name in names:
+        cell_plans, cell_holders, facts[name] = plan_cell(liberty, kit, name)
+        plans += cell_plans
+        holders += cell_holders
+    timing = TimingBoard(kit, corner, header, [fixture for plan in plans for fixture in plan.fixtures])
+    holding_board = HoldingBoard(kit, corner, holders)
+
+    floor = TARGET_PS * 1e-12 / header.time_scale
+    signoff_floor = SIGNOFF_PS * 1e-12 / header.time_scale
+    history = {number: [] for number in range(len(plans))}
+    # the holding sweep runs in a worker of its own beside the first timing round
+    with ThreadPoolExecutor(1) as side, Workers(holding_board, 1, run_root / "holding") as holding_workers, Workers(timing, jobs(), run_root / "timing") as timing_workers:
+        holding_run = side.submit(holding_workers.run, [holding_board.point()])
+        for round_number in range(ROUNDS + 1):
+            wanted = {}
+            for number, plan in enumerate(plans):
+                grid_points = [(s, c) for s in plan.index_1 for c in plan.index_2]
+                candidates = dict.fromkeys(grid_points + grid.probe_points(plan.index_1, plan.index_2))
+                wanted[number] = [] if plan.failure else [key for key in candidates if key not in plan.measured]
+            _file_results(plans, wanted, timing_workers.run(_timing_points(timing, plans, wanted)))
+
+            grown = False
+            for number, plan in enumerate(plans):
+                if plan.failure:
+                    continue
+                found = grid.misses(plan.index_1, plan.index_2, _merged(plan), TARGET_PCT, floor)
+                history[number].append({"round": round_number, "index_1": len(plan.index_1), "index_2": len(plan.index_2), "misses": len(found)})
+                if not found or round_number == ROUNDS:
+                    continue
+                index_1, index_2 = grid.refine(plan.index_1, plan.index_2, found)
+                if len(index_1) > MOST_INDEX_POINTS:
+                    index_1 = plan.index_1
+                if len(index_2) > MOST_INDEX_POINTS:
+                    index_2 = plan.index_2
+                grown = grown or (index_1, index_2) != (plan.index_1, plan.index_2)
+                plan.index_1, plan.index_2 = index_1, index_2
+            if not grown:
+                break
+        iv = holding_run.result()[0]
+
+    written = {}
+    out.mkdir(parents=True, exist_ok=True)
+    for name in names:
+        record = _cell_record(name, corner, header, facts[name], [p for p in plans if p.cell == name], holders, iv, history, plans, signoff_floor)
+        record["ngspice"] = ngspice_version()
+        (out / f"{name}.json").write_text(json.dumps(record, indent=1) + "\n")
+        written[name] = record
+    return written
+
+
+def _cell_record(name, corner, header, facts, cell_plans, holders, iv, history, plans, signoff_floor) -> dict:
+    record = {
+        "generator": f"mextalk cells --corner {corner.name}",
+        "cell": name,
+        "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
+        "area": facts["area"],
+        "inputs": {},
+        "outputs": facts["outputs"],
+        "arcs": [],
+        "holding": {},
+        "failures": [],
+    }
+    capacitances: dict[str, dict[str, list[float]]] = {pin: {"rise": [], "fall": []} for pin in facts["inputs"]}
+    for plan in cell_plans:
+        if plan.failure:
+            record["failures"].append(f"arc {plan.related_pin} to {plan.output}: {plan.failure}")
+            continue
+        merged = _merged(plan)
+        tables = {kind: grid.table_on(plan.index_1, plan.index_2, merged, kind).tolist() for kind in grid.TABLES}
+        left = grid.misses(plan.index_1, plan.index_2, merged, SIGNOFF_PCT, signoff_floor)
+        worst = grid.misses(plan.index_1, plan.index_2, merged, 0.0, 0.0)
+        worst_pct = max((100 * m.error / abs(m.simulated) for m in worst if m.error > signoff_floor), default=0.0)
+        record["arcs"].append({
+            "related_pin": plan.related_pin,
+            "pin": plan.output,
+            "timing_sense": plan.timing_sense,
+            "timing_type": plan.timing_type,
+            "index_1": plan.index_1,
+            "index_2": plan.index_2,
+            "tables": tables,
+            "side_states": [
+                {
+                    "side": fixture.side,
+                    "when": logic.state_label(fixture.side),
+                    "tables": {kind: [[plan.measured[(s, c)][k][kind] for c in plan.index_2] for s in plan.index_1] for kind in grid.TABLES},
+                }
+                for k, fixture in enumerate(plan.fixtures)
+            ],
+            "refinement": history[plans.index(plan)],
+            "interpolation_worst_pct_over_floor": round(worst_pct, 3),
+            "interpolation_misses_at_signoff_bar": len(left),
+        })
+        if left:
+            record["failures"].append(f"arc {plan.related_pin} to {plan.output}: interpolation misses sign-off's bar at {len(left)} probe points")
+        for states in plan.measured.values():
+            for state in states:
+                capacitances[plan.related_pin]["rise"].append(state["rise_capacitance"])
+                capacitances[plan.related_pin]["fall"].append(state["fall_capacitance"])
+    for pin, edges in capacitances.items():
+        if not edges["rise"]:
+            record["failures"].append(f"input {pin} has no measured capacitance")
+            continue
+        # charge over a full swing depends little on slew and load; the median steps past odd points
+        record["inputs"][pin] = {
+            "rise_capacitance": statistics.median(edges["rise"]),
+            "fall_capacitance": statistics.median(edges["fall"]),
+            "spread_pct": round(100 * (max(edges["rise"] + edges["fall"]) / min(edges["rise"] + edges["fall"]) - 1), 2),
+        }
+    if isinstance(iv, SimulationError):
+        record["failures"].append(f"holding sweep: {iv}")
+        return record
+    voltage = iv["voltage"]
+    for holder in (h for h in holders if h.cell == name):
+        current = iv[holder.tag]
+        try:
+            figures = holding.resistances(voltage, current, holder.level, corner.vdd)
+        except holding.HoldingError as error:
+            record["failures"].append(f"holding {holder.output}={holder.level} in {holder.state}: {error}")
+            continue
+        rail_key = "steady_state_resistance_high" if holder.level else "steady_state_resistance_low"
+        entry = record["holding"].setdefault(holder.output, {}).setdefault("high" if holder.level else "low", {"states": []})
+        entry["states"].append({
+            "state": holder.state,
+            "when": logic.state_label(holder.state),
+            "rail_resistance": figures[rail_key],
+            "resistances": figures,
+            "voltage": voltage,
+            "current": current,
+        })
+    for output, levels in record["holding"].items():
+        for level, entry in levels.items():
+            chosen = holding.weakest(entry["states"])
+            entry["liberty_state"] = chosen["when"]
+            entry["liberty"] = {
+                "resistances": chosen["resistances"],
+                "voltage": voltage[::CURRENT_TABLE_STRIDE],
+                "current": chosen["current"][::CURRENT_TABLE_STRIDE],
+            }
+    return record
