@@ -8,8 +8,8 @@ ${netlist}
 .param vdd=${vdd}
 .param t_rise=${t_rise} t_fall=${t_fall}
 
-* A ceiling alone leaves ngspice stepping at the ceiling through a 5 ps edge, so the
-* local truncation error is held tight instead; see doc/method.rst.
+* A step ceiling alone leaves ngspice stepping at the ceiling through a 5 ps edge, so we
+* hold the local truncation error tight instead (the cells stage in doc/method.rst).
 .option reltol=${reltol} trtol=${trtol}
 
 vpwr vpwr 0 {vdd}

@@ -1,4 +1,5 @@
 /* Written by `mextalk liberty --corner tt` from the cells stage's ngspice runs; regenerate it, never edit it. */
+/* steady_state_current tables give the current out of the output pin against its voltage to ground. */
 library ("mextalk_tt") {
   technology ("cmos");
   delay_model : table_lookup;

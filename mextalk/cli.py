@@ -9,6 +9,7 @@ from pathlib import Path
 
 from mextalk.kit import KitError
 from mextalk.liberty.reader import LibertyError
+from mextalk.report import ReportError
 from mextalk.spice.deck import DeckError
 from mextalk.spice.session import SimulationError
 
@@ -39,6 +40,13 @@ def _liberty(arguments) -> int:
     return 0
 
 
+def _report(arguments) -> int:
+    from mextalk.report import write_coverage
+
+    print(f"wrote {write_coverage(arguments.corner)}")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="mextalk", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -48,10 +56,13 @@ def main(argv: list[str] | None = None) -> int:
     liberty = commands.add_parser("liberty", help="write the Liberty of one corner from the cells stage")
     liberty.add_argument("--corner", required=True)
     liberty.set_defaults(handler=_liberty)
+    report = commands.add_parser("report", help="write reports/coverage.md from the last sign-off run")
+    report.add_argument("--corner", required=True)
+    report.set_defaults(handler=_report)
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (KitError, LibertyError, DeckError, SimulationError, FileNotFoundError) as error:
+    except (KitError, LibertyError, DeckError, SimulationError, ReportError, FileNotFoundError) as error:
         print(f"mextalk {arguments.command}: {error}", file=sys.stderr)
         return 1
 

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import json
 import statistics
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -13,13 +14,11 @@ from mextalk.cells import grid, holding
 from mextalk.cells.board import ArcFixture, HolderFixture, HoldingBoard, TimingBoard, subcircuit_ports
 from mextalk.liberty.lef import cell_area
 from mextalk.liberty.reader import KitLiberty
-from concurrent.futures import ThreadPoolExecutor
-
 from mextalk.spice.pool import Workers, jobs
 from mextalk.spice.session import SimulationError, ngspice_version
 
-# Index points are added until the timer's interpolation between points is within half of
-# sign-off's bar (5 % or 2 ps) everywhere we probe, for at most this many rounds.
+# Index points are added until a timer's lookup between points lies within half of
+# sign-off's bar (5 % or 2 ps) at every probe, for a fixed number of rounds.
 TARGET_PCT = 2.5
 TARGET_PS = 1.0
 SIGNOFF_PCT = 5.0
@@ -33,7 +32,7 @@ CURRENT_TABLE_STRIDE = 10
 
 @dataclass
 class ArcPlan:
-    """One kit timing arc and the side states that sensitise it."""
+    """One kit timing arc, the side states that sensitise it and what was measured on its grid."""
 
     cell: str
     related_pin: str
@@ -45,6 +44,17 @@ class ArcPlan:
     fixtures: list[ArcFixture]
     measured: dict = field(default_factory=dict)
     failure: str = ""
+    history: list = field(default_factory=list)
+
+    def wanted(self) -> list[tuple[float, float]]:
+        if self.failure:
+            return []
+        points = [(s, c) for s in self.index_1 for c in self.index_2] + grid.probe_points(self.index_1, self.index_2)
+        return [key for key in dict.fromkeys(points) if key not in self.measured]
+
+    def merged(self) -> dict:
+        """Each point's tables as the Liberty takes them: the slowest side state."""
+        return {key: {kind: slowest(states, kind) for kind in grid.TABLES} for key, states in self.measured.items()}
 
 
 def slowest(results: list[dict], kind: str) -> float:
@@ -80,44 +90,57 @@ def plan_cell(liberty: KitLiberty, kit: kit_module.Kit, name: str) -> tuple[list
     return plans, holders, facts
 
 
-def _timing_points(board: TimingBoard, plans: list[ArcPlan], wanted: dict[int, list]) -> list:
-    """Runs that cover the wanted (slew, load) points of every plan, sharing each run across plans."""
+def _timing_points(board: TimingBoard, plans: list[ArcPlan], wanted: list[list]) -> list:
+    """Runs that cover every plan's wanted points; a plan with fewer repeats its last one."""
     points = []
-    for k in range(max((len(keys) for keys in wanted.values()), default=0)):
+    for k in range(max((len(keys) for keys in wanted), default=0)):
         settings = {}
-        for number, plan in enumerate(plans):
-            chosen = wanted.get(number) or [(plan.index_1[0], plan.index_2[0])]
-            slew, load = chosen[min(k, len(chosen) - 1)]
+        for plan, keys in zip(plans, wanted):
+            keys = keys or [(plan.index_1[0], plan.index_2[0])]
             for fixture in plan.fixtures:
-                settings[fixture.tag] = (slew, load)
+                settings[fixture.tag] = keys[min(k, len(keys) - 1)]
         points.append(board.point(settings))
     return points
 
 
-def _file_results(plans: list[ArcPlan], wanted: dict[int, list], results: list) -> None:
+def _file_results(plans: list[ArcPlan], wanted: list[list], results: list) -> None:
     for k, result in enumerate(results):
-        for number, plan in enumerate(plans):
-            chosen = wanted.get(number)
-            if not chosen or k >= len(chosen):
+        for plan, keys in zip(plans, wanted):
+            if k >= len(keys):
                 continue
-            key = chosen[k]
+            slew, load = keys[k]
             if isinstance(result, SimulationError):
-                plan.failure = plan.failure or f"run at slew {key[0]:g}, load {key[1]:g}: {result}"
+                plan.failure = plan.failure or f"run at slew {slew:g}, load {load:g}: {result}"
                 continue
             per_state = [result[fixture.tag] for fixture in plan.fixtures]
             errors = [state["error"] for state in per_state if "error" in state]
             if errors:
-                plan.failure = plan.failure or f"slew {key[0]:g}, load {key[1]:g}: {errors[0]}"
+                plan.failure = plan.failure or f"slew {slew:g}, load {load:g}: {errors[0]}"
                 continue
-            plan.measured[key] = per_state
+            plan.measured[(slew, load)] = per_state
 
 
-def _merged(plan: ArcPlan) -> dict:
-    """Each point's tables as Liberty writes them: the slowest side state."""
-    return {key: {kind: slowest(states, kind) for kind in grid.TABLES} for key, states in plan.measured.items()}
+def _refine(plans: list[ArcPlan], round_number: int, floor: float) -> bool:
+    """Split the grid cells whose lookup misses; true if any grid grew."""
+    grown = False
+    for plan in plans:
+        if plan.failure:
+            continue
+        found = grid.misses(plan.index_1, plan.index_2, plan.merged(), TARGET_PCT, floor)
+        plan.history.append({"round": round_number, "index_1": len(plan.index_1), "index_2": len(plan.index_2), "misses": len(found)})
+        if not found or round_number == ROUNDS:
+            continue
+        index_1, index_2 = grid.refine(plan.index_1, plan.index_2, found)
+        if len(index_1) > MOST_INDEX_POINTS:
+            index_1 = plan.index_1
+        if len(index_2) > MOST_INDEX_POINTS:
+            index_2 = plan.index_2
+        grown = grown or (index_1, index_2) != (plan.index_1, plan.index_2)
+        plan.index_1, plan.index_2 = index_1, index_2
+    return grown
 
 
-def characterise(corner_name: str, root: Path = Path("."), out: Path | None = None, run_root: Path | None = None) -> dict:
+def characterise(corner_name: str, root: Path = Path(".")) -> dict:
     kit = kit_module.Kit.from_environment()
     corner = kit_module.corner(corner_name, root)
     names = kit_module.cells(root)
@@ -125,8 +148,8 @@ def characterise(corner_name: str, root: Path = Path("."), out: Path | None = No
     header = liberty.header
     if abs(header.nom_voltage - corner.vdd) > 1e-6 or abs(header.nom_temperature - corner.temp) > 1e-6:
         raise kit_module.KitError(f"the kit's Liberty for {corner.name} is at {header.nom_voltage} V and {header.nom_temperature} C")
-    out = out or root / "build/cells" / corner.name
-    run_root = run_root or root / "build/run/cells" / corner.name
+    out = root / "build/cells" / corner.name
+    run_root = root / "build/run/cells" / corner.name
 
     plans: list[ArcPlan] = []
     holders: list[HolderFixture] = []
@@ -137,53 +160,31 @@ def characterise(corner_name: str, root: Path = Path("."), out: Path | None = No
         holders += cell_holders
     timing = TimingBoard(kit, corner, header, [fixture for plan in plans for fixture in plan.fixtures])
     holding_board = HoldingBoard(kit, corner, holders)
-
     floor = TARGET_PS * 1e-12 / header.time_scale
-    signoff_floor = SIGNOFF_PS * 1e-12 / header.time_scale
-    history = {number: [] for number in range(len(plans))}
+
     # the holding sweep runs in a worker of its own beside the first timing round
     with ThreadPoolExecutor(1) as side, Workers(holding_board, 1, run_root / "holding") as holding_workers, Workers(timing, jobs(), run_root / "timing") as timing_workers:
         holding_run = side.submit(holding_workers.run, [holding_board.point()])
         for round_number in range(ROUNDS + 1):
-            wanted = {}
-            for number, plan in enumerate(plans):
-                grid_points = [(s, c) for s in plan.index_1 for c in plan.index_2]
-                candidates = dict.fromkeys(grid_points + grid.probe_points(plan.index_1, plan.index_2))
-                wanted[number] = [] if plan.failure else [key for key in candidates if key not in plan.measured]
+            wanted = [plan.wanted() for plan in plans]
             _file_results(plans, wanted, timing_workers.run(_timing_points(timing, plans, wanted)))
-
-            grown = False
-            for number, plan in enumerate(plans):
-                if plan.failure:
-                    continue
-                found = grid.misses(plan.index_1, plan.index_2, _merged(plan), TARGET_PCT, floor)
-                history[number].append({"round": round_number, "index_1": len(plan.index_1), "index_2": len(plan.index_2), "misses": len(found)})
-                if not found or round_number == ROUNDS:
-                    continue
-                index_1, index_2 = grid.refine(plan.index_1, plan.index_2, found)
-                if len(index_1) > MOST_INDEX_POINTS:
-                    index_1 = plan.index_1
-                if len(index_2) > MOST_INDEX_POINTS:
-                    index_2 = plan.index_2
-                grown = grown or (index_1, index_2) != (plan.index_1, plan.index_2)
-                plan.index_1, plan.index_2 = index_1, index_2
-            if not grown:
+            if not _refine(plans, round_number, floor):
                 break
-        iv = holding_run.result()[0]
+        sweep = holding_run.result()[0]
 
     written = {}
     out.mkdir(parents=True, exist_ok=True)
     for name in names:
-        record = _cell_record(name, corner, header, facts[name], [p for p in plans if p.cell == name], holders, iv, history, plans, signoff_floor)
-        record["ngspice"] = ngspice_version()
+        record = _record(name, corner, header, facts[name], [plan for plan in plans if plan.cell == name], [h for h in holders if h.cell == name], sweep)
         (out / f"{name}.json").write_text(json.dumps(record, indent=1) + "\n")
         written[name] = record
     return written
 
 
-def _cell_record(name, corner, header, facts, cell_plans, holders, iv, history, plans, signoff_floor) -> dict:
+def _record(name, corner, header, facts, plans: list[ArcPlan], holders: list[HolderFixture], sweep) -> dict:
     record = {
         "generator": f"mextalk cells --corner {corner.name}",
+        "ngspice": ngspice_version(),
         "cell": name,
         "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
         "area": facts["area"],
@@ -193,16 +194,16 @@ def _cell_record(name, corner, header, facts, cell_plans, holders, iv, history, 
         "holding": {},
         "failures": [],
     }
-    capacitances: dict[str, dict[str, list[float]]] = {pin: {"rise": [], "fall": []} for pin in facts["inputs"]}
-    for plan in cell_plans:
+    signoff_floor = SIGNOFF_PS * 1e-12 / header.time_scale
+    charges: dict[str, dict[str, list[float]]] = {pin: {"rise": [], "fall": []} for pin in facts["inputs"]}
+    for plan in plans:
         if plan.failure:
             record["failures"].append(f"arc {plan.related_pin} to {plan.output}: {plan.failure}")
             continue
-        merged = _merged(plan)
-        tables = {kind: grid.table_on(plan.index_1, plan.index_2, merged, kind).tolist() for kind in grid.TABLES}
-        left = grid.misses(plan.index_1, plan.index_2, merged, SIGNOFF_PCT, signoff_floor)
-        worst = grid.misses(plan.index_1, plan.index_2, merged, 0.0, 0.0)
-        worst_pct = max((100 * m.error / abs(m.simulated) for m in worst if m.error > signoff_floor), default=0.0)
+        merged = plan.merged()
+        over_bar = grid.misses(plan.index_1, plan.index_2, merged, SIGNOFF_PCT, signoff_floor)
+        if over_bar:
+            record["failures"].append(f"arc {plan.related_pin} to {plan.output}: a lookup between points misses 5 % and 2 ps at {len(over_bar)} probes")
         record["arcs"].append({
             "related_pin": plan.related_pin,
             "pin": plan.output,
@@ -210,61 +211,61 @@ def _cell_record(name, corner, header, facts, cell_plans, holders, iv, history, 
             "timing_type": plan.timing_type,
             "index_1": plan.index_1,
             "index_2": plan.index_2,
-            "tables": tables,
+            "tables": {kind: grid.table_on(plan.index_1, plan.index_2, merged, kind).tolist() for kind in grid.TABLES},
             "side_states": [
                 {
-                    "side": fixture.side,
                     "when": logic.state_label(fixture.side),
                     "tables": {kind: [[plan.measured[(s, c)][k][kind] for c in plan.index_2] for s in plan.index_1] for kind in grid.TABLES},
                 }
                 for k, fixture in enumerate(plan.fixtures)
             ],
-            "refinement": history[plans.index(plan)],
-            "interpolation_worst_pct_over_floor": round(worst_pct, 3),
-            "interpolation_misses_at_signoff_bar": len(left),
+            "refinement": plan.history,
+            "probes": len(grid.probe_points(plan.index_1, plan.index_2)),
+            "probes_over_target": len(grid.misses(plan.index_1, plan.index_2, merged, TARGET_PCT, TARGET_PS * 1e-12 / header.time_scale)),
         })
-        if left:
-            record["failures"].append(f"arc {plan.related_pin} to {plan.output}: interpolation misses sign-off's bar at {len(left)} probe points")
         for states in plan.measured.values():
             for state in states:
-                capacitances[plan.related_pin]["rise"].append(state["rise_capacitance"])
-                capacitances[plan.related_pin]["fall"].append(state["fall_capacitance"])
-    for pin, edges in capacitances.items():
+                charges[plan.related_pin]["rise"].append(state["rise_capacitance"])
+                charges[plan.related_pin]["fall"].append(state["fall_capacitance"])
+
+    for pin, edges in charges.items():
         if not edges["rise"]:
             record["failures"].append(f"input {pin} has no measured capacitance")
             continue
-        # charge over a full swing depends little on slew and load; the median steps past odd points
+        # Charge over a full swing hardly depends on slew and load; the median of all runs
+        # stands for the pin and the spread is kept to show it.
+        every = edges["rise"] + edges["fall"]
         record["inputs"][pin] = {
             "rise_capacitance": statistics.median(edges["rise"]),
             "fall_capacitance": statistics.median(edges["fall"]),
-            "spread_pct": round(100 * (max(edges["rise"] + edges["fall"]) / min(edges["rise"] + edges["fall"]) - 1), 2),
+            "spread_pct": round(100 * (max(every) / min(every) - 1), 3),
         }
-    if isinstance(iv, SimulationError):
-        record["failures"].append(f"holding sweep: {iv}")
+
+    if isinstance(sweep, SimulationError):
+        record["failures"].append(f"holding sweep: {sweep}")
         return record
-    voltage = iv["voltage"]
-    for holder in (h for h in holders if h.cell == name):
-        current = iv[holder.tag]
+    voltage = sweep["voltage"]
+    for holder in holders:
+        current = sweep[holder.tag]
         try:
             figures = holding.resistances(voltage, current, holder.level, corner.vdd)
         except holding.HoldingError as error:
-            record["failures"].append(f"holding {holder.output}={holder.level} in {holder.state}: {error}")
+            record["failures"].append(f"holding {holder.output} at {holder.level} with {logic.state_label(holder.state)}: {error}")
             continue
-        rail_key = "steady_state_resistance_high" if holder.level else "steady_state_resistance_low"
-        entry = record["holding"].setdefault(holder.output, {}).setdefault("high" if holder.level else "low", {"states": []})
+        level = "high" if holder.level else "low"
+        entry = record["holding"].setdefault(holder.output, {}).setdefault(level, {"states": []})
         entry["states"].append({
-            "state": holder.state,
             "when": logic.state_label(holder.state),
-            "rail_resistance": figures[rail_key],
+            "rail_resistance": figures[f"steady_state_resistance_{level}"],
             "resistances": figures,
-            "voltage": voltage,
             "current": current,
         })
     for output, levels in record["holding"].items():
         for level, entry in levels.items():
             chosen = holding.weakest(entry["states"])
-            entry["liberty_state"] = chosen["when"]
+            entry["voltage"] = voltage
             entry["liberty"] = {
+                "when": chosen["when"],
                 "resistances": chosen["resistances"],
                 "voltage": voltage[::CURRENT_TABLE_STRIDE],
                 "current": chosen["current"][::CURRENT_TABLE_STRIDE],

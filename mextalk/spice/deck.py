@@ -15,9 +15,9 @@ class DeckError(ValueError):
     pass
 
 
-def expand(template: str, **fields) -> str:
-    """Fill the ${name} fields of a template in decks/; a field left unfilled is an error."""
-    path = DECKS / template
+def expand(template: str | Path, **fields) -> str:
+    """Fill the ${name} fields of a template, by name in decks/ or by path; a field left unfilled is an error."""
+    path = Path(template) if Path(template).is_absolute() else DECKS / template
     if not path.is_file():
         raise DeckError(f"no deck template {path}")
     try:

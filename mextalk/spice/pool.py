@@ -32,7 +32,7 @@ class Point:
 def jobs() -> int:
     text = os.environ.get("MEXTALK_JOBS")
     if text is None:
-        return os.cpu_count() or 1
+        return len(os.sched_getaffinity(0)) or 1
     try:
         count = int(text)
     except ValueError as error:

@@ -1,0 +1,38 @@
+# mextalk: the main job at one corner, the tests and sign-off
+
+PYTHON ?= python3
+CORNER ?= tt
+VENV := .venv
+BIN := $(VENV)/bin
+INSTALLED := $(VENV)/installed
+SHELL := /bin/bash
+
+.PHONY: all cells liberty test signoff check report clean
+
+all: liberty
+
+$(INSTALLED): pyproject.toml
+	$(PYTHON) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11) and "mextalk needs Python 3.11")'
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet -e '.[test]'
+	touch $@
+
+cells: $(INSTALLED)
+	time $(BIN)/python -m mextalk cells --corner $(CORNER)
+
+liberty: cells
+	time $(BIN)/python -m mextalk liberty --corner $(CORNER)
+
+test: $(INSTALLED)
+	time $(BIN)/pytest -q
+
+signoff: all
+	time signoff run signoff/mextalk.toml
+
+check: test signoff
+
+report: $(INSTALLED)
+	$(BIN)/python -m mextalk report --corner $(CORNER)
+
+clean:
+	rm -rf build

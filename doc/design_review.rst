@@ -1,0 +1,238 @@
+Review findings
+===============
+
+This page is our own record of the findings raised against the plan, the mextalk
+architecture. The first table holds DR-1 to DR-10 from the design review of the plan;
+the second holds four cases, SR-1 to SR-4, from a second review. For each finding we give
+the failing case, the fix, the test or run that must cover it and where it stands. So
+far only the cells stage and the Liberty of inv_2 and buf_8 at tt are built. A fix that is not built yet stands on ``signoff/pending`` under its key until the
+part and the test that covers it land.
+
+Design review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 6 24 20 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - DR-1
+     - The chord of the victim's holding curve was read at the receiver's peak, but the
+       holding transistor only sees the driver end. With buf_8 rising beside inv_2 held
+       low on a 1500 um pair, the receiver peaks near 520 mV and the driver end at 230 to
+       280 mV, so the iteration overshot by 39 to 56 mV (27 to 38 mV at 700 um). Weak
+       holders (nand3_1 low, a21oi_1 high) reach 0.9 to 1.0 V, past a sweep that ended at
+       VDD/2.
+     - high
+     - Take the chord at the peak of the driver-end node Vp1. Sweep the holding I-V from
+       0.3 V below ground to 0.3 V above VDD. A Vp1 outside the sweep is a rejected case.
+     - Glitch bench points with buf_8 against inv_2 at 700 and 1500 um; a unit test of the
+       iteration on a tabulated nonlinear holder against an ngspice ladder whose holder is
+       a table-driven source.
+     - Partly built: the cells stage sweeps the holding I-V from 0.3 V below ground to
+       0.3 V above VDD. The chord at Vp1 and the rejection are not built yet
+       (``unbuilt:review:DR-1``).
+   * - DR-2
+     - A fault that makes the model unstable crashed the bench, and signoff does not count
+       a crash as a catch. The flipped sign gives c - 2 cm = 40 - 228 aF/um, negative at
+       every length, with right-half-plane poles (+4.4e14 /s at 150 um).
+     - high
+     - Every bench prints ``rejected_cases`` (limit 0) and counts unstable, unbracketed or
+       unconverged cases there instead of raising. The fault entry names the row it fails.
+     - A pytest that applies each fault patch to a copy and finds a failing figure, not an
+       exception; signoff's ``faults`` check.
+     - Not built yet (``unbuilt:review:DR-2``).
+   * - DR-3
+     - N aggressors were put into the two-line modes as N cm. For N = 4 that gives
+       c + 8 cm where the thesis (Section 3.3) gives c + 5 cm, 55 % too much (30 % for
+       N = 2), so push-out is overstated for every N of 2 or more.
+     - high
+     - The scaled modes (N Va + Vp) and N (Va - Vp), with
+       d_N = (g + (1 + N) gm) + s (c + (1 + N) cm) and N a parameter.
+     - Ladder bench cases with N = 2 and N = 4 separate aggressor lines.
+     - Not built yet (``unbuilt:review:DR-3``).
+   * - DR-4
+     - Under a bridge the levels before the edge are not zero, but the thesis's trick for
+       a falling input assumes they are. With the thesis defect on 200 um, inv_2 drivers
+       and the aggressor falling beside a victim held low, the victim really goes from
+       +0.56 V to 0, where the plan gave 0 to -0.56 V.
+     - high
+     - Every response is the DC solution before the edge plus the response to the change.
+     - Underetch bench cases with a falling aggressor, and with a rising aggressor beside a
+       victim held high.
+     - Not built yet (``unbuilt:review:DR-4``).
+   * - DR-5
+     - The check of the steady-state offset compared two different circuits: the hand
+       divider used holding resistances and no line resistance, the closed form the
+       switching Rs. They differed by 6.5 % to 30 % against a 1 % limit.
+     - high
+     - The offset is a DC solution with both drivers at their holding chords. A pytest
+       holds it to a hand divider (holding resistances, half of each line, the bridge) on
+       a 50 um line within 1 %; the bench compares it with a transistor-level operating
+       point.
+     - The hand-divider pytest; ``underetch.offset_err_mv``.
+     - Not built yet (``unbuilt:review:DR-5``).
+   * - DR-6
+     - A cell that misses a bench gate had no legal state: the gate's worst covers all
+       cells, the row can't stand on the pending list, and the points can't be swapped.
+     - medium
+     - Each cell, arc and corner is admitted or left out. Gates count admitted ones; a
+       left-out one still runs and stands on the pending list with its measured error. CI
+       fails if an ``unbuilt:`` row names a part that exists.
+     - A pytest of the admission rule with one cell just past the limit and one just
+       inside, in both orders; the pending-list check in CI.
+     - Not built yet (``unbuilt:review:DR-6``).
+   * - DR-7
+     - The pin table was never compared with a simulation of the bus, and did not say what
+       the second neighbours do. On a 1500 um bus with buf_8 neighbours the reduction gave
+       1032 mV, the five-line bus 704 mV with bits k+2 and k-2 quiet and 1155 mV with them
+       rising.
+     - medium
+     - The table names its bus state (the worst one), the reduction models that state
+       through the aggressors' ground capacitance, and a bench compares each pin with a
+       transistor-level five-line neighbourhood.
+     - ``handoff.glitch_err_mv`` and ``handoff.pushout_err_over_bound``.
+     - Not built yet (``unbuilt:review:DR-7``).
+   * - DR-8
+     - One linear Rs can't carry both delay and slew: an RC's slew over delay tends to
+       2.0, while the kit's cells show 1.23 to 1.44. inv_2 A fall at 0.053 ns into 112 fF
+       came out 21 % fast, and 222 of 384 unseen loads missed max(5 %, 2 ps).
+     - high
+     - One Rs and Cs per cell, arc and edge, with the source's td and tc fitted at every
+       (slew, load) grid point to match delay and slew and interpolated in both axes. A
+       line enters by its effective capacitance.
+     - The interpolation tests (off grid in both axes, the last interval, corners all
+       different); ``pushout.err_over_bound`` on unseen loads.
+     - Not built yet (``unbuilt:review:DR-8``).
+   * - DR-9
+     - Fitting on every other kit slew and interpolating in log slew missed 5 % or 2 ps at
+       315 of 672 points. For inv_2 A fall at 0.5 fF the interpolated delay at 0.651 ns
+       was -0.7 ps, where the kit has 15.7 ps.
+     - high
+     - The fit uses every grid point. Validation uses off-grid slews (0.04 and 0.2 ns),
+       off-grid loads and every wire case.
+     - A pytest that the validation points and the fit points are disjoint; the glitch and
+       push-out benches.
+     - Not built yet (``unbuilt:review:DR-9``).
+   * - DR-10
+     - The closed form with n going to infinity differs from a 20-block right-L ladder by
+       more than 2 % of peak when a weak aggressor meets a strong victim: a 4.5 kohm
+       aggressor against a 200 ohm victim on 1500 um gives 163.5 mV with 20 blocks and
+       159.5 mV with 400. The design review reports a re-run with a separate linear ladder
+       script at -2.6 % (1500 um) and -2.5 % (700 um).
+     - high
+     - n is a parameter, and the n-th power for finite n uses Chebyshev polynomials. The
+       ladder bench compares n = 20 with the 20-block deck and n going to infinity with a
+       200-block deck; transistor-level references use 100-block lines.
+     - ``ladder.peak_err_pct`` and ``ladder.fine_peak_err_pct`` with this case in the list.
+     - Not built yet (``unbuilt:review:DR-10``).
+
+Second review
+-------------
+
+The verdict is one of: fixed, already handled, not built yet, still open, wrong. The
+rule is what the part must do when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 24 8
+
+   * - id
+     - case
+     - verdict
+     - rule when built
+     - basis
+     - key
+   * - SR-1
+     - The plan doesn't say which 50 % crossing counts for push-out. The review put an
+       inv_2 victim falling on 150 um beside four buf_8 aggressors rising from the same
+       input moment (4 x 115 aF/um x 150 um = 69 fF of coupling against about 6 fF to
+       ground) at a first crossing near 70 ps, a lift back above 0.9 V when the buf_8
+       outputs switch near 120 ps, and a last crossing near 200 ps, so that both paths
+       would agree on a push-out near zero against a true one over 100 ps.
+     - wrong
+     - No change follows from this case. The crossing measure of the cells stage already
+       takes the last crossing in its window, and the closed form's crossing search should
+       take the last one too, so that any re-crossing reads the same in both paths.
+     - Simulated in ngspice: the victim crosses 50 % once, 198 ps later than with quiet
+       aggressors, because the aggressors switch before it gets there (see below).
+     - none; the case does not hold
+   * - SR-2
+     - A pin whose two neighbours have different drivers (buf_8 on the left and nand3_1 on
+       the right of a pin driven by inv_2) can't be reduced to one equivalent aggressor,
+       which assumes N aggressors with the same driver.
+     - not built yet
+     - The hand-off uses a three-line closed form with its own driver and termination for
+       each neighbour, and the eight pins the hand-off bench checks include neighbours
+       with mixed drivers.
+     - The equivalent aggressor of the thesis (Section 3.3) scales one line by N, which
+       holds only when every aggressor line carries the same waveform, and a buf_8 and a
+       nand3_1 into the same line do not.
+     - ``unbuilt:review:SR-2``
+   * - SR-3
+     - The push-out row checks only the switching delay, never the figure we report (the
+       delay with opposing aggressors less the delay with quiet ones), and
+       ``pushout_n4_ps`` is never checked as a difference.
+     - not built yet
+     - Both paths also run the quiet case, and a figure with a limit for the error of the
+       difference, N = 4 included, stands beside the present row.
+     - Each delay may pass its own bound of max(5 %, 2 ps) while the two errors add in the
+       difference, and no row in the verification table of the mextalk architecture takes
+       a difference at all.
+     - ``unbuilt:review:SR-3``
+   * - SR-4
+     - ``margin_mv`` (threshold less glitch) is wrong for a pin held high. At VDD 1.8 V,
+       with a receiver that leaves its low rail when its input falls to 1.0 V, a 0.9 V
+       glitch on a pin held at 1 leaves -100 mV, but the formula gives +100 mV.
+     - not built yet
+     - Measure both thresholds, report the lesser of (low threshold - low glitch) and
+       (VDD - high threshold - high glitch), and test one held-high pin against a second
+       simulation.
+     - The case's own arithmetic shows it: a pin held high has 1.8 - 1.0 = 0.8 V of room
+       below VDD, and 0.8 - 0.9 V is -100 mV.
+     - ``unbuilt:review:SR-4``
+
+The SR-1 study
+~~~~~~~~~~~~~~
+
+We ran the shortest deck that could show the case, ``decks/review_recross.sp``, once
+with the aggressors rising and once with them held at 0, at tt. Each line is 150 um of
+met2 as a 20-section RC ladder, with r from the kit's met2 sheet resistance over the
+0.14 um width, 40 aF/um to ground and 115 aF/um from each aggressor to the victim, and
+ends in an inv_2 receiver. Both inputs are straight ramps of 0.04 ns (20-80 %) that start
+together. Times are from the victim input's 50 % crossing to the 50 % crossings of the
+victim's receiver end. The figures were printed by the ``recross`` fixture of
+``tests/test_review_cases.py``, whose three tests assert the single crossings, the order
+of events and a push-out of more than 100 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - aggressors rising
+     - aggressors quiet
+   * - victim 50 % crossings
+     - one, falling, at 344.0 ps
+     - one, falling, at 146.1 ps
+   * - aggressor receiver end at 50 %
+     - 74.0 ps
+     -
+   * - victim receiver end, lowest before then
+     - 1.474 V
+     -
+   * - victim receiver end, highest
+     - 2.543 V
+     -
+
+The push-out is 197.9 ps by the first crossing and by the last. The review had the order
+of events reversed. Until the aggressors move, their 69 fF of coupling loads the inv_2
+like capacitance to ground, so the quiet victim alone takes 146 ps, while the buf_8
+outputs reach the far end of their lines at 74 ps. The victim is still above 1.47 V
+when they get there, and it is then lifted to 2.54 V before it falls through 50 % once.
+We simulated only this alignment and these cells; a victim that outruns its aggressors
+could still re-cross, which is why we keep the last-crossing rule in both paths.

@@ -1,0 +1,42 @@
+"""Shared fixtures of the test suite."""
+
+import multiprocessing
+import os
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from mextalk.kit import Kit, corner
+from mextalk.liberty.reader import KitLiberty
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def in_worker(function, *arguments):
+    """Call a module-level function in a fresh process, with a libngspice of its own."""
+    with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn")) as pool:
+        return pool.submit(function, *arguments).result()
+
+
+@pytest.fixture(scope="session")
+def kit() -> Kit:
+    return Kit.from_environment()
+
+
+@pytest.fixture(scope="session")
+def tt():
+    return corner("tt", ROOT)
+
+
+@pytest.fixture(scope="session")
+def kit_header(kit, tt):
+    return KitLiberty(kit.liberty(tt)).header
+
+
+@pytest.fixture(autouse=True)
+def project_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setenv("OMP_NUM_THREADS", "1")
+    yield ROOT

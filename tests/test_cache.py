@@ -1,0 +1,64 @@
+"""The cache key covers the deck, its alters, the simulator and every file it includes."""
+
+import os
+
+import pytest
+
+from mextalk.spice import cache
+from mextalk.spice.deck import DeckError, expand, included_files
+
+
+def write_deck(folder):
+    (folder / "models").mkdir()
+    (folder / "models" / "section.spice").write_text("* section\n.model nch nmos level=1\n")
+    (folder / "top.lib").write_text("* library\n.lib tt\n.include models/section.spice\n.endl tt\n")
+    deck = '* deck\n.lib "top.lib" tt\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n'
+    return deck
+
+
+def test_key_changes_when_an_included_model_file_changes(tmp_path):
+    deck = write_deck(tmp_path)
+    before = cache.key(deck, ["run"], "ngspice-45", cache.include_hashes(deck, tmp_path))
+    model = tmp_path / "models" / "section.spice"
+    model.write_text("* section\n.model nch nmos level=1 vto=0.5\n")
+    os.utime(model, ns=(1, 1))
+    after = cache.key(deck, ["run"], "ngspice-45", cache.include_hashes(deck, tmp_path))
+    assert before != after
+
+
+def test_key_changes_with_the_ngspice_version_string(tmp_path):
+    deck = write_deck(tmp_path)
+    includes = cache.include_hashes(deck, tmp_path)
+    assert cache.key(deck, ["run"], "ngspice-45", includes) != cache.key(deck, ["run"], "ngspice-46", includes)
+
+
+def test_key_changes_with_the_alters_and_the_deck(tmp_path):
+    deck = write_deck(tmp_path)
+    includes = cache.include_hashes(deck, tmp_path)
+    base = cache.key(deck, ["alterparam load=1e-15", "run"], "v", includes)
+    assert base != cache.key(deck, ["alterparam load=2e-15", "run"], "v", includes)
+    assert base != cache.key(deck + "* one more line\n", ["alterparam load=1e-15", "run"], "v", includes)
+    assert base == cache.key(deck, ["alterparam load=1e-15", "run"], "v", includes)
+
+
+def test_includes_are_followed_through_library_sections(tmp_path):
+    deck = write_deck(tmp_path)
+    names = [path.name for path in included_files(deck, tmp_path)]
+    assert names == ["top.lib", "section.spice"]
+
+
+def test_missing_include_fails(tmp_path):
+    with pytest.raises(DeckError, match="does not exist"):
+        included_files(".include nowhere.spice\n", tmp_path)
+
+
+def test_template_with_an_unfilled_field_fails():
+    with pytest.raises(DeckError, match="not filled"):
+        expand("cells_holder.sp", tag="x", ports="a b")
+
+
+def test_cache_returns_what_was_put(tmp_path):
+    store = cache.Cache(tmp_path)
+    assert store.get("ab" * 32) is None
+    store.put("ab" * 32, {"cell_rise": 0.1})
+    assert store.get("ab" * 32) == {"cell_rise": 0.1}

@@ -1,0 +1,54 @@
+"""Index points added where a lookup between points would miss."""
+
+import pytest
+
+from mextalk.cells import grid
+from mextalk.cells.grid import Miss
+
+INDEX_1 = [0.0, 1.0, 2.0]
+INDEX_2 = [0.0, 10.0]
+
+
+def measured(center_value):
+    """A plane on the grid with one probe off it; probes lie at slews 0.5 and 1.5, load 5."""
+    plane = lambda s, c: 100.0 + 10.0 * s + c
+    table = {(s, c): {kind: plane(s, c) for kind in grid.TABLES} for s in INDEX_1 for c in INDEX_2}
+    for s in grid.midpoints(INDEX_1):
+        table[(s, 5.0)] = {kind: plane(s, 5.0) for kind in grid.TABLES}
+    table[(1.5, 5.0)] = {kind: center_value for kind in grid.TABLES}
+    return table
+
+
+def test_probes_are_cell_middles():
+    assert grid.probe_points(INDEX_1, INDEX_2) == [(0.5, 5.0), (1.5, 5.0)]
+
+
+def test_miss_just_past_both_bars():
+    # the lookup gives 120 at (1.5, 5); the share is of the simulated value, so the bar is 120 / 0.975
+    edge = 120.0 / 0.975
+    assert grid.misses(INDEX_1, INDEX_2, measured(edge + 1e-6), 2.5, 1.0)
+    assert not grid.misses(INDEX_1, INDEX_2, measured(edge - 1e-6), 2.5, 1.0)
+
+
+def test_error_under_the_floor_passes():
+    # 4 is over 2.5 % of 120 but under a floor of 5
+    assert not grid.misses(INDEX_1, INDEX_2, measured(124.0), 2.5, 5.0)
+    assert grid.misses(INDEX_1, INDEX_2, measured(124.0), 2.5, 3.999)
+
+
+def test_miss_below_the_lookup_counts_too():
+    found = grid.misses(INDEX_1, INDEX_2, measured(116.0), 2.5, 1.0)
+    assert {miss.table for miss in found} == set(grid.TABLES)
+    assert found[0].interpolated == pytest.approx(120.0)
+
+
+def test_refine_splits_the_missed_cell_in_both_axes():
+    miss = Miss("cell_rise", 1.5, 5.0, 130.0, 120.0)
+    assert grid.refine(INDEX_1, INDEX_2, [miss]) == ([0.0, 1.0, 1.5, 2.0], [0.0, 5.0, 10.0])
+
+
+def test_missing_probe_result_fails():
+    table = measured(120.0)
+    del table[(0.5, 5.0)]
+    with pytest.raises(KeyError):
+        grid.misses(INDEX_1, INDEX_2, table, 2.5, 1.0)

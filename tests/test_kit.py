@@ -1,0 +1,46 @@
+"""The kit, its corners and the configuration's cell list."""
+
+import pytest
+
+from mextalk import kit as kit_module
+from mextalk.kit import Corner, Kit, KitError
+from mextalk.liberty.lef import LefError, cell_area, cell_size
+
+
+def test_corner_names_as_the_kit_spells_them():
+    assert Corner("tt", "tt", 1.8, 25).kit_tag == "tt_025C_1v80"
+    assert Corner("ss", "ss", 1.6, -40).kit_tag == "ss_n40C_1v60"
+    assert Corner("ff", "ff", 1.95, -40).kit_tag == "ff_n40C_1v95"
+
+
+def test_configured_corner_and_cells(project_root):
+    tt = kit_module.corner("tt", project_root)
+    assert (tt.process, tt.vdd, tt.temp) == ("tt", 1.8, 25.0)
+    assert kit_module.cells(project_root) == ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_8"]
+    with pytest.raises(KitError, match="no corner nokit"):
+        kit_module.corner("nokit", project_root)
+
+
+def test_kit_without_its_folder_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(KitError, match="no sky130A kit"):
+        Kit.from_environment()
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(KitError, match="PDK_ROOT is not set"):
+        Kit.from_environment()
+
+
+def test_area_from_the_lef(kit):
+    assert cell_size(kit.lef, "sky130_fd_sc_hd__inv_2") == (1.38, 2.72)
+    assert cell_area(kit.lef, "sky130_fd_sc_hd__buf_8") == pytest.approx(5.52 * 2.72)
+    with pytest.raises(LefError, match="no MACRO nokit_inv"):
+        cell_area(kit.lef, "nokit_inv")
+
+
+def test_subcircuits_are_the_kit_text(kit):
+    text = kit.subcircuits(["sky130_fd_sc_hd__inv_2"])
+    assert text.startswith(".subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y")
+    assert text.rstrip().endswith(".ends")
+    assert text in kit.netlist.read_text()
+    with pytest.raises(KitError, match="no subcircuit nokit_inv"):
+        kit.subcircuits(["nokit_inv"])

@@ -1,0 +1,57 @@
+# mextalk
+
+mextalk tells a macro integrator how much glitch and how much extra delay a neighbouring wire can put on each input pin of our memory macros. It answers with the closed-form coupled-line model of the crosstalk thesis, fed by met2 parasitics from Magic and by linear drivers fitted to our own ngspice runs of sky130_fd_sc_hd cells, and hands the results over as Liberty, SPEF and per-pin tables that OpenSTA and Yosys read.
+
+What stands today is the first part of that data flow: the cells stage characterises sky130_fd_sc_hd__inv_2 and sky130_fd_sc_hd__buf_8 at the tt corner in ngspice, and the Liberty writer turns the results into `build/lib/tt/mextalk_tt.lib`, which `signoff` judges. Everything the plan holds beyond that is listed, row by row, in `signoff/pending`.
+
+## Set-up
+
+Two commands, from the project's root:
+
+```
+make          # build the venv in .venv and run the main job at tt: cells stage, then Liberty
+make check    # run the tests, then `signoff run signoff/mextalk.toml`
+```
+
+`make check` builds what sign-off reads first, so it also works on a fresh clone. CI (`.ci/run`) installs what it needs, checks the tools below, runs `make check` and prints the pending list.
+
+## Tools
+
+| tool | used for |
+| --- | --- |
+| Python 3.11 | the package; `make` makes the venv and installs numpy, scipy, sympy, matplotlib, liberty-parser and pytest |
+| ngspice 45 with `libngspice.so.0` | every simulation, through ctypes |
+| the sky130A kit under `$PDK_ROOT` | models (`libs.tech/combined`), the cells' SPICE netlists, Liberty and LEF |
+| OpenSTA (`sta`) and Yosys | reading our Liberty in the tests |
+| Magic and OpenROAD | the wires stage, when it lands; CI checks for them already |
+| `signoff` | the project's sign-off |
+
+`signoff` is the sign-off of this project: we build the models and it judges them. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what failed stands on `signoff/pending`.
+
+## Data flow
+
+| stage | command | reads | writes |
+| --- | --- | --- | --- |
+| cells | `mextalk cells --corner tt` | the kit's netlists, models, Liberty header and LEF | `build/cells/tt/CELL.json`: delay and slew tables, pin capacitances, holding I-V curves and steady-state resistances |
+| liberty | `mextalk liberty --corner tt` | `build/cells/tt` | `build/lib/tt/mextalk_tt.lib` |
+| report | `mextalk report --corner tt` | the last sign-off run | `reports/coverage.md` |
+
+`lib/mextalk_tt.lib` is a committed copy of the tt library; sign-off's `rebuilt` check holds it equal to the one just built. The method of the cells stage is in `doc/method.rst`, and our record of the plan's design review is in `doc/design_review.rst`.
+
+## Reading the kit's Liberty
+
+We read the kit's Liberty with liberty-parser: it parses the whole tt library of sky130_fd_sc_hd and gives the header thresholds and the cells' tables as the file has them. It does accept a group that is never closed without complaint, so our reader (`mextalk/liberty/reader.py`) cuts the header and each cell group out itself, checks their braces, and refuses a header that lacks a threshold, a unit or a number we need.
+
+## Layout
+
+| path | contents |
+| --- | --- |
+| `mextalk/spice/` | the ngspice session, worker pool, cache and deck expansion |
+| `mextalk/cells/` | the cells stage: boards, measurements, grid refinement, holding curves |
+| `mextalk/liberty/` | the kit Liberty reader, table lookup, LEF sizes and the Liberty writer |
+| `mextalk/pending.py` | the reader of `signoff/pending` and its CI check |
+| `decks/` | SPICE deck templates |
+| `sta/` | Tcl for OpenSTA |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `lib/`, `reports/`, `doc/` | committed Liberty, short reports, design notes |
+| `tests/`, `tests/cases/`, `tests/fixtures/` | pytest, our own inputs, inputs taken from elsewhere |
