@@ -1,0 +1,43 @@
+"""The coverage report reads sign-off's report and fails on what it can't read."""
+
+import json
+import shutil
+
+import pytest
+
+from mextalk.report import ReportError, _arc_rows, write_coverage
+from tests.conftest import ROOT
+
+
+def item(table, ngspice, name="sky130_fd_sc_hd__inv_2/tt/delay/A-Y/fall/between"):
+    return {"name": name, "status": "pass", "table_ps": table, "ngspice_ps": ngspice}
+
+
+def test_error_is_table_less_ngspice_and_the_worst_of_several_runs():
+    assert "| 10.00 | 9.00 | +1.00 | +11.11 |" in _arc_rows([item(10.0, [9.5, 9.0])])[0]
+    assert "| 10.00 | 9.00 | +1.00 | +11.11 |" in _arc_rows([item(10.0, [9.0, 9.5])])[0]
+    assert "| 10.00 | 11.00 | -1.00 | -9.09 |" in _arc_rows([item(10.0, 11.0, "x/tt/slew/A-Y/rise")])[0]
+
+
+def test_item_with_an_unreadable_name_fails():
+    with pytest.raises(ReportError, match="cannot read the arcs item"):
+        _arc_rows([item(1.0, 1.0, "sky130_fd_sc_hd__inv_2/delay")])
+
+
+def project_copy(tmp_path, report):
+    shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
+    (tmp_path / "build/signoff/mextalk").mkdir(parents=True)
+    if report is not None:
+        (tmp_path / "build/signoff/mextalk/report.json").write_text(json.dumps(report))
+    return tmp_path
+
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(ReportError, match="is missing"):
+        write_coverage("tt", project_copy(tmp_path, None))
+
+
+def test_report_without_an_arcs_check_fails(tmp_path):
+    report = {"version": "x", "verdict": "PASS", "figures": {}, "checks": {"reference": {}, "liberty": {}}}
+    with pytest.raises(ReportError, match="has no arcs check"):
+        write_coverage("tt", project_copy(tmp_path, report))
