@@ -17,8 +17,8 @@ def test_configured_corner_and_cells(project_root):
     tt = kit_module.corner("tt", project_root)
     assert (tt.process, tt.vdd, tt.temp) == ("tt", 1.8, 25.0)
     assert kit_module.cells(project_root) == ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_8"]
-    with pytest.raises(KitError, match="no corner nokit"):
-        kit_module.corner("nokit", project_root)
+    with pytest.raises(KitError, match="no corner hot"):
+        kit_module.corner("hot", project_root)
 
 
 def test_kit_without_its_folder_fails(tmp_path, monkeypatch):
@@ -33,8 +33,8 @@ def test_kit_without_its_folder_fails(tmp_path, monkeypatch):
 def test_area_from_the_lef(kit):
     assert cell_size(kit.lef, "sky130_fd_sc_hd__inv_2") == (1.38, 2.72)
     assert cell_area(kit.lef, "sky130_fd_sc_hd__buf_8") == pytest.approx(5.52 * 2.72)
-    with pytest.raises(LefError, match="no MACRO nokit_inv"):
-        cell_area(kit.lef, "nokit_inv")
+    with pytest.raises(LefError, match="no MACRO sky130_fd_sc_hd__absent_1"):
+        cell_area(kit.lef, "sky130_fd_sc_hd__absent_1")
 
 
 def test_subcircuits_are_the_kit_text(kit):
@@ -42,5 +42,5 @@ def test_subcircuits_are_the_kit_text(kit):
     assert text.startswith(".subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y")
     assert text.rstrip().endswith(".ends")
     assert text in kit.netlist.read_text()
-    with pytest.raises(KitError, match="no subcircuit nokit_inv"):
-        kit.subcircuits(["nokit_inv"])
+    with pytest.raises(KitError, match="no subcircuit sky130_fd_sc_hd__absent_1"):
+        kit.subcircuits(["sky130_fd_sc_hd__absent_1"])

@@ -70,7 +70,7 @@ def test_curve_that_ends_before_the_span_fails():
 def test_cell_with_a_failure_is_left_out():
     good = {"cell": "sky130_fd_sc_hd__inv_2", "failures": [], "arcs": [{}]}
     bad = {"cell": "sky130_fd_sc_hd__buf_8", "failures": ["holding sweep: no convergence"], "arcs": [{}]}
-    empty = {"cell": "nokit_inv", "failures": [], "arcs": []}
+    empty = {"cell": "sky130_fd_sc_hd__absent_1", "failures": [], "arcs": []}
     kept, left_out = admitted({"a": good, "b": bad, "c": empty})
     assert kept == [good]
     assert left_out == {"b": "holding sweep: no convergence", "c": "no timing arc was measured"}

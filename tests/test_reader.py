@@ -80,8 +80,8 @@ def test_cell_groups_of_a_sample(tmp_path):
 def test_missing_cell_fails(tmp_path):
     path = tmp_path / "sample.lib"
     path.write_text(SAMPLE)
-    with pytest.raises(LibertyError, match="has no cell nokit_inv"):
-        KitLiberty(path).cell("nokit_inv")
+    with pytest.raises(LibertyError, match="has no cell sky130_fd_sc_hd__absent_1"):
+        KitLiberty(path).cell("sky130_fd_sc_hd__absent_1")
 
 
 def test_table_with_too_few_values_fails(tmp_path):

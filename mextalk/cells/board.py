@@ -44,6 +44,21 @@ def _tag(*parts: str) -> str:
     return "_".join(re.sub(r"[^a-z0-9]+", "", part.lower().replace("sky130_fd_sc_hd__", "")) for part in parts if part)
 
 
+def _connections(ports: list[str], tag: str, levels: dict[str, int], nodes: dict[str, str]) -> str:
+    """The instance's nodes in port order: supplies, named nodes, tied inputs, and the rest left open."""
+    chosen = []
+    for port in ports:
+        if port in SUPPLIES:
+            chosen.append(SUPPLIES[port])
+        elif port in nodes:
+            chosen.append(nodes[port])
+        elif port in levels:
+            chosen.append("vpwr" if levels[port] else "0")
+        else:
+            chosen.append(f"open_{tag}_{port.lower()}")
+    return " ".join(chosen)
+
+
 @dataclass
 class ArcFixture:
     cell: str
@@ -59,19 +74,7 @@ class ArcFixture:
         return _tag("a", self.cell, self.related_pin, self.output, state)
 
     def connections(self) -> str:
-        nodes = []
-        for port in self.ports:
-            if port in SUPPLIES:
-                nodes.append(SUPPLIES[port])
-            elif port == self.related_pin:
-                nodes.append(f"in_{self.tag}")
-            elif port == self.output:
-                nodes.append(f"out_{self.tag}")
-            elif port in self.side:
-                nodes.append("vpwr" if self.side[port] else "0")
-            else:
-                nodes.append(f"open_{self.tag}_{port.lower()}")
-        return " ".join(nodes)
+        return _connections(self.ports, self.tag, self.side, {self.related_pin: f"in_{self.tag}", self.output: f"out_{self.tag}"})
 
 
 @dataclass
@@ -88,17 +91,7 @@ class HolderFixture:
         return _tag("h", self.cell, self.output, str(self.level), state)
 
     def connections(self) -> str:
-        nodes = []
-        for port in self.ports:
-            if port in SUPPLIES:
-                nodes.append(SUPPLIES[port])
-            elif port == self.output:
-                nodes.append(f"out_{self.tag}")
-            elif port in self.state:
-                nodes.append("vpwr" if self.state[port] else "0")
-            else:
-                nodes.append(f"open_{self.tag}_{port.lower()}")
-        return " ".join(nodes)
+        return _connections(self.ports, self.tag, self.state, {self.output: f"out_{self.tag}"})
 
 
 class _Board:

@@ -40,7 +40,7 @@ make check    # run the tests, then `signoff run signoff/mextalk.toml`
 
 ## Reading the kit's Liberty
 
-We read the kit's Liberty with liberty-parser: it parses the whole tt library of sky130_fd_sc_hd and gives the header thresholds and the cells' tables as the file has them. It does accept a group that is never closed without complaint, so our reader (`mextalk/liberty/reader.py`) cuts the header and each cell group out itself, checks their braces, and refuses a header that lacks a threshold, a unit or a number we need.
+We read the kit's Liberty with liberty-parser: it parsed the whole tt library of sky130_fd_sc_hd, and the header thresholds and the inv_2 and buf_8 groups we compared came out as the file has them (`tests/test_reader.py` keeps some of those values). It does accept a group that is never closed without complaint, so our reader (`mextalk/liberty/reader.py`) cuts the header and each cell group out itself, checks their braces, and refuses a header that lacks a threshold, a unit or a number we need.
 
 ## Layout
 
