@@ -90,7 +90,6 @@ class Workers:
         self.version = ngspice_version()
         self.includes = cache_module.include_hashes(board.text, board.base)
         self.pool: ProcessPoolExecutor | None = None
-        self.runs = 0
 
     def __enter__(self):
         return self
@@ -125,11 +124,5 @@ class Workers:
                 results[index] = result
                 if not isinstance(result, SimulationError):
                     self.cache.put(keys[index], result)
-        self.runs += len(missing)
         return results
 
-
-def run_points(board, points: list[Point], count: int | None = None, **options) -> list:
-    count = min(count or jobs(), len(points)) or 1
-    with Workers(board, count, **options) as workers:
-        return workers.run(points)

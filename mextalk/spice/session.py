@@ -70,9 +70,12 @@ class _Library:
         return 0
 
     def command(self, text: str) -> list[str]:
-        start = len(self.lines)
+        # the lines are handed back and dropped, so a worker's thousands of runs don't pile up
+        self.lines.clear()
         self.handle.ngSpice_Command(text.encode())
-        return self.lines[start:]
+        printed = list(self.lines)
+        self.lines.clear()
+        return printed
 
     def _read_version(self) -> str:
         printed = [line.split(" ", 1)[-1].strip("* ").strip() for line in self.command("version -s")]
@@ -149,7 +152,6 @@ class Session:
         self.deck = Path(deck)
         if not self.deck.is_file():
             raise SimulationError("missing deck", deck, self.log_path)
-        # ngspice reads relative includes against its working folder
         self.command("set num_threads=1")
         self.command(f"source {self.deck.resolve()}")
 
@@ -172,6 +174,3 @@ class Session:
         if not data.v_realdata or data.v_length <= 0:
             raise SimulationError(f"vector {name} holds no real data", self.deck, self.log_path)
         return np.ctypeslib.as_array(data.v_realdata, (data.v_length,)).copy()
-
-    def vectors(self, names: list[str]) -> dict[str, np.ndarray]:
-        return {name: self.vector(name) for name in names}
