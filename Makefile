@@ -7,9 +7,9 @@ BIN := $(VENV)/bin
 INSTALLED := $(VENV)/installed
 SHELL := /bin/bash
 
-.PHONY: all cells liberty test signoff check report clean
+.PHONY: all wires cells drivers liberty test signoff check report clean
 
-all: liberty
+all: wires drivers liberty
 
 $(INSTALLED): pyproject.toml
 	$(PYTHON) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11) and "mextalk needs Python 3.11")'
@@ -17,8 +17,14 @@ $(INSTALLED): pyproject.toml
 	$(BIN)/pip install --quiet -e '.[test]'
 	touch $@
 
+wires: $(INSTALLED)
+	time $(BIN)/python -m mextalk wires
+
 cells: $(INSTALLED)
 	time $(BIN)/python -m mextalk cells --corner $(CORNER)
+
+drivers: cells
+	time $(BIN)/python -m mextalk drivers --corner $(CORNER)
 
 liberty: cells
 	time $(BIN)/python -m mextalk liberty --corner $(CORNER)

@@ -5,7 +5,8 @@ This page is our own record of the findings raised against the plan, the mextalk
 architecture. The first table holds DR-1 to DR-10 from the design review of the plan;
 the second holds four cases, SR-1 to SR-4, from a second review. For each finding we give
 the failing case, the fix, the test or run that must cover it and where it stands. So
-far only the cells stage and the Liberty of inv_2 and buf_8 at tt are built. A fix that is not built yet stands on ``signoff/pending`` under its key until the
+far the cells stage, the Liberty, the wires stage and the linear drivers of inv_2 and
+buf_8 at tt are built. A fix that is not built yet stands on ``signoff/pending`` under its key until the
 part and the test that covers it land.
 
 Design review of the plan
@@ -86,7 +87,10 @@ Design review of the plan
        fails if an ``unbuilt:`` row names a part that exists.
      - A pytest of the admission rule with one cell just past the limit and one just
        inside, in both orders; the pending-list check in CI.
-     - Not built yet (``unbuilt:review:DR-6``).
+     - Partly built: the drivers and wires stages mark each driver and layout admitted or
+       left out, their benches count admitted ones only, and CI holds every left-out row
+       to the built records (``tests/test_pending.py``). The glitch bench's admission and
+       its pytest with cells are not built (``unbuilt:review:DR-6``).
    * - DR-7
      - The pin table was never compared with a simulation of the bus, and did not say what
        the second neighbours do. On a 1500 um bus with buf_8 neighbours the reduction gave
@@ -108,7 +112,10 @@ Design review of the plan
        line enters by its effective capacitance.
      - The interpolation tests (off grid in both axes, the last interval, corners all
        different); ``pushout.err_over_bound`` on unseen loads.
-     - Not built yet (``unbuilt:review:DR-8``).
+     - Partly built: the drivers stage fits td and tc at every grid point and reads them
+       in log slew and log load, at a line's effective capacitance, with the interpolation
+       tests in ``tests/test_drivers.py``. The push-out bench is not built
+       (``unbuilt:review:DR-8``).
    * - DR-9
      - Fitting on every other kit slew and interpolating in log slew missed 5 % or 2 ps at
        315 of 672 points. For inv_2 A fall at 0.5 fF the interpolated delay at 0.651 ns
@@ -118,7 +125,10 @@ Design review of the plan
        off-grid loads and every wire case.
      - A pytest that the validation points and the fit points are disjoint; the glitch and
        push-out benches.
-     - Not built yet (``unbuilt:review:DR-9``).
+     - Partly built: the fit takes every grid point, ``drivers.unseen_err_over_bound``
+       holds each driver at slews of 0.04 and 0.2 ns and loads between grid loads, and the
+       stage and its bench refuse a validation point on the fit grid. The glitch and
+       push-out benches are not built (``unbuilt:review:DR-9``).
    * - DR-10
      - The closed form with n going to infinity differs from a 20-block right-L ladder by
        more than 2 % of peak when a weak aggressor meets a strong victim: a 4.5 kohm

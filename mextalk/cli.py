@@ -7,11 +7,13 @@ import sys
 import time
 from pathlib import Path
 
+from mextalk.drivers.model import DriverError
 from mextalk.kit import KitError
 from mextalk.liberty.reader import LibertyError
 from mextalk.report import ReportError
 from mextalk.spice.deck import DeckError
 from mextalk.spice.session import SimulationError
+from mextalk.wires import WiresError
 
 
 def _cells(arguments) -> int:
@@ -40,10 +42,54 @@ def _liberty(arguments) -> int:
     return 0
 
 
-def _report(arguments) -> int:
-    from mextalk.report import write_coverage
+def _drivers(arguments) -> int:
+    from mextalk.drivers.stage import fit
 
-    print(f"wrote {write_coverage(arguments.corner)}")
+    started = time.monotonic()
+    result = fit(arguments.corner)
+    for entry in result["drivers"]:
+        if "rs" in entry:
+            figures = f"Rs {entry['rs']:8.1f} ohm  Cs {entry['cs'] * 1e15:6.2f} fF"
+            if entry["kit_median_err_pct"] is not None and entry["unseen_err_over_bound"] is not None:
+                figures += f"  kit median {entry['kit_median_err_pct']:5.1f} %  unseen {entry['unseen_err_over_bound']:4.2f} of the bound"
+        else:
+            figures = "no fit"
+        print(f"{entry['key']:<48} {figures}  {'admitted' if entry['admitted'] else 'left out: ' + entry['reason']}")
+    print(f"drivers at {arguments.corner}: {len(result['drivers'])} drivers, {time.monotonic() - started:.0f} s")
+    return 0
+
+
+def _report(arguments) -> int:
+    from mextalk.report import write_coverage, write_drivers
+
+    print(f"wrote {write_coverage(arguments.corner, run=arguments.run)}")
+    print(f"wrote {write_drivers(arguments.corner, run=arguments.run)}")
+    return 0
+
+
+def _wires(arguments) -> int:
+    from mextalk.wires.stage import extract
+
+    started = time.monotonic()
+    record = extract()
+    rows = [
+        ("r", "ohm/um", 1.0, "r_per_um"),
+        ("c", "aF/um", 1e18, "c_per_um"),
+        ("cm", "aF/um", 1e18, "cm_per_um"),
+    ]
+    print(f"{'':4}{'':8}{'pair':>10}{'second':>10}{'ratio':>8}{'bus':>10}{'second':>10}{'ratio':>8}")
+    for name, unit, scale, key in rows:
+        line = f"{name:4}{unit:8}"
+        for kind in ("pair", "bus"):
+            second = record[kind]["second_source"]
+            reference = second["hand_r_per_um"] if name == "r" else second["openrcx"][key]
+            line += f"{record[kind][key] * scale:10.4g}{reference * scale:10.4g}{second[f'ratio_{name}']:8.3f}"
+        print(line)
+    print("second source: OpenRCX for c and cm, the tech LEF's sheet resistance over the width for r")
+    print(f"worst linearity {record['linearity_err_pct']:.2f} %")
+    for kind in ("pair", "bus"):
+        print(f"{kind}: {'admitted' if record[kind]['admitted'] else 'left out: ' + record[kind]['reason']}")
+    print(f"wires: wrote build/wires/met2.json, {time.monotonic() - started:.0f} s")
     return 0
 
 
@@ -56,13 +102,19 @@ def main(argv: list[str] | None = None) -> int:
     liberty = commands.add_parser("liberty", help="write the Liberty of one corner from the cells stage")
     liberty.add_argument("--corner", required=True)
     liberty.set_defaults(handler=_liberty)
-    report = commands.add_parser("report", help="write reports/coverage.md from the last sign-off run")
+    drivers = commands.add_parser("drivers", help="fit the linear drivers of one corner to the cells stage")
+    drivers.add_argument("--corner", required=True)
+    drivers.set_defaults(handler=_drivers)
+    report = commands.add_parser("report", help="write reports/coverage.md and reports/drivers.md from the last sign-off run")
     report.add_argument("--corner", required=True)
+    report.add_argument("--run", default="a local `make check`", help="the run that made the sign-off report, as the reports should name it")
     report.set_defaults(handler=_report)
+    wires = commands.add_parser("wires", help="extract the met2 wires with Magic and OpenRCX")
+    wires.set_defaults(handler=_wires)
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (KitError, LibertyError, DeckError, SimulationError, ReportError, FileNotFoundError) as error:
+    except (KitError, DriverError, LibertyError, DeckError, SimulationError, ReportError, WiresError, FileNotFoundError) as error:
         print(f"mextalk {arguments.command}: {error}", file=sys.stderr)
         return 1
 

@@ -1,4 +1,4 @@
-"""The coverage report: which cells and corners the Liberty holds, and sign-off's error on each arc."""
+"""The short reports: coverage of the Liberty, and the drivers and wires, from the last sign-off run."""
 
 from __future__ import annotations
 
@@ -43,16 +43,31 @@ def _arc_rows(items: list[dict]) -> list[str]:
     return rows
 
 
-def write_coverage(corner_name: str, root: Path = Path(".")) -> Path:
+def _signoff_report(root: Path, checks: tuple[str, ...]) -> dict:
     source = root / SIGNOFF_REPORT
     if not source.is_file():
         raise ReportError(f"{source} is missing; run `make signoff` first")
-    report = json.loads(source.read_text())
-    checks = report.get("checks", {})
-    for name in ("arcs", "reference", "liberty"):
-        if name not in checks:
+    try:
+        report = json.loads(source.read_text())
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{source} can't be read: {error}") from error
+    for name in checks:
+        if name not in report.get("checks", {}):
             raise ReportError(f"{source} has no {name} check")
-    commit = _commit(root)
+    return report
+
+
+def _made_by(command: str, report: dict, root: Path, run: str) -> str:
+    return (
+        f"Written by `{command}` from `signoff run signoff/mextalk.toml` (signoff {report.get('version', '?')}, "
+        f"verdict {report.get('verdict', '?')}) in {run} on commit {_commit(root)}; regenerate it after a sign-off run, never edit it."
+    )
+
+
+def write_coverage(corner_name: str, root: Path = Path("."), run: str = "a local `make check`") -> Path:
+    report = _signoff_report(root, ("arcs", "reference", "liberty"))
+    source = root / SIGNOFF_REPORT
+    checks = report["checks"]
     cells = kit_module.cells(root)
     rows, problems = pending.read(root / "signoff/pending")
     if problems:
@@ -62,9 +77,7 @@ def write_coverage(corner_name: str, root: Path = Path(".")) -> Path:
     lines = [
         "# Coverage",
         "",
-        f"Written by `mextalk report --corner {corner_name}` from `signoff run signoff/mextalk.toml` "
-        f"(signoff {report.get('version', '?')}, verdict {report.get('verdict', '?')}) on commit {commit}; "
-        "regenerate it after a sign-off run, never edit it.",
+        _made_by(f"mextalk report --corner {corner_name}", report, root, run),
         "",
         "## Cells",
         "",
@@ -107,6 +120,100 @@ def write_coverage(corner_name: str, root: Path = Path(".")) -> Path:
         lines += [f"| {item['name']} | {item['text']} |" for item in capacitance]
         lines.append("")
     out = root / "reports" / "coverage.md"
+    out.parent.mkdir(exist_ok=True)
+    out.write_text("\n".join(lines))
+    return out
+
+
+def _read_built(path: Path, command: str) -> dict:
+    if not path.is_file():
+        raise ReportError(f"{path} is missing; run `{command}` first")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path} can't be read: {error}") from error
+
+
+def _spec_rows(report: dict, prefixes: tuple[str, ...]) -> list[str]:
+    items = [item for item in report["checks"]["spec"].get("items", []) if item["name"].startswith(prefixes)]
+    if not items:
+        raise ReportError(f"the sign-off report has no spec row for {', '.join(prefixes)}")
+    return [f"| {item['name']} | {item['text']} | {item['status']} |" for item in items]
+
+
+def _driver_rows(drivers: list[dict]) -> list[str]:
+    rows = []
+    for entry in drivers:
+        status = "admitted" if entry["admitted"] else f"left out: {entry['reason']}"
+        if "rs" not in entry:
+            rows.append(f"| {entry['key']} | | | | | | | {status} |")
+            continue
+        slews = len({slew for slew, _ in entry["fit_points"]})
+        loads = len({load for _, load in entry["fit_points"]})
+        unseen = entry["unseen_err_over_bound"]
+        rows.append(
+            f"| {entry['key']} | {entry['rs']:.0f} | {entry['cs'] * 1e15:.2f} | {entry['delay_slope_rs']:.0f} | {slews} x {loads} "
+            f"| {entry['kit_median_err_pct']:.1f} | {'' if unseen is None else f'{unseen:.2f}'} | {status} |"
+        )
+    return rows
+
+
+def _wire_rows(record: dict) -> list[str]:
+    rows = []
+    for kind in ("pair", "bus"):
+        entry = record[kind]
+        second = entry["second_source"]
+        status = "admitted" if entry["admitted"] else f"left out: {entry['reason']}"
+        rows += [
+            f"| {kind} | r (ohm/um) | {entry['r_per_um']:.4f} | {second['hand_r_per_um']:.4f} (sheet resistance over width) | {second['ratio_r']:.3f} | {entry['linearity_err_pct']['r']:.2f} | {status} |",
+            f"| {kind} | c (aF/um) | {entry['c_per_um'] * 1e18:.2f} | {second['openrcx']['c_per_um'] * 1e18:.2f} (OpenRCX) | {second['ratio_c']:.3f} | {entry['linearity_err_pct']['c']:.2f} | |",
+            f"| {kind} | cm (aF/um) | {entry['cm_per_um'] * 1e18:.2f} | {second['openrcx']['cm_per_um'] * 1e18:.2f} (OpenRCX) | {second['ratio_cm']:.3f} | "
+            f"{max(value for key, value in entry['linearity_err_pct'].items() if key.startswith('cm')):.2f} | |",
+        ]
+    return rows
+
+
+def write_drivers(corner_name: str, root: Path = Path("."), run: str = "a local `make check`") -> Path:
+    report = _signoff_report(root, ("spec",))
+    drivers = _read_built(root / "build/drivers" / f"{corner_name}.json", f"mextalk drivers --corner {corner_name}")
+    wires = _read_built(root / "build/wires/met2.json", "mextalk wires")
+    bound = drivers["unseen_bound"]
+    verdicts = _spec_rows(report, ("drivers_", "wires_"))
+    lines = [
+        "# Drivers and wires",
+        "",
+        _made_by(f"mextalk report --corner {corner_name}", report, root, run)
+        + f" The tables below are the built records `build/drivers/{corner_name}.json` and `build/wires/met2.json` of the same run.",
+        "",
+        "## Sign-off's verdict on our rows",
+        "",
+        "| row | figure | status |",
+        "| --- | --- | --- |",
+        *verdicts,
+        "",
+        "## Linear drivers",
+        "",
+        f"One driver per cell, arc and output edge at {corner_name}. Rs comes from the slope of slew against load; "
+        "the column beside it is the Rs that the slope of delay would give a plain RC, for comparison. "
+        f"Kit median is the median error of the driver's delay against the kit's own tables at the kit's index points; "
+        f"unseen is the worst error at points off the fit grid, over max({bound['pct']:g} % of ngspice, {bound['ps']:g} ps).",
+        "",
+        "| driver | Rs (ohm) | Cs (fF) | Rs from delay (ohm) | fit grid | kit median % | unseen / bound | status |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- |",
+        *_driver_rows(drivers["drivers"]),
+        "",
+        "## Wires",
+        "",
+        f"Per-um values of {wires['layer']} at {wires['width_um']:g} um width and {wires['spacing_um']:g} um spacing from Magic, "
+        "from the difference of the 100 um and 1000 um layouts, beside the second source. Linearity is the worst of the two lengths "
+        "against the per-um value. The bus row is the inner wire of five.",
+        "",
+        "| layout | figure | Magic | second source | ratio | linearity % | status |",
+        "| --- | --- | --- | --- | --- | --- | --- |",
+        *_wire_rows(wires),
+        "",
+    ]
+    out = root / "reports" / "drivers.md"
     out.parent.mkdir(exist_ok=True)
     out.write_text("\n".join(lines))
     return out

@@ -54,6 +54,10 @@ def test_slew_thresholds_out_of_order_fail():
         read_header(SAMPLE.replace("slew_upper_threshold_pct_rise : 70;", "slew_upper_threshold_pct_rise : 30;"))
 
 
+def test_comments_before_the_library_group_are_read_past():
+    assert read_header("/* written by a tool */\n/* second line */\n" + SAMPLE).thresholds == read_header(SAMPLE).thresholds
+
+
 def test_text_that_is_no_library_fails():
     with pytest.raises(LibertyError, match="does not start with a library group"):
         read_header("cell (x) { }")

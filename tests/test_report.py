@@ -5,7 +5,7 @@ import shutil
 
 import pytest
 
-from mextalk.report import ReportError, _arc_rows, write_coverage
+from mextalk.report import ReportError, _arc_rows, write_coverage, write_drivers
 from tests.conftest import ROOT
 
 
@@ -41,3 +41,19 @@ def test_report_without_an_arcs_check_fails(tmp_path):
     report = {"version": "x", "verdict": "PASS", "figures": {}, "checks": {"reference": {}, "liberty": {}}}
     with pytest.raises(ReportError, match="has no arcs check"):
         write_coverage("tt", project_copy(tmp_path, report))
+
+
+def test_drivers_report_without_its_spec_rows_fails(tmp_path):
+    report = {"version": "x", "verdict": "PASS", "figures": {}, "checks": {"spec": {"items": [{"name": "ladder_peak", "status": "pass", "text": "1"}]}}}
+    root = project_copy(tmp_path, report)
+    for path, record in (("build/drivers/tt.json", {"unseen_bound": {"pct": 5, "ps": 2}, "drivers": []}), ("build/wires/met2.json", {})):
+        (root / path).parent.mkdir(parents=True, exist_ok=True)
+        (root / path).write_text(json.dumps(record))
+    with pytest.raises(ReportError, match="no spec row for drivers_, wires_"):
+        write_drivers("tt", root)
+
+
+def test_drivers_report_without_the_drivers_record_fails(tmp_path):
+    report = {"version": "x", "verdict": "PASS", "figures": {}, "checks": {"spec": {"items": []}}}
+    with pytest.raises(ReportError, match="build/drivers/tt.json is missing"):
+        write_drivers("tt", project_copy(tmp_path, report))

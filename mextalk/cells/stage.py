@@ -90,7 +90,7 @@ def plan_cell(liberty: KitLiberty, kit: kit_module.Kit, name: str) -> tuple[list
     return plans, holders, facts
 
 
-def _timing_points(board: TimingBoard, plans: list[ArcPlan], wanted: list[list]) -> list:
+def timing_points(board: TimingBoard, plans: list[ArcPlan], wanted: list[list]) -> list:
     """Runs that cover every plan's wanted points; a plan with fewer repeats its last one."""
     points = []
     for k in range(max((len(keys) for keys in wanted), default=0)):
@@ -103,7 +103,7 @@ def _timing_points(board: TimingBoard, plans: list[ArcPlan], wanted: list[list])
     return points
 
 
-def _file_results(plans: list[ArcPlan], wanted: list[list], results: list) -> None:
+def file_results(plans: list[ArcPlan], wanted: list[list], results: list) -> None:
     for k, result in enumerate(results):
         for plan, keys in zip(plans, wanted):
             if k >= len(keys):
@@ -140,6 +140,18 @@ def _refine(plans: list[ArcPlan], round_number: int, floor: float) -> bool:
     return grown
 
 
+def read_records(corner: str, root: Path = Path(".")) -> dict[str, dict]:
+    """The stage's record of each configured cell, by name."""
+    folder = root / "build/cells" / corner
+    records = {}
+    for name in kit_module.cells(root):
+        path = folder / f"{name}.json"
+        if not path.is_file():
+            raise FileNotFoundError(f"{path} is missing; run `mextalk cells --corner {corner}` first")
+        records[name] = json.loads(path.read_text())
+    return records
+
+
 def characterise(corner_name: str, root: Path = Path(".")) -> dict:
     kit = kit_module.Kit.from_environment()
     corner = kit_module.corner(corner_name, root)
@@ -167,7 +179,7 @@ def characterise(corner_name: str, root: Path = Path(".")) -> dict:
         holding_run = side.submit(holding_workers.run, [holding_board.point()])
         for round_number in range(ROUNDS + 1):
             wanted = [plan.wanted() for plan in plans]
-            _file_results(plans, wanted, timing_workers.run(_timing_points(timing, plans, wanted)))
+            file_results(plans, wanted, timing_workers.run(timing_points(timing, plans, wanted)))
             if not _refine(plans, round_number, floor):
                 break
         sweep = holding_run.result()[0]

@@ -117,7 +117,8 @@ def read_header(text: str, where: str = "the Liberty header") -> Header:
     first_cell = re.search(r"^\s*cell\s*\(", text, re.MULTILINE)
     head = text[: first_cell.start()] if first_cell else text
     opening = head.find("{")
-    if opening < 0 or not re.match(r"\s*library\s*\(", head):
+    # comments may come before the library group, as in the files we write
+    if opening < 0 or not re.match(r"(\s*/\*.*?\*/)*\s*library\s*\(", head, re.DOTALL):
         raise LibertyError(f"{where} does not start with a library group")
     if first_cell is None:
         _closing_brace(head, opening, where)

@@ -2,10 +2,10 @@
 
 from __future__ import annotations
 
-import json
 from pathlib import Path
 
 from mextalk import kit as kit_module
+from mextalk.cells.stage import read_records
 from mextalk.liberty.reader import THRESHOLDS, UNITS, KitLiberty, unit_value
 
 PG_PINS = {
@@ -186,14 +186,7 @@ def write_library(corner_name: str, root: Path = Path(".")) -> tuple[Path, dict[
     corner = kit_module.corner(corner_name, root)
     kit = kit_module.Kit.from_environment()
     header = KitLiberty(kit.liberty(corner)).header
-    folder = root / "build/cells" / corner.name
-    records = {}
-    for name in kit_module.cells(root):
-        path = folder / f"{name}.json"
-        if not path.is_file():
-            raise FileNotFoundError(f"{path} is missing; run `mextalk cells --corner {corner.name}` first")
-        records[name] = json.loads(path.read_text())
-    kept, left_out = admitted(records)
+    kept, left_out = admitted(read_records(corner.name, root))
     out = root / "build/lib" / corner.name / f"mextalk_{corner.name}.lib"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(render(corner, header, kept, f"mextalk liberty --corner {corner.name}"))

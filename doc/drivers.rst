@@ -1,0 +1,105 @@
+The drivers stage
+=================
+
+The drivers stage turns the cells stage's tables into the thesis's linear driver
+(Section 3.1): a voltage source behind a resistance Rs, with a capacitance Cs at the
+driver's output node, where the line or the receiver's CL hangs. It fits one driver per
+cell, arc, side state and output edge and writes them, with their fit points, their
+errors and whether each is admitted, to ``build/drivers/CORNER.json``. The closed form
+and every bench read the drivers from there.
+
+The model
+---------
+
+The source is the thesis's non-ideal input (Section 3.1.2): it starts td after the
+input's threshold crossing and moves towards its final level as 1 - exp(-t/tc). Into a
+lumped load CL it gives the output one more pole, tau = Rs (Cs + CL), so the output is
+the difference of two exponentials and its delay and slew follow from two root searches.
+A rising and a falling output use the same normalised response; the thresholds of the
+kit's Liberty header are turned round for a fall, so a header with unequal rise and fall
+thresholds is read as it is written.
+
+Rs and Cs
+---------
+
+One RC alone can't carry both delay and slew, so Rs and Cs only set the load's share and
+the source takes the rest. We take Rs from the slope of slew against load at the fastest
+input slew, over the five largest loads, where the source is nearly a step and the slew
+grows as ln 4 Rs (Cs + CL). Cs is that line's intercept over its slope, and not below
+zero. The slope of delay against load would give an Rs about 1.4 times larger (the
+record keeps it as ``delay_slope_rs``), whose step response is already slower than the
+measured slews at large loads and would leave no tc to fit. The real edges also dip a
+little under the slew line at large loads, so Rs is lowered until the fastest slew the
+model can give, a step into Rs and Cs + CL, lies at least 1 % under every measured slew.
+
+td and tc
+---------
+
+At every grid point of the cells stage we solve for tc so that the model's slew into
+that load is the measured one (the slew grows with tc from the step's ln 4 tau), and then
+for td so that the delay is the measured one. td may be negative: with a slow input a
+fast cell's output crosses its threshold before the input does. Between grid points td
+and tc are read bilinearly in log slew and log load. A point outside the fit grid is an
+error, never an extrapolation.
+
+A lookup in the logs misses most where the kit's grid is wide in load, such as buf_8
+between 1.08 and 5 pF, where td grows in proportion to the load. So the stage refines
+the grid as the cells stage does for the Liberty: it simulates the middle, in the logs,
+of every interval along each grid line, and where the fitted driver misses ngspice there
+by more than half the bar of max(5 %, 2 ps), it adds that slew or load to the grid and
+simulates the new row or column, for at most three rounds and 30 points per axis. The
+added points are fit points like the others. We added this step after the first run of
+the unseen check below missed on buf_8 at 3 pF by 1.39 and 1.57 of the bound; that run
+was a local ``mextalk drivers --corner tt`` while the stage was written, and its record
+was not kept.
+
+Effective capacitance
+---------------------
+
+A line is not a lumped load, so the load at which td and tc are read is the line's
+effective capacitance: the lumped capacitance that draws the same charge from the driver
+up to its delay threshold as the real load does. We start from the load's total
+capacitance, read td and tc there, drive the real load (Cs stays with the driver and is
+not counted), take the charge on the load's capacitors when the driver's node crosses
+its threshold, divide it by the threshold and repeat. The estimate must settle within
+1 % in 10 iterations; otherwise the case is an error. The load is any RC network with
+its capacitors to ground. We solve it exactly by its modes: in C^-1/2 G C^-1/2 each mode
+is a single pole that the exponential source drives, so the waveform at any time is a
+sum of closed-form terms, and the crossing is the last one found on 2,000 samples,
+refined by Brent's method.
+
+Unseen points and the kit
+-------------------------
+
+``tests/cases/points/drivers.toml`` lists input slews of 0.04 and 0.2 ns and, for each
+cell, ten loads between its grid loads. The stage refuses the list if any slew or load
+lies on a fit grid, simulates those points on the cells stage's board, and compares each
+driver's delay and slew there. The figure is the worst error over max(5 % of ngspice,
+2 ps), the bar sign-off holds the Liberty's own tables to. The unseen results are kept
+apart from the fit points, so none can become one.
+
+The drivers bench also compares each driver's delay into a lumped load with the kit's
+own Liberty tables of the same corner, at the kit's index points and with the kit
+header's thresholds. Our grid holds the kit's points, so this measures our ngspice runs
+against the kit through the whole fit and lookup: a fault in either shows as a shift.
+
+Admission
+---------
+
+A driver is admitted when its fit stands at every grid point, no kit or unseen point is
+rejected, and its kit median and unseen figures meet the spec rows of
+``signoff/mextalk.toml``. A driver that misses is left out: it still runs in the bench,
+which prints it, but the gate counts admitted drivers only, and it stands on
+``signoff/pending`` as ``left-out:drivers:CELL/ARC/CORNER`` with its measured error. CI
+holds those rows to the built record in both directions.
+
+Checks of the stage
+-------------------
+
+``tests/test_drivers.py`` holds the response to a step and to a numerical convolution,
+the fit at every grid point, the lookup off the grid in both axes in the last interval
+of a table whose corners all differ, the effective capacitance of a pi load against the
+two-pole solution worked in the test, and a case that needs 11 iterations and fails at
+10. ``tests/test_playback.py`` plays a fitted driver back in ngspice (the source as an
+``exp`` source, Rs, Cs and a lumped load, ``decks/driver_playback.sp``) and holds it to
+its own fit point within 1 %.

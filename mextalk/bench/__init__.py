@@ -1,0 +1,45 @@
+"""Benches that signoff runs: each prints its figures as `name = number`."""
+
+from __future__ import annotations
+
+import importlib
+import os
+from pathlib import Path
+
+from mextalk import kit as kit_module
+
+BENCHES = {
+    "wires": "mextalk.bench.wires",
+    "drivers": "mextalk.bench.drivers",
+}
+
+
+class BenchError(RuntimeError):
+    """A bench that could not produce its figures; it exits non-zero, never with a partial list."""
+
+
+def folder(name: str, corner: str) -> Path:
+    """The bench's own run folder: signoff's when signoff runs it, else one under build/."""
+    given = os.environ.get("SIGNOFF_DIR")
+    path = Path(given) if given else Path("build/bench") / name / corner
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def corner_name(given: str | None) -> str:
+    """The corner named on the command line, else signoff's, else the first configured one."""
+    if given:
+        return given
+    if os.environ.get("SIGNOFF_CORNER"):
+        return os.environ["SIGNOFF_CORNER"]
+    known = kit_module.corners()
+    if not known:
+        raise BenchError("no corner is configured")
+    return next(iter(known))
+
+
+def run(name: str, corner: str) -> list[tuple[str, float]]:
+    if name not in BENCHES:
+        raise BenchError(f"no bench {name}; the benches are {', '.join(sorted(BENCHES))}")
+    module = importlib.import_module(BENCHES[name])
+    return module.run(corner, folder(name, corner))

@@ -1,0 +1,35 @@
+"""python -m mextalk.bench NAME [--corner CORNER]"""
+
+from __future__ import annotations
+
+import argparse
+import math
+import sys
+
+from mextalk.bench import BENCHES, BenchError, corner_name, run
+from mextalk.kit import KitError
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m mextalk.bench", description="run one bench and print its figures")
+    parser.add_argument("name", choices=sorted(BENCHES))
+    parser.add_argument("--corner")
+    arguments = parser.parse_args(argv)
+    try:
+        figures = run(arguments.name, corner_name(arguments.corner))
+    except (BenchError, KitError, FileNotFoundError) as error:
+        print(f"bench {arguments.name}: {error}", file=sys.stderr)
+        return 1
+
+    # A figure that is not a finite number voids the whole run.
+    bad = [name for name, value in figures if not math.isfinite(value)]
+    if not figures or bad:
+        print(f"bench {arguments.name}: no figure, or figures that are not finite: {', '.join(bad)}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,172 @@
+"""The wires stage: the per-um fit, the readers of Magic and OpenRCX output, and a real run."""
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from mextalk.bench import BenchError
+from mextalk.bench.wires import figures
+from mextalk.wires import Layout, WiresError, magic, openrcx
+from mextalk.wires.stage import KIT_FILES, extract, fit, hand_r_per_um, judge, past_bar, per_um
+from mextalk.wires.tech_lef import layer_rules
+from tests.conftest import CASES, ROOT
+
+FIXTURES = ROOT / "tests" / "fixtures"
+PAIR_100 = Layout("pair", 2, 100.0)
+
+
+# per-um fit
+
+def test_per_um_comes_from_the_difference_of_the_lengths():
+    # Magic's whole-ohm R of the pair: 804 ohm over 900 um, and 89 ohm at 100 um lies 0.37 % off
+    value, error = per_um("r", {100.0: 89.0, 1000.0: 893.0})
+    assert value == pytest.approx(804 / 900)
+    assert error == pytest.approx(100 * (1 - 0.89 / (804 / 900)))
+
+
+@pytest.mark.parametrize("bad", ["r", "c"])
+def test_linearity_just_past_two_percent_fails_and_just_inside_passes(bad):
+    # per-um 1 in both: X(100) = 102.1 is 2.1 % off, 101.9 is 1.9 % off
+    good = "c" if bad == "r" else "r"
+    record = fit("pair", "Magic", {100.0: {bad: 102.1, good: 101.9}, 1000.0: {bad: 1002.1, good: 1001.9}})
+    assert record[f"{bad}_per_um"] == pytest.approx(1.0)
+    assert record["linearity_err_pct"] == pytest.approx({bad: 2.1, good: 1.9})
+    assert past_bar("Magic pair", record["linearity_err_pct"], 2.0) == [f"Magic pair {bad}: X(L)/L lies 2.10 % from the per-um value, past 2 %"]
+
+
+def test_a_quantity_that_does_not_grow_with_length_fails():
+    with pytest.raises(WiresError, match="does not grow with length"):
+        per_um("c", {100.0: 5.0, 1000.0: 5.0})
+
+
+def layout(error, ratio, admitted=True):
+    return {
+        "linearity_err_pct": {"r": 0.1, "c": error},
+        "second_source": {"ratio_c": ratio, "ratio_cm": 1.1, "ratio_r": 1.0, "openrcx": {"linearity_err_pct": {"r": 0.0, "c": 0.0}}},
+        "admitted": admitted,
+        "reason": "" if admitted else "left out for the test",
+    }
+
+
+@pytest.mark.parametrize("worse", ["pair", "bus"])
+def test_the_bench_prints_the_worst_linearity_and_each_ratio_of_each_admitted_layout(worse):
+    record = {"pair": layout(1.5 if worse == "pair" else 0.5, 0.8), "bus": layout(1.5 if worse == "bus" else 0.5, 0.75)}
+    assert figures(record) == [
+        ("linearity_err_pct", 1.5),
+        ("second_ratio_c", 0.8), ("second_ratio_c", 0.75),
+        ("second_ratio_cm", 1.1), ("second_ratio_cm", 1.1),
+        ("second_ratio_r", 1.0), ("second_ratio_r", 1.0),
+    ]
+
+
+def test_a_left_out_layout_stays_out_of_the_figures_and_none_admitted_fails():
+    record = {"pair": layout(0.5, 0.8), "bus": layout(2.2, 0.3, admitted=False)}
+    assert figures(record) == [
+        ("linearity_err_pct", 0.5), ("second_ratio_c", 0.8), ("second_ratio_cm", 1.1), ("second_ratio_r", 1.0),
+    ]
+    record["pair"]["admitted"] = False
+    with pytest.raises(BenchError, match="no layout is admitted"):
+        figures(record)
+
+
+@pytest.mark.parametrize("order", [("inside", "past"), ("past", "inside")])
+def test_a_layout_just_past_a_bar_is_left_out_and_one_just_inside_is_not(order):
+    entries = {"inside": layout(1.99, 0.7), "past": layout(2.01, 0.69)}
+    found = {name: judge(name, entries[name], 2.0, {"c": (0.7, 1.43), "cm": (0.7, 1.43), "r": (0.7, 1.43)}) for name in order}
+    assert found["inside"] == []
+    assert found["past"] == ["Magic past c: X(L)/L lies 2.01 % from the per-um value, past 2 %", "past ratio_c 0.69 is under the limit of 0.7"]
+
+
+# Magic output
+
+def magic_folder(tmp_path: Path, replace: tuple[str, str, str | None] | None = None) -> Path:
+    """The fixture with one text replaced, or cut short after it when the replacement is None."""
+    for suffix in ("ext", "spice"):
+        text = (FIXTURES / f"magic_pair_100.{suffix}").read_text()
+        if replace and replace[0] == suffix:
+            assert replace[1] in text
+            if replace[2] is None:
+                text = text[:text.index(replace[1]) + len(replace[1])] + "\n"
+            else:
+                text = text.replace(replace[1], replace[2], 1)
+        (tmp_path / f"pair_100.{suffix}").write_text(text)
+    return tmp_path
+
+
+def test_magic_output_of_the_pair_reads_as_extracted(tmp_path):
+    parasitics = magic.read(PAIR_100, magic_folder(tmp_path))
+    assert parasitics.resistance == {"w0": 89.0, "w1": 89.0}
+    assert parasitics.ground["w1"] == pytest.approx(4.14926e-15)
+    assert parasitics.coupling == {"w0": {"w1": pytest.approx(11.3636e-15)}, "w1": {"w0": pytest.approx(11.3636e-15)}}
+
+
+def test_missing_magic_output_fails(tmp_path):
+    with pytest.raises(WiresError, match="Magic wrote no .*pair_100.ext"):
+        magic.read(PAIR_100, tmp_path)
+
+
+@pytest.mark.parametrize("replace, message", [
+    (("ext", 'node "w0" 89 4149.26', None), "a node line of 4 words, not 55"),
+    (("ext", '"w0" 89', '"w0" 8x9'), "'8x9' is not a number"),
+    (("ext", '"w0"', '"w_0_0#"'), "node 'w_0_0#' is none of the wires"),
+    (("spice", "11.3636f", "11.36.36f"), "cannot read the capacitance '11.36.36f'"),
+    (("spice", "C0 w1 w0 11.3636f", "R0 w1 w0 89"), "expected only capacitors"),
+])
+def test_garbled_magic_output_fails(tmp_path, replace, message):
+    with pytest.raises(WiresError, match=message):
+        magic.read(PAIR_100, magic_folder(tmp_path, replace))
+
+
+def test_a_missing_tool_fails(tmp_path, monkeypatch, kit):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(WiresError, match="magic is not on PATH"):
+        magic.extract(PAIR_100, tmp_path / "run", kit.root / KIT_FILES["magicrc"], ROOT / magic.SCRIPT)
+
+
+# OpenRCX output
+
+def test_spef_units_come_from_its_header_and_r_runs_pin_to_pin():
+    parasitics = openrcx.read_spef(CASES / "wires" / "chain.spef.txt", ["w0", "w1"])
+    assert parasitics.resistance == pytest.approx({"w0": 300.0, "w1": 1000.0})
+    assert parasitics.ground == pytest.approx({"w0": 4e-15, "w1": 4e-15})
+    assert parasitics.coupling == {"w0": {"w1": pytest.approx(6e-15)}, "w1": {"w0": pytest.approx(6e-15)}}
+
+
+def test_an_openrcx_run_that_writes_no_spef_fails(tmp_path, monkeypatch, kit):
+    fake = tmp_path / "bin" / "openroad"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\nexit 0\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:/usr/bin:/bin")
+    with pytest.raises(WiresError, match="OpenRCX wrote no SPEF .*pair_100.spef"):
+        openrcx.extract(PAIR_100, tmp_path / "run", kit.root / KIT_FILES["tech_lef"], kit.root / KIT_FILES["rcx_rules"], ROOT / openrcx.SCRIPT)
+
+
+# hand calculation
+
+def test_sheet_resistance_over_width_by_hand(kit):
+    # 0.125 ohm per square over 0.14 um is 0.892857 ohm/um
+    rules = layer_rules(kit.root / KIT_FILES["tech_lef"], "met2")
+    assert rules["rpersq"] == 0.125
+    assert rules["direction"] == "VERTICAL" and rules["width"] == 0.14
+    assert hand_r_per_um(rules) == pytest.approx(0.892857, rel=1e-5)
+
+
+# the real stage
+
+def test_the_stage_end_to_end(tmp_path):
+    for name in ("magic", "openroad"):
+        if shutil.which(name) is None:
+            pytest.fail(f"{name} is not on PATH; this test needs it")
+    record = extract(out=tmp_path, run_root=tmp_path)
+    assert (tmp_path / "met2.json").is_file()
+
+    # each layout is admitted exactly when every figure meets its spec row
+    for kind in ("pair", "bus"):
+        entry = record[kind]
+        linearity = {**entry["linearity_err_pct"], **{f"openrcx {q}": e for q, e in entry["second_source"]["openrcx"]["linearity_err_pct"].items()}}
+        misses = [f"linearity {quantity}" for quantity, error in linearity.items() if error > 2]
+        misses += [f"ratio_{ratio}" for ratio in ("r", "c", "cm") if not 0.7 <= entry["second_source"][f"ratio_{ratio}"] <= 1.43]
+        assert entry["admitted"] == (not misses), (kind, misses, entry["reason"])
+    assert record["pair"]["admitted"], record["pair"]["reason"]
