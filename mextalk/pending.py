@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import argparse
+import json
 import re
 import sys
 from dataclasses import dataclass
@@ -123,8 +124,37 @@ def _configured_parts(configuration: dict, source: Path, problems: list[str]) ->
     }
 
 
-def check(pending: Path, configuration_path: Path) -> tuple[list[Row], list[str]]:
-    """The rows of the pending list, and one line for each reason it fails."""
+# The built records that mark parts admitted or left out, by the bench that gates them
+BUILT = {
+    "drivers": ("build/drivers/*.json", lambda record: record["drivers"]),
+    "wires": ("build/wires/met2.json", lambda record: [record["pair"], record["bus"]]),
+}
+
+
+def left_out_parts(root: Path) -> tuple[dict[str, str], list[str]]:
+    """Each part a built record marks left out, as its left-out: key with the record's reason."""
+    found: dict[str, str] = {}
+    problems: list[str] = []
+    for bench, (pattern, parts) in BUILT.items():
+        paths = sorted(Path(root).glob(pattern))
+        if not paths:
+            problems.append(f"{root / pattern}: no built record to hold the left-out rows of {bench} to")
+        for path in paths:
+            try:
+                for part in parts(json.loads(path.read_text())):
+                    if not part["admitted"]:
+                        found[f"left-out:{bench}:{part['key']}"] = part["reason"]
+            except (OSError, ValueError, KeyError, TypeError) as error:
+                problems.append(f"{path}: can't read which parts are left out: {error!r}")
+    return found, problems
+
+
+def check(pending: Path, configuration_path: Path, built: bool = False) -> tuple[list[Row], list[str]]:
+    """The rows of the pending list, and one line for each reason it fails.
+
+    With `built`, every part that the built records leave out must have its left-out row, and
+    every left-out row of those benches must name a part that is still left out.
+    """
     pending = Path(pending)
     configuration_path = Path(configuration_path)
     rows, problems = read(pending)
@@ -155,6 +185,18 @@ def check(pending: Path, configuration_path: Path) -> tuple[list[Row], list[str]
         elif fields[0] != "left-out":
             if _covers_configuration(fields[0], name) and any(_matches(fields[1], accuracy) for accuracy in ACCURACY_CHECKS):
                 problems.append(_problem(pending, row.line, f"{row.key} stands on an accuracy check ({', '.join(ACCURACY_CHECKS)}), which can't be pending"))
+
+    # left-out rows against the built records
+    if built:
+        parts, built_problems = left_out_parts(root)
+        problems += built_problems
+        listed = {row.key: row for row in rows if row.key.startswith("left-out:")}
+        for key, reason in parts.items():
+            if key not in listed:
+                problems.append(f"{pending}: {key} is left out ({reason}) and has no row")
+        for key, row in listed.items():
+            if row.fields[1] in BUILT and key not in parts:
+                problems.append(_problem(pending, row.line, f"{key} names a part that the built records do not leave out"))
     return rows, problems
 
 
@@ -164,9 +206,10 @@ def main(argv: list[str] | None = None) -> int:
     checker = commands.add_parser("check", help="print the pending list and fail on rows that may not stand")
     checker.add_argument("pending", type=Path)
     checker.add_argument("configuration", type=Path)
+    checker.add_argument("--built", action="store_true", help="also hold the left-out rows to the built records")
     arguments = parser.parse_args(argv)
 
-    rows, problems = check(arguments.pending, arguments.configuration)
+    rows, problems = check(arguments.pending, arguments.configuration, arguments.built)
     width = max((len(row.key) for row in rows), default=0)
     for row in rows:
         print(f"{row.key:<{width}}  {row.reason}")

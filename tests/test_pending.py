@@ -1,5 +1,6 @@
 """The pending-list check."""
 
+import json
 import subprocess
 import sys
 from pathlib import Path
@@ -248,3 +249,57 @@ def test_command_counts_rows(tmp_path, capsys):
     path, configuration = project(tmp_path, "unbuilt:bench:glitch  not built yet\nunbuilt:corner:ff  not characterised yet\n")
     assert pending.main(["check", str(path), str(configuration)]) == 0
     assert capsys.readouterr().out.splitlines()[-1].endswith("the list holds 2 rows")
+
+
+# left-out rows against the built records
+
+def built(tmp_path: Path, drivers_left_out: bool, bus_left_out: bool = False) -> None:
+    (tmp_path / "build/drivers").mkdir(parents=True)
+    (tmp_path / "build/wires").mkdir(parents=True)
+    entries = [
+        {"key": "sky130_fd_sc_hd__inv_2/A-Y_rise/tt", "admitted": True, "reason": ""},
+        {"key": "sky130_fd_sc_hd__buf_8/A-X_fall/tt", "admitted": not drivers_left_out, "reason": "unseen_err_over_bound 1.57 is over the limit of 1"},
+    ]
+    (tmp_path / "build/drivers/tt.json").write_text(json.dumps({"drivers": entries}))
+    wires = {kind: {"key": f"met2/{kind}/nominal", "admitted": not (bus_left_out and kind == "bus"), "reason": "bus ratio_c 0.285"} for kind in ("pair", "bus")}
+    (tmp_path / "build/wires/met2.json").write_text(json.dumps(wires))
+
+
+DRIVER_ROW = "left-out:drivers:sky130_fd_sc_hd__buf_8/A-X_fall/tt  unseen points 1.57 of the bound\n"
+BUS_ROW = "left-out:wires:met2/bus/nominal  ratio of c 0.285 against 0.7\n"
+
+
+def built_problems(tmp_path: Path, rows: str) -> list[str]:
+    return pending.check(*project(tmp_path, rows), built=True)[1]
+
+
+def test_left_out_parts_with_their_rows_pass(tmp_path):
+    built(tmp_path, drivers_left_out=True, bus_left_out=True)
+    assert built_problems(tmp_path, DRIVER_ROW + BUS_ROW) == []
+
+
+def test_a_left_out_part_without_a_row_fails(tmp_path):
+    built(tmp_path, drivers_left_out=True, bus_left_out=True)
+    found = built_problems(tmp_path, BUS_ROW)
+    assert len(found) == 1 and "A-X_fall/tt is left out" in found[0] and "has no row" in found[0]
+
+
+def test_a_row_for_an_admitted_part_fails(tmp_path):
+    built(tmp_path, drivers_left_out=False)
+    found = built_problems(tmp_path, DRIVER_ROW)
+    assert len(found) == 1 and "do not leave out" in found[0]
+
+
+def test_a_left_out_row_of_another_bench_is_not_held_to_the_records(tmp_path):
+    built(tmp_path, drivers_left_out=False)
+    assert built_problems(tmp_path, "left-out:glitch:sky130_fd_sc_hd__inv_2/A_fall/tt  worst 31 mV against 25 mV\n") == []
+
+
+def test_missing_or_garbled_built_records_fail(tmp_path):
+    project(tmp_path, "")
+    found = pending.check(tmp_path / "signoff/pending", tmp_path / "signoff/mextalk.toml", built=True)[1]
+    assert len(found) == 2 and all("no built record" in line for line in found)
+    built(tmp_path, drivers_left_out=False)
+    (tmp_path / "build/drivers/tt.json").write_text('{"drivers": [{"key": "x"}]}')
+    found = pending.check(tmp_path / "signoff/pending", tmp_path / "signoff/mextalk.toml", built=True)[1]
+    assert len(found) == 1 and "can't read which parts are left out" in found[0]
