@@ -96,7 +96,7 @@ def test_fit_matches_every_grid_point_exactly():
     slews = [10e-12, 40e-12, 160e-12, 640e-12]
     loads = [1e-15, 3e-15, 9e-15, 27e-15, 81e-15, 243e-15]
     delays, transitions = synthetic_tables(2000.0, 2e-15, slews, loads)
-    driver = fit_driver("nokit_inv", "A", "Y", "", "rise", slews, loads, delays, transitions, STANDARD)
+    driver = fit_driver("sky130_fd_sc_hd__absent_1", "A", "Y", "", "rise", slews, loads, delays, transitions, STANDARD)
     for i, slew in enumerate(slews):
         for j, load in enumerate(loads):
             assert driver.delay_and_slew(slew, load, STANDARD) == pytest.approx((delays[i, j], transitions[i, j]), rel=1e-9)
@@ -120,7 +120,7 @@ TC = ((2e-12, 3e-12, 13e-12), (5e-12, 8e-12, 17e-12), (6e-12, 12e-12, 30e-12))
 
 
 def grid_driver():
-    return Driver("nokit_inv", "A", "Y", "", "fall", 1000.0, 1e-15, SLEWS, LOADS, TD, TC)
+    return Driver("sky130_fd_sc_hd__absent_1", "A", "Y", "", "fall", 1000.0, 1e-15, SLEWS, LOADS, TD, TC)
 
 
 def by_hand(table, slew, load):
@@ -164,7 +164,7 @@ def test_record_round_trip_and_a_garbled_record():
 
 def constant_driver(rs, cs, td, tc_small_load, tc_large_load):
     """A driver whose source does not depend on slew, over loads of 10 and 110 fF."""
-    return Driver("nokit_inv", "A", "Y", "", "rise", rs, cs, (1e-11, 1e-9), (10e-15, 110e-15), ((td, td), (td, td)), ((tc_small_load, tc_large_load),) * 2)
+    return Driver("sky130_fd_sc_hd__absent_1", "A", "Y", "", "rise", rs, cs, (1e-11, 1e-9), (10e-15, 110e-15), ((td, td), (td, td)), ((tc_small_load, tc_large_load),) * 2)
 
 
 def test_ceff_of_a_pi_load_against_the_hand_solution():

@@ -54,7 +54,7 @@ def test_the_bound_is_five_percent_or_two_picoseconds_whichever_is_more():
 
 
 def driver():
-    return Driver("nokit_inv", "A", "Y", "", "rise", 1000.0, 1e-15, (1e-11, 1e-9), (1e-15, 1e-13), ((5e-12, 9e-12), (20e-12, 30e-12)), ((2e-12, 8e-12), (30e-12, 60e-12)))
+    return Driver("sky130_fd_sc_hd__absent_1", "A", "Y", "", "rise", 1000.0, 1e-15, (1e-11, 1e-9), (1e-15, 1e-13), ((5e-12, 9e-12), (20e-12, 30e-12)), ((2e-12, 8e-12), (30e-12, 60e-12)))
 
 
 def point(slew, load, scale):
@@ -84,7 +84,7 @@ def test_probes_lie_in_the_middle_of_each_interval_in_the_logs():
 
 
 def test_a_missed_probe_adds_the_axis_it_lies_between():
-    plan = ArcPlan("nokit_inv", "A", "Y", "negative_unate", "combinational", [0.01, 0.04], [0.001, 0.1], [])
+    plan = ArcPlan("sky130_fd_sc_hd__absent_1", "A", "Y", "negative_unate", "combinational", [0.01, 0.04], [0.001, 0.1], [])
     assert refine.grow(plan, {0.02}, set()) and plan.index_1 == [0.01, 0.02, 0.04] and plan.index_2 == [0.001, 0.1]
     assert refine.grow(plan, set(), {0.01}) and plan.index_2 == [0.001, 0.01, 0.1]
     assert not refine.grow(plan, set(), set())
@@ -96,7 +96,7 @@ def measured_plan():
     """A made-up cell measured on a 3 by 5 grid and at every probe, with a smooth surface."""
     from types import SimpleNamespace
 
-    plan = ArcPlan("nokit_inv", "A", "Y", "negative_unate", "combinational", [0.01, 0.04, 0.16], [0.001, 0.002, 0.004, 0.008, 0.016], [SimpleNamespace(side={})])
+    plan = ArcPlan("sky130_fd_sc_hd__absent_1", "A", "Y", "negative_unate", "combinational", [0.01, 0.04, 0.16], [0.001, 0.002, 0.004, 0.008, 0.016], [SimpleNamespace(side={})])
 
     # straight in log slew, so that the lookup in the logs meets it between slews
     def tables(slew, load):
