@@ -19,7 +19,8 @@ class ReportError(RuntimeError):
 def _commit(root: Path) -> str:
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root, capture_output=True, text=True, check=True).stdout.strip()
+        # the reports this command rewrites are no input of the run
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!reports"], cwd=root, capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise ReportError(f"cannot name the commit of this run: {error}") from error
     return f"{head} with uncommitted changes" if dirty else head
@@ -60,7 +61,7 @@ def _signoff_report(root: Path, checks: tuple[str, ...]) -> dict:
 def _made_by(command: str, report: dict, root: Path, run: str) -> str:
     return (
         f"Written by `{command}` from `signoff run signoff/mextalk.toml` (signoff {report.get('version', '?')}, "
-        f"verdict {report.get('verdict', '?')}) in {run} on commit {_commit(root)}; regenerate it after a sign-off run, never edit it."
+        f"verdict {report.get('verdict', '?')}) of commit {_commit(root)}, made by {run}; regenerate it after a sign-off run, never edit it."
     )
 
 
