@@ -76,7 +76,9 @@ cell, ten loads between its grid loads. The stage refuses the list if any slew o
 lies on a fit grid, simulates those points on the cells stage's board, and compares each
 driver's delay and slew there. The figure is the worst error over max(5 % of ngspice,
 2 ps), the bar sign-off holds the Liberty's own tables to. The unseen results are kept
-apart from the fit points, so none can become one.
+apart from the fit points, so none can become one. The drivers bench evaluates each
+driver afresh at those points against the stage's ngspice figures; it runs no
+simulation of its own.
 
 The drivers bench also compares each driver's delay into a lumped load with the kit's
 own Liberty tables of the same corner, at the kit's index points and with the kit

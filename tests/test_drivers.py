@@ -100,8 +100,10 @@ def test_fit_matches_every_grid_point_exactly():
     for i, slew in enumerate(slews):
         for j, load in enumerate(loads):
             assert driver.delay_and_slew(slew, load, STANDARD) == pytest.approx((delays[i, j], transitions[i, j]), rel=1e-9)
-    # slope 1.45 rs over ln 4, lowered by at most the margin
+    # slope 1.45 rs over ln 4, lowered by at most the margin; Cs is the intercept at 10 ps,
+    # 2.5 + 5.8 + 3 ps, over the slope of 2900 ohm
     assert 1.45 * 2000.0 / math.log(4) / 1.02 < driver.rs <= 1.45 * 2000.0 / math.log(4)
+    assert driver.cs == pytest.approx(11.3e-12 / 2900.0, rel=1e-6)
 
 
 def test_rs_is_lowered_below_a_measured_slew_that_dips_under_the_line():

@@ -46,8 +46,8 @@ class Levels:
         return math.log((1.0 - self.first) / (1.0 - self.second))
 
 
-def phi(x):
-    """(1 - exp(-x)) / x, which is 1 at x = 0."""
+def mean_decay(x):
+    """The mean of exp(-u) for u from 0 to x, (1 - exp(-x)) / x, which is 1 at x = 0."""
     x = np.asarray(x, dtype=float)
     small = np.abs(x) < 1e-9
     safe = np.where(small, 1.0, x)
@@ -58,7 +58,7 @@ def exponential_difference(t, a: float, b: float):
     """(exp(-b t) - exp(-a t)) / (a - b), written so that it neither cancels nor overflows."""
     t = np.asarray(t, dtype=float)
     x = (a - b) * t
-    stable = np.exp(-b * t) * t * phi(np.clip(x, -1.0, 1.0))
+    stable = np.exp(-b * t) * t * mean_decay(np.clip(x, -1.0, 1.0))
     if a == b:
         return stable
     direct = (np.exp(-b * t) - np.exp(-a * t)) / (a - b)

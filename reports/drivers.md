@@ -1,0 +1,39 @@
+# Drivers and wires
+
+Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit 4bfe7a6 with uncommitted changes, made by `.ci/run` on a clean clone on 2 cores; regenerate it after a sign-off run, never edit it. The tables below are the built records `build/drivers/tt.json` and `build/wires/met2.json` of the same run.
+
+## Sign-off's verdict on our rows
+
+| row | figure | status |
+| --- | --- | --- |
+| wires_linearity | 0.373134 (at most 2) at tt | pass |
+| wires_ratio_c | 0.794034 (at least 0.7, at most 1.43) at tt | pass |
+| wires_ratio_cm | 1.0876 (at least 0.7, at most 1.43) at tt | pass |
+| wires_ratio_r | 1.00053 (at least 0.7, at most 1.43) at tt | pass |
+| drivers_kit_median | 13.7247 (at most 25) at tt | pass |
+| drivers_rejected | 0 (at most 0) at tt | pass |
+| drivers_unseen | 0.483404 (at most 1) at tt | pass |
+
+## Linear drivers
+
+One driver per cell, arc and output edge at tt. Rs comes from the slope of slew against load; the column beside it is the Rs that the slope of delay would give a plain RC, for comparison. Kit median is the median error of the driver's delay against the kit's own tables at the kit's index points; unseen is the worst error at points off the fit grid, over max(5 % of ngspice, 2 ps).
+
+| driver | Rs (ohm) | Cs (fF) | Rs from delay (ohm) | fit grid | kit median % | unseen / bound | status |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__inv_2/A-Y_rise/tt | 3745 | 1.15 | 5310 | 16 x 18 | 11.3 | 0.35 | admitted |
+| sky130_fd_sc_hd__inv_2/A-Y_fall/tt | 1498 | 1.13 | 2317 | 16 x 18 | 6.5 | 0.41 | admitted |
+| sky130_fd_sc_hd__buf_8/A-X_rise/tt | 936 | 5.55 | 1327 | 18 x 22 | 16.8 | 0.43 | admitted |
+| sky130_fd_sc_hd__buf_8/A-X_fall/tt | 377 | 11.30 | 579 | 18 x 22 | 12.5 | 0.48 | admitted |
+
+## Wires
+
+Per-um values of met2 at 0.14 um width and 0.14 um spacing from Magic, from the difference of the 100 um and 1000 um layouts, beside the second source. Linearity is the worst of the two lengths against the per-um value. The bus row is the inner wire of five.
+
+| layout | figure | Magic | second source | ratio | linearity % | status |
+| --- | --- | --- | --- | --- | --- | --- |
+| pair | r (ohm/um) | 0.8933 | 0.8929 (sheet resistance over width) | 1.001 | 0.37 | admitted |
+| pair | c (aF/um) | 41.39 | 52.12 (OpenRCX) | 0.794 | 0.26 | |
+| pair | cm (aF/um) | 113.64 | 104.49 (OpenRCX) | 1.088 | 0.00 | |
+| bus | r (ohm/um) | 0.8933 | 0.8929 (sheet resistance over width) | 1.001 | 0.37 | left out: Magic bus c: X(L)/L lies 2.20 % from the per-um value, past 2 %; bus ratio_c 0.285 is under the limit of 0.7 |
+| bus | c (aF/um) | 4.80 | 16.87 (OpenRCX) | 0.285 | 2.20 | |
+| bus | cm (aF/um) | 113.64 | 104.49 (OpenRCX) | 1.088 | 0.00 | |
