@@ -51,8 +51,11 @@ def plans_from_records(records: dict, kit_liberty: KitLiberty, kit) -> list[ArcP
     return plans
 
 
-def refine_grids(plans: list[ArcPlan], board: TimingBoard, workers: Workers, header) -> None:
-    """Fit, probe between the fit points, and add points where the lookup misses, for a few rounds."""
+def refine_grids(plans: list[ArcPlan], board: TimingBoard, workers: Workers, header) -> list[dict]:
+    """Fit, probe between the fit points, and add points where the lookup misses, for a few rounds.
+
+    Returns each plan's drivers as fitted on its final grid.
+    """
     for round_number in range(refine.ROUNDS + 1):
         fitted = [refine.fit_plan(plan, header) if not plan.failure else {} for plan in plans]
         wanted = [[key for key in refine.probes(plan.index_1, plan.index_2) if key not in plan.measured] if not plan.failure else [] for plan in plans]
@@ -67,7 +70,7 @@ def refine_grids(plans: list[ArcPlan], board: TimingBoard, workers: Workers, hea
             if round_number < refine.ROUNDS:
                 grown = refine.grow(plan, new_slews, new_loads) or grown
         if not grown:
-            return
+            return fitted
         wanted = [[(s, c) for s in plan.index_1 for c in plan.index_2 if (s, c) not in plan.measured] if not plan.failure else [] for plan in plans]
         file_results(plans, wanted, workers.run(timing_points(board, plans, wanted)))
 
@@ -173,14 +176,13 @@ def fit(corner_name: str, root: Path = Path(".")) -> dict:
     # fit points added where the lookup misses, then ngspice at the unseen points
     board = TimingBoard(kit, corner, header, [fixture for plan in plans for fixture in plan.fixtures])
     with Workers(board, jobs(), root / "build/run/drivers" / corner.name) as workers:
-        refine_grids(plans, board, workers, header)
+        fitted = refine_grids(plans, board, workers, header)
         for plan in plans:
             validation.refuse_fit_points(slews, loads[plan.cell], plan.index_1, plan.index_2, f"{validation.POINTS} for {plan.cell} {plan.related_pin}-{plan.output}")
         unseen = simulate_unseen(plans, board, workers, slews, loads)
 
     entries = []
-    for plan in plans:
-        drivers = refine.fit_plan(plan, header) if not plan.failure else {}
+    for plan, drivers in zip(plans, fitted):
         described = describe(plan, drivers, unseen, kit_liberty, header, corner.name)
         # a cell the cells stage could not finish keeps its drivers out, whatever their fit
         failures = records[plan.cell]["failures"]
