@@ -13,7 +13,7 @@ from mextalk.liberty.reader import LibertyError
 from mextalk.report import ReportError
 from mextalk.spice.deck import DeckError
 from mextalk.spice.session import SimulationError
-from mextalk.wires import WiresError
+from mextalk.wires import LAYOUTS, WiresError
 
 
 def _cells(arguments) -> int:
@@ -77,17 +77,17 @@ def _wires(arguments) -> int:
         ("c", "aF/um", 1e18, "c_per_um"),
         ("cm", "aF/um", 1e18, "cm_per_um"),
     ]
-    print(f"{'':4}{'':8}{'pair':>10}{'second':>10}{'ratio':>8}{'bus':>10}{'second':>10}{'ratio':>8}")
+    print(f"{'':12}" + "".join(f"{kind:>10}{'second':>10}{'ratio':>8}" for kind in LAYOUTS))
     for name, unit, scale, key in rows:
         line = f"{name:4}{unit:8}"
-        for kind in ("pair", "bus"):
+        for kind in LAYOUTS:
             second = record[kind]["second_source"]
             reference = second["hand_r_per_um"] if name == "r" else second["openrcx"][key]
             line += f"{record[kind][key] * scale:10.4g}{reference * scale:10.4g}{second[f'ratio_{name}']:8.3f}"
         print(line)
     print("second source: OpenRCX for c and cm, the tech LEF's sheet resistance over the width for r")
     print(f"worst linearity {record['linearity_err_pct']:.2f} %")
-    for kind in ("pair", "bus"):
+    for kind in LAYOUTS:
         print(f"{kind}: {'admitted' if record[kind]['admitted'] else 'left out: ' + record[kind]['reason']}")
     print(f"wires: wrote build/wires/met2.json, {time.monotonic() - started:.0f} s")
     return 0

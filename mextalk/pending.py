@@ -10,6 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from mextalk import kit
+from mextalk.wires import LAYOUTS
 
 UNBUILT_KINDS = ("cell", "corner", "bench", "spec", "fault", "view", "test", "receiver", "review")
 ACCURACY_CHECKS = ("spec", "arcs", "reference")
@@ -127,7 +128,7 @@ def _configured_parts(configuration: dict, source: Path, problems: list[str]) ->
 # The built records that mark parts admitted or left out, by the bench that gates them
 BUILT = {
     "drivers": ("build/drivers/*.json", lambda record: record["drivers"]),
-    "wires": ("build/wires/met2.json", lambda record: [record["pair"], record["bus"]]),
+    "wires": ("build/wires/met2.json", lambda record: [record[kind] for kind in LAYOUTS]),
 }
 
 

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from mextalk import kit as kit_module
 from mextalk import pending
+from mextalk.wires import LAYOUTS
 
 SIGNOFF_REPORT = Path("build/signoff/mextalk/report.json")
 
@@ -161,7 +162,7 @@ def _driver_rows(drivers: list[dict]) -> list[str]:
 
 def _wire_rows(record: dict) -> list[str]:
     rows = []
-    for kind in ("pair", "bus"):
+    for kind in LAYOUTS:
         entry = record[kind]
         second = entry["second_source"]
         status = "admitted" if entry["admitted"] else f"left out: {entry['reason']}"

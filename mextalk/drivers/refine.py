@@ -50,6 +50,7 @@ def misses(plan, drivers: dict, header) -> tuple[set[float], set[float]]:
     """The slews and loads to add: the midpoint coordinate of each probe the lookup misses."""
     seconds, farads = header.time_scale, header.capacitance_scale
     middle_slews = set(geometric_midpoints(plan.index_1))
+    levels = {edge: Levels.from_header(header, edge) for edge in EDGES}
     new_slews, new_loads = set(), set()
     for slew, load in probes(plan.index_1, plan.index_2):
         measured = plan.measured.get((slew, load))
@@ -58,8 +59,7 @@ def misses(plan, drivers: dict, header) -> tuple[set[float], set[float]]:
         for (k, edge), driver in drivers.items():
             if not isinstance(driver, Driver):
                 continue
-            levels = Levels.from_header(header, edge)
-            delay, transition = driver.delay_and_slew(slew * seconds, load * farads, levels)
+            delay, transition = driver.delay_and_slew(slew * seconds, load * farads, levels[edge])
             figure = max(
                 over_bound(delay, measured[k][f"cell_{edge}"] * seconds),
                 over_bound(transition, measured[k][f"{edge}_transition"] * seconds),

@@ -6,11 +6,10 @@ import json
 import statistics
 from pathlib import Path
 
+from mextalk import admission, logic
 from mextalk import kit as kit_module
-from mextalk import logic
 from mextalk.cells.board import TimingBoard
 from mextalk.cells.stage import ArcPlan, file_results, plan_cell, read_records, timing_points
-from mextalk import admission
 from mextalk.drivers import refine, validation
 from mextalk.drivers.compare import against_kit, kit_arc_for
 from mextalk.drivers.fit import delay_resistance
