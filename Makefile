@@ -7,7 +7,7 @@ BIN := $(VENV)/bin
 INSTALLED := $(VENV)/installed
 SHELL := /bin/bash
 
-.PHONY: all wires cells drivers liberty test signoff check report clean
+.PHONY: all wires cells drivers liberty test signoff speed check report clean
 
 all: wires drivers liberty
 
@@ -35,7 +35,10 @@ test: $(INSTALLED)
 signoff: all
 	time signoff run signoff/mextalk.toml
 
-check: test signoff
+speed: all
+	time $(BIN)/python -m mextalk bench-speed --corner $(CORNER)
+
+check: test signoff speed
 
 report: $(INSTALLED)
 	$(BIN)/python -m mextalk report --corner $(CORNER)

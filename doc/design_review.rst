@@ -5,8 +5,8 @@ This page is our own record of the findings raised against the plan, the mextalk
 architecture. The first table holds DR-1 to DR-10 from the design review of the plan;
 the second holds four cases, SR-1 to SR-4, from a second review. For each finding we give
 the failing case, the fix, the test or run that must cover it and where it stands. So
-far the cells stage, the Liberty, the wires stage and the linear drivers of inv_2 and
-buf_8 at tt are built. A fix that is not built yet stands on ``signoff/pending`` under its key until the
+far the cells stage, the Liberty, the wires stage, the linear drivers of inv_2 and buf_8
+at tt, and the closed form with its ladder bench are built. A fix that is not built yet stands on ``signoff/pending`` under its key until the
 part and the test that covers it land.
 
 Design review of the plan
@@ -47,7 +47,10 @@ Design review of the plan
        unconverged cases there instead of raising. The fault entry names the row it fails.
      - A pytest that applies each fault patch to a copy and finds a failing figure, not an
        exception; signoff's ``faults`` check.
-     - Not built yet (``unbuilt:review:DR-2``).
+     - Partly built: the drivers and ladder benches print ``rejected_cases``, and the two
+       ladder faults fail their rows in signoff's ``faults`` check and in
+       ``tests/test_faults.py``. The other benches and the other two fault patches are
+       not built yet (``unbuilt:review:DR-2``).
    * - DR-3
      - N aggressors were put into the two-line modes as N cm. For N = 4 that gives
        c + 8 cm where the thesis (Section 3.3) gives c + 5 cm, 55 % too much (30 % for
@@ -66,7 +69,10 @@ Design review of the plan
      - Every response is the DC solution before the edge plus the response to the change.
      - Underetch bench cases with a falling aggressor, and with a rising aggressor beside a
        victim held high.
-     - Not built yet (``unbuilt:review:DR-4``).
+     - Partly built: the closed form answers with the DC solution before the edge plus the
+       response to the change, and ``tests/test_xtalk.py`` holds a bridged level to a
+       divider worked by hand. The underetch bench is not built yet
+       (``unbuilt:review:DR-4``).
    * - DR-5
      - The check of the steady-state offset compared two different circuits: the hand
        divider used holding resistances and no line resistance, the closed form the
@@ -140,7 +146,10 @@ Design review of the plan
        ladder bench compares n = 20 with the 20-block deck and n going to infinity with a
        200-block deck; transistor-level references use 100-block lines.
      - ``ladder.peak_err_pct`` and ``ladder.fine_peak_err_pct`` with this case in the list.
-     - Not built yet (``unbuilt:review:DR-10``).
+     - Built: n is a parameter of the closed form, and the ladder bench holds n = 20 to
+       the 20-block deck and n going to infinity to the 200-block deck, with inv_2 rising
+       beside buf_8 held low at 1500 um in its list. The 100-block transistor-level lines
+       come with the glitch bench.
 
 Second review
 -------------

@@ -10,6 +10,7 @@ from pathlib import Path
 from mextalk.drivers.model import DriverError
 from mextalk.kit import KitError
 from mextalk.liberty.reader import LibertyError
+from mextalk.bench import BenchError
 from mextalk.report import ReportError
 from mextalk.spice.deck import DeckError
 from mextalk.spice.session import SimulationError
@@ -60,10 +61,23 @@ def _drivers(arguments) -> int:
 
 
 def _report(arguments) -> int:
-    from mextalk.report import write_coverage, write_drivers
+    from mextalk.report import write_coverage, write_drivers, write_ladder
 
     print(f"wrote {write_coverage(arguments.corner, run=arguments.run)}")
     print(f"wrote {write_drivers(arguments.corner, run=arguments.run)}")
+    print(f"wrote {write_ladder(arguments.corner, run=arguments.run)}")
+    return 0
+
+
+def _speed(arguments) -> int:
+    from mextalk.bench.speed import measure_speed
+
+    out = Path("build/bench/speed")
+    record = measure_speed(arguments.corner, out, arguments.repeats)
+    print(f"{'case':48} {'run':6} {'closed form (ms)':>17} {'ngspice (ms)':>13} {'ratio':>7}")
+    for row in record["runs"]:
+        print(f"{row['case']:48} {row['kind']:6} {1e3 * row['closed_form_s']:17.2f} {1e3 * row['ngspice_s']:13.2f} {row['ratio']:7.1f}")
+    print(f"median ratio {record['median_ratio']:.1f} over {len(record['runs'])} runs, each the median of {record['repeats']}; wrote {out / arguments.corner}.json")
     return 0
 
 
@@ -105,16 +119,20 @@ def main(argv: list[str] | None = None) -> int:
     drivers = commands.add_parser("drivers", help="fit the linear drivers of one corner to the cells stage")
     drivers.add_argument("--corner", required=True)
     drivers.set_defaults(handler=_drivers)
-    report = commands.add_parser("report", help="write reports/coverage.md and reports/drivers.md from the last sign-off run")
+    report = commands.add_parser("report", help="write the reports under reports/ from the last sign-off run")
     report.add_argument("--corner", required=True)
     report.add_argument("--run", default="a local `make check`", help="the run that made the sign-off report, as the reports should name it")
     report.set_defaults(handler=_report)
+    speed = commands.add_parser("bench-speed", help="time the closed form and ngspice on the ladder bench's 20-block cases")
+    speed.add_argument("--corner", default="tt")
+    speed.add_argument("--repeats", type=int, default=5, help="runs per case, of which the median is taken")
+    speed.set_defaults(handler=_speed)
     wires = commands.add_parser("wires", help="extract the met2 wires with Magic and OpenRCX")
     wires.set_defaults(handler=_wires)
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (KitError, DriverError, LibertyError, DeckError, SimulationError, ReportError, WiresError, FileNotFoundError) as error:
+    except (BenchError, KitError, DriverError, LibertyError, DeckError, SimulationError, ReportError, WiresError, FileNotFoundError) as error:
         print(f"mextalk {arguments.command}: {error}", file=sys.stderr)
         return 1
 

@@ -219,3 +219,76 @@ def write_drivers(corner_name: str, root: Path = Path("."), run: str = "a local 
     out.parent.mkdir(exist_ok=True)
     out.write_text("\n".join(lines))
     return out
+
+
+def _fault_rows(report: dict) -> list[str]:
+    items = report["checks"].get("faults", {}).get("items", [])
+    return [f"| {item['name']} | {item.get('text', '')} | {item['status']} |" for item in items]
+
+
+def _ladder_rows(runs: list[dict]) -> list[str]:
+    rows = []
+    for row in runs:
+        glitch = row["kind"] == "glitch"
+        scale, unit = (1e3, "mV") if glitch else (1e12, "ps")
+        values = " | ".join(f"{scale * row[key]:.3f}" for key in ("model", "ngspice"))
+        fine = " | ".join(f"{scale * row[key]:.3f}" for key in ("model_fine", "ngspice_fine"))
+        status = "" if row["admitted"] else "left out of the figures"
+        rows.append(f"| {row['case']} | {'peak' if glitch else 'crossing'} ({unit}) | {values} | {row['err_pct']:.3f} | {fine} | {row['fine_err_pct']:.3f} | {status} |")
+    return rows
+
+
+def write_ladder(corner_name: str, root: Path = Path("."), run: str = "a local `make check`") -> Path:
+    report = _signoff_report(root, ("spec",))
+    ladder = _read_built(root / "build/signoff/mextalk/spec/ladder" / corner_name / "ladder.json", "signoff run signoff/mextalk.toml")
+    speed = _read_built(root / "build/bench/speed" / f"{corner_name}.json", f"mextalk bench-speed --corner {corner_name}")
+    coarse, fine = ladder["blocks"]
+    rejected = [f"- {entry['case']}: {entry['reason']}" for entry in ladder["rejected"]] or ["None."]
+    lines = [
+        "# The closed form against the ladder",
+        "",
+        _made_by(f"mextalk report --corner {corner_name}", report, root, run)
+        + f" The case table is the ladder bench's record from that sign-off run; the speed table is `build/bench/speed/{corner_name}.json` of the same run.",
+        "",
+        "## Sign-off's verdict on our rows",
+        "",
+        "| row | figure | status |",
+        "| --- | --- | --- |",
+        *_spec_rows(report, ("ladder_",)),
+        "",
+        "Each fault is planted in a copy of the project, where it must fail the row it names.",
+        "",
+        "| fault | result | status |",
+        "| --- | --- | --- |",
+        *(_fault_rows(report) or ["| none listed | | |"]),
+        "",
+        "## Cases",
+        "",
+        f"The closed form with n = {coarse} against ngspice's {coarse}-block ladder, and with n going to infinity against its {fine}-block ladder, "
+        f"with the same linear drivers at an input slew of {ladder['slew'] * 1e9:g} ns and receivers of {ladder['receiver_capacitance'] * 1e15:.2f} fF. "
+        "A glitch run holds the victim and gives its largest excursion at the receiver; a delay run moves the victim against the aggressor "
+        "and gives its last 50 % crossing after the inputs' own crossing. Errors are in % of ngspice.",
+        "",
+        f"| case | figure | n = {coarse} | {coarse} blocks | error % | n infinite | {fine} blocks | error % | status |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+        *_ladder_rows(ladder["runs"]),
+        "",
+        "Rejected cases:",
+        "",
+        *rejected,
+        "",
+        "## Speed",
+        "",
+        f"Each time is the median of {speed['repeats']} runs on one machine, in one process. ngspice's time is alterparam, reset, the transient "
+        f"of the {speed['blocks']}-block deck (relative tolerance 1e-6) and the measure, with the deck sourced once beforehand; the closed form's "
+        f"is building the pair, its poles and residues, and the same figure. The median ratio is {speed['median_ratio']:.1f}.",
+        "",
+        "| case | run | closed form (ms) | ngspice (ms) | ratio |",
+        "| --- | --- | --- | --- | --- |",
+        *(f"| {row['case']} | {row['kind']} | {1e3 * row['closed_form_s']:.2f} | {1e3 * row['ngspice_s']:.2f} | {row['ratio']:.1f} |" for row in speed["runs"]),
+        "",
+    ]
+    out = root / "reports" / "ladder.md"
+    out.parent.mkdir(exist_ok=True)
+    out.write_text("\n".join(lines))
+    return out

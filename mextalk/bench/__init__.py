@@ -11,6 +11,7 @@ from mextalk import kit as kit_module
 BENCHES = {
     "wires": "mextalk.bench.wires",
     "drivers": "mextalk.bench.drivers",
+    "ladder": "mextalk.bench.ladder",
 }
 
 

@@ -28,6 +28,27 @@ def crossing(time: np.ndarray, wave: np.ndarray, level: float, start: float, sto
     return float(t[k] + (t[k + 1] - t[k]) * (0.0 - v[k]) / (v[k + 1] - v[k]))
 
 
+def excursion(time: np.ndarray, wave: np.ndarray, quiet: float) -> tuple[float, float]:
+    """The largest departure of the wave from `quiet`, signed, and its time.
+
+    The sampled extremum is refined by the parabola through it and its two neighbours, which
+    ngspice's own points place well inside a smooth peak.
+    """
+    if len(time) != len(wave) or len(time) < 3:
+        raise SimulationError(f"a waveform of {len(wave)} samples against {len(time)} times")
+    away = wave - quiet
+    k = int(np.argmax(np.abs(away)))
+    if k == 0 or k == len(time) - 1:
+        raise SimulationError(f"the largest departure from {quiet:.4g} V lies at the end of the run ({time[k]:.4g} s)")
+    t = time[k - 1 : k + 2]
+    v = away[k - 1 : k + 2]
+    a, b, c = np.polyfit(t - t[1], v, 2)
+    if a == 0.0 or a * v[1] > 0.0:
+        return float(v[1]), float(t[1])
+    top = float(np.clip(-b / (2.0 * a), t[0] - t[1], t[2] - t[1]))
+    return float(c + top * (b + a * top)), float(t[1] + top)
+
+
 def settled(time: np.ndarray, wave: np.ndarray, at: float, target: float, tolerance: float) -> None:
     """The wave must sit within tolerance of target at the given time."""
     value = float(np.interp(at, time, wave))

@@ -176,3 +176,17 @@ def extract(out: Path = Path("build/wires"), run_root: Path = Path("build/run/wi
     out.mkdir(parents=True, exist_ok=True)
     (out / "met2.json").write_text(json.dumps(record, indent=1) + "\n")
     return record
+
+
+def read(root: Path = Path(".")) -> dict:
+    path = root / "build/wires/met2.json"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing; run `mextalk wires` first")
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise WiresError(f"{path} can't be read: {error}") from error
+    missing = [kind for kind in LAYOUTS if kind not in record]
+    if missing:
+        raise WiresError(f"{path} has no {', '.join(missing)} entry")
+    return record

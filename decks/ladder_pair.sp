@@ -1,0 +1,20 @@
+* mextalk ladder: an aggressor and a victim line of right-L blocks between linear drivers and receiver loads
+.param r_per_um=${r_per_um} c_per_um=${c_per_um} cm_per_um=${cm_per_um} length=${length}
+.param rs_aggressor=${rs} cs_aggressor=${cs} cl_aggressor=${cl}
+.param rs_victim=${rs} cs_victim=${cs} cl_victim=${cl}
+
+* Each source holds `before` until `start`, then moves to `after` with the time constant tc,
+* as the thesis's exponential input does; `end` puts its return past the end of the run.
+.param before_aggressor=0 after_aggressor=0 start_aggressor=${start} tc_aggressor=${tc}
+.param before_victim=0 after_victim=0 start_victim=${start} tc_victim=${tc}
+.param end=${end}
+
+* Where the victim's crossing is measured; no element reads these two.
+.param threshold_victim=0 rising_victim=1
+
+.option reltol=1e-6 trtol=1
+
+${ladders}
+
+.tran ${step} ${end} 0 ${step}
+.end

@@ -1,0 +1,158 @@
+"""Responses as sums of residue times exp(p t), and the peak and crossing found on them."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.optimize import brentq
+
+from mextalk.xtalk import UnstableModel
+
+SAMPLES = 2000
+SPAN = 10.0
+ITERATIONS = 60
+
+# Two poles closer than this share of their size are taken as one repeated pole, whose
+# residues the simple-pole formula can't give.
+REPEATED = 1e-9
+
+
+@dataclass(frozen=True)
+class Change:
+    """The response to one input's change, which starts at `start`: the sum of k exp(p (t - start))."""
+
+    start: float
+    poles: np.ndarray
+    residues: np.ndarray
+
+
+@dataclass(frozen=True)
+class Waveform:
+    """A node's voltage: its level before any input moves, plus the responses to each change."""
+
+    level: float
+    changes: tuple[Change, ...] = field(default_factory=tuple)
+
+    def _sum(self, time, power: int) -> np.ndarray:
+        t = np.atleast_1d(np.asarray(time, dtype=float))
+        total = np.zeros(t.shape)
+        for change in self.changes:
+            since = t - change.start
+            after = since >= 0.0
+            exponent = np.outer(np.where(after, since, 0.0), change.poles)
+            terms = (change.residues * change.poles**power) * np.exp(exponent)
+            total += np.where(after, terms.sum(axis=1).real, 0.0)
+        return total
+
+    def value(self, time) -> np.ndarray:
+        return self.level + self._sum(time, 0)
+
+    def slope(self, time) -> np.ndarray:
+        return self._sum(time, 1)
+
+    @property
+    def final(self) -> float:
+        """The level once every change has settled: the residues at the origin."""
+        settled = 0.0
+        for change in self.changes:
+            origin = np.abs(change.poles) == 0.0
+            settled += float(change.residues[origin].sum().real)
+        return self.level + settled
+
+    def span(self) -> tuple[float, float]:
+        """From the first change to ten times the slowest time constant after the last one."""
+        if not self.changes:
+            raise UnstableModel("a waveform with no change has no peak and no crossing")
+        rates = [abs(p.real) for change in self.changes for p in change.poles if p != 0]
+        if not rates or min(rates) <= 0.0:
+            raise UnstableModel("a waveform with no decaying pole has no span")
+        first = min(change.start for change in self.changes)
+        last = max(change.start for change in self.changes)
+        return first, last + SPAN / min(rates)
+
+    def samples(self) -> tuple[np.ndarray, np.ndarray]:
+        first, end = self.span()
+        times = np.linspace(first, end, SAMPLES + 1)
+        return times, self.value(times)
+
+
+def residues(numerator: np.ndarray, denominator: np.ndarray, time_constant: float, scale: float) -> tuple[np.ndarray, np.ndarray]:
+    """Poles and residues of N(s) / (D(s) s (1 + s tc)): a unit change through the exponential source.
+
+    The series are in powers of s, lowest first, and s is scaled by `scale` seconds before the
+    roots are taken, so that the coefficients of a degree-8 denominator stay near 1.
+    """
+    powers = scale ** -np.arange(len(denominator))
+    d = denominator * powers
+    n = numerator * powers[: len(numerator)]
+    while len(d) > 1 and d[-1] == 0.0:
+        d = d[:-1]
+    if len(d) < 2:
+        raise UnstableModel("the denominator has no pole")
+    if d[0] == 0.0:
+        raise UnstableModel("the denominator has a pole at the origin")
+    line_poles = np.roots(d[::-1])
+    unstable = line_poles[line_poles.real >= 0.0]
+    if len(unstable):
+        worst = unstable[np.argmax(unstable.real)] / scale
+        raise UnstableModel(f"{len(unstable)} of the {len(line_poles)} poles lie at or right of the imaginary axis (the worst at {worst.real:.4g} {worst.imag:+.4g}j /s)")
+
+    derivative = np.polynomial.polynomial.polyder(d)
+    tc = time_constant / scale
+    poles = list(line_poles) + [0.0]
+    # d/ds of D(s) s (1 + s tc) at a root of D, then at the origin
+    slopes = [np.polynomial.polynomial.polyval(p, derivative) * p * (1.0 + tc * p) for p in line_poles]
+    slopes.append(d[0])
+    if tc > 0.0:
+        pole = -1.0 / tc
+        poles.append(pole)
+        slopes.append(-np.polynomial.polynomial.polyval(pole, d))
+    poles = np.array(poles, dtype=complex)
+    sizes = np.abs(poles)
+    gaps = np.abs(poles[:, None] - poles[None, :])
+    np.fill_diagonal(gaps, np.inf)
+    if np.any(gaps <= REPEATED * np.maximum(sizes[:, None], sizes[None, :])):
+        raise UnstableModel("two poles coincide, and the residues of a repeated pole are not built")
+    values = np.polynomial.polynomial.polyval(poles, n) / np.array(slopes, dtype=complex)
+    return poles / scale, values
+
+
+def peak(waveform: Waveform, iterations: int = ITERATIONS) -> tuple[float, float]:
+    """The largest excursion from the level before the edge, signed, and its time."""
+    times, values = waveform.samples()
+    excursion = values - waveform.level
+    index = int(np.argmax(np.abs(excursion)))
+    if index == 0 or index == len(times) - 1:
+        raise UnstableModel(f"the largest excursion lies at the end of the span ({times[index]:.4g} s), not inside it")
+    low, high = times[index - 1], times[index + 1]
+    slope_low, slope_high = waveform.slope(low)[0], waveform.slope(high)[0]
+    if slope_low * slope_high > 0.0:
+        raise UnstableModel(f"no turn of the slope brackets the peak near {times[index]:.4g} s")
+    when = _root(lambda t: waveform.slope(t)[0], low, high, iterations, "peak")
+    return float(waveform.value(when)[0] - waveform.level), when
+
+
+def crossing(waveform: Waveform, level: float, rising: bool, iterations: int = ITERATIONS) -> float:
+    """The last time the waveform crosses `level` in the given sense."""
+    times, values = waveform.samples()
+    offset = values - level
+    if rising:
+        found = np.nonzero((offset[:-1] < 0.0) & (offset[1:] >= 0.0))[0]
+    else:
+        found = np.nonzero((offset[:-1] > 0.0) & (offset[1:] <= 0.0))[0]
+    if len(found) == 0:
+        sense = "rising" if rising else "falling"
+        raise UnstableModel(f"no {sense} crossing of {level:.4g} V between {times[0]:.4g} s and {times[-1]:.4g} s")
+    k = int(found[-1])
+    return _root(lambda t: waveform.value(t)[0] - level, times[k], times[k + 1], iterations, "crossing")
+
+
+def _root(function, low: float, high: float, iterations: int, what: str) -> float:
+    try:
+        found, report = brentq(function, low, high, xtol=1e-9 * (high - low), rtol=4 * np.finfo(float).eps, maxiter=iterations, full_output=True, disp=False)
+    except ValueError as error:
+        raise UnstableModel(f"the {what} search has no bracket: {error}") from error
+    if not report.converged:
+        raise UnstableModel(f"the {what} search did not settle within {iterations} iterations ({report.flag})")
+    return float(found)

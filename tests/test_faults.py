@@ -1,0 +1,109 @@
+"""Each fault patch, applied to a copy, turns its own figure from pass to fail without a crash."""
+
+import json
+import os
+import shutil
+import subprocess
+import sys
+import tomllib
+
+import pytest
+
+from mextalk.drivers.model import Driver
+from tests.conftest import ROOT
+
+INV = "sky130_fd_sc_hd__inv_2"
+BUF = "sky130_fd_sc_hd__buf_8"
+
+# Made-up drivers in the range of the fitted ones: a flat td and tc over a wide grid, so
+# that every effective capacitance of these cases lies inside it.
+DRIVERS = {(INV, "rise"): (3700.0, 1.2e-15), (INV, "fall"): (1500.0, 1.1e-15), (BUF, "rise"): (940.0, 5.6e-15), (BUF, "fall"): (380.0, 11.3e-15)}
+
+CASES = """receiver = "sky130_fd_sc_hd__inv_2"
+slew_ns = 0.1
+cases = [
+    {aggressor = "sky130_fd_sc_hd__inv_2", victim = "sky130_fd_sc_hd__buf_8", aggressor_edge = "rise", victim_holds = "low", length_um = 1500},
+    {aggressor = "sky130_fd_sc_hd__buf_8", victim = "sky130_fd_sc_hd__inv_2", aggressor_edge = "fall", victim_holds = "low", length_um = 150},
+]
+"""
+
+
+def records(copy):
+    entries = []
+    for (cell, edge), (rs, cs) in DRIVERS.items():
+        pin = "X" if cell == BUF else "Y"
+        flat = ((20e-12, 20e-12), (20e-12, 20e-12))
+        slow = ((30e-12, 30e-12), (30e-12, 30e-12))
+        driver = Driver(cell, "A", pin, "", edge, rs, cs, (1e-11, 2e-9), (1e-16, 1e-11), flat, slow)
+        entries.append(driver.to_record() | {"key": f"{cell}/A-{pin}_{edge}/tt", "admitted": True, "reason": ""})
+    (copy / "build/drivers").mkdir(parents=True)
+    (copy / "build/drivers/tt.json").write_text(json.dumps({"corner": {"name": "tt"}, "drivers": entries}))
+    pair = {"r_per_um": 0.8933, "c_per_um": 41.39e-18, "cm_per_um": 113.64e-18, "admitted": True, "reason": ""}
+    (copy / "build/wires").mkdir(parents=True)
+    (copy / "build/wires/met2.json").write_text(json.dumps({"pair": pair, "bus": pair | {"admitted": False}}))
+    (copy / "build/cells/tt").mkdir(parents=True)
+    for cell in (INV, BUF):
+        record = {"inputs": {"A": {"rise_capacitance": 0.0041, "fall_capacitance": 0.0041}}, "failures": []}
+        (copy / f"build/cells/tt/{cell}.json").write_text(json.dumps(record))
+
+
+@pytest.fixture(scope="module")
+def project(tmp_path_factory):
+    """A copy of the sources with records and a short case list of its own."""
+    copy = tmp_path_factory.mktemp("project")
+    for folder in ("mextalk", "decks", "signoff", "tests"):
+        shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    (copy / "tests/cases/points/ladder.toml").write_text(CASES)
+    records(copy)
+    return copy
+
+
+def figures(folder):
+    environment = dict(os.environ, MEXTALK_JOBS="1", SIGNOFF_DIR=str(folder / "bench"))
+    done = subprocess.run([sys.executable, "-m", "mextalk.bench", "ladder", "--corner", "tt"], cwd=folder, capture_output=True, text=True, env=environment, timeout=300)
+    assert done.returncode == 0, done.stderr
+    printed = {}
+    for line in done.stdout.splitlines():
+        if not line.startswith("#"):
+            name, value = line.split(" = ")
+            printed[name] = float(value)
+    return printed
+
+
+def limits():
+    configuration = tomllib.loads((ROOT / "signoff/mextalk.toml").read_text())
+    return {row["figure"].split(".", 1)[1]: row["max"] for row in configuration["spec"] if row["figure"].startswith("ladder.")}
+
+
+def faults():
+    configuration = tomllib.loads((ROOT / "signoff/mextalk.toml").read_text())
+    return [entry for entry in configuration["fault"] if entry["patch"].startswith("tests/faults/") and entry["fails"].startswith("spec:ladder_")]
+
+
+def test_every_ladder_figure_passes_on_the_clean_copy(project):
+    printed = figures(project)
+    bars = limits()
+    assert set(printed) == set(bars)
+    for name, bar in bars.items():
+        assert printed[name] <= bar, name
+
+
+@pytest.mark.parametrize("fault", faults(), ids=lambda entry: entry["name"])
+def test_each_patch_fails_its_own_row_with_a_figure(fault, project, tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(project, copy)
+    patch = (ROOT / fault["patch"]).read_text()
+    assert patch.lower().startswith("deliberate test bug")
+    subprocess.run(["patch", "-p1", "--quiet"], cwd=copy, input=patch, text=True, check=True)
+
+    row = fault["fails"].split(":", 1)[1]
+    configuration = tomllib.loads((ROOT / "signoff/mextalk.toml").read_text())
+    (spec,) = [entry for entry in configuration["spec"] if entry["name"] == row]
+    figure = spec["figure"].split(".", 1)[1]
+    printed = figures(copy)
+    assert figure in printed
+    assert printed[figure] > spec["max"]
+
+
+def test_both_ladder_faults_are_listed():
+    assert sorted(entry["name"] for entry in faults()) == ["differential_sign", "swapped_driver_resistance"]

@@ -1,0 +1,274 @@
+"""The coupled-line closed form against hand-built circuits and hand formulas."""
+
+import math
+
+import numpy as np
+import pytest
+from numpy.polynomial import polynomial
+
+from mextalk.xtalk import UnstableModel, waveform
+from mextalk.xtalk.line import Wire, mode, modes
+from mextalk.xtalk.pair import End, Pair, Source
+from mextalk.xtalk.series import ORDER, linear
+from mextalk.xtalk.waveform import Change, Waveform, crossing, peak, residues
+
+VDD = 1.8
+WIRE = Wire(0.8933, 41.39e-18, 113.64e-18)
+STRONG = End(377.0, 11.3e-15, 4.1e-15)
+WEAK = End(3745.0, 1.15e-15, 4.1e-15)
+EDGE = Source(0.0, VDD, td=20e-12, tc=30e-12)
+
+# every term of the wire is used, so none of them can go missing unseen
+FULL = Wire(0.8933, 41.39e-18, 113.64e-18, l=0.41e-12, g=3.1e-9, gm=7.3e-8)
+POINTS = (1e9j, 3e10 + 2e10j, 2e10 - 1.1e11j, 4e11j)
+# a receiver unlike the aggressor's, so that swapped loads show
+LIGHT = End(3745.0, 1.15e-15, 2.6e-15)
+
+
+def block_abcd(wire, step, s):
+    """One right-L block of the pair at s: (Va, Vp, Ia, Ip) at the near end from the far end."""
+    z = (wire.r + s * wire.l) * step
+    y = (wire.g + s * wire.c) * step
+    ym = (wire.gm + s * wire.cm) * step
+    identity = np.eye(2)
+    shunt = np.array([[y + ym, -ym], [-ym, y + ym]])
+    return np.block([[identity + z * shunt, z * identity], [shunt, identity]])
+
+
+def nodal_transfer(wire, length, ends, s):
+    """V(far node) over V(source) for the one-block pair, from its 4-node admittance matrix."""
+    z = (wire.r + s * wire.l) * length
+    y = (wire.g + s * wire.c) * length
+    ym = (wire.gm + s * wire.cm) * length
+    # nodes: near aggressor, near victim, far aggressor, far victim
+    matrix = np.zeros((4, 4), dtype=complex)
+    for line, end in enumerate(ends):
+        near, far = line, line + 2
+        matrix[near, near] += 1 / end.rs + s * end.cs + 1 / z
+        matrix[near, far] -= 1 / z
+        matrix[far, near] -= 1 / z
+        matrix[far, far] += 1 / z + y + ym + s * end.cl
+    matrix[2, 3] -= ym
+    matrix[3, 2] -= ym
+    transfer = np.zeros((2, 2), dtype=complex)
+    for source, end in enumerate(ends):
+        injected = np.zeros(4, dtype=complex)
+        injected[source] = 1 / end.rs
+        transfer[:, source] = np.linalg.solve(matrix, injected)[2:]
+    return transfer
+
+
+def at(coefficients, s):
+    return polynomial.polyval(s, coefficients)
+
+
+def test_one_block_modes_are_the_hand_multiplied_abcd():
+    length = 237.0
+    combination, differential = modes(FULL, length, 1)
+    # to (V+, V-, I+, I-) and back
+    sum_and_difference = np.array([[1.0, 1.0], [1.0, -1.0]])
+    to_modes = np.kron(np.eye(2), sum_and_difference)
+    for s in POINTS:
+        found = to_modes @ block_abcd(FULL, length, s) @ np.linalg.inv(to_modes)
+        assert found[np.ix_([0, 2], [0, 2])] == pytest.approx(combination.at(s), rel=1e-12)
+        assert found[np.ix_([1, 3], [1, 3])] == pytest.approx(differential.at(s), rel=1e-12)
+        assert np.abs(found[np.ix_([0, 2], [1, 3])]).max() < 1e-12 * np.abs(found).max()
+
+
+def test_one_block_pair_is_the_nodal_solve_of_its_circuit():
+    length = 237.0
+    pair = Pair(FULL, length, STRONG, LIGHT, blocks=1)
+    for s in POINTS:
+        expected = nodal_transfer(FULL, length, (STRONG, LIGHT), s)
+        for node in range(2):
+            for source in range(2):
+                found = at(pair.numerator(node, source), s) / at(pair.determinant, s)
+                assert found == pytest.approx(expected[node, source], rel=1e-12)
+
+
+def matrix_product(left, right):
+    return [[polynomial.polyadd(polynomial.polymul(left[i][0], right[0][j]), polynomial.polymul(left[i][1], right[1][j])) for j in range(2)] for i in range(2)]
+
+
+def test_twenty_blocks_in_chebyshev_form_are_twenty_products():
+    impedance = linear(0.8933, 0.37e-12)
+    shunt = linear(2.9e-8, 268.67e-18)
+    length, blocks = 613.7, 20
+    a = impedance * length / blocks
+    b = shunt * length / blocks
+    block = [[polynomial.polyadd([1.0], polynomial.polymul(a, b)), a], [b, [1.0]]]
+
+    chain = [[[1.0], [0.0]], [[0.0], [1.0]]]
+    for _ in range(blocks):
+        chain = matrix_product(chain, block)
+
+    found = mode(impedance, shunt, length, blocks)
+    for name, entry in zip(("a1", "a2", "a3", "a4"), (chain[0][0], chain[0][1], chain[1][0], chain[1][1])):
+        expected = np.zeros(ORDER + 1)
+        kept = np.trim_zeros(entry, "b")[: ORDER + 1]
+        expected[: len(kept)] = kept
+        np.testing.assert_allclose(getattr(found, name), expected, rtol=1e-10, atol=0, err_msg=name)
+
+
+def test_two_thousand_blocks_approach_the_distributed_line():
+    length, blocks = 1500.0, 2000
+    powers = np.arange(1, ORDER + 1)
+    for distributed, lumped in zip(modes(WIRE, length, None), modes(WIRE, length, blocks)):
+        # The right-L ladder's first-order error: the s^k terms of A1 and A4 are off by
+        # +k/n and -k/n, those of A2 and A3 only at second order.
+        assert lumped.a1[1:] / distributed.a1[1:] - 1 == pytest.approx(powers / blocks, abs=1e-5)
+        assert lumped.a4[1:] / distributed.a4[1:] - 1 == pytest.approx(-powers / blocks, abs=1e-5)
+        assert lumped.a2 == pytest.approx(distributed.a2, rel=1e-5)
+        assert lumped.a3 == pytest.approx(distributed.a3, rel=1e-5)
+
+    glitches = []
+    for count in (None, blocks):
+        pair = Pair(WIRE, length, STRONG, WEAK, blocks=count)
+        glitches.append(peak(pair.response("victim", EDGE, Source.held(0.0))))
+    (distributed_peak, distributed_time), (lumped_peak, lumped_time) = glitches
+    assert distributed_peak > 0.1 * VDD
+    assert lumped_peak == pytest.approx(distributed_peak, rel=5e-4)
+    assert lumped_time == pytest.approx(distributed_time, rel=5e-4)
+
+
+def test_uncoupled_victim_stays_exactly_at_its_level():
+    wire = Wire(0.8933, 41.39e-18, 0.0)
+    pair = Pair(wire, 800.0, STRONG, WEAK)
+    times, aggressor = pair.response("aggressor", EDGE, Source.held(VDD)).samples()
+    assert aggressor[-1] == pytest.approx(VDD, rel=1e-6)
+
+    victim = pair.response("victim", EDGE, Source.held(VDD))
+    assert victim.level == VDD
+    assert np.all(victim.value(times) == VDD)
+    assert pair.dc(1, (VDD, 0.0)) == 0.0
+
+
+def test_bridged_lines_hold_a_divider_before_the_edge():
+    gm, length = 2.2e-6, 800.0
+    wire = Wire(0.8933, 41.39e-18, 113.64e-18, gm=gm)
+    rs_aggressor, rs_victim = STRONG.rs, WEAK.rs
+
+    # At DC the caps are open and g = 0, so the combination mode carries no current and
+    # V+ is the same all along; the differential mode is an open-ended line of series r
+    # and shunt 2 gm. A loop current i leaves the aggressor's source and returns through
+    # the victim's, so I- = 2 i.
+    gamma = math.sqrt(wire.r * 2 * gm)
+    differential_input = math.sqrt(wire.r / (2 * gm)) / math.tanh(gamma * length)
+    loop = VDD / (rs_aggressor + rs_victim + 2 * differential_input)
+    near_difference = 2 * loop * differential_input
+    far_difference = near_difference / math.cosh(gamma * length)
+    common = VDD - (rs_aggressor - rs_victim) * loop
+    aggressor_level = (common + far_difference) / 2
+    victim_level = (common - far_difference) / 2
+
+    pair = Pair(wire, length, STRONG, WEAK)
+    assert 0.1 < victim_level < aggressor_level < VDD - 0.1
+    assert pair.dc(0, (VDD, 0.0)) == pytest.approx(aggressor_level, rel=1e-9)
+    assert pair.dc(1, (VDD, 0.0)) == pytest.approx(victim_level, rel=1e-9)
+
+    falling = Source(VDD, 0.0, td=20e-12, tc=30e-12)
+    victim = pair.response("victim", falling, Source.held(0.0))
+    assert victim.level == pytest.approx(victim_level, rel=1e-9)
+    assert victim.final == pytest.approx(0.0, abs=1e-9)
+    assert victim.value(10e-12)[0] == pytest.approx(victim_level, rel=1e-9)
+
+
+TAU = 20e-12
+
+
+def bump(start, height):
+    """height times 4 (u - u^2), u = exp(-(t - start) / TAU): the top, at u = 1/2, is `height`."""
+    return Change(start, np.array([-1 / TAU, -2 / TAU], dtype=complex), np.array([4 * height, -4 * height], dtype=complex))
+
+
+def bump_crossing(start, height, level, rising):
+    # u^2 - u + level / (4 height) = 0, the larger u first
+    root = math.sqrt(1 - level / height)
+    u = (1 + root) / 2 if rising else (1 - root) / 2
+    return start - TAU * math.log(u)
+
+
+TOP = TAU * math.log(2)
+SECOND = 400e-12
+
+
+@pytest.mark.parametrize("heights", [(1.0, 0.7), (0.7, 1.0)])
+def test_peak_takes_the_larger_of_two_bumps_in_either_order(heights):
+    signal = Waveform(0.2, (bump(0.0, heights[0]), bump(SECOND, heights[1])))
+    found, when = peak(signal)
+    assert found == pytest.approx(1.0, rel=1e-6)
+    larger_start = 0.0 if heights[0] > heights[1] else SECOND
+    assert when == pytest.approx(larger_start + TOP, abs=1e-15)
+
+
+@pytest.mark.parametrize("heights", [(0.6, -0.9), (-0.9, 0.6)])
+def test_peak_takes_a_larger_negative_lobe(heights):
+    signal = Waveform(VDD, (bump(0.0, heights[0]), bump(SECOND, heights[1])))
+    found, when = peak(signal)
+    assert found == pytest.approx(-0.9, rel=1e-6)
+    assert when == pytest.approx((0.0 if heights[0] < 0 else SECOND) + TOP, abs=1e-15)
+
+
+def test_crossing_of_a_level_never_reached_fails():
+    signal = Waveform(0.0, (bump(0.0, 0.8),))
+    with pytest.raises(UnstableModel, match="no rising crossing"):
+        crossing(signal, 0.81, rising=True)
+
+
+def test_crossing_twice_gives_the_last_in_each_sense():
+    signal = Waveform(0.0, (bump(0.0, 1.0), bump(SECOND, 0.8)))
+    assert crossing(signal, 0.5, rising=True) == pytest.approx(bump_crossing(SECOND, 0.8, 0.5, True), abs=1e-16)
+    assert crossing(signal, 0.5, rising=False) == pytest.approx(bump_crossing(SECOND, 0.8, 0.5, False), abs=1e-16)
+    assert crossing(signal, 0.9, rising=True) == pytest.approx(bump_crossing(0.0, 1.0, 0.9, True), abs=1e-16)
+
+
+def test_peak_search_at_and_just_past_its_iteration_limit(monkeypatch):
+    signal = Waveform(0.0, (bump(0.0, 1.0), bump(SECOND, 0.7)))
+
+    # count the iterations the search takes by listening in on brentq
+    counts = []
+    solve = waveform.brentq
+
+    def counted(*arguments, **options):
+        found, report = solve(*arguments, **options)
+        counts.append(report.iterations)
+        return found, report
+
+    monkeypatch.setattr(waveform, "brentq", counted)
+    peak(signal, iterations=1000)
+    needed = counts[-1]
+    assert 2 < needed < waveform.ITERATIONS
+
+    assert peak(signal, iterations=needed)[0] == pytest.approx(1.0, rel=1e-6)
+    with pytest.raises(UnstableModel, match=f"within {needed - 1} iterations"):
+        peak(signal, iterations=needed - 1)
+
+
+def test_residues_refuse_a_pole_in_the_right_half_plane():
+    denominator = polynomial.polyfromroots([1e9, -2e9, -5e9])
+    with pytest.raises(UnstableModel, match="1 of the 3 poles"):
+        residues(np.array([1.0]), denominator, 10e-12, 1e-9)
+
+
+def test_negative_differential_capacitance_makes_the_response_fail():
+    # c + 2 cm < 0: the differential mode's line has a negative capacitance to ground
+    wire = Wire(0.8933, 41.39e-18, -30e-18)
+    pair = Pair(wire, 800.0, STRONG, WEAK)
+    with pytest.raises(UnstableModel, match="right of the imaginary axis"):
+        pair.response("victim", EDGE, Source.held(0.0))
+
+
+def test_short_lumped_line_is_one_pole_through_the_exponential_source():
+    # The line is 1e-4 um, so its own time constant r L CL is near 4e-19 s against
+    # tau near 6 ps: the neglected second pole moves the voltage by well under 1e-6 V.
+    wire = Wire(0.8933, 41.39e-18, 0.0)
+    length = 1e-4
+    source = Source(0.3, VDD, td=25e-12, tc=17e-12)
+    pair = Pair(wire, length, STRONG, WEAK, blocks=1)
+    tau = STRONG.rs * (STRONG.cs + STRONG.cl + wire.c * length)
+
+    times, values = pair.response("aggressor", source, Source.held(0.0)).samples()
+    since = np.maximum(times - source.td, 0.0)
+    moved = 1 - (tau * np.exp(-since / tau) - source.tc * np.exp(-since / source.tc)) / (tau - source.tc)
+    expected = source.before + source.change * moved
+    assert np.max(np.abs(values - expected)) < 1e-6
