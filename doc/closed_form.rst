@@ -132,7 +132,7 @@ them still differ from the limit by a part in a few thousand.
 Faults
 ------
 
-Two patches in ``tests/faults/`` plant the brief's faults in the closed form. Swapping
+Two patches in ``tests/faults/`` plant two of the plan's faults in the closed form. Swapping
 the aggressor's and the victim's Rs in the driver terms fails ``ladder_peak``, because
 inv_2 and buf_8 drive with resistances several times apart. Flipping the sign of the
 coupling in the differential shunt makes c - 2 cm negative, its poles cross into the

@@ -136,11 +136,13 @@ def _read_built(path: Path, command: str) -> dict:
         raise ReportError(f"{path} can't be read: {error}") from error
 
 
-def _spec_rows(report: dict, prefixes: tuple[str, ...]) -> list[str]:
+def _verdicts(report: dict, prefixes: tuple[str, ...]) -> list[str]:
+    """Sign-off's verdict on the spec rows of ours whose names start with one of the prefixes."""
     items = [item for item in report["checks"]["spec"].get("items", []) if item["name"].startswith(prefixes)]
     if not items:
         raise ReportError(f"the sign-off report has no spec row for {', '.join(prefixes)}")
-    return [f"| {item['name']} | {item['text']} | {item['status']} |" for item in items]
+    rows = [f"| {item['name']} | {item['text']} | {item['status']} |" for item in items]
+    return ["## Sign-off's verdict on our rows", "", "| row | figure | status |", "| --- | --- | --- |", *rows, ""]
 
 
 def _driver_rows(drivers: list[dict]) -> list[str]:
@@ -180,19 +182,14 @@ def write_drivers(corner_name: str, root: Path = Path("."), run: str = "a local 
     drivers = _read_built(root / "build/drivers" / f"{corner_name}.json", f"mextalk drivers --corner {corner_name}")
     wires = _read_built(root / "build/wires/met2.json", "mextalk wires")
     bound = drivers["unseen_bound"]
-    verdicts = _spec_rows(report, ("drivers_", "wires_"))
+    verdicts = _verdicts(report, ("drivers_", "wires_"))
     lines = [
         "# Drivers and wires",
         "",
         _made_by(f"mextalk report --corner {corner_name}", report, root, run)
         + f" The tables below are the built records `build/drivers/{corner_name}.json` and `build/wires/met2.json` of the same run.",
         "",
-        "## Sign-off's verdict on our rows",
-        "",
-        "| row | figure | status |",
-        "| --- | --- | --- |",
         *verdicts,
-        "",
         "## Linear drivers",
         "",
         f"One driver per cell, arc and output edge at {corner_name}. Rs comes from the slope of slew against load; "
@@ -244,18 +241,14 @@ def write_ladder(corner_name: str, root: Path = Path("."), run: str = "a local `
     speed = _read_built(root / "build/bench/speed" / f"{corner_name}.json", f"mextalk bench-speed --corner {corner_name}")
     coarse, fine = ladder["blocks"]
     rejected = [f"- {entry['case']}: {entry['reason']}" for entry in ladder["rejected"]] or ["None."]
+    verdicts = _verdicts(report, ("ladder_",))
     lines = [
         "# The closed form against the ladder",
         "",
         _made_by(f"mextalk report --corner {corner_name}", report, root, run)
         + f" The case table is the ladder bench's record from that sign-off run; the speed table is `build/bench/speed/{corner_name}.json` of the same run.",
         "",
-        "## Sign-off's verdict on our rows",
-        "",
-        "| row | figure | status |",
-        "| --- | --- | --- |",
-        *_spec_rows(report, ("ladder_",)),
-        "",
+        *verdicts,
         "Each fault is planted in a copy of the project, where it must fail the row it names.",
         "",
         "| fault | result | status |",

@@ -178,7 +178,8 @@ class Inputs:
         timed = []
         for driver, admitted, key in self.of_cell(cell, edge):
             effective = effective_capacitance(driver, self.settings.slew, load, levels)
-            timed.append((effective.td + effective.crossing, (driver, admitted, key, effective)))
+            # the crossing is counted from the input's own threshold crossing, td included
+            timed.append((effective.crossing, (driver, admitted, key, effective)))
         return fastest(timed)
 
     def holding(self, cell: str, holds: str):
