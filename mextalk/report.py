@@ -59,6 +59,13 @@ def _signoff_report(root: Path, checks: tuple[str, ...]) -> dict:
     return report
 
 
+def _write(root: Path, name: str, lines: list[str]) -> Path:
+    out = root / "reports" / name
+    out.parent.mkdir(exist_ok=True)
+    out.write_text("\n".join(lines))
+    return out
+
+
 def _made_by(command: str, report: dict, root: Path, run: str) -> str:
     return (
         f"Written by `{command}` from `signoff run signoff/mextalk.toml` (signoff {report.get('version', '?')}, "
@@ -121,10 +128,7 @@ def write_coverage(corner_name: str, root: Path = Path("."), run: str = "a local
         lines += ["| pin | sign-off's reading |", "| --- | --- |"]
         lines += [f"| {item['name']} | {item['text']} |" for item in capacitance]
         lines.append("")
-    out = root / "reports" / "coverage.md"
-    out.parent.mkdir(exist_ok=True)
-    out.write_text("\n".join(lines))
-    return out
+    return _write(root, "coverage.md", lines)
 
 
 def _read_built(path: Path, command: str) -> dict:
@@ -212,10 +216,7 @@ def write_drivers(corner_name: str, root: Path = Path("."), run: str = "a local 
         *_wire_rows(wires),
         "",
     ]
-    out = root / "reports" / "drivers.md"
-    out.parent.mkdir(exist_ok=True)
-    out.write_text("\n".join(lines))
-    return out
+    return _write(root, "drivers.md", lines)
 
 
 def _fault_rows(report: dict) -> list[str]:
@@ -281,7 +282,4 @@ def write_ladder(corner_name: str, root: Path = Path("."), run: str = "a local `
         *(f"| {row['case']} | {row['kind']} | {1e3 * row['closed_form_s']:.2f} | {1e3 * row['ngspice_s']:.2f} | {row['ratio']:.1f} |" for row in speed["runs"]),
         "",
     ]
-    out = root / "reports" / "ladder.md"
-    out.parent.mkdir(exist_ok=True)
-    out.write_text("\n".join(lines))
-    return out
+    return _write(root, "ladder.md", lines)

@@ -10,7 +10,7 @@ from mextalk.xtalk import UnstableModel, waveform
 from mextalk.xtalk.line import Wire, mode, modes
 from mextalk.xtalk.pair import End, Pair, Source
 from mextalk.xtalk.series import ORDER, linear
-from mextalk.xtalk.waveform import Change, Waveform, crossing, peak, residues
+from mextalk.xtalk.waveform import Change, Waveform, crossing, peak, stable_poles
 
 VDD = 1.8
 WIRE = Wire(0.8933, 41.39e-18, 113.64e-18)
@@ -244,10 +244,10 @@ def test_peak_search_at_and_just_past_its_iteration_limit(monkeypatch):
         peak(signal, iterations=needed - 1)
 
 
-def test_residues_refuse_a_pole_in_the_right_half_plane():
+def test_poles_in_the_right_half_plane_are_refused():
     denominator = polynomial.polyfromroots([1e9, -2e9, -5e9])
     with pytest.raises(UnstableModel, match="1 of the 3 poles"):
-        residues(np.array([1.0]), denominator, 10e-12, 1e-9)
+        stable_poles(denominator, 1e-9)
 
 
 def test_negative_differential_capacitance_makes_the_response_fail():

@@ -10,7 +10,7 @@ import numpy as np
 from mextalk.xtalk import UnstableModel
 from mextalk.xtalk.line import Mode, Wire, modes
 from mextalk.xtalk.series import constant, linear, product
-from mextalk.xtalk.waveform import Change, Waveform, residues
+from mextalk.xtalk.waveform import Change, Waveform, residues, stable_poles
 
 LINES = ("aggressor", "victim")
 
@@ -91,6 +91,11 @@ class Pair:
         moment = abs(d[1] / d[0])
         return moment if moment > 0.0 else 1e-12
 
+    @functools.cached_property
+    def poles(self) -> np.ndarray:
+        """The roots of det(T), in s times the scale, shared by every source's response."""
+        return stable_poles(self.determinant, self.scale)
+
     def dc(self, node: int, levels: tuple[float, float]) -> float:
         """The node's steady level with the two sources held at `levels`."""
         return float(sum(self.numerator(node, source)[0] * level for source, level in enumerate(levels)) / self.determinant[0])
@@ -104,7 +109,7 @@ class Pair:
             numerator = self.numerator(node, index)
             if source.change == 0.0 or not np.any(numerator):
                 continue
-            poles, values = residues(numerator, self.determinant, source.tc, self.scale)
+            poles, values = residues(numerator, self.determinant, self.poles, source.tc, self.scale)
             changes.append(Change(source.td, poles, source.change * values))
         return Waveform(self.dc(node, (aggressor.before, victim.before)), tuple(changes))
 

@@ -77,27 +77,41 @@ class Waveform:
         return times, self.value(times)
 
 
-def residues(numerator: np.ndarray, denominator: np.ndarray, time_constant: float, scale: float) -> tuple[np.ndarray, np.ndarray]:
-    """Poles and residues of N(s) / (D(s) s (1 + s tc)): a unit change through the exponential source.
+def scaled(series: np.ndarray, scale: float) -> np.ndarray:
+    """A series in s rewritten in s times `scale`, with its highest zero terms dropped."""
+    values = series * scale ** -np.arange(len(series))
+    while len(values) > 1 and values[-1] == 0.0:
+        values = values[:-1]
+    return values
 
-    The series are in powers of s, lowest first, and s is scaled by `scale` seconds before the
-    roots are taken, so that the coefficients of a degree-8 denominator stay near 1.
+
+def stable_poles(denominator: np.ndarray, scale: float) -> np.ndarray:
+    """The roots of D in s times `scale`, all of them strictly left of the imaginary axis.
+
+    s is scaled by `scale` seconds before the roots are taken, so that the coefficients of
+    a degree-8 denominator stay near 1.
     """
-    powers = scale ** -np.arange(len(denominator))
-    d = denominator * powers
-    n = numerator * powers[: len(numerator)]
-    while len(d) > 1 and d[-1] == 0.0:
-        d = d[:-1]
+    d = scaled(denominator, scale)
     if len(d) < 2:
         raise UnstableModel("the denominator has no pole")
     if d[0] == 0.0:
         raise UnstableModel("the denominator has a pole at the origin")
-    line_poles = np.roots(d[::-1])
-    unstable = line_poles[line_poles.real >= 0.0]
+    poles = np.roots(d[::-1])
+    unstable = poles[poles.real >= 0.0]
     if len(unstable):
         worst = unstable[np.argmax(unstable.real)] / scale
-        raise UnstableModel(f"{len(unstable)} of the {len(line_poles)} poles lie at or right of the imaginary axis (the worst at {worst.real:.4g} {worst.imag:+.4g}j /s)")
+        raise UnstableModel(f"{len(unstable)} of the {len(poles)} poles lie at or right of the imaginary axis (the worst at {worst.real:.4g} {worst.imag:+.4g}j /s)")
+    return poles
 
+
+def residues(numerator: np.ndarray, denominator: np.ndarray, line_poles: np.ndarray, time_constant: float, scale: float) -> tuple[np.ndarray, np.ndarray]:
+    """Poles and residues of N(s) / (D(s) s (1 + s tc)): a unit change through the exponential source.
+
+    The series are in powers of s, lowest first; `line_poles` are D's roots from stable_poles
+    with the same scale, so that a pair takes them once for all its sources.
+    """
+    d = scaled(denominator, scale)
+    n = numerator * scale ** -np.arange(len(numerator))
     derivative = np.polynomial.polynomial.polyder(d)
     tc = time_constant / scale
     poles = list(line_poles) + [0.0]
