@@ -7,7 +7,7 @@ BIN := $(VENV)/bin
 INSTALLED := $(VENV)/installed
 SHELL := /bin/bash
 
-.PHONY: all wires cells drivers liberty test signoff speed check report clean
+.PHONY: all wires cells drivers liberty test signoff speed check full report clean
 
 all: wires drivers liberty
 
@@ -39,6 +39,10 @@ speed: all
 	time $(BIN)/python -m mextalk bench-speed --corner $(CORNER)
 
 check: test signoff speed
+
+# every cell pair and every arc through the glitch bench, into a record of its own
+full: all
+	time $(BIN)/python -m mextalk.bench glitch --corner $(CORNER) --full
 
 report: $(INSTALLED)
 	$(BIN)/python -m mextalk report --corner $(CORNER)

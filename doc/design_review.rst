@@ -6,7 +6,7 @@ architecture. The first table holds DR-1 to DR-10 from the design review of the 
 the second holds four cases, SR-1 to SR-4, from a second review. For each finding we give
 the failing case, the fix, the test or run that must cover it and where it stands. So
 far the cells stage, the Liberty, the wires stage, the linear drivers of inv_2 and buf_8
-at tt, and the closed form with its ladder bench are built. A fix that is not built yet stands on ``signoff/pending`` under its key until the
+at tt, the closed form with its ladder bench, and the glitch bench are built. A fix that is not built yet stands on ``signoff/pending`` under its key until the
 part and the test that covers it land.
 
 Design review of the plan
@@ -35,9 +35,12 @@ Design review of the plan
      - Glitch bench points with buf_8 against inv_2 at 700 and 1500 um; a unit test of the
        iteration on a tabulated nonlinear holder against an ngspice ladder whose holder is
        a table-driven source.
-     - Partly built: the cells stage sweeps the holding I-V from 0.3 V below ground to
-       0.3 V above VDD. The chord at Vp1 and the rejection are not built yet
-       (``unbuilt:review:DR-1``).
+     - Built: the holding iteration takes the chord at the Vp1 peak and rejects a Vp1
+       outside the sweep (``mextalk/xtalk/quiet.py``), and the glitch bench runs buf_8
+       against inv_2 at 700 and 1500 um. ``tests/test_quiet.py`` holds the iteration to
+       an ngspice ladder with a table-driven holder. The sweep reaches VDD/2 past each
+       rail, wider than the fix asked, because Vp1 went 0.6 V over VDD with buf_8 rising
+       beside inv_2 held high.
    * - DR-2
      - A fault that makes the model unstable crashed the bench, and signoff does not count
        a crash as a catch. The flipped sign gives c - 2 cm = 40 - 228 aF/um, negative at
@@ -47,8 +50,8 @@ Design review of the plan
        unconverged cases there instead of raising. The fault entry names the row it fails.
      - A pytest that applies each fault patch to a copy and finds a failing figure, not an
        exception; signoff's ``faults`` check.
-     - Partly built: the drivers and ladder benches print ``rejected_cases``, and the two
-       ladder faults fail their rows in signoff's ``faults`` check and in
+     - Partly built: the drivers, ladder and glitch benches print ``rejected_cases``, and
+       the two ladder faults fail their rows in signoff's ``faults`` check and in
        ``tests/test_faults.py``. The other benches and the other two fault patches are
        not built yet (``unbuilt:review:DR-2``).
    * - DR-3
@@ -93,10 +96,12 @@ Design review of the plan
        fails if an ``unbuilt:`` row names a part that exists.
      - A pytest of the admission rule with one cell just past the limit and one just
        inside, in both orders; the pending-list check in CI.
-     - Partly built: the drivers and wires stages mark each driver and layout admitted or
-       left out, their benches count admitted ones only, and CI holds every left-out row
-       to the built records (``tests/test_pending.py``). The glitch bench's admission and
-       its pytest with cells are not built (``unbuilt:review:DR-6``).
+     - Built: the drivers and wires stages mark each driver and layout admitted or left
+       out, and the glitch bench marks each aggressor arc and holding state in the
+       drivers record. Their benches count admitted ones only, and CI holds every
+       left-out row to the built records (``tests/test_pending.py``).
+       ``tests/test_glitch.py`` takes parts just past and just inside the limit in both
+       orders.
    * - DR-7
      - The pin table was never compared with a simulation of the bus, and did not say what
        the second neighbours do. On a 1500 um bus with buf_8 neighbours the reduction gave
@@ -132,9 +137,10 @@ Design review of the plan
      - A pytest that the validation points and the fit points are disjoint; the glitch and
        push-out benches.
      - Partly built: the fit takes every grid point, ``drivers.unseen_err_over_bound``
-       holds each driver at slews of 0.04 and 0.2 ns and loads between grid loads, and the
-       stage and its bench refuse a validation point on the fit grid. The glitch and
-       push-out benches are not built (``unbuilt:review:DR-9``).
+       holds each driver at slews of 0.04 and 0.2 ns and loads between grid loads, the
+       glitch bench holds them over lines at those slews, and the stage and both benches
+       refuse a point on the fit grid. The push-out bench is not built
+       (``unbuilt:review:DR-9``).
    * - DR-10
      - The closed form with n going to infinity differs from a 20-block right-L ladder by
        more than 2 % of peak when a weak aggressor meets a strong victim: a 4.5 kohm

@@ -23,14 +23,23 @@ Rs and Cs
 ---------
 
 One RC alone can't carry both delay and slew, so Rs and Cs only set the load's share and
-the source takes the rest. We take Rs from the slope of slew against load at the fastest
-input slew, over the five largest loads, where the source is nearly a step and the slew
-grows as ln 4 Rs (Cs + CL). Cs is that line's intercept over its slope, and not below
-zero. The slope of delay against load would give an Rs about 1.4 times larger (the
-record keeps it as ``delay_slope_rs``), whose step response is already slower than the
-measured slews at large loads and would leave no tc to fit. The real edges also dip a
-little under the slew line at large loads, so Rs is lowered until the fastest slew the
-model can give, a step into Rs and Cs + CL, lies at least 1 % under every measured slew.
+the source takes the rest. Rs is the output's holding resistance at the rail its edge
+ends on: the slope of the cells stage's holding I-V at that rail, in the input state the
+arc ends in (``steady_state_resistance_high`` for a rising output). That is the output
+stage in its linear region, which is what drives the tail of the edge into a line.
+
+We first took Rs from the slope of slew against load at the fastest input slew, over the
+five largest loads, where the source is nearly a step and the slew grows as
+ln 4 Rs (Cs + CL). That Rs is about twice the holding one (inv_2 rise 3745 against
+2121 ohm, buf_8 fall 377 against 179 ohm). Both give the same delay and slew into a
+lumped load, since td and tc take up the rest, but a line driven through the larger Rs
+trails the cell's own near end: the glitch beside it missed ngspice by a median of 21 to
+41 mV per arc, where the holding Rs gave 3 to 13 mV. Those were local runs of the glitch
+bench while it was written (``doc/glitch.rst``), and their records were not kept. The slew slope stays as a
+ceiling: it is the largest Rs whose step into Cs + CL is still faster than every measured
+slew, by 1 %, so that every grid point keeps a tc to fit. Cs is that slope line's
+intercept over its slope, and not below zero. The record keeps the slope of delay
+against load as ``delay_slope_rs``.
 
 td and tc
 ---------

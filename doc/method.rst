@@ -65,12 +65,15 @@ Holding curves and resistances
 ------------------------------
 
 For each output level and each input state that holds it, a DC sweep forces the output
-from 0.3 V below ground to 0.3 V above VDD in 10 mV steps and records the current out of
-the output pin. The steady-state resistances are the slopes of that curve over 30 mV on
+from VDD/2 below ground to VDD/2 above VDD in 10 mV steps and records the current out of
+the output pin. The plan asked for 0.3 V past each rail, but the glitch bench reads the
+victim's holding chord at its driver-end peak, and with buf_8 rising beside inv_2 held
+high that node goes 0.6 V over VDD. The steady-state resistances are the slopes of that curve over 30 mV on
 either side of the rail: ``steady_state_resistance_low`` and ``_below_low`` at ground,
 ``_high`` and ``_above_high`` at VDD. The Liberty takes the weakest holding state, the one
-with the highest resistance at its rail, and every tenth sweep point as its
-``steady_state_current_high`` and ``_low`` tables, in the header's current unit.
+with the highest resistance at its rail, and every tenth sweep point from 0.3 V below
+ground to 0.3 V above VDD as its ``steady_state_current_high`` and ``_low`` tables, in
+the header's current unit.
 
 Sign-off does not simulate these figures, so ``tests/test_second_methods.py`` checks each
 against a second simulation: each resistance against the voltage change that a 10 uA

@@ -168,13 +168,13 @@ library ("mextalk_tt") {
         steady_state_resistance_high : 2.12133;
         steady_state_current_high (iv_25) {
           index_1 ("-0.3, -0.2, -0.1, 0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8, 1.9, 2, 2.1");
-          values ("0.2797103, 0.2757345, 0.2716596, 0.267469, 0.2631436, 0.2586598, 0.2539875, 0.2490876, 0.2439088, 0.2383808, 0.2324049, 0.2258365, 0.218453, 0.2098908, 0.1995224, 0.1862853, 0.1688399, 0.1462746, 0.1182182, 0.08452596, 0.04513034, -3.853638e-09, -0.04873297, -0.0984862, -0.1487642");
+          values ("0.2797103, 0.2757345, 0.2716596, 0.267469, 0.2631436, 0.2586598, 0.2539875, 0.2490876, 0.2439088, 0.2383808, 0.2324049, 0.2258365, 0.218453, 0.2098908, 0.1995224, 0.1862853, 0.1688399, 0.1462746, 0.1182182, 0.08452596, 0.04513034, -3.853639e-09, -0.04873297, -0.0984862, -0.1487642");
         }
         steady_state_resistance_below_low : 0.7010085;
         steady_state_resistance_low : 0.7153187;
         steady_state_current_low (iv_25) {
           index_1 ("-0.3, -0.2, -0.1, 0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8, 1.9, 2, 2.1");
-          values ("0.4255696, 0.2842648, 0.1424287, 6.627172e-09, -0.1329781, -0.2467618, -0.3414784, -0.4149895, -0.461735, -0.4872778, -0.5034941, -0.5157395, -0.5259747, -0.5350368, -0.5433432, -0.5511275, -0.5585322, -0.56565, -0.5725446, -0.5792626, -0.5858396, -0.5923057, -0.5986882, -0.6050136, -0.6113101");
+          values ("0.4255696, 0.2842648, 0.1424287, 6.627171e-09, -0.1329781, -0.2467618, -0.3414784, -0.4149895, -0.461735, -0.4872778, -0.5034941, -0.5157395, -0.5259747, -0.5350368, -0.5433432, -0.5511275, -0.5585322, -0.56565, -0.5725446, -0.5792626, -0.5858396, -0.5923057, -0.5986882, -0.6050136, -0.6113101");
         }
       }
     }
@@ -300,13 +300,13 @@ library ("mextalk_tt") {
         steady_state_resistance_high : 0.5303326;
         steady_state_current_high (iv_25) {
           index_1 ("-0.3, -0.2, -0.1, 0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8, 1.9, 2, 2.1");
-          values ("1.118841, 1.102938, 1.086638, 1.069876, 1.052575, 1.034639, 1.01595, 0.9963505, 0.9756351, 0.9535231, 0.9296196, 0.903346, 0.8738119, 0.8395632, 0.7980896, 0.7451411, 0.6753597, 0.5850983, 0.4728729, 0.3381038, 0.1805214, -1.541461e-08, -0.1949319, -0.3939448, -0.5950569");
+          values ("1.118841, 1.102938, 1.086638, 1.069876, 1.052575, 1.034639, 1.01595, 0.9963505, 0.9756351, 0.9535231, 0.9296196, 0.903346, 0.8738119, 0.8395632, 0.7980896, 0.7451411, 0.6753597, 0.5850983, 0.4728729, 0.3381038, 0.1805214, -1.541455e-08, -0.1949319, -0.3939448, -0.5950569");
         }
         steady_state_resistance_below_low : 0.1752521;
         steady_state_resistance_low : 0.1788297;
         steady_state_current_low (iv_25) {
           index_1 ("-0.3, -0.2, -0.1, 0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8, 1.9, 2, 2.1");
-          values ("1.702278, 1.137059, 0.5697146, 2.650869e-08, -0.5319122, -0.9870474, -1.365914, -1.659958, -1.84694, -1.949111, -2.013976, -2.062958, -2.103899, -2.140147, -2.173373, -2.20451, -2.234129, -2.2626, -2.290178, -2.31705, -2.343358, -2.369223, -2.394753, -2.420054, -2.445241");
+          values ("1.702278, 1.137059, 0.5697146, 2.650868e-08, -0.5319122, -0.9870474, -1.365914, -1.659958, -1.84694, -1.949111, -2.013976, -2.062958, -2.103899, -2.140147, -2.173373, -2.20451, -2.234129, -2.2626, -2.290178, -2.31705, -2.343358, -2.369223, -2.394753, -2.420054, -2.445241");
         }
       }
     }

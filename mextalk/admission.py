@@ -38,3 +38,12 @@ def left_out(figures: dict[str, float], limit: float) -> dict[str, str]:
     """Each name whose figure is over the limit, with its reason."""
     found = {name: outside(value, (None, limit)) for name, value in figures.items()}
     return {name: reason for name, reason in found.items() if reason}
+
+
+def worst_by_part(rows: list[tuple[list[str], float]]) -> dict[str, float]:
+    """Each part's greatest error over the rows it takes part in."""
+    worst: dict[str, float] = {}
+    for names, error in rows:
+        for name in names:
+            worst[name] = max(worst.get(name, error), error)
+    return worst

@@ -60,12 +60,45 @@ def _drivers(arguments) -> int:
     return 0
 
 
+def _full_name(cell: str) -> str:
+    from mextalk.kit import LIBRARY
+
+    return cell if cell.startswith(f"{LIBRARY}__") else f"{LIBRARY}__{cell}"
+
+
+def _glitch(arguments) -> int:
+    from mextalk.bench import glitch
+    from mextalk.bench.parts import Parts
+    from mextalk.xtalk import UnstableModel
+
+    parts = Parts(arguments.corner, _full_name(arguments.receiver))
+    folder = Path("build/glitch") / arguments.corner
+    for holds in [arguments.holds] if arguments.holds else list(glitch.HOLDS):
+        point = glitch.Point(_full_name(arguments.aggressor), _full_name(arguments.victim), arguments.edge, holds, arguments.length, arguments.slew * 1e-9)
+        print(point.label)
+        try:
+            (case,) = glitch.resolve(parts, point)
+        except UnstableModel as error:
+            print(f"  rejected: {error}")
+            continue
+        driver, effective, held = case.switching.fitted.driver, case.effective, case.held
+        print(f"  aggressor arc   {case.switching.fitted.key}: Rs {driver.rs:.0f} ohm, Cs {driver.cs * 1e15:.2f} fF, Ceff {effective.capacitance * 1e15:.1f} fF, td {effective.td * 1e12:.1f} ps, tc {effective.tc * 1e12:.1f} ps")
+        print(f"  holding state   {case.state.key}: chord {held.resistance:.0f} ohm from the rail's {case.state.rail_resistance:.0f} ohm in {held.iterations} solves")
+        print(f"  peak            {case.peak * 1e3:.1f} mV at {case.t_peak * 1e12:.1f} ps at the receiver; {held.driver_end_peak * 1e3:.1f} mV at the victim's driver end")
+        if arguments.plot:
+            simulated = glitch.simulate_waves(parts, case, folder / f"{point.aggressor_edge}_{holds}")
+            path = glitch.plot(parts, case, simulated, folder)
+            print(f"  ngspice         {glitch.simulated_peak(simulated) * 1e3:.1f} mV at the receiver; wrote {path}")
+    return 0
+
+
 def _report(arguments) -> int:
-    from mextalk.report import write_coverage, write_drivers, write_ladder
+    from mextalk.report import write_coverage, write_drivers, write_glitch, write_ladder
 
     print(f"wrote {write_coverage(arguments.corner, run=arguments.run)}")
     print(f"wrote {write_drivers(arguments.corner, run=arguments.run)}")
     print(f"wrote {write_ladder(arguments.corner, run=arguments.run)}")
+    print(f"wrote {write_glitch(arguments.corner, run=arguments.run)}")
     return 0
 
 
@@ -119,6 +152,17 @@ def main(argv: list[str] | None = None) -> int:
     drivers = commands.add_parser("drivers", help="fit the linear drivers of one corner to the cells stage")
     drivers.add_argument("--corner", required=True)
     drivers.set_defaults(handler=_drivers)
+    glitch = commands.add_parser("glitch", help="the closed form's glitch on a quiet victim, with the aggressor's arc and the victim's holding state")
+    glitch.add_argument("--aggressor", required=True, help="the aggressor's cell, such as buf_8")
+    glitch.add_argument("--victim", required=True, help="the victim's cell, such as inv_2")
+    glitch.add_argument("--length", type=float, required=True, help="the pair's length in um")
+    glitch.add_argument("--edge", choices=("rise", "fall"), required=True, help="the aggressor's output edge")
+    glitch.add_argument("--slew", type=float, required=True, help="the aggressor's input slew in ns")
+    glitch.add_argument("--holds", choices=("low", "high"), help="the victim's level; both when left out")
+    glitch.add_argument("--receiver", default="inv_2", help="the receiver cell at both far ends")
+    glitch.add_argument("--corner", default="tt")
+    glitch.add_argument("--plot", action="store_true", help="also run ngspice on the kit's cells and plot both beside the closed form")
+    glitch.set_defaults(handler=_glitch)
     report = commands.add_parser("report", help="write the reports under reports/ from the last sign-off run")
     report.add_argument("--corner", required=True)
     report.add_argument("--run", default="a local `make check`", help="the run that made the sign-off report, as the reports should name it")

@@ -175,3 +175,14 @@ def state_label(state: dict) -> str:
     if not state:
         return ""
     return "&".join(name if level else f"!{name}" for name, level in state.items())
+
+
+def state_from_label(label: str) -> dict[str, int]:
+    """The state that state_label wrote, such as A&!B, back as pin levels."""
+    state = {}
+    for term in label.split("&") if label else []:
+        name = term[1:] if term.startswith("!") else term
+        if not name or not name.replace("_", "").isalnum() or name in state:
+            raise ValueError(f"{label!r} is not a state label")
+        state[name] = 0 if term.startswith("!") else 1
+    return state

@@ -129,6 +129,7 @@ def _configured_parts(configuration: dict, source: Path, problems: list[str]) ->
 BUILT = {
     "drivers": ("build/drivers/*.json", lambda record: record["drivers"]),
     "wires": ("build/wires/met2.json", lambda record: [record[kind] for kind in LAYOUTS]),
+    "glitch": ("build/drivers/*.json", lambda record: [{"key": part["key"], **part["benches"]["glitch"]} for part in record["drivers"] + record["holders"]]),
 }
 
 

@@ -1,4 +1,4 @@
-"""The short reports: coverage of the Liberty, and the drivers and wires, from the last sign-off run."""
+"""The short reports from the last sign-off run: coverage of the Liberty, the drivers and wires, the ladder and the glitch."""
 
 from __future__ import annotations
 
@@ -283,3 +283,185 @@ def write_ladder(corner_name: str, root: Path = Path("."), run: str = "a local `
         "",
     ]
     return _write(root, "ladder.md", lines)
+
+
+GLITCH_KEYS = ("blocks", "receiver", "receiver_capacitance", "limit_mv", "points", "rejected", "parts")
+GLITCH_POINT_KEYS = (
+    "point", "aggressor", "victim", "aggressor_edge", "victim_holds", "length_um", "slew_ns", "chord_ohm", "iterations",
+    "model_peak_mv", "model_t_peak_ps", "model_driver_end_mv", "ngspice_peak_mv", "ngspice_t_peak_ps", "ngspice_driver_end_mv",
+    "err_mv", "t_peak_err_ps", "admitted",
+)
+GLITCH_PART_KEYS = ("admitted", "worst_err_mv", "points", "reason")
+
+
+def _glitch_record(path: Path) -> dict:
+    record = _read_built(path, "signoff run signoff/mextalk.toml")
+    if not isinstance(record, dict):
+        raise ReportError(f"{path} is not a glitch record")
+    missing = [key for key in GLITCH_KEYS if key not in record]
+    if missing:
+        raise ReportError(f"{path} has no {', '.join(missing)}")
+    if not record["points"]:
+        raise ReportError(f"{path} has no points")
+    for point in record["points"]:
+        missing = [key for key in GLITCH_POINT_KEYS if key not in point]
+        if missing:
+            raise ReportError(f"{path}: point {point.get('point', '?')!r} has no {', '.join(missing)}")
+    for key, part in record["parts"].items():
+        missing = [name for name in GLITCH_PART_KEYS if name not in part]
+        if missing:
+            raise ReportError(f"{path}: part {key} has no {', '.join(missing)}")
+    if record["limit_mv"] <= 0:
+        raise ReportError(f"{path} gives a limit of {record['limit_mv']} mV")
+    return record
+
+
+def _short(cell: str) -> str:
+    return cell.split("__")[-1]
+
+
+def _part_rows(parts: dict[str, dict]) -> list[str]:
+    rows = []
+    for key, part in parts.items():
+        status = "admitted" if part["admitted"] else f"left out: {part['reason']}"
+        worst = "" if part["worst_err_mv"] is None else f"{part['worst_err_mv']:.2f}"
+        rows.append(f"| {key} | {status} | {worst} | {part['points']} |")
+    return rows
+
+
+def _pair_rows(points: list[dict]) -> list[str]:
+    """One row per aggressor cell, victim cell, aggressor edge and length, over both victim levels and both slews."""
+    groups: dict[tuple, list[dict]] = {}
+    for point in points:
+        groups.setdefault((point["aggressor"], point["victim"], point["aggressor_edge"], point["length_um"]), []).append(point)
+    rows = []
+    for (aggressor, victim, edge, length), members in sorted(groups.items()):
+        worst = max(point["err_mv"] for point in members)
+        worst_time = max(point["t_peak_err_ps"] for point in members)
+        admitted = "yes" if all(point["admitted"] for point in members) else "no"
+        rows.append(f"| {_short(aggressor)} | {_short(victim)} | {edge} | {length:g} | {worst:.2f} | {worst_time:.1f} | {len(members)} | {admitted} |")
+    return rows
+
+
+def _worst_rows(points: list[dict], count: int = 10) -> list[str]:
+    rows = []
+    for point in sorted(points, key=lambda point: point["err_mv"], reverse=True)[:count]:
+        rows.append(
+            f"| {point['point']} | {point['model_peak_mv']:.1f} | {point['ngspice_peak_mv']:.1f} | {point['err_mv']:.2f} "
+            f"| {point['model_driver_end_mv']:.1f} | {point['ngspice_driver_end_mv']:.1f} "
+            f"| {point['model_t_peak_ps']:.1f} | {point['ngspice_t_peak_ps']:.1f} | {point['chord_ohm']:.0f} | {point['iterations']} "
+            f"| {'yes' if point['admitted'] else 'no'} |"
+        )
+    return rows
+
+
+def _glitch_histograms(points: list[dict], limit: float, folder: Path) -> list[tuple[str, Path]]:
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    from matplotlib.ticker import MaxNLocator
+
+    groups: dict[tuple[str, str], list[float]] = {}
+    for point in points:
+        groups.setdefault((_short(point["aggressor"]), point["aggressor_edge"]), []).append(point["err_mv"])
+
+    # bins of a tenth of the limit, the same in every histogram so that they compare
+    width = limit / 10
+    top = max(limit, max(point["err_mv"] for point in points))
+    bins = [width * k for k in range(int(top // width) + 2)]
+
+    written = []
+    for (cell, edge), errors in sorted(groups.items()):
+        figure, axes = pyplot.subplots(figsize=(4, 2.6))
+        axes.hist(errors, bins=bins, color="tab:blue")
+        axes.axvline(limit, color="tab:red", linestyle="--")
+        axes.set_title(f"{cell} {edge}, limit {limit:g} mV", fontsize=9)
+        axes.set_xlabel("peak error (mV)", fontsize=8)
+        axes.set_ylabel("points", fontsize=8)
+        axes.yaxis.set_major_locator(MaxNLocator(integer=True))
+        axes.tick_params(labelsize=7)
+        figure.tight_layout()
+        path = folder / f"glitch_{cell}_{edge}.png"
+        # no Software entry, so that the file carries no matplotlib version
+        figure.savefig(path, dpi=80, metadata={"Software": None})
+        pyplot.close(figure)
+        written.append((f"{cell} {edge}", path))
+    return written
+
+
+def write_glitch(corner_name: str, root: Path = Path("."), run: str = "a local `make check`") -> Path:
+    report = _signoff_report(root, ("spec",))
+    source = root / "build/signoff/mextalk/spec/glitch" / corner_name / "glitch.json"
+    glitch = _glitch_record(source)
+    verdicts = _verdicts(report, ("glitch_",))
+    points = glitch["points"]
+    limit = glitch["limit_mv"]
+    lengths = ", ".join(sorted({f"{point['length_um']:g}" for point in points}, key=float))
+    slews = ", ".join(sorted({f"{point['slew_ns']:g}" for point in points}, key=float))
+    rejected = [f"- {entry['point']}: {entry['reason']}" for entry in glitch["rejected"]] or ["None."]
+
+    folder = root / "reports"
+    folder.mkdir(exist_ok=True)
+    for stale in folder.glob("glitch_*.png"):
+        stale.unlink()
+    pictures = _glitch_histograms(points, limit, folder)
+
+    # how far past its rail the victim's driver end went, which the holding sweep must cover
+    past = [(abs(point["ngspice_driver_end_mv"]), point["point"]) for point in points if (point["ngspice_driver_end_mv"] > 0) == (point["victim_holds"] == "high")]
+    beyond = f" In ngspice the victim's driver end went {max(past)[0]:.0f} mV past its rail at most ({max(past)[1]})." if past else ""
+
+    lines = [
+        "# Glitch on a quiet victim",
+        "",
+        _made_by(f"mextalk report --corner {corner_name}", report, root, run)
+        + f" The point tables are the glitch bench's record `{source.relative_to(root)}` from that sign-off run.",
+        "",
+        *verdicts,
+        "## What is compared",
+        "",
+        "We compare the closed form with n going to infinity, driven by the fitted drivers with the aggressor's Ceff "
+        f"and the victim's holding chord, against ngspice runs of the kit's cells driving {glitch['blocks']}-block met2 ladders "
+        f"into the {_short(glitch['receiver'])} receiver ({glitch['receiver_capacitance'] * 1e15:.2f} fF). "
+        f"The points cover lengths of {lengths} um and input slews of {slews} ns. "
+        "Errors are absolute, in mV of the receiver's peak; t_peak is taken from the aggressor input's threshold crossing. "
+        f"The limit is {limit:g} mV." + beyond,
+        "",
+        "## Parts",
+        "",
+        "Each part is an aggressor's switching arc or a victim's holding state, with its worst error over the points it takes part in. "
+        "Sign-off's glitch_peak row counts only the points whose two parts are admitted and whose drivers the driver fit admitted; "
+        "each part left out stands as a `left-out:glitch:` row in signoff/pending.",
+        "",
+        "| part | status | worst error (mV) | points |",
+        "| --- | --- | --- | --- |",
+        *_part_rows(glitch["parts"]),
+        "",
+        "## Error by cell pair, edge and length",
+        "",
+        "Each row is the worst over its points, which differ in the victim's level and the input slew.",
+        "",
+        "| aggressor | victim | aggressor edge | length (um) | worst error (mV) | worst t_peak error (ps) | points | all admitted |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- |",
+        *_pair_rows(points),
+        "",
+        "## The worst points",
+        "",
+        "| point | model peak (mV) | ngspice peak (mV) | error (mV) | model driver end (mV) | ngspice driver end (mV) "
+        "| model t_peak (ps) | ngspice t_peak (ps) | chord (ohm) | iterations | admitted |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+        *_worst_rows(points),
+        "",
+        "## Rejected points",
+        "",
+        *rejected,
+        "",
+        "## Histograms",
+        "",
+        f"The peak error of every point of each aggressor cell and edge, admitted or not, from the sign-off run made by {run}; "
+        "the dashed line is the limit.",
+        "",
+        *(f"![{label}]({path.name})" for label, path in pictures),
+        "",
+    ]
+    return _write(root, "glitch.md", lines)

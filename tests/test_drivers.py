@@ -236,3 +236,28 @@ def test_kit_error_is_the_share_of_the_kit_delay():
     assert found.rejected == []
     kit.index_2 = [0.002, 0.2]
     assert len(against_kit(driver, kit, header()).rejected) == 2
+
+
+def test_rs_is_the_holding_resistance_under_the_slew_slopes_ceiling():
+    slews = [10e-12, 40e-12, 160e-12, 640e-12]
+    loads = [1e-15, 3e-15, 9e-15, 27e-15, 81e-15, 243e-15]
+    delays, transitions = synthetic_tables(2000.0, 2e-15, slews, loads)
+    ceiling = fit_driver("sky130_fd_sc_hd__absent_1", "A", "Y", "", "rise", slews, loads, delays, transitions, STANDARD).rs
+    held = fit_driver("sky130_fd_sc_hd__absent_1", "A", "Y", "", "rise", slews, loads, delays, transitions, STANDARD, 1200.0)
+    assert held.rs == 1200.0
+    assert held.delay_and_slew(slews[2], loads[3], STANDARD) == pytest.approx((delays[2, 3], transitions[2, 3]), rel=1e-9)
+    assert fit_driver("sky130_fd_sc_hd__absent_1", "A", "Y", "", "rise", slews, loads, delays, transitions, STANDARD, 10 * ceiling).rs == ceiling
+    with pytest.raises(DriverError):
+        fit_driver("sky130_fd_sc_hd__absent_1", "A", "Y", "", "rise", slews, loads, delays, transitions, STANDARD, 0.0)
+
+
+def test_each_edge_takes_the_holding_state_it_ends_in():
+    from mextalk.drivers.stage import holding_resistances
+
+    plan = SimpleNamespace(cell="sky130_fd_sc_hd__absent_1", related_pin="A", output="Y", fixtures=[SimpleNamespace(side={"B": 1}, sense="negative_unate")])
+    states = lambda when, rail: {"states": [{"when": "A&!B", "rail_resistance": 1.0}, {"when": when, "rail_resistance": rail}]}
+    record = {"inputs": {"A": {}, "B": {}}, "holding": {"Y": {"high": states("!A&B", 2100.0), "low": states("A&B", 700.0)}}}
+    assert holding_resistances(plan, record) == {(0, "rise"): 2100.0, (0, "fall"): 700.0}
+    del record["holding"]["Y"]["low"]
+    with pytest.raises(DriverError):
+        holding_resistances(plan, record)

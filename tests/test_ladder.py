@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from mextalk.bench import BenchError
-from mextalk.bench import ladder
+from mextalk.bench import ladder, parts
 from mextalk.cells import measure
 from mextalk.drivers.model import Driver
 from mextalk.spice.session import SimulationError
@@ -67,11 +67,11 @@ def driver(rs):
 
 
 def test_the_weakest_holder_and_the_fastest_arc_in_both_orders():
-    weak, strong = (driver(900.0), True, "weak"), (driver(700.0), True, "strong")
-    assert ladder.weakest([weak, strong])[2] == "weak"
-    assert ladder.weakest([strong, weak])[2] == "weak"
-    assert ladder.fastest([(3e-11, "slow"), (2e-11, "fast")]) == "fast"
-    assert ladder.fastest([(2e-11, "fast"), (3e-11, "slow")]) == "fast"
+    weak, strong = parts.Fitted(driver(900.0), True, "weak"), parts.Fitted(driver(700.0), True, "strong")
+    assert parts.weakest([weak, strong]).key == "weak"
+    assert parts.weakest([strong, weak]).key == "weak"
+    assert parts.fastest([(3e-11, "slow"), (2e-11, "fast")]) == "fast"
+    assert parts.fastest([(2e-11, "fast"), (3e-11, "slow")]) == "fast"
 
 
 def row(kind, error, admitted=True):

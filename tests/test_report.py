@@ -5,7 +5,7 @@ import shutil
 
 import pytest
 
-from mextalk.report import ReportError, _arc_rows, write_coverage, write_drivers, write_ladder
+from mextalk.report import ReportError, _arc_rows, _pair_rows, write_coverage, write_drivers, write_glitch, write_ladder
 from tests.conftest import ROOT
 
 
@@ -96,3 +96,78 @@ def test_ladder_report_without_the_speed_record_fails(tmp_path):
     ladder_record(root)
     with pytest.raises(ReportError, match="speed/tt.json is missing"):
         write_ladder("tt", root)
+
+
+GLITCH_REPORT = {
+    "version": "x",
+    "verdict": "SIGNOFF PASS",
+    "figures": {},
+    "checks": {"spec": {"items": [{"name": "glitch_peak", "status": "pass", "text": "19.1 (at most 25) at tt"}, {"name": "glitch_rejected", "status": "pass", "text": "0 (at most 0) at tt"}]}},
+}
+
+
+def glitch_point(aggressor="inv_2", victim="buf_8", edge="rise", holds="low", slew=0.04, err=5.0, t_err=10.0, admitted=True):
+    return {
+        "point": f"{aggressor} {edge} / {victim} held {holds} / 700 um / {slew:g} ns",
+        "aggressor": f"sky130_fd_sc_hd__{aggressor}", "victim": f"sky130_fd_sc_hd__{victim}", "aggressor_edge": edge, "victim_holds": holds,
+        "length_um": 700.0, "slew_ns": slew, "chord_ohm": 600.0, "iterations": 3,
+        "model_peak_mv": 200.0 + err, "model_t_peak_ps": 100.0 + t_err, "model_driver_end_mv": 150.0,
+        "ngspice_peak_mv": 200.0, "ngspice_t_peak_ps": 100.0, "ngspice_driver_end_mv": 140.0,
+        "err_mv": err, "t_peak_err_ps": t_err, "admitted": admitted,
+    }
+
+
+def glitch_record(root, drop=None):
+    points = [
+        glitch_point(err=4.0), glitch_point(holds="high", err=17.5, t_err=30.0),
+        glitch_point("buf_8", "inv_2", "fall", err=31.0, admitted=False), glitch_point("buf_8", "inv_2", "fall", "high", 0.2, err=12.0, admitted=False),
+    ]
+    parts = {
+        "sky130_fd_sc_hd__inv_2/A-Y_rise/tt": {"admitted": True, "worst_err_mv": 17.5, "points": 2, "reason": ""},
+        "sky130_fd_sc_hd__buf_8/A-X_fall/tt": {"admitted": False, "worst_err_mv": 31.0, "points": 2, "reason": "worst glitch peak error 31.0 is over the limit of 25 mV, over 2 points"},
+    }
+    record = {"blocks": 100, "receiver": "sky130_fd_sc_hd__inv_2", "receiver_capacitance": 4.1e-15, "limit_mv": 25.0, "points": points, "rejected": [], "parts": parts}
+    record.pop(drop, None)
+    path = root / "build/signoff/mextalk/spec/glitch/tt/glitch.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps(record))
+
+
+def test_glitch_report_gives_the_parts_the_groups_the_worst_points_and_histograms(tmp_path, monkeypatch):
+    monkeypatch.setattr("mextalk.report._commit", lambda root: "0000000")
+    root = project_copy(tmp_path, GLITCH_REPORT)
+    glitch_record(root)
+    text = write_glitch("tt", root).read_text()
+    assert "| glitch_peak | 19.1 (at most 25) at tt | pass |" in text
+    assert "| sky130_fd_sc_hd__buf_8/A-X_fall/tt | left out: worst glitch peak error 31.0 is over the limit of 25 mV, over 2 points | 31.00 | 2 |" in text
+    assert "| buf_8 | inv_2 | fall | 700 | 31.00 | 10.0 | 2 | no |" in text
+    assert "| inv_2 | buf_8 | rise | 700 | 17.50 | 30.0 | 2 | yes |" in text
+    assert text.index("| buf_8 fall / inv_2 held low / 700 um / 0.04 ns | 231.0 |") < text.index("| inv_2 rise / buf_8 held high / 700 um / 0.04 ns | 217.5 |")
+    assert "## Rejected points\n\nNone." in text
+    for name in ("glitch_inv_2_rise.png", "glitch_buf_8_fall.png"):
+        assert f"]({name})" in text and (root / "reports" / name).read_bytes().startswith(b"\x89PNG")
+
+
+def test_glitch_group_takes_its_worst_point_in_either_order():
+    low, high = glitch_point(err=3.0, t_err=40.0), glitch_point(holds="high", err=8.0, t_err=5.0)
+    for points in ([low, high], [high, low]):
+        assert _pair_rows(points) == ["| inv_2 | buf_8 | rise | 700 | 8.00 | 40.0 | 2 | yes |"]
+
+
+def test_glitch_report_without_the_record_fails(tmp_path):
+    with pytest.raises(ReportError, match="glitch/tt/glitch.json is missing"):
+        write_glitch("tt", project_copy(tmp_path, GLITCH_REPORT))
+
+
+def test_glitch_record_without_points_fails(tmp_path):
+    root = project_copy(tmp_path, GLITCH_REPORT)
+    glitch_record(root, drop="points")
+    with pytest.raises(ReportError, match="glitch.json has no points"):
+        write_glitch("tt", root)
+
+
+def test_glitch_report_without_its_spec_rows_fails(tmp_path):
+    root = project_copy(tmp_path, LADDER_REPORT)
+    glitch_record(root)
+    with pytest.raises(ReportError, match="no spec row for glitch_"):
+        write_glitch("tt", root)

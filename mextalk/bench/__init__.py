@@ -12,7 +12,11 @@ BENCHES = {
     "wires": "mextalk.bench.wires",
     "drivers": "mextalk.bench.drivers",
     "ladder": "mextalk.bench.ladder",
+    "glitch": "mextalk.bench.glitch",
 }
+
+# Benches with a full run over every arc, beside the fixed list CI takes
+FULL = {"glitch"}
 
 
 class BenchError(RuntimeError):
@@ -39,8 +43,12 @@ def corner_name(given: str | None) -> str:
     return next(iter(known))
 
 
-def run(name: str, corner: str) -> list[tuple[str, float]]:
+def run(name: str, corner: str, full: bool = False) -> list[tuple[str, float]]:
     if name not in BENCHES:
         raise BenchError(f"no bench {name}; the benches are {', '.join(sorted(BENCHES))}")
     module = importlib.import_module(BENCHES[name])
+    if full:
+        if name not in FULL:
+            raise BenchError(f"the {name} bench has no full run; {', '.join(sorted(FULL))} has")
+        return module.run(corner, folder(name, corner), full=True)
     return module.run(corner, folder(name, corner))

@@ -1,4 +1,4 @@
-"""python -m mextalk.bench NAME [--corner CORNER]"""
+"""python -m mextalk.bench NAME [--corner CORNER] [--full]"""
 
 from __future__ import annotations
 
@@ -7,6 +7,7 @@ import math
 import sys
 
 from mextalk.bench import BENCHES, BenchError, corner_name, run
+from mextalk.drivers.model import DriverError
 from mextalk.kit import KitError
 
 
@@ -14,10 +15,11 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m mextalk.bench", description="run one bench and print its figures")
     parser.add_argument("name", choices=sorted(BENCHES))
     parser.add_argument("--corner")
+    parser.add_argument("--full", action="store_true", help="every cell pair and every arc in place of the fixed list")
     arguments = parser.parse_args(argv)
     try:
-        figures = run(arguments.name, corner_name(arguments.corner))
-    except (BenchError, KitError, FileNotFoundError) as error:
+        figures = run(arguments.name, corner_name(arguments.corner), arguments.full)
+    except (BenchError, KitError, FileNotFoundError, DriverError) as error:
         print(f"bench {arguments.name}: {error}", file=sys.stderr)
         return 1
 

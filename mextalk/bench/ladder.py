@@ -7,18 +7,13 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from mextalk import kit as kit_module
 from mextalk.bench import BenchError
+from mextalk.bench.parts import Parts
 from mextalk.cells import measure
-from mextalk.cells.stage import read_records
-from mextalk.drivers import stage as drivers_stage
-from mextalk.drivers.ceff import RCLoad, effective_capacitance
-from mextalk.drivers.model import Driver, DriverError, Levels
-from mextalk.liberty.reader import KitLiberty
+from mextalk.drivers.model import DriverError
 from mextalk.spice.deck import expand
 from mextalk.spice.pool import Point, Workers, jobs
 from mextalk.spice.session import SimulationError
-from mextalk.wires import stage as wires_stage
 from mextalk.xtalk import UnstableModel
 from mextalk.xtalk.line import Wire
 from mextalk.xtalk.pair import End, Pair, Source
@@ -118,94 +113,35 @@ class Run:
         return f"{self.case.label} / {self.kind}"
 
 
-def fastest(timed: list[tuple[float, object]]):
-    """The entry with the least delay."""
-    return min(timed, key=lambda entry: entry[0])[1]
-
-
-def weakest(entries: list[tuple[Driver, bool, str]]) -> tuple[Driver, bool, str]:
-    """The holding driver with the largest Rs."""
-    return max(entries, key=lambda entry: entry[0].rs)
-
-
-class Inputs:
-    """What every run reads: the wire, the drivers and their admission, the receiver and the levels."""
+class Inputs(Parts):
+    """The shared parts and the case list."""
 
     def __init__(self, corner_name: str, root: Path = Path(".")):
-        corner = kit_module.corner(corner_name, root)
-        self.corner = corner
-        self.vdd = corner.vdd
-        kit = kit_module.Kit.from_environment()
-        self.header = KitLiberty(kit.liberty(corner)).header
-        self.settings = read_cases(root / CASES)
-
-        wires = wires_stage.read(root)
-        pair = wires["pair"]
-        if not pair.get("admitted"):
-            raise BenchError(f"the met2 pair is left out ({pair.get('reason')}), so no ladder can be built from it")
-        self.wire = Wire(pair["r_per_um"], pair["c_per_um"], pair["cm_per_um"])
-
-        fitted = drivers_stage.read(corner.name, root)
-        if fitted.get("corner", {}).get("name") != corner.name:
-            raise BenchError(f"build/drivers/{corner.name}.json is for corner {fitted.get('corner')}")
-        self.drivers = [(Driver.from_record(entry), bool(entry["admitted"]), entry["key"]) for entry in fitted["drivers"]]
-
-        records = read_records(corner.name, root)
-        receiver = records.get(self.settings.receiver)
-        if receiver is None or len(receiver["inputs"]) != 1:
-            raise BenchError(f"the receiver {self.settings.receiver} needs a cells record with one input pin")
-        (pin,) = receiver["inputs"].values()
-        # the cells record holds pin capacitance in the library's unit
-        self.cl = 0.5 * (pin["rise_capacitance"] + pin["fall_capacitance"]) * self.header.capacitance_scale
-
-    def levels(self, edge: str) -> Levels:
-        return Levels.from_header(self.header, edge)
-
-    def line_load(self, length: float) -> RCLoad:
-        """The driver's load for its effective capacitance: the line with its neighbour held."""
-        return RCLoad.line(self.wire.r, self.wire.c + self.wire.cm, length, BLOCKS, self.cl)
-
-    def of_cell(self, cell: str, edge: str) -> list[tuple[Driver, bool, str]]:
-        found = [entry for entry in self.drivers if entry[0].cell == cell and entry[0].edge == edge]
-        if not found:
-            raise DriverError(f"no driver of {cell} with an output {edge}")
-        return found
-
-    def switching(self, cell: str, edge: str, length: float):
-        """The cell's fastest arc for this output edge, with its source read at the line's Ceff."""
-        levels = self.levels(edge)
-        load = self.line_load(length)
-        timed = []
-        for driver, admitted, key in self.of_cell(cell, edge):
-            effective = effective_capacitance(driver, self.settings.slew, load, levels)
-            # the crossing is counted from the input's own threshold crossing, td included
-            timed.append((effective.crossing, (driver, admitted, key, effective)))
-        return fastest(timed)
-
-    def holding(self, cell: str, holds: str):
-        """The driver that holds the level, in its weakest state."""
-        edge = "fall" if holds == "low" else "rise"
-        return weakest(self.of_cell(cell, edge))
+        settings = read_cases(root / CASES)
+        super().__init__(corner_name, settings.receiver, root)
+        self.settings = settings
 
     def runs(self, case: Case) -> list[Run]:
         rail = {"low": 0.0, "high": self.vdd}
         other = {"low": self.vdd, "high": 0.0}
         held = rail[case.victim_holds]
 
-        driver, admitted, key, effective = self.switching(case.aggressor, case.aggressor_edge, case.length)
+        switching = self.switching(case.aggressor, case.aggressor_edge, self.settings.slew, case.length)
+        fitted, effective = switching.fitted, switching.effective
         start = 0.0 if case.aggressor_edge == "rise" else self.vdd
         aggressor = Source(start, self.vdd - start, effective.td, effective.tc)
-        aggressor_end = End(driver.rs, driver.cs, self.cl)
+        aggressor_end = End(fitted.driver.rs, fitted.driver.cs, self.cl)
 
-        holder, holder_admitted, holder_key = self.holding(case.victim, case.victim_holds)
-        runs = [Run(case, "glitch", (aggressor_end, End(holder.rs, holder.cs, self.cl)), (aggressor, Source.held(held)), (key, holder_key), admitted and holder_admitted)]
+        holder = self.holding(case.victim, case.victim_holds)
+        runs = [Run(case, "glitch", (aggressor_end, End(holder.driver.rs, holder.driver.cs, self.cl)), (aggressor, Source.held(held)), (fitted.key, holder.key), fitted.admitted and holder.admitted)]
         if case.opposite:
             edge = "rise" if case.victim_holds == "low" else "fall"
-            mover, mover_admitted, mover_key, moving = self.switching(case.victim, edge, case.length)
-            victim = Source(held, other[case.victim_holds], moving.td, moving.tc)
+            moving = self.switching(case.victim, edge, self.settings.slew, case.length)
+            mover = moving.fitted.driver
+            victim = Source(held, other[case.victim_holds], moving.effective.td, moving.effective.tc)
             share = self.levels(edge).delay
             threshold = held + share * (victim.after - held)
-            runs.append(Run(case, "delay", (aggressor_end, End(mover.rs, mover.cs, self.cl)), (aggressor, victim), (key, mover_key), admitted and mover_admitted, threshold, edge == "rise"))
+            runs.append(Run(case, "delay", (aggressor_end, End(mover.rs, mover.cs, self.cl)), (aggressor, victim), (fitted.key, moving.fitted.key), fitted.admitted and moving.fitted.admitted, threshold, edge == "rise"))
         return runs
 
 

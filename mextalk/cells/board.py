@@ -25,8 +25,10 @@ STEP = 1e-9
 RELTOL = 1e-6
 TRTOL = 1
 
-# Holding curves run from 0.3 V below ground to 0.3 V above the supply.
-SWEEP_MARGIN = 0.3
+# Holding curves run from half the supply below ground to half above it. The driver-end node of
+# a victim held high rises 0.6 V over the supply when buf_8 rises beside it (the glitch bench),
+# past the 0.3 V the Liberty's current tables cover.
+SWEEP_MARGIN_SHARE = 0.5
 SWEEP_STEP = 0.01
 SETTLE_SHARE = 0.02
 
@@ -191,8 +193,8 @@ class HoldingBoard(_Board):
         self.corner = corner
         self.holders = holders
         fixtures = [expand("cells_holder.sp", tag=holder.tag, ports=holder.connections(), cell=holder.cell) for holder in holders]
-        self.low = -SWEEP_MARGIN
-        self.high = corner.vdd + SWEEP_MARGIN
+        self.low = -SWEEP_MARGIN_SHARE * corner.vdd
+        self.high = corner.vdd * (1.0 + SWEEP_MARGIN_SHARE)
         self.text = expand(
             "cells_holding.sp",
             **self._common(kit, corner, [holder.cell for holder in holders]),

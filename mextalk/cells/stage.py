@@ -26,8 +26,10 @@ SIGNOFF_PS = 2.0
 ROUNDS = 3
 MOST_INDEX_POINTS = 20
 
-# Liberty's current tables take one voltage in ten of the sweep.
+# Liberty's current tables take one voltage in ten of the sweep, from 0.3 V below ground to
+# 0.3 V above the supply.
 CURRENT_TABLE_STRIDE = 10
+CURRENT_TABLE_MARGIN = 0.3
 
 
 @dataclass
@@ -272,6 +274,7 @@ def _record(name, corner, header, facts, plans: list[ArcPlan], holders: list[Hol
             "resistances": figures,
             "current": current,
         })
+    inside = [k for k, v in enumerate(voltage) if -CURRENT_TABLE_MARGIN - 1e-9 <= v <= corner.vdd + CURRENT_TABLE_MARGIN + 1e-9][::CURRENT_TABLE_STRIDE]
     for output, levels in record["holding"].items():
         for level, entry in levels.items():
             chosen = holding.weakest(entry["states"])
@@ -279,7 +282,7 @@ def _record(name, corner, header, facts, plans: list[ArcPlan], holders: list[Hol
             entry["liberty"] = {
                 "when": chosen["when"],
                 "resistances": chosen["resistances"],
-                "voltage": voltage[::CURRENT_TABLE_STRIDE],
-                "current": chosen["current"][::CURRENT_TABLE_STRIDE],
+                "voltage": [voltage[k] for k in inside],
+                "current": [chosen["current"][k] for k in inside],
             }
     return record

@@ -1,4 +1,4 @@
-"""Rs and Cs from the slope of slew against load, then td and tc at every grid point."""
+"""Rs from the holding curve, Cs from the slope of slew against load, then td and tc at every grid point."""
 
 from __future__ import annotations
 
@@ -44,8 +44,14 @@ def resistance_and_capacitance(loads, slews, levels: Levels) -> tuple[float, flo
     return resistance * min(1.0, ratio / SLEW_MARGIN), capacitance
 
 
-def fit_driver(cell: str, related_pin: str, pin: str, when: str, edge: str, slews, loads, delays, transitions, levels: Levels) -> Driver:
-    """The driver of one arc, side state and edge from its delay and slew tables, all in SI units."""
+def fit_driver(cell: str, related_pin: str, pin: str, when: str, edge: str, slews, loads, delays, transitions, levels: Levels, holding_resistance: float | None = None) -> Driver:
+    """The driver of one arc, side state and edge from its delay and slew tables, all in SI units.
+
+    Rs is the output's holding resistance at the rail the edge ends on, where one is given. A
+    line driven through the slew slope's Rs, about twice as large, trails the cell's own near
+    end and puts the glitch beside it up to 60 mV off ngspice (the glitch bench in
+    doc/glitch.rst). The slew slope's Rs stays the ceiling, so that every point keeps a tc.
+    """
     slews = np.asarray(slews, dtype=float)
     loads = np.asarray(loads, dtype=float)
     delays = np.asarray(delays, dtype=float)
@@ -54,6 +60,10 @@ def fit_driver(cell: str, related_pin: str, pin: str, when: str, edge: str, slew
     if delays.shape != shape or transitions.shape != shape:
         raise DriverError(f"tables of {delays.shape} and {transitions.shape} on a {shape[0]} by {shape[1]} grid")
     rs, cs = resistance_and_capacitance(loads, transitions, levels)
+    if holding_resistance is not None:
+        if not holding_resistance > 0:
+            raise DriverError(f"{cell} {related_pin}-{pin} {edge}: a holding resistance of {holding_resistance} ohm")
+        rs = min(rs, holding_resistance)
 
     td = np.empty(shape)
     tc = np.empty(shape)

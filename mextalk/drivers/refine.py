@@ -29,8 +29,11 @@ def probes(index_1, index_2) -> list[tuple[float, float]]:
     return along_loads + along_slews
 
 
-def fit_plan(plan, header) -> dict:
-    """A driver, or the reason there is none, for each side state and output edge of a plan."""
+def fit_plan(plan, header, holding: dict | None = None) -> dict:
+    """A driver, or the reason there is none, for each side state and output edge of a plan.
+
+    `holding` gives the holding resistance at the final rail by (side state, edge), where known.
+    """
     seconds, farads = header.time_scale, header.capacitance_scale
     slews = [value * seconds for value in plan.index_1]
     loads = [value * farads for value in plan.index_2]
@@ -40,7 +43,10 @@ def fit_plan(plan, header) -> dict:
             delays = [[plan.measured[(s, c)][k][f"cell_{edge}"] * seconds for c in plan.index_2] for s in plan.index_1]
             transitions = [[plan.measured[(s, c)][k][f"{edge}_transition"] * seconds for c in plan.index_2] for s in plan.index_1]
             try:
-                drivers[(k, edge)] = fit_driver(plan.cell, plan.related_pin, plan.output, logic.state_label(fixture.side), edge, slews, loads, delays, transitions, Levels.from_header(header, edge))
+                drivers[(k, edge)] = fit_driver(
+                    plan.cell, plan.related_pin, plan.output, logic.state_label(fixture.side), edge, slews, loads, delays, transitions,
+                    Levels.from_header(header, edge), (holding or {}).get((k, edge)),
+                )
             except DriverError as error:
                 drivers[(k, edge)] = error
     return drivers

@@ -22,6 +22,23 @@ UNSEEN_FIGURE = "drivers.unseen_err_over_bound"
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
+def holder_key(cell: str, pin: str, level: str, when: str, corner: str) -> str:
+    """The key of one holding state, such as sky130_fd_sc_hd__inv_2/Y_high_when_!A/tt."""
+    state = f"_when_{when}" if when else ""
+    return f"{cell}/{pin}_{level}{state}/{corner}"
+
+
+def holders(records: dict, corner: str) -> list[dict]:
+    """Every holding state of the cells records, with its rail resistance: the quiet victim's parts."""
+    found = []
+    for cell, record in records.items():
+        for pin, levels in record["holding"].items():
+            for level, entry in levels.items():
+                for state in entry["states"]:
+                    found.append({"key": holder_key(cell, pin, level, state["when"], corner), "cell": cell, "pin": pin, "level": level, "when": state["when"], "rail_resistance": state["rail_resistance"]})
+    return found
+
+
 def arc_label(related_pin: str, pin: str, edge: str, when: str) -> str:
     """The ARC part of a pending key, such as A-Y_fall; a side state is added after it."""
     label = f"{related_pin}-{pin}_{edge}"
@@ -50,13 +67,31 @@ def plans_from_records(records: dict, kit_liberty: KitLiberty, kit) -> list[ArcP
     return plans
 
 
-def refine_grids(plans: list[ArcPlan], board: TimingBoard, workers: Workers, header) -> list[dict]:
+def holding_resistances(plan: ArcPlan, record: dict) -> dict[tuple[int, str], float]:
+    """The rail resistance of the state each side state and edge ends in, from the cells record."""
+    found = {}
+    inputs = list(record["inputs"])
+    for k, fixture in enumerate(plan.fixtures):
+        for edge in refine.EDGES:
+            rises = edge == "rise"
+            related = 1 if rises == (fixture.sense == "positive_unate") else 0
+            state = {**fixture.side, plan.related_pin: related}
+            when = logic.state_label({pin: state[pin] for pin in inputs if pin in state})
+            level = "high" if rises else "low"
+            states = [entry for entry in record["holding"].get(plan.output, {}).get(level, {}).get("states", []) if entry["when"] == when]
+            if len(states) != 1:
+                raise DriverError(f"{plan.cell}: the cells record has {len(states)} holding states of {plan.output} {level} when {when}")
+            found[(k, edge)] = states[0]["rail_resistance"]
+    return found
+
+
+def refine_grids(plans: list[ArcPlan], board: TimingBoard, workers: Workers, header, holding: list[dict]) -> list[dict]:
     """Fit, probe between the fit points, and add points where the lookup misses, for a few rounds.
 
     Returns each plan's drivers as fitted on its final grid.
     """
     for round_number in range(refine.ROUNDS + 1):
-        fitted = [refine.fit_plan(plan, header) if not plan.failure else {} for plan in plans]
+        fitted = [refine.fit_plan(plan, header, rails) if not plan.failure else {} for plan, rails in zip(plans, holding)]
         wanted = [[key for key in refine.probes(plan.index_1, plan.index_2) if key not in plan.measured] if not plan.failure else [] for plan in plans]
         file_results(plans, wanted, workers.run(timing_points(board, plans, wanted)))
 
@@ -171,11 +206,18 @@ def fit(corner_name: str, root: Path = Path(".")) -> dict:
     records = read_records(corner.name, root)
     slews, loads = validation.read_points(root / validation.POINTS, list(records))
     plans = plans_from_records(records, kit_liberty, kit)
+    holding = []
+    for plan in plans:
+        try:
+            holding.append(holding_resistances(plan, records[plan.cell]) if not plan.failure else {})
+        except DriverError as error:
+            plan.failure = str(error)
+            holding.append({})
 
     # fit points added where the lookup misses, then ngspice at the unseen points
     board = TimingBoard(kit, corner, header, [fixture for plan in plans for fixture in plan.fixtures])
     with Workers(board, jobs(), root / "build/run/drivers" / corner.name) as workers:
-        fitted = refine_grids(plans, board, workers, header)
+        fitted = refine_grids(plans, board, workers, header, holding)
         for plan in plans:
             validation.refuse_fit_points(slews, loads[plan.cell], plan.index_1, plan.index_2, f"{validation.POINTS} for {plan.cell} {plan.related_pin}-{plan.output}")
         unseen = simulate_unseen(plans, board, workers, slews, loads)
@@ -201,6 +243,7 @@ def fit(corner_name: str, root: Path = Path(".")) -> dict:
         "limits": limits,
         "unseen_bound": {"pct": validation.BOUND_PCT, "ps": validation.BOUND_PS},
         "drivers": entries,
+        "holders": holders(records, corner.name),
     }
     out = root / "build/drivers" / f"{corner.name}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -216,3 +259,22 @@ def read(corner: str, root: Path = Path(".")) -> dict:
         return json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise DriverError(f"{path} can't be read: {error}") from error
+
+
+def parts(record: dict) -> list[dict]:
+    """The record's drivers and holding states, each a part a bench can leave out."""
+    return record["drivers"] + record["holders"]
+
+
+def mark(corner: str, bench: str, verdicts: dict[str, dict], root: Path = Path(".")) -> None:
+    """Write a bench's verdict on each driver and holding state into the record, under benches.BENCH."""
+    path = root / "build/drivers" / f"{corner}.json"
+    record = read(corner, root)
+    keys = {entry["key"] for entry in parts(record)}
+    if set(verdicts) != keys:
+        raise DriverError(f"{path}: the {bench} verdicts and the record's parts differ in {sorted(set(verdicts) ^ keys)}")
+    for entry in parts(record):
+        entry.setdefault("benches", {})[bench] = verdicts[entry["key"]]
+    written = path.with_suffix(".json.new")
+    written.write_text(json.dumps(record, indent=1) + "\n")
+    written.replace(path)

@@ -12,7 +12,8 @@ from mextalk.xtalk.line import Mode, Wire, modes
 from mextalk.xtalk.series import constant, linear, product
 from mextalk.xtalk.waveform import Change, Waveform, residues, stable_poles
 
-LINES = ("aggressor", "victim")
+# Receiver ends first, as the thesis's Voa and Vop, then the driver ends V1 of each line
+NODES = ("aggressor", "victim", "aggressor_driver", "victim_driver")
 
 
 @dataclass(frozen=True)
@@ -66,10 +67,17 @@ class Pair:
         self.blocks = blocks
 
     @functools.cached_property
+    def _modes(self) -> tuple[Mode, Mode]:
+        return modes(self.wire, self.length, self.blocks)
+
+    @functools.cached_property
     def t(self) -> np.ndarray:
         """T11, T12, T21 and T22 as series in s, in a 2-by-2 array of them."""
-        combination, differential = modes(self.wire, self.length, self.blocks)
-        return port_matrix(combination, differential, *self.ends)
+        return port_matrix(*self._modes, *self.ends)
+
+    @functools.cached_property
+    def _driver_voltage(self) -> np.ndarray:
+        return driver_ends(*self._modes, *self.ends)[0]
 
     @functools.cached_property
     def determinant(self) -> np.ndarray:
@@ -77,10 +85,18 @@ class Pair:
         return np.convolve(t[0, 0], t[1, 1]) - np.convolve(t[0, 1], t[1, 0])
 
     def numerator(self, node: int, source: int) -> np.ndarray:
-        """The series N with V(node) = N / det(T) times the source's voltage."""
+        """The series N with V(node) = N / det(T) times the source's voltage.
+
+        A driver end is V1 = E Vo / 2 with E its column of 2 V1, and Vo = 2 adj(T) Vi / det(T);
+        its numerator is cut after s^4 like the receivers'.
+        """
         t = self.t
         adjugate = ((t[1, 1], -t[0, 1]), (-t[1, 0], t[0, 0]))
-        return 2.0 * adjugate[node][source]
+        if node < 2:
+            return 2.0 * adjugate[node][source]
+        line = node - 2
+        voltage = self._driver_voltage
+        return np.convolve(voltage[line, 0], adjugate[0][source]) + np.convolve(voltage[line, 1], adjugate[1][source])
 
     @functools.cached_property
     def scale(self) -> float:
@@ -102,7 +118,7 @@ class Pair:
 
     def response(self, node: int | str, aggressor: Source, victim: Source) -> Waveform:
         """A receiver's voltage: its DC level before the edges plus the response to each change."""
-        node = LINES.index(node) if isinstance(node, str) else node
+        node = NODES.index(node) if isinstance(node, str) else node
         sources = (aggressor, victim)
         changes = []
         for index, source in enumerate(sources):
@@ -114,27 +130,33 @@ class Pair:
         return Waveform(self.dc(node, (aggressor.before, victim.before)), tuple(changes))
 
 
-def port_matrix(combination: Mode, differential: Mode, aggressor: End, victim: End) -> np.ndarray:
-    """T with 2 (Via, Vip) = T (Voa, Vop): the modes closed by the drivers and the receivers.
+def driver_ends(combination: Mode, differential: Mode, aggressor: End, victim: End) -> tuple[np.ndarray, np.ndarray]:
+    """2 V1 and 2 I1 at each line's driver end, one column for a unit Vo on each line alone.
 
-    At the far end the receivers draw s CL Vo from each line; at the near end each driver gives
-    Vi = h V1 + Rs I1 with h = 1 + s Rs Cs.
+    At the far end the receivers draw s CL Vo from each line. The combination mode carries
+    Va + Vp and the differential mode Va - Vp, so each line's end is half their sum or difference.
     """
     ends = (aggressor, victim)
-    t = np.empty((2, 2, len(constant(0.0))))
+    voltage = np.empty((2, 2, len(constant(0.0))))
+    current = np.empty_like(voltage)
     for output in range(2):
-        # the far-end voltage and current of each mode for a unit Vo on this line alone
         sign = 1.0 if output == 0 else -1.0
         load = linear(0.0, ends[output].cl)
         sum_voltage = combination.a1 + product(combination.a2, load)
         sum_current = combination.a3 + product(combination.a4, load)
         difference_voltage = sign * (differential.a1 + product(differential.a2, load))
         difference_current = sign * (differential.a3 + product(differential.a4, load))
-        for line, end in enumerate(ends):
-            h = linear(1.0, end.rs * end.cs)
-            if line == 0:
-                voltage, current = sum_voltage + difference_voltage, sum_current + difference_current
-            else:
-                voltage, current = sum_voltage - difference_voltage, sum_current - difference_current
-            t[line, output] = product(h, voltage) + end.rs * current
+        voltage[0, output], current[0, output] = sum_voltage + difference_voltage, sum_current + difference_current
+        voltage[1, output], current[1, output] = sum_voltage - difference_voltage, sum_current - difference_current
+    return voltage, current
+
+
+def port_matrix(combination: Mode, differential: Mode, aggressor: End, victim: End) -> np.ndarray:
+    """T with 2 (Via, Vip) = T (Voa, Vop): each driver gives Vi = h V1 + Rs I1 with h = 1 + s Rs Cs."""
+    voltage, current = driver_ends(combination, differential, aggressor, victim)
+    t = np.empty_like(voltage)
+    for line, end in enumerate((aggressor, victim)):
+        h = linear(1.0, end.rs * end.cs)
+        for output in range(2):
+            t[line, output] = product(h, voltage[line, output]) + end.rs * current[line, output]
     return t

@@ -1,0 +1,99 @@
+The glitch on a quiet victim
+============================
+
+Use case 1 asks how far a neighbour's edge moves a quiet input. We answer with the closed
+form of two coupled lines (``doc/closed_form.rst``, n going to infinity), with the
+aggressor's fitted linear driver on one line and the victim's holding resistance on the
+other, both ending in the receiver's CL. The glitch bench holds that answer to ngspice
+runs of the kit's own cells.
+
+The aggressor
+-------------
+
+The aggressor switches on its fastest arc for the output edge: the arc whose crossing
+into the line's effective capacitance comes first. Its driver is the drivers stage's Rs
+and Cs (``doc/drivers.rst``), and its source's td and tc are read at the effective
+capacitance of the line.
+
+That effective capacitance counts the coupling less the victim's share of the move. The
+victim's driver end follows the aggressor by its peak Vp1, so we load the aggressor's
+line with c + cm (1 - abs(Vp1) / VDD) per um and redo the charge iteration at each step
+of the holding iteration below. Read at c + cm, as if the victim stood still, the source
+was too slow beside a weak holder: with inv_2 held high the glitch came out up to 79 mV
+under ngspice, in local runs while the bench was written whose records were not kept.
+
+The quiet victim
+----------------
+
+A victim held at 0 or 1 is held by its driver's output stage, whose current bends over
+well before VDD/2. We model it as a resistance, the chord of its holding I-V from the
+rail to the peak of the driver-end node Vp1. The receiver end peaks higher on a long
+line, but the line's resistance lies between it and the holding transistor, which only
+sees Vp1. The iteration (``mextalk/xtalk/quiet.py``) starts from the slope at the rail,
+solves the pair for Vp1 and the receiver, moves to the chord at the new Vp1 peak, and
+stops when both peaks move less than 1 mV. Eight solves without that, or a Vp1 outside
+the swept curve, make the point a rejected case; we never clamp it. The curve is the
+cells stage's sweep from VDD/2 below ground to VDD/2 above VDD.
+
+The victim holds its level in its weakest holding state: we run the iteration in each
+state that holds the level and keep the one whose chord comes out highest. Its Cs is
+that of its fitted driver whose edge ends at the level. Every output names both the
+aggressor's arc and the victim's holding state.
+
+The driver-end node is V1 = E Vo / 2, with E the column of 2 V1 each mode gives for a
+unit Vo. Its numerator keeps every power up to s^8, the product of two series cut after
+s^4: cut again at s^4 it put Vp1 6 mV off a 200-block ladder at 1500 um, in a local run
+while it was written. ``tests/test_quiet.py`` holds the iteration to an ngspice ladder
+whose victim is held by a table-driven source that follows the same curve: the chord at
+Vp1 gives both peaks within 14 mV, where a chord at the receiver's peak misses by 58 and
+94 mV.
+
+The bench
+---------
+
+``python -m mextalk.bench glitch`` takes every combination of the lists in
+``tests/cases/points/glitch.toml``: both cells as aggressor and as victim, both aggressor
+edges, the victim held low and high, lengths of 150, 700 and 1500 um and aggressor input
+slews of 0.04 and 0.2 ns, 96 points. No slew lies on a fit grid; the bench refuses a list
+with one. ``make full`` takes every pair of the configured cells with every arc and every
+holding state, and writes its own record without touching the verdicts.
+
+ngspice runs one board (``decks/glitch_pair.sp``, with ``decks/glitch_fixture.sp`` once
+per cell pair): the aggressor and victim cells from the kit's netlist, or from
+``$SIGNOFF_NETLIST`` with ``$SIGNOFF_HEADER`` when sign-off runs the bench, each driving
+a 100-block right-L ladder of the met2 pair with the extracted per-um values and
+coupling, each ending in the receiver cell's input pin. The aggressor's input is a
+straight ramp whose 20-80 % time is the slew and which crosses 50 % at 0.5 ns; the
+victim's inputs are held in the state the closed form chose. A run holds one point per
+cell pair, and a pair with no point in the run is held quiet. Each run lasts five bounds
+on the slowest time constant, taken from the drivers, the holding curve and the line
+alone, with a step ceiling of 1/4000 of that and reltol 1e-5.
+
+We take the largest excursion of the victim's receiver node from its level before the
+edge, signed, and its time after the aggressor input's crossing. The bench prints
+``peak_err_mv``, the worst absolute error of the peak over the admitted points,
+``t_peak_err_ps`` and ``rejected_cases``. The time of a flat peak is poorly defined: a
+slow inv_2 aggressor on 1500 um gives peaks that agree within 4 mV but whose times differ
+by over 200 ps, so ``t_peak_err_ps`` is printed with no limit.
+
+Admission
+---------
+
+A point judges two parts: the aggressor's arc and the victim's holding state, keyed as
+``CELL/ARC/CORNER`` and ``CELL/PIN_LEVEL_when_STATE/CORNER`` in ``build/drivers/CORNER.json``.
+A part whose worst error over the points it takes part in is past the limit of
+``glitch.peak_err_mv`` is left out. The bench writes each part's verdict into the drivers
+record, the gate counts only points whose two parts are admitted, and each left-out part
+stands on ``signoff/pending`` as ``left-out:glitch:KEY`` with its worst error. CI holds
+those rows to the record in both directions. A part that passes later is admitted again
+by the same run.
+
+Where it stands
+---------------
+
+The figures of each CI run are in ``reports/glitch.md``. The misses are all buf_8
+driving against inv_2, with glitches of 0.6 to 1 V. In local runs while the bench was
+written we put the aggressor's linear driver in place of its cell in the same deck, and
+that alone gave most of the error: the source's exponential tail is slower than the
+cell's own edge, and a weak victim peaks late, on that tail. buf_8's two arcs as
+aggressors and inv_2's two holding states are left out until the model catches them.

@@ -1,0 +1,585 @@
+"""The glitch on a quiet victim: the closed form with fitted drivers against the kit's cells in ngspice."""
+
+from __future__ import annotations
+
+import itertools
+import json
+import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from mextalk import admission, logic
+from mextalk.bench import BenchError
+from mextalk.bench.parts import CEFF_BLOCKS, Fitted, Parts, Switching
+from mextalk.cells import measure
+from mextalk.cells.board import SUPPLIES, subcircuit_ports
+from mextalk.drivers import stage as drivers_stage
+from mextalk.drivers.ceff import Effective, RCLoad, effective_capacitance
+from mextalk.drivers.model import DriverError
+from mextalk.drivers.validation import refuse_fit_points
+from mextalk.spice.cache import Cache
+from mextalk.spice.deck import expand
+from mextalk.spice.pool import Point as Run
+from mextalk.spice.pool import Workers, jobs
+from mextalk.spice.session import SimulationError
+from mextalk.xtalk import UnstableModel
+from mextalk.xtalk.pair import End, Pair, Source
+from mextalk.xtalk.quiet import Held, HoldingCurve, hold
+from mextalk.xtalk.waveform import Waveform, peak
+
+POINTS = Path("tests/cases/points/glitch.toml")
+FIGURE = "glitch.peak_err_mv"
+BLOCKS = 100
+EDGES = ("rise", "fall")
+HOLDS = ("low", "high")
+KEYS = {"receiver", "pairs", "aggressor_edges", "victim_holds", "lengths_um", "slews_ns"}
+
+# The aggressor's input crosses its threshold at ORIGIN, and each run lasts SETTLE bounds on
+# the slowest time constant after the ramp, with a step ceiling of 1/STEPS of that.
+ORIGIN = 0.5e-9
+SETTLE = 5.0
+STEPS = 4000
+RELTOL = 1e-5
+
+
+@dataclass(frozen=True)
+class Point:
+    aggressor: str
+    victim: str
+    aggressor_edge: str
+    victim_holds: str
+    length: float
+    slew: float
+
+    @property
+    def label(self) -> str:
+        short = lambda cell: cell.split("__")[-1]
+        return f"{short(self.aggressor)} {self.aggressor_edge} / {short(self.victim)} held {self.victim_holds} / {self.length:g} um / {self.slew * 1e9:g} ns"
+
+
+@dataclass(frozen=True)
+class Settings:
+    receiver: str
+    points: tuple[Point, ...]
+
+
+def _list(data: dict, key: str, path: Path) -> list:
+    value = data[key]
+    if not isinstance(value, list) or not value or len(value) != len({json.dumps(entry) for entry in value}):
+        raise BenchError(f"{path}: {key} must be a list of one entry or more, none twice")
+    return value
+
+
+def read_points(path: Path = POINTS, pairs: list[tuple[str, str]] | None = None) -> Settings:
+    """Every combination of the list's pairs, edges, levels, lengths and slews.
+
+    `pairs` replaces the list's own cell pairs, as the full run does with every pair.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"the point list {path} is missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise BenchError(f"the point list {path} can't be read: {error}") from error
+    if set(data) != KEYS:
+        raise BenchError(f"{path} must give {', '.join(sorted(KEYS))} and nothing else")
+    try:
+        receiver = str(data["receiver"])
+        listed = [tuple(str(cell) for cell in pair) for pair in _list(data, "pairs", path)]
+        edges = [str(edge) for edge in _list(data, "aggressor_edges", path)]
+        holds = [str(level) for level in _list(data, "victim_holds", path)]
+        lengths = [float(length) for length in _list(data, "lengths_um", path)]
+        slews = [float(slew) * 1e-9 for slew in _list(data, "slews_ns", path)]
+    except (TypeError, ValueError) as error:
+        raise BenchError(f"{path}: {error!r}") from error
+    if any(len(pair) != 2 for pair in listed):
+        raise BenchError(f"{path}: each pair is [aggressor, victim]")
+    if not set(edges) <= set(EDGES) or not set(holds) <= set(HOLDS):
+        raise BenchError(f"{path}: edges must be among {EDGES} and levels among {HOLDS}")
+    if not all(length > 0 for length in lengths) or not all(slew > 0 for slew in slews):
+        raise BenchError(f"{path}: lengths and slews must be above zero")
+    chosen = listed if pairs is None else pairs
+    points = tuple(Point(a, v, e, h, length, slew) for (a, v), e, h, length, slew in itertools.product(chosen, edges, holds, lengths, slews))
+    return Settings(receiver, points)
+
+
+def refuse_grid_points(settings: Settings, parts: Parts) -> None:
+    """No point's slew may lie on the fit grid of a driver of its cells."""
+    for point in settings.points:
+        for fitted in parts.drivers:
+            if fitted.driver.cell in (point.aggressor, point.victim):
+                try:
+                    refuse_fit_points([point.slew], [], fitted.driver.slews, [], f"{point.label} with {fitted.key}")
+                except DriverError as error:
+                    raise BenchError(f"{POINTS}: {error}") from error
+
+
+@dataclass(frozen=True)
+class Holder:
+    """One input state that holds the victim's output, with its I-V curve."""
+
+    key: str
+    when: str
+    curve: HoldingCurve
+    rail_resistance: float
+
+
+@dataclass(frozen=True)
+class Case:
+    """A point resolved to the aggressor's arc, the victim's holding state and the converged chord."""
+
+    point: Point
+    switching: Switching
+    holder: Fitted
+    state: Holder
+    held: Held
+    effective: Effective
+    peak: float
+    t_peak: float
+    aggressor_inputs: tuple[tuple[str, float, float], ...]
+    victim_inputs: tuple[tuple[str, float], ...]
+
+    @property
+    def parts(self) -> tuple[str, str]:
+        """The aggressor's arc and the victim's holding state, the two parts the point judges."""
+        return (self.switching.fitted.key, self.state.key)
+
+    @property
+    def admitted(self) -> bool:
+        return self.switching.fitted.admitted and self.holder.admitted
+
+
+def holding_states(parts: Parts, cell: str, holds: str) -> list[Holder]:
+    """Every input state that holds the cell's one output at the level, from the cells record."""
+    record = parts.records[cell]
+    if len(record["outputs"]) != 1:
+        raise DriverError(f"{cell} has {len(record['outputs'])} outputs; the glitch bench takes cells with one")
+    (output,) = record["outputs"]
+    entry = record["holding"].get(output, {}).get(holds)
+    if not entry or not entry["states"]:
+        raise DriverError(f"the cells record of {cell} has no holding curve of {output} {holds}")
+    rail = 0.0 if holds == "low" else parts.vdd
+    corner = parts.corner.name
+    return [
+        Holder(drivers_stage.holder_key(cell, output, holds, state["when"], corner), state["when"], HoldingCurve(entry["voltage"], state["current"], rail), state["rail_resistance"])
+        for state in entry["states"]
+    ]
+
+
+def input_levels(parts: Parts, cell: str, state: dict[str, int], pin: str | None, output_level: int) -> tuple[dict[str, int], int | None]:
+    """The side inputs and, for a switching pin, the level it ends at for the output to reach output_level."""
+    record = parts.records[cell]
+    (function_text,) = record["outputs"].values()
+    function = logic.parse_function(function_text)
+    inputs = list(record["inputs"])
+    if pin is None:
+        if set(state) != set(inputs) or function.evaluate(state) != output_level:
+            raise DriverError(f"{cell} in state {logic.state_label(state)} does not hold its output at {output_level}")
+        return state, None
+    ends = [level for level in (0, 1) if function.evaluate({**state, pin: level}) == output_level and function.evaluate({**state, pin: 1 - level}) != output_level]
+    if set(state) | {pin} != set(inputs) or len(ends) != 1:
+        raise DriverError(f"{cell} {pin} with {logic.state_label(state) or 'no side input'} does not switch its output to {output_level}")
+    return state, ends[0]
+
+
+@dataclass(frozen=True)
+class Modelled:
+    """The closed form's answer at the converged chord, with the aggressor's source it used."""
+
+    held: Held
+    effective: Effective
+    receiver: Waveform
+    driver_end: Waveform
+    aggressor: Waveform
+
+
+def closed_form(parts: Parts, point: Point, switching: Switching, holder: Fitted, state: Holder) -> Modelled:
+    """The holding iteration for one point, with the aggressor's Ceff redone at each step.
+
+    The victim's driver end follows the aggressor by its peak Vp1, so the aggressor's line
+    loads it with c + cm (1 - |Vp1| / VDD) per um. Read at c + cm, the weak holder of inv_2 held
+    high came out up to 75 mV under ngspice (doc/glitch.rst).
+    """
+    driver = switching.fitted.driver
+    levels = parts.levels(point.aggressor_edge)
+    start = 0.0 if point.aggressor_edge == "rise" else parts.vdd
+    aggressor = End(driver.rs, driver.cs, parts.cl)
+    quiet = Source.held(state.curve.rail)
+    found = {}
+
+    def peaks(resistance: float, driver_end: float) -> tuple[float, float]:
+        share = min(abs(driver_end) / parts.vdd, 1.0)
+        load = RCLoad.line(parts.wire.r, parts.wire.c + parts.wire.cm * (1.0 - share), point.length, CEFF_BLOCKS, parts.cl)
+        effective = effective_capacitance(driver, point.slew, load, levels)
+        source = Source(start, parts.vdd - start, effective.td, effective.tc)
+        pair = Pair(parts.wire, point.length, aggressor, End(resistance, holder.driver.cs, parts.cl))
+        found.update(
+            effective=effective,
+            receiver=pair.response("victim", source, quiet),
+            driver_end=pair.response("victim_driver", source, quiet),
+            aggressor=pair.response("aggressor", source, quiet),
+        )
+        return peak(found["driver_end"])[0], peak(found["receiver"])[0]
+
+    held = hold(peaks, state.curve, state.rail_resistance)
+    return Modelled(held, found["effective"], found["receiver"], found["driver_end"], found["aggressor"])
+
+
+def resolve(parts: Parts, point: Point, every: bool = False) -> list[Case]:
+    """The point's cases: the fastest arc against the weakest holding state, or every arc and state."""
+    timed = parts.every_arc(point.aggressor, point.aggressor_edge, point.slew, point.length)
+    arcs = [entry for _, entry in timed] if every else [min(timed, key=lambda entry: entry[0])[1]]
+    holder = parts.holding(point.victim, point.victim_holds)
+    states = holding_states(parts, point.victim, point.victim_holds)
+    level = 1 if point.victim_holds == "high" else 0
+    cases = []
+    for switching in arcs:
+        driver = switching.fitted.driver
+        side, ends_at = input_levels(parts, driver.cell, logic.state_from_label(driver.when), driver.related_pin, 1 if point.aggressor_edge == "rise" else 0)
+        aggressor_inputs = [(pin, held * parts.vdd, held * parts.vdd) for pin, held in side.items()]
+        aggressor_inputs.append((driver.related_pin, (1 - ends_at) * parts.vdd, ends_at * parts.vdd))
+        found = []
+        for state in states:
+            victim_state, _ = input_levels(parts, point.victim, logic.state_from_label(state.when), None, level)
+            modelled = closed_form(parts, point, switching, holder, state)
+            height, when = peak(modelled.receiver)
+            found.append(Case(point, switching, holder, state, modelled.held, modelled.effective, height, when, tuple(aggressor_inputs), tuple((pin, value * parts.vdd) for pin, value in victim_state.items())))
+        # the weakest holding state is the one whose converged chord is the highest
+        cases += found if every else [max(found, key=lambda case: case.held.resistance)]
+    return cases
+
+
+def plan(parts: Parts, settings: Settings, every: bool = False) -> tuple[list[Case], list[dict]]:
+    cases, rejected = [], []
+    for point in settings.points:
+        try:
+            cases += resolve(parts, point, every)
+        except (DriverError, UnstableModel) as error:
+            rejected.append({"point": point.label, "reason": str(error)})
+    return cases, rejected
+
+
+def ladder_lines(tag: str) -> str:
+    """The aggressor and victim lines of one fixture, right-L blocks from the per-um values."""
+    lines = []
+    for line in ("a", "v"):
+        for k in range(1, BLOCKS + 1):
+            lines += [
+                f"r_{tag}_{line}_{k} {tag}_{line}_{k - 1} {tag}_{line}_{k} {{r_per_um * length / {BLOCKS}}}",
+                f"c_{tag}_{line}_{k} {tag}_{line}_{k} 0 {{c_per_um * length / {BLOCKS}}}",
+            ]
+    for k in range(1, BLOCKS + 1):
+        lines.append(f"c_{tag}_coupling_{k} {tag}_a_{k} {tag}_v_{k} {{cm_per_um * length / {BLOCKS}}}")
+    return "\n".join(lines)
+
+
+def _ports(ports: list[str], nodes: dict[str, str], where: str) -> str:
+    chosen = []
+    for port in ports:
+        if port in SUPPLIES:
+            chosen.append(SUPPLIES[port])
+        elif port in nodes:
+            chosen.append(nodes[port])
+        else:
+            raise BenchError(f"{where}: no node for port {port}")
+    return " ".join(chosen)
+
+
+class GlitchBoard:
+    """One fixture per cell pair: both cells, both lines and both receivers, side by side."""
+
+    base = Path(".")
+
+    def __init__(self, parts: Parts, pairs: list[tuple[str, str]]):
+        self.parts = parts
+        self.pairs = list(dict.fromkeys(pairs))
+        self.tags = {pair: f"p{k}" for k, pair in enumerate(self.pairs)}
+        cells = list(dict.fromkeys([cell for pair in self.pairs for cell in pair] + [parts.receiver]))
+        header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+        if header and netlist:
+            # signoff's own models and netlists, as its checks simulate them
+            setup = f'.include "{header}"\n.include "{netlist}"'
+            ports_from = Path(netlist)
+        else:
+            corner = parts.corner
+            setup = "\n".join([f'.lib "{parts.kit.models}" {corner.process}', f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", parts.kit.subcircuits(cells)])
+            ports_from = parts.kit.netlist
+        try:
+            self.ports = {cell: subcircuit_ports(ports_from, cell) for cell in cells}
+        except SimulationError as error:
+            raise BenchError(str(error)) from error
+        (receiver_pin,) = parts.records[parts.receiver]["inputs"]
+        (receiver_output,) = parts.records[parts.receiver]["outputs"]
+
+        fixtures = []
+        self.inputs: list[str] = []
+        for (aggressor, victim), tag in self.tags.items():
+            sources = []
+            nodes = {}
+            for role, cell in (("a", aggressor), ("v", victim)):
+                for pin in parts.records[cell]["inputs"]:
+                    node = f"{tag}_{role}_in_{pin.lower()}"
+                    nodes[(role, pin)] = node
+                    self.inputs.append(node)
+                    before, after = f"before_{node}", f"after_{node}"
+                    sources += [f".param {before}=0 {after}=0", f"v_{node} {node} 0 pwl(0 {{{before}}} {{ramp_start}} {{{before}}} {{ramp_end}} {{{after}}})"]
+            (aggressor_output,) = parts.records[aggressor]["outputs"]
+            (victim_output,) = parts.records[victim]["outputs"]
+            aggressor_nodes = {pin: nodes[("a", pin)] for pin in parts.records[aggressor]["inputs"]} | {aggressor_output: f"{tag}_a_0"}
+            victim_nodes = {pin: nodes[("v", pin)] for pin in parts.records[victim]["inputs"]} | {victim_output: f"{tag}_v_0"}
+            receiver_ports = self.ports[parts.receiver]
+            fixtures.append(expand(
+                "glitch_fixture.sp",
+                tag=tag, aggressor=aggressor, victim=victim, receiver=parts.receiver,
+                sources="\n".join(sources),
+                aggressor_ports=_ports(self.ports[aggressor], aggressor_nodes, aggressor),
+                victim_ports=_ports(self.ports[victim], victim_nodes, victim),
+                aggressor_receiver_ports=_ports(receiver_ports, {receiver_pin: f"{tag}_a_{BLOCKS}", receiver_output: f"{tag}_a_out"}, parts.receiver),
+                victim_receiver_ports=_ports(receiver_ports, {receiver_pin: f"{tag}_v_{BLOCKS}", receiver_output: f"{tag}_v_out"}, parts.receiver),
+                ladders=ladder_lines(tag),
+            ))
+        wire = parts.wire
+        self.text = expand(
+            "glitch_pair.sp",
+            setup=setup,
+            r_per_um=f"{wire.r:.12g}", c_per_um=f"{wire.c:.12g}", cm_per_um=f"{wire.cm:.12g}", length="100",
+            ramp_start="0.1n", ramp_end="0.2n",
+            reltol=f"{RELTOL:g}",
+            fixtures="\n\n".join(fixtures),
+            step="1p", end="1n",
+        )
+
+    def bound(self, case: Case) -> float:
+        """A bound on the case's slowest time constant, from its drivers, holder curve and line alone."""
+        parts, point = self.parts, case.point
+        curve = case.state.curve
+        far = curve.rail + (0.5 if curve.rail == 0.0 else -0.5) * parts.vdd
+        resistance = max(case.switching.fitted.driver.rs, curve.chord(far)) + parts.wire.r * point.length
+        capacitance = max(case.switching.fitted.driver.cs, case.holder.driver.cs) + (parts.wire.c + 2 * parts.wire.cm) * point.length + parts.cl
+        return resistance * capacitance
+
+    def run(self, cases: list[Case]) -> Run:
+        """One transient for cases of one length and slew, at most one per fixture."""
+        (length,), (slew,) = {case.point.length for case in cases}, {case.point.slew for case in cases}
+        tags = [self.tags[(case.point.aggressor, case.point.victim)] for case in cases]
+        if len(set(tags)) != len(tags):
+            raise BenchError("a run takes one case per fixture")
+        header = self.parts.header
+        edges = {"rise" if before < after else "fall" for case in cases for _, before, after in case.aggressor_inputs if before != after}
+        if len(edges) != 1:
+            raise BenchError("a run's switching inputs must all move the same way, for one shared ramp")
+        (edge,) = edges
+        ramp = slew * header.slew_derate / (header.threshold("slew_upper", edge) - header.threshold("slew_lower", edge))
+        start = ORIGIN - header.threshold("input", edge) * ramp
+        end = ORIGIN + ramp + SETTLE * max(self.bound(case) for case in cases)
+        step = (end - ORIGIN) / STEPS
+        alters = [("length", f"{length:.9g}"), ("ramp_start", f"{start:.12g}"), ("ramp_end", f"{start + ramp:.12g}")]
+        # A fixture with no case in this run is set quiet, so that no run depends on the one before.
+        levels = {}
+        for case, tag in zip(cases, tags):
+            for role, listed in (("a", case.aggressor_inputs), ("v", [(pin, value, value) for pin, value in case.victim_inputs])):
+                for pin, before, after in listed:
+                    levels[f"{tag}_{role}_in_{pin.lower()}"] = (before, after)
+        for node in self.inputs:
+            before, after = levels.get(node, (0.0, 0.0))
+            alters += [(f"before_{node}", f"{before:.9g}"), (f"after_{node}", f"{after:.9g}")]
+        return Run(tuple(alters), f"tran {step:.6g} {end:.9g} 0 {step:.6g}")
+
+    def switched(self, values: dict[str, str]) -> list[str]:
+        """The fixtures whose aggressor moves in a run; the others are quiet and not measured."""
+        moving = {node.split("_a_in_")[0] for node in self.inputs if "_a_in_" in node and float(values[f"before_{node}"]) != float(values[f"after_{node}"])}
+        return [tag for tag in self.tags.values() if tag in moving]
+
+    def measure(self, session, run: Run) -> dict:
+        time = session.vector("time")
+        end = float(run.analysis.split()[2])
+        if abs(time[-1] - end) > 1e-6 * end:
+            raise SimulationError(f"the transient ended at {time[-1]:.4g} s, not {end:.4g} s", session.deck, session.log_path)
+        values = dict(run.alters)
+        results = {}
+        for tag in self.switched(values):
+            found = {}
+            for name, node in (("receiver", f"{tag}_v_{BLOCKS}"), ("driver_end", f"{tag}_v_0")):
+                wave = session.vector(node)
+                height, when = measure.excursion(time, wave, float(wave[0]))
+                found[name] = {"quiet": float(wave[0]), "peak": height, "t_peak": when - ORIGIN}
+            results[tag] = found
+        return results
+
+
+def slots(cases: list[Case], board: GlitchBoard) -> list[list[Case]]:
+    """The cases in runs: one length, slew and input edge per run, at most one case per fixture."""
+    groups: dict[tuple, dict[str, list[Case]]] = {}
+    for case in cases:
+        edge = next(("rise" if before < after else "fall") for _, before, after in case.aggressor_inputs if before != after)
+        key = (case.point.length, case.point.slew, edge)
+        groups.setdefault(key, {}).setdefault(board.tags[(case.point.aggressor, case.point.victim)], []).append(case)
+    runs = []
+    for by_fixture in groups.values():
+        for k in range(max(len(listed) for listed in by_fixture.values())):
+            runs.append([listed[k] for listed in by_fixture.values() if k < len(listed)])
+    return runs
+
+
+def row(case: Case, simulated: dict) -> dict:
+    point, held = case.point, case.held
+    receiver, driver_end = simulated["receiver"], simulated["driver_end"]
+    return {
+        "point": point.label,
+        "aggressor": point.aggressor,
+        "victim": point.victim,
+        "aggressor_edge": point.aggressor_edge,
+        "victim_holds": point.victim_holds,
+        "length_um": point.length,
+        "slew_ns": point.slew * 1e9,
+        "aggressor_arc": case.switching.fitted.key,
+        "victim_holding": case.state.key,
+        "victim_cs_from": case.holder.key,
+        "rail_ohm": case.state.rail_resistance,
+        "ceff_ff": 1e15 * case.effective.capacitance,
+        "chord_ohm": held.resistance,
+        "iterations": held.iterations,
+        "model_peak_mv": 1e3 * case.peak,
+        "model_t_peak_ps": 1e12 * case.t_peak,
+        "model_driver_end_mv": 1e3 * held.driver_end_peak,
+        "ngspice_peak_mv": 1e3 * receiver["peak"],
+        "ngspice_t_peak_ps": 1e12 * receiver["t_peak"],
+        "ngspice_driver_end_mv": 1e3 * driver_end["peak"],
+        "err_mv": 1e3 * abs(case.peak - receiver["peak"]),
+        "t_peak_err_ps": 1e12 * abs(case.t_peak - receiver["t_peak"]),
+        "parts": list(case.parts),
+        "drivers_admitted": case.admitted,
+    }
+
+
+def verdicts(rows: list[dict], every_key: list[str], limit: float) -> dict[str, dict]:
+    """Each part's verdict: left out when its worst error over the points it takes part in is past the limit."""
+    worst = admission.worst_by_part([(row["parts"], row["err_mv"]) for row in rows])
+    missed = admission.left_out(worst, limit)
+    found = {}
+    for key in every_key:
+        count = sum(key in row["parts"] for row in rows)
+        reason = f"worst glitch peak error {worst[key]:.2f} mV over {count} points, past the limit of {limit:g} mV" if key in missed else ""
+        found[key] = {"admitted": key not in missed, "worst_err_mv": worst.get(key), "points": count, "reason": reason}
+    return found
+
+
+def run(corner_name: str, folder: Path, full: bool = False) -> list[tuple[str, float]]:
+    settings = read_points(POINTS)
+    parts = Parts(corner_name, settings.receiver)
+    if full:
+        cells = list(parts.records)
+        settings = read_points(POINTS, [(a, v) for a in cells for v in cells])
+        folder = folder / "full"
+        folder.mkdir(parents=True, exist_ok=True)
+    unknown = {cell for point in settings.points for cell in (point.aggressor, point.victim)} - set(parts.records)
+    if unknown:
+        raise BenchError(f"{POINTS} names cells that are not configured: {', '.join(sorted(unknown))}")
+    refuse_grid_points(settings, parts)
+    limit = admission.spec_limit(FIGURE)
+
+    cases, rejected = plan(parts, settings, every=full)
+    board = GlitchBoard(parts, [(point.aggressor, point.victim) for point in settings.points])
+    (folder / "glitch.sp").write_text(board.text)
+    runs = slots(cases, board)
+    with Workers(board, jobs(), folder / "run") as workers:
+        measured = workers.run([board.run(batch) for batch in runs])
+    rows = []
+    for batch, result in zip(runs, measured):
+        if isinstance(result, SimulationError):
+            raise BenchError(f"ngspice failed on {batch[0].point.label}: {result}")
+        for case in batch:
+            rows.append(row(case, result[board.tags[(case.point.aggressor, case.point.victim)]]))
+
+    found = verdicts(rows, [entry["key"] for entry in drivers_stage.parts(parts.fitted_record)], limit)
+    # the drivers record takes its verdicts from the fixed list alone
+    if not full:
+        drivers_stage.mark(parts.corner.name, "glitch", found)
+    for entry in rows:
+        entry["admitted"] = entry["drivers_admitted"] and all(found[key]["admitted"] for key in entry["parts"])
+
+    record = {
+        "generator": f"python -m mextalk.bench glitch --corner {parts.corner.name}" + (" --full" if full else ""),
+        "units": "millivolts and picoseconds; times from the aggressor input's threshold crossing",
+        "blocks": BLOCKS,
+        "receiver": settings.receiver,
+        "receiver_capacitance": parts.cl,
+        "wire": {"r_per_um": parts.wire.r, "c_per_um": parts.wire.c, "cm_per_um": parts.wire.cm},
+        "limit_mv": limit,
+        "points": rows,
+        "rejected": rejected,
+        "parts": found,
+    }
+    (folder / "glitch.json").write_text(json.dumps(record, indent=1) + "\n")
+    for entry in rejected:
+        print(f"# rejected: {entry['point']}: {entry['reason']}")
+    for key, verdict in found.items():
+        if not verdict["admitted"]:
+            print(f"# left out: {key}: {verdict['reason']}")
+
+    admitted = [entry for entry in rows if entry["admitted"]]
+    figures = []
+    if admitted:
+        figures += [("peak_err_mv", max(entry["err_mv"] for entry in admitted)), ("t_peak_err_ps", max(entry["t_peak_err_ps"] for entry in admitted))]
+    else:
+        print("# peak_err_mv: no admitted point gave a figure")
+    return figures + [("rejected_cases", float(len(rejected)))]
+
+
+class WaveBoard(GlitchBoard):
+    """The board of one pair, keeping both receivers' and the victim driver end's waveforms."""
+
+    def measure(self, session, run: Run) -> dict:
+        time = session.vector("time")
+        results = {}
+        for tag in self.switched(dict(run.alters)):
+            nodes = {"aggressor": f"{tag}_a_{BLOCKS}", "victim": f"{tag}_v_{BLOCKS}", "victim_driver": f"{tag}_v_0"}
+            results[tag] = {"time": [float(t) - ORIGIN for t in time]} | {name: [float(v) for v in session.vector(node)] for name, node in nodes.items()}
+        return results
+
+
+def simulate_waves(parts: Parts, case: Case, folder: Path) -> dict[str, list[float]]:
+    """ngspice's waveforms of one case, in a run folder and cache of their own."""
+    board = WaveBoard(parts, [(case.point.aggressor, case.point.victim)])
+    with Workers(board, 1, folder / "run", Cache(folder / "cache")) as workers:
+        (result,) = workers.run([board.run([case])])
+    if isinstance(result, SimulationError):
+        raise BenchError(f"ngspice failed on {case.point.label}: {result}")
+    return result[board.tags[(case.point.aggressor, case.point.victim)]]
+
+
+def simulated_peak(simulated: dict[str, list[float]]) -> float:
+    """The victim receiver's largest excursion in ngspice's waveforms."""
+    time, wave = np.asarray(simulated["time"]), np.asarray(simulated["victim"])
+    return measure.excursion(time, wave, float(wave[0]))[0]
+
+
+def plot(parts: Parts, case: Case, simulated: dict[str, list[float]], folder: Path) -> Path:
+    """Both receivers and the victim's driver end, closed form beside ngspice, in one PNG."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    modelled = closed_form(parts, case.point, case.switching, case.holder, case.state)
+    time = np.asarray(simulated["time"])
+    shown = (time >= -1e-10) & (time <= max(4.0 * case.t_peak, 2e-10))
+    figure, axes = pyplot.subplots(figsize=(6, 3.6), dpi=100)
+    for name, waveform, colour in (("aggressor", modelled.aggressor, "tab:blue"), ("victim", modelled.receiver, "tab:red"), ("victim_driver", modelled.driver_end, "tab:orange")):
+        label = {"aggressor": "aggressor receiver", "victim": "victim receiver", "victim_driver": "victim driver end"}[name]
+        axes.plot(1e12 * time[shown], np.asarray(simulated[name])[shown], color=colour, label=f"{label} (ngspice)")
+        axes.plot(1e12 * time[shown], waveform.value(time[shown]), color=colour, linestyle="--", label=f"{label} (closed form)")
+    axes.set_xlabel("time after the aggressor input's threshold crossing (ps)")
+    axes.set_ylabel("V")
+    axes.set_title(case.point.label, fontsize=9)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    path = folder / f"{case.point.label.replace(' / ', '_').replace(' ', '_')}.png"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, metadata={"Software": None})
+    pyplot.close(figure)
+    return path

@@ -1,0 +1,284 @@
+"""The glitch bench: its point list, its admission rule, its board and its measure."""
+
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from mextalk import admission
+from mextalk.bench import BenchError, glitch
+from mextalk.bench.parts import Fitted
+from mextalk.drivers.model import Driver, DriverError
+from mextalk.kit import Kit, corner
+from mextalk.spice.session import SimulationError
+from mextalk.xtalk.line import Wire
+from mextalk.xtalk.quiet import HoldingCurve
+from tests.conftest import ROOT
+
+INV = "sky130_fd_sc_hd__inv_2"
+BUF = "sky130_fd_sc_hd__buf_8"
+
+POINTS = """receiver = "sky130_fd_sc_hd__inv_2"
+pairs = [["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__inv_2"]]
+aggressor_edges = ["rise"]
+victim_holds = ["low", "high"]
+lengths_um = [700]
+slews_ns = [0.04]
+"""
+
+
+def write(tmp_path, text):
+    path = tmp_path / "glitch.toml"
+    path.write_text(text)
+    return path
+
+
+def test_the_committed_list_has_every_pair_edge_level_length_and_slew():
+    points = glitch.read_points(ROOT / glitch.POINTS).points
+    assert len(points) == 96
+    assert {(p.aggressor, p.victim) for p in points} == {(a, v) for a in (INV, BUF) for v in (INV, BUF)}
+    assert {(p.aggressor_edge, p.victim_holds) for p in points} == {(e, h) for e in glitch.EDGES for h in glitch.HOLDS}
+    assert {p.length for p in points} == {150.0, 700.0, 1500.0}
+    assert {round(p.slew * 1e9, 6) for p in points} == {0.04, 0.2}
+
+
+def test_the_full_run_takes_the_pairs_it_is_given():
+    points = glitch.read_points(ROOT / glitch.POINTS, [(INV, INV)]).points
+    assert len(points) == 24 and {(p.aggressor, p.victim) for p in points} == {(INV, INV)}
+
+
+@pytest.mark.parametrize("text", [
+    None,
+    "receiver = ",
+    POINTS + 'extra = 1\n',
+    POINTS.replace('aggressor_edges = ["rise"]', "aggressor_edges = []"),
+    POINTS.replace('aggressor_edges = ["rise"]', 'aggressor_edges = ["rise", "rise"]'),
+    POINTS.replace('aggressor_edges = ["rise"]', 'aggressor_edges = ["up"]'),
+    POINTS.replace('victim_holds = ["low", "high"]', 'victim_holds = ["middle"]'),
+    POINTS.replace("lengths_um = [700]", "lengths_um = [-700]"),
+    POINTS.replace("slews_ns = [0.04]", 'slews_ns = ["fast"]'),
+    POINTS.replace('["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__inv_2"]', '["sky130_fd_sc_hd__buf_8"]'),
+    POINTS.replace('receiver = "sky130_fd_sc_hd__inv_2"\n', ""),
+], ids=["missing", "garbled", "unknown key", "empty list", "twice", "bad edge", "bad level", "negative length", "bad slew", "one cell", "no receiver"])
+def test_a_missing_garbled_or_wrong_point_list_fails(tmp_path, text):
+    path = tmp_path / "absent.toml" if text is None else write(tmp_path, text)
+    with pytest.raises(BenchError):
+        glitch.read_points(path)
+
+
+def driver(cell, edge, slews):
+    flat = tuple((2e-11,) * 2 for _ in slews)
+    return Driver(cell, "A", "Y", "", edge, 1000.0, 1e-15, slews, (1e-15, 1e-12), flat, flat)
+
+
+def test_a_point_on_a_fit_grid_slew_is_refused(tmp_path):
+    settings = glitch.read_points(write(tmp_path, POINTS))
+    off_grid = SimpleNamespace(drivers=[Fitted(driver(BUF, "rise", (1e-11, 5e-11, 2e-9)), True, "b")])
+    glitch.refuse_grid_points(settings, off_grid)
+    on_grid = SimpleNamespace(drivers=[Fitted(driver(INV, "fall", (1e-11, 4e-11, 2e-9)), True, "i")])
+    with pytest.raises(BenchError, match="on the fit grid"):
+        glitch.refuse_grid_points(settings, on_grid)
+
+
+def rows(errors):
+    return [{"parts": list(names), "err_mv": error} for names, error in errors]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_part_just_past_the_limit_is_left_out_and_one_just_inside_admitted(order):
+    errors = [(("arc_a", "hold_x"), 25.01), (("arc_b", "hold_y"), 24.99), (("arc_b", "hold_x"), 3.0)][::order]
+    found = glitch.verdicts(rows(errors), ["arc_a", "arc_b", "hold_x", "hold_y", "unused"], 25.0)
+    assert not found["arc_a"]["admitted"] and found["arc_a"]["worst_err_mv"] == 25.01
+    assert not found["hold_x"]["admitted"] and found["hold_x"]["points"] == 2
+    assert found["arc_b"]["admitted"] and found["arc_b"]["worst_err_mv"] == 24.99
+    assert found["hold_y"]["admitted"]
+    assert found["unused"] == {"admitted": True, "worst_err_mv": None, "points": 0, "reason": ""}
+    assert "25.01 mV" in found["arc_a"]["reason"]
+
+
+def test_worst_by_part_takes_the_greatest_in_both_orders():
+    assert admission.worst_by_part([(["a"], 1.0), (["a", "b"], 3.0)]) == {"a": 3.0, "b": 3.0}
+    assert admission.worst_by_part([(["a", "b"], 3.0), (["a"], 1.0)]) == {"a": 3.0, "b": 3.0}
+
+
+def parts_of(records, vdd=1.8):
+    return SimpleNamespace(records=records, vdd=vdd, corner=SimpleNamespace(name="tt"))
+
+
+RECORDS = {
+    INV: {"inputs": {"A": {}}, "outputs": {"Y": "(!A)"}},
+    BUF: {"inputs": {"A": {}}, "outputs": {"X": "(A)"}},
+    "sky130_fd_sc_hd__absent_1": {"inputs": {"A": {}, "B": {}}, "outputs": {"Y": "(A&B)"}},
+}
+
+
+def test_the_switching_input_ends_where_the_output_edge_wants_it():
+    parts = parts_of(RECORDS)
+    assert glitch.input_levels(parts, INV, {}, "A", 1) == ({}, 0)
+    assert glitch.input_levels(parts, BUF, {}, "A", 1) == ({}, 1)
+    assert glitch.input_levels(parts, "sky130_fd_sc_hd__absent_1", {"B": 1}, "A", 0) == ({"B": 1}, 0)
+    with pytest.raises(DriverError):
+        glitch.input_levels(parts, "sky130_fd_sc_hd__absent_1", {"B": 0}, "A", 1)
+    assert glitch.input_levels(parts, INV, {"A": 1}, None, 0) == ({"A": 1}, None)
+    with pytest.raises(DriverError):
+        glitch.input_levels(parts, INV, {"A": 0}, None, 0)
+
+
+def holding_record(states):
+    voltage = [-0.9, 0.0, 0.9, 1.8, 2.7]
+    return {"Y": {"high": {"voltage": voltage, "states": [{"when": when, "current": [1e-3, 5e-4, 2e-4, 0.0, -3e-4], "rail_resistance": rail} for when, rail in states]}}}
+
+
+def test_every_holding_state_is_read_with_its_key():
+    record = {"inputs": {"A": {}, "B": {}}, "outputs": {"Y": "(!A&!B)"}, "holding": holding_record([("!A&!B", 2000.0)])}
+    (state,) = glitch.holding_states(parts_of({"sky130_fd_sc_hd__absent_1": record}), "sky130_fd_sc_hd__absent_1", "high")
+    assert state.key == "sky130_fd_sc_hd__absent_1/Y_high_when_!A&!B/tt"
+    assert state.curve.rail == 1.8 and state.rail_resistance == 2000.0
+    with pytest.raises(DriverError):
+        glitch.holding_states(parts_of({"sky130_fd_sc_hd__absent_1": record}), "sky130_fd_sc_hd__absent_1", "low")
+
+
+def case(aggressor, victim, length, slew, edge, hold="low"):
+    point = glitch.Point(aggressor, victim, "rise", hold, length, slew)
+    before, after = (0.0, 1.8) if edge == "rise" else (1.8, 0.0)
+    curve = HoldingCurve([-0.9, 0.0, 2.7], [1e-3, 0.0, -3e-3], 0.0)
+    fitted = SimpleNamespace(driver=SimpleNamespace(rs=700.0, cs=2e-15))
+    return SimpleNamespace(
+        point=point, aggressor_inputs=(("A", before, after),), victim_inputs=(("A", 1.8),),
+        state=SimpleNamespace(curve=curve), switching=SimpleNamespace(fitted=fitted), holder=fitted,
+    )
+
+
+def test_runs_take_one_case_per_fixture_and_one_input_edge():
+    board = SimpleNamespace(tags={(INV, BUF): "p0", (BUF, INV): "p1"})
+    cases = [
+        case(INV, BUF, 700.0, 4e-11, "fall"), case(BUF, INV, 700.0, 4e-11, "rise"),
+        case(INV, BUF, 700.0, 4e-11, "fall", "high"), case(BUF, INV, 700.0, 4e-11, "fall"),
+        case(INV, BUF, 150.0, 4e-11, "fall"),
+    ]
+    runs = glitch.slots(cases, board)
+    assert sorted(len(run) for run in runs) == [1, 1, 1, 2]
+    for run in runs:
+        assert len({board.tags[(c.point.aggressor, c.point.victim)] for c in run}) == len(run)
+        assert len({(c.point.length, c.aggressor_inputs[0][1]) for c in run}) == 1
+
+
+@pytest.fixture(scope="module")
+def board():
+    records = {cell: {**RECORDS[cell]} for cell in (INV, BUF)}
+    parts = SimpleNamespace(
+        records=records, vdd=1.8, receiver=INV, corner=corner("tt", ROOT), kit=Kit.from_environment(),
+        wire=Wire(0.8933, 41.39e-18, 113.64e-18), header=SimpleNamespace(slew_derate=1.0, threshold=lambda kind, edge: {"input": 0.5, "slew_lower": 0.2, "slew_upper": 0.8}[kind]),
+        cl=4.1e-15,
+    )
+    return glitch.GlitchBoard(parts, [(INV, BUF), (BUF, INV)])
+
+
+def test_the_board_holds_each_pair_with_its_lines_and_receivers(board):
+    text = board.text
+    assert text.splitlines()[0].startswith("* mextalk glitch board")
+    for tag in ("p0", "p1"):
+        for element in (f"x_{tag}_aggressor ", f"x_{tag}_victim ", f"x_{tag}_aggressor_receiver ", f"x_{tag}_victim_receiver "):
+            assert text.count(element) == 1
+        assert text.count(f"c_{tag}_coupling_") == glitch.BLOCKS
+        assert f"r_{tag}_v_{glitch.BLOCKS} {tag}_v_{glitch.BLOCKS - 1} {tag}_v_{glitch.BLOCKS} " in text
+    # inv_2's ports are A VGND VNB VPB VPWR Y
+    assert f"x_p0_aggressor p0_a_in_a 0 0 vpwr vpwr p0_a_0 {INV}" in text
+
+
+def test_a_run_sets_quiet_fixtures_quiet_and_measures_only_the_switched(board):
+    run = board.run([case(INV, BUF, 700.0, 4e-11, "fall")])
+    values = dict(run.alters)
+    assert values["before_p0_a_in_a"] == "1.8" and values["after_p0_a_in_a"] == "0"
+    assert values["before_p1_a_in_a"] == values["after_p1_a_in_a"] == "0"
+    assert board.switched(values) == ["p0"]
+    # the ramp is centred on the origin, and its 20-80 % time is the slew
+    ramp = float(values["ramp_end"]) - float(values["ramp_start"])
+    assert ramp * 0.6 == pytest.approx(4e-11)
+    assert float(values["ramp_start"]) + 0.5 * ramp == pytest.approx(glitch.ORIGIN)
+
+
+class FakeSession:
+    def __init__(self, vectors):
+        self.vectors = vectors
+        self.deck = self.log_path = None
+
+    def vector(self, name):
+        return self.vectors[name]
+
+
+def test_the_measure_gives_the_receiver_and_driver_end_peaks_after_the_origin(board):
+    run = board.run([case(INV, BUF, 700.0, 4e-11, "fall")])
+    end = float(run.analysis.split()[2])
+    time = np.linspace(0.0, end, 2001)
+    bump = lambda height, at: height * np.exp(-(((time - at) / 5e-11) ** 2))
+    session = FakeSession({"time": time, f"p0_v_{glitch.BLOCKS}": bump(0.3, 7e-10), "p0_v_0": bump(0.2, 6.5e-10)})
+    found = board.measure(session, run)
+    assert set(found) == {"p0"}
+    assert found["p0"]["receiver"]["peak"] == pytest.approx(0.3, rel=1e-3)
+    assert found["p0"]["receiver"]["t_peak"] == pytest.approx(7e-10 - glitch.ORIGIN, abs=2e-12)
+    assert found["p0"]["driver_end"]["peak"] == pytest.approx(0.2, rel=1e-3)
+
+    session.vectors["time"] = time[:-100]
+    with pytest.raises(SimulationError):
+        board.measure(session, run)
+
+
+def project(tmp_path):
+    """A copy of the configuration with made-up records in the range of the fitted ones."""
+    import json
+    import shutil
+
+    shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
+    flat = ((20e-12, 20e-12), (20e-12, 20e-12))
+    slow = ((30e-12, 30e-12), (30e-12, 30e-12))
+    entries, holders, cells = [], [], {}
+    voltage = [round(-0.9 + 0.01 * k, 6) for k in range(361)]
+    for cell, pin, function, rails in ((INV, "Y", "(!A)", {"low": ("A", 715.0), "high": ("!A", 2121.0)}), (BUF, "X", "(A)", {"low": ("!A", 179.0), "high": ("A", 530.0)})):
+        for edge, rs in (("rise", rails["high"][1]), ("fall", rails["low"][1])):
+            driver = Driver(cell, "A", pin, "", edge, rs, 2e-15, (1e-11, 2e-9), (1e-16, 1e-11), flat, slow)
+            entries.append(driver.to_record() | {"key": f"{cell}/A-{pin}_{edge}/tt", "admitted": True, "reason": ""})
+        holding = {}
+        for level, (when, rail) in rails.items():
+            at = 0.0 if level == "low" else 1.8
+            current = [-(v - at) / (rail * (1 + abs(v - at) / 0.6)) for v in voltage]
+            holding[level] = {"voltage": voltage, "states": [{"when": when, "current": current, "rail_resistance": rail}]}
+            holders.append({"key": f"{cell}/{pin}_{level}_when_{when}/tt"})
+        cells[cell] = {"inputs": {"A": {"rise_capacitance": 0.0041, "fall_capacitance": 0.0041}}, "outputs": {pin: function}, "holding": {pin: holding}, "failures": []}
+    for folder, name, record in (
+        ("build/drivers", "tt.json", {"corner": {"name": "tt"}, "drivers": entries, "holders": holders}),
+        ("build/wires", "met2.json", {"pair": {"r_per_um": 0.8933, "c_per_um": 41.39e-18, "cm_per_um": 113.64e-18, "admitted": True}, "bus": {"admitted": False}}),
+    ):
+        (tmp_path / folder).mkdir(parents=True)
+        (tmp_path / folder / name).write_text(json.dumps(record))
+    (tmp_path / "build/cells/tt").mkdir(parents=True)
+    for cell, record in cells.items():
+        (tmp_path / f"build/cells/tt/{cell}.json").write_text(json.dumps(record))
+    return tmp_path
+
+
+def test_the_command_names_the_arc_the_holding_state_and_the_peak(tmp_path, monkeypatch, capsys):
+    from mextalk import cli
+
+    monkeypatch.chdir(project(tmp_path))
+    assert cli.main(["glitch", "--aggressor", "buf_8", "--victim", "inv_2", "--length", "1000", "--edge", "rise", "--slew", "0.1", "--holds", "low"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[0] == "buf_8 rise / inv_2 held low / 1000 um / 0.1 ns"
+    assert printed[1].split()[:3] == ["aggressor", "arc", f"{BUF}/A-X_rise/tt:"]
+    assert printed[2].split()[:3] == ["holding", "state", f"{INV}/Y_low_when_A/tt:"]
+    assert printed[3].startswith("  peak") and " mV at " in printed[3]
+
+    assert cli.main(["glitch", "--aggressor", "buf_8", "--victim", "nokit_2", "--length", "1000", "--edge", "rise", "--slew", "0.1"]) == 1
+
+
+def test_the_plot_holds_both_paths_of_three_nodes(tmp_path, monkeypatch):
+    from mextalk.bench.parts import Parts
+
+    monkeypatch.chdir(project(tmp_path))
+    parts = Parts("tt", INV)
+    (found,) = glitch.resolve(parts, glitch.Point(BUF, INV, "fall", "high", 700.0, 1e-10))
+    time = np.linspace(-5e-10, 2e-9, 501)
+    simulated = {"time": list(time)} | {name: list(np.where(time > 0, 0.5, 0.0)) for name in ("aggressor", "victim", "victim_driver")}
+    path = glitch.plot(parts, found, simulated, tmp_path / "plots")
+    assert path.is_file() and path.read_bytes()[:4] == b"\x89PNG"
+    assert glitch.simulated_peak({"time": list(time), "victim": list(np.exp(-(((time - 3e-10) / 1e-10) ** 2)))}) == pytest.approx(1.0, rel=1e-3)

@@ -2,7 +2,7 @@
 
 mextalk tells a macro integrator how much glitch and how much extra delay a neighbouring wire can put on each input pin of our memory macros. It answers with the closed-form coupled-line model of the crosstalk thesis, fed by met2 parasitics from Magic and by linear drivers fitted to our own ngspice runs of sky130_fd_sc_hd cells, and hands the results over as Liberty, SPEF and per-pin tables that OpenSTA and Yosys read.
 
-What stands today is the first part of that data flow. The wires stage extracts met2 r, c and cm per um with Magic and holds them to OpenRCX and the sheet resistance. The cells stage characterises sky130_fd_sc_hd__inv_2 and sky130_fd_sc_hd__buf_8 at the tt corner in ngspice, the Liberty writer turns the results into `build/lib/tt/mextalk_tt.lib`, and the drivers stage fits the thesis's linear driver to each arc and edge. The closed form of two coupled lines (`mextalk/xtalk/`) is built and held to ngspice ladders of the same circuit. `signoff` judges the Liberty and runs our benches. Everything the plan holds beyond that is listed, row by row, in `signoff/pending`.
+What stands today is the first part of that data flow. The wires stage extracts met2 r, c and cm per um with Magic and holds them to OpenRCX and the sheet resistance. The cells stage characterises sky130_fd_sc_hd__inv_2 and sky130_fd_sc_hd__buf_8 at the tt corner in ngspice, the Liberty writer turns the results into `build/lib/tt/mextalk_tt.lib`, and the drivers stage fits the thesis's linear driver to each arc and edge. The closed form of two coupled lines (`mextalk/xtalk/`) is built and held to ngspice ladders of the same circuit, and the glitch on a quiet victim (use case 1) is held to ngspice runs of the kit's cells. `signoff` judges the Liberty and runs our benches. Everything the plan holds beyond that is listed, row by row, in `signoff/pending`.
 
 ## Set-up
 
@@ -12,6 +12,8 @@ Two commands, from the project's root:
 make          # build the venv in .venv and run the main job at tt: cells stage, then Liberty
 make check    # run the tests, then `signoff run signoff/mextalk.toml`, then time the closed form against ngspice
 ```
+
+`make full` runs the glitch bench over every cell pair, arc and holding state, beside the fixed list that CI takes.
 
 `make check` builds what sign-off reads first, so it also works on a fresh clone. CI (`.ci/run`) installs what it needs, checks the tools below, runs `make check`, prints the pending list and holds its left-out rows to what was built.
 
@@ -37,21 +39,24 @@ make check    # run the tests, then `signoff run signoff/mextalk.toml`, then tim
 | drivers | `mextalk drivers --corner tt` | `build/cells/tt`, the kit's Liberty | `build/drivers/tt.json`: Rs, Cs and the source's td and tc per cell, arc, side state and edge, the fit points, the errors against the kit and at unseen points, and which drivers are admitted |
 | liberty | `mextalk liberty --corner tt` | `build/cells/tt` | `build/lib/tt/mextalk_tt.lib` |
 | speed | `mextalk bench-speed --corner tt` | the ladder bench's inputs | `build/bench/speed/tt.json`: the closed form's and ngspice's time per ladder run, and their ratio |
-| report | `mextalk report --corner tt` | the last sign-off run and the built records | `reports/coverage.md`, `reports/drivers.md`, `reports/ladder.md` |
+| report | `mextalk report --corner tt` | the last sign-off run and the built records | `reports/coverage.md`, `reports/drivers.md`, `reports/ladder.md`, `reports/glitch.md` with its histograms |
 
-Sign-off runs three benches of ours, each a command that prints its figures (`python -m mextalk.bench NAME`):
+`mextalk glitch --aggressor buf_8 --victim inv_2 --length 1000 --edge rise --slew 0.1` prints the closed form's glitch at the receiver, its time, the aggressor's arc and the victim's holding state, for the victim held low and high (`--holds` takes one). With `--plot` it also runs ngspice on the kit's cells and writes both receivers and the victim's driver end, closed form beside ngspice, to `build/glitch/tt/`.
+
+Sign-off runs four benches of ours, each a command that prints its figures (`python -m mextalk.bench NAME`):
 
 | bench | figures | compares |
 | --- | --- | --- |
 | wires | `linearity_err_pct`, `second_ratio_c`, `second_ratio_cm`, `second_ratio_r` | each length against the per-um value; Magic against OpenRCX and the sheet resistance |
 | drivers | `kit_median_err_pct`, `unseen_err_over_bound`, `rejected_cases` | the fitted drivers against the kit's tables, and against ngspice at points off the fit grid |
 | ladder | `peak_err_pct`, `fine_peak_err_pct`, `delay_err_pct`, `rejected_cases` | the closed form against ngspice ladders of 20 and 200 blocks with the same linear drivers |
+| glitch | `peak_err_mv`, `t_peak_err_ps`, `rejected_cases` | the closed form with the fitted drivers and the victim's holding chord against ngspice runs of the kit's cells on 100-block lines |
 
 Two fault patches in `tests/faults/` plant bugs in the closed form; sign-off's `faults` check applies each to a copy and expects its ladder row to fail.
 
-A driver or layout that misses a spec row is left out: it still runs and is printed, the gate counts the admitted ones, and it stands on `signoff/pending` as `left-out:BENCH:PART` with its measured error.
+A driver, holding state or layout that misses a spec row is left out: it still runs and is printed, the gate counts the admitted ones, and it stands on `signoff/pending` as `left-out:BENCH:PART` with its measured error.
 
-`lib/mextalk_tt.lib` is a committed copy of the tt library; sign-off's `rebuilt` check holds it equal to the one just built. The method of the cells stage is in `doc/method.rst`, of the wires stage in `doc/wires.rst`, of the drivers in `doc/drivers.rst`, and of the closed form and its ladder bench in `doc/closed_form.rst`; our record of the plan's design review is in `doc/design_review.rst`.
+`lib/mextalk_tt.lib` is a committed copy of the tt library; sign-off's `rebuilt` check holds it equal to the one just built. The method of the cells stage is in `doc/method.rst`, of the wires stage in `doc/wires.rst`, of the drivers in `doc/drivers.rst`, of the closed form and its ladder bench in `doc/closed_form.rst`, and of the glitch on a quiet victim in `doc/glitch.rst`; our record of the plan's design review is in `doc/design_review.rst`.
 
 ## Reading the kit's Liberty
 
@@ -65,9 +70,9 @@ We read the kit's Liberty with liberty-parser: it parsed the whole tt library of
 | `mextalk/wires/` | the wires stage: Magic and OpenRCX runs, their readers and the per-um fit |
 | `mextalk/cells/` | the cells stage: boards, measurements, grid refinement, holding curves |
 | `mextalk/drivers/` | the linear driver: its response, fit, refinement, effective capacitance and unseen points |
-| `mextalk/xtalk/` | the closed form: line modes, ports, poles and residues, peak and crossing |
+| `mextalk/xtalk/` | the closed form: line modes, ports, poles and residues, peak and crossing, the quiet victim's holding chord |
 | `mextalk/bench/` | the benches that sign-off runs, and the speed run |
-| `mextalk/admission.py` | which drivers and layouts stand in the gates |
+| `mextalk/admission.py` | which drivers, holding states and layouts stand in the gates |
 | `mextalk/liberty/` | the kit Liberty reader, table lookup, LEF sizes and the Liberty writer |
 | `mextalk/pending.py` | the reader of `signoff/pending` and its CI check |
 | `decks/` | SPICE deck templates |
