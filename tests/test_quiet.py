@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+from mextalk.bench.glitch import ladder_lines
 from mextalk.cells import measure
 from mextalk.spice.deck import expand
 from mextalk.spice.session import Session
@@ -135,20 +136,6 @@ def test_a_garbled_curve_is_refused():
         HoldingCurve(SWEEP, current, 3.0)
 
 
-def ladder_blocks() -> str:
-    """Both lines in right-L blocks, series resistance first, as the ladder bench builds them."""
-    lines = []
-    for tag in ("a", "v"):
-        for k in range(1, BLOCKS + 1):
-            lines += [
-                f"r_{tag}_{k} {tag}_{k - 1} {tag}_{k} {{r_per_um * length / {BLOCKS}}}",
-                f"c_{tag}_{k} {tag}_{k} 0 {{c_per_um * length / {BLOCKS}}}",
-            ]
-    for k in range(1, BLOCKS + 1):
-        lines.append(f"c_coupling_{k} a_{k} v_{k} {{cm_per_um * length / {BLOCKS}}}")
-    return "\n".join(lines)
-
-
 def holder_deck(curve: HoldingCurve) -> str:
     table = ",\n".join(f"+ {v:.4f}, {i:.12g}" for v, i in zip(curve.voltage, curve.current))
     return expand(
@@ -157,7 +144,7 @@ def holder_deck(curve: HoldingCurve) -> str:
         before=f"{EDGE.before:g}", after=f"{EDGE.after:g}", start=f"{EDGE.td:.12g}", tc=f"{EDGE.tc:.12g}",
         rs=f"{AGGRESSOR.rs:.12g}", cs_aggressor=f"{AGGRESSOR.cs:.12g}", cs_victim=f"{VICTIM_CS:.12g}", cl=f"{VICTIM_CL:.12g}",
         table=table,
-        ladders=ladder_blocks(),
+        ladders=ladder_lines("", BLOCKS),
         blocks=BLOCKS,
         step=f"{STEP:g}", end=f"{STOP:g}",
     )

@@ -263,17 +263,17 @@ def plan(parts: Parts, settings: Settings, every: bool = False) -> tuple[list[Ca
     return cases, rejected
 
 
-def ladder_lines(tag: str) -> str:
-    """The aggressor and victim lines of one fixture, right-L blocks from the per-um values."""
+def ladder_lines(prefix: str, blocks: int = BLOCKS) -> str:
+    """An aggressor line a and a victim line v in right-L blocks from the per-um values, with their coupling."""
     lines = []
     for line in ("a", "v"):
-        for k in range(1, BLOCKS + 1):
+        for k in range(1, blocks + 1):
             lines += [
-                f"r_{tag}_{line}_{k} {tag}_{line}_{k - 1} {tag}_{line}_{k} {{r_per_um * length / {BLOCKS}}}",
-                f"c_{tag}_{line}_{k} {tag}_{line}_{k} 0 {{c_per_um * length / {BLOCKS}}}",
+                f"r_{prefix}{line}_{k} {prefix}{line}_{k - 1} {prefix}{line}_{k} {{r_per_um * length / {blocks}}}",
+                f"c_{prefix}{line}_{k} {prefix}{line}_{k} 0 {{c_per_um * length / {blocks}}}",
             ]
-    for k in range(1, BLOCKS + 1):
-        lines.append(f"c_{tag}_coupling_{k} {tag}_a_{k} {tag}_v_{k} {{cm_per_um * length / {BLOCKS}}}")
+    for k in range(1, blocks + 1):
+        lines.append(f"c_{prefix}coupling_{k} {prefix}a_{k} {prefix}v_{k} {{cm_per_um * length / {blocks}}}")
     return "\n".join(lines)
 
 
@@ -340,7 +340,7 @@ class GlitchBoard:
                 victim_ports=_ports(self.ports[victim], victim_nodes, victim),
                 aggressor_receiver_ports=_ports(receiver_ports, {receiver_pin: f"{tag}_a_{BLOCKS}", receiver_output: f"{tag}_a_out"}, parts.receiver),
                 victim_receiver_ports=_ports(receiver_ports, {receiver_pin: f"{tag}_v_{BLOCKS}", receiver_output: f"{tag}_v_out"}, parts.receiver),
-                ladders=ladder_lines(tag),
+                ladders=ladder_lines(f"{tag}_"),
             ))
         wire = parts.wire
         self.text = expand(

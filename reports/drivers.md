@@ -1,6 +1,6 @@
 # Drivers and wires
 
-Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit 3f940d2, made by the CI run of 3f940d2 (`.ci/run` on a clean clone, 2 cores, empty HOME, 375 s); regenerate it after a sign-off run, never edit it. The tables below are the built records `build/drivers/tt.json` and `build/wires/met2.json` of the same run.
+Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit 6cae96c, made by the CI run of 6cae96c (`.ci/run` on a clean clone, 2 cores, empty HOME, 453 s); regenerate it after a sign-off run, never edit it. The tables below are the built records `build/drivers/tt.json` and `build/wires/met2.json` of the same run.
 
 ## Sign-off's verdict on our rows
 
@@ -12,7 +12,7 @@ Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` 
 | wires_ratio_r | 1.00053 (at least 0.7, at most 1.43) at tt | pass |
 | drivers_kit_median | 13.7247 (at most 25) at tt | pass |
 | drivers_rejected | 0 (at most 0) at tt | pass |
-| drivers_unseen | 0.483404 (at most 1) at tt | pass |
+| drivers_unseen | 0.408824 (at most 1) at tt | pass |
 
 ## Linear drivers
 
@@ -20,10 +20,10 @@ One driver per cell, arc and output edge at tt. Rs comes from the slope of slew 
 
 | driver | Rs (ohm) | Cs (fF) | Rs from delay (ohm) | fit grid | kit median % | unseen / bound | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__inv_2/A-Y_rise/tt | 3745 | 1.15 | 5310 | 16 x 18 | 11.3 | 0.35 | admitted |
-| sky130_fd_sc_hd__inv_2/A-Y_fall/tt | 1498 | 1.13 | 2317 | 16 x 18 | 6.5 | 0.41 | admitted |
-| sky130_fd_sc_hd__buf_8/A-X_rise/tt | 936 | 5.55 | 1327 | 18 x 22 | 16.8 | 0.43 | admitted |
-| sky130_fd_sc_hd__buf_8/A-X_fall/tt | 377 | 11.30 | 579 | 18 x 22 | 12.5 | 0.48 | admitted |
+| sky130_fd_sc_hd__inv_2/A-Y_rise/tt | 2121 | 1.14 | 5310 | 16 x 19 | 11.3 | 0.32 | admitted |
+| sky130_fd_sc_hd__inv_2/A-Y_fall/tt | 715 | 1.14 | 2317 | 16 x 19 | 6.5 | 0.33 | admitted |
+| sky130_fd_sc_hd__buf_8/A-X_rise/tt | 530 | 5.46 | 1327 | 18 x 25 | 16.8 | 0.36 | admitted |
+| sky130_fd_sc_hd__buf_8/A-X_fall/tt | 179 | 10.82 | 579 | 18 x 25 | 12.5 | 0.41 | admitted |
 
 ## Wires
 

@@ -1,14 +1,14 @@
 # The closed form against the ladder
 
-Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit 3f940d2, made by the CI run of 3f940d2 (`.ci/run` on a clean clone, 2 cores, empty HOME, 375 s); regenerate it after a sign-off run, never edit it. The case table is the ladder bench's record from that sign-off run; the speed table is `build/bench/speed/tt.json` of the same run.
+Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit 6cae96c, made by the CI run of 6cae96c (`.ci/run` on a clean clone, 2 cores, empty HOME, 453 s); regenerate it after a sign-off run, never edit it. The case table is the ladder bench's record from that sign-off run; the speed table is `build/bench/speed/tt.json` of the same run.
 
 ## Sign-off's verdict on our rows
 
 | row | figure | status |
 | --- | --- | --- |
-| ladder_peak | 0.0902469 (at most 2) at tt | pass |
-| ladder_fine_peak | 0.210244 (at most 2) at tt | pass |
-| ladder_delay | 0.0117362 (at most 2) at tt | pass |
+| ladder_peak | 0.123395 (at most 2) at tt | pass |
+| ladder_fine_peak | 0.295509 (at most 2) at tt | pass |
+| ladder_delay | 0.00578994 (at most 2) at tt | pass |
 | ladder_rejected | 0 (at most 0) at tt | pass |
 
 Each fault is planted in a copy of the project, where it must fail the row it names.
@@ -16,7 +16,7 @@ Each fault is planted in a copy of the project, where it must fail the row it na
 | fault | result | status |
 | --- | --- | --- |
 | differential_sign | caught by spec:ladder_rejected: 36 (at most 0) at tt | pass |
-| swapped_driver_resistance | caught by spec:ladder_peak: 596.412 (at most 2) at tt | pass |
+| swapped_driver_resistance | caught by spec:ladder_peak: 673.463 (at most 2) at tt | pass |
 
 ## Cases
 
@@ -24,42 +24,42 @@ The closed form with n = 20 against ngspice's 20-block ladder, and with n going 
 
 | case | figure | n = 20 | 20 blocks | error % | n infinite | 200 blocks | error % | status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| inv_2 rise / buf_8 held low / 150 um | peak (mV) | 85.092 | 85.092 | 0.001 | 84.547 | 84.602 | 0.065 |  |
-| inv_2 rise / buf_8 held low / 700 um | peak (mV) | 151.116 | 151.119 | 0.002 | 148.609 | 148.866 | 0.172 |  |
-| inv_2 rise / buf_8 held low / 1500 um | peak (mV) | 216.042 | 216.049 | 0.003 | 211.726 | 212.172 | 0.210 |  |
-| inv_2 rise / buf_8 held high / 150 um | peak (mV) | 169.092 | 169.093 | 0.001 | 168.709 | 168.748 | 0.024 |  |
-| inv_2 rise / buf_8 held high / 150 um | crossing (ps) | 134.086 | 134.089 | 0.002 | 134.031 | 134.039 | 0.006 |  |
-| inv_2 rise / buf_8 held high / 700 um | peak (mV) | 242.818 | 242.822 | 0.002 | 241.130 | 241.305 | 0.073 |  |
-| inv_2 rise / buf_8 held high / 700 um | crossing (ps) | 172.508 | 172.527 | 0.011 | 171.693 | 171.793 | 0.058 |  |
-| inv_2 rise / buf_8 held high / 1500 um | peak (mV) | 297.539 | 297.548 | 0.003 | 294.668 | 294.972 | 0.103 |  |
-| inv_2 rise / buf_8 held high / 1500 um | crossing (ps) | 237.491 | 237.519 | 0.012 | 233.731 | 234.137 | 0.173 |  |
-| inv_2 fall / buf_8 held low / 150 um | peak (mV) | -148.819 | -148.819 | 0.000 | -147.993 | -148.077 | 0.056 |  |
-| inv_2 fall / buf_8 held low / 150 um | crossing (ps) | 110.712 | 110.712 | 0.001 | 110.637 | 110.645 | 0.007 |  |
-| inv_2 fall / buf_8 held low / 700 um | peak (mV) | -295.229 | -295.240 | 0.004 | -292.109 | -292.441 | 0.113 |  |
-| inv_2 fall / buf_8 held low / 700 um | crossing (ps) | 252.056 | 252.060 | 0.001 | 250.066 | 250.271 | 0.082 |  |
-| inv_2 fall / buf_8 held low / 1500 um | peak (mV) | -384.444 | -384.462 | 0.005 | -380.412 | -380.845 | 0.114 |  |
-| inv_2 fall / buf_8 held low / 1500 um | crossing (ps) | 561.853 | 561.869 | 0.003 | 552.569 | 553.523 | 0.172 |  |
-| inv_2 fall / buf_8 held high / 150 um | peak (mV) | -276.437 | -276.438 | 0.000 | -275.988 | -276.035 | 0.017 |  |
-| inv_2 fall / buf_8 held high / 700 um | peak (mV) | -429.496 | -429.503 | 0.002 | -428.400 | -428.523 | 0.029 |  |
-| inv_2 fall / buf_8 held high / 1500 um | peak (mV) | -494.146 | -494.208 | 0.013 | -493.142 | -493.326 | 0.037 |  |
-| buf_8 rise / inv_2 held low / 150 um | peak (mV) | 478.121 | 478.123 | 0.001 | 478.033 | 478.045 | 0.003 |  |
-| buf_8 rise / inv_2 held low / 700 um | peak (mV) | 633.407 | 633.420 | 0.002 | 634.502 | 634.413 | 0.014 |  |
-| buf_8 rise / inv_2 held low / 1500 um | peak (mV) | 674.682 | 674.863 | 0.027 | 677.457 | 677.405 | 0.008 |  |
-| buf_8 rise / inv_2 held high / 150 um | peak (mV) | 671.948 | 671.956 | 0.001 | 672.140 | 672.130 | 0.001 |  |
-| buf_8 rise / inv_2 held high / 150 um | crossing (ps) | 121.992 | 121.992 | 0.000 | 121.891 | 121.902 | 0.009 |  |
-| buf_8 rise / inv_2 held high / 700 um | peak (mV) | 831.284 | 831.303 | 0.002 | 833.324 | 833.145 | 0.022 |  |
-| buf_8 rise / inv_2 held high / 700 um | crossing (ps) | 367.697 | 367.701 | 0.001 | 365.587 | 365.803 | 0.059 |  |
-| buf_8 rise / inv_2 held high / 1500 um | peak (mV) | 850.787 | 850.853 | 0.008 | 855.071 | 854.725 | 0.041 |  |
-| buf_8 rise / inv_2 held high / 1500 um | crossing (ps) | 806.194 | 806.203 | 0.001 | 796.439 | 797.425 | 0.124 |  |
-| buf_8 fall / inv_2 held low / 150 um | peak (mV) | -566.886 | -566.892 | 0.001 | -566.890 | -566.896 | 0.001 |  |
-| buf_8 fall / inv_2 held low / 150 um | crossing (ps) | 233.066 | 233.067 | 0.000 | 232.946 | 232.959 | 0.006 |  |
-| buf_8 fall / inv_2 held low / 700 um | peak (mV) | -797.461 | -797.532 | 0.009 | -800.958 | -800.695 | 0.033 |  |
-| buf_8 fall / inv_2 held low / 700 um | crossing (ps) | 741.513 | 741.515 | 0.000 | 738.991 | 739.245 | 0.034 |  |
-| buf_8 fall / inv_2 held low / 1500 um | peak (mV) | -818.804 | -819.543 | 0.090 | -825.744 | -825.922 | 0.022 |  |
-| buf_8 fall / inv_2 held low / 1500 um | crossing (ps) | 1574.387 | 1574.395 | 0.001 | 1562.984 | 1564.132 | 0.073 |  |
-| buf_8 fall / inv_2 held high / 150 um | peak (mV) | -754.694 | -754.714 | 0.003 | -754.920 | -754.918 | 0.000 |  |
-| buf_8 fall / inv_2 held high / 700 um | peak (mV) | -965.827 | -965.877 | 0.005 | -969.349 | -969.051 | 0.031 |  |
-| buf_8 fall / inv_2 held high / 1500 um | peak (mV) | -970.276 | -970.699 | 0.044 | -977.229 | -977.058 | 0.017 |  |
+| inv_2 rise / buf_8 held low / 150 um | peak (mV) | 39.683 | 39.683 | 0.000 | 39.187 | 39.237 | 0.127 |  |
+| inv_2 rise / buf_8 held low / 700 um | peak (mV) | 91.009 | 91.009 | 0.000 | 88.639 | 88.878 | 0.269 |  |
+| inv_2 rise / buf_8 held low / 1500 um | peak (mV) | 154.054 | 154.056 | 0.001 | 149.695 | 150.139 | 0.296 |  |
+| inv_2 rise / buf_8 held high / 150 um | peak (mV) | 91.423 | 91.423 | 0.000 | 91.002 | 91.045 | 0.047 |  |
+| inv_2 rise / buf_8 held high / 150 um | crossing (ps) | 134.519 | 134.520 | 0.001 | 134.454 | 134.462 | 0.006 |  |
+| inv_2 rise / buf_8 held high / 700 um | peak (mV) | 147.068 | 147.069 | 0.000 | 145.100 | 145.299 | 0.137 |  |
+| inv_2 rise / buf_8 held high / 700 um | crossing (ps) | 174.739 | 174.749 | 0.006 | 173.790 | 173.896 | 0.061 |  |
+| inv_2 rise / buf_8 held high / 1500 um | peak (mV) | 205.944 | 205.946 | 0.001 | 202.340 | 202.708 | 0.182 |  |
+| inv_2 rise / buf_8 held high / 1500 um | crossing (ps) | 240.610 | 240.614 | 0.002 | 236.391 | 236.853 | 0.195 |  |
+| inv_2 fall / buf_8 held low / 150 um | peak (mV) | -87.281 | -87.281 | 0.000 | -86.312 | -86.410 | 0.113 |  |
+| inv_2 fall / buf_8 held low / 150 um | crossing (ps) | 110.550 | 110.550 | 0.000 | 110.459 | 110.468 | 0.009 |  |
+| inv_2 fall / buf_8 held low / 700 um | peak (mV) | -205.565 | -205.567 | 0.001 | -201.532 | -201.944 | 0.204 |  |
+| inv_2 fall / buf_8 held low / 700 um | crossing (ps) | 239.156 | 239.158 | 0.001 | 237.184 | 237.384 | 0.084 |  |
+| inv_2 fall / buf_8 held low / 1500 um | peak (mV) | -331.632 | -331.644 | 0.004 | -325.780 | -326.398 | 0.190 |  |
+| inv_2 fall / buf_8 held low / 1500 um | crossing (ps) | 503.390 | 503.419 | 0.006 | 493.324 | 494.371 | 0.212 |  |
+| inv_2 fall / buf_8 held high / 150 um | peak (mV) | -184.350 | -184.350 | 0.000 | -183.707 | -183.772 | 0.035 |  |
+| inv_2 fall / buf_8 held high / 700 um | peak (mV) | -309.123 | -309.124 | 0.000 | -306.667 | -306.920 | 0.083 |  |
+| inv_2 fall / buf_8 held high / 1500 um | peak (mV) | -419.813 | -419.835 | 0.005 | -416.486 | -416.859 | 0.090 |  |
+| buf_8 rise / inv_2 held low / 150 um | peak (mV) | 305.755 | 305.755 | 0.000 | 305.219 | 305.274 | 0.018 |  |
+| buf_8 rise / inv_2 held low / 700 um | peak (mV) | 471.477 | 471.485 | 0.002 | 470.299 | 470.434 | 0.029 |  |
+| buf_8 rise / inv_2 held low / 1500 um | peak (mV) | 587.801 | 587.904 | 0.017 | 587.838 | 587.973 | 0.023 |  |
+| buf_8 rise / inv_2 held high / 150 um | peak (mV) | 533.747 | 533.752 | 0.001 | 533.720 | 533.728 | 0.002 |  |
+| buf_8 rise / inv_2 held high / 150 um | crossing (ps) | 108.943 | 108.943 | 0.000 | 108.809 | 108.823 | 0.012 |  |
+| buf_8 rise / inv_2 held high / 700 um | peak (mV) | 706.507 | 706.517 | 0.001 | 707.568 | 707.479 | 0.013 |  |
+| buf_8 rise / inv_2 held high / 700 um | crossing (ps) | 322.461 | 322.462 | 0.000 | 320.192 | 320.421 | 0.071 |  |
+| buf_8 rise / inv_2 held high / 1500 um | peak (mV) | 784.923 | 785.030 | 0.014 | 788.695 | 788.453 | 0.031 |  |
+| buf_8 rise / inv_2 held high / 1500 um | crossing (ps) | 670.163 | 670.170 | 0.001 | 660.643 | 661.605 | 0.145 |  |
+| buf_8 fall / inv_2 held low / 150 um | peak (mV) | -405.075 | -405.078 | 0.001 | -404.637 | -404.687 | 0.012 |  |
+| buf_8 fall / inv_2 held low / 150 um | crossing (ps) | 210.480 | 210.481 | 0.000 | 210.351 | 210.365 | 0.006 |  |
+| buf_8 fall / inv_2 held low / 700 um | peak (mV) | -688.611 | -688.693 | 0.012 | -690.668 | -690.568 | 0.014 |  |
+| buf_8 fall / inv_2 held low / 700 um | crossing (ps) | 634.506 | 634.508 | 0.000 | 631.825 | 632.095 | 0.043 |  |
+| buf_8 fall / inv_2 held low / 1500 um | peak (mV) | -768.361 | -768.858 | 0.065 | -775.069 | -774.985 | 0.011 |  |
+| buf_8 fall / inv_2 held low / 1500 um | crossing (ps) | 1330.595 | 1330.597 | 0.000 | 1318.985 | 1320.145 | 0.088 |  |
+| buf_8 fall / inv_2 held high / 150 um | peak (mV) | -630.137 | -630.147 | 0.002 | -630.167 | -630.175 | 0.001 |  |
+| buf_8 fall / inv_2 held high / 700 um | peak (mV) | -899.458 | -899.508 | 0.006 | -902.931 | -902.646 | 0.031 |  |
+| buf_8 fall / inv_2 held high / 1500 um | peak (mV) | -936.327 | -937.484 | 0.123 | -945.078 | -945.616 | 0.057 |  |
 
 Rejected cases:
 
@@ -67,43 +67,43 @@ None.
 
 ## Speed
 
-Each time is the median of 5 runs on one machine, in one process. ngspice's time is alterparam, reset, the transient of the 20-block deck (relative tolerance 1e-6) and the measure, with the deck sourced once beforehand; the closed form's is building the pair, its poles and residues, and the same figure. The median ratio is 34.3.
+Each time is the median of 5 runs on one machine, in one process. ngspice's time is alterparam, reset, the transient of the 20-block deck (relative tolerance 1e-6) and the measure, with the deck sourced once beforehand; the closed form's is building the pair, its poles and residues, and the same figure. The median ratio is 32.6.
 
 | case | run | closed form (ms) | ngspice (ms) | ratio |
 | --- | --- | --- | --- | --- |
-| inv_2 rise / buf_8 held low / 150 um | glitch | 2.47 | 85.10 | 34.5 |
-| inv_2 rise / buf_8 held low / 700 um | glitch | 2.36 | 73.14 | 31.0 |
-| inv_2 rise / buf_8 held low / 1500 um | glitch | 2.20 | 71.08 | 32.3 |
-| inv_2 rise / buf_8 held high / 150 um | glitch | 2.27 | 84.42 | 37.1 |
-| inv_2 rise / buf_8 held high / 150 um | delay | 2.65 | 68.58 | 25.8 |
-| inv_2 rise / buf_8 held high / 700 um | glitch | 1.66 | 56.37 | 34.0 |
-| inv_2 rise / buf_8 held high / 700 um | delay | 2.99 | 62.75 | 21.0 |
-| inv_2 rise / buf_8 held high / 1500 um | glitch | 2.10 | 71.44 | 34.1 |
-| inv_2 rise / buf_8 held high / 1500 um | delay | 3.69 | 56.20 | 15.2 |
-| inv_2 fall / buf_8 held low / 150 um | glitch | 1.51 | 73.09 | 48.5 |
-| inv_2 fall / buf_8 held low / 150 um | delay | 2.47 | 73.92 | 29.9 |
-| inv_2 fall / buf_8 held low / 700 um | glitch | 1.47 | 58.25 | 39.6 |
-| inv_2 fall / buf_8 held low / 700 um | delay | 2.77 | 59.75 | 21.6 |
-| inv_2 fall / buf_8 held low / 1500 um | glitch | 1.40 | 58.60 | 41.7 |
-| inv_2 fall / buf_8 held low / 1500 um | delay | 2.75 | 58.14 | 21.1 |
-| inv_2 fall / buf_8 held high / 150 um | glitch | 1.49 | 105.06 | 70.4 |
-| inv_2 fall / buf_8 held high / 700 um | glitch | 1.74 | 66.51 | 38.3 |
-| inv_2 fall / buf_8 held high / 1500 um | glitch | 1.48 | 57.90 | 39.1 |
-| buf_8 rise / inv_2 held low / 150 um | glitch | 2.04 | 83.76 | 41.1 |
-| buf_8 rise / inv_2 held low / 700 um | glitch | 1.47 | 57.60 | 39.2 |
-| buf_8 rise / inv_2 held low / 1500 um | glitch | 1.40 | 59.99 | 42.9 |
-| buf_8 rise / inv_2 held high / 150 um | glitch | 1.74 | 68.51 | 39.5 |
-| buf_8 rise / inv_2 held high / 150 um | delay | 2.75 | 79.17 | 28.8 |
-| buf_8 rise / inv_2 held high / 700 um | glitch | 1.60 | 58.85 | 36.7 |
-| buf_8 rise / inv_2 held high / 700 um | delay | 3.69 | 85.04 | 23.1 |
-| buf_8 rise / inv_2 held high / 1500 um | glitch | 2.49 | 81.03 | 32.5 |
-| buf_8 rise / inv_2 held high / 1500 um | delay | 3.74 | 81.37 | 21.7 |
-| buf_8 fall / inv_2 held low / 150 um | glitch | 2.47 | 107.23 | 43.3 |
-| buf_8 fall / inv_2 held low / 150 um | delay | 2.68 | 62.57 | 23.4 |
-| buf_8 fall / inv_2 held low / 700 um | glitch | 1.50 | 59.08 | 39.4 |
-| buf_8 fall / inv_2 held low / 700 um | delay | 2.32 | 52.40 | 22.5 |
-| buf_8 fall / inv_2 held low / 1500 um | glitch | 1.43 | 54.38 | 38.1 |
-| buf_8 fall / inv_2 held low / 1500 um | delay | 2.36 | 52.09 | 22.0 |
-| buf_8 fall / inv_2 held high / 150 um | glitch | 1.53 | 62.22 | 40.7 |
-| buf_8 fall / inv_2 held high / 700 um | glitch | 1.47 | 60.33 | 41.0 |
-| buf_8 fall / inv_2 held high / 1500 um | glitch | 2.60 | 84.49 | 32.5 |
+| inv_2 rise / buf_8 held low / 150 um | glitch | 1.73 | 69.63 | 40.1 |
+| inv_2 rise / buf_8 held low / 700 um | glitch | 2.10 | 59.60 | 28.4 |
+| inv_2 rise / buf_8 held low / 1500 um | glitch | 1.55 | 56.41 | 36.3 |
+| inv_2 rise / buf_8 held high / 150 um | glitch | 1.70 | 71.90 | 42.2 |
+| inv_2 rise / buf_8 held high / 150 um | delay | 2.97 | 89.89 | 30.2 |
+| inv_2 rise / buf_8 held high / 700 um | glitch | 2.45 | 84.12 | 34.4 |
+| inv_2 rise / buf_8 held high / 700 um | delay | 3.83 | 68.59 | 17.9 |
+| inv_2 rise / buf_8 held high / 1500 um | glitch | 1.50 | 56.22 | 37.5 |
+| inv_2 rise / buf_8 held high / 1500 um | delay | 2.39 | 60.69 | 25.4 |
+| inv_2 fall / buf_8 held low / 150 um | glitch | 1.87 | 90.93 | 48.6 |
+| inv_2 fall / buf_8 held low / 150 um | delay | 2.77 | 77.34 | 28.0 |
+| inv_2 fall / buf_8 held low / 700 um | glitch | 1.61 | 59.55 | 37.0 |
+| inv_2 fall / buf_8 held low / 700 um | delay | 2.28 | 59.90 | 26.3 |
+| inv_2 fall / buf_8 held low / 1500 um | glitch | 1.39 | 55.11 | 39.5 |
+| inv_2 fall / buf_8 held low / 1500 um | delay | 2.88 | 58.24 | 20.2 |
+| inv_2 fall / buf_8 held high / 150 um | glitch | 1.49 | 83.80 | 56.1 |
+| inv_2 fall / buf_8 held high / 700 um | glitch | 1.77 | 61.43 | 34.7 |
+| inv_2 fall / buf_8 held high / 1500 um | glitch | 1.32 | 58.82 | 44.7 |
+| buf_8 rise / inv_2 held low / 150 um | glitch | 1.58 | 133.16 | 84.3 |
+| buf_8 rise / inv_2 held low / 700 um | glitch | 2.65 | 87.90 | 33.2 |
+| buf_8 rise / inv_2 held low / 1500 um | glitch | 1.41 | 54.17 | 38.3 |
+| buf_8 rise / inv_2 held high / 150 um | glitch | 2.65 | 111.35 | 42.1 |
+| buf_8 rise / inv_2 held high / 150 um | delay | 4.36 | 122.33 | 28.1 |
+| buf_8 rise / inv_2 held high / 700 um | glitch | 2.72 | 57.91 | 21.3 |
+| buf_8 rise / inv_2 held high / 700 um | delay | 2.31 | 61.66 | 26.7 |
+| buf_8 rise / inv_2 held high / 1500 um | glitch | 1.69 | 66.18 | 39.2 |
+| buf_8 rise / inv_2 held high / 1500 um | delay | 2.35 | 59.99 | 25.6 |
+| buf_8 fall / inv_2 held low / 150 um | glitch | 1.67 | 93.72 | 56.0 |
+| buf_8 fall / inv_2 held low / 150 um | delay | 4.33 | 96.13 | 22.2 |
+| buf_8 fall / inv_2 held low / 700 um | glitch | 2.38 | 75.39 | 31.6 |
+| buf_8 fall / inv_2 held low / 700 um | delay | 3.95 | 83.39 | 21.1 |
+| buf_8 fall / inv_2 held low / 1500 um | glitch | 2.71 | 86.96 | 32.1 |
+| buf_8 fall / inv_2 held low / 1500 um | delay | 3.76 | 78.07 | 20.8 |
+| buf_8 fall / inv_2 held high / 150 um | glitch | 1.80 | 100.48 | 55.8 |
+| buf_8 fall / inv_2 held high / 700 um | glitch | 2.66 | 85.35 | 32.1 |
+| buf_8 fall / inv_2 held high / 1500 um | glitch | 2.81 | 84.42 | 30.0 |
