@@ -196,7 +196,7 @@ def write_drivers(corner_name: str, root: Path = Path("."), run: str = "a local 
         *verdicts,
         "## Linear drivers",
         "",
-        f"One driver per cell, arc and output edge at {corner_name}. Rs comes from the slope of slew against load; "
+        f"One driver per cell, arc and output edge at {corner_name}. Rs is the holding resistance at the rail the edge ends on, under the ceiling the slope of slew against load sets; "
         "the column beside it is the Rs that the slope of delay would give a plain RC, for comparison. "
         f"Kit median is the median error of the driver's delay against the kit's own tables at the kit's index points; "
         f"unseen is the worst error at points off the fit grid, over max({bound['pct']:g} % of ngspice, {bound['ps']:g} ps).",

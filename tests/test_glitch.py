@@ -268,7 +268,7 @@ def test_the_command_names_the_arc_the_holding_state_and_the_peak(tmp_path, monk
     assert printed[2].split()[:3] == ["holding", "state", f"{INV}/Y_low_when_A/tt:"]
     assert printed[3].startswith("  peak") and " mV at " in printed[3]
 
-    assert cli.main(["glitch", "--aggressor", "buf_8", "--victim", "nokit_2", "--length", "1000", "--edge", "rise", "--slew", "0.1"]) == 1
+    assert cli.main(["glitch", "--aggressor", "buf_8", "--victim", "absent_1", "--length", "1000", "--edge", "rise", "--slew", "0.1"]) == 1
 
 
 def test_the_plot_holds_both_paths_of_three_nodes(tmp_path, monkeypatch):
