@@ -1,6 +1,6 @@
 # Coverage
 
-Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit 6cae96c, made by the CI run of 6cae96c (`.ci/run` on a clean clone, 2 cores, empty HOME, 453 s); regenerate it after a sign-off run, never edit it.
+Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit 98cb58f, made by the CI run of 98cb58f (`.ci/run` on a clean clone, 2 cores, empty HOME, 421 s); regenerate it after a sign-off run, never edit it.
 
 ## Cells
 

@@ -1,6 +1,6 @@
 # Drivers and wires
 
-Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit 6cae96c, made by the CI run of 6cae96c (`.ci/run` on a clean clone, 2 cores, empty HOME, 453 s); regenerate it after a sign-off run, never edit it. The tables below are the built records `build/drivers/tt.json` and `build/wires/met2.json` of the same run.
+Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit 98cb58f, made by the CI run of 98cb58f (`.ci/run` on a clean clone, 2 cores, empty HOME, 421 s); regenerate it after a sign-off run, never edit it. The tables below are the built records `build/drivers/tt.json` and `build/wires/met2.json` of the same run.
 
 ## Sign-off's verdict on our rows
 
@@ -16,7 +16,7 @@ Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` 
 
 ## Linear drivers
 
-One driver per cell, arc and output edge at tt. Rs comes from the slope of slew against load; the column beside it is the Rs that the slope of delay would give a plain RC, for comparison. Kit median is the median error of the driver's delay against the kit's own tables at the kit's index points; unseen is the worst error at points off the fit grid, over max(5 % of ngspice, 2 ps).
+One driver per cell, arc and output edge at tt. Rs is the holding resistance at the rail the edge ends on, under the ceiling the slope of slew against load sets; the column beside it is the Rs that the slope of delay would give a plain RC, for comparison. Kit median is the median error of the driver's delay against the kit's own tables at the kit's index points; unseen is the worst error at points off the fit grid, over max(5 % of ngspice, 2 ps).
 
 | driver | Rs (ohm) | Cs (fF) | Rs from delay (ohm) | fit grid | kit median % | unseen / bound | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |

@@ -1,6 +1,6 @@
 # Glitch on a quiet victim
 
-Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit 6cae96c, made by the CI run of 6cae96c (`.ci/run` on a clean clone, 2 cores, empty HOME, 453 s); regenerate it after a sign-off run, never edit it. The point tables are the glitch bench's record `build/signoff/mextalk/spec/glitch/tt/glitch.json` from that sign-off run.
+Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit 98cb58f, made by the CI run of 98cb58f (`.ci/run` on a clean clone, 2 cores, empty HOME, 421 s); regenerate it after a sign-off run, never edit it. The point tables are the glitch bench's record `build/signoff/mextalk/spec/glitch/tt/glitch.json` from that sign-off run.
 
 ## Sign-off's verdict on our rows
 
@@ -80,7 +80,7 @@ None.
 
 ## Histograms
 
-The peak error of every point of each aggressor cell and edge, admitted or not, from the sign-off run made by the CI run of 6cae96c (`.ci/run` on a clean clone, 2 cores, empty HOME, 453 s); the dashed line is the limit.
+The peak error of every point of each aggressor cell and edge, admitted or not, from the sign-off run made by the CI run of 98cb58f (`.ci/run` on a clean clone, 2 cores, empty HOME, 421 s); the dashed line is the limit.
 
 ![buf_8 fall](glitch_buf_8_fall.png)
 ![buf_8 rise](glitch_buf_8_rise.png)

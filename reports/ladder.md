@@ -1,6 +1,6 @@
 # The closed form against the ladder
 
-Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit 6cae96c, made by the CI run of 6cae96c (`.ci/run` on a clean clone, 2 cores, empty HOME, 453 s); regenerate it after a sign-off run, never edit it. The case table is the ladder bench's record from that sign-off run; the speed table is `build/bench/speed/tt.json` of the same run.
+Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit 98cb58f, made by the CI run of 98cb58f (`.ci/run` on a clean clone, 2 cores, empty HOME, 421 s); regenerate it after a sign-off run, never edit it. The case table is the ladder bench's record from that sign-off run; the speed table is `build/bench/speed/tt.json` of the same run.
 
 ## Sign-off's verdict on our rows
 
@@ -67,43 +67,43 @@ None.
 
 ## Speed
 
-Each time is the median of 5 runs on one machine, in one process. ngspice's time is alterparam, reset, the transient of the 20-block deck (relative tolerance 1e-6) and the measure, with the deck sourced once beforehand; the closed form's is building the pair, its poles and residues, and the same figure. The median ratio is 32.6.
+Each time is the median of 5 runs on one machine, in one process. ngspice's time is alterparam, reset, the transient of the 20-block deck (relative tolerance 1e-6) and the measure, with the deck sourced once beforehand; the closed form's is building the pair, its poles and residues, and the same figure. The median ratio is 37.1.
 
 | case | run | closed form (ms) | ngspice (ms) | ratio |
 | --- | --- | --- | --- | --- |
-| inv_2 rise / buf_8 held low / 150 um | glitch | 1.73 | 69.63 | 40.1 |
-| inv_2 rise / buf_8 held low / 700 um | glitch | 2.10 | 59.60 | 28.4 |
-| inv_2 rise / buf_8 held low / 1500 um | glitch | 1.55 | 56.41 | 36.3 |
-| inv_2 rise / buf_8 held high / 150 um | glitch | 1.70 | 71.90 | 42.2 |
-| inv_2 rise / buf_8 held high / 150 um | delay | 2.97 | 89.89 | 30.2 |
-| inv_2 rise / buf_8 held high / 700 um | glitch | 2.45 | 84.12 | 34.4 |
-| inv_2 rise / buf_8 held high / 700 um | delay | 3.83 | 68.59 | 17.9 |
-| inv_2 rise / buf_8 held high / 1500 um | glitch | 1.50 | 56.22 | 37.5 |
-| inv_2 rise / buf_8 held high / 1500 um | delay | 2.39 | 60.69 | 25.4 |
-| inv_2 fall / buf_8 held low / 150 um | glitch | 1.87 | 90.93 | 48.6 |
-| inv_2 fall / buf_8 held low / 150 um | delay | 2.77 | 77.34 | 28.0 |
-| inv_2 fall / buf_8 held low / 700 um | glitch | 1.61 | 59.55 | 37.0 |
-| inv_2 fall / buf_8 held low / 700 um | delay | 2.28 | 59.90 | 26.3 |
-| inv_2 fall / buf_8 held low / 1500 um | glitch | 1.39 | 55.11 | 39.5 |
-| inv_2 fall / buf_8 held low / 1500 um | delay | 2.88 | 58.24 | 20.2 |
-| inv_2 fall / buf_8 held high / 150 um | glitch | 1.49 | 83.80 | 56.1 |
-| inv_2 fall / buf_8 held high / 700 um | glitch | 1.77 | 61.43 | 34.7 |
-| inv_2 fall / buf_8 held high / 1500 um | glitch | 1.32 | 58.82 | 44.7 |
-| buf_8 rise / inv_2 held low / 150 um | glitch | 1.58 | 133.16 | 84.3 |
-| buf_8 rise / inv_2 held low / 700 um | glitch | 2.65 | 87.90 | 33.2 |
-| buf_8 rise / inv_2 held low / 1500 um | glitch | 1.41 | 54.17 | 38.3 |
-| buf_8 rise / inv_2 held high / 150 um | glitch | 2.65 | 111.35 | 42.1 |
-| buf_8 rise / inv_2 held high / 150 um | delay | 4.36 | 122.33 | 28.1 |
-| buf_8 rise / inv_2 held high / 700 um | glitch | 2.72 | 57.91 | 21.3 |
-| buf_8 rise / inv_2 held high / 700 um | delay | 2.31 | 61.66 | 26.7 |
-| buf_8 rise / inv_2 held high / 1500 um | glitch | 1.69 | 66.18 | 39.2 |
-| buf_8 rise / inv_2 held high / 1500 um | delay | 2.35 | 59.99 | 25.6 |
-| buf_8 fall / inv_2 held low / 150 um | glitch | 1.67 | 93.72 | 56.0 |
-| buf_8 fall / inv_2 held low / 150 um | delay | 4.33 | 96.13 | 22.2 |
-| buf_8 fall / inv_2 held low / 700 um | glitch | 2.38 | 75.39 | 31.6 |
-| buf_8 fall / inv_2 held low / 700 um | delay | 3.95 | 83.39 | 21.1 |
-| buf_8 fall / inv_2 held low / 1500 um | glitch | 2.71 | 86.96 | 32.1 |
-| buf_8 fall / inv_2 held low / 1500 um | delay | 3.76 | 78.07 | 20.8 |
-| buf_8 fall / inv_2 held high / 150 um | glitch | 1.80 | 100.48 | 55.8 |
-| buf_8 fall / inv_2 held high / 700 um | glitch | 2.66 | 85.35 | 32.1 |
-| buf_8 fall / inv_2 held high / 1500 um | glitch | 2.81 | 84.42 | 30.0 |
+| inv_2 rise / buf_8 held low / 150 um | glitch | 1.60 | 59.97 | 37.6 |
+| inv_2 rise / buf_8 held low / 700 um | glitch | 1.45 | 51.91 | 35.8 |
+| inv_2 rise / buf_8 held low / 1500 um | glitch | 1.38 | 49.41 | 35.7 |
+| inv_2 rise / buf_8 held high / 150 um | glitch | 1.42 | 58.99 | 41.4 |
+| inv_2 rise / buf_8 held high / 150 um | delay | 2.27 | 59.19 | 26.0 |
+| inv_2 rise / buf_8 held high / 700 um | glitch | 1.38 | 51.30 | 37.3 |
+| inv_2 rise / buf_8 held high / 700 um | delay | 2.31 | 51.88 | 22.5 |
+| inv_2 rise / buf_8 held high / 1500 um | glitch | 1.30 | 48.01 | 37.0 |
+| inv_2 rise / buf_8 held high / 1500 um | delay | 2.12 | 50.50 | 23.8 |
+| inv_2 fall / buf_8 held low / 150 um | glitch | 1.61 | 105.60 | 65.8 |
+| inv_2 fall / buf_8 held low / 150 um | delay | 3.67 | 106.99 | 29.1 |
+| inv_2 fall / buf_8 held low / 700 um | glitch | 2.19 | 52.02 | 23.8 |
+| inv_2 fall / buf_8 held low / 700 um | delay | 1.98 | 51.79 | 26.2 |
+| inv_2 fall / buf_8 held low / 1500 um | glitch | 1.26 | 49.37 | 39.1 |
+| inv_2 fall / buf_8 held low / 1500 um | delay | 1.96 | 48.74 | 24.9 |
+| inv_2 fall / buf_8 held high / 150 um | glitch | 1.38 | 72.82 | 52.9 |
+| inv_2 fall / buf_8 held high / 700 um | glitch | 1.25 | 53.55 | 42.9 |
+| inv_2 fall / buf_8 held high / 1500 um | glitch | 1.25 | 49.77 | 39.9 |
+| buf_8 rise / inv_2 held low / 150 um | glitch | 1.30 | 76.85 | 59.2 |
+| buf_8 rise / inv_2 held low / 700 um | glitch | 1.23 | 54.96 | 44.6 |
+| buf_8 rise / inv_2 held low / 1500 um | glitch | 2.21 | 51.59 | 23.4 |
+| buf_8 rise / inv_2 held high / 150 um | glitch | 1.46 | 64.65 | 44.2 |
+| buf_8 rise / inv_2 held high / 150 um | delay | 2.19 | 74.80 | 34.2 |
+| buf_8 rise / inv_2 held high / 700 um | glitch | 1.31 | 53.54 | 40.9 |
+| buf_8 rise / inv_2 held high / 700 um | delay | 2.09 | 56.23 | 27.0 |
+| buf_8 rise / inv_2 held high / 1500 um | glitch | 1.40 | 51.58 | 36.9 |
+| buf_8 rise / inv_2 held high / 1500 um | delay | 1.89 | 51.88 | 27.5 |
+| buf_8 fall / inv_2 held low / 150 um | glitch | 1.37 | 83.48 | 60.9 |
+| buf_8 fall / inv_2 held low / 150 um | delay | 2.69 | 60.65 | 22.6 |
+| buf_8 fall / inv_2 held low / 700 um | glitch | 1.43 | 56.94 | 39.9 |
+| buf_8 fall / inv_2 held low / 700 um | delay | 2.10 | 53.07 | 25.3 |
+| buf_8 fall / inv_2 held low / 1500 um | glitch | 1.38 | 53.81 | 38.9 |
+| buf_8 fall / inv_2 held low / 1500 um | delay | 2.29 | 49.15 | 21.4 |
+| buf_8 fall / inv_2 held high / 150 um | glitch | 1.46 | 63.57 | 43.6 |
+| buf_8 fall / inv_2 held high / 700 um | glitch | 1.32 | 52.69 | 39.8 |
+| buf_8 fall / inv_2 held high / 1500 um | glitch | 1.29 | 49.42 | 38.4 |
