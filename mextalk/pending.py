@@ -10,6 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from mextalk import kit
+from mextalk.drivers import stage as drivers_stage
 from mextalk.wires import LAYOUTS
 
 UNBUILT_KINDS = ("cell", "corner", "bench", "spec", "fault", "view", "test", "receiver", "review")
@@ -129,7 +130,7 @@ def _configured_parts(configuration: dict, source: Path, problems: list[str]) ->
 BUILT = {
     "drivers": ("build/drivers/*.json", lambda record: record["drivers"]),
     "wires": ("build/wires/met2.json", lambda record: [record[kind] for kind in LAYOUTS]),
-    "glitch": ("build/drivers/*.json", lambda record: [{"key": part["key"], **part["benches"]["glitch"]} for part in record["drivers"] + record["holders"]]),
+    "glitch": ("build/drivers/*.json", lambda record: [{"key": part["key"], **part["benches"]["glitch"]} for part in drivers_stage.parts(record)]),
 }
 
 

@@ -13,7 +13,7 @@ import numpy as np
 
 from mextalk import admission, logic
 from mextalk.bench import BenchError
-from mextalk.bench.parts import CEFF_BLOCKS, Fitted, Parts, Switching
+from mextalk.bench.parts import CEFF_BLOCKS, Fitted, Parts, Switching, fastest
 from mextalk.cells import measure
 from mextalk.cells.board import SUPPLIES, subcircuit_ports
 from mextalk.drivers import stage as drivers_stage
@@ -201,8 +201,8 @@ def closed_form(parts: Parts, point: Point, switching: Switching, holder: Fitted
     """The holding iteration for one point, with the aggressor's Ceff redone at each step.
 
     The victim's driver end follows the aggressor by its peak Vp1, so the aggressor's line
-    loads it with c + cm (1 - |Vp1| / VDD) per um. Read at c + cm, the weak holder of inv_2 held
-    high came out up to 75 mV under ngspice (doc/glitch.rst).
+    loads it with c + cm (1 - |Vp1| / VDD) per um. Read at c + cm, the glitch beside a weak
+    holder came out well under ngspice (doc/glitch.rst).
     """
     driver = switching.fitted.driver
     levels = parts.levels(point.aggressor_edge)
@@ -232,7 +232,7 @@ def closed_form(parts: Parts, point: Point, switching: Switching, holder: Fitted
 def resolve(parts: Parts, point: Point, every: bool = False) -> list[Case]:
     """The point's cases: the fastest arc against the weakest holding state, or every arc and state."""
     timed = parts.every_arc(point.aggressor, point.aggressor_edge, point.slew, point.length)
-    arcs = [entry for _, entry in timed] if every else [min(timed, key=lambda entry: entry[0])[1]]
+    arcs = [entry for _, entry in timed] if every else [fastest(timed)]
     holder = parts.holding(point.victim, point.victim_holds)
     states = holding_states(parts, point.victim, point.victim_holds)
     level = 1 if point.victim_holds == "high" else 0

@@ -49,8 +49,8 @@ def fit_driver(cell: str, related_pin: str, pin: str, when: str, edge: str, slew
 
     Rs is the output's holding resistance at the rail the edge ends on, where one is given. A
     line driven through the slew slope's Rs, about twice as large, trails the cell's own near
-    end and puts the glitch beside it up to 60 mV off ngspice (the glitch bench in
-    doc/glitch.rst). The slew slope's Rs stays the ceiling, so that every point keeps a tc.
+    end, and the glitch beside it misses ngspice (doc/drivers.rst). The slew slope's Rs stays
+    the ceiling, so that every point keeps a tc.
     """
     slews = np.asarray(slews, dtype=float)
     loads = np.asarray(loads, dtype=float)
