@@ -9,6 +9,7 @@ import tomllib
 
 import pytest
 
+from mextalk import kit
 from mextalk.drivers.model import Driver
 from tests.conftest import ROOT
 
@@ -71,7 +72,7 @@ def figures(folder):
 
 
 def limits():
-    configuration = tomllib.loads((ROOT / "signoff/mextalk.toml").read_text())
+    configuration = kit.configuration(ROOT)
     return {row["figure"].split(".", 1)[1]: row["max"] for row in configuration["spec"] if row["figure"].startswith("ladder.")}
 
 
@@ -97,8 +98,7 @@ def test_each_patch_fails_its_own_row_with_a_figure(fault, project, tmp_path):
     subprocess.run(["patch", "-p1", "--quiet"], cwd=copy, input=patch, text=True, check=True)
 
     row = fault["fails"].split(":", 1)[1]
-    configuration = tomllib.loads((ROOT / "signoff/mextalk.toml").read_text())
-    (spec,) = [entry for entry in configuration["spec"] if entry["name"] == row]
+    (spec,) = [entry for entry in kit.configuration(ROOT)["spec"] if entry["name"] == row]
     figure = spec["figure"].split(".", 1)[1]
     printed = figures(copy)
     assert figure in printed
