@@ -7,9 +7,9 @@ BIN := $(VENV)/bin
 INSTALLED := $(VENV)/installed
 SHELL := /bin/bash
 
-.PHONY: all wires cells drivers liberty test signoff speed check full report clean
+.PHONY: all wires cells drivers liberty map test signoff speed check full report clean
 
-all: wires drivers liberty
+all: wires drivers liberty map
 
 $(INSTALLED): pyproject.toml
 	$(PYTHON) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11) and "mextalk needs Python 3.11")'
@@ -28,6 +28,9 @@ drivers: cells
 
 liberty: cells
 	time $(BIN)/python -m mextalk liberty --corner $(CORNER)
+
+map: liberty
+	time $(BIN)/python -m mextalk map --corner $(CORNER)
 
 test: $(INSTALLED)
 	time $(BIN)/pytest -q

@@ -10,6 +10,7 @@ from pathlib import Path
 from mextalk.drivers.model import DriverError
 from mextalk.kit import KitError
 from mextalk.liberty.reader import LibertyError
+from mextalk.paths.mapping import MappingError
 from mextalk.bench import BenchError
 from mextalk.report import ReportError
 from mextalk.spice.deck import DeckError
@@ -40,6 +41,16 @@ def _liberty(arguments) -> int:
     print(f"wrote {path}")
     for name, reason in left_out.items():
         print(f"  left out {name}: {reason}")
+    return 0
+
+
+def _map(arguments) -> int:
+    from mextalk.paths.mapping import MAPPED, map_all
+
+    liberty = Path("build/lib") / arguments.corner / f"mextalk_{arguments.corner}.lib"
+    for name, netlist in map_all(liberty, MAPPED).items():
+        kinds = ", ".join(sorted(cell.split("__")[-1] for cell in netlist.cells))
+        print(f"{name}: {len(netlist.instances)} cells of {len(netlist.cells)} kinds ({kinds}); wrote {MAPPED / name}.v")
     return 0
 
 
@@ -152,6 +163,9 @@ def main(argv: list[str] | None = None) -> int:
     drivers = commands.add_parser("drivers", help="fit the linear drivers of one corner to the cells stage")
     drivers.add_argument("--corner", required=True)
     drivers.set_defaults(handler=_drivers)
+    mapper = commands.add_parser("map", help="map the small designs onto the Liberty of one corner with Yosys")
+    mapper.add_argument("--corner", required=True)
+    mapper.set_defaults(handler=_map)
     glitch = commands.add_parser("glitch", help="the closed form's glitch on a quiet victim, with the aggressor's arc and the victim's holding state")
     glitch.add_argument("--aggressor", required=True, help="the aggressor's cell, such as buf_8")
     glitch.add_argument("--victim", required=True, help="the victim's cell, such as inv_2")
@@ -176,7 +190,7 @@ def main(argv: list[str] | None = None) -> int:
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (BenchError, KitError, DriverError, LibertyError, DeckError, SimulationError, ReportError, WiresError, FileNotFoundError) as error:
+    except (BenchError, KitError, DriverError, LibertyError, DeckError, SimulationError, ReportError, WiresError, MappingError, FileNotFoundError) as error:
         print(f"mextalk {arguments.command}: {error}", file=sys.stderr)
         return 1
 

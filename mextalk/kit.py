@@ -78,6 +78,18 @@ class Kit:
             visit(name)
         return "\n".join(blocks[name] for name in chosen)
 
+    def cell_setup(self, corner: Corner, cells: list[str]) -> tuple[str, Path]:
+        """The deck lines that bring in models and cells, and the netlist that gives the cells' ports.
+
+        Under signoff they are its own header and netlist, as its checks simulate them;
+        otherwise the kit's models at the corner and the kit's netlist of the cells.
+        """
+        header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+        if header and netlist:
+            return f'.include "{header}"\n.include "{netlist}"', Path(netlist)
+        lines = [f'.lib "{self.models}" {corner.process}', f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", self.subcircuits(cells)]
+        return "\n".join(lines), self.netlist
+
     def liberty(self, corner: Corner) -> Path:
         return self._existing(self.root / f"libs.ref/{LIBRARY}/lib/{LIBRARY}__{corner.kit_tag}.lib")
 

@@ -2,6 +2,8 @@
 
 import multiprocessing
 import os
+import re
+import shutil
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -18,6 +20,16 @@ def in_worker(function, *arguments):
     """Call a module-level function in a fresh process, with a libngspice of its own."""
     with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn")) as pool:
         return pool.submit(function, *arguments).result()
+
+
+def copy_signoff(target: Path, cells: list[str]) -> None:
+    """The project's signoff folder under target, its library cut to the cells a test builds records for."""
+    shutil.copytree(ROOT / "signoff", target / "signoff")
+    path = target / "signoff" / "mextalk.toml"
+    listed = "cells = [" + ", ".join(f'"{cell}"' for cell in cells) + "]"
+    text, count = re.subn(r"^cells = \[[^\]]*\]", listed, path.read_text(), count=1, flags=re.MULTILINE)
+    assert count == 1, f"{path} has no [library] cells list"
+    path.write_text(text)
 
 
 @pytest.fixture(scope="session")

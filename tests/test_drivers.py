@@ -126,9 +126,9 @@ def grid_driver():
 
 
 def by_hand(table, slew, load):
-    # the last cell in both axes, [1e-10, 1e-9] x [1e-14, 1e-13], linear in the logs
-    u = math.log(slew / 1e-10) / math.log(10)
-    w = math.log(load / 1e-14) / math.log(10)
+    # the last cell in both axes, [1e-10, 1e-9] x [1e-14, 1e-13], linear in each
+    u = (slew - 1e-10) / (1e-9 - 1e-10)
+    w = (load - 1e-14) / (1e-13 - 1e-14)
     return (1 - u) * (1 - w) * table[1][1] + u * (1 - w) * table[2][1] + (1 - u) * w * table[1][2] + u * w * table[2][2]
 
 
@@ -136,7 +136,7 @@ def test_lookup_off_the_grid_in_both_axes_in_the_last_interval():
     td, tc = grid_driver().source(5e-10, 4e-14)
     assert td == pytest.approx(by_hand(TD, 5e-10, 4e-14), rel=1e-12)
     assert tc == pytest.approx(by_hand(TC, 5e-10, 4e-14), rel=1e-12)
-    assert td == pytest.approx(13.5124e-12, rel=1e-5)
+    assert td == pytest.approx(9.51852e-12, rel=1e-5)
 
 
 def test_lookup_on_the_grid_and_with_the_axes_the_right_way_round():
@@ -206,8 +206,8 @@ def test_ceff_of_a_lumped_load_is_that_load():
 
 def test_ceff_that_needs_eleven_iterations_fails_at_ten():
     # a source that slows as the load falls pulls the estimate back and forth
-    driver = constant_driver(1000.0, 0.0, 0.0, 1e-9, 0.0)
-    load = RCLoad.pi(10e-15, 5000.0, 100e-15)
+    driver = constant_driver(1000.0, 0.0, 0.0, 1.4e-9, 0.0)
+    load = RCLoad.pi(10e-15, 3000.0, 100e-15)
     assert effective_capacitance(driver, 1e-10, load, STANDARD, iterations=11).iterations == 11
     with pytest.raises(CeffError, match="each of 10 iterations"):
         effective_capacitance(driver, 1e-10, load, STANDARD)
@@ -252,12 +252,12 @@ def test_rs_is_the_holding_resistance_under_the_slew_slopes_ceiling():
 
 
 def test_each_edge_takes_the_holding_state_it_ends_in():
-    from mextalk.drivers.stage import holding_resistances
+    from mextalk.drivers.refine import holding_resistances
 
     plan = SimpleNamespace(cell="sky130_fd_sc_hd__absent_1", related_pin="A", output="Y", fixtures=[SimpleNamespace(side={"B": 1}, sense="negative_unate")])
     states = lambda when, rail: {"states": [{"when": "A&!B", "rail_resistance": 1.0}, {"when": when, "rail_resistance": rail}]}
     record = {"inputs": {"A": {}, "B": {}}, "holding": {"Y": {"high": states("!A&B", 2100.0), "low": states("A&B", 700.0)}}}
-    assert holding_resistances(plan, record) == {(0, "rise"): 2100.0, (0, "fall"): 700.0}
+    assert holding_resistances(plan, record["holding"], list(record["inputs"])) == {(0, "rise"): 2100.0, (0, "fall"): 700.0}
     del record["holding"]["Y"]["low"]
     with pytest.raises(DriverError):
-        holding_resistances(plan, record)
+        holding_resistances(plan, record["holding"], list(record["inputs"]))

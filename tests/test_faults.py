@@ -11,7 +11,7 @@ import pytest
 
 from mextalk import kit
 from mextalk.drivers.model import Driver
-from tests.conftest import ROOT
+from tests.conftest import ROOT, copy_signoff
 
 INV = "sky130_fd_sc_hd__inv_2"
 BUF = "sky130_fd_sc_hd__buf_8"
@@ -52,8 +52,9 @@ def records(copy):
 def project(tmp_path_factory):
     """A copy of the sources with records and a short case list of its own."""
     copy = tmp_path_factory.mktemp("project")
-    for folder in ("mextalk", "decks", "signoff", "tests"):
+    for folder in ("mextalk", "decks", "tests"):
         shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    copy_signoff(copy, [INV, BUF])
     (copy / "tests/cases/points/ladder.toml").write_text(CASES)
     records(copy)
     return copy

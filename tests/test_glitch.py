@@ -13,7 +13,7 @@ from mextalk.kit import Kit, corner
 from mextalk.spice.session import SimulationError
 from mextalk.xtalk.line import Wire
 from mextalk.xtalk.quiet import HoldingCurve
-from tests.conftest import ROOT
+from tests.conftest import ROOT, copy_signoff
 
 INV = "sky130_fd_sc_hd__inv_2"
 BUF = "sky130_fd_sc_hd__buf_8"
@@ -227,9 +227,8 @@ def test_the_measure_gives_the_receiver_and_driver_end_peaks_after_the_origin(bo
 def project(tmp_path):
     """A copy of the configuration with made-up records in the range of the fitted ones."""
     import json
-    import shutil
 
-    shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
+    copy_signoff(tmp_path, [INV, BUF])
     flat = ((20e-12, 20e-12), (20e-12, 20e-12))
     slow = ((30e-12, 30e-12), (30e-12, 30e-12))
     entries, holders, cells = [], [], {}

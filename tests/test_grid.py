@@ -44,7 +44,7 @@ def test_miss_below_the_lookup_counts_too():
 
 def test_refine_splits_the_missed_cell_in_both_axes():
     miss = Miss("cell_rise", 1.5, 5.0, 130.0, 120.0)
-    assert grid.refine(INDEX_1, INDEX_2, [miss]) == ([0.0, 1.0, 1.5, 2.0], [0.0, 5.0, 10.0])
+    assert grid.refine(INDEX_1, INDEX_2, [(miss.slew, miss.load)]) == ([0.0, 1.0, 1.5, 2.0], [0.0, 5.0, 10.0])
 
 
 def test_missing_probe_result_fails():
@@ -52,3 +52,15 @@ def test_missing_probe_result_fails():
     del table[(0.5, 5.0)]
     with pytest.raises(KeyError):
         grid.misses(INDEX_1, INDEX_2, table, 2.5, 1.0)
+
+
+@pytest.mark.parametrize("centres, slew", [([(1.5, 5.0), (0.5, 5.0)], 1.5), ([(0.5, 5.0), (1.5, 5.0)], 0.5)])
+def test_refine_takes_the_worst_centres_first_up_to_the_most_points(centres, slew):
+    assert grid.refine(INDEX_1, INDEX_2, centres, 4) == (sorted(INDEX_1 + [slew]), [0.0, 5.0, 10.0])
+    assert grid.refine(INDEX_1, INDEX_2, centres, 5) == ([0.0, 0.5, 1.0, 1.5, 2.0], [0.0, 5.0, 10.0])
+
+
+def test_a_miss_is_weighed_against_the_larger_of_share_and_floor():
+    miss = Miss("cell_rise", 1.5, 5.0, 100.0, 103.0)
+    assert miss.over(2.5, 1.0) == pytest.approx(3.0 / 2.5)
+    assert miss.over(2.5, 6.0) == pytest.approx(0.5)

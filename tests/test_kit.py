@@ -16,7 +16,7 @@ def test_corner_names_as_the_kit_spells_them():
 def test_configured_corner_and_cells(project_root):
     tt = kit_module.corner("tt", project_root)
     assert (tt.process, tt.vdd, tt.temp) == ("tt", 1.8, 25.0)
-    assert kit_module.cells(project_root) == ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_8"]
+    assert kit_module.cells(project_root) == [f"sky130_fd_sc_hd__{name}" for name in ("inv_2", "buf_8", "nand3_1", "a21oi_1", "mux2_1", "xor2_1", "nand2_1")]
     with pytest.raises(KitError, match="no corner hot"):
         kit_module.corner("hot", project_root)
 

@@ -102,6 +102,8 @@ def library():
     cells = {}
     for cell in parsed.get_groups("cell"):
         name = str(cell.args[0]).strip('"')
+        if name not in CELLS:
+            continue
         pin, output, _ = CELLS[name]
         pins = {str(group.args[0]).strip('"'): group for group in cell.get_groups("pin")}
         timing = pins[output].get_groups("timing")[0]

@@ -1,9 +1,8 @@
 """Unseen points: the list, its refusal on the fit grid, the bound, and the grid refinement."""
 
-import math
-
 import pytest
 
+from mextalk.cells import grid
 from mextalk.cells.stage import ArcPlan
 from mextalk.drivers import refine, validation
 from mextalk.drivers.model import Driver, DriverError, Levels
@@ -77,34 +76,19 @@ def test_compare_counts_a_failed_run_and_a_point_off_the_grid_as_rejected():
     assert len(rejected) == 2 and "no convergence" in rejected[0] and "outside the fit grid" in rejected[1]
 
 
-def test_probes_lie_in_the_middle_of_each_interval_in_the_logs():
-    assert refine.geometric_midpoints([0.01, 0.04, 1.0]) == [0.02, 0.2]
-    found = refine.probes([0.01, 0.04], [0.001, 0.1])
-    assert found == [(0.01, 0.01), (0.04, 0.01), (0.02, 0.001), (0.02, 0.1)]
-
-
-def test_a_missed_probe_adds_the_axis_it_lies_between():
-    plan = ArcPlan("sky130_fd_sc_hd__absent_1", "A", "Y", "negative_unate", "combinational", [0.01, 0.04], [0.001, 0.1], [])
-    assert refine.grow(plan, {0.02}, set()) and plan.index_1 == [0.01, 0.02, 0.04] and plan.index_2 == [0.001, 0.1]
-    assert refine.grow(plan, set(), {0.01}) and plan.index_2 == [0.001, 0.01, 0.1]
-    assert not refine.grow(plan, set(), set())
-    plan.index_2 = [0.001 * k for k in range(1, refine.MOST_INDEX_POINTS + 1)]
-    assert not refine.grow(plan, set(), {0.0015})
-
-
 def measured_plan():
-    """A made-up cell measured on a 3 by 5 grid and at every probe, with a smooth surface."""
+    """A made-up cell measured on a 3 by 5 grid and in the middle of every grid cell, with a smooth surface."""
     from types import SimpleNamespace
 
     plan = ArcPlan("sky130_fd_sc_hd__absent_1", "A", "Y", "negative_unate", "combinational", [0.01, 0.04, 0.16], [0.001, 0.002, 0.004, 0.008, 0.016], [SimpleNamespace(side={})])
 
-    # straight in log slew, so that the lookup in the logs meets it between slews
+    # a plane in slew and load, which the drivers' lookup meets between points
     def tables(slew, load):
-        delay = 0.004 * math.log(slew / 0.005) + 2.0 * load + 0.005
-        transition = 0.003 * math.log(slew / 0.005) + 2.9 * load + 0.003
+        delay = 0.005 + 0.1 * slew + 2.0 * load
+        transition = 0.003 + 0.08 * slew + 2.9 * load
         return [{"cell_rise": delay, "rise_transition": transition, "cell_fall": 0.8 * delay, "fall_transition": 0.7 * transition}]
 
-    for key in [(s, c) for s in plan.index_1 for c in plan.index_2] + refine.probes(plan.index_1, plan.index_2):
+    for key in [(s, c) for s in plan.index_1 for c in plan.index_2] + grid.probe_points(plan.index_1, plan.index_2):
         plan.measured[key] = tables(*key)
     return plan
 
@@ -116,15 +100,56 @@ def header():
     return SimpleNamespace(threshold=lambda kind, edge: shares[kind], slew_derate=1.0, time_scale=1e-9, capacitance_scale=1e-12)
 
 
-def test_misses_name_the_load_or_the_slew_of_the_probe_that_misses():
+def test_misses_name_the_grid_cell_whose_middle_misses_worst_first():
     plan = measured_plan()
     drivers = refine.fit_plan(plan, header())
     assert all(isinstance(driver, Driver) for driver in drivers.values()) and len(drivers) == 2
-    assert refine.misses(plan, drivers, header()) == (set(), set())
+    assert refine.misses(plan, drivers, header()) == []
 
-    # a load probe 20 % slow adds its load, a slew probe adds its slew
-    middle_load = refine.geometric_midpoints(plan.index_2)[2]
-    plan.measured[(0.04, middle_load)][0]["cell_fall"] *= 1.2
-    assert refine.misses(plan, drivers, header()) == (set(), {middle_load})
-    plan.measured[(0.08, 0.004)][0]["rise_transition"] *= 1.2
-    assert refine.misses(plan, drivers, header()) == ({0.08}, {middle_load})
+    # a slow delay in one cell, then a slower slew in another, then the delay slower still
+    first, second = grid.probe_points(plan.index_1, plan.index_2)[2], grid.probe_points(plan.index_1, plan.index_2)[5]
+    plan.measured[first][0]["cell_fall"] *= 1.2
+    assert refine.misses(plan, drivers, header()) == [first]
+    plan.measured[second][0]["rise_transition"] *= 1.5
+    assert refine.misses(plan, drivers, header()) == [second, first]
+    plan.measured[first][0]["cell_fall"] *= 2.0
+    assert refine.misses(plan, drivers, header()) == [first, second]
+
+
+def test_a_miss_just_past_half_the_bound_counts():
+    plan = measured_plan()
+    drivers = refine.fit_plan(plan, header())
+    probe = grid.probe_points(plan.index_1, plan.index_2)[3]
+    driver = drivers[(0, "fall")]
+    modelled, _ = driver.delay_and_slew(probe[0] * 1e-9, probe[1] * 1e-12, Levels.from_header(header(), "fall"))
+    bound = max(validation.BOUND_PCT / 100 * modelled, validation.BOUND_PS * 1e-12)
+
+    # ngspice set so that the lookup lies 0.999 and 1.001 of half the bound away
+    for share, missed in ((0.999, []), (1.001, [probe])):
+        plan.measured[probe][0]["cell_fall"] = (modelled - share * refine.TARGET * bound) / 1e-9
+        assert refine.misses(plan, drivers, header()) == missed
+
+
+@pytest.mark.parametrize("liberty, drivers", [(True, False), (False, True), (True, True)])
+def test_either_lookup_missing_splits_its_cell_in_both_axes(monkeypatch, liberty, drivers):
+    from mextalk.cells import stage
+
+    plan = measured_plan()
+    first, last = grid.probe_points(plan.index_1, plan.index_2)[0], grid.probe_points(plan.index_1, plan.index_2)[-1]
+    monkeypatch.setattr(stage.grid, "misses", lambda *arguments: [grid.Miss("cell_rise", *first, 1.0, 1.2)] if liberty else [])
+    monkeypatch.setattr(stage.refine, "misses", lambda *arguments: [last] if drivers else [])
+    assert stage.refine_plan(plan, 0, header(), {})
+    assert (first[0] in plan.index_1 and first[1] in plan.index_2) == liberty
+    assert (last[0] in plan.index_1 and last[1] in plan.index_2) == drivers
+    assert plan.history[-1]["misses"] == int(liberty) and plan.history[-1]["driver_misses"] == int(drivers)
+
+
+def test_no_miss_and_the_last_round_leave_the_grid(monkeypatch):
+    from mextalk.cells import stage
+
+    plan = measured_plan()
+    before = (list(plan.index_1), list(plan.index_2))
+    assert not stage.refine_plan(plan, 0, header(), {})
+    monkeypatch.setattr(stage.refine, "misses", lambda *arguments: [grid.probe_points(plan.index_1, plan.index_2)[0]])
+    assert not stage.refine_plan(plan, stage.ROUNDS, header(), {})
+    assert (plan.index_1, plan.index_2) == before

@@ -8,7 +8,7 @@ import pytest
 from tests.conftest import ROOT
 
 LIBRARY = ROOT / "lib" / "mextalk_tt.lib"
-CELLS = ["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__inv_2"]
+CELLS = sorted(f"sky130_fd_sc_hd__{name}" for name in ("inv_2", "buf_8", "nand3_1", "a21oi_1", "mux2_1", "xor2_1", "nand2_1"))
 
 
 def tool(name: str) -> str:
@@ -39,4 +39,4 @@ def test_yosys_reads_the_library_with_no_warning():
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
     assert "warning" not in output.lower() and "error" not in output.lower(), output
-    assert "Imported 2 cell types" in output
+    assert f"Imported {len(CELLS)} cell types" in output

@@ -13,6 +13,7 @@ BENCHES = {
     "drivers": "mextalk.bench.drivers",
     "ladder": "mextalk.bench.ladder",
     "glitch": "mextalk.bench.glitch",
+    "paths": "mextalk.bench.paths",
 }
 
 # Benches with a full run over every arc, beside the fixed list CI takes

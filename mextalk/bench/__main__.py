@@ -9,6 +9,7 @@ import sys
 from mextalk.bench import BENCHES, BenchError, corner_name, run
 from mextalk.drivers.model import DriverError
 from mextalk.kit import KitError
+from mextalk.spice.session import SimulationError
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -19,7 +20,7 @@ def main(argv: list[str] | None = None) -> int:
     arguments = parser.parse_args(argv)
     try:
         figures = run(arguments.name, corner_name(arguments.corner), arguments.full)
-    except (BenchError, KitError, FileNotFoundError, DriverError) as error:
+    except (BenchError, KitError, FileNotFoundError, DriverError, SimulationError) as error:
         print(f"bench {arguments.name}: {error}", file=sys.stderr)
         return 1
 

@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import itertools
 import json
-import os
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,7 +14,7 @@ from mextalk import admission, logic
 from mextalk.bench import BenchError
 from mextalk.bench.parts import CEFF_BLOCKS, Fitted, Parts, Switching, fastest
 from mextalk.cells import measure
-from mextalk.cells.board import SUPPLIES, subcircuit_ports
+from mextalk.cells.board import instance_nodes, subcircuit_ports
 from mextalk.drivers import stage as drivers_stage
 from mextalk.drivers.ceff import Effective, RCLoad, effective_capacitance
 from mextalk.drivers.model import DriverError
@@ -277,18 +276,6 @@ def ladder_lines(prefix: str, blocks: int = BLOCKS) -> str:
     return "\n".join(lines)
 
 
-def _ports(ports: list[str], nodes: dict[str, str], where: str) -> str:
-    chosen = []
-    for port in ports:
-        if port in SUPPLIES:
-            chosen.append(SUPPLIES[port])
-        elif port in nodes:
-            chosen.append(nodes[port])
-        else:
-            raise BenchError(f"{where}: no node for port {port}")
-    return " ".join(chosen)
-
-
 class GlitchBoard:
     """One fixture per cell pair: both cells, both lines and both receivers, side by side."""
 
@@ -299,15 +286,7 @@ class GlitchBoard:
         self.pairs = list(dict.fromkeys(pairs))
         self.tags = {pair: f"p{k}" for k, pair in enumerate(self.pairs)}
         cells = list(dict.fromkeys([cell for pair in self.pairs for cell in pair] + [parts.receiver]))
-        header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-        if header and netlist:
-            # signoff's own models and netlists, as its checks simulate them
-            setup = f'.include "{header}"\n.include "{netlist}"'
-            ports_from = Path(netlist)
-        else:
-            corner = parts.corner
-            setup = "\n".join([f'.lib "{parts.kit.models}" {corner.process}', f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", parts.kit.subcircuits(cells)])
-            ports_from = parts.kit.netlist
+        setup, ports_from = parts.kit.cell_setup(parts.corner, cells)
         try:
             self.ports = {cell: subcircuit_ports(ports_from, cell) for cell in cells}
         except SimulationError as error:
@@ -336,10 +315,10 @@ class GlitchBoard:
                 "glitch_fixture.sp",
                 tag=tag, aggressor=aggressor, victim=victim, receiver=parts.receiver,
                 sources="\n".join(sources),
-                aggressor_ports=_ports(self.ports[aggressor], aggressor_nodes, aggressor),
-                victim_ports=_ports(self.ports[victim], victim_nodes, victim),
-                aggressor_receiver_ports=_ports(receiver_ports, {receiver_pin: f"{tag}_a_{BLOCKS}", receiver_output: f"{tag}_a_out"}, parts.receiver),
-                victim_receiver_ports=_ports(receiver_ports, {receiver_pin: f"{tag}_v_{BLOCKS}", receiver_output: f"{tag}_v_out"}, parts.receiver),
+                aggressor_ports=instance_nodes(self.ports[aggressor], aggressor_nodes, aggressor),
+                victim_ports=instance_nodes(self.ports[victim], victim_nodes, victim),
+                aggressor_receiver_ports=instance_nodes(receiver_ports, {receiver_pin: f"{tag}_a_{BLOCKS}", receiver_output: f"{tag}_a_out"}, parts.receiver),
+                victim_receiver_ports=instance_nodes(receiver_ports, {receiver_pin: f"{tag}_v_{BLOCKS}", receiver_output: f"{tag}_v_out"}, parts.receiver),
                 ladders=ladder_lines(f"{tag}_"),
             ))
         wire = parts.wire

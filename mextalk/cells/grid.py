@@ -36,6 +36,10 @@ class Miss:
         """True where the error is over both the share and the absolute floor."""
         return self.error > pct / 100.0 * abs(self.simulated) and self.error > floor
 
+    def over(self, pct: float, floor: float) -> float:
+        """The error over the larger of the share and the floor."""
+        return self.error / max(pct / 100.0 * abs(self.simulated), floor)
+
 
 def table_on(index_1, index_2, measured: dict, kind: str) -> np.ndarray:
     return np.array([[measured[(s, c)][kind] for c in index_2] for s in index_1])
@@ -53,8 +57,14 @@ def misses(index_1, index_2, measured: dict, pct: float, floor: float) -> list[M
     return found
 
 
-def refine(index_1: list[float], index_2: list[float], found: list[Miss]) -> tuple[list[float], list[float]]:
-    """The grid with each missed cell split in both axes."""
-    slews = set(index_1) | {miss.slew for miss in found}
-    loads = set(index_2) | {miss.load for miss in found}
+def refine(index_1: list[float], index_2: list[float], centres: list[tuple[float, float]], most: int | None = None) -> tuple[list[float], list[float]]:
+    """The grid with each missed cell, named by its centre, split in both axes.
+
+    The centres come worst first; once an axis holds `most` points it takes no more.
+    """
+    slews, loads = list(index_1), list(index_2)
+    for slew, load in centres:
+        for axis, value in ((slews, slew), (loads, load)):
+            if value not in axis and (most is None or len(axis) < most):
+                axis.append(value)
     return sorted(slews), sorted(loads)

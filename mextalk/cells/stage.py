@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import json
 import statistics
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -12,13 +11,16 @@ from mextalk import kit as kit_module
 from mextalk import logic
 from mextalk.cells import grid, holding
 from mextalk.cells.board import ArcFixture, HolderFixture, HoldingBoard, TimingBoard, subcircuit_ports
+from mextalk.drivers import refine, validation
+from mextalk.drivers.model import DriverError
 from mextalk.liberty.lef import cell_area
 from mextalk.liberty.reader import KitLiberty
-from mextalk.spice.pool import Workers, jobs
+from mextalk.spice.pool import Serial, tasks
 from mextalk.spice.session import SimulationError, ngspice_version
 
-# Index points are added until a timer's lookup between points lies within half of
-# sign-off's bar (5 % or 2 ps) at every probe, for a fixed number of rounds.
+# Index points are added until a timer's lookup between points, and the fitted drivers'
+# lookup, lie within half of sign-off's bar (5 % or 2 ps) at every probe, for a fixed
+# number of rounds.
 TARGET_PCT = 2.5
 TARGET_PS = 1.0
 SIGNOFF_PCT = 5.0
@@ -47,6 +49,7 @@ class ArcPlan:
     measured: dict = field(default_factory=dict)
     failure: str = ""
     history: list = field(default_factory=list)
+    unseen: dict = field(default_factory=dict)
 
     def wanted(self) -> list[tuple[float, float]]:
         if self.failure:
@@ -92,54 +95,60 @@ def plan_cell(liberty: KitLiberty, kit: kit_module.Kit, name: str) -> tuple[list
     return plans, holders, facts
 
 
-def timing_points(board: TimingBoard, plans: list[ArcPlan], wanted: list[list]) -> list:
-    """Runs that cover every plan's wanted points; a plan with fewer repeats its last one."""
-    points = []
-    for k in range(max((len(keys) for keys in wanted), default=0)):
-        settings = {}
-        for plan, keys in zip(plans, wanted):
-            keys = keys or [(plan.index_1[0], plan.index_2[0])]
-            for fixture in plan.fixtures:
-                settings[fixture.tag] = keys[min(k, len(keys) - 1)]
-        points.append(board.point(settings))
-    return points
-
-
-def file_results(plans: list[ArcPlan], wanted: list[list], results: list) -> None:
-    for k, result in enumerate(results):
-        for plan, keys in zip(plans, wanted):
-            if k >= len(keys):
-                continue
-            slew, load = keys[k]
-            if isinstance(result, SimulationError):
-                plan.failure = plan.failure or f"run at slew {slew:g}, load {load:g}: {result}"
-                continue
-            per_state = [result[fixture.tag] for fixture in plan.fixtures]
-            errors = [state["error"] for state in per_state if "error" in state]
-            if errors:
-                plan.failure = plan.failure or f"slew {slew:g}, load {load:g}: {errors[0]}"
-                continue
-            plan.measured[(slew, load)] = per_state
-
-
-def _refine(plans: list[ArcPlan], round_number: int, floor: float) -> bool:
-    """Split the grid cells whose lookup misses; true if any grid grew."""
-    grown = False
-    for plan in plans:
-        if plan.failure:
+def file_results(plan: ArcPlan, wanted: list, results: list) -> None:
+    for (slew, load), result in zip(wanted, results):
+        if isinstance(result, SimulationError):
+            plan.failure = plan.failure or f"run at slew {slew:g}, load {load:g}: {result}"
             continue
-        found = grid.misses(plan.index_1, plan.index_2, plan.merged(), TARGET_PCT, floor)
-        plan.history.append({"round": round_number, "index_1": len(plan.index_1), "index_2": len(plan.index_2), "misses": len(found)})
-        if not found or round_number == ROUNDS:
+        per_state = [result[fixture.tag] for fixture in plan.fixtures]
+        errors = [state["error"] for state in per_state if "error" in state]
+        if errors:
+            plan.failure = plan.failure or f"slew {slew:g}, load {load:g}: {errors[0]}"
             continue
-        index_1, index_2 = grid.refine(plan.index_1, plan.index_2, found)
-        if len(index_1) > MOST_INDEX_POINTS:
-            index_1 = plan.index_1
-        if len(index_2) > MOST_INDEX_POINTS:
-            index_2 = plan.index_2
-        grown = grown or (index_1, index_2) != (plan.index_1, plan.index_2)
-        plan.index_1, plan.index_2 = index_1, index_2
+        plan.measured[(slew, load)] = per_state
+
+
+def refine_plan(plan: ArcPlan, round_number: int, header, holding_resistances: dict) -> bool:
+    """Split the grid cells where the Liberty's or the drivers' lookup misses; true if the grid grew."""
+    if plan.failure:
+        return False
+    floor = TARGET_PS * 1e-12 / header.time_scale
+    found = grid.misses(plan.index_1, plan.index_2, plan.merged(), TARGET_PCT, floor)
+    driven = refine.misses(plan, refine.fit_plan(plan, header, holding_resistances), header)
+    plan.history.append({"round": round_number, "index_1": len(plan.index_1), "index_2": len(plan.index_2), "misses": len(found), "driver_misses": len(driven)})
+    if not (found or driven) or round_number == ROUNDS:
+        return False
+
+    # the Liberty's misses first, since sign-off holds its tables; then the drivers', each worst first
+    ranked = [(miss.slew, miss.load) for miss in sorted(found, key=lambda miss: -miss.over(TARGET_PCT, floor))]
+    index_1, index_2 = grid.refine(plan.index_1, plan.index_2, list(dict.fromkeys(ranked + driven)), MOST_INDEX_POINTS)
+    grown = (index_1, index_2) != (plan.index_1, plan.index_2)
+    plan.index_1, plan.index_2 = index_1, index_2
     return grown
+
+
+def measure_plan(plan: ArcPlan, board: TimingBoard, header, holding_resistances: dict, unseen: list, run_dir: Path) -> ArcPlan:
+    """Every refinement round of one arc, then its unseen points, on the arc's own board.
+
+    It runs in a process of its own, which sources the board once.
+    """
+    with Serial(board, run_dir) as runner:
+        for round_number in range(ROUNDS + 1):
+            wanted = plan.wanted()
+            file_results(plan, wanted, runner.run([board.point({fixture.tag: key for fixture in plan.fixtures}) for key in wanted]))
+            if not refine_plan(plan, round_number, header, holding_resistances):
+                break
+        if plan.failure:
+            return plan
+        for key, result in zip(unseen, runner.run([board.point({fixture.tag: key for fixture in plan.fixtures}) for key in unseen])):
+            plan.unseen[key] = result if isinstance(result, SimulationError) else [result[fixture.tag] for fixture in plan.fixtures]
+    return plan
+
+
+def sweep_holders(board: HoldingBoard, run_dir: Path):
+    with Serial(board, run_dir) as runner:
+        (result,) = runner.run([board.point()])
+    return result
 
 
 def read_records(corner: str, root: Path = Path(".")) -> dict[str, dict]:
@@ -162,6 +171,7 @@ def characterise(corner_name: str, root: Path = Path(".")) -> dict:
     header = liberty.header
     if abs(header.nom_voltage - corner.vdd) > 1e-6 or abs(header.nom_temperature - corner.temp) > 1e-6:
         raise kit_module.KitError(f"the kit's Liberty for {corner.name} is at {header.nom_voltage} V and {header.nom_temperature} C")
+    unseen_slews, unseen_loads = validation.read_points(root / validation.POINTS, names)
     out = root / "build/cells" / corner.name
     run_root = root / "build/run/cells" / corner.name
 
@@ -172,30 +182,69 @@ def characterise(corner_name: str, root: Path = Path(".")) -> dict:
         cell_plans, cell_holders, facts[name] = plan_cell(liberty, kit, name)
         plans += cell_plans
         holders += cell_holders
-    timing = TimingBoard(kit, corner, header, [fixture for plan in plans for fixture in plan.fixtures])
-    holding_board = HoldingBoard(kit, corner, holders)
-    floor = TARGET_PS * 1e-12 / header.time_scale
 
-    # the holding sweep runs in a worker of its own beside the first timing round
-    with ThreadPoolExecutor(1) as side, Workers(holding_board, 1, run_root / "holding") as holding_workers, Workers(timing, jobs(), run_root / "timing") as timing_workers:
-        holding_run = side.submit(holding_workers.run, [holding_board.point()])
-        for round_number in range(ROUNDS + 1):
-            wanted = [plan.wanted() for plan in plans]
-            file_results(plans, wanted, timing_workers.run(timing_points(timing, plans, wanted)))
-            if not _refine(plans, round_number, floor):
-                break
-        sweep = holding_run.result()[0]
+    # holding curves first: the drivers' check during refinement takes Rs from them
+    (sweep,) = tasks(sweep_holders, [(HoldingBoard(kit, corner, holders), run_root / "holding")], 1)
+    held = {name: _holding(corner, [holder for holder in holders if holder.cell == name], sweep) for name in names}
+
+    arguments = []
+    for k, plan in enumerate(plans):
+        try:
+            resistances = refine.holding_resistances(plan, held[plan.cell][0], facts[plan.cell]["inputs"])
+        except DriverError:
+            # the record already says why the holding curve is missing
+            resistances = {}
+        unseen = [(slew, load) for slew in unseen_slews for load in unseen_loads[plan.cell]]
+        tag = plan.fixtures[0].tag.split("_", 1)[1]
+        arguments.append((plan, TimingBoard(kit, corner, header, plan.fixtures), header, resistances, unseen, run_root / f"{k:02d}_{tag}"))
+    plans = tasks(measure_plan, arguments)
 
     written = {}
     out.mkdir(parents=True, exist_ok=True)
     for name in names:
-        record = _record(name, corner, header, facts[name], [plan for plan in plans if plan.cell == name], [h for h in holders if h.cell == name], sweep)
+        record = _record(name, corner, header, facts[name], [plan for plan in plans if plan.cell == name], held[name])
         (out / f"{name}.json").write_text(json.dumps(record, indent=1) + "\n")
         written[name] = record
     return written
 
 
-def _record(name, corner, header, facts, plans: list[ArcPlan], holders: list[HolderFixture], sweep) -> dict:
+def _holding(corner, holders: list[HolderFixture], sweep) -> tuple[dict, list[str]]:
+    """A cell's holding curves by output and level, and the failures met reading them."""
+    if isinstance(sweep, SimulationError):
+        return {}, [f"holding sweep: {sweep}"]
+    found: dict = {}
+    failures = []
+    voltage = sweep["voltage"]
+    for holder in holders:
+        current = sweep[holder.tag]
+        try:
+            figures = holding.resistances(voltage, current, holder.level, corner.vdd)
+        except holding.HoldingError as error:
+            failures.append(f"holding {holder.output} at {holder.level} with {logic.state_label(holder.state)}: {error}")
+            continue
+        level = "high" if holder.level else "low"
+        entry = found.setdefault(holder.output, {}).setdefault(level, {"states": []})
+        entry["states"].append({
+            "when": logic.state_label(holder.state),
+            "rail_resistance": figures[f"steady_state_resistance_{level}"],
+            "resistances": figures,
+            "current": current,
+        })
+    inside = [k for k, v in enumerate(voltage) if -CURRENT_TABLE_MARGIN - 1e-9 <= v <= corner.vdd + CURRENT_TABLE_MARGIN + 1e-9][::CURRENT_TABLE_STRIDE]
+    for levels in found.values():
+        for entry in levels.values():
+            chosen = holding.weakest(entry["states"])
+            entry["voltage"] = voltage
+            entry["liberty"] = {
+                "when": chosen["when"],
+                "resistances": chosen["resistances"],
+                "voltage": [voltage[k] for k in inside],
+                "current": [chosen["current"][k] for k in inside],
+            }
+    return found, failures
+
+
+def _record(name, corner, header, facts, plans: list[ArcPlan], held: tuple[dict, list[str]]) -> dict:
     record = {
         "generator": f"mextalk cells --corner {corner.name}",
         "ngspice": ngspice_version(),
@@ -230,6 +279,7 @@ def _record(name, corner, header, facts, plans: list[ArcPlan], holders: list[Hol
                 {
                     "when": logic.state_label(fixture.side),
                     "tables": {kind: [[plan.measured[(s, c)][k][kind] for c in plan.index_2] for s in plan.index_1] for kind in grid.TABLES},
+                    "unseen": [_unseen(slew, load, result, k) for (slew, load), result in plan.unseen.items()],
                 }
                 for k, fixture in enumerate(plan.fixtures)
             ],
@@ -255,34 +305,13 @@ def _record(name, corner, header, facts, plans: list[ArcPlan], holders: list[Hol
             "spread_pct": round(100 * (max(every) / min(every) - 1), 3),
         }
 
-    if isinstance(sweep, SimulationError):
-        record["failures"].append(f"holding sweep: {sweep}")
-        return record
-    voltage = sweep["voltage"]
-    for holder in holders:
-        current = sweep[holder.tag]
-        try:
-            figures = holding.resistances(voltage, current, holder.level, corner.vdd)
-        except holding.HoldingError as error:
-            record["failures"].append(f"holding {holder.output} at {holder.level} with {logic.state_label(holder.state)}: {error}")
-            continue
-        level = "high" if holder.level else "low"
-        entry = record["holding"].setdefault(holder.output, {}).setdefault(level, {"states": []})
-        entry["states"].append({
-            "when": logic.state_label(holder.state),
-            "rail_resistance": figures[f"steady_state_resistance_{level}"],
-            "resistances": figures,
-            "current": current,
-        })
-    inside = [k for k, v in enumerate(voltage) if -CURRENT_TABLE_MARGIN - 1e-9 <= v <= corner.vdd + CURRENT_TABLE_MARGIN + 1e-9][::CURRENT_TABLE_STRIDE]
-    for output, levels in record["holding"].items():
-        for level, entry in levels.items():
-            chosen = holding.weakest(entry["states"])
-            entry["voltage"] = voltage
-            entry["liberty"] = {
-                "when": chosen["when"],
-                "resistances": chosen["resistances"],
-                "voltage": [voltage[k] for k in inside],
-                "current": [chosen["current"][k] for k in inside],
-            }
+    record["holding"], failures = held
+    record["failures"] += failures
     return record
+
+
+def _unseen(slew: float, load: float, result, state: int) -> dict:
+    """One unseen point of one side state, in library units, or the reason it has no result."""
+    if isinstance(result, SimulationError):
+        return {"slew": slew, "load": load, "error": str(result)}
+    return {"slew": slew, "load": load} | {kind: result[state][kind] for kind in grid.TABLES}

@@ -162,7 +162,11 @@ class Driver:
         return f"{self.cell} {self.related_pin}-{self.pin} {self.edge}{state}"
 
     def source(self, slew: float, load: float) -> tuple[float, float]:
-        """td and tc between fit points, bilinear in log slew and log load; SI units throughout."""
+        """td and tc between fit points, bilinear in slew and load as a timer reads Liberty; SI units throughout.
+
+        A lookup in the logs overshoots where tc grows in proportion to the load, by about
+        10 % in the middle of a kit interval (doc/drivers.rst).
+        """
         if not (slew > 0 and load > 0):
             raise DriverError(f"{self.name}: slew {slew:.4g} s and load {load:.4g} F must be positive")
         if not (self.slews[0] <= slew <= self.slews[-1] and self.loads[0] <= load <= self.loads[-1]):
@@ -170,12 +174,11 @@ class Driver:
                 f"{self.name}: slew {slew:.4g} s and load {load:.4g} F lie outside the fit grid "
                 f"({self.slews[0]:.4g} to {self.slews[-1]:.4g} s, {self.loads[0]:.4g} to {self.loads[-1]:.4g} F)"
             )
-        axes = (np.log(self.slews), np.log(self.loads))
         try:
-            td = bilinear(*axes, self.td, math.log(slew), math.log(load))
-            tc = bilinear(*axes, self.tc, math.log(slew), math.log(load))
+            td = bilinear(self.slews, self.loads, self.td, slew, load)
+            tc = bilinear(self.slews, self.loads, self.tc, slew, load)
         except TableError as error:
-            raise DriverError(f"{self.name}: slew {slew:.4g} s, load {load:.4g} F: {error} (in log units)") from error
+            raise DriverError(f"{self.name}: slew {slew:.4g} s, load {load:.4g} F: {error}") from error
         return td, tc
 
     def tau(self, load: float) -> float:

@@ -1,32 +1,37 @@
-"""Fit points added where the drivers' lookup in log slew and log load misses ngspice."""
+"""The drivers' lookup in log slew and log load against ngspice between grid points."""
 
 from __future__ import annotations
 
-import math
-
 from mextalk import logic
+from mextalk.cells.grid import probe_points
 from mextalk.drivers.fit import fit_driver
 from mextalk.drivers.model import Driver, DriverError, Levels
 from mextalk.drivers.validation import over_bound
 
-# As in the cells stage: points are added until the lookup lies within half of the bar
-# (5 % or 2 ps) at every probe, for a fixed number of rounds and points per axis.
+# As for the Liberty's lookup: a probe misses where the driver lies further than half of the
+# bar (5 % or 2 ps) from ngspice.
 TARGET = 0.5
-ROUNDS = 3
-MOST_INDEX_POINTS = 30
 EDGES = ("rise", "fall")
 
 
-def geometric_midpoints(axis) -> list[float]:
-    return [round(math.sqrt(a * b), 9) for a, b in zip(axis[:-1], axis[1:])]
+def holding_resistances(plan, holding: dict, inputs: list[str]) -> dict[tuple[int, str], float]:
+    """The rail resistance of the state each side state and edge ends in.
 
-
-def probes(index_1, index_2) -> list[tuple[float, float]]:
-    """The middle, in the logs, of every interval along each grid line: between loads at each
-    grid slew and between slews at each grid load."""
-    along_loads = [(slew, load) for slew in index_1 for load in geometric_midpoints(index_2)]
-    along_slews = [(slew, load) for slew in geometric_midpoints(index_1) for load in index_2]
-    return along_loads + along_slews
+    `holding` is the cells record's holding entry of the cell, by output and level.
+    """
+    found = {}
+    for k, fixture in enumerate(plan.fixtures):
+        for edge in EDGES:
+            rises = edge == "rise"
+            related = 1 if rises == (fixture.sense == "positive_unate") else 0
+            state = {**fixture.side, plan.related_pin: related}
+            when = logic.state_label({pin: state[pin] for pin in inputs if pin in state})
+            level = "high" if rises else "low"
+            states = [entry for entry in holding.get(plan.output, {}).get(level, {}).get("states", []) if entry["when"] == when]
+            if len(states) != 1:
+                raise DriverError(f"{plan.cell}: the cells record has {len(states)} holding states of {plan.output} {level} when {when}")
+            found[(k, edge)] = states[0]["rail_resistance"]
+    return found
 
 
 def fit_plan(plan, header, holding: dict | None = None) -> dict:
@@ -52,39 +57,23 @@ def fit_plan(plan, header, holding: dict | None = None) -> dict:
     return drivers
 
 
-def misses(plan, drivers: dict, header) -> tuple[set[float], set[float]]:
-    """The slews and loads to add: the midpoint coordinate of each probe the lookup misses."""
+def misses(plan, drivers: dict, header) -> list[tuple[float, float]]:
+    """The probes, in the middle of each grid cell, where a driver's delay or slew misses ngspice, worst first."""
     seconds, farads = header.time_scale, header.capacitance_scale
-    middle_slews = set(geometric_midpoints(plan.index_1))
     levels = {edge: Levels.from_header(header, edge) for edge in EDGES}
-    new_slews, new_loads = set(), set()
-    for slew, load in probes(plan.index_1, plan.index_2):
-        measured = plan.measured.get((slew, load))
-        if measured is None:
-            continue
+    found = []
+    for slew, load in probe_points(plan.index_1, plan.index_2):
+        measured = plan.measured[(slew, load)]
+        worst = 0.0
         for (k, edge), driver in drivers.items():
             if not isinstance(driver, Driver):
                 continue
             delay, transition = driver.delay_and_slew(slew * seconds, load * farads, levels[edge])
-            figure = max(
+            worst = max(
+                worst,
                 over_bound(delay, measured[k][f"cell_{edge}"] * seconds),
                 over_bound(transition, measured[k][f"{edge}_transition"] * seconds),
             )
-            if figure > TARGET:
-                if slew in middle_slews:
-                    new_slews.add(slew)
-                else:
-                    new_loads.add(load)
-    return new_slews, new_loads
-
-
-def grow(plan, new_slews: set[float], new_loads: set[float]) -> bool:
-    """Add the points to the plan's axes, each axis up to its limit; true if either grew."""
-    index_1 = sorted(set(plan.index_1) | new_slews)
-    index_2 = sorted(set(plan.index_2) | new_loads)
-    grown = False
-    if new_slews and len(index_1) <= MOST_INDEX_POINTS:
-        plan.index_1, grown = index_1, True
-    if new_loads and len(index_2) <= MOST_INDEX_POINTS:
-        plan.index_2, grown = index_2, True
-    return grown
+        if worst > TARGET:
+            found.append((worst, (slew, load)))
+    return [centre for _, centre in sorted(found, key=lambda entry: -entry[0])]

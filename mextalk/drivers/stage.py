@@ -8,14 +8,12 @@ from pathlib import Path
 
 from mextalk import admission, logic
 from mextalk import kit as kit_module
-from mextalk.cells.board import TimingBoard
-from mextalk.cells.stage import ArcPlan, file_results, plan_cell, read_records, timing_points
+from mextalk.cells.stage import ArcPlan, plan_cell, read_records
 from mextalk.drivers import refine, validation
 from mextalk.drivers.compare import against_kit, kit_arc_for
 from mextalk.drivers.fit import delay_resistance
 from mextalk.drivers.model import Driver, DriverError, Levels
 from mextalk.liberty.reader import KitLiberty
-from mextalk.spice.pool import Workers, jobs
 
 KIT_FIGURE = "drivers.kit_median_err_pct"
 UNSEEN_FIGURE = "drivers.unseen_err_over_bound"
@@ -46,7 +44,7 @@ def arc_label(related_pin: str, pin: str, edge: str, when: str) -> str:
 
 
 def plans_from_records(records: dict, kit_liberty: KitLiberty, kit) -> list[ArcPlan]:
-    """The cells stage's arcs on their own grids, with every side state's measured tables."""
+    """The cells stage's arcs on their own grids, with every side state's measured tables and unseen points."""
     plans = []
     for name, record in records.items():
         for plan in plan_cell(kit_liberty, kit, name)[0]:
@@ -56,88 +54,39 @@ def plans_from_records(records: dict, kit_liberty: KitLiberty, kit) -> list[ArcP
                 plan.failure = f"the cells stage has {len(arcs)} records of this arc; its failures: {record['failures'] or 'none'}"
                 continue
             arc = arcs[0]
-            states = {state["when"]: state["tables"] for state in arc["side_states"]}
+            states = {state["when"]: state for state in arc["side_states"]}
             order = [logic.state_label(fixture.side) for fixture in plan.fixtures]
             if sorted(order) != sorted(states):
                 raise DriverError(f"{name} {plan.related_pin}-{plan.output}: side states {order} on the board, {sorted(states)} in the record")
             plan.index_1, plan.index_2 = list(arc["index_1"]), list(arc["index_2"])
+            plan.history = arc["refinement"]
             for i, slew in enumerate(plan.index_1):
                 for j, load in enumerate(plan.index_2):
-                    plan.measured[(slew, load)] = [{kind: states[when][kind][i][j] for kind in TABLES} for when in order]
+                    plan.measured[(slew, load)] = [{kind: states[when]["tables"][kind][i][j] for kind in TABLES} for when in order]
+            for k, when in enumerate(order):
+                for point in states[when]["unseen"]:
+                    plan.unseen.setdefault((point["slew"], point["load"]), [None] * len(order))[k] = point
     return plans
 
 
-def holding_resistances(plan: ArcPlan, record: dict) -> dict[tuple[int, str], float]:
-    """The rail resistance of the state each side state and edge ends in, from the cells record."""
-    found = {}
-    inputs = list(record["inputs"])
-    for k, fixture in enumerate(plan.fixtures):
-        for edge in refine.EDGES:
-            rises = edge == "rise"
-            related = 1 if rises == (fixture.sense == "positive_unate") else 0
-            state = {**fixture.side, plan.related_pin: related}
-            when = logic.state_label({pin: state[pin] for pin in inputs if pin in state})
-            level = "high" if rises else "low"
-            states = [entry for entry in record["holding"].get(plan.output, {}).get(level, {}).get("states", []) if entry["when"] == when]
-            if len(states) != 1:
-                raise DriverError(f"{plan.cell}: the cells record has {len(states)} holding states of {plan.output} {level} when {when}")
-            found[(k, edge)] = states[0]["rail_resistance"]
-    return found
-
-
-def refine_grids(plans: list[ArcPlan], board: TimingBoard, workers: Workers, header, holding: list[dict]) -> list[dict]:
-    """Fit, probe between the fit points, and add points where the lookup misses, for a few rounds.
-
-    Returns each plan's drivers as fitted on its final grid.
-    """
-    for round_number in range(refine.ROUNDS + 1):
-        fitted = [refine.fit_plan(plan, header, rails) if not plan.failure else {} for plan, rails in zip(plans, holding)]
-        wanted = [[key for key in refine.probes(plan.index_1, plan.index_2) if key not in plan.measured] if not plan.failure else [] for plan in plans]
-        file_results(plans, wanted, workers.run(timing_points(board, plans, wanted)))
-
-        grown = False
-        for plan, drivers in zip(plans, fitted):
-            if plan.failure:
-                continue
-            new_slews, new_loads = refine.misses(plan, drivers, header)
-            plan.history.append({"round": round_number, "index_1": len(plan.index_1), "index_2": len(plan.index_2), "missed_slews": len(new_slews), "missed_loads": len(new_loads)})
-            if round_number < refine.ROUNDS:
-                grown = refine.grow(plan, new_slews, new_loads) or grown
-        if not grown:
-            return fitted
-        wanted = [[(s, c) for s in plan.index_1 for c in plan.index_2 if (s, c) not in plan.measured] if not plan.failure else [] for plan in plans]
-        file_results(plans, wanted, workers.run(timing_points(board, plans, wanted)))
-
-
-def simulate_unseen(plans: list[ArcPlan], board: TimingBoard, workers: Workers, slews, loads) -> dict:
-    """ngspice at the unseen points, kept apart from the plans so that none becomes a fit point."""
-    wanted = [[(slew, load) for slew in slews for load in loads[plan.cell]] if not plan.failure else [] for plan in plans]
-    results = workers.run(timing_points(board, plans, wanted))
-    found = {id(plan): {} for plan in plans}
-    for k, result in enumerate(results):
-        for plan, keys in zip(plans, wanted):
-            if k < len(keys):
-                found[id(plan)][keys[k]] = result if isinstance(result, Exception) else [result[fixture.tag] for fixture in plan.fixtures]
-    return found
-
-
-def unseen_points(results: dict, state: int, edge: str, seconds: float, farads: float) -> list[dict]:
+def unseen_points(plan: ArcPlan, state: int, edge: str, seconds: float, farads: float) -> list[dict]:
     """One side state's unseen points for one output edge, in SI units."""
     points = []
-    for (slew, load), result in results.items():
+    for (slew, load), results in plan.unseen.items():
+        result = results[state]
         point = {"slew": slew * seconds, "load": load * farads}
-        if isinstance(result, Exception):
-            point["error"] = str(result)
-        elif "error" in result[state]:
-            point["error"] = result[state]["error"]
+        if result is None:
+            point["error"] = "the cells record has no result for this side state"
+        elif "error" in result:
+            point["error"] = result["error"]
         else:
-            point["delay"] = result[state][f"cell_{edge}"] * seconds
-            point["transition"] = result[state][f"{edge}_transition"] * seconds
+            point["delay"] = result[f"cell_{edge}"] * seconds
+            point["transition"] = result[f"{edge}_transition"] * seconds
         points.append(point)
     return points
 
 
-def describe(plan: ArcPlan, drivers: dict, unseen: dict, kit_liberty: KitLiberty, header, corner: str) -> list[dict]:
+def describe(plan: ArcPlan, drivers: dict, kit_liberty: KitLiberty, header, corner: str) -> list[dict]:
     """The stage's record of each driver of one plan."""
     seconds, farads = header.time_scale, header.capacitance_scale
     kit_arc = kit_arc_for(kit_liberty.cell(plan.cell), plan.related_pin, plan.output, plan.timing_sense)
@@ -166,7 +115,7 @@ def describe(plan: ArcPlan, drivers: dict, unseen: dict, kit_liberty: KitLiberty
             entry["kit_rejected"] = comparison.rejected
             entry["kit_median_err_pct"] = statistics.median(comparison.errors_pct) if comparison.errors_pct else None
 
-            entry["unseen"] = unseen_points(unseen[id(plan)], k, edge, seconds, farads)
+            entry["unseen"] = unseen_points(plan, k, edge, seconds, farads)
             entry["unseen_err_over_bound"], entry["unseen_rejected"] = validation.compare(driver, entry["unseen"], Levels.from_header(header, edge))
             entries.append(entry)
     return entries
@@ -198,33 +147,31 @@ def admit(entries: list[dict], limits: dict[str, float]) -> None:
 
 
 def fit(corner_name: str, root: Path = Path(".")) -> dict:
+    """Fit every driver on the cells stage's grids; the cells stage ran every simulation this needs."""
     kit = kit_module.Kit.from_environment()
     corner = kit_module.corner(corner_name, root)
     kit_liberty = KitLiberty(kit.liberty(corner))
     header = kit_liberty.header
     limits = {figure: admission.spec_limit(figure, root) for figure in (KIT_FIGURE, UNSEEN_FIGURE)}
     records = read_records(corner.name, root)
-    slews, loads = validation.read_points(root / validation.POINTS, list(records))
     plans = plans_from_records(records, kit_liberty, kit)
-    holding = []
+    fitted = []
     for plan in plans:
+        if plan.failure:
+            fitted.append({})
+            continue
+        validation.refuse_fit_points(sorted({slew for slew, _ in plan.unseen}), sorted({load for _, load in plan.unseen}), plan.index_1, plan.index_2, f"{validation.POINTS} for {plan.cell} {plan.related_pin}-{plan.output}")
         try:
-            holding.append(holding_resistances(plan, records[plan.cell]) if not plan.failure else {})
+            resistances = refine.holding_resistances(plan, records[plan.cell]["holding"], list(records[plan.cell]["inputs"]))
         except DriverError as error:
             plan.failure = str(error)
-            holding.append({})
-
-    # fit points added where the lookup misses, then ngspice at the unseen points
-    board = TimingBoard(kit, corner, header, [fixture for plan in plans for fixture in plan.fixtures])
-    with Workers(board, jobs(), root / "build/run/drivers" / corner.name) as workers:
-        fitted = refine_grids(plans, board, workers, header, holding)
-        for plan in plans:
-            validation.refuse_fit_points(slews, loads[plan.cell], plan.index_1, plan.index_2, f"{validation.POINTS} for {plan.cell} {plan.related_pin}-{plan.output}")
-        unseen = simulate_unseen(plans, board, workers, slews, loads)
+            fitted.append({})
+            continue
+        fitted.append(refine.fit_plan(plan, header, resistances))
 
     entries = []
     for plan, drivers in zip(plans, fitted):
-        described = describe(plan, drivers, unseen, kit_liberty, header, corner.name)
+        described = describe(plan, drivers, kit_liberty, header, corner.name)
         # a cell the cells stage could not finish keeps its drivers out, whatever their fit
         failures = records[plan.cell]["failures"]
         if failures:

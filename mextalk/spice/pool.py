@@ -19,13 +19,26 @@ LARGEST_BATCH = 8
 
 @dataclass(frozen=True)
 class Point:
-    """One run of a board: the parameters it alters and the analysis it runs."""
+    """One run of a board: what it changes and the analysis it runs.
 
-    alters: tuple[tuple[str, str], ...]
+    `alters` are .param values, which take a reset to apply; `devices` are instance
+    parameters changed in place by `alter`, with no reset, which a reset would undo. A point
+    takes one kind or the other. `settings` are the values the board reads back when it
+    measures; the commands already fix them, so they stay out of the cache key.
+    """
+
+    alters: tuple[tuple[str, str], ...] = ()
     analysis: str | None = None
+    devices: tuple[tuple[str, str], ...] = ()
+    settings: tuple[tuple[str, float], ...] = ()
+
+    def __post_init__(self):
+        if self.alters and self.devices:
+            raise ValueError("a point alters either .param values or devices, not both")
 
     def commands(self) -> list[str]:
         listed = [f"alterparam {name}={value}" for name, value in self.alters]
+        listed += [f"alter {name} = {value}" for name, value in self.devices]
         return listed + [self.analysis or "run"]
 
 
@@ -64,19 +77,23 @@ def _start(board, run_root: str, numbers) -> None:
         _failure = error
 
 
+def run_point(session: Session, board, point: Point):
+    """One point on a sourced board: its result, or the SimulationError that voids it."""
+    try:
+        for name, value in point.alters:
+            session.alter(name, value)
+        for name, value in point.devices:
+            session.command(f"alter {name} = {value}")
+        session.run(point.analysis, reset=bool(point.alters))
+        return board.measure(session, point)
+    except SimulationError as error:
+        return error
+
+
 def _run(points: list[Point]) -> list:
     if _failure is not None:
         return [_failure] * len(points)
-    results = []
-    for point in points:
-        try:
-            for name, value in point.alters:
-                _session.alter(name, value)
-            _session.run(point.analysis)
-            results.append(_board.measure(_session, point))
-        except SimulationError as error:
-            results.append(error)
-    return results
+    return [run_point(_session, _board, point) for point in points]
 
 
 class Workers:
@@ -126,3 +143,64 @@ class Workers:
                     self.cache.put(keys[index], result)
         return results
 
+
+
+class Serial:
+    """One board run point by point in this process, for a task that owns the process.
+
+    The session opens at the first point the cache lacks, so a task whose points are all
+    cached loads no models.
+    """
+
+    def __init__(self, board, run_dir: Path, cache: cache_module.Cache | None = None):
+        self.board = board
+        self.run_dir = Path(run_dir)
+        self.cache = cache or cache_module.Cache()
+        self.version = ngspice_version()
+        self.includes = cache_module.include_hashes(board.text, board.base)
+        self.session: Session | None = None
+        self.failure: SimulationError | None = None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        if self.session is not None:
+            self.session.close()
+
+    def _open(self) -> None:
+        os.environ["OMP_NUM_THREADS"] = "1"
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        deck = self.run_dir / "board.sp"
+        deck.write_text(self.board.text)
+        try:
+            self.session = Session(self.run_dir)
+            self.session.source(deck)
+        except SimulationError as error:
+            self.failure = error
+
+    def run(self, points: list[Point]) -> list:
+        """Results at each point, in order; a failed point holds its SimulationError."""
+        results = []
+        for point in points:
+            digest = cache_module.key(self.board.text, point.commands(), self.version, self.includes)
+            result = self.cache.get(digest)
+            if result is None:
+                if self.session is None and self.failure is None:
+                    self._open()
+                result = self.failure or run_point(self.session, self.board, point)
+                if not isinstance(result, SimulationError):
+                    self.cache.put(digest, result)
+            results.append(result)
+        return results
+
+
+def tasks(function, arguments: list[tuple], count: int | None = None) -> list:
+    """function(*each) in worker processes that serve one task each, so that each sources one deck.
+
+    Results come back in order; a task that raises re-raises here.
+    """
+    context = multiprocessing.get_context("spawn")
+    with ProcessPoolExecutor(count or jobs(), mp_context=context, max_tasks_per_child=1) as pool:
+        futures = [pool.submit(function, *each) for each in arguments]
+        return [future.result() for future in futures]

@@ -158,12 +158,16 @@ class Session:
     def alter(self, name: str, value: float | str):
         self.command(f"alterparam {name}={value}")
 
-    def run(self, analysis: str | None = None):
-        """Run the deck's analysis, or the one given, in a fresh plot."""
+    def run(self, analysis: str | None = None, reset: bool = True):
+        """Run the deck's analysis, or the one given, in a fresh plot.
+
+        A reset applies altered .param values; it also undoes any device changed by `alter`.
+        """
         if self.deck is None:
             raise SimulationError("no deck sourced", log=self.log_path)
         self.command("destroy all")
-        self.command("reset")
+        if reset:
+            self.command("reset")
         self.command(analysis or "run")
 
     def vector(self, name: str) -> np.ndarray:
