@@ -5,8 +5,9 @@ This page is our own record of the findings raised against the plan, the mextalk
 architecture. The first table holds DR-1 to DR-10 from the design review of the plan;
 the second holds four cases, SR-1 to SR-4, from a second review. For each finding we give
 the failing case, the fix, the test or run that must cover it and where it stands. So
-far the cells stage, the Liberty, the wires stage, the linear drivers of inv_2 and buf_8
-at tt, the closed form with its ladder bench, and the glitch bench are built. A fix that is not built yet stands on ``signoff/pending`` under its key until the
+far the cells stage, the Liberty, the wires stage and the linear drivers of seven cells
+at tt, the Yosys mapping and the paths bench, the closed form with its ladder bench, and
+the glitch bench are built. A fix that is not built yet stands on ``signoff/pending`` under its key until the
 part and the test that covers it land.
 
 Design review of the plan
@@ -124,8 +125,9 @@ Design review of the plan
      - The interpolation tests (off grid in both axes, the last interval, corners all
        different); ``pushout.err_over_bound`` on unseen loads.
      - Partly built: the drivers stage fits td and tc at every grid point and reads them
-       in log slew and log load, at a line's effective capacitance, with the interpolation
-       tests in ``tests/test_drivers.py``. The push-out bench is not built
+       bilinearly in slew and load, at a line's effective capacitance, with the
+       interpolation tests in ``tests/test_drivers.py``. The plan read them in the logs;
+       ``doc/drivers.rst`` says why we do not. The push-out bench is not built
        (``unbuilt:review:DR-8``).
    * - DR-9
      - Fitting on every other kit slew and interpolating in log slew missed 5 % or 2 ps at

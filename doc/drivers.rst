@@ -48,19 +48,25 @@ At every grid point of the cells stage we solve for tc so that the model's slew 
 that load is the measured one (the slew grows with tc from the step's ln 4 tau), and then
 for td so that the delay is the measured one. td may be negative: with a slow input a
 fast cell's output crosses its threshold before the input does. Between grid points td
-and tc are read bilinearly in log slew and log load. A point outside the fit grid is an
-error, never an extrapolation.
+and tc are read bilinearly in slew and load, as a timer reads a Liberty table. A point
+outside the fit grid is an error, never an extrapolation.
 
-A lookup in the logs misses most where the kit's grid is wide in load, such as buf_8
-between 1.08 and 5 pF, where td grows in proportion to the load. So the stage refines
-the grid as the cells stage does for the Liberty: it simulates the middle, in the logs,
-of every interval along each grid line, and where the fitted driver misses ngspice there
-by more than half the bar of max(5 %, 2 ps), it adds that slew or load to the grid and
-simulates the new row or column, for at most three rounds and 30 points per axis. The
-added points are fit points like the others. We added this step after the first run of
-the unseen check below missed on buf_8 at 3 pF by 1.39 and 1.57 of the bound; that run
-was a local ``mextalk drivers --corner tt`` while the stage was written, and its record
-was not kept.
+The plan read td and tc in log slew and log load. Where the load is well above the
+cell's own capacitance, tc grows about in proportion to it, and a lookup in log load
+overshoots a straight line: by about 10 % in the middle of a kit interval, where the
+grid load grows 2.6 times. On the same grids (13 by 13, in the middle of every grid cell)
+the lookup in the logs missed half of max(5 %, 2 ps) at 48 of 144 points for inv_2, 57
+for buf_8 and 25 for mux2_1 A1, and the linear lookup at 13, 15 and 0. That was a local
+run while the seven cells were added, and its records were not kept.
+
+The cells stage refines its grid for the drivers as well as for the Liberty
+(``doc/method.rst``): it fits the drivers on the grid as it stands and splits every grid
+cell in whose middle a driver misses ngspice by more than half the bar of max(5 %, 2 ps).
+The drivers stage then fits on the cells stage's final grid, which is the Liberty's grid
+too, and runs no simulation. Before the seven cells, the drivers stage refined a grid of
+its own, at the middle in the logs of every interval along each grid line; for two cells
+on two cores it took 274 s, most of it in those probes (the plan's Budgets section, from a
+clean clone of the first landings).
 
 Effective capacitance
 ---------------------
@@ -81,9 +87,9 @@ Unseen points and the kit
 -------------------------
 
 ``tests/cases/points/drivers.toml`` lists input slews of 0.04 and 0.2 ns and, for each
-cell, ten loads between its grid loads. The stage refuses the list if any slew or load
-lies on a fit grid, simulates those points on the cells stage's board, and compares each
-driver's delay and slew there. The figure is the worst error over max(5 % of ngspice,
+cell, ten loads between its grid loads. The cells stage runs those points on each arc's
+board after its last round; the drivers stage refuses the list if any slew or load lies
+on a fit grid, and compares each driver's delay and slew there. The figure is the worst error over max(5 % of ngspice,
 2 ps), the bar sign-off holds the Liberty's own tables to. The unseen results are kept
 apart from the fit points, so none can become one. The drivers bench evaluates each
 driver afresh at those points against the stage's ngspice figures; it runs no

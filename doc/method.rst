@@ -9,20 +9,33 @@ settings are what they are.
 Boards and workers
 ------------------
 
-A stage builds two boards, each one deck with everything it needs side by side. The
-timing board holds one fixture per sensitised arc state: the kit cell, a straight-ramp
-source on the switching input, the side inputs tied to their rails and a lumped load on
-the output. Slew and load of every fixture are ``.param`` values, so one transient
-serves every fixture at once, each at its own point. The holding board holds every cell
+The stage builds one timing board for each kit timing arc, and one holding board for all
+the cells. A timing board holds one fixture per side state that sensitises its arc: the
+kit cell, a straight-ramp source on the switching input, the side inputs tied to their
+rails and a lumped load on the output. All the fixtures of one arc run at the same slew
+and load, so one transient serves every side state. The holding board holds every cell
 in every input state that holds an output level, with the output forced along one swept
 voltage.
 
-Each worker process opens one libngspice session, sources its board once and then runs
-its points by ``alterparam``, ``reset`` and ``run``. The pool lives for the whole stage,
-so the model load, several seconds, is paid once per worker. The kit's netlist enters the deck as
-the text of the subcircuits the board uses, which keeps ``reset`` short. Every result is
-cached under the hash of the deck text, the point's commands, the ngspice version and
-every file the deck includes.
+Each board runs in a worker process of its own, which opens one libngspice session,
+sources its board once and then runs that arc's every point, round after round, before it
+exits. The kit's netlist enters the deck as the text of the subcircuits the board uses.
+A point sets the ramp and the load with ``alter`` on the source's ``pwl`` and on the
+capacitor, and runs the transient without a ``reset``: on a small board the reset cost
+more than the run (inv_2: 0.04 against 0.02 s), and ``tests/test_pool.py`` holds an
+altered device to the same run with the value set by ``alterparam`` and a reset. Every
+result is cached under the hash of the deck text, the point's commands, the ngspice
+version and every file the deck includes, so a board whose points are all cached opens no
+session at all.
+
+We first put every arc of the seven cells on one board, as the plan has it. Then every
+transient carried all 22 fixtures, and each arc was run at as many points as the arc with
+the finest grid needed: about 15,000 fixture runs for 6,200 wanted, with the reset of the
+large board near 1 s. The stage took 430 s on six workers (2,440 s of processor time),
+about 20 minutes on two cores; that was a local run while this was built, and its record
+was not kept. With one board per arc and devices altered in place, the stage took 198 s
+and the drivers stage 9 s on two cores, from an empty cache, in the CI run of ee43c25
+(``.ci/run`` on a clean clone, empty HOME).
 
 Timing tables
 -------------
@@ -43,12 +56,22 @@ and let the ceiling be 1 ns. ``tests/test_timestep.py`` holds these settings to 
 with a 0.25 ps ceiling, within 1 %, at the fastest corner of inv_2's grid.
 
 Each table starts on the kit's own index grid for the cell. We then simulate the middle
-of every grid cell and compare it with a timer's bilinear lookup there. Where the lookup
-misses by more than 2.5 % and 1 ps, half of sign-off's bar of 5 % or 2 ps, we split that
-grid cell in both axes, for at most three rounds and 20 points per axis. An arc whose
-lookup still misses sign-off's bar at a probe is left out of the Liberty. Where a cell
-has several side states for an arc, the Liberty takes the slowest of each table entry and
-the record keeps every state.
+of every grid cell and make two checks there. The first is a timer's bilinear lookup of
+the tables: where it misses by more than 2.5 % and 1 ps, half of sign-off's bar of 5 % or
+2 ps, the grid cell is split in both axes. The second is the drivers stage's fit
+(``doc/drivers.rst``): we fit the linear drivers on the grid as it stands, with Rs from the
+holding curves, which is why the holding board runs first, and split every grid cell
+where a driver's delay or slew misses ngspice by more than half of max(5 %, 2 ps). Both
+run for at most three rounds and 20 points per axis. Where a round would pass 20, the
+points of the worst misses go in first, the Liberty's ahead of the drivers'. An arc whose
+lookup still misses sign-off's bar at a probe is left out of the Liberty. Where a cell has
+several side states for an arc, the Liberty takes the slowest of each table entry, and the
+record keeps every state.
+
+After the last round each arc's board also runs the drivers stage's unseen points
+(``tests/cases/points/drivers.toml``: input slews of 0.04 and 0.2 ns and ten loads per
+cell between its grid loads). The record keeps them apart from the tables, under each
+side state, so the drivers stage needs no simulator of its own.
 
 Pin capacitance
 ---------------

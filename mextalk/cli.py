@@ -104,12 +104,13 @@ def _glitch(arguments) -> int:
 
 
 def _report(arguments) -> int:
-    from mextalk.report import write_coverage, write_drivers, write_glitch, write_ladder
+    from mextalk.report import write_coverage, write_drivers, write_glitch, write_ladder, write_paths
 
     print(f"wrote {write_coverage(arguments.corner, run=arguments.run)}")
     print(f"wrote {write_drivers(arguments.corner, run=arguments.run)}")
     print(f"wrote {write_ladder(arguments.corner, run=arguments.run)}")
     print(f"wrote {write_glitch(arguments.corner, run=arguments.run)}")
+    print(f"wrote {write_paths(arguments.corner, run=arguments.run)}")
     return 0
 
 

@@ -1,4 +1,4 @@
-"""The short reports from the last sign-off run: coverage of the Liberty, the drivers and wires, the ladder and the glitch."""
+"""The short reports from the last sign-off run: coverage of the Liberty, the drivers and wires, the ladder, the glitch and the paths."""
 
 from __future__ import annotations
 
@@ -113,7 +113,8 @@ def write_coverage(corner_name: str, root: Path = Path("."), run: str = "a local
         "## Sign-off's error on each arc",
         "",
         "Sign-off simulates each delay and slew table again at one grid point and one point between grid points, "
-        "and holds it to 5 % or 2 ps. The error is the table less ngspice.",
+        "and holds it to 5 % or 2 ps. The error is the table less ngspice. Where an arc has several side states, "
+        "ngspice gives a range and the table stands for the slowest of them; the error is then taken to the end of the range furthest from the table.",
         "",
         "| cell | corner | arc | table | point | table ps | ngspice ps | error ps | error % | status |",
         "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
@@ -465,3 +466,59 @@ def write_glitch(corner_name: str, root: Path = Path("."), run: str = "a local `
         "",
     ]
     return _write(root, "glitch.md", lines)
+
+
+PATHS_CASE_KEYS = ("case", "input_edge", "output_edge", "kinds", "sta_path", "cells", "sta_ps", "wire_ff")
+
+
+def _paths_rows(cases: list[dict]) -> list[str]:
+    rows = []
+    for case in cases:
+        missing = [key for key in PATHS_CASE_KEYS if key not in case]
+        if missing:
+            raise ReportError(f"a paths case lacks {', '.join(missing)}")
+        kinds = ", ".join(_short(kind) for kind in case["kinds"])
+        same = "yes" if case["sta_path"] == case["cells"] else "no: " + ", ".join(case["sta_path"])
+        simulated = f"{case['ngspice_ps']:.1f} | {case['err_pct']:.2f}" if "err_pct" in case else f"rejected: {case.get('rejected', 'no figure')} |"
+        rows.append(f"| {case['case']} | {case['input_edge']} | {case['output_edge']} | {kinds} | {same} | {case['wire_ff']:.2f} | {case['sta_ps']:.1f} | {simulated} |")
+    return rows
+
+
+def write_paths(corner_name: str, root: Path = Path("."), run: str = "a local `make check`") -> Path:
+    report = _signoff_report(root, ("spec",))
+    source = root / "build/signoff/mextalk/spec/paths" / corner_name / "paths.json"
+    record = _read_built(source, "signoff run signoff/mextalk.toml")
+    try:
+        cases, rejected, covered, mapped = record["cases"], record["rejected"], record["kinds_covered"], record["kinds_mapped"]
+        per_um = record["wire_per_um_ff"]
+    except (KeyError, TypeError) as error:
+        raise ReportError(f"{source} is not a paths record: {error!r}") from error
+    uncovered = sorted(set(mapped) - set(covered))
+    lines = [
+        "# Whole paths",
+        "",
+        _made_by(f"mextalk report --corner {corner_name}", report, root, run)
+        + f" The case table is the paths bench's record `{source.relative_to(root)}` from that sign-off run.",
+        "",
+        *_verdicts(report, ("paths_",)),
+        "## What is compared",
+        "",
+        "Yosys maps the 4-bit comparator and the larger-of-two select onto our Liberty alone. In each case one input bit flips "
+        "while the others are held; OpenSTA gives the arrival at the output with `set_case_analysis` on the held inputs, and "
+        "ngspice runs the same mapped netlist built from the kit's transistor netlists, with the same input slew. "
+        f"Every net a cell drives carries the case's length of met2 at {per_um:.1f} aF/um (ground and coupling, neighbours quiet) "
+        "as one lumped capacitance, in both. The error is OpenSTA's less ngspice's delay, in % of ngspice.",
+        "",
+        "| case | input | output | cells on the path | OpenSTA's path is the chain | wire per net (fF) | OpenSTA (ps) | ngspice (ps) | error % |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+        *_paths_rows(cases),
+        "",
+        f"The cases run through {', '.join(_short(kind) for kind in covered)}"
+        + (f"; not through {', '.join(_short(kind) for kind in uncovered)}, which the mappings use." if uncovered else ", every kind the mappings use."),
+        "",
+        "## Rejected cases",
+        "",
+        *([f"- {entry['case']}: {entry['reason']}" for entry in rejected] or ["None."]),
+        "",
+    ]
+    return _write(root, "paths.md", lines)

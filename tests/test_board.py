@@ -1,6 +1,9 @@
 """How the boards wire kit cells into their fixtures."""
 
-from mextalk.cells.board import ArcFixture, HolderFixture, subcircuit_ports
+import pytest
+
+from mextalk.cells.board import ArcFixture, HolderFixture, instance_nodes, subcircuit_ports
+from mextalk.spice.session import SimulationError
 
 NAND3_PORTS = ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"]
 
@@ -25,3 +28,9 @@ def test_ports_read_across_continuation_lines(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt sample_wide A B\n+ VGND VPWR\n+ Y\nX0 Y A VGND VGND nfet w=1 l=1\n.ends\n")
     assert subcircuit_ports(netlist, "sample_wide") == ["A", "B", "VGND", "VPWR", "Y"]
+
+
+def test_instance_nodes_follow_port_order_and_refuse_a_port_with_no_node():
+    assert instance_nodes(NAND3_PORTS, {"A": "n1", "B": "n2", "C": "vpwr", "Y": "out"}, "u1") == "n1 n2 vpwr 0 0 vpwr vpwr out"
+    with pytest.raises(SimulationError, match="u1: no node for port C"):
+        instance_nodes(NAND3_PORTS, {"A": "n1", "B": "n2", "Y": "out"}, "u1")

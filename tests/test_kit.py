@@ -44,3 +44,16 @@ def test_subcircuits_are_the_kit_text(kit):
     assert text in kit.netlist.read_text()
     with pytest.raises(KitError, match="no subcircuit sky130_fd_sc_hd__absent_1"):
         kit.subcircuits(["sky130_fd_sc_hd__absent_1"])
+
+
+def test_cell_setup_takes_signoffs_files_when_it_gives_them(tmp_path, monkeypatch, kit, tt):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    setup, ports_from = kit.cell_setup(tt, ["sky130_fd_sc_hd__inv_2"])
+    assert ports_from == kit.netlist and f'.lib "{kit.models}" tt' in setup and ".subckt sky130_fd_sc_hd__inv_2" in setup
+
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.sp"))
+    setup, ports_from = kit.cell_setup(tt, ["sky130_fd_sc_hd__inv_2"])
+    assert ports_from == tmp_path / "cells.sp"
+    assert setup == f'.include "{tmp_path / "header.sp"}"\n.include "{tmp_path / "cells.sp"}"'

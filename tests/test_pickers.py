@@ -74,3 +74,63 @@ def test_cell_with_a_failure_is_left_out():
     kept, left_out = admitted({"a": good, "b": bad, "c": empty})
     assert kept == [good]
     assert left_out == {"b": "holding sweep: no convergence", "c": "no timing arc was measured"}
+
+
+# the kit's own cells: a21oi_1 B1 has three sensitising side states, xor2_1 A is non-unate
+
+@pytest.fixture(scope="module")
+def kit_liberty(kit, tt):
+    from mextalk.liberty.reader import KitLiberty
+
+    return KitLiberty(kit.liberty(tt))
+
+
+def test_a21oi_b1_takes_the_slowest_of_its_three_side_states_in_either_order(kit_liberty, kit):
+    from mextalk.cells.stage import plan_cell
+
+    (plan,) = [plan for plan in plan_cell(kit_liberty, kit, "sky130_fd_sc_hd__a21oi_1")[0] if plan.related_pin == "B1"]
+    assert sorted(str(fixture.side) for fixture in plan.fixtures) == sorted(str(side) for side in ({"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}, {"A1": 1, "A2": 0}))
+    states = [{"cell_rise": 0.050, "rise_transition": 0.071, "cell_fall": 0.030, "fall_transition": 0.020, "rise_capacitance": 1.0, "fall_capacitance": 1.0},
+              {"cell_rise": 0.062, "rise_transition": 0.066, "cell_fall": 0.028, "fall_transition": 0.024, "rise_capacitance": 1.0, "fall_capacitance": 1.0},
+              {"cell_rise": 0.055, "rise_transition": 0.069, "cell_fall": 0.033, "fall_transition": 0.021, "rise_capacitance": 1.0, "fall_capacitance": 1.0}]
+    for order in (states, states[::-1]):
+        plan.measured = {(0.1, 0.01): order}
+        assert plan.merged()[(0.1, 0.01)] == {"cell_rise": 0.062, "rise_transition": 0.071, "cell_fall": 0.033, "fall_transition": 0.024}
+
+
+def test_a_non_unate_pin_gives_two_timing_groups(kit_liberty, kit):
+    from mextalk.cells.stage import plan_cell
+
+    plans = [plan for plan in plan_cell(kit_liberty, kit, "sky130_fd_sc_hd__xor2_1")[0] if plan.related_pin == "A"]
+    assert sorted(plan.timing_sense for plan in plans) == ["negative_unate", "positive_unate"]
+    assert all(len(plan.fixtures) == 1 for plan in plans)
+    senses = {plan.timing_sense: plan.fixtures[0].side for plan in plans}
+    assert senses == {"positive_unate": {"B": 0}, "negative_unate": {"B": 1}}
+
+    # the committed Liberty writes them as two groups as well
+    from tests.conftest import ROOT
+
+    text = (ROOT / "lib" / "mextalk_tt.lib").read_text()
+    cell = text[text.index('cell ("sky130_fd_sc_hd__xor2_1")'):]
+    cell = cell[:cell.index('\n  cell (') if '\n  cell (' in cell else len(cell)]
+    groups = cell.split("timing ()")[1:]
+    related_a = [group for group in groups if 'related_pin : "A";' in group]
+    assert sorted(group.split("timing_sense : ")[1].split(";")[0] for group in related_a) == ["negative_unate", "positive_unate"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_liberty_takes_the_weakest_holding_state_in_either_order(order, tt):
+    from mextalk.cells.board import HolderFixture
+    from mextalk.cells.stage import holding_curves
+
+    voltage = [round(-0.9 + 0.01 * k, 6) for k in range(361)]
+    holders = [HolderFixture("sky130_fd_sc_hd__a21oi_1", "Y", 1, state) for state in ({"A1": 0, "A2": 0, "B1": 0}, {"A1": 1, "A2": 0, "B1": 0}, {"A1": 0, "A2": 1, "B1": 0})][::order]
+    resistances = {"!A1&!A2&!B1": 4200.0, "A1&!A2&!B1": 8500.0, "!A1&A2&!B1": 8400.0}
+    sweep = {"voltage": voltage}
+    for holder in holders:
+        when = "&".join(pin if level else f"!{pin}" for pin, level in holder.state.items())
+        sweep[holder.tag] = [(1.8 - v) / resistances[when] for v in voltage]
+    found, failures = holding_curves(tt, holders, sweep)
+    assert failures == []
+    assert found["Y"]["high"]["liberty"]["when"] == "A1&!A2&!B1"
+    assert found["Y"]["high"]["liberty"]["resistances"]["steady_state_resistance_high"] == pytest.approx(8500.0, rel=1e-6)

@@ -5,7 +5,7 @@ import shutil
 
 import pytest
 
-from mextalk.report import ReportError, _arc_rows, _pair_rows, write_coverage, write_drivers, write_glitch, write_ladder
+from mextalk.report import ReportError, _arc_rows, _pair_rows, write_coverage, write_drivers, write_glitch, write_ladder, write_paths
 from tests.conftest import ROOT
 
 
@@ -171,3 +171,50 @@ def test_glitch_report_without_its_spec_rows_fails(tmp_path):
     glitch_record(root)
     with pytest.raises(ReportError, match="no spec row for glitch_"):
         write_glitch("tt", root)
+
+
+PATHS_REPORT = {
+    "version": "x",
+    "verdict": "SIGNOFF PASS",
+    "figures": {},
+    "checks": {"spec": {"items": [{"name": "paths_err", "status": "pass", "text": "3.2 (at most 10) at tt"}, {"name": "paths_rejected", "status": "fail", "text": "1 (at most 0) at tt"}]}},
+}
+
+
+def paths_record(root, drop=None):
+    timed = {
+        "case": "compare4: b[2] to eq", "input_edge": "rise", "output_edge": "fall", "kinds": ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__nand2_1"],
+        "cells": ["_25_", "_33_"], "sta_path": ["_25_", "_33_"], "sta_ps": 642.3, "wire_ff": 7.75, "ngspice_ps": 622.3, "err_pct": 3.21,
+    }
+    other = timed | {"case": "larger4: b[1] to y[0]", "sta_path": ["_25_", "_40_"], "rejected": "the output does not settle"}
+    other.pop("err_pct")
+    other.pop("ngspice_ps")
+    record = {"cases": [timed, other], "rejected": [{"case": other["case"], "reason": "the output does not settle"}], "kinds_covered": timed["kinds"],
+              "kinds_mapped": timed["kinds"] + ["sky130_fd_sc_hd__mux2_1"], "wire_per_um_ff": 0.155}
+    if drop:
+        record["cases"][0].pop(drop)
+    path = root / "build/signoff/mextalk/spec/paths/tt/paths.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps(record))
+
+
+def test_paths_report_gives_each_case_its_rejections_and_the_kinds_it_misses(tmp_path, monkeypatch):
+    monkeypatch.setattr("mextalk.report._commit", lambda root: "0000000")
+    root = project_copy(tmp_path, PATHS_REPORT)
+    paths_record(root)
+    text = write_paths("tt", root).read_text()
+    assert "| compare4: b[2] to eq | rise | fall | inv_2, nand2_1 | yes | 7.75 | 642.3 | 622.3 | 3.21 |" in text
+    assert "| larger4: b[1] to y[0] | rise | fall | inv_2, nand2_1 | no: _25_, _40_ | 7.75 | 642.3 | rejected: the output does not settle |" in text
+    assert "not through mux2_1, which the mappings use" in text
+    assert "- larger4: b[1] to y[0]: the output does not settle" in text
+    assert "| paths_rejected | 1 (at most 0) at tt | fail |" in text
+
+
+def test_paths_report_without_its_record_or_with_a_garbled_case_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr("mextalk.report._commit", lambda root: "0000000")
+    root = project_copy(tmp_path, PATHS_REPORT)
+    with pytest.raises(ReportError, match="paths.json is missing"):
+        write_paths("tt", root)
+    paths_record(root, drop="sta_ps")
+    with pytest.raises(ReportError, match="lacks sta_ps"):
+        write_paths("tt", root)

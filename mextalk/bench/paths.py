@@ -175,16 +175,37 @@ class PathsBoard:
         time = session.vector("time")
         if abs(time[-1] - stop) > 1e-6 * stop:
             raise SimulationError(f"the transient ended at {time[-1]:.4g} s, not {stop:.4g} s", session.deck, session.log_path)
-        vin, vout = session.vector(self.nodes[flip]), session.vector(self.nodes[output])
-        try:
-            measure.settled(time, vout, 0.5 * ORIGIN, 0.0 if output_rises else vdd, SETTLE_SHARE * vdd)
-            measure.settled(time, vout, stop, vdd if output_rises else 0.0, SETTLE_SHARE * vdd)
-            in_edge, out_edge = ("rise" if input_rises else "fall"), ("rise" if output_rises else "fall")
-            t_in = measure.crossing(time, vin, self.header.threshold("input", in_edge) * vdd, 0.0, stop, input_rises)
-            t_out = measure.crossing(time, vout, self.header.threshold("output", out_edge) * vdd, 0.0, stop, output_rises)
-        except SimulationError as error:
-            return {"error": str(error)}
-        return {"delay": t_out - t_in}
+        return flip_delay(time, session.vector(self.nodes[flip]), session.vector(self.nodes[output]), input_rises, output_rises, vdd, self.header)
+
+
+def flip_delay(time, vin, vout, input_rises: bool, output_rises: bool, vdd: float, header) -> dict:
+    """The delay from the input's threshold crossing to the output's last one, or why there is none.
+
+    The output must sit at its rail before the flip and settle at the other one by the end.
+    """
+    stop = float(time[-1])
+    try:
+        measure.settled(time, vout, 0.5 * ORIGIN, 0.0 if output_rises else vdd, SETTLE_SHARE * vdd)
+        measure.settled(time, vout, stop, vdd if output_rises else 0.0, SETTLE_SHARE * vdd)
+        in_edge, out_edge = ("rise" if input_rises else "fall"), ("rise" if output_rises else "fall")
+        t_in = measure.crossing(time, vin, header.threshold("input", in_edge) * vdd, 0.0, stop, input_rises)
+        t_out = measure.crossing(time, vout, header.threshold("output", out_edge) * vdd, 0.0, stop, output_rises)
+    except SimulationError as error:
+        return {"error": str(error)}
+    return {"delay": t_out - t_in}
+
+
+def error_pct(sta_ps: float, ngspice_ps: float) -> float:
+    """OpenSTA's error in % of the ngspice delay."""
+    if not ngspice_ps > 0:
+        raise BenchError(f"an ngspice delay of {ngspice_ps} ps can't weigh an error")
+    return 100.0 * abs(sta_ps - ngspice_ps) / ngspice_ps
+
+
+def worst(rows: list[dict]) -> float | None:
+    """The greatest error of the timed cases, or None where none was timed."""
+    errors = [row["err_pct"] for row in rows if "err_pct" in row]
+    return max(errors) if errors else None
 
 
 def simulate_design(board: PathsBoard, points: list[Point], run_dir: Path) -> list:
@@ -256,7 +277,7 @@ def run(corner_name: str, folder: Path) -> list[tuple[str, float]]:
                 row["rejected"] = result["error"]
                 continue
             row["ngspice_ps"] = result["delay"] * 1e12
-            row["err_pct"] = 100.0 * abs(row["sta_ps"] - row["ngspice_ps"]) / abs(row["ngspice_ps"])
+            row["err_pct"] = error_pct(row["sta_ps"], row["ngspice_ps"])
 
     timed = [row for row in rows if "err_pct" in row]
     record = {
@@ -275,7 +296,7 @@ def run(corner_name: str, folder: Path) -> list[tuple[str, float]]:
     for entry in rejected:
         print(f"# rejected: {entry['case']}: {entry['reason']}")
 
-    figures = [("err_pct", max(row["err_pct"] for row in timed))] if timed else []
-    if not timed:
+    found = worst(rows)
+    if found is None:
         print("# err_pct: no case gave a figure")
-    return figures + [("rejected_cases", float(len(rejected)))]
+    return ([("err_pct", found)] if found is not None else []) + [("rejected_cases", float(len(rejected)))]

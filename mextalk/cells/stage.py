@@ -185,7 +185,7 @@ def characterise(corner_name: str, root: Path = Path(".")) -> dict:
 
     # holding curves first: the drivers' check during refinement takes Rs from them
     (sweep,) = tasks(sweep_holders, [(HoldingBoard(kit, corner, holders), run_root / "holding")], 1)
-    held = {name: _holding(corner, [holder for holder in holders if holder.cell == name], sweep) for name in names}
+    held = {name: holding_curves(corner, [holder for holder in holders if holder.cell == name], sweep) for name in names}
 
     arguments = []
     for k, plan in enumerate(plans):
@@ -208,7 +208,7 @@ def characterise(corner_name: str, root: Path = Path(".")) -> dict:
     return written
 
 
-def _holding(corner, holders: list[HolderFixture], sweep) -> tuple[dict, list[str]]:
+def holding_curves(corner, holders: list[HolderFixture], sweep) -> tuple[dict, list[str]]:
     """A cell's holding curves by output and level, and the failures met reading them."""
     if isinstance(sweep, SimulationError):
         return {}, [f"holding sweep: {sweep}"]

@@ -2,14 +2,14 @@
 
 mextalk tells a macro integrator how much glitch and how much extra delay a neighbouring wire can put on each input pin of our memory macros. It answers with the closed-form coupled-line model of the crosstalk thesis, fed by met2 parasitics from Magic and by linear drivers fitted to our own ngspice runs of sky130_fd_sc_hd cells, and hands the results over as Liberty, SPEF and per-pin tables that OpenSTA and Yosys read.
 
-What stands today is the first part of that data flow. The wires stage extracts met2 r, c and cm per um with Magic and holds them to OpenRCX and the sheet resistance. The cells stage characterises sky130_fd_sc_hd__inv_2 and sky130_fd_sc_hd__buf_8 at the tt corner in ngspice, the Liberty writer turns the results into `build/lib/tt/mextalk_tt.lib`, and the drivers stage fits the thesis's linear driver to each arc and edge. The closed form of two coupled lines (`mextalk/xtalk/`) is built and held to ngspice ladders of the same circuit, and the glitch on a quiet victim (use case 1) is held to ngspice runs of the kit's cells. `signoff` judges the Liberty and runs our benches. Everything the plan holds beyond that is listed, row by row, in `signoff/pending`.
+What stands today is the first part of that data flow. The wires stage extracts met2 r, c and cm per um with Magic and holds them to OpenRCX and the sheet resistance. The cells stage characterises seven cells of sky130_fd_sc_hd at the tt corner in ngspice (inv_2, buf_8, nand3_1, a21oi_1, mux2_1, xor2_1 and nand2_1), the Liberty writer turns the results into `build/lib/tt/mextalk_tt.lib`, and the drivers stage fits the thesis's linear driver to each arc, side state and edge. Yosys maps two small designs onto that Liberty alone, and OpenSTA's arrival over them is held to ngspice runs of the same netlists at transistor level. The closed form of two coupled lines (`mextalk/xtalk/`) is built and held to ngspice ladders of the same circuit, and the glitch on a quiet victim (use case 1) is held to ngspice runs of the kit's cells. `signoff` judges the Liberty and runs our benches. Everything the plan holds beyond that is listed, row by row, in `signoff/pending`.
 
 ## Set-up
 
 Two commands, from the project's root:
 
 ```
-make          # build the venv in .venv and run the main job at tt: cells stage, then Liberty
+make          # build the venv in .venv and run the main job at tt: wires, cells, drivers, Liberty and the Yosys mapping
 make check    # run the tests, then `signoff run signoff/mextalk.toml`, then time the closed form against ngspice
 ```
 
@@ -24,7 +24,8 @@ make check    # run the tests, then `signoff run signoff/mextalk.toml`, then tim
 | Python 3.11 | the package; `make` makes the venv and installs numpy, scipy, sympy, matplotlib, liberty-parser and pytest |
 | ngspice 45 with `libngspice.so.0` | every simulation, through ctypes |
 | the sky130A kit under `$PDK_ROOT` | models (`libs.tech/combined`), the cells' SPICE netlists, Liberty and LEF |
-| OpenSTA (`sta`) and Yosys | reading our Liberty in the tests |
+| Yosys | mapping two small designs onto our Liberty (`yosys/map.tcl`), and reading the Liberty in the tests |
+| OpenSTA (`sta`) | arrivals over the mapped designs (`sta/arrival.tcl`), and reading the Liberty in the tests |
 | Magic and OpenROAD | the wires stage: Magic's extraction and OpenRCX beside it |
 | `signoff` | the project's sign-off |
 
@@ -35,15 +36,16 @@ make check    # run the tests, then `signoff run signoff/mextalk.toml`, then tim
 | stage | command | reads | writes |
 | --- | --- | --- | --- |
 | wires | `mextalk wires` | the kit's Magic technology, tech LEF and OpenRCX rules | `build/wires/met2.json`: met2 r, c and cm per um of a pair and of the inner wire of five, with the OpenRCX and sheet-resistance figures beside them |
-| cells | `mextalk cells --corner tt` | the kit's netlists, models, Liberty header and LEF | `build/cells/tt/CELL.json`: delay and slew tables, pin capacitances, holding I-V curves and steady-state resistances |
-| drivers | `mextalk drivers --corner tt` | `build/cells/tt`, the kit's Liberty | `build/drivers/tt.json`: Rs, Cs and the source's td and tc per cell, arc, side state and edge, the fit points, the errors against the kit and at unseen points, and which drivers are admitted |
+| cells | `mextalk cells --corner tt` | the kit's netlists, models, Liberty header and LEF; `tests/cases/points/drivers.toml` | `build/cells/tt/CELL.json`: delay and slew tables on grids refined for the Liberty's and the drivers' lookups, pin capacitances, holding I-V curves, steady-state resistances, and ngspice at the drivers' unseen points |
+| drivers | `mextalk drivers --corner tt` | `build/cells/tt`, the kit's Liberty | `build/drivers/tt.json`: Rs, Cs and the source's td and tc per cell, arc, side state and edge, the fit points, the errors against the kit and at unseen points, and which drivers are admitted; it runs no simulation |
 | liberty | `mextalk liberty --corner tt` | `build/cells/tt` | `build/lib/tt/mextalk_tt.lib` |
+| map | `mextalk map --corner tt` | `build/lib/tt/mextalk_tt.lib`, `tests/cases/rtl/` | `build/paths/DESIGN.v` and `.json`: the 4-bit comparator and the larger-of-two select mapped onto our cells by Yosys's `abc -liberty`, with Yosys's log |
 | speed | `mextalk bench-speed --corner tt` | the ladder bench's inputs | `build/bench/speed/tt.json`: the closed form's and ngspice's time per ladder run, and their ratio |
-| report | `mextalk report --corner tt` | the last sign-off run and the built records | `reports/coverage.md`, `reports/drivers.md`, `reports/ladder.md`, `reports/glitch.md` with its histograms |
+| report | `mextalk report --corner tt` | the last sign-off run and the built records | `reports/coverage.md`, `reports/drivers.md`, `reports/ladder.md`, `reports/glitch.md` with its histograms, `reports/paths.md` |
 
 `mextalk glitch --aggressor buf_8 --victim inv_2 --length 1000 --edge rise --slew 0.1` prints the closed form's glitch at the receiver, its time, the aggressor's arc and the victim's holding state, for the victim held low and high (`--holds` takes one). With `--plot` it also runs ngspice on the kit's cells and writes both receivers and the victim's driver end, closed form beside ngspice, to `build/glitch/tt/`.
 
-Sign-off runs four benches of ours, each a command that prints its figures (`python -m mextalk.bench NAME`):
+Sign-off runs five benches of ours, each a command that prints its figures (`python -m mextalk.bench NAME`):
 
 | bench | figures | compares |
 | --- | --- | --- |
@@ -51,12 +53,13 @@ Sign-off runs four benches of ours, each a command that prints its figures (`pyt
 | drivers | `kit_median_err_pct`, `unseen_err_over_bound`, `rejected_cases` | the fitted drivers against the kit's tables, and against ngspice at points off the fit grid |
 | ladder | `peak_err_pct`, `fine_peak_err_pct`, `delay_err_pct`, `rejected_cases` | the closed form against ngspice ladders of 20 and 200 blocks with the same linear drivers |
 | glitch | `peak_err_mv`, `t_peak_err_ps`, `rejected_cases` | the closed form with the fitted drivers and the victim's holding chord against ngspice runs of the kit's cells on 100-block lines |
+| paths | `err_pct`, `rejected_cases` | OpenSTA's arrival over the mapped designs, with one input flipping and the others held by `set_case_analysis`, against ngspice of the same netlists built from the kit's cells, with the same slew and the same lumped wire on each net |
 
 Two fault patches in `tests/faults/` plant bugs in the closed form; sign-off's `faults` check applies each to a copy and expects its ladder row to fail.
 
 A driver, holding state or layout that misses a spec row is left out: it still runs and is printed, the gate counts the admitted ones, and it stands on `signoff/pending` as `left-out:BENCH:PART` with its measured error.
 
-`lib/mextalk_tt.lib` is a committed copy of the tt library; sign-off's `rebuilt` check holds it equal to the one just built. The method of the cells stage is in `doc/method.rst`, of the wires stage in `doc/wires.rst`, of the drivers in `doc/drivers.rst`, of the closed form and its ladder bench in `doc/closed_form.rst`, and of the glitch on a quiet victim in `doc/glitch.rst`; our record of the plan's design review is in `doc/design_review.rst`.
+`lib/mextalk_tt.lib` is a committed copy of the tt library; sign-off's `rebuilt` check holds it equal to the one just built. The method of the cells stage is in `doc/method.rst`, of the wires stage in `doc/wires.rst`, of the drivers in `doc/drivers.rst`, of the closed form and its ladder bench in `doc/closed_form.rst`, of the glitch on a quiet victim in `doc/glitch.rst`, and of the mapping and the paths bench in `doc/paths.rst`; our record of the plan's design review is in `doc/design_review.rst`.
 
 ## Reading the kit's Liberty
 
@@ -69,14 +72,15 @@ We read the kit's Liberty with liberty-parser: it parsed the whole tt library of
 | `mextalk/spice/` | the ngspice session, worker pool, cache and deck expansion |
 | `mextalk/wires/` | the wires stage: Magic and OpenRCX runs, their readers and the per-um fit |
 | `mextalk/cells/` | the cells stage: boards, measurements, grid refinement, holding curves |
-| `mextalk/drivers/` | the linear driver: its response, fit, refinement, effective capacitance and unseen points |
+| `mextalk/drivers/` | the linear driver: its response, fit, the lookup check the cells stage refines for, effective capacitance and unseen points |
+| `mextalk/paths/` | the Yosys mapping and its netlist, the chain a flip sensitises, and OpenSTA's arrival |
 | `mextalk/xtalk/` | the closed form: line modes, ports, poles and residues, peak and crossing, the quiet victim's holding chord |
 | `mextalk/bench/` | the benches that sign-off runs, and the speed run |
 | `mextalk/admission.py` | which drivers, holding states and layouts stand in the gates |
 | `mextalk/liberty/` | the kit Liberty reader, table lookup, LEF sizes and the Liberty writer |
 | `mextalk/pending.py` | the reader of `signoff/pending` and its CI check |
 | `decks/` | SPICE deck templates |
-| `magic/`, `openroad/`, `sta/` | Tcl for Magic, OpenRCX and OpenSTA |
+| `magic/`, `openroad/`, `sta/`, `yosys/` | Tcl for Magic, OpenRCX, OpenSTA and Yosys |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `lib/`, `reports/`, `doc/` | committed Liberty, short reports, design notes |
 | `tests/`, `tests/cases/`, `tests/fixtures/`, `tests/faults/` | pytest, our own inputs (point lists in `tests/cases/points/`), inputs taken from elsewhere, fault patches |
