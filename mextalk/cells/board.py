@@ -61,17 +61,9 @@ def _tag(*parts: str) -> str:
 
 def _connections(ports: list[str], tag: str, levels: dict[str, int], nodes: dict[str, str]) -> str:
     """The instance's nodes in port order: supplies, named nodes, tied inputs, and the rest left open."""
-    chosen = []
-    for port in ports:
-        if port in SUPPLIES:
-            chosen.append(SUPPLIES[port])
-        elif port in nodes:
-            chosen.append(nodes[port])
-        elif port in levels:
-            chosen.append("vpwr" if levels[port] else "0")
-        else:
-            chosen.append(f"open_{tag}_{port.lower()}")
-    return " ".join(chosen)
+    named = {port: "vpwr" if level else "0" for port, level in levels.items()} | nodes
+    named |= {port: f"open_{tag}_{port.lower()}" for port in ports if port not in SUPPLIES and port not in named}
+    return instance_nodes(ports, named, tag)
 
 
 @dataclass

@@ -61,20 +61,25 @@ _board = None
 _failure: SimulationError | None = None
 
 
-def _start(board, run_root: str, numbers) -> None:
-    """Open the worker's session and source the board, once for the life of the worker."""
-    global _session, _board, _failure
+def _source(board, run_dir: Path) -> tuple[Session | None, SimulationError | None]:
+    """A session in run_dir with the board sourced, or the error that stopped it."""
     os.environ["OMP_NUM_THREADS"] = "1"
-    run_dir = Path(run_root) / f"w{numbers.get()}"
     run_dir.mkdir(parents=True, exist_ok=True)
     deck = run_dir / "board.sp"
     deck.write_text(board.text)
-    _board = board
     try:
-        _session = Session(run_dir)
-        _session.source(deck)
+        session = Session(run_dir)
+        session.source(deck)
     except SimulationError as error:
-        _failure = error
+        return None, error
+    return session, None
+
+
+def _start(board, run_root: str, numbers) -> None:
+    """Open the worker's session and source the board, once for the life of the worker."""
+    global _session, _board, _failure
+    _board = board
+    _session, _failure = _source(board, Path(run_root) / f"w{numbers.get()}")
 
 
 def run_point(session: Session, board, point: Point):
@@ -168,17 +173,6 @@ class Serial:
         if self.session is not None:
             self.session.close()
 
-    def _open(self) -> None:
-        os.environ["OMP_NUM_THREADS"] = "1"
-        self.run_dir.mkdir(parents=True, exist_ok=True)
-        deck = self.run_dir / "board.sp"
-        deck.write_text(self.board.text)
-        try:
-            self.session = Session(self.run_dir)
-            self.session.source(deck)
-        except SimulationError as error:
-            self.failure = error
-
     def run(self, points: list[Point]) -> list:
         """Results at each point, in order; a failed point holds its SimulationError."""
         results = []
@@ -187,7 +181,7 @@ class Serial:
             result = self.cache.get(digest)
             if result is None:
                 if self.session is None and self.failure is None:
-                    self._open()
+                    self.session, self.failure = _source(self.board, self.run_dir)
                 result = self.failure or run_point(self.session, self.board, point)
                 if not isinstance(result, SimulationError):
                     self.cache.put(digest, result)
