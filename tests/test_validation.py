@@ -153,3 +153,14 @@ def test_no_miss_and_the_last_round_leave_the_grid(monkeypatch):
     monkeypatch.setattr(stage.refine, "misses", lambda *arguments: [grid.probe_points(plan.index_1, plan.index_2)[0]])
     assert not stage.refine_plan(plan, stage.ROUNDS, header(), {})
     assert (plan.index_1, plan.index_2) == before
+
+
+def test_an_unseen_point_that_failed_keeps_its_reason_for_each_side_state():
+    from mextalk.cells.stage import unseen_entry
+    from mextalk.spice.session import SimulationError
+
+    tables = {"cell_rise": 0.1, "cell_fall": 0.2, "rise_transition": 0.3, "fall_transition": 0.4}
+    result = [tables | {"slew": 0.04, "load": 0.01}, {"error": "no falling crossing"}]
+    assert unseen_entry(0.04, 0.01, result, 0) == {"slew": 0.04, "load": 0.01} | tables
+    assert unseen_entry(0.04, 0.01, result, 1) == {"slew": 0.04, "load": 0.01, "error": "no falling crossing"}
+    assert unseen_entry(0.04, 0.01, SimulationError("no convergence"), 0)["error"] == "no convergence"

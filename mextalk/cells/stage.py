@@ -279,7 +279,7 @@ def _record(name, corner, header, facts, plans: list[ArcPlan], held: tuple[dict,
                 {
                     "when": logic.state_label(fixture.side),
                     "tables": {kind: [[plan.measured[(s, c)][k][kind] for c in plan.index_2] for s in plan.index_1] for kind in grid.TABLES},
-                    "unseen": [_unseen(slew, load, result, k) for (slew, load), result in plan.unseen.items()],
+                    "unseen": [unseen_entry(slew, load, result, k) for (slew, load), result in plan.unseen.items()],
                 }
                 for k, fixture in enumerate(plan.fixtures)
             ],
@@ -310,8 +310,10 @@ def _record(name, corner, header, facts, plans: list[ArcPlan], held: tuple[dict,
     return record
 
 
-def _unseen(slew: float, load: float, result, state: int) -> dict:
+def unseen_entry(slew: float, load: float, result, state: int) -> dict:
     """One unseen point of one side state, in library units, or the reason it has no result."""
     if isinstance(result, SimulationError):
         return {"slew": slew, "load": load, "error": str(result)}
+    if "error" in result[state]:
+        return {"slew": slew, "load": load, "error": result[state]["error"]}
     return {"slew": slew, "load": load} | {kind: result[state][kind] for kind in grid.TABLES}
