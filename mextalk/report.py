@@ -99,7 +99,10 @@ def write_coverage(corner_name: str, root: Path = Path("."), run: str = "a local
             raise ReportError(f"{record_path} is missing; run `mextalk cells --corner {corner_name}` first")
         record = json.loads(record_path.read_text())
         present = "no: " + record["failures"][0] if record["failures"] else "yes"
-        grids = ", ".join(f"{arc['related_pin']} to {arc['pin']} {len(arc['index_1'])} x {len(arc['index_2'])}" for arc in record["arcs"])
+        pins = [(arc["related_pin"], arc["pin"]) for arc in record["arcs"]]
+        # a non-unate pin has a group for each sense, which the name alone does not tell apart
+        sense = lambda arc: f" {arc['timing_sense'].split('_')[0]}" if pins.count((arc["related_pin"], arc["pin"])) > 1 else ""
+        grids = ", ".join(f"{arc['related_pin']} to {arc['pin']}{sense(arc)} {len(arc['index_1'])} x {len(arc['index_2'])}" for arc in record["arcs"])
         lines.append(f"| {cell} | {corner_name} | {present} | {grids} |")
     for cell in unbuilt_cells:
         lines.append(f"| {cell} | none | not built yet | |")
@@ -506,7 +509,7 @@ def write_paths(corner_name: str, root: Path = Path("."), run: str = "a local `m
         "Yosys maps the 4-bit comparator and the larger-of-two select onto our Liberty alone. In each case one input bit flips "
         "while the others are held; OpenSTA gives the arrival at the output with `set_case_analysis` on the held inputs, and "
         "ngspice runs the same mapped netlist built from the kit's transistor netlists, with the same input slew. "
-        f"Every net a cell drives carries the case's length of met2 at {per_um:.1f} aF/um (ground and coupling, neighbours quiet) "
+        f"Every net a cell drives carries the case's length of met2 at {per_um * 1e3:.1f} aF/um (ground and coupling, the neighbour quiet) "
         "as one lumped capacitance, in both. The error is OpenSTA's less ngspice's delay, in % of ngspice.",
         "",
         "| case | input | output | cells on the path | OpenSTA's path is the chain | wire per net (fF) | OpenSTA (ps) | ngspice (ps) | error % |",

@@ -6,7 +6,7 @@ import shutil
 import pytest
 
 from mextalk.report import ReportError, _arc_rows, _pair_rows, write_coverage, write_drivers, write_glitch, write_ladder, write_paths
-from tests.conftest import ROOT
+from tests.conftest import ROOT, copy_signoff
 
 
 def item(table, ngspice, name="sky130_fd_sc_hd__inv_2/tt/delay/A-Y/fall/between"):
@@ -208,6 +208,7 @@ def test_paths_report_gives_each_case_its_rejections_and_the_kinds_it_misses(tmp
     assert "not through mux2_1, which the mappings use" in text
     assert "- larger4: b[1] to y[0]: the output does not settle" in text
     assert "| paths_rejected | 1 (at most 0) at tt | fail |" in text
+    assert "met2 at 155.0 aF/um" in text
 
 
 def test_paths_report_without_its_record_or_with_a_garbled_case_fails(tmp_path, monkeypatch):
@@ -218,3 +219,18 @@ def test_paths_report_without_its_record_or_with_a_garbled_case_fails(tmp_path, 
     paths_record(root, drop="sta_ps")
     with pytest.raises(ReportError, match="lacks sta_ps"):
         write_paths("tt", root)
+
+
+def test_coverage_tells_the_two_halves_of_a_non_unate_pin_apart(tmp_path, monkeypatch):
+    monkeypatch.setattr("mextalk.report._commit", lambda root: "0000000")
+    copy_signoff(tmp_path, ["sky130_fd_sc_hd__xor2_1"])
+    report = {"version": "x", "verdict": "SIGNOFF PASS", "figures": {"kit_median_error_tt_plain_pct": 9.6},
+              "checks": {"arcs": {"items": []}, "reference": {"items": []}, "liberty": {"items": []}}}
+    (tmp_path / "build/signoff/mextalk").mkdir(parents=True)
+    (tmp_path / "build/signoff/mextalk/report.json").write_text(json.dumps(report))
+    arc = lambda pin, sense, slews: {"related_pin": pin, "pin": "X", "timing_sense": sense, "index_1": [0.0] * slews, "index_2": [0.0] * 7}
+    record = {"failures": [], "arcs": [arc("A", "positive_unate", 9), arc("A", "negative_unate", 10), arc("B", "positive_unate", 8)]}
+    (tmp_path / "build/cells/tt").mkdir(parents=True)
+    (tmp_path / "build/cells/tt/sky130_fd_sc_hd__xor2_1.json").write_text(json.dumps(record))
+    text = write_coverage("tt", tmp_path).read_text()
+    assert "| sky130_fd_sc_hd__xor2_1 | tt | yes | A to X positive 9 x 7, A to X negative 10 x 7, B to X 8 x 7 |" in text

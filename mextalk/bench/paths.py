@@ -228,7 +228,7 @@ def run(corner_name: str, folder: Path) -> list[tuple[str, float]]:
     pair = wires_stage.read()["pair"]
     if not pair.get("admitted"):
         raise BenchError(f"the met2 pair is left out ({pair.get('reason')}), so no wire can be built from it")
-    # each net's neighbours are quiet, so its coupling counts to ground
+    # the pair's neighbour is held quiet, so its coupling counts to ground
     per_um = pair["c_per_um"] + pair["cm_per_um"]
 
     rows, rejected, runs = [], [], {name: [] for name in netlists}
