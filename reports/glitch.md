@@ -1,12 +1,12 @@
 # Glitch on a quiet victim
 
-Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit 98cb58f, made by the CI run of 98cb58f (`.ci/run` on a clean clone, 2 cores, empty HOME, 421 s); regenerate it after a sign-off run, never edit it. The point tables are the glitch bench's record `build/signoff/mextalk/spec/glitch/tt/glitch.json` from that sign-off run.
+Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit c45305d, made by the CI run of c45305d (`.ci/run` on a clean clone, 2 cores, empty HOME, 412 s); regenerate it after a sign-off run, never edit it. The point tables are the glitch bench's record `build/signoff/mextalk/spec/glitch/tt/glitch.json` from that sign-off run.
 
 ## Sign-off's verdict on our rows
 
 | row | figure | status |
 | --- | --- | --- |
-| glitch_peak | 21.6847 (at most 25) at tt | pass |
+| glitch_peak | 22.2633 (at most 25) at tt | pass |
 | glitch_rejected | 0 (at most 0) at tt | pass |
 
 ## What is compared
@@ -19,14 +19,86 @@ Each part is an aggressor's switching arc or a victim's holding state, with its 
 
 | part | status | worst error (mV) | points |
 | --- | --- | --- | --- |
-| sky130_fd_sc_hd__inv_2/A-Y_rise/tt | admitted | 19.07 | 24 |
-| sky130_fd_sc_hd__inv_2/A-Y_fall/tt | admitted | 21.68 | 24 |
-| sky130_fd_sc_hd__buf_8/A-X_rise/tt | left out: worst glitch peak error 29.65 mV over 24 points, past the limit of 25 mV | 29.65 | 24 |
-| sky130_fd_sc_hd__buf_8/A-X_fall/tt | left out: worst glitch peak error 55.57 mV over 24 points, past the limit of 25 mV | 55.57 | 24 |
-| sky130_fd_sc_hd__inv_2/Y_low_when_A/tt | left out: worst glitch peak error 29.65 mV over 24 points, past the limit of 25 mV | 29.65 | 24 |
-| sky130_fd_sc_hd__inv_2/Y_high_when_!A/tt | left out: worst glitch peak error 55.57 mV over 24 points, past the limit of 25 mV | 55.57 | 24 |
-| sky130_fd_sc_hd__buf_8/X_low_when_!A/tt | admitted | 21.68 | 24 |
-| sky130_fd_sc_hd__buf_8/X_high_when_A/tt | admitted | 21.31 | 24 |
+| sky130_fd_sc_hd__inv_2/A-Y_rise/tt | admitted | 19.36 | 24 |
+| sky130_fd_sc_hd__inv_2/A-Y_fall/tt | admitted | 22.26 | 24 |
+| sky130_fd_sc_hd__buf_8/A-X_rise/tt | left out: worst glitch peak error 30.03 mV over 24 points, past the limit of 25 mV | 30.03 | 24 |
+| sky130_fd_sc_hd__buf_8/A-X_fall/tt | left out: worst glitch peak error 52.97 mV over 24 points, past the limit of 25 mV | 52.97 | 24 |
+| sky130_fd_sc_hd__nand3_1/A-Y_rise_when_B&C/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__nand3_1/A-Y_fall_when_B&C/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__nand3_1/B-Y_rise_when_A&C/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__nand3_1/B-Y_fall_when_A&C/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__nand3_1/C-Y_rise_when_A&B/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__nand3_1/C-Y_fall_when_A&B/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__a21oi_1/A1-Y_rise_when_A2&!B1/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__a21oi_1/A1-Y_fall_when_A2&!B1/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__a21oi_1/A2-Y_rise_when_A1&!B1/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__a21oi_1/A2-Y_fall_when_A1&!B1/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__a21oi_1/B1-Y_rise_when_!A1&!A2/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__a21oi_1/B1-Y_fall_when_!A1&!A2/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__a21oi_1/B1-Y_rise_when_!A1&A2/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__a21oi_1/B1-Y_fall_when_!A1&A2/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__a21oi_1/B1-Y_rise_when_A1&!A2/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__a21oi_1/B1-Y_fall_when_A1&!A2/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__mux2_1/A0-X_rise_when_!A1&!S/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__mux2_1/A0-X_fall_when_!A1&!S/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__mux2_1/A0-X_rise_when_A1&!S/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__mux2_1/A0-X_fall_when_A1&!S/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__mux2_1/A1-X_rise_when_!A0&S/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__mux2_1/A1-X_fall_when_!A0&S/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__mux2_1/A1-X_rise_when_A0&S/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__mux2_1/A1-X_fall_when_A0&S/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__mux2_1/S-X_rise_when_!A0&A1/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__mux2_1/S-X_fall_when_!A0&A1/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__mux2_1/S-X_rise_when_A0&!A1/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__mux2_1/S-X_fall_when_A0&!A1/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__xor2_1/A-X_rise_when_!B/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__xor2_1/A-X_fall_when_!B/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__xor2_1/A-X_rise_when_B/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__xor2_1/A-X_fall_when_B/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__xor2_1/B-X_rise_when_!A/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__xor2_1/B-X_fall_when_!A/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__xor2_1/B-X_rise_when_A/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__xor2_1/B-X_fall_when_A/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__nand2_1/A-Y_rise_when_B/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__nand2_1/A-Y_fall_when_B/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__nand2_1/B-Y_rise_when_A/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__nand2_1/B-Y_fall_when_A/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__inv_2/Y_low_when_A/tt | left out: worst glitch peak error 30.03 mV over 24 points, past the limit of 25 mV | 30.03 | 24 |
+| sky130_fd_sc_hd__inv_2/Y_high_when_!A/tt | left out: worst glitch peak error 52.97 mV over 24 points, past the limit of 25 mV | 52.97 | 24 |
+| sky130_fd_sc_hd__buf_8/X_low_when_!A/tt | admitted | 22.26 | 24 |
+| sky130_fd_sc_hd__buf_8/X_high_when_A/tt | admitted | 21.40 | 24 |
+| sky130_fd_sc_hd__nand3_1/Y_low_when_A&B&C/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__nand3_1/Y_high_when_!A&!B&!C/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__nand3_1/Y_high_when_!A&!B&C/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__nand3_1/Y_high_when_!A&B&!C/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__nand3_1/Y_high_when_!A&B&C/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__nand3_1/Y_high_when_A&!B&!C/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__nand3_1/Y_high_when_A&!B&C/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__nand3_1/Y_high_when_A&B&!C/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__a21oi_1/Y_low_when_!A1&!A2&B1/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__a21oi_1/Y_low_when_!A1&A2&B1/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__a21oi_1/Y_low_when_A1&!A2&B1/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__a21oi_1/Y_low_when_A1&A2&!B1/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__a21oi_1/Y_low_when_A1&A2&B1/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__a21oi_1/Y_high_when_!A1&!A2&!B1/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__a21oi_1/Y_high_when_!A1&A2&!B1/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__a21oi_1/Y_high_when_A1&!A2&!B1/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__mux2_1/X_low_when_!A0&!A1&!S/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__mux2_1/X_low_when_!A0&!A1&S/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__mux2_1/X_low_when_!A0&A1&!S/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__mux2_1/X_low_when_A0&!A1&S/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__mux2_1/X_high_when_!A0&A1&S/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__mux2_1/X_high_when_A0&!A1&!S/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__mux2_1/X_high_when_A0&A1&!S/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__mux2_1/X_high_when_A0&A1&S/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__xor2_1/X_low_when_!A&!B/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__xor2_1/X_low_when_A&B/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__xor2_1/X_high_when_!A&B/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__xor2_1/X_high_when_A&!B/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__nand2_1/Y_low_when_A&B/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__nand2_1/Y_high_when_!A&!B/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__nand2_1/Y_high_when_!A&B/tt | admitted |  | 0 |
+| sky130_fd_sc_hd__nand2_1/Y_high_when_A&!B/tt | admitted |  | 0 |
 
 ## Error by cell pair, edge and length
 
@@ -34,45 +106,45 @@ Each row is the worst over its points, which differ in the victim's level and th
 
 | aggressor | victim | aggressor edge | length (um) | worst error (mV) | worst t_peak error (ps) | points | all admitted |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| buf_8 | buf_8 | fall | 150 | 18.53 | 8.4 | 4 | no |
-| buf_8 | buf_8 | fall | 700 | 6.45 | 4.1 | 4 | no |
-| buf_8 | buf_8 | fall | 1500 | 12.57 | 1.8 | 4 | no |
-| buf_8 | buf_8 | rise | 150 | 12.35 | 4.5 | 4 | no |
-| buf_8 | buf_8 | rise | 700 | 7.23 | 19.9 | 4 | no |
-| buf_8 | buf_8 | rise | 1500 | 19.82 | 21.8 | 4 | no |
-| buf_8 | inv_2 | fall | 150 | 55.57 | 6.5 | 4 | no |
-| buf_8 | inv_2 | fall | 700 | 15.05 | 7.4 | 4 | no |
-| buf_8 | inv_2 | fall | 1500 | 26.29 | 5.2 | 4 | no |
-| buf_8 | inv_2 | rise | 150 | 18.67 | 1.7 | 4 | no |
-| buf_8 | inv_2 | rise | 700 | 13.21 | 10.6 | 4 | no |
-| buf_8 | inv_2 | rise | 1500 | 29.65 | 4.6 | 4 | no |
-| inv_2 | buf_8 | fall | 150 | 21.31 | 41.0 | 4 | yes |
-| inv_2 | buf_8 | fall | 700 | 18.72 | 41.9 | 4 | yes |
-| inv_2 | buf_8 | fall | 1500 | 21.68 | 26.6 | 4 | yes |
-| inv_2 | buf_8 | rise | 150 | 8.57 | 38.9 | 4 | yes |
-| inv_2 | buf_8 | rise | 700 | 4.77 | 156.9 | 4 | yes |
-| inv_2 | buf_8 | rise | 1500 | 3.90 | 265.4 | 4 | yes |
-| inv_2 | inv_2 | fall | 150 | 20.52 | 32.1 | 4 | no |
-| inv_2 | inv_2 | fall | 700 | 13.26 | 14.7 | 4 | no |
-| inv_2 | inv_2 | fall | 1500 | 13.89 | 20.5 | 4 | no |
-| inv_2 | inv_2 | rise | 150 | 19.07 | 23.5 | 4 | no |
-| inv_2 | inv_2 | rise | 700 | 6.25 | 107.4 | 4 | no |
-| inv_2 | inv_2 | rise | 1500 | 4.44 | 204.4 | 4 | no |
+| buf_8 | buf_8 | fall | 150 | 16.21 | 9.3 | 4 | no |
+| buf_8 | buf_8 | fall | 700 | 7.78 | 2.6 | 4 | no |
+| buf_8 | buf_8 | fall | 1500 | 12.90 | 2.7 | 4 | no |
+| buf_8 | buf_8 | rise | 150 | 13.44 | 3.9 | 4 | no |
+| buf_8 | buf_8 | rise | 700 | 8.32 | 19.0 | 4 | no |
+| buf_8 | buf_8 | rise | 1500 | 21.36 | 19.8 | 4 | no |
+| buf_8 | inv_2 | fall | 150 | 52.97 | 5.4 | 4 | no |
+| buf_8 | inv_2 | fall | 700 | 15.54 | 5.5 | 4 | no |
+| buf_8 | inv_2 | fall | 1500 | 26.10 | 6.0 | 4 | no |
+| buf_8 | inv_2 | rise | 150 | 20.90 | 1.4 | 4 | no |
+| buf_8 | inv_2 | rise | 700 | 13.77 | 9.5 | 4 | no |
+| buf_8 | inv_2 | rise | 1500 | 30.03 | 3.8 | 4 | no |
+| inv_2 | buf_8 | fall | 150 | 21.40 | 40.7 | 4 | yes |
+| inv_2 | buf_8 | fall | 700 | 20.35 | 40.4 | 4 | yes |
+| inv_2 | buf_8 | fall | 1500 | 22.26 | 25.1 | 4 | yes |
+| inv_2 | buf_8 | rise | 150 | 8.81 | 38.9 | 4 | yes |
+| inv_2 | buf_8 | rise | 700 | 5.70 | 155.6 | 4 | yes |
+| inv_2 | buf_8 | rise | 1500 | 5.14 | 262.4 | 4 | yes |
+| inv_2 | inv_2 | fall | 150 | 20.85 | 32.3 | 4 | no |
+| inv_2 | inv_2 | fall | 700 | 13.09 | 12.8 | 4 | no |
+| inv_2 | inv_2 | fall | 1500 | 13.80 | 20.0 | 4 | no |
+| inv_2 | inv_2 | rise | 150 | 19.36 | 23.1 | 4 | no |
+| inv_2 | inv_2 | rise | 700 | 7.66 | 105.2 | 4 | no |
+| inv_2 | inv_2 | rise | 1500 | 6.04 | 200.0 | 4 | no |
 
 ## The worst points
 
 | point | model peak (mV) | ngspice peak (mV) | error (mV) | model driver end (mV) | ngspice driver end (mV) | model t_peak (ps) | ngspice t_peak (ps) | chord (ohm) | iterations | admitted |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| buf_8 fall / inv_2 held high / 150 um / 0.2 ns | -735.8 | -791.4 | 55.57 | -722.1 | -777.2 | 199.3 | 192.8 | 3573 | 5 | no |
-| buf_8 fall / inv_2 held high / 150 um / 0.04 ns | -753.6 | -805.8 | 52.16 | -739.8 | -791.5 | 125.4 | 119.4 | 3626 | 5 | no |
-| buf_8 rise / inv_2 held low / 1500 um / 0.04 ns | 647.3 | 617.7 | 29.65 | 367.9 | 345.5 | 320.3 | 315.7 | 933 | 5 | no |
-| buf_8 rise / inv_2 held low / 1500 um / 0.2 ns | 646.6 | 617.2 | 29.39 | 367.4 | 345.2 | 363.5 | 359.7 | 933 | 5 | no |
-| buf_8 fall / inv_2 held high / 1500 um / 0.04 ns | -1039.2 | -1012.9 | 26.29 | -857.5 | -831.3 | 313.1 | 318.3 | 3988 | 6 | no |
-| buf_8 fall / inv_2 held high / 1500 um / 0.2 ns | -1038.6 | -1012.8 | 25.77 | -857.1 | -831.2 | 387.9 | 391.6 | 3987 | 6 | no |
-| inv_2 fall / buf_8 held low / 1500 um / 0.2 ns | -327.3 | -305.6 | 21.68 | -67.7 | -62.8 | 438.3 | 421.1 | 175 | 3 | yes |
-| inv_2 fall / buf_8 held high / 150 um / 0.2 ns | -158.8 | -137.5 | 21.31 | -142.0 | -122.7 | 108.7 | 143.0 | 569 | 3 | yes |
-| inv_2 fall / buf_8 held high / 150 um / 0.04 ns | -218.5 | -197.2 | 21.30 | -196.1 | -176.5 | 63.4 | 65.7 | 590 | 4 | yes |
-| inv_2 fall / inv_2 held low / 150 um / 0.2 ns | -188.9 | -168.4 | 20.52 | -172.5 | -153.7 | 109.1 | 141.3 | 703 | 2 | no |
+| buf_8 fall / inv_2 held high / 150 um / 0.2 ns | -738.4 | -791.4 | 52.97 | -724.7 | -777.2 | 197.9 | 192.8 | 3580 | 5 | no |
+| buf_8 fall / inv_2 held high / 150 um / 0.04 ns | -755.6 | -805.8 | 50.17 | -741.7 | -791.5 | 124.8 | 119.4 | 3632 | 5 | no |
+| buf_8 rise / inv_2 held low / 1500 um / 0.04 ns | 647.7 | 617.7 | 30.03 | 368.1 | 345.5 | 319.5 | 315.7 | 933 | 5 | no |
+| buf_8 rise / inv_2 held low / 1500 um / 0.2 ns | 647.0 | 617.2 | 29.80 | 367.7 | 345.2 | 362.6 | 359.7 | 933 | 5 | no |
+| buf_8 fall / inv_2 held high / 1500 um / 0.04 ns | -1039.0 | -1012.9 | 26.10 | -857.4 | -831.3 | 312.3 | 318.3 | 3988 | 6 | no |
+| buf_8 fall / inv_2 held high / 1500 um / 0.2 ns | -1038.4 | -1012.8 | 25.61 | -857.0 | -831.2 | 386.2 | 391.6 | 3986 | 6 | no |
+| inv_2 fall / buf_8 held low / 1500 um / 0.2 ns | -327.8 | -305.6 | 22.26 | -67.8 | -62.8 | 437.0 | 421.1 | 175 | 3 | yes |
+| inv_2 fall / buf_8 held high / 150 um / 0.2 ns | -158.9 | -137.5 | 21.40 | -142.1 | -122.7 | 108.6 | 143.0 | 569 | 3 | yes |
+| buf_8 rise / buf_8 held high / 1500 um / 0.04 ns | 548.0 | 526.7 | 21.36 | 231.5 | 223.0 | 302.8 | 283.0 | 506 | 3 | no |
+| buf_8 rise / buf_8 held high / 1500 um / 0.2 ns | 547.4 | 526.2 | 21.23 | 231.3 | 222.9 | 345.9 | 327.0 | 506 | 3 | no |
 
 ## Rejected points
 
@@ -80,7 +152,7 @@ None.
 
 ## Histograms
 
-The peak error of every point of each aggressor cell and edge, admitted or not, from the sign-off run made by the CI run of 98cb58f (`.ci/run` on a clean clone, 2 cores, empty HOME, 421 s); the dashed line is the limit.
+The peak error of every point of each aggressor cell and edge, admitted or not, from the sign-off run made by the CI run of c45305d (`.ci/run` on a clean clone, 2 cores, empty HOME, 412 s); the dashed line is the limit.
 
 ![buf_8 fall](glitch_buf_8_fall.png)
 ![buf_8 rise](glitch_buf_8_rise.png)
