@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import importlib
 import os
+import tomllib
 from pathlib import Path
 
 from mextalk import kit as kit_module
@@ -22,6 +23,17 @@ FULL = {"glitch"}
 
 class BenchError(RuntimeError):
     """A bench that could not produce its figures; it exits non-zero, never with a partial list."""
+
+
+def read_list(path: Path, what: str) -> dict:
+    """A bench's fixed list of points or cases, as TOML; a missing or garbled file fails the bench."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"the {what} {path} is missing")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise BenchError(f"the {what} {path} can't be read: {error}") from error
 
 
 def folder(name: str, corner: str) -> Path:

@@ -4,14 +4,13 @@ from __future__ import annotations
 
 import itertools
 import json
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from mextalk import admission, logic
-from mextalk.bench import BenchError
+from mextalk.bench import BenchError, read_list
 from mextalk.bench.parts import CEFF_BLOCKS, Fitted, Parts, Switching, fastest
 from mextalk.cells import measure
 from mextalk.cells.board import instance_nodes, subcircuit_ports
@@ -77,13 +76,7 @@ def read_points(path: Path = POINTS, pairs: list[tuple[str, str]] | None = None)
 
     `pairs` replaces the list's own cell pairs, as the full run does with every pair.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"the point list {path} is missing")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise BenchError(f"the point list {path} can't be read: {error}") from error
+    data = read_list(path, "point list")
     if set(data) != KEYS:
         raise BenchError(f"{path} must give {', '.join(sorted(KEYS))} and nothing else")
     try:

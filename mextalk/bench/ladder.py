@@ -3,11 +3,10 @@
 from __future__ import annotations
 
 import json
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from mextalk.bench import BenchError
+from mextalk.bench import BenchError, read_list
 from mextalk.bench.parts import Parts
 from mextalk.cells import measure
 from mextalk.drivers.model import DriverError
@@ -61,12 +60,7 @@ class Settings:
 
 def read_cases(path: Path = CASES) -> Settings:
     """The fixed case list; anything missing, unknown or out of range refuses the whole file."""
-    if not path.is_file():
-        raise BenchError(f"{path} is missing")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise BenchError(f"{path} can't be read: {error}") from error
+    data = read_list(path, "case list")
     unknown = set(data) - {"receiver", "slew_ns", "cases"}
     if unknown:
         raise BenchError(f"{path}: unknown keys {sorted(unknown)}")

@@ -4,12 +4,11 @@ from __future__ import annotations
 
 import json
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from mextalk import kit as kit_module
-from mextalk.bench import BenchError
+from mextalk.bench import BenchError, read_list
 from mextalk.cells import measure
 from mextalk.cells.board import RELTOL, TRTOL, instance_nodes, subcircuit_ports
 from mextalk.liberty.reader import KitLiberty
@@ -67,13 +66,7 @@ def bits(values: dict, inputs: tuple[str, ...], where: str) -> dict[str, int]:
 
 
 def read_cases(path: Path, netlists: dict[str, mapping.Netlist]) -> list[Case]:
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"the case list {path} is missing")
-    try:
-        listed = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise BenchError(f"the case list {path} can't be read: {error}") from error
+    listed = read_list(path, "case list")
     if set(listed) != {"case"} or not isinstance(listed["case"], list) or not listed["case"]:
         raise BenchError(f"{path} must hold [[case]] tables and nothing else")
     cases = []
@@ -239,7 +232,7 @@ def run(corner_name: str, folder: Path) -> list[tuple[str, float]]:
         capacitance = case.wire_um * per_um
         try:
             flip = resolve(netlist, functions, levels, case.flip, case.output)
-            timed = sta.arrival(
+            arrival = sta.arrival(
                 liberty, mapping.MAPPED / f"{case.design}.v", netlist.top,
                 sta.Case(case.flip, flip.input_edge, case.output, flip.output_edge, case.slew,
                          held={name: level for name, level in case.levels if name != case.flip},
@@ -251,8 +244,7 @@ def run(corner_name: str, folder: Path) -> list[tuple[str, float]]:
             continue
         except sta.StaError as error:
             raise BenchError(f"{case.label}: {error}") from error
-        instances = {instance.name: instance.cell for instance in netlist.instances}
-        through = list(dict.fromkeys(pin.split("/")[0] for pin in timed.pins if "/" in pin))
+        through = list(dict.fromkeys(pin.split("/")[0] for pin in arrival.pins if "/" in pin))
         row = {
             "case": case.label,
             "input_edge": flip.input_edge,
@@ -260,16 +252,16 @@ def run(corner_name: str, folder: Path) -> list[tuple[str, float]]:
             "cells": [instance.name for instance in flip.chain],
             "kinds": flip.cells,
             "sta_path": through,
-            "sta_path_kinds": [instances.get(name, "?") for name in through],
-            "sta_ps": timed.seconds * 1e12,
+            "sta_ps": arrival.seconds * 1e12,
             "wire_ff": capacitance * 1e15,
         }
         runs[case.design].append((row, boards[case.design].point(case, capacitance, flip.output_edge == "rise")))
         rows.append(row)
 
-    arguments = [(boards[name], [point for _, point in listed], folder / "run" / name) for name, listed in runs.items() if listed]
-    for (name, listed), results in zip([(name, listed) for name, listed in runs.items() if listed], tasks(simulate_design, arguments)):
-        for (row, _), result in zip(listed, results):
+    designs = [name for name, listed in runs.items() if listed]
+    simulated = tasks(simulate_design, [(boards[name], [point for _, point in runs[name]], folder / "run" / name) for name in designs])
+    for name, results in zip(designs, simulated):
+        for (row, _), result in zip(runs[name], results):
             if isinstance(result, SimulationError):
                 raise BenchError(f"ngspice failed on {row['case']}: {result}")
             if "error" in result:

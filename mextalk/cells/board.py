@@ -143,8 +143,8 @@ class TimingBoard(_Board):
     def point(self, settings: dict[str, tuple[float, float]]) -> Point:
         """One transient with each arc fixture at its (slew, load), in library units.
 
-        The ramp and the load are altered in place: a reset of the board costs more than its
-        run (0.04 against 0.02 s for inv_2, 0.3 against 0.5 s for six mux2_1 fixtures).
+        The ramp and the load are altered in place, with no reset, which costs more than the
+        run on a small board (doc/method.rst).
         """
         devices = []
         chosen = []
