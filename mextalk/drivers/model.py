@@ -184,6 +184,11 @@ class Driver:
     def tau(self, load: float) -> float:
         return self.rs * (self.cs + load)
 
+    def share(self, time, slew: float, load: float):
+        """The share of its change the output has made into a lumped load, at times from the input's threshold crossing."""
+        td, tc = self.source(slew, load)
+        return response(np.asarray(time, dtype=float) - td, self.tau(load), tc)
+
     def delay_and_slew(self, slew: float, load: float, levels: Levels) -> tuple[float, float]:
         td, tc = self.source(slew, load)
         return delay_and_slew(td, tc, self.tau(load), levels)
