@@ -3,8 +3,8 @@
 .param rs_aggressor=${rs} cs_aggressor=${cs} cl_aggressor=${cl}
 .param rs_victim=${rs} cs_victim=${cs} cl_victim=${cl}
 
-* Each source holds `before` until `start`, then moves to `after` with the time constant tc,
-* as the thesis's exponential input does; `end` puts its return past the end of the run.
+* Each source holds `before` until `start`, then moves to `after` as a ${shape} of duration tc;
+* `end` lies at or past the end of the run.
 .param before_aggressor=0 after_aggressor=0 start_aggressor=${start} tc_aggressor=${tc}
 .param before_victim=0 after_victim=0 start_victim=${start} tc_victim=${tc}
 .param end=${end}

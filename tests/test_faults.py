@@ -38,7 +38,7 @@ def records(copy):
         driver = Driver(cell, "A", pin, "", edge, rs, cs, (1e-11, 2e-9), (1e-16, 1e-11), flat, slow)
         entries.append(driver.to_record() | {"key": f"{cell}/A-{pin}_{edge}/tt", "admitted": True, "reason": ""})
     (copy / "build/drivers").mkdir(parents=True)
-    (copy / "build/drivers/tt.json").write_text(json.dumps({"corner": {"name": "tt"}, "drivers": entries}))
+    (copy / "build/drivers/tt.json").write_text(json.dumps({"corner": {"name": "tt"}, "shape": entries[0]["shape"], "drivers": entries}))
     pair = {"r_per_um": 0.8933, "c_per_um": 41.39e-18, "cm_per_um": 113.64e-18, "admitted": True, "reason": ""}
     (copy / "build/wires").mkdir(parents=True)
     (copy / "build/wires/met2.json").write_text(json.dumps({"pair": pair, "bus": pair | {"admitted": False}}))

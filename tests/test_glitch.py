@@ -245,7 +245,7 @@ def project(tmp_path):
             holders.append({"key": f"{cell}/{pin}_{level}_when_{when}/tt"})
         cells[cell] = {"inputs": {"A": {"rise_capacitance": 0.0041, "fall_capacitance": 0.0041}}, "outputs": {pin: function}, "holding": {pin: holding}, "failures": []}
     for folder, name, record in (
-        ("build/drivers", "tt.json", {"corner": {"name": "tt"}, "drivers": entries, "holders": holders}),
+        ("build/drivers", "tt.json", {"corner": {"name": "tt"}, "shape": entries[0]["shape"], "drivers": entries, "holders": holders}),
         ("build/wires", "met2.json", {"pair": {"r_per_um": 0.8933, "c_per_um": 41.39e-18, "cm_per_um": 113.64e-18, "admitted": True}, "bus": {"admitted": False}}),
     ):
         (tmp_path / folder).mkdir(parents=True)

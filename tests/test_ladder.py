@@ -6,6 +6,7 @@ import pytest
 from mextalk.bench import BenchError
 from mextalk.bench import ladder, parts
 from mextalk.cells import measure
+from mextalk.drivers import shapes
 from mextalk.drivers.model import Driver
 from mextalk.spice.session import SimulationError
 from tests.conftest import ROOT
@@ -93,7 +94,7 @@ def test_percent_error_is_of_ngspice_and_refuses_a_zero():
 
 
 def test_the_deck_holds_each_block_once_resistance_first():
-    text = ladder.ladder_lines(3)
+    text = ladder.ladder_lines(3, shapes.shape("ramp"))
     lines = text.splitlines()
     for tag in ("a", "v"):
         assert f"r_{tag}3_1 {tag}3_0 {tag}3_1 {{r_per_um * length / 3}}" in lines
@@ -102,6 +103,7 @@ def test_the_deck_holds_each_block_once_resistance_first():
     assert sum(line.startswith("c_coupling_3_") for line in lines) == 3
     assert "c_coupling_3_1 a3_1 v3_1 {cm_per_um * length / 3}" in lines
     assert not any(f"{tag}3_4" in text for tag in ("a", "v"))
+    assert "v_a3 source_a3 0 pwl(0 {before_aggressor} {start_aggressor} {before_aggressor} {start_aggressor + tc_aggressor} {after_aggressor} {end} {after_aggressor})" in lines
 
 
 def bump(times, at, height, width):

@@ -207,7 +207,7 @@ def closed_form(parts: Parts, point: Point, switching: Switching, holder: Fitted
         share = min(abs(driver_end) / parts.vdd, 1.0)
         load = RCLoad.line(parts.wire.r, parts.wire.c + parts.wire.cm * (1.0 - share), point.length, CEFF_BLOCKS, parts.cl)
         effective = effective_capacitance(driver, point.slew, load, levels)
-        source = Source(start, parts.vdd - start, effective.td, effective.tc)
+        source = Source(start, parts.vdd - start, effective.td, effective.tc, driver.shape)
         pair = Pair(parts.wire, point.length, aggressor, End(resistance, holder.driver.cs, parts.cl))
         found.update(
             effective=effective,

@@ -9,7 +9,9 @@ from pathlib import Path
 from mextalk.bench import BenchError, read_list
 from mextalk.bench.parts import Parts
 from mextalk.cells import measure
+from mextalk.drivers import shapes
 from mextalk.drivers.model import DriverError
+from mextalk.drivers.shapes import Shape
 from mextalk.spice.deck import expand
 from mextalk.spice.pool import Point, Workers, jobs
 from mextalk.spice.session import SimulationError
@@ -123,7 +125,7 @@ class Inputs(Parts):
         switching = self.switching(case.aggressor, case.aggressor_edge, self.settings.slew, case.length)
         fitted, effective = switching.fitted, switching.effective
         start = 0.0 if case.aggressor_edge == "rise" else self.vdd
-        aggressor = Source(start, self.vdd - start, effective.td, effective.tc)
+        aggressor = Source(start, self.vdd - start, effective.td, effective.tc, fitted.driver.shape)
         aggressor_end = End(fitted.driver.rs, fitted.driver.cs, self.cl)
 
         holder = self.holding(case.victim, case.victim_holds)
@@ -132,7 +134,7 @@ class Inputs(Parts):
             edge = "rise" if case.victim_holds == "low" else "fall"
             moving = self.switching(case.victim, edge, self.settings.slew, case.length)
             mover = moving.fitted.driver
-            victim = Source(held, other[case.victim_holds], moving.effective.td, moving.effective.tc)
+            victim = Source(held, other[case.victim_holds], moving.effective.td, moving.effective.tc, mover.shape)
             share = self.levels(edge).delay
             threshold = held + share * (victim.after - held)
             runs.append(Run(case, "delay", (aggressor_end, End(mover.rs, mover.cs, self.cl)), (aggressor, victim), (fitted.key, moving.fitted.key), fitted.admitted and moving.fitted.admitted, threshold, edge == "rise"))
@@ -148,13 +150,13 @@ def closed_form(wire: Wire, run: Run, blocks: int | None) -> float:
     return crossing(waveform, run.threshold, run.rising)
 
 
-def ladder_lines(blocks: int) -> str:
+def ladder_lines(blocks: int, shape: Shape) -> str:
     """Both lines of one ladder, block by block, straight from the per-um values."""
     lines = [f"* {blocks} blocks per line"]
     for line, tag in LINES.items():
         node = f"{tag}{blocks}"
         lines += [
-            f"v_{node} source_{node} 0 exp({{before_{line}}} {{after_{line}}} {{start_{line}}} {{tc_{line}}} {{end}} {{tc_{line}}})",
+            shape.spice(node, f"source_{node}", f"before_{line}", f"after_{line}", f"start_{line}", f"tc_{line}", "end"),
             f"r_source_{node} source_{node} {node}_0 {{rs_{line}}}",
             f"c_driver_{node} {node}_0 0 {{cs_{line}}}",
         ]
@@ -174,11 +176,12 @@ class LadderBoard:
 
     base = Path(".")
 
-    def __init__(self, wire: Wire, blocks: tuple[int, ...]):
+    def __init__(self, wire: Wire, blocks: tuple[int, ...], shape: str):
         if wire.l or wire.g or wire.gm:
             raise BenchError("the ladder deck holds r, c and cm only")
         self.wire = wire
         self.blocks = blocks
+        self.shape = shapes.shape(shape)
         self.text = expand(
             "ladder_pair.sp",
             r_per_um=f"{wire.r:.12g}",
@@ -191,7 +194,8 @@ class LadderBoard:
             start=f"{ORIGIN:g}",
             tc="1p",
             end="1n",
-            ladders="\n\n".join(ladder_lines(count) for count in blocks),
+            shape=self.shape.name,
+            ladders="\n\n".join(ladder_lines(count, self.shape) for count in blocks),
             step="1p",
         )
 
@@ -201,13 +205,15 @@ class LadderBoard:
         line_capacitance = (self.wire.c + 2 * self.wire.cm) * length
         # a bound on the slowest time constant, from the circuit alone and not from the closed form
         slowest = (max(end.rs for end in run.ends) + line_resistance) * (max(end.cs for end in run.ends) + line_capacitance + max(end.cl for end in run.ends))
-        slowest += max(source.tc for source in run.sources)
+        slowest += max(self.shape.length(source.tc) for source in run.sources)
         end = ORIGIN + max(0.0, *(source.td for source in run.sources)) + SETTLE * slowest
         step = (end - ORIGIN) / STEPS
         alters = [("length", f"{length:.9g}"), ("end", f"{end:.9g}"), ("threshold_victim", f"{run.threshold:.9g}"), ("rising_victim", "1" if run.rising else "0")]
         for (line, _), end_model, source in zip(LINES.items(), run.ends, run.sources):
+            if source.shape != self.shape.name:
+                raise BenchError(f"{run.label}: the {line} source is a {source.shape}, and the deck's sources are each a {self.shape.name}")
             if source.change and not source.tc > 0:
-                raise BenchError(f"{run.label}: the {line} source is a step, which the deck's exponential source can't hold")
+                raise BenchError(f"{run.label}: the {line} source is a step, which the deck's source can't hold")
             alters += [
                 (f"rs_{line}", f"{end_model.rs:.12g}"),
                 (f"cs_{line}", f"{end_model.cs:.12g}"),
@@ -290,7 +296,7 @@ def worst(rows: list[dict], kind: str, key: str) -> float | None:
 def run(corner_name: str, folder: Path) -> list[tuple[str, float]]:
     inputs = Inputs(corner_name)
     runs, rejected = plan(inputs)
-    board = LadderBoard(inputs.wire, (BLOCKS, FINE_BLOCKS))
+    board = LadderBoard(inputs.wire, (BLOCKS, FINE_BLOCKS), inputs.shape)
     (folder / "ladder.sp").write_text(board.text)
     with Workers(board, jobs(), folder / "run") as workers:
         measured = workers.run([board.point(entry) for entry in runs])

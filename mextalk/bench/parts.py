@@ -66,6 +66,9 @@ class Parts:
         if self.fitted_record.get("corner", {}).get("name") != corner.name:
             raise BenchError(f"build/drivers/{corner.name}.json is for corner {self.fitted_record.get('corner')}")
         self.drivers = [Fitted(Driver.from_record(entry), bool(entry["admitted"]), entry["key"]) for entry in self.fitted_record["drivers"]]
+        self.shape = self.fitted_record.get("shape")
+        if self.shape is None or any(entry.driver.shape != self.shape for entry in self.drivers):
+            raise BenchError(f"build/drivers/{corner.name}.json must give one source shape for all its drivers")
 
         self.records = read_records(corner.name, root)
         self.receiver = receiver

@@ -7,7 +7,8 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq
 
-from mextalk.drivers.model import Driver, DriverError, Levels, exponential_difference
+from mextalk.drivers import shapes
+from mextalk.drivers.model import Driver, DriverError, Levels
 
 TOLERANCE = 0.01
 ITERATIONS = 10
@@ -62,10 +63,10 @@ class Response:
     """Every node of a load driven through Rs, with Cs at node 0, by the driver's source.
 
     The nodes' modes come from the symmetric form C^-1/2 G C^-1/2, so each is one pole
-    that the exponential source drives, and the waveform at any time is exact.
+    that the source drives, and the waveform at any time is exact.
     """
 
-    def __init__(self, load: RCLoad, rs: float, cs: float, td: float, tc: float):
+    def __init__(self, load: RCLoad, rs: float, cs: float, td: float, tc: float, shape: str = shapes.DEFAULT):
         capacitance = np.array(load.capacitances, dtype=float)
         capacitance[0] += cs
         if np.any(capacitance <= 0):
@@ -86,24 +87,19 @@ class Response:
         self.rates = rates
         self.td = td
         self.tc = tc
+        self.shape = shapes.shape(shape)
         # node voltages are out_map @ z, where z_k' = -rate_k z_k + gain_k u(t)
         self.gain = modes.T @ (scale * np.eye(count)[0]) / rs
         self.out_map = scale[:, None] * modes
 
     def slowest(self) -> float:
-        return float(1.0 / self.rates.min() + self.tc)
+        return float(1.0 / self.rates.min() + self.shape.length(self.tc))
 
     def voltages(self, time) -> np.ndarray:
         """Node voltages as shares of the change, one row per node, one column per time."""
-        s = np.maximum(np.atleast_1d(np.asarray(time, dtype=float)) - self.td, 0.0)
-        rate = self.rates[:, None]
-        settled = -np.expm1(-rate * s) / rate
-        if self.tc > 0:
-            lag = np.vstack([exponential_difference(s, 1.0 / self.tc, r) for r in self.rates])
-            modes = self.gain[:, None] * (settled - lag)
-        else:
-            modes = self.gain[:, None] * settled
-        return self.out_map @ modes
+        s = np.atleast_1d(np.asarray(time, dtype=float)) - self.td
+        lags = np.vstack([self.shape.lag(s, rate, self.tc) for rate in self.rates])
+        return self.out_map @ (self.gain[:, None] * lags)
 
     def charge(self, time: float) -> float:
         """Charge drawn into the load's own capacitors (not Cs), per unit of swing."""
@@ -142,7 +138,7 @@ def effective_capacitance(driver: Driver, slew: float, load: RCLoad, levels: Lev
         raise DriverError("a load with no capacitance has no effective capacitance")
     for count in range(1, iterations + 1):
         td, tc = driver.source(slew, estimate)
-        response = Response(load, driver.rs, driver.cs, td, tc)
+        response = Response(load, driver.rs, driver.cs, td, tc, driver.shape)
         crossing = response.last_crossing(0, levels.delay)
         updated = response.charge(crossing) / levels.delay
         if abs(updated - estimate) <= tolerance * updated:

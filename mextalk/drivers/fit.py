@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import numpy as np
 
+from mextalk.drivers import shapes
 from mextalk.drivers.model import Driver, DriverError, Levels, fit_source
 
 # Rs comes from the five largest loads at the fastest input slew, where the source is
@@ -44,7 +45,7 @@ def resistance_and_capacitance(loads, slews, levels: Levels) -> tuple[float, flo
     return resistance * min(1.0, ratio / SLEW_MARGIN), capacitance
 
 
-def fit_driver(cell: str, related_pin: str, pin: str, when: str, edge: str, slews, loads, delays, transitions, levels: Levels, holding_resistance: float | None = None) -> Driver:
+def fit_driver(cell: str, related_pin: str, pin: str, when: str, edge: str, slews, loads, delays, transitions, levels: Levels, holding_resistance: float | None = None, shape: str = shapes.DEFAULT) -> Driver:
     """The driver of one arc, side state and edge from its delay and slew tables, all in SI units.
 
     Rs is the output's holding resistance at the rail the edge ends on, where one is given. A
@@ -56,27 +57,27 @@ def fit_driver(cell: str, related_pin: str, pin: str, when: str, edge: str, slew
     loads = np.asarray(loads, dtype=float)
     delays = np.asarray(delays, dtype=float)
     transitions = np.asarray(transitions, dtype=float)
-    shape = (len(slews), len(loads))
-    if delays.shape != shape or transitions.shape != shape:
-        raise DriverError(f"tables of {delays.shape} and {transitions.shape} on a {shape[0]} by {shape[1]} grid")
+    grid = (len(slews), len(loads))
+    if delays.shape != grid or transitions.shape != grid:
+        raise DriverError(f"tables of {delays.shape} and {transitions.shape} on a {grid[0]} by {grid[1]} grid")
     rs, cs = resistance_and_capacitance(loads, transitions, levels)
     if holding_resistance is not None:
         if not holding_resistance > 0:
             raise DriverError(f"{cell} {related_pin}-{pin} {edge}: a holding resistance of {holding_resistance} ohm")
         rs = min(rs, holding_resistance)
 
-    td = np.empty(shape)
-    tc = np.empty(shape)
+    td = np.empty(grid)
+    tc = np.empty(grid)
     for i, slew in enumerate(slews):
         for j, load in enumerate(loads):
             try:
-                td[i, j], tc[i, j] = fit_source(delays[i, j], transitions[i, j], rs * (cs + load), levels)
+                td[i, j], tc[i, j] = fit_source(delays[i, j], transitions[i, j], rs * (cs + load), levels, shape)
             except DriverError as error:
                 raise DriverError(f"{cell} {related_pin}-{pin} {edge}: slew {slew:.4g} s, load {load:.4g} F: {error}") from error
     return Driver(
         cell, related_pin, pin, when, edge, rs, cs,
         tuple(slews.tolist()), tuple(loads.tolist()),
-        tuple(tuple(row) for row in td.tolist()), tuple(tuple(row) for row in tc.tolist()),
+        tuple(tuple(row) for row in td.tolist()), tuple(tuple(row) for row in tc.tolist()), shape,
     )
 
 

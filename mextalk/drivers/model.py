@@ -1,4 +1,4 @@
-"""The thesis's linear driver: an exponential source behind Rs, with Cs at the output node."""
+"""The thesis's linear driver: a source behind Rs, with Cs at the output node."""
 
 from __future__ import annotations
 
@@ -8,6 +8,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq
 
+from mextalk.drivers import shapes
 from mextalk.liberty.table import TableError, bilinear
 
 SEARCH_DOUBLINGS = 80
@@ -46,55 +47,59 @@ class Levels:
         return math.log((1.0 - self.first) / (1.0 - self.second))
 
 
-def mean_decay(x):
-    """The mean of exp(-u) for u from 0 to x, (1 - exp(-x)) / x, which is 1 at x = 0."""
-    x = np.asarray(x, dtype=float)
-    small = np.abs(x) < 1e-9
-    safe = np.where(small, 1.0, x)
-    return np.where(small, 1.0 - 0.5 * x, -np.expm1(-safe) / safe)
+def _ramp_lag_at(t: float, rate: float) -> float:
+    if t <= 0.0:
+        return 0.0
+    x = rate * t
+    if x < shapes.SERIES:
+        return t * t * (0.5 - x / 6.0 + x * x / 24.0)
+    return (x + math.expm1(-x)) / rate**2
 
 
-def exponential_difference(t, a: float, b: float):
-    """(exp(-b t) - exp(-a t)) / (a - b), written so that it neither cancels nor overflows."""
-    t = np.asarray(t, dtype=float)
-    x = (a - b) * t
-    stable = np.exp(-b * t) * t * mean_decay(np.clip(x, -1.0, 1.0))
-    if a == b:
-        return stable
-    direct = (np.exp(-b * t) - np.exp(-a * t)) / (a - b)
-    return np.where(np.abs(x) < 1.0, stable, direct)
+def _cosine_lag_at(t: float, rate: float, omega: float) -> float:
+    if t <= 0.0:
+        return 0.0
+    settled = -math.expm1(-rate * t) / rate
+    swing = (rate * math.cos(omega * t) + omega * math.sin(omega * t) - rate * math.exp(-rate * t)) / (rate**2 + omega**2)
+    return 0.5 * (settled - swing)
 
 
-def response(time, tau: float, tc: float):
+def _response_at(t: float, tau: float, tc: float, shape: str = shapes.DEFAULT) -> float:
+    """The shape's response() at one time, in plain floats: the root searches call it thousands of times."""
+    b = 1.0 / tau
+    if tc == 0.0 or t <= 0.0:
+        return -math.expm1(-b * max(t, 0.0))
+    if shape == "exponential":
+        settled = -math.expm1(-b * t)
+        a = 1.0 / tc
+        x = (a - b) * t
+        if abs(x) < 1.0:
+            lag = math.exp(-b * t) * t * (-math.expm1(-x) / x if x != 0.0 else 1.0)
+        else:
+            lag = (math.exp(-b * t) - math.exp(-a * t)) / (a - b)
+        return settled - b * lag
+    if shape == "ramp":
+        return b * (_ramp_lag_at(t, b) - _ramp_lag_at(t - tc, b)) / tc
+    if shape == "raised_cosine":
+        omega = math.pi / tc
+        return b * (_cosine_lag_at(t, b, omega) + _cosine_lag_at(t - tc, b, omega))
+    raise DriverError(f"no source shape {shape!r}")
+
+
+def response(time, tau: float, tc: float, shape: str = shapes.DEFAULT):
     """The share of its change the output has made at `time` after the source starts.
 
-    The source 1 - exp(-t/tc) drives one pole of time constant tau; tc = 0 is a step.
+    The source of the named shape and duration tc drives one pole of time constant tau; tc = 0 is a step.
     """
     if not tau > 0 or not tc >= 0:
         raise DriverError(f"tau ({tau:.4g} s) must be positive and tc ({tc:.4g} s) not negative")
-    t = np.maximum(np.asarray(time, dtype=float), 0.0)
-    b = 1.0 / tau
-    if tc == 0.0:
-        return -np.expm1(-b * t)
-    return -np.expm1(-b * t) - b * exponential_difference(t, 1.0 / tc, b)
+    try:
+        return shapes.shape(shape).response(time, tau, tc)
+    except shapes.ShapeError as error:
+        raise DriverError(str(error)) from error
 
 
-def _response_at(t: float, tau: float, tc: float) -> float:
-    """response() at one time, in plain floats: the root searches call it thousands of times."""
-    b = 1.0 / tau
-    settled = -math.expm1(-b * t)
-    if tc == 0.0:
-        return settled
-    a = 1.0 / tc
-    x = (a - b) * t
-    if abs(x) < 1.0:
-        lag = math.exp(-b * t) * t * (-math.expm1(-x) / x if x != 0.0 else 1.0)
-    else:
-        lag = (math.exp(-b * t) - math.exp(-a * t)) / (a - b)
-    return settled - b * lag
-
-
-def crossing(level: float, tau: float, tc: float) -> float:
+def crossing(level: float, tau: float, tc: float, shape: str = shapes.DEFAULT) -> float:
     """The time after the source starts at which the output has made `level` of its change."""
     if not 0.0 < level < 1.0:
         raise DriverError(f"a crossing level of {level} is not inside (0, 1)")
@@ -102,22 +107,22 @@ def crossing(level: float, tau: float, tc: float) -> float:
         raise DriverError(f"tau ({tau:.4g} s) must be positive and tc ({tc:.4g} s) not negative")
     high = tau + tc
     for _ in range(SEARCH_DOUBLINGS):
-        if _response_at(high, tau, tc) > level:
+        if _response_at(high, tau, tc, shape) > level:
             break
         high *= 2.0
     else:
         raise DriverError(f"no bracket for the {level:.2f} crossing with tau {tau:.4g} s and tc {tc:.4g} s")
-    return brentq(lambda t: _response_at(t, tau, tc) - level, 0.0, high, xtol=XTOL * high, rtol=RTOL, maxiter=200)
+    return brentq(lambda t: _response_at(t, tau, tc, shape) - level, 0.0, high, xtol=XTOL * high, rtol=RTOL, maxiter=200)
 
 
-def delay_and_slew(td: float, tc: float, tau: float, levels: Levels) -> tuple[float, float]:
+def delay_and_slew(td: float, tc: float, tau: float, levels: Levels, shape: str = shapes.DEFAULT) -> tuple[float, float]:
     """Delay from the input's threshold crossing and the Liberty slew, in seconds."""
-    delay = td + crossing(levels.delay, tau, tc)
-    slew = crossing(levels.second, tau, tc) - crossing(levels.first, tau, tc)
+    delay = td + crossing(levels.delay, tau, tc, shape)
+    slew = crossing(levels.second, tau, tc, shape) - crossing(levels.first, tau, tc, shape)
     return delay, slew / levels.slew_derate
 
 
-def fit_source(delay: float, slew: float, tau: float, levels: Levels) -> tuple[float, float]:
+def fit_source(delay: float, slew: float, tau: float, levels: Levels, shape: str = shapes.DEFAULT) -> tuple[float, float]:
     """The td and tc at which the model's delay and slew into this load are the measured ones."""
     measured = slew * levels.slew_derate
     fastest = levels.step_slew * tau
@@ -125,10 +130,10 @@ def fit_source(delay: float, slew: float, tau: float, levels: Levels) -> tuple[f
         raise DriverError(f"a slew of {measured:.4g} s is not slower than the step response's {fastest:.4g} s")
 
     def excess(tc: float) -> float:
-        return crossing(levels.second, tau, tc) - crossing(levels.first, tau, tc) - measured
+        return crossing(levels.second, tau, tc, shape) - crossing(levels.first, tau, tc, shape) - measured
 
-    # a slow source dominates, and its own slew grows as tc times the step slew
-    high = measured / levels.step_slew + tau
+    # a slow source dominates; the ramp's own slew is 0.6 tr, below the exponential's ln 4 tc
+    high = measured / min(levels.step_slew, levels.second - levels.first) + tau
     for _ in range(SEARCH_DOUBLINGS):
         if excess(high) > 0:
             break
@@ -136,13 +141,17 @@ def fit_source(delay: float, slew: float, tau: float, levels: Levels) -> tuple[f
     else:
         raise DriverError(f"no tc gives a slew of {measured:.4g} s")
     tc = brentq(excess, 0.0, high, xtol=XTOL * high, rtol=RTOL, maxiter=200)
-    td = delay - crossing(levels.delay, tau, tc)
+    td = delay - crossing(levels.delay, tau, tc, shape)
     return td, tc
 
 
 @dataclass(frozen=True)
 class Driver:
-    """One cell, arc, side state and output edge: Rs, Cs and the source's td and tc on the fit grid."""
+    """One cell, arc, side state and output edge: Rs, Cs and the source's td and tc on the fit grid.
+
+    tc is the source's duration in its shape: the exponential's time constant, or the 0 to 100 %
+    time of the ramp and the raised cosine.
+    """
 
     cell: str
     related_pin: str
@@ -155,6 +164,7 @@ class Driver:
     loads: tuple[float, ...]
     td: tuple[tuple[float, ...], ...]
     tc: tuple[tuple[float, ...], ...]
+    shape: str = shapes.DEFAULT
 
     @property
     def name(self) -> str:
@@ -187,11 +197,11 @@ class Driver:
     def share(self, time, slew: float, load: float):
         """The share of its change the output has made into a lumped load, at times from the input's threshold crossing."""
         td, tc = self.source(slew, load)
-        return response(np.asarray(time, dtype=float) - td, self.tau(load), tc)
+        return response(np.asarray(time, dtype=float) - td, self.tau(load), tc, self.shape)
 
     def delay_and_slew(self, slew: float, load: float, levels: Levels) -> tuple[float, float]:
         td, tc = self.source(slew, load)
-        return delay_and_slew(td, tc, self.tau(load), levels)
+        return delay_and_slew(td, tc, self.tau(load), levels, self.shape)
 
     def to_record(self) -> dict:
         return {
@@ -206,17 +216,22 @@ class Driver:
             "loads": list(self.loads),
             "td": [list(row) for row in self.td],
             "tc": [list(row) for row in self.tc],
+            "shape": self.shape,
         }
 
     @classmethod
     def from_record(cls, record: dict) -> "Driver":
         try:
-            return cls(
+            driver = cls(
                 record["cell"], record["related_pin"], record["pin"], record["when"], record["edge"],
                 float(record["rs"]), float(record["cs"]),
                 tuple(float(x) for x in record["slews"]), tuple(float(x) for x in record["loads"]),
                 tuple(tuple(float(x) for x in row) for row in record["td"]),
                 tuple(tuple(float(x) for x in row) for row in record["tc"]),
+                str(record["shape"]),
             )
         except (KeyError, TypeError, ValueError) as error:
             raise DriverError(f"a driver record that can't be read: {error!r}") from error
+        if driver.shape not in shapes.SHAPES:
+            raise DriverError(f"{driver.name}: no source shape {driver.shape!r}")
+        return driver

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 from mextalk.cells import measure
+from mextalk.drivers import shapes
 from mextalk.drivers.model import Driver, Levels
 from mextalk.spice.deck import expand
 
@@ -16,6 +17,7 @@ STEPS_PER_TAU = 200
 def deck(driver: Driver, slew: float, load: float, vdd: float) -> str:
     td, tc = driver.source(slew, load)
     tau = driver.tau(load)
+    shape = shapes.shape(driver.shape)
     start = T_INPUT + td
     rising = driver.edge == "rise"
     return expand(
@@ -29,8 +31,10 @@ def deck(driver: Driver, slew: float, load: float, vdd: float) -> str:
         tc=f"{tc:.12g}",
         v_start=f"{0.0 if rising else vdd:g}",
         v_end=f"{vdd if rising else 0.0:g}",
+        shape=shape.name,
+        source=shape.spice("source", "source", "v_start", "v_end", "start", "tc", "stop"),
         step=f"{min(tau, tc) / STEPS_PER_TAU:.6g}",
-        stop=f"{start + SETTLE * (tau + tc):.12g}",
+        stop=f"{start + SETTLE * (tau + shape.length(tc)):.12g}",
     )
 
 

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 from mextalk import logic
 from mextalk.cells.grid import probe_points
+from mextalk.drivers import shapes
 from mextalk.drivers.fit import fit_driver
 from mextalk.drivers.model import Driver, DriverError, Levels
 from mextalk.drivers.validation import over_bound
@@ -34,7 +35,7 @@ def holding_resistances(plan, holding: dict, inputs: list[str]) -> dict[tuple[in
     return found
 
 
-def fit_plan(plan, header, holding: dict | None = None) -> dict:
+def fit_plan(plan, header, holding: dict | None = None, shape: str = shapes.DEFAULT) -> dict:
     """A driver, or the reason there is none, for each side state and output edge of a plan.
 
     `holding` gives the holding resistance at the final rail by (side state, edge), where known.
@@ -50,7 +51,7 @@ def fit_plan(plan, header, holding: dict | None = None) -> dict:
             try:
                 drivers[(k, edge)] = fit_driver(
                     plan.cell, plan.related_pin, plan.output, logic.state_label(fixture.side), edge, slews, loads, delays, transitions,
-                    Levels.from_header(header, edge), (holding or {}).get((k, edge)),
+                    Levels.from_header(header, edge), (holding or {}).get((k, edge)), shape,
                 )
             except DriverError as error:
                 drivers[(k, edge)] = error

@@ -9,7 +9,7 @@ from pathlib import Path
 from mextalk import admission, logic
 from mextalk import kit as kit_module
 from mextalk.cells.stage import ArcPlan, plan_cell, read_records
-from mextalk.drivers import refine, validation
+from mextalk.drivers import refine, shapes, validation
 from mextalk.drivers.compare import against_kit, kit_arc_for
 from mextalk.drivers.fit import delay_resistance
 from mextalk.drivers.model import Driver, DriverError, Levels
@@ -146,8 +146,11 @@ def admit(entries: list[dict], limits: dict[str, float]) -> None:
         entry["reason"] = "; ".join(reasons[entry["key"]])
 
 
-def fit(corner_name: str, root: Path = Path(".")) -> dict:
-    """Fit every driver on the cells stage's grids; the cells stage ran every simulation this needs."""
+def fit(corner_name: str, root: Path = Path("."), shape: str = shapes.DEFAULT, out: Path | None = None) -> dict:
+    """Fit every driver on the cells stage's grids; the cells stage ran every simulation this needs.
+
+    `out` replaces the stage's own record, for a study that fits each shape in turn.
+    """
     kit = kit_module.Kit.from_environment()
     corner = kit_module.corner(corner_name, root)
     kit_liberty = KitLiberty(kit.liberty(corner))
@@ -167,7 +170,7 @@ def fit(corner_name: str, root: Path = Path(".")) -> dict:
             plan.failure = str(error)
             fitted.append({})
             continue
-        fitted.append(refine.fit_plan(plan, header, resistances))
+        fitted.append(refine.fit_plan(plan, header, resistances, shape))
 
     entries = []
     for plan, drivers in zip(plans, fitted):
@@ -185,6 +188,7 @@ def fit(corner_name: str, root: Path = Path(".")) -> dict:
         "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
         "ngspice": sorted({record["ngspice"] for record in records.values()}),
         "units": "seconds, farads and ohms; fit points are (input slew, load)",
+        "shape": shape,
         "thresholds": header.thresholds,
         "slew_derate": header.slew_derate,
         "limits": limits,
@@ -192,7 +196,7 @@ def fit(corner_name: str, root: Path = Path(".")) -> dict:
         "drivers": entries,
         "holders": holders(records, corner.name),
     }
-    out = root / "build/drivers" / f"{corner.name}.json"
+    out = out or root / "build/drivers" / f"{corner.name}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(result, indent=1) + "\n")
     return result

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from mextalk.drivers import shapes
 from mextalk.xtalk import UnstableModel
 from mextalk.xtalk.line import Mode, Wire, modes
 from mextalk.xtalk.series import constant, linear, product
@@ -31,16 +32,18 @@ class End:
 
 @dataclass(frozen=True)
 class Source:
-    """A driver's source: `before` until td, then an exponential move to `after` with time constant tc."""
+    """A driver's source: `before` until td, then a move to `after` of its shape and duration tc."""
 
     before: float
     after: float
     td: float = 0.0
     tc: float = 0.0
+    shape: str = shapes.DEFAULT
 
     def __post_init__(self):
         if not self.tc >= 0:
-            raise ValueError(f"a source's time constant can't be negative ({self.tc} s)")
+            raise ValueError(f"a source's duration can't be negative ({self.tc} s)")
+        shapes.shape(self.shape)
 
     @classmethod
     def held(cls, level: float) -> "Source":
@@ -125,8 +128,11 @@ class Pair:
             numerator = self.numerator(node, index)
             if source.change == 0.0 or not np.any(numerator):
                 continue
-            poles, values = residues(numerator, self.determinant, self.poles, source.tc, self.scale)
-            changes.append(Change(source.td, poles, source.change * values))
+            kernel = shapes.shape(source.shape).kernel(source.tc)
+            poles, values, linear = residues(numerator, self.determinant, self.poles, kernel, self.scale)
+            for offset, weight in kernel.pieces:
+                size = weight * source.change
+                changes.append(Change(source.td + offset, poles, size * values, size * linear))
         return Waveform(self.dc(node, (aggressor.before, victim.before)), tuple(changes))
 
 

@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.optimize import brentq
 
+from mextalk.drivers.shapes import Kernel
 from mextalk.xtalk import UnstableModel
 
 SAMPLES = 2000
@@ -20,11 +21,15 @@ REPEATED = 1e-9
 
 @dataclass(frozen=True)
 class Change:
-    """The response to one input's change, which starts at `start`: the sum of k exp(p (t - start))."""
+    """The response to one input's change, which starts at `start`: the sum of k exp(p (t - start)).
+
+    A ramp's piece adds `linear` (t - start); a source's pieces cancel it once the source is settled.
+    """
 
     start: float
     poles: np.ndarray
     residues: np.ndarray
+    linear: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -43,6 +48,8 @@ class Waveform:
             exponent = np.outer(np.where(after, since, 0.0), change.poles)
             terms = (change.residues * change.poles**power) * np.exp(exponent)
             total += np.where(after, terms.sum(axis=1).real, 0.0)
+            if change.linear and power < 2:
+                total += np.where(after, change.linear * (since if power == 0 else 1.0), 0.0)
         return total
 
     def value(self, time) -> np.ndarray:
@@ -53,18 +60,21 @@ class Waveform:
 
     @property
     def final(self) -> float:
-        """The level once every change has settled: the residues at the origin."""
+        """The level once every change has settled: the residues at the origin, less the ramps' offsets."""
+        if abs(sum(change.linear for change in self.changes)) > 1e-9 * max((abs(change.linear) for change in self.changes), default=0.0):
+            raise UnstableModel("the waveform's ramps do not cancel, so it never settles")
         settled = 0.0
         for change in self.changes:
             origin = np.abs(change.poles) == 0.0
-            settled += float(change.residues[origin].sum().real)
+            settled += float(change.residues[origin].sum().real) - change.linear * change.start
         return self.level + settled
 
     def span(self) -> tuple[float, float]:
         """From the first change to ten times the slowest time constant after the last one."""
         if not self.changes:
             raise UnstableModel("a waveform with no change has no peak and no crossing")
-        rates = [abs(p.real) for change in self.changes for p in change.poles if p != 0]
+        # a raised cosine's own poles lie on the imaginary axis, and its pieces cancel them
+        rates = [abs(p.real) for change in self.changes for p in change.poles if p.real != 0]
         if not rates or min(rates) <= 0.0:
             raise UnstableModel("a waveform with no decaying pole has no span")
         first = min(change.start for change in self.changes)
@@ -104,32 +114,53 @@ def stable_poles(denominator: np.ndarray, scale: float) -> np.ndarray:
     return poles
 
 
-def residues(numerator: np.ndarray, denominator: np.ndarray, line_poles: np.ndarray, time_constant: float, scale: float) -> tuple[np.ndarray, np.ndarray]:
-    """Poles and residues of N(s) / (D(s) s (1 + s tc)): a unit change through the exponential source.
+def residues(numerator: np.ndarray, denominator: np.ndarray, line_poles: np.ndarray, kernel: Kernel, scale: float) -> tuple[np.ndarray, np.ndarray, float]:
+    """Poles, residues and the term in t of N(s) / D(s) times a source kernel's transform.
 
-    The series are in powers of s, lowest first; `line_poles` are D's roots from stable_poles
-    with the same scale, so that a pair takes them once for all its sources.
+    The kernel is gain / (s^order prod(s - q)), with order 1 or, for a ramp, 2 and no q. The
+    series are in powers of s, lowest first; `line_poles` are D's roots from stable_poles with
+    the same scale, so that a pair takes them once for all its sources. All is worked in s
+    times the scale, and the kernel's gain carries the scale's powers.
     """
     d = scaled(denominator, scale)
     n = numerator * scale ** -np.arange(len(numerator))
     derivative = np.polynomial.polynomial.polyder(d)
-    tc = time_constant / scale
-    poles = list(line_poles) + [0.0]
-    # d/ds of D(s) s (1 + s tc) at a root of D, then at the origin
-    slopes = [np.polynomial.polynomial.polyval(p, derivative) * p * (1.0 + tc * p) for p in line_poles]
-    slopes.append(d[0])
-    if tc > 0.0:
-        pole = -1.0 / tc
-        poles.append(pole)
-        slopes.append(-np.polynomial.polynomial.polyval(pole, d))
+    order, extra = kernel.order, np.array(kernel.poles, dtype=complex) * scale
+    if order not in (1, 2) or (order == 2 and len(extra)):
+        raise UnstableModel(f"a source kernel of order {order} with {len(extra)} poles of its own is not built")
+    gain = kernel.gain * scale ** (order + len(extra) - 1)
+
+    def others(p, skip=None):
+        return np.prod([p - q for k, q in enumerate(extra) if k != skip]) if len(extra) else 1.0
+
+    poles = list(line_poles)
+    # d/ds of D(s) s^order Q(s) at a root of D, then at each source pole
+    slopes = [np.polynomial.polynomial.polyval(p, derivative) * p**order * others(p) for p in line_poles]
+    for k, q in enumerate(extra):
+        poles.append(q)
+        slopes.append(np.polynomial.polynomial.polyval(q, d) * q**order * others(q, k))
+    q0 = others(0.0)
+    linear = 0.0
+    if order == 1:
+        poles.append(0.0)
+        slopes.append(d[0] * q0)
+    else:
+        # a double pole at the origin: A / s^2 + B / s gives A t + B
+        n1 = n[1] if len(n) > 1 else 0.0
+        d1 = d[1] if len(d) > 1 else 0.0
+        linear = float(np.real(gain * n[0] / (d[0] * q0))) / scale
+        constant = gain * (n1 * d[0] - n[0] * d1) / d[0] ** 2
     poles = np.array(poles, dtype=complex)
     sizes = np.abs(poles)
     gaps = np.abs(poles[:, None] - poles[None, :])
     np.fill_diagonal(gaps, np.inf)
     if np.any(gaps <= REPEATED * np.maximum(sizes[:, None], sizes[None, :])):
         raise UnstableModel("two poles coincide, and the residues of a repeated pole are not built")
-    values = np.polynomial.polynomial.polyval(poles, n) / np.array(slopes, dtype=complex)
-    return poles / scale, values
+    values = gain * np.polynomial.polynomial.polyval(poles, n) / np.array(slopes, dtype=complex)
+    if order == 2:
+        poles = np.append(poles, 0.0)
+        values = np.append(values, constant)
+    return poles / scale, values, linear
 
 
 def peak(waveform: Waveform, iterations: int = ITERATIONS) -> tuple[float, float]:
