@@ -3,49 +3,15 @@
 import numpy as np
 import pytest
 
-from mextalk.bench.glitch import ladder_lines
-from mextalk.cells import measure
-from mextalk.spice.deck import expand
-from mextalk.spice.session import Session
+from mextalk.bench import holder
+from mextalk.bench.holder import R0, SWEEP, V0, VDD, holding_current, holding_curve
 from mextalk.xtalk import UnstableModel
-from mextalk.xtalk.line import Wire
-from mextalk.xtalk.pair import End, Pair, Source
-from mextalk.xtalk.quiet import TOLERANCE, HoldingCurve, hold
-from mextalk.xtalk.waveform import peak
+from mextalk.xtalk.quiet import CHORDS, TOLERANCE, HoldingCurve, hold, up_to_peak
 from tests.conftest import in_worker
-
-VDD = 1.8
-WIRE = Wire(0.8933, 41.39e-18, 113.64e-18)
-LENGTH = 1500.0
-AGGRESSOR = End(180.0, 11e-15, 4.1e-15)
-EDGE = Source(0.0, VDD, td=20e-12, tc=30e-12)
-QUIET = Source.held(0.0)
-VICTIM_CS = 1.1e-15
-VICTIM_CL = 4.1e-15
-
-# A holder whose chord grows with the push, R0 (1 + |V - rail| / V0), like a saturating device
-R0 = 700.0
-V0 = 0.6
-SWEEP = np.round(np.arange(-90, 271) * 0.01, 2)
-
-BLOCKS = 200
-STEP = 1e-12
-STOP = 2e-9
-
-
-def holding_current(voltage, rail=0.0):
-    push = np.asarray(voltage) - rail
-    return -push / (R0 * (1.0 + np.abs(push) / V0))
-
-
-def holder(rail=0.0, top=SWEEP[-1]) -> HoldingCurve:
-    voltage = SWEEP[SWEEP <= top]
-    return HoldingCurve(voltage, holding_current(voltage, rail), rail)
 
 
 def peaks(resistance: float, driver_end: float) -> tuple[float, float]:
-    pair = Pair(WIRE, LENGTH, AGGRESSOR, End(resistance, VICTIM_CS, VICTIM_CL))
-    return peak(pair.response("victim_driver", EDGE, QUIET))[0], peak(pair.response("victim", EDGE, QUIET))[0]
+    return holder.solve(resistance, driver_end)[:2]
 
 
 def scripted(listed):
@@ -60,7 +26,7 @@ def scripted(listed):
 
 
 def test_the_chord_is_taken_at_the_driver_end_peak():
-    curve = holder()
+    curve = holding_curve()
     held = hold(peaks, curve, R0)
 
     at_driver_end = curve.chord(held.driver_end_peak)
@@ -74,7 +40,7 @@ def test_the_chord_is_taken_at_the_driver_end_peak():
 
 
 def test_a_driver_end_past_the_curve_is_rejected_not_clamped():
-    curve = holder(top=0.1)
+    curve = holding_curve(top=0.1)
     assert peaks(R0, 0.0)[0] > 0.1
     with pytest.raises(UnstableModel, match="outside the holding curve"):
         hold(peaks, curve, R0)
@@ -83,12 +49,12 @@ def test_a_driver_end_past_the_curve_is_rejected_not_clamped():
 def test_a_settled_driver_end_just_past_the_curve_is_still_rejected():
     solve, given = scripted([(0.0995, 0.2), (0.1004, 0.2)])
     with pytest.raises(UnstableModel, match="outside the holding curve"):
-        hold(solve, holder(top=0.1), R0)
+        hold(solve, holding_curve(top=0.1), R0)
     assert len(given) == 2
 
 
 def test_it_stops_once_both_peaks_move_under_a_millivolt():
-    curve = holder()
+    curve = holding_curve()
     solve, given = scripted([(0.3000, 0.5000), (0.3012, 0.5012), (0.3020, 0.5020), (0.3021, 0.5021)])
     held = hold(solve, curve, R0)
     assert held.iterations == len(given) == 3
@@ -97,7 +63,7 @@ def test_it_stops_once_both_peaks_move_under_a_millivolt():
 
 
 def test_peaks_that_keep_moving_give_up_after_eight_solves():
-    curve = holder()
+    curve = holding_curve()
     solve, given = scripted([(0.3 + 1.5e-3 * k, 0.5 + 1.5e-3 * k) for k in range(12)])
     with pytest.raises(UnstableModel, match="did not settle"):
         hold(solve, curve, R0)
@@ -105,7 +71,7 @@ def test_peaks_that_keep_moving_give_up_after_eight_solves():
 
 
 def test_a_receiver_peak_that_keeps_moving_does_not_stop_it():
-    curve = holder()
+    curve = holding_curve()
     solve, given = scripted([(0.3, 0.5 + 2e-3 * k) for k in range(12)])
     with pytest.raises(UnstableModel, match="did not settle"):
         hold(solve, curve, R0)
@@ -113,9 +79,9 @@ def test_a_receiver_peak_that_keeps_moving_does_not_stop_it():
 
 
 def test_the_chord_is_positive_on_either_rail_pushed_either_way():
-    high = holder(rail=VDD)
+    high = holding_curve(rail=VDD)
     assert high.chord(VDD - 0.4) == pytest.approx(R0 * (1 + 0.4 / V0))
-    low = holder()
+    low = holding_curve()
     assert low.chord(-0.3) == pytest.approx(R0 * (1 + 0.3 / V0))
 
 
@@ -136,37 +102,62 @@ def test_a_garbled_curve_is_refused():
         HoldingCurve(SWEEP, current, 3.0)
 
 
-def holder_deck(curve: HoldingCurve) -> str:
-    table = ",\n".join(f"+ {v:.4f}, {i:.12g}" for v, i in zip(curve.voltage, curve.current))
-    return expand(
-        "holder_ladder.sp",
-        r_per_um=f"{WIRE.r:.12g}", c_per_um=f"{WIRE.c:.12g}", cm_per_um=f"{WIRE.cm:.12g}", length=f"{LENGTH:g}",
-        before=f"{EDGE.before:g}", after=f"{EDGE.after:g}", start=f"{EDGE.td:.12g}", tc=f"{EDGE.tc:.12g}",
-        rs=f"{AGGRESSOR.rs:.12g}", cs_aggressor=f"{AGGRESSOR.cs:.12g}", cs_victim=f"{VICTIM_CS:.12g}", cl=f"{VICTIM_CL:.12g}",
-        table=table,
-        ladders=ladder_lines("", BLOCKS),
-        blocks=BLOCKS,
-        step=f"{STEP:g}", end=f"{STOP:g}",
-    )
+@pytest.mark.parametrize("first, second", [(400.0, 1600.0), (1600.0, 400.0)], ids=["steeper_first", "steeper_second"])
+def test_the_charge_chord_matches_a_hand_integral_on_two_segments(first, second):
+    knee, top, peak_level = 0.2, 0.9, 0.5
+    curve = HoldingCurve([0.0, knee, top], [0.0, -knee / first, -knee / first - (top - knee) / second], 0.0)
+    end = 0.5e-9
+    time = np.linspace(0.0, end, 2001)
+    ramp = peak_level / end * time
+
+    # along v = a t the push carries Vp T / 2, and the holder returns T / Vp times the area under its curve
+    area = knee**2 / (2 * first) + knee * (peak_level - knee) / first + (peak_level - knee) ** 2 / (2 * second)
+    by_hand = (peak_level * end / 2) / (area * end / peak_level)
+    assert curve.charge_chord(time, ramp) == pytest.approx(by_hand, rel=1e-6)
+    assert (curve.charge_chord(time, ramp) < curve.chord(peak_level)) == (first < second)
 
 
-def simulate(run_dir: str, text: str):
-    deck = f"{run_dir}/holder_ladder.sp"
-    with open(deck, "w") as handle:
-        handle.write(text)
-    with Session(run_dir) as session:
-        session.source(deck)
-        session.run()
-        return session.vector("time"), session.vector("v_0"), session.vector(f"v_{BLOCKS}")
+def test_the_charge_chord_is_taken_along_the_driver_end_waveform():
+    curve = holding_curve()
+    held = hold(holder.solve, curve, R0, "charge")
+    assert held.chord == "charge" and hold(peaks, curve, R0).chord == "peak"
+
+    # the last solve's chord, from the waveform of the solve before it
+    time, level = up_to_peak(holder.solve(held.history[-2][0], 0.0)[2])
+    assert held.resistance == curve.charge_chord(time, level)
+    assert held.resistance < curve.chord(held.driver_end_peak)
+
+    # the same push down from the high rail
+    assert holding_curve(rail=VDD).charge_chord(time, VDD - level) == pytest.approx(held.resistance)
+
+
+def test_a_garbled_driver_end_waveform_fails_the_charge_chord():
+    with pytest.raises(UnstableModel, match="outside the holding curve"):
+        hold(holder.solve, holding_curve(top=0.1), R0, "charge")
+    time = np.linspace(0.0, 1e-10, 11)
+    curve = holding_curve()
+    with pytest.raises(UnstableModel, match="outside the holding curve"):
+        curve.charge_chord(time, np.linspace(0.0, 2.8, 11))
+    for zero_length in ((time[:1], time[:1]), (np.zeros(11), np.linspace(0.0, 0.3, 11)), ([], [])):
+        with pytest.raises(UnstableModel, match="no samples"):
+            curve.charge_chord(*zero_length)
+    with pytest.raises(UnstableModel, match="returns no charge"):
+        curve.charge_chord(time, np.zeros(11))
+    with pytest.raises(UnstableModel, match="returns no charge"):
+        HoldingCurve(SWEEP, -holding_current(SWEEP), 0.0).charge_chord(time, np.linspace(0.0, 0.3, 11))
+
+
+def test_an_unknown_chord_or_a_charge_chord_without_a_waveform_is_refused():
+    with pytest.raises(ValueError, match="no chord kind"):
+        hold(peaks, holding_curve(), R0, "receiver")
+    with pytest.raises(ValueError, match="driver-end waveform"):
+        hold(peaks, holding_curve(), R0, "charge")
 
 
 @pytest.fixture(scope="module")
 def ladder_holder(tmp_path_factory):
     """DR-1: the victim's driver-end and receiver peaks in ngspice, with the holder as a table."""
-    run_dir = tmp_path_factory.mktemp("holder_ladder")
-    time, driver_end, receiver = in_worker(simulate, str(run_dir), holder_deck(holder()))
-    assert abs(time[-1] - STOP) < 1e-6 * STOP
-    return measure.excursion(time, driver_end, 0.0)[0], measure.excursion(time, receiver, 0.0)[0]
+    return in_worker(holder.simulate, str(tmp_path_factory.mktemp("holder_ladder")))
 
 
 def receiver_first(resistance: float, driver_end: float) -> tuple[float, float]:
@@ -176,26 +167,34 @@ def receiver_first(resistance: float, driver_end: float) -> tuple[float, float]:
 
 
 # The glitch bench's own limit on the receiver peak, held to both peaks here. ngspice gives
-# 852.8 mV at the receiver and 534.1 mV at the driver end; the chord at the driver end
-# (1339 ohm) gives 866.1 and 548.0 mV, 13.3 and 13.9 mV over, and the chord at the
-# receiver (1762 ohm) gives 910.7 and 628.4 mV, 57.9 and 94.3 mV over.
+# 852.8 mV at the receiver and 534.1 mV at the driver end. The chord at the driver-end peak
+# (1339 ohm) gives 866.1 and 548.0 mV, 13.3 and 13.9 mV over; the chord matched by charge
+# (1220 ohm) gives 851.1 and 521.2 mV, 1.7 and 12.9 mV under; and the chord at the
+# receiver's peak (1762 ohm) gives 910.7 and 628.4 mV, 57.9 and 94.3 mV over.
 LIMIT = 25e-3
 
 
-def test_dr1_the_driver_end_chord_meets_ngspice_on_a_nonlinear_holder(ladder_holder):
-    driver_end, receiver = ladder_holder
-    held = hold(peaks, holder(), R0)
-    assert abs(held.receiver_peak - receiver) < LIMIT
-    assert abs(held.driver_end_peak - driver_end) < LIMIT
+@pytest.mark.parametrize("chord", CHORDS)
+def test_dr1_either_chord_meets_ngspice_on_a_nonlinear_holder(ladder_holder, chord):
+    error = holder.model_error(chord, ladder_holder)
+    missed = f"the {chord} chord misses by {1e3 * error.receiver:+.1f} mV at the receiver and {1e3 * error.driver_end:+.1f} mV at the driver end"
+    assert abs(error.receiver) < LIMIT, missed
+    assert abs(error.driver_end) < LIMIT, missed
+
+
+def test_dr1_the_charge_chord_comes_closer_than_the_peak_chord(ladder_holder):
+    by_peak = holder.model_error("peak", ladder_holder)
+    by_charge = holder.model_error("charge", ladder_holder)
+    assert abs(by_charge.receiver) < abs(by_peak.receiver)
+    assert abs(by_charge.driver_end) < abs(by_peak.driver_end)
 
 
 def test_dr1_the_chord_at_the_receiver_lies_further_from_ngspice(ladder_holder):
-    driver_end, receiver = ladder_holder
-    curve = holder()
+    curve = holding_curve()
     held = hold(peaks, curve, R0)
 
     # the chord read at the receiver's peak
     old = hold(receiver_first, curve, R0)
     old_driver_end, old_receiver = peaks(old.resistance, 0.0)
-    assert abs(old_receiver - receiver) > abs(held.receiver_peak - receiver)
-    assert abs(old_driver_end - driver_end) > abs(held.driver_end_peak - driver_end)
+    assert abs(old_receiver - ladder_holder.receiver) > abs(held.receiver_peak - ladder_holder.receiver)
+    assert abs(old_driver_end - ladder_holder.driver_end) > abs(held.driver_end_peak - ladder_holder.driver_end)

@@ -25,7 +25,7 @@ from mextalk.spice.pool import Workers, jobs
 from mextalk.spice.session import SimulationError
 from mextalk.xtalk import UnstableModel
 from mextalk.xtalk.pair import End, Pair, Source
-from mextalk.xtalk.quiet import Held, HoldingCurve, hold
+from mextalk.xtalk.quiet import CHORD, Held, HoldingCurve, hold
 from mextalk.xtalk.waveform import Waveform, peak
 
 POINTS = Path("tests/cases/points/glitch.toml")
@@ -189,8 +189,8 @@ class Modelled:
     aggressor: Waveform
 
 
-def closed_form(parts: Parts, point: Point, switching: Switching, holder: Fitted, state: Holder) -> Modelled:
-    """The holding iteration for one point, with the aggressor's Ceff redone at each step.
+def closed_form(parts: Parts, point: Point, switching: Switching, holder: Fitted, state: Holder, chord: str = CHORD) -> Modelled:
+    """The holding iteration for one point by the given chord kind, with the aggressor's Ceff redone at each step.
 
     The victim's driver end follows the aggressor by its peak Vp1, so the aggressor's line
     loads it with c + cm (1 - |Vp1| / VDD) per um. Read at c + cm, the glitch beside a weak
@@ -203,7 +203,7 @@ def closed_form(parts: Parts, point: Point, switching: Switching, holder: Fitted
     quiet = Source.held(state.curve.rail)
     found = {}
 
-    def peaks(resistance: float, driver_end: float) -> tuple[float, float]:
+    def peaks(resistance: float, driver_end: float) -> tuple[float, float, Waveform]:
         share = min(abs(driver_end) / parts.vdd, 1.0)
         load = RCLoad.line(parts.wire.r, parts.wire.c + parts.wire.cm * (1.0 - share), point.length, CEFF_BLOCKS, parts.cl)
         effective = effective_capacitance(driver, point.slew, load, levels)
@@ -215,13 +215,13 @@ def closed_form(parts: Parts, point: Point, switching: Switching, holder: Fitted
             driver_end=pair.response("victim_driver", source, quiet),
             aggressor=pair.response("aggressor", source, quiet),
         )
-        return peak(found["driver_end"])[0], peak(found["receiver"])[0]
+        return peak(found["driver_end"])[0], peak(found["receiver"])[0], found["driver_end"]
 
-    held = hold(peaks, state.curve, state.rail_resistance)
+    held = hold(peaks, state.curve, state.rail_resistance, chord)
     return Modelled(held, found["effective"], found["receiver"], found["driver_end"], found["aggressor"])
 
 
-def resolve(parts: Parts, point: Point, every: bool = False) -> list[Case]:
+def resolve(parts: Parts, point: Point, every: bool = False, chord: str = CHORD) -> list[Case]:
     """The point's cases: the fastest arc against the weakest holding state, or every arc and state."""
     timed = parts.every_arc(point.aggressor, point.aggressor_edge, point.slew, point.length)
     arcs = [entry for _, entry in timed] if every else [fastest(timed)]
@@ -237,7 +237,7 @@ def resolve(parts: Parts, point: Point, every: bool = False) -> list[Case]:
         found = []
         for state in states:
             victim_state, _ = input_levels(parts, point.victim, logic.state_from_label(state.when), None, level)
-            modelled = closed_form(parts, point, switching, holder, state)
+            modelled = closed_form(parts, point, switching, holder, state, chord)
             height, when = peak(modelled.receiver)
             found.append(Case(point, switching, holder, state, modelled.held, modelled.effective, height, when, tuple(aggressor_inputs), tuple((pin, value * parts.vdd) for pin, value in victim_state.items())))
         # the weakest holding state is the one whose converged chord is the highest
@@ -245,11 +245,11 @@ def resolve(parts: Parts, point: Point, every: bool = False) -> list[Case]:
     return cases
 
 
-def plan(parts: Parts, settings: Settings, every: bool = False) -> tuple[list[Case], list[dict]]:
+def plan(parts: Parts, settings: Settings, every: bool = False, chord: str = CHORD) -> tuple[list[Case], list[dict]]:
     cases, rejected = [], []
     for point in settings.points:
         try:
-            cases += resolve(parts, point, every)
+            cases += resolve(parts, point, every, chord)
         except (DriverError, UnstableModel) as error:
             rejected.append({"point": point.label, "reason": str(error)})
     return cases, rejected
@@ -413,6 +413,7 @@ def row(case: Case, simulated: dict) -> dict:
         "victim_cs_from": case.holder.key,
         "rail_ohm": case.state.rail_resistance,
         "ceff_ff": 1e15 * case.effective.capacitance,
+        "chord": held.chord,
         "chord_ohm": held.resistance,
         "iterations": held.iterations,
         "model_peak_mv": 1e3 * case.peak,
@@ -537,7 +538,7 @@ def plot(parts: Parts, case: Case, simulated: dict[str, list[float]], folder: Pa
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
 
-    modelled = closed_form(parts, case.point, case.switching, case.holder, case.state)
+    modelled = closed_form(parts, case.point, case.switching, case.holder, case.state, case.held.chord)
     time = np.asarray(simulated["time"])
     shown = (time >= -1e-10) & (time <= max(4.0 * case.t_peak, 2e-10))
     figure, axes = pyplot.subplots(figsize=(6, 3.6), dpi=100)

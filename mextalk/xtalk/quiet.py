@@ -1,4 +1,4 @@
-"""The quiet victim's holding resistance: the chord of its holding I-V at the driver-end peak."""
+"""The quiet victim's holding resistance: a chord of its holding I-V, at the driver-end peak or matched by charge."""
 
 from __future__ import annotations
 
@@ -8,10 +8,18 @@ from typing import Callable
 import numpy as np
 
 from mextalk.xtalk import UnstableModel
+from mextalk.xtalk.waveform import Waveform, peak
 
 # The iteration stops once both peaks move less than this, and gives up after ITERATIONS solves.
 TOLERANCE = 1e-3
 ITERATIONS = 8
+
+# The chord kinds, and the one the benches take unless told
+CHORDS = ("peak", "charge")
+CHORD = "peak"
+
+# The charge chord reads the driver-end waveform at this many points up to its peak.
+SAMPLES = 2000
 
 
 class HoldingCurve:
@@ -41,6 +49,41 @@ class HoldingCurve:
             raise UnstableModel(f"the holding curve does not pull {level:.4g} V back towards its rail at {self.rail:g} V")
         return resistance
 
+    def charge_chord(self, time, voltage) -> float:
+        """The resistance matched by charge along a waveform: the push's integral over the returned current's.
+
+        `time` and `voltage` sample the driver-end node from the start of its response to its
+        peak. Both integrals are signed by the push at the peak, so that a victim held high and
+        pushed down gives a positive resistance as one held low and pushed up does.
+        """
+        time = np.asarray(time, dtype=float)
+        voltage = np.asarray(voltage, dtype=float)
+        if time.ndim != 1 or time.shape != voltage.shape or len(time) < 2 or not np.all(np.diff(time) > 0):
+            raise UnstableModel("the driver-end waveform has no samples up to its peak")
+        outside = ~((voltage >= self.voltage[0]) & (voltage <= self.voltage[-1]))
+        if np.any(outside):
+            level = voltage[outside][np.argmax(np.abs(voltage[outside] - self.rail))]
+            raise UnstableModel(f"the driver-end node reaches {level:.4g} V, outside the holding curve's {self.voltage[0]:.4g} V to {self.voltage[-1]:.4g} V")
+
+        push = voltage - self.rail
+        returned = np.interp(self.rail, self.voltage, self.current) - np.interp(voltage, self.voltage, self.current)
+        sense = np.sign(push[-1])
+        pushed = sense * float(np.trapezoid(push, time))
+        given = sense * float(np.trapezoid(returned, time))
+        if not (pushed > 0.0 and given > 0.0):
+            raise UnstableModel(f"the holding curve returns no charge towards its rail at {self.rail:g} V along the driver-end waveform (push {pushed:.4g} V s, charge {given:.4g} C)")
+        return pushed / given
+
+
+def up_to_peak(waveform: Waveform, samples: int = SAMPLES) -> tuple[np.ndarray, np.ndarray]:
+    """The waveform from its first change to its peak, at `samples` even steps."""
+    first, _ = waveform.span()
+    _, when = peak(waveform)
+    if not when > first:
+        raise UnstableModel(f"the driver-end waveform has no samples up to its peak at {when:.4g} s, which is not after its first change at {first:.4g} s")
+    times = np.linspace(first, when, samples)
+    return times, waveform.value(times)
+
 
 @dataclass(frozen=True)
 class Held:
@@ -51,26 +94,39 @@ class Held:
     receiver_peak: float
     iterations: int
     history: tuple[tuple[float, float, float], ...]
+    chord: str
 
 
-def hold(solve: Callable[[float, float], tuple[float, float]], curve: HoldingCurve, start: float, tolerance: float = TOLERANCE, iterations: int = ITERATIONS) -> Held:
-    """Iterate the victim's resistance to the chord at its driver-end peak Vp1.
+def hold(solve: Callable[[float, float], tuple], curve: HoldingCurve, start: float, chord: str = CHORD, tolerance: float = TOLERANCE, iterations: int = ITERATIONS) -> Held:
+    """Iterate the victim's resistance to a chord of its holding curve along the driver end Vp1.
 
     `solve(resistance, driver_end)` gives the signed peak excursions of the victim's driver end
-    and of its receiver, given the driver-end peak of the solve before (0 at the first). We start
-    from the rail slope `start`, move to the chord at rail + Vp1 peak, and stop when both peaks
-    move less than `tolerance`. A Vp1 outside the curve is a rejected case.
+    and of its receiver, given the driver-end peak of the solve before (0 at the first), and
+    for the charge chord the driver end's Waveform as a third item. We start from the rail
+    slope `start`, move to the chord at rail + Vp1 peak (`peak`) or to the one matched by
+    charge along Vp1 up to its peak (`charge`), and stop when both peaks move less than
+    `tolerance`. A Vp1 outside the curve is a rejected case.
     """
+    if chord not in CHORDS:
+        raise ValueError(f"no chord kind {chord!r}; the kinds are {', '.join(CHORDS)}")
     resistance = start
     history = []
     for count in range(1, iterations + 1):
-        driver_end, receiver = solve(resistance, history[-1][1] if history else 0.0)
+        found = solve(resistance, history[-1][1] if history else 0.0)
+        driver_end, receiver = found[0], found[1]
         history.append((resistance, driver_end, receiver))
+
         # a Vp1 past the sweep is rejected even where the peaks have settled
-        chord = curve.chord(curve.rail + driver_end)
+        if chord == "peak":
+            next_resistance = curve.chord(curve.rail + driver_end)
+        elif len(found) < 3:
+            raise ValueError("the charge chord needs the driver-end waveform from the solve")
+        else:
+            next_resistance = curve.charge_chord(*up_to_peak(found[2]))
+
         if count > 1:
             _, before_driver_end, before_receiver = history[-2]
             if abs(driver_end - before_driver_end) < tolerance and abs(receiver - before_receiver) < tolerance:
-                return Held(resistance, driver_end, receiver, count, tuple(history))
-        resistance = chord
+                return Held(resistance, driver_end, receiver, count, tuple(history), chord)
+        resistance = next_resistance
     raise UnstableModel(f"the holding chord did not settle within {iterations} solves (last peaks {history[-1][1]:.4g} V and {history[-1][2]:.4g} V)")
