@@ -1,4 +1,4 @@
-"""The cache key covers the deck, its alters, the simulator and every file it includes."""
+"""The cache key covers the deck, its alters, the simulator, every file it includes and what the board measures."""
 
 import os
 
@@ -6,6 +6,7 @@ import pytest
 
 from mextalk.spice import cache
 from mextalk.spice.deck import DeckError, expand, included_files
+from mextalk.spice.pool import Point, point_key
 
 
 def write_deck(folder):
@@ -39,6 +40,19 @@ def test_key_changes_with_the_alters_and_the_deck(tmp_path):
     assert base != cache.key(deck, ["alterparam load=2e-15", "run"], "v", includes)
     assert base != cache.key(deck + "* one more line\n", ["alterparam load=1e-15", "run"], "v", includes)
     assert base == cache.key(deck, ["alterparam load=1e-15", "run"], "v", includes)
+
+
+def test_key_changes_with_the_boards_measurement_label():
+    class Plain:
+        text = "* deck\n.end\n"
+
+    class Relabelled(Plain):
+        measures = "19 shape crossings"
+
+    point = Point(analysis="tran 1p 1n")
+    assert point_key(Plain(), point, "v", []) != point_key(Relabelled(), point, "v", [])
+    # a board with no label keeps the key it had before labels
+    assert point_key(Plain(), point, "v", []) == cache.key(Plain.text, point.commands(), "v", [])
 
 
 def test_includes_are_followed_through_library_sections(tmp_path):

@@ -103,6 +103,7 @@ class HolderFixture:
 
 class _Board:
     base = Path(".")
+    measures = ""
 
     @staticmethod
     def _common(kit: Kit, corner: Corner, cells: list[str]) -> dict:

@@ -24,9 +24,15 @@ def include_hashes(text: str, base: Path) -> list[str]:
     return [f"{path}:{file_hash(path)}" for path in included_files(text, base)]
 
 
-def key(deck_text: str, alters: list[str], version: str, includes: list[str]) -> str:
+def key(deck_text: str, alters: list[str], version: str, includes: list[str], measures: str = "") -> str:
+    """The hash of a run and of the label of what its board measures.
+
+    An empty label adds nothing, so a board that declares none keeps the keys it had before
+    the label was introduced, and its cached results with them.
+    """
     digest = hashlib.sha256()
-    for part in (deck_text, "\n".join(alters), version, "\n".join(includes)):
+    parts = [deck_text, "\n".join(alters), version, "\n".join(includes)] + ([measures] if measures else [])
+    for part in parts:
         digest.update(part.encode())
         digest.update(b"\0")
     return digest.hexdigest()

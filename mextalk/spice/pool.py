@@ -42,6 +42,15 @@ class Point:
         return listed + [self.analysis or "run"]
 
 
+def point_key(board, point: Point, version: str, includes: list[str]) -> str:
+    """A point's cache key on a board.
+
+    The key carries the board's `measures` label, since the deck and the commands don't say
+    what the board reads off a run: a board changes its label whenever its measure changes.
+    """
+    return cache_module.key(board.text, point.commands(), version, includes, getattr(board, "measures", ""))
+
+
 def jobs() -> int:
     text = os.environ.get("MEXTALK_JOBS")
     if text is None:
@@ -132,7 +141,7 @@ class Workers:
 
     def run(self, points: list[Point]) -> list:
         """Results at each point, in order; a failed point holds its SimulationError."""
-        keys = [cache_module.key(self.board.text, point.commands(), self.version, self.includes) for point in points]
+        keys = [point_key(self.board, point, self.version, self.includes) for point in points]
         results = [self.cache.get(digest) for digest in keys]
         missing = [index for index, result in enumerate(results) if result is None]
         if not missing:
@@ -177,7 +186,7 @@ class Serial:
         """Results at each point, in order; a failed point holds its SimulationError."""
         results = []
         for point in points:
-            digest = cache_module.key(self.board.text, point.commands(), self.version, self.includes)
+            digest = point_key(self.board, point, self.version, self.includes)
             result = self.cache.get(digest)
             if result is None:
                 if self.session is None and self.failure is None:
