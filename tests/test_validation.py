@@ -159,7 +159,7 @@ def test_an_unseen_point_that_failed_keeps_its_reason_for_each_side_state():
     from mextalk.cells.stage import unseen_entry
     from mextalk.spice.session import SimulationError
 
-    tables = {"cell_rise": 0.1, "cell_fall": 0.2, "rise_transition": 0.3, "fall_transition": 0.4}
+    tables = {"cell_rise": 0.1, "cell_fall": 0.2, "rise_transition": 0.3, "fall_transition": 0.4, "shape_rise": [0.05] * 19, "shape_fall": [0.03] * 19}
     result = [tables | {"slew": 0.04, "load": 0.01}, {"error": "no falling crossing"}]
     assert unseen_entry(0.04, 0.01, result, 0) == {"slew": 0.04, "load": 0.01} | tables
     assert unseen_entry(0.04, 0.01, result, 1) == {"slew": 0.04, "load": 0.01, "error": "no falling crossing"}

@@ -120,6 +120,9 @@ class _Board:
 class TimingBoard(_Board):
     """Every sensitised arc, each with its own ramp source and lumped load."""
 
+    # The cache key carries this label, so it changes with every change to what measure() reads.
+    measures = "delay, slew, input charge, 19 shape crossings"
+
     def __init__(self, kit: Kit, corner: Corner, header: Header, arcs: list[ArcFixture]):
         self.corner = corner
         self.header = header
@@ -192,6 +195,8 @@ class TimingBoard(_Board):
             delay, slew = measure.edge(time, vin, vout, start, stop, vdd, input_rises, output_rises, self.header)
             result[f"cell_{out_edge}"] = delay / self.header.time_scale
             result[f"{out_edge}_transition"] = slew / self.header.time_scale
+            crossings = measure.shape(time, vin, vout, start, stop, vdd, input_rises, output_rises, self.header)
+            result[f"shape_{out_edge}"] = [t / self.header.time_scale for t in crossings]
             # The source's current flows out of its positive node while it charges the pin.
             drawn = -measure.charge(time, current, start, stop)
             if (drawn <= 0) == input_rises:

@@ -1,10 +1,13 @@
-"""Delay, slew, charge and settling measured on ngspice vectors."""
+"""Delay, slew, shape, charge and settling measured on ngspice vectors."""
 
 from __future__ import annotations
 
 import numpy as np
 
 from mextalk.spice.session import SimulationError
+
+# 5 % to 95 % of the output's change, in steps of 5 %
+SHAPE_LEVELS = tuple(k / 20 for k in range(1, 20))
 
 
 def crossing(time: np.ndarray, wave: np.ndarray, level: float, start: float, stop: float, rising: bool) -> float:
@@ -78,3 +81,11 @@ def edge(time, vin, vout, start, stop, vdd, input_rises: bool, output_rises: boo
     if measured <= 0:
         raise SimulationError(f"the output {out_edge} crosses its slew thresholds out of order")
     return t_out - t_in, measured / header.slew_derate
+
+
+def shape(time, vin, vout, start, stop, vdd, input_rises: bool, output_rises: bool, header) -> list[float]:
+    """The times at which the output has made each share of SHAPE_LEVELS of its change, from the input's threshold crossing."""
+    in_edge = "rise" if input_rises else "fall"
+    t_in = crossing(time, vin, header.threshold("input", in_edge) * vdd, start, stop, input_rises)
+    volts = [(share if output_rises else 1.0 - share) * vdd for share in SHAPE_LEVELS]
+    return [crossing(time, vout, level, start, stop, output_rises) - t_in for level in volts]

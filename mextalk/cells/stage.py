@@ -33,6 +33,9 @@ MOST_INDEX_POINTS = 20
 CURRENT_TABLE_STRIDE = 10
 CURRENT_TABLE_MARGIN = 0.3
 
+# The output's shape crossings, which the record keeps at unseen points only
+SHAPES = ("shape_rise", "shape_fall")
+
 
 @dataclass
 class ArcPlan:
@@ -311,9 +314,9 @@ def _record(name, corner, header, facts, plans: list[ArcPlan], held: tuple[dict,
 
 
 def unseen_entry(slew: float, load: float, result, state: int) -> dict:
-    """One unseen point of one side state, in library units, or the reason it has no result."""
+    """One unseen point of one side state, with its tables and shape crossings in library units, or the reason it has no result."""
     if isinstance(result, SimulationError):
         return {"slew": slew, "load": load, "error": str(result)}
     if "error" in result[state]:
         return {"slew": slew, "load": load, "error": result[state]["error"]}
-    return {"slew": slew, "load": load} | {kind: result[state][kind] for kind in grid.TABLES}
+    return {"slew": slew, "load": load} | {kind: result[state][kind] for kind in grid.TABLES + SHAPES}
