@@ -64,6 +64,8 @@ def _drivers(arguments) -> int:
             figures = f"Rs {entry['rs']:8.1f} ohm  Cs {entry['cs'] * 1e15:6.2f} fF"
             if entry["kit_median_err_pct"] is not None and entry["unseen_err_over_bound"] is not None:
                 figures += f"  kit median {entry['kit_median_err_pct']:5.1f} %  unseen {entry['unseen_err_over_bound']:4.2f} of the bound"
+            if entry["shape_err_pct"] is not None:
+                figures += f"  shape {entry['shape_err_pct']:4.1f} %"
         else:
             figures = "no fit"
         print(f"{entry['key']:<48} {figures}  {'admitted' if entry['admitted'] else 'left out: ' + entry['reason']}")

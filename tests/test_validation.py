@@ -1,8 +1,9 @@
-"""Unseen points: the list, its refusal on the fit grid, the bound, and the grid refinement."""
+"""Unseen points: the list, its refusal on the fit grid, the bound, the edge shape, and the grid refinement."""
 
 import pytest
 
 from mextalk.cells import grid
+from mextalk.cells.measure import SHAPE_LEVELS
 from mextalk.cells.stage import ArcPlan
 from mextalk.drivers import refine, validation
 from mextalk.drivers.model import Driver, DriverError, Levels
@@ -74,6 +75,48 @@ def test_compare_counts_a_failed_run_and_a_point_off_the_grid_as_rejected():
     worst, rejected = validation.compare(driver(), points, STANDARD)
     assert worst == pytest.approx(0.0, abs=1e-9)
     assert len(rejected) == 2 and "no convergence" in rejected[0] and "outside the fit grid" in rejected[1]
+
+
+def crossings_of(shares, slew, load):
+    """The times at which the test driver's output makes each share of its change."""
+    from scipy.optimize import brentq
+
+    return [brentq(lambda t: float(driver().share(t, slew, load)) - share, -1e-9, 1e-8, xtol=1e-18) for share in shares]
+
+
+def shape_point(load, level, off):
+    """An unseen point whose ngspice crossing of one shape level comes where the model is `off` past it."""
+    shares = [share + off if k == level else share for k, share in enumerate(SHAPE_LEVELS)]
+    return {"slew": 1e-10, "load": load, "shape": crossings_of(shares, 1e-10, load)}
+
+
+def test_an_edge_six_percent_off_at_one_crossing_reads_six():
+    assert validation.point_shape_err_pct(driver(), shape_point(1e-14, 9, 0.06)) == pytest.approx(6.0, abs=1e-6)
+    assert validation.point_shape_err_pct(driver(), shape_point(1e-14, 2, -0.04)) == pytest.approx(4.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_shape_figure_takes_the_worst_point_in_either_order(order):
+    points = [shape_point(1e-14, 9, 0.06), shape_point(3e-14, 15, -0.02)][::order]
+    assert validation.shape_err_pct(driver(), points) == pytest.approx(6.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("edit, message", [
+    ({"shape": None}, "no shape crossings"),
+    ({"shape": None, "error": "no convergence"}, "no shape crossings: no convergence"),
+    ({"shape": [1e-11] * 18}, "18 shape crossings, not 19"),
+    ({"shape": "garbled"}, "can't be read"),
+    ({"shape": [1e-11] * 18 + [float("nan")]}, "not finite"),
+])
+def test_a_missing_or_garbled_ngspice_edge_fails(edit, message):
+    point = {key: value for key, value in (shape_point(1e-14, 9, 0.06) | edit).items() if value is not None}
+    with pytest.raises(DriverError, match=message):
+        validation.shape_err_pct(driver(), [shape_point(3e-14, 15, -0.02), point])
+
+
+def test_a_driver_with_no_unseen_point_has_no_shape_figure():
+    with pytest.raises(DriverError, match="no unseen point"):
+        validation.shape_err_pct(driver(), [])
 
 
 def measured_plan():

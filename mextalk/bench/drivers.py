@@ -23,6 +23,7 @@ def run(corner_name: str, folder: Path) -> list[tuple[str, float]]:
 
     errors: list[float] = []
     unseen: list[float] = []
+    shapes: list[float] = []
     rejected: list[str] = []
     lines = []
     for entry in fitted["drivers"]:
@@ -41,25 +42,35 @@ def run(corner_name: str, folder: Path) -> list[tuple[str, float]]:
 
         found = against_kit(driver, kit_arc, header)
         worst, missed = validation.compare(driver, points, Levels.from_header(header, driver.edge))
+        try:
+            shape = validation.shape_err_pct(driver, points)
+            compared = f"shape worst {shape:.2f} % of VDD"
+        except DriverError as error:
+            if entry["admitted"]:
+                raise BenchError(f"{entry['key']}: {error}") from error
+            shape, compared = None, f"shape not compared: {error}"
         median = statistics.median(found.errors_pct) if found.errors_pct else float("nan")
         status = "admitted" if entry["admitted"] else f"left out ({entry['reason']})"
         lines.append(
             f"{entry['key']}: Rs {driver.rs:.0f} ohm, Cs {driver.cs * 1e15:.2f} fF; kit median {median:.2f} % over {len(found.errors_pct)} points; "
-            f"unseen worst {worst if worst is not None else float('nan'):.3f} of the bound over {len(points)} points; {len(found.rejected) + len(missed)} rejected; {status}"
+            f"unseen worst {worst if worst is not None else float('nan'):.3f} of the bound over {len(points)} points; {compared}; "
+            f"{len(found.rejected) + len(missed)} rejected; {status}"
         )
         # left-out drivers still run, but only admitted ones count in the gate
         if entry["admitted"]:
             errors += found.errors_pct
             unseen += [] if worst is None else [worst]
+            shapes.append(shape)
             rejected += found.rejected + missed
 
     (folder / "drivers.txt").write_text("\n".join(lines + rejected) + "\n")
     for line in lines:
         print(f"# {line}")
-    if not errors or not unseen:
+    if not errors or not unseen or not shapes:
         raise BenchError("no admitted driver gave a delay to compare with the kit and at unseen points")
     return [
         ("kit_median_err_pct", statistics.median(errors)),
         ("unseen_err_over_bound", max(unseen)),
+        ("shape_err_pct", max(shapes)),
         ("rejected_cases", float(len(rejected))),
     ]

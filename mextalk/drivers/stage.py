@@ -82,6 +82,8 @@ def unseen_points(plan: ArcPlan, state: int, edge: str, seconds: float, farads: 
         else:
             point["delay"] = result[f"cell_{edge}"] * seconds
             point["transition"] = result[f"{edge}_transition"] * seconds
+            if f"shape_{edge}" in result:
+                point["shape"] = [value * seconds for value in result[f"shape_{edge}"]]
         points.append(point)
     return points
 
@@ -117,6 +119,13 @@ def describe(plan: ArcPlan, drivers: dict, kit_liberty: KitLiberty, header, corn
 
             entry["unseen"] = unseen_points(plan, k, edge, seconds, farads)
             entry["unseen_err_over_bound"], entry["unseen_rejected"] = validation.compare(driver, entry["unseen"], Levels.from_header(header, edge))
+
+            # the shape takes no part in admission; a driver without it keeps the reason
+            try:
+                entry["shape_err_pct"] = validation.shape_err_pct(driver, entry["unseen"])
+            except DriverError as error:
+                entry["shape_err_pct"] = None
+                entry["shape_failure"] = str(error)
             entries.append(entry)
     return entries
 

@@ -5,6 +5,9 @@ from __future__ import annotations
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
+from mextalk.cells.measure import SHAPE_LEVELS
 from mextalk.drivers.model import Driver, DriverError, Levels
 
 POINTS = Path("tests/cases/points/drivers.toml")
@@ -66,3 +69,34 @@ def compare(driver: Driver, points: list[dict], levels: Levels) -> tuple[float |
         figure = max(over_bound(delay, point["delay"]), over_bound(slew, point["transition"]))
         worst = figure if worst is None else max(worst, figure)
     return worst, rejected
+
+
+def point_shape_err_pct(driver: Driver, point: dict) -> float:
+    """The largest gap between the driver's edge and ngspice's at one unseen point (SI units), in % of VDD.
+
+    At each time ngspice's output crosses a share of its change, the gap is the model's
+    share then less that share.
+    """
+    where = f"{driver.name} at slew {point['slew']:.4g} s, load {point['load']:.4g} F"
+    if "shape" not in point:
+        reason = f": {point['error']}" if "error" in point else ""
+        raise DriverError(f"{where}: ngspice gave no shape crossings{reason}")
+    try:
+        times = np.array(point["shape"], dtype=float)
+    except (TypeError, ValueError) as error:
+        raise DriverError(f"{where}: shape crossings that can't be read: {error!r}") from error
+    if times.shape != (len(SHAPE_LEVELS),):
+        raise DriverError(f"{where}: {times.size} shape crossings, not {len(SHAPE_LEVELS)}")
+    if not np.all(np.isfinite(times)):
+        raise DriverError(f"{where}: shape crossings that are not finite")
+    gap = np.abs(driver.share(times, point["slew"], point["load"]) - np.array(SHAPE_LEVELS))
+    if not np.all(np.isfinite(gap)):
+        raise DriverError(f"{where}: the model's share is not finite at ngspice's crossings")
+    return 100.0 * float(np.max(gap))
+
+
+def shape_err_pct(driver: Driver, points: list[dict]) -> float:
+    """The driver's shape figure: the worst of its unseen points, in % of VDD."""
+    if not points:
+        raise DriverError(f"{driver.name}: no unseen point to compare the shape at")
+    return max(point_shape_err_pct(driver, point) for point in points)
