@@ -106,13 +106,26 @@ def _glitch(arguments) -> int:
 
 
 def _report(arguments) -> int:
-    from mextalk.report import write_coverage, write_drivers, write_glitch, write_ladder, write_paths
+    from mextalk.report import write_coverage, write_drivers, write_glitch, write_ladder, write_paths, write_study
+
+    if arguments.study:
+        print(f"wrote {write_study(arguments.corner, run=arguments.run)}")
+        return 0
 
     print(f"wrote {write_coverage(arguments.corner, run=arguments.run)}")
     print(f"wrote {write_drivers(arguments.corner, run=arguments.run)}")
     print(f"wrote {write_ladder(arguments.corner, run=arguments.run)}")
     print(f"wrote {write_glitch(arguments.corner, run=arguments.run)}")
     print(f"wrote {write_paths(arguments.corner, run=arguments.run)}")
+    return 0
+
+
+def _study(arguments) -> int:
+    from mextalk.study import run
+
+    started = time.monotonic()
+    record = run(arguments.corner)
+    print(f"chosen: the {record['chosen']['shape']} source and the {record['chosen']['chord']} chord; wrote build/study/{arguments.corner}/study.json, {time.monotonic() - started:.0f} s")
     return 0
 
 
@@ -183,7 +196,11 @@ def main(argv: list[str] | None = None) -> int:
     report = commands.add_parser("report", help="write the reports under reports/ from the last sign-off run")
     report.add_argument("--corner", required=True)
     report.add_argument("--run", default="a local `make check`", help="the run that made the sign-off report, as the reports should name it")
+    report.add_argument("--study", action="store_true", help="write reports/glitch_study.md from the last study run instead")
     report.set_defaults(handler=_report)
+    study = commands.add_parser("study", help="each source shape by each holding chord on the drivers' figures, the holder ladder and the glitch list")
+    study.add_argument("--corner", default="tt")
+    study.set_defaults(handler=_study)
     speed = commands.add_parser("bench-speed", help="time the closed form and ngspice on the ladder bench's 20-block cases")
     speed.add_argument("--corner", default="tt")
     speed.add_argument("--repeats", type=int, default=5, help="runs per case, of which the median is taken")

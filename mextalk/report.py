@@ -17,7 +17,7 @@ class ReportError(RuntimeError):
     pass
 
 
-def _commit(root: Path) -> str:
+def commit_name(root: Path) -> str:
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True, check=True).stdout.strip()
         # the reports this command rewrites are no input of the run
@@ -69,7 +69,7 @@ def _write(root: Path, name: str, lines: list[str]) -> Path:
 def _made_by(command: str, report: dict, root: Path, run: str) -> str:
     return (
         f"Written by `{command}` from `signoff run signoff/mextalk.toml` (signoff {report.get('version', '?')}, "
-        f"verdict {report.get('verdict', '?')}) of commit {_commit(root)}, made by {run}; regenerate it after a sign-off run, never edit it."
+        f"verdict {report.get('verdict', '?')}) of commit {commit_name(root)}, made by {run}; regenerate it after a sign-off run, never edit it."
     )
 
 
@@ -525,3 +525,89 @@ def write_paths(corner_name: str, root: Path = Path("."), run: str = "a local `m
         "",
     ]
     return _write(root, "paths.md", lines)
+
+
+def _study_figure(value, digits: int = 2) -> str:
+    return "" if value is None else f"{value:.{digits}f}"
+
+
+def write_study(corner_name: str, root: Path = Path("."), run: str = "a local `mextalk study`") -> Path:
+    """reports/glitch_study.md from the study's record: every source shape by every holding chord."""
+    record = _read_built(root / "build/study" / corner_name / "study.json", f"mextalk study --corner {corner_name}")
+    try:
+        drivers, holders, combinations = record["drivers"], record["holder_ladder"], record["combinations"]
+        chosen, limits = record["chosen"], record["limits"]
+    except KeyError as error:
+        raise ReportError(f"the study record has no {error}") from error
+    lines = [
+        "# Glitch study: source shape and holding chord",
+        "",
+        f"Written by `mextalk report --corner {corner_name} --study` from the record of `{record['generator']}` at commit {record.get('commit', '?')}, "
+        f"made by {run}; regenerate it after a study run, never edit it.",
+        "",
+        "## How the choice is made",
+        "",
+        "We fit the drivers once for each source shape on the same cells stage records, and hold the quiet victim by each chord. "
+        "The shape is the one with the smallest shape figure among those that hold the drivers' kit median and unseen limits; "
+        "the chord is the one whose receiver peak lies closer to ngspice on the holder ladder. "
+        "Neither choice reads a glitch point, so the glitch list below stays a list of points the model was not chosen on.",
+        "",
+        f"Chosen: the **{chosen['shape'].replace('_', ' ')}** source and the **{chosen['chord']}** chord. "
+        f"The code in use at the run had the {record['in_use']['shape'].replace('_', ' ')} source and the {record['in_use']['chord']} chord.",
+        "",
+        "## Drivers by source shape",
+        "",
+        f"The kit median is the median error of the driver's delay against the kit's tables (limit {limits['drivers_kit_median_pct']:g} %), "
+        f"unseen is the worst error at the unseen points over max(5 %, 2 ps) (limit {limits['drivers_unseen_over_bound']:g}), "
+        "and shape is the worst gap of the driver's output from ngspice's over 5 % to 95 % of the edge, in % of VDD (no limit).",
+        "",
+        "| shape | kit median (%) | unseen (of the bound) | shape (% of VDD) | rejected | drivers left out |",
+        "| --- | --- | --- | --- | --- | --- |",
+    ]
+    for name, found in drivers.items():
+        lines.append(f"| {name.replace('_', ' ')} | {found['kit_median_err_pct']:.2f} | {found['unseen_err_over_bound']:.3f} | {found['shape_err_pct']:.2f} | {found['rejected_cases']:.0f} | {len(found['left_out'])} |")
+    lines += [
+        "",
+        "## Holder ladder by chord",
+        "",
+        f"A linear aggressor beside a victim held by a tabulated, saturating holding curve on 1500 um, in ngspice with 200 blocks: "
+        f"{holders['ngspice']['receiver_mv']:.1f} mV at the receiver and {holders['ngspice']['driver_end_mv']:.1f} mV at the driver end. "
+        "Errors are the closed form's peak less ngspice's.",
+        "",
+        "| chord | receiver error (mV) | driver-end error (mV) |",
+        "| --- | --- | --- |",
+    ]
+    lines += [f"| {chord} | {found['receiver_mv']:+.1f} | {found['driver_end_mv']:+.1f} |" for chord, found in holders.items() if chord != "ngspice"]
+    lines += [
+        "",
+        f"## Glitch list by combination",
+        "",
+        f"Over the glitch bench's {record['points']} points, in mV against ngspice runs of the kit's cells. The bench's figure counts only the points "
+        f"whose parts all hold {limits['glitch_mv']:g} mV and whose drivers the drivers stage admits.",
+        "",
+        "| shape | chord | worst (mV) | median (mV) | parts past the limit | bench figure (mV) | rejected |",
+        "| --- | --- | --- | --- | --- | --- | --- |",
+    ]
+    for found in combinations:
+        lines.append(
+            f"| {found['shape'].replace('_', ' ')} | {found['chord']} | {_study_figure(found['worst_mv'])} | {_study_figure(found['median_mv'])} | "
+            f"{len(found['left_out'])} | {_study_figure(found['peak_err_mv'])} | {found['rejected']} |"
+        )
+    keys = sorted({key for found in combinations for key in found["parts"]})
+    heads = [f"{found['shape'].replace('_', ' ')}, {found['chord']}" for found in combinations]
+    lines += [
+        "",
+        "## Each part by combination",
+        "",
+        "The worst and, after the slash, the median error of each aggressor arc and victim holding state over the points it takes part in, in mV.",
+        "",
+        "| part | " + " | ".join(heads) + " |",
+        "| --- | " + " | ".join("---" for _ in heads) + " |",
+    ]
+    for key in keys:
+        cells = []
+        for found in combinations:
+            entry = found["parts"].get(key)
+            cells.append(f"{entry['worst_mv']:.1f} / {entry['median_mv']:.1f}" if entry else "")
+        lines.append(f"| {key} | " + " | ".join(cells) + " |")
+    return _write(root, "glitch_study.md", lines + [""])

@@ -79,7 +79,7 @@ def ladder_record(root):
 
 
 def test_ladder_report_gives_each_run_in_millivolts_and_the_speed(tmp_path, monkeypatch):
-    monkeypatch.setattr("mextalk.report._commit", lambda root: "0000000")
+    monkeypatch.setattr("mextalk.report.commit_name", lambda root: "0000000")
     root = project_copy(tmp_path, LADDER_REPORT)
     ladder_record(root)
     speed = {"repeats": 5, "blocks": 20, "median_ratio": 34.0, "runs": [{"case": "inv_2 rise / buf_8 held low / 1500 um", "kind": "glitch", "closed_form_s": 0.002, "ngspice_s": 0.068, "ratio": 34.0}]}
@@ -134,7 +134,7 @@ def glitch_record(root, drop=None):
 
 
 def test_glitch_report_gives_the_parts_the_groups_the_worst_points_and_histograms(tmp_path, monkeypatch):
-    monkeypatch.setattr("mextalk.report._commit", lambda root: "0000000")
+    monkeypatch.setattr("mextalk.report.commit_name", lambda root: "0000000")
     root = project_copy(tmp_path, GLITCH_REPORT)
     glitch_record(root)
     text = write_glitch("tt", root).read_text()
@@ -199,7 +199,7 @@ def paths_record(root, drop=None):
 
 
 def test_paths_report_gives_each_case_its_rejections_and_the_kinds_it_misses(tmp_path, monkeypatch):
-    monkeypatch.setattr("mextalk.report._commit", lambda root: "0000000")
+    monkeypatch.setattr("mextalk.report.commit_name", lambda root: "0000000")
     root = project_copy(tmp_path, PATHS_REPORT)
     paths_record(root)
     text = write_paths("tt", root).read_text()
@@ -212,7 +212,7 @@ def test_paths_report_gives_each_case_its_rejections_and_the_kinds_it_misses(tmp
 
 
 def test_paths_report_without_its_record_or_with_a_garbled_case_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr("mextalk.report._commit", lambda root: "0000000")
+    monkeypatch.setattr("mextalk.report.commit_name", lambda root: "0000000")
     root = project_copy(tmp_path, PATHS_REPORT)
     with pytest.raises(ReportError, match="paths.json is missing"):
         write_paths("tt", root)
@@ -222,7 +222,7 @@ def test_paths_report_without_its_record_or_with_a_garbled_case_fails(tmp_path, 
 
 
 def test_coverage_tells_the_two_halves_of_a_non_unate_pin_apart(tmp_path, monkeypatch):
-    monkeypatch.setattr("mextalk.report._commit", lambda root: "0000000")
+    monkeypatch.setattr("mextalk.report.commit_name", lambda root: "0000000")
     copy_signoff(tmp_path, ["sky130_fd_sc_hd__xor2_1"])
     report = {"version": "x", "verdict": "SIGNOFF PASS", "figures": {"kit_median_error_tt_plain_pct": 9.6},
               "checks": {"arcs": {"items": []}, "reference": {"items": []}, "liberty": {"items": []}}}

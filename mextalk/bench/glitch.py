@@ -441,6 +441,24 @@ def verdicts(rows: list[dict], every_key: list[str], limit: float) -> dict[str, 
     return found
 
 
+def evaluate(parts: Parts, settings: Settings, folder: Path, chord: str = CHORD, every: bool = False) -> tuple[list[dict], list[dict]]:
+    """The closed form at every point of the list beside ngspice's runs of the kit's cells, and the rejected points."""
+    cases, rejected = plan(parts, settings, every, chord)
+    board = GlitchBoard(parts, [(point.aggressor, point.victim) for point in settings.points])
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "glitch.sp").write_text(board.text)
+    runs = slots(cases, board)
+    with Workers(board, jobs(), folder / "run") as workers:
+        measured = workers.run([board.run(batch) for batch in runs])
+    rows = []
+    for batch, result in zip(runs, measured):
+        if isinstance(result, SimulationError):
+            raise BenchError(f"ngspice failed on {batch[0].point.label}: {result}")
+        for case in batch:
+            rows.append(row(case, result[board.tags[(case.point.aggressor, case.point.victim)]]))
+    return rows, rejected
+
+
 def run(corner_name: str, folder: Path, full: bool = False) -> list[tuple[str, float]]:
     settings = read_points(POINTS)
     parts = Parts(corner_name, settings.receiver)
@@ -454,19 +472,7 @@ def run(corner_name: str, folder: Path, full: bool = False) -> list[tuple[str, f
         raise BenchError(f"{POINTS} names cells that are not configured: {', '.join(sorted(unknown))}")
     refuse_grid_points(settings, parts)
     limit = admission.spec_limit(FIGURE)
-
-    cases, rejected = plan(parts, settings, every=full)
-    board = GlitchBoard(parts, [(point.aggressor, point.victim) for point in settings.points])
-    (folder / "glitch.sp").write_text(board.text)
-    runs = slots(cases, board)
-    with Workers(board, jobs(), folder / "run") as workers:
-        measured = workers.run([board.run(batch) for batch in runs])
-    rows = []
-    for batch, result in zip(runs, measured):
-        if isinstance(result, SimulationError):
-            raise BenchError(f"ngspice failed on {batch[0].point.label}: {result}")
-        for case in batch:
-            rows.append(row(case, result[board.tags[(case.point.aggressor, case.point.victim)]]))
+    rows, rejected = evaluate(parts, settings, folder, every=full)
 
     found = verdicts(rows, [entry["key"] for entry in drivers_stage.parts(parts.fitted_record)], limit)
     # the drivers record takes its verdicts from the fixed list alone

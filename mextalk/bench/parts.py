@@ -49,7 +49,7 @@ def weakest(entries: list[Fitted]) -> Fitted:
 class Parts:
     """The wire, the drivers and their admission, the cells records, the receiver and the levels."""
 
-    def __init__(self, corner_name: str, receiver: str, root: Path = Path(".")):
+    def __init__(self, corner_name: str, receiver: str, root: Path = Path("."), fitted_record: dict | None = None):
         corner = kit_module.corner(corner_name, root)
         self.root = root
         self.corner = corner
@@ -62,7 +62,8 @@ class Parts:
             raise BenchError(f"the met2 pair is left out ({pair.get('reason')}), so no line can be built from it")
         self.wire = Wire(pair["r_per_um"], pair["c_per_um"], pair["cm_per_um"])
 
-        self.fitted_record = drivers_stage.read(corner.name, root)
+        # a study hands in each shape's record in place of the stage's own
+        self.fitted_record = fitted_record or drivers_stage.read(corner.name, root)
         if self.fitted_record.get("corner", {}).get("name") != corner.name:
             raise BenchError(f"build/drivers/{corner.name}.json is for corner {self.fitted_record.get('corner')}")
         self.drivers = [Fitted(Driver.from_record(entry), bool(entry["admitted"]), entry["key"]) for entry in self.fitted_record["drivers"]]

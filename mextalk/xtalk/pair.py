@@ -32,13 +32,16 @@ class End:
 
 @dataclass(frozen=True)
 class Source:
-    """A driver's source: `before` until td, then a move to `after` of its shape and duration tc."""
+    """A driver's source: `before` until td, then a move to `after` of its shape and duration tc.
+
+    Unless told, it is the thesis's exponential; a fitted driver's source takes the driver's shape.
+    """
 
     before: float
     after: float
     td: float = 0.0
     tc: float = 0.0
-    shape: str = shapes.DEFAULT
+    shape: str = "exponential"
 
     def __post_init__(self):
         if not self.tc >= 0:
