@@ -122,7 +122,7 @@ TC = ((2e-12, 3e-12, 13e-12), (5e-12, 8e-12, 17e-12), (6e-12, 12e-12, 30e-12))
 
 
 def grid_driver():
-    return Driver("sky130_fd_sc_hd__absent_1", "A", "Y", "", "fall", 1000.0, 1e-15, SLEWS, LOADS, TD, TC)
+    return Driver("sky130_fd_sc_hd__absent_1", "A", "Y", "", "fall", 1000.0, 1e-15, SLEWS, LOADS, TD, TC, "exponential")
 
 
 def by_hand(table, slew, load):
@@ -166,7 +166,7 @@ def test_record_round_trip_and_a_garbled_record():
 
 def constant_driver(rs, cs, td, tc_small_load, tc_large_load):
     """A driver whose source does not depend on slew, over loads of 10 and 110 fF."""
-    return Driver("sky130_fd_sc_hd__absent_1", "A", "Y", "", "rise", rs, cs, (1e-11, 1e-9), (10e-15, 110e-15), ((td, td), (td, td)), ((tc_small_load, tc_large_load),) * 2)
+    return Driver("sky130_fd_sc_hd__absent_1", "A", "Y", "", "rise", rs, cs, (1e-11, 1e-9), (10e-15, 110e-15), ((td, td), (td, td)), ((tc_small_load, tc_large_load),) * 2, "exponential")
 
 
 def test_ceff_of_a_pi_load_against_the_hand_solution():

@@ -27,7 +27,7 @@ def scripted(listed):
 
 def test_the_chord_is_taken_at_the_driver_end_peak():
     curve = holding_curve()
-    held = hold(peaks, curve, R0)
+    held = hold(peaks, curve, R0, "peak")
 
     at_driver_end = curve.chord(held.driver_end_peak)
     at_receiver = curve.chord(held.receiver_peak)
@@ -43,20 +43,20 @@ def test_a_driver_end_past_the_curve_is_rejected_not_clamped():
     curve = holding_curve(top=0.1)
     assert peaks(R0, 0.0)[0] > 0.1
     with pytest.raises(UnstableModel, match="outside the holding curve"):
-        hold(peaks, curve, R0)
+        hold(peaks, curve, R0, "peak")
 
 
 def test_a_settled_driver_end_just_past_the_curve_is_still_rejected():
     solve, given = scripted([(0.0995, 0.2), (0.1004, 0.2)])
     with pytest.raises(UnstableModel, match="outside the holding curve"):
-        hold(solve, holding_curve(top=0.1), R0)
+        hold(solve, holding_curve(top=0.1), R0, "peak")
     assert len(given) == 2
 
 
 def test_it_stops_once_both_peaks_move_under_a_millivolt():
     curve = holding_curve()
     solve, given = scripted([(0.3000, 0.5000), (0.3012, 0.5012), (0.3020, 0.5020), (0.3021, 0.5021)])
-    held = hold(solve, curve, R0)
+    held = hold(solve, curve, R0, "peak")
     assert held.iterations == len(given) == 3
     assert (held.driver_end_peak, held.receiver_peak) == (0.3020, 0.5020)
     assert held.resistance == curve.chord(0.3012)
@@ -66,7 +66,7 @@ def test_peaks_that_keep_moving_give_up_after_eight_solves():
     curve = holding_curve()
     solve, given = scripted([(0.3 + 1.5e-3 * k, 0.5 + 1.5e-3 * k) for k in range(12)])
     with pytest.raises(UnstableModel, match="did not settle"):
-        hold(solve, curve, R0)
+        hold(solve, curve, R0, "peak")
     assert len(given) == 8
 
 
@@ -74,7 +74,7 @@ def test_a_receiver_peak_that_keeps_moving_does_not_stop_it():
     curve = holding_curve()
     solve, given = scripted([(0.3, 0.5 + 2e-3 * k) for k in range(12)])
     with pytest.raises(UnstableModel, match="did not settle"):
-        hold(solve, curve, R0)
+        hold(solve, curve, R0, "peak")
     assert len(given) == 8
 
 
@@ -120,7 +120,7 @@ def test_the_charge_chord_matches_a_hand_integral_on_two_segments(first, second)
 def test_the_charge_chord_is_taken_along_the_driver_end_waveform():
     curve = holding_curve()
     held = hold(holder.solve, curve, R0, "charge")
-    assert held.chord == "charge" and hold(peaks, curve, R0).chord == "peak"
+    assert held.chord == "charge" and hold(peaks, curve, R0, "peak").chord == "peak"
 
     # the last solve's chord, from the waveform of the solve before it
     time, level = up_to_peak(holder.solve(held.history[-2][0], 0.0)[2])
@@ -191,10 +191,10 @@ def test_dr1_the_charge_chord_comes_closer_than_the_peak_chord(ladder_holder):
 
 def test_dr1_the_chord_at_the_receiver_lies_further_from_ngspice(ladder_holder):
     curve = holding_curve()
-    held = hold(peaks, curve, R0)
+    held = hold(peaks, curve, R0, "peak")
 
     # the chord read at the receiver's peak
-    old = hold(receiver_first, curve, R0)
+    old = hold(receiver_first, curve, R0, "peak")
     old_driver_end, old_receiver = peaks(old.resistance, 0.0)
     assert abs(old_receiver - ladder_holder.receiver) > abs(held.receiver_peak - ladder_holder.receiver)
     assert abs(old_driver_end - ladder_holder.driver_end) > abs(held.driver_end_peak - ladder_holder.driver_end)

@@ -54,7 +54,7 @@ def test_the_bound_is_five_percent_or_two_picoseconds_whichever_is_more():
 
 
 def driver():
-    return Driver("sky130_fd_sc_hd__absent_1", "A", "Y", "", "rise", 1000.0, 1e-15, (1e-11, 1e-9), (1e-15, 1e-13), ((5e-12, 9e-12), (20e-12, 30e-12)), ((2e-12, 8e-12), (30e-12, 60e-12)))
+    return Driver("sky130_fd_sc_hd__absent_1", "A", "Y", "", "rise", 1000.0, 1e-15, (1e-11, 1e-9), (1e-15, 1e-13), ((5e-12, 9e-12), (20e-12, 30e-12)), ((2e-12, 8e-12), (30e-12, 60e-12)), "exponential")
 
 
 def point(slew, load, scale):

@@ -66,7 +66,7 @@ class Response:
     that the source drives, and the waveform at any time is exact.
     """
 
-    def __init__(self, load: RCLoad, rs: float, cs: float, td: float, tc: float, shape: str = shapes.DEFAULT):
+    def __init__(self, load: RCLoad, rs: float, cs: float, td: float, tc: float, shape: str = "exponential"):
         capacitance = np.array(load.capacitances, dtype=float)
         capacitance[0] += cs
         if np.any(capacitance <= 0):

@@ -64,7 +64,7 @@ def _cosine_lag_at(t: float, rate: float, omega: float) -> float:
     return 0.5 * (settled - swing)
 
 
-def _response_at(t: float, tau: float, tc: float, shape: str = shapes.DEFAULT) -> float:
+def _response_at(t: float, tau: float, tc: float, shape: str = "exponential") -> float:
     """The shape's response() at one time, in plain floats: the root searches call it thousands of times."""
     b = 1.0 / tau
     if tc == 0.0 or t <= 0.0:
@@ -86,10 +86,11 @@ def _response_at(t: float, tau: float, tc: float, shape: str = shapes.DEFAULT) -
     raise DriverError(f"no source shape {shape!r}")
 
 
-def response(time, tau: float, tc: float, shape: str = shapes.DEFAULT):
+def response(time, tau: float, tc: float, shape: str = "exponential"):
     """The share of its change the output has made at `time` after the source starts.
 
-    The source of the named shape and duration tc drives one pole of time constant tau; tc = 0 is a step.
+    The source of the named shape and duration tc drives one pole of time constant tau; tc = 0 is
+    a step. Unless told, the source is the thesis's exponential, as in Source.
     """
     if not tau > 0 or not tc >= 0:
         raise DriverError(f"tau ({tau:.4g} s) must be positive and tc ({tc:.4g} s) not negative")
@@ -99,7 +100,7 @@ def response(time, tau: float, tc: float, shape: str = shapes.DEFAULT):
         raise DriverError(str(error)) from error
 
 
-def crossing(level: float, tau: float, tc: float, shape: str = shapes.DEFAULT) -> float:
+def crossing(level: float, tau: float, tc: float, shape: str = "exponential") -> float:
     """The time after the source starts at which the output has made `level` of its change."""
     if not 0.0 < level < 1.0:
         raise DriverError(f"a crossing level of {level} is not inside (0, 1)")
@@ -115,14 +116,14 @@ def crossing(level: float, tau: float, tc: float, shape: str = shapes.DEFAULT) -
     return brentq(lambda t: _response_at(t, tau, tc, shape) - level, 0.0, high, xtol=XTOL * high, rtol=RTOL, maxiter=200)
 
 
-def delay_and_slew(td: float, tc: float, tau: float, levels: Levels, shape: str = shapes.DEFAULT) -> tuple[float, float]:
+def delay_and_slew(td: float, tc: float, tau: float, levels: Levels, shape: str = "exponential") -> tuple[float, float]:
     """Delay from the input's threshold crossing and the Liberty slew, in seconds."""
     delay = td + crossing(levels.delay, tau, tc, shape)
     slew = crossing(levels.second, tau, tc, shape) - crossing(levels.first, tau, tc, shape)
     return delay, slew / levels.slew_derate
 
 
-def fit_source(delay: float, slew: float, tau: float, levels: Levels, shape: str = shapes.DEFAULT) -> tuple[float, float]:
+def fit_source(delay: float, slew: float, tau: float, levels: Levels, shape: str = "exponential") -> tuple[float, float]:
     """The td and tc at which the model's delay and slew into this load are the measured ones."""
     measured = slew * levels.slew_derate
     fastest = levels.step_slew * tau

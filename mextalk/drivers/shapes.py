@@ -195,7 +195,7 @@ class RaisedCosine(Shape):
 SHAPES = {shape.name: shape for shape in (Exponential(), Ramp(), RaisedCosine())}
 
 # The shape the drivers stage fits and the benches use (doc/drivers.rst)
-DEFAULT = "exponential"
+DEFAULT = "raised_cosine"
 
 
 def shape(name: str) -> Shape:

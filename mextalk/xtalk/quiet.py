@@ -16,7 +16,7 @@ ITERATIONS = 8
 
 # The chord kinds, and the one the benches take unless told
 CHORDS = ("peak", "charge")
-CHORD = "peak"
+CHORD = "charge"
 
 # The charge chord reads the driver-end waveform at this many points up to its peak.
 SAMPLES = 2000
