@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import json
+import math
 import statistics
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -35,6 +36,24 @@ CURRENT_TABLE_MARGIN = 0.3
 
 # The output's shape crossings, which the record keeps at unseen points only
 SHAPES = ("shape_rise", "shape_fall")
+
+# Every arc's load axis reaches this far, in the library's unit (pF), past the kit's own last
+# load where that is smaller: a 1500 um met2 line with its receiver holds 0.41 pF, and the
+# drivers must be read at its total, where the effective capacitance starts.
+LOAD_REACH = 0.5
+
+
+def reach(loads: list[float], ceiling: float = LOAD_REACH) -> list[float]:
+    """The load axis with points added past its end up to the ceiling, no wider apart than its last two."""
+    loads = list(loads)
+    if len(loads) < 2 or loads[-1] >= ceiling:
+        return loads
+    ratio = loads[-1] / loads[-2]
+    if not ratio > 1.0:
+        raise kit_module.KitError(f"a load axis that does not rise at its end: {loads[-2:]}")
+    count = math.ceil(math.log(ceiling / loads[-1]) / math.log(ratio))
+    step = (ceiling / loads[-1]) ** (1.0 / count)
+    return loads + [float(f"{loads[-1] * step**k:.4g}") for k in range(1, count + 1)]
 
 
 @dataclass
@@ -93,7 +112,7 @@ def plan_cell(liberty: KitLiberty, kit: kit_module.Kit, name: str) -> tuple[list
             if not states:
                 raise kit_module.KitError(f"{name}: no side state sensitises {arc.related_pin} to {output} as {arc.timing_sense}")
             fixtures = [ArcFixture(name, arc.related_pin, output, state["side"], state["sense"], ports) for state in states]
-            plans.append(ArcPlan(name, arc.related_pin, output, arc.timing_sense, arc.timing_type, list(arc.index_1), list(arc.index_2), fixtures))
+            plans.append(ArcPlan(name, arc.related_pin, output, arc.timing_sense, arc.timing_type, list(arc.index_1), reach(arc.index_2), fixtures))
     facts = {"area": cell_area(kit.lef, name), "inputs": inputs, "outputs": {pin: data["function"] for pin, data in cell.outputs.items()}}
     return plans, holders, facts
 
