@@ -9,7 +9,7 @@ from mextalk import admission
 from mextalk.bench import BenchError, glitch
 from mextalk.bench.parts import Fitted
 from mextalk.drivers.model import Driver, DriverError
-from mextalk.kit import Kit, corner
+from mextalk.kit import Kit, cells, corner
 from mextalk.spice.session import SimulationError
 from mextalk.xtalk.line import Wire
 from mextalk.xtalk.quiet import HoldingCurve
@@ -35,16 +35,33 @@ def write(tmp_path, text):
 
 def test_the_committed_list_has_every_pair_edge_level_length_and_slew():
     points = glitch.read_points(ROOT / glitch.POINTS).points
-    assert len(points) == 96
-    assert {(p.aggressor, p.victim) for p in points} == {(a, v) for a in (INV, BUF) for v in (INV, BUF)}
+    pairs = {(p.aggressor, p.victim) for p in points}
+    assert len(points) == 36 * len(pairs) == 396
+    assert {(a, v) for a in (INV, BUF) for v in (INV, BUF)} <= pairs
     assert {(p.aggressor_edge, p.victim_holds) for p in points} == {(e, h) for e in glitch.EDGES for h in glitch.HOLDS}
     assert {p.length for p in points} == {150.0, 700.0, 1500.0}
-    assert {round(p.slew * 1e9, 6) for p in points} == {0.04, 0.2}
+    assert {round(p.slew * 1e9, 6) for p in points} == {0.04, 0.2, 0.7}
+
+
+def test_the_committed_list_has_each_configured_cell_as_aggressor_and_victim():
+    glitch.refuse_missing_cells(glitch.read_points(ROOT / glitch.POINTS), cells(ROOT))
+
+
+@pytest.mark.parametrize("second, missing, role", [([INV, INV], BUF, "victim"), ([BUF, BUF], INV, "aggressor")])
+def test_a_list_where_a_configured_cell_never_takes_a_role_is_refused(tmp_path, second, missing, role):
+    text = POINTS.replace("pairs = [", f'pairs = [["{second[0]}", "{second[1]}"], ')
+    with pytest.raises(BenchError, match=f"{missing} as the {role}"):
+        glitch.refuse_missing_cells(glitch.read_points(write(tmp_path, text)), [INV, BUF])
+
+
+def test_a_list_naming_a_cell_that_is_not_configured_is_refused(tmp_path):
+    with pytest.raises(BenchError, match="not configured: sky130_fd_sc_hd__buf_8"):
+        glitch.refuse_missing_cells(glitch.read_points(write(tmp_path, POINTS)), [INV])
 
 
 def test_the_full_run_takes_the_pairs_it_is_given():
     points = glitch.read_points(ROOT / glitch.POINTS, [(INV, INV)]).points
-    assert len(points) == 24 and {(p.aggressor, p.victim) for p in points} == {(INV, INV)}
+    assert len(points) == 36 and {(p.aggressor, p.victim) for p in points} == {(INV, INV)}
 
 
 @pytest.mark.parametrize("text", [

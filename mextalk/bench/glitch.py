@@ -99,6 +99,19 @@ def read_points(path: Path = POINTS, pairs: list[tuple[str, str]] | None = None)
     return Settings(receiver, points)
 
 
+def refuse_missing_cells(settings: Settings, configured: list[str]) -> None:
+    """Every point names configured cells, and each configured cell is an aggressor and a victim somewhere."""
+    aggressors = {point.aggressor for point in settings.points}
+    victims = {point.victim for point in settings.points}
+    unknown = (aggressors | victims) - set(configured)
+    if unknown:
+        raise BenchError(f"{POINTS} names cells that are not configured: {', '.join(sorted(unknown))}")
+    for role, found in (("aggressor", aggressors), ("victim", victims)):
+        missing = [cell for cell in configured if cell not in found]
+        if missing:
+            raise BenchError(f"{POINTS} has no pair with {', '.join(missing)} as the {role}; each configured cell must be both")
+
+
 def refuse_grid_points(settings: Settings, parts: Parts) -> None:
     """No point's slew may lie on the fit grid of a driver of its cells."""
     for point in settings.points:
@@ -448,9 +461,7 @@ def run(corner_name: str, folder: Path, full: bool = False) -> list[tuple[str, f
         settings = read_points(POINTS, [(a, v) for a in cells for v in cells])
         folder = folder / "full"
         folder.mkdir(parents=True, exist_ok=True)
-    unknown = {cell for point in settings.points for cell in (point.aggressor, point.victim)} - set(parts.records)
-    if unknown:
-        raise BenchError(f"{POINTS} names cells that are not configured: {', '.join(sorted(unknown))}")
+    refuse_missing_cells(settings, list(parts.records))
     refuse_grid_points(settings, parts)
     limit = admission.spec_limit(FIGURE)
 
