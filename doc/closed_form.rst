@@ -40,8 +40,11 @@ the victim does not move at all.
 Responses
 ---------
 
-A source holds its level before the edge until td and then moves exponentially, with
-time constant tc, to its level after it. Every response is the DC solution with both
+A source holds its level before the edge until td and then moves to its level after it
+in one of the drivers' shapes (``doc/drivers.rst``): the thesis's exponential, a ramp or a
+raised cosine, of duration tc. Each shape's transform is a kernel with simple poles, or a
+double pole at the origin for the ramp, summed over shifted pieces, so each piece is one
+more set of residues on the same poles of det T. Every response is the DC solution with both
 sources at their levels before the edge (the transfer at s = 0, which the truncation
 keeps exact) plus the response to each source's change. Under a bridge the victim then
 starts where the divider puts it; the thesis's falling input from 0 to -VDD is the
@@ -69,9 +72,9 @@ The ladder bench
 ----------------
 
 ``python -m mextalk.bench ladder`` builds one ngspice deck from the wire's per-um values
-alone: a 20-block and a 200-block ladder of both lines side by side, each with its own
-exponential sources (ngspice's ``exp``), Rs, Cs and receiver CL, all set by the same
-parameters. Nothing of the modal algebra enters it. Each run of the fixed list in
+alone: a 20-block and a 200-block ladder of both lines side by side, each with its own source
+of the drivers' shape (for the raised cosine a behavioural source on ngspice's ``time``),
+Rs, Cs and receiver CL, all set by the same parameters. Nothing of the modal algebra enters it. Each run of the fixed list in
 ``tests/cases/points/ladder.toml`` alters those parameters and runs one transient.
 
 The list has 24 cases: inv_2 as aggressor beside buf_8 as victim and the reverse, both

@@ -11,13 +11,35 @@ and every bench read the drivers from there.
 The model
 ---------
 
-The source is the thesis's non-ideal input (Section 3.1.2): it starts td after the
-input's threshold crossing and moves towards its final level as 1 - exp(-t/tc). Into a
-lumped load CL it gives the output one more pole, tau = Rs (Cs + CL), so the output is
-the difference of two exponentials and its delay and slew follow from two root searches.
-A rising and a falling output use the same normalised response; the thresholds of the
-kit's Liberty header are turned round for a fall, so a header with unequal rise and fall
-thresholds is read as it is written.
+The source starts td after the input's threshold crossing and moves to its final level in
+a time set by its duration tc. Into a lumped load CL it gives the output one more pole,
+tau = Rs (Cs + CL), and the output's delay and slew follow from two root searches on the
+closed-form response. A rising and a falling output use the same normalised response; the
+thresholds of the kit's Liberty header are turned round for a fall, so a header with
+unequal rise and fall thresholds is read as it is written.
+
+We have three source shapes (``mextalk/drivers/shapes.py``), and the drivers stage fits
+one of them to every driver:
+
+============== ==================================================== ========================================
+shape          source from its start                                transform of a unit move
+============== ==================================================== ========================================
+exponential    1 - exp(-t/tc), the thesis's non-ideal input         1 / (s (1 + s tc))
+ramp           t/tc up to tc, then 1 (Dartu, Menezes and Pileggi)  (1 - exp(-s tc)) / (tc s^2)
+raised cosine  (1 - cos(pi t/tc)) / 2 up to tc, then 1              two shifted copies of w^2 / (2 s (s^2 + w^2)), w = pi/tc
+============== ==================================================== ========================================
+
+Each transform is a rational kernel summed over shifted pieces, so the closed form keeps
+its partial fractions: the ramp adds a double pole at the origin, whose term in t the
+second piece cancels, and the raised cosine adds a pair of poles on the imaginary axis,
+which its second piece cancels after tc. In ngspice the exponential is an ``exp`` source,
+the ramp a ``pwl`` source and the raised cosine a behavioural source on ``time``.
+
+The drivers take the raised cosine. The exponential meets the cell's 50 % delay and
+20-80 % slew, but it starts late and its tail beyond 80 % is slower than the cell's own
+edge, and a weakly held victim peaks on that tail. The ramp and the raised cosine both
+start earlier and end sooner; the raised cosine lies closest to ngspice over the whole
+edge (`Edge shape`_ below and ``reports/glitch_study.md``).
 
 Rs and Cs
 ---------
@@ -44,9 +66,9 @@ against load as ``delay_slope_rs``.
 td and tc
 ---------
 
-At every grid point of the cells stage we solve for tc so that the model's slew into
-that load is the measured one (the slew grows with tc from the step's ln 4 tau), and then
-for td so that the delay is the measured one. td may be negative: with a slow input a
+At every grid point of the cells stage we solve for the duration tc so that the model's
+slew into that load is the measured one (the slew grows with tc from the step's ln 4 tau),
+and then for td so that the delay is the measured one. td may be negative: with a slow input a
 fast cell's output crosses its threshold before the input does. Between grid points td
 and tc are read bilinearly in slew and load, as a timer reads a Liberty table. A point
 outside the fit grid is an error, never an extrapolation.
@@ -79,8 +101,8 @@ not counted), take the charge on the load's capacitors when the driver's node cr
 its threshold, divide it by the threshold and repeat. The estimate must settle within
 1 % in 10 iterations; otherwise the case is an error. The load is any RC network with
 its capacitors to ground. We solve it exactly by its modes: in C^-1/2 G C^-1/2 each mode
-is a single pole that the exponential source drives, so the waveform at any time is a
-sum of closed-form terms, and the crossing is the last one found on 2,000 samples,
+is a single pole that the source drives, so the waveform at any time is a sum of
+closed-form terms, and the crossing is the last one found on 2,000 samples,
 refined by Brent's method.
 
 Unseen points and the kit
@@ -100,6 +122,20 @@ own Liberty tables of the same corner, at the kit's index points and with the ki
 header's thresholds. Our grid holds the kit's points, so this measures our ngspice runs
 against the kit through the whole fit and lookup: a fault in either shows as a shift.
 
+Edge shape
+----------
+
+Delay and slew fix two points of the edge. The shape figure, ``drivers.shape_err_pct``,
+measures the rest: at each unseen point the cells stage keeps the times at which the
+output crosses 5 %, 10 %, ... 95 % of its swing, and we take the largest gap between the
+driver's output at those times and the level ngspice crossed, in % of VDD. The drivers
+bench prints the worst over the admitted drivers. It has no limit; it chose the source
+shape. A gap at the edge's start saturates at its level: where the model has not started
+when ngspice crosses 20 %, the gap reads 20 whatever the model does later.
+
+The cells stage's timing board declares what it measures in a label that goes into the
+result cache's key, so a board whose measurement changes can't take a stale cached result.
+
 Admission
 ---------
 
@@ -117,6 +153,8 @@ Checks of the stage
 the fit at every grid point, the lookup off the grid in both axes in the last interval
 of a table whose corners all differ, the effective capacitance of a pi load against the
 two-pole solution worked in the test, and a case that needs 11 iterations and fails at
-10. ``tests/test_playback.py`` plays a fitted driver back in ngspice (the source as an
-``exp`` source, Rs, Cs and a lumped load, ``decks/driver_playback.sp``) and holds it to
-its own fit point within 1 %.
+10. ``tests/test_playback.py`` plays a fitted driver back in ngspice (its source, Rs, Cs
+and a lumped load, ``decks/driver_playback.sp``) and holds it to its own fit point within
+1 %. ``tests/test_shapes.py`` holds each shape into one RC to its hand formula at three
+times on the edge, the closed form of each shape on the coupled lines to the step response
+convolved with the source, and each shape's ngspice source to the model.

@@ -12,8 +12,8 @@ The aggressor
 
 The aggressor switches on its fastest arc for the output edge: the arc whose crossing
 into the line's effective capacitance comes first. Its driver is the drivers stage's Rs
-and Cs (``doc/drivers.rst``), and its source's td and tc are read at the effective
-capacitance of the line.
+and Cs with its raised-cosine source (``doc/drivers.rst``), and the source's td and tc are
+read at the effective capacitance of the line.
 
 That effective capacitance counts the coupling less the victim's share of the move. The
 victim's driver end follows the aggressor by its peak Vp1, so we load the aggressor's
@@ -26,14 +26,23 @@ The quiet victim
 ----------------
 
 A victim held at 0 or 1 is held by its driver's output stage, whose current bends over
-well before VDD/2. We model it as a resistance, the chord of its holding I-V from the
-rail to the peak of the driver-end node Vp1. The receiver end peaks higher on a long
-line, but the line's resistance lies between it and the holding transistor, which only
-sees Vp1. The iteration (``mextalk/xtalk/quiet.py``) starts from the slope at the rail,
-solves the pair for Vp1 and the receiver, moves to the chord at the new Vp1 peak, and
-stops when both peaks move less than 1 mV. Eight solves without that, or a Vp1 outside
-the swept curve, make the point a rejected case; we never clamp it. The curve is the
-cells stage's sweep from VDD/2 below ground to VDD/2 above VDD.
+well before VDD/2. We model it as a resistance, a chord of its holding I-V along the
+driver-end node Vp1. The receiver end peaks higher on a long line, but the line's
+resistance lies between it and the holding transistor, which only sees Vp1.
+
+The chord is matched by charge: the resistance whose current (Vp1 - rail) / R carries,
+from the start of the response up to Vp1's peak, the same charge as the holding curve's
+own current along the same waveform. We sample the modelled Vp1 on 2,000 points and
+integrate both by the trapezoid rule. The plan took the chord at the peak of Vp1 instead,
+and that errs towards a larger glitch, because at the smaller excursions before the peak
+the holding transistor gives more current than the chord at the peak says.
+``mextalk/xtalk/quiet.py`` keeps both as chord kinds, and the study below compares them.
+
+The iteration starts from the slope at the rail, solves the pair for Vp1 and the
+receiver, moves to the chord along the new Vp1, and stops when both peaks move less than
+1 mV. Eight solves without that, or a Vp1 outside the swept curve, make the point a
+rejected case; we never clamp it. The curve is the cells stage's sweep from 0.75 VDD below
+ground to 0.75 VDD above VDD.
 
 The victim holds its level in its weakest holding state: we run the iteration in each
 state that holds the level and keep the one whose chord comes out highest. Its Cs is
@@ -43,10 +52,11 @@ aggressor's arc and the victim's holding state.
 The driver-end node is V1 = E Vo / 2, with E the column of 2 V1 each mode gives for a
 unit Vo. Its numerator keeps every power up to s^8, the product of two series cut after
 s^4: cut again at s^4 it put Vp1 6 mV off a 200-block ladder at 1500 um, in a local run
-while it was written. ``tests/test_quiet.py`` holds the iteration to an ngspice ladder
-whose victim is held by a table-driven source that follows the same curve: the chord at
-Vp1 gives both peaks within 14 mV, where a chord at the receiver's peak misses by 58 and
-94 mV.
+while it was written. The holder ladder (``mextalk/bench/holder.py``, held by
+``tests/test_quiet.py``) is an ngspice ladder whose victim is held by a table-driven source
+that follows a saturating curve. Against its 852.8 mV at the receiver and 534.1 mV at the
+driver end, the charge chord gives -1.7 and -12.9 mV of error, the peak chord +13.3 and
++13.9 mV, and a chord at the receiver's peak +57.9 and +94.3 mV.
 
 The bench
 ---------

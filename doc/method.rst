@@ -55,7 +55,11 @@ points. We hold the local truncation error tight instead (``reltol=1e-6``, ``trt
 and let the ceiling be 1 ns. ``tests/test_timestep.py`` holds these settings to a run
 with a 0.25 ps ceiling, within 1 %, at the fastest corner of inv_2's grid.
 
-Each table starts on the kit's own index grid for the cell. We then simulate the middle
+Each table starts on the kit's own index grid for the cell, with its load axis carried on
+to 0.5 pF where the kit's stops short of it: the drivers are read along a 1500 um met2
+line, whose 0.41 pF with its receiver is where the effective capacitance starts, and a21oi_1
+and xor2_1 stop at 0.08 pF. The added loads step no wider than the kit's last two, and
+the Liberty's ``max_capacitance`` follows them. We then simulate the middle
 of every grid cell and make two checks there. The first is a timer's bilinear lookup of
 the tables: where it misses by more than 2.5 % and 1 ps, half of sign-off's bar of 5 % or
 2 ps, the grid cell is split in both axes. The second is the drivers stage's fit
@@ -88,10 +92,11 @@ Holding curves and resistances
 ------------------------------
 
 For each output level and each input state that holds it, a DC sweep forces the output
-from VDD/2 below ground to VDD/2 above VDD in 10 mV steps and records the current out of
-the output pin. The plan asked for 0.3 V past each rail, but the glitch bench reads the
-victim's holding chord at its driver-end peak, and with buf_8 rising beside inv_2 held
-high that node goes 0.6 V over VDD. The steady-state resistances are the slopes of that curve over 30 mV on
+from 0.75 VDD below ground to 0.75 VDD above VDD in 10 mV steps and records the current out
+of the output pin. The plan asked for 0.3 V past each rail, but the glitch bench reads the
+victim's holding chord along its driver end, and the holding iteration's first solve, at
+the rail resistance, puts the driver end of a21oi_1 held high 0.93 V over VDD when buf_8
+rises beside it on 700 um. The steady-state resistances are the slopes of that curve over 30 mV on
 either side of the rail: ``steady_state_resistance_low`` and ``_below_low`` at ground,
 ``_high`` and ``_above_high`` at VDD. The Liberty takes the weakest holding state, the one
 with the highest resistance at its rail, and every tenth sweep point from 0.3 V below

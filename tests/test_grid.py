@@ -64,3 +64,16 @@ def test_a_miss_is_weighed_against_the_larger_of_share_and_floor():
     miss = Miss("cell_rise", 1.5, 5.0, 100.0, 103.0)
     assert miss.over(2.5, 1.0) == pytest.approx(3.0 / 2.5)
     assert miss.over(2.5, 6.0) == pytest.approx(0.5)
+
+
+def test_the_load_axis_reaches_past_the_kit_s_end_in_steps_no_wider_than_its_last():
+    from mextalk.cells.stage import LOAD_REACH, reach
+
+    loads = [0.0005, 0.0289, 0.0742]
+    extended = reach(loads)
+    assert extended[:3] == loads and extended[-1] == LOAD_REACH
+    ratios = [b / a for a, b in zip(extended[2:], extended[3:])]
+    assert all(1.0 < ratio <= 0.0742 / 0.0289 * 1.001 for ratio in ratios)
+    assert reach([0.2, 5.0]) == [0.2, 5.0]
+    with pytest.raises(Exception, match="does not rise"):
+        reach([0.3, 0.1])

@@ -62,6 +62,28 @@ def test_it_stops_once_both_peaks_move_under_a_millivolt():
     assert held.resistance == curve.chord(0.3012)
 
 
+def test_a_resistance_that_swings_round_its_answer_settles_by_the_secant():
+    """A holder whose chord at the next Vp1 falls back past its answer by 0.9 of the miss.
+
+    The plain step would still be 340 ohm off after eight solves.
+    """
+    curve = holding_curve()
+    answer = 1500.0
+    given = []
+
+    def solve(resistance, driver_end):
+        given.append(resistance)
+        driver_end = V0 * ((answer - 0.9 * (resistance - answer)) / R0 - 1.0)
+        return driver_end, 1.2 * driver_end
+
+    held = hold(solve, curve, R0, "peak")
+    assert held.iterations <= 5 and held.resistance == pytest.approx(answer, rel=1e-4)
+    # each secant step falls between the two resistances before it
+    for low, high, middle in zip(given, given[1:], given[2:]):
+        if (curve.chord(solve(low, 0.0)[0]) - low) * (curve.chord(solve(high, 0.0)[0]) - high) < 0:
+            assert min(low, high) <= middle <= max(low, high)
+
+
 def test_peaks_that_keep_moving_give_up_after_eight_solves():
     curve = holding_curve()
     solve, given = scripted([(0.3 + 1.5e-3 * k, 0.5 + 1.5e-3 * k) for k in range(12)])

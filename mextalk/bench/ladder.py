@@ -210,8 +210,8 @@ class LadderBoard:
         step = (end - ORIGIN) / STEPS
         alters = [("length", f"{length:.9g}"), ("end", f"{end:.9g}"), ("threshold_victim", f"{run.threshold:.9g}"), ("rising_victim", "1" if run.rising else "0")]
         for (line, _), end_model, source in zip(LINES.items(), run.ends, run.sources):
-            if source.shape != self.shape.name:
-                raise BenchError(f"{run.label}: the {line} source is a {source.shape}, and the deck's sources are each a {self.shape.name}")
+            if source.change and source.shape != self.shape.name:
+                raise BenchError(f"{run.label}: the {line} source is of the {source.shape} shape, and the deck's are of the {self.shape.name}")
             if source.change and not source.tc > 0:
                 raise BenchError(f"{run.label}: the {line} source is a step, which the deck's source can't hold")
             alters += [

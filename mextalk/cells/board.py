@@ -25,10 +25,11 @@ STEP = 1e-9
 RELTOL = 1e-6
 TRTOL = 1
 
-# Holding curves run from half the supply below ground to half above it. The driver-end node of
-# a victim held high rises 0.6 V over the supply when buf_8 rises beside it (the glitch bench),
-# past the 0.3 V the Liberty's current tables cover.
-SWEEP_MARGIN_SHARE = 0.5
+# Holding curves run from three quarters of the supply below ground to as far above it. The
+# holding iteration's first solve, at the rail resistance, puts the driver end of a21oi_1 held
+# high 0.93 V over the supply when buf_8 rises beside it on 700 um (the glitch bench), far past
+# the 0.3 V the Liberty's current tables cover.
+SWEEP_MARGIN_SHARE = 0.75
 SWEEP_STEP = 0.01
 SETTLE_SHARE = 0.02
 

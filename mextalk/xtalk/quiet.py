@@ -106,11 +106,17 @@ def hold(solve: Callable[[float, float], tuple], curve: HoldingCurve, start: flo
     slope `start`, move to the chord at rail + Vp1 peak (`peak`) or to the one matched by
     charge along Vp1 up to its peak (`charge`), and stop when both peaks move less than
     `tolerance`. A Vp1 outside the curve is a rejected case.
+
+    Beside a very weak holder the plain step overshoots, and the resistance swings round its
+    answer, shrinking by a tenth a step (a21oi_1 held low beside buf_8 on 700 um). Where the
+    chord falls on the other side of the resistance from the step before, the answer lies
+    between the last two resistances, and we step to the secant's root there instead.
     """
     if chord not in CHORDS:
         raise ValueError(f"no chord kind {chord!r}; the kinds are {', '.join(CHORDS)}")
     resistance = start
     history = []
+    previous = None
     for count in range(1, iterations + 1):
         found = solve(resistance, history[-1][1] if history else 0.0)
         driver_end, receiver = found[0], found[1]
@@ -128,5 +134,12 @@ def hold(solve: Callable[[float, float], tuple], curve: HoldingCurve, start: flo
             _, before_driver_end, before_receiver = history[-2]
             if abs(driver_end - before_driver_end) < tolerance and abs(receiver - before_receiver) < tolerance:
                 return Held(resistance, driver_end, receiver, count, tuple(history), chord)
+
+        step = next_resistance - resistance
+        if previous is not None and step * previous[1] < 0.0:
+            # the residual changed sign, so its root lies between the two resistances
+            last, last_step = previous
+            next_resistance = resistance - step * (resistance - last) / (step - last_step)
+        previous = (resistance, step)
         resistance = next_resistance
     raise UnstableModel(f"the holding chord did not settle within {iterations} solves (last peaks {history[-1][1]:.4g} V and {history[-1][2]:.4g} V)")
