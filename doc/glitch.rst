@@ -62,10 +62,14 @@ The bench
 ---------
 
 ``python -m mextalk.bench glitch`` takes every combination of the lists in
-``tests/cases/points/glitch.toml``: both cells as aggressor and as victim, both aggressor
-edges, the victim held low and high, lengths of 150, 700 and 1500 um and aggressor input
-slews of 0.04 and 0.2 ns, 96 points. No slew lies on a fit grid; the bench refuses a list
-with one. ``make full`` takes every pair of the configured cells with every arc and every
+``tests/cases/points/glitch.toml``: eleven cell pairs, both aggressor edges, the victim held
+low and high, lengths of 150, 700 and 1500 um and aggressor input slews of 0.04, 0.2 and
+0.7 ns, 396 points. The pairs are the four of inv_2 and buf_8, a cycle through nand3_1,
+a21oi_1, mux2_1, xor2_1 and nand2_1, buf_8 beside a21oi_1 (the weakest holder, 8.5 kohm
+held high) and xor2_1 beside inv_2. The bench refuses a list in which a configured cell is
+never the aggressor or never the victim, and one with a slew on a fit grid. A slow input
+shapes the cell's edge quite differently from a fast one, which is why the list reaches
+0.7 ns. ``make full`` takes every pair of the configured cells with every arc and every
 holding state, and writes its own record without touching the verdicts.
 
 ngspice runs one board (``decks/glitch_pair.sp``, with ``decks/glitch_fixture.sp`` once

@@ -261,3 +261,14 @@ def test_each_edge_takes_the_holding_state_it_ends_in():
     del record["holding"]["Y"]["low"]
     with pytest.raises(DriverError):
         holding_resistances(plan, record["holding"], list(record["inputs"]))
+
+
+def test_ceff_up_to_a_later_share_of_the_swing_sees_more_of_a_shielded_line():
+    driver = constant_driver(300.0, 1e-15, 10e-12, 30e-12, 60e-12)
+    line = RCLoad.line(2.0, 100e-18, 400.0, 20, 5e-15)
+    at_delay = effective_capacitance(driver, 1e-10, line, STANDARD)
+    at_slew = effective_capacitance(driver, 1e-10, line, STANDARD, share=STANDARD.second)
+    assert at_delay.capacitance < at_slew.capacitance < line.total
+    assert at_slew.capacitance == pytest.approx(effective_capacitance(driver, 1e-10, line, Levels(0.8, 0.2, 0.8, 1.0)).capacitance, rel=1e-12)
+    with pytest.raises(DriverError, match="can't be taken"):
+        effective_capacitance(driver, 1e-10, line, STANDARD, share=1.0)

@@ -210,6 +210,10 @@ def closed_form(parts: Parts, point: Point, switching: Switching, holder: Fitted
     The victim's driver end follows the aggressor by its peak Vp1, so the aggressor's line
     loads it with c + cm (1 - |Vp1| / VDD) per um. Read at c + cm, the glitch beside a weak
     holder came out well under ngspice (doc/glitch.rst).
+
+    The charge is matched up to the slew's upper threshold, not the delay's: the glitch
+    follows the aggressor's edge through its slew, and a cell's edge into a long line is fast
+    then slow, which a source read at the 50 % Ceff makes too steep past 50 % (doc/glitch.rst).
     """
     driver = switching.fitted.driver
     levels = parts.levels(point.aggressor_edge)
@@ -221,7 +225,7 @@ def closed_form(parts: Parts, point: Point, switching: Switching, holder: Fitted
     def peaks(resistance: float, driver_end: float) -> tuple[float, float, Waveform]:
         share = min(abs(driver_end) / parts.vdd, 1.0)
         load = RCLoad.line(parts.wire.r, parts.wire.c + parts.wire.cm * (1.0 - share), point.length, CEFF_BLOCKS, parts.cl)
-        effective = effective_capacitance(driver, point.slew, load, levels)
+        effective = effective_capacitance(driver, point.slew, load, levels, share=levels.second)
         source = Source(start, parts.vdd - start, effective.td, effective.tc, driver.shape)
         pair = Pair(parts.wire, point.length, aggressor, End(resistance, holder.driver.cs, parts.cl))
         found.update(

@@ -126,21 +126,24 @@ class Effective:
     crossing: float
 
 
-def effective_capacitance(driver: Driver, slew: float, load: RCLoad, levels: Levels, tolerance: float = TOLERANCE, iterations: int = ITERATIONS) -> Effective:
-    """The lumped capacitance that draws the same charge up to the driver's threshold crossing.
+def effective_capacitance(driver: Driver, slew: float, load: RCLoad, levels: Levels, tolerance: float = TOLERANCE, iterations: int = ITERATIONS, share: float | None = None) -> Effective:
+    """The lumped capacitance that draws the same charge up to a share of the driver's swing.
 
-    Start from the load's total; at each step read td and tc at the present estimate, drive
-    the real load with them, and take the charge it has drawn when the driver's node crosses
-    its delay threshold, over that threshold.
+    The share is the delay threshold unless told. Start from the load's total; at each step
+    read td and tc at the present estimate, drive the real load with them, and take the
+    charge it has drawn when the driver's node crosses that share, over the share.
     """
+    share = levels.delay if share is None else share
+    if not 0.0 < share < 1.0:
+        raise DriverError(f"the effective capacitance can't be taken at {share} of the swing")
     estimate = load.total
     if not estimate > 0:
         raise DriverError("a load with no capacitance has no effective capacitance")
     for count in range(1, iterations + 1):
         td, tc = driver.source(slew, estimate)
         response = Response(load, driver.rs, driver.cs, td, tc, driver.shape)
-        crossing = response.last_crossing(0, levels.delay)
-        updated = response.charge(crossing) / levels.delay
+        crossing = response.last_crossing(0, share)
+        updated = response.charge(crossing) / share
         if abs(updated - estimate) <= tolerance * updated:
             td, tc = driver.source(slew, updated)
             return Effective(updated, count, td, tc, crossing)
