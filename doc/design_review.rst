@@ -36,12 +36,14 @@ Design review of the plan
      - Glitch bench points with buf_8 against inv_2 at 700 and 1500 um; a unit test of the
        iteration on a tabulated nonlinear holder against an ngspice ladder whose holder is
        a table-driven source.
-     - Built: the holding iteration takes the chord at the Vp1 peak and rejects a Vp1
-       outside the sweep (``mextalk/xtalk/quiet.py``), and the glitch bench runs buf_8
-       against inv_2 at 700 and 1500 um. ``tests/test_quiet.py`` holds the iteration to
-       an ngspice ladder with a table-driven holder. The sweep reaches VDD/2 past each
-       rail, wider than the fix asked, because Vp1 went 0.6 V over VDD with buf_8 rising
-       beside inv_2 held high.
+     - Built: the holding iteration takes its chord along Vp1, matched by charge up to
+       the Vp1 peak (the peak chord stays as a second kind), and rejects a Vp1 outside the
+       sweep (``mextalk/xtalk/quiet.py``); the glitch bench runs buf_8 against inv_2, and
+       the weakest holders (a21oi_1 held high beside buf_8), at 700 and 1500 um.
+       ``tests/test_quiet.py`` holds both chords to an ngspice ladder with a table-driven
+       holder. The sweep reaches 0.75 VDD past each rail, wider than the fix asked,
+       because the iteration's first solve put Vp1 0.93 V over VDD with buf_8 rising beside
+       a21oi_1 held high.
    * - DR-2
      - A fault that makes the model unstable crashed the bench, and signoff does not count
        a crash as a catch. The flipped sign gives c - 2 cm = 40 - 228 aF/um, negative at
@@ -140,7 +142,8 @@ Design review of the plan
        push-out benches.
      - Partly built: the fit takes every grid point, ``drivers.unseen_err_over_bound``
        holds each driver at slews of 0.04 and 0.2 ns and loads between grid loads, the
-       glitch bench holds them over lines at those slews, and the stage and both benches
+       glitch bench holds them over lines at slews of 0.04, 0.2 and 0.7 ns, and the stage
+       and both benches
        refuse a point on the fit grid. The push-out bench is not built
        (``unbuilt:review:DR-9``).
    * - DR-10

@@ -22,6 +22,21 @@ of the holding iteration below. Read at c + cm, as if the victim stood still, th
 was too slow beside a weak holder: with inv_2 held high the glitch came out up to 79 mV
 under ngspice, in local runs while the bench was written whose records were not kept.
 
+The charge iteration for the glitch matches charge up to the slew's upper threshold (80 %),
+not the delay threshold as the arc's own timing does. A cell's edge into a long line is
+fast, then slow: at buf_8 rising on 1500 um beside buf_8 held high, ngspice's near end went
+from 10 % to 30 % in 31 ps and bent over after that, while the source behind Rs, read at
+the 50 % Ceff of 109 fF, kept climbing and went from 30 % to 70 % in 117 ps against
+ngspice's 150 ps, just before the victim peaks. Driving the closed form's aggressor line
+with ngspice's own near-end waveform brought that point from 566.6 mV to 528.9 mV against
+ngspice's 526.2 mV, so the line, the victim's chord and the receivers were not at fault.
+Read at the 80 % Ceff the source is slower through the slew, and the long lines came
+within 21.7 mV, where the 50 % Ceff missed by up to 40.4 mV. We chose the threshold in that
+diagnosis, which read only the 96 points of the list as it stood before the seven cells
+came (inv_2 and buf_8, two slews); the 300 points added with the seven cells did not take
+part. It moves the near end's 50 % crossing later (203 ps against ngspice's 185 ps at
+50 %, 237 ps at 80 %), so it mends the glitch, not the edge.
+
 The quiet victim
 ----------------
 

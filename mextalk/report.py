@@ -158,14 +158,14 @@ def _driver_rows(drivers: list[dict]) -> list[str]:
     for entry in drivers:
         status = "admitted" if entry["admitted"] else f"left out: {entry['reason']}"
         if "rs" not in entry:
-            rows.append(f"| {entry['key']} | | | | | | | {status} |")
+            rows.append(f"| {entry['key']} | | | | | | | | {status} |")
             continue
         slews = len({slew for slew, _ in entry["fit_points"]})
         loads = len({load for _, load in entry["fit_points"]})
-        unseen = entry["unseen_err_over_bound"]
+        unseen, shape = entry["unseen_err_over_bound"], entry.get("shape_err_pct")
         rows.append(
             f"| {entry['key']} | {entry['rs']:.0f} | {entry['cs'] * 1e15:.2f} | {entry['delay_slope_rs']:.0f} | {slews} x {loads} "
-            f"| {entry['kit_median_err_pct']:.1f} | {'' if unseen is None else f'{unseen:.2f}'} | {status} |"
+            f"| {entry['kit_median_err_pct']:.1f} | {'' if unseen is None else f'{unseen:.2f}'} | {'' if shape is None else f'{shape:.1f}'} | {status} |"
         )
     return rows
 
@@ -203,10 +203,12 @@ def write_drivers(corner_name: str, root: Path = Path("."), run: str = "a local 
         f"One driver per cell, arc and output edge at {corner_name}. Rs is the holding resistance at the rail the edge ends on, under the ceiling the slope of slew against load sets; "
         "the column beside it is the Rs that the slope of delay would give a plain RC, for comparison. "
         f"Kit median is the median error of the driver's delay against the kit's own tables at the kit's index points; "
-        f"unseen is the worst error at points off the fit grid, over max({bound['pct']:g} % of ngspice, {bound['ps']:g} ps).",
+        f"unseen is the worst error at points off the fit grid, over max({bound['pct']:g} % of ngspice, {bound['ps']:g} ps); "
+        f"shape is the worst gap of the driver's output from ngspice's over 5 % to 95 % of the edge at those points, in % of VDD. "
+        f"Every driver's source is a {drivers['shape'].replace('_', ' ')}.",
         "",
-        "| driver | Rs (ohm) | Cs (fF) | Rs from delay (ohm) | fit grid | kit median % | unseen / bound | status |",
-        "| --- | --- | --- | --- | --- | --- | --- | --- |",
+        "| driver | Rs (ohm) | Cs (fF) | Rs from delay (ohm) | fit grid | kit median % | unseen / bound | shape % of VDD | status |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",
         *_driver_rows(drivers["drivers"]),
         "",
         "## Wires",
@@ -550,7 +552,9 @@ def write_study(corner_name: str, root: Path = Path("."), run: str = "a local `m
         "We fit the drivers once for each source shape on the same cells stage records, and hold the quiet victim by each chord. "
         "The shape is the one with the smallest shape figure among those that hold the drivers' kit median and unseen limits; "
         "the chord is the one whose receiver peak lies closer to ngspice on the holder ladder. "
-        "Neither choice reads a glitch point, so the glitch list below stays a list of points the model was not chosen on.",
+        "Neither choice reads a glitch point, so the glitch list below stays a list of points the model was not chosen on. "
+        "Every combination reads the glitch aggressor's effective capacitance by charge up to the slew's upper threshold; "
+        "that threshold was chosen in a diagnosis on the list's inv_2 and buf_8 points at two slews (`doc/glitch.rst`), so for it those points are not unseen.",
         "",
         f"Chosen: the **{chosen['shape'].replace('_', ' ')}** source and the **{chosen['chord']}** chord. "
         f"The code in use at the run had the {record['in_use']['shape'].replace('_', ' ')} source and the {record['in_use']['chord']} chord.",

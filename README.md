@@ -41,7 +41,8 @@ make check    # run the tests, then `signoff run signoff/mextalk.toml`, then tim
 | liberty | `mextalk liberty --corner tt` | `build/cells/tt` | `build/lib/tt/mextalk_tt.lib` |
 | map | `mextalk map --corner tt` | `build/lib/tt/mextalk_tt.lib`, `tests/cases/rtl/` | `build/paths/DESIGN.v` and `.json`: the 4-bit comparator and the larger-of-two select mapped onto our cells by Yosys's `abc -liberty`, with Yosys's log |
 | speed | `mextalk bench-speed --corner tt` | the ladder bench's inputs | `build/bench/speed/tt.json`: the closed form's and ngspice's time per ladder run, and their ratio |
-| report | `mextalk report --corner tt` | the last sign-off run and the built records | `reports/coverage.md`, `reports/drivers.md`, `reports/ladder.md`, `reports/glitch.md` with its histograms, `reports/paths.md` |
+| study | `mextalk study --corner tt` | the cells records, the glitch bench's list | `build/study/tt/study.json`: each source shape by each holding chord, on the drivers' figures, the holder ladder and the glitch list, and the combination the drivers and the glitch bench take |
+| report | `mextalk report --corner tt` | the last sign-off run and the built records | `reports/coverage.md`, `reports/drivers.md`, `reports/ladder.md`, `reports/glitch.md` with its histograms, `reports/paths.md`; with `--study`, `reports/glitch_study.md` from the last study run |
 
 `mextalk glitch --aggressor buf_8 --victim inv_2 --length 1000 --edge rise --slew 0.1` prints the closed form's glitch at the receiver, its time, the aggressor's arc and the victim's holding state, for the victim held low and high (`--holds` takes one). With `--plot` it also runs ngspice on the kit's cells and writes both receivers and the victim's driver end, closed form beside ngspice, to `build/glitch/tt/`.
 
@@ -50,7 +51,7 @@ Sign-off runs five benches of ours, each a command that prints its figures (`pyt
 | bench | figures | compares |
 | --- | --- | --- |
 | wires | `linearity_err_pct`, `second_ratio_c`, `second_ratio_cm`, `second_ratio_r` | each length against the per-um value; Magic against OpenRCX and the sheet resistance |
-| drivers | `kit_median_err_pct`, `unseen_err_over_bound`, `rejected_cases` | the fitted drivers against the kit's tables, and against ngspice at points off the fit grid |
+| drivers | `kit_median_err_pct`, `unseen_err_over_bound`, `shape_err_pct`, `rejected_cases` | the fitted drivers against the kit's tables, and against ngspice at points off the fit grid, in delay and slew and over the whole edge |
 | ladder | `peak_err_pct`, `fine_peak_err_pct`, `delay_err_pct`, `rejected_cases` | the closed form against ngspice ladders of 20 and 200 blocks with the same linear drivers |
 | glitch | `peak_err_mv`, `t_peak_err_ps`, `rejected_cases` | the closed form with the fitted drivers and the victim's holding chord against ngspice runs of the kit's cells on 100-block lines |
 | paths | `err_pct`, `rejected_cases` | OpenSTA's arrival over the mapped designs, with one input flipping and the others held by `set_case_analysis`, against ngspice of the same netlists built from the kit's cells, with the same slew and the same lumped wire on each net |
