@@ -117,12 +117,43 @@ stands on ``signoff/pending`` as ``left-out:glitch:KEY`` with its worst error. C
 those rows to the record in both directions. A part that passes later is admitted again
 by the same run.
 
+Choosing the source and the chord
+---------------------------------
+
+``mextalk study --corner tt`` fits the drivers once for each source shape on the same cells
+records, runs the holder ladder once, and runs the glitch list for each shape by each
+chord; ``mextalk report --corner tt --study`` writes ``reports/glitch_study.md`` from its
+record. The choice reads no glitch point: the shape is the one with the least shape figure
+of those that hold the drivers' kit median and unseen limits, and the chord is the one
+closer on the holder ladder. The study shows the glitch list's figures for every
+combination all the same.
+
+In the study run named in that report, the three shapes left the kit median (12.29 %) and
+the unseen figure (0.418) alike, since each fits delay and slew exactly at every grid point,
+and their shape figures were 20.0 % of VDD for the exponential, 13.0 % for the ramp and
+11.7 % for the raised cosine. On the holder ladder the charge chord missed by -1.7 mV and
+the peak chord by +13.3 mV. So the drivers take the raised cosine and the victim the charge
+chord. On the glitch list the ramp with the charge chord did best (worst 29.8 mV, 7 parts
+past 25 mV, against 38.8 mV and 14 parts for the raised cosine); we keep the choice the
+rule made, since the list would stop being a test of the model once we picked by it.
+
 Where it stands
 ---------------
 
-The figures of each CI run are in ``reports/glitch.md``. The misses are all buf_8
-driving against inv_2, with glitches of 0.6 to 1 V. In local runs while the bench was
-written we put the aggressor's linear driver in place of its cell in the same deck, and
-that alone gave most of the error: the source's exponential tail is slower than the
-cell's own edge, and a weak victim peaks late, on that tail. buf_8's two arcs as
-aggressors and inv_2's two holding states are left out until the model catches them.
+The figures of each CI run are in ``reports/glitch.md``. Every point now resolves: the
+load axes reach 0.5 pF, so the small cells' drivers can be read along 1500 um, and the
+secant step settles the weakest holders. The parts that miss are falling aggressors beside
+victims held high by a weak pull-up on 700 and 1500 um, where the model's glitch is 28 to
+39 mV too small, and one rising nand2_1 beside nand3_1 held low. Each stands on
+``signoff/pending`` with its worst point.
+
+We looked for the cause on a probe list of our own, at 400 and 1100 um and slews of 0.1
+and 0.45 ns, none of which the fixed list holds. Driving the closed form's aggressor line
+with ngspice's own near-end waveform took 60 to 85 % of the miss away, and nearly all of
+it where the victim is held low: on a long line the cell's near end starts later, falls
+faster through the middle and has a longer tail than the source behind Rs makes of it at
+any one effective capacitance. The victim's side holds the rest, 5 to 13 mV, some of it its
+Cs. Reading the source at another share of the swing or dropping the victim's Cs traded
+these misses for overestimates beside buf_8, so we changed neither. Closing the gap needs
+a driver whose edge into a line bends as the cell's does, which the thesis's linear driver
+can't give.

@@ -22,6 +22,24 @@ def in_worker(function, *arguments):
         return pool.submit(function, *arguments).result()
 
 
+def play(run_dir: str, text: str, alters: tuple[tuple[str, object], ...] = ()):
+    """Write a deck into run_dir, alter its parameters, run it, and give its time and out vectors.
+
+    Call it through in_worker, since it loads libngspice.
+    """
+    from mextalk.spice.session import Session
+
+    deck = f"{run_dir}/deck.sp"
+    with open(deck, "w") as handle:
+        handle.write(text)
+    with Session(run_dir) as session:
+        session.source(deck)
+        for name, value in alters:
+            session.alter(name, value)
+        session.run()
+        return session.vector("time"), session.vector("out")
+
+
 def copy_signoff(target: Path, cells: list[str]) -> None:
     """The project's signoff folder under target, its library cut to the cells a test builds records for."""
     shutil.copytree(ROOT / "signoff", target / "signoff")

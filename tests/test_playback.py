@@ -7,21 +7,10 @@ from mextalk.drivers import playback
 from mextalk.drivers.fit import fit_driver
 from mextalk.drivers.model import Levels
 from mextalk.liberty.reader import KitLiberty
-from mextalk.spice.session import Session
-from tests.conftest import ROOT, in_worker
+from tests.conftest import ROOT, in_worker, play
 
 LIBRARY = ROOT / "lib" / "mextalk_tt.lib"
 VDD = 1.8
-
-
-def simulate(run_dir: str, text: str):
-    deck = f"{run_dir}/playback.sp"
-    with open(deck, "w") as handle:
-        handle.write(text)
-    with Session(run_dir) as session:
-        session.source(deck)
-        session.run()
-        return session.vector("time"), session.vector("out")
 
 
 @pytest.mark.parametrize("cell, edge", [("sky130_fd_sc_hd__inv_2", "fall"), ("sky130_fd_sc_hd__buf_8", "rise")])
@@ -39,7 +28,7 @@ def test_a_fit_point_played_back_within_one_percent(cell, edge, tmp_path):
 
     # a grid point in the middle of the table
     i, j = len(slews) // 2, len(loads) // 2
-    time, output = in_worker(simulate, str(tmp_path), playback.deck(driver, slews[i], loads[j], VDD))
+    time, output = in_worker(play, str(tmp_path), playback.deck(driver, slews[i], loads[j], VDD))
     delay, slew = playback.measured(time, output, driver, levels, VDD)
     assert delay == pytest.approx(delays[i, j], rel=0.01)
     assert slew == pytest.approx(transitions[i, j], rel=0.01)

@@ -7,12 +7,11 @@ import pytest
 
 from mextalk.drivers import shapes
 from mextalk.drivers.model import DriverError, Levels, _response_at, delay_and_slew, fit_source, response
-from mextalk.spice.session import Session
 from mextalk.xtalk import UnstableModel
 from mextalk.xtalk.line import Wire
 from mextalk.xtalk.pair import End, Pair, Source
 from mextalk.xtalk.waveform import Change, Waveform
-from tests.conftest import in_worker
+from tests.conftest import in_worker, play
 
 TAU = 40e-12
 DURATION = 100e-12
@@ -100,18 +99,6 @@ def test_ramps_that_do_not_cancel_never_settle():
         wave.final
 
 
-def play(run_dir: str, deck: str):
-    path = f"{run_dir}/shape.sp"
-    with open(path, "w") as handle:
-        handle.write(deck)
-    with Session(run_dir) as session:
-        session.source(path)
-        session.alter("before", 1.8)
-        session.alter("duration", "120p")
-        session.run()
-        return session.vector("time"), session.vector("out")
-
-
 @pytest.mark.parametrize("name", sorted(shapes.SHAPES))
 def test_each_shape_in_ngspice_is_the_model_s_source(name, tmp_path):
     """A falling source from 1.8 V behind 1 kohm into 50 fF, its parameters altered after sourcing."""
@@ -126,6 +113,6 @@ def test_each_shape_in_ngspice_is_the_model_s_source(name, tmp_path):
         ".tran 0.2p 3n 0 0.2p",
         ".end",
     ])
-    time, out = in_worker(play, str(tmp_path), deck)
+    time, out = in_worker(play, str(tmp_path), deck, (("before", 1.8), ("duration", "120p")))
     modelled = 1.8 - 1.8 * response(time - 150e-12, 50e-12, 120e-12, name)
     assert np.max(np.abs(out - modelled)) < 1e-4
