@@ -39,7 +39,9 @@ The drivers take the raised cosine. The exponential meets the cell's 50 % delay 
 20-80 % slew, but it starts late and its tail beyond 80 % is slower than the cell's own
 edge, and a weakly held victim peaks on that tail. The ramp and the raised cosine both
 start earlier and end sooner; the raised cosine lies closest to ngspice over the whole
-edge (`Edge shape`_ below and ``reports/glitch_study.md``).
+edge. In the study run named in ``reports/glitch_study.md`` the worst gap over the edge
+(`Edge shape`_ below) was 20.0 % of VDD for the exponential, 13.0 % for the ramp and
+11.7 % for the raised cosine, with the kit median and unseen figures alike for all three.
 
 Rs and Cs
 ---------

@@ -33,7 +33,7 @@ def measure_speed(corner_name: str, out: Path, repeats: int = REPEATS) -> dict:
     runs, rejected = plan(inputs)
     if rejected:
         raise BenchError(f"{len(rejected)} ladder cases could not be set up: {rejected[0]['reason']}")
-    board = LadderBoard(inputs.wire, (BLOCKS,))
+    board = LadderBoard(inputs.wire, (BLOCKS,), inputs.shape)
     folder = out / "run"
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "ladder.sp"
