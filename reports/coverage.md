@@ -1,18 +1,18 @@
 # Coverage
 
-Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit c45305d, made by the CI run of c45305d (`.ci/run` on a clean clone, 2 cores, empty HOME, 412 s); regenerate it after a sign-off run, never edit it.
+Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit a7e1f6d, made by the CI run of a7e1f6d (`.ci/run` on a clean clone, 2 cores, empty HOME, 840 s); regenerate it after a sign-off run, never edit it.
 
 ## Cells
 
 | cell | corner | in the Liberty | grid (slews x loads) |
 | --- | --- | --- | --- |
-| sky130_fd_sc_hd__inv_2 | tt | yes | A to Y 15 x 18 |
+| sky130_fd_sc_hd__inv_2 | tt | yes | A to Y 15 x 19 |
 | sky130_fd_sc_hd__buf_8 | tt | yes | A to X 15 x 20 |
-| sky130_fd_sc_hd__nand3_1 | tt | yes | A to Y 12 x 14, B to Y 11 x 13, C to Y 11 x 12 |
-| sky130_fd_sc_hd__a21oi_1 | tt | yes | A1 to Y 11 x 13, A2 to Y 10 x 13, B1 to Y 13 x 19 |
-| sky130_fd_sc_hd__mux2_1 | tt | yes | A0 to X 9 x 10, A1 to X 9 x 10, S to X positive 9 x 10, S to X negative 7 x 7 |
-| sky130_fd_sc_hd__xor2_1 | tt | yes | A to X positive 9 x 11, A to X negative 10 x 13, B to X positive 9 x 9, B to X negative 11 x 13 |
-| sky130_fd_sc_hd__nand2_1 | tt | yes | A to Y 13 x 17, B to Y 13 x 16 |
+| sky130_fd_sc_hd__nand3_1 | tt | yes | A to Y 12 x 16, B to Y 11 x 15, C to Y 11 x 14 |
+| sky130_fd_sc_hd__a21oi_1 | tt | yes | A1 to Y 11 x 17, A2 to Y 10 x 16, B1 to Y 13 x 20 |
+| sky130_fd_sc_hd__mux2_1 | tt | yes | A0 to X 9 x 12, A1 to X 9 x 12, S to X positive 9 x 12, S to X negative 7 x 9 |
+| sky130_fd_sc_hd__xor2_1 | tt | yes | A to X positive 9 x 14, A to X negative 10 x 16, B to X positive 9 x 12, B to X negative 11 x 17 |
+| sky130_fd_sc_hd__nand2_1 | tt | yes | A to Y 13 x 19, B to Y 13 x 18 |
 
 ## Sign-off's error on each arc
 
@@ -50,40 +50,40 @@ Sign-off simulates each delay and slew table again at one grid point and one poi
 | nand3_1 | tt | B-Y fall | slew | between | 135.81 | 136.02 | -0.21 | -0.16 | pass |
 | nand3_1 | tt | B-Y rise | delay | grid | 102.09 | 102.05 | +0.04 | +0.04 | pass |
 | nand3_1 | tt | B-Y rise | slew | grid | 49.94 | 50.00 | -0.06 | -0.13 | pass |
-| nand3_1 | tt | B-Y rise | delay | between | 169.83 | 169.86 | -0.03 | -0.02 | pass |
-| nand3_1 | tt | B-Y rise | slew | between | 214.48 | 214.59 | -0.11 | -0.05 | pass |
-| nand3_1 | tt | C-Y fall | delay | grid | 1248.28 | 1249.40 | -1.12 | -0.09 | pass |
-| nand3_1 | tt | C-Y fall | slew | grid | 1507.90 | 1511.85 | -3.95 | -0.26 | pass |
+| nand3_1 | tt | B-Y rise | delay | between | 2868.41 | 2871.66 | -3.25 | -0.11 | pass |
+| nand3_1 | tt | B-Y rise | slew | between | 4061.18 | 4066.60 | -5.42 | -0.13 | pass |
+| nand3_1 | tt | C-Y fall | delay | grid | 3928.50 | 3934.47 | -5.97 | -0.15 | pass |
+| nand3_1 | tt | C-Y fall | slew | grid | 5113.15 | 5138.47 | -25.32 | -0.49 | pass |
 | nand3_1 | tt | C-Y fall | delay | between | 156.31 | 156.88 | -0.57 | -0.36 | pass |
 | nand3_1 | tt | C-Y fall | slew | between | 139.10 | 138.68 | +0.42 | +0.30 | pass |
 | nand3_1 | tt | C-Y rise | delay | grid | 544.60 | 544.63 | -0.03 | -0.01 | pass |
 | nand3_1 | tt | C-Y rise | slew | grid | 621.98 | 622.22 | -0.24 | -0.04 | pass |
 | nand3_1 | tt | C-Y rise | delay | between | 856.08 | 856.41 | -0.33 | -0.04 | pass |
 | nand3_1 | tt | C-Y rise | slew | between | 1092.61 | 1093.57 | -0.96 | -0.09 | pass |
-| a21oi_1 | tt | A1-Y fall | delay | grid | 84.41 | 84.32 | +0.09 | +0.10 | pass |
-| a21oi_1 | tt | A1-Y fall | slew | grid | 77.53 | 77.66 | -0.13 | -0.17 | pass |
-| a21oi_1 | tt | A1-Y fall | delay | between | 354.61 | 356.91 | -2.30 | -0.64 | pass |
-| a21oi_1 | tt | A1-Y fall | slew | between | 279.03 | 279.48 | -0.45 | -0.16 | pass |
-| a21oi_1 | tt | A1-Y rise | delay | grid | 1277.21 | 1281.56 | -4.36 | -0.34 | pass |
-| a21oi_1 | tt | A1-Y rise | slew | grid | 1563.29 | 1567.43 | -4.14 | -0.26 | pass |
-| a21oi_1 | tt | A1-Y rise | delay | between | 834.89 | 837.14 | -2.25 | -0.27 | pass |
-| a21oi_1 | tt | A1-Y rise | slew | between | 910.34 | 912.13 | -1.79 | -0.20 | pass |
+| a21oi_1 | tt | A1-Y fall | delay | grid | 110.41 | 110.28 | +0.13 | +0.12 | pass |
+| a21oi_1 | tt | A1-Y fall | slew | grid | 96.66 | 96.85 | -0.19 | -0.20 | pass |
+| a21oi_1 | tt | A1-Y fall | delay | between | 1301.91 | 1301.10 | +0.82 | +0.06 | pass |
+| a21oi_1 | tt | A1-Y fall | slew | between | 1462.21 | 1464.51 | -2.29 | -0.16 | pass |
+| a21oi_1 | tt | A1-Y rise | delay | grid | 181.69 | 183.26 | -1.57 | -0.86 | pass |
+| a21oi_1 | tt | A1-Y rise | slew | grid | 97.77 | 97.32 | +0.45 | +0.46 | pass |
+| a21oi_1 | tt | A1-Y rise | delay | between | 5976.14 | 5993.06 | -16.92 | -0.28 | pass |
+| a21oi_1 | tt | A1-Y rise | slew | between | 7964.43 | 8009.20 | -44.77 | -0.56 | pass |
 | a21oi_1 | tt | A2-Y fall | delay | grid | 91.96 | 91.74 | +0.22 | +0.24 | pass |
 | a21oi_1 | tt | A2-Y fall | slew | grid | 116.80 | 116.94 | -0.14 | -0.12 | pass |
-| a21oi_1 | tt | A2-Y fall | delay | between | 136.05 | 136.63 | -0.58 | -0.43 | pass |
-| a21oi_1 | tt | A2-Y fall | slew | between | 105.49 | 104.95 | +0.55 | +0.52 | pass |
+| a21oi_1 | tt | A2-Y fall | delay | between | 2120.26 | 2120.70 | -0.44 | -0.02 | pass |
+| a21oi_1 | tt | A2-Y fall | slew | between | 2749.51 | 2754.47 | -4.96 | -0.18 | pass |
 | a21oi_1 | tt | A2-Y rise | delay | grid | 219.11 | 219.94 | -0.84 | -0.38 | pass |
 | a21oi_1 | tt | A2-Y rise | slew | grid | 245.92 | 246.19 | -0.27 | -0.11 | pass |
 | a21oi_1 | tt | A2-Y rise | delay | between | 1199.75 | 1204.09 | -4.34 | -0.36 | pass |
 | a21oi_1 | tt | A2-Y rise | slew | between | 960.75 | 957.60 | +3.15 | +0.33 | pass |
-| a21oi_1 | tt | B1-Y fall | delay | grid | 262.35 | 261.11 | +1.24 | +0.47 | pass |
-| a21oi_1 | tt | B1-Y fall | slew | grid | 222.65 | 217.82 | +4.83 | +2.22 | pass |
-| a21oi_1 | tt | B1-Y fall | delay | between | 152.41 | 154.09 | -1.68 | -1.09 | pass |
-| a21oi_1 | tt | B1-Y fall | slew | between | 117.06 | 113.24 | +3.82 | +3.37 | pass |
-| a21oi_1 | tt | B1-Y rise | delay | grid | 105.01 | 76.15 | +28.86 | +37.90 | pass |
-| a21oi_1 | tt | B1-Y rise | slew | grid | 61.84 | 45.52 | +16.32 | +35.86 | pass |
-| a21oi_1 | tt | B1-Y rise | delay | between | 698.10 | 573.76 | +124.34 | +21.67 | pass |
-| a21oi_1 | tt | B1-Y rise | slew | between | 617.69 | 457.30 | +160.39 | +35.07 | pass |
+| a21oi_1 | tt | B1-Y fall | delay | grid | 601.55 | 600.54 | +1.00 | +0.17 | pass |
+| a21oi_1 | tt | B1-Y fall | slew | grid | 491.69 | 489.16 | +2.52 | +0.52 | pass |
+| a21oi_1 | tt | B1-Y fall | delay | between | 391.35 | 390.55 | +0.79 | +0.20 | pass |
+| a21oi_1 | tt | B1-Y fall | slew | between | 391.12 | 387.50 | +3.62 | +0.94 | pass |
+| a21oi_1 | tt | B1-Y rise | delay | grid | 113.31 | 84.65 | +28.67 | +33.86 | pass |
+| a21oi_1 | tt | B1-Y rise | slew | grid | 71.60 | 51.47 | +20.13 | +39.10 | pass |
+| a21oi_1 | tt | B1-Y rise | delay | between | 2150.62 | 1639.93 | +510.69 | +31.14 | pass |
+| a21oi_1 | tt | B1-Y rise | slew | between | 2605.47 | 1930.00 | +675.46 | +35.00 | pass |
 | mux2_1 | tt | A0-X fall | delay | grid | 781.79 | 771.58 | +10.21 | +1.32 | pass |
 | mux2_1 | tt | A0-X fall | slew | grid | 741.58 | 743.13 | -1.55 | -0.21 | pass |
 | mux2_1 | tt | A0-X fall | delay | between | 411.62 | 394.44 | +17.18 | +4.36 | pass |
@@ -108,64 +108,64 @@ Sign-off simulates each delay and slew table again at one grid point and one poi
 | mux2_1 | tt | S-X~pos rise | slew | grid | 1823.32 | 1828.59 | -5.27 | -0.29 | pass |
 | mux2_1 | tt | S-X~pos rise | delay | between | 105.46 | 105.76 | -0.30 | -0.29 | pass |
 | mux2_1 | tt | S-X~pos rise | slew | between | 61.58 | 61.58 | +0.00 | +0.00 | pass |
-| mux2_1 | tt | S-X~neg fall | delay | grid | 256.15 | 256.13 | +0.02 | +0.01 | pass |
-| mux2_1 | tt | S-X~neg fall | slew | grid | 44.27 | 44.48 | -0.21 | -0.46 | pass |
+| mux2_1 | tt | S-X~neg fall | delay | grid | 835.50 | 835.71 | -0.21 | -0.02 | pass |
+| mux2_1 | tt | S-X~neg fall | slew | grid | 740.84 | 742.57 | -1.73 | -0.23 | pass |
 | mux2_1 | tt | S-X~neg fall | delay | between | 241.45 | 243.79 | -2.34 | -0.96 | pass |
 | mux2_1 | tt | S-X~neg fall | slew | between | 38.56 | 39.03 | -0.47 | -1.20 | pass |
-| mux2_1 | tt | S-X~neg rise | delay | grid | 299.48 | 300.24 | -0.76 | -0.25 | pass |
-| mux2_1 | tt | S-X~neg rise | slew | grid | 266.56 | 267.18 | -0.63 | -0.23 | pass |
-| mux2_1 | tt | S-X~neg rise | delay | between | 160.73 | 162.05 | -1.32 | -0.81 | pass |
-| mux2_1 | tt | S-X~neg rise | slew | between | 36.21 | 36.30 | -0.08 | -0.23 | pass |
+| mux2_1 | tt | S-X~neg rise | delay | grid | 3799.48 | 3810.59 | -11.12 | -0.29 | pass |
+| mux2_1 | tt | S-X~neg rise | slew | grid | 5254.31 | 5292.95 | -38.64 | -0.73 | pass |
+| mux2_1 | tt | S-X~neg rise | delay | between | 3070.98 | 3077.55 | -6.57 | -0.21 | pass |
+| mux2_1 | tt | S-X~neg rise | slew | between | 4173.72 | 4196.61 | -22.88 | -0.55 | pass |
 | xor2_1 | tt | A-X~pos fall | delay | grid | 138.41 | 139.00 | -0.59 | -0.42 | pass |
 | xor2_1 | tt | A-X~pos fall | slew | grid | 41.44 | 41.66 | -0.21 | -0.51 | pass |
 | xor2_1 | tt | A-X~pos fall | delay | between | 260.07 | 261.88 | -1.81 | -0.69 | pass |
 | xor2_1 | tt | A-X~pos fall | slew | between | 25.74 | 25.77 | -0.04 | -0.14 | pass |
 | xor2_1 | tt | A-X~pos rise | delay | grid | 300.99 | 301.26 | -0.27 | -0.09 | pass |
 | xor2_1 | tt | A-X~pos rise | slew | grid | 321.86 | 322.77 | -0.91 | -0.28 | pass |
-| xor2_1 | tt | A-X~pos rise | delay | between | 154.13 | 155.34 | -1.21 | -0.78 | pass |
-| xor2_1 | tt | A-X~pos rise | slew | between | 133.97 | 134.36 | -0.39 | -0.29 | pass |
+| xor2_1 | tt | A-X~pos rise | delay | between | 5885.65 | 5900.86 | -15.22 | -0.26 | pass |
+| xor2_1 | tt | A-X~pos rise | slew | between | 7999.62 | 8034.83 | -35.21 | -0.44 | pass |
 | xor2_1 | tt | A-X~neg fall | delay | grid | 38.97 | 38.96 | +0.01 | +0.03 | pass |
 | xor2_1 | tt | A-X~neg fall | slew | grid | 33.05 | 33.12 | -0.07 | -0.21 | pass |
-| xor2_1 | tt | A-X~neg fall | delay | between | 95.88 | 96.56 | -0.68 | -0.70 | pass |
-| xor2_1 | tt | A-X~neg fall | slew | between | 62.96 | 63.03 | -0.07 | -0.11 | pass |
+| xor2_1 | tt | A-X~neg fall | delay | between | 663.89 | 664.10 | -0.21 | -0.03 | pass |
+| xor2_1 | tt | A-X~neg fall | slew | between | 802.33 | 803.69 | -1.35 | -0.17 | pass |
 | xor2_1 | tt | A-X~neg rise | delay | grid | 942.59 | 944.23 | -1.65 | -0.17 | pass |
 | xor2_1 | tt | A-X~neg rise | slew | grid | 1182.37 | 1184.02 | -1.65 | -0.14 | pass |
 | xor2_1 | tt | A-X~neg rise | delay | between | 248.53 | 251.59 | -3.05 | -1.21 | pass |
 | xor2_1 | tt | A-X~neg rise | slew | between | 134.92 | 134.55 | +0.37 | +0.28 | pass |
 | xor2_1 | tt | B-X~pos fall | delay | grid | 206.94 | 206.98 | -0.04 | -0.02 | pass |
 | xor2_1 | tt | B-X~pos fall | slew | grid | 149.75 | 150.11 | -0.36 | -0.24 | pass |
-| xor2_1 | tt | B-X~pos fall | delay | between | 344.63 | 347.63 | -3.01 | -0.86 | pass |
-| xor2_1 | tt | B-X~pos fall | slew | between | 49.46 | 50.23 | -0.77 | -1.53 | pass |
+| xor2_1 | tt | B-X~pos fall | delay | between | 1586.16 | 1589.41 | -3.26 | -0.20 | pass |
+| xor2_1 | tt | B-X~pos fall | slew | between | 1628.53 | 1632.37 | -3.84 | -0.24 | pass |
 | xor2_1 | tt | B-X~pos rise | delay | grid | 193.56 | 193.62 | -0.06 | -0.03 | pass |
 | xor2_1 | tt | B-X~pos rise | slew | grid | 155.65 | 155.97 | -0.32 | -0.21 | pass |
-| xor2_1 | tt | B-X~pos rise | delay | between | 100.70 | 100.81 | -0.11 | -0.11 | pass |
-| xor2_1 | tt | B-X~pos rise | slew | between | 84.54 | 84.62 | -0.08 | -0.09 | pass |
-| xor2_1 | tt | B-X~neg fall | delay | grid | 94.75 | 94.66 | +0.09 | +0.10 | pass |
-| xor2_1 | tt | B-X~neg fall | slew | grid | 66.76 | 66.88 | -0.12 | -0.18 | pass |
+| xor2_1 | tt | B-X~pos rise | delay | between | 219.75 | 220.11 | -0.36 | -0.16 | pass |
+| xor2_1 | tt | B-X~pos rise | slew | between | 251.14 | 251.55 | -0.41 | -0.16 | pass |
+| xor2_1 | tt | B-X~neg fall | delay | grid | 475.19 | 475.12 | +0.07 | +0.02 | pass |
+| xor2_1 | tt | B-X~neg fall | slew | grid | 563.99 | 565.16 | -1.17 | -0.21 | pass |
 | xor2_1 | tt | B-X~neg fall | delay | between | 52.90 | 52.85 | +0.04 | +0.08 | pass |
 | xor2_1 | tt | B-X~neg fall | slew | between | 51.88 | 51.96 | -0.09 | -0.17 | pass |
-| xor2_1 | tt | B-X~neg rise | delay | grid | 90.95 | 92.20 | -1.25 | -1.36 | pass |
-| xor2_1 | tt | B-X~neg rise | slew | grid | 48.16 | 48.19 | -0.03 | -0.06 | pass |
+| xor2_1 | tt | B-X~neg rise | delay | grid | 170.09 | 171.55 | -1.46 | -0.85 | pass |
+| xor2_1 | tt | B-X~neg rise | slew | grid | 152.17 | 152.63 | -0.47 | -0.31 | pass |
 | xor2_1 | tt | B-X~neg rise | delay | between | 259.59 | 261.23 | -1.64 | -0.63 | pass |
 | xor2_1 | tt | B-X~neg rise | slew | between | 198.60 | 198.38 | +0.22 | +0.11 | pass |
 | nand2_1 | tt | A-Y fall | delay | grid | 77.54 | 77.49 | +0.05 | +0.07 | pass |
 | nand2_1 | tt | A-Y fall | slew | grid | 63.15 | 63.44 | -0.30 | -0.47 | pass |
-| nand2_1 | tt | A-Y fall | delay | between | 37.42 | 37.76 | -0.34 | -0.90 | pass |
-| nand2_1 | tt | A-Y fall | slew | between | 96.12 | 96.62 | -0.49 | -0.51 | pass |
-| nand2_1 | tt | A-Y rise | delay | grid | 392.66 | 393.29 | -0.63 | -0.16 | pass |
-| nand2_1 | tt | A-Y rise | slew | grid | 466.70 | 467.81 | -1.11 | -0.24 | pass |
-| nand2_1 | tt | A-Y rise | delay | between | 116.52 | 117.36 | -0.83 | -0.71 | pass |
-| nand2_1 | tt | A-Y rise | slew | between | 68.43 | 69.23 | -0.80 | -1.15 | pass |
-| nand2_1 | tt | B-Y fall | delay | grid | 968.83 | 970.59 | -1.76 | -0.18 | pass |
-| nand2_1 | tt | B-Y fall | slew | grid | 1199.01 | 1201.51 | -2.50 | -0.21 | pass |
-| nand2_1 | tt | B-Y fall | delay | between | 201.25 | 201.48 | -0.24 | -0.12 | pass |
-| nand2_1 | tt | B-Y fall | slew | between | 249.04 | 249.67 | -0.63 | -0.25 | pass |
-| nand2_1 | tt | B-Y rise | delay | grid | 937.18 | 937.20 | -0.03 | -0.00 | pass |
-| nand2_1 | tt | B-Y rise | slew | grid | 595.25 | 597.33 | -2.08 | -0.35 | pass |
-| nand2_1 | tt | B-Y rise | delay | between | 279.08 | 279.63 | -0.55 | -0.20 | pass |
-| nand2_1 | tt | B-Y rise | slew | between | 150.08 | 151.04 | -0.96 | -0.64 | pass |
+| nand2_1 | tt | A-Y fall | delay | between | 70.13 | 70.55 | -0.43 | -0.60 | pass |
+| nand2_1 | tt | A-Y fall | slew | between | 117.02 | 117.69 | -0.67 | -0.57 | pass |
+| nand2_1 | tt | A-Y rise | delay | grid | 3752.29 | 3766.22 | -13.93 | -0.37 | pass |
+| nand2_1 | tt | A-Y rise | slew | grid | 5255.13 | 5289.10 | -33.98 | -0.64 | pass |
+| nand2_1 | tt | A-Y rise | delay | between | 122.11 | 122.99 | -0.89 | -0.72 | pass |
+| nand2_1 | tt | A-Y rise | slew | between | 71.95 | 72.84 | -0.89 | -1.22 | pass |
+| nand2_1 | tt | B-Y fall | delay | grid | 310.24 | 310.67 | -0.44 | -0.14 | pass |
+| nand2_1 | tt | B-Y fall | slew | grid | 319.41 | 320.26 | -0.85 | -0.27 | pass |
+| nand2_1 | tt | B-Y fall | delay | between | 306.27 | 306.73 | -0.46 | -0.15 | pass |
+| nand2_1 | tt | B-Y fall | slew | between | 389.43 | 390.38 | -0.95 | -0.24 | pass |
+| nand2_1 | tt | B-Y rise | delay | grid | 428.46 | 428.50 | -0.04 | -0.01 | pass |
+| nand2_1 | tt | B-Y rise | slew | grid | 248.93 | 250.00 | -1.06 | -0.43 | pass |
+| nand2_1 | tt | B-Y rise | delay | between | 376.88 | 377.77 | -0.89 | -0.24 | pass |
+| nand2_1 | tt | B-Y rise | slew | between | 219.75 | 221.01 | -1.26 | -0.57 | pass |
 
-The median error of our delays and slews against the kit's own tables at tt is 9.6 % (sign-off's reference check, plain netlists, bar 25 %).
+The median error of our delays and slews against the kit's own tables at tt is 9.7 % (sign-off's reference check, plain netlists, bar 25 %).
 
 | pin | sign-off's reading |
 | --- | --- |
