@@ -298,3 +298,18 @@ def test_the_plot_holds_both_paths_of_three_nodes(tmp_path, monkeypatch):
     path = glitch.plot(parts, found, simulated, tmp_path / "plots")
     assert path.is_file() and path.read_bytes()[:4] == b"\x89PNG"
     assert glitch.simulated_peak({"time": list(time), "victim": list(np.exp(-(((time - 3e-10) / 1e-10) ** 2)))}) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_the_planner_gives_the_same_cases_in_one_process_and_in_two(tmp_path, monkeypatch):
+    from mextalk.bench.parts import Parts
+
+    monkeypatch.chdir(project(tmp_path))
+    parts = Parts("tt", INV)
+    points = tuple(glitch.Point(a, v, e, h, 700.0, 1e-10) for a, v in ((BUF, INV), (INV, BUF)) for e in glitch.EDGES for h in glitch.HOLDS)
+    settings = glitch.Settings(INV, points)
+    found = {}
+    for count in ("1", "2"):
+        monkeypatch.setenv("MEXTALK_JOBS", count)
+        cases, rejected = glitch.plan(parts, settings)
+        found[count] = ([(case.point, case.parts, case.peak, case.held.resistance) for case in cases], rejected)
+    assert len(found["1"][0]) + len(found["1"][1]) == len(points) and found["1"] == found["2"]
