@@ -47,43 +47,13 @@ class Levels:
         return math.log((1.0 - self.first) / (1.0 - self.second))
 
 
-def _ramp_lag_at(t: float, rate: float) -> float:
-    if t <= 0.0:
-        return 0.0
-    x = rate * t
-    if x < shapes.SERIES:
-        return t * t * (0.5 - x / 6.0 + x * x / 24.0)
-    return (x + math.expm1(-x)) / rate**2
-
-
-def _cosine_lag_at(t: float, rate: float, omega: float) -> float:
-    if t <= 0.0:
-        return 0.0
-    settled = -math.expm1(-rate * t) / rate
-    swing = (rate * math.cos(omega * t) + omega * math.sin(omega * t) - rate * math.exp(-rate * t)) / (rate**2 + omega**2)
-    return 0.5 * (settled - swing)
-
-
 def _response_at(t: float, tau: float, tc: float, shape: str = "exponential") -> float:
-    """The shape's response() at one time, in plain floats: the root searches call it thousands of times."""
-    b = 1.0 / tau
-    if tc == 0.0 or t <= 0.0:
-        return -math.expm1(-b * max(t, 0.0))
-    if shape == "exponential":
-        settled = -math.expm1(-b * t)
-        a = 1.0 / tc
-        x = (a - b) * t
-        if abs(x) < 1.0:
-            lag = math.exp(-b * t) * t * (-math.expm1(-x) / x if x != 0.0 else 1.0)
-        else:
-            lag = (math.exp(-b * t) - math.exp(-a * t)) / (a - b)
-        return settled - b * lag
-    if shape == "ramp":
-        return b * (_ramp_lag_at(t, b) - _ramp_lag_at(t - tc, b)) / tc
-    if shape == "raised_cosine":
-        omega = math.pi / tc
-        return b * (_cosine_lag_at(t, b, omega) + _cosine_lag_at(t - tc, b, omega))
-    raise DriverError(f"no source shape {shape!r}")
+    """response() at one time, in plain floats: the root searches call it thousands of times."""
+    try:
+        form = shapes.SHAPES[shape]
+    except KeyError:
+        raise DriverError(f"no source shape {shape!r}") from None
+    return form.lag_at(t, 1.0 / tau, tc) / tau
 
 
 def response(time, tau: float, tc: float, shape: str = "exponential"):

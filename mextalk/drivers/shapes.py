@@ -67,6 +67,10 @@ class Shape:
         """The integral of exp(-rate (t - u)) source(u) over u from 0 to t, at times from its start."""
         raise NotImplementedError
 
+    def lag_at(self, t: float, rate: float, duration: float) -> float:
+        """lag() at one time, in plain floats: the fit's root searches call it thousands of times."""
+        raise NotImplementedError
+
     def kernel(self, duration: float) -> Kernel:
         raise NotImplementedError
 
@@ -99,6 +103,20 @@ class Exponential(Shape):
         if duration == 0.0:
             return settled
         return settled - exponential_difference(np.maximum(np.asarray(t, dtype=float), 0.0), 1.0 / duration, rate)
+
+    def lag_at(self, t, rate, duration):
+        if t <= 0.0:
+            return 0.0
+        settled = -math.expm1(-rate * t) / rate
+        if duration == 0.0:
+            return settled
+        other = 1.0 / duration
+        x = (other - rate) * t
+        if abs(x) < 1.0:
+            difference = math.exp(-rate * t) * t * (-math.expm1(-x) / x if x != 0.0 else 1.0)
+        else:
+            difference = (math.exp(-rate * t) - math.exp(-other * t)) / (other - rate)
+        return settled - difference
 
     def kernel(self, duration: float) -> Kernel:
         if duration == 0.0:
@@ -141,6 +159,20 @@ class Ramp(Shape):
         t = np.asarray(t, dtype=float)
         return (self._ramp_lag(t, rate) - self._ramp_lag(t - duration, rate)) / duration
 
+    @staticmethod
+    def _ramp_lag_at(t: float, rate: float) -> float:
+        if t <= 0.0:
+            return 0.0
+        x = rate * t
+        if x < SERIES:
+            return t * t * (0.5 - x / 6.0 + x * x / 24.0)
+        return (x + math.expm1(-x)) / rate**2
+
+    def lag_at(self, t, rate, duration):
+        if duration == 0.0:
+            return -math.expm1(-rate * max(t, 0.0)) / rate
+        return (self._ramp_lag_at(t, rate) - self._ramp_lag_at(t - duration, rate)) / duration
+
     def kernel(self, duration: float) -> Kernel:
         if duration == 0.0:
             return Kernel(1.0, 1, (), ((0.0, 1.0),))
@@ -179,6 +211,20 @@ class RaisedCosine(Shape):
         t = np.asarray(t, dtype=float)
         omega = math.pi / duration
         return self._half_lag(t, rate, omega) + self._half_lag(t - duration, rate, omega)
+
+    @staticmethod
+    def _half_lag_at(t: float, rate: float, omega: float) -> float:
+        if t <= 0.0:
+            return 0.0
+        settled = -math.expm1(-rate * t) / rate
+        swing = (rate * math.cos(omega * t) + omega * math.sin(omega * t) - rate * math.exp(-rate * t)) / (rate**2 + omega**2)
+        return 0.5 * (settled - swing)
+
+    def lag_at(self, t, rate, duration):
+        if duration == 0.0:
+            return -math.expm1(-rate * max(t, 0.0)) / rate
+        omega = math.pi / duration
+        return self._half_lag_at(t, rate, omega) + self._half_lag_at(t - duration, rate, omega)
 
     def kernel(self, duration: float) -> Kernel:
         if duration == 0.0:
