@@ -272,3 +272,121 @@ def test_short_lumped_line_is_one_pole_through_the_exponential_source():
     moved = 1 - (tau * np.exp(-since / tau) - source.tc * np.exp(-since / source.tc)) / (tau - source.tc)
     expected = source.before + source.change * moved
     assert np.max(np.abs(values - expected)) < 1e-6
+
+
+def two_line_port_matrix(wire, length, aggressor, victim, blocks):
+    """T of the pair written in its own modes (Va + Vp) and (Va - Vp), with the halves taken by hand."""
+    from mextalk.xtalk.series import product
+
+    combination, differential = modes(wire, length, blocks)
+    ends = (aggressor, victim)
+    t = np.empty((2, 2, ORDER + 1))
+    for output, sign in ((0, 1.0), (1, -1.0)):
+        load = linear(0.0, ends[output].cl)
+        sum_voltage = combination.a1 + product(combination.a2, load)
+        sum_current = combination.a3 + product(combination.a4, load)
+        difference_voltage = sign * (differential.a1 + product(differential.a2, load))
+        difference_current = sign * (differential.a3 + product(differential.a4, load))
+        for line, line_sign in ((0, 1.0), (1, -1.0)):
+            h = linear(1.0, ends[line].rs * ends[line].cs)
+            voltage = sum_voltage + line_sign * difference_voltage
+            current = sum_current + line_sign * difference_current
+            t[line, output] = product(h, voltage) + ends[line].rs * current
+    return t
+
+
+@pytest.mark.parametrize("blocks", [20, None])
+def test_one_aggressor_in_the_scaled_form_is_the_two_line_form(blocks):
+    scaled = Pair(FULL, 700.0, STRONG, LIGHT, blocks=blocks, aggressors=1)
+    reference = two_line_port_matrix(FULL, 700.0, STRONG, LIGHT, blocks)
+    np.testing.assert_allclose(scaled.t, reference, rtol=1e-12, atol=0.0)
+
+    # the poles, and each node's residues for an exponential edge on the aggressor
+    two_line = Pair(FULL, 700.0, STRONG, LIGHT, blocks=blocks)
+    two_line.__dict__["t"] = reference
+    np.testing.assert_allclose(np.sort_complex(scaled.poles), np.sort_complex(two_line.poles), rtol=1e-9)
+    for node in ("victim", "aggressor"):
+        ours = scaled.response(node, EDGE, Source.held(0.0)).changes[0]
+        theirs = two_line.response(node, EDGE, Source.held(0.0)).changes[0]
+        order = np.argsort(ours.poles.imag + 1e3 * ours.poles.real), np.argsort(theirs.poles.imag + 1e3 * theirs.poles.real)
+        np.testing.assert_allclose(ours.residues[order[0]], theirs.residues[order[1]], rtol=1e-9)
+
+
+def ladder_moments(wire, length, blocks, aggressor, victim, aggressors, count=4):
+    """The first moments of each receiver and the victim's driver end, from a nodal network of every line.
+
+    Line 0 is the victim and lines 1 to N the aggressors, each a right-L ladder coupled to the
+    victim only; the moments are those of V over a unit step of each source.
+    """
+    lines = aggressors + 1
+    size = lines * (blocks + 1)
+    node = lambda line, k: line * (blocks + 1) + k
+    conductance, capacitance = np.zeros((size, size)), np.zeros((size, size))
+
+    def branch(matrix, a, b, value):
+        matrix[a, a] += value
+        matrix[b, b] += value
+        matrix[a, b] -= value
+        matrix[b, a] -= value
+
+    injected = {"aggressor": np.zeros(size), "victim": np.zeros(size)}
+    step = length / blocks
+    for line in range(lines):
+        end = victim if line == 0 else aggressor
+        conductance[node(line, 0), node(line, 0)] += 1.0 / end.rs
+        capacitance[node(line, 0), node(line, 0)] += end.cs
+        injected["victim" if line == 0 else "aggressor"][node(line, 0)] = 1.0 / end.rs
+        for k in range(1, blocks + 1):
+            branch(conductance, node(line, k - 1), node(line, k), 1.0 / (wire.r * step))
+            capacitance[node(line, k), node(line, k)] += wire.c * step
+            if line > 0:
+                branch(capacitance, node(0, k), node(line, k), wire.cm * step)
+        capacitance[node(line, blocks), node(line, blocks)] += end.cl
+
+    inverse = np.linalg.inv(conductance)
+    found = {}
+    for source, vector in injected.items():
+        moments = [inverse @ vector]
+        for _ in range(count - 1):
+            moments.append(-inverse @ capacitance @ moments[-1])
+        found[source] = {"victim": [m[node(0, blocks)] for m in moments], "aggressor": [m[node(1, blocks)] for m in moments], "victim_driver": [m[node(0, 0)] for m in moments]}
+    return found
+
+
+def series_quotient(numerator, denominator, count):
+    """The first terms of N(s) / D(s) as a series in s."""
+    quotient = []
+    for k in range(count):
+        term = (numerator[k] if k < len(numerator) else 0.0) - sum(quotient[j] * denominator[k - j] for j in range(k) if k - j < len(denominator))
+        quotient.append(term / denominator[0])
+    return quotient
+
+
+@pytest.mark.parametrize("aggressors", [2, 4])
+def test_scaled_form_has_the_moments_of_every_line_built_out(aggressors):
+    """Each node's first four moments, from N separate aggressor ladders without the modal algebra."""
+    wire = Wire(0.8933, 41.39e-18, 113.64e-18)
+    weak_aggressor, strong_victim = End(1900.0, 3e-15, 4.1e-15), End(420.0, 9e-15, 2.6e-15)
+    pair = Pair(wire, 700.0, weak_aggressor, strong_victim, blocks=20, aggressors=aggressors)
+    built = ladder_moments(wire, 700.0, 20, weak_aggressor, strong_victim, aggressors)
+    for source_index, source in enumerate(("aggressor", "victim")):
+        for node in ("victim", "aggressor", "victim_driver"):
+            ours = series_quotient(pair.numerator(["aggressor", "victim", "aggressor_driver", "victim_driver"].index(node), source_index), pair.determinant, 4)
+            theirs = built[source][node]
+            for k, (a, b) in enumerate(zip(ours, theirs)):
+                # only the DC share of a coupled node is zero, and it is a ratio of voltages
+                assert a == pytest.approx(b, rel=1e-9, abs=1e-15 if b == 0.0 else 0.0), (source, node, k)
+
+
+def test_scaled_form_with_two_aggressors_is_not_one_with_twice_the_coupling():
+    """DR-3: N cm put into the pair's d is a different line from d_N."""
+    doubled = Wire(WIRE.r, WIRE.c, 2 * WIRE.cm)
+    scaled = peak(Pair(WIRE, 700.0, STRONG, WEAK, aggressors=2).response("victim", EDGE, Source.held(0.0)))[0]
+    naive = peak(Pair(doubled, 700.0, STRONG, WEAK).response("victim", EDGE, Source.held(0.0)))[0]
+    assert abs(naive - scaled) > 0.02 * abs(scaled)
+
+
+@pytest.mark.parametrize("aggressors", [0, -1, 1.5, True])
+def test_aggressor_count_must_be_a_whole_number_of_one_or_more(aggressors):
+    with pytest.raises(ValueError, match="aggressor"):
+        Pair(WIRE, 700.0, STRONG, WEAK, aggressors=aggressors)

@@ -27,8 +27,9 @@ class Wire:
     def combination_shunt(self) -> np.ndarray:
         return linear(self.g, self.c)
 
-    def differential_shunt(self) -> np.ndarray:
-        return linear(self.g + 2.0 * self.gm, self.c + 2.0 * self.cm)
+    def differential_shunt(self, aggressors: int = 1) -> np.ndarray:
+        """d_N over dx: each of the N aggressors couples to the victim, and the victim to all N."""
+        return linear(self.g + (1 + aggressors) * self.gm, self.c + (1 + aggressors) * self.cm)
 
 
 @dataclass(frozen=True)
@@ -70,10 +71,15 @@ def mode(impedance: np.ndarray, shunt: np.ndarray, length: float, blocks: int | 
     )
 
 
-def modes(wire: Wire, length: float, blocks: int | None) -> tuple[Mode, Mode]:
-    """The combination mode (Va + Vp) and the differential mode (Va - Vp)."""
+def modes(wire: Wire, length: float, blocks: int | None, aggressors: int = 1) -> tuple[Mode, Mode]:
+    """The combination mode (N Va + Vp) and the differential mode N (Va - Vp) of N aggressors beside a victim.
+
+    N aggressors that switch together reduce to one line of a/N and N b per block (thesis
+    Section 3.3); in those variables both modes keep the block's own a, and only the
+    differential shunt takes N. N = 1 is the pair's (Va + Vp) and (Va - Vp).
+    """
     impedance = wire.series_impedance()
     return (
         mode(impedance, wire.combination_shunt(), length, blocks),
-        mode(impedance, wire.differential_shunt(), length, blocks),
+        mode(impedance, wire.differential_shunt(aggressors), length, blocks),
     )

@@ -58,32 +58,38 @@ class Source:
 
 
 class Pair:
-    """An aggressor and a victim line of the same wire, each between its own driver and receiver.
+    """A victim line and N aggressor lines of the same wire beside it, each between its own driver and receiver.
 
-    With 2 Vi = T Vo at the two ports, the receivers' voltages are Vo = 2 adj(T) Vi / det(T).
-    Each entry of T is a series in s cut after s^4, so det(T) is of degree 8.
+    The N aggressors have one driver and switch together, so they stand as one equivalent
+    aggressor with Rs / N, N Cs and N CL at its ends (thesis Section 3.3); its nodes carry
+    each aggressor's voltage. With 2 Vi = T Vo at the two ports, the receivers' voltages are
+    Vo = 2 adj(T) Vi / det(T). Each entry of T is a series in s cut after s^4, so det(T) is
+    of degree 8.
     """
 
-    def __init__(self, wire: Wire, length: float, aggressor: End, victim: End, blocks: int | None = None):
+    def __init__(self, wire: Wire, length: float, aggressor: End, victim: End, blocks: int | None = None, aggressors: int = 1):
         if not length > 0:
             raise ValueError(f"a line needs a length above zero, not {length} um")
+        if isinstance(aggressors, bool) or not (isinstance(aggressors, int) and aggressors >= 1):
+            raise ValueError(f"a victim needs a whole number of aggressors, one or more, not {aggressors!r}")
         self.wire = wire
         self.length = length
-        self.ends = (aggressor, victim)
+        self.aggressors = aggressors
+        self.ends = (End(aggressor.rs / aggressors, aggressor.cs * aggressors, aggressor.cl * aggressors), victim)
         self.blocks = blocks
 
     @functools.cached_property
     def _modes(self) -> tuple[Mode, Mode]:
-        return modes(self.wire, self.length, self.blocks)
+        return modes(self.wire, self.length, self.blocks, self.aggressors)
 
     @functools.cached_property
     def t(self) -> np.ndarray:
         """T11, T12, T21 and T22 as series in s, in a 2-by-2 array of them."""
-        return port_matrix(*self._modes, *self.ends)
+        return port_matrix(*self._modes, *self.ends, self.aggressors)
 
     @functools.cached_property
     def _driver_voltage(self) -> np.ndarray:
-        return driver_ends(*self._modes, *self.ends)[0]
+        return driver_ends(*self._modes, *self.ends, self.aggressors)[0]
 
     @functools.cached_property
     def determinant(self) -> np.ndarray:
@@ -139,30 +145,45 @@ class Pair:
         return Waveform(self.dc(node, (aggressor.before, victim.before)), tuple(changes))
 
 
-def driver_ends(combination: Mode, differential: Mode, aggressor: End, victim: End) -> tuple[np.ndarray, np.ndarray]:
+def driver_ends(combination: Mode, differential: Mode, aggressor: End, victim: End, aggressors: int = 1) -> tuple[np.ndarray, np.ndarray]:
     """2 V1 and 2 I1 at each line's driver end, one column for a unit Vo on each line alone.
 
-    At the far end the receivers draw s CL Vo from each line. The combination mode carries
-    Va + Vp and the differential mode Va - Vp, so each line's end is half their sum or difference.
+    `aggressor` is the equivalent aggressor of N lines. At the far end the receivers draw
+    s CL Vo from each line. The combination mode carries X = N Va + Vp with J = Ia + Ip, and
+    the differential mode Z = N (Va - Vp) with K = Ia - N Ip; each line's end comes back as
+    Va = X / (N + 1) + Z / (N (N + 1)), Vp = (X - Z) / (N + 1), Ia = (N J + K) / (N + 1) and
+    Ip = (J - K) / (N + 1).
     """
+    n = float(aggressors)
     ends = (aggressor, victim)
     voltage = np.empty((2, 2, len(constant(0.0))))
     current = np.empty_like(voltage)
     for output in range(2):
-        sign = 1.0 if output == 0 else -1.0
+        # the far end, for a unit voltage on this output alone
+        far_voltage = (1.0, 0.0) if output == 0 else (0.0, 1.0)
         load = linear(0.0, ends[output].cl)
-        sum_voltage = combination.a1 + product(combination.a2, load)
-        sum_current = combination.a3 + product(combination.a4, load)
-        difference_voltage = sign * (differential.a1 + product(differential.a2, load))
-        difference_current = sign * (differential.a3 + product(differential.a4, load))
-        voltage[0, output], current[0, output] = sum_voltage + difference_voltage, sum_current + difference_current
-        voltage[1, output], current[1, output] = sum_voltage - difference_voltage, sum_current - difference_current
+        far_current = [level * load for level in far_voltage]
+        x = n * far_voltage[0] + far_voltage[1]
+        j = far_current[0] + far_current[1]
+        z = n * (far_voltage[0] - far_voltage[1])
+        k = far_current[0] - n * far_current[1]
+
+        # both modes back to the driver end
+        x1 = combination.a1 * x + product(combination.a2, j)
+        j1 = combination.a3 * x + product(combination.a4, j)
+        z1 = differential.a1 * z + product(differential.a2, k)
+        k1 = differential.a3 * z + product(differential.a4, k)
+
+        voltage[0, output] = 2.0 * (x1 / (n + 1.0) + z1 / (n * (n + 1.0)))
+        voltage[1, output] = 2.0 * (x1 - z1) / (n + 1.0)
+        current[0, output] = 2.0 * (n * j1 + k1) / (n + 1.0)
+        current[1, output] = 2.0 * (j1 - k1) / (n + 1.0)
     return voltage, current
 
 
-def port_matrix(combination: Mode, differential: Mode, aggressor: End, victim: End) -> np.ndarray:
+def port_matrix(combination: Mode, differential: Mode, aggressor: End, victim: End, aggressors: int = 1) -> np.ndarray:
     """T with 2 (Via, Vip) = T (Voa, Vop): each driver gives Vi = h V1 + Rs I1 with h = 1 + s Rs Cs."""
-    voltage, current = driver_ends(combination, differential, aggressor, victim)
+    voltage, current = driver_ends(combination, differential, aggressor, victim, aggressors)
     t = np.empty_like(voltage)
     for line, end in enumerate((aggressor, victim)):
         h = linear(1.0, end.rs * end.cs)
