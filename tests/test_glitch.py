@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from mextalk import admission
-from mextalk.bench import BenchError, glitch
+from mextalk.bench import BenchError, glitch, states
 from mextalk.bench.parts import Fitted
 from mextalk.drivers.model import Driver, DriverError
 from mextalk.kit import Kit, cells, corner
@@ -131,14 +131,14 @@ RECORDS = {
 
 def test_the_switching_input_ends_where_the_output_edge_wants_it():
     parts = parts_of(RECORDS)
-    assert glitch.input_levels(parts, INV, {}, "A", 1) == ({}, 0)
-    assert glitch.input_levels(parts, BUF, {}, "A", 1) == ({}, 1)
-    assert glitch.input_levels(parts, "sky130_fd_sc_hd__absent_1", {"B": 1}, "A", 0) == ({"B": 1}, 0)
+    assert states.input_levels(parts, INV, {}, "A", 1) == ({}, 0)
+    assert states.input_levels(parts, BUF, {}, "A", 1) == ({}, 1)
+    assert states.input_levels(parts, "sky130_fd_sc_hd__absent_1", {"B": 1}, "A", 0) == ({"B": 1}, 0)
     with pytest.raises(DriverError):
-        glitch.input_levels(parts, "sky130_fd_sc_hd__absent_1", {"B": 0}, "A", 1)
-    assert glitch.input_levels(parts, INV, {"A": 1}, None, 0) == ({"A": 1}, None)
+        states.input_levels(parts, "sky130_fd_sc_hd__absent_1", {"B": 0}, "A", 1)
+    assert states.input_levels(parts, INV, {"A": 1}, None, 0) == ({"A": 1}, None)
     with pytest.raises(DriverError):
-        glitch.input_levels(parts, INV, {"A": 0}, None, 0)
+        states.input_levels(parts, INV, {"A": 0}, None, 0)
 
 
 def holding_record(states):
@@ -148,11 +148,11 @@ def holding_record(states):
 
 def test_every_holding_state_is_read_with_its_key():
     record = {"inputs": {"A": {}, "B": {}}, "outputs": {"Y": "(!A&!B)"}, "holding": holding_record([("!A&!B", 2000.0)])}
-    (state,) = glitch.holding_states(parts_of({"sky130_fd_sc_hd__absent_1": record}), "sky130_fd_sc_hd__absent_1", "high")
+    (state,) = states.holding_states(parts_of({"sky130_fd_sc_hd__absent_1": record}), "sky130_fd_sc_hd__absent_1", "high")
     assert state.key == "sky130_fd_sc_hd__absent_1/Y_high_when_!A&!B/tt"
     assert state.curve.rail == 1.8 and state.rail_resistance == 2000.0
     with pytest.raises(DriverError):
-        glitch.holding_states(parts_of({"sky130_fd_sc_hd__absent_1": record}), "sky130_fd_sc_hd__absent_1", "low")
+        states.holding_states(parts_of({"sky130_fd_sc_hd__absent_1": record}), "sky130_fd_sc_hd__absent_1", "low")
 
 
 def case(aggressor, victim, length, slew, edge, hold="low"):

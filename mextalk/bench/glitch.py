@@ -14,6 +14,7 @@ import numpy as np
 from mextalk import admission, logic
 from mextalk.bench import BenchError, read_list
 from mextalk.bench.parts import CEFF_BLOCKS, Fitted, Parts, Switching, fastest
+from mextalk.bench.states import Holder, holding_states, input_levels, switching_inputs
 from mextalk.cells import measure
 from mextalk.cells.board import instance_nodes, subcircuit_ports
 from mextalk.drivers import stage as drivers_stage
@@ -27,7 +28,7 @@ from mextalk.spice.pool import Workers, jobs
 from mextalk.spice.session import SimulationError
 from mextalk.xtalk import UnstableModel
 from mextalk.xtalk.pair import End, Pair, Source
-from mextalk.xtalk.quiet import CHORD, Held, HoldingCurve, hold
+from mextalk.xtalk.quiet import CHORD, Held, hold
 from mextalk.xtalk.waveform import Waveform, peak
 
 POINTS = Path("tests/cases/points/glitch.toml")
@@ -126,16 +127,6 @@ def refuse_grid_points(settings: Settings, parts: Parts) -> None:
 
 
 @dataclass(frozen=True)
-class Holder:
-    """One input state that holds the victim's output, with its I-V curve."""
-
-    key: str
-    when: str
-    curve: HoldingCurve
-    rail_resistance: float
-
-
-@dataclass(frozen=True)
 class Case:
     """A point resolved to the aggressor's arc, the victim's holding state and the converged chord."""
 
@@ -158,39 +149,6 @@ class Case:
     @property
     def admitted(self) -> bool:
         return self.switching.fitted.admitted and self.holder.admitted
-
-
-def holding_states(parts: Parts, cell: str, holds: str) -> list[Holder]:
-    """Every input state that holds the cell's one output at the level, from the cells record."""
-    record = parts.records[cell]
-    if len(record["outputs"]) != 1:
-        raise DriverError(f"{cell} has {len(record['outputs'])} outputs; the glitch bench takes cells with one")
-    (output,) = record["outputs"]
-    entry = record["holding"].get(output, {}).get(holds)
-    if not entry or not entry["states"]:
-        raise DriverError(f"the cells record of {cell} has no holding curve of {output} {holds}")
-    rail = 0.0 if holds == "low" else parts.vdd
-    corner = parts.corner.name
-    return [
-        Holder(drivers_stage.holder_key(cell, output, holds, state["when"], corner), state["when"], HoldingCurve(entry["voltage"], state["current"], rail), state["rail_resistance"])
-        for state in entry["states"]
-    ]
-
-
-def input_levels(parts: Parts, cell: str, state: dict[str, int], pin: str | None, output_level: int) -> tuple[dict[str, int], int | None]:
-    """The side inputs and, for a switching pin, the level it ends at for the output to reach output_level."""
-    record = parts.records[cell]
-    (function_text,) = record["outputs"].values()
-    function = logic.parse_function(function_text)
-    inputs = list(record["inputs"])
-    if pin is None:
-        if set(state) != set(inputs) or function.evaluate(state) != output_level:
-            raise DriverError(f"{cell} in state {logic.state_label(state)} does not hold its output at {output_level}")
-        return state, None
-    ends = [level for level in (0, 1) if function.evaluate({**state, pin: level}) == output_level and function.evaluate({**state, pin: 1 - level}) != output_level]
-    if set(state) | {pin} != set(inputs) or len(ends) != 1:
-        raise DriverError(f"{cell} {pin} with {logic.state_label(state) or 'no side input'} does not switch its output to {output_level}")
-    return state, ends[0]
 
 
 @dataclass(frozen=True)
@@ -249,16 +207,13 @@ def resolve(parts: Parts, point: Point, every: bool = False, chord: str = CHORD)
     level = 1 if point.victim_holds == "high" else 0
     cases = []
     for switching in arcs:
-        driver = switching.fitted.driver
-        side, ends_at = input_levels(parts, driver.cell, logic.state_from_label(driver.when), driver.related_pin, 1 if point.aggressor_edge == "rise" else 0)
-        aggressor_inputs = [(pin, held * parts.vdd, held * parts.vdd) for pin, held in side.items()]
-        aggressor_inputs.append((driver.related_pin, (1 - ends_at) * parts.vdd, ends_at * parts.vdd))
+        aggressor_inputs = switching_inputs(parts, switching.fitted.driver, point.aggressor_edge)
         found = []
         for state in states:
             victim_state, _ = input_levels(parts, point.victim, logic.state_from_label(state.when), None, level)
             modelled = closed_form(parts, point, switching, holder, state, chord)
             height, when = peak(modelled.receiver)
-            found.append(Case(point, switching, holder, state, modelled.held, modelled.effective, height, when, tuple(aggressor_inputs), tuple((pin, value * parts.vdd) for pin, value in victim_state.items())))
+            found.append(Case(point, switching, holder, state, modelled.held, modelled.effective, height, when, aggressor_inputs, tuple((pin, value * parts.vdd) for pin, value in victim_state.items())))
         # the weakest holding state is the one whose converged chord is the highest
         cases += found if every else [max(found, key=lambda case: case.held.resistance)]
     return cases
