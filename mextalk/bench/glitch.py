@@ -4,8 +4,6 @@ from __future__ import annotations
 
 import itertools
 import json
-import multiprocessing
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,7 +11,7 @@ import numpy as np
 
 from mextalk import admission, logic
 from mextalk.bench import BenchError, read_list
-from mextalk.bench.parts import CEFF_BLOCKS, Fitted, Parts, Switching, fastest
+from mextalk.bench.parts import CEFF_BLOCKS, Fitted, Parts, Switching, fastest, spread
 from mextalk.bench.states import Holder, holding_states, input_levels, switching_inputs
 from mextalk.cells import measure
 from mextalk.cells.board import instance_nodes, subcircuit_ports
@@ -219,37 +217,16 @@ def resolve(parts: Parts, point: Point, every: bool = False, chord: str = CHORD)
     return cases
 
 
-# the planner's own Parts, set once in each of its processes
-_planner_parts: Parts | None = None
-
-
-def _start_planner(corner: str, receiver: str, root: Path, fitted_record: dict) -> None:
-    global _planner_parts
-    _planner_parts = Parts(corner, receiver, root, fitted_record)
-
-
-def _resolve_point(parts: Parts | None, point: Point, every: bool, chord: str) -> tuple[list[Case], dict | None]:
+def _resolve_point(parts: Parts, point: Point, every: bool, chord: str) -> tuple[list[Case], dict | None]:
     try:
-        return resolve(parts or _planner_parts, point, every, chord), None
+        return resolve(parts, point, every, chord), None
     except (DriverError, UnstableModel) as error:
         return [], {"point": point.label, "reason": str(error)}
 
 
 def plan(parts: Parts, settings: Settings, every: bool = False, chord: str = CHORD) -> tuple[list[Case], list[dict]]:
-    """Every point's cases, in list order, and the points the model rejects.
-
-    The points are independent, so they are spread over the job count's processes; each
-    process builds its own Parts from the same records.
-    """
-    points = list(settings.points)
-    count = min(jobs(), len(points))
-    if count <= 1:
-        found = [_resolve_point(parts, point, every, chord) for point in points]
-    else:
-        context = multiprocessing.get_context("spawn")
-        arguments = (parts.corner.name, parts.receiver, parts.root, parts.fitted_record)
-        with ProcessPoolExecutor(count, mp_context=context, initializer=_start_planner, initargs=arguments) as pool:
-            found = list(pool.map(_resolve_point, itertools.repeat(None), points, itertools.repeat(every), itertools.repeat(chord), chunksize=4))
+    """Every point's cases, in list order, and the points the model rejects; the points are spread over processes."""
+    found = spread(parts, _resolve_point, list(settings.points), (every, chord))
     cases = [case for listed, _ in found for case in listed]
     rejected = [reason for _, reason in found if reason is not None]
     return cases, rejected

@@ -2,8 +2,12 @@
 
 from __future__ import annotations
 
+import itertools
+import multiprocessing
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+from typing import Callable
 
 from mextalk import kit as kit_module
 from mextalk.bench import BenchError
@@ -12,6 +16,7 @@ from mextalk.drivers import stage as drivers_stage
 from mextalk.drivers.ceff import Effective, RCLoad, effective_capacitance
 from mextalk.drivers.model import Driver, DriverError, Levels
 from mextalk.liberty.reader import KitLiberty
+from mextalk.spice.pool import jobs
 from mextalk.wires import stage as wires_stage
 from mextalk.xtalk.line import Wire
 
@@ -112,3 +117,31 @@ class Parts:
         """The driver whose edge ends at the held level, in its weakest state."""
         edge = "fall" if holds == "low" else "rise"
         return weakest(self.of_cell(cell, edge))
+
+
+# each planning process's own Parts, set once when it starts
+_process_parts: Parts | None = None
+
+
+def _start(corner: str, receiver: str, root: Path, fitted_record: dict) -> None:
+    global _process_parts
+    _process_parts = Parts(corner, receiver, root, fitted_record)
+
+
+def _call(function: Callable, item, extra: tuple):
+    return function(_process_parts, item, *extra)
+
+
+def spread(parts: Parts, function: Callable, items: list, extra: tuple = ()) -> list:
+    """function(parts, item, *extra) for every item, in order, over the job count's processes.
+
+    Each process builds its own Parts from the same records, so `function` must be a module's
+    own function and its items and results must pickle.
+    """
+    count = min(jobs(), len(items))
+    if count <= 1:
+        return [function(parts, item, *extra) for item in items]
+    context = multiprocessing.get_context("spawn")
+    arguments = (parts.corner.name, parts.receiver, parts.root, parts.fitted_record)
+    with ProcessPoolExecutor(count, mp_context=context, initializer=_start, initargs=arguments) as pool:
+        return list(pool.map(_call, itertools.repeat(function), items, itertools.repeat(extra), chunksize=4))
