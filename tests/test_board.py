@@ -71,7 +71,7 @@ def test_the_timing_board_reads_nineteen_crossings_of_each_output_edge(sense):
     timing.header = SimpleNamespace(threshold=lambda kind, edge: shares[kind], slew_derate=1.0, time_scale=1e-9, capacitance_scale=1e-12)
     timing.corner = SimpleNamespace(vdd=vdd)
     timing.arcs = [arc]
-    found = timing.measure(session, Point(settings=((f"slew_{arc.tag}", 0.1), (f"load_{arc.tag}", 0.001))))[arc.tag]
+    found = timing.measure(session, Point(settings=((f"slew_{arc.tag}", 0.1), (f"load_{arc.tag}", 0.001), ("window", board.WINDOW))))[arc.tag]
 
     # each input edge crosses half the supply 50 ps after it starts
     for input_edge, tau in taus.items():
@@ -79,3 +79,16 @@ def test_the_timing_board_reads_nineteen_crossings_of_each_output_edge(sense):
         expected = [(30e-12 - 50e-12 - tau * math.log(1.0 - level)) / 1e-9 for level in measure.SHAPE_LEVELS]
         assert len(found[f"shape_{output_edge}"]) == 19
         assert found[f"shape_{output_edge}"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_the_window_grows_with_the_largest_load_past_its_reach():
+    timing = board.TimingBoard.__new__(board.TimingBoard)
+    timing.header = SimpleNamespace(time_scale=1e-9, capacitance_scale=1e-12)
+    timing.corner = SimpleNamespace(vdd=1.8)
+    timing.ramp = {"rise": 1.0 / 0.6, "fall": 1.0 / 0.6}
+    timing.arcs = [ArcFixture("sample_cell", "A", "Y", {}, "negative_unate"), ArcFixture("other_cell", "A", "Y", {}, "negative_unate")]
+    tags = [arc.tag for arc in timing.arcs]
+    small = dict(timing.point({tags[0]: (0.1, 0.2), tags[1]: (0.1, 0.5)}).settings)
+    large = dict(timing.point({tags[0]: (0.1, 2.5), tags[1]: (0.1, 0.2)}).settings)
+    assert small["window"] == board.WINDOW
+    assert large["window"] == pytest.approx(board.WINDOW * 2.5e-12 / board.WINDOW_LOAD)

@@ -71,9 +71,14 @@ def test_the_load_axis_reaches_past_the_kit_s_end_in_steps_no_wider_than_its_las
 
     loads = [0.0005, 0.0289, 0.0742]
     extended = reach(loads)
-    assert extended[:3] == loads and extended[-1] == LOAD_REACH
+    assert extended[:3] == loads and extended[-1] == LOAD_REACH[-1]
     ratios = [b / a for a, b in zip(extended[2:], extended[3:])]
     assert all(1.0 < ratio <= 0.0742 / 0.0289 * 1.001 for ratio in ratios)
+
+    # the second ceiling keeps the first one's points
+    first = reach(loads, LOAD_REACH[:1])
+    assert first[-1] == LOAD_REACH[0] and extended[: len(first)] == first
+    assert reach([0.2, 0.9], (0.5, 1.5)) == [0.2, 0.9, 1.5]
     assert reach([0.2, 5.0]) == [0.2, 5.0]
     with pytest.raises(Exception, match="does not rise"):
         reach([0.3, 0.1])

@@ -14,6 +14,7 @@ BENCHES = {
     "drivers": "mextalk.bench.drivers",
     "ladder": "mextalk.bench.ladder",
     "glitch": "mextalk.bench.glitch",
+    "pushout": "mextalk.bench.pushout",
     "paths": "mextalk.bench.paths",
 }
 

@@ -17,10 +17,13 @@ from mextalk.spice.session import SimulationError
 
 SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 
-# The run's time frame, fixed for the deck: each edge gets a window long enough for the
-# slowest kit grid point (buf_8 at a 5 ns input slew into 5 pF) to settle.
+# The run's time frame: each edge gets a window long enough for the slowest kit grid point
+# (buf_8 at a 5 ns input slew into 5 pF) to settle. Past WINDOW_LOAD the window grows with
+# the point's largest load, because a21oi_1 rising through its two series pull-ups into the
+# 2.5 pF of the load axis' reach needs over 100 ns to come within 2 % of the supply.
 T_RISE = 1e-9
 WINDOW = 40e-9
+WINDOW_LOAD = 0.5e-12
 STEP = 1e-9
 RELTOL = 1e-6
 TRTOL = 1
@@ -154,7 +157,9 @@ class TimingBoard(_Board):
         devices = []
         chosen = []
         vdd = f"{self.corner.vdd:g}"
-        fall_at = T_RISE + WINDOW
+        largest = max(load for _, load in settings.values()) * self.header.capacitance_scale
+        window = WINDOW * max(1.0, largest / WINDOW_LOAD)
+        fall_at = T_RISE + window
         for arc in self.arcs:
             slew, load = settings[arc.tag]
             seconds = slew * self.header.time_scale
@@ -162,31 +167,32 @@ class TimingBoard(_Board):
             devices.append((f"@v_{arc.tag}[pwl]", "[ " + " ".join(value if isinstance(value, str) else f"{value:.12g}" for value in ramp) + " ]"))
             devices.append((f"c_{arc.tag}", f"{load * self.header.capacitance_scale:.9g}"))
             chosen += [(f"slew_{arc.tag}", slew), (f"load_{arc.tag}", load)]
-        stop = T_RISE + 2 * WINDOW
-        return Point(analysis=f"tran {STEP:g} {stop:g} 0 {STEP:g}", devices=tuple(devices), settings=tuple(chosen))
+        stop = T_RISE + 2 * window
+        return Point(analysis=f"tran {STEP:g} {stop:.9g} 0 {STEP:g}", devices=tuple(devices), settings=tuple(chosen + [("window", window)]))
 
     def measure(self, session, point: Point) -> dict:
         vdd = self.corner.vdd
         time = session.vector("time")
-        stop = T_RISE + 2 * WINDOW
+        window = dict(point.settings)["window"]
+        stop = T_RISE + 2 * window
         if abs(time[-1] - stop) > 1e-3 * stop:
             raise SimulationError(f"the transient ended at {time[-1]:.4g} s, not {stop:.4g} s", session.deck, session.log_path)
         values = dict(point.settings)
         results = {}
         for arc in self.arcs:
             try:
-                results[arc.tag] = self._measure_arc(session, arc, time, vdd, values)
+                results[arc.tag] = self._measure_arc(session, arc, time, vdd, values, window)
             except SimulationError as error:
                 results[arc.tag] = {"error": str(error)}
         return results
 
-    def _measure_arc(self, session, arc: ArcFixture, time, vdd, values) -> dict:
+    def _measure_arc(self, session, arc: ArcFixture, time, vdd, values, window: float) -> dict:
         vin = session.vector(f"in_{arc.tag}")
         vout = session.vector(f"out_{arc.tag}")
         current = session.vector(f"v_{arc.tag}#branch")
         positive = arc.sense == "positive_unate"
         result = {"slew": values[f"slew_{arc.tag}"], "load": values[f"load_{arc.tag}"]}
-        windows = {"rise": (T_RISE, T_RISE + WINDOW), "fall": (T_RISE + WINDOW, T_RISE + 2 * WINDOW)}
+        windows = {"rise": (T_RISE, T_RISE + window), "fall": (T_RISE + window, T_RISE + 2 * window)}
         for input_edge, (start, stop) in windows.items():
             input_rises = input_edge == "rise"
             output_rises = input_rises == positive

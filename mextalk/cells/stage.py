@@ -37,23 +37,28 @@ CURRENT_TABLE_MARGIN = 0.3
 # The output's shape crossings, which the record keeps at unseen points only
 SHAPES = ("shape_rise", "shape_fall")
 
-# Every arc's load axis reaches this far, in the library's unit (pF), past the kit's own last
-# load where that is smaller: a 1500 um met2 line with its receiver holds 0.41 pF, and the
-# drivers must be read at its total, where the effective capacitance starts.
-LOAD_REACH = 0.5
+# Every arc's load axis reaches these loads in turn, in the library's unit (pF), past the kit's
+# own last load where that is smaller. A 1500 um met2 line with its receiver holds 0.41 pF,
+# where a lone line's effective capacitance starts. With four aggressors that have finished
+# their edge when the victim's driver end is halfway, each coupling capacitance takes three
+# times its share of the swing, so the driver draws up to (c + 12 cm) L + CL, 2.1 pF, and the
+# push-out reads it there. The second step leaves the first one's points where they were.
+LOAD_REACH = (0.5, 2.5)
 
 
-def reach(loads: list[float], ceiling: float = LOAD_REACH) -> list[float]:
-    """The load axis with points added past its end up to the ceiling, no wider apart than its last two."""
+def reach(loads: list[float], ceilings: tuple[float, ...] = LOAD_REACH) -> list[float]:
+    """The load axis with points added past its end up to each ceiling, no wider apart than its last two."""
     loads = list(loads)
-    if len(loads) < 2 or loads[-1] >= ceiling:
-        return loads
-    ratio = loads[-1] / loads[-2]
-    if not ratio > 1.0:
-        raise kit_module.KitError(f"a load axis that does not rise at its end: {loads[-2:]}")
-    count = math.ceil(math.log(ceiling / loads[-1]) / math.log(ratio))
-    step = (ceiling / loads[-1]) ** (1.0 / count)
-    return loads + [float(f"{loads[-1] * step**k:.4g}") for k in range(1, count + 1)]
+    for ceiling in ceilings:
+        if len(loads) < 2 or loads[-1] >= ceiling:
+            continue
+        ratio = loads[-1] / loads[-2]
+        if not ratio > 1.0:
+            raise kit_module.KitError(f"a load axis that does not rise at its end: {loads[-2:]}")
+        count = math.ceil(math.log(ceiling / loads[-1]) / math.log(ratio))
+        step = (ceiling / loads[-1]) ** (1.0 / count)
+        loads += [float(f"{loads[-1] * step**k:.4g}") for k in range(1, count + 1)]
+    return loads
 
 
 @dataclass

@@ -9,7 +9,7 @@ import numpy as np
 
 from mextalk.drivers import shapes
 from mextalk.xtalk import UnstableModel
-from mextalk.xtalk.line import Mode, Wire, modes
+from mextalk.xtalk.line import Mode, Wire, mode, modes
 from mextalk.xtalk.series import constant, linear, product
 from mextalk.xtalk.waveform import Change, Waveform, residues, stable_poles
 
@@ -129,20 +129,53 @@ class Pair:
         return float(sum(self.numerator(node, source)[0] * level for source, level in enumerate(levels)) / self.determinant[0])
 
     def response(self, node: int | str, aggressor: Source, victim: Source) -> Waveform:
-        """A receiver's voltage: its DC level before the edges plus the response to each change."""
+        """A node's voltage: its DC level before the edges plus the response to each change."""
         node = NODES.index(node) if isinstance(node, str) else node
-        sources = (aggressor, victim)
         changes = []
-        for index, source in enumerate(sources):
-            numerator = self.numerator(node, index)
-            if source.change == 0.0 or not np.any(numerator):
-                continue
-            kernel = shapes.shape(source.shape).kernel(source.tc)
-            poles, values, linear = residues(numerator, self.determinant, self.poles, kernel, self.scale)
-            for offset, weight in kernel.pieces:
-                size = weight * source.change
-                changes.append(Change(source.td + offset, poles, size * values, size * linear))
+        for index, source in enumerate((aggressor, victim)):
+            changes += source_changes(self.numerator(node, index), self.determinant, self.poles, self.scale, source)
         return Waveform(self.dc(node, (aggressor.before, victim.before)), tuple(changes))
+
+
+class Lone:
+    """One line between its driver and receiver with no neighbour: the victim as a timer without a crosstalk model sees it.
+
+    The line's own ABCD closes as Vi = T Vo with T = h (A1 + A2 s CL) + Rs (A3 + A4 s CL), cut
+    after s^4 as the pair's entries are.
+    """
+
+    def __init__(self, wire: Wire, length: float, end: End, blocks: int | None = None):
+        if not length > 0:
+            raise ValueError(f"a line needs a length above zero, not {length} um")
+        line = mode(wire.series_impedance(), wire.combination_shunt(), length, blocks)
+        load = linear(0.0, end.cl)
+        self.driver_end = line.a1 + product(line.a2, load)
+        current = line.a3 + product(line.a4, load)
+        self.determinant = product(linear(1.0, end.rs * end.cs), self.driver_end) + end.rs * current
+        if self.determinant[0] == 0.0:
+            raise UnstableModel("T vanishes at s = 0: the line has no DC solution")
+        moment = abs(self.determinant[1] / self.determinant[0])
+        self.scale = moment if moment > 0.0 else 1e-12
+        self.poles = stable_poles(self.determinant, self.scale)
+
+    def response(self, node: str, source: Source) -> Waveform:
+        """The receiver's (`victim`) or the driver end's (`victim_driver`) voltage."""
+        numerator = {"victim": constant(1.0), "victim_driver": self.driver_end}[node]
+        level = float(numerator[0] / self.determinant[0] * source.before)
+        return Waveform(level, tuple(source_changes(numerator, self.determinant, self.poles, self.scale, source)))
+
+
+def source_changes(numerator: np.ndarray, determinant: np.ndarray, poles: np.ndarray, scale: float, source: Source) -> list[Change]:
+    """The response to one source's change through N / det, one Change for each piece of its shape."""
+    if source.change == 0.0 or not np.any(numerator):
+        return []
+    kernel = shapes.shape(source.shape).kernel(source.tc)
+    found, values, slope = residues(numerator, determinant, poles, kernel, scale)
+    changes = []
+    for offset, weight in kernel.pieces:
+        size = weight * source.change
+        changes.append(Change(source.td + offset, found, size * values, size * slope))
+    return changes
 
 
 def driver_ends(combination: Mode, differential: Mode, aggressor: End, victim: End, aggressors: int = 1) -> tuple[np.ndarray, np.ndarray]:

@@ -1,0 +1,561 @@
+"""Push-out against N aggressors: the closed form with fitted drivers against the kit's cells in ngspice."""
+
+from __future__ import annotations
+
+import itertools
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+from mextalk import admission, logic
+from mextalk.bench import BenchError, read_list
+from mextalk.bench.parts import Fitted, Parts, Switching, spread
+from mextalk.bench.states import Holder, holding_states, switching_inputs
+from mextalk.cells import measure
+from mextalk.cells.board import instance_nodes, subcircuit_ports
+from mextalk.drivers import stage as drivers_stage
+from mextalk.drivers.model import DriverError
+from mextalk.drivers.validation import refuse_fit_points
+from mextalk.spice.deck import expand
+from mextalk.spice.pool import Point as Run
+from mextalk.spice.pool import Workers, jobs
+from mextalk.spice.session import SimulationError
+from mextalk.xtalk import UnstableModel
+from mextalk.xtalk import pushout as model
+from mextalk.xtalk.quiet import CHORD
+
+POINTS = Path("tests/cases/points/pushout.toml")
+FIGURES = {"delay": "pushout.err_over_bound", "difference": "pushout.diff_err_over_bound"}
+BLOCKS = 100
+EDGES = ("rise", "fall")
+KINDS = ("switching", "quiet")
+KEYS = {"receiver", "victim_edges", "aggressor_counts", "settings"}
+SETTING_KEYS = {"victim", "aggressor", "length_um", "slew_ns"}
+
+# Each fixture carries this many aggressor lines, of which a point couples the first N.
+LINES = 4
+
+# The delay bound of the specification: the greater of 5 % of ngspice's figure and 2 ps
+SHARE = 0.05
+FLOOR = 2e-12
+
+# Every switching input crosses its threshold at ORIGIN, late enough that a 0.7 ns ramp
+# starts after zero. A run lasts SETTLE bounds on its slowest time constant after its
+# longest ramp, with a step ceiling of 1/STEPS of that, and its victims must then lie within
+# SETTLED of their final rail.
+ORIGIN = 1e-9
+SETTLE = 5.0
+STEPS = 6000
+RELTOL = 1e-5
+SETTLED = 0.05
+
+
+@dataclass(frozen=True)
+class Setting:
+    """One fixture of the board: a victim cell beside an aggressor cell, on lines of one length, at one input slew."""
+
+    victim: str
+    aggressor: str
+    length: float
+    slew: float
+
+
+@dataclass(frozen=True)
+class Point:
+    setting: Setting
+    victim_edge: str
+    aggressors: int
+
+    @property
+    def aggressor_edge(self) -> str:
+        return "rise" if self.victim_edge == "fall" else "fall"
+
+    @property
+    def label(self) -> str:
+        short = lambda cell: cell.split("__")[-1]
+        setting = self.setting
+        return f"{short(setting.victim)} {self.victim_edge} / {self.aggressors} {short(setting.aggressor)} {self.aggressor_edge} / {setting.length:g} um / {setting.slew * 1e9:g} ns"
+
+
+@dataclass(frozen=True)
+class Settings:
+    receiver: str
+    points: tuple[Point, ...]
+
+    @property
+    def fixtures(self) -> list[Setting]:
+        return list(dict.fromkeys(point.setting for point in self.points))
+
+
+def _list(data: dict, key: str, path: Path) -> list:
+    value = data[key]
+    if not isinstance(value, list) or not value or len(value) != len({json.dumps(entry, sort_keys=True) for entry in value}):
+        raise BenchError(f"{path}: {key} must be a list of one entry or more, none twice")
+    return value
+
+
+def read_points(path: Path = POINTS) -> Settings:
+    """Every combination of the list's settings, victim edges and aggressor counts."""
+    data = read_list(path, "point list")
+    if set(data) != KEYS:
+        raise BenchError(f"{path} must give {', '.join(sorted(KEYS))} and nothing else")
+    try:
+        receiver = str(data["receiver"])
+        edges = [str(edge) for edge in _list(data, "victim_edges", path)]
+        counts = _list(data, "aggressor_counts", path)
+        settings = []
+        for number, entry in enumerate(_list(data, "settings", path), 1):
+            if not isinstance(entry, dict) or set(entry) != SETTING_KEYS:
+                raise BenchError(f"{path} setting {number} must give {', '.join(sorted(SETTING_KEYS))} and nothing else")
+            settings.append(Setting(str(entry["victim"]), str(entry["aggressor"]), float(entry["length_um"]), float(entry["slew_ns"]) * 1e-9))
+    except (TypeError, ValueError) as error:
+        raise BenchError(f"{path}: {error!r}") from error
+    if not set(edges) <= set(EDGES):
+        raise BenchError(f"{path}: victim edges must be among {EDGES}")
+    if not all(isinstance(count, int) and not isinstance(count, bool) and 1 <= count <= LINES for count in counts):
+        raise BenchError(f"{path}: aggressor counts must be whole numbers from 1 to {LINES}")
+    if any(setting.victim == setting.aggressor for setting in settings):
+        raise BenchError(f"{path}: a victim and its aggressors must be different cells")
+    if not all(setting.length > 0 and setting.slew > 0 for setting in settings):
+        raise BenchError(f"{path}: lengths and slews must be above zero")
+    points = tuple(Point(setting, edge, count) for setting, edge, count in itertools.product(settings, edges, counts))
+    return Settings(receiver, points)
+
+
+def refuse_missing_cells(settings: Settings, configured: list[str]) -> None:
+    """Every point names configured cells, and each configured cell is a victim and an aggressor somewhere."""
+    roles = {"victim": {point.setting.victim for point in settings.points}, "aggressor": {point.setting.aggressor for point in settings.points}}
+    unknown = (roles["victim"] | roles["aggressor"]) - set(configured)
+    if unknown:
+        raise BenchError(f"{POINTS} names cells that are not configured: {', '.join(sorted(unknown))}")
+    for role, found in roles.items():
+        missing = [cell for cell in configured if cell not in found]
+        if missing:
+            raise BenchError(f"{POINTS} has no setting with {', '.join(missing)} as the {role}; each configured cell must be both")
+
+
+def refuse_grid_points(settings: Settings, parts: Parts) -> None:
+    """No point's slew may lie on the fit grid of a driver of its cells."""
+    for setting in settings.fixtures:
+        for fitted in parts.drivers:
+            if fitted.driver.cell in (setting.victim, setting.aggressor):
+                try:
+                    refuse_fit_points([setting.slew], [], fitted.driver.slews, [], f"{setting.victim} beside {setting.aggressor} with {fitted.key}")
+                except DriverError as error:
+                    raise BenchError(f"{POINTS}: {error}") from error
+
+
+@dataclass(frozen=True)
+class Case:
+    """A point resolved to the victim's slowest arc, the aggressors' fastest arc and their holding state."""
+
+    point: Point
+    victim: Switching
+    aggressor: Switching
+    holder: Holder
+    holder_driver: Fitted
+    victim_inputs: tuple[tuple[str, float, float], ...]
+    aggressor_inputs: tuple[tuple[str, float, float], ...]
+
+    @property
+    def parts(self) -> tuple[str, str]:
+        """The victim's arc and the aggressors' arc, the two parts the point judges."""
+        return (self.victim.fitted.key, self.aggressor.fitted.key)
+
+    @property
+    def admitted(self) -> bool:
+        return self.victim.fitted.admitted and self.aggressor.fitted.admitted
+
+
+def slowest(timed: list[tuple[float, Switching]]) -> Switching:
+    """The entry with the greatest delay."""
+    return max(timed, key=lambda entry: entry[0])[1]
+
+
+def resolve(parts: Parts, point: Point) -> Case:
+    """The victim's slowest arc and the aggressors' fastest, their inputs, and the aggressors' state while held."""
+    setting = point.setting
+    victim = slowest(parts.every_arc(setting.victim, point.victim_edge, setting.slew, setting.length))
+    aggressor = parts.switching(setting.aggressor, point.aggressor_edge, setting.slew, setting.length)
+    aggressor_inputs = switching_inputs(parts, aggressor.fitted.driver, point.aggressor_edge)
+
+    # held, the aggressors keep the state they have before their edge
+    level = "low" if point.aggressor_edge == "rise" else "high"
+    before = {pin: int(start > 0.0) for pin, start, _ in aggressor_inputs}
+    found = [state for state in holding_states(parts, setting.aggressor, level) if logic.state_from_label(state.when) == before]
+    if len(found) != 1:
+        raise DriverError(f"{setting.aggressor} has no holding curve of its output {level} in state {logic.state_label(before)}")
+    return Case(
+        point,
+        victim,
+        aggressor,
+        found[0],
+        parts.holding(setting.aggressor, level),
+        switching_inputs(parts, victim.fitted.driver, point.victim_edge),
+        aggressor_inputs,
+    )
+
+
+@dataclass(frozen=True)
+class Modelled:
+    """The closed form's delays at one point: switching and quiet, and a timer's estimate of each."""
+
+    switching: model.Delay
+    quiet: model.Delay
+    miller: model.Delay
+    miller_quiet: model.Delay
+
+    @property
+    def pushout(self) -> float:
+        return self.switching.delay - self.quiet.delay
+
+    @property
+    def miller_pushout(self) -> float:
+        return self.miller.delay - self.miller_quiet.delay
+
+
+def switchers(parts: Parts, case: Case) -> tuple[model.Switcher, model.Switcher]:
+    point, setting = case.point, case.point.setting
+    victim_start = 0.0 if point.victim_edge == "rise" else parts.vdd
+    victim = model.Switcher(case.victim.fitted.driver, setting.slew, parts.levels(point.victim_edge), victim_start, parts.vdd - victim_start)
+    aggressor = model.Switcher(case.aggressor.fitted.driver, setting.slew, parts.levels(point.aggressor_edge), parts.vdd - victim_start, victim_start)
+    return victim, aggressor
+
+
+def closed_form(parts: Parts, case: Case, chord: str = CHORD) -> Modelled:
+    point, setting = case.point, case.point.setting
+    victim, aggressor = switchers(parts, case)
+    start = case.victim.effective.capacitance
+    arguments = (parts.wire, setting.length, point.aggressors, victim)
+    return Modelled(
+        model.switching(*arguments, aggressor, parts.cl, (start, case.aggressor.effective.capacitance)),
+        model.quiet(*arguments, case.holder.curve, case.holder.rail_resistance, case.holder_driver.driver.cs, parts.cl, start, chord),
+        model.miller(*arguments, parts.cl, start, 2.0),
+        model.miller(*arguments, parts.cl, start, 1.0),
+    )
+
+
+def _plan_point(parts: Parts, point: Point, chord: str) -> tuple[Case | None, Modelled | None, dict | None]:
+    """The point's case and closed form; a point the drivers or the model can't take is rejected."""
+    try:
+        case = resolve(parts, point)
+    except DriverError as error:
+        return None, None, {"point": point.label, "reason": str(error)}
+    try:
+        return case, closed_form(parts, case, chord), None
+    except (DriverError, UnstableModel) as error:
+        return case, None, {"point": point.label, "reason": str(error)}
+
+
+def lines(tag: str, blocks: int = BLOCKS) -> str:
+    """The victim line v and aggressor lines a1 to a4 in right-L blocks, each aggressor coupled to the victim alone."""
+    text = []
+    for line in ["v"] + [f"a{k}" for k in range(1, LINES + 1)]:
+        for k in range(1, blocks + 1):
+            text += [
+                f"r_{tag}_{line}_{k} {tag}_{line}_{k - 1} {tag}_{line}_{k} {{r_per_um * length_{tag} / {blocks}}}",
+                f"c_{tag}_{line}_{k} {tag}_{line}_{k} 0 {{c_per_um * length_{tag} / {blocks}}}",
+            ]
+    for line in range(1, LINES + 1):
+        for k in range(1, blocks + 1):
+            text.append(f"c_{tag}_coupling_{line}_{k} {tag}_a{line}_{k} {tag}_v_{k} {{cm_per_um * length_{tag} / {blocks} * couple_{tag}_{line}}}")
+    return "\n".join(text)
+
+
+class PushoutBoard:
+    """One fixture per setting: the victim cell and four aggressor cells, their lines and five receivers."""
+
+    base = Path(".")
+
+    def __init__(self, parts: Parts, fixtures: list[Setting]):
+        self.parts = parts
+        self.tags = {setting: f"s{k}" for k, setting in enumerate(fixtures)}
+        cells = list(dict.fromkeys([cell for setting in fixtures for cell in (setting.victim, setting.aggressor)] + [parts.receiver]))
+        setup, ports_from = parts.kit.cell_setup(parts.corner, cells)
+        try:
+            ports = {cell: subcircuit_ports(ports_from, cell) for cell in cells}
+        except SimulationError as error:
+            raise BenchError(str(error)) from error
+        (receiver_pin,) = parts.records[parts.receiver]["inputs"]
+        (receiver_output,) = parts.records[parts.receiver]["outputs"]
+
+        def receiver(tag: str, line: str) -> str:
+            return instance_nodes(ports[parts.receiver], {receiver_pin: f"{tag}_{line}_{BLOCKS}", receiver_output: f"{tag}_{line}_out"}, parts.receiver)
+
+        texts = []
+        self.inputs: dict[str, list[str]] = {}
+        for setting, tag in self.tags.items():
+            sources = []
+            nodes = {}
+            for role, cell in (("v", setting.victim), ("a", setting.aggressor)):
+                for pin in parts.records[cell]["inputs"]:
+                    node = f"{tag}_{role}_in_{pin.lower()}"
+                    nodes[(role, pin)] = node
+                    self.inputs.setdefault(tag, []).append(node)
+                    names = {field: f"{field}_{node}" for field in ("before", "after", "start", "end")}
+                    sources += [
+                        f".param {names['before']}=0 {names['after']}=0 {names['start']}=0.1n {names['end']}=0.2n",
+                        f"v_{node} {node} 0 pwl(0 {{{names['before']}}} {{{names['start']}}} {{{names['before']}}} {{{names['end']}}} {{{names['after']}}})",
+                    ]
+            (victim_output,) = parts.records[setting.victim]["outputs"]
+            (aggressor_output,) = parts.records[setting.aggressor]["outputs"]
+            victim_nodes = {pin: nodes[("v", pin)] for pin in parts.records[setting.victim]["inputs"]} | {victim_output: f"{tag}_v_0"}
+            aggressors = []
+            for line in range(1, LINES + 1):
+                aggressor_nodes = {pin: nodes[("a", pin)] for pin in parts.records[setting.aggressor]["inputs"]} | {aggressor_output: f"{tag}_a{line}_0"}
+                aggressors += [
+                    f"x_{tag}_aggressor_{line} {instance_nodes(ports[setting.aggressor], aggressor_nodes, setting.aggressor)} {setting.aggressor}",
+                    f"x_{tag}_aggressor_receiver_{line} {receiver(tag, f'a{line}')} {parts.receiver}",
+                ]
+            texts.append(expand(
+                "pushout_fixture.sp",
+                tag=tag, victim=setting.victim, aggressor=setting.aggressor, receiver=parts.receiver, length=f"{setting.length:.9g}",
+                sources="\n".join(sources),
+                victim_ports=instance_nodes(ports[setting.victim], victim_nodes, setting.victim),
+                victim_receiver_ports=receiver(tag, "v"),
+                aggressors="\n".join(aggressors),
+                ladders=lines(tag),
+            ))
+        wire = parts.wire
+        self.text = expand(
+            "pushout_board.sp",
+            setup=setup,
+            r_per_um=f"{wire.r:.12g}", c_per_um=f"{wire.c:.12g}", cm_per_um=f"{wire.cm:.12g}",
+            reltol=f"{RELTOL:g}",
+            fixtures="\n\n".join(texts),
+            step="1p", end="1n",
+        )
+
+    def bound(self, case: Case) -> float:
+        """A bound on the case's slowest time constant, from its drivers, holding curve and lines alone."""
+        parts, setting, count = self.parts, case.point.setting, case.point.aggressors
+        curve = case.holder.curve
+        far = curve.rail + (0.5 if curve.rail == 0.0 else -0.5) * parts.vdd
+        resistance = max(case.victim.fitted.driver.rs, case.aggressor.fitted.driver.rs, curve.chord(far)) + parts.wire.r * setting.length
+        capacitance = case.victim.fitted.driver.cs + count * max(case.aggressor.fitted.driver.cs, case.holder_driver.driver.cs)
+        capacitance += (parts.wire.c + 2 * count * parts.wire.cm) * setting.length + (1 + count) * parts.cl
+        return resistance * capacitance
+
+    def ramp(self, slew: float, edge: str) -> tuple[float, float]:
+        """Start and end of an input ramp of this slew whose threshold crossing falls at ORIGIN."""
+        header = self.parts.header
+        length = slew * header.slew_derate / (header.threshold("slew_upper", edge) - header.threshold("slew_lower", edge))
+        start = ORIGIN - header.threshold("input", edge) * length
+        if not start > 0.0:
+            raise BenchError(f"an input ramp of {slew:.4g} s would start at {start:.4g} s, before the run does")
+        return start, start + length
+
+    def run(self, cases: list[Case], kind: str) -> Run:
+        """One transient: each case's victim switching, with its aggressors switching against it or held."""
+        if kind not in KINDS:
+            raise BenchError(f"a run is one of {KINDS}, not {kind!r}")
+        tags = [self.tags[case.point.setting] for case in cases]
+        if len(set(tags)) != len(tags):
+            raise BenchError("a run takes one case per fixture")
+        levels = {}
+        alters = []
+        ends = []
+        for case, tag in zip(cases, tags):
+            point = case.point
+            victim = self.parts.levels(point.victim_edge)
+            low, high = (0.0, self.parts.vdd) if point.victim_edge == "rise" else (self.parts.vdd, 0.0)
+            alters += [(f"threshold_{tag}", f"{low + victim.delay * (high - low):.9g}"), (f"rising_{tag}", "1" if point.victim_edge == "rise" else "0")]
+            alters += [(f"couple_{tag}_{line}", "1" if line <= point.aggressors else "0") for line in range(2, LINES + 1)]
+            moving = [("v", case.victim_inputs), ("a", case.aggressor_inputs if kind == "switching" else tuple((pin, before, before) for pin, before, _ in case.aggressor_inputs))]
+            for role, listed in moving:
+                for pin, before, after in listed:
+                    edge = "rise" if after > before else "fall"
+                    start, end = self.ramp(point.setting.slew, edge)
+                    ends.append(end)
+                    levels[f"{tag}_{role}_in_{pin.lower()}"] = (before, after, start, end)
+
+        # a fixture with no case in this run is set quiet, so that no run depends on the one before
+        for tag in self.tags.values():
+            for node in self.inputs[tag]:
+                before, after, start, end = levels.get(node, (0.0, 0.0, 0.1e-9, 0.2e-9))
+                alters += [(f"before_{node}", f"{before:.9g}"), (f"after_{node}", f"{after:.9g}"), (f"start_{node}", f"{start:.12g}"), (f"end_{node}", f"{end:.12g}")]
+        finish = max(ends) + SETTLE * max(self.bound(case) for case in cases)
+        step = (finish - ORIGIN) / STEPS
+        return Run(tuple(alters), f"tran {step:.6g} {finish:.9g} 0 {step:.6g}")
+
+    def measured_tags(self, values: dict[str, str]) -> list[str]:
+        """The fixtures whose victim moves in a run."""
+        moving = {node.split("_v_in_")[0] for tag, nodes in self.inputs.items() for node in nodes if "_v_in_" in node and float(values[f"before_{node}"]) != float(values[f"after_{node}"])}
+        return [tag for tag in self.tags.values() if tag in moving]
+
+    def measure(self, session, run: Run) -> dict:
+        time = session.vector("time")
+        end = float(run.analysis.split()[2])
+        if abs(time[-1] - end) > 1e-6 * end:
+            raise SimulationError(f"the transient ended at {time[-1]:.4g} s, not {end:.4g} s", session.deck, session.log_path)
+        values = dict(run.alters)
+        vdd = self.parts.vdd
+        results = {}
+        for tag in self.measured_tags(values):
+            threshold, rising = float(values[f"threshold_{tag}"]), values[f"rising_{tag}"] == "1"
+            wave = session.vector(f"{tag}_v_{BLOCKS}")
+            final = vdd if rising else 0.0
+            if abs(float(wave[-1]) - final) > SETTLED * vdd:
+                results[tag] = {"error": f"the victim's receiver ends the run at {float(wave[-1]):.4g} V, not within {SETTLED * vdd:.3g} V of {final:g} V"}
+                continue
+            try:
+                results[tag] = {"delay": measure.crossing(time, wave, threshold, time[0], time[-1], rising) - ORIGIN}
+            except SimulationError as error:
+                results[tag] = {"error": str(error)}
+        return results
+
+
+def runs(cases: list[Case]) -> list[tuple[str, list[Case]]]:
+    """The cases in runs: one victim edge, aggressor count and kind per run, at most one case per fixture."""
+    groups: dict[tuple, list[Case]] = {}
+    for case in cases:
+        groups.setdefault((case.point.victim_edge, case.point.aggressors), []).append(case)
+    return [(kind, listed) for listed in groups.values() for kind in KINDS]
+
+
+def over(model_value: float, simulated: float) -> tuple[float, float]:
+    """The error and the specification's bound on it: the greater of 5 % of ngspice's figure and 2 ps."""
+    return abs(model_value - simulated), max(SHARE * abs(simulated), FLOOR)
+
+
+def row(case: Case, modelled: Modelled, switching: dict, quiet: dict) -> dict:
+    point, setting = case.point, case.point.setting
+    delay, quiet_delay = switching["delay"], quiet["delay"]
+    error, limit = over(modelled.switching.delay, delay)
+    difference, difference_limit = over(modelled.pushout, delay - quiet_delay)
+    miller_error, _ = over(modelled.miller.delay, delay)
+    miller_difference, _ = over(modelled.miller_pushout, delay - quiet_delay)
+    ps = 1e12
+    return {
+        "point": point.label,
+        "victim": setting.victim,
+        "aggressor": setting.aggressor,
+        "victim_edge": point.victim_edge,
+        "aggressors": point.aggressors,
+        "length_um": setting.length,
+        "slew_ns": setting.slew * 1e9,
+        "victim_arc": case.victim.fitted.key,
+        "aggressor_arc": case.aggressor.fitted.key,
+        "aggressor_holding": case.holder.key,
+        "victim_ceff_ff": 1e15 * modelled.switching.victim.capacitance,
+        "victim_quiet_ceff_ff": 1e15 * modelled.quiet.victim.capacitance,
+        "victim_lone_ceff_ff": 1e15 * case.victim.effective.capacitance,
+        "aggressor_ceff_ff": 1e15 * modelled.switching.aggressor.capacitance,
+        "holding_ohm": modelled.quiet.held.resistance,
+        "model_delay_ps": ps * modelled.switching.delay,
+        "model_quiet_ps": ps * modelled.quiet.delay,
+        "model_pushout_ps": ps * modelled.pushout,
+        "ngspice_delay_ps": ps * delay,
+        "ngspice_quiet_ps": ps * quiet_delay,
+        "ngspice_pushout_ps": ps * (delay - quiet_delay),
+        "err_ps": ps * error,
+        "bound_ps": ps * limit,
+        "err_over_bound": error / limit,
+        "diff_err_ps": ps * difference,
+        "diff_bound_ps": ps * difference_limit,
+        "diff_err_over_bound": difference / difference_limit,
+        "miller_delay_ps": ps * modelled.miller.delay,
+        "miller_quiet_ps": ps * modelled.miller_quiet.delay,
+        "miller_pushout_ps": ps * modelled.miller_pushout,
+        "miller_err_over_bound": miller_error / limit,
+        "miller_diff_err_over_bound": miller_difference / difference_limit,
+        "parts": list(case.parts),
+        "drivers_admitted": case.admitted,
+    }
+
+
+def worst(rows: list[dict], key: str) -> dict | None:
+    """The row with the greatest figure under `key`, or none."""
+    return max(rows, key=lambda entry: entry[key]) if rows else None
+
+
+def verdicts(rows: list[dict], every_key: list[str], limits: dict[str, float]) -> dict[str, dict]:
+    """Each part's verdict: left out when a point it takes part in misses either bound."""
+    scores = [(entry["parts"], max(entry["err_over_bound"] / limits["delay"], entry["diff_err_over_bound"] / limits["difference"])) for entry in rows]
+    worst_score = admission.worst_by_part(scores)
+    missed = admission.left_out(worst_score, 1.0)
+    found = {}
+    for key in every_key:
+        taking = [entry for entry in rows if key in entry["parts"]]
+        reason = ""
+        if key in missed:
+            delay, difference = worst(taking, "err_over_bound"), worst(taking, "diff_err_over_bound")
+            reason = (
+                f"worst delay error {delay['err_over_bound']:.2f} of its bound ({delay['point']}) and push-out error "
+                f"{difference['diff_err_over_bound']:.2f} of its bound ({difference['point']}) over {len(taking)} points, "
+                f"past the limits of {limits['delay']:g} and {limits['difference']:g}"
+            )
+        found[key] = {"admitted": key not in missed, "worst_score": worst_score.get(key), "points": len(taking), "reason": reason}
+    return found
+
+
+def evaluate(parts: Parts, settings: Settings, folder: Path, chord: str = CHORD) -> tuple[list[dict], list[dict]]:
+    """The closed form at every point of the list beside ngspice's runs of the kit's cells, and the rejected points."""
+    planned = spread(parts, _plan_point, list(settings.points), (chord,))
+    rejected = [reason for _, _, reason in planned if reason is not None]
+    modelled = [(case, found) for case, found, _ in planned if found is not None]
+    board = PushoutBoard(parts, settings.fixtures)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "pushout.sp").write_text(board.text)
+    batches = runs([case for case, _ in modelled])
+    with Workers(board, jobs(), folder / "run") as workers:
+        measured = workers.run([board.run(listed, kind) for kind, listed in batches])
+
+    simulated: dict[tuple[Point, str], dict] = {}
+    for (kind, listed), result in zip(batches, measured):
+        if isinstance(result, SimulationError):
+            raise BenchError(f"ngspice failed on the {kind} run of {listed[0].point.label}: {result}")
+        for case in listed:
+            simulated[(case.point, kind)] = result[board.tags[case.point.setting]]
+
+    rows = []
+    for case, found in modelled:
+        switching, quiet = simulated[(case.point, "switching")], simulated[(case.point, "quiet")]
+        missing = [entry["error"] for entry in (switching, quiet) if "error" in entry]
+        if missing:
+            rejected.append({"point": case.point.label, "reason": f"ngspice: {missing[0]}"})
+            continue
+        rows.append(row(case, found, switching, quiet))
+    return rows, rejected
+
+
+def run(corner_name: str, folder: Path) -> list[tuple[str, float]]:
+    settings = read_points(POINTS)
+    parts = Parts(corner_name, settings.receiver)
+    refuse_missing_cells(settings, list(parts.records))
+    refuse_grid_points(settings, parts)
+    limits = {name: admission.spec_limit(figure) for name, figure in FIGURES.items()}
+    rows, rejected = evaluate(parts, settings, folder)
+
+    found = verdicts(rows, [entry["key"] for entry in drivers_stage.parts(parts.fitted_record)], limits)
+    drivers_stage.mark(parts.corner.name, "pushout", found)
+    for entry in rows:
+        entry["admitted"] = entry["drivers_admitted"] and all(found[key]["admitted"] for key in entry["parts"])
+
+    record = {
+        "generator": f"python -m mextalk.bench pushout --corner {parts.corner.name}",
+        "units": "picoseconds from the victim input's threshold crossing; errors over the bound max(5 %, 2 ps)",
+        "blocks": BLOCKS,
+        "receiver": settings.receiver,
+        "receiver_capacitance": parts.cl,
+        "wire": {"r_per_um": parts.wire.r, "c_per_um": parts.wire.c, "cm_per_um": parts.wire.cm},
+        "limits": limits,
+        "points": rows,
+        "rejected": rejected,
+        "parts": found,
+    }
+    (folder / "pushout.json").write_text(json.dumps(record, indent=1) + "\n")
+    for entry in rejected:
+        print(f"# rejected: {entry['point']}: {entry['reason']}")
+    for key, verdict in found.items():
+        if not verdict["admitted"]:
+            print(f"# left out: {key}: {verdict['reason']}")
+
+    admitted = [entry for entry in rows if entry["admitted"]]
+    figures = []
+    if admitted:
+        for name in ("err_over_bound", "diff_err_over_bound", "miller_err_over_bound", "miller_diff_err_over_bound"):
+            figures.append((name, worst(admitted, name)[name]))
+    else:
+        print("# err_over_bound: no admitted point gave a figure")
+    return figures + [("rejected_cases", float(len(rejected)))]
