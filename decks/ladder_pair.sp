@@ -1,7 +1,11 @@
-* mextalk ladder: an aggressor and a victim line of right-L blocks between linear drivers and receiver loads
+* mextalk ladder: a victim line and its aggressor lines of right-L blocks between linear drivers and receiver loads
 .param r_per_um=${r_per_um} c_per_um=${c_per_um} cm_per_um=${cm_per_um} length=${length}
 .param rs_aggressor=${rs} cs_aggressor=${cs} cl_aggressor=${cl}
 .param rs_victim=${rs} cs_victim=${cs} cl_victim=${cl}
+
+* Aggressor line k couples to the victim through couple_k and moves its source through
+* drive_k: 1 for the lines a run takes, 0 for the others.
+.param ${factors}
 
 * Each source holds `before` until `start`, then moves to `after` as a ${shape} of duration tc;
 * `end` lies at or past the end of the run.

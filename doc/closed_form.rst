@@ -37,6 +37,17 @@ Each is a series cut after s^4, so det T is of degree 8, and the receivers follo
 Vo = 2 adj(T) Vi / det T. With no coupling the off-diagonal entries cancel exactly and
 the victim does not move at all.
 
+N aggressors
+------------
+
+N aggressor lines beside one victim, each coupled to the victim alone and all with the
+same driver and edge, reduce to one equivalent aggressor (thesis Section 3.3). The
+combination mode carries N Va + Vp and the differential mode N (Va - Vp). Both keep the
+block's own a, the combination shunt stays b, and the differential shunt becomes
+d_N = ((g + (1 + N) gm) + s (c + (1 + N) cm)) dx. The equivalent aggressor ends in
+Rs / N, N Cs and N CL, and its node carries each aggressor's own voltage. ``Pair`` takes
+N as ``aggressors`` and one aggressor's driver and receiver; N = 1 is the pair above.
+
 Responses
 ---------
 
@@ -72,33 +83,48 @@ The ladder bench
 ----------------
 
 ``python -m mextalk.bench ladder`` builds one ngspice deck from the wire's per-um values
-alone: a 20-block and a 200-block ladder of both lines side by side, each with its own source
-of the drivers' shape (for the raised cosine a behavioural source on ngspice's ``time``),
-Rs, Cs and receiver CL, all set by the same parameters. Nothing of the modal algebra enters it. Each run of the fixed list in
-``tests/cases/points/ladder.toml`` alters those parameters and runs one transient.
+alone: a 20-block and a 200-block ladder side by side, each of a victim line and four
+aggressor lines. Every line has its own source of the drivers' shape (for the raised
+cosine a behavioural source on ngspice's ``time``), Rs, Cs and receiver CL, and the four
+aggressor lines share the same parameters. Nothing of the modal algebra enters it. Each
+run of the fixed list in ``tests/cases/points/ladder.toml`` alters those parameters and
+runs one transient.
 
-The list has 24 cases: inv_2 as aggressor beside buf_8 as victim and the reverse, both
-aggressor edges, the victim held low and high, at 150, 700 and 1500 um. inv_2 rising
-beside buf_8 held low at 1500 um is the weak aggressor and strong victim of design
-review finding DR-10. Each case runs a glitch with the victim held, and the 12 cases
-whose victim would leave its level against the aggressor's edge also run the victim's
-delay, with both inputs crossing their threshold at the same moment.
+Each aggressor line k couples to the victim alone, through capacitors scaled by a factor
+``couple_k``, and its source moves by ``drive_k`` times the aggressor's change. A run of
+N aggressors sets both factors to 1 for the first N lines and to 0 for the others, which
+then stay quiet and apart from the victim. ngspice takes a capacitor whose value comes to
+0; we checked on a small deck that the victim's waveform is then that of a deck without
+the line to within 2e-14 V.
+
+The list has 48 cases. The first 24 have one aggressor: inv_2 as aggressor beside buf_8
+as victim and the reverse, both aggressor edges, the victim held low and high, at 150,
+700 and 1500 um. inv_2 rising beside buf_8 held low at 1500 um is the weak aggressor and
+strong victim of design review finding DR-10. The other 24 give ``aggressors``, N = 2 or
+4 (design review finding DR-3): for each N both cells are the aggressor at every length,
+in two pairs of edge and level, one of which runs the victim's delay, and N = 4 takes
+the two pairs that N = 2 leaves out. Each case runs a glitch with the victim held, and
+the 24 cases whose victim would leave its level against the aggressor's edge also run
+the victim's delay, with all inputs crossing their threshold at the same moment.
 
 The drivers come from ``build/drivers/CORNER.json``. The aggressor switches on its
 fastest arc, with td and tc read at the effective capacitance of its line (the line with
-its neighbour held, and the receiver). The held victim's driver is the fitted driver of
-the edge that ends at its level, the weakest one if there are several; the nonlinear
-holding chord of the glitch bench is not part of this bench. Both receivers are the
-input pin of inv_2, at the mean of its rise and fall capacitance from the cells stage.
-The wire is the met2 pair of ``build/wires/met2.json``.
+its neighbour held, and the receiver). Each of N aggressor lines has the victim as its
+one neighbour, so that load holds for every N. The victim that moves in a delay run
+reads its td and tc at the same load for every N; the closed form and the deck take the
+same source, so this only picks the edge we compare. The held victim's driver is the
+fitted driver of the edge that ends at its level, the weakest one if there are several;
+the nonlinear holding chord of the glitch bench is not part of this bench. Both
+receivers are the input pin of inv_2, at the mean of its rise and fall capacitance from
+the cells stage. The wire is the met2 pair of ``build/wires/met2.json``.
 
 In the deck the inputs cross their threshold at 0.5 ns, so a negative td still starts
 inside the run. The stop time is ten times a bound on the slowest time constant taken
 from the circuit alone (the larger Rs and the line's resistance, into the larger Cs, the
-line with its coupling doubled and the larger CL), the step ceiling is a 4,000th of
-that, and the relative tolerance is 1e-6. The quiet level is ngspice's own operating
-point, the peak is the largest sample refined by the parabola through its neighbours,
-and the crossing is the last one in the edge's sense.
+line with its coupling taken N + 1 times and the larger CL), the step ceiling is a
+4,000th of that, and the relative tolerance is 1e-6. The quiet level is ngspice's own
+operating point, the peak is the largest sample refined by the parabola through its
+neighbours, and the crossing is the last one in the edge's sense.
 
 The bench prints four figures, each against a spec row:
 
@@ -138,8 +164,9 @@ Faults
 Two patches in ``tests/faults/`` plant two of the plan's faults in the closed form. Swapping
 the aggressor's and the victim's Rs in the driver terms fails ``ladder_peak``, because
 inv_2 and buf_8 drive with resistances several times apart. Flipping the sign of the
-coupling in the differential shunt makes c - 2 cm negative, its poles cross into the
-right half-plane, and its runs are rejected, which fails ``ladder_rejected``.
+coupling in the differential shunt makes c - (1 + N) cm negative for every N, its poles
+cross into the right half-plane, and its runs are rejected, which fails
+``ladder_rejected``.
 ``tests/test_faults.py`` applies each patch to a copy of the sources with records of its
 own and a two-case list, and checks that the bench exits normally with the named figure
 past its limit.
@@ -149,7 +176,9 @@ Speed
 
 ``mextalk bench-speed`` times both paths on the bench's 20-block runs in one process:
 the closed form from the pair to the figure, and ngspice's alterparam, reset, transient
-and measure on a 20-block deck sourced once beforehand. Each time is the median of five
-runs, and ``make check`` writes them to ``build/bench/speed/CORNER.json``. ngspice's time
-depends on the deck's tolerance and step ceiling, which are tighter than a plain default
-run would use.
+and measure on a 20-block deck sourced once beforehand. That deck holds only the N
+aggressor lines of the run, one deck for each N, since idle lines would cost ngspice
+time that the closed form never spends. Each time is the median of five runs, and
+``make check`` writes them to ``build/bench/speed/CORNER.json``. ngspice's time depends
+on the deck's tolerance and step ceiling, which are tighter than a plain default run
+would use.

@@ -65,7 +65,9 @@ Design review of the plan
      - The scaled modes (N Va + Vp) and N (Va - Vp), with
        d_N = (g + (1 + N) gm) + s (c + (1 + N) cm) and N a parameter.
      - Ladder bench cases with N = 2 and N = 4 separate aggressor lines.
-     - Not built yet (``unbuilt:review:DR-3``).
+     - Built: the closed form takes N as ``aggressors``, and the ladder bench holds N = 2
+       and N = 4 to ngspice ladders of N separate aggressor lines in
+       ``ladder.peak_err_pct``, ``ladder.fine_peak_err_pct`` and ``ladder.delay_err_pct``.
    * - DR-4
      - Under a bridge the levels before the edge are not zero, but the thesis's trick for
        a falling input assumes they are. With the thesis defect on 200 um, inv_2 drivers

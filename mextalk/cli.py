@@ -134,9 +134,9 @@ def _speed(arguments) -> int:
 
     out = Path("build/bench/speed")
     record = measure_speed(arguments.corner, out, arguments.repeats)
-    print(f"{'case':48} {'run':6} {'closed form (ms)':>17} {'ngspice (ms)':>13} {'ratio':>7}")
+    print(f"{'case':56} {'run':6} {'closed form (ms)':>17} {'ngspice (ms)':>13} {'ratio':>7}")
     for row in record["runs"]:
-        print(f"{row['case']:48} {row['kind']:6} {1e3 * row['closed_form_s']:17.2f} {1e3 * row['ngspice_s']:13.2f} {row['ratio']:7.1f}")
+        print(f"{row['case']:56} {row['kind']:6} {1e3 * row['closed_form_s']:17.2f} {1e3 * row['ngspice_s']:13.2f} {row['ratio']:7.1f}")
     print(f"median ratio {record['median_ratio']:.1f} over {len(record['runs'])} runs, each the median of {record['repeats']}; wrote {out / arguments.corner}.json")
     return 0
 

@@ -9,6 +9,8 @@ from mextalk.cells import measure
 from mextalk.drivers import shapes
 from mextalk.drivers.model import Driver
 from mextalk.spice.session import SimulationError
+from mextalk.xtalk.line import Wire
+from mextalk.xtalk.pair import End, Source
 from tests.conftest import ROOT
 
 INV = "sky130_fd_sc_hd__inv_2"
@@ -29,13 +31,24 @@ cases = [{aggressor = "sky130_fd_sc_hd__inv_2", victim = "sky130_fd_sc_hd__buf_8
 
 def test_the_committed_list_covers_both_cells_every_combination_and_dr10():
     settings = ladder.read_cases(ROOT / ladder.CASES)
-    cases = settings.cases
+    cases = [case for case in settings.cases if case.aggressors == 1]
     assert len(cases) == 24
     assert {(case.aggressor, case.victim) for case in cases} == {(INV, BUF), (BUF, INV)}
     assert {(case.aggressor_edge, case.victim_holds) for case in cases} == {(e, h) for e in ladder.EDGES for h in ladder.HOLDS}
     assert {case.length for case in cases} == {150.0, 700.0, 1500.0}
     assert ladder.Case(INV, BUF, "rise", "low", 1500.0) in cases
     assert sum(case.opposite for case in cases) == 12
+
+
+@pytest.mark.parametrize("aggressors", [2, 4])
+def test_the_committed_list_has_glitch_and_delay_runs_of_n_aggressors_at_every_length(aggressors):
+    cases = [case for case in ladder.read_cases(ROOT / ladder.CASES).cases if case.aggressors == aggressors]
+    assert len(cases) == 12
+    for pair in ((INV, BUF), (BUF, INV)):
+        for opposite in (False, True):
+            lengths = {case.length for case in cases if (case.aggressor, case.victim) == pair and case.opposite == opposite}
+            assert lengths == {150.0, 700.0, 1500.0}, (pair, opposite)
+    assert {case.aggressors for case in ladder.read_cases(ROOT / ladder.CASES).cases} == {1, 2, 4}
 
 
 def test_a_case_file_that_is_missing_garbled_or_wrong_fails(tmp_path):
@@ -54,6 +67,23 @@ def test_a_case_file_that_is_missing_garbled_or_wrong_fails(tmp_path):
         ladder.read_cases(write_cases(tmp_path, doubled))
     with pytest.raises(BenchError, match="one case or more"):
         ladder.read_cases(write_cases(tmp_path, 'receiver = "x"\nslew_ns = 0.1\ncases = []\n'))
+
+
+def with_aggressors(value):
+    return ONE_CASE.replace("length_um = 1500}", f"length_um = 1500, aggressors = {value}}}")
+
+
+@pytest.mark.parametrize("value", ["0", "5", "2.5", '"two"', "true"])
+def test_an_aggressor_count_out_of_the_deck_or_not_whole_is_refused(tmp_path, value):
+    with pytest.raises(BenchError, match="whole number from 1 to 4"):
+        ladder.read_cases(write_cases(tmp_path, with_aggressors(value)))
+
+
+def test_an_absent_aggressor_count_is_one_and_a_given_one_is_named(tmp_path):
+    (absent,) = ladder.read_cases(write_cases(tmp_path, ONE_CASE)).cases
+    assert absent.aggressors == 1 and absent.label == "inv_2 rise / buf_8 held low / 1500 um"
+    (four,) = ladder.read_cases(write_cases(tmp_path, with_aggressors(4))).cases
+    assert four.aggressors == 4 and four.label == "inv_2 rise / buf_8 held low / 1500 um / 4 aggressors"
 
 
 def test_opposite_means_the_victim_moves_against_the_aggressor():
@@ -96,14 +126,39 @@ def test_percent_error_is_of_ngspice_and_refuses_a_zero():
 def test_the_deck_holds_each_block_once_resistance_first():
     text = ladder.ladder_lines(3, shapes.shape("ramp"))
     lines = text.splitlines()
-    for tag in ("a", "v"):
-        assert f"r_{tag}3_1 {tag}3_0 {tag}3_1 {{r_per_um * length / 3}}" in lines
-        assert f"c_{tag}3_3 {tag}3_3 0 {{c_per_um * length / 3}}" in lines
-        assert f"c_receiver_{tag}3 {tag}3_3 0 {{cl_{'aggressor' if tag == 'a' else 'victim'}}}" in lines
-    assert sum(line.startswith("c_coupling_3_") for line in lines) == 3
-    assert "c_coupling_3_1 a3_1 v3_1 {cm_per_um * length / 3}" in lines
-    assert not any(f"{tag}3_4" in text for tag in ("a", "v"))
-    assert "v_a3 source_a3 0 pwl(0 {before_aggressor} {start_aggressor} {before_aggressor} {start_aggressor + tc_aggressor} {after_aggressor} {end} {after_aggressor})" in lines
+    for node, end in (("v3", "victim"), ("a1_3", "aggressor"), ("a4_3", "aggressor")):
+        assert f"r_{node}_1 {node}_0 {node}_1 {{r_per_um * length / 3}}" in lines
+        assert f"c_{node}_3 {node}_3 0 {{c_per_um * length / 3}}" in lines
+        assert f"c_receiver_{node} {node}_3 0 {{cl_{end}}}" in lines
+        assert f"{node}_4" not in text
+    assert "v_v3 source_v3 0 pwl(0 {before_victim} {start_victim} {before_victim} {start_victim + tc_victim} {after_victim} {end} {after_victim})" in lines
+
+
+def test_each_aggressor_line_couples_to_the_victim_alone_through_its_own_factor():
+    lines = ladder.ladder_lines(3, shapes.shape("ramp")).splitlines()
+    coupling = [line for line in lines if line.startswith("c_coupling_")]
+    assert len(coupling) == 3 * ladder.AGGRESSOR_LINES
+    for index in range(1, ladder.AGGRESSOR_LINES + 1):
+        assert f"c_coupling_a{index}_3_2 a{index}_3_2 v3_2 {{cm_per_um * length / 3 * couple_{index}}}" in lines
+        after = f"before_aggressor + drive_{index} * (after_aggressor - before_aggressor)"
+        assert f"v_a{index}_3 source_a{index}_3 0 pwl(0 {{before_aggressor}} {{start_aggressor}} {{before_aggressor}} {{start_aggressor + tc_aggressor}} {{{after}}} {{end}} {{{after}}})" in lines
+    # every coupling capacitor ends on the victim
+    assert all(line.split()[2].startswith("v3_") for line in coupling)
+
+
+def test_a_run_of_two_aggressors_leaves_the_third_and_fourth_lines_uncoupled_and_still():
+    board = ladder.LadderBoard(Wire(0.8933, 41.39e-18, 113.64e-18), (ladder.BLOCKS,), "raised_cosine")
+    case = ladder.Case(INV, BUF, "rise", "low", 700.0, aggressors=2)
+    ends = (End(3700.0, 1.2e-15, 4.1e-15), End(380.0, 11.3e-15, 4.1e-15))
+    sources = (Source(0.0, 1.8, 20e-12, 40e-12, "raised_cosine"), Source.held(0.0))
+    alters = dict(board.point(ladder.Run(case, "glitch", ends, sources, ("a", "v"), True)).alters)
+    for index in (1, 2):
+        assert alters[f"couple_{index}"] == "1" and alters[f"drive_{index}"] == "1"
+    for index in (3, 4):
+        assert alters[f"couple_{index}"] == "0" and alters[f"drive_{index}"] == "0"
+    assert float(alters["before_aggressor"]) == 0.0 and float(alters["after_aggressor"]) == 1.8
+    with pytest.raises(BenchError, match="4 aggressor lines"):
+        ladder.factors(5)
 
 
 def bump(times, at, height, width):

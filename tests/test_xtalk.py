@@ -11,6 +11,7 @@ from mextalk.xtalk.line import Wire, mode, modes
 from mextalk.xtalk.pair import End, Pair, Source
 from mextalk.xtalk.series import ORDER, linear
 from mextalk.xtalk.waveform import Change, Waveform, crossing, peak, stable_poles
+from tests.conftest import in_worker, play
 
 VDD = 1.8
 WIRE = Wire(0.8933, 41.39e-18, 113.64e-18)
@@ -390,3 +391,35 @@ def test_scaled_form_with_two_aggressors_is_not_one_with_twice_the_coupling():
 def test_aggressor_count_must_be_a_whole_number_of_one_or_more(aggressors):
     with pytest.raises(ValueError, match="aggressor"):
         Pair(WIRE, 700.0, STRONG, WEAK, aggressors=aggressors)
+
+
+def three_line_deck(wire, length, blocks, aggressor, victim, edge):
+    """A victim ladder held at 0 between two aggressor ladders of the same driver and edge.
+
+    Each aggressor couples to the victim block by block, and not to the other aggressor.
+    The victim's receiver is the node `out`.
+    """
+    step = length / blocks
+    node = lambda line, k: "out" if (line, k) == ("victim", blocks) else f"{line}_{k}"
+    lines = ["* three coupled lines of right-L blocks", ".option reltol=1e-6"]
+    for line, end in (("left", aggressor), ("victim", victim), ("right", aggressor)):
+        level = "0" if line == "victim" else f"exp(0 {edge.after} {edge.td} {edge.tc} 1 1)"
+        lines += [f"v_{line} {line}_source 0 {level}", f"r_{line}_driver {line}_source {node(line, 0)} {end.rs}", f"c_{line}_driver {node(line, 0)} 0 {end.cs}"]
+        for k in range(1, blocks + 1):
+            lines += [f"r_{line}_{k} {node(line, k - 1)} {node(line, k)} {wire.r * step}", f"c_{line}_{k} {node(line, k)} 0 {wire.c * step}"]
+            if line != "victim":
+                lines.append(f"c_{line}_coupling_{k} {node(line, k)} {node('victim', k)} {wire.cm * step}")
+        lines.append(f"c_{line}_receiver {node(line, blocks)} 0 {end.cl}")
+    lines += [".tran 0.2p 3n 0 0.2p", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_scaled_form_with_two_aggressors_meets_a_three_line_ngspice_ladder(tmp_path):
+    """DR-3: the victim's glitch at n = 20 against ngspice running both aggressor lines, within 2 %."""
+    aggressor, victim = End(1900.0, 3e-15, 4.1e-15), End(420.0, 9e-15, 2.6e-15)
+    time, out = in_worker(play, str(tmp_path), three_line_deck(WIRE, 700.0, 20, aggressor, victim, EDGE))
+    assert time[-1] == pytest.approx(3e-9)
+    simulated = out[np.argmax(np.abs(out))]
+    model = peak(Pair(WIRE, 700.0, aggressor, victim, blocks=20, aggressors=2).response("victim", EDGE, Source.held(0.0)))[0]
+    assert simulated > 0.1
+    assert abs(model - simulated) <= 0.02 * abs(simulated)

@@ -23,9 +23,12 @@ from mextalk.xtalk.waveform import crossing, peak
 CASES = Path("tests/cases/points/ladder.toml")
 BLOCKS = 20
 FINE_BLOCKS = 200
-LINES = {"aggressor": "a", "victim": "v"}
 EDGES = ("rise", "fall")
 HOLDS = ("low", "high")
+KEYS = {"aggressor", "victim", "aggressor_edge", "victim_holds", "length_um"}
+
+# The deck holds this many aggressor lines beside each victim; a case takes the first N.
+AGGRESSOR_LINES = 4
 
 # The inputs cross their threshold at ORIGIN in the deck, so that a negative td still starts
 # its source inside the run; the closed form keeps that crossing at 0.
@@ -41,11 +44,13 @@ class Case:
     aggressor_edge: str
     victim_holds: str
     length: float
+    aggressors: int = 1
 
     @property
     def label(self) -> str:
         short = lambda cell: cell.split("__")[-1]
-        return f"{short(self.aggressor)} {self.aggressor_edge} / {short(self.victim)} held {self.victim_holds} / {self.length:g} um"
+        label = f"{short(self.aggressor)} {self.aggressor_edge} / {short(self.victim)} held {self.victim_holds} / {self.length:g} um"
+        return label + (f" / {self.aggressors} aggressors" if self.aggressors > 1 else "")
 
     @property
     def opposite(self) -> bool:
@@ -77,10 +82,13 @@ def read_cases(path: Path = CASES) -> Settings:
     cases = []
     for number, entry in enumerate(listed, 1):
         where = f"{path} case {number}"
-        if not isinstance(entry, dict) or set(entry) != {"aggressor", "victim", "aggressor_edge", "victim_holds", "length_um"}:
-            raise BenchError(f"{where} must give aggressor, victim, aggressor_edge, victim_holds and length_um, and nothing else")
+        if not isinstance(entry, dict) or not KEYS <= set(entry) <= KEYS | {"aggressors"}:
+            raise BenchError(f"{where} must give aggressor, victim, aggressor_edge, victim_holds and length_um, may give aggressors, and nothing else")
+        aggressors = entry.get("aggressors", 1)
+        if isinstance(aggressors, bool) or not isinstance(aggressors, int) or not 1 <= aggressors <= AGGRESSOR_LINES:
+            raise BenchError(f"{where}: aggressors must be a whole number from 1 to {AGGRESSOR_LINES}, not {aggressors!r}")
         try:
-            case = Case(str(entry["aggressor"]), str(entry["victim"]), entry["aggressor_edge"], entry["victim_holds"], float(entry["length_um"]))
+            case = Case(str(entry["aggressor"]), str(entry["victim"]), entry["aggressor_edge"], entry["victim_holds"], float(entry["length_um"]), aggressors)
         except (TypeError, ValueError) as error:
             raise BenchError(f"{where}: {error!r}") from error
         if case.aggressor_edge not in EDGES or case.victim_holds not in HOLDS or not case.length > 0:
@@ -122,6 +130,7 @@ class Inputs(Parts):
         other = {"low": self.vdd, "high": 0.0}
         held = rail[case.victim_holds]
 
+        # each aggressor line's one neighbour is the held victim, so its load is N = 1's for every N
         switching = self.switching(case.aggressor, case.aggressor_edge, self.settings.slew, case.length)
         fitted, effective = switching.fitted, switching.effective
         start = 0.0 if case.aggressor_edge == "rise" else self.vdd
@@ -143,32 +152,57 @@ class Inputs(Parts):
 
 def closed_form(wire: Wire, run: Run, blocks: int | None) -> float:
     """The run's figure from the closed form: the glitch peak in volts, or the crossing time."""
-    pair = Pair(wire, run.case.length, *run.ends, blocks=blocks)
+    pair = Pair(wire, run.case.length, *run.ends, blocks=blocks, aggressors=run.case.aggressors)
     waveform = pair.response("victim", *run.sources)
     if run.kind == "glitch":
         return peak(waveform)[0]
     return crossing(waveform, run.threshold, run.rising)
 
 
-def ladder_lines(blocks: int, shape: Shape) -> str:
-    """Both lines of one ladder, block by block, straight from the per-um values."""
-    lines = [f"* {blocks} blocks per line"]
-    for line, tag in LINES.items():
-        node = f"{tag}{blocks}"
-        lines += [
-            shape.spice(node, f"source_{node}", f"before_{line}", f"after_{line}", f"start_{line}", f"tc_{line}", "end"),
-            f"r_source_{node} source_{node} {node}_0 {{rs_{line}}}",
-            f"c_driver_{node} {node}_0 0 {{cs_{line}}}",
-        ]
-        for k in range(1, blocks + 1):
-            lines += [
-                f"r_{node}_{k} {node}_{k - 1} {node}_{k} {{r_per_um * length / {blocks}}}",
-                f"c_{node}_{k} {node}_{k} 0 {{c_per_um * length / {blocks}}}",
-            ]
-        lines.append(f"c_receiver_{node} {node}_{blocks} 0 {{cl_{line}}}")
+def line_blocks(node: str, blocks: int, end: str, source: str) -> list[str]:
+    """One line of right-L blocks between its driver, of the `end` parameters, and its receiver."""
+    lines = [
+        source,
+        f"r_source_{node} source_{node} {node}_0 {{rs_{end}}}",
+        f"c_driver_{node} {node}_0 0 {{cs_{end}}}",
+    ]
     for k in range(1, blocks + 1):
-        lines.append(f"c_coupling_{blocks}_{k} a{blocks}_{k} v{blocks}_{k} {{cm_per_um * length / {blocks}}}")
+        lines += [
+            f"r_{node}_{k} {node}_{k - 1} {node}_{k} {{r_per_um * length / {blocks}}}",
+            f"c_{node}_{k} {node}_{k} 0 {{c_per_um * length / {blocks}}}",
+        ]
+    lines.append(f"c_receiver_{node} {node}_{blocks} 0 {{cl_{end}}}")
+    return lines
+
+
+def ladder_lines(blocks: int, shape: Shape, aggressor_lines: int = AGGRESSOR_LINES) -> str:
+    """The victim and every aggressor line of one ladder, block by block, straight from the per-um values.
+
+    Each aggressor line couples to the victim alone, through its factor couple_k, and its
+    source moves by drive_k times the aggressor's change.
+    """
+    victim = f"v{blocks}"
+    lines = [f"* {blocks} blocks per line"]
+    lines += line_blocks(victim, blocks, "victim", shape.spice(victim, f"source_{victim}", "before_victim", "after_victim", "start_victim", "tc_victim", "end"))
+    for index in range(1, aggressor_lines + 1):
+        node = f"a{index}_{blocks}"
+        after = f"before_aggressor + drive_{index} * (after_aggressor - before_aggressor)"
+        source = shape.spice(node, f"source_{node}", "before_aggressor", after, "start_aggressor", "tc_aggressor", "end")
+        lines += ["", *line_blocks(node, blocks, "aggressor", source)]
+        for k in range(1, blocks + 1):
+            lines.append(f"c_coupling_{node}_{k} {node}_{k} {victim}_{k} {{cm_per_um * length / {blocks} * couple_{index}}}")
     return "\n".join(lines)
+
+
+def factors(aggressors: int, aggressor_lines: int = AGGRESSOR_LINES) -> list[tuple[str, str]]:
+    """couple_k and drive_k of each aggressor line: 1 for the first N lines, 0 for the rest."""
+    if not 1 <= aggressors <= aggressor_lines:
+        raise BenchError(f"the deck holds {aggressor_lines} aggressor lines, not {aggressors}")
+    found = []
+    for index in range(1, aggressor_lines + 1):
+        value = "1" if index <= aggressors else "0"
+        found += [(f"couple_{index}", value), (f"drive_{index}", value)]
+    return found
 
 
 class LadderBoard:
@@ -176,12 +210,13 @@ class LadderBoard:
 
     base = Path(".")
 
-    def __init__(self, wire: Wire, blocks: tuple[int, ...], shape: str):
+    def __init__(self, wire: Wire, blocks: tuple[int, ...], shape: str, aggressor_lines: int = AGGRESSOR_LINES):
         if wire.l or wire.g or wire.gm:
             raise BenchError("the ladder deck holds r, c and cm only")
         self.wire = wire
         self.blocks = blocks
         self.shape = shapes.shape(shape)
+        self.aggressor_lines = aggressor_lines
         self.text = expand(
             "ladder_pair.sp",
             r_per_um=f"{wire.r:.12g}",
@@ -195,21 +230,23 @@ class LadderBoard:
             tc="1p",
             end="1n",
             shape=self.shape.name,
-            ladders="\n\n".join(ladder_lines(count, self.shape) for count in blocks),
+            factors=" ".join(f"{name}={value}" for name, value in factors(1, aggressor_lines)),
+            ladders="\n\n".join(ladder_lines(count, self.shape, aggressor_lines) for count in blocks),
             step="1p",
         )
 
     def point(self, run: Run) -> Point:
         length = run.case.length
         line_resistance = self.wire.r * length
-        line_capacitance = (self.wire.c + 2 * self.wire.cm) * length
+        line_capacitance = (self.wire.c + (1 + run.case.aggressors) * self.wire.cm) * length
         # a bound on the slowest time constant, from the circuit alone and not from the closed form
         slowest = (max(end.rs for end in run.ends) + line_resistance) * (max(end.cs for end in run.ends) + line_capacitance + max(end.cl for end in run.ends))
         slowest += max(self.shape.length(source.tc) for source in run.sources)
         end = ORIGIN + max(0.0, *(source.td for source in run.sources)) + SETTLE * slowest
         step = (end - ORIGIN) / STEPS
         alters = [("length", f"{length:.9g}"), ("end", f"{end:.9g}"), ("threshold_victim", f"{run.threshold:.9g}"), ("rising_victim", "1" if run.rising else "0")]
-        for (line, _), end_model, source in zip(LINES.items(), run.ends, run.sources):
+        alters += factors(run.case.aggressors, self.aggressor_lines)
+        for line, end_model, source in zip(("aggressor", "victim"), run.ends, run.sources):
             if source.change and source.shape != self.shape.name:
                 raise BenchError(f"{run.label}: the {line} source is of the {source.shape} shape, and the deck's are of the {self.shape.name}")
             if source.change and not source.tc > 0:
@@ -268,7 +305,7 @@ def compare(inputs: Inputs, runs: list[Run], measured: list) -> tuple[list[dict]
     for run, simulated in zip(runs, measured):
         if isinstance(simulated, SimulationError):
             raise BenchError(f"{run.label}: ngspice failed: {simulated}")
-        row = {"case": run.case.label, "kind": run.kind, "drivers": list(run.drivers), "admitted": run.admitted}
+        row = {"case": run.case.label, "kind": run.kind, "aggressors": run.case.aggressors, "drivers": list(run.drivers), "admitted": run.admitted}
         try:
             coarse = closed_form(inputs.wire, run, BLOCKS)
             fine = closed_form(inputs.wire, run, None)

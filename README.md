@@ -2,7 +2,7 @@
 
 mextalk tells a macro integrator how much glitch and how much extra delay a neighbouring wire can put on each input pin of our memory macros. It answers with the closed-form coupled-line model of the crosstalk thesis, fed by met2 parasitics from Magic and by linear drivers fitted to our own ngspice runs of sky130_fd_sc_hd cells, and hands the results over as Liberty, SPEF and per-pin tables that OpenSTA and Yosys read.
 
-What stands today is the first part of that data flow. The wires stage extracts met2 r, c and cm per um with Magic and holds them to OpenRCX and the sheet resistance. The cells stage characterises seven cells of sky130_fd_sc_hd at the tt corner in ngspice (inv_2, buf_8, nand3_1, a21oi_1, mux2_1, xor2_1 and nand2_1), the Liberty writer turns the results into `build/lib/tt/mextalk_tt.lib`, and the drivers stage fits the thesis's linear driver to each arc, side state and edge. Yosys maps two small designs onto that Liberty alone, and OpenSTA's arrival over them is held to ngspice runs of the same netlists at transistor level. The closed form of two coupled lines (`mextalk/xtalk/`) is built and held to ngspice ladders of the same circuit, and the glitch on a quiet victim (use case 1) is held to ngspice runs of the kit's cells. `signoff` judges the Liberty and runs our benches. Everything the plan holds beyond that is listed, row by row, in `signoff/pending`.
+What stands today is the first part of that data flow. The wires stage extracts met2 r, c and cm per um with Magic and holds them to OpenRCX and the sheet resistance. The cells stage characterises seven cells of sky130_fd_sc_hd at the tt corner in ngspice (inv_2, buf_8, nand3_1, a21oi_1, mux2_1, xor2_1 and nand2_1), the Liberty writer turns the results into `build/lib/tt/mextalk_tt.lib`, and the drivers stage fits the thesis's linear driver to each arc, side state and edge. Yosys maps two small designs onto that Liberty alone, and OpenSTA's arrival over them is held to ngspice runs of the same netlists at transistor level. The closed form of a victim beside one aggressor line or N of them (`mextalk/xtalk/`) is built and held to ngspice ladders of the same circuit, and the glitch on a quiet victim (use case 1) is held to ngspice runs of the kit's cells. `signoff` judges the Liberty and runs our benches. Everything the plan holds beyond that is listed, row by row, in `signoff/pending`.
 
 ## Set-up
 
