@@ -131,6 +131,7 @@ BUILT = {
     "drivers": ("build/drivers/*.json", lambda record: record["drivers"]),
     "wires": ("build/wires/met2.json", lambda record: [record[kind] for kind in LAYOUTS]),
     "glitch": ("build/drivers/*.json", lambda record: [{"key": part["key"], **part["benches"]["glitch"]} for part in drivers_stage.parts(record)]),
+    "pushout": ("build/drivers/*.json", lambda record: [{"key": part["key"], **part["benches"]["pushout"]} for part in drivers_stage.parts(record)]),
 }
 
 

@@ -50,6 +50,42 @@ def copy_signoff(target: Path, cells: list[str]) -> None:
     path.write_text(text)
 
 
+def made_up_project(tmp_path: Path) -> Path:
+    """A copy of the configuration with made-up inv_2 and buf_8 records in the range of the fitted ones."""
+    import json
+
+    from mextalk.drivers.model import Driver
+
+    INV, BUF = "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_8"
+
+    copy_signoff(tmp_path, [INV, BUF])
+    flat = ((20e-12, 20e-12), (20e-12, 20e-12))
+    slow = ((30e-12, 30e-12), (30e-12, 30e-12))
+    entries, holders, cells = [], [], {}
+    voltage = [round(-0.9 + 0.01 * k, 6) for k in range(361)]
+    for cell, pin, function, rails in ((INV, "Y", "(!A)", {"low": ("A", 715.0), "high": ("!A", 2121.0)}), (BUF, "X", "(A)", {"low": ("!A", 179.0), "high": ("A", 530.0)})):
+        for edge, rs in (("rise", rails["high"][1]), ("fall", rails["low"][1])):
+            driver = Driver(cell, "A", pin, "", edge, rs, 2e-15, (1e-11, 2e-9), (1e-16, 1e-11), flat, slow)
+            entries.append(driver.to_record() | {"key": f"{cell}/A-{pin}_{edge}/tt", "admitted": True, "reason": ""})
+        holding = {}
+        for level, (when, rail) in rails.items():
+            at = 0.0 if level == "low" else 1.8
+            current = [-(v - at) / (rail * (1 + abs(v - at) / 0.6)) for v in voltage]
+            holding[level] = {"voltage": voltage, "states": [{"when": when, "current": current, "rail_resistance": rail}]}
+            holders.append({"key": f"{cell}/{pin}_{level}_when_{when}/tt"})
+        cells[cell] = {"inputs": {"A": {"rise_capacitance": 0.0041, "fall_capacitance": 0.0041}}, "outputs": {pin: function}, "holding": {pin: holding}, "failures": []}
+    for folder, name, record in (
+        ("build/drivers", "tt.json", {"corner": {"name": "tt"}, "shape": entries[0]["shape"], "drivers": entries, "holders": holders}),
+        ("build/wires", "met2.json", {"pair": {"r_per_um": 0.8933, "c_per_um": 41.39e-18, "cm_per_um": 113.64e-18, "admitted": True}, "bus": {"admitted": False}}),
+    ):
+        (tmp_path / folder).mkdir(parents=True)
+        (tmp_path / folder / name).write_text(json.dumps(record))
+    (tmp_path / "build/cells/tt").mkdir(parents=True)
+    for cell, record in cells.items():
+        (tmp_path / f"build/cells/tt/{cell}.json").write_text(json.dumps(record))
+    return tmp_path
+
+
 @pytest.fixture(scope="session")
 def kit() -> Kit:
     return Kit.from_environment()

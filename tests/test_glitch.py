@@ -13,7 +13,7 @@ from mextalk.kit import Kit, cells, corner
 from mextalk.spice.session import SimulationError
 from mextalk.xtalk.line import Wire
 from mextalk.xtalk.quiet import HoldingCurve
-from tests.conftest import ROOT, copy_signoff
+from tests.conftest import ROOT, made_up_project
 
 INV = "sky130_fd_sc_hd__inv_2"
 BUF = "sky130_fd_sc_hd__buf_8"
@@ -215,6 +215,12 @@ def test_a_run_sets_quiet_fixtures_quiet_and_measures_only_the_switched(board):
     assert float(values["ramp_start"]) + 0.5 * ramp == pytest.approx(glitch.ORIGIN)
 
 
+def test_a_ramp_that_would_start_before_the_run_is_refused(board):
+    assert float(dict(board.run([case(INV, BUF, 700.0, 0.7e-9, "fall")]).alters)["ramp_start"]) > 0.0
+    with pytest.raises(BenchError, match="before the run does"):
+        board.run([case(INV, BUF, 700.0, 1.3e-9, "fall")])
+
+
 class FakeSession:
     def __init__(self, vectors):
         self.vectors = vectors
@@ -229,11 +235,11 @@ def test_the_measure_gives_the_receiver_and_driver_end_peaks_after_the_origin(bo
     end = float(run.analysis.split()[2])
     time = np.linspace(0.0, end, 2001)
     bump = lambda height, at: height * np.exp(-(((time - at) / 5e-11) ** 2))
-    session = FakeSession({"time": time, f"p0_v_{glitch.BLOCKS}": bump(0.3, 7e-10), "p0_v_0": bump(0.2, 6.5e-10)})
+    session = FakeSession({"time": time, f"p0_v_{glitch.BLOCKS}": bump(0.3, glitch.ORIGIN + 2e-10), "p0_v_0": bump(0.2, glitch.ORIGIN + 1.5e-10)})
     found = board.measure(session, run)
     assert set(found) == {"p0"}
     assert found["p0"]["receiver"]["peak"] == pytest.approx(0.3, rel=1e-3)
-    assert found["p0"]["receiver"]["t_peak"] == pytest.approx(7e-10 - glitch.ORIGIN, abs=2e-12)
+    assert found["p0"]["receiver"]["t_peak"] == pytest.approx(2e-10, abs=2e-12)
     assert found["p0"]["driver_end"]["peak"] == pytest.approx(0.2, rel=1e-3)
 
     session.vectors["time"] = time[:-100]
@@ -241,42 +247,10 @@ def test_the_measure_gives_the_receiver_and_driver_end_peaks_after_the_origin(bo
         board.measure(session, run)
 
 
-def project(tmp_path):
-    """A copy of the configuration with made-up records in the range of the fitted ones."""
-    import json
-
-    copy_signoff(tmp_path, [INV, BUF])
-    flat = ((20e-12, 20e-12), (20e-12, 20e-12))
-    slow = ((30e-12, 30e-12), (30e-12, 30e-12))
-    entries, holders, cells = [], [], {}
-    voltage = [round(-0.9 + 0.01 * k, 6) for k in range(361)]
-    for cell, pin, function, rails in ((INV, "Y", "(!A)", {"low": ("A", 715.0), "high": ("!A", 2121.0)}), (BUF, "X", "(A)", {"low": ("!A", 179.0), "high": ("A", 530.0)})):
-        for edge, rs in (("rise", rails["high"][1]), ("fall", rails["low"][1])):
-            driver = Driver(cell, "A", pin, "", edge, rs, 2e-15, (1e-11, 2e-9), (1e-16, 1e-11), flat, slow)
-            entries.append(driver.to_record() | {"key": f"{cell}/A-{pin}_{edge}/tt", "admitted": True, "reason": ""})
-        holding = {}
-        for level, (when, rail) in rails.items():
-            at = 0.0 if level == "low" else 1.8
-            current = [-(v - at) / (rail * (1 + abs(v - at) / 0.6)) for v in voltage]
-            holding[level] = {"voltage": voltage, "states": [{"when": when, "current": current, "rail_resistance": rail}]}
-            holders.append({"key": f"{cell}/{pin}_{level}_when_{when}/tt"})
-        cells[cell] = {"inputs": {"A": {"rise_capacitance": 0.0041, "fall_capacitance": 0.0041}}, "outputs": {pin: function}, "holding": {pin: holding}, "failures": []}
-    for folder, name, record in (
-        ("build/drivers", "tt.json", {"corner": {"name": "tt"}, "shape": entries[0]["shape"], "drivers": entries, "holders": holders}),
-        ("build/wires", "met2.json", {"pair": {"r_per_um": 0.8933, "c_per_um": 41.39e-18, "cm_per_um": 113.64e-18, "admitted": True}, "bus": {"admitted": False}}),
-    ):
-        (tmp_path / folder).mkdir(parents=True)
-        (tmp_path / folder / name).write_text(json.dumps(record))
-    (tmp_path / "build/cells/tt").mkdir(parents=True)
-    for cell, record in cells.items():
-        (tmp_path / f"build/cells/tt/{cell}.json").write_text(json.dumps(record))
-    return tmp_path
-
-
 def test_the_command_names_the_arc_the_holding_state_and_the_peak(tmp_path, monkeypatch, capsys):
     from mextalk import cli
 
-    monkeypatch.chdir(project(tmp_path))
+    monkeypatch.chdir(made_up_project(tmp_path))
     assert cli.main(["glitch", "--aggressor", "buf_8", "--victim", "inv_2", "--length", "1000", "--edge", "rise", "--slew", "0.1", "--holds", "low"]) == 0
     printed = capsys.readouterr().out.splitlines()
     assert printed[0] == "buf_8 rise / inv_2 held low / 1000 um / 0.1 ns"
@@ -290,7 +264,7 @@ def test_the_command_names_the_arc_the_holding_state_and_the_peak(tmp_path, monk
 def test_the_plot_holds_both_paths_of_three_nodes(tmp_path, monkeypatch):
     from mextalk.bench.parts import Parts
 
-    monkeypatch.chdir(project(tmp_path))
+    monkeypatch.chdir(made_up_project(tmp_path))
     parts = Parts("tt", INV)
     (found,) = glitch.resolve(parts, glitch.Point(BUF, INV, "fall", "high", 700.0, 1e-10))
     time = np.linspace(-5e-10, 2e-9, 501)
@@ -303,7 +277,7 @@ def test_the_plot_holds_both_paths_of_three_nodes(tmp_path, monkeypatch):
 def test_the_planner_gives_the_same_cases_in_one_process_and_in_two(tmp_path, monkeypatch):
     from mextalk.bench.parts import Parts
 
-    monkeypatch.chdir(project(tmp_path))
+    monkeypatch.chdir(made_up_project(tmp_path))
     parts = Parts("tt", INV)
     points = tuple(glitch.Point(a, v, e, h, 700.0, 1e-10) for a, v in ((BUF, INV), (INV, BUF)) for e in glitch.EDGES for h in glitch.HOLDS)
     settings = glitch.Settings(INV, points)

@@ -253,13 +253,15 @@ def test_command_counts_rows(tmp_path, capsys):
 
 # left-out rows against the built records
 
-def built(tmp_path: Path, drivers_left_out: bool, bus_left_out: bool = False, glitch_left_out: bool = False) -> None:
+def built(tmp_path: Path, drivers_left_out: bool, bus_left_out: bool = False, glitch_left_out: bool = False, pushout_left_out: bool = False) -> None:
     (tmp_path / "build/drivers").mkdir(parents=True)
     (tmp_path / "build/wires").mkdir(parents=True)
-    passed = {"glitch": {"admitted": True, "worst_err_mv": 12.0, "points": 24, "reason": ""}}
-    missed = {"glitch": {"admitted": not glitch_left_out, "worst_err_mv": 55.6, "points": 24, "reason": "worst glitch peak error 55.6 mV"}}
+    judged = {"admitted": True, "points": 0, "reason": ""}
+    passed = {"glitch": {"admitted": True, "worst_err_mv": 12.0, "points": 24, "reason": ""}, "pushout": judged}
+    missed = {"glitch": {"admitted": not glitch_left_out, "worst_err_mv": 55.6, "points": 24, "reason": "worst glitch peak error 55.6 mV"}, "pushout": judged}
+    switched = passed | {"pushout": {"admitted": not pushout_left_out, "points": 16, "reason": "worst delay error 1.40 of its bound"}}
     entries = [
-        {"key": "sky130_fd_sc_hd__inv_2/A-Y_rise/tt", "admitted": True, "reason": "", "benches": passed},
+        {"key": "sky130_fd_sc_hd__inv_2/A-Y_rise/tt", "admitted": True, "reason": "", "benches": switched},
         {"key": "sky130_fd_sc_hd__buf_8/A-X_fall/tt", "admitted": not drivers_left_out, "reason": "unseen_err_over_bound 1.57 is over the limit of 1", "benches": passed},
     ]
     holders = [{"key": "sky130_fd_sc_hd__inv_2/Y_high_when_!A/tt", "benches": missed}]
@@ -270,6 +272,7 @@ def built(tmp_path: Path, drivers_left_out: bool, bus_left_out: bool = False, gl
 
 DRIVER_ROW = "left-out:drivers:sky130_fd_sc_hd__buf_8/A-X_fall/tt  unseen points 1.57 of the bound\n"
 GLITCH_ROW = "left-out:glitch:sky130_fd_sc_hd__inv_2/Y_high_when_!A/tt  worst glitch peak error 55.6 mV against 25 mV\n"
+PUSHOUT_ROW = "left-out:pushout:sky130_fd_sc_hd__inv_2/A-Y_rise/tt  worst delay error 1.40 of its bound\n"
 BUS_ROW = "left-out:wires:met2/bus/nominal  ratio of c 0.285 against 0.7\n"
 
 
@@ -308,25 +311,36 @@ def test_a_glitch_row_for_a_part_the_bench_admits_fails(tmp_path):
     assert len(found) == 1 and "do not leave out" in found[0]
 
 
+def test_an_arc_the_pushout_bench_leaves_out_needs_its_row_and_one_it_admits_can_t_have_one(tmp_path):
+    for folder in ("listed", "unlisted"):
+        built(tmp_path / folder, drivers_left_out=False, pushout_left_out=True)
+    assert built_problems(tmp_path / "listed", PUSHOUT_ROW) == []
+    found = built_problems(tmp_path / "unlisted", "")
+    assert len(found) == 1 and "left-out:pushout:sky130_fd_sc_hd__inv_2/A-Y_rise/tt is left out" in found[0]
+    built(tmp_path / "admitted", drivers_left_out=False)
+    found = built_problems(tmp_path / "admitted", PUSHOUT_ROW)
+    assert len(found) == 1 and "do not leave out" in found[0]
+
+
 def test_a_left_out_row_of_another_bench_is_not_held_to_the_records(tmp_path):
     built(tmp_path, drivers_left_out=False)
-    assert built_problems(tmp_path, "left-out:pushout:sky130_fd_sc_hd__inv_2/A-Y_fall/tt  worst 1.4 of the bound against 1.0\n") == []
+    assert built_problems(tmp_path, "left-out:handoff:sky130_fd_sc_hd__inv_2/A-Y_fall/tt  worst 31 mV against 25 mV\n") == []
 
 
 def test_missing_or_garbled_built_records_fail(tmp_path):
     project(tmp_path, "")
     found = pending.check(tmp_path / "signoff/pending", tmp_path / "signoff/mextalk.toml", built=True)[1]
-    assert len(found) == 3 and all("no built record" in line for line in found)
+    assert len(found) == 4 and all("no built record" in line for line in found)
     built(tmp_path, drivers_left_out=False)
     (tmp_path / "build/drivers/tt.json").write_text('{"drivers": [{"key": "x"}]}')
     found = pending.check(tmp_path / "signoff/pending", tmp_path / "signoff/mextalk.toml", built=True)[1]
-    assert len(found) == 2 and all("can't read which parts are left out" in line for line in found)
+    assert len(found) == 3 and all("can't read which parts are left out" in line for line in found)
 
 
-def test_a_record_the_glitch_bench_has_not_judged_fails(tmp_path):
+def test_a_record_the_glitch_and_pushout_benches_have_not_judged_fails(tmp_path):
     built(tmp_path, drivers_left_out=False)
     record = json.loads((tmp_path / "build/drivers/tt.json").read_text())
     del record["holders"][0]["benches"]
     (tmp_path / "build/drivers/tt.json").write_text(json.dumps(record))
     found = built_problems(tmp_path, "")
-    assert len(found) == 1 and "can't read which parts are left out" in found[0]
+    assert len(found) == 2 and all("can't read which parts are left out" in line for line in found)

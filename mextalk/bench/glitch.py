@@ -36,9 +36,10 @@ EDGES = ("rise", "fall")
 HOLDS = ("low", "high")
 KEYS = {"receiver", "pairs", "aggressor_edges", "victim_holds", "lengths_um", "slews_ns"}
 
-# The aggressor's input crosses its threshold at ORIGIN, and each run lasts SETTLE bounds on
-# the slowest time constant after the ramp, with a step ceiling of 1/STEPS of that.
-ORIGIN = 0.5e-9
+# The aggressor's input crosses its threshold at ORIGIN, late enough that a 0.7 ns ramp starts
+# after zero, and each run lasts SETTLE bounds on the slowest time constant after the ramp,
+# with a step ceiling of 1/STEPS of that.
+ORIGIN = 1e-9
 SETTLE = 5.0
 STEPS = 4000
 RELTOL = 1e-5
@@ -324,6 +325,9 @@ class GlitchBoard:
         (edge,) = edges
         ramp = slew * header.slew_derate / (header.threshold("slew_upper", edge) - header.threshold("slew_lower", edge))
         start = ORIGIN - header.threshold("input", edge) * ramp
+        if not start > 0.0:
+            # ngspice takes a PWL time before zero with only a warning, and starts the ramp partway up
+            raise BenchError(f"an input ramp of {slew:.4g} s would start at {start:.4g} s, before the run does")
         end = ORIGIN + ramp + SETTLE * max(self.bound(case) for case in cases)
         step = (end - ORIGIN) / STEPS
         alters = [("length", f"{length:.9g}"), ("ramp_start", f"{start:.12g}"), ("ramp_end", f"{start + ramp:.12g}")]

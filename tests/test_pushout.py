@@ -1,0 +1,329 @@
+"""The push-out bench and its closed form: the point list, the crossing, the verdicts and a second ngspice run."""
+
+import math
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from mextalk.bench import BenchError, pushout
+from mextalk.drivers.ceff import RCLoad, effective_capacitance
+from mextalk.drivers.model import Driver, Levels
+from mextalk.kit import cells
+from mextalk.spice.session import SimulationError
+from mextalk.xtalk import UnstableModel
+from mextalk.xtalk import pushout as model
+from mextalk.xtalk.line import Wire
+from mextalk.xtalk.pair import End, Lone, Pair, Source
+from mextalk.xtalk.waveform import Change, Waveform, crossing
+from tests.conftest import ROOT, in_worker, made_up_project
+
+INV = "sky130_fd_sc_hd__inv_2"
+BUF = "sky130_fd_sc_hd__buf_8"
+WIRE = Wire(0.8933, 41.39e-18, 113.64e-18)
+LEVELS = Levels(0.5, 0.2, 0.8, 1.0)
+
+POINTS = """receiver = "sky130_fd_sc_hd__inv_2"
+victim_edges = ["rise", "fall"]
+aggressor_counts = [1, 4]
+settings = [
+    {victim = "sky130_fd_sc_hd__inv_2", aggressor = "sky130_fd_sc_hd__buf_8", length_um = 150, slew_ns = 0.04},
+    {victim = "sky130_fd_sc_hd__buf_8", aggressor = "sky130_fd_sc_hd__inv_2", length_um = 700, slew_ns = 0.2},
+]
+"""
+
+
+def write(tmp_path, text):
+    path = tmp_path / "pushout.toml"
+    path.write_text(text)
+    return path
+
+
+def test_the_committed_list_holds_the_issue_s_spread_and_sr1():
+    settings = pushout.read_points(ROOT / pushout.POINTS)
+    points = settings.points
+    assert len(points) >= 96
+    assert {point.aggressors for point in points} == {1, 2, 3, 4}
+    assert {point.victim_edge for point in points} == set(pushout.EDGES)
+    assert {point.setting.length for point in points} == {150.0, 700.0, 1500.0}
+    assert {round(point.setting.slew * 1e9, 6) for point in points} == {0.04, 0.2, 0.7}
+    assert any(p.setting.victim == INV and p.setting.aggressor == BUF and p.victim_edge == "fall" and p.aggressors == 4 and p.setting.length == 150.0 for p in points)
+    pushout.refuse_missing_cells(settings, cells(ROOT))
+
+
+def test_every_combination_of_settings_edges_and_counts_is_a_point(tmp_path):
+    settings = pushout.read_points(write(tmp_path, POINTS))
+    assert len(settings.points) == 2 * 2 * 2
+    assert len(settings.fixtures) == 2
+    assert settings.points[0].label == "inv_2 rise / 1 buf_8 fall / 150 um / 0.04 ns"
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (lambda text: text.replace("]\nsettings", "\nsettings"), "can't be read"),
+        (lambda text: text + "seed = 3\n", "nothing else"),
+        (lambda text: text.replace("[1, 4]", "[1, 5]"), "from 1 to 4"),
+        (lambda text: text.replace("[1, 4]", "[1, 2.5]"), "from 1 to 4"),
+        (lambda text: text.replace("[1, 4]", "[1, true]"), "from 1 to 4"),
+        (lambda text: text.replace('"fall"]', '"down"]'), "among"),
+        (lambda text: text.replace("length_um = 700", "length = 700"), "nothing else"),
+        (lambda text: text.replace("length_um = 700", "length_um = -700"), "above zero"),
+        (lambda text: text.replace('aggressor = "sky130_fd_sc_hd__inv_2"', 'aggressor = "sky130_fd_sc_hd__buf_8"'), "different cells"),
+        (lambda text: text.replace("[1, 4]", "[1, 1]"), "none twice"),
+    ],
+)
+def test_a_missing_garbled_or_wrong_list_fails(tmp_path, change, message):
+    with pytest.raises(BenchError, match=message):
+        pushout.read_points(write(tmp_path, change(POINTS)))
+
+
+def test_a_missing_list_fails(tmp_path):
+    with pytest.raises(BenchError, match="missing"):
+        pushout.read_points(tmp_path / "absent.toml")
+
+
+@pytest.mark.parametrize("configured, message", [([INV], "not configured"), ([INV, BUF, "sky130_fd_sc_hd__nand2_1"], "nand2_1 as the victim")])
+def test_a_cell_outside_the_configuration_or_never_a_victim_is_refused(tmp_path, configured, message):
+    with pytest.raises(BenchError, match=message):
+        pushout.refuse_missing_cells(pushout.read_points(write(tmp_path, POINTS)), configured)
+
+
+def flat_driver(cell, edge, rs, slews=(1e-11, 2e-9)):
+    flat = tuple((2e-11, 2e-11) for _ in slews)
+    return Driver(cell, "A", "Y", "", edge, rs, 1e-15, slews, (1e-16, 1e-11), flat, flat)
+
+
+def test_a_slew_on_a_fit_grid_is_refused(tmp_path):
+    from mextalk.bench.parts import Fitted
+
+    settings = pushout.read_points(write(tmp_path, POINTS))
+    pushout.refuse_grid_points(settings, SimpleNamespace(drivers=[Fitted(flat_driver(BUF, "rise", 500.0, (1e-11, 5e-11, 2e-9)), True, "b")]))
+    with pytest.raises(BenchError, match="on the fit grid"):
+        pushout.refuse_grid_points(settings, SimpleNamespace(drivers=[Fitted(flat_driver(INV, "fall", 700.0, (1e-11, 4e-11, 2e-9)), True, "i")]))
+
+
+def three_crossings() -> Waveform:
+    """A fast rise to 1.2 V with a ring that dips back under 0.9 V once: up, down and up through it."""
+    rate, turn = 1 / 300e-12, 2 * np.pi / 600e-12
+    poles = np.array([-1 / 20e-12, -rate + 1j * turn, -rate - 1j * turn, 0.0])
+    # the complex pair is 1.4 exp(-rate t) sin(turn t)
+    residues = np.array([-1.2, 0.7j * -1, 0.7j, 1.2])
+    return Waveform(0.0, (Change(0.0, poles, residues),))
+
+
+def test_the_last_of_three_crossings_counts_and_a_waveform_that_never_crosses_is_refused():
+    wave = three_crossings()
+    times = np.linspace(0.0, 3e-9, 30001)
+    values = wave.value(times)
+    up = np.nonzero((values[:-1] < 0.9) & (values[1:] >= 0.9))[0]
+    down = np.nonzero((values[:-1] > 0.9) & (values[1:] <= 0.9))[0]
+    assert len(up) == 2 and len(down) == 1 and up[0] < down[0] < up[1]
+    assert crossing(wave, 0.9, True) == pytest.approx(times[up[1]], abs=2e-13)
+
+    with pytest.raises(UnstableModel, match="no rising crossing"):
+        crossing(wave, 2.5, True)
+
+
+def test_a_point_whose_victim_never_crosses_is_a_rejected_case(monkeypatch):
+    point = pushout.Point(pushout.Setting(INV, BUF, 150.0, 4e-11), "fall", 2)
+    monkeypatch.setattr(pushout, "resolve", lambda parts, point: "case")
+
+    def never(parts, case, chord):
+        crossing(three_crossings(), 2.5, True)
+
+    monkeypatch.setattr(pushout, "closed_form", never)
+    case, modelled, rejected = pushout._plan_point(None, point, "charge")
+    assert case == "case" and modelled is None
+    assert rejected["point"] == point.label and "no rising crossing" in rejected["reason"]
+
+
+def session_of(time, wave, tag="s0"):
+    return SimpleNamespace(vector={"time": np.asarray(time), f"{tag}_v_{pushout.BLOCKS}": np.asarray(wave)}.__getitem__, deck=None, log_path=None)
+
+
+def board_of(vdd=1.8):
+    board = pushout.PushoutBoard.__new__(pushout.PushoutBoard)
+    board.parts = SimpleNamespace(vdd=vdd)
+    board.tags = {"setting": "s0"}
+    board.inputs = {"s0": ["s0_v_in_a"]}
+    return board
+
+
+def measured_run(end, threshold=0.9, rising=True):
+    alters = (("threshold_s0", str(threshold)), ("rising_s0", "1" if rising else "0"), ("before_s0_v_in_a", "0"), ("after_s0_v_in_a", "1.8"))
+    return pushout.Run(alters, f"tran 1p {end:g} 0 1p")
+
+
+def test_the_ngspice_measure_takes_the_last_crossing_and_refuses_what_never_crosses_or_settles():
+    board = board_of()
+    time = np.linspace(0.0, 4e-9, 4001)
+    # up through 0.9 V at 1.5 ns, down at 2 ns, up again at 2.5 ns
+    wave = np.interp(time, [0, 1e-9, 1.5e-9, 2e-9, 2.5e-9, 3e-9, 4e-9], [0, 0.5, 0.9, 0.9, 0.9, 1.8, 1.8])
+    wave = np.where((time > 1.5e-9) & (time < 2.5e-9), 0.9 + 0.2 * np.sin(2 * np.pi * (time - 1.5e-9) / 1e-9), wave)
+    found = board.measure(session_of(time, wave), measured_run(4e-9))
+    assert found["s0"]["delay"] == pytest.approx(2.5e-9 - pushout.ORIGIN, abs=2e-12)
+
+    # a victim that sits at its final rail from the start never crosses
+    never = np.full_like(time, 1.8)
+    assert "no rising crossing" in board.measure(session_of(time, never), measured_run(4e-9))["s0"]["error"]
+    unsettled = np.interp(time, [0, 1e-9, 4e-9], [0, 0.5, 1.6])
+    assert "ends the run" in board.measure(session_of(time, unsettled), measured_run(4e-9))["s0"]["error"]
+
+    with pytest.raises(SimulationError, match="ended at"):
+        board.measure(session_of(time, wave), measured_run(5e-9))
+
+
+def row(points, delay, difference, parts=("victim", "aggressor")):
+    return {"point": points, "err_over_bound": delay, "diff_err_over_bound": difference, "parts": list(parts)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_point_is_found_in_either_order(order):
+    rows = [row("a", 0.3, 0.9), row("b", 0.7, 0.2)][::order]
+    assert pushout.worst(rows, "err_over_bound")["point"] == "b"
+    assert pushout.worst(rows, "diff_err_over_bound")["point"] == "a"
+    assert pushout.worst([], "err_over_bound") is None
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_part_just_past_either_bound_is_left_out_and_one_just_inside_is_not(order):
+    limits = {"delay": 1.0, "difference": 1.0}
+    rows = [row("p1", 0.99, 0.5, ("inside", "shared")), row("p2", 0.4, 1.01, ("past", "shared")), row("p3", 1.01, 0.2, ("delay_past", "other"))][::order]
+    found = pushout.verdicts(rows, ["inside", "past", "delay_past", "shared", "other", "unused"], limits)
+    assert found["inside"]["admitted"] and found["unused"]["admitted"] and found["unused"]["points"] == 0
+    assert not found["past"]["admitted"] and "1.01 of its bound (p2)" in found["past"]["reason"]
+    assert not found["delay_past"]["admitted"] and not found["shared"]["admitted"] and not found["other"]["admitted"]
+
+
+def test_the_bound_is_five_percent_or_two_picoseconds():
+    assert pushout.over(104e-12, 100e-12) == pytest.approx((4e-12, 5e-12))
+    assert pushout.over(10e-12, 11.5e-12) == pytest.approx((1.5e-12, 2e-12))
+    assert pushout.over(-3e-12, 1e-12) == pytest.approx((4e-12, 2e-12))
+
+
+def hand_rc_crossing(level, tau, tc, td):
+    """The time an RC of time constant tau, driven by 1 - exp(-t/tc) from td, reaches `level`."""
+    value = lambda t: 1.0 - (tau * math.exp(-t / tau) - tc * math.exp(-t / tc)) / (tau - tc) - level
+    return td + brentq(value, 1e-15, 100 * (tau + tc), xtol=1e-18)
+
+
+def test_a_very_short_lone_line_is_the_hand_rc():
+    end = End(2000.0, 3e-15, 5e-15)
+    length = 0.01
+    line = Lone(WIRE, length, end)
+    source = Source(0.0, 1.8, td=15e-12, tc=40e-12)
+    tau = end.rs * (end.cs + end.cl + WIRE.c * length)
+    assert crossing(line.response("victim", source), 0.9, True) == pytest.approx(hand_rc_crossing(0.5, tau, 40e-12, 15e-12), rel=1e-6)
+
+
+def test_the_lone_line_is_the_pair_s_victim_without_its_coupling():
+    alone = Wire(WIRE.r, WIRE.c + 2 * WIRE.cm, 0.0)
+    victim, other = End(2100.0, 1.1e-15, 4.1e-15), End(530.0, 5.6e-15, 4.1e-15)
+    source = Source(1.8, 0.0, td=20e-12, tc=60e-12, shape="raised_cosine")
+    lone = Lone(alone, 700.0, victim).response("victim", source)
+    paired = Pair(alone, 700.0, other, victim).response("victim", Source.held(0.0), source)
+    times = np.linspace(0.0, 3e-9, 301)
+    np.testing.assert_allclose(lone.value(times), paired.value(times), atol=1e-9)
+
+
+def switcher(edge, rs=2000.0, cs=1.1e-15):
+    before = 0.0 if edge == "rise" else 1.8
+    driver = Driver(INV, "A", "Y", "", edge, rs, cs, (1e-11, 2e-9), (1e-16, 1e-11), ((20e-12, 30e-12), (20e-12, 30e-12)), ((30e-12, 60e-12), (30e-12, 60e-12)))
+    return model.Switcher(driver, 1e-10, LEVELS, before, 1.8 - before)
+
+
+def test_the_coupled_effective_capacitance_of_an_uncoupled_line_is_the_lone_line_s():
+    """With no coupling the charge iteration on the closed form meets the one on the ladder's own nodes."""
+    victim = switcher("fall")
+    alone = Wire(WIRE.r, WIRE.c + WIRE.cm, 0.0)
+    line = Lone(alone, 700.0, victim.end(4.1e-15))
+    (loaded,) = model.coupled_effective([victim], [3e-13], lambda sources: [line.response("victim_driver", sources[0])], 4.1e-15)
+    ladder = effective_capacitance(victim.driver, 1e-10, RCLoad.line(alone.r, alone.c, 700.0, 200, 4.1e-15), LEVELS)
+    assert loaded.capacitance == pytest.approx(ladder.capacitance, rel=0.01)
+
+
+def test_aggressors_switching_against_the_victim_load_it_and_held_ones_less():
+    victim, aggressor = switcher("fall"), switcher("rise", rs=500.0, cs=5e-15)
+    start = (1e-13, 1e-13)
+    one = model.switching(WIRE, 700.0, 1, victim, aggressor, 4.1e-15, start)
+    four = model.switching(WIRE, 700.0, 4, victim, aggressor, 4.1e-15, start)
+    assert four.victim.capacitance > one.victim.capacitance > (WIRE.c + WIRE.cm) * 700.0
+    assert four.delay > one.delay
+    with pytest.raises(ValueError, match="against the victim"):
+        model.switching(WIRE, 700.0, 1, victim, switcher("fall"), 4.1e-15, start)
+
+
+HAND_DECK = """* push-out deck written out by hand: inv_2 falling on 150 um beside two buf_8 lines
+{setup}
+vpwr vpwr 0 1.8
+v_victim_in victim_in 0 pwl(0 0 {start} 0 {end} 1.8)
+v_aggressor_in aggressor_in 0 pwl(0 0 {start} 0 {end} {aggressor_after})
+x_victim victim_in 0 0 vpwr vpwr v_0 sky130_fd_sc_hd__inv_2
+x_victim_receiver v_100 0 0 vpwr vpwr v_out sky130_fd_sc_hd__inv_2
+x_aggressor_1 aggressor_in 0 0 vpwr vpwr a1_0 sky130_fd_sc_hd__buf_8
+x_aggressor_receiver_1 a1_100 0 0 vpwr vpwr a1_out sky130_fd_sc_hd__inv_2
+x_aggressor_2 aggressor_in 0 0 vpwr vpwr a2_0 sky130_fd_sc_hd__buf_8
+x_aggressor_receiver_2 a2_100 0 0 vpwr vpwr a2_out sky130_fd_sc_hd__inv_2
+{lines}
+.option reltol=1e-5 trtol=1
+{analysis}
+.end
+"""
+
+
+def hand_lines(length):
+    """Three lines of 100 right-L blocks; each aggressor line couples to the victim line alone."""
+    r, c, cm = 0.8933 * length / 100, 41.39e-18 * length / 100, 113.64e-18 * length / 100
+    text = []
+    for line in ("v", "a1", "a2"):
+        for k in range(1, 101):
+            text += [f"r_{line}_{k} {line}_{k - 1} {line}_{k} {r:.12g}", f"c_{line}_{k} {line}_{k} 0 {c:.12g}"]
+    for line in ("a1", "a2"):
+        text += [f"c_{line}_v_{k} {line}_{k} v_{k} {cm:.12g}" for k in range(1, 101)]
+    return "\n".join(text)
+
+
+def hand_delay(run_dir: str, text: str, origin: float) -> float:
+    """The victim receiver's last fall through 0.9 V after `origin`, from a deck run by itself."""
+    from mextalk.cells import measure
+    from mextalk.spice.session import Session
+
+    deck = f"{run_dir}/deck.sp"
+    with open(deck, "w") as handle:
+        handle.write(text)
+    with Session(run_dir) as session:
+        session.source(deck)
+        session.run()
+        time = session.vector("time")
+        return measure.crossing(time, session.vector("v_100"), 0.9, time[0], time[-1], False) - origin
+
+
+def test_the_bench_s_ngspice_push_out_is_a_hand_written_deck_s(tmp_path, monkeypatch):
+    from mextalk.bench.parts import Parts
+    from mextalk.spice.cache import Cache
+    from mextalk.spice.pool import Workers
+
+    monkeypatch.chdir(made_up_project(tmp_path))
+    parts = Parts("tt", INV)
+    setting = pushout.Setting(INV, BUF, 150.0, 4e-11)
+    case = pushout.resolve(parts, pushout.Point(setting, "fall", 2))
+    board = pushout.PushoutBoard(parts, [setting])
+    runs = [board.run([case], kind) for kind in pushout.KINDS]
+    with Workers(board, 1, tmp_path / "run", Cache(tmp_path / "cache")) as workers:
+        bench = [result["s0"]["delay"] for result in workers.run(runs)]
+
+    start, end = board.ramp(setting.slew, "rise")
+    setup, _ = parts.kit.cell_setup(parts.corner, [INV, BUF])
+    hand = []
+    for kind, run in zip(pushout.KINDS, runs):
+        folder = tmp_path / f"hand_{kind}"
+        folder.mkdir()
+        text = HAND_DECK.format(setup=setup, start=f"{start:.12g}", end=f"{end:.12g}", aggressor_after="1.8" if kind == "switching" else "0", lines=hand_lines(150.0), analysis="." + run.analysis)
+        hand.append(in_worker(hand_delay, str(folder), text, pushout.ORIGIN))
+
+    assert bench[0] > bench[1] + 10e-12
+    for ours, theirs in zip(bench, hand):
+        assert ours == pytest.approx(theirs, abs=1e-12)
+    assert bench[0] - bench[1] == pytest.approx(hand[0] - hand[1], abs=1e-12)
