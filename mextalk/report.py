@@ -1,8 +1,9 @@
-"""The short reports from the last sign-off run: coverage of the Liberty, the drivers and wires, the ladder, the glitch and the paths."""
+"""The short reports from the last sign-off run: coverage of the Liberty, the drivers and wires, the ladder, the glitch, the paths and the push-out."""
 
 from __future__ import annotations
 
 import json
+import statistics
 import subprocess
 from pathlib import Path
 
@@ -300,23 +301,29 @@ GLITCH_POINT_KEYS = (
 GLITCH_PART_KEYS = ("admitted", "worst_err_mv", "points", "reason")
 
 
-def _glitch_record(path: Path) -> dict:
+def _bench_record(path: Path, bench: str, keys: tuple[str, ...], point_keys: tuple[str, ...], part_keys: tuple[str, ...]) -> dict:
+    """A bench's record from the sign-off run, with every key the report reads and at least one point."""
     record = _read_built(path, "signoff run signoff/mextalk.toml")
     if not isinstance(record, dict):
-        raise ReportError(f"{path} is not a glitch record")
-    missing = [key for key in GLITCH_KEYS if key not in record]
+        raise ReportError(f"{path} is not a {bench} record")
+    missing = [key for key in keys if key not in record]
     if missing:
         raise ReportError(f"{path} has no {', '.join(missing)}")
     if not record["points"]:
         raise ReportError(f"{path} has no points")
     for point in record["points"]:
-        missing = [key for key in GLITCH_POINT_KEYS if key not in point]
+        missing = [key for key in point_keys if key not in point]
         if missing:
             raise ReportError(f"{path}: point {point.get('point', '?')!r} has no {', '.join(missing)}")
     for key, part in record["parts"].items():
-        missing = [name for name in GLITCH_PART_KEYS if name not in part]
+        missing = [name for name in part_keys if name not in part]
         if missing:
             raise ReportError(f"{path}: part {key} has no {', '.join(missing)}")
+    return record
+
+
+def _glitch_record(path: Path) -> dict:
+    record = _bench_record(path, "glitch", GLITCH_KEYS, GLITCH_POINT_KEYS, GLITCH_PART_KEYS)
     if record["limit_mv"] <= 0:
         raise ReportError(f"{path} gives a limit of {record['limit_mv']} mV")
     return record
@@ -326,11 +333,11 @@ def _short(cell: str) -> str:
     return cell.split("__")[-1]
 
 
-def _part_rows(parts: dict[str, dict]) -> list[str]:
+def _part_rows(parts: dict[str, dict], figure: str = "worst_err_mv") -> list[str]:
     rows = []
     for key, part in parts.items():
         status = "admitted" if part["admitted"] else f"left out: {part['reason']}"
-        worst = "" if part["worst_err_mv"] is None else f"{part['worst_err_mv']:.2f}"
+        worst = "" if part[figure] is None else f"{part[figure]:.2f}"
         rows.append(f"| {key} | {status} | {worst} | {part['points']} |")
     return rows
 
@@ -471,6 +478,197 @@ def write_glitch(corner_name: str, root: Path = Path("."), run: str = "a local `
         "",
     ]
     return _write(root, "glitch.md", lines)
+
+
+PUSHOUT_KEYS = ("blocks", "receiver", "receiver_capacitance", "wire", "limits", "points", "rejected", "parts")
+PUSHOUT_POINT_KEYS = (
+    "point", "victim", "victim_edge", "aggressors", "length_um", "slew_ns",
+    "model_delay_ps", "ngspice_delay_ps", "model_pushout_ps", "ngspice_pushout_ps",
+    "err_over_bound", "diff_err_over_bound", "miller_err_over_bound", "miller_diff_err_over_bound", "admitted",
+)
+PUSHOUT_PART_KEYS = ("admitted", "worst_score", "points", "reason")
+
+# Each limit of the record, with our figure and the Miller-2 estimate's under it
+PUSHOUT_FIGURES = {
+    "delay": ("err_over_bound", "miller_err_over_bound"),
+    "difference": ("diff_err_over_bound", "miller_diff_err_over_bound"),
+}
+
+# The histograms reach this many limits; a timer's estimate without a crosstalk model can miss by
+# far more, and such a point is counted in the last bin rather than stretching the axis.
+PUSHOUT_CEILING = 4
+
+
+def _pushout_record(path: Path) -> dict:
+    record = _bench_record(path, "push-out", PUSHOUT_KEYS, PUSHOUT_POINT_KEYS, PUSHOUT_PART_KEYS)
+    limits = record["limits"]
+    if not isinstance(limits, dict) or not all(isinstance(limits.get(name), (int, float)) and limits[name] > 0 for name in PUSHOUT_FIGURES):
+        raise ReportError(f"{path} gives limits of {limits!r}, not a delay and a difference limit above zero")
+    return record
+
+
+def _pushout_worst_rows(points: list[dict], figure: str, count: int = 10) -> list[str]:
+    rows = []
+    for point in sorted(points, key=lambda point: point[figure], reverse=True)[:count]:
+        rows.append(
+            f"| {point['point']} | {point['model_delay_ps']:.1f} | {point['ngspice_delay_ps']:.1f} "
+            f"| {point['model_pushout_ps']:.1f} | {point['ngspice_pushout_ps']:.1f} "
+            f"| {point['err_over_bound']:.2f} | {point['miller_err_over_bound']:.2f} "
+            f"| {point['diff_err_over_bound']:.2f} | {point['miller_diff_err_over_bound']:.2f} | {'yes' if point['admitted'] else 'no'} |"
+        )
+    return rows
+
+
+def _count_rows(points: list[dict]) -> list[str]:
+    """One row per aggressor count and one over every point: the worst and median of each figure."""
+    groups: dict[str, list[dict]] = {}
+    for point in sorted(points, key=lambda point: point["aggressors"]):
+        groups.setdefault(str(point["aggressors"]), []).append(point)
+    groups["all"] = points
+    rows = []
+    for count, members in groups.items():
+        cells = []
+        for figures in PUSHOUT_FIGURES.values():
+            for figure in figures:
+                values = [point[figure] for point in members]
+                cells.append(f"{max(values):.2f} / {statistics.median(values):.2f}")
+        admitted = sum(1 for point in members if point["admitted"])
+        rows.append(f"| {count} | {len(members)} | {admitted} | {' | '.join(cells)} |")
+    return rows
+
+
+def _pushout_histograms(points: list[dict], limits: dict[str, float], folder: Path, caption: str) -> list[tuple[str, Path]]:
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    from matplotlib.ticker import MaxNLocator
+
+    groups: dict[tuple[str, str], list[dict]] = {}
+    for point in points:
+        groups.setdefault((_short(point["victim"]), point["victim_edge"]), []).append(point)
+
+    written = []
+    for (cell, edge), members in sorted(groups.items()):
+        figure, panels = pyplot.subplots(1, 2, figsize=(7, 2.8))
+        for axes, (name, (ours, miller)) in zip(panels, PUSHOUT_FIGURES.items()):
+            limit = limits[name]
+            # bins of a tenth of the limit, the same in every histogram so that they compare
+            width = limit / 10
+            bins = [width * k for k in range(10 * PUSHOUT_CEILING + 1)]
+            last = bins[-1] - width / 2
+            axes.hist([min(point[ours], last) for point in members], bins=bins, color="tab:blue", alpha=0.6, label="ours")
+            axes.hist([min(point[miller], last) for point in members], bins=bins, histtype="step", color="tab:orange", linewidth=1.2, label="Miller 2")
+            axes.axvline(limit, color="tab:red", linestyle="--")
+            axes.set_xlabel(f"{'delay' if name == 'delay' else 'push-out'} error over the bound", fontsize=8)
+            axes.yaxis.set_major_locator(MaxNLocator(integer=True))
+            axes.tick_params(labelsize=7)
+        panels[0].set_ylabel("points", fontsize=8)
+        panels[0].legend(fontsize=7)
+        figure.suptitle(f"{cell} victim {edge}, {len(members)} points", fontsize=9)
+        figure.text(0.01, 0.01, caption, fontsize=6, color="0.4")
+        figure.tight_layout(rect=(0, 0.04, 1, 1))
+        path = folder / f"pushout_{cell}_{edge}.png"
+        # no Software entry, so that the file carries no matplotlib version
+        figure.savefig(path, dpi=80, metadata={"Software": None})
+        pyplot.close(figure)
+        written.append((f"{cell} {edge}", path))
+    return written
+
+
+def write_pushout(corner_name: str, root: Path = Path("."), run: str = "a local `make check`") -> Path:
+    report = _signoff_report(root, ("spec",))
+    source = root / "build/signoff/mextalk/spec/pushout" / corner_name / "pushout.json"
+    record = _pushout_record(source)
+    verdicts = _verdicts(report, ("pushout_",))
+    points, limits, wire = record["points"], record["limits"], record["wire"]
+    counts = ", ".join(str(count) for count in sorted({point["aggressors"] for point in points}))
+    lengths = ", ".join(sorted({f"{point['length_um']:g}" for point in points}, key=float))
+    slews = ", ".join(sorted({f"{point['slew_ns']:g}" for point in points}, key=float))
+    taking = {key: part for key, part in record["parts"].items() if part["points"]}
+    rejected = [f"- {entry['point']}: {entry['reason']}" for entry in record["rejected"]] or ["None."]
+
+    folder = root / "reports"
+    folder.mkdir(exist_ok=True)
+    for stale in folder.glob("pushout_*.png"):
+        stale.unlink()
+    pictures = _pushout_histograms(points, limits, folder, f"sign-off run of {commit_name(root)} at {corner_name}, made by {run}")
+
+    worst_heads = [
+        "| point | model delay (ps) | ngspice delay (ps) | model push-out (ps) | ngspice push-out (ps) "
+        "| delay error | Miller 2 | push-out error | Miller 2 | admitted |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+    ]
+    lines = [
+        "# Push-out against N aggressors",
+        "",
+        _made_by(f"mextalk report --corner {corner_name}", report, root, run)
+        + f" The point tables are the push-out bench's record `{source.relative_to(root)}` from that sign-off run.",
+        "",
+        "## What is compared",
+        "",
+        "We compare the victim's delay from the closed form, driven by the fitted drivers at their coupled effective capacitances, "
+        "with N aggressors switching against the victim and with the same aggressors held at the level they start from (the quiet case), "
+        f"against ngspice runs of the kit's cells on {record['blocks']}-block met2 ladders. Each aggressor line is coupled to the victim alone, "
+        f"and every line ends in the {_short(record['receiver'])} receiver ({record['receiver_capacitance'] * 1e15:.2f} fF). "
+        f"The lines carry {wire['r_per_um']:.4f} ohm/um, {wire['c_per_um'] * 1e18:.2f} aF/um to ground and {wire['cm_per_um'] * 1e18:.2f} aF/um to each aggressor. "
+        f"The points cover N = {counts}, lengths of {lengths} um and input slews of {slews} ns; each takes the victim cell's slowest arc "
+        "and the aggressor cell's fastest.",
+        "",
+        "Delays are in ps from the victim input's threshold crossing, and the push-out is the delay with the aggressors switching "
+        "less the delay with them held. Each error is taken over its bound, the greater of 5 % of ngspice's figure and 2 ps; "
+        f"the limits are {limits['delay']:g} for the delay and {limits['difference']:g} for the push-out.",
+        "",
+        "Beside our errors stand those of the estimate a timer makes without a crosstalk model, which we call Miller 2: "
+        "the victim's delay by the same closed form with the aggressor lines removed and the victim's coupling capacitance doubled and grounded. "
+        "Its push-out is that delay less the one with the coupling grounded once. It is held to the same bounds as ours.",
+        "",
+        *verdicts,
+        "## Parts",
+        "",
+        "Each part is a victim's arc or an aggressors' arc. Its score is the worse of its delay and push-out errors over the points it takes part in, "
+        "each over its bound and divided by its limit; a part that scores past 1 is left out. Sign-off's rows count only the points whose "
+        "two parts are admitted and whose drivers the driver fit admitted. Parts that take part in no point are not listed: "
+        f"{len(record['parts']) - len(taking)} of the drivers record's {len(record['parts'])}.",
+        "",
+        "| part | status | worst score | points |",
+        "| --- | --- | --- | --- |",
+        *_part_rows(taking, "worst_score"),
+        "",
+        "## The worst points",
+        "",
+        "Errors are over their bounds, ours first and the Miller-2 estimate's beside them. The points with the worst delay error, ten at most:",
+        "",
+        *worst_heads,
+        *_pushout_worst_rows(points, "err_over_bound"),
+        "",
+        "Those with the worst push-out error:",
+        "",
+        *worst_heads,
+        *_pushout_worst_rows(points, "diff_err_over_bound"),
+        "",
+        "## By aggressor count",
+        "",
+        "The worst and, after the slash, the median error over the bound of every point with N aggressors, admitted or not.",
+        "",
+        "| N | points | admitted | delay error | Miller 2 | push-out error | Miller 2 |",
+        "| --- | --- | --- | --- | --- | --- | --- |",
+        *_count_rows(points),
+        "",
+        "## Histograms",
+        "",
+        f"The delay and push-out errors over their bounds of every point of each victim cell and edge, admitted or not, ours filled and "
+        f"the Miller-2 estimate's outlined, from the sign-off run made by {run}. The dashed line is the limit; the bins reach "
+        f"{PUSHOUT_CEILING} times it, and a point further out is counted in the last bin.",
+        "",
+        *(f"![{label}]({path.name})" for label, path in pictures),
+        "",
+        "## Rejected points",
+        "",
+        *rejected,
+        "",
+    ]
+    return _write(root, "pushout.md", lines)
 
 
 PATHS_CASE_KEYS = ("case", "input_edge", "output_edge", "kinds", "sta_path", "cells", "sta_ps", "wire_ff")

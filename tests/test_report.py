@@ -2,10 +2,12 @@
 
 import json
 import shutil
+from pathlib import Path
 
 import pytest
 
-from mextalk.report import ReportError, _arc_rows, _pair_rows, write_coverage, write_drivers, write_glitch, write_ladder, write_paths
+from mextalk import cli
+from mextalk.report import ReportError, _arc_rows, _pair_rows, _pushout_worst_rows, write_coverage, write_drivers, write_glitch, write_ladder, write_paths, write_pushout
 from tests.conftest import ROOT, copy_signoff
 
 
@@ -171,6 +173,90 @@ def test_glitch_report_without_its_spec_rows_fails(tmp_path):
     glitch_record(root)
     with pytest.raises(ReportError, match="no spec row for glitch_"):
         write_glitch("tt", root)
+
+
+PUSHOUT_REPORT = {
+    "version": "x",
+    "verdict": "SIGNOFF PASS",
+    "figures": {},
+    "checks": {"spec": {"items": [{"name": "pushout_delay", "status": "pass", "text": "0.8 (at most 1) at tt"}, {"name": "pushout_difference", "status": "fail", "text": "1.3 (at most 1) at tt"}]}},
+}
+
+
+def pushout_point(victim="inv_2", edge="fall", count=1, err=0.5, diff=0.6, miller=2.0, miller_diff=3.0, admitted=True):
+    return {
+        "point": f"{victim} {edge} / {count} buf_8 {'rise' if edge == 'fall' else 'fall'} / 150 um / 0.04 ns",
+        "victim": f"sky130_fd_sc_hd__{victim}", "victim_edge": edge, "aggressors": count, "length_um": 150.0, "slew_ns": 0.04,
+        "model_delay_ps": 80.0, "ngspice_delay_ps": 75.0, "model_pushout_ps": 20.0, "ngspice_pushout_ps": 18.0,
+        "err_over_bound": err, "diff_err_over_bound": diff, "miller_err_over_bound": miller, "miller_diff_err_over_bound": miller_diff,
+        "admitted": admitted,
+    }
+
+
+def pushout_record(root, drop=None):
+    points = [
+        pushout_point(err=0.2, diff=0.4), pushout_point(count=2, err=0.9, diff=1.3, miller=5.5, miller_diff=7.0, admitted=False),
+        pushout_point("nand2_1", "rise", err=0.6, diff=0.1, miller=1.5, miller_diff=0.5), pushout_point("nand2_1", "rise", 2, err=0.4, diff=0.3, miller=2.5, miller_diff=1.0),
+    ]
+    parts = {
+        "sky130_fd_sc_hd__inv_2/A-Y_fall/tt": {"admitted": False, "worst_score": 1.3, "points": 2, "reason": "worst push-out error 1.30 of its bound over 2 points"},
+        "sky130_fd_sc_hd__nand2_1/A-Y_rise_when_B/tt": {"admitted": True, "worst_score": 0.6, "points": 2, "reason": ""},
+        "sky130_fd_sc_hd__inv_2/Y_low_when_A/tt": {"admitted": True, "worst_score": None, "points": 0, "reason": ""},
+    }
+    record = {
+        "blocks": 100, "receiver": "sky130_fd_sc_hd__inv_2", "receiver_capacitance": 4.1e-15,
+        "wire": {"r_per_um": 0.125, "c_per_um": 2.0e-17, "cm_per_um": 7.0e-17}, "limits": {"delay": 1.0, "difference": 1.0},
+        "points": points, "rejected": [{"point": "xor2_1 rise / 4 nand2_1 fall / 1500 um / 0.04 ns", "reason": "ngspice: the victim does not settle"}], "parts": parts,
+    }
+    record.pop(drop, None)
+    path = root / "build/signoff/mextalk/spec/pushout/tt/pushout.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps(record))
+
+
+def test_pushout_report_gives_the_verdicts_parts_worst_points_counts_and_histograms(tmp_path, monkeypatch):
+    monkeypatch.setattr("mextalk.report.commit_name", lambda root: "0000000")
+    root = project_copy(tmp_path, PUSHOUT_REPORT)
+    pushout_record(root)
+    (root / "reports").mkdir()
+    (root / "reports/pushout_buf_8_rise.png").write_bytes(b"stale")
+    text = write_pushout("tt", root).read_text()
+    assert "| pushout_difference | 1.3 (at most 1) at tt | fail |" in text
+    assert "| sky130_fd_sc_hd__inv_2/A-Y_fall/tt | left out: worst push-out error 1.30 of its bound over 2 points | 1.30 | 2 |" in text
+    assert "Y_low_when_A" not in text
+    assert "| inv_2 fall / 2 buf_8 rise / 150 um / 0.04 ns | 80.0 | 75.0 | 20.0 | 18.0 | 0.90 | 5.50 | 1.30 | 7.00 | no |" in text
+    assert "| 1 | 2 | 2 | 0.60 / 0.40 | 2.00 / 1.75 | 0.40 / 0.25 | 3.00 / 1.75 |" in text
+    assert "| 2 | 2 | 1 | 0.90 / 0.65 | 5.50 / 4.00 | 1.30 / 0.80 | 7.00 / 4.00 |" in text
+    assert "| all | 4 | 3 |" in text
+    assert "- xor2_1 rise / 4 nand2_1 fall / 1500 um / 0.04 ns: ngspice: the victim does not settle" in text
+    assert sorted(path.name for path in (root / "reports").glob("pushout_*.png")) == ["pushout_inv_2_fall.png", "pushout_nand2_1_rise.png"]
+    for name in ("pushout_inv_2_fall.png", "pushout_nand2_1_rise.png"):
+        assert f"]({name})" in text and (root / "reports" / name).read_bytes().startswith(b"\x89PNG")
+
+
+def test_pushout_worst_points_come_in_order_of_either_error():
+    small, large = pushout_point(err=0.3, diff=1.2), pushout_point(count=3, err=0.8, diff=0.2)
+    for points in ([small, large], [large, small]):
+        assert [row.split(" | ")[0] for row in _pushout_worst_rows(points, "err_over_bound")] == [f"| {large['point']}", f"| {small['point']}"]
+        assert [row.split(" | ")[0] for row in _pushout_worst_rows(points, "diff_err_over_bound")] == [f"| {small['point']}", f"| {large['point']}"]
+
+
+def test_pushout_report_without_the_record_or_its_points_fails(tmp_path):
+    root = project_copy(tmp_path, PUSHOUT_REPORT)
+    with pytest.raises(ReportError, match="pushout/tt/pushout.json is missing"):
+        write_pushout("tt", root)
+    pushout_record(root, drop="points")
+    with pytest.raises(ReportError, match="pushout.json has no points"):
+        write_pushout("tt", root)
+
+
+def test_report_command_fails_without_the_pushout_record(tmp_path, monkeypatch, capsys):
+    root = project_copy(tmp_path, PUSHOUT_REPORT)
+    monkeypatch.chdir(root)
+    for name in ("write_coverage", "write_drivers", "write_ladder", "write_glitch", "write_paths"):
+        monkeypatch.setattr(f"mextalk.report.{name}", lambda corner, run: Path("reports") / f"{corner}.md")
+    assert cli.main(["report", "--corner", "tt"]) == 1
+    assert "pushout/tt/pushout.json is missing" in capsys.readouterr().err
 
 
 PATHS_REPORT = {
