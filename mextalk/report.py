@@ -494,9 +494,11 @@ PUSHOUT_FIGURES = {
     "difference": ("diff_err_over_bound", "miller_diff_err_over_bound"),
 }
 
-# The histograms reach this many limits; a timer's estimate without a crosstalk model can miss by
-# far more, and such a point is counted in the last bin rather than stretching the axis.
-PUSHOUT_CEILING = 4
+# The histograms run in fifths of a decade from a hundredth of the limit to a thousand times it, so
+# that our errors and the Miller-2 estimate's, which may lie decades apart, share one axis. A point
+# outside is counted in the end bin.
+PUSHOUT_DECADES = (-2, 3)
+PUSHOUT_STEPS = 5
 
 
 def _pushout_record(path: Path) -> dict:
@@ -553,12 +555,12 @@ def _pushout_histograms(points: list[dict], limits: dict[str, float], folder: Pa
         figure, panels = pyplot.subplots(1, 2, figsize=(7, 2.8))
         for axes, (name, (ours, miller)) in zip(panels, PUSHOUT_FIGURES.items()):
             limit = limits[name]
-            # bins of a tenth of the limit, the same in every histogram so that they compare
-            width = limit / 10
-            bins = [width * k for k in range(10 * PUSHOUT_CEILING + 1)]
-            last = bins[-1] - width / 2
-            axes.hist([min(point[ours], last) for point in members], bins=bins, color="tab:blue", alpha=0.6, label="ours")
-            axes.hist([min(point[miller], last) for point in members], bins=bins, histtype="step", color="tab:orange", linewidth=1.2, label="Miller 2")
+            low, high = PUSHOUT_DECADES
+            bins = [limit * 10 ** (k / PUSHOUT_STEPS) for k in range(low * PUSHOUT_STEPS, high * PUSHOUT_STEPS + 1)]
+            inside = lambda value: min(max(value, bins[0] * 1.01), bins[-1] / 1.01)
+            axes.hist([inside(point[ours]) for point in members], bins=bins, color="tab:blue", alpha=0.6, label="ours")
+            axes.hist([inside(point[miller]) for point in members], bins=bins, histtype="step", color="tab:orange", linewidth=1.2, label="Miller 2")
+            axes.set_xscale("log")
             axes.axvline(limit, color="tab:red", linestyle="--")
             axes.set_xlabel(f"{'delay' if name == 'delay' else 'push-out'} error over the bound", fontsize=8)
             axes.yaxis.set_major_locator(MaxNLocator(integer=True))
@@ -658,8 +660,8 @@ def write_pushout(corner_name: str, root: Path = Path("."), run: str = "a local 
         "## Histograms",
         "",
         f"The delay and push-out errors over their bounds of every point of each victim cell and edge, admitted or not, ours filled and "
-        f"the Miller-2 estimate's outlined, from the sign-off run made by {run}. The dashed line is the limit; the bins reach "
-        f"{PUSHOUT_CEILING} times it, and a point further out is counted in the last bin.",
+        f"the Miller-2 estimate's outlined, from the sign-off run made by {run}. The dashed line is the limit. The axes are logarithmic "
+        f"from {10.0 ** PUSHOUT_DECADES[0]:g} to {10.0 ** PUSHOUT_DECADES[1]:g} times the limit, and a point outside is counted in the end bin.",
         "",
         *(f"![{label}]({path.name})" for label, path in pictures),
         "",
