@@ -47,6 +47,13 @@ block's own a, the combination shunt stays b, and the differential shunt becomes
 d_N = ((g + (1 + N) gm) + s (c + (1 + N) cm)) dx. The equivalent aggressor ends in
 Rs / N, N Cs and N CL, and its node carries each aggressor's own voltage. ``Pair`` takes
 N as ``aggressors`` and one aggressor's driver and receiver; N = 1 is the pair above.
+``tests/test_xtalk.py`` holds N = 1 to the pair's own form to 1e-12, and N = 2 and 4 to
+the first four moments of every node of a nodal network with each line built out, to
+1e-9.
+
+A line with no neighbour, ``Lone``, closes the same way with one ABCD matrix: Vi = T Vo
+with T = h (A1 + A2 s CL) + Rs (A3 + A4 s CL). The push-out report uses it for the
+estimate of a timer that grounds the coupling capacitance (``doc/pushout.rst``).
 
 Responses
 ---------

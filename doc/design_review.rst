@@ -53,10 +53,11 @@ Design review of the plan
        unconverged cases there instead of raising. The fault entry names the row it fails.
      - A pytest that applies each fault patch to a copy and finds a failing figure, not an
        exception; signoff's ``faults`` check.
-     - Partly built: the drivers, ladder and glitch benches print ``rejected_cases``, and
-       the two ladder faults fail their rows in signoff's ``faults`` check and in
-       ``tests/test_faults.py``. The other benches and the other two fault patches are
-       not built yet (``unbuilt:review:DR-2``).
+     - Partly built: the drivers, ladder, glitch and push-out benches print
+       ``rejected_cases``, and the two ladder faults fail their rows in signoff's
+       ``faults`` check and in ``tests/test_faults.py``. The under-etch and hand-off
+       benches and the other two fault patches are not built yet
+       (``unbuilt:review:DR-2``).
    * - DR-3
      - N aggressors were put into the two-line modes as N cm. For N = 4 that gives
        c + 8 cm where the thesis (Section 3.3) gives c + 5 cm, 55 % too much (30 % for
@@ -128,11 +129,13 @@ Design review of the plan
        line enters by its effective capacitance.
      - The interpolation tests (off grid in both axes, the last interval, corners all
        different); ``pushout.err_over_bound`` on unseen loads.
-     - Partly built: the drivers stage fits td and tc at every grid point and reads them
-       bilinearly in slew and load, at a line's effective capacitance, with the
-       interpolation tests in ``tests/test_drivers.py``. The plan read them in the logs;
-       ``doc/drivers.rst`` says why we do not. The push-out bench is not built
-       (``unbuilt:review:DR-8``).
+     - Built, and the push-out row misses: the drivers stage fits td and tc at every grid
+       point and reads them bilinearly in slew and load, at a line's effective
+       capacitance, with the interpolation tests in ``tests/test_drivers.py``. The plan
+       read them in the logs; ``doc/drivers.rst`` says why we do not.
+       ``pushout.err_over_bound`` holds the drivers on unseen loads, a victim's coupled
+       effective capacitance, and every part of it misses at some point
+       (``doc/pushout.rst``; the ``left-out:pushout:`` rows).
    * - DR-9
      - Fitting on every other kit slew and interpolating in log slew missed 5 % or 2 ps at
        315 of 672 points. For inv_2 A fall at 0.5 fF the interpolated delay at 0.651 ns
@@ -142,12 +145,11 @@ Design review of the plan
        off-grid loads and every wire case.
      - A pytest that the validation points and the fit points are disjoint; the glitch and
        push-out benches.
-     - Partly built: the fit takes every grid point, ``drivers.unseen_err_over_bound``
-       holds each driver at slews of 0.04 and 0.2 ns and loads between grid loads, the
-       glitch bench holds them over lines at slews of 0.04, 0.2 and 0.7 ns, and the stage
-       and both benches
-       refuse a point on the fit grid. The push-out bench is not built
-       (``unbuilt:review:DR-9``).
+     - Built: the fit takes every grid point, ``drivers.unseen_err_over_bound`` holds each
+       driver at slews of 0.04 and 0.2 ns and loads between grid loads, the glitch and
+       push-out benches hold them over lines at slews of 0.04, 0.2 and 0.7 ns, and the
+       stage and all three benches refuse a point on the fit grid. The push-out bench's
+       misses are the linear victim's, not the fit's (``doc/pushout.rst``).
    * - DR-10
      - The closed form with n going to infinity differs from a 20-block right-L ladder by
        more than 2 % of peak when a weak aggressor meets a strong victim: a 4.5 kohm
@@ -192,7 +194,9 @@ rule is what the part must do when it is built.
        takes the last crossing in its window, and the closed form's crossing search should
        take the last one too, so that any re-crossing reads the same in both paths.
      - Simulated in ngspice: the victim crosses 50 % once, 198 ps later than with quiet
-       aggressors, because the aggressors switch before it gets there (see below).
+       aggressors, because the aggressors switch before it gets there (see below). The
+       push-out bench keeps the case among its points (inv_2 falling on 150 um beside
+       four buf_8 rising, at 0.04 ns) and takes the last crossing in both paths.
      - none; the case does not hold
    * - SR-2
      - A pin whose two neighbours have different drivers (buf_8 on the left and nand3_1 on
@@ -210,13 +214,14 @@ rule is what the part must do when it is built.
      - The push-out row checks only the switching delay, never the figure we report (the
        delay with opposing aggressors less the delay with quiet ones), and
        ``pushout_n4_ps`` is never checked as a difference.
-     - not built yet
+     - built; the row misses
      - Both paths also run the quiet case, and a figure with a limit for the error of the
        difference, N = 4 included, stands beside the present row.
      - Each delay may pass its own bound of max(5 %, 2 ps) while the two errors add in the
        difference, and no row in the verification table of the mextalk architecture takes
        a difference at all.
-     - ``unbuilt:review:SR-3``
+     - ``pushout.diff_err_over_bound``, over N = 1 to 4; no part holds it yet
+       (``doc/pushout.rst``)
    * - SR-4
      - ``margin_mv`` (threshold less glitch) is wrong for a pin held high. At VDD 1.8 V,
        with a receiver that leaves its low rail when its input falls to 1.0 V, a 0.9 V

@@ -141,7 +141,7 @@ Where it stands
 ---------------
 
 The figures of each CI run are in ``reports/glitch.md``. Every point now resolves: the
-load axes reach 0.5 pF, so the small cells' drivers can be read along 1500 um, and the
+load axes reach past 0.5 pF, so the small cells' drivers can be read along 1500 um, and the
 secant step settles the weakest holders. The parts that miss are falling aggressors beside
 victims held high by a weak pull-up on 700 and 1500 um, where the model's glitch is 28 to
 39 mV too small, and one rising nand2_1 beside nand3_1 held low. Each stands on

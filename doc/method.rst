@@ -56,10 +56,14 @@ and let the ceiling be 1 ns. ``tests/test_timestep.py`` holds these settings to 
 with a 0.25 ps ceiling, within 1 %, at the fastest corner of inv_2's grid.
 
 Each table starts on the kit's own index grid for the cell, with its load axis carried on
-to 0.5 pF where the kit's stops short of it: the drivers are read along a 1500 um met2
-line, whose 0.41 pF with its receiver is where the effective capacitance starts, and a21oi_1
-and xor2_1 stop at 0.08 pF. The added loads step no wider than the kit's last two, and
-the Liberty's ``max_capacitance`` follows them. We then simulate the middle
+to 0.5 pF and then to 2.5 pF where the kit's stops short of it. The drivers are read along
+a 1500 um met2 line, whose 0.41 pF with its receiver is where the effective capacitance
+starts, and a push-out victim beside four aggressors draws up to 2.1 pF
+(``doc/pushout.rst``); a21oi_1 and xor2_1 stop at 0.08 pF. The added loads step no wider
+than the kit's last two, the second reach keeps the first one's points, and the
+Liberty's ``max_capacitance`` follows them. Past 0.5 pF each edge's window grows with the
+run's largest load, from 40 ns to 200 ns at 2.5 pF, because a21oi_1 rising through its two
+series pull-ups needs over 100 ns there to come within 2 % of the supply. We then simulate the middle
 of every grid cell and make two checks there. The first is a timer's bilinear lookup of
 the tables: where it misses by more than 2.5 % and 1 ps, half of sign-off's bar of 5 % or
 2 ps, the grid cell is split in both axes. The second is the drivers stage's fit

@@ -368,6 +368,13 @@ def _worst_rows(points: list[dict], count: int = 10) -> list[str]:
     return rows
 
 
+def _save(pyplot, figure, path: Path) -> Path:
+    """The figure as a PNG, with no Software entry, so that the file carries no matplotlib version."""
+    figure.savefig(path, dpi=80, metadata={"Software": None})
+    pyplot.close(figure)
+    return path
+
+
 def _glitch_histograms(points: list[dict], limit: float, folder: Path) -> list[tuple[str, Path]]:
     import matplotlib
 
@@ -395,11 +402,7 @@ def _glitch_histograms(points: list[dict], limit: float, folder: Path) -> list[t
         axes.yaxis.set_major_locator(MaxNLocator(integer=True))
         axes.tick_params(labelsize=7)
         figure.tight_layout()
-        path = folder / f"glitch_{cell}_{edge}.png"
-        # no Software entry, so that the file carries no matplotlib version
-        figure.savefig(path, dpi=80, metadata={"Software": None})
-        pyplot.close(figure)
-        written.append((f"{cell} {edge}", path))
+        written.append((f"{cell} {edge}", _save(pyplot, figure, folder / f"glitch_{cell}_{edge}.png")))
     return written
 
 
@@ -570,11 +573,7 @@ def _pushout_histograms(points: list[dict], limits: dict[str, float], folder: Pa
         figure.suptitle(f"{cell} victim {edge}, {len(members)} points", fontsize=9)
         figure.text(0.01, 0.01, caption, fontsize=6, color="0.4")
         figure.tight_layout(rect=(0, 0.04, 1, 1))
-        path = folder / f"pushout_{cell}_{edge}.png"
-        # no Software entry, so that the file carries no matplotlib version
-        figure.savefig(path, dpi=80, metadata={"Software": None})
-        pyplot.close(figure)
-        written.append((f"{cell} {edge}", path))
+        written.append((f"{cell} {edge}", _save(pyplot, figure, folder / f"pushout_{cell}_{edge}.png")))
     return written
 
 

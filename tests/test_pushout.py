@@ -327,3 +327,25 @@ def test_the_bench_s_ngspice_push_out_is_a_hand_written_deck_s(tmp_path, monkeyp
     for ours, theirs in zip(bench, hand):
         assert ours == pytest.approx(theirs, abs=1e-12)
     assert bench[0] - bench[1] == pytest.approx(hand[0] - hand[1], abs=1e-12)
+
+
+def test_an_input_ramp_crosses_at_the_origin_and_one_that_would_start_before_the_run_is_refused():
+    board = pushout.PushoutBoard.__new__(pushout.PushoutBoard)
+    shares = {"input": 0.5, "slew_lower": 0.2, "slew_upper": 0.8}
+    board.parts = SimpleNamespace(header=SimpleNamespace(threshold=lambda kind, edge: shares[kind], slew_derate=1.0))
+    start, end = board.ramp(0.7e-9, "rise")
+    assert start > 0.0 and (end - start) * 0.6 == pytest.approx(0.7e-9)
+    assert start + 0.5 * (end - start) == pytest.approx(pushout.ORIGIN)
+    with pytest.raises(BenchError, match="before the run does"):
+        board.ramp(1.3e-9, "fall")
+
+
+def test_the_record_is_written_and_each_rejected_point_and_left_out_part_printed(tmp_path, capsys):
+    from mextalk.bench import write_record
+
+    record = {"points": [], "rejected": [{"point": "p1", "reason": "no bracket"}], "parts": {"kept": {"admitted": True, "reason": ""}, "out": {"admitted": False, "reason": "1.4 of its bound"}}}
+    write_record(tmp_path / "pushout.json", record)
+    import json
+
+    assert json.loads((tmp_path / "pushout.json").read_text()) == record
+    assert capsys.readouterr().out.splitlines() == ["# rejected: p1: no bracket", "# left out: out: 1.4 of its bound"]

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import importlib
+import json
 import os
 import tomllib
 from pathlib import Path
@@ -35,6 +36,16 @@ def read_list(path: Path, what: str) -> dict:
         return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise BenchError(f"the {what} {path} can't be read: {error}") from error
+
+
+def write_record(path: Path, record: dict) -> None:
+    """A crosstalk bench's record as JSON, then a line for each rejected point and each part left out."""
+    path.write_text(json.dumps(record, indent=1) + "\n")
+    for entry in record["rejected"]:
+        print(f"# rejected: {entry['point']}: {entry['reason']}")
+    for key, verdict in record["parts"].items():
+        if not verdict["admitted"]:
+            print(f"# left out: {key}: {verdict['reason']}")
 
 
 def folder(name: str, corner: str) -> Path:

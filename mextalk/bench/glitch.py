@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from mextalk import admission, logic
-from mextalk.bench import BenchError, read_list
+from mextalk.bench import BenchError, read_list, write_record
+from mextalk.bench import parts as parts_module
 from mextalk.bench.parts import CEFF_BLOCKS, Fitted, Parts, Switching, fastest, spread
 from mextalk.bench.states import Holder, holding_states, input_levels, switching_inputs
 from mextalk.cells import measure
@@ -18,7 +19,6 @@ from mextalk.cells.board import instance_nodes, subcircuit_ports
 from mextalk.drivers import stage as drivers_stage
 from mextalk.drivers.ceff import Effective, RCLoad, effective_capacitance
 from mextalk.drivers.model import DriverError
-from mextalk.drivers.validation import refuse_fit_points
 from mextalk.spice.cache import Cache
 from mextalk.spice.deck import expand
 from mextalk.spice.pool import Point as Run
@@ -103,26 +103,13 @@ def read_points(path: Path = POINTS, pairs: list[tuple[str, str]] | None = None)
 
 def refuse_missing_cells(settings: Settings, configured: list[str]) -> None:
     """Every point names configured cells, and each configured cell is an aggressor and a victim somewhere."""
-    aggressors = {point.aggressor for point in settings.points}
-    victims = {point.victim for point in settings.points}
-    unknown = (aggressors | victims) - set(configured)
-    if unknown:
-        raise BenchError(f"{POINTS} names cells that are not configured: {', '.join(sorted(unknown))}")
-    for role, found in (("aggressor", aggressors), ("victim", victims)):
-        missing = [cell for cell in configured if cell not in found]
-        if missing:
-            raise BenchError(f"{POINTS} has no pair with {', '.join(missing)} as the {role}; each configured cell must be both")
+    roles = {"aggressor": {point.aggressor for point in settings.points}, "victim": {point.victim for point in settings.points}}
+    parts_module.refuse_missing_cells(POINTS, roles, configured)
 
 
 def refuse_grid_points(settings: Settings, parts: Parts) -> None:
     """No point's slew may lie on the fit grid of a driver of its cells."""
-    for point in settings.points:
-        for fitted in parts.drivers:
-            if fitted.driver.cell in (point.aggressor, point.victim):
-                try:
-                    refuse_fit_points([point.slew], [], fitted.driver.slews, [], f"{point.label} with {fitted.key}")
-                except DriverError as error:
-                    raise BenchError(f"{POINTS}: {error}") from error
+    parts_module.refuse_grid_slews(POINTS, parts, [(point.label, point.slew, {point.aggressor, point.victim}) for point in settings.points])
 
 
 @dataclass(frozen=True)
@@ -472,12 +459,7 @@ def run(corner_name: str, folder: Path, full: bool = False) -> list[tuple[str, f
         "rejected": rejected,
         "parts": found,
     }
-    (folder / "glitch.json").write_text(json.dumps(record, indent=1) + "\n")
-    for entry in rejected:
-        print(f"# rejected: {entry['point']}: {entry['reason']}")
-    for key, verdict in found.items():
-        if not verdict["admitted"]:
-            print(f"# left out: {key}: {verdict['reason']}")
+    write_record(folder / "glitch.json", record)
 
     admitted = [entry for entry in rows if entry["admitted"]]
     figures = []

@@ -15,6 +15,7 @@ from mextalk.cells.stage import read_records
 from mextalk.drivers import stage as drivers_stage
 from mextalk.drivers.ceff import Effective, RCLoad, effective_capacitance
 from mextalk.drivers.model import Driver, DriverError, Levels
+from mextalk.drivers.validation import refuse_fit_points
 from mextalk.liberty.reader import KitLiberty
 from mextalk.spice.pool import jobs
 from mextalk.wires import stage as wires_stage
@@ -117,6 +118,28 @@ class Parts:
         """The driver whose edge ends at the held level, in its weakest state."""
         edge = "fall" if holds == "low" else "rise"
         return weakest(self.of_cell(cell, edge))
+
+
+def refuse_missing_cells(path: Path, roles: dict[str, set[str]], configured: list[str]) -> None:
+    """Every cell a list names is configured, and each configured cell takes every role somewhere in it."""
+    unknown = set().union(*roles.values()) - set(configured)
+    if unknown:
+        raise BenchError(f"{path} names cells that are not configured: {', '.join(sorted(unknown))}")
+    for role, found in roles.items():
+        missing = [cell for cell in configured if cell not in found]
+        if missing:
+            raise BenchError(f"{path} has no entry with {', '.join(missing)} as the {role}; each configured cell must be both")
+
+
+def refuse_grid_slews(path: Path, parts: "Parts", entries: list[tuple[str, float, set[str]]]) -> None:
+    """No entry's slew may lie on the fit grid of a driver of its cells; each entry is (label, slew, cells)."""
+    for label, slew, cells in entries:
+        for fitted in parts.drivers:
+            if fitted.driver.cell in cells:
+                try:
+                    refuse_fit_points([slew], [], fitted.driver.slews, [], f"{label} with {fitted.key}")
+                except DriverError as error:
+                    raise BenchError(f"{path}: {error}") from error
 
 
 # each planning process's own Parts, set once when it starts

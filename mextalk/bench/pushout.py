@@ -8,14 +8,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from mextalk import admission, logic
-from mextalk.bench import BenchError, read_list
+from mextalk.bench import BenchError, read_list, write_record
+from mextalk.bench import parts as parts_module
 from mextalk.bench.parts import Fitted, Parts, Switching, spread
 from mextalk.bench.states import Holder, holding_states, switching_inputs
 from mextalk.cells import measure
 from mextalk.cells.board import instance_nodes, subcircuit_ports
 from mextalk.drivers import stage as drivers_stage
 from mextalk.drivers.model import DriverError
-from mextalk.drivers.validation import refuse_fit_points
 from mextalk.spice.deck import expand
 from mextalk.spice.pool import Point as Run
 from mextalk.spice.pool import Workers, jobs
@@ -125,24 +125,12 @@ def read_points(path: Path = POINTS) -> Settings:
 def refuse_missing_cells(settings: Settings, configured: list[str]) -> None:
     """Every point names configured cells, and each configured cell is a victim and an aggressor somewhere."""
     roles = {"victim": {point.setting.victim for point in settings.points}, "aggressor": {point.setting.aggressor for point in settings.points}}
-    unknown = (roles["victim"] | roles["aggressor"]) - set(configured)
-    if unknown:
-        raise BenchError(f"{POINTS} names cells that are not configured: {', '.join(sorted(unknown))}")
-    for role, found in roles.items():
-        missing = [cell for cell in configured if cell not in found]
-        if missing:
-            raise BenchError(f"{POINTS} has no setting with {', '.join(missing)} as the {role}; each configured cell must be both")
+    parts_module.refuse_missing_cells(POINTS, roles, configured)
 
 
 def refuse_grid_points(settings: Settings, parts: Parts) -> None:
     """No point's slew may lie on the fit grid of a driver of its cells."""
-    for setting in settings.fixtures:
-        for fitted in parts.drivers:
-            if fitted.driver.cell in (setting.victim, setting.aggressor):
-                try:
-                    refuse_fit_points([setting.slew], [], fitted.driver.slews, [], f"{setting.victim} beside {setting.aggressor} with {fitted.key}")
-                except DriverError as error:
-                    raise BenchError(f"{POINTS}: {error}") from error
+    parts_module.refuse_grid_slews(POINTS, parts, [(f"{setting.victim} beside {setting.aggressor}", setting.slew, {setting.victim, setting.aggressor}) for setting in settings.fixtures])
 
 
 @dataclass(frozen=True)
@@ -544,12 +532,7 @@ def run(corner_name: str, folder: Path) -> list[tuple[str, float]]:
         "rejected": rejected,
         "parts": found,
     }
-    (folder / "pushout.json").write_text(json.dumps(record, indent=1) + "\n")
-    for entry in rejected:
-        print(f"# rejected: {entry['point']}: {entry['reason']}")
-    for key, verdict in found.items():
-        if not verdict["admitted"]:
-            print(f"# left out: {key}: {verdict['reason']}")
+    write_record(folder / "pushout.json", record)
 
     admitted = [entry for entry in rows if entry["admitted"]]
     figures = []
