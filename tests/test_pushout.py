@@ -1,5 +1,6 @@
 """The push-out bench and its closed form: the point list, the crossing, the verdicts and a second ngspice run."""
 
+import json
 import math
 from types import SimpleNamespace
 
@@ -345,7 +346,5 @@ def test_the_record_is_written_and_each_rejected_point_and_left_out_part_printed
 
     record = {"points": [], "rejected": [{"point": "p1", "reason": "no bracket"}], "parts": {"kept": {"admitted": True, "reason": ""}, "out": {"admitted": False, "reason": "1.4 of its bound"}}}
     write_record(tmp_path / "pushout.json", record)
-    import json
-
     assert json.loads((tmp_path / "pushout.json").read_text()) == record
     assert capsys.readouterr().out.splitlines() == ["# rejected: p1: no bracket", "# left out: out: 1.4 of its bound"]
