@@ -81,12 +81,15 @@ errors, with no limit.
 
 A hand-written deck in ``tests/test_pushout.py`` checks the bench's own ngspice figures:
 inv_2 falling on 150 um beside two buf_8 lines, switching and quiet, within 1 ps of the
-bench's two delays and their difference.
+bench's two delays and their difference. The SR-1 case gives a second check: on 100-block
+lines the bench's ngspice puts inv_2 falling beside four buf_8 at 341.2 ps against 145.2 ps
+with the aggressors held, a push-out of 196.0 ps, where the review's own deck of 20-section
+lines gave 197.9 ps (``doc/design_review.rst``).
 
 Where the model stands
 ----------------------
 
-The local bench run on 3550ccd (8 processes, 7 minutes) rejected no point and admitted
+The local bench run on 0894322 (8 processes, 7 minutes) rejected no point and admitted
 no part: every victim arc and aggressor arc of the list missed at some point, so neither
 error figure has a point to count and both rows fail as missing. Over all 112 points:
 
@@ -123,7 +126,7 @@ To find which driver carries the miss we ran, at N = 1 and 4 of every setting, t
 mixed decks of the same lines: the victim's transistors with the aggressors' linear
 drivers, and the victim's linear driver with the aggressors' transistors, each driver at
 the source and effective capacitance the closed form used. That run was made with a
-scratch deck builder on 3550ccd and is not kept. With the victim's transistors the delay
+scratch deck builder on 0894322 and is not kept. With the victim's transistors the delay
 came within 0.16 of its bound at the median (ngspice with every cell at transistor level
 as the reference); with the victim's linear driver it missed by 1.54, as the closed form
 does. So the aggressors' linear drivers are good enough, and the victim's is not.

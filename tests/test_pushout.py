@@ -348,3 +348,8 @@ def test_the_record_is_written_and_each_rejected_point_and_left_out_part_printed
     write_record(tmp_path / "pushout.json", record)
     assert json.loads((tmp_path / "pushout.json").read_text()) == record
     assert capsys.readouterr().out.splitlines() == ["# rejected: p1: no bracket", "# left out: out: 1.4 of its bound"]
+
+
+def test_the_victim_takes_its_slowest_arc_in_either_order():
+    assert pushout.slowest([(3e-11, "slow"), (2e-11, "fast")]) == "slow"
+    assert pushout.slowest([(2e-11, "fast"), (3e-11, "slow")]) == "slow"
