@@ -52,9 +52,11 @@ first setting holds the case of design review finding SR-1.
 The deck has one fixture per setting: the victim cell, four aggressor cells sharing
 their inputs, five lines of 100 right-L blocks and five receivers. Each aggressor line
 couples to the victim alone, through capacitors scaled by a factor that a run sets to 1
-for the first N lines and to 0 for the others. A run switches every fixture at once, one
-victim edge, aggressor count and kind (switching or quiet) per run, so the bench takes 16
-transients. A victim receiver that has not settled within 5 % of its final rail at the
+for the first N lines and to 0 for the others. The fixtures of one length share a deck,
+and a run switches all of them at once, one victim edge, aggressor count and kind
+(switching or quiet) per run: 16 transients for each of the three lengths. Keeping the
+lengths apart lets the short lines' runs end when they settle, not with the longest
+line's. A victim receiver that has not settled within 5 % of its final rail at the
 end of the run, or never crosses, makes the point a rejected case.
 
 .. list-table::

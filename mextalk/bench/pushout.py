@@ -482,19 +482,25 @@ def evaluate(parts: Parts, settings: Settings, folder: Path, chord: str = CHORD)
     planned = spread(parts, _plan_point, list(settings.points), (chord,))
     rejected = [reason for _, _, reason in planned if reason is not None]
     modelled = [(case, found) for case, found, _ in planned if found is not None]
-    board = PushoutBoard(parts, settings.fixtures)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "pushout.sp").write_text(board.text)
-    batches = runs([case for case, _ in modelled])
-    with Workers(board, jobs(), folder / "run") as workers:
-        measured = workers.run([board.run(listed, kind) for kind, listed in batches])
 
+    # A board for each length, so that the short lines' runs end when they settle and not
+    # with the longest line's, which halves the bench's time.
     simulated: dict[tuple[Point, str], dict] = {}
-    for (kind, listed), result in zip(batches, measured):
-        if isinstance(result, SimulationError):
-            raise BenchError(f"ngspice failed on the {kind} run of {listed[0].point.label}: {result}")
-        for case in listed:
-            simulated[(case.point, kind)] = result[board.tags[case.point.setting]]
+    for length in sorted({setting.length for setting in settings.fixtures}):
+        batches = runs([case for case, _ in modelled if case.point.setting.length == length])
+        if not batches:
+            continue
+        name = f"pushout_{length:g}um"
+        board = PushoutBoard(parts, [setting for setting in settings.fixtures if setting.length == length])
+        (folder / f"{name}.sp").write_text(board.text)
+        with Workers(board, jobs(), folder / "run" / name) as workers:
+            measured = workers.run([board.run(listed, kind) for kind, listed in batches])
+        for (kind, listed), result in zip(batches, measured):
+            if isinstance(result, SimulationError):
+                raise BenchError(f"ngspice failed on the {kind} run of {listed[0].point.label}: {result}")
+            for case in listed:
+                simulated[(case.point, kind)] = result[board.tags[case.point.setting]]
 
     rows = []
     for case, found in modelled:
