@@ -42,10 +42,12 @@ FLOOR = 2e-12
 # Every switching input crosses its threshold at ORIGIN, late enough that a 0.7 ns ramp
 # starts after zero. A run lasts SETTLE bounds on its slowest time constant after its
 # longest ramp, with a step ceiling of 1/STEPS of that, and its victims must then lie within
-# SETTLED of their final rail.
+# SETTLED of their final rail. Against a ceiling of 1/6000, 1/2000 moved no delay or push-out
+# of the list by more than 0.09 of its bound, in two local runs on 07b72b4, and takes half
+# the time.
 ORIGIN = 1e-9
 SETTLE = 5.0
-STEPS = 6000
+STEPS = 2000
 RELTOL = 1e-5
 SETTLED = 0.05
 
