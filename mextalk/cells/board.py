@@ -19,7 +19,7 @@ SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 
 # The run's time frame: each edge gets a window long enough for the slowest kit grid point
 # (buf_8 at a 5 ns input slew into 5 pF) to settle. Past WINDOW_LOAD the window grows with
-# the point's largest load, because a21oi_1 rising through its two series pull-ups into the
+# the run's largest load, because a21oi_1 rising through its two series pull-ups into the
 # 2.5 pF of the load axis' reach needs over 100 ns to come within 2 % of the supply.
 T_RISE = 1e-9
 WINDOW = 40e-9
@@ -173,11 +173,11 @@ class TimingBoard(_Board):
     def measure(self, session, point: Point) -> dict:
         vdd = self.corner.vdd
         time = session.vector("time")
-        window = dict(point.settings)["window"]
+        values = dict(point.settings)
+        window = values["window"]
         stop = T_RISE + 2 * window
         if abs(time[-1] - stop) > 1e-3 * stop:
             raise SimulationError(f"the transient ended at {time[-1]:.4g} s, not {stop:.4g} s", session.deck, session.log_path)
-        values = dict(point.settings)
         results = {}
         for arc in self.arcs:
             try:
