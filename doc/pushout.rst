@@ -56,7 +56,8 @@ for the first N lines and to 0 for the others. The fixtures of one length share 
 and a run switches all of them at once, one victim edge, aggressor count and kind
 (switching or quiet) per run: 16 transients for each of the three lengths. Keeping the
 lengths apart lets the short lines' runs end when they settle, not with the longest
-line's. A victim receiver that has not settled within 5 % of its final rail at the
+line's. In the CI run of 8d3ec33 the bench took 18 minutes on 2 cores, beside the glitch
+bench. A victim receiver that has not settled within 5 % of its final rail at the
 end of the run, or never crosses, makes the point a rejected case.
 
 .. list-table::
@@ -83,16 +84,17 @@ errors, with no limit.
 
 A hand-written deck in ``tests/test_pushout.py`` checks the bench's own ngspice figures:
 inv_2 falling on 150 um beside two buf_8 lines, switching and quiet, within 1 ps of the
-bench's two delays and their difference. The SR-1 case gives a second check: on 100-block
-lines the bench's ngspice puts inv_2 falling beside four buf_8 at 341.2 ps against 145.2 ps
-with the aggressors held, a push-out of 196.0 ps, where the review's own deck of 20-section
-lines gave 197.9 ps (``doc/design_review.rst``).
+bench's two delays and their difference. The SR-1 case gives a second check: on
+100-block lines the bench's ngspice in the CI run of 8d3ec33 puts inv_2 falling beside
+four buf_8 at 341.2 ps against 145.2 ps with the aggressors held, a push-out of 196.0 ps,
+where the review's own deck of 20-section lines gave 197.9 ps
+(``doc/design_review.rst``).
 
 Where the model stands
 ----------------------
 
-The local bench run on 0894322 (8 processes, 7 minutes) rejected no point and admitted
-no part: every victim arc and aggressor arc of the list missed at some point, so neither
+The CI run of 8d3ec33 (2 cores, ``reports/pushout.md``) rejected no point and admitted no
+part: every victim arc and aggressor arc of the list missed at some point, so neither
 error figure has a point to count and both rows fail as missing. Over all 112 points:
 
 .. list-table::
@@ -101,21 +103,27 @@ error figure has a point to count and both rows fail as missing. Over all 112 po
    * - figure, over its bound
      - median
      - worst
+     - points within 1
    * - our delay
      - 1.44
      - 7.62
+     - 39
    * - our push-out
      - 3.01
      - 62.3
+     - 19
    * - our quiet delay
      - 0.17
-     - 2.07
+     - 2.06
+     - 109
    * - Miller-2 delay
      - 3.60
-     -
+     - 43.2
+     - 19
    * - Miller-2 push-out
      - 8.17
-     -
+     - 276
+     - 8
 
 The quiet delay is within its bound at most points, so the lines, the held aggressors'
 chords and the receivers are sound. The misses come when the neighbours move against
