@@ -1,22 +1,22 @@
 # The closed form against the ladder
 
-Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit a7e1f6d, made by the CI run of a7e1f6d (`.ci/run` on a clean clone, 2 cores, empty HOME, 840 s); regenerate it after a sign-off run, never edit it. The case table is the ladder bench's record from that sign-off run; the speed table is `build/bench/speed/tt.json` of the same run.
+Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict FAIL) of commit 8d3ec33, made by the CI run of 8d3ec33 (clean clone, empty HOME, 2 cores; SIGNOFF FAIL on the two push-out rows; bench-speed run after it by hand, because make check stops at sign-off); regenerate it after a sign-off run, never edit it. The case table is the ladder bench's record from that sign-off run; the speed table is `build/bench/speed/tt.json` of the same run.
 
 ## Sign-off's verdict on our rows
 
 | row | figure | status |
 | --- | --- | --- |
-| ladder_peak | 0.768583 (at most 2) at tt | pass |
-| ladder_fine_peak | 0.541788 (at most 2) at tt | pass |
-| ladder_delay | 0.173249 (at most 2) at tt | pass |
+| ladder_peak | 1.13709 (at most 2) at tt | pass |
+| ladder_fine_peak | 0.963735 (at most 2) at tt | pass |
+| ladder_delay | 1.39051 (at most 2) at tt | pass |
 | ladder_rejected | 0 (at most 0) at tt | pass |
 
 Each fault is planted in a copy of the project, where it must fail the row it names.
 
 | fault | result | status |
 | --- | --- | --- |
-| differential_sign | caught by spec:ladder_rejected: 36 (at most 0) at tt | pass |
-| swapped_driver_resistance | caught by spec:ladder_peak: 699.659 (at most 2) at tt | pass |
+| differential_sign | caught by spec:ladder_rejected: 72 (at most 0) at tt | pass |
+| swapped_driver_resistance | caught by spec:ladder_peak: 700.426 (at most 2) at tt | pass |
 
 ## Cases
 
@@ -24,42 +24,78 @@ The closed form with n = 20 against ngspice's 20-block ladder, and with n going 
 
 | case | figure | n = 20 | 20 blocks | error % | n infinite | 200 blocks | error % | status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| inv_2 rise / buf_8 held low / 150 um | peak (mV) | 33.436 | 33.436 | 0.001 | 33.003 | 33.046 | 0.132 |  |
-| inv_2 rise / buf_8 held low / 700 um | peak (mV) | 79.729 | 79.729 | 0.000 | 77.485 | 77.710 | 0.290 |  |
-| inv_2 rise / buf_8 held low / 1500 um | peak (mV) | 141.800 | 140.801 | 0.709 | 137.297 | 136.798 | 0.365 |  |
-| inv_2 rise / buf_8 held high / 150 um | peak (mV) | 78.871 | 78.871 | 0.000 | 78.472 | 78.512 | 0.051 |  |
-| inv_2 rise / buf_8 held high / 150 um | crossing (ps) | 132.004 | 132.006 | 0.001 | 131.948 | 131.955 | 0.005 |  |
-| inv_2 rise / buf_8 held high / 700 um | peak (mV) | 131.479 | 131.480 | 0.000 | 129.459 | 129.663 | 0.157 |  |
-| inv_2 rise / buf_8 held high / 700 um | crossing (ps) | 170.561 | 170.564 | 0.002 | 169.774 | 169.858 | 0.049 |  |
-| inv_2 rise / buf_8 held high / 1500 um | peak (mV) | 192.588 | 191.119 | 0.769 | 188.599 | 187.582 | 0.542 |  |
-| inv_2 rise / buf_8 held high / 1500 um | crossing (ps) | 232.469 | 232.130 | 0.146 | 228.329 | 228.495 | 0.073 |  |
-| inv_2 fall / buf_8 held low / 150 um | peak (mV) | -73.853 | -73.854 | 0.001 | -72.937 | -73.029 | 0.126 |  |
-| inv_2 fall / buf_8 held low / 150 um | crossing (ps) | 109.125 | 109.126 | 0.000 | 109.044 | 109.052 | 0.008 |  |
-| inv_2 fall / buf_8 held low / 700 um | peak (mV) | -193.986 | -193.987 | 0.000 | -189.411 | -189.874 | 0.244 |  |
-| inv_2 fall / buf_8 held low / 700 um | crossing (ps) | 221.863 | 221.868 | 0.002 | 220.251 | 220.419 | 0.076 |  |
-| inv_2 fall / buf_8 held low / 1500 um | peak (mV) | -335.867 | -335.865 | 0.000 | -328.722 | -329.456 | 0.223 |  |
-| inv_2 fall / buf_8 held low / 1500 um | crossing (ps) | 492.440 | 492.471 | 0.006 | 479.140 | 480.535 | 0.290 |  |
-| inv_2 fall / buf_8 held high / 150 um | peak (mV) | -167.223 | -167.223 | 0.000 | -166.485 | -166.559 | 0.045 |  |
-| inv_2 fall / buf_8 held high / 700 um | peak (mV) | -303.083 | -303.084 | 0.000 | -299.802 | -300.137 | 0.111 |  |
-| inv_2 fall / buf_8 held high / 1500 um | peak (mV) | -431.833 | -431.832 | 0.000 | -427.276 | -427.750 | 0.111 |  |
-| buf_8 rise / inv_2 held low / 150 um | peak (mV) | 297.043 | 297.044 | 0.000 | 296.317 | 296.391 | 0.025 |  |
-| buf_8 rise / inv_2 held low / 700 um | peak (mV) | 484.757 | 484.757 | 0.000 | 482.826 | 483.029 | 0.042 |  |
-| buf_8 rise / inv_2 held low / 1500 um | peak (mV) | 609.895 | 609.850 | 0.007 | 610.315 | 610.249 | 0.011 |  |
-| buf_8 rise / inv_2 held high / 150 um | peak (mV) | 558.045 | 558.044 | 0.000 | 557.956 | 557.965 | 0.002 |  |
-| buf_8 rise / inv_2 held high / 150 um | crossing (ps) | 103.303 | 103.303 | 0.000 | 103.185 | 103.197 | 0.011 |  |
-| buf_8 rise / inv_2 held high / 700 um | peak (mV) | 742.553 | 742.553 | 0.000 | 743.822 | 743.705 | 0.016 |  |
-| buf_8 rise / inv_2 held high / 700 um | crossing (ps) | 306.150 | 306.154 | 0.001 | 304.370 | 304.552 | 0.060 |  |
-| buf_8 rise / inv_2 held high / 1500 um | peak (mV) | 806.774 | 806.931 | 0.020 | 811.475 | 811.190 | 0.035 |  |
-| buf_8 rise / inv_2 held high / 1500 um | crossing (ps) | 628.363 | 628.376 | 0.002 | 619.498 | 620.397 | 0.145 |  |
-| buf_8 fall / inv_2 held low / 150 um | peak (mV) | -412.875 | -412.876 | 0.000 | -412.119 | -412.198 | 0.019 |  |
-| buf_8 fall / inv_2 held low / 150 um | crossing (ps) | 203.627 | 203.628 | 0.001 | 203.518 | 203.529 | 0.006 |  |
-| buf_8 fall / inv_2 held low / 700 um | peak (mV) | -727.718 | -727.691 | 0.004 | -730.546 | -730.260 | 0.039 |  |
-| buf_8 fall / inv_2 held low / 700 um | crossing (ps) | 617.730 | 617.732 | 0.000 | 615.458 | 615.687 | 0.037 |  |
-| buf_8 fall / inv_2 held low / 1500 um | peak (mV) | -776.498 | -776.505 | 0.001 | -784.125 | -783.341 | 0.100 |  |
-| buf_8 fall / inv_2 held low / 1500 um | crossing (ps) | 1282.494 | 1280.276 | 0.173 | 1272.706 | 1271.538 | 0.092 |  |
-| buf_8 fall / inv_2 held high / 150 um | peak (mV) | -683.859 | -683.858 | 0.000 | -683.895 | -683.892 | 0.000 |  |
-| buf_8 fall / inv_2 held high / 700 um | peak (mV) | -933.767 | -933.906 | 0.015 | -938.523 | -938.213 | 0.033 |  |
-| buf_8 fall / inv_2 held high / 1500 um | peak (mV) | -940.301 | -941.650 | 0.143 | -949.523 | -950.212 | 0.072 |  |
+| inv_2 rise / buf_8 held low / 150 um | peak (mV) | 33.428 | 33.428 | 0.001 | 32.994 | 33.038 | 0.132 |  |
+| inv_2 rise / buf_8 held low / 700 um | peak (mV) | 79.722 | 79.723 | 0.000 | 77.479 | 77.704 | 0.290 |  |
+| inv_2 rise / buf_8 held low / 1500 um | peak (mV) | 141.794 | 140.796 | 0.709 | 137.291 | 136.792 | 0.365 |  |
+| inv_2 rise / buf_8 held high / 150 um | peak (mV) | 78.850 | 78.850 | 0.000 | 78.450 | 78.491 | 0.051 |  |
+| inv_2 rise / buf_8 held high / 150 um | crossing (ps) | 131.999 | 132.000 | 0.001 | 131.942 | 131.949 | 0.005 |  |
+| inv_2 rise / buf_8 held high / 700 um | peak (mV) | 131.468 | 131.469 | 0.000 | 129.448 | 129.652 | 0.157 |  |
+| inv_2 rise / buf_8 held high / 700 um | crossing (ps) | 170.551 | 170.554 | 0.002 | 169.765 | 169.848 | 0.049 |  |
+| inv_2 rise / buf_8 held high / 1500 um | peak (mV) | 192.579 | 191.111 | 0.768 | 188.590 | 187.574 | 0.541 |  |
+| inv_2 rise / buf_8 held high / 1500 um | crossing (ps) | 232.447 | 232.117 | 0.142 | 228.307 | 228.482 | 0.077 |  |
+| inv_2 fall / buf_8 held low / 150 um | peak (mV) | -73.866 | -73.867 | 0.001 | -72.950 | -73.043 | 0.126 |  |
+| inv_2 fall / buf_8 held low / 150 um | crossing (ps) | 109.126 | 109.126 | 0.000 | 109.044 | 109.053 | 0.008 |  |
+| inv_2 fall / buf_8 held low / 700 um | peak (mV) | -193.996 | -193.997 | 0.000 | -189.420 | -189.884 | 0.244 |  |
+| inv_2 fall / buf_8 held low / 700 um | crossing (ps) | 221.867 | 221.872 | 0.002 | 220.255 | 220.423 | 0.076 |  |
+| inv_2 fall / buf_8 held low / 1500 um | peak (mV) | -335.875 | -335.873 | 0.000 | -328.730 | -329.464 | 0.223 |  |
+| inv_2 fall / buf_8 held low / 1500 um | crossing (ps) | 492.436 | 492.466 | 0.006 | 479.136 | 480.531 | 0.290 |  |
+| inv_2 fall / buf_8 held high / 150 um | peak (mV) | -167.242 | -167.242 | 0.000 | -166.503 | -166.578 | 0.045 |  |
+| inv_2 fall / buf_8 held high / 700 um | peak (mV) | -303.095 | -303.096 | 0.000 | -299.814 | -300.149 | 0.111 |  |
+| inv_2 fall / buf_8 held high / 1500 um | peak (mV) | -431.840 | -431.840 | 0.000 | -427.283 | -427.758 | 0.111 |  |
+| buf_8 rise / inv_2 held low / 150 um | peak (mV) | 296.908 | 296.909 | 0.000 | 296.183 | 296.256 | 0.025 |  |
+| buf_8 rise / inv_2 held low / 700 um | peak (mV) | 484.706 | 484.706 | 0.000 | 482.774 | 482.978 | 0.042 |  |
+| buf_8 rise / inv_2 held low / 1500 um | peak (mV) | 609.873 | 609.828 | 0.007 | 610.293 | 610.227 | 0.011 |  |
+| buf_8 rise / inv_2 held high / 150 um | peak (mV) | 559.192 | 559.191 | 0.000 | 559.106 | 559.115 | 0.002 |  |
+| buf_8 rise / inv_2 held high / 150 um | crossing (ps) | 103.284 | 103.284 | 0.000 | 103.166 | 103.178 | 0.011 |  |
+| buf_8 rise / inv_2 held high / 700 um | peak (mV) | 742.932 | 742.932 | 0.000 | 744.206 | 744.088 | 0.016 |  |
+| buf_8 rise / inv_2 held high / 700 um | crossing (ps) | 306.151 | 306.154 | 0.001 | 304.372 | 304.553 | 0.060 |  |
+| buf_8 rise / inv_2 held high / 1500 um | peak (mV) | 806.947 | 807.103 | 0.019 | 811.654 | 811.366 | 0.035 |  |
+| buf_8 rise / inv_2 held high / 1500 um | crossing (ps) | 628.369 | 628.382 | 0.002 | 619.504 | 620.403 | 0.145 |  |
+| buf_8 fall / inv_2 held low / 150 um | peak (mV) | -412.588 | -412.590 | 0.000 | -411.832 | -411.910 | 0.019 |  |
+| buf_8 fall / inv_2 held low / 150 um | crossing (ps) | 203.614 | 203.614 | 0.000 | 203.504 | 203.516 | 0.006 |  |
+| buf_8 fall / inv_2 held low / 700 um | peak (mV) | -727.634 | -727.607 | 0.004 | -730.460 | -730.176 | 0.039 |  |
+| buf_8 fall / inv_2 held low / 700 um | crossing (ps) | 617.696 | 617.695 | 0.000 | 615.424 | 615.654 | 0.037 |  |
+| buf_8 fall / inv_2 held low / 1500 um | peak (mV) | -776.469 | -776.491 | 0.003 | -784.098 | -783.328 | 0.098 |  |
+| buf_8 fall / inv_2 held low / 1500 um | crossing (ps) | 1282.472 | 1280.261 | 0.173 | 1272.683 | 1271.518 | 0.092 |  |
+| buf_8 fall / inv_2 held high / 150 um | peak (mV) | -685.644 | -685.643 | 0.000 | -685.684 | -685.681 | 0.001 |  |
+| buf_8 fall / inv_2 held high / 700 um | peak (mV) | -934.436 | -934.574 | 0.015 | -939.206 | -938.893 | 0.033 |  |
+| buf_8 fall / inv_2 held high / 1500 um | peak (mV) | -940.545 | -941.893 | 0.143 | -949.777 | -950.463 | 0.072 |  |
+| inv_2 rise / buf_8 held low / 150 um / 2 aggressors | peak (mV) | 66.158 | 66.158 | 0.001 | 65.310 | 65.396 | 0.130 |  |
+| inv_2 rise / buf_8 held low / 700 um / 2 aggressors | peak (mV) | 155.201 | 155.202 | 0.001 | 150.994 | 151.418 | 0.280 |  |
+| inv_2 rise / buf_8 held low / 1500 um / 2 aggressors | peak (mV) | 269.087 | 266.916 | 0.813 | 261.140 | 259.870 | 0.489 |  |
+| inv_2 fall / buf_8 held low / 150 um / 2 aggressors | peak (mV) | -143.873 | -143.874 | 0.001 | -142.150 | -142.324 | 0.122 |  |
+| inv_2 fall / buf_8 held low / 150 um / 2 aggressors | crossing (ps) | 122.854 | 122.855 | 0.001 | 122.696 | 122.713 | 0.014 |  |
+| inv_2 fall / buf_8 held low / 700 um / 2 aggressors | peak (mV) | -359.212 | -359.214 | 0.000 | -351.614 | -352.388 | 0.220 |  |
+| inv_2 fall / buf_8 held low / 700 um / 2 aggressors | crossing (ps) | 365.528 | 365.530 | 0.000 | 361.215 | 361.652 | 0.121 |  |
+| inv_2 fall / buf_8 held low / 1500 um / 2 aggressors | peak (mV) | -582.706 | -582.687 | 0.003 | -572.530 | -573.568 | 0.181 |  |
+| inv_2 fall / buf_8 held low / 1500 um / 2 aggressors | crossing (ps) | 885.690 | 885.701 | 0.001 | 867.387 | 869.233 | 0.212 |  |
+| buf_8 fall / inv_2 held high / 150 um / 2 aggressors | peak (mV) | -991.374 | -991.371 | 0.000 | -991.481 | -991.470 | 0.001 |  |
+| buf_8 fall / inv_2 held high / 700 um / 2 aggressors | peak (mV) | -1243.651 | -1243.891 | 0.019 | -1248.282 | -1248.100 | 0.015 |  |
+| buf_8 fall / inv_2 held high / 1500 um / 2 aggressors | peak (mV) | -1264.856 | -1265.592 | 0.058 | -1274.364 | -1274.151 | 0.017 |  |
+| buf_8 rise / inv_2 held high / 150 um / 2 aggressors | peak (mV) | 850.416 | 850.414 | 0.000 | 850.358 | 850.363 | 0.001 |  |
+| buf_8 rise / inv_2 held high / 150 um / 2 aggressors | crossing (ps) | 132.261 | 132.261 | 0.000 | 132.076 | 132.095 | 0.014 |  |
+| buf_8 rise / inv_2 held high / 700 um / 2 aggressors | peak (mV) | 1056.539 | 1056.557 | 0.002 | 1058.104 | 1057.976 | 0.012 |  |
+| buf_8 rise / inv_2 held high / 700 um / 2 aggressors | crossing (ps) | 417.992 | 417.996 | 0.001 | 414.099 | 414.492 | 0.095 |  |
+| buf_8 rise / inv_2 held high / 1500 um / 2 aggressors | peak (mV) | 1130.932 | 1131.128 | 0.017 | 1136.155 | 1135.857 | 0.026 |  |
+| buf_8 rise / inv_2 held high / 1500 um / 2 aggressors | crossing (ps) | 983.058 | 983.059 | 0.000 | 964.381 | 966.247 | 0.193 |  |
+| inv_2 fall / buf_8 held high / 150 um / 4 aggressors | peak (mV) | -536.630 | -536.632 | 0.000 | -534.842 | -535.024 | 0.034 |  |
+| inv_2 fall / buf_8 held high / 700 um / 4 aggressors | peak (mV) | -841.251 | -841.251 | 0.000 | -835.859 | -836.418 | 0.067 |  |
+| inv_2 fall / buf_8 held high / 1500 um / 4 aggressors | peak (mV) | -1057.411 | -1057.273 | 0.013 | -1052.726 | -1053.093 | 0.035 |  |
+| inv_2 rise / buf_8 held high / 150 um / 4 aggressors | peak (mV) | 286.632 | 286.634 | 0.000 | 285.350 | 285.480 | 0.046 |  |
+| inv_2 rise / buf_8 held high / 150 um / 4 aggressors | crossing (ps) | 140.681 | 140.684 | 0.002 | 140.510 | 140.530 | 0.014 |  |
+| inv_2 rise / buf_8 held high / 700 um / 4 aggressors | peak (mV) | 449.543 | 449.545 | 0.000 | 443.977 | 444.542 | 0.127 |  |
+| inv_2 rise / buf_8 held high / 700 um / 4 aggressors | crossing (ps) | 241.087 | 241.060 | 0.011 | 236.127 | 236.574 | 0.189 |  |
+| inv_2 rise / buf_8 held high / 1500 um / 4 aggressors | peak (mV) | 614.210 | 607.304 | 1.137 | 604.935 | 599.161 | 0.964 |  |
+| inv_2 rise / buf_8 held high / 1500 um / 4 aggressors | crossing (ps) | 1109.870 | 1094.649 | 1.391 | 1028.856 | 1020.888 | 0.780 |  |
+| buf_8 rise / inv_2 held low / 150 um / 4 aggressors | peak (mV) | 804.828 | 804.828 | 0.000 | 803.664 | 803.784 | 0.015 |  |
+| buf_8 rise / inv_2 held low / 700 um / 4 aggressors | peak (mV) | 1106.716 | 1106.698 | 0.002 | 1105.429 | 1105.562 | 0.012 |  |
+| buf_8 rise / inv_2 held low / 1500 um / 4 aggressors | peak (mV) | 1254.762 | 1253.882 | 0.070 | 1257.075 | 1255.922 | 0.092 |  |
+| buf_8 fall / inv_2 held low / 150 um / 4 aggressors | peak (mV) | -989.354 | -989.353 | 0.000 | -988.505 | -988.595 | 0.009 |  |
+| buf_8 fall / inv_2 held low / 150 um / 4 aggressors | crossing (ps) | 351.073 | 351.074 | 0.000 | 350.717 | 350.752 | 0.010 |  |
+| buf_8 fall / inv_2 held low / 700 um / 4 aggressors | peak (mV) | -1359.770 | -1359.342 | 0.032 | -1363.725 | -1362.906 | 0.060 |  |
+| buf_8 fall / inv_2 held low / 700 um / 4 aggressors | crossing (ps) | 1375.659 | 1375.662 | 0.000 | 1367.888 | 1368.666 | 0.057 |  |
+| buf_8 fall / inv_2 held low / 1500 um / 4 aggressors | peak (mV) | -1413.915 | -1411.394 | 0.179 | -1422.050 | -1418.512 | 0.249 |  |
+| buf_8 fall / inv_2 held low / 1500 um / 4 aggressors | crossing (ps) | 3173.418 | 3158.603 | 0.469 | 3137.507 | 3126.544 | 0.351 |  |
 
 Rejected cases:
 
@@ -67,43 +103,79 @@ None.
 
 ## Speed
 
-Each time is the median of 5 runs on one machine, in one process. ngspice's time is alterparam, reset, the transient of the 20-block deck (relative tolerance 1e-6) and the measure, with the deck sourced once beforehand; the closed form's is building the pair, its poles and residues, and the same figure. The median ratio is 21.6.
+Each time is the median of 5 runs on one machine, in one process. ngspice's time is alterparam, reset, the transient of the 20-block deck (relative tolerance 1e-6) and the measure, with the deck sourced once beforehand; the closed form's is building the pair, its poles and residues, and the same figure. The median ratio is 25.7.
 
 | case | run | closed form (ms) | ngspice (ms) | ratio |
 | --- | --- | --- | --- | --- |
-| inv_2 rise / buf_8 held low / 150 um | glitch | 4.08 | 92.84 | 22.8 |
-| inv_2 rise / buf_8 held low / 700 um | glitch | 2.63 | 58.35 | 22.2 |
-| inv_2 rise / buf_8 held low / 1500 um | glitch | 2.89 | 56.56 | 19.6 |
-| inv_2 rise / buf_8 held high / 150 um | glitch | 2.48 | 61.07 | 24.6 |
-| inv_2 rise / buf_8 held high / 150 um | delay | 6.32 | 82.53 | 13.1 |
-| inv_2 rise / buf_8 held high / 700 um | glitch | 3.74 | 78.42 | 21.0 |
-| inv_2 rise / buf_8 held high / 700 um | delay | 4.42 | 57.75 | 13.1 |
-| inv_2 rise / buf_8 held high / 1500 um | glitch | 2.39 | 56.32 | 23.5 |
-| inv_2 rise / buf_8 held high / 1500 um | delay | 4.36 | 59.53 | 13.7 |
-| inv_2 fall / buf_8 held low / 150 um | glitch | 2.74 | 69.85 | 25.5 |
-| inv_2 fall / buf_8 held low / 150 um | delay | 4.11 | 71.69 | 17.4 |
-| inv_2 fall / buf_8 held low / 700 um | glitch | 2.58 | 60.03 | 23.2 |
-| inv_2 fall / buf_8 held low / 700 um | delay | 6.41 | 75.31 | 11.7 |
-| inv_2 fall / buf_8 held low / 1500 um | glitch | 3.91 | 75.31 | 19.3 |
-| inv_2 fall / buf_8 held low / 1500 um | delay | 7.49 | 78.33 | 10.5 |
-| inv_2 fall / buf_8 held high / 150 um | glitch | 2.61 | 74.98 | 28.8 |
-| inv_2 fall / buf_8 held high / 700 um | glitch | 2.55 | 63.18 | 24.8 |
-| inv_2 fall / buf_8 held high / 1500 um | glitch | 2.64 | 61.74 | 23.4 |
-| buf_8 rise / inv_2 held low / 150 um | glitch | 2.89 | 76.63 | 26.5 |
-| buf_8 rise / inv_2 held low / 700 um | glitch | 2.45 | 59.35 | 24.3 |
-| buf_8 rise / inv_2 held low / 1500 um | glitch | 2.35 | 57.67 | 24.5 |
-| buf_8 rise / inv_2 held high / 150 um | glitch | 2.85 | 65.59 | 23.0 |
-| buf_8 rise / inv_2 held high / 150 um | delay | 3.94 | 73.81 | 18.7 |
-| buf_8 rise / inv_2 held high / 700 um | glitch | 2.58 | 61.70 | 23.9 |
-| buf_8 rise / inv_2 held high / 700 um | delay | 4.68 | 65.17 | 13.9 |
-| buf_8 rise / inv_2 held high / 1500 um | glitch | 2.72 | 61.00 | 22.4 |
-| buf_8 rise / inv_2 held high / 1500 um | delay | 4.50 | 63.52 | 14.1 |
-| buf_8 fall / inv_2 held low / 150 um | glitch | 4.00 | 79.97 | 20.0 |
-| buf_8 fall / inv_2 held low / 150 um | delay | 6.56 | 69.58 | 10.6 |
-| buf_8 fall / inv_2 held low / 700 um | glitch | 2.45 | 62.91 | 25.7 |
-| buf_8 fall / inv_2 held low / 700 um | delay | 4.37 | 57.69 | 13.2 |
-| buf_8 fall / inv_2 held low / 1500 um | glitch | 2.48 | 58.00 | 23.4 |
-| buf_8 fall / inv_2 held low / 1500 um | delay | 4.29 | 56.97 | 13.3 |
-| buf_8 fall / inv_2 held high / 150 um | glitch | 2.70 | 69.39 | 25.7 |
-| buf_8 fall / inv_2 held high / 700 um | glitch | 3.80 | 77.05 | 20.3 |
-| buf_8 fall / inv_2 held high / 1500 um | glitch | 4.06 | 76.62 | 18.9 |
+| inv_2 rise / buf_8 held low / 150 um | glitch | 4.79 | 90.99 | 19.0 |
+| inv_2 rise / buf_8 held low / 700 um | glitch | 4.81 | 87.77 | 18.2 |
+| inv_2 rise / buf_8 held low / 1500 um | glitch | 4.81 | 86.39 | 18.0 |
+| inv_2 rise / buf_8 held high / 150 um | glitch | 5.20 | 94.60 | 18.2 |
+| inv_2 rise / buf_8 held high / 150 um | delay | 8.93 | 95.97 | 10.7 |
+| inv_2 rise / buf_8 held high / 700 um | glitch | 3.04 | 70.49 | 23.2 |
+| inv_2 rise / buf_8 held high / 700 um | delay | 4.72 | 61.66 | 13.1 |
+| inv_2 rise / buf_8 held high / 1500 um | glitch | 2.85 | 78.68 | 27.6 |
+| inv_2 rise / buf_8 held high / 1500 um | delay | 7.68 | 82.18 | 10.7 |
+| inv_2 fall / buf_8 held low / 150 um | glitch | 4.13 | 101.64 | 24.6 |
+| inv_2 fall / buf_8 held low / 150 um | delay | 7.51 | 102.22 | 13.6 |
+| inv_2 fall / buf_8 held low / 700 um | glitch | 4.18 | 85.56 | 20.5 |
+| inv_2 fall / buf_8 held low / 700 um | delay | 7.08 | 83.03 | 11.7 |
+| inv_2 fall / buf_8 held low / 1500 um | glitch | 4.13 | 78.36 | 19.0 |
+| inv_2 fall / buf_8 held low / 1500 um | delay | 4.93 | 68.38 | 13.9 |
+| inv_2 fall / buf_8 held high / 150 um | glitch | 3.05 | 81.71 | 26.8 |
+| inv_2 fall / buf_8 held high / 700 um | glitch | 3.04 | 70.37 | 23.1 |
+| inv_2 fall / buf_8 held high / 1500 um | glitch | 3.15 | 60.90 | 19.3 |
+| buf_8 rise / inv_2 held low / 150 um | glitch | 2.93 | 95.11 | 32.5 |
+| buf_8 rise / inv_2 held low / 700 um | glitch | 2.80 | 77.65 | 27.7 |
+| buf_8 rise / inv_2 held low / 1500 um | glitch | 4.42 | 85.58 | 19.4 |
+| buf_8 rise / inv_2 held high / 150 um | glitch | 4.74 | 103.27 | 21.8 |
+| buf_8 rise / inv_2 held high / 150 um | delay | 7.69 | 113.21 | 14.7 |
+| buf_8 rise / inv_2 held high / 700 um | glitch | 5.12 | 67.19 | 13.1 |
+| buf_8 rise / inv_2 held high / 700 um | delay | 4.91 | 73.06 | 14.9 |
+| buf_8 rise / inv_2 held high / 1500 um | glitch | 2.96 | 79.83 | 26.9 |
+| buf_8 rise / inv_2 held high / 1500 um | delay | 6.77 | 84.94 | 12.5 |
+| buf_8 fall / inv_2 held low / 150 um | glitch | 3.27 | 102.67 | 31.4 |
+| buf_8 fall / inv_2 held low / 150 um | delay | 7.49 | 94.82 | 12.7 |
+| buf_8 fall / inv_2 held low / 700 um | glitch | 4.66 | 90.64 | 19.5 |
+| buf_8 fall / inv_2 held low / 700 um | delay | 7.65 | 74.59 | 9.7 |
+| buf_8 fall / inv_2 held low / 1500 um | glitch | 3.18 | 65.68 | 20.6 |
+| buf_8 fall / inv_2 held low / 1500 um | delay | 5.04 | 65.80 | 13.0 |
+| buf_8 fall / inv_2 held high / 150 um | glitch | 2.93 | 76.07 | 25.9 |
+| buf_8 fall / inv_2 held high / 700 um | glitch | 4.22 | 65.77 | 15.6 |
+| buf_8 fall / inv_2 held high / 1500 um | glitch | 4.44 | 68.22 | 15.4 |
+| inv_2 rise / buf_8 held low / 150 um / 2 aggressors | glitch | 4.85 | 102.80 | 21.2 |
+| inv_2 rise / buf_8 held low / 700 um / 2 aggressors | glitch | 2.97 | 94.70 | 31.9 |
+| inv_2 rise / buf_8 held low / 1500 um / 2 aggressors | glitch | 2.77 | 93.23 | 33.7 |
+| inv_2 fall / buf_8 held low / 150 um / 2 aggressors | glitch | 2.82 | 115.40 | 40.9 |
+| inv_2 fall / buf_8 held low / 150 um / 2 aggressors | delay | 4.59 | 114.37 | 24.9 |
+| inv_2 fall / buf_8 held low / 700 um / 2 aggressors | glitch | 2.99 | 118.52 | 39.6 |
+| inv_2 fall / buf_8 held low / 700 um / 2 aggressors | delay | 5.18 | 100.66 | 19.4 |
+| inv_2 fall / buf_8 held low / 1500 um / 2 aggressors | glitch | 2.68 | 94.07 | 35.1 |
+| inv_2 fall / buf_8 held low / 1500 um / 2 aggressors | delay | 4.77 | 96.36 | 20.2 |
+| buf_8 fall / inv_2 held high / 150 um / 2 aggressors | glitch | 3.14 | 113.82 | 36.3 |
+| buf_8 fall / inv_2 held high / 700 um / 2 aggressors | glitch | 3.00 | 103.09 | 34.3 |
+| buf_8 fall / inv_2 held high / 1500 um / 2 aggressors | glitch | 3.11 | 106.16 | 34.2 |
+| buf_8 rise / inv_2 held high / 150 um / 2 aggressors | glitch | 4.39 | 114.63 | 26.1 |
+| buf_8 rise / inv_2 held high / 150 um / 2 aggressors | delay | 7.84 | 117.80 | 15.0 |
+| buf_8 rise / inv_2 held high / 700 um / 2 aggressors | glitch | 2.99 | 100.16 | 33.5 |
+| buf_8 rise / inv_2 held high / 700 um / 2 aggressors | delay | 5.26 | 99.93 | 19.0 |
+| buf_8 rise / inv_2 held high / 1500 um / 2 aggressors | glitch | 2.84 | 93.79 | 33.0 |
+| buf_8 rise / inv_2 held high / 1500 um / 2 aggressors | delay | 4.59 | 116.58 | 25.4 |
+| inv_2 fall / buf_8 held high / 150 um / 4 aggressors | glitch | 2.91 | 263.47 | 90.6 |
+| inv_2 fall / buf_8 held high / 700 um / 4 aggressors | glitch | 3.01 | 194.99 | 64.7 |
+| inv_2 fall / buf_8 held high / 1500 um / 4 aggressors | glitch | 2.68 | 184.94 | 68.9 |
+| inv_2 rise / buf_8 held high / 150 um / 4 aggressors | glitch | 4.54 | 203.22 | 44.7 |
+| inv_2 rise / buf_8 held high / 150 um / 4 aggressors | delay | 4.38 | 238.15 | 54.4 |
+| inv_2 rise / buf_8 held high / 700 um / 4 aggressors | glitch | 4.36 | 260.38 | 59.7 |
+| inv_2 rise / buf_8 held high / 700 um / 4 aggressors | delay | 7.22 | 279.35 | 38.7 |
+| inv_2 rise / buf_8 held high / 1500 um / 4 aggressors | glitch | 3.07 | 198.97 | 64.8 |
+| inv_2 rise / buf_8 held high / 1500 um / 4 aggressors | delay | 4.89 | 233.93 | 47.9 |
+| buf_8 rise / inv_2 held low / 150 um / 4 aggressors | glitch | 4.81 | 401.71 | 83.5 |
+| buf_8 rise / inv_2 held low / 700 um / 4 aggressors | glitch | 4.66 | 355.52 | 76.3 |
+| buf_8 rise / inv_2 held low / 1500 um / 4 aggressors | glitch | 5.62 | 343.26 | 61.1 |
+| buf_8 fall / inv_2 held low / 150 um / 4 aggressors | glitch | 5.33 | 419.71 | 78.7 |
+| buf_8 fall / inv_2 held low / 150 um / 4 aggressors | delay | 5.43 | 247.26 | 45.5 |
+| buf_8 fall / inv_2 held low / 700 um / 4 aggressors | glitch | 3.05 | 241.78 | 79.4 |
+| buf_8 fall / inv_2 held low / 700 um / 4 aggressors | delay | 5.02 | 259.69 | 51.7 |
+| buf_8 fall / inv_2 held low / 1500 um / 4 aggressors | glitch | 4.34 | 265.18 | 61.0 |
+| buf_8 fall / inv_2 held low / 1500 um / 4 aggressors | delay | 7.31 | 261.22 | 35.7 |
