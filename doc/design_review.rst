@@ -133,9 +133,9 @@ Design review of the plan
        point and reads them bilinearly in slew and load, at a line's effective
        capacitance, with the interpolation tests in ``tests/test_drivers.py``. The plan
        read them in the logs; ``doc/drivers.rst`` says why we do not.
-       ``pushout.err_over_bound`` holds the drivers on unseen loads, a victim's coupled
-       effective capacitance, and every part of it misses at some point
-       (``doc/pushout.rst``; the ``left-out:pushout:`` rows).
+       ``pushout.err_over_bound`` holds the drivers at unseen loads, among them a
+       victim's coupled effective capacitance, and every part it judges misses at some
+       point (``doc/pushout.rst``; the ``left-out:pushout:`` rows).
    * - DR-9
      - Fitting on every other kit slew and interpolating in log slew missed 5 % or 2 ps at
        315 of 672 points. For inv_2 A fall at 0.5 fF the interpolated delay at 0.651 ns
