@@ -38,6 +38,14 @@ def read_list(path: Path, what: str) -> dict:
         raise BenchError(f"the {what} {path} can't be read: {error}") from error
 
 
+def unique_list(data: dict, key: str, path: Path) -> list:
+    """A list's entries under `key` of a point list: one or more, none twice."""
+    value = data[key]
+    if not isinstance(value, list) or not value or len(value) != len({json.dumps(entry, sort_keys=True) for entry in value}):
+        raise BenchError(f"{path}: {key} must be a list of one entry or more, none twice")
+    return value
+
+
 def write_record(path: Path, record: dict) -> None:
     """A crosstalk bench's record as JSON, then a line for each rejected point and each part left out."""
     path.write_text(json.dumps(record, indent=1) + "\n")

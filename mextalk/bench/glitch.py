@@ -3,14 +3,13 @@
 from __future__ import annotations
 
 import itertools
-import json
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from mextalk import admission, logic
-from mextalk.bench import BenchError, read_list, write_record
+from mextalk.bench import BenchError, read_list, unique_list, write_record
 from mextalk.bench import parts as parts_module
 from mextalk.bench.parts import CEFF_BLOCKS, Fitted, Parts, Switching, fastest, spread
 from mextalk.bench.states import Holder, holding_states, input_levels, switching_inputs
@@ -66,13 +65,6 @@ class Settings:
     points: tuple[Point, ...]
 
 
-def _list(data: dict, key: str, path: Path) -> list:
-    value = data[key]
-    if not isinstance(value, list) or not value or len(value) != len({json.dumps(entry) for entry in value}):
-        raise BenchError(f"{path}: {key} must be a list of one entry or more, none twice")
-    return value
-
-
 def read_points(path: Path = POINTS, pairs: list[tuple[str, str]] | None = None) -> Settings:
     """Every combination of the list's pairs, edges, levels, lengths and slews.
 
@@ -83,11 +75,11 @@ def read_points(path: Path = POINTS, pairs: list[tuple[str, str]] | None = None)
         raise BenchError(f"{path} must give {', '.join(sorted(KEYS))} and nothing else")
     try:
         receiver = str(data["receiver"])
-        listed = [tuple(str(cell) for cell in pair) for pair in _list(data, "pairs", path)]
-        edges = [str(edge) for edge in _list(data, "aggressor_edges", path)]
-        holds = [str(level) for level in _list(data, "victim_holds", path)]
-        lengths = [float(length) for length in _list(data, "lengths_um", path)]
-        slews = [float(slew) * 1e-9 for slew in _list(data, "slews_ns", path)]
+        listed = [tuple(str(cell) for cell in pair) for pair in unique_list(data, "pairs", path)]
+        edges = [str(edge) for edge in unique_list(data, "aggressor_edges", path)]
+        holds = [str(level) for level in unique_list(data, "victim_holds", path)]
+        lengths = [float(length) for length in unique_list(data, "lengths_um", path)]
+        slews = [float(slew) * 1e-9 for slew in unique_list(data, "slews_ns", path)]
     except (TypeError, ValueError) as error:
         raise BenchError(f"{path}: {error!r}") from error
     if any(len(pair) != 2 for pair in listed):

@@ -3,12 +3,11 @@
 from __future__ import annotations
 
 import itertools
-import json
 from dataclasses import dataclass
 from pathlib import Path
 
 from mextalk import admission, logic
-from mextalk.bench import BenchError, read_list, write_record
+from mextalk.bench import BenchError, read_list, unique_list, write_record
 from mextalk.bench import parts as parts_module
 from mextalk.bench.parts import Fitted, Parts, Switching, spread
 from mextalk.bench.states import Holder, holding_states, switching_inputs
@@ -89,13 +88,6 @@ class Settings:
         return list(dict.fromkeys(point.setting for point in self.points))
 
 
-def _list(data: dict, key: str, path: Path) -> list:
-    value = data[key]
-    if not isinstance(value, list) or not value or len(value) != len({json.dumps(entry, sort_keys=True) for entry in value}):
-        raise BenchError(f"{path}: {key} must be a list of one entry or more, none twice")
-    return value
-
-
 def read_points(path: Path = POINTS) -> Settings:
     """Every combination of the list's settings, victim edges and aggressor counts."""
     data = read_list(path, "point list")
@@ -103,10 +95,10 @@ def read_points(path: Path = POINTS) -> Settings:
         raise BenchError(f"{path} must give {', '.join(sorted(KEYS))} and nothing else")
     try:
         receiver = str(data["receiver"])
-        edges = [str(edge) for edge in _list(data, "victim_edges", path)]
-        counts = _list(data, "aggressor_counts", path)
+        edges = [str(edge) for edge in unique_list(data, "victim_edges", path)]
+        counts = unique_list(data, "aggressor_counts", path)
         settings = []
-        for number, entry in enumerate(_list(data, "settings", path), 1):
+        for number, entry in enumerate(unique_list(data, "settings", path), 1):
             if not isinstance(entry, dict) or set(entry) != SETTING_KEYS:
                 raise BenchError(f"{path} setting {number} must give {', '.join(sorted(SETTING_KEYS))} and nothing else")
             settings.append(Setting(str(entry["victim"]), str(entry["aggressor"]), float(entry["length_um"]), float(entry["slew_ns"]) * 1e-9))

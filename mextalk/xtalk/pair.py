@@ -112,12 +112,7 @@ class Pair:
 
     @functools.cached_property
     def scale(self) -> float:
-        """A time near the first moment of det(T), by which s is scaled before the roots are taken."""
-        d = self.determinant
-        if d[0] == 0.0:
-            raise UnstableModel("det(T) vanishes at s = 0: the lines have no DC solution")
-        moment = abs(d[1] / d[0])
-        return moment if moment > 0.0 else 1e-12
+        return moment_scale(self.determinant)
 
     @functools.cached_property
     def poles(self) -> np.ndarray:
@@ -152,10 +147,7 @@ class Lone:
         self.driver_end = line.a1 + product(line.a2, load)
         current = line.a3 + product(line.a4, load)
         self.determinant = product(linear(1.0, end.rs * end.cs), self.driver_end) + end.rs * current
-        if self.determinant[0] == 0.0:
-            raise UnstableModel("T vanishes at s = 0: the line has no DC solution")
-        moment = abs(self.determinant[1] / self.determinant[0])
-        self.scale = moment if moment > 0.0 else 1e-12
+        self.scale = moment_scale(self.determinant)
         self.poles = stable_poles(self.determinant, self.scale)
 
     def response(self, node: str, source: Source) -> Waveform:
@@ -163,6 +155,14 @@ class Lone:
         numerator = {"victim": constant(1.0), "victim_driver": self.driver_end}[node]
         level = float(numerator[0] / self.determinant[0] * source.before)
         return Waveform(level, tuple(source_changes(numerator, self.determinant, self.poles, self.scale, source)))
+
+
+def moment_scale(determinant: np.ndarray) -> float:
+    """A time near the first moment of det(T), by which s is scaled before the roots are taken."""
+    if determinant[0] == 0.0:
+        raise UnstableModel("det(T) vanishes at s = 0: the lines have no DC solution")
+    moment = abs(determinant[1] / determinant[0])
+    return moment if moment > 0.0 else 1e-12
 
 
 def source_changes(numerator: np.ndarray, determinant: np.ndarray, poles: np.ndarray, scale: float, source: Source) -> list[Change]:
