@@ -491,10 +491,10 @@ PUSHOUT_POINT_KEYS = (
 )
 PUSHOUT_PART_KEYS = ("admitted", "worst_score", "points", "reason")
 
-# Each limit of the record, with our figure and the Miller-2 estimate's under it
+# Each limit of the record, with our figure, the linear drivers' and the Miller-2 estimate's under it
 PUSHOUT_FIGURES = {
-    "delay": ("err_over_bound", "miller_err_over_bound"),
-    "difference": ("diff_err_over_bound", "miller_diff_err_over_bound"),
+    "delay": ("err_over_bound", "linear_err_over_bound", "miller_err_over_bound"),
+    "difference": ("diff_err_over_bound", "linear_diff_err_over_bound", "miller_diff_err_over_bound"),
 }
 
 # The histograms run in fifths of a decade from a hundredth of the limit to a thousand times it, so
@@ -512,14 +512,19 @@ def _pushout_record(path: Path) -> dict:
     return record
 
 
+def _figure(point: dict, name: str) -> str:
+    """A figure to two places, or a dash where the point has none (a linear form that failed)."""
+    return f"{point[name]:.2f}" if name in point else "-"
+
+
 def _pushout_worst_rows(points: list[dict], figure: str, count: int = 10) -> list[str]:
     rows = []
     for point in sorted(points, key=lambda point: point[figure], reverse=True)[:count]:
+        errors = " | ".join(_figure(point, name) for figures in PUSHOUT_FIGURES.values() for name in figures)
         rows.append(
             f"| {point['point']} | {point['model_delay_ps']:.1f} | {point['ngspice_delay_ps']:.1f} "
             f"| {point['model_pushout_ps']:.1f} | {point['ngspice_pushout_ps']:.1f} "
-            f"| {point['err_over_bound']:.2f} | {point['miller_err_over_bound']:.2f} "
-            f"| {point['diff_err_over_bound']:.2f} | {point['miller_diff_err_over_bound']:.2f} | {'yes' if point['admitted'] else 'no'} |"
+            f"| {errors} | {'yes' if point['admitted'] else 'no'} |"
         )
     return rows
 
@@ -535,8 +540,8 @@ def _count_rows(points: list[dict]) -> list[str]:
         cells = []
         for figures in PUSHOUT_FIGURES.values():
             for figure in figures:
-                values = [point[figure] for point in members]
-                cells.append(f"{max(values):.2f} / {statistics.median(values):.2f}")
+                values = [point[figure] for point in members if figure in point]
+                cells.append(f"{max(values):.2f} / {statistics.median(values):.2f}" if values else "-")
         admitted = sum(1 for point in members if point["admitted"])
         rows.append(f"| {count} | {len(members)} | {admitted} | {' | '.join(cells)} |")
     return rows
@@ -556,12 +561,13 @@ def _pushout_histograms(points: list[dict], limits: dict[str, float], folder: Pa
     written = []
     for (cell, edge), members in sorted(groups.items()):
         figure, panels = pyplot.subplots(1, 2, figsize=(7, 2.8))
-        for axes, (name, (ours, miller)) in zip(panels, PUSHOUT_FIGURES.items()):
+        for axes, (name, (ours, linear, miller)) in zip(panels, PUSHOUT_FIGURES.items()):
             limit = limits[name]
             low, high = PUSHOUT_DECADES
             bins = [limit * 10 ** (k / PUSHOUT_STEPS) for k in range(low * PUSHOUT_STEPS, high * PUSHOUT_STEPS + 1)]
             inside = lambda value: min(max(value, bins[0] * 1.01), bins[-1] / 1.01)
             axes.hist([inside(point[ours]) for point in members], bins=bins, color="tab:blue", alpha=0.6, label="ours")
+            axes.hist([inside(point[linear]) for point in members if linear in point], bins=bins, histtype="step", color="tab:green", linewidth=1.2, label="linear drivers")
             axes.hist([inside(point[miller]) for point in members], bins=bins, histtype="step", color="tab:orange", linewidth=1.2, label="Miller 2")
             axes.set_xscale("log")
             axes.axvline(limit, color="tab:red", linestyle="--")
@@ -597,8 +603,8 @@ def write_pushout(corner_name: str, root: Path = Path("."), run: str = "a local 
 
     worst_heads = [
         "| point | model delay (ps) | ngspice delay (ps) | model push-out (ps) | ngspice push-out (ps) "
-        "| delay error | Miller 2 | push-out error | Miller 2 | admitted |",
-        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+        "| delay error | linear | Miller 2 | push-out error | linear | Miller 2 | admitted |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
     ]
     lines = [
         "# Push-out against N aggressors",
@@ -608,7 +614,7 @@ def write_pushout(corner_name: str, root: Path = Path("."), run: str = "a local 
         "",
         "## What is compared",
         "",
-        "We compare the victim's delay from the closed form, driven by the fitted drivers at their coupled effective capacitances, "
+        "We compare the victim's delay from the closed form's lines, driven by current tables of the cells measured in ngspice and stepped in time, "
         "with N aggressors switching against the victim and with the same aggressors held at the level they start from (the quiet case), "
         f"against ngspice runs of the kit's cells on {record['blocks']}-block met2 ladders. Each aggressor line is coupled to the victim alone, "
         f"and every line ends in the {_short(record['receiver'])} receiver ({record['receiver_capacitance'] * 1e15:.2f} fF). "
@@ -620,9 +626,10 @@ def write_pushout(corner_name: str, root: Path = Path("."), run: str = "a local 
         "less the delay with them held. Each error is taken over its bound, the greater of 5 % of ngspice's figure and 2 ps; "
         f"the limits are {limits['delay']:g} for the delay and {limits['difference']:g} for the push-out.",
         "",
-        "Beside our errors stand those of the estimate a timer makes without a crosstalk model, which we call Miller 2: "
-        "the victim's delay by the same closed form with the aggressor lines removed and the victim's coupling capacitance doubled and grounded. "
-        "Its push-out is that delay less the one with the coupling grounded once. It is held to the same bounds as ours.",
+        "Beside our errors stand two others, held to the same bounds. The linear drivers are the thesis's closed form with the fitted "
+        "Thevenin drivers, read at their effective capacitances in the coupled system; a dash marks a point their closed form could not take. "
+        "Miller 2 is the estimate a timer makes without a crosstalk model: the victim's delay with our current table on its line alone, "
+        "with the coupling capacitance doubled and grounded, and its push-out that delay less the one with the coupling grounded once.",
         "",
         *verdicts,
         "## Parts",
@@ -638,7 +645,7 @@ def write_pushout(corner_name: str, root: Path = Path("."), run: str = "a local 
         "",
         "## The worst points",
         "",
-        "Errors are over their bounds, ours first and the Miller-2 estimate's beside them. The points with the worst delay error, ten at most:",
+        "Errors are over their bounds, ours first and the linear drivers' and the Miller-2 estimate's beside them. The points with the worst delay error, ten at most:",
         "",
         *worst_heads,
         *_pushout_worst_rows(points, "err_over_bound"),
@@ -652,14 +659,14 @@ def write_pushout(corner_name: str, root: Path = Path("."), run: str = "a local 
         "",
         "The worst and, after the slash, the median error over the bound of every point with N aggressors, admitted or not.",
         "",
-        "| N | points | admitted | delay error | Miller 2 | push-out error | Miller 2 |",
-        "| --- | --- | --- | --- | --- | --- | --- |",
+        "| N | points | admitted | delay error | linear | Miller 2 | push-out error | linear | Miller 2 |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",
         *_count_rows(points),
         "",
         "## Histograms",
         "",
         f"The delay and push-out errors over their bounds of every point of each victim cell and edge, admitted or not, ours filled and "
-        f"the Miller-2 estimate's outlined, from the sign-off run made by {run}. The dashed line is the limit. The axes are logarithmic "
+        f"the linear drivers' and the Miller-2 estimate's outlined, from the sign-off run made by {run}. The dashed line is the limit. The axes are logarithmic "
         f"from {10.0 ** PUSHOUT_DECADES[0]:g} to {10.0 ** PUSHOUT_DECADES[1]:g} times the limit, and a point outside is counted in the end bin.",
         "",
         *(f"![{label}]({path.name})" for label, path in pictures),

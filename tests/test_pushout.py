@@ -13,7 +13,7 @@ from mextalk.drivers.ceff import RCLoad, effective_capacitance
 from mextalk.drivers.model import Driver, Levels
 from mextalk.kit import cells
 from mextalk.spice.session import SimulationError
-from mextalk.xtalk import UnstableModel
+from mextalk.xtalk import UnstableModel, stepped
 from mextalk.xtalk import pushout as model
 from mextalk.xtalk.line import Wire
 from mextalk.xtalk.pair import End, Lone, Pair, Source
@@ -129,15 +129,29 @@ def test_the_last_of_three_crossings_counts_and_a_waveform_that_never_crosses_is
 
 def test_a_point_whose_victim_never_crosses_is_a_rejected_case(monkeypatch):
     point = pushout.Point(pushout.Setting(INV, BUF, 150.0, 4e-11), "fall", 2)
+    tables = pushout.Tables(SimpleNamespace(point=point), *[SimpleNamespace(before=1.8, after=0.0, fine=lambda: None)] * 3)
+    parts = SimpleNamespace(wire=WIRE, cl=4.1e-15, levels=lambda edge: LEVELS)
+
+    def never(*arguments):
+        stepped.last_crossing(np.linspace(0.0, 1.0, 5), np.ones(5), 0.9, False)
+
+    monkeypatch.setattr(model, "tabled_switching", never)
+    modelled, rejected = pushout._step_point(parts, tables)
+    assert modelled is None
+    assert rejected["point"] == point.label and "no falling crossing" in rejected["reason"]
+
+
+def test_a_point_the_linear_form_can_t_take_stays_with_the_reason(monkeypatch):
+    point = pushout.Point(pushout.Setting(INV, BUF, 150.0, 4e-11), "fall", 2)
     monkeypatch.setattr(pushout, "resolve", lambda parts, point: "case")
 
     def never(parts, case, chord):
         crossing(three_crossings(), 2.5, True)
 
     monkeypatch.setattr(pushout, "closed_form", never)
-    case, modelled, rejected = pushout._plan_point(None, point, "charge")
-    assert case == "case" and modelled is None
-    assert rejected["point"] == point.label and "no rising crossing" in rejected["reason"]
+    case, linear, rejected = pushout._plan_point(None, point, "charge")
+    assert case == "case" and rejected is None
+    assert linear.startswith("UnstableModel") and "no rising crossing" in linear
 
 
 def session_of(time, wave, tag="s0"):
@@ -353,3 +367,25 @@ def test_the_record_is_written_and_each_rejected_point_and_left_out_part_printed
 def test_the_victim_takes_its_slowest_arc_in_either_order():
     assert pushout.slowest([(3e-11, "slow"), (2e-11, "fast")]) == "slow"
     assert pushout.slowest([(2e-11, "fast"), (3e-11, "slow")]) == "slow"
+
+
+def slow_table(rs, stop):
+    """A ramp source behind rs, from 1.8 V to ground in 100 ps, as a current table."""
+    from mextalk.drivers.current import CurrentTable
+
+    times = np.arange(-50e-12, stop, 1e-12)
+    source = 1.8 * (1.0 - np.clip((times + 50e-12) / 100e-12, 0.0, 1.0))
+    levels = np.linspace(-0.9, 2.7, 25)
+    return CurrentTable(-50e-12, 1e-12, levels, (source[:, None] - levels[None, :]) / rs)
+
+
+def test_a_stepped_run_is_lengthened_until_its_victim_settles_and_fails_past_the_count(monkeypatch):
+    # the table's 6 kohm is ten times the reference Rs, so the first run ends before the victim settles
+    victim = model.Tabled(slow_table(6e3, 1e-10), 1e-15, 600.0, 1.8, 0.0)
+    delay = model.tabled_miller(WIRE, 150.0, 1, victim, 4.1e-15, 0.9, 1.0)
+    line = Lone(Wire(WIRE.r, WIRE.c + WIRE.cm, 0.0), 150.0, End(6e3, 1e-15, 4.1e-15))
+    assert delay == pytest.approx(crossing(line.response("victim", Source(1.8, 0.0, -50e-12, 100e-12, "ramp")), 0.9, False), abs=1e-13)
+
+    monkeypatch.setattr(model, "LENGTHENINGS", 0)
+    with pytest.raises(stepped.SteppingError, match="not within 5% of its swing"):
+        model.tabled_miller(WIRE, 150.0, 1, victim, 4.1e-15, 0.9, 1.0)

@@ -183,8 +183,10 @@ PUSHOUT_REPORT = {
 }
 
 
-def pushout_point(victim="inv_2", edge="fall", count=1, err=0.5, diff=0.6, miller=2.0, miller_diff=3.0, admitted=True):
-    return {
+def pushout_point(victim="inv_2", edge="fall", count=1, err=0.5, diff=0.6, miller=2.0, miller_diff=3.0, admitted=True, linear=None):
+    # a point whose linear form failed has no linear figures
+    figures = {} if linear is None else {"linear_err_over_bound": linear[0], "linear_diff_err_over_bound": linear[1]}
+    return figures | {
         "point": f"{victim} {edge} / {count} buf_8 {'rise' if edge == 'fall' else 'fall'} / 150 um / 0.04 ns",
         "victim": f"sky130_fd_sc_hd__{victim}", "victim_edge": edge, "aggressors": count, "length_um": 150.0, "slew_ns": 0.04,
         "model_delay_ps": 80.0, "ngspice_delay_ps": 75.0, "model_pushout_ps": 20.0, "ngspice_pushout_ps": 18.0,
@@ -195,8 +197,8 @@ def pushout_point(victim="inv_2", edge="fall", count=1, err=0.5, diff=0.6, mille
 
 def pushout_record(root, drop=None):
     points = [
-        pushout_point(err=0.2, diff=0.4), pushout_point(count=2, err=0.9, diff=1.3, miller=5.5, miller_diff=7.0, admitted=False),
-        pushout_point("nand2_1", "rise", err=0.6, diff=0.1, miller=1.5, miller_diff=0.5), pushout_point("nand2_1", "rise", 2, err=0.4, diff=0.3, miller=2.5, miller_diff=1.0),
+        pushout_point(err=0.2, diff=0.4, linear=(1.2, 3.0)), pushout_point(count=2, err=0.9, diff=1.3, miller=5.5, miller_diff=7.0, admitted=False, linear=(2.2, 6.0)),
+        pushout_point("nand2_1", "rise", err=0.6, diff=0.1, miller=1.5, miller_diff=0.5, linear=(1.6, 2.0)), pushout_point("nand2_1", "rise", 2, err=0.4, diff=0.3, miller=2.5, miller_diff=1.0),
     ]
     parts = {
         "sky130_fd_sc_hd__inv_2/A-Y_fall/tt": {"admitted": False, "worst_score": 1.3, "points": 2, "reason": "worst push-out error 1.30 of its bound over 2 points"},
@@ -224,9 +226,10 @@ def test_pushout_report_gives_the_verdicts_parts_worst_points_counts_and_histogr
     assert "| pushout_difference | 1.3 (at most 1) at tt | fail |" in text
     assert "| sky130_fd_sc_hd__inv_2/A-Y_fall/tt | left out: worst push-out error 1.30 of its bound over 2 points | 1.30 | 2 |" in text
     assert "Y_low_when_A" not in text
-    assert "| inv_2 fall / 2 buf_8 rise / 150 um / 0.04 ns | 80.0 | 75.0 | 20.0 | 18.0 | 0.90 | 5.50 | 1.30 | 7.00 | no |" in text
-    assert "| 1 | 2 | 2 | 0.60 / 0.40 | 2.00 / 1.75 | 0.40 / 0.25 | 3.00 / 1.75 |" in text
-    assert "| 2 | 2 | 1 | 0.90 / 0.65 | 5.50 / 4.00 | 1.30 / 0.80 | 7.00 / 4.00 |" in text
+    assert "| inv_2 fall / 2 buf_8 rise / 150 um / 0.04 ns | 80.0 | 75.0 | 20.0 | 18.0 | 0.90 | 2.20 | 5.50 | 1.30 | 6.00 | 7.00 | no |" in text
+    assert "| nand2_1 rise / 2 buf_8 fall / 150 um / 0.04 ns | 80.0 | 75.0 | 20.0 | 18.0 | 0.40 | - | 2.50 | 0.30 | - | 1.00 | yes |" in text
+    assert "| 1 | 2 | 2 | 0.60 / 0.40 | 1.60 / 1.40 | 2.00 / 1.75 | 0.40 / 0.25 | 3.00 / 2.50 | 3.00 / 1.75 |" in text
+    assert "| 2 | 2 | 1 | 0.90 / 0.65 | 2.20 / 2.20 | 5.50 / 4.00 | 1.30 / 0.80 | 6.00 / 6.00 | 7.00 / 4.00 |" in text
     assert "| all | 4 | 3 |" in text
     assert "- xor2_1 rise / 4 nand2_1 fall / 1500 um / 0.04 ns: ngspice: the victim does not settle" in text
     assert sorted(path.name for path in (root / "reports").glob("pushout_*.png")) == ["pushout_inv_2_fall.png", "pushout_nand2_1_rise.png"]

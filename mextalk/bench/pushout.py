@@ -9,11 +9,13 @@ from pathlib import Path
 from mextalk import admission, logic
 from mextalk.bench import BenchError, read_list, unique_list, write_record
 from mextalk.bench import parts as parts_module
+from mextalk.bench.currents import measure_drivers
 from mextalk.bench.parts import Fitted, Parts, Switching, spread
 from mextalk.bench.states import Holder, holding_states, switching_inputs
 from mextalk.cells import measure
 from mextalk.cells.board import instance_nodes, subcircuit_ports
 from mextalk.drivers import stage as drivers_stage
+from mextalk.drivers.current import CurrentDriver
 from mextalk.drivers.model import DriverError
 from mextalk.spice.deck import expand
 from mextalk.spice.pool import Point as Run
@@ -179,21 +181,33 @@ def resolve(parts: Parts, point: Point) -> Case:
 
 
 @dataclass(frozen=True)
-class Modelled:
-    """The closed form's delays at one point: switching and quiet, and a timer's estimate of each."""
+class Linear:
+    """The thesis's closed form with the fitted linear drivers: switching and quiet."""
 
     switching: model.Delay
     quiet: model.Delay
-    miller: model.Delay
-    miller_quiet: model.Delay
 
     @property
     def pushout(self) -> float:
         return self.switching.delay - self.quiet.delay
 
+
+@dataclass(frozen=True)
+class Modelled:
+    """Our delays at one point, every driver a current table: switching, quiet, and a timer's estimate of each."""
+
+    switching: float
+    quiet: float
+    miller: float
+    miller_quiet: float
+
+    @property
+    def pushout(self) -> float:
+        return self.switching - self.quiet
+
     @property
     def miller_pushout(self) -> float:
-        return self.miller.delay - self.miller_quiet.delay
+        return self.miller - self.miller_quiet
 
 
 def switchers(parts: Parts, case: Case) -> tuple[model.Switcher, model.Switcher]:
@@ -204,21 +218,23 @@ def switchers(parts: Parts, case: Case) -> tuple[model.Switcher, model.Switcher]
     return victim, aggressor
 
 
-def closed_form(parts: Parts, case: Case, chord: str = CHORD) -> Modelled:
+def closed_form(parts: Parts, case: Case, chord: str = CHORD) -> Linear:
     point, setting = case.point, case.point.setting
     victim, aggressor = switchers(parts, case)
     start = case.victim.effective.capacitance
     arguments = (parts.wire, setting.length, point.aggressors, victim)
-    return Modelled(
+    return Linear(
         model.switching(*arguments, aggressor, parts.cl, (start, case.aggressor.effective.capacitance)),
         model.quiet(*arguments, case.holder.curve, case.holder.rail_resistance, case.holder_driver.driver.cs, parts.cl, start, chord),
-        model.miller(*arguments, parts.cl, start, 2.0),
-        model.miller(*arguments, parts.cl, start, 1.0),
     )
 
 
-def _plan_point(parts: Parts, point: Point, chord: str) -> tuple[Case | None, Modelled | None, dict | None]:
-    """The point's case and closed form; a point the drivers or the model can't take is rejected."""
+def _plan_point(parts: Parts, point: Point, chord: str) -> tuple[Case | None, Linear | str | None, dict | None]:
+    """The point's case and its linear closed form, or why the linear form can't take it.
+
+    A point whose drivers can't be resolved is rejected; the linear form is only shown
+    beside ours, so its failure is written down and the point stays.
+    """
     try:
         case = resolve(parts, point)
     except DriverError as error:
@@ -226,7 +242,49 @@ def _plan_point(parts: Parts, point: Point, chord: str) -> tuple[Case | None, Mo
     try:
         return case, closed_form(parts, case, chord), None
     except (DriverError, UnstableModel) as error:
-        return case, None, {"point": point.label, "reason": str(error)}
+        return case, f"{type(error).__name__}: {error}", None
+
+
+@dataclass(frozen=True)
+class Tables:
+    """A point's case with its victim's and its aggressors' current drivers, read at the point's slew."""
+
+    case: Case
+    victim: model.Tabled
+    aggressor: model.Tabled
+    holder: model.Tabled
+
+
+def tabled(parts: Parts, case: Case, drivers: dict[str, CurrentDriver]) -> Tables:
+    point, setting = case.point, case.point.setting
+    victim_start = 0.0 if point.victim_edge == "rise" else parts.vdd
+    aggressor_start = parts.vdd - victim_start
+    victim = drivers[case.victim.fitted.key]
+    aggressor = drivers[case.aggressor.fitted.key]
+    aggressor_table = aggressor.table(setting.slew)
+    return Tables(
+        case,
+        model.Tabled(victim.table(setting.slew), victim.capacitance_after, case.victim.fitted.driver.rs, victim_start, aggressor_start),
+        model.Tabled(aggressor_table, aggressor.capacitance_after, case.aggressor.fitted.driver.rs, aggressor_start, victim_start),
+        model.Tabled(aggressor_table.first(), aggressor.capacitance_before, case.aggressor.fitted.driver.rs, aggressor_start, aggressor_start),
+    )
+
+
+def _step_point(parts: Parts, tables: Tables) -> tuple[Modelled | None, dict | None]:
+    """Our delays at the point, or the reason the point is rejected."""
+    point, setting = tables.case.point, tables.case.point.setting
+    victim = tables.victim
+    threshold = victim.before + parts.levels(point.victim_edge).delay * (victim.after - victim.before)
+    arguments = (parts.wire, setting.length, point.aggressors, victim.fine())
+    try:
+        return Modelled(
+            model.tabled_switching(*arguments, tables.aggressor.fine(), parts.cl, threshold),
+            model.tabled_quiet(*arguments, tables.holder.fine(), parts.cl, threshold),
+            model.tabled_miller(*arguments, parts.cl, threshold, 2.0),
+            model.tabled_miller(*arguments, parts.cl, threshold, 1.0),
+        ), None
+    except UnstableModel as error:
+        return None, {"point": point.label, "reason": str(error)}
 
 
 def lines(tag: str, blocks: int = BLOCKS) -> str:
@@ -400,15 +458,16 @@ def over(model_value: float, simulated: float) -> tuple[float, float]:
     return abs(model_value - simulated), max(SHARE * abs(simulated), FLOOR)
 
 
-def row(case: Case, modelled: Modelled, switching: dict, quiet: dict) -> dict:
+def row(case: Case, modelled: Modelled, linear: Linear | str, switching: dict, quiet: dict) -> dict:
     point, setting = case.point, case.point.setting
     delay, quiet_delay = switching["delay"], quiet["delay"]
-    error, limit = over(modelled.switching.delay, delay)
-    difference, difference_limit = over(modelled.pushout, delay - quiet_delay)
-    miller_error, _ = over(modelled.miller.delay, delay)
-    miller_difference, _ = over(modelled.miller_pushout, delay - quiet_delay)
+    pushout = delay - quiet_delay
+    error, limit = over(modelled.switching, delay)
+    difference, difference_limit = over(modelled.pushout, pushout)
+    miller_error, _ = over(modelled.miller, delay)
+    miller_difference, _ = over(modelled.miller_pushout, pushout)
     ps = 1e12
-    return {
+    entry = {
         "point": point.label,
         "victim": setting.victim,
         "aggressor": setting.aggressor,
@@ -419,30 +478,39 @@ def row(case: Case, modelled: Modelled, switching: dict, quiet: dict) -> dict:
         "victim_arc": case.victim.fitted.key,
         "aggressor_arc": case.aggressor.fitted.key,
         "aggressor_holding": case.holder.key,
-        "victim_ceff_ff": 1e15 * modelled.switching.victim.capacitance,
-        "victim_quiet_ceff_ff": 1e15 * modelled.quiet.victim.capacitance,
-        "victim_lone_ceff_ff": 1e15 * case.victim.effective.capacitance,
-        "aggressor_ceff_ff": 1e15 * modelled.switching.aggressor.capacitance,
-        "holding_ohm": modelled.quiet.held.resistance,
-        "model_delay_ps": ps * modelled.switching.delay,
-        "model_quiet_ps": ps * modelled.quiet.delay,
+        "model_delay_ps": ps * modelled.switching,
+        "model_quiet_ps": ps * modelled.quiet,
         "model_pushout_ps": ps * modelled.pushout,
         "ngspice_delay_ps": ps * delay,
         "ngspice_quiet_ps": ps * quiet_delay,
-        "ngspice_pushout_ps": ps * (delay - quiet_delay),
+        "ngspice_pushout_ps": ps * pushout,
         "err_ps": ps * error,
         "bound_ps": ps * limit,
         "err_over_bound": error / limit,
         "diff_err_ps": ps * difference,
         "diff_bound_ps": ps * difference_limit,
         "diff_err_over_bound": difference / difference_limit,
-        "miller_delay_ps": ps * modelled.miller.delay,
-        "miller_quiet_ps": ps * modelled.miller_quiet.delay,
+        "miller_delay_ps": ps * modelled.miller,
+        "miller_quiet_ps": ps * modelled.miller_quiet,
         "miller_pushout_ps": ps * modelled.miller_pushout,
         "miller_err_over_bound": miller_error / limit,
         "miller_diff_err_over_bound": miller_difference / difference_limit,
         "parts": list(case.parts),
         "drivers_admitted": case.admitted,
+    }
+    if isinstance(linear, str):
+        return entry | {"linear_failure": linear}
+    linear_error, _ = over(linear.switching.delay, delay)
+    linear_difference, _ = over(linear.pushout, pushout)
+    return entry | {
+        "linear_delay_ps": ps * linear.switching.delay,
+        "linear_quiet_ps": ps * linear.quiet.delay,
+        "linear_pushout_ps": ps * linear.pushout,
+        "linear_err_over_bound": linear_error / limit,
+        "linear_diff_err_over_bound": linear_difference / difference_limit,
+        "linear_victim_ceff_ff": 1e15 * linear.switching.victim.capacitance,
+        "linear_aggressor_ceff_ff": 1e15 * linear.switching.aggressor.capacitance,
+        "linear_holding_ohm": linear.quiet.held.resistance,
     }
 
 
@@ -472,17 +540,24 @@ def verdicts(rows: list[dict], every_key: list[str], limits: dict[str, float]) -
 
 
 def evaluate(parts: Parts, settings: Settings, folder: Path, chord: str = CHORD) -> tuple[list[dict], list[dict]]:
-    """The closed form at every point of the list beside ngspice's runs of the kit's cells, and the rejected points."""
+    """Our model at every point of the list beside ngspice's runs of the kit's cells, and the rejected points."""
     planned = spread(parts, _plan_point, list(settings.points), (chord,))
     rejected = [reason for _, _, reason in planned if reason is not None]
-    modelled = [(case, found) for case, found, _ in planned if found is not None]
+    cases = [(case, linear) for case, linear, reason in planned if reason is None]
     folder.mkdir(parents=True, exist_ok=True)
+
+    # the current tables of the arcs the points take, at the fit slews on each side of theirs
+    wanted = [(fitted, case.point.setting.slew) for case, _ in cases for fitted in (case.victim.fitted, case.aggressor.fitted)]
+    drivers = measure_drivers(parts, wanted, folder)
+    stepped = spread(parts, _step_point, [tabled(parts, case, drivers) for case, _ in cases])
+    rejected += [reason for _, reason in stepped if reason is not None]
+    modelled = [(case, linear, found) for (case, linear), (found, _) in zip(cases, stepped) if found is not None]
 
     # A board for each length, so that the short lines' runs end when they settle and not
     # with the longest line's, which halves the bench's time.
     simulated: dict[tuple[Point, str], dict] = {}
     for length in sorted({setting.length for setting in settings.fixtures}):
-        batches = runs([case for case, _ in modelled if case.point.setting.length == length])
+        batches = runs([case for case, _, _ in modelled if case.point.setting.length == length])
         if not batches:
             continue
         name = f"pushout_{length:g}um"
@@ -497,13 +572,13 @@ def evaluate(parts: Parts, settings: Settings, folder: Path, chord: str = CHORD)
                 simulated[(case.point, kind)] = result[board.tags[case.point.setting]]
 
     rows = []
-    for case, found in modelled:
+    for case, linear, found in modelled:
         switching, quiet = simulated[(case.point, "switching")], simulated[(case.point, "quiet")]
         missing = [entry["error"] for entry in (switching, quiet) if "error" in entry]
         if missing:
             rejected.append({"point": case.point.label, "reason": f"ngspice: {missing[0]}"})
             continue
-        rows.append(row(case, found, switching, quiet))
+        rows.append(row(case, found, linear, switching, quiet))
     return rows, rejected
 
 
@@ -539,6 +614,12 @@ def run(corner_name: str, folder: Path) -> list[tuple[str, float]]:
     if admitted:
         for name in ("err_over_bound", "diff_err_over_bound", "miller_err_over_bound", "miller_diff_err_over_bound"):
             figures.append((name, worst(admitted, name)[name]))
+
+        # the thesis's linear drivers, where their closed form took the point
+        for name in ("linear_err_over_bound", "linear_diff_err_over_bound"):
+            taken = [entry for entry in admitted if name in entry]
+            if taken:
+                figures.append((name, worst(taken, name)[name]))
     else:
         print("# err_over_bound: no admitted point gave a figure")
     return figures + [("rejected_cases", float(len(rejected)))]

@@ -150,9 +150,13 @@ class Lone:
         self.scale = moment_scale(self.determinant)
         self.poles = stable_poles(self.determinant, self.scale)
 
+    def numerator(self, node: str) -> np.ndarray:
+        """The series N with V(node) = N / det(T) times the source's voltage."""
+        return {"victim": constant(1.0), "victim_driver": self.driver_end}[node]
+
     def response(self, node: str, source: Source) -> Waveform:
         """The receiver's (`victim`) or the driver end's (`victim_driver`) voltage."""
-        numerator = {"victim": constant(1.0), "victim_driver": self.driver_end}[node]
+        numerator = self.numerator(node)
         level = float(numerator[0] / self.determinant[0] * source.before)
         return Waveform(level, tuple(source_changes(numerator, self.determinant, self.poles, self.scale, source)))
 

@@ -2,17 +2,20 @@
 
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from typing import Callable
 
 import numpy as np
 
 from mextalk.drivers import shapes
 from mextalk.drivers.ceff import CeffError
+from mextalk.drivers.current import CurrentTable
 from mextalk.drivers.model import Driver, DriverError, Levels
+from mextalk.xtalk import stepped
 from mextalk.xtalk.line import Wire
 from mextalk.xtalk.pair import End, Lone, Pair, Source
 from mextalk.xtalk.quiet import CHORD, Held, HoldingCurve, hold
+from mextalk.xtalk.stepped import Network, Terminal
 from mextalk.xtalk.waveform import Waveform, crossing, peak
 
 # As for a lone line's effective capacitance: 1 % between steps, 10 steps at most
@@ -151,13 +154,66 @@ def quiet(wire: Wire, length: float, aggressors: int, victim: Switcher, curve: H
     return Delay(crossing(wave, victim.threshold, victim.rising), wave, loaded, held=held)
 
 
-def miller(wire: Wire, length: float, aggressors: int, victim: Switcher, receiver: float, start: float, factor: float) -> Delay:
-    """The victim's delay as a timer without a crosstalk model takes it: each coupling capacitance grounded, times `factor`.
+# A stepped run lasts this many of the lines' slowest time constants past its tables' last row,
+# and its victim must then lie within SETTLED of its swing from its final level. The closed
+# form's poles stand on the reference Rs, not on the tables, so a run whose victim has not
+# settled is run again twice as long, at most LENGTHENINGS times.
+SETTLE = 5.0
+SETTLED = 0.05
+LENGTHENINGS = 3
 
-    A factor of 2 stands for aggressors switching against the victim and 1 for quiet ones.
+
+@dataclass(frozen=True)
+class Tabled:
+    """A driver as a current table at the point's slew, with its output's capacitance and its levels.
+
+    `rs` is only the closed form's reference resistance behind which the source stands; the
+    table sets the current, and the fitted driver's Rs keeps Newton's steps well scaled.
     """
-    line = Lone(Wire(wire.r, wire.c + factor * aggressors * wire.cm, 0.0, wire.l, wire.g), length, victim.end(receiver))
-    (loaded,) = coupled_effective([victim], [start], lambda sources: [line.response("victim_driver", sources[0])], receiver)
-    wave = line.response("victim", loaded.source)
-    return Delay(crossing(wave, victim.threshold, victim.rising), wave, loaded)
 
+    table: CurrentTable
+    capacitance: float
+    rs: float
+    before: float
+    after: float
+
+    def end(self, receiver: float) -> End:
+        return End(self.rs, self.capacitance, receiver)
+
+    def fine(self) -> "Tabled":
+        return replace(self, table=self.table.fine())
+
+
+def _victim_delay(network: Network, terminals: list[Terminal], victim: Tabled, threshold: float) -> float:
+    """The victim receiver's last crossing, from a run that is lengthened until the victim settles."""
+    start = min(terminal.table.start for terminal in terminals)
+    stop = max(terminal.table.end for terminal in terminals) + SETTLE * network.slowest()
+    for _ in range(LENGTHENINGS + 1):
+        times, nodes = stepped.run(network, terminals, start, stop)
+        wave = nodes["victim"]
+        if abs(wave[-1] - victim.after) <= SETTLED * abs(victim.after - victim.before):
+            return stepped.last_crossing(times, wave, threshold, victim.after > victim.before)
+        stop = start + 2.0 * (stop - start)
+    raise stepped.SteppingError(f"the victim's receiver ends the stepped run at {wave[-1]:.4g} V at {times[-1]:.4g} s, not within {SETTLED:.0%} of its swing from {victim.after:g} V")
+
+
+def tabled_switching(wire: Wire, length: float, aggressors: int, victim: Tabled, aggressor: Tabled, receiver: float, threshold: float) -> float:
+    """The victim's delay with N aggressors switching against it, every driver a current table."""
+    if (victim.after > victim.before) == (aggressor.after > aggressor.before):
+        raise ValueError("the aggressors must switch against the victim")
+    pair = Pair(wire, length, aggressor.end(receiver), victim.end(receiver), aggressors=aggressors)
+    terminals = [Terminal("aggressor_driver", aggressor.table, aggressor.rs, aggressor.before), Terminal("victim_driver", victim.table, victim.rs, victim.before)]
+    return _victim_delay(Network.of_pair(pair), terminals, victim, threshold)
+
+
+def tabled_quiet(wire: Wire, length: float, aggressors: int, victim: Tabled, holder: Tabled, receiver: float, threshold: float) -> float:
+    """The victim's delay beside N aggressors held at their level before the edge, each by its own table's first row."""
+    pair = Pair(wire, length, holder.end(receiver), victim.end(receiver), aggressors=aggressors)
+    terminals = [Terminal("aggressor_driver", holder.table.first(), holder.rs, holder.before), Terminal("victim_driver", victim.table, victim.rs, victim.before)]
+    return _victim_delay(Network.of_pair(pair), terminals, victim, threshold)
+
+
+def tabled_miller(wire: Wire, length: float, aggressors: int, victim: Tabled, receiver: float, threshold: float, factor: float) -> float:
+    """The victim's delay on its line alone with each coupling capacitance grounded, times `factor`."""
+    line = Lone(Wire(wire.r, wire.c + factor * aggressors * wire.cm, 0.0, wire.l, wire.g), length, victim.end(receiver))
+    return _victim_delay(Network.of_lone(line), [Terminal("victim_driver", victim.table, victim.rs, victim.before)], victim, threshold)
