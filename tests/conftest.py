@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from mextalk.kit import Kit, corner
-from mextalk.liberty.reader import KitLiberty
+from mextalk.liberty.reader import Header, KitLiberty
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -48,6 +48,13 @@ def copy_signoff(target: Path, cells: list[str]) -> None:
     text, count = re.subn(r"^cells = \[[^\]]*\]", listed, path.read_text(), count=1, flags=re.MULTILINE)
     assert count == 1, f"{path} has no [library] cells list"
     path.write_text(text)
+
+
+def shares_header(shares: dict[str, float], slew_derate: float = 1.0) -> Header:
+    """A Liberty header with the same threshold share, in per cent, for both edges of each kind."""
+    names = {"input": "input_threshold_pct", "output": "output_threshold_pct"}
+    thresholds = {f"{names.get(kind, f'{kind}_threshold_pct')}_{edge}": 100.0 * share for kind, share in shares.items() for edge in ("rise", "fall")}
+    return Header(thresholds, slew_derate, {"time_unit": "1ns"}, (1.0, "pf"), 1.8, 25.0)
 
 
 def made_up_project(tmp_path: Path) -> Path:

@@ -83,14 +83,16 @@ def test_a_blend_is_linear_at_equal_times_and_refuses_what_does_not_match():
 
 
 def driver_of(slews=(1e-10, 3e-10, 7e-10)):
-    tables = tuple(CurrentTable(0.0, STEP, (0.0, 1.8), np.full((3, 2), 1e-4 * (k + 1))) for k in range(len(slews)))
+    # each slew's table is the bilinear one scaled by its own factor, so no two corners of the grid agree
+    tables = tuple(CurrentTable(-20e-12, STEP, bilinear_table().levels, (1.0 + 0.7 * k) * bilinear_table().current) for k in range(len(slews)))
     return CurrentDriver("arc", slews, tables, 1e-15, 2e-15)
 
 
 def test_a_driver_reads_its_table_linearly_in_slew_and_refuses_a_slew_outside_its_own():
     driver = driver_of()
-    assert driver.table(2e-10).at(0.0, 0.9)[0] == pytest.approx(1.5e-4)
-    assert driver.table(6e-10).at(0.0, 0.9)[0] == pytest.approx(2e-4 + 0.75e-4)
+    for slew, factor in ((2e-10, 1.35), (6e-10, 2.225)):
+        for time, voltage in ((-18.6e-12, 0.37), (-16.3e-12, 2.41)):
+            assert driver.table(slew).at(time, voltage)[0] == pytest.approx(factor * exact(time, voltage), rel=1e-12)
     assert driver.table(3e-10) is driver.tables[1]
     for slew in (0.9e-10, 7.1e-10):
         with pytest.raises(CurrentError, match="outside the measured"):
@@ -99,6 +101,46 @@ def test_a_driver_reads_its_table_linearly_in_slew_and_refuses_a_slew_outside_it
         CurrentDriver("arc", (3e-10, 1e-10), driver.tables[:2], 1e-15, 1e-15)
     with pytest.raises(CurrentError, match="above zero"):
         CurrentDriver("arc", (1e-10,), driver.tables[:1], 0.0, 1e-15)
+
+
+def test_a_failed_table_run_fails_the_bench_and_names_the_arc(monkeypatch):
+    from mextalk.bench import BenchError, currents
+    from mextalk.bench.parts import Fitted
+    from mextalk.spice.session import SimulationError
+
+    class Board:
+        levels = [0.0, 1.8]
+
+        def __init__(self, parts, cell):
+            pass
+
+        def table_run(self, inputs, slew):
+            return ("table", slew)
+
+        def capacitance_run(self, inputs):
+            return ("capacitance", inputs)
+
+    class Workers:
+        def __init__(self, *arguments):
+            pass
+
+        def __enter__(self):
+            return self
+
+        def __exit__(self, *exc):
+            return False
+
+        def run(self, runs):
+            return [SimulationError("no convergence") if run == ("table", 2e-10) else {} for run in runs]
+
+    monkeypatch.setattr(currents, "CurrentBoard", Board)
+    monkeypatch.setattr(currents, "Workers", Workers)
+    monkeypatch.setattr(currents, "switching_inputs", lambda parts, driver, edge: (("A", 0.0, 1.8),))
+    fitted = Fitted(SimpleNamespace(cell="cell", edge="rise", slews=(1e-10, 2e-10, 5e-10)), True, "cell/A-Y_rise/tt")
+    with pytest.raises(BenchError, match="table run of cell/A-Y_rise/tt: no convergence"):
+        currents.measure_drivers(None, [(fitted, 1.5e-10)], __import__("pathlib").Path("unused"))
+    with pytest.raises(BenchError, match="outside the grid"):
+        currents.measure_drivers(None, [(fitted, 6e-10)], __import__("pathlib").Path("unused"))
 
 
 def test_a_slew_is_read_from_itself_on_the_grid_and_from_its_neighbours_off_it():

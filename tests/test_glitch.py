@@ -13,7 +13,7 @@ from mextalk.kit import Kit, cells, corner
 from mextalk.spice.session import SimulationError
 from mextalk.xtalk.line import Wire
 from mextalk.xtalk.quiet import HoldingCurve
-from tests.conftest import ROOT, made_up_project
+from tests.conftest import ROOT, made_up_project, shares_header
 
 INV = "sky130_fd_sc_hd__inv_2"
 BUF = "sky130_fd_sc_hd__buf_8"
@@ -185,7 +185,7 @@ def board():
     records = {cell: {**RECORDS[cell]} for cell in (INV, BUF)}
     parts = SimpleNamespace(
         records=records, vdd=1.8, receiver=INV, corner=corner("tt", ROOT), kit=Kit.from_environment(),
-        wire=Wire(0.8933, 41.39e-18, 113.64e-18), header=SimpleNamespace(slew_derate=1.0, threshold=lambda kind, edge: {"input": 0.5, "slew_lower": 0.2, "slew_upper": 0.8}[kind]),
+        wire=Wire(0.8933, 41.39e-18, 113.64e-18), header=shares_header({"input": 0.5, "slew_lower": 0.2, "slew_upper": 0.8}),
         cl=4.1e-15,
     )
     return glitch.GlitchBoard(parts, [(INV, BUF), (BUF, INV)])

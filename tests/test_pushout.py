@@ -18,7 +18,7 @@ from mextalk.xtalk import pushout as model
 from mextalk.xtalk.line import Wire
 from mextalk.xtalk.pair import End, Lone, Pair, Source
 from mextalk.xtalk.waveform import Change, Waveform, crossing
-from tests.conftest import ROOT, in_worker, made_up_project
+from tests.conftest import ROOT, in_worker, made_up_project, shares_header
 
 INV = "sky130_fd_sc_hd__inv_2"
 BUF = "sky130_fd_sc_hd__buf_8"
@@ -347,7 +347,7 @@ def test_the_bench_s_ngspice_push_out_is_a_hand_written_deck_s(tmp_path, monkeyp
 def test_an_input_ramp_crosses_at_the_origin_and_one_that_would_start_before_the_run_is_refused():
     board = pushout.PushoutBoard.__new__(pushout.PushoutBoard)
     shares = {"input": 0.5, "slew_lower": 0.2, "slew_upper": 0.8}
-    board.parts = SimpleNamespace(header=SimpleNamespace(threshold=lambda kind, edge: shares[kind], slew_derate=1.0))
+    board.parts = SimpleNamespace(header=shares_header(shares))
     start, end = board.ramp(0.7e-9, "rise")
     assert start > 0.0 and (end - start) * 0.6 == pytest.approx(0.7e-9)
     assert start + 0.5 * (end - start) == pytest.approx(pushout.ORIGIN)

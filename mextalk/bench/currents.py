@@ -80,8 +80,7 @@ class CurrentBoard:
     def ramp(self, slew: float, edge: str) -> tuple[float, float, float]:
         """Length of an input ramp of this slew, and the share of it before its threshold crossing."""
         header = self.parts.header
-        length = slew * header.slew_derate / (header.threshold("slew_upper", edge) - header.threshold("slew_lower", edge))
-        return length, header.threshold("input", edge)
+        return header.ramp_length(slew, edge), header.threshold("input", edge)
 
     def _inputs(self, inputs: tuple[tuple[str, float, float], ...], slew: float) -> tuple[list[tuple[str, str]], float, float, float]:
         """The inputs' alters, with the run's origin and the first and last moment an input moves.

@@ -302,7 +302,7 @@ class GlitchBoard:
         if len(edges) != 1:
             raise BenchError("a run's switching inputs must all move the same way, for one shared ramp")
         (edge,) = edges
-        ramp = slew * header.slew_derate / (header.threshold("slew_upper", edge) - header.threshold("slew_lower", edge))
+        ramp = header.ramp_length(slew, edge)
         start = ORIGIN - header.threshold("input", edge) * ramp
         if not start > 0.0:
             # ngspice takes a PWL time before zero with only a warning, and starts the ramp partway up

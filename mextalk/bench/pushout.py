@@ -379,7 +379,7 @@ class PushoutBoard:
     def ramp(self, slew: float, edge: str) -> tuple[float, float]:
         """Start and end of an input ramp of this slew whose threshold crossing falls at ORIGIN."""
         header = self.parts.header
-        length = slew * header.slew_derate / (header.threshold("slew_upper", edge) - header.threshold("slew_lower", edge))
+        length = header.ramp_length(slew, edge)
         start = ORIGIN - header.threshold("input", edge) * length
         if not start > 0.0:
             raise BenchError(f"an input ramp of {slew:.4g} s would start at {start:.4g} s, before the run does")

@@ -92,6 +92,10 @@ class Header:
         base = names.get(kind, f"{kind}_threshold_pct")
         return self.thresholds[f"{base}_{edge}"] / 100.0
 
+    def ramp_length(self, slew: float, edge: str) -> float:
+        """The full length of a straight input ramp whose derated slew is `slew`."""
+        return slew * self.slew_derate / (self.threshold("slew_upper", edge) - self.threshold("slew_lower", edge))
+
     @property
     def time_scale(self) -> float:
         return unit_value(self.units["time_unit"], "s")

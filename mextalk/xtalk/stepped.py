@@ -6,8 +6,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from mextalk.cells import measure
 from mextalk.drivers.current import CurrentError, CurrentTable
 from mextalk.drivers.shapes import Kernel
+from mextalk.spice.session import SimulationError
 from mextalk.xtalk import UnstableModel
 from mextalk.xtalk.pair import NODES, Lone, Pair
 from mextalk.xtalk.waveform import residues
@@ -165,14 +167,8 @@ def newton(terminals: list[Terminal], time: float, free: list[float], rows: np.n
 
 
 def last_crossing(times: np.ndarray, values: np.ndarray, level: float, rising: bool) -> float:
-    """The last time the samples cross `level` in the given sense, linear between samples."""
-    offset = np.asarray(values, dtype=float) - level
-    if rising:
-        found = np.nonzero((offset[:-1] < 0.0) & (offset[1:] >= 0.0))[0]
-    else:
-        found = np.nonzero((offset[:-1] > 0.0) & (offset[1:] <= 0.0))[0]
-    if len(found) == 0:
-        sense = "rising" if rising else "falling"
-        raise SteppingError(f"no {sense} crossing of {level:.4g} V between {times[0]:.4g} s and {times[-1]:.4g} s")
-    k = int(found[-1])
-    return float(times[k] + (times[k + 1] - times[k]) * offset[k] / (offset[k] - offset[k + 1]))
+    """The last time the samples cross `level` in the given sense, linear between samples, as on an ngspice run."""
+    try:
+        return measure.crossing(np.asarray(times), np.asarray(values), level, times[0], times[-1], rising)
+    except SimulationError as error:
+        raise SteppingError(str(error)) from error
