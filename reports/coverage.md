@@ -1,6 +1,6 @@
 # Coverage
 
-Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict FAIL) of commit 8d3ec33, made by the CI run of 8d3ec33 (clean clone, empty HOME, 2 cores; SIGNOFF FAIL on the two push-out rows; bench-speed run after it by hand, because make check stops at sign-off); regenerate it after a sign-off run, never edit it.
+Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit db5eee2, made by the CI run of db5eee2 (clean clone, empty HOME, 2 cores; SIGNOFF PASS); regenerate it after a sign-off run, never edit it.
 
 ## Cells
 

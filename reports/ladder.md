@@ -1,6 +1,6 @@
 # The closed form against the ladder
 
-Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict FAIL) of commit 8d3ec33, made by the CI run of 8d3ec33 (clean clone, empty HOME, 2 cores; SIGNOFF FAIL on the two push-out rows; bench-speed run after it by hand, because make check stops at sign-off); regenerate it after a sign-off run, never edit it. The case table is the ladder bench's record from that sign-off run; the speed table is `build/bench/speed/tt.json` of the same run.
+Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit db5eee2, made by the CI run of db5eee2 (clean clone, empty HOME, 2 cores; SIGNOFF PASS); regenerate it after a sign-off run, never edit it. The case table is the ladder bench's record from that sign-off run; the speed table is `build/bench/speed/tt.json` of the same run.
 
 ## Sign-off's verdict on our rows
 
@@ -103,79 +103,79 @@ None.
 
 ## Speed
 
-Each time is the median of 5 runs on one machine, in one process. ngspice's time is alterparam, reset, the transient of the 20-block deck (relative tolerance 1e-6) and the measure, with the deck sourced once beforehand; the closed form's is building the pair, its poles and residues, and the same figure. The median ratio is 25.7.
+Each time is the median of 5 runs on one machine, in one process. ngspice's time is alterparam, reset, the transient of the 20-block deck (relative tolerance 1e-6) and the measure, with the deck sourced once beforehand; the closed form's is building the pair, its poles and residues, and the same figure. The median ratio is 24.4.
 
 | case | run | closed form (ms) | ngspice (ms) | ratio |
 | --- | --- | --- | --- | --- |
-| inv_2 rise / buf_8 held low / 150 um | glitch | 4.79 | 90.99 | 19.0 |
-| inv_2 rise / buf_8 held low / 700 um | glitch | 4.81 | 87.77 | 18.2 |
-| inv_2 rise / buf_8 held low / 1500 um | glitch | 4.81 | 86.39 | 18.0 |
-| inv_2 rise / buf_8 held high / 150 um | glitch | 5.20 | 94.60 | 18.2 |
-| inv_2 rise / buf_8 held high / 150 um | delay | 8.93 | 95.97 | 10.7 |
-| inv_2 rise / buf_8 held high / 700 um | glitch | 3.04 | 70.49 | 23.2 |
-| inv_2 rise / buf_8 held high / 700 um | delay | 4.72 | 61.66 | 13.1 |
-| inv_2 rise / buf_8 held high / 1500 um | glitch | 2.85 | 78.68 | 27.6 |
-| inv_2 rise / buf_8 held high / 1500 um | delay | 7.68 | 82.18 | 10.7 |
-| inv_2 fall / buf_8 held low / 150 um | glitch | 4.13 | 101.64 | 24.6 |
-| inv_2 fall / buf_8 held low / 150 um | delay | 7.51 | 102.22 | 13.6 |
-| inv_2 fall / buf_8 held low / 700 um | glitch | 4.18 | 85.56 | 20.5 |
-| inv_2 fall / buf_8 held low / 700 um | delay | 7.08 | 83.03 | 11.7 |
-| inv_2 fall / buf_8 held low / 1500 um | glitch | 4.13 | 78.36 | 19.0 |
-| inv_2 fall / buf_8 held low / 1500 um | delay | 4.93 | 68.38 | 13.9 |
-| inv_2 fall / buf_8 held high / 150 um | glitch | 3.05 | 81.71 | 26.8 |
-| inv_2 fall / buf_8 held high / 700 um | glitch | 3.04 | 70.37 | 23.1 |
-| inv_2 fall / buf_8 held high / 1500 um | glitch | 3.15 | 60.90 | 19.3 |
-| buf_8 rise / inv_2 held low / 150 um | glitch | 2.93 | 95.11 | 32.5 |
-| buf_8 rise / inv_2 held low / 700 um | glitch | 2.80 | 77.65 | 27.7 |
-| buf_8 rise / inv_2 held low / 1500 um | glitch | 4.42 | 85.58 | 19.4 |
-| buf_8 rise / inv_2 held high / 150 um | glitch | 4.74 | 103.27 | 21.8 |
-| buf_8 rise / inv_2 held high / 150 um | delay | 7.69 | 113.21 | 14.7 |
-| buf_8 rise / inv_2 held high / 700 um | glitch | 5.12 | 67.19 | 13.1 |
-| buf_8 rise / inv_2 held high / 700 um | delay | 4.91 | 73.06 | 14.9 |
-| buf_8 rise / inv_2 held high / 1500 um | glitch | 2.96 | 79.83 | 26.9 |
-| buf_8 rise / inv_2 held high / 1500 um | delay | 6.77 | 84.94 | 12.5 |
-| buf_8 fall / inv_2 held low / 150 um | glitch | 3.27 | 102.67 | 31.4 |
-| buf_8 fall / inv_2 held low / 150 um | delay | 7.49 | 94.82 | 12.7 |
-| buf_8 fall / inv_2 held low / 700 um | glitch | 4.66 | 90.64 | 19.5 |
-| buf_8 fall / inv_2 held low / 700 um | delay | 7.65 | 74.59 | 9.7 |
-| buf_8 fall / inv_2 held low / 1500 um | glitch | 3.18 | 65.68 | 20.6 |
-| buf_8 fall / inv_2 held low / 1500 um | delay | 5.04 | 65.80 | 13.0 |
-| buf_8 fall / inv_2 held high / 150 um | glitch | 2.93 | 76.07 | 25.9 |
-| buf_8 fall / inv_2 held high / 700 um | glitch | 4.22 | 65.77 | 15.6 |
-| buf_8 fall / inv_2 held high / 1500 um | glitch | 4.44 | 68.22 | 15.4 |
-| inv_2 rise / buf_8 held low / 150 um / 2 aggressors | glitch | 4.85 | 102.80 | 21.2 |
-| inv_2 rise / buf_8 held low / 700 um / 2 aggressors | glitch | 2.97 | 94.70 | 31.9 |
-| inv_2 rise / buf_8 held low / 1500 um / 2 aggressors | glitch | 2.77 | 93.23 | 33.7 |
-| inv_2 fall / buf_8 held low / 150 um / 2 aggressors | glitch | 2.82 | 115.40 | 40.9 |
-| inv_2 fall / buf_8 held low / 150 um / 2 aggressors | delay | 4.59 | 114.37 | 24.9 |
-| inv_2 fall / buf_8 held low / 700 um / 2 aggressors | glitch | 2.99 | 118.52 | 39.6 |
-| inv_2 fall / buf_8 held low / 700 um / 2 aggressors | delay | 5.18 | 100.66 | 19.4 |
-| inv_2 fall / buf_8 held low / 1500 um / 2 aggressors | glitch | 2.68 | 94.07 | 35.1 |
-| inv_2 fall / buf_8 held low / 1500 um / 2 aggressors | delay | 4.77 | 96.36 | 20.2 |
-| buf_8 fall / inv_2 held high / 150 um / 2 aggressors | glitch | 3.14 | 113.82 | 36.3 |
-| buf_8 fall / inv_2 held high / 700 um / 2 aggressors | glitch | 3.00 | 103.09 | 34.3 |
-| buf_8 fall / inv_2 held high / 1500 um / 2 aggressors | glitch | 3.11 | 106.16 | 34.2 |
-| buf_8 rise / inv_2 held high / 150 um / 2 aggressors | glitch | 4.39 | 114.63 | 26.1 |
-| buf_8 rise / inv_2 held high / 150 um / 2 aggressors | delay | 7.84 | 117.80 | 15.0 |
-| buf_8 rise / inv_2 held high / 700 um / 2 aggressors | glitch | 2.99 | 100.16 | 33.5 |
-| buf_8 rise / inv_2 held high / 700 um / 2 aggressors | delay | 5.26 | 99.93 | 19.0 |
-| buf_8 rise / inv_2 held high / 1500 um / 2 aggressors | glitch | 2.84 | 93.79 | 33.0 |
-| buf_8 rise / inv_2 held high / 1500 um / 2 aggressors | delay | 4.59 | 116.58 | 25.4 |
-| inv_2 fall / buf_8 held high / 150 um / 4 aggressors | glitch | 2.91 | 263.47 | 90.6 |
-| inv_2 fall / buf_8 held high / 700 um / 4 aggressors | glitch | 3.01 | 194.99 | 64.7 |
-| inv_2 fall / buf_8 held high / 1500 um / 4 aggressors | glitch | 2.68 | 184.94 | 68.9 |
-| inv_2 rise / buf_8 held high / 150 um / 4 aggressors | glitch | 4.54 | 203.22 | 44.7 |
-| inv_2 rise / buf_8 held high / 150 um / 4 aggressors | delay | 4.38 | 238.15 | 54.4 |
-| inv_2 rise / buf_8 held high / 700 um / 4 aggressors | glitch | 4.36 | 260.38 | 59.7 |
-| inv_2 rise / buf_8 held high / 700 um / 4 aggressors | delay | 7.22 | 279.35 | 38.7 |
-| inv_2 rise / buf_8 held high / 1500 um / 4 aggressors | glitch | 3.07 | 198.97 | 64.8 |
-| inv_2 rise / buf_8 held high / 1500 um / 4 aggressors | delay | 4.89 | 233.93 | 47.9 |
-| buf_8 rise / inv_2 held low / 150 um / 4 aggressors | glitch | 4.81 | 401.71 | 83.5 |
-| buf_8 rise / inv_2 held low / 700 um / 4 aggressors | glitch | 4.66 | 355.52 | 76.3 |
-| buf_8 rise / inv_2 held low / 1500 um / 4 aggressors | glitch | 5.62 | 343.26 | 61.1 |
-| buf_8 fall / inv_2 held low / 150 um / 4 aggressors | glitch | 5.33 | 419.71 | 78.7 |
-| buf_8 fall / inv_2 held low / 150 um / 4 aggressors | delay | 5.43 | 247.26 | 45.5 |
-| buf_8 fall / inv_2 held low / 700 um / 4 aggressors | glitch | 3.05 | 241.78 | 79.4 |
-| buf_8 fall / inv_2 held low / 700 um / 4 aggressors | delay | 5.02 | 259.69 | 51.7 |
-| buf_8 fall / inv_2 held low / 1500 um / 4 aggressors | glitch | 4.34 | 265.18 | 61.0 |
-| buf_8 fall / inv_2 held low / 1500 um / 4 aggressors | delay | 7.31 | 261.22 | 35.7 |
+| inv_2 rise / buf_8 held low / 150 um | glitch | 5.10 | 108.47 | 21.3 |
+| inv_2 rise / buf_8 held low / 700 um | glitch | 4.84 | 87.78 | 18.1 |
+| inv_2 rise / buf_8 held low / 1500 um | glitch | 4.37 | 87.44 | 20.0 |
+| inv_2 rise / buf_8 held high / 150 um | glitch | 4.54 | 97.28 | 21.4 |
+| inv_2 rise / buf_8 held high / 150 um | delay | 7.61 | 92.16 | 12.1 |
+| inv_2 rise / buf_8 held high / 700 um | glitch | 4.35 | 87.75 | 20.2 |
+| inv_2 rise / buf_8 held high / 700 um | delay | 7.34 | 86.98 | 11.8 |
+| inv_2 rise / buf_8 held high / 1500 um | glitch | 4.07 | 84.73 | 20.8 |
+| inv_2 rise / buf_8 held high / 1500 um | delay | 7.12 | 85.41 | 12.0 |
+| inv_2 fall / buf_8 held low / 150 um | glitch | 4.20 | 104.38 | 24.9 |
+| inv_2 fall / buf_8 held low / 150 um | delay | 7.45 | 106.04 | 14.2 |
+| inv_2 fall / buf_8 held low / 700 um | glitch | 4.33 | 87.38 | 20.2 |
+| inv_2 fall / buf_8 held low / 700 um | delay | 6.96 | 87.63 | 12.6 |
+| inv_2 fall / buf_8 held low / 1500 um | glitch | 3.15 | 81.83 | 26.0 |
+| inv_2 fall / buf_8 held low / 1500 um | delay | 5.87 | 77.83 | 13.3 |
+| inv_2 fall / buf_8 held high / 150 um | glitch | 4.52 | 107.52 | 23.8 |
+| inv_2 fall / buf_8 held high / 700 um | glitch | 4.46 | 102.01 | 22.9 |
+| inv_2 fall / buf_8 held high / 1500 um | glitch | 5.01 | 95.21 | 19.0 |
+| buf_8 rise / inv_2 held low / 150 um | glitch | 4.75 | 95.48 | 20.1 |
+| buf_8 rise / inv_2 held low / 700 um | glitch | 2.59 | 75.73 | 29.2 |
+| buf_8 rise / inv_2 held low / 1500 um | glitch | 3.52 | 72.06 | 20.5 |
+| buf_8 rise / inv_2 held high / 150 um | glitch | 4.58 | 80.60 | 17.6 |
+| buf_8 rise / inv_2 held high / 150 um | delay | 7.47 | 113.09 | 15.1 |
+| buf_8 rise / inv_2 held high / 700 um | glitch | 4.57 | 95.75 | 20.9 |
+| buf_8 rise / inv_2 held high / 700 um | delay | 7.44 | 73.63 | 9.9 |
+| buf_8 rise / inv_2 held high / 1500 um | glitch | 4.71 | 96.18 | 20.4 |
+| buf_8 rise / inv_2 held high / 1500 um | delay | 7.38 | 89.85 | 12.2 |
+| buf_8 fall / inv_2 held low / 150 um | glitch | 4.86 | 118.03 | 24.3 |
+| buf_8 fall / inv_2 held low / 150 um | delay | 7.31 | 87.66 | 12.0 |
+| buf_8 fall / inv_2 held low / 700 um | glitch | 4.74 | 77.04 | 16.3 |
+| buf_8 fall / inv_2 held low / 700 um | delay | 7.72 | 77.93 | 10.1 |
+| buf_8 fall / inv_2 held low / 1500 um | glitch | 3.46 | 84.43 | 24.4 |
+| buf_8 fall / inv_2 held low / 1500 um | delay | 7.10 | 82.92 | 11.7 |
+| buf_8 fall / inv_2 held high / 150 um | glitch | 4.40 | 99.59 | 22.6 |
+| buf_8 fall / inv_2 held high / 700 um | glitch | 3.15 | 83.96 | 26.6 |
+| buf_8 fall / inv_2 held high / 1500 um | glitch | 4.96 | 95.96 | 19.3 |
+| inv_2 rise / buf_8 held low / 150 um / 2 aggressors | glitch | 4.75 | 144.71 | 30.5 |
+| inv_2 rise / buf_8 held low / 700 um / 2 aggressors | glitch | 4.48 | 130.58 | 29.1 |
+| inv_2 rise / buf_8 held low / 1500 um / 2 aggressors | glitch | 4.31 | 126.34 | 29.3 |
+| inv_2 fall / buf_8 held low / 150 um / 2 aggressors | glitch | 4.76 | 154.37 | 32.5 |
+| inv_2 fall / buf_8 held low / 150 um / 2 aggressors | delay | 4.85 | 137.05 | 28.2 |
+| inv_2 fall / buf_8 held low / 700 um / 2 aggressors | glitch | 3.19 | 105.50 | 33.1 |
+| inv_2 fall / buf_8 held low / 700 um / 2 aggressors | delay | 5.34 | 107.55 | 20.1 |
+| inv_2 fall / buf_8 held low / 1500 um / 2 aggressors | glitch | 2.87 | 122.34 | 42.6 |
+| inv_2 fall / buf_8 held low / 1500 um / 2 aggressors | delay | 8.24 | 139.81 | 17.0 |
+| buf_8 fall / inv_2 held high / 150 um / 2 aggressors | glitch | 4.58 | 151.21 | 33.0 |
+| buf_8 fall / inv_2 held high / 700 um / 2 aggressors | glitch | 4.60 | 145.00 | 31.5 |
+| buf_8 fall / inv_2 held high / 1500 um / 2 aggressors | glitch | 2.93 | 117.34 | 40.1 |
+| buf_8 rise / inv_2 held high / 150 um / 2 aggressors | glitch | 4.73 | 148.27 | 31.3 |
+| buf_8 rise / inv_2 held high / 150 um / 2 aggressors | delay | 8.00 | 176.21 | 22.0 |
+| buf_8 rise / inv_2 held high / 700 um / 2 aggressors | glitch | 4.68 | 132.58 | 28.3 |
+| buf_8 rise / inv_2 held high / 700 um / 2 aggressors | delay | 7.27 | 129.19 | 17.8 |
+| buf_8 rise / inv_2 held high / 1500 um / 2 aggressors | glitch | 4.33 | 127.88 | 29.5 |
+| buf_8 rise / inv_2 held high / 1500 um / 2 aggressors | delay | 4.94 | 105.50 | 21.4 |
+| inv_2 fall / buf_8 held high / 150 um / 4 aggressors | glitch | 4.50 | 260.36 | 57.8 |
+| inv_2 fall / buf_8 held high / 700 um / 4 aggressors | glitch | 3.78 | 270.62 | 71.5 |
+| inv_2 fall / buf_8 held high / 1500 um / 4 aggressors | glitch | 4.56 | 270.80 | 59.5 |
+| inv_2 rise / buf_8 held high / 150 um / 4 aggressors | glitch | 4.64 | 294.32 | 63.4 |
+| inv_2 rise / buf_8 held high / 150 um / 4 aggressors | delay | 7.61 | 302.26 | 39.7 |
+| inv_2 rise / buf_8 held high / 700 um / 4 aggressors | glitch | 2.80 | 280.17 | 100.1 |
+| inv_2 rise / buf_8 held high / 700 um / 4 aggressors | delay | 6.93 | 227.22 | 32.8 |
+| inv_2 rise / buf_8 held high / 1500 um / 4 aggressors | glitch | 3.07 | 288.65 | 94.1 |
+| inv_2 rise / buf_8 held high / 1500 um / 4 aggressors | delay | 7.53 | 275.90 | 36.6 |
+| buf_8 rise / inv_2 held low / 150 um / 4 aggressors | glitch | 4.83 | 355.96 | 73.7 |
+| buf_8 rise / inv_2 held low / 700 um / 4 aggressors | glitch | 4.71 | 306.82 | 65.1 |
+| buf_8 rise / inv_2 held low / 1500 um / 4 aggressors | glitch | 4.79 | 295.47 | 61.6 |
+| buf_8 fall / inv_2 held low / 150 um / 4 aggressors | glitch | 5.04 | 372.60 | 73.9 |
+| buf_8 fall / inv_2 held low / 150 um / 4 aggressors | delay | 8.76 | 329.27 | 37.6 |
+| buf_8 fall / inv_2 held low / 700 um / 4 aggressors | glitch | 4.98 | 310.90 | 62.4 |
+| buf_8 fall / inv_2 held low / 700 um / 4 aggressors | delay | 7.53 | 288.06 | 38.3 |
+| buf_8 fall / inv_2 held low / 1500 um / 4 aggressors | glitch | 5.02 | 327.11 | 65.1 |
+| buf_8 fall / inv_2 held low / 1500 um / 4 aggressors | delay | 8.85 | 300.92 | 34.0 |
