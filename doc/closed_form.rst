@@ -55,6 +55,13 @@ A line with no neighbour, ``Lone``, closes the same way with one ABCD matrix: Vi
 with T = h (A1 + A2 s CL) + Rs (A3 + A4 s CL). The push-out report uses it for the
 estimate of a timer that grounds the coupling capacitance (``doc/pushout.rst``).
 
+Both also take drivers that are not linear. ``mextalk/xtalk/stepped.py`` treats each
+source as piecewise linear over 1 ps steps and carries the closed form's ramp responses
+from step to step on its poles, while Newton sets each source so that the current
+through Rs matches a driver's current table. With a linear table it gives the closed
+form's own response to within 20 uV (``tests/test_current.py``); the push-out bench uses
+it with current tables of the kit's cells (``doc/pushout.rst``).
+
 Responses
 ---------
 

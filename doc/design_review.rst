@@ -129,13 +129,14 @@ Design review of the plan
        line enters by its effective capacitance.
      - The interpolation tests (off grid in both axes, the last interval, corners all
        different); ``pushout.err_over_bound`` on unseen loads.
-     - Built, and the push-out row misses: the drivers stage fits td and tc at every grid
-       point and reads them bilinearly in slew and load, at a line's effective
-       capacitance, with the interpolation tests in ``tests/test_drivers.py``. The plan
-       read them in the logs; ``doc/drivers.rst`` says why we do not.
-       ``pushout.err_over_bound`` holds the drivers at unseen loads, among them a
-       victim's coupled effective capacitance, and every part it judges misses at some
-       point (``doc/pushout.rst``; the ``left-out:pushout:`` rows).
+     - Built: the drivers stage fits td and tc at every grid point and reads them
+       bilinearly in slew and load, at a line's effective capacitance, with the
+       interpolation tests in ``tests/test_drivers.py``. The plan read them in the logs;
+       ``doc/drivers.rst`` says why we do not. Against neighbours switching the other way
+       the linear driver still misses: in the push-out bench its delay and push-out miss
+       their bounds at most points, with the victim's coupled effective capacitance. The
+       push-out figures therefore stand on current tables of the cells, and the linear
+       drivers' errors are reported beside them (``doc/pushout.rst``).
    * - DR-9
      - Fitting on every other kit slew and interpolating in log slew missed 5 % or 2 ps at
        315 of 672 points. For inv_2 A fall at 0.5 fF the interpolated delay at 0.651 ns
@@ -149,7 +150,8 @@ Design review of the plan
        driver at slews of 0.04 and 0.2 ns and loads between grid loads, the glitch and
        push-out benches hold them over lines at slews of 0.04, 0.2 and 0.7 ns, and the
        stage and all three benches refuse a point on the fit grid. The push-out bench's
-       misses are the linear victim's, not the fit's (``doc/pushout.rst``).
+       current tables are measured on the same fit slews and read between them, never at
+       a point's own slew (``doc/pushout.rst``).
    * - DR-10
      - The closed form with n going to infinity differs from a 20-block right-L ladder by
        more than 2 % of peak when a weak aggressor meets a strong victim: a 4.5 kohm
@@ -214,14 +216,14 @@ rule is what the part must do when it is built.
      - The push-out row checks only the switching delay, never the figure we report (the
        delay with opposing aggressors less the delay with quiet ones), and
        ``pushout_n4_ps`` is never checked as a difference.
-     - built; the row misses
+     - built
      - Both paths also run the quiet case, and a figure with a limit for the error of the
        difference, N = 4 included, stands beside the present row.
      - Each delay may pass its own bound of max(5 %, 2 ps) while the two errors add in the
        difference, and no row in the verification table of the mextalk architecture takes
        a difference at all.
-     - ``pushout.diff_err_over_bound``, over N = 1 to 4; no part holds it yet
-       (``doc/pushout.rst``)
+     - ``pushout.diff_err_over_bound``, over N = 1 to 4, on the parts it admits; the
+       others are the ``left-out:pushout:`` rows (``doc/pushout.rst``)
    * - SR-4
      - ``margin_mv`` (threshold less glitch) is wrong for a pin held high. At VDD 1.8 V,
        with a receiver that leaves its low rail when its input falls to 1.0 V, a 0.9 V

@@ -2,42 +2,87 @@ Push-out against N aggressors
 =============================
 
 Use case 2 asks how much later a victim's receiver crosses 50 % when N neighbours switch
-the other way at the same moment. We answer with the closed form of N aggressors beside
-one victim (``doc/closed_form.rst``, n going to infinity), with the fitted linear drivers
-of ``doc/drivers.rst`` on every line and the receiver's CL at every far end. The push-out
-bench holds that answer to ngspice runs of the kit's own cells, and it misses: the
-results below say by how much and why.
+the other way at the same moment. We answer with the closed form's lines, N aggressors
+beside one victim (``doc/closed_form.rst``, n going to infinity), driven by current
+tables of the kit's cells measured in ngspice and stepped in time. The push-out bench holds
+that answer to ngspice runs of the same cells on ladders, and it shows beside it what the
+thesis's linear drivers and a timer without a crosstalk model would give.
 
 The delay and the push-out
 --------------------------
 
 The victim switches on its slowest arc for its output edge and the aggressors on their
 fastest for the other edge, all inputs crossing their thresholds at time 0. The delay is
-the victim receiver's last crossing of the delay threshold after that, found on the
-sampled waveform and refined with ``brentq``. The quiet delay is the same crossing with
-the aggressors held at the level they start from, and the push-out is the delay less the
-quiet delay.
+the victim receiver's last crossing of the delay threshold after that. The quiet delay is
+the same crossing with the aggressors held at the level they start from, and the
+push-out is the delay less the quiet delay.
 
-Every switching driver reads its td and tc at its effective capacitance in the coupled
-system (``mextalk/xtalk/pushout.py``). As for a lone line, it is the charge the driver
-has put into its line, through Rs and less what Cs holds, up to its own driver end's
-delay threshold, over that share of the swing; here the driver end comes from the closed
-form with every neighbour moving. The victim and the aggressors are iterated together to
-1 %, ten steps at most. Aggressors that have finished their edge when the victim is
-halfway load each coupling capacitance with three times its share of the swing, so a
-weak victim on 1500 um beside four aggressors draws up to 2.1 pF. The cells stage now
-carries every load axis to 2.5 pF for that reason (``doc/drivers.rst``).
+Current-source drivers
+----------------------
 
+A switching cell's output stage is in saturation for most of its swing, so it gives
+nearly the same current whatever a neighbour does to its output. A resistance behind a
+source can't show that, and the linear drivers miss the push-out by several times its
+bound (below). We therefore describe each driver by the current out of its output pin
+with the pin held at a fixed voltage, against time, as the input ramps: I(t, V).
+
+The current board (``mextalk/bench/currents.py``, ``decks/current_board.sp``) holds
+31 copies of the cell, each output on a source of its own at one level from 1.35 V below
+ground to 1.35 V above VDD, 0.15 V apart, while the arc's input ramps at one slew and its
+side inputs hold the arc's state. Rows are kept every 1 ps from 10 ps before the input
+moves to 0.6 ns after it stops. Four aggressors on long lines push a weak victim's driver
+end 0.9 V past its rail, hence the reach, and the board integrates with Gear, since the
+trapezoidal rule stalls with an output forced that far.
+
+Tables are measured at the slews of the driver's own fit grid, the two on each side of a
+point's slew, and read linearly in slew at equal times after the input's crossing, as a
+timer reads Liberty. Between levels we read them on a 0.025 V grid filled in by a monotone
+cubic. Two more runs per arc give the output's capacitance: with the inputs held before
+and then after the edge, one output ramps up and another down over 2 ns, and the
+capacitance is the difference of their currents over twice the ramp's rate, averaged from
+ground to VDD. A switching driver takes the capacitance after its edge: in the scratch
+runs of a lone cell below it came within 5 ps of ngspice, where the one before the edge
+missed by up to 12 ps.
+
+Stepping the closed form
+------------------------
+
+The closed form gives each node's voltage as N / det(T) times each driver's source, with
+the source behind the End's Rs (``mextalk/xtalk/pair.py``). We take each source as
+piecewise linear over 1 ps steps, so every node is the sum of the closed form's exact
+ramp responses, carried from step to step by exp(p h) on each pole
+(``mextalk/xtalk/stepped.py``). At each step the source that makes the current through
+Rs equal the table's is V + Rs I(t, V) at the driver end's voltage V, and Newton solves
+the two driver ends together. Any Rs serves as the reference; we take the fitted one,
+which keeps Newton's steps well scaled. For N aggressors the equivalent source stands
+behind Rs / N and carries N times one aggressor's current, which gives the same
+V + Rs I.
+
+A run lasts five of the lines' slowest time constants past the tables' last row. Those
+poles stand on the reference Rs and not on the tables, so a run whose victim has not come
+within 5 % of its swing from its final level is run again twice as long, three times at
+most, and then rejected. A driver end that leaves its table is rejected too.
+
+Held aggressors take their table's first row, the cell before its input moves, with the
+capacitance before the edge. A timer without a crosstalk model grounds each coupling
+capacitance and doubles it for opposing aggressors. The report puts that estimate beside
+ours: the victim's same table on its line alone (``Lone``) with c + 2 N cm per um, and
+with c + N cm for the quiet delay.
+
+The linear drivers
+------------------
+
+The thesis's closed form with the fitted linear drivers runs at every point too, and the
+report shows its errors. Each switching driver reads td and tc at its effective
+capacitance in the coupled system: the charge it has put into its line, through Rs and
+less what Cs holds, up to its own driver end's delay threshold, over that share of the
+swing, with the victim and the aggressors iterated together to 1 %, ten steps at most.
 Held aggressors stand as a chord of their holding curve, iterated by charge as for a
-quiet glitch victim (``doc/glitch.rst``). The holding curve is the one of the input state
-the aggressor's arc starts from, and its Cs is that of the cell's weakest driver ending
-at that level. The victim's effective capacitance is settled again at every step of the
-holding iteration.
-
-A timer without a crosstalk model grounds each coupling capacitance and doubles it for
-opposing aggressors. The report puts that estimate beside ours: the same closed form of
-the victim's line alone (``Lone`` in ``mextalk/xtalk/pair.py``) with c + 2 N cm per um,
-and with c + N cm for the quiet delay.
+quiet glitch victim (``doc/glitch.rst``). Aggressors that have finished their edge when
+the victim is halfway load each coupling capacitance with three times its share of the
+swing, so a weak victim on 1500 um beside four aggressors draws up to 2.1 pF; the cells
+stage carries every load axis to 2.5 pF for that reason (``doc/drivers.rst``). A point
+that this form can't take keeps its place with a dash in the report.
 
 The bench
 ---------
@@ -54,11 +99,9 @@ their inputs, five lines of 100 right-L blocks and five receivers. Each aggresso
 couples to the victim alone, through capacitors scaled by a factor that a run sets to 1
 for the first N lines and to 0 for the others. The fixtures of one length share a deck,
 and a run switches all of them at once, one victim edge, aggressor count and kind
-(switching or quiet) per run: 16 transients for each of the three lengths. Keeping the
-lengths apart lets the short lines' runs end when they settle, not with the longest
-line's. In the CI run of 8d3ec33 the bench took 18 minutes on 2 cores, beside the glitch
-bench. A victim receiver that has not settled within 5 % of its final rail at the
-end of the run, or never crosses, makes the point a rejected case.
+(switching or quiet) per run: 16 transients for each of the three lengths. A victim
+receiver that has not settled within 5 % of its final rail at the end of the run, or
+never crosses, makes the point a rejected case.
 
 .. list-table::
    :header-rows: 1
@@ -79,23 +122,49 @@ end of the run, or never crosses, makes the point a rejected case.
 A point judges two parts, the victim's arc and the aggressors' arc. A part with a point
 past either bound is left out and stands on ``signoff/pending`` as
 ``left-out:pushout:KEY`` with its worst point; the two error figures count only points
-whose parts are both admitted. The bench also prints the Miller-2 estimate's worst
-errors, with no limit.
+whose parts are both admitted. The bench also prints the linear drivers' and the Miller-2
+estimate's worst errors over the same points, with no limit.
 
-A hand-written deck in ``tests/test_pushout.py`` checks the bench's own ngspice figures:
-inv_2 falling on 150 um beside two buf_8 lines, switching and quiet, within 1 ps of the
-bench's two delays and their difference. The SR-1 case gives a second check: on
-100-block lines the bench's ngspice in the CI run of 8d3ec33 puts inv_2 falling beside
-four buf_8 at 341.2 ps against 145.2 ps with the aggressors held, a push-out of 196.0 ps,
-where the review's own deck of 20-section lines gave 197.9 ps
+Checks
+------
+
+The tests hold each piece against a second calculation:
+
+.. list-table::
+   :header-rows: 1
+
+   * - piece
+     - held against
+     - test
+   * - stepped run
+     - the closed form's own response with linear tables, N = 1 and 3, and a reference
+       Rs unlike the tables', within 20 uV; the lone line the same way
+     - ``tests/test_current.py``
+   * - current table
+     - inv_2's first and last rows against a DC sweep of the held output, within 0.2 %
+     - ``tests/test_current.py``
+   * - output capacitance
+     - inv_2's against an AC run at 13 biases from ground to VDD, within 3 %
+     - ``tests/test_current.py``
+   * - bench's ngspice
+     - a hand-written deck of inv_2 falling on 150 um beside two buf_8 lines, switching
+       and quiet, within 1 ps of both delays and their difference
+     - ``tests/test_pushout.py``
+
+The SR-1 case gives one more check of the ngspice side: on 100-block lines the bench puts
+inv_2 falling beside four buf_8 at 341.2 ps against 145.2 ps with the aggressors held, a
+push-out of 196.0 ps, where the review's own deck of 20-section lines gave 197.9 ps
 (``doc/design_review.rst``).
 
 Where the model stands
 ----------------------
 
-The CI run of 8d3ec33 (2 cores, ``reports/pushout.md``) rejected no point and admitted no
-part: every victim arc and aggressor arc of the list missed at some point, so neither
-error figure has a point to count and both rows fail as missing. Over all 112 points:
+In the CI run of db5eee2 (2 cores, ``reports/pushout.md``) sign-off passed all three rows:
+no point was rejected, 17 of the 27 parts that take part in a point were admitted, and
+over the 32 points whose parts and drivers are all admitted the worst delay error was
+0.33 of its bound and the worst push-out error 0.73. The bench took 24 minutes, of which
+the current tables took about 8 and the stepped runs under 3 in a local run of the same
+tree on 2 workers. Over all 112 points:
 
 .. list-table::
    :header-rows: 1
@@ -105,54 +174,58 @@ error figure has a point to count and both rows fail as missing. Over all 112 po
      - worst
      - points within 1
    * - our delay
+     - 0.12
+     - 0.80
+     - 112
+   * - our push-out
+     - 0.11
+     - 6.19
+     - 100
+   * - our quiet delay
+     - 0.10
+     - 0.59
+     - 112
+   * - linear drivers' delay
      - 1.44
      - 7.62
      - 39
-   * - our push-out
+   * - linear drivers' push-out
      - 3.01
      - 62.3
      - 19
-   * - our quiet delay
-     - 0.17
-     - 2.06
-     - 109
    * - Miller-2 delay
-     - 3.60
-     - 43.2
+     - 3.63
+     - 43.3
      - 19
    * - Miller-2 push-out
-     - 8.17
+     - 8.22
      - 276
-     - 8
+     - 9
 
-The quiet delay is within its bound at most points, so the lines, the held aggressors'
-chords and the receivers are sound. The misses come when the neighbours move against
-the victim. They go both ways: beside weak aggressors (nand3_1, mux2_1 or a21oi_1 beside
-buf_8 or inv_2) the model's push-out is too large, and beside strong ones too small.
-Against weak, slow aggressors ngspice even gives a negative push-out at 12 points,
-because the victim drags the half-switched aggressor lines along with it.
+Every delay lies within its bound; the misses are push-outs at 12 points, and each of the
+ten parts they touch stands on ``signoff/pending`` with its worst point. Eight of the twelve
+take mux2_1 falling, as the victim or as an aggressor, and the worst of them, buf_8 rising
+on 1500 um beside two mux2_1 falling, gives 31.3 ps against ngspice's 45.3 ps. mux2_1
+drives its output through an inverter whose input node is driven by two 0.42 um devices
+in series, so that node is weak, and the output's own swing reaches it through the
+inverter's gate-drain capacitance. A table taken with the output held at one voltage
+can't show that feedback. The other four are small in picoseconds: nand2_1 falling at
+0.7 ns beside inv_2 (13 ps of 138 ps), nand3_1 B falling beside xor2_1 (4.5 ps of 66 ps),
+inv_2 falling beside buf_8 (2.5 ps of 35 ps, where the bound is 2 ps) and buf_8 falling
+beside four nand3_1 (2.0 ps of 16.5 ps, 1.01 of its bound). We have not traced these to a
+cause.
 
-To find which driver carries the miss we ran, at N = 1 and 4 of every setting, two
-mixed decks of the same lines: the victim's transistors with the aggressors' linear
-drivers, and the victim's linear driver with the aggressors' transistors, each driver at
-the source and effective capacitance the closed form used. That run was made with a
-scratch deck builder on 0894322 and is not kept. With the victim's transistors the delay
-came within 0.16 of its bound at the median (ngspice with every cell at transistor level
-as the reference); with the victim's linear driver it missed by 1.54, as the closed form
-does. So the aggressors' linear drivers are good enough, and the victim's is not.
+Two scratch runs made while we built the tables, with a first version of them (0.1 V
+apart, taken at each point's own slew) and not kept, bound where the misses come from. An
+explicit 100-block ladder stepped with the same tables gave the push-outs of the closed
+form within 0.6 ps at the two worst points, so the lines are not the cause. A lone mux2_1
+or xor2_1 into a lumped load, with an ideal ramp coupled in against it, came within 5 ps
+of ngspice at delays of 0.8 to 4 ns, so the tables are sound for a cell alone.
 
-A victim whose input has switched is its output stage's I-V, which is in saturation for
-most of the swing: it gives nearly the same current whatever the neighbours do to its
-output. A resistance behind a source gives more current the further the output is pushed,
-so the linear victim holds its line too firmly against a kick from strong aggressors and
-lets weak ones hold it back too much. Its fitted source also starts moving before the
-input crosses (td of -0.27 ns for inv_2 falling into 211 fF), which a lumped load never
-shows but a neighbour's edge does. We tried, on the list's own points and so only as a
-diagnosis, a softer Rs (the slew slope's, about twice the holding resistance), a victim
-of A times Rs with A times the swing for A from 2 to 16, the ramp and exponential shapes,
-the superposition of the aggressors' noise on the quiet edge, and other shares for the
-effective capacitance. None brought the push-out's median error under twice its bound.
-
-Closing the gap needs a victim driver that follows its output stage's current, such as a
-current-source model built from I(Vin, Vout) tables; the linear driver of the thesis
-can't give it.
+Against the linear drivers, whose push-out misses by three times its bound at the median,
+the tables bring both errors under their bounds almost everywhere. The linear victim
+gives nearly a fixed resistance where the transistors give nearly a fixed current, so it
+holds its line too firmly against strong aggressors and lets weak ones hold it back too
+much. Against weak, slow aggressors ngspice even gives a negative push-out at 12 points,
+because the victim drags the half-switched aggressor lines along with it; the tables
+follow that, and the linear drivers do not.

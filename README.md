@@ -2,7 +2,7 @@
 
 mextalk tells a macro integrator how much glitch and how much extra delay a neighbouring wire can put on each input pin of our memory macros. It answers with the closed-form coupled-line model of the crosstalk thesis, fed by met2 parasitics from Magic and by linear drivers fitted to our own ngspice runs of sky130_fd_sc_hd cells, and hands the results over as Liberty, SPEF and per-pin tables that OpenSTA and Yosys read.
 
-What stands today is the first part of that data flow. The wires stage extracts met2 r, c and cm per um with Magic and holds them to OpenRCX and the sheet resistance. The cells stage characterises seven cells of sky130_fd_sc_hd at the tt corner in ngspice (inv_2, buf_8, nand3_1, a21oi_1, mux2_1, xor2_1 and nand2_1), the Liberty writer turns the results into `build/lib/tt/mextalk_tt.lib`, and the drivers stage fits the thesis's linear driver to each arc, side state and edge. Yosys maps two small designs onto that Liberty alone, and OpenSTA's arrival over them is held to ngspice runs of the same netlists at transistor level. The closed form of a victim beside one aggressor line or N of them (`mextalk/xtalk/`) is built and held to ngspice ladders of the same circuit, the glitch on a quiet victim (use case 1) is held to ngspice runs of the kit's cells, and so is the push-out against one to four aggressors (use case 2), which the linear drivers do not yet meet (`doc/pushout.rst`). `signoff` judges the Liberty and runs our benches. Everything the plan holds beyond that is listed, row by row, in `signoff/pending`.
+What stands today is the first part of that data flow. The wires stage extracts met2 r, c and cm per um with Magic and holds them to OpenRCX and the sheet resistance. The cells stage characterises seven cells of sky130_fd_sc_hd at the tt corner in ngspice (inv_2, buf_8, nand3_1, a21oi_1, mux2_1, xor2_1 and nand2_1), the Liberty writer turns the results into `build/lib/tt/mextalk_tt.lib`, and the drivers stage fits the thesis's linear driver to each arc, side state and edge. Yosys maps two small designs onto that Liberty alone, and OpenSTA's arrival over them is held to ngspice runs of the same netlists at transistor level. The closed form of a victim beside one aggressor line or N of them (`mextalk/xtalk/`) is built and held to ngspice ladders of the same circuit, the glitch on a quiet victim (use case 1) is held to ngspice runs of the kit's cells, and so is the push-out against one to four aggressors (use case 2), for which the closed form's lines are driven by current tables of the cells measured in ngspice, since the linear drivers miss it (`doc/pushout.rst`). `signoff` judges the Liberty and runs our benches. Everything the plan holds beyond that is listed, row by row, in `signoff/pending`.
 
 ## Set-up
 
@@ -54,7 +54,7 @@ Sign-off runs five benches of ours, each a command that prints its figures (`pyt
 | drivers | `kit_median_err_pct`, `unseen_err_over_bound`, `shape_err_pct`, `rejected_cases` | the fitted drivers against the kit's tables, and against ngspice at points off the fit grid, in delay and slew and over the whole edge |
 | ladder | `peak_err_pct`, `fine_peak_err_pct`, `delay_err_pct`, `rejected_cases` | the closed form against ngspice ladders of 20 and 200 blocks with the same linear drivers |
 | glitch | `peak_err_mv`, `t_peak_err_ps`, `rejected_cases` | the closed form with the fitted drivers and the victim's holding chord against ngspice runs of the kit's cells on 100-block lines |
-| pushout | `err_over_bound`, `diff_err_over_bound`, `miller_err_over_bound`, `miller_diff_err_over_bound`, `rejected_cases` | the closed form's delay and push-out against one to four aggressors, with the fitted drivers, against ngspice runs of the kit's cells on 100-block lines with the aggressors switching and held; the Miller-2 figures are a timer's estimate without a crosstalk model, printed with no limit |
+| pushout | `err_over_bound`, `diff_err_over_bound`, `miller_err_over_bound`, `miller_diff_err_over_bound`, `linear_err_over_bound`, `linear_diff_err_over_bound`, `rejected_cases` | the delay and push-out against one to four aggressors, from the closed form's lines driven by current tables of the kit's cells, against ngspice runs of the same cells on 100-block lines with the aggressors switching and held; the Miller-2 figures are a timer's estimate without a crosstalk model and the linear ones the thesis's fitted drivers, printed with no limit |
 | paths | `err_pct`, `rejected_cases` | OpenSTA's arrival over the mapped designs, with one input flipping and the others held by `set_case_analysis`, against ngspice of the same netlists built from the kit's cells, with the same slew and the same lumped wire on each net |
 
 Two fault patches in `tests/faults/` plant bugs in the closed form; sign-off's `faults` check applies each to a copy and expects its ladder row to fail.
