@@ -30,7 +30,7 @@ The current board (``mextalk/bench/currents.py``, ``decks/current_board.sp``) ho
 31 copies of the cell, each output on a source of its own at one level from 1.35 V below
 ground to 1.35 V above VDD, 0.15 V apart, while the arc's input ramps at one slew and its
 side inputs hold the arc's state. Rows are kept every 1 ps from 10 ps before the input
-moves to 0.6 ns after it stops. Four aggressors on long lines push a weak victim's driver
+moves to 0.6 ns after it stops. Four strong aggressors push a weak victim's driver
 end 0.9 V past its rail, hence the reach, and the board integrates with Gear, since the
 trapezoidal rule stalls with an output forced that far.
 
