@@ -1,4 +1,4 @@
-"""Push-out against N aggressors: the closed form with fitted drivers against the kit's cells in ngspice."""
+"""Push-out against N aggressors: the closed form's lines with current-table drivers against the kit's cells in ngspice."""
 
 from __future__ import annotations
 
