@@ -129,7 +129,7 @@ def test_the_last_of_three_crossings_counts_and_a_waveform_that_never_crosses_is
 
 def test_a_point_whose_victim_never_crosses_is_a_rejected_case(monkeypatch):
     point = pushout.Point(pushout.Setting(INV, BUF, 150.0, 4e-11), "fall", 2)
-    tables = pushout.Tables(SimpleNamespace(point=point), *[SimpleNamespace(before=1.8, after=0.0, fine=lambda: None)] * 3)
+    tables = pushout.Tables(SimpleNamespace(point=point), *[SimpleNamespace(before=1.8, after=0.0)] * 3)
     parts = SimpleNamespace(wire=WIRE, cl=4.1e-15, levels=lambda edge: LEVELS)
 
     def never(*arguments):
@@ -389,3 +389,12 @@ def test_a_stepped_run_is_lengthened_until_its_victim_settles_and_fails_past_the
     monkeypatch.setattr(model, "LENGTHENINGS", 0)
     with pytest.raises(stepped.SteppingError, match="not within 5% of its swing"):
         model.tabled_miller(WIRE, 150.0, 1, victim, 4.1e-15, 0.9, 1.0)
+
+
+def test_a_held_aggressor_must_be_a_table_of_one_row():
+    victim = model.Tabled(slow_table(6e3, 1e-10), 1e-15, 600.0, 1.8, 0.0)
+    switching = model.Tabled(slow_table(6e3, 1e-10), 1e-15, 600.0, 0.0, 0.0)
+    with pytest.raises(ValueError, match="one row"):
+        model.tabled_quiet(WIRE, 150.0, 1, victim, switching, 4.1e-15, 0.9)
+    held = model.Tabled(slow_table(6e3, 1e-10).first(), 1e-15, 600.0, 1.8, 1.8)
+    assert model.tabled_quiet(WIRE, 150.0, 1, victim, held, 4.1e-15, 0.9) > 0.0

@@ -77,7 +77,7 @@ class CurrentBoard:
             holders.append(expand("current_holder.sp", index=index, level=f"{level:g}", ports=instance_nodes(ports, nodes, cell), cell=cell))
         self.text = expand("current_board.sp", cell=cell, setup=setup, reltol=f"{RELTOL:g}", sources="\n".join(sources), holders="\n\n".join(holders))
 
-    def ramp(self, slew: float, edge: str) -> tuple[float, float, float]:
+    def ramp(self, slew: float, edge: str) -> tuple[float, float]:
         """Length of an input ramp of this slew, and the share of it before its threshold crossing."""
         header = self.parts.header
         return header.ramp_length(slew, edge), header.threshold("input", edge)
@@ -162,7 +162,8 @@ def measure_drivers(parts: Parts, wanted: list[tuple[Fitted, float]], folder: Pa
     """Each wanted arc's current driver, at the fit slews next to each slew it is wanted at.
 
     The arc switches to its own edge from its side state, and its capacitance is measured with
-    the inputs held in the states before and after the edge.
+    the inputs held in the states before and after the edge. Each table is kept on the fine
+    voltage grid, so that a blend of two of them is read as it stands.
     """
     slews: dict[str, set[float]] = {}
     arcs: dict[str, Fitted] = {}
@@ -184,10 +185,13 @@ def measure_drivers(parts: Parts, wanted: list[tuple[Fitted, float]], folder: Pa
                 planned.append((key, ("table", slew), board.table_run(inputs, slew)))
             planned.append((key, ("capacitance", "before"), board.capacitance_run(inputs)))
             planned.append((key, ("capacitance", "after"), board.capacitance_run(tuple((pin, after, after) for pin, _, after in inputs))))
+        # arcs that start from one state share their capacitance run, so each run is made once
+        distinct = list(dict.fromkeys(run for _, _, run in planned))
         with Workers(board, jobs(), folder / "run" / f"currents_{cell.split('__')[-1]}") as workers:
-            results = workers.run([run for _, _, run in planned])
+            results = dict(zip(distinct, workers.run(distinct)))
         measured: dict[str, dict] = {key: {} for key in keys}
-        for (key, what, _), result in zip(planned, results):
+        for key, what, run in planned:
+            result = results[run]
             if isinstance(result, SimulationError):
                 raise BenchError(f"ngspice failed on the {what[0]} run of {key}: {result}")
             measured[key][what] = result

@@ -275,11 +275,11 @@ def _step_point(parts: Parts, tables: Tables) -> tuple[Modelled | None, dict | N
     point, setting = tables.case.point, tables.case.point.setting
     victim = tables.victim
     threshold = victim.before + parts.levels(point.victim_edge).delay * (victim.after - victim.before)
-    arguments = (parts.wire, setting.length, point.aggressors, victim.fine())
+    arguments = (parts.wire, setting.length, point.aggressors, victim)
     try:
         return Modelled(
-            model.tabled_switching(*arguments, tables.aggressor.fine(), parts.cl, threshold),
-            model.tabled_quiet(*arguments, tables.holder.fine(), parts.cl, threshold),
+            model.tabled_switching(*arguments, tables.aggressor, parts.cl, threshold),
+            model.tabled_quiet(*arguments, tables.holder, parts.cl, threshold),
             model.tabled_miller(*arguments, parts.cl, threshold, 2.0),
             model.tabled_miller(*arguments, parts.cl, threshold, 1.0),
         ), None

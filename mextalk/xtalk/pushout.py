@@ -2,7 +2,7 @@
 
 from __future__ import annotations
 
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from typing import Callable
 
 import numpy as np
@@ -180,9 +180,6 @@ class Tabled:
     def end(self, receiver: float) -> End:
         return End(self.rs, self.capacitance, receiver)
 
-    def fine(self) -> "Tabled":
-        return replace(self, table=self.table.fine())
-
 
 def _victim_delay(network: Network, terminals: list[Terminal], victim: Tabled, threshold: float) -> float:
     """The victim receiver's last crossing, from a run that is lengthened until the victim settles."""
@@ -207,9 +204,14 @@ def tabled_switching(wire: Wire, length: float, aggressors: int, victim: Tabled,
 
 
 def tabled_quiet(wire: Wire, length: float, aggressors: int, victim: Tabled, holder: Tabled, receiver: float, threshold: float) -> float:
-    """The victim's delay beside N aggressors held at their level before the edge, each by its own table's first row."""
+    """The victim's delay beside N aggressors held at their level before the edge.
+
+    The holder's table is the aggressor's own before its input moves, its first row alone.
+    """
+    if len(holder.table.current) != 1:
+        raise ValueError("a held aggressor's table has one row, the cell before its input moves")
     pair = Pair(wire, length, holder.end(receiver), victim.end(receiver), aggressors=aggressors)
-    terminals = [Terminal("aggressor_driver", holder.table.first(), holder.rs, holder.before), Terminal("victim_driver", victim.table, victim.rs, victim.before)]
+    terminals = [Terminal("aggressor_driver", holder.table, holder.rs, holder.before), Terminal("victim_driver", victim.table, victim.rs, victim.before)]
     return _victim_delay(Network.of_pair(pair), terminals, victim, threshold)
 
 
