@@ -73,7 +73,9 @@ more set of residues on the same poles of det T. Every response is the DC soluti
 sources at their levels before the edge (the transfer at s = 0, which the truncation
 keeps exact) plus the response to each source's change. Under a bridge the victim then
 starts where the divider puts it; the thesis's falling input from 0 to -VDD is the
-special case with no bridge.
+special case with no bridge. An under-etch defect enters as k cm and w gm per um, spread
+over the line, and its drivers' sources are set to hold the bridged levels that their
+holding curves give (``doc/underetch.rst``).
 
 For each change we take the roots of det T with ``numpy.roots``, after scaling s by the
 first moment of det T so that the eight coefficients stay near 1. The residues of

@@ -53,11 +53,10 @@ Design review of the plan
        unconverged cases there instead of raising. The fault entry names the row it fails.
      - A pytest that applies each fault patch to a copy and finds a failing figure, not an
        exception; signoff's ``faults`` check.
-     - Partly built: the drivers, ladder, glitch and push-out benches print
-       ``rejected_cases``, and the two ladder faults fail their rows in signoff's
-       ``faults`` check and in ``tests/test_faults.py``. The under-etch and hand-off
-       benches and the other two fault patches are not built yet
-       (``unbuilt:review:DR-2``).
+     - Partly built: the drivers, ladder, glitch, push-out and under-etch benches print
+       ``rejected_cases``, and the two ladder faults and the under-etch spread fault fail
+       their rows in signoff's ``faults`` check and in ``tests/test_faults.py``. The
+       hand-off bench and its coupling fault are not built yet (``unbuilt:review:DR-2``).
    * - DR-3
      - N aggressors were put into the two-line modes as N cm. For N = 4 that gives
        c + 8 cm where the thesis (Section 3.3) gives c + 5 cm, 55 % too much (30 % for
@@ -78,10 +77,13 @@ Design review of the plan
      - Every response is the DC solution before the edge plus the response to the change.
      - Underetch bench cases with a falling aggressor, and with a rising aggressor beside a
        victim held high.
-     - Partly built: the closed form answers with the DC solution before the edge plus the
+     - Built: the closed form answers with the DC solution before the edge plus the
        response to the change, and ``tests/test_xtalk.py`` holds a bridged level to a
-       divider worked by hand. The underetch bench is not built yet
-       (``unbuilt:review:DR-4``).
+       divider worked by hand. Under a defect each driver's source is set so that the lines
+       start from the DC solution with both drivers on their holding curves
+       (``doc/underetch.rst``). The under-etch bench runs falling and rising aggressors
+       beside victims held low and held high, inv_2 beside inv_2 among them, in
+       ``underetch.mid_peak_err_mv``.
    * - DR-5
      - The check of the steady-state offset compared two different circuits: the hand
        divider used holding resistances and no line resistance, the closed form the
@@ -92,7 +94,10 @@ Design review of the plan
        a 50 um line within 1 %; the bench compares it with a transistor-level operating
        point.
      - The hand-divider pytest; ``underetch.offset_err_mv``.
-     - Not built yet (``unbuilt:review:DR-5``).
+     - Built: ``mextalk/xtalk/defect.py`` solves the offset with both drivers at chords of
+       their holding curves, iterated to the levels they give; ``tests/test_defect.py``
+       holds it to the hand divider on a 50 um line within 1 %, and the under-etch bench
+       holds it to ngspice's operating point in ``underetch.offset_err_mv``.
    * - DR-6
      - A cell that misses a bench gate had no legal state: the gate's worst covers all
        cells, the row can't stand on the pending list, and the points can't be swapped.

@@ -132,6 +132,7 @@ BUILT = {
     "wires": ("build/wires/met2.json", lambda record: [record[kind] for kind in LAYOUTS]),
     "glitch": ("build/drivers/*.json", lambda record: [{"key": part["key"], **part["benches"]["glitch"]} for part in drivers_stage.parts(record)]),
     "pushout": ("build/drivers/*.json", lambda record: [{"key": part["key"], **part["benches"]["pushout"]} for part in drivers_stage.parts(record)]),
+    "underetch": ("build/drivers/*.json", lambda record: [{"key": part["key"], **part["benches"]["underetch"]} for part in drivers_stage.parts(record)]),
 }
 
 
@@ -146,8 +147,11 @@ def left_out_parts(root: Path) -> tuple[dict[str, str], list[str]]:
         for path in paths:
             try:
                 for part in parts(json.loads(path.read_text())):
-                    if not part["admitted"]:
+                    # a part that no point of the bench takes has no verdict, neither in nor out
+                    if part["admitted"] is False:
                         found[f"left-out:{bench}:{part['key']}"] = part["reason"]
+                    elif part["admitted"] is not True and part["admitted"] is not None:
+                        raise ValueError(f"{part['key']} has the verdict {part['admitted']!r}")
             except (OSError, ValueError, KeyError, TypeError) as error:
                 problems.append(f"{path}: can't read which parts are left out: {error!r}")
     return found, problems

@@ -1,4 +1,4 @@
-"""The short reports from the last sign-off run: coverage of the Liberty, the drivers and wires, the ladder, the glitch, the paths and the push-out."""
+"""The short reports from the last sign-off run: coverage of the Liberty, the drivers and wires, the ladder, the glitch, the paths, the push-out and the under-etch."""
 
 from __future__ import annotations
 
@@ -333,13 +333,17 @@ def _short(cell: str) -> str:
     return cell.split("__")[-1]
 
 
-def _part_rows(parts: dict[str, dict], figure: str = "worst_err_mv") -> list[str]:
+def _part_rows(parts: dict[str, dict], figures: tuple[str, ...] = ("worst_err_mv",)) -> list[str]:
     rows = []
     for key, part in parts.items():
         status = "admitted" if part["admitted"] else f"left out: {part['reason']}"
-        worst = "" if part[figure] is None else f"{part[figure]:.2f}"
+        worst = " | ".join("" if part[figure] is None else f"{part[figure]:.2f}" for figure in figures)
         rows.append(f"| {key} | {status} | {worst} | {part['points']} |")
     return rows
+
+
+def _rejected_lines(entries: list[dict]) -> list[str]:
+    return [f"- {entry['point']}: {entry['reason']}" for entry in entries] or ["None."]
 
 
 def _pair_rows(points: list[dict]) -> list[str]:
@@ -415,7 +419,7 @@ def write_glitch(corner_name: str, root: Path = Path("."), run: str = "a local `
     limit = glitch["limit_mv"]
     lengths = ", ".join(sorted({f"{point['length_um']:g}" for point in points}, key=float))
     slews = ", ".join(sorted({f"{point['slew_ns']:g}" for point in points}, key=float))
-    rejected = [f"- {entry['point']}: {entry['reason']}" for entry in glitch["rejected"]] or ["None."]
+    rejected = _rejected_lines(glitch["rejected"])
 
     folder = root / "reports"
     folder.mkdir(exist_ok=True)
@@ -593,7 +597,7 @@ def write_pushout(corner_name: str, root: Path = Path("."), run: str = "a local 
     lengths = ", ".join(sorted({f"{point['length_um']:g}" for point in points}, key=float))
     slews = ", ".join(sorted({f"{point['slew_ns']:g}" for point in points}, key=float))
     taking = {key: part for key, part in record["parts"].items() if part["points"]}
-    rejected = [f"- {entry['point']}: {entry['reason']}" for entry in record["rejected"]] or ["None."]
+    rejected = _rejected_lines(record["rejected"])
 
     folder = root / "reports"
     folder.mkdir(exist_ok=True)
@@ -641,7 +645,7 @@ def write_pushout(corner_name: str, root: Path = Path("."), run: str = "a local 
         "",
         "| part | status | worst score | points |",
         "| --- | --- | --- | --- |",
-        *_part_rows(taking, "worst_score"),
+        *_part_rows(taking, ("worst_score",)),
         "",
         "## The worst points",
         "",
@@ -677,6 +681,145 @@ def write_pushout(corner_name: str, root: Path = Path("."), run: str = "a local 
         "",
     ]
     return _write(root, "pushout.md", lines)
+
+
+UNDERETCH_KEYS = ("sections", "receiver", "receiver_capacitance", "wire", "defect", "length_um", "positions", "limits_mv", "times_s", "points", "rejected", "parts")
+UNDERETCH_POSITIONS = {"near": "driver end", "middle": "middle", "far": "receiver end"}
+UNDERETCH_POINT_KEYS = ("point", "slew_ns", "model_quiet_mv", "model_peak_mv", "model_offset_mv", "admitted", *UNDERETCH_POSITIONS)
+UNDERETCH_PART_KEYS = ("admitted", "worst_err_mv", "worst_offset_err_mv", "points", "reason")
+UNDERETCH_GROUPS = {
+    "wire": ("r_per_um", "c_per_um", "cm_per_um", "gm_per_um"),
+    "defect": ("blocks", "coupling", "conductance", "k", "w"),
+    "positions": tuple(UNDERETCH_POSITIONS),
+    "limits_mv": ("peak", "offset"),
+}
+UNDERETCH_POSITION_KEYS = ("ngspice_quiet_mv", "ngspice_peak_mv", "ngspice_offset_mv", "peak_err_mv", "offset_err_mv")
+
+
+def _lacking(group, keys: tuple[str, ...]) -> list[str]:
+    return list(keys) if not isinstance(group, dict) else [key for key in keys if key not in group]
+
+
+def _underetch_record(path: Path) -> dict:
+    record = _bench_record(path, "under-etch", UNDERETCH_KEYS, UNDERETCH_POINT_KEYS, UNDERETCH_PART_KEYS)
+    for name, keys in UNDERETCH_GROUPS.items():
+        missing = _lacking(record[name], keys)
+        if missing:
+            raise ReportError(f"{path}: {name} has no {', '.join(missing)}")
+    for point in record["points"]:
+        for position in UNDERETCH_POSITIONS:
+            missing = _lacking(point[position], UNDERETCH_POSITION_KEYS)
+            if missing:
+                raise ReportError(f"{path}: point {point['point']!r} has no {', '.join(missing)} at {position}")
+    limits = record["limits_mv"]
+    if not all(isinstance(limits[name], (int, float)) and limits[name] > 0 for name in UNDERETCH_GROUPS["limits_mv"]):
+        raise ReportError(f"{path} gives limits of {limits!r} mV, not a peak and an offset limit above zero")
+    return record
+
+
+def _millivolts(value: float, digits: int = 1) -> str:
+    """A figure without the minus sign of a negative zero, which an offset at the rail often rounds to."""
+    return f"{round(value, digits) + 0.0:.{digits}f}"
+
+
+def _position_heads(figure: str) -> str:
+    return " | ".join(f"{figure}, {place} (mV)" for place in UNDERETCH_POSITIONS.values())
+
+
+def _position_rows(points: list[dict]) -> list[str]:
+    rows = []
+    for point in points:
+        peaks = " | ".join(_millivolts(point[position]["ngspice_peak_mv"]) for position in UNDERETCH_POSITIONS)
+        errors = " | ".join(f"{point[position]['peak_err_mv']:.2f}" for position in UNDERETCH_POSITIONS)
+        rows.append(f"| {point['point']} | {_millivolts(point['model_peak_mv'])} | {peaks} | {errors} | {'yes' if point['admitted'] else 'no'} |")
+    return rows
+
+
+def _offset_rows(points: list[dict]) -> list[str]:
+    rows = []
+    for point in points:
+        middle = point["middle"]
+        offsets = " | ".join(_millivolts(point[position]["ngspice_offset_mv"]) for position in UNDERETCH_POSITIONS)
+        rows.append(
+            f"| {point['point']} | {_millivolts(point['model_quiet_mv'])} | {_millivolts(middle['ngspice_quiet_mv'])} "
+            f"| {_millivolts(point['model_offset_mv'])} | {offsets} | {middle['offset_err_mv']:.2f} |"
+        )
+    return rows
+
+
+def write_underetch(corner_name: str, root: Path = Path("."), run: str = "a local `make check`") -> Path:
+    report = _signoff_report(root, ("spec",))
+    source = root / "build/signoff/mextalk/spec/underetch" / corner_name / "underetch.json"
+    record = _underetch_record(source)
+    verdicts = _verdicts(report, ("underetch_",))
+    points, wire, defect, limits = record["points"], record["wire"], record["defect"], record["limits_mv"]
+    defective, blocks = len(defect["coupling"]), defect["blocks"]
+    slews = ", ".join(sorted({f"{point['slew_ns']:g}" for point in points}, key=float))
+    firsts = record["positions"]
+    placed = [f"{firsts[name]} to {firsts[name] + defective - 1} ({place})" for name, place in UNDERETCH_POSITIONS.items()]
+    times = ", ".join(f"{name.removesuffix('_s').replace('_', ' ')} {seconds:.0f} s" for name, seconds in record["times_s"].items())
+
+    lines = [
+        "# Under-etch",
+        "",
+        _made_by(f"mextalk report --corner {corner_name}", report, root, run)
+        + f" The point tables are the under-etch bench's record `{source.relative_to(root)}` from that sign-off run.",
+        "",
+        *verdicts,
+        "## What is compared",
+        "",
+        f"We take the thesis's under-etch defect: {defective} of {blocks} blocks of a {record['length_um']:g} um met2 pair carry the coupling factors "
+        f"k_i = {', '.join(f'{factor:g}' for factor in defect['coupling'])} and the conductance factors w_i = {', '.join(f'{factor:g}' for factor in defect['conductance'])}, "
+        f"over the nominal mutual conductance of {wire['gm_per_um']:g} S/um. Spread over the whole line they give k = {defect['k']:#.3g} and w = {defect['w']:#.3g}. "
+        f"The line carries {wire['r_per_um']:.4f} ohm/um, {wire['c_per_um'] * 1e18:.2f} aF/um to ground and {wire['cm_per_um'] * 1e18:.2f} aF/um to the aggressor, which the k_i scale.",
+        "",
+        "We compare the closed form with the defect spread over the line against ngspice runs of the kit's cells on "
+        f"{record['sections']}-section met2 ladders into the {_short(record['receiver'])} receiver ({record['receiver_capacitance'] * 1e15:.2f} fF), "
+        f"with the real defect in blocks {', '.join(placed[:-1])} or {placed[-1]} of the {blocks}. The points cover input slews of {slews} ns.",
+        "",
+        "The peak is the victim receiver's largest excursion from its level before the edge, signed. Under the bridge it is often "
+        "not a glitch that turns back but the DC move the victim settles at. The offset is the victim receiver's DC level after the edge "
+        "less its rail, which ngspice gives by an operating point. Errors are absolute, in mV. Only the middle is gated, "
+        f"at {limits['peak']:g} mV on the peak and {limits['offset']:g} mV on the offset; the driver and receiver ends are printed with no limit.",
+        "",
+        "## Parts",
+        "",
+        "Each part is the aggressor's switching arc, its holding states before and after the edge, or the victim's holding state, "
+        "with its worst errors at the middle over the points it takes part in. A part past either limit is left out. "
+        "Sign-off's rows count only the points whose parts are all admitted and whose drivers the driver fit admitted.",
+        "",
+        "| part | status | worst peak error (mV) | worst offset error (mV) | points |",
+        "| --- | --- | --- | --- | --- |",
+        *_part_rows(record["parts"], ("worst_err_mv", "worst_offset_err_mv")),
+        "",
+        "## Error by defect position",
+        "",
+        "The closed form gives one peak for all three positions, since the spread defect has none. "
+        "A point is admitted when its parts are and the driver fit admitted its drivers.",
+        "",
+        f"| point | model peak (mV) | {_position_heads('ngspice')} | {_position_heads('error')} | admitted |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+        *_position_rows(points),
+        "",
+        "## Offsets",
+        "",
+        "Levels are from ground and offsets from the victim's rail. The DC solution itself is held to a divider worked by hand "
+        "in a pytest (`tests/test_defect.py`, within 1 %), not by this report.",
+        "",
+        f"| point | model level before the edge (mV) | ngspice level before the edge, middle (mV) | model offset (mV) | {_position_heads('ngspice offset')} | error at the middle (mV) |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- |",
+        *_offset_rows(points),
+        "",
+        "## Rejected points",
+        "",
+        *_rejected_lines(record["rejected"]),
+        "",
+        "## Time",
+        "",
+        f"The bench's stages in that sign-off run: {times}.",
+        "",
+    ]
+    return _write(root, "underetch.md", lines)
 
 
 PATHS_CASE_KEYS = ("case", "input_edge", "output_edge", "kinds", "sta_path", "cells", "sta_ps", "wire_ff")

@@ -253,13 +253,15 @@ def test_command_counts_rows(tmp_path, capsys):
 
 # left-out rows against the built records
 
-def built(tmp_path: Path, drivers_left_out: bool, bus_left_out: bool = False, glitch_left_out: bool = False, pushout_left_out: bool = False) -> None:
+def built(tmp_path: Path, drivers_left_out: bool, bus_left_out: bool = False, glitch_left_out: bool = False, pushout_left_out: bool = False, underetch: object = True) -> None:
     (tmp_path / "build/drivers").mkdir(parents=True)
     (tmp_path / "build/wires").mkdir(parents=True)
     judged = {"admitted": True, "points": 0, "reason": ""}
-    passed = {"glitch": {"admitted": True, "worst_err_mv": 12.0, "points": 24, "reason": ""}, "pushout": judged}
-    missed = {"glitch": {"admitted": not glitch_left_out, "worst_err_mv": 55.6, "points": 24, "reason": "worst glitch peak error 55.6 mV"}, "pushout": judged}
-    switched = passed | {"pushout": {"admitted": not pushout_left_out, "points": 16, "reason": "worst delay error 1.40 of its bound"}}
+    unjudged = {"admitted": None, "points": 0, "reason": "no point of the under-etch case takes this part"}
+    held = {"admitted": underetch, "points": 12, "reason": "worst glitch peak error 31.20 mV with the defect in the middle"}
+    passed = {"glitch": {"admitted": True, "worst_err_mv": 12.0, "points": 24, "reason": ""}, "pushout": judged, "underetch": judged}
+    missed = {"glitch": {"admitted": not glitch_left_out, "worst_err_mv": 55.6, "points": 24, "reason": "worst glitch peak error 55.6 mV"}, "pushout": judged, "underetch": held}
+    switched = passed | {"pushout": {"admitted": not pushout_left_out, "points": 16, "reason": "worst delay error 1.40 of its bound"}, "underetch": unjudged}
     entries = [
         {"key": "sky130_fd_sc_hd__inv_2/A-Y_rise/tt", "admitted": True, "reason": "", "benches": switched},
         {"key": "sky130_fd_sc_hd__buf_8/A-X_fall/tt", "admitted": not drivers_left_out, "reason": "unseen_err_over_bound 1.57 is over the limit of 1", "benches": passed},
@@ -274,6 +276,7 @@ DRIVER_ROW = "left-out:drivers:sky130_fd_sc_hd__buf_8/A-X_fall/tt  unseen points
 GLITCH_ROW = "left-out:glitch:sky130_fd_sc_hd__inv_2/Y_high_when_!A/tt  worst glitch peak error 55.6 mV against 25 mV\n"
 PUSHOUT_ROW = "left-out:pushout:sky130_fd_sc_hd__inv_2/A-Y_rise/tt  worst delay error 1.40 of its bound\n"
 BUS_ROW = "left-out:wires:met2/bus/nominal  ratio of c 0.285 against 0.7\n"
+UNDERETCH_ROW = "left-out:underetch:sky130_fd_sc_hd__inv_2/Y_high_when_!A/tt  worst glitch peak error 31.20 mV with the defect in the middle against 25 mV\n"
 
 
 def built_problems(tmp_path: Path, rows: str) -> list[str]:
@@ -330,17 +333,40 @@ def test_a_left_out_row_of_another_bench_is_not_held_to_the_records(tmp_path):
 def test_missing_or_garbled_built_records_fail(tmp_path):
     project(tmp_path, "")
     found = pending.check(tmp_path / "signoff/pending", tmp_path / "signoff/mextalk.toml", built=True)[1]
-    assert len(found) == 4 and all("no built record" in line for line in found)
+    assert len(found) == 5 and all("no built record" in line for line in found)
     built(tmp_path, drivers_left_out=False)
     (tmp_path / "build/drivers/tt.json").write_text('{"drivers": [{"key": "x"}]}')
     found = pending.check(tmp_path / "signoff/pending", tmp_path / "signoff/mextalk.toml", built=True)[1]
-    assert len(found) == 3 and all("can't read which parts are left out" in line for line in found)
+    assert len(found) == 4 and all("can't read which parts are left out" in line for line in found)
 
 
-def test_a_record_the_glitch_and_pushout_benches_have_not_judged_fails(tmp_path):
+def test_a_record_its_benches_have_not_judged_fails(tmp_path):
     built(tmp_path, drivers_left_out=False)
     record = json.loads((tmp_path / "build/drivers/tt.json").read_text())
     del record["holders"][0]["benches"]
     (tmp_path / "build/drivers/tt.json").write_text(json.dumps(record))
     found = built_problems(tmp_path, "")
-    assert len(found) == 2 and all("can't read which parts are left out" in line for line in found)
+    assert len(found) == 3 and all("can't read which parts are left out" in line for line in found)
+
+
+def test_a_holding_state_the_underetch_bench_leaves_out_needs_its_row(tmp_path):
+    for folder in ("listed", "unlisted"):
+        built(tmp_path / folder, drivers_left_out=False, underetch=False)
+    assert built_problems(tmp_path / "listed", UNDERETCH_ROW) == []
+    found = built_problems(tmp_path / "unlisted", "")
+    assert len(found) == 1 and "left-out:underetch:sky130_fd_sc_hd__inv_2/Y_high_when_!A/tt is left out" in found[0]
+
+
+def test_a_part_the_underetch_bench_has_not_judged_needs_no_row_and_can_t_have_one(tmp_path):
+    for folder in ("unlisted", "listed"):
+        built(tmp_path / folder, drivers_left_out=False, underetch=None)
+    assert built_problems(tmp_path / "unlisted", "") == []
+    found = built_problems(tmp_path / "listed", UNDERETCH_ROW)
+    assert len(found) == 1 and "do not leave out" in found[0]
+
+
+@pytest.mark.parametrize("verdict", ["yes", 0])
+def test_a_garbled_underetch_verdict_fails(tmp_path, verdict):
+    built(tmp_path, drivers_left_out=False, underetch=verdict)
+    found = built_problems(tmp_path, "")
+    assert len(found) == 1 and "can't read which parts are left out" in found[0] and f"has the verdict {verdict!r}" in found[0]

@@ -220,3 +220,44 @@ def test_dr1_the_chord_at_the_receiver_lies_further_from_ngspice(ladder_holder):
     old_driver_end, old_receiver = peaks(old.resistance, 0.0)
     assert abs(old_receiver - ladder_holder.receiver) > abs(held.receiver_peak - ladder_holder.receiver)
     assert abs(old_driver_end - ladder_holder.driver_end) > abs(held.driver_end_peak - ladder_holder.driver_end)
+
+
+# chords about a quiet level off the rail
+
+# 400 ohm below the rail, then 1600 and 800 ohm above it
+KINKED = HoldingCurve([-1.0, 0.0, 1.0, 2.0], [1 / 400, 0.0, -1 / 1600, -1 / 1600 - 1 / 800], 0.0)
+
+
+def test_a_chord_about_an_origin_off_the_rail_is_the_move_over_the_current_returned():
+    # I(0.5) = -0.5 / 1600, I(1.5) = -1 / 1600 - 0.5 / 800 and I(-0.5) = 0.5 / 400
+    assert KINKED.chord(1.5, 0.5) == pytest.approx(1.0 / (1.5 / 1600), rel=1e-12)
+    assert KINKED.chord(-0.5, 0.5) == pytest.approx(1.0 / (0.5 / 1600 + 0.5 / 400), rel=1e-12)
+    assert KINKED.chord(1.5, 0.5) != KINKED.chord(1.5)
+
+
+def test_a_chord_with_no_origin_is_taken_about_the_rail():
+    assert KINKED.chord(1.5) == KINKED.chord(1.5, 0.0) == pytest.approx(1.5 / (2 / 1600), rel=1e-12)
+    assert KINKED.chord(-0.5) == pytest.approx(400.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("level, origin", [(2.01, 0.5), (-1.01, 0.5), (0.5, 2.01), (0.5, -1.01)])
+def test_a_chord_with_either_end_past_the_sweep_is_rejected(level, origin):
+    with pytest.raises(UnstableModel, match="outside the holding curve"):
+        KINKED.chord(level, origin)
+
+
+LINEAR = HoldingCurve([-1.0, 2.0], [1 / 2000, -2 / 2000], 0.0)
+
+
+@pytest.mark.parametrize("origin", [0.6, -0.4])
+@pytest.mark.parametrize("move", [0.3, -0.3], ids=["up", "down"])
+def test_the_charge_chord_about_an_origin_off_the_rail_is_a_linear_holders_resistance(origin, move):
+    time = np.linspace(0.0, 0.5e-9, 2001)
+    push = origin + move * (1 - np.exp(-time / 0.1e-9))
+    assert LINEAR.charge_chord(time, push, origin) == pytest.approx(2000.0, rel=1e-9)
+
+
+def test_a_driver_end_that_never_leaves_its_origin_returns_no_charge():
+    time = np.linspace(0.0, 0.5e-9, 11)
+    with pytest.raises(UnstableModel, match="returns no charge"):
+        LINEAR.charge_chord(time, np.full(11, 0.6), 0.6)

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from mextalk import cli
-from mextalk.report import ReportError, _arc_rows, _pair_rows, _pushout_worst_rows, write_coverage, write_drivers, write_glitch, write_ladder, write_paths, write_pushout
+from mextalk.report import ReportError, _arc_rows, _pair_rows, _pushout_worst_rows, write_coverage, write_drivers, write_glitch, write_ladder, write_paths, write_pushout, write_underetch
 from tests.conftest import ROOT, copy_signoff
 
 
@@ -260,6 +260,124 @@ def test_report_command_fails_without_the_pushout_record(tmp_path, monkeypatch, 
         monkeypatch.setattr(f"mextalk.report.{name}", lambda corner, run: Path("reports") / f"{corner}.md")
     assert cli.main(["report", "--corner", "tt"]) == 1
     assert "pushout/tt/pushout.json is missing" in capsys.readouterr().err
+
+
+UNDERETCH_REPORT = {
+    "version": "x",
+    "verdict": "SIGNOFF PASS",
+    "figures": {},
+    "checks": {"spec": {"items": [{"name": "underetch_mid_peak", "status": "pass", "text": "15.7 (at most 25) at tt"}, {"name": "underetch_far_peak", "status": "stretch", "text": "28.6 at tt"}]}},
+}
+
+
+def underetch_point(label, peak, errors, offset, offset_errors, quiet=0.0, admitted=True):
+    """A point whose ngspice peak and offset at the driver end, middle and receiver end lie the given errors off the model's."""
+    positions = {}
+    for position, error, offset_error in zip(("near", "middle", "far"), errors, offset_errors):
+        positions[position] = {
+            "ngspice_quiet_mv": quiet + 1.0, "ngspice_peak_mv": peak + error, "ngspice_t_peak_ps": 900.0,
+            "ngspice_offset_mv": offset + offset_error, "peak_err_mv": abs(error), "offset_err_mv": abs(offset_error),
+        }
+    return positions | {
+        "point": label, "aggressor": "sky130_fd_sc_hd__inv_2", "victim": "sky130_fd_sc_hd__inv_2", "aggressor_edge": "rise", "victim_holds": "low",
+        "slew_ns": 0.04, "chord_ohm": 800.0, "iterations": 2, "model_quiet_mv": quiet, "model_peak_mv": peak, "model_t_peak_ps": 400.0,
+        "model_offset_mv": offset, "err_mv": abs(errors[1]), "offset_err_mv": abs(offset_errors[1]), "admitted": admitted,
+    }
+
+
+def underetch_record(root, drop=None, change=None):
+    points = [
+        underetch_point("inv_2 rise / inv_2 held low / 0.04 ns", 219.9, (-14.5, -0.8, 12.7), 219.4, (-14.0, -0.3, 13.2)),
+        underetch_point("inv_2 fall / inv_2 held high / 0.2 ns", -1338.9, (-2.1, 10.2, 22.1), -1338.9, (-2.1, 10.2, 22.1), quiet=1800.0, admitted=False),
+    ]
+    parts = {
+        "sky130_fd_sc_hd__inv_2/A-Y_rise/tt": {"admitted": True, "worst_err_mv": 0.8, "worst_offset_err_mv": 0.3, "points": 1, "reason": ""},
+        "sky130_fd_sc_hd__inv_2/A-Y_fall/tt": {"admitted": False, "worst_err_mv": 10.2, "worst_offset_err_mv": 10.2, "points": 1, "reason": "worst glitch peak error 10.20 mV past the limits"},
+    }
+    record = {
+        "sections": 100, "receiver": "sky130_fd_sc_hd__inv_2", "receiver_capacitance": 4.1e-15,
+        "wire": {"r_per_um": 0.9, "c_per_um": 4.1e-17, "cm_per_um": 1.1e-16, "gm_per_um": 5e-08},
+        "defect": {"blocks": 20, "coupling": [2.5, 4, 7, 6, 4.5, 2], "conductance": [125, 200, 1000, 333.3, 142.8, 100], "k": 2.0, "w": 95.755},
+        "length_um": 200.0, "positions": {"near": 1, "middle": 8, "far": 15}, "limits_mv": {"peak": 25.0, "offset": 25.0},
+        "times_s": {"closed_form_s": 14.4, "ngspice_s": 143.5}, "points": points, "rejected": [], "parts": parts,
+    }
+    record.pop(drop, None)
+    if change:
+        change(record)
+    path = root / "build/signoff/mextalk/spec/underetch/tt/underetch.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record))
+
+
+def test_underetch_report_gives_the_parts_the_error_at_each_position_and_the_offsets(tmp_path, monkeypatch):
+    monkeypatch.setattr("mextalk.report.commit_name", lambda root: "0000000")
+    root = project_copy(tmp_path, UNDERETCH_REPORT)
+    underetch_record(root)
+    text = write_underetch("tt", root).read_text()
+    assert "| underetch_far_peak | 28.6 at tt | stretch |" in text
+    assert "6 of 20 blocks of a 200 um met2 pair" in text and "k = 2.00 and w = 95.8" in text
+    assert "blocks 1 to 6 (driver end), 8 to 13 (middle) or 15 to 20 (receiver end) of the 20" in text
+    assert "at 25 mV on the peak and 25 mV on the offset" in text
+    assert "| sky130_fd_sc_hd__inv_2/A-Y_fall/tt | left out: worst glitch peak error 10.20 mV past the limits | 10.20 | 10.20 | 1 |" in text
+    assert "| inv_2 rise / inv_2 held low / 0.04 ns | 219.9 | 205.4 | 219.1 | 232.6 | 14.50 | 0.80 | 12.70 | yes |" in text
+    assert "| inv_2 fall / inv_2 held high / 0.2 ns | -1338.9 | -1341.0 | -1328.7 | -1316.8 | 2.10 | 10.20 | 22.10 | no |" in text
+    assert "| inv_2 rise / inv_2 held low / 0.04 ns | 0.0 | 1.0 | 219.4 | 205.4 | 219.1 | 232.6 | 0.30 |" in text
+    assert "| inv_2 fall / inv_2 held high / 0.2 ns | 1800.0 | 1801.0 | -1338.9 | -1341.0 | -1328.7 | -1316.8 | 10.20 |" in text
+    assert "## Rejected points\n\nNone." in text
+    assert "closed form 14 s, ngspice 144 s." in text
+
+
+def test_underetch_figure_at_the_rail_carries_no_minus_sign(tmp_path, monkeypatch):
+    monkeypatch.setattr("mextalk.report.commit_name", lambda root: "0000000")
+    root = project_copy(tmp_path, UNDERETCH_REPORT)
+    underetch_record(root, change=lambda record: record["points"][0]["far"].update(ngspice_offset_mv=-4e-6))
+    text = write_underetch("tt", root).read_text()
+    assert "| 205.4 | 219.1 | 0.0 | 0.30 |" in text
+
+
+def drop_far(record):
+    del record["points"][1]["far"]
+
+
+@pytest.mark.parametrize(
+    "drop, change, says",
+    [
+        ("limits_mv", None, "underetch.json has no limits_mv"),
+        (None, lambda record: record["wire"].pop("gm_per_um"), "wire has no gm_per_um"),
+        (None, lambda record: record["points"][0]["middle"].pop("ngspice_offset_mv"), "has no ngspice_offset_mv at middle"),
+        (None, lambda record: record["parts"]["sky130_fd_sc_hd__inv_2/A-Y_rise/tt"].pop("worst_offset_err_mv"), "has no worst_offset_err_mv"),
+        (None, drop_far, "'inv_2 fall / inv_2 held high / 0.2 ns' has no far"),
+        (None, lambda record: record.update(points=[]), "underetch.json has no points"),
+        (None, lambda record: record["limits_mv"].update(offset=0.0), "not a peak and an offset limit above zero"),
+    ],
+)
+def test_underetch_record_that_lacks_what_the_report_reads_fails(tmp_path, drop, change, says):
+    root = project_copy(tmp_path, UNDERETCH_REPORT)
+    underetch_record(root, drop, change)
+    with pytest.raises(ReportError, match=says):
+        write_underetch("tt", root)
+
+
+def test_underetch_report_without_the_record_or_its_spec_rows_fails(tmp_path):
+    root = project_copy(tmp_path, UNDERETCH_REPORT)
+    with pytest.raises(ReportError, match="underetch/tt/underetch.json is missing"):
+        write_underetch("tt", root)
+    (root / "build/signoff/mextalk/report.json").write_text(json.dumps(PUSHOUT_REPORT))
+    underetch_record(root)
+    with pytest.raises(ReportError, match="no spec row for underetch_"):
+        write_underetch("tt", root)
+
+
+def test_report_command_writes_the_underetch_report_after_the_others(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr("mextalk.report.commit_name", lambda root: "0000000")
+    root = project_copy(tmp_path, UNDERETCH_REPORT)
+    underetch_record(root)
+    monkeypatch.chdir(root)
+    for name in ("write_coverage", "write_drivers", "write_ladder", "write_glitch", "write_paths", "write_pushout"):
+        monkeypatch.setattr(f"mextalk.report.{name}", lambda corner, run: Path("reports") / f"{corner}.md")
+    assert cli.main(["report", "--corner", "tt"]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "wrote reports/underetch.md"
+    assert (root / "reports/underetch.md").read_text().startswith("# Under-etch\n")
 
 
 PATHS_REPORT = {

@@ -423,3 +423,41 @@ def test_scaled_form_with_two_aggressors_meets_a_three_line_ngspice_ladder(tmp_p
     model = peak(Pair(WIRE, 700.0, aggressor, victim, blocks=20, aggressors=2).response("victim", EDGE, Source.held(0.0)))[0]
     assert simulated > 0.1
     assert abs(model - simulated) <= 0.02 * abs(simulated)
+
+
+# excursions that may settle off the level before the edge
+
+def test_excursion_with_an_interior_peak_is_the_peak():
+    signal = Waveform(0.2, (bump(0.0, 1.0), bump(SECOND, 0.7)))
+    assert waveform.excursion(signal) == peak(signal)
+
+
+def test_a_bridged_victim_that_rises_to_its_offset_takes_its_final_level():
+    # with no coupling capacitance the victim follows the bridge alone and never overshoots
+    wire = Wire(0.8933, 41.39e-18, 0.0, gm=2.2e-6)
+    victim = Pair(wire, 800.0, STRONG, WEAK).response("victim", EDGE, Source.held(0.0))
+    _, values = victim.samples()
+    assert victim.final - victim.level > 0.1
+    assert np.all(values <= victim.final)
+    with pytest.raises(UnstableModel, match="end of the span"):
+        peak(victim)
+
+    found, when = waveform.excursion(victim)
+    assert found == victim.final - victim.level
+    assert when == victim.span()[1]
+
+
+def test_a_step_through_one_pole_takes_its_final_level():
+    settling = Change(0.0, np.array([-1 / TAU, 0.0], dtype=complex), np.array([-0.3, 0.3], dtype=complex))
+    signal = Waveform(VDD, (settling,))
+    assert waveform.excursion(signal) == (signal.final - signal.level, signal.span()[1])
+    assert signal.final - signal.level == pytest.approx(0.3, rel=1e-12)
+
+
+@pytest.mark.parametrize("heights", [(0.6, -0.9), (-0.9, 0.6), (-0.6, 0.9), (0.9, -0.6)])
+def test_excursion_takes_the_larger_of_unequal_lobes_in_either_order(heights):
+    signal = Waveform(0.9, (bump(0.0, heights[0]), bump(SECOND, heights[1])))
+    larger = max(heights, key=abs)
+    found, when = waveform.excursion(signal)
+    assert found == pytest.approx(larger, rel=1e-6)
+    assert when == pytest.approx((0.0 if heights[0] == larger else SECOND) + TOP, abs=1e-15)

@@ -17,10 +17,14 @@ BENCHES = {
     "glitch": "mextalk.bench.glitch",
     "pushout": "mextalk.bench.pushout",
     "paths": "mextalk.bench.paths",
+    "underetch": "mextalk.bench.underetch",
 }
 
 # Benches with a full run over every arc, beside the fixed list CI takes
 FULL = {"glitch"}
+
+# Benches that take a case file of their own in place of the committed one
+CASES = {"underetch"}
 
 
 class BenchError(RuntimeError):
@@ -76,7 +80,7 @@ def corner_name(given: str | None) -> str:
     return next(iter(known))
 
 
-def run(name: str, corner: str, full: bool = False) -> list[tuple[str, float]]:
+def run(name: str, corner: str, full: bool = False, case: Path | None = None) -> list[tuple[str, float]]:
     if name not in BENCHES:
         raise BenchError(f"no bench {name}; the benches are {', '.join(sorted(BENCHES))}")
     module = importlib.import_module(BENCHES[name])
@@ -84,4 +88,8 @@ def run(name: str, corner: str, full: bool = False) -> list[tuple[str, float]]:
         if name not in FULL:
             raise BenchError(f"the {name} bench has no full run; {', '.join(sorted(FULL))} has")
         return module.run(corner, folder(name, corner), full=True)
+    if case is not None:
+        if name not in CASES:
+            raise BenchError(f"the {name} bench takes no case file; {', '.join(sorted(CASES))} does")
+        return module.run(corner, folder(name, corner), case=case)
     return module.run(corner, folder(name, corner))

@@ -1,10 +1,11 @@
-"""python -m mextalk.bench NAME [--corner CORNER] [--full]"""
+"""python -m mextalk.bench NAME [--corner CORNER] [--full] [--case PATH]"""
 
 from __future__ import annotations
 
 import argparse
 import math
 import sys
+from pathlib import Path
 
 from mextalk.bench import BENCHES, BenchError, corner_name, run
 from mextalk.drivers.model import DriverError
@@ -17,9 +18,10 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("name", choices=sorted(BENCHES))
     parser.add_argument("--corner")
     parser.add_argument("--full", action="store_true", help="every cell pair and every arc in place of the fixed list")
+    parser.add_argument("--case", type=Path, help="a case file in place of the committed one, for a probe; its verdicts are not written")
     arguments = parser.parse_args(argv)
     try:
-        figures = run(arguments.name, corner_name(arguments.corner), arguments.full)
+        figures = run(arguments.name, corner_name(arguments.corner), arguments.full, arguments.case)
     except (BenchError, KitError, FileNotFoundError, DriverError, SimulationError) as error:
         print(f"bench {arguments.name}: {error}", file=sys.stderr)
         return 1

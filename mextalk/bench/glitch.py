@@ -11,10 +11,11 @@ import numpy as np
 from mextalk import admission, logic
 from mextalk.bench import BenchError, read_list, unique_list, write_record
 from mextalk.bench import parts as parts_module
+from mextalk.bench.ladders import cell_ports, input_alters, input_edge, ladder_lines, moving, packed, pair_fixture, ramp_window, run_time
+from mextalk.bench.pairs import EDGES, HOLDS, Point, read_pairs
 from mextalk.bench.parts import CEFF_BLOCKS, Fitted, Parts, Switching, fastest, spread
 from mextalk.bench.states import Holder, holding_states, input_levels, switching_inputs
 from mextalk.cells import measure
-from mextalk.cells.board import instance_nodes, subcircuit_ports
 from mextalk.drivers import stage as drivers_stage
 from mextalk.drivers.ceff import Effective, RCLoad, effective_capacitance
 from mextalk.drivers.model import DriverError
@@ -31,8 +32,6 @@ from mextalk.xtalk.waveform import Waveform, peak
 POINTS = Path("tests/cases/points/glitch.toml")
 FIGURE = "glitch.peak_err_mv"
 BLOCKS = 100
-EDGES = ("rise", "fall")
-HOLDS = ("low", "high")
 KEYS = {"receiver", "pairs", "aggressor_edges", "victim_holds", "lengths_um", "slews_ns"}
 
 # The aggressor's input crosses its threshold at ORIGIN, late enough that a 0.7 ns ramp starts
@@ -42,21 +41,6 @@ ORIGIN = 1e-9
 SETTLE = 5.0
 STEPS = 4000
 RELTOL = 1e-5
-
-
-@dataclass(frozen=True)
-class Point:
-    aggressor: str
-    victim: str
-    aggressor_edge: str
-    victim_holds: str
-    length: float
-    slew: float
-
-    @property
-    def label(self) -> str:
-        short = lambda cell: cell.split("__")[-1]
-        return f"{short(self.aggressor)} {self.aggressor_edge} / {short(self.victim)} held {self.victim_holds} / {self.length:g} um / {self.slew * 1e9:g} ns"
 
 
 @dataclass(frozen=True)
@@ -73,21 +57,13 @@ def read_points(path: Path = POINTS, pairs: list[tuple[str, str]] | None = None)
     data = read_list(path, "point list")
     if set(data) != KEYS:
         raise BenchError(f"{path} must give {', '.join(sorted(KEYS))} and nothing else")
+    receiver, listed, edges, holds, slews = read_pairs(data, path)
     try:
-        receiver = str(data["receiver"])
-        listed = [tuple(str(cell) for cell in pair) for pair in unique_list(data, "pairs", path)]
-        edges = [str(edge) for edge in unique_list(data, "aggressor_edges", path)]
-        holds = [str(level) for level in unique_list(data, "victim_holds", path)]
         lengths = [float(length) for length in unique_list(data, "lengths_um", path)]
-        slews = [float(slew) * 1e-9 for slew in unique_list(data, "slews_ns", path)]
     except (TypeError, ValueError) as error:
         raise BenchError(f"{path}: {error!r}") from error
-    if any(len(pair) != 2 for pair in listed):
-        raise BenchError(f"{path}: each pair is [aggressor, victim]")
-    if not set(edges) <= set(EDGES) or not set(holds) <= set(HOLDS):
-        raise BenchError(f"{path}: edges must be among {EDGES} and levels among {HOLDS}")
-    if not all(length > 0 for length in lengths) or not all(slew > 0 for slew in slews):
-        raise BenchError(f"{path}: lengths and slews must be above zero")
+    if not all(length > 0 for length in lengths):
+        raise BenchError(f"{path}: lengths must be above zero")
     chosen = listed if pairs is None else pairs
     points = tuple(Point(a, v, e, h, length, slew) for (a, v), e, h, length, slew in itertools.product(chosen, edges, holds, lengths, slews))
     return Settings(receiver, points)
@@ -212,20 +188,6 @@ def plan(parts: Parts, settings: Settings, every: bool = False, chord: str = CHO
     return cases, rejected
 
 
-def ladder_lines(prefix: str, blocks: int = BLOCKS) -> str:
-    """An aggressor line a and a victim line v in right-L blocks from the per-um values, with their coupling."""
-    lines = []
-    for line in ("a", "v"):
-        for k in range(1, blocks + 1):
-            lines += [
-                f"r_{prefix}{line}_{k} {prefix}{line}_{k - 1} {prefix}{line}_{k} {{r_per_um * length / {blocks}}}",
-                f"c_{prefix}{line}_{k} {prefix}{line}_{k} 0 {{c_per_um * length / {blocks}}}",
-            ]
-    for k in range(1, blocks + 1):
-        lines.append(f"c_{prefix}coupling_{k} {prefix}a_{k} {prefix}v_{k} {{cm_per_um * length / {blocks}}}")
-    return "\n".join(lines)
-
-
 class GlitchBoard:
     """One fixture per cell pair: both cells, both lines and both receivers, side by side."""
 
@@ -236,41 +198,13 @@ class GlitchBoard:
         self.pairs = list(dict.fromkeys(pairs))
         self.tags = {pair: f"p{k}" for k, pair in enumerate(self.pairs)}
         cells = list(dict.fromkeys([cell for pair in self.pairs for cell in pair] + [parts.receiver]))
-        setup, ports_from = parts.kit.cell_setup(parts.corner, cells)
-        try:
-            self.ports = {cell: subcircuit_ports(ports_from, cell) for cell in cells}
-        except SimulationError as error:
-            raise BenchError(str(error)) from error
-        (receiver_pin,) = parts.records[parts.receiver]["inputs"]
-        (receiver_output,) = parts.records[parts.receiver]["outputs"]
-
+        setup, self.ports = cell_ports(parts, cells)
         fixtures = []
         self.inputs: list[str] = []
         for (aggressor, victim), tag in self.tags.items():
-            sources = []
-            nodes = {}
-            for role, cell in (("a", aggressor), ("v", victim)):
-                for pin in parts.records[cell]["inputs"]:
-                    node = f"{tag}_{role}_in_{pin.lower()}"
-                    nodes[(role, pin)] = node
-                    self.inputs.append(node)
-                    before, after = f"before_{node}", f"after_{node}"
-                    sources += [f".param {before}=0 {after}=0", f"v_{node} {node} 0 pwl(0 {{{before}}} {{ramp_start}} {{{before}}} {{ramp_end}} {{{after}}})"]
-            (aggressor_output,) = parts.records[aggressor]["outputs"]
-            (victim_output,) = parts.records[victim]["outputs"]
-            aggressor_nodes = {pin: nodes[("a", pin)] for pin in parts.records[aggressor]["inputs"]} | {aggressor_output: f"{tag}_a_0"}
-            victim_nodes = {pin: nodes[("v", pin)] for pin in parts.records[victim]["inputs"]} | {victim_output: f"{tag}_v_0"}
-            receiver_ports = self.ports[parts.receiver]
-            fixtures.append(expand(
-                "glitch_fixture.sp",
-                tag=tag, aggressor=aggressor, victim=victim, receiver=parts.receiver,
-                sources="\n".join(sources),
-                aggressor_ports=instance_nodes(self.ports[aggressor], aggressor_nodes, aggressor),
-                victim_ports=instance_nodes(self.ports[victim], victim_nodes, victim),
-                aggressor_receiver_ports=instance_nodes(receiver_ports, {receiver_pin: f"{tag}_a_{BLOCKS}", receiver_output: f"{tag}_a_out"}, parts.receiver),
-                victim_receiver_ports=instance_nodes(receiver_ports, {receiver_pin: f"{tag}_v_{BLOCKS}", receiver_output: f"{tag}_v_out"}, parts.receiver),
-                ladders=ladder_lines(f"{tag}_"),
-            ))
+            text, inputs = pair_fixture(parts, self.ports, tag, aggressor, victim, BLOCKS, ladder_lines(f"{tag}_", BLOCKS))
+            fixtures.append(text)
+            self.inputs += inputs
         wire = parts.wire
         self.text = expand(
             "glitch_pair.sp",
@@ -302,11 +236,7 @@ class GlitchBoard:
         if len(edges) != 1:
             raise BenchError("a run's switching inputs must all move the same way, for one shared ramp")
         (edge,) = edges
-        ramp = header.ramp_length(slew, edge)
-        start = ORIGIN - header.threshold("input", edge) * ramp
-        if not start > 0.0:
-            # ngspice takes a PWL time before zero with only a warning, and starts the ramp partway up
-            raise BenchError(f"an input ramp of {slew:.4g} s would start at {start:.4g} s, before the run does")
+        start, ramp = ramp_window(header, slew, edge, ORIGIN)
         end = ORIGIN + ramp + SETTLE * max(self.bound(case) for case in cases)
         step = (end - ORIGIN) / STEPS
         alters = [("length", f"{length:.9g}"), ("ramp_start", f"{start:.12g}"), ("ramp_end", f"{start + ramp:.12g}")]
@@ -316,21 +246,16 @@ class GlitchBoard:
             for role, listed in (("a", case.aggressor_inputs), ("v", [(pin, value, value) for pin, value in case.victim_inputs])):
                 for pin, before, after in listed:
                     levels[f"{tag}_{role}_in_{pin.lower()}"] = (before, after)
-        for node in self.inputs:
-            before, after = levels.get(node, (0.0, 0.0))
-            alters += [(f"before_{node}", f"{before:.9g}"), (f"after_{node}", f"{after:.9g}")]
+        alters += input_alters(self.inputs, levels)
         return Run(tuple(alters), f"tran {step:.6g} {end:.9g} 0 {step:.6g}")
 
     def switched(self, values: dict[str, str]) -> list[str]:
         """The fixtures whose aggressor moves in a run; the others are quiet and not measured."""
-        moving = {node.split("_a_in_")[0] for node in self.inputs if "_a_in_" in node and float(values[f"before_{node}"]) != float(values[f"after_{node}"])}
-        return [tag for tag in self.tags.values() if tag in moving]
+        found = moving(self.inputs, values)
+        return [tag for tag in self.tags.values() if tag in found]
 
     def measure(self, session, run: Run) -> dict:
-        time = session.vector("time")
-        end = float(run.analysis.split()[2])
-        if abs(time[-1] - end) > 1e-6 * end:
-            raise SimulationError(f"the transient ended at {time[-1]:.4g} s, not {end:.4g} s", session.deck, session.log_path)
+        time = run_time(session, run.analysis)
         values = dict(run.alters)
         results = {}
         for tag in self.switched(values):
@@ -347,14 +272,9 @@ def slots(cases: list[Case], board: GlitchBoard) -> list[list[Case]]:
     """The cases in runs: one length, slew and input edge per run, at most one case per fixture."""
     groups: dict[tuple, dict[str, list[Case]]] = {}
     for case in cases:
-        edge = next(("rise" if before < after else "fall") for _, before, after in case.aggressor_inputs if before != after)
-        key = (case.point.length, case.point.slew, edge)
+        key = (case.point.length, case.point.slew, input_edge(case.aggressor_inputs))
         groups.setdefault(key, {}).setdefault(board.tags[(case.point.aggressor, case.point.victim)], []).append(case)
-    runs = []
-    for by_fixture in groups.values():
-        for k in range(max(len(listed) for listed in by_fixture.values())):
-            runs.append([listed[k] for listed in by_fixture.values() if k < len(listed)])
-    return runs
+    return [batch for by_fixture in groups.values() for batch in packed(by_fixture)]
 
 
 def row(case: Case, simulated: dict) -> dict:

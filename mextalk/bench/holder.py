@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mextalk.bench.glitch import ladder_lines
+from mextalk.bench.ladders import ladder_lines
 from mextalk.cells import measure
 from mextalk.spice.deck import expand
 from mextalk.spice.session import Session, SimulationError

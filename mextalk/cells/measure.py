@@ -52,6 +52,22 @@ def excursion(time: np.ndarray, wave: np.ndarray, quiet: float) -> tuple[float, 
     return float(c + top * (b + a * top)), float(t[1] + top)
 
 
+def settled_excursion(time: np.ndarray, wave: np.ndarray, quiet: float, tolerance: float) -> tuple[float, float]:
+    """The largest departure from `quiet`, where the wave may settle away from it without turning back.
+
+    A departure that is largest at the end of the run is taken there, and only if the wave has
+    moved less than `tolerance` over the last tenth of the run.
+    """
+    if len(time) != len(wave) or len(time) < 3:
+        raise SimulationError(f"a waveform of {len(wave)} samples against {len(time)} times")
+    if int(np.argmax(np.abs(wave - quiet))) != len(time) - 1:
+        return excursion(time, wave, quiet)
+    late = float(np.interp(time[0] + 0.9 * (time[-1] - time[0]), time, wave))
+    if abs(wave[-1] - late) > tolerance:
+        raise SimulationError(f"the wave is still moving at the end of the run ({late:.4g} V to {wave[-1]:.4g} V over its last tenth)")
+    return float(wave[-1] - quiet), float(time[-1])
+
+
 def settled(time: np.ndarray, wave: np.ndarray, at: float, target: float, tolerance: float) -> None:
     """The wave must sit within tolerance of target at the given time."""
     value = float(np.interp(at, time, wave))

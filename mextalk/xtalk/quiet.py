@@ -39,23 +39,41 @@ class HoldingCurve:
     def covers(self, level: float) -> bool:
         return bool(self.voltage[0] <= level <= self.voltage[-1])
 
-    def chord(self, level: float) -> float:
-        """The resistance from the rail to `level`: (V - rail) over the current the holder returns."""
-        if not self.covers(level):
-            raise UnstableModel(f"the driver-end node reaches {level:.4g} V, outside the holding curve's {self.voltage[0]:.4g} V to {self.voltage[-1]:.4g} V")
-        returned = float(np.interp(self.rail, self.voltage, self.current) - np.interp(level, self.voltage, self.current))
-        resistance = (level - self.rail) / returned if returned != 0.0 else float("inf")
+    def chord(self, level: float, origin: float | None = None) -> float:
+        """The resistance from `origin` (the rail unless told) to `level`: the move over the current the holder returns.
+
+        Under a bridge the quiet output sits off its rail, and a move about that level
+        takes the chord about it.
+        """
+        origin = self.rail if origin is None else origin
+        for end in (level, origin):
+            if not self.covers(end):
+                raise UnstableModel(f"the driver-end node reaches {end:.4g} V, outside the holding curve's {self.voltage[0]:.4g} V to {self.voltage[-1]:.4g} V")
+        returned = float(np.interp(origin, self.voltage, self.current) - np.interp(level, self.voltage, self.current))
+        resistance = (level - origin) / returned if returned != 0.0 else float("inf")
         if not (np.isfinite(resistance) and resistance > 0.0):
-            raise UnstableModel(f"the holding curve does not pull {level:.4g} V back towards its rail at {self.rail:g} V")
+            raise UnstableModel(f"the holding curve does not pull {level:.4g} V back towards {origin:.4g} V")
         return resistance
 
-    def charge_chord(self, time, voltage) -> float:
+    def current_at(self, level: float) -> float:
+        """The current out of the pin at `level`, inside the sweep."""
+        if not self.covers(level):
+            raise UnstableModel(f"the driver-end node reaches {level:.4g} V, outside the holding curve's {self.voltage[0]:.4g} V to {self.voltage[-1]:.4g} V")
+        return float(np.interp(level, self.voltage, self.current))
+
+    def source_behind(self, resistance: float, level: float) -> float:
+        """The source that, behind `resistance`, puts out the curve's current at `level`: V + R I(V)."""
+        return level + resistance * self.current_at(level)
+
+    def charge_chord(self, time, voltage, origin: float | None = None) -> float:
         """The resistance matched by charge along a waveform: the push's integral over the returned current's.
 
         `time` and `voltage` sample the driver-end node from the start of its response to its
-        peak. Both integrals are signed by the push at the peak, so that a victim held high and
-        pushed down gives a positive resistance as one held low and pushed up does.
+        peak, and the push is taken from `origin` (the rail unless told). Both integrals are
+        signed by the push at the peak, so that a victim held high and pushed down gives a
+        positive resistance as one held low and pushed up does.
         """
+        origin = self.rail if origin is None else origin
         time = np.asarray(time, dtype=float)
         voltage = np.asarray(voltage, dtype=float)
         if time.ndim != 1 or time.shape != voltage.shape or len(time) < 2 or not np.all(np.diff(time) > 0):
@@ -65,20 +83,23 @@ class HoldingCurve:
             level = voltage[outside][np.argmax(np.abs(voltage[outside] - self.rail))]
             raise UnstableModel(f"the driver-end node reaches {level:.4g} V, outside the holding curve's {self.voltage[0]:.4g} V to {self.voltage[-1]:.4g} V")
 
-        push = voltage - self.rail
-        returned = np.interp(self.rail, self.voltage, self.current) - np.interp(voltage, self.voltage, self.current)
+        if not self.covers(origin):
+            raise UnstableModel(f"the quiet level {origin:.4g} V lies outside the holding curve's {self.voltage[0]:.4g} V to {self.voltage[-1]:.4g} V")
+
+        push = voltage - origin
+        returned = np.interp(origin, self.voltage, self.current) - np.interp(voltage, self.voltage, self.current)
         sense = np.sign(push[-1])
         pushed = sense * float(np.trapezoid(push, time))
         given = sense * float(np.trapezoid(returned, time))
         if not (pushed > 0.0 and given > 0.0):
-            raise UnstableModel(f"the holding curve returns no charge towards its rail at {self.rail:g} V along the driver-end waveform (push {pushed:.4g} V s, charge {given:.4g} C)")
+            raise UnstableModel(f"the holding curve returns no charge towards {origin:.4g} V along the driver-end waveform (push {pushed:.4g} V s, charge {given:.4g} C)")
         return pushed / given
 
 
-def up_to_peak(waveform: Waveform, samples: int = SAMPLES) -> tuple[np.ndarray, np.ndarray]:
-    """The waveform from its first change to its peak, at `samples` even steps."""
+def up_to_peak(waveform: Waveform, samples: int = SAMPLES, find: Callable[[Waveform], tuple[float, float]] = peak) -> tuple[np.ndarray, np.ndarray]:
+    """The waveform from its first change to its peak, at `samples` even steps; `find` gives the peak."""
     first, _ = waveform.span()
-    _, when = peak(waveform)
+    _, when = find(waveform)
     if not when > first:
         raise UnstableModel(f"the driver-end waveform has no samples up to its peak at {when:.4g} s, which is not after its first change at {first:.4g} s")
     times = np.linspace(first, when, samples)
@@ -97,7 +118,16 @@ class Held:
     chord: str
 
 
-def hold(solve: Callable[[float, float], tuple], curve: HoldingCurve, start: float, chord: str = CHORD, tolerance: float = TOLERANCE, iterations: int = ITERATIONS) -> Held:
+def hold(
+    solve: Callable[[float, float], tuple],
+    curve: HoldingCurve,
+    start: float,
+    chord: str = CHORD,
+    tolerance: float = TOLERANCE,
+    iterations: int = ITERATIONS,
+    origin: float | None = None,
+    until: Callable[[Waveform], tuple[np.ndarray, np.ndarray]] = up_to_peak,
+) -> Held:
     """Iterate the victim's resistance to a chord of its holding curve along the driver end Vp1.
 
     `solve(resistance, driver_end)` gives the signed peak excursions of the victim's driver end
@@ -105,7 +135,10 @@ def hold(solve: Callable[[float, float], tuple], curve: HoldingCurve, start: flo
     for the charge chord the driver end's Waveform as a third item. We start from the rail
     slope `start`, move to the chord at rail + Vp1 peak (`peak`) or to the one matched by
     charge along Vp1 up to its peak (`charge`), and stop when both peaks move less than
-    `tolerance`. A Vp1 outside the curve is a rejected case.
+    `tolerance`. A Vp1 outside the curve is a rejected case. Under a bridge the victim's
+    driver end rests at `origin` before the edge, and its peaks and chords are taken from
+    there; `until` then samples the driver end up to an excursion that may lie at its
+    settled end.
 
     Beside a very weak holder the plain step overshoots, and the resistance swings round its
     answer, shrinking by a tenth a step (a21oi_1 held low beside buf_8 on 700 um). Where the
@@ -114,6 +147,7 @@ def hold(solve: Callable[[float, float], tuple], curve: HoldingCurve, start: flo
     """
     if chord not in CHORDS:
         raise ValueError(f"no chord kind {chord!r}; the kinds are {', '.join(CHORDS)}")
+    quiet = curve.rail if origin is None else origin
     resistance = start
     history = []
     previous = None
@@ -124,11 +158,11 @@ def hold(solve: Callable[[float, float], tuple], curve: HoldingCurve, start: flo
 
         # a Vp1 past the sweep is rejected even where the peaks have settled
         if chord == "peak":
-            next_resistance = curve.chord(curve.rail + driver_end)
+            next_resistance = curve.chord(quiet + driver_end, quiet)
         elif len(found) < 3:
             raise ValueError("the charge chord needs the driver-end waveform from the solve")
         else:
-            next_resistance = curve.charge_chord(*up_to_peak(found[2]))
+            next_resistance = curve.charge_chord(*until(found[2]), quiet)
 
         if count > 1:
             _, before_driver_end, before_receiver = history[-2]

@@ -178,6 +178,18 @@ def peak(waveform: Waveform, iterations: int = ITERATIONS) -> tuple[float, float
     return float(waveform.value(when)[0] - waveform.level), when
 
 
+def excursion(waveform: Waveform, iterations: int = ITERATIONS) -> tuple[float, float]:
+    """The largest excursion from the level before the edge, signed, and its time, where the response may settle off that level.
+
+    Under a bridge the victim can settle at an offset without turning back first; its
+    largest excursion is then its final level, at the end of the span.
+    """
+    times, values = waveform.samples()
+    if int(np.argmax(np.abs(values - waveform.level))) == len(times) - 1:
+        return waveform.final - waveform.level, float(times[-1])
+    return peak(waveform, iterations)
+
+
 def crossing(waveform: Waveform, level: float, rising: bool, iterations: int = ITERATIONS) -> float:
     """The last time the waveform crosses `level` in the given sense."""
     times, values = waveform.samples()

@@ -2,7 +2,7 @@
 
 mextalk tells a macro integrator how much glitch and how much extra delay a neighbouring wire can put on each input pin of our memory macros. It answers with the closed-form coupled-line model of the crosstalk thesis, fed by met2 parasitics from Magic and by linear drivers fitted to our own ngspice runs of sky130_fd_sc_hd cells, and hands the results over as Liberty, SPEF and per-pin tables that OpenSTA and Yosys read.
 
-What stands today is the first part of that data flow. The wires stage extracts met2 r, c and cm per um with Magic and holds them to OpenRCX and the sheet resistance. The cells stage characterises seven cells of sky130_fd_sc_hd at the tt corner in ngspice (inv_2, buf_8, nand3_1, a21oi_1, mux2_1, xor2_1 and nand2_1), the Liberty writer turns the results into `build/lib/tt/mextalk_tt.lib`, and the drivers stage fits the thesis's linear driver to each arc, side state and edge. Yosys maps two small designs onto that Liberty alone, and OpenSTA's arrival over them is held to ngspice runs of the same netlists at transistor level. The closed form of a victim beside one aggressor line or N of them (`mextalk/xtalk/`) is built and held to ngspice ladders of the same circuit, the glitch on a quiet victim (use case 1) is held to ngspice runs of the kit's cells, and so is the push-out against one to four aggressors (use case 2), for which the closed form's lines are driven by current tables of the cells measured in ngspice, since the linear drivers miss it (`doc/pushout.rst`). `signoff` judges the Liberty and runs our benches. Everything the plan holds beyond that is listed, row by row, in `signoff/pending`.
+What stands today is the first part of that data flow. The wires stage extracts met2 r, c and cm per um with Magic and holds them to OpenRCX and the sheet resistance. The cells stage characterises seven cells of sky130_fd_sc_hd at the tt corner in ngspice (inv_2, buf_8, nand3_1, a21oi_1, mux2_1, xor2_1 and nand2_1), the Liberty writer turns the results into `build/lib/tt/mextalk_tt.lib`, and the drivers stage fits the thesis's linear driver to each arc, side state and edge. Yosys maps two small designs onto that Liberty alone, and OpenSTA's arrival over them is held to ngspice runs of the same netlists at transistor level. The closed form of a victim beside one aggressor line or N of them (`mextalk/xtalk/`) is built and held to ngspice ladders of the same circuit, the glitch on a quiet victim (use case 1) is held to ngspice runs of the kit's cells, and so is the push-out against one to four aggressors (use case 2), for which the closed form's lines are driven by current tables of the cells measured in ngspice, since the linear drivers miss it (`doc/pushout.rst`). The thesis's under-etch defect spread over the pair (use case 3) is held to ngspice runs with the real defect at the driver end, the middle and the receiver end, and its steady offset to ngspice's operating point (`doc/underetch.rst`). `signoff` judges the Liberty and runs our benches. Everything the plan holds beyond that is listed, row by row, in `signoff/pending`.
 
 ## Set-up
 
@@ -42,11 +42,11 @@ make check    # run the tests, then `signoff run signoff/mextalk.toml`, then tim
 | map | `mextalk map --corner tt` | `build/lib/tt/mextalk_tt.lib`, `tests/cases/rtl/` | `build/paths/DESIGN.v` and `.json`: the 4-bit comparator and the larger-of-two select mapped onto our cells by Yosys's `abc -liberty`, with Yosys's log |
 | speed | `mextalk bench-speed --corner tt` | the ladder bench's inputs | `build/bench/speed/tt.json`: the closed form's and ngspice's time per ladder run, and their ratio |
 | study | `mextalk study --corner tt` | the cells records, the glitch bench's list | `build/study/tt/study.json`: each source shape by each holding chord, on the drivers' figures, the holder ladder and the glitch list, and the combination the drivers and the glitch bench take |
-| report | `mextalk report --corner tt` | the last sign-off run and the built records | `reports/coverage.md`, `reports/drivers.md`, `reports/ladder.md`, `reports/glitch.md` and `reports/pushout.md` with their histograms, `reports/paths.md`; with `--study`, `reports/glitch_study.md` from the last study run |
+| report | `mextalk report --corner tt` | the last sign-off run and the built records | `reports/coverage.md`, `reports/drivers.md`, `reports/ladder.md`, `reports/glitch.md` and `reports/pushout.md` with their histograms, `reports/paths.md`, `reports/underetch.md`; with `--study`, `reports/glitch_study.md` from the last study run |
 
 `mextalk glitch --aggressor buf_8 --victim inv_2 --length 1000 --edge rise --slew 0.1` prints the closed form's glitch at the receiver, its time, the aggressor's arc and the victim's holding state, for the victim held low and high (`--holds` takes one). With `--plot` it also runs ngspice on the kit's cells and writes both receivers and the victim's driver end, closed form beside ngspice, to `build/glitch/tt/`.
 
-Sign-off runs five benches of ours, each a command that prints its figures (`python -m mextalk.bench NAME`):
+Sign-off runs seven benches of ours, each a command that prints its figures (`python -m mextalk.bench NAME`):
 
 | bench | figures | compares |
 | --- | --- | --- |
@@ -56,12 +56,15 @@ Sign-off runs five benches of ours, each a command that prints its figures (`pyt
 | glitch | `peak_err_mv`, `t_peak_err_ps`, `rejected_cases` | the closed form with the fitted drivers and the victim's holding chord against ngspice runs of the kit's cells on 100-block lines |
 | pushout | `err_over_bound`, `diff_err_over_bound`, `miller_err_over_bound`, `miller_diff_err_over_bound`, `linear_err_over_bound`, `linear_diff_err_over_bound`, `rejected_cases` | the delay and push-out against one to four aggressors, from the closed form's lines driven by current tables of the kit's cells, against ngspice runs of the same cells on 100-block lines with the aggressors switching and held; the Miller-2 figures are a timer's estimate without a crosstalk model and the linear ones the thesis's fitted drivers, printed with no limit |
 | paths | `err_pct`, `rejected_cases` | OpenSTA's arrival over the mapped designs, with one input flipping and the others held by `set_case_analysis`, against ngspice of the same netlists built from the kit's cells, with the same slew and the same lumped wire on each net |
+| underetch | `mid_peak_err_mv`, `near_peak_err_mv`, `far_peak_err_mv`, `offset_err_mv`, `rejected_cases` | the closed form with the thesis's defect spread over the pair, its drivers set to hold the bridged DC levels, against ngspice runs of the kit's cells on 100-block lines with the real defect in the middle (gated) and at either end (printed, no limit); the offset after the edge against ngspice's operating point |
 
-Two fault patches in `tests/faults/` plant bugs in the closed form; sign-off's `faults` check applies each to a copy and expects its ladder row to fail.
+`python -m mextalk.bench underetch --case FILE` runs a case file of one's own in place of the committed one, such as the probe `tests/cases/underetch/probe.toml`, into a folder of its own and without writing its verdicts into the drivers record.
+
+Three fault patches in `tests/faults/` plant bugs in the closed form and the defect spread; sign-off's `faults` check applies each to a copy and expects its row to fail: the two ladder rows, and the under-etch bench's `underetch_mid_peak`.
 
 A driver, holding state or layout that misses a spec row is left out: it still runs and is printed, the gate counts the admitted ones, and it stands on `signoff/pending` as `left-out:BENCH:PART` with its measured error.
 
-`lib/mextalk_tt.lib` is a committed copy of the tt library; sign-off's `rebuilt` check holds it equal to the one just built. The method of the cells stage is in `doc/method.rst`, of the wires stage in `doc/wires.rst`, of the drivers in `doc/drivers.rst`, of the closed form and its ladder bench in `doc/closed_form.rst`, of the glitch on a quiet victim in `doc/glitch.rst`, of the push-out in `doc/pushout.rst`, and of the mapping and the paths bench in `doc/paths.rst`; our record of the plan's design review is in `doc/design_review.rst`.
+`lib/mextalk_tt.lib` is a committed copy of the tt library; sign-off's `rebuilt` check holds it equal to the one just built. The method of the cells stage is in `doc/method.rst`, of the wires stage in `doc/wires.rst`, of the drivers in `doc/drivers.rst`, of the closed form and its ladder bench in `doc/closed_form.rst`, of the glitch on a quiet victim in `doc/glitch.rst`, of the push-out in `doc/pushout.rst`, of the under-etch defect in `doc/underetch.rst`, and of the mapping and the paths bench in `doc/paths.rst`; our record of the plan's design review is in `doc/design_review.rst`.
 
 ## Reading the kit's Liberty
 
@@ -76,7 +79,7 @@ We read the kit's Liberty with liberty-parser: it parsed the whole tt library of
 | `mextalk/cells/` | the cells stage: boards, measurements, grid refinement, holding curves |
 | `mextalk/drivers/` | the linear driver: its response, fit, the lookup check the cells stage refines for, effective capacitance and unseen points |
 | `mextalk/paths/` | the Yosys mapping and its netlist, the chain a flip sensitises, and OpenSTA's arrival |
-| `mextalk/xtalk/` | the closed form: line modes, ports, poles and residues, peak and crossing, the quiet victim's holding chord |
+| `mextalk/xtalk/` | the closed form: line modes, ports, poles and residues, peak and crossing, the quiet victim's holding chord, the under-etch spread and the levels a bridge holds |
 | `mextalk/bench/` | the benches that sign-off runs, and the speed run |
 | `mextalk/admission.py` | which drivers, holding states and layouts stand in the gates |
 | `mextalk/liberty/` | the kit Liberty reader, table lookup, LEF sizes and the Liberty writer |
