@@ -12,7 +12,7 @@ import pytest
 from mextalk import kit
 from mextalk.drivers import stage as drivers_stage
 from mextalk.drivers.model import Driver
-from tests.conftest import CASES, ROOT, copy_signoff
+from tests.conftest import ROOT, copy_signoff
 
 INV = "sky130_fd_sc_hd__inv_2"
 BUF = "sky130_fd_sc_hd__buf_8"
@@ -117,7 +117,7 @@ UNDERETCH_FAULT = "defect_spread_division"
 
 # One point of the thesis's defect, whose victim settles at its DC offset without turning back,
 # at a slew off the made-up drivers' slew grid.
-UNDERETCH_CASE = (CASES / "underetch/one_point.toml").read_text()
+UNDERETCH_CASE = (ROOT / "tests/cases/underetch/one_point.toml").read_text()
 
 
 def holding_record(copy):

@@ -132,10 +132,10 @@ def hold(
 
     `solve(resistance, driver_end)` gives the signed peak excursions of the victim's driver end
     and of its receiver, given the driver-end peak of the solve before (0 at the first), and
-    for the charge chord the driver end's Waveform as a third item. We start from the rail
-    slope `start`, move to the chord at rail + Vp1 peak (`peak`) or to the one matched by
-    charge along Vp1 up to its peak (`charge`), and stop when both peaks move less than
-    `tolerance`. A Vp1 outside the curve is a rejected case. Under a bridge the victim's
+    for the charge chord the driver end's Waveform as a third item. We start from `start`
+    (the glitch bench gives the rail slope), move to the chord at rail + Vp1 peak (`peak`)
+    or to the one matched by charge along Vp1 up to its peak (`charge`), and stop when both
+    peaks move less than `tolerance`. A Vp1 outside the curve is a rejected case. Under a bridge the victim's
     driver end rests at `origin` before the edge, and its peaks and chords are taken from
     there; `until` then samples the driver end up to an excursion that may lie at its
     settled end.
