@@ -1,6 +1,10 @@
 """The linear driver: its response, the fit at each grid point, the lookup between them and Ceff."""
 
+import json
 import math
+import multiprocessing
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -272,3 +276,25 @@ def test_ceff_up_to_a_later_share_of_the_swing_sees_more_of_a_shielded_line():
     assert at_slew.capacitance == pytest.approx(effective_capacitance(driver, 1e-10, line, Levels(0.8, 0.2, 0.8, 1.0)).capacitance, rel=1e-12)
     with pytest.raises(DriverError, match="can't be taken"):
         effective_capacitance(driver, 1e-10, line, STANDARD, share=1.0)
+
+
+# verdicts of benches that run at once
+
+def _mark_many(root: str, bench: str, times: int) -> None:
+    from mextalk.drivers import stage
+
+    for count in range(times):
+        stage.mark("tt", bench, {key: {"admitted": True, "points": count, "reason": ""} for key in ("arc", "holder")}, Path(root))
+
+
+def test_benches_marking_the_record_at_once_all_keep_their_verdicts(tmp_path):
+    folder = tmp_path / "build/drivers"
+    folder.mkdir(parents=True)
+    (folder / "tt.json").write_text(json.dumps({"drivers": [{"key": "arc"}], "holders": [{"key": "holder"}]}))
+    benches = ["glitch", "pushout", "underetch", "handoff"]
+    with ProcessPoolExecutor(len(benches), mp_context=multiprocessing.get_context("spawn")) as pool:
+        for done in [pool.submit(_mark_many, str(tmp_path), bench, 40) for bench in benches]:
+            done.result()
+    record = json.loads((folder / "tt.json").read_text())
+    for entry in record["drivers"] + record["holders"]:
+        assert {bench: verdict["points"] for bench, verdict in entry["benches"].items()} == {bench: 39 for bench in benches}

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import fcntl
 import json
 import statistics
 from pathlib import Path
@@ -227,14 +228,21 @@ def parts(record: dict) -> list[dict]:
 
 
 def mark(corner: str, bench: str, verdicts: dict[str, dict], root: Path = Path(".")) -> None:
-    """Write a bench's verdict on each driver and holding state into the record, under benches.BENCH."""
+    """Write a bench's verdict on each driver and holding state into the record, under benches.BENCH.
+
+    Sign-off runs several benches at once, and each marks the same record, so the read and the
+    write are made under a lock on a file beside it; without it one bench's verdicts could be
+    written over by another's.
+    """
     path = root / "build/drivers" / f"{corner}.json"
-    record = read(corner, root)
-    keys = {entry["key"] for entry in parts(record)}
-    if set(verdicts) != keys:
-        raise DriverError(f"{path}: the {bench} verdicts and the record's parts differ in {sorted(set(verdicts) ^ keys)}")
-    for entry in parts(record):
-        entry.setdefault("benches", {})[bench] = verdicts[entry["key"]]
-    written = path.with_suffix(".json.new")
-    written.write_text(json.dumps(record, indent=1) + "\n")
-    written.replace(path)
+    with open(path.with_suffix(".json.lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        record = read(corner, root)
+        keys = {entry["key"] for entry in parts(record)}
+        if set(verdicts) != keys:
+            raise DriverError(f"{path}: the {bench} verdicts and the record's parts differ in {sorted(set(verdicts) ^ keys)}")
+        for entry in parts(record):
+            entry.setdefault("benches", {})[bench] = verdicts[entry["key"]]
+        written = path.with_suffix(f".json.{bench}.new")
+        written.write_text(json.dumps(record, indent=1) + "\n")
+        written.replace(path)
