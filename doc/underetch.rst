@@ -96,7 +96,10 @@ cm and the nominal gm. The defect lies in blocks 1 to 6 (near), 8 to 13 (middle)
 20 (far). Each transient runs one case per fixture, with the aggressor input crossing its
 threshold at 1 ns; it lasts ten bounds on the case's slowest time constant (its larger
 resistance, or the path through the whole bridge to the aggressor where that is less, into
-the line with its largest coupling factor), with a step ceiling of a 2,000th of the run. A
+the line with its largest coupling factor), with a step ceiling of a 1,000th of the run. In
+local runs on 2 free cores while the bench was written, a 2,000th moved no ngspice peak of
+the committed case by more than 0.02 mV and took 93 s of ngspice against 59 s, and a 500th
+saved nothing more. A
 departure that is largest at the end of the run counts only if the wave moved less than
 0.5 mV over the run's last tenth; otherwise the run fails. The offsets come from an
 operating point of each fixture with its inputs at their levels after the edge.

@@ -43,9 +43,11 @@ POSITIONS = {"middle": "mid_peak_err_mv", "near": "near_peak_err_mv", "far": "fa
 # The aggressor's input crosses its threshold at ORIGIN. A run lasts SETTLE bounds on the
 # slowest time constant after the ramp, because a victim that settles at its offset without
 # turning back peaks at the end of the run and must have stopped moving by then (SETTLED).
+# The step ceiling is 1/STEPS of the run; against 1/2000 it moved no ngspice peak of the
+# committed case by more than 0.02 mV (doc/underetch.rst).
 ORIGIN = 1e-9
 SETTLE = 10.0
-STEPS = 2000
+STEPS = 1000
 RELTOL = 1e-5
 SETTLED = 0.5e-3
 

@@ -1,6 +1,6 @@
 # The closed form against the ladder
 
-Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit db5eee2, made by the CI run of db5eee2 (clean clone, empty HOME, 2 cores; SIGNOFF PASS); regenerate it after a sign-off run, never edit it. The case table is the ladder bench's record from that sign-off run; the speed table is `build/bench/speed/tt.json` of the same run.
+Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit a32c7f2, made by the CI run of a32c7f2 on a clean clone, 2 cores; regenerate it after a sign-off run, never edit it. The case table is the ladder bench's record from that sign-off run; the speed table is `build/bench/speed/tt.json` of the same run.
 
 ## Sign-off's verdict on our rows
 
@@ -17,6 +17,7 @@ Each fault is planted in a copy of the project, where it must fail the row it na
 | --- | --- | --- |
 | differential_sign | caught by spec:ladder_rejected: 72 (at most 0) at tt | pass |
 | swapped_driver_resistance | caught by spec:ladder_peak: 700.426 (at most 2) at tt | pass |
+| defect_spread_division | caught by spec:underetch_mid_peak: 1 of 1 runs gave no value: at tt, no line 'mid_peak_err_mv = number' was printed (only: rejected_cases); see /work/clone/main/build/signoff/mextalk/faults/defect_spread_division/run/spec/underetch/tt/command.log | pass |
 
 ## Cases
 
@@ -103,79 +104,79 @@ None.
 
 ## Speed
 
-Each time is the median of 5 runs on one machine, in one process. ngspice's time is alterparam, reset, the transient of the 20-block deck (relative tolerance 1e-6) and the measure, with the deck sourced once beforehand; the closed form's is building the pair, its poles and residues, and the same figure. The median ratio is 24.4.
+Each time is the median of 5 runs on one machine, in one process. ngspice's time is alterparam, reset, the transient of the 20-block deck (relative tolerance 1e-6) and the measure, with the deck sourced once beforehand; the closed form's is building the pair, its poles and residues, and the same figure. The median ratio is 21.6.
 
 | case | run | closed form (ms) | ngspice (ms) | ratio |
 | --- | --- | --- | --- | --- |
-| inv_2 rise / buf_8 held low / 150 um | glitch | 5.10 | 108.47 | 21.3 |
-| inv_2 rise / buf_8 held low / 700 um | glitch | 4.84 | 87.78 | 18.1 |
-| inv_2 rise / buf_8 held low / 1500 um | glitch | 4.37 | 87.44 | 20.0 |
-| inv_2 rise / buf_8 held high / 150 um | glitch | 4.54 | 97.28 | 21.4 |
-| inv_2 rise / buf_8 held high / 150 um | delay | 7.61 | 92.16 | 12.1 |
-| inv_2 rise / buf_8 held high / 700 um | glitch | 4.35 | 87.75 | 20.2 |
-| inv_2 rise / buf_8 held high / 700 um | delay | 7.34 | 86.98 | 11.8 |
-| inv_2 rise / buf_8 held high / 1500 um | glitch | 4.07 | 84.73 | 20.8 |
-| inv_2 rise / buf_8 held high / 1500 um | delay | 7.12 | 85.41 | 12.0 |
-| inv_2 fall / buf_8 held low / 150 um | glitch | 4.20 | 104.38 | 24.9 |
-| inv_2 fall / buf_8 held low / 150 um | delay | 7.45 | 106.04 | 14.2 |
-| inv_2 fall / buf_8 held low / 700 um | glitch | 4.33 | 87.38 | 20.2 |
-| inv_2 fall / buf_8 held low / 700 um | delay | 6.96 | 87.63 | 12.6 |
-| inv_2 fall / buf_8 held low / 1500 um | glitch | 3.15 | 81.83 | 26.0 |
-| inv_2 fall / buf_8 held low / 1500 um | delay | 5.87 | 77.83 | 13.3 |
-| inv_2 fall / buf_8 held high / 150 um | glitch | 4.52 | 107.52 | 23.8 |
-| inv_2 fall / buf_8 held high / 700 um | glitch | 4.46 | 102.01 | 22.9 |
-| inv_2 fall / buf_8 held high / 1500 um | glitch | 5.01 | 95.21 | 19.0 |
-| buf_8 rise / inv_2 held low / 150 um | glitch | 4.75 | 95.48 | 20.1 |
-| buf_8 rise / inv_2 held low / 700 um | glitch | 2.59 | 75.73 | 29.2 |
-| buf_8 rise / inv_2 held low / 1500 um | glitch | 3.52 | 72.06 | 20.5 |
-| buf_8 rise / inv_2 held high / 150 um | glitch | 4.58 | 80.60 | 17.6 |
-| buf_8 rise / inv_2 held high / 150 um | delay | 7.47 | 113.09 | 15.1 |
-| buf_8 rise / inv_2 held high / 700 um | glitch | 4.57 | 95.75 | 20.9 |
-| buf_8 rise / inv_2 held high / 700 um | delay | 7.44 | 73.63 | 9.9 |
-| buf_8 rise / inv_2 held high / 1500 um | glitch | 4.71 | 96.18 | 20.4 |
-| buf_8 rise / inv_2 held high / 1500 um | delay | 7.38 | 89.85 | 12.2 |
-| buf_8 fall / inv_2 held low / 150 um | glitch | 4.86 | 118.03 | 24.3 |
-| buf_8 fall / inv_2 held low / 150 um | delay | 7.31 | 87.66 | 12.0 |
-| buf_8 fall / inv_2 held low / 700 um | glitch | 4.74 | 77.04 | 16.3 |
-| buf_8 fall / inv_2 held low / 700 um | delay | 7.72 | 77.93 | 10.1 |
-| buf_8 fall / inv_2 held low / 1500 um | glitch | 3.46 | 84.43 | 24.4 |
-| buf_8 fall / inv_2 held low / 1500 um | delay | 7.10 | 82.92 | 11.7 |
-| buf_8 fall / inv_2 held high / 150 um | glitch | 4.40 | 99.59 | 22.6 |
-| buf_8 fall / inv_2 held high / 700 um | glitch | 3.15 | 83.96 | 26.6 |
-| buf_8 fall / inv_2 held high / 1500 um | glitch | 4.96 | 95.96 | 19.3 |
-| inv_2 rise / buf_8 held low / 150 um / 2 aggressors | glitch | 4.75 | 144.71 | 30.5 |
-| inv_2 rise / buf_8 held low / 700 um / 2 aggressors | glitch | 4.48 | 130.58 | 29.1 |
-| inv_2 rise / buf_8 held low / 1500 um / 2 aggressors | glitch | 4.31 | 126.34 | 29.3 |
-| inv_2 fall / buf_8 held low / 150 um / 2 aggressors | glitch | 4.76 | 154.37 | 32.5 |
-| inv_2 fall / buf_8 held low / 150 um / 2 aggressors | delay | 4.85 | 137.05 | 28.2 |
-| inv_2 fall / buf_8 held low / 700 um / 2 aggressors | glitch | 3.19 | 105.50 | 33.1 |
-| inv_2 fall / buf_8 held low / 700 um / 2 aggressors | delay | 5.34 | 107.55 | 20.1 |
-| inv_2 fall / buf_8 held low / 1500 um / 2 aggressors | glitch | 2.87 | 122.34 | 42.6 |
-| inv_2 fall / buf_8 held low / 1500 um / 2 aggressors | delay | 8.24 | 139.81 | 17.0 |
-| buf_8 fall / inv_2 held high / 150 um / 2 aggressors | glitch | 4.58 | 151.21 | 33.0 |
-| buf_8 fall / inv_2 held high / 700 um / 2 aggressors | glitch | 4.60 | 145.00 | 31.5 |
-| buf_8 fall / inv_2 held high / 1500 um / 2 aggressors | glitch | 2.93 | 117.34 | 40.1 |
-| buf_8 rise / inv_2 held high / 150 um / 2 aggressors | glitch | 4.73 | 148.27 | 31.3 |
-| buf_8 rise / inv_2 held high / 150 um / 2 aggressors | delay | 8.00 | 176.21 | 22.0 |
-| buf_8 rise / inv_2 held high / 700 um / 2 aggressors | glitch | 4.68 | 132.58 | 28.3 |
-| buf_8 rise / inv_2 held high / 700 um / 2 aggressors | delay | 7.27 | 129.19 | 17.8 |
-| buf_8 rise / inv_2 held high / 1500 um / 2 aggressors | glitch | 4.33 | 127.88 | 29.5 |
-| buf_8 rise / inv_2 held high / 1500 um / 2 aggressors | delay | 4.94 | 105.50 | 21.4 |
-| inv_2 fall / buf_8 held high / 150 um / 4 aggressors | glitch | 4.50 | 260.36 | 57.8 |
-| inv_2 fall / buf_8 held high / 700 um / 4 aggressors | glitch | 3.78 | 270.62 | 71.5 |
-| inv_2 fall / buf_8 held high / 1500 um / 4 aggressors | glitch | 4.56 | 270.80 | 59.5 |
-| inv_2 rise / buf_8 held high / 150 um / 4 aggressors | glitch | 4.64 | 294.32 | 63.4 |
-| inv_2 rise / buf_8 held high / 150 um / 4 aggressors | delay | 7.61 | 302.26 | 39.7 |
-| inv_2 rise / buf_8 held high / 700 um / 4 aggressors | glitch | 2.80 | 280.17 | 100.1 |
-| inv_2 rise / buf_8 held high / 700 um / 4 aggressors | delay | 6.93 | 227.22 | 32.8 |
-| inv_2 rise / buf_8 held high / 1500 um / 4 aggressors | glitch | 3.07 | 288.65 | 94.1 |
-| inv_2 rise / buf_8 held high / 1500 um / 4 aggressors | delay | 7.53 | 275.90 | 36.6 |
-| buf_8 rise / inv_2 held low / 150 um / 4 aggressors | glitch | 4.83 | 355.96 | 73.7 |
-| buf_8 rise / inv_2 held low / 700 um / 4 aggressors | glitch | 4.71 | 306.82 | 65.1 |
-| buf_8 rise / inv_2 held low / 1500 um / 4 aggressors | glitch | 4.79 | 295.47 | 61.6 |
-| buf_8 fall / inv_2 held low / 150 um / 4 aggressors | glitch | 5.04 | 372.60 | 73.9 |
-| buf_8 fall / inv_2 held low / 150 um / 4 aggressors | delay | 8.76 | 329.27 | 37.6 |
-| buf_8 fall / inv_2 held low / 700 um / 4 aggressors | glitch | 4.98 | 310.90 | 62.4 |
-| buf_8 fall / inv_2 held low / 700 um / 4 aggressors | delay | 7.53 | 288.06 | 38.3 |
-| buf_8 fall / inv_2 held low / 1500 um / 4 aggressors | glitch | 5.02 | 327.11 | 65.1 |
-| buf_8 fall / inv_2 held low / 1500 um / 4 aggressors | delay | 8.85 | 300.92 | 34.0 |
+| inv_2 rise / buf_8 held low / 150 um | glitch | 5.37 | 104.96 | 19.5 |
+| inv_2 rise / buf_8 held low / 700 um | glitch | 5.33 | 100.24 | 18.8 |
+| inv_2 rise / buf_8 held low / 1500 um | glitch | 5.45 | 97.77 | 17.9 |
+| inv_2 rise / buf_8 held high / 150 um | glitch | 5.31 | 108.02 | 20.3 |
+| inv_2 rise / buf_8 held high / 150 um | delay | 9.19 | 112.57 | 12.3 |
+| inv_2 rise / buf_8 held high / 700 um | glitch | 5.72 | 101.15 | 17.7 |
+| inv_2 rise / buf_8 held high / 700 um | delay | 9.06 | 102.27 | 11.3 |
+| inv_2 rise / buf_8 held high / 1500 um | glitch | 5.69 | 102.70 | 18.1 |
+| inv_2 rise / buf_8 held high / 1500 um | delay | 15.52 | 103.84 | 6.7 |
+| inv_2 fall / buf_8 held low / 150 um | glitch | 5.37 | 110.65 | 20.6 |
+| inv_2 fall / buf_8 held low / 150 um | delay | 8.48 | 123.69 | 14.6 |
+| inv_2 fall / buf_8 held low / 700 um | glitch | 4.76 | 106.50 | 22.4 |
+| inv_2 fall / buf_8 held low / 700 um | delay | 8.36 | 101.82 | 12.2 |
+| inv_2 fall / buf_8 held low / 1500 um | glitch | 4.96 | 99.02 | 20.0 |
+| inv_2 fall / buf_8 held low / 1500 um | delay | 8.23 | 103.02 | 12.5 |
+| inv_2 fall / buf_8 held high / 150 um | glitch | 4.93 | 120.96 | 24.5 |
+| inv_2 fall / buf_8 held high / 700 um | glitch | 8.35 | 111.36 | 13.3 |
+| inv_2 fall / buf_8 held high / 1500 um | glitch | 5.01 | 88.90 | 17.7 |
+| buf_8 rise / inv_2 held low / 150 um | glitch | 5.04 | 131.08 | 26.0 |
+| buf_8 rise / inv_2 held low / 700 um | glitch | 4.81 | 104.94 | 21.8 |
+| buf_8 rise / inv_2 held low / 1500 um | glitch | 5.08 | 100.02 | 19.7 |
+| buf_8 rise / inv_2 held high / 150 um | glitch | 4.90 | 117.26 | 23.9 |
+| buf_8 rise / inv_2 held high / 150 um | delay | 8.02 | 118.45 | 14.8 |
+| buf_8 rise / inv_2 held high / 700 um | glitch | 4.87 | 76.05 | 15.6 |
+| buf_8 rise / inv_2 held high / 700 um | delay | 8.10 | 100.63 | 12.4 |
+| buf_8 rise / inv_2 held high / 1500 um | glitch | 4.98 | 97.25 | 19.5 |
+| buf_8 rise / inv_2 held high / 1500 um | delay | 8.26 | 97.26 | 11.8 |
+| buf_8 fall / inv_2 held low / 150 um | glitch | 4.86 | 130.98 | 26.9 |
+| buf_8 fall / inv_2 held low / 150 um | delay | 8.01 | 105.06 | 13.1 |
+| buf_8 fall / inv_2 held low / 700 um | glitch | 5.02 | 81.11 | 16.2 |
+| buf_8 fall / inv_2 held low / 700 um | delay | 7.98 | 99.39 | 12.5 |
+| buf_8 fall / inv_2 held low / 1500 um | glitch | 4.95 | 99.54 | 20.1 |
+| buf_8 fall / inv_2 held low / 1500 um | delay | 8.13 | 97.96 | 12.1 |
+| buf_8 fall / inv_2 held high / 150 um | glitch | 4.81 | 116.44 | 24.2 |
+| buf_8 fall / inv_2 held high / 700 um | glitch | 5.06 | 101.82 | 20.1 |
+| buf_8 fall / inv_2 held high / 1500 um | glitch | 5.06 | 98.11 | 19.4 |
+| inv_2 rise / buf_8 held low / 150 um / 2 aggressors | glitch | 4.84 | 133.11 | 27.5 |
+| inv_2 rise / buf_8 held low / 700 um / 2 aggressors | glitch | 5.46 | 118.52 | 21.7 |
+| inv_2 rise / buf_8 held low / 1500 um / 2 aggressors | glitch | 4.78 | 118.34 | 24.8 |
+| inv_2 fall / buf_8 held low / 150 um / 2 aggressors | glitch | 6.56 | 196.87 | 30.0 |
+| inv_2 fall / buf_8 held low / 150 um / 2 aggressors | delay | 8.23 | 145.92 | 17.7 |
+| inv_2 fall / buf_8 held low / 700 um / 2 aggressors | glitch | 4.93 | 159.53 | 32.4 |
+| inv_2 fall / buf_8 held low / 700 um / 2 aggressors | delay | 8.02 | 163.97 | 20.4 |
+| inv_2 fall / buf_8 held low / 1500 um / 2 aggressors | glitch | 5.06 | 158.73 | 31.4 |
+| inv_2 fall / buf_8 held low / 1500 um / 2 aggressors | delay | 8.20 | 120.54 | 14.7 |
+| buf_8 fall / inv_2 held high / 150 um / 2 aggressors | glitch | 5.07 | 182.22 | 36.0 |
+| buf_8 fall / inv_2 held high / 700 um / 2 aggressors | glitch | 6.41 | 137.74 | 21.5 |
+| buf_8 fall / inv_2 held high / 1500 um / 2 aggressors | glitch | 5.05 | 162.65 | 32.2 |
+| buf_8 rise / inv_2 held high / 150 um / 2 aggressors | glitch | 6.29 | 148.48 | 23.6 |
+| buf_8 rise / inv_2 held high / 150 um / 2 aggressors | delay | 8.58 | 144.09 | 16.8 |
+| buf_8 rise / inv_2 held high / 700 um / 2 aggressors | glitch | 5.30 | 133.62 | 25.2 |
+| buf_8 rise / inv_2 held high / 700 um / 2 aggressors | delay | 8.99 | 137.72 | 15.3 |
+| buf_8 rise / inv_2 held high / 1500 um / 2 aggressors | glitch | 5.01 | 129.20 | 25.8 |
+| buf_8 rise / inv_2 held high / 1500 um / 2 aggressors | delay | 8.40 | 121.73 | 14.5 |
+| inv_2 fall / buf_8 held high / 150 um / 4 aggressors | glitch | 5.29 | 281.64 | 53.3 |
+| inv_2 fall / buf_8 held high / 700 um / 4 aggressors | glitch | 4.79 | 245.31 | 51.2 |
+| inv_2 fall / buf_8 held high / 1500 um / 4 aggressors | glitch | 5.01 | 238.54 | 47.6 |
+| inv_2 rise / buf_8 held high / 150 um / 4 aggressors | glitch | 4.85 | 287.23 | 59.3 |
+| inv_2 rise / buf_8 held high / 150 um / 4 aggressors | delay | 11.59 | 258.09 | 22.3 |
+| inv_2 rise / buf_8 held high / 700 um / 4 aggressors | glitch | 4.75 | 250.33 | 52.7 |
+| inv_2 rise / buf_8 held high / 700 um / 4 aggressors | delay | 9.38 | 267.78 | 28.6 |
+| inv_2 rise / buf_8 held high / 1500 um / 4 aggressors | glitch | 4.83 | 240.40 | 49.7 |
+| inv_2 rise / buf_8 held high / 1500 um / 4 aggressors | delay | 8.11 | 246.48 | 30.4 |
+| buf_8 rise / inv_2 held low / 150 um / 4 aggressors | glitch | 4.93 | 298.54 | 60.5 |
+| buf_8 rise / inv_2 held low / 700 um / 4 aggressors | glitch | 4.95 | 262.47 | 53.0 |
+| buf_8 rise / inv_2 held low / 1500 um / 4 aggressors | glitch | 6.07 | 266.68 | 43.9 |
+| buf_8 fall / inv_2 held low / 150 um / 4 aggressors | glitch | 5.92 | 323.72 | 54.7 |
+| buf_8 fall / inv_2 held low / 150 um / 4 aggressors | delay | 8.37 | 279.48 | 33.4 |
+| buf_8 fall / inv_2 held low / 700 um / 4 aggressors | glitch | 7.51 | 268.10 | 35.7 |
+| buf_8 fall / inv_2 held low / 700 um / 4 aggressors | delay | 8.06 | 257.33 | 31.9 |
+| buf_8 fall / inv_2 held low / 1500 um / 4 aggressors | glitch | 5.36 | 278.92 | 52.0 |
+| buf_8 fall / inv_2 held low / 1500 um / 4 aggressors | delay | 10.63 | 305.09 | 28.7 |
