@@ -226,9 +226,11 @@ def write_drivers(corner_name: str, root: Path = Path("."), run: str = "a local 
     return _write(root, "drivers.md", lines)
 
 
-def _fault_rows(report: dict) -> list[str]:
+def _fault_rows(report: dict, root: Path) -> list[str]:
+    """One row per fault, its text with the project's own folder cut from the paths signoff names."""
     items = report["checks"].get("faults", {}).get("items", [])
-    return [f"| {item['name']} | {item.get('text', '')} | {item['status']} |" for item in items]
+    folder = f"{Path(root).resolve()}/"
+    return [f"| {item['name']} | {item.get('text', '').replace(folder, '')} | {item['status']} |" for item in items]
 
 
 def _ladder_rows(runs: list[dict]) -> list[str]:
@@ -261,7 +263,7 @@ def write_ladder(corner_name: str, root: Path = Path("."), run: str = "a local `
         "",
         "| fault | result | status |",
         "| --- | --- | --- |",
-        *(_fault_rows(report) or ["| none listed | | |"]),
+        *(_fault_rows(report, root) or ["| none listed | | |"]),
         "",
         "## Cases",
         "",

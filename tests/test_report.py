@@ -441,3 +441,18 @@ def test_coverage_tells_the_two_halves_of_a_non_unate_pin_apart(tmp_path, monkey
     (tmp_path / "build/cells/tt/sky130_fd_sc_hd__xor2_1.json").write_text(json.dumps(record))
     text = write_coverage("tt", tmp_path).read_text()
     assert "| sky130_fd_sc_hd__xor2_1 | tt | yes | A to X positive 9 x 7, A to X negative 10 x 7, B to X 8 x 7 |" in text
+
+
+def test_a_fault_row_names_its_log_from_the_project_s_root(tmp_path, monkeypatch):
+    monkeypatch.setattr("mextalk.report.commit_name", lambda root: "0000000")
+    root = project_copy(tmp_path, LADDER_REPORT)
+    report = json.loads((root / "build/signoff/mextalk/report.json").read_text())
+    log = f"{root.resolve()}/build/signoff/mextalk/faults/defect_spread_division/run/spec/underetch/tt/command.log"
+    report["checks"]["faults"]["items"].append({"name": "defect_spread_division", "status": "pass", "text": f"caught by spec:underetch_mid_peak: no value; see {log}"})
+    (root / "build/signoff/mextalk/report.json").write_text(json.dumps(report))
+    ladder_record(root)
+    (root / "build/bench/speed").mkdir(parents=True)
+    (root / "build/bench/speed/tt.json").write_text(json.dumps({"repeats": 5, "blocks": 20, "median_ratio": 34.0, "runs": []}))
+    text = write_ladder("tt", root).read_text()
+    assert "see build/signoff/mextalk/faults/defect_spread_division/run/spec/underetch/tt/command.log | pass |" in text
+    assert str(root.resolve()) not in text
