@@ -232,7 +232,7 @@ class GlitchBoard:
         if len(set(tags)) != len(tags):
             raise BenchError("a run takes one case per fixture")
         header = self.parts.header
-        edges = {"rise" if before < after else "fall" for case in cases for _, before, after in case.aggressor_inputs if before != after}
+        edges = {input_edge(case.aggressor_inputs) for case in cases}
         if len(edges) != 1:
             raise BenchError("a run's switching inputs must all move the same way, for one shared ramp")
         (edge,) = edges
