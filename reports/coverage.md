@@ -1,6 +1,6 @@
 # Coverage
 
-Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit a32c7f2, made by the CI run of a32c7f2 on a clean clone, 2 cores; regenerate it after a sign-off run, never edit it.
+Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit 2ccfaab, made by the CI run of 2ccfaab on a clean clone, 2 cores; regenerate it after a sign-off run, never edit it.
 
 ## Cells
 

@@ -1,6 +1,6 @@
 # Glitch on a quiet victim
 
-Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit a32c7f2, made by the CI run of a32c7f2 on a clean clone, 2 cores; regenerate it after a sign-off run, never edit it. The point tables are the glitch bench's record `build/signoff/mextalk/spec/glitch/tt/glitch.json` from that sign-off run.
+Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit 2ccfaab, made by the CI run of 2ccfaab on a clean clone, 2 cores; regenerate it after a sign-off run, never edit it. The point tables are the glitch bench's record `build/signoff/mextalk/spec/glitch/tt/glitch.json` from that sign-off run.
 
 ## Sign-off's verdict on our rows
 
@@ -194,7 +194,7 @@ None.
 
 ## Histograms
 
-The peak error of every point of each aggressor cell and edge, admitted or not, from the sign-off run made by the CI run of a32c7f2 on a clean clone, 2 cores; the dashed line is the limit.
+The peak error of every point of each aggressor cell and edge, admitted or not, from the sign-off run made by the CI run of 2ccfaab on a clean clone, 2 cores; the dashed line is the limit.
 
 ![a21oi_1 fall](glitch_a21oi_1_fall.png)
 ![a21oi_1 rise](glitch_a21oi_1_rise.png)

@@ -1,6 +1,6 @@
 # The closed form against the ladder
 
-Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit a32c7f2, made by the CI run of a32c7f2 on a clean clone, 2 cores; regenerate it after a sign-off run, never edit it. The case table is the ladder bench's record from that sign-off run; the speed table is `build/bench/speed/tt.json` of the same run.
+Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit 2ccfaab, made by the CI run of 2ccfaab on a clean clone, 2 cores; regenerate it after a sign-off run, never edit it. The case table is the ladder bench's record from that sign-off run; the speed table is `build/bench/speed/tt.json` of the same run.
 
 ## Sign-off's verdict on our rows
 
@@ -17,7 +17,7 @@ Each fault is planted in a copy of the project, where it must fail the row it na
 | --- | --- | --- |
 | differential_sign | caught by spec:ladder_rejected: 72 (at most 0) at tt | pass |
 | swapped_driver_resistance | caught by spec:ladder_peak: 700.426 (at most 2) at tt | pass |
-| defect_spread_division | caught by spec:underetch_mid_peak: 1 of 1 runs gave no value: at tt, no line 'mid_peak_err_mv = number' was printed (only: rejected_cases); see /work/clone/main/build/signoff/mextalk/faults/defect_spread_division/run/spec/underetch/tt/command.log | pass |
+| defect_spread_division | caught by spec:underetch_mid_peak: 1 of 1 runs gave no value: at tt, no line 'mid_peak_err_mv = number' was printed (only: rejected_cases); see build/signoff/mextalk/faults/defect_spread_division/run/spec/underetch/tt/command.log | pass |
 
 ## Cases
 
@@ -104,79 +104,79 @@ None.
 
 ## Speed
 
-Each time is the median of 5 runs on one machine, in one process. ngspice's time is alterparam, reset, the transient of the 20-block deck (relative tolerance 1e-6) and the measure, with the deck sourced once beforehand; the closed form's is building the pair, its poles and residues, and the same figure. The median ratio is 21.6.
+Each time is the median of 5 runs on one machine, in one process. ngspice's time is alterparam, reset, the transient of the 20-block deck (relative tolerance 1e-6) and the measure, with the deck sourced once beforehand; the closed form's is building the pair, its poles and residues, and the same figure. The median ratio is 21.8.
 
 | case | run | closed form (ms) | ngspice (ms) | ratio |
 | --- | --- | --- | --- | --- |
-| inv_2 rise / buf_8 held low / 150 um | glitch | 5.37 | 104.96 | 19.5 |
-| inv_2 rise / buf_8 held low / 700 um | glitch | 5.33 | 100.24 | 18.8 |
-| inv_2 rise / buf_8 held low / 1500 um | glitch | 5.45 | 97.77 | 17.9 |
-| inv_2 rise / buf_8 held high / 150 um | glitch | 5.31 | 108.02 | 20.3 |
-| inv_2 rise / buf_8 held high / 150 um | delay | 9.19 | 112.57 | 12.3 |
-| inv_2 rise / buf_8 held high / 700 um | glitch | 5.72 | 101.15 | 17.7 |
-| inv_2 rise / buf_8 held high / 700 um | delay | 9.06 | 102.27 | 11.3 |
-| inv_2 rise / buf_8 held high / 1500 um | glitch | 5.69 | 102.70 | 18.1 |
-| inv_2 rise / buf_8 held high / 1500 um | delay | 15.52 | 103.84 | 6.7 |
-| inv_2 fall / buf_8 held low / 150 um | glitch | 5.37 | 110.65 | 20.6 |
-| inv_2 fall / buf_8 held low / 150 um | delay | 8.48 | 123.69 | 14.6 |
-| inv_2 fall / buf_8 held low / 700 um | glitch | 4.76 | 106.50 | 22.4 |
-| inv_2 fall / buf_8 held low / 700 um | delay | 8.36 | 101.82 | 12.2 |
-| inv_2 fall / buf_8 held low / 1500 um | glitch | 4.96 | 99.02 | 20.0 |
-| inv_2 fall / buf_8 held low / 1500 um | delay | 8.23 | 103.02 | 12.5 |
-| inv_2 fall / buf_8 held high / 150 um | glitch | 4.93 | 120.96 | 24.5 |
-| inv_2 fall / buf_8 held high / 700 um | glitch | 8.35 | 111.36 | 13.3 |
-| inv_2 fall / buf_8 held high / 1500 um | glitch | 5.01 | 88.90 | 17.7 |
-| buf_8 rise / inv_2 held low / 150 um | glitch | 5.04 | 131.08 | 26.0 |
-| buf_8 rise / inv_2 held low / 700 um | glitch | 4.81 | 104.94 | 21.8 |
-| buf_8 rise / inv_2 held low / 1500 um | glitch | 5.08 | 100.02 | 19.7 |
-| buf_8 rise / inv_2 held high / 150 um | glitch | 4.90 | 117.26 | 23.9 |
-| buf_8 rise / inv_2 held high / 150 um | delay | 8.02 | 118.45 | 14.8 |
-| buf_8 rise / inv_2 held high / 700 um | glitch | 4.87 | 76.05 | 15.6 |
-| buf_8 rise / inv_2 held high / 700 um | delay | 8.10 | 100.63 | 12.4 |
-| buf_8 rise / inv_2 held high / 1500 um | glitch | 4.98 | 97.25 | 19.5 |
-| buf_8 rise / inv_2 held high / 1500 um | delay | 8.26 | 97.26 | 11.8 |
-| buf_8 fall / inv_2 held low / 150 um | glitch | 4.86 | 130.98 | 26.9 |
-| buf_8 fall / inv_2 held low / 150 um | delay | 8.01 | 105.06 | 13.1 |
-| buf_8 fall / inv_2 held low / 700 um | glitch | 5.02 | 81.11 | 16.2 |
-| buf_8 fall / inv_2 held low / 700 um | delay | 7.98 | 99.39 | 12.5 |
-| buf_8 fall / inv_2 held low / 1500 um | glitch | 4.95 | 99.54 | 20.1 |
-| buf_8 fall / inv_2 held low / 1500 um | delay | 8.13 | 97.96 | 12.1 |
-| buf_8 fall / inv_2 held high / 150 um | glitch | 4.81 | 116.44 | 24.2 |
-| buf_8 fall / inv_2 held high / 700 um | glitch | 5.06 | 101.82 | 20.1 |
-| buf_8 fall / inv_2 held high / 1500 um | glitch | 5.06 | 98.11 | 19.4 |
-| inv_2 rise / buf_8 held low / 150 um / 2 aggressors | glitch | 4.84 | 133.11 | 27.5 |
-| inv_2 rise / buf_8 held low / 700 um / 2 aggressors | glitch | 5.46 | 118.52 | 21.7 |
-| inv_2 rise / buf_8 held low / 1500 um / 2 aggressors | glitch | 4.78 | 118.34 | 24.8 |
-| inv_2 fall / buf_8 held low / 150 um / 2 aggressors | glitch | 6.56 | 196.87 | 30.0 |
-| inv_2 fall / buf_8 held low / 150 um / 2 aggressors | delay | 8.23 | 145.92 | 17.7 |
-| inv_2 fall / buf_8 held low / 700 um / 2 aggressors | glitch | 4.93 | 159.53 | 32.4 |
-| inv_2 fall / buf_8 held low / 700 um / 2 aggressors | delay | 8.02 | 163.97 | 20.4 |
-| inv_2 fall / buf_8 held low / 1500 um / 2 aggressors | glitch | 5.06 | 158.73 | 31.4 |
-| inv_2 fall / buf_8 held low / 1500 um / 2 aggressors | delay | 8.20 | 120.54 | 14.7 |
-| buf_8 fall / inv_2 held high / 150 um / 2 aggressors | glitch | 5.07 | 182.22 | 36.0 |
-| buf_8 fall / inv_2 held high / 700 um / 2 aggressors | glitch | 6.41 | 137.74 | 21.5 |
-| buf_8 fall / inv_2 held high / 1500 um / 2 aggressors | glitch | 5.05 | 162.65 | 32.2 |
-| buf_8 rise / inv_2 held high / 150 um / 2 aggressors | glitch | 6.29 | 148.48 | 23.6 |
-| buf_8 rise / inv_2 held high / 150 um / 2 aggressors | delay | 8.58 | 144.09 | 16.8 |
-| buf_8 rise / inv_2 held high / 700 um / 2 aggressors | glitch | 5.30 | 133.62 | 25.2 |
-| buf_8 rise / inv_2 held high / 700 um / 2 aggressors | delay | 8.99 | 137.72 | 15.3 |
-| buf_8 rise / inv_2 held high / 1500 um / 2 aggressors | glitch | 5.01 | 129.20 | 25.8 |
-| buf_8 rise / inv_2 held high / 1500 um / 2 aggressors | delay | 8.40 | 121.73 | 14.5 |
-| inv_2 fall / buf_8 held high / 150 um / 4 aggressors | glitch | 5.29 | 281.64 | 53.3 |
-| inv_2 fall / buf_8 held high / 700 um / 4 aggressors | glitch | 4.79 | 245.31 | 51.2 |
-| inv_2 fall / buf_8 held high / 1500 um / 4 aggressors | glitch | 5.01 | 238.54 | 47.6 |
-| inv_2 rise / buf_8 held high / 150 um / 4 aggressors | glitch | 4.85 | 287.23 | 59.3 |
-| inv_2 rise / buf_8 held high / 150 um / 4 aggressors | delay | 11.59 | 258.09 | 22.3 |
-| inv_2 rise / buf_8 held high / 700 um / 4 aggressors | glitch | 4.75 | 250.33 | 52.7 |
-| inv_2 rise / buf_8 held high / 700 um / 4 aggressors | delay | 9.38 | 267.78 | 28.6 |
-| inv_2 rise / buf_8 held high / 1500 um / 4 aggressors | glitch | 4.83 | 240.40 | 49.7 |
-| inv_2 rise / buf_8 held high / 1500 um / 4 aggressors | delay | 8.11 | 246.48 | 30.4 |
-| buf_8 rise / inv_2 held low / 150 um / 4 aggressors | glitch | 4.93 | 298.54 | 60.5 |
-| buf_8 rise / inv_2 held low / 700 um / 4 aggressors | glitch | 4.95 | 262.47 | 53.0 |
-| buf_8 rise / inv_2 held low / 1500 um / 4 aggressors | glitch | 6.07 | 266.68 | 43.9 |
-| buf_8 fall / inv_2 held low / 150 um / 4 aggressors | glitch | 5.92 | 323.72 | 54.7 |
-| buf_8 fall / inv_2 held low / 150 um / 4 aggressors | delay | 8.37 | 279.48 | 33.4 |
-| buf_8 fall / inv_2 held low / 700 um / 4 aggressors | glitch | 7.51 | 268.10 | 35.7 |
-| buf_8 fall / inv_2 held low / 700 um / 4 aggressors | delay | 8.06 | 257.33 | 31.9 |
-| buf_8 fall / inv_2 held low / 1500 um / 4 aggressors | glitch | 5.36 | 278.92 | 52.0 |
-| buf_8 fall / inv_2 held low / 1500 um / 4 aggressors | delay | 10.63 | 305.09 | 28.7 |
+| inv_2 rise / buf_8 held low / 150 um | glitch | 7.41 | 147.46 | 19.9 |
+| inv_2 rise / buf_8 held low / 700 um | glitch | 6.04 | 79.20 | 13.1 |
+| inv_2 rise / buf_8 held low / 1500 um | glitch | 5.62 | 100.01 | 17.8 |
+| inv_2 rise / buf_8 held high / 150 um | glitch | 6.81 | 138.04 | 20.3 |
+| inv_2 rise / buf_8 held high / 150 um | delay | 12.75 | 120.94 | 9.5 |
+| inv_2 rise / buf_8 held high / 700 um | glitch | 7.45 | 102.79 | 13.8 |
+| inv_2 rise / buf_8 held high / 700 um | delay | 7.96 | 79.05 | 9.9 |
+| inv_2 rise / buf_8 held high / 1500 um | glitch | 4.98 | 78.98 | 15.8 |
+| inv_2 rise / buf_8 held high / 1500 um | delay | 8.02 | 76.72 | 9.6 |
+| inv_2 fall / buf_8 held low / 150 um | glitch | 7.81 | 134.40 | 17.2 |
+| inv_2 fall / buf_8 held low / 150 um | delay | 9.54 | 125.34 | 13.1 |
+| inv_2 fall / buf_8 held low / 700 um | glitch | 7.22 | 118.80 | 16.4 |
+| inv_2 fall / buf_8 held low / 700 um | delay | 8.25 | 109.64 | 13.3 |
+| inv_2 fall / buf_8 held low / 1500 um | glitch | 4.77 | 106.00 | 22.2 |
+| inv_2 fall / buf_8 held low / 1500 um | delay | 8.33 | 108.00 | 13.0 |
+| inv_2 fall / buf_8 held high / 150 um | glitch | 4.89 | 122.69 | 25.1 |
+| inv_2 fall / buf_8 held high / 700 um | glitch | 4.64 | 101.97 | 22.0 |
+| inv_2 fall / buf_8 held high / 1500 um | glitch | 4.87 | 105.54 | 21.7 |
+| buf_8 rise / inv_2 held low / 150 um | glitch | 4.98 | 139.09 | 27.9 |
+| buf_8 rise / inv_2 held low / 700 um | glitch | 4.83 | 113.98 | 23.6 |
+| buf_8 rise / inv_2 held low / 1500 um | glitch | 7.78 | 107.31 | 13.8 |
+| buf_8 rise / inv_2 held high / 150 um | glitch | 7.49 | 117.55 | 15.7 |
+| buf_8 rise / inv_2 held high / 150 um | delay | 7.86 | 119.60 | 15.2 |
+| buf_8 rise / inv_2 held high / 700 um | glitch | 4.91 | 113.98 | 23.2 |
+| buf_8 rise / inv_2 held high / 700 um | delay | 12.60 | 115.48 | 9.2 |
+| buf_8 rise / inv_2 held high / 1500 um | glitch | 7.85 | 103.16 | 13.1 |
+| buf_8 rise / inv_2 held high / 1500 um | delay | 8.13 | 99.67 | 12.3 |
+| buf_8 fall / inv_2 held low / 150 um | glitch | 4.83 | 150.99 | 31.2 |
+| buf_8 fall / inv_2 held low / 150 um | delay | 12.70 | 113.21 | 8.9 |
+| buf_8 fall / inv_2 held low / 700 um | glitch | 7.71 | 109.59 | 14.2 |
+| buf_8 fall / inv_2 held low / 700 um | delay | 7.86 | 105.07 | 13.4 |
+| buf_8 fall / inv_2 held low / 1500 um | glitch | 7.42 | 115.07 | 15.5 |
+| buf_8 fall / inv_2 held low / 1500 um | delay | 12.18 | 105.64 | 8.7 |
+| buf_8 fall / inv_2 held high / 150 um | glitch | 7.47 | 117.64 | 15.7 |
+| buf_8 fall / inv_2 held high / 700 um | glitch | 4.96 | 102.83 | 20.7 |
+| buf_8 fall / inv_2 held high / 1500 um | glitch | 7.81 | 107.15 | 13.7 |
+| inv_2 rise / buf_8 held low / 150 um / 2 aggressors | glitch | 7.31 | 169.12 | 23.1 |
+| inv_2 rise / buf_8 held low / 700 um / 2 aggressors | glitch | 4.63 | 116.84 | 25.2 |
+| inv_2 rise / buf_8 held low / 1500 um / 2 aggressors | glitch | 4.57 | 148.45 | 32.5 |
+| inv_2 fall / buf_8 held low / 150 um / 2 aggressors | glitch | 7.51 | 202.84 | 27.0 |
+| inv_2 fall / buf_8 held low / 150 um / 2 aggressors | delay | 8.05 | 189.25 | 23.5 |
+| inv_2 fall / buf_8 held low / 700 um / 2 aggressors | glitch | 4.66 | 162.48 | 34.9 |
+| inv_2 fall / buf_8 held low / 700 um / 2 aggressors | delay | 12.08 | 164.11 | 13.6 |
+| inv_2 fall / buf_8 held low / 1500 um / 2 aggressors | glitch | 7.12 | 121.11 | 17.0 |
+| inv_2 fall / buf_8 held low / 1500 um / 2 aggressors | delay | 8.01 | 121.80 | 15.2 |
+| buf_8 fall / inv_2 held high / 150 um / 2 aggressors | glitch | 4.80 | 200.31 | 41.8 |
+| buf_8 fall / inv_2 held high / 700 um / 2 aggressors | glitch | 7.55 | 174.76 | 23.2 |
+| buf_8 fall / inv_2 held high / 1500 um / 2 aggressors | glitch | 7.24 | 122.24 | 16.9 |
+| buf_8 rise / inv_2 held high / 150 um / 2 aggressors | glitch | 4.89 | 147.94 | 30.2 |
+| buf_8 rise / inv_2 held high / 150 um / 2 aggressors | delay | 8.11 | 215.83 | 26.6 |
+| buf_8 rise / inv_2 held high / 700 um / 2 aggressors | glitch | 5.82 | 142.79 | 24.5 |
+| buf_8 rise / inv_2 held high / 700 um / 2 aggressors | delay | 8.31 | 176.09 | 21.2 |
+| buf_8 rise / inv_2 held high / 1500 um / 2 aggressors | glitch | 7.82 | 154.44 | 19.7 |
+| buf_8 rise / inv_2 held high / 1500 um / 2 aggressors | delay | 15.22 | 168.31 | 11.1 |
+| inv_2 fall / buf_8 held high / 150 um / 4 aggressors | glitch | 4.70 | 300.59 | 64.0 |
+| inv_2 fall / buf_8 held high / 700 um / 4 aggressors | glitch | 5.02 | 329.24 | 65.5 |
+| inv_2 fall / buf_8 held high / 1500 um / 4 aggressors | glitch | 4.90 | 250.71 | 51.2 |
+| inv_2 rise / buf_8 held high / 150 um / 4 aggressors | glitch | 7.74 | 278.61 | 36.0 |
+| inv_2 rise / buf_8 held high / 150 um / 4 aggressors | delay | 8.30 | 260.28 | 31.4 |
+| inv_2 rise / buf_8 held high / 700 um / 4 aggressors | glitch | 5.06 | 249.51 | 49.3 |
+| inv_2 rise / buf_8 held high / 700 um / 4 aggressors | delay | 8.12 | 263.63 | 32.5 |
+| inv_2 rise / buf_8 held high / 1500 um / 4 aggressors | glitch | 4.80 | 250.31 | 52.2 |
+| inv_2 rise / buf_8 held high / 1500 um / 4 aggressors | delay | 8.70 | 419.92 | 48.3 |
+| buf_8 rise / inv_2 held low / 150 um / 4 aggressors | glitch | 8.49 | 411.90 | 48.5 |
+| buf_8 rise / inv_2 held low / 700 um / 4 aggressors | glitch | 5.70 | 349.78 | 61.4 |
+| buf_8 rise / inv_2 held low / 1500 um / 4 aggressors | glitch | 7.74 | 274.73 | 35.5 |
+| buf_8 fall / inv_2 held low / 150 um / 4 aggressors | glitch | 5.28 | 338.04 | 64.0 |
+| buf_8 fall / inv_2 held low / 150 um / 4 aggressors | delay | 9.04 | 313.26 | 34.7 |
+| buf_8 fall / inv_2 held low / 700 um / 4 aggressors | glitch | 5.03 | 373.48 | 74.3 |
+| buf_8 fall / inv_2 held low / 700 um / 4 aggressors | delay | 8.16 | 309.76 | 38.0 |
+| buf_8 fall / inv_2 held low / 1500 um / 4 aggressors | glitch | 5.40 | 347.08 | 64.3 |
+| buf_8 fall / inv_2 held low / 1500 um / 4 aggressors | delay | 9.14 | 349.15 | 38.2 |

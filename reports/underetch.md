@@ -1,12 +1,12 @@
 # Under-etch
 
-Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit a32c7f2, made by the CI run of a32c7f2 on a clean clone, 2 cores; regenerate it after a sign-off run, never edit it. The point tables are the under-etch bench's record `build/signoff/mextalk/spec/underetch/tt/underetch.json` from that sign-off run.
+Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit 2ccfaab, made by the CI run of 2ccfaab on a clean clone, 2 cores; regenerate it after a sign-off run, never edit it. The point tables are the under-etch bench's record `build/signoff/mextalk/spec/underetch/tt/underetch.json` from that sign-off run.
 
 ## Sign-off's verdict on our rows
 
 | row | figure | status |
 | --- | --- | --- |
-| underetch_mid_peak | 15.6784 (at most 25) at tt | pass |
+| underetch_mid_peak | 15.6741 (at most 25) at tt | pass |
 | underetch_offset | 10.209 (at most 25) at tt | pass |
 | underetch_rejected | 0 (at most 0) at tt | pass |
 
@@ -25,7 +25,7 @@ Each part is the aggressor's switching arc, its holding states before and after 
 | part | status | worst peak error (mV) | worst offset error (mV) | points |
 | --- | --- | --- | --- | --- |
 | sky130_fd_sc_hd__inv_2/A-Y_rise/tt | admitted | 10.18 | 0.35 | 4 |
-| sky130_fd_sc_hd__inv_2/A-Y_fall/tt | admitted | 15.68 | 10.21 | 4 |
+| sky130_fd_sc_hd__inv_2/A-Y_fall/tt | admitted | 15.67 | 10.21 | 4 |
 | sky130_fd_sc_hd__buf_8/A-X_rise/tt | admitted | 5.84 | 5.53 | 4 |
 | sky130_fd_sc_hd__buf_8/A-X_fall/tt | admitted | 5.84 | 5.84 | 4 |
 | sky130_fd_sc_hd__a21oi_1/B1-Y_rise_when_!A1&!A2/tt | admitted | 5.40 | 0.00 | 4 |
@@ -33,8 +33,8 @@ Each part is the aggressor's switching arc, its holding states before and after 
 | sky130_fd_sc_hd__xor2_1/A-X_fall_when_B/tt | admitted | 4.67 | 4.67 | 2 |
 | sky130_fd_sc_hd__xor2_1/B-X_rise_when_!A/tt | admitted | 5.40 | 0.01 | 4 |
 | sky130_fd_sc_hd__xor2_1/B-X_fall_when_!A/tt | admitted | 5.40 | 5.40 | 2 |
-| sky130_fd_sc_hd__inv_2/Y_low_when_A/tt | admitted | 15.68 | 10.21 | 8 |
-| sky130_fd_sc_hd__inv_2/Y_high_when_!A/tt | admitted | 15.68 | 10.21 | 8 |
+| sky130_fd_sc_hd__inv_2/Y_low_when_A/tt | admitted | 15.67 | 10.21 | 8 |
+| sky130_fd_sc_hd__inv_2/Y_high_when_!A/tt | admitted | 15.67 | 10.21 | 8 |
 | sky130_fd_sc_hd__buf_8/X_low_when_!A/tt | admitted | 5.84 | 5.84 | 8 |
 | sky130_fd_sc_hd__buf_8/X_high_when_A/tt | admitted | 5.84 | 5.84 | 8 |
 | sky130_fd_sc_hd__nand3_1/Y_low_when_A&B&C/tt | admitted | 5.53 | 5.53 | 4 |
@@ -57,19 +57,19 @@ The closed form gives one peak for all three positions, since the spread defect 
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | inv_2 rise / inv_2 held low / 200 um / 0.04 ns | 219.9 | 205.4 | 219.1 | 232.6 | 14.46 | 0.76 | 12.74 | yes |
 | inv_2 rise / inv_2 held low / 200 um / 0.2 ns | 219.9 | 205.4 | 219.1 | 232.6 | 14.46 | 0.76 | 12.75 | yes |
-| inv_2 rise / inv_2 held high / 200 um / 0.04 ns | 1338.9 | 1341.0 | 1328.7 | 1316.8 | 2.15 | 10.18 | 22.11 | yes |
-| inv_2 rise / inv_2 held high / 200 um / 0.2 ns | 1338.9 | 1341.1 | 1328.8 | 1316.8 | 2.25 | 10.12 | 22.05 | yes |
-| inv_2 fall / inv_2 held low / 200 um / 0.04 ns | -226.1 | -230.2 | -241.8 | -254.7 | 4.12 | 15.68 | 28.55 | yes |
+| inv_2 rise / inv_2 held high / 200 um / 0.04 ns | 1338.9 | 1341.0 | 1328.7 | 1316.8 | 2.16 | 10.18 | 22.11 | yes |
+| inv_2 rise / inv_2 held high / 200 um / 0.2 ns | 1338.9 | 1341.1 | 1328.8 | 1316.8 | 2.25 | 10.11 | 22.04 | yes |
+| inv_2 fall / inv_2 held low / 200 um / 0.04 ns | -226.1 | -230.2 | -241.8 | -254.7 | 4.12 | 15.67 | 28.55 | yes |
 | inv_2 fall / inv_2 held low / 200 um / 0.2 ns | -224.6 | -208.2 | -221.2 | -234.5 | 16.38 | 3.36 | 9.88 | yes |
 | inv_2 fall / inv_2 held high / 200 um / 0.04 ns | -1338.9 | -1341.0 | -1328.7 | -1316.7 | 2.11 | 10.21 | 22.13 | yes |
 | inv_2 fall / inv_2 held high / 200 um / 0.2 ns | -1338.9 | -1341.0 | -1328.7 | -1316.7 | 2.12 | 10.21 | 22.13 | yes |
-| buf_8 rise / nand3_1 held low / 200 um / 0.04 ns | 1603.7 | 1605.5 | 1598.2 | 1591.0 | 1.82 | 5.53 | 12.74 | yes |
+| buf_8 rise / nand3_1 held low / 200 um / 0.04 ns | 1603.7 | 1605.5 | 1598.2 | 1591.0 | 1.83 | 5.52 | 12.73 | yes |
 | buf_8 rise / nand3_1 held low / 200 um / 0.2 ns | 1603.7 | 1605.5 | 1598.2 | 1591.0 | 1.81 | 5.53 | 12.74 | yes |
-| buf_8 rise / nand3_1 held high / 200 um / 0.04 ns | 1637.3 | 1639.2 | 1631.5 | 1624.0 | 1.85 | 5.81 | 13.31 | yes |
+| buf_8 rise / nand3_1 held high / 200 um / 0.04 ns | 1637.3 | 1639.2 | 1631.5 | 1624.0 | 1.84 | 5.82 | 13.33 | yes |
 | buf_8 rise / nand3_1 held high / 200 um / 0.2 ns | 1637.3 | 1639.1 | 1631.5 | 1624.0 | 1.81 | 5.84 | 13.33 | yes |
 | buf_8 fall / nand3_1 held low / 200 um / 0.04 ns | -1603.7 | -1605.5 | -1598.2 | -1591.0 | 1.81 | 5.53 | 12.73 | yes |
 | buf_8 fall / nand3_1 held low / 200 um / 0.2 ns | -1603.7 | -1605.5 | -1598.2 | -1591.0 | 1.81 | 5.53 | 12.74 | yes |
-| buf_8 fall / nand3_1 held high / 200 um / 0.04 ns | -1637.3 | -1639.1 | -1631.5 | -1624.0 | 1.81 | 5.84 | 13.33 | yes |
+| buf_8 fall / nand3_1 held high / 200 um / 0.04 ns | -1637.3 | -1639.1 | -1631.5 | -1624.0 | 1.82 | 5.84 | 13.33 | yes |
 | buf_8 fall / nand3_1 held high / 200 um / 0.2 ns | -1637.3 | -1639.1 | -1631.5 | -1624.0 | 1.81 | 5.84 | 13.33 | yes |
 | a21oi_1 rise / mux2_1 held low / 200 um / 0.04 ns | 137.7 | 132.6 | 137.7 | 142.7 | 5.03 | 0.00 | 5.01 | no |
 | a21oi_1 rise / mux2_1 held low / 200 um / 0.2 ns | 137.7 | 132.6 | 137.7 | 142.7 | 5.03 | 0.00 | 5.01 | no |
@@ -81,7 +81,7 @@ The closed form gives one peak for all three positions, since the spread defect 
 | a21oi_1 fall / mux2_1 held high / 200 um / 0.2 ns | -1460.3 | -1461.7 | -1454.9 | -1448.3 | 1.37 | 5.40 | 12.01 | yes |
 | xor2_1 rise / nand2_1 held low / 200 um / 0.04 ns | 195.8 | 192.2 | 195.8 | 199.4 | 3.62 | 0.01 | 3.58 | yes |
 | xor2_1 rise / nand2_1 held low / 200 um / 0.2 ns | 195.8 | 192.2 | 195.8 | 199.4 | 3.62 | 0.01 | 3.58 | yes |
-| xor2_1 rise / nand2_1 held high / 200 um / 0.04 ns | 1460.3 | 1461.7 | 1454.9 | 1448.3 | 1.36 | 5.40 | 12.01 | yes |
+| xor2_1 rise / nand2_1 held high / 200 um / 0.04 ns | 1460.3 | 1461.7 | 1454.9 | 1448.3 | 1.37 | 5.40 | 12.01 | yes |
 | xor2_1 rise / nand2_1 held high / 200 um / 0.2 ns | 1460.3 | 1461.7 | 1454.9 | 1448.3 | 1.36 | 5.40 | 12.02 | yes |
 | xor2_1 fall / nand2_1 held low / 200 um / 0.04 ns | -195.8 | -192.2 | -195.8 | -199.4 | 3.56 | 0.02 | 3.61 | yes |
 | xor2_1 fall / nand2_1 held low / 200 um / 0.2 ns | -195.8 | -192.2 | -195.8 | -199.4 | 3.62 | 0.01 | 3.58 | yes |
@@ -133,4 +133,4 @@ None.
 
 ## Time
 
-The bench's stages in that sign-off run: closed form 28 s, ngspice 241 s.
+The bench's stages in that sign-off run: closed form 23 s, ngspice 144 s.
