@@ -22,10 +22,11 @@ k_i = (2.5, 4, 7, 6, 4.5, 2), w_i = (125, 200, 1000, 333.3, 142.8, 100) and a no
 conductance, so the nominal gm comes from the case file.
 
 The thesis's bridge is severe beside our cells. On 200 um it comes to about 1 kohm in all,
-against holding chords of 0.8 to 13 kohm, so a victim held low next to an aggressor held
-high sits a few hundred mV off ground, and a weak pull-up is dragged down by over 1.3 V. The
-bench's points are therefore mostly DC moves with a glitch on top, and few are glitches
-alone.
+against converged holding chords of 0.8 to 13 kohm. In the CI run of 2ccfaab
+(``reports/underetch.md``), inv_2, mux2_1 and nand2_1 held low beside an aggressor held high
+sat 140 to 220 mV off ground, buf_8 dragged nand3_1's series pull-down up by 1.6 V, and the
+weak pull-ups held high were dragged down by 1.3 to 1.6 V. The bench's points are therefore
+mostly DC moves with a glitch on top, and few are glitches alone.
 
 Levels before and after the edge
 --------------------------------
