@@ -13,7 +13,7 @@ from mextalk import kit
 from mextalk.drivers import stage as drivers_stage
 from mextalk.wires import LAYOUTS
 
-UNBUILT_KINDS = ("cell", "corner", "bench", "spec", "fault", "view", "test", "receiver", "review")
+UNBUILT_KINDS = ("cell", "corner", "bench", "spec", "fault", "view", "test", "receiver", "review", "model", "search", "kit")
 ACCURACY_CHECKS = ("spec", "arcs", "reference")
 
 

@@ -76,3 +76,33 @@ def test_cache_returns_what_was_put(tmp_path):
     assert store.get("ab" * 32) is None
     store.put("ab" * 32, {"cell_rise": 0.1})
     assert store.get("ab" * 32) == {"cell_rise": 0.1}
+
+
+def test_a_claimed_digest_waits_for_its_holder_and_then_finds_the_result(tmp_path):
+    import threading
+
+    store = cache.Cache(tmp_path)
+    made = []
+
+    def second():
+        with store.claim("ab12"):
+            made.append(("second", store.get("ab12")))
+
+    with store.claim("ab12"):
+        thread = threading.Thread(target=second)
+        thread.start()
+        thread.join(0.3)
+        assert thread.is_alive() and not made
+        store.put("ab12", {"delay": 1.5e-10})
+    thread.join(5.0)
+    assert made == [("second", {"delay": 1.5e-10})]
+
+
+def test_a_worker_takes_a_result_another_process_left_under_the_claim(tmp_path, monkeypatch):
+    from mextalk.spice import pool
+
+    store = cache.Cache(tmp_path)
+    store.put("cd34", {"peak": 0.12})
+    monkeypatch.setattr(pool, "_failure", None)
+    monkeypatch.setattr(pool, "run_point", lambda *arguments: pytest.fail("a cached point was run again"))
+    assert pool._run([("cd34", Point())], str(tmp_path)) == [{"peak": 0.12}]

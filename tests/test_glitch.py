@@ -109,7 +109,7 @@ def test_a_part_just_past_the_limit_is_left_out_and_one_just_inside_admitted(ord
     assert not found["hold_x"]["admitted"] and found["hold_x"]["points"] == 2
     assert found["arc_b"]["admitted"] and found["arc_b"]["worst_err_mv"] == 24.99
     assert found["hold_y"]["admitted"]
-    assert found["unused"] == {"admitted": True, "worst_err_mv": None, "points": 0, "reason": ""}
+    assert found["unused"] == {"admitted": None, "worst_err_mv": None, "points": 0, "reason": "no point judged it"}
     assert "25.01 mV" in found["arc_a"]["reason"]
 
 

@@ -51,13 +51,15 @@ def unique_list(data: dict, key: str, path: Path) -> list:
 
 
 def write_record(path: Path, record: dict) -> None:
-    """A crosstalk bench's record as JSON, then a line for each rejected point and each part left out."""
+    """A crosstalk bench's record as JSON, then a line for each rejected point and each part left out or not judged."""
     path.write_text(json.dumps(record, indent=1) + "\n")
     for entry in record["rejected"]:
         print(f"# rejected: {entry['point']}: {entry['reason']}")
     for key, verdict in record["parts"].items():
-        if not verdict["admitted"]:
+        if verdict["admitted"] is False:
             print(f"# left out: {key}: {verdict['reason']}")
+        elif verdict["admitted"] is None:
+            print(f"# not judged: {key}: {verdict['reason']}")
 
 
 def folder(name: str, corner: str) -> Path:

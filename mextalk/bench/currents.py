@@ -6,11 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
+from mextalk import logic
 from mextalk.bench import BenchError
 from mextalk.bench.parts import Fitted, Parts
-from mextalk.bench.states import switching_inputs
+from mextalk.bench.states import Holder, switching_inputs
 from mextalk.cells.board import instance_nodes, subcircuit_ports
-from mextalk.drivers.current import CurrentDriver, CurrentError, CurrentTable, bracket, ramp_capacitance
+from mextalk.drivers.current import CurrentDriver, CurrentError, CurrentTable, HeldDriver, bracket, ramp_capacitance
 from mextalk.spice.deck import expand
 from mextalk.spice.pool import Point as Run
 from mextalk.spice.pool import Workers, jobs
@@ -115,6 +116,17 @@ class CurrentBoard:
         settings = (("kind", KINDS["table"]), ("origin", origin), ("start", first - LEAD), ("stop", stop))
         return Run(tuple(alters), f"tran {ceiling:.6g} {stop:.9g} 0 {ceiling:.6g}", settings=settings)
 
+    def held_run(self, inputs: tuple[tuple[str, float, float], ...]) -> Run:
+        """Every holder at its level with every input held, for a one-row held table."""
+        if any(before != after for _, before, after in inputs):
+            raise BenchError(f"{self.cell}: a held run moves no input")
+        alters, origin, _, _ = self._inputs(inputs, 1.0)
+        alters += [(f"from_{k}", f"{level:g}") for k, level in enumerate(self.levels)] + [(f"to_{k}", f"{level:g}") for k, level in enumerate(self.levels)]
+        alters += [("ramp_start", "0.1n"), ("ramp_end", "0.2n")]
+        stop = origin + LEAD
+        settings = (("kind", KINDS["table"]), ("origin", origin), ("start", origin - LEAD), ("stop", stop))
+        return Run(tuple(alters), f"tran {ROW_STEP:g} {stop:.9g} 0 {ROW_STEP:g}", settings=settings)
+
     def capacitance_run(self, inputs: tuple[tuple[str, float, float], ...]) -> Run:
         """The inputs held, the first holder ramping up and the second down, the others at their levels."""
         held = tuple((pin, level, level) for pin, level, _ in inputs)
@@ -185,22 +197,81 @@ def measure_drivers(parts: Parts, wanted: list[tuple[Fitted, float]], folder: Pa
                 planned.append((key, ("table", slew), board.table_run(inputs, slew)))
             planned.append((key, ("capacitance", "before"), board.capacitance_run(inputs)))
             planned.append((key, ("capacitance", "after"), board.capacitance_run(tuple((pin, after, after) for pin, _, after in inputs))))
-        # arcs that start from one state share their capacitance run, so each run is made once
-        distinct = list(dict.fromkeys(run for _, _, run in planned))
-        with Workers(board, jobs(), folder / "run" / f"currents_{cell.split('__')[-1]}") as workers:
-            results = dict(zip(distinct, workers.run(distinct)))
-        measured: dict[str, dict] = {key: {} for key in keys}
-        for key, what, run in planned:
-            result = results[run]
-            if isinstance(result, SimulationError):
-                raise BenchError(f"ngspice failed on the {what[0]} run of {key}: {result}")
-            measured[key][what] = result
+        measured = _run_board(board, cell, planned, folder)
         for key in keys:
             entries = measured[key]
             listed = sorted(slews[key])
             try:
                 tables = tuple(CurrentTable(entries[("table", slew)]["start"], entries[("table", slew)]["step"], board.levels, entries[("table", slew)]["current"]).fine() for slew in listed)
                 found[key] = CurrentDriver(key, tuple(listed), tables, entries[("capacitance", "before")]["capacitance"], entries[("capacitance", "after")]["capacitance"])
+            except CurrentError as error:
+                raise BenchError(f"{key}: {error}") from error
+    return found
+
+
+def _run_board(board: CurrentBoard, cell: str, planned: list[tuple[str, tuple, Run]], folder: Path) -> dict[str, dict]:
+    """Each planned run's result under its key and what it measures, each distinct run made once."""
+    # arcs and states that start from one input state share their capacitance run
+    distinct = list(dict.fromkeys(run for _, _, run in planned))
+    with Workers(board, jobs(), folder / "run" / f"currents_{cell.split('__')[-1]}") as workers:
+        results = dict(zip(distinct, workers.run(distinct)))
+    measured: dict[str, dict] = {}
+    for key, what, run in planned:
+        result = results[run]
+        if isinstance(result, SimulationError):
+            raise BenchError(f"ngspice failed on the {what[0]} run of {key}: {result}")
+        measured.setdefault(key, {})[what] = result
+    return measured
+
+
+def starting_arcs(parts: Parts, cell: str, state: dict[str, int]) -> list[Fitted]:
+    """The cell's arcs whose inputs stand in `state` before their edge, by key."""
+    found = []
+    for fitted in parts.drivers:
+        if fitted.driver.cell == cell:
+            inputs = switching_inputs(parts, fitted.driver, fitted.driver.edge)
+            if {pin: int(before > 0.0) for pin, before, _ in inputs} == state:
+                found.append(fitted)
+    return sorted(found, key=lambda fitted: fitted.key)
+
+
+def measure_held(parts: Parts, states: list[tuple[str, Holder]], drivers: dict[str, CurrentDriver], folder: Path) -> dict[str, HeldDriver]:
+    """Each holding state's held driver, from the first row of an arc's table that starts from it.
+
+    An arc among `drivers` is taken first, else the state's first arc is measured at its
+    fastest fit slew. A state that starts no arc gets a held run with every input held, and
+    its capacitance from output ramps in that state.
+    """
+    chosen: dict[str, Fitted | None] = {}
+    wanted = []
+    for cell, state in states:
+        arcs = starting_arcs(parts, cell, logic.state_from_label(state.when))
+        measured = [fitted for fitted in arcs if fitted.key in drivers]
+        chosen[state.key] = (measured or arcs or [None])[0]
+        if arcs and not measured:
+            wanted.append((arcs[0], arcs[0].driver.slews[0]))
+    more = measure_drivers(parts, wanted, folder) if wanted else {}
+
+    found = {}
+    for _, state in states:
+        arc = chosen[state.key]
+        if arc is not None:
+            driver = drivers.get(arc.key) or more[arc.key]
+            found[state.key] = HeldDriver(state.key, driver.tables[0].first(), driver.capacitance_before)
+
+    alone = [(cell, state) for cell, state in states if chosen[state.key] is None]
+    for cell in sorted({cell for cell, _ in alone}):
+        board = CurrentBoard(parts, cell)
+        planned = []
+        for _, state in (entry for entry in alone if entry[0] == cell):
+            inputs = tuple((pin, level * parts.vdd, level * parts.vdd) for pin, level in logic.state_from_label(state.when).items())
+            planned += [(state.key, ("held",), board.held_run(inputs)), (state.key, ("capacitance",), board.capacitance_run(inputs))]
+        measured = _run_board(board, cell, planned, folder)
+        for key, entries in measured.items():
+            rows = entries[("held",)]
+            try:
+                table = CurrentTable(rows["start"], rows["step"], board.levels, rows["current"]).fine().first()
+                found[key] = HeldDriver(key, table, entries[("capacitance",)]["capacitance"])
             except CurrentError as error:
                 raise BenchError(f"{key}: {error}") from error
     return found

@@ -1,8 +1,9 @@
-"""The glitch on a quiet victim: the closed form with fitted drivers against the kit's cells in ngspice."""
+"""The glitch on a quiet victim: the closed form on current tables, and on the fitted drivers beside it, against the kit's cells in ngspice."""
 
 from __future__ import annotations
 
 import itertools
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,13 +12,15 @@ import numpy as np
 from mextalk import admission, logic
 from mextalk.bench import BenchError, read_list, unique_list, write_record
 from mextalk.bench import parts as parts_module
+from mextalk.bench.currents import measure_drivers, measure_held
 from mextalk.bench.ladders import cell_ports, input_alters, input_edge, ladder_lines, moving, packed, pair_fixture, ramp_window, run_time
-from mextalk.bench.pairs import EDGES, HOLDS, Point, read_pairs
+from mextalk.bench.pairs import EDGES, HOLDS, Point, read_pairs, read_part_points
 from mextalk.bench.parts import CEFF_BLOCKS, Fitted, Parts, Switching, fastest, spread
 from mextalk.bench.states import Holder, holding_states, input_levels, switching_inputs
 from mextalk.cells import measure
 from mextalk.drivers import stage as drivers_stage
 from mextalk.drivers.ceff import Effective, RCLoad, effective_capacitance
+from mextalk.drivers.current import CurrentDriver, HeldDriver
 from mextalk.drivers.model import DriverError
 from mextalk.spice.cache import Cache
 from mextalk.spice.deck import expand
@@ -25,13 +28,18 @@ from mextalk.spice.pool import Point as Run
 from mextalk.spice.pool import Workers, jobs
 from mextalk.spice.session import SimulationError
 from mextalk.xtalk import UnstableModel
+from mextalk.xtalk import glitch as glitch_model
 from mextalk.xtalk.pair import End, Pair, Source
+from mextalk.xtalk.pushout import Tabled
 from mextalk.xtalk.quiet import CHORD, Held, hold
 from mextalk.xtalk.waveform import Waveform, peak
 
 POINTS = Path("tests/cases/points/glitch.toml")
 FIGURE = "glitch.peak_err_mv"
-BLOCKS = 100
+
+# At the eight worst points of the list, 20 blocks a line moved no ngspice peak by more than
+# 0.015 of the 25 mV limit from 100 blocks (doc/blocks.rst).
+BLOCKS = 20
 KEYS = {"receiver", "pairs", "aggressor_edges", "victim_holds", "lengths_um", "slews_ns"}
 
 # The aggressor's input crosses its threshold at ORIGIN, late enough that a 0.7 ns ramp starts
@@ -50,13 +58,14 @@ class Settings:
 
 
 def read_points(path: Path = POINTS, pairs: list[tuple[str, str]] | None = None) -> Settings:
-    """Every combination of the list's pairs, edges, levels, lengths and slews.
+    """Every combination of the list's pairs, edges, levels, lengths and slews, then its part points.
 
-    `pairs` replaces the list's own cell pairs, as the full run does with every pair.
+    `pairs` replaces the list's own cell pairs, as the full run does with every pair; that run
+    takes every arc and state, so it leaves the part points out.
     """
     data = read_list(path, "point list")
-    if set(data) != KEYS:
-        raise BenchError(f"{path} must give {', '.join(sorted(KEYS))} and nothing else")
+    if not KEYS <= set(data) <= KEYS | {"parts"}:
+        raise BenchError(f"{path} must give {', '.join(sorted(KEYS))}, may give parts, and nothing else")
     receiver, listed, edges, holds, slews = read_pairs(data, path)
     try:
         lengths = [float(length) for length in unique_list(data, "lengths_um", path)]
@@ -65,8 +74,10 @@ def read_points(path: Path = POINTS, pairs: list[tuple[str, str]] | None = None)
     if not all(length > 0 for length in lengths):
         raise BenchError(f"{path}: lengths must be above zero")
     chosen = listed if pairs is None else pairs
-    points = tuple(Point(a, v, e, h, length, slew) for (a, v), e, h, length, slew in itertools.product(chosen, edges, holds, lengths, slews))
-    return Settings(receiver, points)
+    points = [Point(a, v, e, h, length, slew) for (a, v), e, h, length, slew in itertools.product(chosen, edges, holds, lengths, slews)]
+    if pairs is None and "parts" in data:
+        points += read_part_points(unique_list(data, "parts", path), path)
+    return Settings(receiver, tuple(points))
 
 
 def refuse_missing_cells(settings: Settings, configured: list[str]) -> None:
@@ -82,18 +93,23 @@ def refuse_grid_points(settings: Settings, parts: Parts) -> None:
 
 @dataclass(frozen=True)
 class Case:
-    """A point resolved to the aggressor's arc, the victim's holding state and the converged chord."""
+    """A point resolved to the aggressor's arc and the victim's holding state, with the thesis's linear answer.
+
+    The linear answer is the converged chord, the aggressor's Ceff and the receiver's peak;
+    where the linear form can't take a point it only stands beside, its failure is kept.
+    """
 
     point: Point
     switching: Switching
     holder: Fitted
     state: Holder
-    held: Held
-    effective: Effective
-    peak: float
-    t_peak: float
+    held: Held | None
+    effective: Effective | None
+    peak: float | None
+    t_peak: float | None
     aggressor_inputs: tuple[tuple[str, float, float], ...]
     victim_inputs: tuple[tuple[str, float], ...]
+    linear_failure: str = ""
 
     @property
     def parts(self) -> tuple[str, str]:
@@ -153,24 +169,42 @@ def closed_form(parts: Parts, point: Point, switching: Switching, holder: Fitted
 
 
 def resolve(parts: Parts, point: Point, every: bool = False, chord: str = CHORD) -> list[Case]:
-    """The point's cases: the fastest arc against the weakest holding state, or every arc and state."""
+    """The point's cases: its named arc and state, or every arc and state, or the fastest arc against the weakest state.
+
+    Only the last choice needs the linear form, which picks the weakest state by its converged
+    chord; elsewhere the linear form stands beside, and a point it can't take keeps the reason.
+    """
     timed = parts.every_arc(point.aggressor, point.aggressor_edge, point.slew, point.length)
-    arcs = [entry for _, entry in timed] if every else [fastest(timed)]
     holder = parts.holding(point.victim, point.victim_holds)
     states = holding_states(parts, point.victim, point.victim_holds)
-    level = 1 if point.victim_holds == "high" else 0
+    if point.arc is not None:
+        corner = parts.corner.name
+        named = [entry for _, entry in timed if entry.fitted.key == f"{point.arc}/{corner}"]
+        states = [state for state in states if state.key == f"{point.state}/{corner}"]
+        if not (named and states):
+            raise BenchError(f"{POINTS}: the drivers and cells records at {corner} have no arc {point.arc} or no holding state {point.state}")
+        return [_case(parts, point, named[0], holder, states[0], chord, beside=True)]
+    arcs = [entry for _, entry in timed] if every else [fastest(timed)]
     cases = []
     for switching in arcs:
-        aggressor_inputs = switching_inputs(parts, switching.fitted.driver, point.aggressor_edge)
-        found = []
-        for state in states:
-            victim_state, _ = input_levels(parts, point.victim, logic.state_from_label(state.when), None, level)
-            modelled = closed_form(parts, point, switching, holder, state, chord)
-            height, when = peak(modelled.receiver)
-            found.append(Case(point, switching, holder, state, modelled.held, modelled.effective, height, when, aggressor_inputs, tuple((pin, value * parts.vdd) for pin, value in victim_state.items())))
+        found = [_case(parts, point, switching, holder, state, chord, beside=every) for state in states]
         # the weakest holding state is the one whose converged chord is the highest
         cases += found if every else [max(found, key=lambda case: case.held.resistance)]
     return cases
+
+
+def _case(parts: Parts, point: Point, switching: Switching, holder: Fitted, state: Holder, chord: str, beside: bool) -> Case:
+    level = 1 if point.victim_holds == "high" else 0
+    victim_state, _ = input_levels(parts, point.victim, logic.state_from_label(state.when), None, level)
+    inputs = (switching_inputs(parts, switching.fitted.driver, point.aggressor_edge), tuple((pin, value * parts.vdd) for pin, value in victim_state.items()))
+    try:
+        modelled = closed_form(parts, point, switching, holder, state, chord)
+        height, when = peak(modelled.receiver)
+    except (DriverError, UnstableModel) as error:
+        if not beside:
+            raise
+        return Case(point, switching, holder, state, None, None, None, None, *inputs, linear_failure=f"{type(error).__name__}: {error}")
+    return Case(point, switching, holder, state, modelled.held, modelled.effective, height, when, *inputs)
 
 
 def _resolve_point(parts: Parts, point: Point, every: bool, chord: str) -> tuple[list[Case], dict | None]:
@@ -277,10 +311,45 @@ def slots(cases: list[Case], board: GlitchBoard) -> list[list[Case]]:
     return [batch for by_fixture in groups.values() for batch in packed(by_fixture)]
 
 
-def row(case: Case, simulated: dict) -> dict:
+@dataclass(frozen=True)
+class Stepped:
+    """The stepped answer at one point, with the drivers' output capacitances it used."""
+
+    peak: float
+    t_peak: float
+    driver_end: float
+    aggressor_capacitance: float
+    victim_capacitance: float
+
+
+def tabled(parts: Parts, case: Case, drivers: dict[str, CurrentDriver], held: dict[str, HeldDriver]) -> tuple[Tabled, Tabled]:
+    """The aggressor on its arc's table at the point's slew, and the victim on its state's held table."""
+    point = case.point
+    start = 0.0 if point.aggressor_edge == "rise" else parts.vdd
+    rail = parts.vdd if point.victim_holds == "high" else 0.0
+    aggressor = drivers[case.switching.fitted.key]
+    victim = held[case.state.key]
+    return (
+        Tabled(aggressor.table(point.slew), aggressor.capacitance_after, case.switching.fitted.driver.rs, start, parts.vdd - start),
+        Tabled(victim.table, victim.capacitance, case.state.rail_resistance, rail, rail),
+    )
+
+
+def _step_case(parts: Parts, item: tuple[Point, Tabled, Tabled]) -> tuple[Stepped | None, dict | None]:
+    """The stepped glitch at one point, or the reason the point is rejected."""
+    point, aggressor, victim = item
+    try:
+        found = glitch_model.tabled_glitch(parts.wire, point.length, aggressor, victim, parts.cl)
+    except UnstableModel as error:
+        return None, {"point": point.label, "reason": str(error)}
+    return Stepped(found.peak, found.t_peak, found.driver_end, aggressor.capacitance, victim.capacitance), None
+
+
+def row(case: Case, simulated: dict, stepped: Stepped | None = None) -> dict:
+    """One point's record: ngspice's figures, ours from the tables where stepped, and the linear form's beside."""
     point, held = case.point, case.held
     receiver, driver_end = simulated["receiver"], simulated["driver_end"]
-    return {
+    entry = {
         "point": point.label,
         "aggressor": point.aggressor,
         "victim": point.victim,
@@ -288,54 +357,112 @@ def row(case: Case, simulated: dict) -> dict:
         "victim_holds": point.victim_holds,
         "length_um": point.length,
         "slew_ns": point.slew * 1e9,
+        "named": point.arc is not None,
         "aggressor_arc": case.switching.fitted.key,
         "victim_holding": case.state.key,
         "victim_cs_from": case.holder.key,
         "rail_ohm": case.state.rail_resistance,
+        "ngspice_peak_mv": 1e3 * receiver["peak"],
+        "ngspice_t_peak_ps": 1e12 * receiver["t_peak"],
+        "ngspice_driver_end_mv": 1e3 * driver_end["peak"],
+        "parts": list(case.parts),
+        "drivers_admitted": case.admitted,
+    }
+    if stepped is not None:
+        entry |= {
+            "model_peak_mv": 1e3 * stepped.peak,
+            "model_t_peak_ps": 1e12 * stepped.t_peak,
+            "model_driver_end_mv": 1e3 * stepped.driver_end,
+            "aggressor_capacitance_ff": 1e15 * stepped.aggressor_capacitance,
+            "victim_capacitance_ff": 1e15 * stepped.victim_capacitance,
+            "err_mv": 1e3 * abs(stepped.peak - receiver["peak"]),
+            "t_peak_err_ps": 1e12 * abs(stepped.t_peak - receiver["t_peak"]),
+        }
+    if held is None:
+        return entry | {"linear_failure": case.linear_failure}
+    return entry | {
         "ceff_ff": 1e15 * case.effective.capacitance,
         "chord": held.chord,
         "chord_ohm": held.resistance,
         "iterations": held.iterations,
-        "model_peak_mv": 1e3 * case.peak,
-        "model_t_peak_ps": 1e12 * case.t_peak,
-        "model_driver_end_mv": 1e3 * held.driver_end_peak,
-        "ngspice_peak_mv": 1e3 * receiver["peak"],
-        "ngspice_t_peak_ps": 1e12 * receiver["t_peak"],
-        "ngspice_driver_end_mv": 1e3 * driver_end["peak"],
-        "err_mv": 1e3 * abs(case.peak - receiver["peak"]),
-        "t_peak_err_ps": 1e12 * abs(case.t_peak - receiver["t_peak"]),
-        "parts": list(case.parts),
-        "drivers_admitted": case.admitted,
+        "linear_peak_mv": 1e3 * case.peak,
+        "linear_t_peak_ps": 1e12 * case.t_peak,
+        "linear_driver_end_mv": 1e3 * held.driver_end_peak,
+        "linear_err_mv": 1e3 * abs(case.peak - receiver["peak"]),
+        "linear_t_peak_err_ps": 1e12 * abs(case.t_peak - receiver["t_peak"]),
     }
 
 
 def verdicts(rows: list[dict], every_key: list[str], limit: float) -> dict[str, dict]:
-    """Each part's verdict: left out when its worst error over the points it takes part in is past the limit."""
+    """Each part's verdict: left out when its worst error over the points it takes part in is past the limit.
+
+    A part that no point judged is neither admitted nor left out.
+    """
     worst = admission.worst_by_part([(row["parts"], row["err_mv"]) for row in rows])
     missed = admission.left_out(worst, limit)
     found = {}
     for key in every_key:
         count = sum(key in row["parts"] for row in rows)
+        if not count:
+            found[key] = {"admitted": None, "worst_err_mv": None, "points": 0, "reason": "no point judged it"}
+            continue
         reason = f"worst glitch peak error {worst[key]:.2f} mV over {count} points, past the limit of {limit:g} mV" if key in missed else ""
-        found[key] = {"admitted": key not in missed, "worst_err_mv": worst.get(key), "points": count, "reason": reason}
+        found[key] = {"admitted": key not in missed, "worst_err_mv": worst[key], "points": count, "reason": reason}
     return found
 
 
-def evaluate(parts: Parts, settings: Settings, folder: Path, chord: str = CHORD, every: bool = False) -> tuple[list[dict], list[dict]]:
-    """The closed form at every point of the list beside ngspice's runs of the kit's cells, and the rejected points."""
+def refuse_unjudged(cases: list[Case], every_key: list[str]) -> None:
+    """Every configured part takes part in one case at least, or the bench fails and names those that don't."""
+    taken = {key for case in cases for key in case.parts}
+    missing = [key for key in every_key if key not in taken]
+    if missing:
+        raise BenchError(f"{POINTS}: no point takes {', '.join(missing)}; the list needs a part point for each")
+
+
+def evaluate(parts: Parts, settings: Settings, folder: Path, chord: str = CHORD, every: bool = False, tables: bool = True, required: list[str] = ()) -> tuple[list[dict], list[dict]]:
+    """Our stepped answer and the linear form at every point of the list beside ngspice's runs of the kit's cells, and the rejected points.
+
+    Without `tables` only the linear form is taken, as the study of shapes and chords does.
+    """
+    times = {}
+    began = time.monotonic()
     cases, rejected = plan(parts, settings, every, chord)
-    board = GlitchBoard(parts, [(point.aggressor, point.victim) for point in settings.points])
+    refuse_unjudged(cases, list(required))
+    times["linear"] = time.monotonic() - began
     folder.mkdir(parents=True, exist_ok=True)
+
+    # stepped answers by the identity of their case, which the runs below regroup
+    found: dict[int, Stepped] = {}
+    if tables:
+        began = time.monotonic()
+        drivers = measure_drivers(parts, [(case.switching.fitted, case.point.slew) for case in cases], folder)
+        states = list({case.state.key: (case.point.victim, case.state) for case in cases}.values())
+        held = measure_held(parts, states, drivers, folder)
+        times["tables"] = time.monotonic() - began
+
+        began = time.monotonic()
+        stepped = spread(parts, _step_case, [(case.point, *tabled(parts, case, drivers, held)) for case in cases])
+        times["stepped"] = time.monotonic() - began
+        rejected += [reason for _, reason in stepped if reason is not None]
+        kept = [(case, result) for case, (result, _) in zip(cases, stepped) if result is not None]
+        cases = [case for case, _ in kept]
+        found = {id(case): result for case, result in kept}
+
+    began = time.monotonic()
+    board = GlitchBoard(parts, [(point.aggressor, point.victim) for point in settings.points])
     (folder / "glitch.sp").write_text(board.text)
     runs = slots(cases, board)
     with Workers(board, jobs(), folder / "run") as workers:
         measured = workers.run([board.run(batch) for batch in runs])
+    times["ngspice"] = time.monotonic() - began
+    print("# time: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in times.items()))
+
     rows = []
     for batch, result in zip(runs, measured):
         if isinstance(result, SimulationError):
             raise BenchError(f"ngspice failed on {batch[0].point.label}: {result}")
         for case in batch:
-            rows.append(row(case, result[board.tags[(case.point.aggressor, case.point.victim)]]))
+            rows.append(row(case, result[board.tags[(case.point.aggressor, case.point.victim)]], found.get(id(case))))
     return rows, rejected
 
 
@@ -350,9 +477,10 @@ def run(corner_name: str, folder: Path, full: bool = False) -> list[tuple[str, f
     refuse_missing_cells(settings, list(parts.records))
     refuse_grid_points(settings, parts)
     limit = admission.spec_limit(FIGURE)
-    rows, rejected = evaluate(parts, settings, folder, every=full)
+    every_key = [entry["key"] for entry in drivers_stage.parts(parts.fitted_record)]
+    rows, rejected = evaluate(parts, settings, folder, every=full, required=every_key)
 
-    found = verdicts(rows, [entry["key"] for entry in drivers_stage.parts(parts.fitted_record)], limit)
+    found = verdicts(rows, every_key, limit)
     # the drivers record takes its verdicts from the fixed list alone
     if not full:
         drivers_stage.mark(parts.corner.name, "glitch", found)
@@ -377,6 +505,11 @@ def run(corner_name: str, folder: Path, full: bool = False) -> list[tuple[str, f
     figures = []
     if admitted:
         figures += [("peak_err_mv", max(entry["err_mv"] for entry in admitted)), ("t_peak_err_ps", max(entry["t_peak_err_ps"] for entry in admitted))]
+
+        # the thesis's linear drivers, where their closed form took the point
+        linear = [entry["linear_err_mv"] for entry in admitted if "linear_err_mv" in entry]
+        if linear:
+            figures.append(("linear_peak_err_mv", max(linear)))
     else:
         print("# peak_err_mv: no admitted point gave a figure")
     return figures + [("rejected_cases", float(len(rejected)))]

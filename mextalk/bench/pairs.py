@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,17 +14,49 @@ HOLDS = ("low", "high")
 
 @dataclass(frozen=True)
 class Point:
+    """A cell pair, edge, level, length and slew; a point that names its arc and holding state takes those."""
+
     aggressor: str
     victim: str
     aggressor_edge: str
     victim_holds: str
     length: float
     slew: float
+    arc: str | None = None
+    state: str | None = None
 
     @property
     def label(self) -> str:
         short = lambda cell: cell.split("__")[-1]
+        if self.arc is not None:
+            return f"{short(self.arc)} / {short(self.state)} / {self.length:g} um / {self.slew * 1e9:g} ns"
         return f"{short(self.aggressor)} {self.aggressor_edge} / {short(self.victim)} held {self.victim_holds} / {self.length:g} um / {self.slew * 1e9:g} ns"
+
+
+# An arc as the drivers record names it, such as sky130_fd_sc_hd__mux2_1/A0-X_rise_when_!A1&!S,
+# and a holding state, such as sky130_fd_sc_hd__xor2_1/X_low_when_!A&!B; the corner is left off.
+ARC = re.compile(r"^(?P<cell>\w+)/(?P<pin>\w+)-(?P<output>\w+)_(?P<edge>rise|fall)(_when_(?P<when>[\w!&]+))?$")
+STATE = re.compile(r"^(?P<cell>\w+)/(?P<output>\w+)_(?P<level>low|high)_when_(?P<when>[\w!&]+)$")
+PART_KEYS = {"arc", "state", "length_um", "slew_ns"}
+
+
+def read_part_points(entries: list, path: Path) -> list[Point]:
+    """Points that name the aggressor's arc and the victim's holding state, each checked."""
+    points = []
+    for number, entry in enumerate(entries, 1):
+        if not isinstance(entry, dict) or set(entry) != PART_KEYS:
+            raise BenchError(f"{path} part point {number} must give {', '.join(sorted(PART_KEYS))} and nothing else")
+        arc, state = ARC.match(str(entry["arc"])), STATE.match(str(entry["state"]))
+        if arc is None or state is None:
+            raise BenchError(f"{path} part point {number}: {entry['arc']!r} must name an arc and {entry['state']!r} a holding state")
+        try:
+            length, slew = float(entry["length_um"]), float(entry["slew_ns"]) * 1e-9
+        except (TypeError, ValueError) as error:
+            raise BenchError(f"{path} part point {number}: {error!r}") from error
+        if not (length > 0 and slew > 0):
+            raise BenchError(f"{path} part point {number}: its length and slew must be above zero")
+        points.append(Point(arc["cell"], state["cell"], arc["edge"], state["level"], length, slew, arc.group(0), state.group(0)))
+    return points
 
 
 def read_pairs(data: dict, path: Path) -> tuple[str, list[tuple[str, ...]], list[str], list[str], list[float]]:

@@ -97,6 +97,21 @@ class CurrentTable:
         return np.stack([np.interp(times, own, column) for column in self.current.T], axis=1)
 
 
+@dataclass(frozen=True)
+class HeldDriver:
+    """A cell holding its output in one input state: a one-row current table and the output's capacitance."""
+
+    key: str
+    table: CurrentTable
+    capacitance: float
+
+    def __post_init__(self):
+        if len(self.table.current) != 1:
+            raise CurrentError(f"{self.key}: a held table has one row, not {len(self.table.current)}")
+        if not self.capacitance > 0:
+            raise CurrentError(f"{self.key}: the output's capacitance must be above zero, not {self.capacitance}")
+
+
 def blend(lower: CurrentTable, upper: CurrentTable, weight: float) -> CurrentTable:
     """(1 - weight) lower + weight upper at equal times after the input's crossing."""
     if not 0.0 <= weight <= 1.0:

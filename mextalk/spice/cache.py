@@ -2,6 +2,8 @@
 
 from __future__ import annotations
 
+import contextlib
+import fcntl
 import hashlib
 import json
 import os
@@ -57,3 +59,16 @@ class Cache:
         partial = path.with_suffix(f".{os.getpid()}.part")
         partial.write_text(json.dumps(value))
         partial.replace(path)
+
+    @contextlib.contextmanager
+    def claim(self, digest: str):
+        """Hold the digest against every other process until the block ends.
+
+        Benches that sign-off runs side by side ask for the same runs; the second to claim a
+        digest waits for the first and then finds its result, so each run is made once.
+        """
+        path = self._path(digest).with_suffix(".lock")
+        path.parent.mkdir(parents=True, exist_ok=True)
+        with open(path, "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            yield

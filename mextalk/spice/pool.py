@@ -104,10 +104,19 @@ def run_point(session: Session, board, point: Point):
         return error
 
 
-def _run(points: list[Point]) -> list:
-    if _failure is not None:
-        return [_failure] * len(points)
-    return [run_point(_session, _board, point) for point in points]
+def _run(items: list[tuple[str, Point]], cache_root: str) -> list:
+    """Each point's result, made under its digest's claim unless another process made it first."""
+    cache = cache_module.Cache(Path(cache_root))
+    results = []
+    for digest, point in items:
+        with cache.claim(digest):
+            result = cache.get(digest)
+            if result is None:
+                result = _failure or run_point(_session, _board, point)
+                if not isinstance(result, SimulationError):
+                    cache.put(digest, result)
+        results.append(result)
+    return results
 
 
 class Workers:
@@ -149,12 +158,10 @@ class Workers:
         size = max(1, min(LARGEST_BATCH, math.ceil(len(missing) / (self.count * BATCHES_PER_WORKER))))
         batches = [missing[start:start + size] for start in range(0, len(missing), size)]
         pool = self._open()
-        futures = [pool.submit(_run, [points[index] for index in batch]) for batch in batches]
+        futures = [pool.submit(_run, [(keys[index], points[index]) for index in batch], str(self.cache.root)) for batch in batches]
         for batch, future in zip(batches, futures):
             for index, result in zip(batch, future.result()):
                 results[index] = result
-                if not isinstance(result, SimulationError):
-                    self.cache.put(keys[index], result)
         return results
 
 
