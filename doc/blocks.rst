@@ -69,19 +69,17 @@ sixteen happen to be points whose parts the benches leave out.
 Each point is rebuilt from the record's fields and resolved by the bench's own ``resolve``;
 the script refuses a point whose label or parts (the arcs and the holding state) differ
 from the record's. Each point gets a board of its own holding only its pair or setting,
-built with the bench module's ``BLOCKS`` set to the count, and runs as the bench's
-``evaluate`` runs it: one run for a glitch point, a switching and a quiet run for a
-push-out point. Each board has a pool of one worker with a run folder of its own, and
+built by the bench's own board class with the count as its ``blocks`` argument, and runs as
+the bench's ``evaluate`` runs it: one run for a glitch point, a switching and a quiet run
+for a push-out point. Each board has a pool of one worker with a run folder of its own, and
 ``MEXTALK_JOBS`` boards run at once. The cache is the study's own, under ``build/blocks/``,
-and is cleared at each start, so every figure and time comes from that run.
+and is cleared at each start, so every figure and time comes from that run. Every deck is
+checked before it runs: each ladder must hold the count's blocks and each receiver must sit
+on a ladder's last node.
 
-Two things in the benches do not follow ``BLOCKS`` as one would expect. ``pushout.lines``
-took ``BLOCKS`` as its default when it was defined, so setting ``BLOCKS`` alone builds
-100-block ladders with the receivers part-way along them; the script sets that default too.
-The workers are spawned, so they import the bench afresh with ``BLOCKS`` at 100 and would
-read the receiver off the wrong node; the boards' ``measure`` sets it there again. Every
-deck is checked before it runs: each ladder must hold the count's blocks and each receiver
-must sit on a ladder's last node.
+The run below was made by a first form of the script that set the benches' module-wide
+``BLOCKS`` instead, before the boards took the count as an argument; its decks passed the
+same check.
 
 The time of a run is ngspice's own transient time (``rusage trantime``). It leaves out the
 worker's start and the deck's source of the models, which take most of each board's 10 to
@@ -189,6 +187,13 @@ What was not run
 
 Only the tt corner and only the eight worst points of each bench's list were run, not the
 whole lists. The push-out bench ran no count between 100 and 50 and none below 50, and
-neither bench ran more than 100 blocks or ladders of other sections than right-L. We did not
-time the full glitch bench at 20 blocks, so its saving in CI is not measured. Neither
-bench's ``BLOCKS`` is changed here.
+neither bench ran more than 100 blocks or ladders of other sections than right-L. The
+script in its present form, with the block count as the boards' argument, has not been run
+again on the records.
+
+What we changed
+---------------
+
+The glitch bench takes 20 blocks a line (``BLOCKS`` in ``mextalk/bench/glitch.py``); the
+push-out bench keeps 100. ``reports/glitch.md`` gives the glitch bench's time at 20 blocks
+from the CI run that wrote it; it was not measured here.

@@ -3,12 +3,14 @@ Review findings
 
 This page is our own record of the findings raised against the plan, the mextalk
 architecture. The first table holds DR-1 to DR-10 from the design review of the plan;
-the second holds four cases, SR-1 to SR-4, from a second review. For each finding we give
+the second holds four cases, SR-1 to SR-4, from a second review, and the third R2-1 to
+R2-4 from the review of the current-table drivers. For each finding we give
 the failing case, the fix, the test or run that must cover it and where it stands. So
 far the cells stage, the Liberty, the wires stage and the linear drivers of seven cells
-at tt, the Yosys mapping and the paths bench, the closed form with its ladder bench, and
-the glitch bench are built. A fix that is not built yet stands on ``signoff/pending`` under its key until the
-part and the test that covers it land.
+at tt, the Yosys mapping and the paths bench, the closed form with its ladder bench, the
+current tables, and the glitch, push-out and under-etch benches are built. A fix that is
+not built yet stands on ``signoff/pending`` under its key until the part and the test that
+covers it land.
 
 Design review of the plan
 -------------------------
@@ -280,3 +282,65 @@ outputs reach the far end of their lines at 74 ps. The victim is still above 1.4
 when they get there, and it is then lifted to 2.54 V before it falls through 50 % once.
 We simulated only this alignment and these cells; a victim that outruns its aggressors
 could still re-cross, which is why we keep the last-crossing rule in both paths.
+
+Review of the current-table drivers
+-----------------------------------
+
+The four findings of the review of the current-table drivers, in the columns of the first
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 6 24 20 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R2-1
+     - xor2_1 was to be taken as two stages, but its output stage is an AOI gated by A and
+       B as well as by its internal node. For A-X_fall_when_B a DC last-stage table puts
+       the 50 % crossing at 449 ps against ngspice's 687 ps, and four of its eight arcs
+       switch this way.
+     - high
+     - Choose two stages per arc from the netlist: only where every gate of the output
+       stage is the internal node or a static side input.
+     - A pytest that classifies xor2_1's arcs from the netlist; a stepped run of
+       A-X_fall_when_B on 700 um against ngspice.
+     - Not built yet (``unbuilt:review:R2-1``); the push-out bench still takes one-stage
+       tables for every arc.
+   * - R2-2
+     - The hand-off's skew scan covered plus and minus the larger 50 % delay, which misses
+       a worst skew at 467 ps beside buf_8 and nand3_1 on 700 um by 16.8 mV.
+     - high
+     - Scan plus and minus the gap between the two responses' peak times plus the larger
+       delay; a worst skew at an end of the grid is a rejected case.
+     - A pytest with buf_8 and nand3_1 neighbours in both orders against a fine
+       brute-force scan.
+     - Not built yet (``unbuilt:review:R2-2``); it comes with the hand-off.
+   * - R2-3
+     - A held driver was to take its table's first row, but six holding states start no
+       arc (nand3_1 held high with two or three inputs low, a21oi_1 held low with all
+       inputs high, nand2_1 held high with both inputs low).
+     - medium
+     - Give each such state a one-row held table of its own at the same 31 levels with
+       every input held, and its capacitance from output ramps in that state.
+     - The glitch bench's part point buf_8/A-X_fall beside nand3_1 held high with every
+       input low on 700 um at 0.2 ns, against ngspice; ``tests/test_current.py`` for a
+       garbled or missing held row.
+     - Built: ``measure_held`` in ``mextalk/bench/currents.py`` takes the first row of an
+       arc that starts from the state, and a held run for the six. RESULT_R23
+   * - R2-4
+     - The budget did not hold: the glitch's tables and stepped runs add at least 5
+       minutes to its 6, the push-out's 25 minutes must fall to 14, and the coupling
+       fault was to rerun the whole hand-off bench.
+     - high
+     - Rewrite the share table from the CI run that lands the glitch tables; make the
+       reference boards cheaper by a measured reason before a bench is added; make dcalc
+       a bench of its own.
+     - ``.ci/run``'s printed step times in that landing, held to the share table.
+     - Open (``unbuilt:review:R2-4``). The glitch board went from 100 to 20 blocks a line
+       on the study in ``doc/blocks.rst``; the same study keeps the push-out board at 100,
+       so its share is not met. RESULT_R24

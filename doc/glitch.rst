@@ -2,13 +2,52 @@ The glitch on a quiet victim
 ============================
 
 Use case 1 asks how far a neighbour's edge moves a quiet input. We answer with the closed
-form of two coupled lines (``doc/closed_form.rst``, n going to infinity), with the
-aggressor's fitted linear driver on one line and the victim's holding resistance on the
-other, both ending in the receiver's CL. The glitch bench holds that answer to ngspice
-runs of the kit's own cells.
+form of two coupled lines (``doc/closed_form.rst``, n going to infinity), stepped in time
+with a current table of the kit's cell at each driver end, as the push-out bench does
+(``doc/pushout.rst``): the aggressor on its arc's table, the victim on the held table of
+its holding state, both lines ending in the receiver's CL. The thesis's own linear form,
+with the fitted drivers, stands beside it at every point. The glitch bench holds both to
+ngspice runs of the kit's own cells.
 
-The aggressor
--------------
+The current tables
+------------------
+
+The aggressor's table is its arc's I(t, V) at the point's input slew, read linearly in slew
+between the tables at the two fit slews on each side, with the output's capacitance after
+the edge. The victim holds on a table of one row: the cell in its holding state, its output
+held at each of the 31 levels from 1.35 V below ground to 1.35 V above VDD, with the
+output's capacitance in that state. For a state from which an arc starts, the row is the
+first of that arc's table, taken before its input moves; the bench takes an arc it measured
+for an aggressor where there is one, else the state's first arc at its fastest fit slew.
+Six states start no arc, because no single input change switches the output (nand3_1 held
+high with two or three inputs low, a21oi_1 held low with all inputs high, nand2_1 held high
+with both inputs low); each gets a run of its own with every input held, and its
+capacitance from output ramps in that state (design review R2-3). ``measure_drivers`` and
+``measure_held`` in ``mextalk/bench/currents.py`` make both, on the boards the push-out
+bench uses, so a run that both benches ask for has the same deck text and the cache makes
+it once. When sign-off runs the two benches side by side, the second to ask for a run waits
+on its claim in the cache until the first has made it.
+
+The victim needs no chord: its table gives the holding current at every level the driver
+end reaches. The stepped form runs from the aggressor table's first row to five of the
+lines' slowest time constants past its last, and again twice as long, up to three times,
+until the victim's receiver ends within 5 % of its peak (or 0.1 mV) of its level before
+the edge; a run that never does, or a driver end that leaves its table, is a rejected
+case. The peak is the receiver's largest departure from that level, refined as on
+ngspice's waveforms.
+
+The thesis's linear form beside it
+----------------------------------
+
+The linear answer takes the aggressor's fitted driver and the victim's holding chord, as
+below, and prints ``linear_peak_err_mv`` with no limit. It also picks the points' parts:
+a point of the list's combinations takes the aggressor's fastest arc by its linear
+crossing into the line's effective capacitance, and the victim's weakest holding state by
+its converged chord. Where the linear form can't take a part point, its columns stay empty
+and the point stays.
+
+The linear aggressor
+~~~~~~~~~~~~~~~~~~~~
 
 The aggressor switches on its fastest arc for the output edge: the arc whose crossing
 into the line's effective capacitance comes first. Its driver is the drivers stage's Rs
@@ -37,8 +76,8 @@ came (inv_2 and buf_8, two slews); the 300 points added with the seven cells did
 part. It moves the near end's 50 % crossing later (203 ps against ngspice's 185 ps at
 50 %, 237 ps at 80 %), so it mends the glitch, not the edge.
 
-The quiet victim
-----------------
+The linear quiet victim
+~~~~~~~~~~~~~~~~~~~~~~~
 
 A victim held at 0 or 1 is held by its driver's output stage, whose current bends over
 well before VDD/2. We model it as a resistance, a chord of its holding I-V along the
@@ -81,29 +120,39 @@ The bench
 low and high, lengths of 150, 700 and 1500 um and aggressor input slews of 0.04, 0.2 and
 0.7 ns, 396 points. The pairs are the four of inv_2 and buf_8, a cycle through nand3_1,
 a21oi_1, mux2_1, xor2_1 and nand2_1, buf_8 beside a21oi_1 (the weakest holder, 8.5 kohm
-held high) and xor2_1 beside inv_2. The bench refuses a list in which a configured cell is
-never the aggressor or never the victim, and one with a slew on a fit grid. A slow input
-shapes the cell's edge quite differently from a fast one, which is why the list reaches
-0.7 ns. ``make full`` takes every pair of the configured cells with every arc and every
-holding state, and writes its own record without touching the verdicts.
+held high) and xor2_1 beside inv_2. A slow input shapes the cell's edge quite differently
+from a fast one, which is why the list reaches 0.7 ns. The bench refuses a list in which a
+configured cell is never the aggressor or never the victim, and one with a slew on a fit
+grid.
+
+The combinations take each cell's fastest arc and weakest state alone, so the list adds 31
+part points, each naming an arc and a holding state, at 700 um and 0.2 ns; the list's
+comment says how they were chosen. One of them is the review's point for R2-3: buf_8
+falling beside nand3_1 held high with every input low. Before it measures a table the
+bench checks that every arc and holding state of the configured cells takes part in one
+point at least, and fails naming those that don't. ``make full`` takes every pair of the
+configured cells with every arc and every holding state, and writes its own record without
+touching the verdicts.
 
 ngspice runs one board (``decks/glitch_pair.sp``, with ``decks/glitch_fixture.sp`` once
 per cell pair): the aggressor and victim cells from the kit's netlist, or from
 ``$SIGNOFF_NETLIST`` with ``$SIGNOFF_HEADER`` when sign-off runs the bench, each driving
-a 100-block right-L ladder of the met2 pair with the extracted per-um values and
-coupling, each ending in the receiver cell's input pin. The aggressor's input is a
-straight ramp whose 20-80 % time is the slew and which crosses 50 % at 0.5 ns; the
-victim's inputs are held in the state the closed form chose. A run holds one point per
+a 20-block right-L ladder of the met2 pair with the extracted per-um values and
+coupling, each ending in the receiver cell's input pin. At the list's eight worst points
+20 blocks moved no peak by more than 0.015 of the limit from 100 (``doc/blocks.rst``).
+The aggressor's input is a straight ramp whose 20-80 % time is the slew and which crosses
+50 % at 1 ns; the victim's inputs are held in the point's state. A run holds one point per
 cell pair, and a pair with no point in the run is held quiet. Each run lasts five bounds
 on the slowest time constant, taken from the drivers, the holding curve and the line
 alone, with a step ceiling of 1/4000 of that and reltol 1e-5.
 
 We take the largest excursion of the victim's receiver node from its level before the
 edge, signed, and its time after the aggressor input's crossing. The bench prints
-``peak_err_mv``, the worst absolute error of the peak over the admitted points,
-``t_peak_err_ps`` and ``rejected_cases``. The time of a flat peak is poorly defined: a
-slow inv_2 aggressor on 1500 um gives peaks that agree within 4 mV but whose times differ
-by over 200 ps, so ``t_peak_err_ps`` is printed with no limit.
+``peak_err_mv``, the worst absolute error of our peak over the admitted points,
+``t_peak_err_ps``, ``linear_peak_err_mv`` over the same points, and ``rejected_cases``,
+and the time of its linear, table, stepped and ngspice stages. The time of a flat peak is
+poorly defined: a slow inv_2 aggressor on 1500 um gives peaks that agree within 4 mV but
+whose times differ by over 200 ps, so ``t_peak_err_ps`` is printed with no limit.
 
 Admission
 ---------
@@ -111,7 +160,9 @@ Admission
 A point judges two parts: the aggressor's arc and the victim's holding state, keyed as
 ``CELL/ARC/CORNER`` and ``CELL/PIN_LEVEL_when_STATE/CORNER`` in ``build/drivers/CORNER.json``.
 A part whose worst error over the points it takes part in is past the limit of
-``glitch.peak_err_mv`` is left out. The bench writes each part's verdict into the drivers
+``glitch.peak_err_mv`` is left out; the error is our stepped answer's, not the linear
+form's. A part that no point judged, which the check above only lets happen when its
+points were rejected, is neither admitted nor left out. The bench writes each part's verdict into the drivers
 record, the gate counts only points whose two parts are admitted, and each left-out part
 stands on ``signoff/pending`` as ``left-out:glitch:KEY`` with its worst error. CI holds
 those rows to the record in both directions. A part that passes later is admitted again

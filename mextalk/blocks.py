@@ -10,7 +10,6 @@ import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
@@ -41,7 +40,7 @@ PUSHOUT_RECORDED = {"delay": ("ngspice_delay_ps", 1e-12), "pushout": ("ngspice_p
 
 
 def read_record(path: Path, fields: tuple[str, ...]) -> dict:
-    """A bench's record, refused unless every point gives `fields` and the ladders had COUNTS[0] blocks."""
+    """A bench's record, refused unless every point gives `fields` and the record gives its block count."""
     try:
         data = json.loads(path.read_text())
     except FileNotFoundError as error:
@@ -55,8 +54,8 @@ def read_record(path: Path, fields: tuple[str, ...]) -> dict:
         missing = [field for field in fields if field not in entry] if isinstance(entry, dict) else list(fields)
         if missing:
             raise BenchError(f"{path}: point {number} gives no {', '.join(missing)}")
-    if data.get("blocks") != COUNTS[0]:
-        raise BenchError(f"{path} was made on ladders of {data.get('blocks')} blocks, not {COUNTS[0]}")
+    if not isinstance(data.get("blocks"), int):
+        raise BenchError(f"{path} gives no block count")
     return data
 
 
@@ -110,20 +109,6 @@ def pushout_case(parts: Parts, entry: dict) -> pushout.Case:
     return case
 
 
-@contextmanager
-def ladders(blocks: int):
-    """Both benches' BLOCKS at `blocks` for the span of the block."""
-    saved = glitch.BLOCKS, pushout.BLOCKS, pushout.lines
-    glitch.BLOCKS = pushout.BLOCKS = blocks
-    # pushout.lines took BLOCKS as its default when it was defined, so setting BLOCKS alone
-    # leaves its ladders at 100 blocks and puts the receivers on their middle node.
-    pushout.lines = functools.partial(saved[2], blocks=blocks)
-    try:
-        yield
-    finally:
-        glitch.BLOCKS, pushout.BLOCKS, pushout.lines = saved
-
-
 def refuse_other_blocks(text: str, blocks: int) -> None:
     """Every ladder of the deck runs from block 1 to `blocks`, and every receiver sits on a ladder's last node."""
     numbers: dict[str, list[int]] = {}
@@ -152,31 +137,22 @@ class GlitchBlocks(glitch.GlitchBoard):
     """The glitch board of one point's pair, on ladders of `blocks` blocks."""
 
     def __init__(self, parts: Parts, case: glitch.Case, blocks: int):
-        self.blocks = blocks
-        with ladders(blocks):
-            super().__init__(parts, [(case.point.aggressor, case.point.victim)])
+        super().__init__(parts, [(case.point.aggressor, case.point.victim)], blocks)
         refuse_other_blocks(self.text, blocks)
 
     def measure(self, session, run) -> dict:
-        # The workers are spawned and import the bench afresh, with BLOCKS back at 100.
-        with ladders(self.blocks):
-            found = super().measure(session, run)
-        return {"found": found, "seconds": transient_seconds(session)}
+        return {"found": super().measure(session, run), "seconds": transient_seconds(session)}
 
 
 class PushoutBlocks(pushout.PushoutBoard):
     """The push-out board of one point's setting, on ladders of `blocks` blocks."""
 
     def __init__(self, parts: Parts, case: pushout.Case, blocks: int):
-        self.blocks = blocks
-        with ladders(blocks):
-            super().__init__(parts, [case.point.setting])
+        super().__init__(parts, [case.point.setting], blocks)
         refuse_other_blocks(self.text, blocks)
 
     def measure(self, session, run) -> dict:
-        with ladders(self.blocks):
-            found = super().measure(session, run)
-        return {"found": found, "seconds": transient_seconds(session)}
+        return {"found": super().measure(session, run), "seconds": transient_seconds(session)}
 
 
 def glitch_runs(board: GlitchBlocks, case: glitch.Case) -> list:
@@ -350,12 +326,18 @@ def study() -> list[str]:
         cases = [bench.case(parts, entry) for entry in picked]
         rows = sweep(bench, cases, parts, folder=FOLDER, cache=cache)
 
-        # the CI record's ngspice figures against ours at the reference count, as a check of the rebuild
-        against = [bench.moves(recorded(entry, bench.recorded), point["figures"]) for entry, point in zip(picked, rows[0]["points"])]
-        rebuilt = {figure: max(moves[figure] for moves in against) for figure in against[0]}
-        print(f"# {bench.name}: our runs at {COUNTS[0]} blocks move the CI record's figures by at most " + ", ".join(f"{figure} {value:.4f}" for figure, value in rebuilt.items()))
+        # the CI record's ngspice figures against ours at the same count, as a check of the rebuild
+        reference = next(row for row in rows if row["blocks"] == data["blocks"]) if data["blocks"] in [row["blocks"] for row in rows] else None
+        rebuilt = None
+        if reference is not None:
+            against = [bench.moves(recorded(entry, bench.recorded), point["figures"]) for entry, point in zip(picked, reference["points"])]
+            rebuilt = {figure: max(moves[figure] for moves in against) for figure in against[0]}
+            print(f"# {bench.name}: our runs at {data['blocks']} blocks move the CI record's figures by at most " + ", ".join(f"{figure} {value:.4f}" for figure, value in rebuilt.items()))
+        else:
+            print(f"# {bench.name}: the record's {data['blocks']} blocks are not among the counts run, so its figures are not compared")
 
-        lines += table(bench.name, rows, tuple(against[0])) + [f"{bench.name}_blocks = {chosen(rows)}"]
+        shown = tuple(rows[1]["worst"]) if len(rows) > 1 and "worst" in rows[1] else bench.judged
+        lines += table(bench.name, rows, shown) + [f"{bench.name}_blocks = {chosen(rows)}"]
         record[bench.name] = {"picked": [entry["point"] for entry in picked], "against_record": rebuilt, "rows": rows, "blocks": chosen(rows)}
     (FOLDER / "blocks.json").write_text(json.dumps(record, indent=1) + "\n")
     return lines

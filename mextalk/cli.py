@@ -91,16 +91,19 @@ def _glitch(arguments) -> int:
         print(point.label)
         try:
             (case,) = glitch.resolve(parts, point)
+            stepped = glitch.step_one(parts, case, folder / f"{point.aggressor_edge}_{holds}")
         except UnstableModel as error:
             print(f"  rejected: {error}")
             continue
         driver, effective, held = case.switching.fitted.driver, case.effective, case.held
-        print(f"  aggressor arc   {case.switching.fitted.key}: Rs {driver.rs:.0f} ohm, Cs {driver.cs * 1e15:.2f} fF, Ceff {effective.capacitance * 1e15:.1f} fF, td {effective.td * 1e12:.1f} ps, tc {effective.tc * 1e12:.1f} ps")
-        print(f"  holding state   {case.state.key}: chord {held.resistance:.0f} ohm from the rail's {case.state.rail_resistance:.0f} ohm in {held.iterations} solves")
-        print(f"  peak            {case.peak * 1e3:.1f} mV at {case.t_peak * 1e12:.1f} ps at the receiver; {held.driver_end_peak * 1e3:.1f} mV at the victim's driver end")
+        print(f"  aggressor arc   {case.switching.fitted.key}")
+        print(f"  holding state   {case.state.key}")
+        print(f"  peak            {stepped.peak * 1e3:.1f} mV at {stepped.t_peak * 1e12:.1f} ps at the receiver; {stepped.driver_end * 1e3:.1f} mV at the victim's driver end (current tables)")
+        print(f"  linear peak     {case.peak * 1e3:.1f} mV at {case.t_peak * 1e12:.1f} ps; {held.driver_end_peak * 1e3:.1f} mV at the driver end")
+        print(f"  linear drivers  Rs {driver.rs:.0f} ohm, Cs {driver.cs * 1e15:.2f} fF, Ceff {effective.capacitance * 1e15:.1f} fF, td {effective.td * 1e12:.1f} ps, tc {effective.tc * 1e12:.1f} ps; chord {held.resistance:.0f} ohm from the rail's {case.state.rail_resistance:.0f} ohm in {held.iterations} solves")
         if arguments.plot:
             simulated = glitch.simulate_waves(parts, case, folder / f"{point.aggressor_edge}_{holds}")
-            path = glitch.plot(parts, case, simulated, folder)
+            path = glitch.plot(parts, case, simulated, folder, stepped)
             print(f"  ngspice         {glitch.simulated_peak(simulated) * 1e3:.1f} mV at the receiver; wrote {path}")
     return 0
 
@@ -184,7 +187,7 @@ def main(argv: list[str] | None = None) -> int:
     mapper = commands.add_parser("map", help="map the small designs onto the Liberty of one corner with Yosys")
     mapper.add_argument("--corner", required=True)
     mapper.set_defaults(handler=_map)
-    glitch = commands.add_parser("glitch", help="the closed form's glitch on a quiet victim, with the aggressor's arc and the victim's holding state")
+    glitch = commands.add_parser("glitch", help="the glitch on a quiet victim from current tables, with the thesis's linear answer beside it")
     glitch.add_argument("--aggressor", required=True, help="the aggressor's cell, such as buf_8")
     glitch.add_argument("--victim", required=True, help="the victim's cell, such as inv_2")
     glitch.add_argument("--length", type=float, required=True, help="the pair's length in um")

@@ -296,7 +296,7 @@ def write_ladder(corner_name: str, root: Path = Path("."), run: str = "a local `
 
 GLITCH_KEYS = ("blocks", "receiver", "receiver_capacitance", "limit_mv", "points", "rejected", "parts")
 GLITCH_POINT_KEYS = (
-    "point", "aggressor", "victim", "aggressor_edge", "victim_holds", "length_um", "slew_ns", "chord_ohm", "iterations",
+    "point", "aggressor", "victim", "aggressor_edge", "victim_holds", "length_um", "slew_ns", "named", "aggressor_arc", "victim_holding",
     "model_peak_mv", "model_t_peak_ps", "model_driver_end_mv", "ngspice_peak_mv", "ngspice_t_peak_ps", "ngspice_driver_end_mv",
     "err_mv", "t_peak_err_ps", "admitted",
 )
@@ -338,7 +338,7 @@ def _short(cell: str) -> str:
 def _part_rows(parts: dict[str, dict], figures: tuple[str, ...] = ("worst_err_mv",)) -> list[str]:
     rows = []
     for key, part in parts.items():
-        status = "admitted" if part["admitted"] else f"left out: {part['reason']}"
+        status = {True: "admitted", None: f"not judged: {part['reason']}"}.get(part["admitted"], f"left out: {part['reason']}")
         worst = " | ".join("" if part[figure] is None else f"{part[figure]:.2f}" for figure in figures)
         rows.append(f"| {key} | {status} | {worst} | {part['points']} |")
     return rows
@@ -362,16 +362,30 @@ def _pair_rows(points: list[dict]) -> list[str]:
     return rows
 
 
+def _linear(point: dict, key: str, digits: int) -> str:
+    """A linear column of a glitch point, or a dash where the linear form could not take it."""
+    return f"{point[key]:.{digits}f}" if key in point else "-"
+
+
 def _worst_rows(points: list[dict], count: int = 10) -> list[str]:
     rows = []
     for point in sorted(points, key=lambda point: point["err_mv"], reverse=True)[:count]:
         rows.append(
-            f"| {point['point']} | {point['model_peak_mv']:.1f} | {point['ngspice_peak_mv']:.1f} | {point['err_mv']:.2f} "
+            f"| {point['point']} | {point['model_peak_mv']:.1f} | {_linear(point, 'linear_peak_mv', 1)} | {point['ngspice_peak_mv']:.1f} "
+            f"| {point['err_mv']:.2f} | {_linear(point, 'linear_err_mv', 2)} "
             f"| {point['model_driver_end_mv']:.1f} | {point['ngspice_driver_end_mv']:.1f} "
-            f"| {point['model_t_peak_ps']:.1f} | {point['ngspice_t_peak_ps']:.1f} | {point['chord_ohm']:.0f} | {point['iterations']} "
-            f"| {'yes' if point['admitted'] else 'no'} |"
+            f"| {point['model_t_peak_ps']:.1f} | {point['ngspice_t_peak_ps']:.1f} | {'yes' if point['admitted'] else 'no'} |"
         )
     return rows
+
+
+def _named_rows(points: list[dict]) -> list[str]:
+    """One row per part point, the arc and holding state it names."""
+    return [
+        f"| {point['point']} | {point['model_peak_mv']:.1f} | {_linear(point, 'linear_peak_mv', 1)} | {point['ngspice_peak_mv']:.1f} "
+        f"| {point['err_mv']:.2f} | {_linear(point, 'linear_err_mv', 2)} | {'yes' if point['admitted'] else 'no'} |"
+        for point in points if point["named"]
+    ] or ["| none | | | | | | |"]
 
 
 def _save(pyplot, figure, path: Path) -> Path:
@@ -412,6 +426,17 @@ def _glitch_histograms(points: list[dict], limit: float, folder: Path) -> list[t
     return written
 
 
+GLITCH_STAGES = {"linear": "on the linear form", "tables": "measuring the current tables", "stepped": "on the stepped runs", "ngspice": "on the ngspice board"}
+
+
+def _glitch_times(seconds: dict[str, float]) -> str:
+    """The bench's time in each stage, as its record gives it."""
+    found = [f"{seconds[name]:.0f} s {text}" for name, text in GLITCH_STAGES.items() if name in seconds]
+    if not found:
+        return "The record gives no times."
+    return "In that run the bench took " + (", ".join(found[:-1]) + " and " if len(found) > 1 else "") + found[-1] + "."
+
+
 def write_glitch(corner_name: str, root: Path = Path("."), run: str = "a local `make check`") -> Path:
     report = _signoff_report(root, ("spec",))
     source = root / "build/signoff/mextalk/spec/glitch" / corner_name / "glitch.json"
@@ -433,6 +458,16 @@ def write_glitch(corner_name: str, root: Path = Path("."), run: str = "a local `
     past = [(abs(point["ngspice_driver_end_mv"]), point["point"]) for point in points if (point["ngspice_driver_end_mv"] > 0) == (point["victim_holds"] == "high")]
     beyond = f" In ngspice the victim's driver end went {max(past)[0]:.0f} mV past its rail at most ({max(past)[1]})." if past else ""
 
+    # the thesis's linear drivers beside ours
+    linear = [point["linear_err_mv"] for point in points if "linear_err_mv" in point]
+    linear_admitted = [point["linear_err_mv"] for point in points if "linear_err_mv" in point and point["admitted"]]
+    linear_text = (
+        f"Beside it, the linear form's worst error is {max(linear):.2f} mV over the {len(linear)} points it took "
+        + (f"and {max(linear_admitted):.2f} mV over the admitted ones" if linear_admitted else "and none of them is admitted")
+        + f"; it could not take {len(points) - len(linear)} of the {len(points)} points."
+        if linear else "The linear form took no point."
+    )
+
     lines = [
         "# Glitch on a quiet victim",
         "",
@@ -442,12 +477,18 @@ def write_glitch(corner_name: str, root: Path = Path("."), run: str = "a local `
         *verdicts,
         "## What is compared",
         "",
-        "We compare the closed form with n going to infinity, driven by the fitted drivers with the aggressor's Ceff "
-        f"and the victim's holding chord, against ngspice runs of the kit's cells driving {glitch['blocks']}-block met2 ladders "
-        f"into the {_short(glitch['receiver'])} receiver ({glitch['receiver_capacitance'] * 1e15:.2f} fF). "
+        "Our answer is the closed form with n going to infinity, stepped in time with the aggressor on its arc's current table "
+        "at the point's slew and the victim on its holding state's one-row held table. We compare it against ngspice runs of the "
+        f"kit's cells driving {glitch['blocks']}-block met2 ladders into the {_short(glitch['receiver'])} receiver "
+        f"({glitch['receiver_capacitance'] * 1e15:.2f} fF). The thesis's linear form, with the fitted drivers, the aggressor's Ceff and "
+        "the victim's holding chord, stands beside it in the `linear` columns and gates nothing. "
         f"The points cover lengths of {lengths} um and input slews of {slews} ns. "
         "Errors are absolute, in mV of the receiver's peak; t_peak is taken from the aggressor input's threshold crossing. "
         f"The limit is {limit:g} mV." + beyond,
+        "",
+        linear_text,
+        "",
+        _glitch_times(glitch.get("seconds", {})),
         "",
         "## Parts",
         "",
@@ -461,16 +502,25 @@ def write_glitch(corner_name: str, root: Path = Path("."), run: str = "a local `
         "",
         "## Error by cell pair, edge and length",
         "",
-        "Each row is the worst over its points, which differ in the victim's level and the input slew.",
+        "Each row is the worst over its points, which differ in the victim's level and the input slew; "
+        "the points of the list's combinations, which take each cell's fastest arc and weakest holding state.",
         "",
         "| aggressor | victim | aggressor edge | length (um) | worst error (mV) | worst t_peak error (ps) | points | all admitted |",
         "| --- | --- | --- | --- | --- | --- | --- | --- |",
-        *_pair_rows(points),
+        *_pair_rows([point for point in points if not point["named"]]),
+        "",
+        "## Part points",
+        "",
+        "The points that name their arc and holding state, so that every part takes part in one point at least.",
+        "",
+        "| point | model peak (mV) | linear peak (mV) | ngspice peak (mV) | error (mV) | linear error (mV) | admitted |",
+        "| --- | --- | --- | --- | --- | --- | --- |",
+        *_named_rows(points),
         "",
         "## The worst points",
         "",
-        "| point | model peak (mV) | ngspice peak (mV) | error (mV) | model driver end (mV) | ngspice driver end (mV) "
-        "| model t_peak (ps) | ngspice t_peak (ps) | chord (ohm) | iterations | admitted |",
+        "| point | model peak (mV) | linear peak (mV) | ngspice peak (mV) | error (mV) | linear error (mV) | model driver end (mV) "
+        "| ngspice driver end (mV) | model t_peak (ps) | ngspice t_peak (ps) | admitted |",
         "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
         *_worst_rows(points),
         "",

@@ -43,7 +43,8 @@ def holder_errors() -> dict[str, dict[str, float]]:
 
 
 def glitch_figures(rows: list[dict], rejected: list[dict], limit: float) -> dict:
-    """The worst and median error of each part, the parts that miss, and the bench's own figure."""
+    """The worst and median error of each part, the parts that miss, and the bench's own figure, all of the linear form."""
+    rows = [{**row, "err_mv": row["linear_err_mv"]} for row in rows if "linear_err_mv" in row]
     by_part: dict[str, list[float]] = {}
     for row in rows:
         for key in row["parts"]:
@@ -97,7 +98,7 @@ def run(corner_name: str, root: Path = Path("."), folder: Path = FOLDER) -> dict
         parts = Parts(corner.name, settings.receiver, root, records[name])
         glitch.refuse_grid_points(settings, parts)
         for chord in CHORDS:
-            rows, rejected = glitch.evaluate(parts, settings, folder / f"{name}_{chord}", chord)
+            rows, rejected, _ = glitch.evaluate(parts, settings, folder / f"{name}_{chord}", chord, tables=False)
             found = glitch_figures(rows, rejected, glitch_limit)
             combinations.append({"shape": name, "chord": chord} | found)
             print(f"# {name} by {chord}: worst {found['worst_mv']:.2f} mV, median {found['median_mv']:.2f} mV, {len(found['left_out'])} parts past {glitch_limit:g} mV, {found['rejected']} rejected")

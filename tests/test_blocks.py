@@ -83,7 +83,7 @@ def test_a_missing_record_is_refused(tmp_path):
         ({"blocks": 100, "points": [glitch_point(number, 1.0) for number in range(7)]}, "no list of at least 8 points"),
         ({"blocks": 100, "points": [glitch_point(number, 1.0) for number in range(8)] + [{"point": "p8"}]}, "point 9 gives no err_mv"),
         ({"blocks": 100, "points": [glitch_point(number, 1.0) for number in range(8)] + ["p8"]}, "point 9 gives no point, err_mv"),
-        ({"blocks": 200, "points": [glitch_point(number, 1.0) for number in range(8)]}, "ladders of 200 blocks, not 100"),
+        ({"blocks": "many", "points": [glitch_point(number, 1.0) for number in range(8)]}, "gives no block count"),
     ],
 )
 def test_a_garbled_record_is_refused(tmp_path, data, reason):

@@ -346,3 +346,70 @@ def test_the_board_s_table_ends_are_a_dc_sweep_and_its_capacitance_an_ac_run(tmp
     found = in_worker(hand_vectors, str(folder), HAND_DECK.format(setup=setup, input=1.8, biased=biased), "ac lin 1 10meg 10meg", [f"imag(v_{k}#branch)" for k in range(13)])
     small_signal = [float(-vector[0] / (2 * np.pi * 1e7)) for vector in found]
     assert capacitance["capacitance"] == pytest.approx(np.trapezoid(small_signal, biases) / 1.8, rel=0.03)
+
+
+@pytest.mark.parametrize("rail, before, after", [(0.0, 1.8, 0.0), (1.8, 0.0, 1.8)])
+def test_the_stepped_glitch_of_linear_tables_is_the_closed_form_s_own(rail, before, after):
+    from mextalk.xtalk.glitch import tabled_glitch
+    from mextalk.xtalk.pushout import Tabled
+    from mextalk.xtalk.waveform import peak
+
+    # the held table is one row; the reference Rs of both ends differ from the tables' own
+    aggressor = thevenin(800.0, before, after, -50e-12, 100e-12, 1e-9)
+    held = thevenin(3000.0, rail, rail, -50e-12, 1.0, -49.5e-12)
+    found = tabled_glitch(WIRE, 700.0, Tabled(aggressor, 2e-15, 2400.0, before, after), Tabled(held, 1.5e-15, 1000.0, rail, rail), 4e-15)
+    own = Pair(WIRE, 700.0, End(800.0, 2e-15, 4e-15), End(3000.0, 1.5e-15, 4e-15))
+    expected = own.response("victim", Source(before, after, -50e-12, 100e-12, "ramp"), Source.held(rail))
+    height, when = peak(expected)
+    assert abs(found.peak) > 0.1 and (found.peak > 0) == (after > before)
+    assert found.peak == pytest.approx(height, abs=2e-5)
+    assert found.t_peak == pytest.approx(when, abs=0.5e-12)
+    assert np.max(np.abs(found.receiver - expected.value(found.times))) < 2e-5
+
+
+def test_a_stepped_glitch_needs_a_held_victim_and_a_switching_aggressor():
+    from mextalk.xtalk.glitch import tabled_glitch
+    from mextalk.xtalk.pushout import Tabled
+
+    aggressor = thevenin(800.0, 0.0, 1.8, -50e-12, 100e-12, 1e-9)
+    held = thevenin(3000.0, 0.0, 0.0, -50e-12, 1.0, -49.5e-12)
+    with pytest.raises(ValueError, match="one row"):
+        tabled_glitch(WIRE, 700.0, Tabled(aggressor, 2e-15, 800.0, 0.0, 1.8), Tabled(aggressor, 1.5e-15, 3000.0, 0.0, 0.0), 4e-15)
+    with pytest.raises(ValueError, match="must switch"):
+        tabled_glitch(WIRE, 700.0, Tabled(aggressor, 2e-15, 800.0, 0.0, 0.0), Tabled(held, 1.5e-15, 3000.0, 0.0, 0.0), 4e-15)
+
+
+def test_a_stepped_glitch_that_never_settles_is_refused(monkeypatch):
+    from mextalk.xtalk import glitch
+    from mextalk.xtalk.pushout import Tabled
+
+    # with no lengthening and no settling time, the run ends on the glitch's tail
+    monkeypatch.setattr(glitch, "LENGTHENINGS", 0)
+    monkeypatch.setattr(glitch, "SETTLE", 0.0)
+    aggressor = thevenin(800.0, 0.0, 1.8, -50e-12, 100e-12, 60e-12)
+    held = thevenin(3000.0, 0.0, 0.0, -50e-12, 1.0, -49.5e-12)
+    with pytest.raises(stepped.SteppingError, match="from its level before the edge"):
+        glitch.tabled_glitch(WIRE, 1500.0, Tabled(aggressor, 2e-15, 800.0, 0.0, 1.8), Tabled(held, 1.5e-15, 3000.0, 0.0, 0.0), 4e-15)
+
+
+def test_a_held_driver_takes_one_row_and_a_garbled_or_missing_row_fails():
+    from mextalk.bench import BenchError
+    from mextalk.bench.currents import held_driver
+    from mextalk.drivers.current import HeldDriver
+
+    levels = [-0.9, 0.0, 0.9, 1.8, 2.7]
+    rows = {"start": -10e-12, "step": 1e-12, "current": [[1e-4, 0.0, -1e-4, -2e-4, -3e-4], [1e-4, 0.0, -1e-4, -2e-4, -3e-4]]}
+    held = held_driver("cell/Y_high_when_!A&!B/tt", levels, rows, {"capacitance": 2e-15})
+    assert len(held.table.current) == 1 and held.table.at(0.0, 0.45)[0] == pytest.approx(-0.5e-4, rel=1e-6)
+    with pytest.raises(BenchError, match="held table.*no row|held table.*shape"):
+        held_driver("key", levels, rows | {"current": []}, {"capacitance": 2e-15})
+    with pytest.raises(BenchError, match="held table.*'current'"):
+        held_driver("key", levels, {"start": 0.0, "step": 1e-12}, {"capacitance": 2e-15})
+    with pytest.raises(BenchError, match="held table.*rows of 5"):
+        held_driver("key", levels, rows | {"current": [[1e-4, 0.0, -1e-4]]}, {"capacitance": 2e-15})
+    with pytest.raises(BenchError, match="held table.*not finite"):
+        held_driver("key", levels, rows | {"current": [[1e-4, float("nan"), -1e-4, -2e-4, -3e-4]]}, {"capacitance": 2e-15})
+    with pytest.raises(BenchError, match="held table.*capacitance"):
+        held_driver("key", levels, rows, {})
+    with pytest.raises(CurrentError, match="one row, not 2"):
+        HeldDriver("key", CurrentTable(-10e-12, 1e-12, levels, rows["current"]), 2e-15)

@@ -34,13 +34,68 @@ def write(tmp_path, text):
 
 
 def test_the_committed_list_has_every_pair_edge_level_length_and_slew():
-    points = glitch.read_points(ROOT / glitch.POINTS).points
+    points = [point for point in glitch.read_points(ROOT / glitch.POINTS).points if point.arc is None]
     pairs = {(p.aggressor, p.victim) for p in points}
     assert len(points) == 36 * len(pairs) == 396
     assert {(a, v) for a in (INV, BUF) for v in (INV, BUF)} <= pairs
     assert {(p.aggressor_edge, p.victim_holds) for p in points} == {(e, h) for e in glitch.EDGES for h in glitch.HOLDS}
     assert {p.length for p in points} == {150.0, 700.0, 1500.0}
     assert {round(p.slew * 1e9, 6) for p in points} == {0.04, 0.2, 0.7}
+
+
+def test_the_committed_part_points_name_an_arc_and_a_state_and_hold_the_review_s_point():
+    named = [point for point in glitch.read_points(ROOT / glitch.POINTS).points if point.arc is not None]
+    assert len(named) == 31 and len({point.arc for point in named}) >= 23
+    assert all(point.arc.startswith(point.aggressor + "/") and point.state.startswith(point.victim + "/") for point in named)
+    # design review R2-3: nand3_1 held high with every input low beside buf_8 falling on 700 um
+    review = [point for point in named if point.state.endswith("nand3_1/Y_high_when_!A&!B&!C")]
+    assert [(point.arc, point.length) for point in review] == [(f"{BUF}/A-X_fall", 700.0)]
+
+
+PART_POINTS = POINTS + """parts = [
+    { arc = "sky130_fd_sc_hd__buf_8/A-X_fall", state = "sky130_fd_sc_hd__inv_2/Y_high_when_!A", length_um = 700, slew_ns = 0.2 },
+]
+"""
+
+
+def test_a_part_point_takes_its_arc_s_edge_and_its_state_s_level(tmp_path):
+    points = glitch.read_points(write(tmp_path, PART_POINTS)).points
+    assert len(points) == 3
+    assert points[-1] == glitch.Point(BUF, INV, "fall", "high", 700.0, points[-1].slew, f"{BUF}/A-X_fall", f"{INV}/Y_high_when_!A")
+    assert points[-1].slew == pytest.approx(0.2e-9)
+    assert points[-1].label == "buf_8/A-X_fall / inv_2/Y_high_when_!A / 700 um / 0.2 ns"
+    assert len(glitch.read_points(write(tmp_path, PART_POINTS), [(INV, INV)]).points) == 2
+
+
+@pytest.mark.parametrize("entry, message", [
+    ('{ arc = "sky130_fd_sc_hd__buf_8/A-X", state = "sky130_fd_sc_hd__inv_2/Y_high_when_!A", length_um = 700, slew_ns = 0.2 }', "must name an arc"),
+    ('{ arc = "sky130_fd_sc_hd__buf_8/A-X_fall", state = "sky130_fd_sc_hd__inv_2/Y_high", length_um = 700, slew_ns = 0.2 }', "a holding state"),
+    ('{ arc = "sky130_fd_sc_hd__buf_8/A-X_fall", state = "sky130_fd_sc_hd__inv_2/Y_high_when_!A", length_um = 700 }', "must give arc, length_um"),
+    ('{ arc = "sky130_fd_sc_hd__buf_8/A-X_fall", state = "sky130_fd_sc_hd__inv_2/Y_high_when_!A", length_um = -7, slew_ns = 0.2 }', "above zero"),
+    ('{ arc = "sky130_fd_sc_hd__buf_8/A-X_fall", state = "sky130_fd_sc_hd__inv_2/Y_high_when_!A", length_um = "long", slew_ns = 0.2 }', "could not convert"),
+])
+def test_a_garbled_part_point_is_refused(tmp_path, entry, message):
+    with pytest.raises(BenchError, match=message):
+        glitch.read_points(write(tmp_path, POINTS + f"parts = [{entry}]\n"))
+
+
+def test_a_configured_part_with_no_point_fails_the_bench_and_names_it():
+    cases = [SimpleNamespace(parts=("arc_a", "hold_x")), SimpleNamespace(parts=("arc_b", "hold_y"))]
+    glitch.refuse_unjudged(cases, ["arc_a", "arc_b", "hold_x", "hold_y"])
+    with pytest.raises(BenchError, match="no point takes hold_z, arc_c; the list needs a part point"):
+        glitch.refuse_unjudged(cases, ["arc_a", "hold_z", "arc_b", "hold_x", "arc_c", "hold_y"])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_peak_is_the_larger_of_two_unequal_excursions_in_either_order(order):
+    from mextalk.cells import measure
+
+    time = np.linspace(0.0, 10e-9, 2001)
+    bump = lambda height, at: height * np.exp(-(((time - at) / 0.4e-9) ** 2))
+    small, large = (2e-9, 6e-9)[::order]
+    wave = 0.3 + bump(0.05, small) + bump(-0.08, large)
+    height, when = measure.excursion(time, wave, 0.3)
+    assert height == pytest.approx(-0.08, abs=1e-6) and when == pytest.approx(large, abs=1e-12)
 
 
 def test_the_committed_list_has_each_configured_cell_as_aggressor_and_victim():
@@ -251,12 +306,16 @@ def test_the_command_names_the_arc_the_holding_state_and_the_peak(tmp_path, monk
     from mextalk import cli
 
     monkeypatch.chdir(made_up_project(tmp_path))
+    # the current tables take ngspice runs of the kit's cells, which the bench makes; here a stand-in answers
+    stepped = SimpleNamespace(peak=0.1234, t_peak=2.5e-10, driver_end=0.2)
+    monkeypatch.setattr(glitch, "step_one", lambda parts, case, folder: stepped)
     assert cli.main(["glitch", "--aggressor", "buf_8", "--victim", "inv_2", "--length", "1000", "--edge", "rise", "--slew", "0.1", "--holds", "low"]) == 0
     printed = capsys.readouterr().out.splitlines()
     assert printed[0] == "buf_8 rise / inv_2 held low / 1000 um / 0.1 ns"
-    assert printed[1].split()[:3] == ["aggressor", "arc", f"{BUF}/A-X_rise/tt:"]
-    assert printed[2].split()[:3] == ["holding", "state", f"{INV}/Y_low_when_A/tt:"]
-    assert printed[3].startswith("  peak") and " mV at " in printed[3]
+    assert printed[1].split() == ["aggressor", "arc", f"{BUF}/A-X_rise/tt"]
+    assert printed[2].split() == ["holding", "state", f"{INV}/Y_low_when_A/tt"]
+    assert printed[3] == "  peak            123.4 mV at 250.0 ps at the receiver; 200.0 mV at the victim's driver end (current tables)"
+    assert printed[4].startswith("  linear peak") and printed[5].startswith("  linear drivers")
 
     assert cli.main(["glitch", "--aggressor", "buf_8", "--victim", "absent_1", "--length", "1000", "--edge", "rise", "--slew", "0.1"]) == 1
 

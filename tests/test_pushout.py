@@ -163,6 +163,7 @@ def board_of(vdd=1.8):
     board.parts = SimpleNamespace(vdd=vdd)
     board.tags = {"setting": "s0"}
     board.inputs = {"s0": ["s0_v_in_a"]}
+    board.blocks = pushout.BLOCKS
     return board
 
 

@@ -112,8 +112,10 @@ def glitch_point(aggressor="inv_2", victim="buf_8", edge="rise", holds="low", sl
     return {
         "point": f"{aggressor} {edge} / {victim} held {holds} / 700 um / {slew:g} ns",
         "aggressor": f"sky130_fd_sc_hd__{aggressor}", "victim": f"sky130_fd_sc_hd__{victim}", "aggressor_edge": edge, "victim_holds": holds,
-        "length_um": 700.0, "slew_ns": slew, "chord_ohm": 600.0, "iterations": 3,
+        "length_um": 700.0, "slew_ns": slew, "named": False, "aggressor_arc": f"sky130_fd_sc_hd__{aggressor}/A-Y_{edge}/tt",
+        "victim_holding": f"sky130_fd_sc_hd__{victim}/Y_{holds}_when_A/tt", "chord_ohm": 600.0, "iterations": 3,
         "model_peak_mv": 200.0 + err, "model_t_peak_ps": 100.0 + t_err, "model_driver_end_mv": 150.0,
+        "linear_peak_mv": 200.0 + 2 * err, "linear_err_mv": 2 * err,
         "ngspice_peak_mv": 200.0, "ngspice_t_peak_ps": 100.0, "ngspice_driver_end_mv": 140.0,
         "err_mv": err, "t_peak_err_ps": t_err, "admitted": admitted,
     }
@@ -124,11 +126,16 @@ def glitch_record(root, drop=None):
         glitch_point(err=4.0), glitch_point(holds="high", err=17.5, t_err=30.0),
         glitch_point("buf_8", "inv_2", "fall", err=31.0, admitted=False), glitch_point("buf_8", "inv_2", "fall", "high", 0.2, err=12.0, admitted=False),
     ]
+    named = glitch_point("buf_8", "inv_2", "rise", "high", 0.2, err=6.0) | {"point": "buf_8/A-X_rise / inv_2/Y_high_when_!A / 700 um / 0.2 ns", "named": True}
+    del named["linear_peak_mv"], named["linear_err_mv"]
+    points.append(named | {"linear_failure": "UnstableModel: no turn of the slope"})
     parts = {
         "sky130_fd_sc_hd__inv_2/A-Y_rise/tt": {"admitted": True, "worst_err_mv": 17.5, "points": 2, "reason": ""},
         "sky130_fd_sc_hd__buf_8/A-X_fall/tt": {"admitted": False, "worst_err_mv": 31.0, "points": 2, "reason": "worst glitch peak error 31.0 is over the limit of 25 mV, over 2 points"},
+        "sky130_fd_sc_hd__buf_8/X_low_when_!A/tt": {"admitted": None, "worst_err_mv": None, "points": 0, "reason": "no point judged it"},
     }
-    record = {"blocks": 100, "receiver": "sky130_fd_sc_hd__inv_2", "receiver_capacitance": 4.1e-15, "limit_mv": 25.0, "points": points, "rejected": [], "parts": parts}
+    record = {"blocks": 100, "receiver": "sky130_fd_sc_hd__inv_2", "receiver_capacitance": 4.1e-15, "limit_mv": 25.0, "points": points, "rejected": [], "parts": parts,
+              "seconds": {"linear": 12.4, "tables": 301.0, "stepped": 40.2, "ngspice": 605.5}}
     record.pop(drop, None)
     path = root / "build/signoff/mextalk/spec/glitch/tt/glitch.json"
     path.parent.mkdir(parents=True)
@@ -146,6 +153,10 @@ def test_glitch_report_gives_the_parts_the_groups_the_worst_points_and_histogram
     assert "| inv_2 | buf_8 | rise | 700 | 17.50 | 30.0 | 2 | yes |" in text
     assert text.index("| buf_8 fall / inv_2 held low / 700 um / 0.04 ns | 231.0 |") < text.index("| inv_2 rise / buf_8 held high / 700 um / 0.04 ns | 217.5 |")
     assert "## Rejected points\n\nNone." in text
+    assert "| sky130_fd_sc_hd__buf_8/X_low_when_!A/tt | not judged: no point judged it |  | 0 |" in text
+    assert "| buf_8/A-X_rise / inv_2/Y_high_when_!A / 700 um / 0.2 ns | 206.0 | - | 200.0 | 6.00 | - | yes |" in text
+    assert "the bench took 12 s on the linear form, 301 s measuring the current tables, 40 s on the stepped runs and 606 s on the ngspice board." in text
+    assert "the linear form's worst error is 62.00 mV over the 4 points it took and 35.00 mV over the admitted ones; it could not take 1 of the 5 points." in text
     for name in ("glitch_inv_2_rise.png", "glitch_buf_8_fall.png"):
         assert f"]({name})" in text and (root / "reports" / name).read_bytes().startswith(b"\x89PNG")
 

@@ -34,9 +34,9 @@ def test_a_shape_past_the_kit_or_unseen_limit_is_not_chosen():
 @pytest.mark.parametrize("order", [1, -1])
 def test_each_part_takes_its_worst_and_median_and_a_miss_leaves_it_out(order):
     rows = [
-        {"parts": ["a", "h"], "err_mv": 25.01, "drivers_admitted": True},
-        {"parts": ["b", "h"], "err_mv": 10.0, "drivers_admitted": True},
-        {"parts": ["b", "k"], "err_mv": 24.0, "drivers_admitted": True},
+        {"parts": ["a", "h"], "linear_err_mv": 25.01, "drivers_admitted": True},
+        {"parts": ["b", "h"], "linear_err_mv": 10.0, "drivers_admitted": True},
+        {"parts": ["b", "k"], "linear_err_mv": 24.0, "drivers_admitted": True},
     ][::order]
     found = study.glitch_figures(rows, [], 25.0)
     assert found["parts"]["h"] == {"worst_mv": 25.01, "median_mv": pytest.approx(17.505), "points": 2}

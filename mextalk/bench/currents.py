@@ -268,10 +268,14 @@ def measure_held(parts: Parts, states: list[tuple[str, Holder]], drivers: dict[s
             planned += [(state.key, ("held",), board.held_run(inputs)), (state.key, ("capacitance",), board.capacitance_run(inputs))]
         measured = _run_board(board, cell, planned, folder)
         for key, entries in measured.items():
-            rows = entries[("held",)]
-            try:
-                table = CurrentTable(rows["start"], rows["step"], board.levels, rows["current"]).fine().first()
-                found[key] = HeldDriver(key, table, entries[("capacitance",)]["capacitance"])
-            except CurrentError as error:
-                raise BenchError(f"{key}: {error}") from error
+            found[key] = held_driver(key, board.levels, entries[("held",)], entries[("capacitance",)])
     return found
+
+
+def held_driver(key: str, levels: list[float], rows: dict, capacitance: dict) -> HeldDriver:
+    """A held driver from its held run's rows, of which the first is kept, and its capacitance run."""
+    try:
+        table = CurrentTable(rows["start"], rows["step"], levels, rows["current"])
+        return HeldDriver(key, table.fine().first(), capacitance["capacitance"])
+    except (CurrentError, KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"{key}: the held run gave no held table: {error!r}") from error

@@ -227,8 +227,9 @@ class GlitchBoard:
 
     base = Path(".")
 
-    def __init__(self, parts: Parts, pairs: list[tuple[str, str]]):
+    def __init__(self, parts: Parts, pairs: list[tuple[str, str]], blocks: int = BLOCKS):
         self.parts = parts
+        self.blocks = blocks
         self.pairs = list(dict.fromkeys(pairs))
         self.tags = {pair: f"p{k}" for k, pair in enumerate(self.pairs)}
         cells = list(dict.fromkeys([cell for pair in self.pairs for cell in pair] + [parts.receiver]))
@@ -236,7 +237,7 @@ class GlitchBoard:
         fixtures = []
         self.inputs: list[str] = []
         for (aggressor, victim), tag in self.tags.items():
-            text, inputs = pair_fixture(parts, self.ports, tag, aggressor, victim, BLOCKS, ladder_lines(f"{tag}_", BLOCKS))
+            text, inputs = pair_fixture(parts, self.ports, tag, aggressor, victim, blocks, ladder_lines(f"{tag}_", blocks))
             fixtures.append(text)
             self.inputs += inputs
         wire = parts.wire
@@ -294,7 +295,7 @@ class GlitchBoard:
         results = {}
         for tag in self.switched(values):
             found = {}
-            for name, node in (("receiver", f"{tag}_v_{BLOCKS}"), ("driver_end", f"{tag}_v_0")):
+            for name, node in (("receiver", f"{tag}_v_{self.blocks}"), ("driver_end", f"{tag}_v_0")):
                 wave = session.vector(node)
                 height, when = measure.excursion(time, wave, float(wave[0]))
                 found[name] = {"quiet": float(wave[0]), "peak": height, "t_peak": when - ORIGIN}
@@ -333,6 +334,14 @@ def tabled(parts: Parts, case: Case, drivers: dict[str, CurrentDriver], held: di
         Tabled(aggressor.table(point.slew), aggressor.capacitance_after, case.switching.fitted.driver.rs, start, parts.vdd - start),
         Tabled(victim.table, victim.capacitance, case.state.rail_resistance, rail, rail),
     )
+
+
+def step_one(parts: Parts, case: Case, folder: Path) -> glitch_model.Glitch:
+    """The stepped glitch of one case, its tables measured in a folder of their own."""
+    drivers = measure_drivers(parts, [(case.switching.fitted, case.point.slew)], folder)
+    held = measure_held(parts, [(case.point.victim, case.state)], drivers, folder)
+    aggressor, victim = tabled(parts, case, drivers, held)
+    return glitch_model.tabled_glitch(parts.wire, case.point.length, aggressor, victim, parts.cl)
 
 
 def _step_case(parts: Parts, item: tuple[Point, Tabled, Tabled]) -> tuple[Stepped | None, dict | None]:
@@ -419,8 +428,8 @@ def refuse_unjudged(cases: list[Case], every_key: list[str]) -> None:
         raise BenchError(f"{POINTS}: no point takes {', '.join(missing)}; the list needs a part point for each")
 
 
-def evaluate(parts: Parts, settings: Settings, folder: Path, chord: str = CHORD, every: bool = False, tables: bool = True, required: list[str] = ()) -> tuple[list[dict], list[dict]]:
-    """Our stepped answer and the linear form at every point of the list beside ngspice's runs of the kit's cells, and the rejected points.
+def evaluate(parts: Parts, settings: Settings, folder: Path, chord: str = CHORD, every: bool = False, tables: bool = True, required: list[str] = ()) -> tuple[list[dict], list[dict], dict[str, float]]:
+    """Our stepped answer and the linear form at every point of the list beside ngspice's runs of the kit's cells, the rejected points and each stage's seconds.
 
     Without `tables` only the linear form is taken, as the study of shapes and chords does.
     """
@@ -463,7 +472,7 @@ def evaluate(parts: Parts, settings: Settings, folder: Path, chord: str = CHORD,
             raise BenchError(f"ngspice failed on {batch[0].point.label}: {result}")
         for case in batch:
             rows.append(row(case, result[board.tags[(case.point.aggressor, case.point.victim)]], found.get(id(case))))
-    return rows, rejected
+    return rows, rejected, times
 
 
 def run(corner_name: str, folder: Path, full: bool = False) -> list[tuple[str, float]]:
@@ -478,7 +487,7 @@ def run(corner_name: str, folder: Path, full: bool = False) -> list[tuple[str, f
     refuse_grid_points(settings, parts)
     limit = admission.spec_limit(FIGURE)
     every_key = [entry["key"] for entry in drivers_stage.parts(parts.fitted_record)]
-    rows, rejected = evaluate(parts, settings, folder, every=full, required=every_key)
+    rows, rejected, times = evaluate(parts, settings, folder, every=full, required=every_key)
 
     found = verdicts(rows, every_key, limit)
     # the drivers record takes its verdicts from the fixed list alone
@@ -495,6 +504,7 @@ def run(corner_name: str, folder: Path, full: bool = False) -> list[tuple[str, f
         "receiver_capacitance": parts.cl,
         "wire": {"r_per_um": parts.wire.r, "c_per_um": parts.wire.c, "cm_per_um": parts.wire.cm},
         "limit_mv": limit,
+        "seconds": times,
         "points": rows,
         "rejected": rejected,
         "parts": found,
@@ -522,7 +532,7 @@ class WaveBoard(GlitchBoard):
         time = session.vector("time")
         results = {}
         for tag in self.switched(dict(run.alters)):
-            nodes = {"aggressor": f"{tag}_a_{BLOCKS}", "victim": f"{tag}_v_{BLOCKS}", "victim_driver": f"{tag}_v_0"}
+            nodes = {"aggressor": f"{tag}_a_{self.blocks}", "victim": f"{tag}_v_{self.blocks}", "victim_driver": f"{tag}_v_0"}
             results[tag] = {"time": [float(t) - ORIGIN for t in time]} | {name: [float(v) for v in session.vector(node)] for name, node in nodes.items()}
         return results
 
@@ -543,8 +553,8 @@ def simulated_peak(simulated: dict[str, list[float]]) -> float:
     return measure.excursion(time, wave, float(wave[0]))[0]
 
 
-def plot(parts: Parts, case: Case, simulated: dict[str, list[float]], folder: Path) -> Path:
-    """Both receivers and the victim's driver end, closed form beside ngspice, in one PNG."""
+def plot(parts: Parts, case: Case, simulated: dict[str, list[float]], folder: Path, stepped: glitch_model.Glitch | None = None) -> Path:
+    """Both receivers and the victim's driver end, the linear closed form beside ngspice, and the stepped victim receiver, in one PNG."""
     import matplotlib
 
     matplotlib.use("Agg")
@@ -558,6 +568,9 @@ def plot(parts: Parts, case: Case, simulated: dict[str, list[float]], folder: Pa
         label = {"aggressor": "aggressor receiver", "victim": "victim receiver", "victim_driver": "victim driver end"}[name]
         axes.plot(1e12 * time[shown], np.asarray(simulated[name])[shown], color=colour, label=f"{label} (ngspice)")
         axes.plot(1e12 * time[shown], waveform.value(time[shown]), color=colour, linestyle="--", label=f"{label} (closed form)")
+    if stepped is not None:
+        kept = (stepped.times >= time[shown][0]) & (stepped.times <= time[shown][-1])
+        axes.plot(1e12 * stepped.times[kept], stepped.receiver[kept], color="black", linestyle=":", label="victim receiver (current tables)")
     axes.set_xlabel("time after the aggressor input's threshold crossing (ps)")
     axes.set_ylabel("V")
     axes.set_title(case.point.label, fontsize=9)

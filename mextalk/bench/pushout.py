@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import itertools
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -287,7 +288,7 @@ def _step_point(parts: Parts, tables: Tables) -> tuple[Modelled | None, dict | N
         return None, {"point": point.label, "reason": str(error)}
 
 
-def lines(tag: str, blocks: int = BLOCKS) -> str:
+def lines(tag: str, blocks: int) -> str:
     """The victim line v and aggressor lines a1 to a4 in right-L blocks, each aggressor coupled to the victim alone."""
     text = []
     for line in ["v"] + [f"a{k}" for k in range(1, LINES + 1)]:
@@ -307,8 +308,9 @@ class PushoutBoard:
 
     base = Path(".")
 
-    def __init__(self, parts: Parts, fixtures: list[Setting]):
+    def __init__(self, parts: Parts, fixtures: list[Setting], blocks: int = BLOCKS):
         self.parts = parts
+        self.blocks = blocks
         self.tags = {setting: f"s{k}" for k, setting in enumerate(fixtures)}
         cells = list(dict.fromkeys([cell for setting in fixtures for cell in (setting.victim, setting.aggressor)] + [parts.receiver]))
         setup, ports_from = parts.kit.cell_setup(parts.corner, cells)
@@ -320,7 +322,7 @@ class PushoutBoard:
         (receiver_output,) = parts.records[parts.receiver]["outputs"]
 
         def receiver(tag: str, line: str) -> str:
-            return instance_nodes(ports[parts.receiver], {receiver_pin: f"{tag}_{line}_{BLOCKS}", receiver_output: f"{tag}_{line}_out"}, parts.receiver)
+            return instance_nodes(ports[parts.receiver], {receiver_pin: f"{tag}_{line}_{blocks}", receiver_output: f"{tag}_{line}_out"}, parts.receiver)
 
         texts = []
         self.inputs: dict[str, list[str]] = {}
@@ -354,7 +356,7 @@ class PushoutBoard:
                 victim_ports=instance_nodes(ports[setting.victim], victim_nodes, setting.victim),
                 victim_receiver_ports=receiver(tag, "v"),
                 aggressors="\n".join(aggressors),
-                ladders=lines(tag),
+                ladders=lines(tag, blocks),
             ))
         wire = parts.wire
         self.text = expand(
@@ -433,7 +435,7 @@ class PushoutBoard:
         results = {}
         for tag in self.measured_tags(values):
             threshold, rising = float(values[f"threshold_{tag}"]), values[f"rising_{tag}"] == "1"
-            wave = session.vector(f"{tag}_v_{BLOCKS}")
+            wave = session.vector(f"{tag}_v_{self.blocks}")
             final = vdd if rising else 0.0
             if abs(float(wave[-1]) - final) > SETTLED * vdd:
                 results[tag] = {"error": f"the victim's receiver ends the run at {float(wave[-1]):.4g} V, not within {SETTLED * vdd:.3g} V of {final:g} V"}
@@ -541,20 +543,29 @@ def verdicts(rows: list[dict], every_key: list[str], limits: dict[str, float]) -
 
 def evaluate(parts: Parts, settings: Settings, folder: Path, chord: str = CHORD) -> tuple[list[dict], list[dict]]:
     """Our model at every point of the list beside ngspice's runs of the kit's cells, and the rejected points."""
+    times = {}
+    began = time.monotonic()
     planned = spread(parts, _plan_point, list(settings.points), (chord,))
     rejected = [reason for _, _, reason in planned if reason is not None]
     cases = [(case, linear) for case, linear, reason in planned if reason is None]
     folder.mkdir(parents=True, exist_ok=True)
+    times["linear"] = time.monotonic() - began
 
     # the current tables of the arcs the points take, at the fit slews on each side of theirs
+    began = time.monotonic()
     wanted = [(fitted, case.point.setting.slew) for case, _ in cases for fitted in (case.victim.fitted, case.aggressor.fitted)]
     drivers = measure_drivers(parts, wanted, folder)
+    times["tables"] = time.monotonic() - began
+
+    began = time.monotonic()
     stepped = spread(parts, _step_point, [tabled(parts, case, drivers) for case, _ in cases])
+    times["stepped"] = time.monotonic() - began
     rejected += [reason for _, reason in stepped if reason is not None]
     modelled = [(case, linear, found) for (case, linear), (found, _) in zip(cases, stepped) if found is not None]
 
     # A board for each length, so that the short lines' runs end when they settle and not
     # with the longest line's, which halves the bench's time.
+    began = time.monotonic()
     simulated: dict[tuple[Point, str], dict] = {}
     for length in sorted({setting.length for setting in settings.fixtures}):
         batches = runs([case for case, _, _ in modelled if case.point.setting.length == length])
@@ -570,6 +581,8 @@ def evaluate(parts: Parts, settings: Settings, folder: Path, chord: str = CHORD)
                 raise BenchError(f"ngspice failed on the {kind} run of {listed[0].point.label}: {result}")
             for case in listed:
                 simulated[(case.point, kind)] = result[board.tags[case.point.setting]]
+    times["ngspice"] = time.monotonic() - began
+    print("# time: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in times.items()))
 
     rows = []
     for case, linear, found in modelled:

@@ -1,8 +1,8 @@
 # mextalk
 
-mextalk tells a macro integrator how much glitch and how much extra delay a neighbouring wire can put on each input pin of our memory macros. It answers with the closed-form coupled-line model of the crosstalk thesis, fed by met2 parasitics from Magic and by linear drivers fitted to our own ngspice runs of sky130_fd_sc_hd cells, and hands the results over as Liberty, SPEF and per-pin tables that OpenSTA and Yosys read.
+mextalk tells a macro integrator how much glitch and how much extra delay a neighbouring wire can put on each input pin of our memory macros. It answers with the closed-form coupled-line model of the crosstalk thesis, fed by met2 parasitics from Magic and by drivers measured in our own ngspice runs of sky130_fd_sc_hd cells (current tables, with the thesis's linear fit beside them), and hands the results over as Liberty, SPEF and per-pin tables that OpenSTA and Yosys read.
 
-What stands today is the first part of that data flow. The wires stage extracts met2 r, c and cm per um with Magic and holds them to OpenRCX and the sheet resistance. The cells stage characterises seven cells of sky130_fd_sc_hd at the tt corner in ngspice (inv_2, buf_8, nand3_1, a21oi_1, mux2_1, xor2_1 and nand2_1), the Liberty writer turns the results into `build/lib/tt/mextalk_tt.lib`, and the drivers stage fits the thesis's linear driver to each arc, side state and edge. Yosys maps two small designs onto that Liberty alone, and OpenSTA's arrival over them is held to ngspice runs of the same netlists at transistor level. The closed form of a victim beside one aggressor line or N of them (`mextalk/xtalk/`) is built and held to ngspice ladders of the same circuit, the glitch on a quiet victim (use case 1) is held to ngspice runs of the kit's cells, and so is the push-out against one to four aggressors (use case 2), for which the closed form's lines are driven by current tables of the cells measured in ngspice, since the linear drivers miss it (`doc/pushout.rst`). The thesis's under-etch defect spread over the pair (use case 3) is held to ngspice runs with the real defect at the driver end, the middle and the receiver end, and its steady offset to ngspice's operating point (`doc/underetch.rst`). `signoff` judges the Liberty and runs our benches. Everything the plan holds beyond that is listed, row by row, in `signoff/pending`.
+What stands today is the first part of that data flow. The wires stage extracts met2 r, c and cm per um with Magic and holds them to OpenRCX and the sheet resistance. The cells stage characterises seven cells of sky130_fd_sc_hd at the tt corner in ngspice (inv_2, buf_8, nand3_1, a21oi_1, mux2_1, xor2_1 and nand2_1), the Liberty writer turns the results into `build/lib/tt/mextalk_tt.lib`, and the drivers stage fits the thesis's linear driver to each arc, side state and edge. Yosys maps two small designs onto that Liberty alone, and OpenSTA's arrival over them is held to ngspice runs of the same netlists at transistor level. The closed form of a victim beside one aggressor line or N of them (`mextalk/xtalk/`) is built and held to ngspice ladders of the same circuit, and both the glitch on a quiet victim (use case 1) and the push-out against one to four aggressors (use case 2) are held to ngspice runs of the kit's cells. For both the closed form's lines are driven by current tables of the cells measured in ngspice, since the linear drivers miss them; the linear answer is printed beside (`doc/glitch.rst`, `doc/pushout.rst`). The thesis's under-etch defect spread over the pair (use case 3) is held to ngspice runs with the real defect at the driver end, the middle and the receiver end, and its steady offset to ngspice's operating point (`doc/underetch.rst`). `signoff` judges the Liberty and runs our benches. Everything the plan holds beyond that is listed, row by row, in `signoff/pending`.
 
 ## Set-up
 
@@ -44,7 +44,7 @@ make check    # run the tests, then `signoff run signoff/mextalk.toml`, then tim
 | study | `mextalk study --corner tt` | the cells records, the glitch bench's list | `build/study/tt/study.json`: each source shape by each holding chord, on the drivers' figures, the holder ladder and the glitch list, and the combination the drivers and the glitch bench take |
 | report | `mextalk report --corner tt` | the last sign-off run and the built records | `reports/coverage.md`, `reports/drivers.md`, `reports/ladder.md`, `reports/glitch.md` and `reports/pushout.md` with their histograms, `reports/paths.md`, `reports/underetch.md`; with `--study`, `reports/glitch_study.md` from the last study run |
 
-`mextalk glitch --aggressor buf_8 --victim inv_2 --length 1000 --edge rise --slew 0.1` prints the closed form's glitch at the receiver, its time, the aggressor's arc and the victim's holding state, for the victim held low and high (`--holds` takes one). With `--plot` it also runs ngspice on the kit's cells and writes both receivers and the victim's driver end, closed form beside ngspice, to `build/glitch/tt/`.
+`mextalk glitch --aggressor buf_8 --victim inv_2 --length 1000 --edge rise --slew 0.1` measures the two cells' current tables in ngspice and prints the stepped closed form's glitch at the receiver and its time, the linear form's beside it, the aggressor's arc and the victim's holding state, for the victim held low and high (`--holds` takes one). With `--plot` it also runs ngspice on the kit's cells and writes both receivers and the victim's driver end, closed form beside ngspice, to `build/glitch/tt/`.
 
 Sign-off runs seven benches of ours, each a command that prints its figures (`python -m mextalk.bench NAME`):
 
@@ -53,7 +53,7 @@ Sign-off runs seven benches of ours, each a command that prints its figures (`py
 | wires | `linearity_err_pct`, `second_ratio_c`, `second_ratio_cm`, `second_ratio_r` | each length against the per-um value; Magic against OpenRCX and the sheet resistance |
 | drivers | `kit_median_err_pct`, `unseen_err_over_bound`, `shape_err_pct`, `rejected_cases` | the fitted drivers against the kit's tables, and against ngspice at points off the fit grid, in delay and slew and over the whole edge |
 | ladder | `peak_err_pct`, `fine_peak_err_pct`, `delay_err_pct`, `rejected_cases` | the closed form against ngspice ladders of 20 and 200 blocks with the same linear drivers |
-| glitch | `peak_err_mv`, `t_peak_err_ps`, `rejected_cases` | the closed form with the fitted drivers and the victim's holding chord against ngspice runs of the kit's cells on 100-block lines |
+| glitch | `peak_err_mv`, `t_peak_err_ps`, `linear_peak_err_mv`, `rejected_cases` | the closed form stepped with the aggressor's current table and the victim's held table against ngspice runs of the kit's cells on 20-block lines; the linear figure is the thesis's fitted drivers with the victim's holding chord, printed with no limit |
 | pushout | `err_over_bound`, `diff_err_over_bound`, `miller_err_over_bound`, `miller_diff_err_over_bound`, `linear_err_over_bound`, `linear_diff_err_over_bound`, `rejected_cases` | the delay and push-out against one to four aggressors, from the closed form's lines driven by current tables of the kit's cells, against ngspice runs of the same cells on 100-block lines with the aggressors switching and held; the Miller-2 figures are a timer's estimate without a crosstalk model and the linear ones the thesis's fitted drivers, printed with no limit |
 | paths | `err_pct`, `rejected_cases` | OpenSTA's arrival over the mapped designs, with one input flipping and the others held by `set_case_analysis`, against ngspice of the same netlists built from the kit's cells, with the same slew and the same lumped wire on each net |
 | underetch | `mid_peak_err_mv`, `near_peak_err_mv`, `far_peak_err_mv`, `offset_err_mv`, `rejected_cases` | the closed form with the thesis's defect spread over the pair, its drivers set to hold the bridged DC levels, against ngspice runs of the kit's cells on 100-block lines with the real defect in the middle (gated) and at either end (printed, no limit); the offset after the edge against ngspice's operating point |
