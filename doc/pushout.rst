@@ -44,6 +44,12 @@ ground to VDD. A switching driver takes the capacitance after its edge: in the s
 runs of a lone cell below it came within 5 ps of ngspice, where the one before the edge
 missed by up to 12 ps.
 
+The glitch bench measures its tables on the same boards, so a run that both benches want
+has the same deck text and cache key. Sign-off runs the two side by side; each run is made
+under a claim on its key in the cache (``Cache.claim``), so the bench that asks second
+waits for the first and reads its result. Each bench prints the time of its linear form,
+its table runs, its stepped runs and its ngspice boards.
+
 Stepping the closed form
 ------------------------
 

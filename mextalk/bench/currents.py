@@ -14,6 +14,7 @@ from mextalk.cells.board import instance_nodes, subcircuit_ports
 from mextalk.drivers.current import CurrentDriver, CurrentError, CurrentTable, HeldDriver, bracket, ramp_capacitance
 from mextalk.spice.deck import expand
 from mextalk.spice.pool import Point as Run
+from mextalk.spice.cache import Cache
 from mextalk.spice.pool import Workers, jobs
 from mextalk.spice.session import SimulationError
 
@@ -170,7 +171,7 @@ class CurrentBoard:
             raise SimulationError(f"{self.cell}: {error}", session.deck, session.log_path) from error
 
 
-def measure_drivers(parts: Parts, wanted: list[tuple[Fitted, float]], folder: Path) -> dict[str, CurrentDriver]:
+def measure_drivers(parts: Parts, wanted: list[tuple[Fitted, float]], folder: Path, cache: Cache | None = None) -> dict[str, CurrentDriver]:
     """Each wanted arc's current driver, at the fit slews next to each slew it is wanted at.
 
     The arc switches to its own edge from its side state, and its capacitance is measured with
@@ -197,7 +198,7 @@ def measure_drivers(parts: Parts, wanted: list[tuple[Fitted, float]], folder: Pa
                 planned.append((key, ("table", slew), board.table_run(inputs, slew)))
             planned.append((key, ("capacitance", "before"), board.capacitance_run(inputs)))
             planned.append((key, ("capacitance", "after"), board.capacitance_run(tuple((pin, after, after) for pin, _, after in inputs))))
-        measured = _run_board(board, cell, planned, folder)
+        measured = _run_board(board, cell, planned, folder, cache)
         for key in keys:
             entries = measured[key]
             listed = sorted(slews[key])
@@ -209,11 +210,11 @@ def measure_drivers(parts: Parts, wanted: list[tuple[Fitted, float]], folder: Pa
     return found
 
 
-def _run_board(board: CurrentBoard, cell: str, planned: list[tuple[str, tuple, Run]], folder: Path) -> dict[str, dict]:
+def _run_board(board: CurrentBoard, cell: str, planned: list[tuple[str, tuple, Run]], folder: Path, cache: Cache | None) -> dict[str, dict]:
     """Each planned run's result under its key and what it measures, each distinct run made once."""
     # arcs and states that start from one input state share their capacitance run
     distinct = list(dict.fromkeys(run for _, _, run in planned))
-    with Workers(board, jobs(), folder / "run" / f"currents_{cell.split('__')[-1]}") as workers:
+    with Workers(board, jobs(), folder / "run" / f"currents_{cell.split('__')[-1]}", cache) as workers:
         results = dict(zip(distinct, workers.run(distinct)))
     measured: dict[str, dict] = {}
     for key, what, run in planned:
@@ -235,7 +236,7 @@ def starting_arcs(parts: Parts, cell: str, state: dict[str, int]) -> list[Fitted
     return sorted(found, key=lambda fitted: fitted.key)
 
 
-def measure_held(parts: Parts, states: list[tuple[str, Holder]], drivers: dict[str, CurrentDriver], folder: Path) -> dict[str, HeldDriver]:
+def measure_held(parts: Parts, states: list[tuple[str, Holder]], drivers: dict[str, CurrentDriver], folder: Path, cache: Cache | None = None) -> dict[str, HeldDriver]:
     """Each holding state's held driver, from the first row of an arc's table that starts from it.
 
     An arc among `drivers` is taken first, else the state's first arc is measured at its
@@ -250,7 +251,7 @@ def measure_held(parts: Parts, states: list[tuple[str, Holder]], drivers: dict[s
         chosen[state.key] = (measured or arcs or [None])[0]
         if arcs and not measured:
             wanted.append((arcs[0], arcs[0].driver.slews[0]))
-    more = measure_drivers(parts, wanted, folder) if wanted else {}
+    more = measure_drivers(parts, wanted, folder, cache) if wanted else {}
 
     found = {}
     for _, state in states:
@@ -266,7 +267,7 @@ def measure_held(parts: Parts, states: list[tuple[str, Holder]], drivers: dict[s
         for _, state in (entry for entry in alone if entry[0] == cell):
             inputs = tuple((pin, level * parts.vdd, level * parts.vdd) for pin, level in logic.state_from_label(state.when).items())
             planned += [(state.key, ("held",), board.held_run(inputs)), (state.key, ("capacitance",), board.capacitance_run(inputs))]
-        measured = _run_board(board, cell, planned, folder)
+        measured = _run_board(board, cell, planned, folder, cache)
         for key, entries in measured.items():
             found[key] = held_driver(key, board.levels, entries[("held",)], entries[("capacitance",)])
     return found
