@@ -158,7 +158,7 @@ figure's bound.
      -
      - fails
 
-Every glitch count holds, so the glitch bench can take 20 blocks. Its worst peak move comes
+Every glitch count holds at these points. Its worst peak move comes
 at nand3_1 fall / a21oi_1 held high / 1500 um / 0.2 ns and its worst time move at
 nand2_1 fall / nand3_1 held high / 1500 um / 0.7 ns, at each count. The push-out bench keeps
 100 blocks: at 50, five of its eight points move their push-out past 0.05 of its bound,
@@ -182,18 +182,82 @@ as the 50-block board sits from the reference. For the push-out that would be ab
 the bound at buf_8 rise / 2 mux2_1 fall / 1500 um; this is inferred from two counts, not
 measured.
 
+A second check of the glitch
+----------------------------
+
+The eight worst points all lie on 150 and 1500 um. The CI run of d7e4494, the first with 20
+blocks, put the glitch bench's part point of design review R2-3 (buf_8 falling beside
+nand3_1 held high with every input low, 700 um, 0.2 ns) at -936.3 mV, where a local run of
+the same point on 100 blocks had given -940.4 mV. So we ran ten points of 700 um at 0.2 ns
+on a board of their five cell pairs at 100, 50 and 20 blocks: the bench's own ``resolve``
+and ``GlitchBoard`` with its ``blocks`` argument, from a short script in a scratch folder
+that we did not keep, against the build and cache of 4bb5478 in a local clone. Moves over
+the 25 mV limit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - 100 blocks (mV)
+     - 50 blocks
+     - 20 blocks
+   * - buf_8/A-X_fall / nand3_1/Y_high_when_!A&!B&!C
+     - -940.39
+     - 0.041
+     - 0.165
+   * - inv_2 fall / inv_2 held low
+     - -348.83
+     - 0.031
+     - 0.124
+   * - buf_8 rise / a21oi_1 held low
+     - 923.33
+     - 0.022
+     - 0.090
+   * - inv_2 rise / inv_2 held low
+     - 177.99
+     - 0.017
+     - 0.069
+   * - buf_8 fall / a21oi_1 held low
+     - -923.81
+     - 0.015
+     - 0.063
+   * - buf_8 fall / a21oi_1 held high
+     - -1170.46
+     - 0.014
+     - 0.057
+   * - inv_2 rise / inv_2 held high
+     - 338.25
+     - 0.011
+     - 0.045
+   * - inv_2 fall / inv_2 held high
+     - -745.47
+     - 0.010
+     - 0.042
+   * - xor2_1/A-X_rise_when_!B / nand2_1/Y_high_when_!A&!B
+     - 100.13
+     - 0.005
+     - 0.020
+   * - buf_8 rise / a21oi_1 held high
+     - 912.43
+     - 0.002
+     - 0.008
+
+At 20 blocks six of the ten move past 0.05 of the limit, so the eight worst points alone
+did not show what 20 blocks cost. At 50 none does. The moves again go as 100/N - 1.
+
 What was not run
 ----------------
 
-Only the tt corner and only the eight worst points of each bench's list were run, not the
-whole lists. The push-out bench ran no count between 100 and 50 and none below 50, and
-neither bench ran more than 100 blocks or ladders of other sections than right-L. The
-script in its present form, with the block count as the boards' argument, has not been run
-again on the records.
+Only the tt corner, the eight worst points of each bench's list and the ten points above
+were run, not the whole lists. The push-out bench ran no count between 100 and 50 and none
+below 50, and neither bench ran more than 100 blocks or ladders of other sections than
+right-L. The script in its present form, with the block count as the boards' argument, has
+not been run again on the records.
 
 What we changed
 ---------------
 
-The glitch bench takes 20 blocks a line (``BLOCKS`` in ``mextalk/bench/glitch.py``); the
-push-out bench keeps 100. ``reports/glitch.md`` gives the glitch bench's time at 20 blocks
-from the CI run that wrote it; it was not measured here.
+The glitch bench takes 50 blocks a line (``BLOCKS`` in ``mextalk/bench/glitch.py``); the
+push-out bench keeps 100. The study's one-point runs took 0.76 s of transient time at 50
+glitch blocks against 1.22 s at 100. ``reports/glitch.md`` gives the glitch bench's time
+from the CI run that wrote it.

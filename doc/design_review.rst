@@ -331,7 +331,8 @@ table.
        input low on 700 um at 0.2 ns, against ngspice; ``tests/test_current.py`` for a
        garbled or missing held row.
      - Built: ``measure_held`` in ``mextalk/bench/currents.py`` takes the first row of an
-       arc that starts from the state, and a held run for the six. RESULT_R23
+       arc that starts from the state, and a held run for the six. In the CI run of
+       d7e4494 the review's point came within 4.99 mV of ngspice (limit 25 mV).
    * - R2-4
      - The budget did not hold: the glitch's tables and stepped runs add at least 5
        minutes to its 6, the push-out's 25 minutes must fall to 14, and the coupling
@@ -341,6 +342,8 @@ table.
        reference boards cheaper by a measured reason before a bench is added; make dcalc
        a bench of its own.
      - ``.ci/run``'s printed step times in that landing, held to the share table.
-     - Open (``unbuilt:review:R2-4``). The glitch board went from 100 to 20 blocks a line
-       on the study in ``doc/blocks.rst``; the same study keeps the push-out board at 100,
-       so its share is not met. RESULT_R24
+     - Open (``unbuilt:review:R2-4``). The glitch board went from 100 to 50 blocks a line
+       on the study in ``doc/blocks.rst``; the same study keeps the push-out board at 100.
+       In the CI run of d7e4494 the whole run took 75 minutes on 2 cores of a host slower
+       than the one the share table was measured on, the glitch bench 54 and the push-out
+       bench 50 side by side, so the budget is not met.

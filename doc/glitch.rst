@@ -137,9 +137,9 @@ touching the verdicts.
 ngspice runs one board (``decks/glitch_pair.sp``, with ``decks/glitch_fixture.sp`` once
 per cell pair): the aggressor and victim cells from the kit's netlist, or from
 ``$SIGNOFF_NETLIST`` with ``$SIGNOFF_HEADER`` when sign-off runs the bench, each driving
-a 20-block right-L ladder of the met2 pair with the extracted per-um values and
-coupling, each ending in the receiver cell's input pin. At the list's eight worst points
-20 blocks moved no peak by more than 0.015 of the limit from 100 (``doc/blocks.rst``).
+a 50-block right-L ladder of the met2 pair with the extracted per-um values and
+coupling, each ending in the receiver cell's input pin. Against 100 blocks, 50 moved no
+peak by more than 0.041 of the limit at the eighteen points we compared (``doc/blocks.rst``).
 The aggressor's input is a straight ramp whose 20-80 % time is the slew and which crosses
 50 % at 1 ns; the victim's inputs are held in the point's state. A run holds one point per
 cell pair, and a pair with no point in the run is held quiet. Each run lasts five bounds
@@ -191,14 +191,16 @@ rule made, since the list would stop being a test of the model once we picked by
 Where it stands
 ---------------
 
-The figures of each CI run are in ``reports/glitch.md``. In a local run of the bench on
-4bb5478 (6 cores, the fixed list of 427 points), our worst error over the admitted points
-was 21.53 mV and the median over all points 2.78 mV; the linear form's were 39.15 mV over
+The figures of each CI run are in ``reports/glitch.md``. In the CI run of d7e4494 (2 cores,
+the fixed list of 427 points, the board then of 20 blocks a line), our worst error over
+the admitted points was 21.53 mV and the median over all points 2.78 mV; the linear form's were 39.15 mV over
 the same points and a median of 9.80 mV, with 38 points past 25 mV against our one. That
 point, buf_8 falling beside buf_8 held high on 150 um at 0.7 ns, misses by 25.31 mV (our
 -282.5 mV against ngspice's -257.2 mV), so buf_8's falling arc and its high holding state
-are left out and stand on ``signoff/pending``. The next worst are also buf_8 aggressors on
-150 um, where our glitch is 18 to 23 mV too large.
+are left out and stand on ``signoff/pending``; on a 100-block board it misses by 25.95 mV.
+The next worst are also buf_8 aggressors on 150 um, where our glitch is 18 to 23 mV too
+large. The part point of design review R2-3, buf_8 falling beside nand3_1 held high with
+every input low on 700 um, came within 4.99 mV (our -941.2 mV against -936.3 mV).
 
 The linear form's misses were falling aggressors beside victims held high by a weak
 pull-up on 700 and 1500 um, its glitch 28 to 39 mV too small. We had looked for their cause
@@ -206,7 +208,7 @@ on a probe list of our own, at 400 and 1100 um and slews of 0.1 and 0.45 ns: dri
 closed form's aggressor line with ngspice's own near-end waveform took 60 to 85 % of the
 miss away, because on a long line the cell's near end starts later, falls faster through
 the middle and has a longer tail than a source behind Rs makes of it at any one effective
-capacitance. The current tables carry that shape: in the same local run, the 27 points
+capacitance. The current tables carry that shape: in the same CI run, the 27 points
 where the linear form missed by more than 25 mV (all falling aggressors beside victims held
 high on 700 and 1500 um) came within 4.60 mV, with a median of 0.94 mV.
 
@@ -227,7 +229,7 @@ The probe
 buf_8 as the aggressor beside inv_2, buf_8 and a21oi_1, and nand2_1 beside nand3_1, both
 edges, both levels, lengths of 100 and 300 um and input slews of 0.5 and 0.9 ns, 64 points.
 It shares no length and no slew with the fixed list, and refuses a list that does. At each
-point it runs the bench's board with 20 blocks a line, keeping the waveforms of both driver
+point it ran the bench's board, then of 20 blocks a line, keeping the waveforms of both driver
 ends and of the victim's receiver, and then steps the model five ways:
 
 ==================== ================================================================

@@ -461,12 +461,14 @@ def write_glitch(corner_name: str, root: Path = Path("."), run: str = "a local `
     # the thesis's linear drivers beside ours
     linear = [point["linear_err_mv"] for point in points if "linear_err_mv" in point]
     linear_admitted = [point["linear_err_mv"] for point in points if "linear_err_mv" in point and point["admitted"]]
-    linear_text = (
-        f"Beside it, the linear form's worst error is {max(linear):.2f} mV over the {len(linear)} points it took "
-        + (f"and {max(linear_admitted):.2f} mV over the admitted ones" if linear_admitted else "and none of them is admitted")
-        + f"; it could not take {len(points) - len(linear)} of the {len(points)} points."
-        if linear else "The linear form took no point."
-    )
+    missed = len(points) - len(linear)
+    admitted_text = f"{max(linear_admitted):.2f} mV over the admitted ones" if linear_admitted else "none of them is admitted"
+    if not linear:
+        linear_text = "The linear form took no point."
+    elif missed:
+        linear_text = f"Beside it, the linear form's worst error is {max(linear):.2f} mV over the {len(linear)} points it took and {admitted_text}; it could not take {missed} of the {len(points)} points."
+    else:
+        linear_text = f"Beside it, the linear form took every point; its worst error is {max(linear):.2f} mV over all of them and {admitted_text}."
 
     lines = [
         "# Glitch on a quiet victim",

@@ -37,9 +37,10 @@ from mextalk.xtalk.waveform import Waveform, peak
 POINTS = Path("tests/cases/points/glitch.toml")
 FIGURE = "glitch.peak_err_mv"
 
-# At the eight worst points of the list, 20 blocks a line moved no ngspice peak by more than
-# 0.015 of the 25 mV limit from 100 blocks (doc/blocks.rst).
-BLOCKS = 20
+# Against 100 blocks a line, 50 moved no ngspice peak by more than 0.0036 of the 25 mV limit
+# at the list's eight worst points, nor by more than 0.041 at ten points of 700 um; 20 moved
+# those ten by up to 0.165 (doc/blocks.rst).
+BLOCKS = 50
 KEYS = {"receiver", "pairs", "aggressor_edges", "victim_holds", "lengths_um", "slews_ns"}
 
 # The aggressor's input crosses its threshold at ORIGIN, late enough that a 0.7 ns ramp starts

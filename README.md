@@ -53,7 +53,7 @@ Sign-off runs seven benches of ours, each a command that prints its figures (`py
 | wires | `linearity_err_pct`, `second_ratio_c`, `second_ratio_cm`, `second_ratio_r` | each length against the per-um value; Magic against OpenRCX and the sheet resistance |
 | drivers | `kit_median_err_pct`, `unseen_err_over_bound`, `shape_err_pct`, `rejected_cases` | the fitted drivers against the kit's tables, and against ngspice at points off the fit grid, in delay and slew and over the whole edge |
 | ladder | `peak_err_pct`, `fine_peak_err_pct`, `delay_err_pct`, `rejected_cases` | the closed form against ngspice ladders of 20 and 200 blocks with the same linear drivers |
-| glitch | `peak_err_mv`, `t_peak_err_ps`, `linear_peak_err_mv`, `rejected_cases` | the closed form stepped with the aggressor's current table and the victim's held table against ngspice runs of the kit's cells on 20-block lines; the linear figure is the thesis's fitted drivers with the victim's holding chord, printed with no limit |
+| glitch | `peak_err_mv`, `t_peak_err_ps`, `linear_peak_err_mv`, `rejected_cases` | the closed form stepped with the aggressor's current table and the victim's held table against ngspice runs of the kit's cells on 50-block lines; the linear figure is the thesis's fitted drivers with the victim's holding chord, printed with no limit |
 | pushout | `err_over_bound`, `diff_err_over_bound`, `miller_err_over_bound`, `miller_diff_err_over_bound`, `linear_err_over_bound`, `linear_diff_err_over_bound`, `rejected_cases` | the delay and push-out against one to four aggressors, from the closed form's lines driven by current tables of the kit's cells, against ngspice runs of the same cells on 100-block lines with the aggressors switching and held; the Miller-2 figures are a timer's estimate without a crosstalk model and the linear ones the thesis's fitted drivers, printed with no limit |
 | paths | `err_pct`, `rejected_cases` | OpenSTA's arrival over the mapped designs, with one input flipping and the others held by `set_case_analysis`, against ngspice of the same netlists built from the kit's cells, with the same slew and the same lumped wire on each net |
 | underetch | `mid_peak_err_mv`, `near_peak_err_mv`, `far_peak_err_mv`, `offset_err_mv`, `rejected_cases` | the closed form with the thesis's defect spread over the pair, its drivers set to hold the bridged DC levels, against ngspice runs of the kit's cells on 100-block lines with the real defect in the middle (gated) and at either end (printed, no limit); the offset after the edge against ngspice's operating point |

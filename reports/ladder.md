@@ -1,6 +1,6 @@
 # The closed form against the ladder
 
-Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit 2ccfaab, made by the CI run of 2ccfaab on a clean clone, 2 cores; regenerate it after a sign-off run, never edit it. The case table is the ladder bench's record from that sign-off run; the speed table is `build/bench/speed/tt.json` of the same run.
+Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit d7e4494, made by the CI run of d7e4494 on a clean clone, 2 cores; regenerate it after a sign-off run, never edit it. The case table is the ladder bench's record from that sign-off run; the speed table is `build/bench/speed/tt.json` of the same run.
 
 ## Sign-off's verdict on our rows
 
@@ -104,79 +104,79 @@ None.
 
 ## Speed
 
-Each time is the median of 5 runs on one machine, in one process. ngspice's time is alterparam, reset, the transient of the 20-block deck (relative tolerance 1e-6) and the measure, with the deck sourced once beforehand; the closed form's is building the pair, its poles and residues, and the same figure. The median ratio is 21.8.
+Each time is the median of 5 runs on one machine, in one process. ngspice's time is alterparam, reset, the transient of the 20-block deck (relative tolerance 1e-6) and the measure, with the deck sourced once beforehand; the closed form's is building the pair, its poles and residues, and the same figure. The median ratio is 22.9.
 
 | case | run | closed form (ms) | ngspice (ms) | ratio |
 | --- | --- | --- | --- | --- |
-| inv_2 rise / buf_8 held low / 150 um | glitch | 7.41 | 147.46 | 19.9 |
-| inv_2 rise / buf_8 held low / 700 um | glitch | 6.04 | 79.20 | 13.1 |
-| inv_2 rise / buf_8 held low / 1500 um | glitch | 5.62 | 100.01 | 17.8 |
-| inv_2 rise / buf_8 held high / 150 um | glitch | 6.81 | 138.04 | 20.3 |
-| inv_2 rise / buf_8 held high / 150 um | delay | 12.75 | 120.94 | 9.5 |
-| inv_2 rise / buf_8 held high / 700 um | glitch | 7.45 | 102.79 | 13.8 |
-| inv_2 rise / buf_8 held high / 700 um | delay | 7.96 | 79.05 | 9.9 |
-| inv_2 rise / buf_8 held high / 1500 um | glitch | 4.98 | 78.98 | 15.8 |
-| inv_2 rise / buf_8 held high / 1500 um | delay | 8.02 | 76.72 | 9.6 |
-| inv_2 fall / buf_8 held low / 150 um | glitch | 7.81 | 134.40 | 17.2 |
-| inv_2 fall / buf_8 held low / 150 um | delay | 9.54 | 125.34 | 13.1 |
-| inv_2 fall / buf_8 held low / 700 um | glitch | 7.22 | 118.80 | 16.4 |
-| inv_2 fall / buf_8 held low / 700 um | delay | 8.25 | 109.64 | 13.3 |
-| inv_2 fall / buf_8 held low / 1500 um | glitch | 4.77 | 106.00 | 22.2 |
-| inv_2 fall / buf_8 held low / 1500 um | delay | 8.33 | 108.00 | 13.0 |
-| inv_2 fall / buf_8 held high / 150 um | glitch | 4.89 | 122.69 | 25.1 |
-| inv_2 fall / buf_8 held high / 700 um | glitch | 4.64 | 101.97 | 22.0 |
-| inv_2 fall / buf_8 held high / 1500 um | glitch | 4.87 | 105.54 | 21.7 |
-| buf_8 rise / inv_2 held low / 150 um | glitch | 4.98 | 139.09 | 27.9 |
-| buf_8 rise / inv_2 held low / 700 um | glitch | 4.83 | 113.98 | 23.6 |
-| buf_8 rise / inv_2 held low / 1500 um | glitch | 7.78 | 107.31 | 13.8 |
-| buf_8 rise / inv_2 held high / 150 um | glitch | 7.49 | 117.55 | 15.7 |
-| buf_8 rise / inv_2 held high / 150 um | delay | 7.86 | 119.60 | 15.2 |
-| buf_8 rise / inv_2 held high / 700 um | glitch | 4.91 | 113.98 | 23.2 |
-| buf_8 rise / inv_2 held high / 700 um | delay | 12.60 | 115.48 | 9.2 |
-| buf_8 rise / inv_2 held high / 1500 um | glitch | 7.85 | 103.16 | 13.1 |
-| buf_8 rise / inv_2 held high / 1500 um | delay | 8.13 | 99.67 | 12.3 |
-| buf_8 fall / inv_2 held low / 150 um | glitch | 4.83 | 150.99 | 31.2 |
-| buf_8 fall / inv_2 held low / 150 um | delay | 12.70 | 113.21 | 8.9 |
-| buf_8 fall / inv_2 held low / 700 um | glitch | 7.71 | 109.59 | 14.2 |
-| buf_8 fall / inv_2 held low / 700 um | delay | 7.86 | 105.07 | 13.4 |
-| buf_8 fall / inv_2 held low / 1500 um | glitch | 7.42 | 115.07 | 15.5 |
-| buf_8 fall / inv_2 held low / 1500 um | delay | 12.18 | 105.64 | 8.7 |
-| buf_8 fall / inv_2 held high / 150 um | glitch | 7.47 | 117.64 | 15.7 |
-| buf_8 fall / inv_2 held high / 700 um | glitch | 4.96 | 102.83 | 20.7 |
-| buf_8 fall / inv_2 held high / 1500 um | glitch | 7.81 | 107.15 | 13.7 |
-| inv_2 rise / buf_8 held low / 150 um / 2 aggressors | glitch | 7.31 | 169.12 | 23.1 |
-| inv_2 rise / buf_8 held low / 700 um / 2 aggressors | glitch | 4.63 | 116.84 | 25.2 |
-| inv_2 rise / buf_8 held low / 1500 um / 2 aggressors | glitch | 4.57 | 148.45 | 32.5 |
-| inv_2 fall / buf_8 held low / 150 um / 2 aggressors | glitch | 7.51 | 202.84 | 27.0 |
-| inv_2 fall / buf_8 held low / 150 um / 2 aggressors | delay | 8.05 | 189.25 | 23.5 |
-| inv_2 fall / buf_8 held low / 700 um / 2 aggressors | glitch | 4.66 | 162.48 | 34.9 |
-| inv_2 fall / buf_8 held low / 700 um / 2 aggressors | delay | 12.08 | 164.11 | 13.6 |
-| inv_2 fall / buf_8 held low / 1500 um / 2 aggressors | glitch | 7.12 | 121.11 | 17.0 |
-| inv_2 fall / buf_8 held low / 1500 um / 2 aggressors | delay | 8.01 | 121.80 | 15.2 |
-| buf_8 fall / inv_2 held high / 150 um / 2 aggressors | glitch | 4.80 | 200.31 | 41.8 |
-| buf_8 fall / inv_2 held high / 700 um / 2 aggressors | glitch | 7.55 | 174.76 | 23.2 |
-| buf_8 fall / inv_2 held high / 1500 um / 2 aggressors | glitch | 7.24 | 122.24 | 16.9 |
-| buf_8 rise / inv_2 held high / 150 um / 2 aggressors | glitch | 4.89 | 147.94 | 30.2 |
-| buf_8 rise / inv_2 held high / 150 um / 2 aggressors | delay | 8.11 | 215.83 | 26.6 |
-| buf_8 rise / inv_2 held high / 700 um / 2 aggressors | glitch | 5.82 | 142.79 | 24.5 |
-| buf_8 rise / inv_2 held high / 700 um / 2 aggressors | delay | 8.31 | 176.09 | 21.2 |
-| buf_8 rise / inv_2 held high / 1500 um / 2 aggressors | glitch | 7.82 | 154.44 | 19.7 |
-| buf_8 rise / inv_2 held high / 1500 um / 2 aggressors | delay | 15.22 | 168.31 | 11.1 |
-| inv_2 fall / buf_8 held high / 150 um / 4 aggressors | glitch | 4.70 | 300.59 | 64.0 |
-| inv_2 fall / buf_8 held high / 700 um / 4 aggressors | glitch | 5.02 | 329.24 | 65.5 |
-| inv_2 fall / buf_8 held high / 1500 um / 4 aggressors | glitch | 4.90 | 250.71 | 51.2 |
-| inv_2 rise / buf_8 held high / 150 um / 4 aggressors | glitch | 7.74 | 278.61 | 36.0 |
-| inv_2 rise / buf_8 held high / 150 um / 4 aggressors | delay | 8.30 | 260.28 | 31.4 |
-| inv_2 rise / buf_8 held high / 700 um / 4 aggressors | glitch | 5.06 | 249.51 | 49.3 |
-| inv_2 rise / buf_8 held high / 700 um / 4 aggressors | delay | 8.12 | 263.63 | 32.5 |
-| inv_2 rise / buf_8 held high / 1500 um / 4 aggressors | glitch | 4.80 | 250.31 | 52.2 |
-| inv_2 rise / buf_8 held high / 1500 um / 4 aggressors | delay | 8.70 | 419.92 | 48.3 |
-| buf_8 rise / inv_2 held low / 150 um / 4 aggressors | glitch | 8.49 | 411.90 | 48.5 |
-| buf_8 rise / inv_2 held low / 700 um / 4 aggressors | glitch | 5.70 | 349.78 | 61.4 |
-| buf_8 rise / inv_2 held low / 1500 um / 4 aggressors | glitch | 7.74 | 274.73 | 35.5 |
-| buf_8 fall / inv_2 held low / 150 um / 4 aggressors | glitch | 5.28 | 338.04 | 64.0 |
-| buf_8 fall / inv_2 held low / 150 um / 4 aggressors | delay | 9.04 | 313.26 | 34.7 |
-| buf_8 fall / inv_2 held low / 700 um / 4 aggressors | glitch | 5.03 | 373.48 | 74.3 |
-| buf_8 fall / inv_2 held low / 700 um / 4 aggressors | delay | 8.16 | 309.76 | 38.0 |
-| buf_8 fall / inv_2 held low / 1500 um / 4 aggressors | glitch | 5.40 | 347.08 | 64.3 |
-| buf_8 fall / inv_2 held low / 1500 um / 4 aggressors | delay | 9.14 | 349.15 | 38.2 |
+| inv_2 rise / buf_8 held low / 150 um | glitch | 5.12 | 123.22 | 24.1 |
+| inv_2 rise / buf_8 held low / 700 um | glitch | 7.75 | 107.59 | 13.9 |
+| inv_2 rise / buf_8 held low / 1500 um | glitch | 4.76 | 116.98 | 24.6 |
+| inv_2 rise / buf_8 held high / 150 um | glitch | 8.44 | 111.51 | 13.2 |
+| inv_2 rise / buf_8 held high / 150 um | delay | 8.06 | 120.73 | 15.0 |
+| inv_2 rise / buf_8 held high / 700 um | glitch | 4.93 | 99.48 | 20.2 |
+| inv_2 rise / buf_8 held high / 700 um | delay | 8.03 | 102.03 | 12.7 |
+| inv_2 rise / buf_8 held high / 1500 um | glitch | 4.71 | 103.76 | 22.0 |
+| inv_2 rise / buf_8 held high / 1500 um | delay | 8.78 | 100.34 | 11.4 |
+| inv_2 fall / buf_8 held low / 150 um | glitch | 4.83 | 125.26 | 25.9 |
+| inv_2 fall / buf_8 held low / 150 um | delay | 8.30 | 126.33 | 15.2 |
+| inv_2 fall / buf_8 held low / 700 um | glitch | 4.80 | 106.48 | 22.2 |
+| inv_2 fall / buf_8 held low / 700 um | delay | 9.75 | 88.16 | 9.0 |
+| inv_2 fall / buf_8 held low / 1500 um | glitch | 4.93 | 80.26 | 16.3 |
+| inv_2 fall / buf_8 held low / 1500 um | delay | 9.04 | 78.84 | 8.7 |
+| inv_2 fall / buf_8 held high / 150 um | glitch | 5.06 | 136.34 | 27.0 |
+| inv_2 fall / buf_8 held high / 700 um | glitch | 4.95 | 109.23 | 22.1 |
+| inv_2 fall / buf_8 held high / 1500 um | glitch | 5.11 | 122.14 | 23.9 |
+| buf_8 rise / inv_2 held low / 150 um | glitch | 7.36 | 142.20 | 19.3 |
+| buf_8 rise / inv_2 held low / 700 um | glitch | 4.99 | 113.07 | 22.7 |
+| buf_8 rise / inv_2 held low / 1500 um | glitch | 5.03 | 108.48 | 21.6 |
+| buf_8 rise / inv_2 held high / 150 um | glitch | 5.19 | 121.53 | 23.4 |
+| buf_8 rise / inv_2 held high / 150 um | delay | 13.95 | 139.64 | 10.0 |
+| buf_8 rise / inv_2 held high / 700 um | glitch | 5.79 | 104.99 | 18.1 |
+| buf_8 rise / inv_2 held high / 700 um | delay | 7.95 | 161.49 | 20.3 |
+| buf_8 rise / inv_2 held high / 1500 um | glitch | 8.44 | 155.25 | 18.4 |
+| buf_8 rise / inv_2 held high / 1500 um | delay | 14.44 | 155.85 | 10.8 |
+| buf_8 fall / inv_2 held low / 150 um | glitch | 8.00 | 210.55 | 26.3 |
+| buf_8 fall / inv_2 held low / 150 um | delay | 13.33 | 168.60 | 12.7 |
+| buf_8 fall / inv_2 held low / 700 um | glitch | 8.77 | 132.44 | 15.1 |
+| buf_8 fall / inv_2 held low / 700 um | delay | 11.94 | 115.03 | 9.6 |
+| buf_8 fall / inv_2 held low / 1500 um | glitch | 5.12 | 106.06 | 20.7 |
+| buf_8 fall / inv_2 held low / 1500 um | delay | 8.90 | 106.00 | 11.9 |
+| buf_8 fall / inv_2 held high / 150 um | glitch | 6.58 | 135.30 | 20.6 |
+| buf_8 fall / inv_2 held high / 700 um | glitch | 8.00 | 106.40 | 13.3 |
+| buf_8 fall / inv_2 held high / 1500 um | glitch | 5.01 | 107.38 | 21.4 |
+| inv_2 rise / buf_8 held low / 150 um / 2 aggressors | glitch | 8.22 | 189.74 | 23.1 |
+| inv_2 rise / buf_8 held low / 700 um / 2 aggressors | glitch | 4.81 | 177.13 | 36.8 |
+| inv_2 rise / buf_8 held low / 1500 um / 2 aggressors | glitch | 5.21 | 166.25 | 31.9 |
+| inv_2 fall / buf_8 held low / 150 um / 2 aggressors | glitch | 4.94 | 205.35 | 41.6 |
+| inv_2 fall / buf_8 held low / 150 um / 2 aggressors | delay | 14.33 | 270.92 | 18.9 |
+| inv_2 fall / buf_8 held low / 700 um / 2 aggressors | glitch | 8.13 | 230.59 | 28.3 |
+| inv_2 fall / buf_8 held low / 700 um / 2 aggressors | delay | 8.26 | 179.87 | 21.8 |
+| inv_2 fall / buf_8 held low / 1500 um / 2 aggressors | glitch | 5.41 | 169.77 | 31.4 |
+| inv_2 fall / buf_8 held low / 1500 um / 2 aggressors | delay | 14.08 | 161.21 | 11.5 |
+| buf_8 fall / inv_2 held high / 150 um / 2 aggressors | glitch | 5.07 | 200.11 | 39.5 |
+| buf_8 fall / inv_2 held high / 700 um / 2 aggressors | glitch | 5.31 | 171.40 | 32.3 |
+| buf_8 fall / inv_2 held high / 1500 um / 2 aggressors | glitch | 5.06 | 185.32 | 36.6 |
+| buf_8 rise / inv_2 held high / 150 um / 2 aggressors | glitch | 8.04 | 197.08 | 24.5 |
+| buf_8 rise / inv_2 held high / 150 um / 2 aggressors | delay | 13.78 | 202.13 | 14.7 |
+| buf_8 rise / inv_2 held high / 700 um / 2 aggressors | glitch | 5.25 | 183.26 | 34.9 |
+| buf_8 rise / inv_2 held high / 700 um / 2 aggressors | delay | 8.17 | 154.69 | 18.9 |
+| buf_8 rise / inv_2 held high / 1500 um / 2 aggressors | glitch | 9.03 | 204.74 | 22.7 |
+| buf_8 rise / inv_2 held high / 1500 um / 2 aggressors | delay | 8.36 | 153.42 | 18.4 |
+| inv_2 fall / buf_8 held high / 150 um / 4 aggressors | glitch | 8.72 | 476.31 | 54.6 |
+| inv_2 fall / buf_8 held high / 700 um / 4 aggressors | glitch | 5.00 | 313.71 | 62.7 |
+| inv_2 fall / buf_8 held high / 1500 um / 4 aggressors | glitch | 4.97 | 269.28 | 54.2 |
+| inv_2 rise / buf_8 held high / 150 um / 4 aggressors | glitch | 5.41 | 369.53 | 68.3 |
+| inv_2 rise / buf_8 held high / 150 um / 4 aggressors | delay | 13.31 | 397.20 | 29.8 |
+| inv_2 rise / buf_8 held high / 700 um / 4 aggressors | glitch | 7.98 | 382.58 | 47.9 |
+| inv_2 rise / buf_8 held high / 700 um / 4 aggressors | delay | 13.37 | 384.95 | 28.8 |
+| inv_2 rise / buf_8 held high / 1500 um / 4 aggressors | glitch | 8.17 | 251.57 | 30.8 |
+| inv_2 rise / buf_8 held high / 1500 um / 4 aggressors | delay | 8.17 | 265.13 | 32.5 |
+| buf_8 rise / inv_2 held low / 150 um / 4 aggressors | glitch | 5.27 | 314.51 | 59.6 |
+| buf_8 rise / inv_2 held low / 700 um / 4 aggressors | glitch | 8.82 | 390.38 | 44.2 |
+| buf_8 rise / inv_2 held low / 1500 um / 4 aggressors | glitch | 8.23 | 375.24 | 45.6 |
+| buf_8 fall / inv_2 held low / 150 um / 4 aggressors | glitch | 8.59 | 469.02 | 54.6 |
+| buf_8 fall / inv_2 held low / 150 um / 4 aggressors | delay | 14.04 | 399.01 | 28.4 |
+| buf_8 fall / inv_2 held low / 700 um / 4 aggressors | glitch | 7.78 | 343.05 | 44.1 |
+| buf_8 fall / inv_2 held low / 700 um / 4 aggressors | delay | 8.07 | 283.65 | 35.1 |
+| buf_8 fall / inv_2 held low / 1500 um / 4 aggressors | glitch | 5.21 | 389.24 | 74.7 |
+| buf_8 fall / inv_2 held low / 1500 um / 4 aggressors | delay | 8.83 | 302.40 | 34.2 |
