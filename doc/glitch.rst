@@ -247,8 +247,8 @@ refitted C           the own-slew table with the capacitance that meets ngspice 
                      point of the other length, otherwise the same
 ==================== ================================================================
 
-The figures below come from one run of the probe from a worktree at 09ae5c9 against
-``/work/trial``'s build of 4bb5478: its cells, drivers and wires records and its cache of
+The figures below come from one run of the probe from a worktree at 09ae5c9 against the
+build of a local clone of 4bb5478: its cells, drivers and wires records and its cache of
 current tables. The probe's own runs, tables and record (``build/probe/probe.json``) stay
 under ``build/probe``. Every run it asked for finished.
 

@@ -12,9 +12,9 @@ from mextalk.bench.parts import Fitted, Parts
 from mextalk.bench.states import Holder, switching_inputs
 from mextalk.cells.board import instance_nodes, subcircuit_ports
 from mextalk.drivers.current import CurrentDriver, CurrentError, CurrentTable, HeldDriver, bracket, ramp_capacitance
+from mextalk.spice.cache import Cache
 from mextalk.spice.deck import expand
 from mextalk.spice.pool import Point as Run
-from mextalk.spice.cache import Cache
 from mextalk.spice.pool import Workers, jobs
 from mextalk.spice.session import SimulationError
 
