@@ -46,16 +46,19 @@ def tabled_glitch(wire: Wire, length: float, aggressor: Tabled, victim: Tabled, 
     terminals = [Terminal("aggressor_driver", aggressor.table, aggressor.rs, aggressor.before), Terminal("victim_driver", victim.table, victim.rs, victim.before)]
     start = aggressor.table.start
     stop = aggressor.table.end + SETTLE * network.slowest()
-    for _ in range(LENGTHENINGS + 1):
-        times, nodes = stepped.run(network, terminals, start, stop)
-        wave, end = nodes["victim"], nodes["victim_driver"]
+
+    def unsettled(times, nodes) -> str | None:
+        wave = nodes["victim"]
         height = float(np.max(np.abs(wave - wave[0])))
         if abs(wave[-1] - wave[0]) <= max(SETTLED * height, FLOOR):
-            try:
-                peak, when = measure.excursion(times, wave, float(wave[0]))
-                end_peak, _ = measure.excursion(times, end, float(end[0]))
-            except SimulationError as error:
-                raise stepped.SteppingError(f"the stepped glitch: {error}") from error
-            return Glitch(peak, when, end_peak, times, wave)
-        stop = start + 2.0 * (stop - start)
-    raise stepped.SteppingError(f"the victim's receiver ends the stepped run {1e3 * (wave[-1] - wave[0]):.3g} mV from its level before the edge, past {SETTLED:.0%} of its {1e3 * height:.3g} mV peak")
+            return None
+        return f"the victim's receiver ends the stepped run {1e3 * (wave[-1] - wave[0]):.3g} mV from its level before the edge, past {SETTLED:.0%} of its {1e3 * height:.3g} mV peak"
+
+    times, nodes = stepped.lengthened(network, terminals, start, stop, unsettled, LENGTHENINGS)
+    wave, end = nodes["victim"], nodes["victim_driver"]
+    try:
+        peak, when = measure.excursion(times, wave, float(wave[0]))
+        end_peak, _ = measure.excursion(times, end, float(end[0]))
+    except SimulationError as error:
+        raise stepped.SteppingError(f"the stepped glitch: {error}") from error
+    return Glitch(peak, when, end_peak, times, wave)

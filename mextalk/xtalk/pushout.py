@@ -185,13 +185,15 @@ def _victim_delay(network: Network, terminals: list[Terminal], victim: Tabled, t
     """The victim receiver's last crossing, from a run that is lengthened until the victim settles."""
     start = min(terminal.table.start for terminal in terminals)
     stop = max(terminal.table.end for terminal in terminals) + SETTLE * network.slowest()
-    for _ in range(LENGTHENINGS + 1):
-        times, nodes = stepped.run(network, terminals, start, stop)
+
+    def unsettled(times, nodes) -> str | None:
         wave = nodes["victim"]
         if abs(wave[-1] - victim.after) <= SETTLED * abs(victim.after - victim.before):
-            return stepped.last_crossing(times, wave, threshold, victim.after > victim.before)
-        stop = start + 2.0 * (stop - start)
-    raise stepped.SteppingError(f"the victim's receiver ends the stepped run at {wave[-1]:.4g} V at {times[-1]:.4g} s, not within {SETTLED:.0%} of its swing from {victim.after:g} V")
+            return None
+        return f"the victim's receiver ends the stepped run at {wave[-1]:.4g} V at {times[-1]:.4g} s, not within {SETTLED:.0%} of its swing from {victim.after:g} V"
+
+    times, nodes = stepped.lengthened(network, terminals, start, stop, unsettled, LENGTHENINGS)
+    return stepped.last_crossing(times, nodes["victim"], threshold, victim.after > victim.before)
 
 
 def tabled_switching(wire: Wire, length: float, aggressors: int, victim: Tabled, aggressor: Tabled, receiver: float, threshold: float) -> float:

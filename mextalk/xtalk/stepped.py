@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 from dataclasses import dataclass
+from typing import Callable
 
 import numpy as np
 
@@ -125,6 +126,21 @@ def run(network: Network, terminals: list[Terminal], start: float, stop: float, 
         values[index] = free + gain @ updated
         source, slope = updated, rate
     return times, {node: values[:, k] for k, node in enumerate(nodes)}
+
+
+def lengthened(network: Network, terminals: list[Terminal], start: float, stop: float, unsettled: Callable[[np.ndarray, dict[str, np.ndarray]], str | None], lengthenings: int) -> tuple[np.ndarray, dict[str, np.ndarray]]:
+    """A run from start to stop, run again twice as long while `unsettled` gives a reason, at most `lengthenings` times.
+
+    The closed form's poles stand on the reference Rs, not on the tables, so a first run may
+    end before its nodes have settled.
+    """
+    for _ in range(lengthenings + 1):
+        times, nodes = run(network, terminals, start, stop)
+        reason = unsettled(times, nodes)
+        if reason is None:
+            return times, nodes
+        stop = start + 2.0 * (stop - start)
+    raise SteppingError(reason)
 
 
 def newton(terminals: list[Terminal], time: float, free: list[float], rows: np.ndarray, guess: list[float]) -> list[tuple[float, float]]:
