@@ -75,6 +75,86 @@ capacitance and doubles it for opposing aggressors. The report puts that estimat
 ours: the victim's same table on its line alone (``Lone``) with c + 2 N cm per um, and
 with c + N cm for the quiet delay.
 
+Two-stage drivers
+-----------------
+
+A table taken with the output held can't show a cell whose output stage is driven by a
+weak internal node: when a neighbour moves the output, the output stage's gate-drain
+capacitance moves that node too. We model such an arc as its two stages, in the form of
+Liberty's CCS noise groups (``mextalk/drivers/twostage.py``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - piece
+     - how it is measured (``mextalk/bench/stagetables.py``)
+   * - first stage, I(t, V_int)
+     - the current into the internal node, held at 19 levels from 0.45 V below ground to
+       0.45 V above VDD, as the input ramps with the output held at its level before the
+       edge; rows every 1 ps, at the fit slews as for the output tables
+   * - internal node's capacitance
+     - output held, inputs before and after the edge; it holds the Miller capacitance
+   * - last stage, I(V_int, V_out)
+     - a DC sweep of both nodes with the inputs after the edge, filled in to 25 mV on both
+       axes by a monotone cubic
+   * - Miller capacitance
+     - internal node held at seven levels from 0 to VDD while the output ramps up and
+       down; the current in the internal node's source, averaged
+   * - output capacitance
+     - the same ramps, from the output's current; it holds the Miller capacitance too
+
+The board is the cell's own subcircuit copied under a new name with the internal net as
+one more port, made at run time from the netlist the deck reads. The stepped form takes
+the internal node as one more unknown of each step's Newton: its charge over the step,
+less the Miller capacitance's, equals the first stage's current by the trapezoidal rule,
+and the current out of the pin is the last stage's DC current plus the Miller
+capacitance's current into the output, by the same rule. Newton solves every driver end
+and internal node of the point together. An internal node that leaves its tables rejects
+the run, as a driver end does. Held aggressors take the first row of their first stage,
+so the victim's swing reaches their internal node through the Miller capacitance too.
+
+Which arcs have two stages comes from the kit's netlist (``mextalk/cells/stages.py``).
+The output stage is every transistor that a channel connects to the output short of the
+supplies. An arc is two-stage only when that stage is gated by one internal net and by
+side inputs, and, with the side inputs at the arc's state, whether the stage pulls up or
+down does not depend on the switching pin for either level of the internal net. Of the 44
+arcs of the seven cells:
+
+.. list-table::
+   :header-rows: 1
+
+   * - arcs
+     - stages
+     - internal net
+     - why
+   * - buf_8, both
+     - two
+     - a_27_47#
+     - the output stage inverts it
+   * - mux2_1, all 12
+     - two
+     - a_76_199#
+     - the output stage inverts it
+   * - xor2_1 A-X with B low, B-X with A low
+     - two
+     - a_35_297#
+     - the held input at 0 turns the switching pin's devices into a bypassed parallel
+       branch and an open series one
+   * - xor2_1 A-X with B high, B-X with A high
+     - one
+     - a_35_297#
+     - the output stage is an AOI: with the internal net at 0 it pulls up or down as the
+       switching pin does
+   * - inv_2, nand2_1, nand3_1, a21oi_1, all
+     - one
+     - none
+     - the output stage is gated by inputs alone
+
+A one-stage arc keeps its table. The two-stage form replaces the table only for the cells
+named under ``two_stage`` in the point list, those for which the probe list's run gave a
+lower worst error (below); the bench computes both forms wherever an arc has two stages
+and records both.
+
 The linear drivers
 ------------------
 
@@ -100,12 +180,23 @@ points. Each of the seven cells is the victim in two settings and the aggressor 
 and every length (150, 700 and 1500 um) meets every slew (0.04, 0.2 and 0.7 ns). The
 first setting holds the case of design review finding SR-1.
 
+The settings take each cell's slowest victim arc and fastest aggressor arc alone, so 29
+part points follow, each naming a victim arc and an aggressor arc of opposite edges on
+700 um at 0.2 ns with one aggressor, chosen so that every one of the 44 arcs is the
+victim's arc at one point and the aggressors' arc at another. The bench fails and names
+any arc that takes no such point; a part that no point judged is never read as admitted.
+Holding states are no push-out part, since a held aggressor stands on its own arc's
+table, and their push-out verdict is null. ``--case FILE`` runs another list, such as the
+probe list below, into a folder of its own and marks nothing in the drivers record.
+
 The deck has one fixture per setting: the victim cell, four aggressor cells sharing
 their inputs, five lines of 100 right-L blocks and five receivers. Each aggressor line
 couples to the victim alone, through capacitors scaled by a factor that a run sets to 1
 for the first N lines and to 0 for the others. The fixtures of one length share a deck,
 and a run switches all of them at once, one victim edge, aggressor count and kind
-(switching or quiet) per run: 16 transients for each of the three lengths. A victim
+(switching or quiet) per run: 16 transients for each of the three lengths. The part
+points are fixtures of their own, on a board per victim edge whose fixtures carry the one
+aggressor line they couple. A victim
 receiver that has not settled within 5 % of its final rail at the end of the run, or
 never crosses, makes the point a rejected case.
 

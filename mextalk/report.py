@@ -541,7 +541,7 @@ def write_glitch(corner_name: str, root: Path = Path("."), run: str = "a local `
     return _write(root, "glitch.md", lines)
 
 
-PUSHOUT_KEYS = ("blocks", "receiver", "receiver_capacitance", "wire", "limits", "points", "rejected", "parts")
+PUSHOUT_KEYS = ("blocks", "receiver", "receiver_capacitance", "wire", "limits", "two_stage", "stage_choice", "points", "rejected", "parts")
 PUSHOUT_POINT_KEYS = (
     "point", "victim", "victim_edge", "aggressors", "length_um", "slew_ns",
     "model_delay_ps", "ngspice_delay_ps", "model_pushout_ps", "ngspice_pushout_ps",
@@ -584,6 +584,31 @@ def _pushout_worst_rows(points: list[dict], figure: str, count: int = 10) -> lis
             f"| {point['model_pushout_ps']:.1f} | {point['ngspice_pushout_ps']:.1f} "
             f"| {errors} | {'yes' if point['admitted'] else 'no'} |"
         )
+    return rows
+
+
+def _stage_choice_rows(choice: dict[str, dict], taken: list[str]) -> list[str]:
+    rows = []
+    for cell, scores in sorted(choice.items()):
+        failures = scores["one_stage_failures"] + scores["two_stage_failures"]
+        note = f" ({scores['one_stage_failures']} one-stage and {scores['two_stage_failures']} two-stage runs failed)" if failures else ""
+        rows.append(f"| {_short(cell)} | {scores['points']} | {scores['one_stage']:.2f} | {scores['two_stage']:.2f}{note} | {'two stages' if cell in taken else 'one stage'} |")
+    return rows
+
+
+def _internal(point: dict, form: str, node: str) -> str:
+    key = f"{form}_{node}_internal_mv"
+    return f"{point[key]:.0f}" if key in point else "-"
+
+
+def _stage_rows(points: list[dict], count: int = 10) -> list[str]:
+    """The points with a two-stage arc whose worse form errs most, with both forms' errors and the internal nodes' departures."""
+    score = lambda point: max(point.get(f"{form}_{name}", 0.0) for form in ("one_stage", "two_stage") for name in ("err_over_bound", "diff_err_over_bound"))
+    rows = []
+    for point in sorted((point for point in points if point["two_stage_arcs"]), key=score, reverse=True)[:count]:
+        taken = ", ".join(_short(key.split("/")[0]) for key in point["stages_taken"]) or "none"
+        errors = " | ".join(_figure(point, f"{form}_{name}") for name in ("err_over_bound", "diff_err_over_bound") for form in ("one_stage", "two_stage"))
+        rows.append(f"| {point['point']} | {taken} | {errors} | {_internal(point, 'two_stage', 'victim')} | {_internal(point, 'two_stage', 'aggressor')} |")
     return rows
 
 
@@ -677,8 +702,8 @@ def write_pushout(corner_name: str, root: Path = Path("."), run: str = "a local 
         f"against ngspice runs of the kit's cells on {record['blocks']}-block met2 ladders. Each aggressor line is coupled to the victim alone, "
         f"and every line ends in the {_short(record['receiver'])} receiver ({record['receiver_capacitance'] * 1e15:.2f} fF). "
         f"The lines carry {wire['r_per_um']:.4f} ohm/um, {wire['c_per_um'] * 1e18:.2f} aF/um to ground and {wire['cm_per_um'] * 1e18:.2f} aF/um to each aggressor. "
-        f"The points cover N = {counts}, lengths of {lengths} um and input slews of {slews} ns; each takes the victim cell's slowest arc "
-        "and the aggressor cell's fastest.",
+        f"The points cover N = {counts}, lengths of {lengths} um and input slews of {slews} ns. The list's combinations take the victim cell's slowest arc "
+        "and the aggressor cell's fastest, and its part points name both arcs, so that every arc is the victim's at one point and the aggressors' at another.",
         "",
         "Delays are in ps from the victim input's threshold crossing, and the push-out is the delay with the aggressors switching "
         "less the delay with them held. Each error is taken over its bound, the greater of 5 % of ngspice's figure and 2 ps; "
@@ -712,6 +737,25 @@ def write_pushout(corner_name: str, root: Path = Path("."), run: str = "a local 
         "",
         *worst_heads,
         *_pushout_worst_rows(points, "diff_err_over_bound"),
+        "",
+        "## Two stages",
+        "",
+        "An arc is taken as two stages when its output stage follows one internal node alone in the arc's state, as the kit's netlist shows; "
+        "the first stage's current table then charges that node, which drives the last stage's DC table I(V_int, V_out) through a Miller capacitance to the output. "
+        f"The answer above takes two stages for the two-stage arcs of {', '.join(_short(cell) for cell in record['two_stage']) or 'no cell'}, "
+        "the cells for which the probe list's run gave the lower worst error (doc/pushout.rst); every other arc keeps its one-stage table. "
+        "On this run's points, each cell's worst score (the worse of the delay and push-out errors over their bounds) in either form:",
+        "",
+        "| cell | points | one stage | two stages | answer |",
+        "| --- | --- | --- | --- | --- |",
+        *_stage_choice_rows(record["stage_choice"], record["two_stage"]),
+        "",
+        "The points with a two-stage arc where either form errs most, each error over its bound, with the internal node's greatest departure in the two-stage run: "
+        "the victim's past its rails while it switches, and the held aggressors' from their level in the quiet case.",
+        "",
+        "| point | taken as two stages | delay, one stage | delay, two | push-out, one stage | push-out, two | victim node (mV) | aggressor node (mV) |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- |",
+        *_stage_rows(points),
         "",
         "## By aggressor count",
         "",

@@ -53,6 +53,13 @@ def test_the_committed_list_holds_the_issue_s_spread_and_sr1():
     pushout.refuse_missing_cells(settings, cells(ROOT))
 
 
+def test_the_committed_part_points_take_700_um_0_2_ns_and_one_aggressor():
+    named = [point for point in pushout.read_points(ROOT / pushout.POINTS).points if point.setting.victim_arc is not None]
+    assert len(named) >= 29
+    assert {(point.setting.length, round(point.setting.slew * 1e9, 6), point.aggressors) for point in named} == {(700.0, 0.2, 1)}
+    assert len({point.setting for point in named}) == len(named)
+
+
 def test_every_combination_of_settings_edges_and_counts_is_a_point(tmp_path):
     settings = pushout.read_points(write(tmp_path, POINTS))
     assert len(settings.points) == 2 * 2 * 2
@@ -83,6 +90,90 @@ def test_a_missing_garbled_or_wrong_list_fails(tmp_path, change, message):
 def test_a_missing_list_fails(tmp_path):
     with pytest.raises(BenchError, match="missing"):
         pushout.read_points(tmp_path / "absent.toml")
+
+
+PARTS = """
+parts = [
+    { victim_arc = "sky130_fd_sc_hd__inv_2/A-Y_fall", aggressor_arc = "sky130_fd_sc_hd__buf_8/A-X_rise", length_um = 700, slew_ns = 0.2, aggressors = 1 },
+    { victim_arc = "sky130_fd_sc_hd__buf_8/A-X_rise", aggressor_arc = "sky130_fd_sc_hd__inv_2/A-Y_fall", length_um = 700, slew_ns = 0.2, aggressors = 3 },
+]
+"""
+
+
+def test_part_points_follow_the_combinations_each_a_fixture_of_its_own(tmp_path):
+    settings = pushout.read_points(write(tmp_path, POINTS + PARTS))
+    assert len(settings.points) == 2 * 2 * 2 + 2
+    first, second = settings.points[-2:]
+    assert first.setting == pushout.Setting(INV, BUF, 700.0, 0.2 * 1e-9, f"{INV}/A-Y_fall", f"{BUF}/A-X_rise")
+    assert (first.victim_edge, first.aggressor_edge, first.aggressors) == ("fall", "rise", 1)
+    assert (second.victim_edge, second.aggressors) == ("rise", 3)
+    assert first.label == "inv_2/A-Y_fall / 1 buf_8/A-X_rise / 700 um / 0.2 ns"
+    assert len(settings.fixtures) == 4
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (lambda text: text.replace("{ victim_arc", "7, { victim_arc", 1), "part point 1 must give"),
+        (lambda text: text.replace(", aggressors = 1 }", " }"), "part point 1 must give"),
+        (lambda text: text.replace("aggressors = 1 }", "aggressors = 1, corner = \"tt\" }"), "part point 1 must give"),
+        (lambda text: text.replace("victim_arc = \"sky130_fd_sc_hd__inv_2/A-Y_fall\"", "victim_arc = \"sky130_fd_sc_hd__inv_2/A-Y_fall/tt\""), "must each name an arc"),
+        (lambda text: text.replace("aggressor_arc = \"sky130_fd_sc_hd__buf_8/A-X_rise\"", "aggressor_arc = \"sky130_fd_sc_hd__buf_8/A-X_up\""), "must each name an arc"),
+        (lambda text: text.replace("aggressor_arc = \"sky130_fd_sc_hd__buf_8/A-X_rise\"", "aggressor_arc = 5"), "must each name an arc"),
+        (lambda text: text.replace("aggressor_arc = \"sky130_fd_sc_hd__buf_8/A-X_rise\"", "aggressor_arc = \"sky130_fd_sc_hd__inv_2/A-Y_rise\""), "different cells"),
+        (lambda text: text.replace("aggressor_arc = \"sky130_fd_sc_hd__buf_8/A-X_rise\"", "aggressor_arc = \"sky130_fd_sc_hd__buf_8/A-X_fall\""), "opposite edges"),
+        (lambda text: text.replace("slew_ns = 0.2, aggressors = 1", "slew_ns = \"fast\", aggressors = 1"), "part point 1: ValueError"),
+        (lambda text: text.replace("length_um = 700, slew_ns = 0.2, aggressors = 3", "length_um = 0, slew_ns = 0.2, aggressors = 3"), "part point 2: its length and slew"),
+        (lambda text: text.replace("aggressors = 3", "aggressors = 5"), "part point 2: its aggressor count"),
+        (lambda text: text.replace("aggressors = 3", "aggressors = 0"), "part point 2: its aggressor count"),
+        (lambda text: text.replace("aggressors = 3", "aggressors = true"), "part point 2: its aggressor count"),
+        (lambda text: text.replace("aggressors = 3", "aggressors = 1.0"), "part point 2: its aggressor count"),
+        (lambda text: text.replace("parts = [", "parts = []\nunused = ["), "may give parts"),
+        (lambda text: text.replace("parts = [", "parts = [\n]\nnothing = ["), "may give parts"),
+    ],
+)
+def test_a_garbled_part_point_fails(tmp_path, change, message):
+    with pytest.raises(BenchError, match=message):
+        pushout.read_points(write(tmp_path, change(POINTS + PARTS)))
+
+
+def test_an_empty_or_repeated_part_list_fails(tmp_path):
+    with pytest.raises(BenchError, match="parts must be a list"):
+        pushout.read_points(write(tmp_path, POINTS + "parts = []\n"))
+    entry = PARTS.splitlines()[2]
+    with pytest.raises(BenchError, match="parts must be a list"):
+        pushout.read_points(write(tmp_path, POINTS + f"parts = [\n{entry}\n{entry}\n]\n"))
+
+    # the same point with its length written otherwise
+    again = entry.replace("length_um = 700,", "length_um = 700.0,")
+    with pytest.raises(BenchError, match="repeats another point"):
+        pushout.read_points(write(tmp_path, POINTS + f"parts = [\n{entry}\n{again}\n]\n"))
+
+
+def test_an_arc_the_drivers_record_lacks_is_refused(tmp_path):
+    settings = pushout.read_points(write(tmp_path, POINTS + PARTS))
+    arcs = [f"{INV}/A-Y_fall/tt", f"{BUF}/A-X_rise/tt"]
+    pushout.refuse_unknown_arcs(settings, arcs, "tt")
+    with pytest.raises(BenchError, match="no arc sky130_fd_sc_hd__buf_8/A-X_rise$"):
+        pushout.refuse_unknown_arcs(settings, arcs[:1], "tt")
+    with pytest.raises(BenchError, match="at ff has no arc"):
+        pushout.refuse_unknown_arcs(settings, arcs, "ff")
+
+
+def made_up_case(victim, aggressor):
+    return SimpleNamespace(parts=(victim, aggressor))
+
+
+def test_an_arc_at_no_point_in_either_role_fails_the_bench_by_name():
+    arcs = ["arc_a", "arc_b", "arc_c"]
+    pushout.refuse_unjudged([made_up_case("arc_a", "arc_b"), made_up_case("arc_b", "arc_c"), made_up_case("arc_c", "arc_a")], arcs)
+    with pytest.raises(BenchError) as refused:
+        pushout.refuse_unjudged([made_up_case("arc_a", "arc_b"), made_up_case("arc_b", "arc_a")], arcs)
+    assert "no point takes arc_c as the victim's arc; nor arc_c as the aggressors' arc" in str(refused.value)
+    with pytest.raises(BenchError, match="takes arc_b, arc_c as the victim's arc; the list needs"):
+        pushout.refuse_unjudged([made_up_case("arc_a", "arc_b"), made_up_case("arc_a", "arc_c"), made_up_case("arc_a", "arc_a")], arcs)
+    with pytest.raises(BenchError, match="takes arc_a as the aggressors' arc; the list needs"):
+        pushout.refuse_unjudged([made_up_case("arc_a", "arc_b"), made_up_case("arc_b", "arc_c"), made_up_case("arc_c", "arc_c")], arcs)
 
 
 @pytest.mark.parametrize("configured, message", [([INV], "not configured"), ([INV, BUF, "sky130_fd_sc_hd__nand2_1"], "nand2_1 as the victim")])
@@ -132,7 +223,7 @@ def test_a_point_whose_victim_never_crosses_is_a_rejected_case(monkeypatch):
     tables = pushout.Tables(SimpleNamespace(point=point), *[SimpleNamespace(before=1.8, after=0.0)] * 3)
     parts = SimpleNamespace(wire=WIRE, cl=4.1e-15, levels=lambda edge: LEVELS)
 
-    def never(*arguments):
+    def never(*arguments, **options):
         stepped.last_crossing(np.linspace(0.0, 1.0, 5), np.ones(5), 0.9, False)
 
     monkeypatch.setattr(model, "tabled_switching", never)
@@ -208,9 +299,60 @@ def test_a_part_just_past_either_bound_is_left_out_and_one_just_inside_is_not(or
     limits = {"delay": 1.0, "difference": 1.0}
     rows = [row("p1", 0.99, 0.5, ("inside", "shared")), row("p2", 0.4, 1.01, ("past", "shared")), row("p3", 1.01, 0.2, ("delay_past", "other"))][::order]
     found = pushout.verdicts(rows, ["inside", "past", "delay_past", "shared", "other", "unused"], limits)
-    assert found["inside"]["admitted"] and found["unused"]["admitted"] and found["unused"]["points"] == 0
+    assert found["inside"]["admitted"] is True
     assert not found["past"]["admitted"] and "1.01 of its bound (p2)" in found["past"]["reason"]
     assert not found["delay_past"]["admitted"] and not found["shared"]["admitted"] and not found["other"]["admitted"]
+    assert found["unused"] == pushout.UNJUDGED
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_part_s_score_is_its_worst_point_in_either_order(order):
+    limits = {"delay": 1.0, "difference": 2.0}
+    # the second point's push-out error is the larger, but over its limit of 2 it scores under the first's delay error
+    rows = [row("p1", 0.8, 0.2), row("p2", 0.3, 1.4)][::order]
+    found = pushout.verdicts(rows, ["victim", "aggressor"], limits)
+    assert found["victim"]["worst_score"] == pytest.approx(0.8) and found["victim"]["points"] == 2
+    assert found["victim"]["admitted"] is True
+
+    rows = [row("p1", 0.8, 0.2), row("p2", 0.3, 2.02)][::order]
+    found = pushout.verdicts(rows, ["victim", "aggressor"], limits)
+    assert found["aggressor"]["worst_score"] == pytest.approx(1.01) and found["aggressor"]["admitted"] is False
+    assert "push-out error 2.02 of its bound (p2)" in found["aggressor"]["reason"] and "delay error 0.80 of its bound (p1)" in found["aggressor"]["reason"]
+
+
+@pytest.mark.parametrize("error, admitted", [(1.0001, False), (0.9999, True), (1.0, True)])
+def test_an_error_just_past_the_bound_leaves_its_part_out_and_one_just_under_admits_it(error, admitted):
+    limits = {"delay": 1.0, "difference": 1.0}
+    found = pushout.verdicts([row("p1", error, 0.1), row("p2", 0.2, 0.1, ("victim", "other"))], ["victim", "aggressor", "other"], limits)
+    assert found["aggressor"]["admitted"] is admitted and found["victim"]["admitted"] is admitted
+    assert found["other"]["admitted"] is True
+
+
+def test_a_part_with_no_point_and_every_holding_state_are_not_judged():
+    found = pushout.verdicts([row("p1", 0.5, 0.5)], ["victim", "aggressor", "unused"], {"delay": 1.0, "difference": 1.0}, ["hold_x"])
+    assert set(found) == {"victim", "aggressor", "unused", "hold_x"}
+    assert found["unused"]["admitted"] is None and found["unused"]["points"] == 0 and found["unused"]["worst_score"] is None
+    assert found["hold_x"]["admitted"] is None and "holding state is no push-out part" in found["hold_x"]["reason"]
+    assert set(found["hold_x"]) == set(found["victim"])
+
+    # no verdict is admitted without a point, even beside none at all
+    assert all(verdict["admitted"] is None for verdict in pushout.verdicts([], ["victim", "aggressor"], {"delay": 1.0, "difference": 1.0}, ["hold_x"]).values())
+
+
+def test_the_pending_check_reads_a_part_not_judged_as_neither_in_nor_out(tmp_path):
+    from mextalk import pending
+    from mextalk.wires import LAYOUTS
+
+    verdicts = {"arc_a": {"admitted": False, "reason": "1.4 of its bound"}, "arc_b": {"admitted": None, "reason": "no point"}, "hold_x": dict(pushout.HOLDING)}
+    judged = lambda key: {"glitch": {"admitted": True, "reason": ""}, "pushout": verdicts[key], "underetch": {"admitted": True, "reason": ""}}
+    record = {"drivers": [{"key": key, "admitted": True, "benches": judged(key)} for key in ("arc_a", "arc_b")], "holders": [{"key": "hold_x", "benches": judged("hold_x")}]}
+    (tmp_path / "build/drivers").mkdir(parents=True)
+    (tmp_path / "build/drivers/tt.json").write_text(json.dumps(record))
+    (tmp_path / "build/wires").mkdir(parents=True)
+    (tmp_path / "build/wires/met2.json").write_text(json.dumps({kind: {"admitted": True} for kind in LAYOUTS}))
+    found, problems = pending.left_out_parts(tmp_path)
+    assert problems == []
+    assert found == {"left-out:pushout:arc_a": "1.4 of its bound"}
 
 
 def test_the_bound_is_five_percent_or_two_picoseconds():
@@ -345,6 +487,40 @@ def test_the_bench_s_ngspice_push_out_is_a_hand_written_deck_s(tmp_path, monkeyp
     assert bench[0] - bench[1] == pytest.approx(hand[0] - hand[1], abs=1e-12)
 
 
+def test_a_part_point_takes_its_named_arcs_and_a_board_of_one_line_gives_the_four_line_board_s_delay(tmp_path, monkeypatch):
+    from mextalk.bench.parts import Parts
+    from mextalk.spice.cache import Cache
+    from mextalk.spice.pool import Workers
+
+    monkeypatch.chdir(made_up_project(tmp_path))
+    parts = Parts("tt", INV)
+    setting = pushout.Setting(INV, BUF, 150.0, 4e-11, f"{INV}/A-Y_fall", f"{BUF}/A-X_rise")
+    case = pushout.resolve(parts, pushout.Point(setting, "fall", 1))
+    assert case.parts == (f"{INV}/A-Y_fall/tt", f"{BUF}/A-X_rise/tt") and case.holder.key == f"{BUF}/X_low_when_!A/tt"
+    with pytest.raises(BenchError, match="0 arcs sky130_fd_sc_hd__inv_2/B-Y_fall, not one"):
+        pushout.resolve(parts, pushout.Point(pushout.Setting(INV, BUF, 150.0, 4e-11, f"{INV}/B-Y_fall", f"{BUF}/A-X_rise"), "fall", 1))
+
+    one = pushout.PushoutBoard(parts, [setting], line_count=1)
+    four = pushout.PushoutBoard(parts, [setting])
+    assert one.text.count(f" {BUF}\n") == 1 and four.text.count(f" {BUF}\n") == 4
+    assert "s0_a2_" not in one.text and "s0_a4_" in four.text
+    run = one.run([case], "switching")
+    assert not [name for name, _ in run.alters if name.startswith("couple_")]
+    with pytest.raises(BenchError, match="more aggressor lines than the board's 1"):
+        one.run([pushout.resolve(parts, pushout.Point(setting, "fall", 2))], "switching")
+    for count in (0, pushout.LINES + 1):
+        with pytest.raises(BenchError, match="1 to 4 aggressor lines"):
+            pushout.PushoutBoard(parts, [setting], line_count=count)
+
+    delays = []
+    for name, board in (("one", one), ("four", four)):
+        with Workers(board, 1, tmp_path / "run" / name, Cache(tmp_path / "cache")) as workers:
+            (result,) = workers.run([board.run([case], "switching")])
+        delays.append(result["s0"]["delay"])
+    assert delays[0] > 0.0
+    assert delays[0] == pytest.approx(delays[1], abs=1e-14)
+
+
 def test_an_input_ramp_crosses_at_the_origin_and_one_that_would_start_before_the_run_is_refused():
     board = pushout.PushoutBoard.__new__(pushout.PushoutBoard)
     shares = {"input": 0.5, "slew_lower": 0.2, "slew_upper": 0.8}
@@ -399,3 +575,65 @@ def test_a_held_aggressor_must_be_a_table_of_one_row():
         model.tabled_quiet(WIRE, 150.0, 1, victim, switching, 4.1e-15, 0.9)
     held = model.Tabled(slow_table(6e3, 1e-10).first(), 1e-15, 600.0, 1.8, 1.8)
     assert model.tabled_quiet(WIRE, 150.0, 1, victim, held, 4.1e-15, 0.9) > 0.0
+
+
+@pytest.fixture
+def bench(monkeypatch, tmp_path):
+    """The bench's main with made-up rows in place of its runs, and no build read or marked."""
+    from mextalk import admission
+    from mextalk.bench import parts as parts_module
+    from mextalk.drivers import stage as drivers_stage
+
+    arcs = ["arc_a", "arc_b", "arc_c", f"{INV}/A-Y_fall/tt", f"{BUF}/A-X_rise/tt"]
+    fitted = {"drivers": [{"key": key} for key in arcs], "holders": [{"key": "hold_x"}]}
+    parts = SimpleNamespace(records={}, fitted_record=fitted, corner=SimpleNamespace(name="tt"), wire=WIRE, cl=4.1e-15)
+    given = {"rows": [row("p1", 0.5, 1.2, ("arc_a", "arc_b"))], "rejected": [], "required": None, "folder": None}
+    marked = {}
+
+    def evaluate(parts, settings, folder, required=()):
+        given["required"], given["folder"] = list(required), folder
+        return given["rows"], given["rejected"]
+
+    for entry in given["rows"]:
+        entry |= {"drivers_admitted": True, "miller_err_over_bound": 3.0, "miller_diff_err_over_bound": 4.0, "two_stage_arcs": []}
+    monkeypatch.setattr(pushout, "POINTS", write(tmp_path, POINTS))
+    monkeypatch.setattr(pushout, "Parts", lambda corner_name, receiver: parts)
+    monkeypatch.setattr(pushout, "refuse_missing_cells", lambda *arguments: None)
+    monkeypatch.setattr(parts_module, "refuse_grid_slews", lambda *arguments: None)
+    monkeypatch.setattr(admission, "spec_limit", {figure: 1.0 for figure in pushout.FIGURES.values()}.__getitem__)
+    monkeypatch.setattr(drivers_stage, "mark", lambda corner_name, name, verdicts: marked.update(verdicts))
+    monkeypatch.setattr(pushout, "evaluate", evaluate)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "signoff"))
+    return given, marked
+
+
+def test_the_committed_list_marks_every_part_and_requires_every_arc(bench, tmp_path, capsys):
+    from mextalk.bench.__main__ import main
+
+    given, marked = bench
+    assert main(["pushout", "--corner", "tt"]) == 0
+    assert given["required"][:3] == ["arc_a", "arc_b", "arc_c"] and len(given["required"]) == 5 and given["folder"] == tmp_path / "signoff"
+    assert marked["arc_a"]["admitted"] is False and marked["arc_c"] == pushout.UNJUDGED and marked["hold_x"] == pushout.HOLDING
+    record = json.loads((tmp_path / "signoff" / "pushout.json").read_text())
+    assert set(record["parts"]) == set(given["required"]) | {"hold_x"} and record["list"] == str(pushout.POINTS)
+    out = capsys.readouterr().out
+    assert "# not judged: arc_c: no point of the push-out list takes this arc" in out
+
+
+def test_a_probe_list_runs_into_a_folder_of_its_own_and_marks_nothing(bench, tmp_path, capsys):
+    from mextalk.bench.__main__ import main
+
+    given, marked = bench
+    probe = tmp_path / "probe_mux.toml"
+    probe.write_text(POINTS + PARTS)
+    assert main(["pushout", "--corner", "tt", "--case", str(probe)]) == 0
+    assert marked == {} and given["required"] == []
+    assert given["folder"] == tmp_path / "signoff" / "probe" / "probe_mux"
+    record = json.loads((given["folder"] / "pushout.json").read_text())
+    assert record["generator"].endswith(f"--case {probe}") and set(record["parts"]) == {"arc_a", "arc_b"}
+    assert "no point" not in capsys.readouterr().out
+
+    # a probe list is read and checked as the committed one is
+    probe.write_text(POINTS + PARTS.replace("aggressors = 3", "aggressors = 9"))
+    assert main(["pushout", "--corner", "tt", "--case", str(probe)]) == 1
+    assert "part point 2: its aggressor count" in capsys.readouterr().err

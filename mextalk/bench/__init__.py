@@ -24,7 +24,7 @@ BENCHES = {
 FULL = {"glitch"}
 
 # Benches that take a case file of their own in place of the committed one
-CASES = {"underetch"}
+CASES = {"pushout", "underetch"}
 
 
 class BenchError(RuntimeError):

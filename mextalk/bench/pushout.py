@@ -4,20 +4,25 @@ from __future__ import annotations
 
 import itertools
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
+
+import numpy as np
 
 from mextalk import admission, logic
 from mextalk.bench import BenchError, read_list, unique_list, write_record
 from mextalk.bench import parts as parts_module
 from mextalk.bench.currents import measure_drivers
-from mextalk.bench.parts import Fitted, Parts, Switching, spread
+from mextalk.bench.pairs import ARC
+from mextalk.bench.parts import Fitted, Parts, Switching, fastest, spread
+from mextalk.bench.stagetables import arc_stages, measure_two_stage
 from mextalk.bench.states import Holder, holding_states, switching_inputs
 from mextalk.cells import measure
 from mextalk.cells.board import instance_nodes, subcircuit_ports
 from mextalk.drivers import stage as drivers_stage
 from mextalk.drivers.current import CurrentDriver
 from mextalk.drivers.model import DriverError
+from mextalk.drivers.twostage import TwoStageDriver
 from mextalk.spice.deck import expand
 from mextalk.spice.pool import Point as Run
 from mextalk.spice.pool import Workers, jobs
@@ -33,6 +38,7 @@ EDGES = ("rise", "fall")
 KINDS = ("switching", "quiet")
 KEYS = {"receiver", "victim_edges", "aggressor_counts", "settings"}
 SETTING_KEYS = {"victim", "aggressor", "length_um", "slew_ns"}
+PART_KEYS = {"victim_arc", "aggressor_arc", "length_um", "slew_ns", "aggressors"}
 
 # Each fixture carries this many aggressor lines, of which a point couples the first N.
 LINES = 4
@@ -56,12 +62,18 @@ SETTLED = 0.05
 
 @dataclass(frozen=True)
 class Setting:
-    """One fixture of the board: a victim cell beside an aggressor cell, on lines of one length, at one input slew."""
+    """One fixture of the board: a victim cell beside an aggressor cell, on lines of one length, at one input slew.
+
+    A part point's setting also names the victim's arc and the aggressors' arc, as the drivers
+    record keys them without the corner, so that it is a fixture of its own.
+    """
 
     victim: str
     aggressor: str
     length: float
     slew: float
+    victim_arc: str | None = None
+    aggressor_arc: str | None = None
 
 
 @dataclass(frozen=True)
@@ -78,26 +90,36 @@ class Point:
     def label(self) -> str:
         short = lambda cell: cell.split("__")[-1]
         setting = self.setting
+        if setting.victim_arc is not None:
+            return f"{short(setting.victim_arc)} / {self.aggressors} {short(setting.aggressor_arc)} / {setting.length:g} um / {setting.slew * 1e9:g} ns"
         return f"{short(setting.victim)} {self.victim_edge} / {self.aggressors} {short(setting.aggressor)} {self.aggressor_edge} / {setting.length:g} um / {setting.slew * 1e9:g} ns"
 
 
 @dataclass(frozen=True)
 class Settings:
+    """The list's points, and the cells whose two-stage arcs the answer takes as two stages."""
+
     receiver: str
     points: tuple[Point, ...]
+    two_stage: tuple[str, ...] = ()
 
     @property
     def fixtures(self) -> list[Setting]:
         return list(dict.fromkeys(point.setting for point in self.points))
 
 
+def is_count(count) -> bool:
+    return isinstance(count, int) and not isinstance(count, bool) and 1 <= count <= LINES
+
+
 def read_points(path: Path = POINTS) -> Settings:
-    """Every combination of the list's settings, victim edges and aggressor counts."""
+    """Every combination of the list's settings, victim edges and aggressor counts, then its part points."""
     data = read_list(path, "point list")
-    if set(data) != KEYS:
-        raise BenchError(f"{path} must give {', '.join(sorted(KEYS))} and nothing else")
+    if not KEYS <= set(data) <= KEYS | {"parts", "two_stage"}:
+        raise BenchError(f"{path} must give {', '.join(sorted(KEYS))}, may give parts and two_stage, and nothing else")
     try:
         receiver = str(data["receiver"])
+        two_stage = tuple(str(cell) for cell in unique_list(data, "two_stage", path)) if "two_stage" in data else ()
         edges = [str(edge) for edge in unique_list(data, "victim_edges", path)]
         counts = unique_list(data, "aggressor_counts", path)
         settings = []
@@ -109,30 +131,69 @@ def read_points(path: Path = POINTS) -> Settings:
         raise BenchError(f"{path}: {error!r}") from error
     if not set(edges) <= set(EDGES):
         raise BenchError(f"{path}: victim edges must be among {EDGES}")
-    if not all(isinstance(count, int) and not isinstance(count, bool) and 1 <= count <= LINES for count in counts):
+    if not all(is_count(count) for count in counts):
         raise BenchError(f"{path}: aggressor counts must be whole numbers from 1 to {LINES}")
     if any(setting.victim == setting.aggressor for setting in settings):
         raise BenchError(f"{path}: a victim and its aggressors must be different cells")
     if not all(setting.length > 0 and setting.slew > 0 for setting in settings):
         raise BenchError(f"{path}: lengths and slews must be above zero")
-    points = tuple(Point(setting, edge, count) for setting, edge, count in itertools.product(settings, edges, counts))
-    return Settings(receiver, points)
+    points = [Point(setting, edge, count) for setting, edge, count in itertools.product(settings, edges, counts)]
+    if "parts" in data:
+        points += read_part_points(unique_list(data, "parts", path), path)
+    if len(set(points)) != len(points):
+        raise BenchError(f"{path}: a part point repeats another point")
+    return Settings(receiver, tuple(points), two_stage)
 
 
-def refuse_missing_cells(settings: Settings, configured: list[str]) -> None:
+def read_part_points(entries: list, path: Path) -> list[Point]:
+    """Points that name the victim's arc and the aggressors' arc, each checked."""
+    points = []
+    for number, entry in enumerate(entries, 1):
+        where = f"{path} part point {number}"
+        if not isinstance(entry, dict) or set(entry) != PART_KEYS:
+            raise BenchError(f"{where} must give {', '.join(sorted(PART_KEYS))} and nothing else")
+        victim, aggressor = ARC.match(str(entry["victim_arc"])), ARC.match(str(entry["aggressor_arc"]))
+        if victim is None or aggressor is None:
+            raise BenchError(f"{where}: {entry['victim_arc']!r} and {entry['aggressor_arc']!r} must each name an arc, such as sky130_fd_sc_hd__mux2_1/S-X_fall_when_A0&!A1")
+        if victim["cell"] == aggressor["cell"]:
+            raise BenchError(f"{where}: the victim's arc and the aggressors' arc must belong to different cells")
+        if victim["edge"] == aggressor["edge"]:
+            raise BenchError(f"{where}: the victim's arc and the aggressors' arc must have opposite edges")
+        try:
+            length, slew = float(entry["length_um"]), float(entry["slew_ns"]) * 1e-9
+        except (TypeError, ValueError) as error:
+            raise BenchError(f"{where}: {error!r}") from error
+        if not (length > 0 and slew > 0):
+            raise BenchError(f"{where}: its length and slew must be above zero")
+        if not is_count(entry["aggressors"]):
+            raise BenchError(f"{where}: its aggressor count must be a whole number from 1 to {LINES}")
+        setting = Setting(victim["cell"], aggressor["cell"], length, slew, victim.group(0), aggressor.group(0))
+        points.append(Point(setting, victim["edge"], entry["aggressors"]))
+    return points
+
+
+def refuse_missing_cells(settings: Settings, configured: list[str], path: Path = POINTS) -> None:
     """Every point names configured cells, and each configured cell is a victim and an aggressor somewhere."""
     roles = {"victim": {point.setting.victim for point in settings.points}, "aggressor": {point.setting.aggressor for point in settings.points}}
-    parts_module.refuse_missing_cells(POINTS, roles, configured)
+    parts_module.refuse_missing_cells(path, roles, configured)
 
 
-def refuse_grid_points(settings: Settings, parts: Parts) -> None:
+def refuse_grid_points(settings: Settings, parts: Parts, path: Path = POINTS) -> None:
     """No point's slew may lie on the fit grid of a driver of its cells."""
-    parts_module.refuse_grid_slews(POINTS, parts, [(f"{setting.victim} beside {setting.aggressor}", setting.slew, {setting.victim, setting.aggressor}) for setting in settings.fixtures])
+    parts_module.refuse_grid_slews(path, parts, [(f"{setting.victim} beside {setting.aggressor}", setting.slew, {setting.victim, setting.aggressor}) for setting in settings.fixtures])
+
+
+def refuse_unknown_arcs(settings: Settings, arcs: list[str], corner: str, path: Path = POINTS) -> None:
+    """Every arc a part point names is an arc of the drivers record at the corner."""
+    named = {arc for point in settings.points for arc in (point.setting.victim_arc, point.setting.aggressor_arc) if arc is not None}
+    unknown = sorted(arc for arc in named if f"{arc}/{corner}" not in arcs)
+    if unknown:
+        raise BenchError(f"{path}: the drivers record at {corner} has no arc {', '.join(unknown)}")
 
 
 @dataclass(frozen=True)
 class Case:
-    """A point resolved to the victim's slowest arc, the aggressors' fastest arc and their holding state."""
+    """A point resolved to the victim's arc, the aggressors' arc and their holding state."""
 
     point: Point
     victim: Switching
@@ -157,11 +218,24 @@ def slowest(timed: list[tuple[float, Switching]]) -> Switching:
     return max(timed, key=lambda entry: entry[0])[1]
 
 
+def named(parts: Parts, timed: list[tuple[float, Switching]], arc: str) -> Switching:
+    """The entry of the named arc, keyed without the corner."""
+    key = f"{arc}/{parts.corner.name}"
+    found = [entry for _, entry in timed if entry.fitted.key == key]
+    if len(found) != 1:
+        raise BenchError(f"the drivers record at {parts.corner.name} has {len(found)} arcs {arc}, not one")
+    return found[0]
+
+
 def resolve(parts: Parts, point: Point) -> Case:
-    """The victim's slowest arc and the aggressors' fastest, their inputs, and the aggressors' state while held."""
+    """The named arcs, or the victim's slowest arc and the aggressors' fastest; their inputs, and the aggressors' state while held."""
     setting = point.setting
-    victim = slowest(parts.every_arc(setting.victim, point.victim_edge, setting.slew, setting.length))
-    aggressor = parts.switching(setting.aggressor, point.aggressor_edge, setting.slew, setting.length)
+    victims = parts.every_arc(setting.victim, point.victim_edge, setting.slew, setting.length)
+    aggressors = parts.every_arc(setting.aggressor, point.aggressor_edge, setting.slew, setting.length)
+    if setting.victim_arc is None:
+        victim, aggressor = slowest(victims), fastest(aggressors)
+    else:
+        victim, aggressor = named(parts, victims, setting.victim_arc), named(parts, aggressors, setting.aggressor_arc)
     aggressor_inputs = switching_inputs(parts, aggressor.fitted.driver, point.aggressor_edge)
 
     # held, the aggressors keep the state they have before their edge
@@ -195,12 +269,18 @@ class Linear:
 
 @dataclass(frozen=True)
 class Modelled:
-    """Our delays at one point, every driver a current table: switching, quiet, and a timer's estimate of each."""
+    """Our delays at one point, every driver a current table: switching, quiet, and a timer's estimate of each.
+
+    Where a driver is taken as two stages, `internal` gives its internal node's greatest
+    departure in volts: the victim's past its rails in the switching run, and the held
+    aggressors' from their level before the edge in the quiet run.
+    """
 
     switching: float
     quiet: float
     miller: float
     miller_quiet: float
+    internal: dict[str, float] = field(default_factory=dict)
 
     @property
     def pushout(self) -> float:
@@ -256,18 +336,33 @@ class Tables:
     holder: model.Tabled
 
 
-def tabled(parts: Parts, case: Case, drivers: dict[str, CurrentDriver]) -> Tables:
+def staged(driver: TwoStageDriver, slew: float, after: bool) -> model.Stages:
+    """A two-stage driver at a slew, its internal node's capacitance in the state after the edge or before it."""
+    first = driver.first
+    capacitance = first.capacitance_after if after else first.capacitance_before
+    return model.Stages(first.table(slew), capacitance, driver.miller, driver.last, driver.output_capacitance)
+
+
+def tabled(parts: Parts, case: Case, drivers: dict[str, CurrentDriver], stages: dict[str, TwoStageDriver] | None = None) -> Tables:
+    """The point's drivers as current tables, and as two stages where `stages` holds their arc."""
     point, setting = case.point, case.point.setting
+    stages = stages or {}
     victim_start = 0.0 if point.victim_edge == "rise" else parts.vdd
     aggressor_start = parts.vdd - victim_start
     victim = drivers[case.victim.fitted.key]
     aggressor = drivers[case.aggressor.fitted.key]
     aggressor_table = aggressor.table(setting.slew)
+    victim_stages = stages.get(case.victim.fitted.key)
+    aggressor_stages = stages.get(case.aggressor.fitted.key)
+    held = None
+    if aggressor_stages is not None:
+        held = staged(aggressor_stages, setting.slew, False)
+        held = model.Stages(held.first.first(), held.capacitance, held.miller, held.last, held.output_capacitance)
     return Tables(
         case,
-        model.Tabled(victim.table(setting.slew), victim.capacitance_after, case.victim.fitted.driver.rs, victim_start, aggressor_start),
-        model.Tabled(aggressor_table, aggressor.capacitance_after, case.aggressor.fitted.driver.rs, aggressor_start, victim_start),
-        model.Tabled(aggressor_table.first(), aggressor.capacitance_before, case.aggressor.fitted.driver.rs, aggressor_start, aggressor_start),
+        model.Tabled(victim.table(setting.slew), victim.capacitance_after, case.victim.fitted.driver.rs, victim_start, aggressor_start, victim_stages and staged(victim_stages, setting.slew, True)),
+        model.Tabled(aggressor_table, aggressor.capacitance_after, case.aggressor.fitted.driver.rs, aggressor_start, victim_start, aggressor_stages and staged(aggressor_stages, setting.slew, True)),
+        model.Tabled(aggressor_table.first(), aggressor.capacitance_before, case.aggressor.fitted.driver.rs, aggressor_start, aggressor_start, held),
     )
 
 
@@ -277,40 +372,53 @@ def _step_point(parts: Parts, tables: Tables) -> tuple[Modelled | None, dict | N
     victim = tables.victim
     threshold = victim.before + parts.levels(point.victim_edge).delay * (victim.after - victim.before)
     arguments = (parts.wire, setting.length, point.aggressors, victim)
+    internal = {}
     try:
+        switching, nodes = model.tabled_switching(*arguments, tables.aggressor, parts.cl, threshold, nodes=True)
+        if victim.stages is not None:
+            wave = nodes["victim_driver_internal"]
+            internal["victim"] = max(0.0, float(np.max(wave)) - parts.vdd, -float(np.min(wave)))
+        quiet, nodes = model.tabled_quiet(*arguments, tables.holder, parts.cl, threshold, nodes=True)
+        if tables.holder.stages is not None:
+            wave = nodes["aggressor_driver_internal"]
+            internal["aggressor"] = float(np.max(np.abs(wave - wave[0])))
         return Modelled(
-            model.tabled_switching(*arguments, tables.aggressor, parts.cl, threshold),
-            model.tabled_quiet(*arguments, tables.holder, parts.cl, threshold),
+            switching,
+            quiet,
             model.tabled_miller(*arguments, parts.cl, threshold, 2.0),
             model.tabled_miller(*arguments, parts.cl, threshold, 1.0),
+            internal,
         ), None
     except UnstableModel as error:
         return None, {"point": point.label, "reason": str(error)}
 
 
-def lines(tag: str, blocks: int) -> str:
-    """The victim line v and aggressor lines a1 to a4 in right-L blocks, each aggressor coupled to the victim alone."""
+def lines(tag: str, blocks: int, count: int = LINES) -> str:
+    """The victim line v and aggressor lines a1 to a`count` in right-L blocks, each aggressor coupled to the victim alone."""
     text = []
-    for line in ["v"] + [f"a{k}" for k in range(1, LINES + 1)]:
+    for line in ["v"] + [f"a{k}" for k in range(1, count + 1)]:
         for k in range(1, blocks + 1):
             text += [
                 f"r_{tag}_{line}_{k} {tag}_{line}_{k - 1} {tag}_{line}_{k} {{r_per_um * length_{tag} / {blocks}}}",
                 f"c_{tag}_{line}_{k} {tag}_{line}_{k} 0 {{c_per_um * length_{tag} / {blocks}}}",
             ]
-    for line in range(1, LINES + 1):
+    for line in range(1, count + 1):
         for k in range(1, blocks + 1):
             text.append(f"c_{tag}_coupling_{line}_{k} {tag}_a{line}_{k} {tag}_v_{k} {{cm_per_um * length_{tag} / {blocks} * couple_{tag}_{line}}}")
     return "\n".join(text)
 
 
 class PushoutBoard:
-    """One fixture per setting: the victim cell and four aggressor cells, their lines and five receivers."""
+    """One fixture per setting: the victim cell and `line_count` aggressor cells, four unless given, their lines and receivers."""
 
     base = Path(".")
 
-    def __init__(self, parts: Parts, fixtures: list[Setting], blocks: int = BLOCKS):
+    def __init__(self, parts: Parts, fixtures: list[Setting], blocks: int = BLOCKS, line_count: int = LINES):
+        if not 1 <= line_count <= LINES:
+            raise BenchError(f"a push-out fixture carries 1 to {LINES} aggressor lines, not {line_count}")
         self.parts = parts
         self.blocks = blocks
+        self.line_count = line_count
         self.tags = {setting: f"s{k}" for k, setting in enumerate(fixtures)}
         cells = list(dict.fromkeys([cell for setting in fixtures for cell in (setting.victim, setting.aggressor)] + [parts.receiver]))
         setup, ports_from = parts.kit.cell_setup(parts.corner, cells)
@@ -343,7 +451,7 @@ class PushoutBoard:
             (aggressor_output,) = parts.records[setting.aggressor]["outputs"]
             victim_nodes = {pin: nodes[("v", pin)] for pin in parts.records[setting.victim]["inputs"]} | {victim_output: f"{tag}_v_0"}
             aggressors = []
-            for line in range(1, LINES + 1):
+            for line in range(1, line_count + 1):
                 aggressor_nodes = {pin: nodes[("a", pin)] for pin in parts.records[setting.aggressor]["inputs"]} | {aggressor_output: f"{tag}_a{line}_0"}
                 aggressors += [
                     f"x_{tag}_aggressor_{line} {instance_nodes(ports[setting.aggressor], aggressor_nodes, setting.aggressor)} {setting.aggressor}",
@@ -356,7 +464,7 @@ class PushoutBoard:
                 victim_ports=instance_nodes(ports[setting.victim], victim_nodes, setting.victim),
                 victim_receiver_ports=receiver(tag, "v"),
                 aggressors="\n".join(aggressors),
-                ladders=lines(tag, blocks),
+                ladders=lines(tag, blocks, line_count),
             ))
         wire = parts.wire
         self.text = expand(
@@ -394,6 +502,8 @@ class PushoutBoard:
         tags = [self.tags[case.point.setting] for case in cases]
         if len(set(tags)) != len(tags):
             raise BenchError("a run takes one case per fixture")
+        if any(case.point.aggressors > self.line_count for case in cases):
+            raise BenchError(f"a point couples more aggressor lines than the board's {self.line_count}")
         levels = {}
         alters = []
         ends = []
@@ -402,7 +512,7 @@ class PushoutBoard:
             victim = self.parts.levels(point.victim_edge)
             low, high = (0.0, self.parts.vdd) if point.victim_edge == "rise" else (self.parts.vdd, 0.0)
             alters += [(f"threshold_{tag}", f"{low + victim.delay * (high - low):.9g}"), (f"rising_{tag}", "1" if point.victim_edge == "rise" else "0")]
-            alters += [(f"couple_{tag}_{line}", "1" if line <= point.aggressors else "0") for line in range(2, LINES + 1)]
+            alters += [(f"couple_{tag}_{line}", "1" if line <= point.aggressors else "0") for line in range(2, self.line_count + 1)]
             moving = [("v", case.victim_inputs), ("a", case.aggressor_inputs if kind == "switching" else tuple((pin, before, before) for pin, before, _ in case.aggressor_inputs))]
             for role, listed in moving:
                 for pin, before, after in listed:
@@ -477,6 +587,7 @@ def row(case: Case, modelled: Modelled, linear: Linear | str, switching: dict, q
         "aggressors": point.aggressors,
         "length_um": setting.length,
         "slew_ns": setting.slew * 1e9,
+        "named": setting.victim_arc is not None,
         "victim_arc": case.victim.fitted.key,
         "aggressor_arc": case.aggressor.fitted.key,
         "aggressor_holding": case.holder.key,
@@ -521,14 +632,22 @@ def worst(rows: list[dict], key: str) -> dict | None:
     return max(rows, key=lambda entry: entry[key]) if rows else None
 
 
-def verdicts(rows: list[dict], every_key: list[str], limits: dict[str, float]) -> dict[str, dict]:
-    """Each part's verdict: left out when a point it takes part in misses either bound."""
+# The verdict on a part that no point takes: neither admitted nor left out
+UNJUDGED = {"admitted": None, "worst_score": None, "points": 0, "reason": "no point of the push-out list takes this arc"}
+HOLDING = UNJUDGED | {"reason": "a holding state is no push-out part: the quiet case holds the aggressors on their arc's own table"}
+
+
+def verdicts(rows: list[dict], arcs: list[str], limits: dict[str, float], states: list[str] = ()) -> dict[str, dict]:
+    """Each arc's verdict, left out when a point it takes part in misses either bound, and each holding state's, which is none."""
     scores = [(entry["parts"], max(entry["err_over_bound"] / limits["delay"], entry["diff_err_over_bound"] / limits["difference"])) for entry in rows]
     worst_score = admission.worst_by_part(scores)
     missed = admission.left_out(worst_score, 1.0)
     found = {}
-    for key in every_key:
+    for key in arcs:
         taking = [entry for entry in rows if key in entry["parts"]]
+        if not taking:
+            found[key] = dict(UNJUDGED)
+            continue
         reason = ""
         if key in missed:
             delay, difference = worst(taking, "err_over_bound"), worst(taking, "diff_err_over_bound")
@@ -537,17 +656,56 @@ def verdicts(rows: list[dict], every_key: list[str], limits: dict[str, float]) -
                 f"{difference['diff_err_over_bound']:.2f} of its bound ({difference['point']}) over {len(taking)} points, "
                 f"past the limits of {limits['delay']:g} and {limits['difference']:g}"
             )
-        found[key] = {"admitted": key not in missed, "worst_score": worst_score.get(key), "points": len(taking), "reason": reason}
+        found[key] = {"admitted": key not in missed, "worst_score": worst_score[key], "points": len(taking), "reason": reason}
+    for key in states:
+        found[key] = dict(HOLDING)
     return found
 
 
-def evaluate(parts: Parts, settings: Settings, folder: Path, chord: str = CHORD) -> tuple[list[dict], list[dict]]:
-    """Our model at every point of the list beside ngspice's runs of the kit's cells, and the rejected points."""
+def refuse_unjudged(cases: list[Case], arcs: list[str], path: Path = POINTS) -> None:
+    """Every arc is the victim's arc in one case at least and the aggressors' arc in one, or the bench fails and names those that aren't."""
+    missing = []
+    for role, index in (("victim's", 0), ("aggressors'", 1)):
+        taken = {case.parts[index] for case in cases}
+        absent = [key for key in arcs if key not in taken]
+        if absent:
+            missing.append(f"{', '.join(absent)} as the {role} arc")
+    if missing:
+        raise BenchError(f"{path}: no point takes {'; nor '.join(missing)}; the list needs a part point for each")
+
+
+def boards(settings: Settings) -> list[tuple[str, list[Setting], int]]:
+    """The boards' names, fixtures and aggressor lines.
+
+    The combination points take a board for each length, so that the short lines' runs end
+    when they settle and not with the longest line's, which halves the bench's time. The part
+    points take boards of their own, one for each length, victim edge and aggressor count, so
+    that every fixture moves in both of its board's runs and carries only the lines it couples.
+    """
+    found = []
+    combined = [setting for setting in settings.fixtures if setting.victim_arc is None]
+    for length in sorted({setting.length for setting in combined}):
+        found.append((f"pushout_{length:g}um", [setting for setting in combined if setting.length == length], LINES))
+    grouped: dict[tuple[float, str, int], list[Setting]] = {}
+    for point in settings.points:
+        if point.setting.victim_arc is not None:
+            grouped.setdefault((point.setting.length, point.victim_edge, point.aggressors), []).append(point.setting)
+    for (length, edge, count), fixtures in sorted(grouped.items()):
+        found.append((f"pushout_parts_{length:g}um_{edge}_{count}", list(dict.fromkeys(fixtures)), count))
+    return found
+
+
+def evaluate(parts: Parts, settings: Settings, folder: Path, chord: str = CHORD, required: list[str] = ()) -> tuple[list[dict], list[dict]]:
+    """Our model at every point of the list beside ngspice's runs of the kit's cells, and the rejected points.
+
+    Each arc of `required` must be the victim's arc at one point and the aggressors' at one.
+    """
     times = {}
     began = time.monotonic()
     planned = spread(parts, _plan_point, list(settings.points), (chord,))
     rejected = [reason for _, _, reason in planned if reason is not None]
     cases = [(case, linear) for case, linear, reason in planned if reason is None]
+    refuse_unjudged([case for case, _ in cases], list(required))
     folder.mkdir(parents=True, exist_ok=True)
     times["linear"] = time.monotonic() - began
 
@@ -557,70 +715,155 @@ def evaluate(parts: Parts, settings: Settings, folder: Path, chord: str = CHORD)
     drivers = measure_drivers(parts, wanted, folder)
     times["tables"] = time.monotonic() - began
 
+    # the two-stage arcs' stages, for the cells the list takes as two stages and for the column beside
     began = time.monotonic()
-    stepped = spread(parts, _step_point, [tabled(parts, case, drivers) for case, _ in cases])
-    times["stepped"] = time.monotonic() - began
-    rejected += [reason for _, reason in stepped if reason is not None]
-    modelled = [(case, linear, found) for (case, linear), (found, _) in zip(cases, stepped) if found is not None]
+    stages_of = arc_stages(parts, sorted({fitted.key for fitted, _ in wanted}))
+    two = [(fitted, slew) for fitted, slew in wanted if stages_of[fitted.key].two_stage]
+    stages = measure_two_stage(parts, two, folder) if two else {}
+    times["stages"] = time.monotonic() - began
 
-    # A board for each length, so that the short lines' runs end when they settle and not
-    # with the longest line's, which halves the bench's time.
+    # every form a point needs: one stage, two stages where the arc has them, and the list's choice
     began = time.monotonic()
-    simulated: dict[tuple[Point, str], dict] = {}
-    for length in sorted({setting.length for setting in settings.fixtures}):
-        batches = runs([case for case, _, _ in modelled if case.point.setting.length == length])
-        if not batches:
+    chosen = {key: driver for key, driver in stages.items() if key.split("/")[0] in settings.two_stage}
+    forms = [{"one": {}, "two": stages, "chosen": chosen} for _ in cases]
+    steps, owners = [], []
+    for index, ((case, _), named_forms) in enumerate(zip(cases, forms)):
+        taken = {}
+        for name, held in named_forms.items():
+            used = tuple(key for key in case.parts if key in held)
+            taken.setdefault(used, []).append(name)
+        for used, names in taken.items():
+            steps.append(tabled(parts, case, drivers, {key: stages[key] for key in used}))
+            owners.append((index, names, used))
+    found_forms: list[dict[str, tuple]] = [{} for _ in cases]
+    for (index, names, used), (found, reason) in zip(owners, spread(parts, _step_point, steps)):
+        for name in names:
+            found_forms[index][name] = (found, reason, used)
+    times["stepped"] = time.monotonic() - began
+    modelled = []
+    for (case, linear), found in zip(cases, found_forms):
+        answer, reason, _ = found["chosen"]
+        if answer is None:
+            rejected.append(reason)
             continue
-        name = f"pushout_{length:g}um"
-        board = PushoutBoard(parts, [setting for setting in settings.fixtures if setting.length == length])
-        (folder / f"{name}.sp").write_text(board.text)
-        with Workers(board, jobs(), folder / "run" / name) as workers:
-            measured = workers.run([board.run(listed, kind) for kind, listed in batches])
-        for (kind, listed), result in zip(batches, measured):
-            if isinstance(result, SimulationError):
-                raise BenchError(f"ngspice failed on the {kind} run of {listed[0].point.label}: {result}")
-            for case in listed:
-                simulated[(case.point, kind)] = result[board.tags[case.point.setting]]
-    times["ngspice"] = time.monotonic() - began
+        modelled.append((case, linear, answer, found))
+
+    simulated: dict[tuple[Point, str], dict] = {}
+    for name, fixtures, line_count in boards(settings):
+        began = time.monotonic()
+        batches = runs([case for case, _, _, _ in modelled if case.point.setting in fixtures])
+        if batches:
+            board = PushoutBoard(parts, fixtures, line_count=line_count)
+            (folder / f"{name}.sp").write_text(board.text)
+            with Workers(board, jobs(), folder / "run" / name) as workers:
+                measured = workers.run([board.run(listed, kind) for kind, listed in batches])
+            for (kind, listed), result in zip(batches, measured):
+                if isinstance(result, SimulationError):
+                    raise BenchError(f"ngspice failed on the {kind} run of {listed[0].point.label}: {result}")
+                for case in listed:
+                    simulated[(case.point, kind)] = result[board.tags[case.point.setting]]
+        stage = "ngspice_parts" if name.startswith("pushout_parts_") else "ngspice"
+        times[stage] = times.get(stage, 0.0) + time.monotonic() - began
     print("# time: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in times.items()))
 
     rows = []
-    for case, linear, found in modelled:
+    for case, linear, answer, found in modelled:
         switching, quiet = simulated[(case.point, "switching")], simulated[(case.point, "quiet")]
         missing = [entry["error"] for entry in (switching, quiet) if "error" in entry]
         if missing:
             rejected.append({"point": case.point.label, "reason": f"ngspice: {missing[0]}"})
             continue
-        rows.append(row(case, found, linear, switching, quiet))
+        entry = row(case, answer, linear, switching, quiet)
+        entry["two_stage_arcs"] = [key for key in case.parts if key in stages]
+        entry["stages_taken"] = list(found["chosen"][2])
+        for name in ("one", "two"):
+            result, reason, _ = found[name]
+            entry |= form_fields(f"{name}_stage", result, reason, switching["delay"], quiet["delay"])
+        rows.append(entry)
     return rows, rejected
 
 
-def run(corner_name: str, folder: Path) -> list[tuple[str, float]]:
-    settings = read_points(POINTS)
-    parts = Parts(corner_name, settings.receiver)
-    refuse_missing_cells(settings, list(parts.records))
-    refuse_grid_points(settings, parts)
-    limits = {name: admission.spec_limit(figure) for name, figure in FIGURES.items()}
-    rows, rejected = evaluate(parts, settings, folder)
+def form_fields(prefix: str, modelled: Modelled | None, reason: dict | None, delay: float, quiet: float) -> dict:
+    """One form's delay, push-out and errors over their bounds, or the reason it failed, under `prefix`."""
+    if modelled is None:
+        return {f"{prefix}_failure": reason["reason"]}
+    error, limit = over(modelled.switching, delay)
+    difference, difference_limit = over(modelled.pushout, delay - quiet)
+    fields = {
+        f"{prefix}_delay_ps": 1e12 * modelled.switching,
+        f"{prefix}_pushout_ps": 1e12 * modelled.pushout,
+        f"{prefix}_err_over_bound": error / limit,
+        f"{prefix}_diff_err_over_bound": difference / difference_limit,
+    }
+    for node, volts in modelled.internal.items():
+        fields[f"{prefix}_{node}_internal_mv"] = 1e3 * volts
+    return fields
 
-    found = verdicts(rows, [entry["key"] for entry in drivers_stage.parts(parts.fitted_record)], limits)
-    drivers_stage.mark(parts.corner.name, "pushout", found)
+
+def stage_choice(rows: list[dict]) -> dict[str, dict]:
+    """For each cell with a two-stage arc, the worst score of the points that take one, in either form.
+
+    A point's score is the worse of its delay and push-out errors over their bounds. The
+    two-stage form is the lower for a cell only where none of its runs failed and its worst
+    score is below the one-stage form's.
+    """
+    found: dict[str, dict] = {}
+    for entry in rows:
+        for cell in dict.fromkeys(key.split("/")[0] for key in entry["two_stage_arcs"]):
+            scores = found.setdefault(cell, {"points": 0, "one_stage": 0.0, "two_stage": 0.0, "one_stage_failures": 0, "two_stage_failures": 0})
+            scores["points"] += 1
+            for form in ("one_stage", "two_stage"):
+                if f"{form}_failure" in entry:
+                    scores[f"{form}_failures"] += 1
+                else:
+                    scores[form] = max(scores[form], entry[f"{form}_err_over_bound"], entry[f"{form}_diff_err_over_bound"])
+    for scores in found.values():
+        better = scores["two_stage_failures"] == 0 and (scores["one_stage_failures"] > 0 or scores["two_stage"] < scores["one_stage"])
+        scores["lower"] = "two_stage" if better else "one_stage"
+    return found
+
+
+def run(corner_name: str, folder: Path, case: Path | None = None) -> list[tuple[str, float]]:
+    """The committed list, whose verdicts go into the drivers record, or a probe's list into a folder of its own."""
+    path = POINTS if case is None else Path(case)
+    settings = read_points(path)
+    parts = Parts(corner_name, settings.receiver)
+    arcs = [entry["key"] for entry in parts.fitted_record["drivers"]]
+    states = [entry["key"] for entry in parts.fitted_record["holders"]]
+    if case is None:
+        refuse_missing_cells(settings, list(parts.records), path)
+    else:
+        folder = folder / "probe" / path.stem
+        folder.mkdir(parents=True, exist_ok=True)
+    refuse_grid_points(settings, parts, path)
+    refuse_unknown_arcs(settings, arcs, parts.corner.name, path)
+    limits = {name: admission.spec_limit(figure) for name, figure in FIGURES.items()}
+    rows, rejected = evaluate(parts, settings, folder, required=arcs if case is None else ())
+
+    found = verdicts(rows, arcs, limits, states)
+    if case is None:
+        drivers_stage.mark(parts.corner.name, "pushout", found)
     for entry in rows:
         entry["admitted"] = entry["drivers_admitted"] and all(found[key]["admitted"] for key in entry["parts"])
 
     record = {
-        "generator": f"python -m mextalk.bench pushout --corner {parts.corner.name}",
+        "generator": f"python -m mextalk.bench pushout --corner {parts.corner.name}" + ("" if case is None else f" --case {path}"),
+        "list": str(path),
         "units": "picoseconds from the victim input's threshold crossing; errors over the bound max(5 %, 2 ps)",
         "blocks": BLOCKS,
         "receiver": settings.receiver,
         "receiver_capacitance": parts.cl,
         "wire": {"r_per_um": parts.wire.r, "c_per_um": parts.wire.c, "cm_per_um": parts.wire.cm},
         "limits": limits,
+        "two_stage": list(settings.two_stage),
+        "stage_choice": stage_choice(rows),
         "points": rows,
         "rejected": rejected,
-        "parts": found,
+        "parts": found if case is None else {key: verdict for key, verdict in found.items() if verdict["points"]},
     }
     write_record(folder / "pushout.json", record)
+    for cell, scores in record["stage_choice"].items():
+        print(f"# stages: {cell} worst score {scores['one_stage']:.2f} as one stage, {scores['two_stage']:.2f} as two, over {scores['points']} points; lower: {scores['lower']}")
 
     admitted = [entry for entry in rows if entry["admitted"]]
     figures = []

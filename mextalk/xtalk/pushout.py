@@ -11,11 +11,12 @@ from mextalk.drivers import shapes
 from mextalk.drivers.ceff import CeffError
 from mextalk.drivers.current import CurrentTable
 from mextalk.drivers.model import Driver, DriverError, Levels
+from mextalk.drivers.twostage import StageTable
 from mextalk.xtalk import stepped
 from mextalk.xtalk.line import Wire
 from mextalk.xtalk.pair import End, Lone, Pair, Source
 from mextalk.xtalk.quiet import CHORD, Held, HoldingCurve, hold
-from mextalk.xtalk.stepped import Network, Terminal
+from mextalk.xtalk.stepped import Network, Staged, Terminal
 from mextalk.xtalk.waveform import Waveform, crossing, peak
 
 # As for a lone line's effective capacitance: 1 % between steps, 10 steps at most
@@ -176,48 +177,76 @@ class Tabled:
     rs: float
     before: float
     after: float
+    stages: "Stages | None" = None
 
     def end(self, receiver: float) -> End:
+        if self.stages is not None:
+            return End(self.rs, self.stages.output_capacitance - self.stages.miller, receiver)
         return End(self.rs, self.capacitance, receiver)
 
+    def terminal(self, node: str) -> Terminal | Staged:
+        if self.stages is None:
+            return Terminal(node, self.table, self.rs, self.before)
+        stages = self.stages
+        return Staged(node, stages.first, stages.capacitance, stages.miller, stages.last, self.rs, self.before)
 
-def _victim_delay(network: Network, terminals: list[Terminal], victim: Tabled, threshold: float) -> float:
-    """The victim receiver's last crossing, from a run that is lengthened until the victim settles."""
-    start = min(terminal.table.start for terminal in terminals)
-    stop = max(terminal.table.end for terminal in terminals) + SETTLE * network.slowest()
+    def held(self) -> "Tabled":
+        """The driver before its input moves: the first row of its table, or of its first stage's."""
+        stages = self.stages
+        if stages is not None:
+            stages = Stages(stages.first.first(), stages.capacitance, stages.miller, stages.last, stages.output_capacitance)
+        return Tabled(self.table.first(), self.capacitance, self.rs, self.before, self.before, stages)
 
-    def unsettled(times, nodes) -> str | None:
-        wave = nodes["victim"]
+
+@dataclass(frozen=True)
+class Stages:
+    """A two-stage driver read at one slew: the first stage's table and the internal node's capacitance, the Miller capacitance, the last stage and the output's capacitance."""
+
+    first: CurrentTable
+    capacitance: float
+    miller: float
+    last: StageTable
+    output_capacitance: float
+
+
+def _victim_delay(network: Network, terminals: list, victim: Tabled, threshold: float, nodes: bool = False):
+    """The victim receiver's last crossing, from a run that is lengthened until the victim settles, and with `nodes` every node of the run."""
+    start = min(terminal.start for terminal in terminals)
+    stop = max(terminal.end for terminal in terminals) + SETTLE * network.slowest()
+
+    def unsettled(times, waves) -> str | None:
+        wave = waves["victim"]
         if abs(wave[-1] - victim.after) <= SETTLED * abs(victim.after - victim.before):
             return None
         return f"the victim's receiver ends the stepped run at {wave[-1]:.4g} V at {times[-1]:.4g} s, not within {SETTLED:.0%} of its swing from {victim.after:g} V"
 
-    times, nodes = stepped.lengthened(network, terminals, start, stop, unsettled, LENGTHENINGS)
-    return stepped.last_crossing(times, nodes["victim"], threshold, victim.after > victim.before)
+    times, found = stepped.lengthened(network, terminals, start, stop, unsettled, LENGTHENINGS)
+    delay = stepped.last_crossing(times, found["victim"], threshold, victim.after > victim.before)
+    return (delay, found) if nodes else delay
 
 
-def tabled_switching(wire: Wire, length: float, aggressors: int, victim: Tabled, aggressor: Tabled, receiver: float, threshold: float) -> float:
+def tabled_switching(wire: Wire, length: float, aggressors: int, victim: Tabled, aggressor: Tabled, receiver: float, threshold: float, nodes: bool = False):
     """The victim's delay with N aggressors switching against it, every driver a current table."""
     if (victim.after > victim.before) == (aggressor.after > aggressor.before):
         raise ValueError("the aggressors must switch against the victim")
     pair = Pair(wire, length, aggressor.end(receiver), victim.end(receiver), aggressors=aggressors)
-    terminals = [Terminal("aggressor_driver", aggressor.table, aggressor.rs, aggressor.before), Terminal("victim_driver", victim.table, victim.rs, victim.before)]
-    return _victim_delay(Network.of_pair(pair), terminals, victim, threshold)
+    terminals = [aggressor.terminal("aggressor_driver"), victim.terminal("victim_driver")]
+    return _victim_delay(Network.of_pair(pair), terminals, victim, threshold, nodes)
 
 
-def tabled_quiet(wire: Wire, length: float, aggressors: int, victim: Tabled, holder: Tabled, receiver: float, threshold: float) -> float:
+def tabled_quiet(wire: Wire, length: float, aggressors: int, victim: Tabled, holder: Tabled, receiver: float, threshold: float, nodes: bool = False):
     """The victim's delay beside N aggressors held at their level before the edge.
 
     The holder's table is the aggressor's own before its input moves, its first row alone.
     """
-    if len(holder.table.current) != 1:
+    if len(holder.table.current) != 1 or (holder.stages is not None and len(holder.stages.first.current) != 1):
         raise ValueError("a held aggressor's table has one row, the cell before its input moves")
     pair = Pair(wire, length, holder.end(receiver), victim.end(receiver), aggressors=aggressors)
-    terminals = [Terminal("aggressor_driver", holder.table, holder.rs, holder.before), Terminal("victim_driver", victim.table, victim.rs, victim.before)]
-    return _victim_delay(Network.of_pair(pair), terminals, victim, threshold)
+    terminals = [holder.terminal("aggressor_driver"), victim.terminal("victim_driver")]
+    return _victim_delay(Network.of_pair(pair), terminals, victim, threshold, nodes)
 
 
 def tabled_miller(wire: Wire, length: float, aggressors: int, victim: Tabled, receiver: float, threshold: float, factor: float) -> float:
     """The victim's delay on its line alone with each coupling capacitance grounded, times `factor`."""
     line = Lone(Wire(wire.r, wire.c + factor * aggressors * wire.cm, 0.0, wire.l, wire.g), length, victim.end(receiver))
-    return _victim_delay(Network.of_lone(line), [Terminal("victim_driver", victim.table, victim.rs, victim.before)], victim, threshold)
+    return _victim_delay(Network.of_lone(line), [victim.terminal("victim_driver")], victim, threshold)
