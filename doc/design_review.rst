@@ -309,8 +309,10 @@ table.
        stage is the internal node or a static side input.
      - A pytest that classifies xor2_1's arcs from the netlist; a stepped run of
        A-X_fall_when_B on 700 um against ngspice.
-     - Not built yet (``unbuilt:review:R2-1``); the push-out bench still takes one-stage
-       tables for every arc.
+     - Built: ``tests/test_stages.py`` classifies A-X_fall_when_B as one stage and
+       B-X_rise_when_!A as two, and ``tests/test_xor_stages.py`` steps A-X_fall_when_B's
+       one-stage table on 700 um within 0.17 of the push-out bound of ngspice
+       (``doc/pushout.rst``, Two-stage drivers).
    * - R2-2
      - The hand-off's skew scan covered plus and minus the larger 50 % delay, which misses
        a worst skew at 467 ps beside buf_8 and nand3_1 on 700 um by 16.8 mV.

@@ -742,11 +742,11 @@ def write_pushout(corner_name: str, root: Path = Path("."), run: str = "a local 
         "",
         "An arc is taken as two stages when its output stage follows one internal node alone in the arc's state, as the kit's netlist shows; "
         "the first stage's current table then charges that node, which drives the last stage's DC table I(V_int, V_out) through a Miller capacitance to the output. "
-        f"The answer above takes two stages for the two-stage arcs of {', '.join(_short(cell) for cell in record['two_stage']) or 'no cell'}, "
-        "the cells for which the probe list's run gave the lower worst error (doc/pushout.rst); every other arc keeps its one-stage table. "
-        "On this run's points, each cell's worst score (the worse of the delay and push-out errors over their bounds) in either form:",
+        f"The answer above takes two stages for the two-stage arcs of {', '.join(_short(cell) for cell in record['two_stage']) or 'no cell'} (cell and output edge), "
+        "those for which the probe list's run gave the lower worst error (doc/pushout.rst); every other arc keeps its one-stage table. "
+        "On this run's points, the worst score (the worse of the delay and push-out errors over their bounds) in either form:",
         "",
-        "| cell | points | one stage | two stages | answer |",
+        "| cell and edge | points | one stage | two stages | answer |",
         "| --- | --- | --- | --- | --- |",
         *_stage_choice_rows(record["stage_choice"], record["two_stage"]),
         "",

@@ -590,8 +590,8 @@ def bench(monkeypatch, tmp_path):
     given = {"rows": [row("p1", 0.5, 1.2, ("arc_a", "arc_b"))], "rejected": [], "required": None, "folder": None}
     marked = {}
 
-    def evaluate(parts, settings, folder, required=()):
-        given["required"], given["folder"] = list(required), folder
+    def evaluate(parts, settings, folder, required=(), every_stage=False):
+        given["required"], given["folder"], given["every_stage"] = list(required), folder, every_stage
         return given["rows"], given["rejected"]
 
     for entry in given["rows"]:
@@ -613,6 +613,7 @@ def test_the_committed_list_marks_every_part_and_requires_every_arc(bench, tmp_p
     given, marked = bench
     assert main(["pushout", "--corner", "tt"]) == 0
     assert given["required"][:3] == ["arc_a", "arc_b", "arc_c"] and len(given["required"]) == 5 and given["folder"] == tmp_path / "signoff"
+    assert given["every_stage"] is False
     assert marked["arc_a"]["admitted"] is False and marked["arc_c"] == pushout.UNJUDGED and marked["hold_x"] == pushout.HOLDING
     record = json.loads((tmp_path / "signoff" / "pushout.json").read_text())
     assert set(record["parts"]) == set(given["required"]) | {"hold_x"} and record["list"] == str(pushout.POINTS)
@@ -627,7 +628,7 @@ def test_a_probe_list_runs_into_a_folder_of_its_own_and_marks_nothing(bench, tmp
     probe = tmp_path / "probe_mux.toml"
     probe.write_text(POINTS + PARTS)
     assert main(["pushout", "--corner", "tt", "--case", str(probe)]) == 0
-    assert marked == {} and given["required"] == []
+    assert marked == {} and given["required"] == [] and given["every_stage"] is True
     assert given["folder"] == tmp_path / "signoff" / "probe" / "probe_mux"
     record = json.loads((given["folder"] / "pushout.json").read_text())
     assert record["generator"].endswith(f"--case {probe}") and set(record["parts"]) == {"arc_a", "arc_b"}
@@ -637,3 +638,42 @@ def test_a_probe_list_runs_into_a_folder_of_its_own_and_marks_nothing(bench, tmp
     probe.write_text(POINTS + PARTS.replace("aggressors = 3", "aggressors = 9"))
     assert main(["pushout", "--corner", "tt", "--case", str(probe)]) == 1
     assert "part point 2: its aggressor count" in capsys.readouterr().err
+
+
+def stage_row(one: tuple[float, float], two: tuple[float, float] | None, arcs=("sky130_fd_sc_hd__mux2_1/S-X_fall_when_A0&!A1/tt",)) -> dict:
+    entry = {"two_stage_arcs": list(arcs), "one_stage_err_over_bound": one[0], "one_stage_diff_err_over_bound": one[1]}
+    if two is None:
+        return entry | {"two_stage_failure": "the internal node leaves its table"}
+    return entry | {"two_stage_err_over_bound": two[0], "two_stage_diff_err_over_bound": two[1]}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_stage_choice_takes_each_form_s_worst_in_either_order(order):
+    rows = [stage_row((0.2, 3.19), (0.05, 0.61)), stage_row((0.28, 1.03), (0.62, 0.29))][::order]
+    (cell, scores), = pushout.stage_choice(rows).items()
+    assert cell == "sky130_fd_sc_hd__mux2_1/fall" and scores["points"] == 2
+    assert scores["one_stage"] == 3.19 and scores["two_stage"] == 0.62 and scores["lower"] == "two_stage"
+
+
+def test_the_stage_choice_keeps_one_stage_where_two_err_more_or_fail():
+    assert pushout.stage_choice([stage_row((0.43, 0.2), (0.62, 0.1))])["sky130_fd_sc_hd__mux2_1/fall"]["lower"] == "one_stage"
+    failed = pushout.stage_choice([stage_row((3.0, 2.0), None), stage_row((0.1, 0.1), (0.2, 0.2))])["sky130_fd_sc_hd__mux2_1/fall"]
+    assert failed["two_stage_failures"] == 1 and failed["lower"] == "one_stage"
+    assert pushout.stage_choice([stage_row((0.1, 0.1), None, arcs=())]) == {}
+
+
+def test_a_form_s_fields_are_its_errors_over_the_bounds_or_its_failure():
+    modelled = pushout.Modelled(110e-12, 60e-12, 0.0, 0.0, {"victim": 0.0767})
+    fields = pushout.form_fields("two_stage", modelled, None, 100e-12, 58e-12)
+    assert fields["two_stage_err_over_bound"] == pytest.approx(10.0 / 5.0)
+    assert fields["two_stage_diff_err_over_bound"] == pytest.approx(8.0 / 2.1)
+    assert fields["two_stage_victim_internal_mv"] == pytest.approx(76.7)
+    assert pushout.form_fields("two_stage", None, {"point": "p", "reason": "stuck"}, 1e-10, 5e-11) == {"two_stage_failure": "stuck"}
+
+
+def test_the_committed_list_takes_mux2_1_falling_as_two_stages_and_a_garbled_choice_fails(tmp_path):
+    assert pushout.read_points(pushout.POINTS).two_stage == (("sky130_fd_sc_hd__mux2_1", "fall"),)
+    assert pushout.cell_edge("sky130_fd_sc_hd__mux2_1/S-X_fall_when_A0&!A1/tt") == ("sky130_fd_sc_hd__mux2_1", "fall")
+    for garbled in ('["sky130_fd_sc_hd__mux2_1"]', '[{ cell = "sky130_fd_sc_hd__mux2_1", edge = "down" }]', '[{ cell = "sky130_fd_sc_hd__mux2_1" }]'):
+        with pytest.raises(BenchError, match="two_stage entry 1"):
+            pushout.read_points(write(tmp_path, POINTS + f"two_stage = {garbled}\n"))

@@ -220,8 +220,8 @@ def pushout_record(root, drop=None):
         "blocks": 100, "receiver": "sky130_fd_sc_hd__inv_2", "receiver_capacitance": 4.1e-15,
         "wire": {"r_per_um": 0.125, "c_per_um": 2.0e-17, "cm_per_um": 7.0e-17}, "limits": {"delay": 1.0, "difference": 1.0},
         "points": points, "rejected": [{"point": "xor2_1 rise / 4 nand2_1 fall / 1500 um / 0.04 ns", "reason": "ngspice: the victim does not settle"}], "parts": parts,
-        "two_stage": ["sky130_fd_sc_hd__buf_8"],
-        "stage_choice": {"sky130_fd_sc_hd__buf_8": {"points": 2, "one_stage": 1.7, "two_stage": 0.4, "one_stage_failures": 0, "two_stage_failures": 0, "lower": "two_stage"}},
+        "two_stage": ["sky130_fd_sc_hd__buf_8/rise"],
+        "stage_choice": {"sky130_fd_sc_hd__buf_8/rise": {"points": 2, "one_stage": 1.7, "two_stage": 0.4, "one_stage_failures": 0, "two_stage_failures": 0, "lower": "two_stage"}},
     }
     points[1] |= {
         "two_stage_arcs": ["sky130_fd_sc_hd__buf_8/A-X_rise/tt"], "stages_taken": ["sky130_fd_sc_hd__buf_8/A-X_rise/tt"],
@@ -250,7 +250,7 @@ def test_pushout_report_gives_the_verdicts_parts_worst_points_counts_and_histogr
     assert "| 2 | 2 | 1 | 0.90 / 0.65 | 2.20 / 2.20 | 5.50 / 4.00 | 1.30 / 0.80 | 6.00 / 6.00 | 7.00 / 4.00 |" in text
     assert "| all | 4 | 3 |" in text
     assert "- xor2_1 rise / 4 nand2_1 fall / 1500 um / 0.04 ns: ngspice: the victim does not settle" in text
-    assert "| buf_8 | 2 | 1.70 | 0.40 | two stages |" in text
+    assert "| buf_8/rise | 2 | 1.70 | 0.40 | two stages |" in text
     assert "| inv_2 fall / 2 buf_8 rise / 150 um / 0.04 ns | buf_8 | 1.70 | 0.90 | 1.10 | 0.40 | - | 212 |" in text
     assert sorted(path.name for path in (root / "reports").glob("pushout_*.png")) == ["pushout_inv_2_fall.png", "pushout_nand2_1_rise.png"]
     for name in ("pushout_inv_2_fall.png", "pushout_nand2_1_rise.png"):

@@ -19,6 +19,7 @@ from mextalk.bench.stagetables import arc_stages, measure_two_stage
 from mextalk.bench.states import Holder, holding_states, switching_inputs
 from mextalk.cells import measure
 from mextalk.cells.board import instance_nodes, subcircuit_ports
+from mextalk.cells.stages import split_key
 from mextalk.drivers import stage as drivers_stage
 from mextalk.drivers.current import CurrentDriver
 from mextalk.drivers.model import DriverError
@@ -97,11 +98,11 @@ class Point:
 
 @dataclass(frozen=True)
 class Settings:
-    """The list's points, and the cells whose two-stage arcs the answer takes as two stages."""
+    """The list's points, and the cells and output edges whose two-stage arcs the answer takes as two stages."""
 
     receiver: str
     points: tuple[Point, ...]
-    two_stage: tuple[str, ...] = ()
+    two_stage: tuple[tuple[str, str], ...] = ()
 
     @property
     def fixtures(self) -> list[Setting]:
@@ -119,7 +120,7 @@ def read_points(path: Path = POINTS) -> Settings:
         raise BenchError(f"{path} must give {', '.join(sorted(KEYS))}, may give parts and two_stage, and nothing else")
     try:
         receiver = str(data["receiver"])
-        two_stage = tuple(str(cell) for cell in unique_list(data, "two_stage", path)) if "two_stage" in data else ()
+        two_stage = read_two_stage(unique_list(data, "two_stage", path), path) if "two_stage" in data else ()
         edges = [str(edge) for edge in unique_list(data, "victim_edges", path)]
         counts = unique_list(data, "aggressor_counts", path)
         settings = []
@@ -143,6 +144,22 @@ def read_points(path: Path = POINTS) -> Settings:
     if len(set(points)) != len(points):
         raise BenchError(f"{path}: a part point repeats another point")
     return Settings(receiver, tuple(points), two_stage)
+
+
+def read_two_stage(entries: list, path: Path) -> tuple[tuple[str, str], ...]:
+    """The cells and output edges taken as two stages, each a table of a cell and an edge."""
+    found = []
+    for number, entry in enumerate(entries, 1):
+        if not isinstance(entry, dict) or set(entry) != {"cell", "edge"} or entry["edge"] not in EDGES:
+            raise BenchError(f"{path} two_stage entry {number} must give a cell and an edge among {EDGES}, and nothing else")
+        found.append((str(entry["cell"]), str(entry["edge"])))
+    return tuple(found)
+
+
+def cell_edge(key: str) -> tuple[str, str]:
+    """An arc key's cell and output edge."""
+    cell, _, _, edge, _ = split_key(key)
+    return cell, edge
 
 
 def read_part_points(entries: list, path: Path) -> list[Point]:
@@ -695,10 +712,12 @@ def boards(settings: Settings) -> list[tuple[str, list[Setting], int]]:
     return found
 
 
-def evaluate(parts: Parts, settings: Settings, folder: Path, chord: str = CHORD, required: list[str] = ()) -> tuple[list[dict], list[dict]]:
+def evaluate(parts: Parts, settings: Settings, folder: Path, chord: str = CHORD, required: list[str] = (), every_stage: bool = False) -> tuple[list[dict], list[dict]]:
     """Our model at every point of the list beside ngspice's runs of the kit's cells, and the rejected points.
 
     Each arc of `required` must be the victim's arc at one point and the aggressors' at one.
+    The two-stage form is run for the cells the list takes as two stages, or with
+    `every_stage` for every two-stage arc, as a probe does to choose those cells.
     """
     times = {}
     began = time.monotonic()
@@ -718,13 +737,13 @@ def evaluate(parts: Parts, settings: Settings, folder: Path, chord: str = CHORD,
     # the two-stage arcs' stages, for the cells the list takes as two stages and for the column beside
     began = time.monotonic()
     stages_of = arc_stages(parts, sorted({fitted.key for fitted, _ in wanted}))
-    two = [(fitted, slew) for fitted, slew in wanted if stages_of[fitted.key].two_stage]
+    two = [(fitted, slew) for fitted, slew in wanted if stages_of[fitted.key].two_stage and (every_stage or cell_edge(fitted.key) in settings.two_stage)]
     stages = measure_two_stage(parts, two, folder) if two else {}
     times["stages"] = time.monotonic() - began
 
     # every form a point needs: one stage, two stages where the arc has them, and the list's choice
     began = time.monotonic()
-    chosen = {key: driver for key, driver in stages.items() if key.split("/")[0] in settings.two_stage}
+    chosen = {key: driver for key, driver in stages.items() if cell_edge(key) in settings.two_stage}
     forms = [{"one": {}, "two": stages, "chosen": chosen} for _ in cases]
     steps, owners = [], []
     for index, ((case, _), named_forms) in enumerate(zip(cases, forms)):
@@ -776,7 +795,7 @@ def evaluate(parts: Parts, settings: Settings, folder: Path, chord: str = CHORD,
         entry = row(case, answer, linear, switching, quiet)
         entry["two_stage_arcs"] = [key for key in case.parts if key in stages]
         entry["stages_taken"] = list(found["chosen"][2])
-        for name in ("one", "two"):
+        for name in ("one", "two") if entry["two_stage_arcs"] else ("one",):
             result, reason, _ = found[name]
             entry |= form_fields(f"{name}_stage", result, reason, switching["delay"], quiet["delay"])
         rows.append(entry)
@@ -801,15 +820,15 @@ def form_fields(prefix: str, modelled: Modelled | None, reason: dict | None, del
 
 
 def stage_choice(rows: list[dict]) -> dict[str, dict]:
-    """For each cell with a two-stage arc, the worst score of the points that take one, in either form.
+    """For each cell and output edge with a two-stage arc, the worst score of the points that take one, in either form.
 
     A point's score is the worse of its delay and push-out errors over their bounds. The
-    two-stage form is the lower for a cell only where none of its runs failed and its worst
-    score is below the one-stage form's.
+    two-stage form is the lower for a cell and edge only where none of its runs failed and
+    its worst score is below the one-stage form's.
     """
     found: dict[str, dict] = {}
     for entry in rows:
-        for cell in dict.fromkeys(key.split("/")[0] for key in entry["two_stage_arcs"]):
+        for cell in dict.fromkeys("/".join(cell_edge(key)) for key in entry["two_stage_arcs"]):
             scores = found.setdefault(cell, {"points": 0, "one_stage": 0.0, "two_stage": 0.0, "one_stage_failures": 0, "two_stage_failures": 0})
             scores["points"] += 1
             for form in ("one_stage", "two_stage"):
@@ -838,7 +857,7 @@ def run(corner_name: str, folder: Path, case: Path | None = None) -> list[tuple[
     refuse_grid_points(settings, parts, path)
     refuse_unknown_arcs(settings, arcs, parts.corner.name, path)
     limits = {name: admission.spec_limit(figure) for name, figure in FIGURES.items()}
-    rows, rejected = evaluate(parts, settings, folder, required=arcs if case is None else ())
+    rows, rejected = evaluate(parts, settings, folder, required=arcs if case is None else (), every_stage=case is not None)
 
     found = verdicts(rows, arcs, limits, states)
     if case is None:
@@ -855,7 +874,7 @@ def run(corner_name: str, folder: Path, case: Path | None = None) -> list[tuple[
         "receiver_capacitance": parts.cl,
         "wire": {"r_per_um": parts.wire.r, "c_per_um": parts.wire.c, "cm_per_um": parts.wire.cm},
         "limits": limits,
-        "two_stage": list(settings.two_stage),
+        "two_stage": ["/".join(entry) for entry in settings.two_stage],
         "stage_choice": stage_choice(rows),
         "points": rows,
         "rejected": rejected,

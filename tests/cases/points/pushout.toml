@@ -18,6 +18,11 @@ receiver = "sky130_fd_sc_hd__inv_2"
 victim_edges = ["rise", "fall"]
 aggressor_counts = [1, 2, 3, 4]
 
+# The cells and output edges whose two-stage arcs the answer takes as two stages: those for
+# which the probe list (pushout_probe.toml) gave the lower worst error as two stages
+# (doc/pushout.rst, Two-stage drivers).
+two_stage = [{ cell = "sky130_fd_sc_hd__mux2_1", edge = "fall" }]
+
 settings = [
     {victim = "sky130_fd_sc_hd__inv_2", aggressor = "sky130_fd_sc_hd__buf_8", length_um = 150, slew_ns = 0.04},
     {victim = "sky130_fd_sc_hd__buf_8", aggressor = "sky130_fd_sc_hd__nand3_1", length_um = 700, slew_ns = 0.2},
