@@ -151,9 +151,64 @@ arcs of the seven cells:
      - the output stage is gated by inputs alone
 
 A one-stage arc keeps its table. The two-stage form replaces the table only for the cells
-named under ``two_stage`` in the point list, those for which the probe list's run gave a
-lower worst error (below); the bench computes both forms wherever an arc has two stages
-and records both.
+and output edges named under ``two_stage`` in the point list, those for which the probe
+list gave a lower worst error. The bench runs both forms wherever it takes two stages and
+records both, and with ``--case`` it runs both for every two-stage arc.
+
+The probe list, ``tests/cases/points/pushout_probe.toml``, shares no length and no slew
+with the fixed list: mux2_1 as the victim and as the aggressor, buf_8 as the victim and
+xor2_1 as the aggressor beside a21oi_1, on 400 and 1000 um at 0.1 and 0.4 ns, one and three
+aggressors, 16 points. Its run (``python -m mextalk.bench pushout --case``, a local run
+on two workers of the tree that became 3a230b7) gave these worst scores, each the worse of
+the delay and push-out errors over their bounds over the points that take such an arc:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell, output edge
+     - points
+     - one stage
+     - two stages
+     - taken
+   * - mux2_1 falling
+     - 4
+     - 3.19
+     - 0.61
+     - two stages
+   * - mux2_1 rising
+     - 4
+     - 0.14
+     - 0.48
+     - one stage
+   * - buf_8 rising
+     - 2
+     - 0.43
+     - 0.62
+     - one stage
+   * - buf_8 falling
+     - 2
+     - 0.27
+     - 0.40
+     - one stage
+   * - xor2_1 rising
+     - 2
+     - 0.27
+     - 2.03
+     - one stage
+   * - xor2_1 falling
+     - 2
+     - 0.28
+     - 0.94
+     - one stage
+
+So only mux2_1 falling takes two stages. There the victim's internal node overshoots its
+rail by 76 mV in the two-stage run at 400 um and 0.1 ns, which is the feedback a held
+output can't show, and the push-out error falls from 3.19 to 0.61 of its bound. Where the
+two-stage form errs more we have not traced why. Its Miller and output capacitances are
+single values, though they move by about 15 % over the internal node's swing, the first
+stage is measured with the output held at its level before the edge, and in xor2_1's
+two-stage arcs the switching pin still gates devices that the side input bypasses, whose
+capacitance the DC last stage leaves out.
 
 The linear drivers
 ------------------
@@ -189,14 +244,12 @@ Holding states are no push-out part, since a held aggressor stands on its own ar
 table, and their push-out verdict is null. ``--case FILE`` runs another list, such as the
 probe list below, into a folder of its own and marks nothing in the drivers record.
 
-The deck has one fixture per setting: the victim cell, four aggressor cells sharing
-their inputs, five lines of 100 right-L blocks and five receivers. Each aggressor line
-couples to the victim alone, through capacitors scaled by a factor that a run sets to 1
-for the first N lines and to 0 for the others. The fixtures of one length share a deck,
-and a run switches all of them at once, one victim edge, aggressor count and kind
-(switching or quiet) per run: 16 transients for each of the three lengths. The part
-points are fixtures of their own, on a board per victim edge whose fixtures carry the one
-aggressor line they couple. A victim
+Each setting is a deck of its own: the victim cell, four aggressor cells sharing their
+inputs, five lines of 100 right-L blocks and five receivers. Each aggressor line couples
+to the victim alone, through capacitors scaled by a factor that a run sets to 1 for the
+first N lines and to 0 for the others, and a run takes one victim edge, aggressor count
+and kind (switching or quiet): 16 transients a setting. A part point's deck carries the
+one aggressor line it couples. The decks run side by side, one worker each. A victim
 receiver that has not settled within 5 % of its final rail at the end of the run, or
 never crosses, makes the point a rejected case.
 
@@ -221,6 +274,23 @@ past either bound is left out and stands on ``signoff/pending`` as
 ``left-out:pushout:KEY`` with its worst point; the two error figures count only points
 whose parts are both admitted. The bench also prints the linear drivers' and the Miller-2
 estimate's worst errors over the same points, with no limit.
+
+The reference
+-------------
+
+Until this issue the fixtures of one length shared a deck. ngspice takes one time step for
+a whole deck, and a run's length and step ceiling came from the longest of its cases, so a
+figure could move with its neighbours. We ran the record's four worst points of the CI run
+of 3554817 each alone and in its full deck as the bench built it, and then all 112 points
+(``python -m mextalk.isolation``, local runs on four workers). No delay moved by more than
+0.01 of its bound, but five push-outs moved past the 0.02 we allow, all of buf_8 falling:
+beside four nand3_1 on 700 um by 0.023 of its bound (0.05 ps of 16.5 ps), beside two and
+three nand3_1 by 0.084 and 0.056, and beside one and three mux2_1 on 1500 um by 0.032 and
+0.101 (0.23 ps of 45.3 ps). One setting a deck costs
+no more: over the 112 combination points on two workers the ngspice stage took 770 s with
+a deck a setting against 765 s with a deck a length, since the shorter decks step faster
+than the models take to load again. So each setting is now a deck of its own, and no
+figure depends on another fixture.
 
 Checks
 ------
@@ -247,6 +317,22 @@ The tests hold each piece against a second calculation:
      - a hand-written deck of inv_2 falling on 150 um beside two buf_8 lines, switching
        and quiet, within 1 ps of both delays and their difference
      - ``tests/test_pushout.py``
+   * - two-stage stepping
+     - linear stages (a resistor behind a ramp, a transconductance and a Miller capacitor)
+       on 200 um against a hand-built ngspice deck of the same circuit, within 20 uV at
+       the receiver's 50 % crossing
+     - ``tests/test_twostage.py``
+   * - last stage's table
+     - mux2_1's against a DC run of its two output transistors alone, within 1 %
+     - ``tests/test_stagetables.py``
+   * - stage verdicts
+     - xor2_1 A-X_fall_when_B one stage and B-X_rise_when_!A two, buf_8 and mux2_1 two,
+       the gates with inputs alone one, made-up cells with two internal nets
+     - ``tests/test_stages.py``
+   * - a one-stage xor2_1 arc
+     - A-X_fall_when_B's table stepped on 700 um against ngspice of the cell on a
+       100-block ladder, within the bench's bound
+     - ``tests/test_xor_stages.py``
 
 The SR-1 case gives one more check of the ngspice side: on 100-block lines the bench puts
 inv_2 falling beside four buf_8 at 341.2 ps against 145.2 ps with the aggressors held, a
@@ -256,12 +342,14 @@ push-out of 196.0 ps, where the review's own deck of 20-section lines gave 197.9
 Where the model stands
 ----------------------
 
-In the CI run of db5eee2 (2 cores, ``reports/pushout.md``) sign-off passed all three rows:
-no point was rejected, 17 of the 27 parts that take part in a point were admitted, and
-over the 32 points whose parts and drivers are all admitted the worst delay error was
-0.33 of its bound and the worst push-out error 0.73. The bench took 24 minutes, of which
-the current tables took about 8 and the stepped runs under 3 in a local run of the same
-tree on 2 workers. Over all 112 points:
+The figures below are from a local run of the bench on four workers of this tree, with
+mux2_1 falling as two stages and one setting a deck (``python -m mextalk.bench pushout``).
+A local run gives CI's figures: before the decks were split, a local run matched every
+ngspice and model delay of the CI run of 3554817 to 0.0 ps. No point was rejected, every
+one of the 44 arcs was judged and 34 were admitted, and over the 62 points whose parts and
+drivers are all admitted the worst delay error was 0.42 of its bound and the worst
+push-out error 0.99. The bench took 9.5 minutes on four workers with its tables and
+stages in the cache: 164 s of stepped runs and 371 s of ngspice. Over all 141 points:
 
 .. list-table::
    :header-rows: 1
@@ -271,46 +359,62 @@ tree on 2 workers. Over all 112 points:
      - worst
      - points within 1
    * - our delay
-     - 0.12
-     - 0.80
-     - 112
+     - 0.11
+     - 0.74
+     - 141
    * - our push-out
      - 0.11
-     - 6.19
-     - 100
-   * - our quiet delay
-     - 0.10
-     - 0.59
-     - 112
+     - 2.87
+     - 133
    * - linear drivers' delay
-     - 1.44
+     - 1.51
      - 7.62
-     - 39
+     - 43
    * - linear drivers' push-out
-     - 3.01
+     - 3.23
      - 62.3
-     - 19
+     - 21
    * - Miller-2 delay
-     - 3.63
+     - 4.00
      - 43.3
-     - 19
+     - 21
    * - Miller-2 push-out
-     - 8.22
-     - 276
-     - 9
+     - 8.65
+     - 275
+     - 8
 
-Every delay lies within its bound; the misses are push-outs at 12 points, and each of the
-ten parts they touch stands on ``signoff/pending`` with its worst point. Eight of the twelve
-take mux2_1 falling, as the victim or as an aggressor, and the worst of them, buf_8 rising
-on 1500 um beside two mux2_1 falling, gives 31.3 ps against ngspice's 45.3 ps. mux2_1
-drives its output through an inverter whose input node is driven by two 0.42 um devices
-in series, so that node is weak, and the output's own swing reaches it through the
-inverter's gate-drain capacitance. A table taken with the output held at one voltage
-can't show that feedback. The other four are small in picoseconds: nand2_1 falling at
-0.7 ns beside inv_2 (13 ps of 138 ps), nand3_1 B falling beside xor2_1 (4.5 ps of 66 ps),
-inv_2 falling beside buf_8 (2.5 ps of 35 ps, where the bound is 2 ps) and buf_8 falling
-beside four nand3_1 (2.0 ps of 16.5 ps, 1.01 of its bound). We have not traced these to a
-cause.
+Two stages brought mux2_1 falling's worst score over its 25 points from 6.20 to 2.87. The
+worst point of the CI run of 5919ec2, buf_8 rising on 1500 um beside two mux2_1 falling,
+went from 6.20 to 0.93 of its bound, with the held aggressors' internal nodes moving by
+5 mV in the quiet case, and mux2_1 falling beside one xor2_1 on 700 um at 0.7 ns from 2.90
+to 0.40. Eight points still miss their push-out bound, and each of the ten parts they touch
+stands on ``signoff/pending`` with its worst point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - push-out error over its bound
+   * - mux2_1 falling beside one inv_2 on 150 um at 0.04 ns
+     - 2.87 (3.48 as one stage); the victim's internal node overshoots its rail by 83 mV
+   * - nand2_1 falling beside one inv_2 on 150 um at 0.7 ns
+     - 1.93 (13 ps of 138 ps)
+   * - mux2_1 falling beside two xor2_1 on 700 um at 0.7 ns
+     - 1.88 (5.90 as one stage)
+   * - a21oi_1 B1 falling beside one mux2_1 A0 rising, a part point on 700 um
+     - 1.40
+   * - nand3_1 B falling beside one xor2_1 on 700 um at 0.2 ns
+     - 1.35 (4.5 ps of 66 ps)
+   * - inv_2 falling beside one buf_8 on 150 um at 0.04 ns
+     - 1.27 (2.5 ps of 35 ps, where the bound is 2 ps)
+   * - mux2_1 falling beside two inv_2 on 150 um at 0.04 ns
+     - 1.18 (1.62 as one stage)
+   * - mux2_1 falling beside three xor2_1 on 700 um at 0.7 ns
+     - 1.16 (3.41 as one stage)
+
+The one part point that misses takes a weak mux2_1 rising against a21oi_1 falling; as
+two stages it missed by 2.90, which is why mux2_1 rising keeps its table. We have not
+traced the other misses to a cause.
 
 Two scratch runs made while we built the tables, with a first version of them (0.1 V
 apart, taken at each point's own slew) and not kept, bound where the misses come from. An

@@ -677,3 +677,12 @@ def test_the_committed_list_takes_mux2_1_falling_as_two_stages_and_a_garbled_cho
     for garbled in ('["sky130_fd_sc_hd__mux2_1"]', '[{ cell = "sky130_fd_sc_hd__mux2_1", edge = "down" }]', '[{ cell = "sky130_fd_sc_hd__mux2_1" }]'):
         with pytest.raises(BenchError, match="two_stage entry 1"):
             pushout.read_points(write(tmp_path, POINTS + f"two_stage = {garbled}\n"))
+
+
+def test_every_fixture_is_a_deck_of_its_own_with_the_lines_its_points_couple():
+    settings = pushout.read_points(pushout.POINTS)
+    found = pushout.boards(settings)
+    assert [setting for _, setting, _ in found] == settings.fixtures
+    assert len({name for name, _, _ in found}) == len(found)
+    assert {lines for _, setting, lines in found if setting.victim_arc is None} == {pushout.LINES}
+    assert {lines for _, setting, lines in found if setting.victim_arc is not None} == {1}

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import itertools
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -691,24 +692,24 @@ def refuse_unjudged(cases: list[Case], arcs: list[str], path: Path = POINTS) -> 
         raise BenchError(f"{path}: no point takes {'; nor '.join(missing)}; the list needs a part point for each")
 
 
-def boards(settings: Settings) -> list[tuple[str, list[Setting], int]]:
-    """The boards' names, fixtures and aggressor lines.
+def boards(settings: Settings) -> list[tuple[str, Setting, int]]:
+    """Each fixture's board: its name, its setting and its aggressor lines.
 
-    The combination points take a board for each length, so that the short lines' runs end
-    when they settle and not with the longest line's, which halves the bench's time. The part
-    points take boards of their own, one for each length, victim edge and aggressor count, so
-    that every fixture moves in both of its board's runs and carries only the lines it couples.
+    Each fixture is a deck of its own. ngspice takes one time step for a whole deck, and a
+    run's length and step ceiling come from the cases it carries, so a fixture that shared
+    a deck moved its push-out by up to 0.10 of its bound with its neighbours
+    (doc/pushout.rst, The reference). A combination point's fixture carries the four
+    aggressor lines its counts couple, and a part point's the lines of its own count.
     """
     found = []
-    combined = [setting for setting in settings.fixtures if setting.victim_arc is None]
-    for length in sorted({setting.length for setting in combined}):
-        found.append((f"pushout_{length:g}um", [setting for setting in combined if setting.length == length], LINES))
-    grouped: dict[tuple[float, str, int], list[Setting]] = {}
+    counts: dict[Setting, int] = {}
     for point in settings.points:
-        if point.setting.victim_arc is not None:
-            grouped.setdefault((point.setting.length, point.victim_edge, point.aggressors), []).append(point.setting)
-    for (length, edge, count), fixtures in sorted(grouped.items()):
-        found.append((f"pushout_parts_{length:g}um_{edge}_{count}", list(dict.fromkeys(fixtures)), count))
+        counts[point.setting] = max(counts.get(point.setting, 0), point.aggressors)
+    for number, setting in enumerate(settings.fixtures):
+        if setting.victim_arc is None:
+            found.append((f"pushout_{setting.length:g}um_{number}", setting, LINES))
+        else:
+            found.append((f"pushout_part_{setting.length:g}um_{number}", setting, counts[setting]))
     return found
 
 
@@ -767,22 +768,29 @@ def evaluate(parts: Parts, settings: Settings, folder: Path, chord: str = CHORD,
             continue
         modelled.append((case, linear, answer, found))
 
+    # the decks side by side, one worker each
+    began = time.monotonic()
+
+    def simulate(entry: tuple[str, Setting, int]) -> list[tuple[str, list[Case], object, dict[Setting, str]]]:
+        name, setting, line_count = entry
+        batches = runs([case for case, _, _, _ in modelled if case.point.setting == setting])
+        if not batches:
+            return []
+        board = PushoutBoard(parts, [setting], line_count=line_count)
+        (folder / f"{name}.sp").write_text(board.text)
+        with Workers(board, 1, folder / "run" / name) as workers:
+            measured = workers.run([board.run(listed, kind) for kind, listed in batches])
+        return [(kind, listed, result, board.tags) for (kind, listed), result in zip(batches, measured)]
+
     simulated: dict[tuple[Point, str], dict] = {}
-    for name, fixtures, line_count in boards(settings):
-        began = time.monotonic()
-        batches = runs([case for case, _, _, _ in modelled if case.point.setting in fixtures])
-        if batches:
-            board = PushoutBoard(parts, fixtures, line_count=line_count)
-            (folder / f"{name}.sp").write_text(board.text)
-            with Workers(board, jobs(), folder / "run" / name) as workers:
-                measured = workers.run([board.run(listed, kind) for kind, listed in batches])
-            for (kind, listed), result in zip(batches, measured):
+    with ThreadPoolExecutor(jobs()) as pool:
+        for found_runs in pool.map(simulate, boards(settings)):
+            for kind, listed, result, tags in found_runs:
                 if isinstance(result, SimulationError):
                     raise BenchError(f"ngspice failed on the {kind} run of {listed[0].point.label}: {result}")
                 for case in listed:
-                    simulated[(case.point, kind)] = result[board.tags[case.point.setting]]
-        stage = "ngspice_parts" if name.startswith("pushout_parts_") else "ngspice"
-        times[stage] = times.get(stage, 0.0) + time.monotonic() - began
+                    simulated[(case.point, kind)] = result[tags[case.point.setting]]
+    times["ngspice"] = time.monotonic() - began
     print("# time: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in times.items()))
 
     rows = []
