@@ -102,7 +102,9 @@ def glitch_case(parts: Parts, entry: dict) -> glitch.Case:
 
 
 def pushout_case(parts: Parts, entry: dict) -> pushout.Case:
-    setting = pushout.Setting(entry["victim"], entry["aggressor"], float(entry["length_um"]), slew_seconds(entry["slew_ns"]))
+    """The record's point again; a part point names its arcs, which the record keys with their corner."""
+    arcs = [key.rsplit("/", 1)[0] for key in (entry["victim_arc"], entry["aggressor_arc"])] if entry.get("named") else [None, None]
+    setting = pushout.Setting(entry["victim"], entry["aggressor"], float(entry["length_um"]), slew_seconds(entry["slew_ns"]), *arcs)
     point = pushout.Point(setting, entry["victim_edge"], int(entry["aggressors"]))
     case = pushout.resolve(parts, point)
     refuse_other_parts(entry, point.label, case.parts + (case.holder.key,), tuple(entry["parts"]) + (entry["aggressor_holding"],))

@@ -102,3 +102,31 @@ def test_a_deck_must_hold_the_blocks_asked_for_with_its_receivers_at_the_end():
         blocks.refuse_other_blocks(deck(100, 50), 50)
     with pytest.raises(BenchError, match=r"node \[25\], not the last, 50"):
         blocks.refuse_other_blocks(deck(50, 25), 50)
+
+
+def test_a_part_point_of_the_record_is_rebuilt_with_its_named_arcs(monkeypatch):
+    from types import SimpleNamespace
+
+    from mextalk.bench import pushout
+
+    seen = []
+    entry = {
+        "victim": "sky130_fd_sc_hd__a21oi_1", "aggressor": "sky130_fd_sc_hd__mux2_1", "length_um": 700.0, "slew_ns": 0.2,
+        "victim_edge": "fall", "aggressors": 1, "named": True,
+        "victim_arc": "sky130_fd_sc_hd__a21oi_1/B1-Y_fall_when_A1&!A2/tt", "aggressor_arc": "sky130_fd_sc_hd__mux2_1/A0-X_rise_when_A1&!S/tt",
+        "parts": ["p", "q"], "aggressor_holding": "h",
+        "point": "a21oi_1/B1-Y_fall_when_A1&!A2 / 1 mux2_1/A0-X_rise_when_A1&!S / 700 um / 0.2 ns",
+    }
+
+    def resolve(parts, point):
+        seen.append(point)
+        return SimpleNamespace(parts=("p", "q"), holder=SimpleNamespace(key="h"))
+
+    monkeypatch.setattr(pushout, "resolve", resolve)
+    blocks.pushout_case(None, entry)
+    assert seen[0].setting.victim_arc == "sky130_fd_sc_hd__a21oi_1/B1-Y_fall_when_A1&!A2"
+    assert seen[0].setting.aggressor_arc == "sky130_fd_sc_hd__mux2_1/A0-X_rise_when_A1&!S"
+
+    # without its arcs the point rebuilds as a combination point, which the record refuses
+    with pytest.raises(BenchError, match="rebuilds as"):
+        blocks.pushout_case(None, entry | {"named": False})
