@@ -113,6 +113,45 @@ and internal node of the point together. An internal node that leaves its tables
 the run, as a driver end does. Held aggressors take the first row of their first stage,
 so the victim's swing reaches their internal node through the Miller capacitance too.
 
+We proved the cause before building the form, on the probe list below
+(``python -m mextalk.pushout_probe``, a local run on four workers against the build of
+the CI run of 3554817). It runs each point in ngspice three times: free, with the internal
+node recorded; with the cell's output held on the waveform the free run gave it, as a
+table is measured, to read the internal node a held output leaves; and free again with the
+internal node forced onto that held waveform. The forced run is what the output stage would
+do if the table's assumption held, so the share of the miss between our one-stage model
+and the free run that the forced run recovers is the share the internal node's motion
+explains. At mux2_1 falling, the miss of the fixed list:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - internal node's departure (mV)
+     - push-out free / forced / one-stage model (ps)
+     - share of the push-out miss explained
+   * - mux2_1 fall / 1 a21oi_1 rise / 400 um / 0.1 ns
+     - 44
+     - 9.6 / 13.7 / 15.9
+     - 0.65
+   * - mux2_1 fall / 3 a21oi_1 rise / 400 um / 0.1 ns
+     - 85
+     - 286.6 / 292.6 / 301.3
+     - 0.41
+   * - a21oi_1 rise / 1 mux2_1 fall / 1000 um / 0.4 ns
+     - 23 (the aggressors')
+     - 3069.3 / 3060.2 / 3045.7
+     - 0.38
+   * - a21oi_1 rise / 3 mux2_1 fall / 1000 um / 0.4 ns
+     - 33 (the aggressors')
+     - 6086.6 / 6075.6 / 6032.8
+     - 0.21
+
+So the internal node moves by 20 to 85 mV against its held-output waveform and accounts
+for a fifth to two thirds of the push-out miss; the rest stays with a table taken at fixed
+levels. At buf_8 and xor2_1 the node moves as far (19 to 105 mV at buf_8, 3 to 43 mV at
+xor2_1's aggressors) but the one-stage errors there stay under half of their bounds.
+
 Which arcs have two stages comes from the kit's netlist (``mextalk/cells/stages.py``).
 The output stage is every transistor that a channel connects to the output short of the
 supplies. An arc is two-stage only when that stage is gated by one internal net and by
