@@ -15,7 +15,7 @@ from pathlib import Path
 from typing import Callable
 
 from mextalk import admission
-from mextalk.bench import BenchError, glitch, pushout
+from mextalk.bench import BenchError, glitch, pushout, read_points_record
 from mextalk.bench.pairs import Point as PairPoint
 from mextalk.bench.parts import Parts
 from mextalk.drivers.model import DriverError
@@ -41,19 +41,7 @@ PUSHOUT_RECORDED = {"delay": ("ngspice_delay_ps", 1e-12), "pushout": ("ngspice_p
 
 def read_record(path: Path, fields: tuple[str, ...]) -> dict:
     """A bench's record, refused unless every point gives `fields` and the record gives its block count."""
-    try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError as error:
-        raise BenchError(f"{path} is missing; the study reads the CI run's record there") from error
-    except (UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise BenchError(f"{path} is not a JSON record: {error}") from error
-    points = data.get("points") if isinstance(data, dict) else None
-    if not isinstance(points, list) or len(points) < WORST:
-        raise BenchError(f"{path} holds no list of at least {WORST} points")
-    for number, entry in enumerate(points, 1):
-        missing = [field for field in fields if field not in entry] if isinstance(entry, dict) else list(fields)
-        if missing:
-            raise BenchError(f"{path}: point {number} gives no {', '.join(missing)}")
+    data = read_points_record(path, fields, WORST, "the block study")
     if not isinstance(data.get("blocks"), int):
         raise BenchError(f"{path} gives no block count")
     return data

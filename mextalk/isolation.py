@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from mextalk import admission
-from mextalk.bench import BenchError, pushout
+from mextalk.bench import BenchError, pushout, read_points_record
 from mextalk.bench.parts import Parts
 from mextalk.drivers.model import DriverError
 from mextalk.kit import KitError
@@ -27,8 +27,8 @@ RECORD = Path("build/signoff/mextalk/spec/pushout/tt/pushout.json")
 FOLDER = Path("build/isolation")
 PICKED = 4
 
-# The point of issue 23 whose push-out missed its bound by 0.008 while its ngspice delay
-# moved by about 0.2 ps with the deck's other fixtures; it is always taken.
+# The point of issue 23, whose push-out missed its bound by 0.008 in a deck it shared with
+# other fixtures; it is always taken.
 NAMED = ("buf_8 fall / 4 nand3_1 rise / 700 um / 0.2 ns",)
 
 # a neighbour may move a figure by this share of its bound
@@ -46,19 +46,7 @@ def read_record(path: Path) -> dict:
     A rejected point's case still ran in its deck's runs, and its label alone can't rebuild
     it, so a record with rejected points can't give the full decks back.
     """
-    try:
-        data = json.loads(Path(path).read_text())
-    except FileNotFoundError as error:
-        raise BenchError(f"{path} is missing; the study reads the push-out bench's record there") from error
-    except (UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise BenchError(f"{path} is not a JSON record: {error}") from error
-    points = data.get("points") if isinstance(data, dict) else None
-    if not isinstance(points, list) or len(points) < PICKED:
-        raise BenchError(f"{path} holds no list of at least {PICKED} points")
-    for number, entry in enumerate(points, 1):
-        missing = [field for field in FIELDS if field not in entry] if isinstance(entry, dict) else list(FIELDS)
-        if missing:
-            raise BenchError(f"{path}: point {number} gives no {', '.join(missing)}")
+    data = read_points_record(path, FIELDS, PICKED, "the isolation study")
     if data.get("rejected") != []:
         raise BenchError(f"{path} lists rejected points or none at all, so its decks can't be rebuilt")
     if not isinstance(data.get("blocks"), int) or not isinstance(data.get("receiver"), str):

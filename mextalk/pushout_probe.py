@@ -36,6 +36,10 @@ VARIANTS = ("free", "echo", "replayed")
 # A miss under the bench's own floor on its bound has no share worth quoting.
 SHARE_FLOOR = pushout.FLOOR
 
+# Playing a node's own free waveform back may move a figure by this share of its bound; more
+# would mean that the forcing itself moves the delays that the replay is read from.
+ECHO_SHARE = 0.05
+
 
 def read_probes(path: Path = PROBES, fixed: Path = pushout.POINTS) -> pushout.Settings:
     """The probe points, which share no length and no slew with the fixed list."""
@@ -101,6 +105,14 @@ def explained(model: float, free: float, replayed: float, floor: float = SHARE_F
     if abs(miss) < floor:
         return None
     return (replayed - free) / miss
+
+
+def refuse_echo(label: str, free: dict[str, float], echo: dict[str, float]) -> None:
+    """The free run's figures played back through the forced node must come back within ECHO_SHARE of their bounds."""
+    for name, value in free.items():
+        move, bound = pushout.over(echo[name], value)
+        if move > ECHO_SHARE * bound:
+            raise BenchError(f"{label}: forced to its own waveform, the {name} moves by {move / bound:.3f} of its bound, past {ECHO_SHARE:g}")
 
 
 def pwl(name: str, node: str, times, values) -> str:
@@ -334,6 +346,10 @@ def row(case: pushout.Case, internal: dict[str, str], free: dict, forced: dict, 
     for variant, found in variants.items():
         figures = figures_of(found)
         entry[variant] = figures if isinstance(figures, str) else {name: ps * value for name, value in figures.items()}
+    if internal and isinstance(entry["free"], dict):
+        if not isinstance(entry["echo"], dict):
+            raise BenchError(f"{point.label}: forced to its own waveform, {entry['echo']}")
+        refuse_echo(point.label, figures_of(variants["free"]), figures_of(variants["echo"]))
 
     # each two-stage node's departure from what its table assumes
     for kind in pushout.KINDS:

@@ -100,6 +100,18 @@ def test_no_share_of_a_miss_under_the_2_ps_floor(miss, shared):
     assert (found is not None) is shared
 
 
+@pytest.mark.parametrize("move, held", [(0.0005e-12, True), (0.445e-12, True), (0.447e-12, False)])
+def test_the_echo_may_move_a_figure_by_a_twentieth_of_its_bound(move, held):
+    # 178.4 ps: the bound is 8.92 ps, and a twentieth of it 0.446 ps
+    free = {"delay": 178.4e-12, "quiet": 181.0e-12, "pushout": -2.6e-12}
+    echo = {"delay": 178.4e-12 - move, "quiet": 181.0e-12 - move, "pushout": -2.6e-12}
+    if held:
+        pushout_probe.refuse_echo("p", free, echo)
+    else:
+        with pytest.raises(BenchError, match="the delay moves by 0.050"):
+            pushout_probe.refuse_echo("p", free, echo)
+
+
 DECK = [
     "x_s0_victim s0_v_in_a0 s0_v_in_a1 s0_v_in_s 0 0 vpwr vpwr s0_v_0 sky130_fd_sc_hd__mux2_1",
     "x_s0_victim_receiver s0_v_100 0 0 vpwr vpwr s0_v_out sky130_fd_sc_hd__inv_2",

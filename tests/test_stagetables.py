@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from mextalk.bench import BenchError, stagetables
+from mextalk.bench import BenchError, currents, stagetables
 from mextalk.bench.currents import CAPACITANCE_DELAY, CAPACITANCE_MARGIN, CAPACITANCE_RAMP, held_levels
 from mextalk.spice.pool import Point
 from mextalk.spice.session import SimulationError
@@ -163,7 +163,7 @@ def test_a_failed_run_or_a_one_stage_arc_fails_the_bench(monkeypatch, kit, tt):
             return [SimulationError("no convergence") if run[0] == "last" else {} for run in runs]
 
     monkeypatch.setattr(stagetables, "StageBoard", Board)
-    monkeypatch.setattr(stagetables, "Workers", Workers)
+    monkeypatch.setattr(currents, "Workers", Workers)
     monkeypatch.setattr(stagetables, "switching_inputs", lambda parts, driver, edge: (("A0", 1.8, 1.8), ("A1", 0.0, 0.0), ("S", 0.0, 1.8)))
     parts = SimpleNamespace(kit=kit, corner=tt, vdd=VDD)
     arc = SimpleNamespace(cell=MUX, edge="fall", slews=(1e-10, 2e-10, 5e-10))

@@ -50,6 +50,24 @@ def unique_list(data: dict, key: str, path: Path) -> list:
     return value
 
 
+def read_points_record(path: Path, fields: tuple[str, ...], least: int, reader: str) -> dict:
+    """A bench's JSON record, refused unless it lists `least` points or more and every point gives `fields`."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except FileNotFoundError as error:
+        raise BenchError(f"{path} is missing; {reader} reads the bench's record there") from error
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise BenchError(f"{path} is not a JSON record: {error}") from error
+    points = data.get("points") if isinstance(data, dict) else None
+    if not isinstance(points, list) or len(points) < least:
+        raise BenchError(f"{path} holds no list of at least {least} points")
+    for number, entry in enumerate(points, 1):
+        missing = [field for field in fields if field not in entry] if isinstance(entry, dict) else list(fields)
+        if missing:
+            raise BenchError(f"{path}: point {number} gives no {', '.join(missing)}")
+    return data
+
+
 def write_record(path: Path, record: dict) -> None:
     """A crosstalk bench's record as JSON, then a line for each rejected point and each part left out or not judged."""
     path.write_text(json.dumps(record, indent=1) + "\n")

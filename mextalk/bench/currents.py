@@ -47,6 +47,18 @@ def held_levels(vdd: float) -> list[float]:
     return [round(-REACH + k * LEVEL_STEP, 6) for k in range(count + 1)]
 
 
+def input_sources(pins: list[str]) -> list[str]:
+    """A ramp source on each input, its levels and times set by each run."""
+    sources = []
+    for pin in pins:
+        node = f"in_{pin.lower()}"
+        sources += [
+            f".param before_{node}=0 after_{node}=0 start_{node}=0.1n end_{node}=0.2n",
+            f"v_{node} {node} 0 pwl(0 {{before_{node}}} {{start_{node}}} {{before_{node}}} {{end_{node}}} {{after_{node}}})",
+        ]
+    return sources + [".param ramp_start=0.1n ramp_end=0.2n"]
+
+
 class CurrentBoard:
     """One cell, its output held at each level by a source of its own, its inputs on sources set by each run."""
 
@@ -65,14 +77,7 @@ class CurrentBoard:
         record = parts.records[cell]
         (self.output,) = record["outputs"]
         self.pins = list(record["inputs"])
-        sources = []
-        for pin in self.pins:
-            node = f"in_{pin.lower()}"
-            sources += [
-                f".param before_{node}=0 after_{node}=0 start_{node}=0.1n end_{node}=0.2n",
-                f"v_{node} {node} 0 pwl(0 {{before_{node}}} {{start_{node}}} {{before_{node}}} {{end_{node}}} {{after_{node}}})",
-            ]
-        sources.append(".param ramp_start=0.1n ramp_end=0.2n")
+        sources = input_sources(self.pins)
         holders = []
         for index, level in enumerate(self.levels):
             nodes = {pin: f"in_{pin.lower()}" for pin in self.pins} | {self.output: f"out_{index}"}
@@ -198,7 +203,7 @@ def measure_drivers(parts: Parts, wanted: list[tuple[Fitted, float]], folder: Pa
                 planned.append((key, ("table", slew), board.table_run(inputs, slew)))
             planned.append((key, ("capacitance", "before"), board.capacitance_run(inputs)))
             planned.append((key, ("capacitance", "after"), board.capacitance_run(tuple((pin, after, after) for pin, _, after in inputs))))
-        measured = _run_board(board, cell, planned, folder, cache)
+        measured = run_board(board, cell, planned, folder, cache)
         for key in keys:
             entries = measured[key]
             listed = sorted(slews[key])
@@ -210,11 +215,11 @@ def measure_drivers(parts: Parts, wanted: list[tuple[Fitted, float]], folder: Pa
     return found
 
 
-def _run_board(board: CurrentBoard, cell: str, planned: list[tuple[str, tuple, Run]], folder: Path, cache: Cache | None) -> dict[str, dict]:
+def run_board(board, cell: str, planned: list[tuple[str, tuple, Run]], folder: Path, cache: Cache | None, name: str = "currents") -> dict[str, dict]:
     """Each planned run's result under its key and what it measures, each distinct run made once."""
     # arcs and states that start from one input state share their capacitance run
     distinct = list(dict.fromkeys(run for _, _, run in planned))
-    with Workers(board, jobs(), folder / "run" / f"currents_{cell.split('__')[-1]}", cache) as workers:
+    with Workers(board, jobs(), folder / "run" / f"{name}_{cell.split('__')[-1]}", cache) as workers:
         results = dict(zip(distinct, workers.run(distinct)))
     measured: dict[str, dict] = {}
     for key, what, run in planned:
@@ -267,7 +272,7 @@ def measure_held(parts: Parts, states: list[tuple[str, Holder]], drivers: dict[s
         for _, state in (entry for entry in alone if entry[0] == cell):
             inputs = tuple((pin, level * parts.vdd, level * parts.vdd) for pin, level in logic.state_from_label(state.when).items())
             planned += [(state.key, ("held",), board.held_run(inputs)), (state.key, ("capacitance",), board.capacitance_run(inputs))]
-        measured = _run_board(board, cell, planned, folder, cache)
+        measured = run_board(board, cell, planned, folder, cache)
         for key, entries in measured.items():
             found[key] = held_driver(key, board.levels, entries[("held",)], entries[("capacitance",)])
     return found

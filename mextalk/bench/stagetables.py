@@ -8,7 +8,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from mextalk.bench import BenchError
-from mextalk.bench.currents import CAPACITANCE_DELAY, CAPACITANCE_MARGIN, CAPACITANCE_RAMP, HOLD_AFTER, LEAD, LEVEL_STEP, RAMP_STEPS, RELTOL, ROW_STEP, CurrentBoard, held_levels
+from mextalk.bench.currents import CAPACITANCE_DELAY, CAPACITANCE_MARGIN, CAPACITANCE_RAMP, HOLD_AFTER, LEAD, LEVEL_STEP, RAMP_STEPS, RELTOL, ROW_STEP, CurrentBoard, held_levels, input_sources, run_board
 from mextalk.bench.parts import Fitted, Parts
 from mextalk.bench.states import switching_inputs
 from mextalk.cells.board import instance_nodes
@@ -18,7 +18,6 @@ from mextalk.drivers.twostage import StageTable, TwoStageDriver
 from mextalk.spice.cache import Cache
 from mextalk.spice.deck import expand
 from mextalk.spice.pool import Point as Run
-from mextalk.spice.pool import Workers, jobs
 from mextalk.spice.session import SimulationError
 
 # The internal node is held from INTERNAL_REACH below ground to as far above VDD, at the
@@ -82,14 +81,7 @@ class StageBoard:
         self.pins = list(record["inputs"])
         ports = split.splitlines()[0].split()[2:]
 
-        sources = []
-        for pin in self.pins:
-            node = f"in_{pin.lower()}"
-            sources += [
-                f".param before_{node}=0 after_{node}=0 start_{node}=0.1n end_{node}=0.2n",
-                f"v_{node} {node} 0 pwl(0 {{before_{node}}} {{start_{node}}} {{before_{node}}} {{end_{node}}} {{after_{node}}})",
-            ]
-        sources.append(".param ramp_start=0.1n ramp_end=0.2n")
+        sources = input_sources(self.pins)
         holders = []
         for index, level in enumerate(self.internal_levels):
             nodes = {pin: f"in_{pin.lower()}" for pin in self.pins} | {self.output: f"output_{index}", internal: f"internal_{index}"}
@@ -263,7 +255,7 @@ def measure_two_stage(parts: Parts, wanted: list[tuple[Fitted, float]], folder: 
             planned.append((key, ("internal", "after"), board.internal_run(after, after_edge)))
             planned.append((key, ("coupling",), board.coupling_run(after)))
             planned.append((key, ("last",), board.last_run(after)))
-        measured = _run_board(board, cell, planned, folder, cache)
+        measured = run_board(board, cell, planned, folder, cache, "stages")
         for key in keys:
             found[key] = two_stage_driver(key, board, sorted(slews[key]), measured[key])
     return found
@@ -281,17 +273,3 @@ def two_stage_driver(key: str, board: StageBoard, slews: list[float], entries: d
         return TwoStageDriver(key, first, float(np.mean(coupling["miller"])), last, float(np.mean(coupling["output"])))
     except (CurrentError, KeyError, TypeError, ValueError) as error:
         raise BenchError(f"{key}: the stage runs gave no two-stage driver: {error!r}") from error
-
-
-def _run_board(board: StageBoard, cell: str, planned: list[tuple[str, tuple, Run]], folder: Path, cache: Cache | None) -> dict[str, dict]:
-    """Each planned run's result under its key and what it measures, each distinct run made once."""
-    distinct = list(dict.fromkeys(run for _, _, run in planned))
-    with Workers(board, jobs(), folder / "run" / f"stages_{cell.split('__')[-1]}", cache) as workers:
-        results = dict(zip(distinct, workers.run(distinct)))
-    measured: dict[str, dict] = {}
-    for key, what, run in planned:
-        result = results[run]
-        if isinstance(result, SimulationError):
-            raise BenchError(f"ngspice failed on the {what[0]} run of {key}: {result}")
-        measured.setdefault(key, {})[what] = result
-    return measured
