@@ -113,45 +113,6 @@ and internal node of the point together. An internal node that leaves its tables
 the run, as a driver end does. Held aggressors take the first row of their first stage,
 so the victim's swing reaches their internal node through the Miller capacitance too.
 
-We proved the cause before building the form, on the probe list below
-(``python -m mextalk.pushout_probe``, a local run on four workers against the build of
-the CI run of 3554817). It runs each point in ngspice three times: free, with the internal
-node recorded; with the cell's output held on the waveform the free run gave it, as a
-table is measured, to read the internal node a held output leaves; and free again with the
-internal node forced onto that held waveform. The forced run is what the output stage would
-do if the table's assumption held, so the share of the miss between our one-stage model
-and the free run that the forced run recovers is the share the internal node's motion
-explains. At mux2_1 falling, the miss of the fixed list:
-
-.. list-table::
-   :header-rows: 1
-
-   * - point
-     - internal node's departure (mV)
-     - push-out free / forced / one-stage model (ps)
-     - share of the push-out miss explained
-   * - mux2_1 fall / 1 a21oi_1 rise / 400 um / 0.1 ns
-     - 44
-     - 9.6 / 13.7 / 15.9
-     - 0.65
-   * - mux2_1 fall / 3 a21oi_1 rise / 400 um / 0.1 ns
-     - 85
-     - 286.6 / 292.6 / 301.3
-     - 0.41
-   * - a21oi_1 rise / 1 mux2_1 fall / 1000 um / 0.4 ns
-     - 23 (the aggressors')
-     - 3069.3 / 3060.2 / 3045.7
-     - 0.38
-   * - a21oi_1 rise / 3 mux2_1 fall / 1000 um / 0.4 ns
-     - 33 (the aggressors')
-     - 6086.6 / 6075.6 / 6032.8
-     - 0.21
-
-So the internal node moves by 20 to 85 mV against its held-output waveform and accounts
-for a fifth to two thirds of the push-out miss; the rest stays with a table taken at fixed
-levels. At buf_8 and xor2_1 the node moves as far (19 to 105 mV at buf_8, 3 to 43 mV at
-xor2_1's aggressors) but the one-stage errors there stay under half of their bounds.
-
 Which arcs have two stages comes from the kit's netlist (``mextalk/cells/stages.py``).
 The output stage is every transistor that a channel connects to the output short of the
 supplies. An arc is two-stage only when that stage is gated by one internal net and by
@@ -317,19 +278,292 @@ estimate's worst errors over the same points, with no limit.
 The reference
 -------------
 
-Until this issue the fixtures of one length shared a deck. ngspice takes one time step for
-a whole deck, and a run's length and step ceiling came from the longest of its cases, so a
-figure could move with its neighbours. We ran the record's four worst points of the CI run
-of 3554817 each alone and in its full deck as the bench built it, and then all 112 points
-(``python -m mextalk.isolation``, local runs on four workers). No delay moved by more than
-0.01 of its bound, but five push-outs moved past the 0.02 we allow, all of buf_8 falling:
-beside four nand3_1 on 700 um by 0.023 of its bound (0.05 ps of 16.5 ps), beside two and
-three nand3_1 by 0.084 and 0.056, and beside one and three mux2_1 on 1500 um by 0.032 and
-0.101 (0.23 ps of 45.3 ps). One setting a deck costs
-no more: over the 112 combination points on two workers the ngspice stage took 770 s with
-a deck a setting against 765 s with a deck a length, since the shorter decks step faster
-than the models take to load again. So each setting is now a deck of its own, and no
-figure depends on another fixture.
+A point's ngspice figures must not move by more than 0.02 of their bound with the other
+fixtures that share its deck. Until issue 23 the fixtures of one length shared a deck,
+and each run carried every case of one victim edge and aggressor count. Two things then
+hung on the neighbours. The run's step ceiling is (finish - ``ORIGIN``) / 2000, and the
+finish follows the slowest case in the run. And ngspice takes one time step for the whole
+deck, cut short at every fixture's edges.
+
+``python -m mextalk.isolation`` runs points of a push-out record twice: on a board of the
+point's own fixture, with the bench's rule applied to its case alone, and in the run of its
+full deck as the bench built it before issue 23, a board of every setting of its length.
+It prints the moves of the delay, the quiet delay and the push-out, each over its own bound.
+By default it takes the point of issue 23 (buf_8 falling beside four nand3_1), then the
+worst remaining point by delay error and by push-out error in turn, four in all; ``--every``
+takes every point, and ``--ceilings`` puts a fixed step ceiling per length in place of the
+bench's rule. We ran it on the record of the CI run of 3554817 with that run's build, from
+the tree of 3554817 with the study added, four workers on cores 2 to 5. Its decks gave back
+the record's figures exactly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - delay alone / in the deck (ps)
+     - quiet delay
+     - push-out
+     - moves over bound: delay, quiet, push-out
+   * - buf_8 fall / 4 nand3_1 rise / 700 um / 0.2 ns
+     - 273.98 / 274.00
+     - 257.42 / 257.48
+     - 16.56 / 16.52
+     - 0.0011, 0.0048, 0.0233
+   * - buf_8 rise / 2 mux2_1 fall / 1500 um / 0.2 ns
+     - 396.70 / 396.68
+     - 351.42 / 351.41
+     - 45.28 / 45.27
+     - 0.0013, 0.0006, 0.0065
+   * - mux2_1 fall / 2 xor2_1 rise / 700 um / 0.7 ns
+     - 1025.38 / 1025.38
+     - 1044.36 / 1044.37
+     - -18.98 / -18.99
+     - 0.0001, 0.0001, 0.0037
+   * - nand2_1 fall / 1 inv_2 rise / 150 um / 0.7 ns
+     - 501.82 / 501.82
+     - 363.45 / 363.45
+     - 138.37 / 138.37
+     - 0.0000, 0.0000, 0.0000
+
+Over all 112 points (``--every``), 5 move past 0.02, every one a push-out of buf_8 falling at
+0.2 ns, where the push-out is small and its bound the 2 ps floor or near it: beside two,
+three and four nand3_1 on 700 um (0.084, 0.056, 0.023) and beside one and three mux2_1 on
+1500 um (0.032, 0.101). The worst is buf_8 fall / 3 mux2_1 rise / 1500 um / 0.2 ns, -45.30 ps
+alone against -45.53 ps in the deck. No delay or quiet delay moves by more than 0.0103. The
+worst points by error are not where the reference moves most: of the four above, only the
+issue's own point moves past 0.02.
+
+The step ceiling does most of it. At the worst point the run of its deck has a ceiling of
+26.0 ps, set by a slower case of another fixture, where the point alone has 15.7 ps; at the
+issue's point 16.1 ps against 15.2 ps. Given the deck's ceiling, the issue's point moves its
+push-out by 0.005 of its bound in place of 0.023. The shared time steps do the rest: with
+every run of a length on one fixed ceiling (0.85, 4.8 and 9.8 ps on 150, 700 and 1500 um, the
+finest the bench's rule gives at each length), the four points above hold, but 3 of the 112
+still move past 0.02, worst buf_8 fall / 1 mux2_1 rise / 1500 um at 0.077.
+
+We tried both repairs over the bench's whole ngspice stage, 112 points on two cores, each
+beside the arrangement it is compared with, so that both saw the same load. The 112-point
+runs came from scratch scripts that build the study's boards (``TimedBoard``) as the bench
+arranges them; the one-fixture figures equal the study's own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arrangement
+     - runs
+     - ngspice transient (s)
+     - wall (s)
+     - points past 0.02
+   * - a deck per length, a pool of two workers per deck (the bench before issue 23)
+     - 48
+     - 1238 / 1066
+     - 765 / 637
+     - 5, worst 0.101
+   * - the same decks with a fixed ceiling per length
+     - 48
+     - 3124
+     - 1798
+     - 3, worst 0.077
+   * - one fixture a deck, a pool of two workers per deck
+     - 224
+     - 996
+     - 770
+     - none
+   * - one fixture a deck, each deck in a process of its own that sources it once
+     - 224
+     - 819
+     - 540
+     - none
+
+The first row's two figures are its two runs, beside the third row and beside the fourth.
+A fixed ceiling fine enough for the fastest cases costs 2.4 times as long and still leaves
+the shared steps. One fixture a deck can't move with its neighbours, as it has none, and it
+costs less: its runs are smaller, and each ends when its own case has settled. The bench
+therefore gives each setting a deck of its own, on one worker of its own, and each point a
+switching and a quiet run of its own.
+
+The bench's rule still leaves the reference short of a finer ceiling at buf_8 falling: the
+fixed ceilings above move its push-outs by up to 0.079 of their bounds from the one-fixture
+runs (buf_8 fall / 2 mux2_1 rise / 1500 um), and no delay or quiet delay by more than 0.014.
+That is the ceiling's own error, not the neighbours', and we have not repaired it. It
+matters at the issue's point: one fixture a deck puts its push-out error at 0.985 of its
+bound, against 1.008 in the shared deck, and the finer ceiling moves that push-out by 0.031
+of the bound.
+
+The internal node of the two-stage cells
+----------------------------------------
+
+Eight of the twelve points that missed in the CI run of 5919ec2 take mux2_1 falling. The
+likely cause was that the output's swing moves the weak internal node that drives the output
+stage, through that stage's gate-drain capacitance, while a current table is measured with
+the output held. ``python -m mextalk.pushout_probe`` tests it on the probe list
+``tests/cases/points/pushout_probe.toml``: four settings on 400 and 1000 um at 0.1 and
+0.4 ns, which share no length and no slew with the fixed list, with mux2_1 as the victim and
+as the aggressor, buf_8 as the victim and xor2_1 as the aggressor, each beside a21oi_1, both
+victim edges and one and three aggressors, 16 points.
+
+For each point we run ngspice three ways, each fixture on a board of its own:
+
+- free: the bench's own switching and quiet runs, with the internal node recorded
+  (``a_76_199#`` of mux2_1, ``a_27_47#`` of buf_8, ``a_35_297#`` of xor2_1) wherever the
+  netlist makes the arc two-stage (``classify`` of ``mextalk/cells/stages.py``);
+- held: the same cell on the current board, its output held by a source at each of the
+  board's levels, its input ramping at the point's own slew, as tables are measured. The
+  node a table assumes is this held node at the free run's output level at each moment,
+  read linearly between levels;
+- replayed: the free runs again, with each two-stage cell split at its internal node
+  (``split_subcircuit``) and that node on a source that plays the held node, so that the
+  output stage sees what a table assumes. The move from the free run is the part of the
+  model's miss that the node's motion explains.
+
+As a check of the forcing, each free run is also played back with the node on a source that
+plays its own free waveform; that moved no delay by more than 0.38 ps. The model's figures are
+the bench's stepped delays with one-stage tables, from its own planning, tables and stepping.
+We ran it on the build of the CI run of 3554817, from the tree of 3554817 with the probe and
+the netlist classification added, two workers on cores 4 and 5. Its 64 forced runs took
+851 s: each plays its waveform through one breakpoint per point of the free run, which gives
+ngspice four times the free run's time points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - node
+     - departure, switching / quiet (mV)
+     - delay: free / replayed / model (ps)
+     - push-out: free / replayed / model (ps)
+     - share of the miss explained: delay / push-out
+   * - mux2_1 rise / 1 a21oi_1 fall / 400 um / 0.1 ns
+     - victim
+     - -40 / 4
+     - 1149.2 / 1147.6 / 1141.3
+     - 635.3 / 635.3 / 634.5
+     - 0.20 / -
+   * - mux2_1 rise / 3 a21oi_1 fall / 400 um / 0.1 ns
+     - victim
+     - -81 / -3
+     - 2519.1 / 2516.6 / 2506.0
+     - 1390.2 / 1389.1 / 1388.9
+     - 0.19 / -
+   * - mux2_1 fall / 1 a21oi_1 rise / 400 um / 0.1 ns
+     - victim
+     - 44 / -41
+     - 448.8 / 444.1 / 454.3
+     - 9.6 / 13.7 / 15.9
+     - -0.86 / 0.65
+   * - mux2_1 fall / 3 a21oi_1 rise / 400 um / 0.1 ns
+     - victim
+     - 85 / -23
+     - 1012.6 / 1011.1 / 1026.9
+     - 286.6 / 292.6 / 301.3
+     - -0.11 / 0.41
+   * - a21oi_1 rise / 1 mux2_1 fall / 1000 um / 0.4 ns
+     - aggressor
+     - -23 / 1
+     - 5425.7 / 5416.6 / 5380.4
+     - 3069.3 / 3060.2 / 3045.7
+     - 0.20 / 0.38
+   * - a21oi_1 rise / 3 mux2_1 fall / 1000 um / 0.4 ns
+     - aggressor
+     - -33 / 1
+     - 11848.6 / 11837.5 / 11774.3
+     - 6086.6 / 6075.6 / 6032.8
+     - 0.15 / 0.21
+   * - a21oi_1 fall / 1 mux2_1 rise / 1000 um / 0.4 ns
+     - aggressor
+     - -6 / -4
+     - 1165.3 / 1165.4 / 1168.9
+     - 253.6 / 253.8 / 254.9
+     - 0.04 / -
+   * - a21oi_1 fall / 3 mux2_1 rise / 1000 um / 0.4 ns
+     - aggressor
+     - -4 / -2
+     - 5253.0 / 5252.8 / 5255.0
+     - 3111.4 / 3111.1 / 3113.8
+     - - / -0.09
+   * - buf_8 rise / 1 a21oi_1 fall / 1000 um / 0.1 ns
+     - victim
+     - 19 / 25
+     - 208.3 / 206.6 / 208.4
+     - 31.9 / 31.7 / 32.3
+     - - / -
+   * - buf_8 rise / 3 a21oi_1 fall / 1000 um / 0.1 ns
+     - victim
+     - -20 / 18
+     - 702.2 / 699.3 / 692.2
+     - 423.0 / 421.8 / 413.9
+     - 0.28 / 0.14
+   * - buf_8 fall / 1 a21oi_1 rise / 1000 um / 0.1 ns
+     - victim
+     - -105 / -106
+     - 178.4 / 172.7 / 176.5
+     - -2.6 / -2.2 / -2.4
+     - - / -
+   * - buf_8 fall / 3 a21oi_1 rise / 1000 um / 0.1 ns
+     - victim
+     - -78 / -83
+     - 233.1 / 227.1 / 231.2
+     - -22.7 / -22.0 / -22.1
+     - - / -
+   * - a21oi_1 rise / 1 xor2_1 fall / 400 um / 0.4 ns
+     - aggressor
+     - -29 / 1
+     - 2386.6 / 2382.7 / 2352.4
+     - 1358.3 / 1354.5 / 1346.1
+     - 0.11 / 0.32
+   * - a21oi_1 rise / 3 xor2_1 fall / 400 um / 0.4 ns
+     - aggressor
+     - -43 / 1
+     - 4894.4 / 4888.3 / 4846.4
+     - 2557.6 / 2551.5 / 2531.2
+     - 0.13 / 0.23
+   * - a21oi_1 fall / 1 xor2_1 rise / 400 um / 0.4 ns
+     - aggressor
+     - -6 / -2
+     - 449.4 / 449.3 / 452.5
+     - -24.6 / -24.7 / -24.1
+     - -0.03 / -
+   * - a21oi_1 fall / 3 xor2_1 rise / 400 um / 0.4 ns
+     - aggressor
+     - -3 / -1
+     - 1605.8 / 1606.1 / 1615.3
+     - 650.1 / 650.4 / 658.8
+     - 0.04 / 0.04
+
+The departure is the free node less the held one at its greatest, in the switching and the
+quiet run. A share is the replay's move over the model's miss, given only where the miss is at
+least the bench's 2 ps floor: 1 would mean the node explains the whole miss, below 0 that the
+replay moves ngspice away from the model.
+
+The node moves. It leaves its held waveform by up to 85 mV in mux2_1 as the victim and
+106 mV in buf_8, and by up to 33 mV in mux2_1 and 43 mV in xor2_1 as falling aggressors.
+Rising aggressors hardly move theirs, 6 mV at most. Replaying the held node moves a delay by
+up to 11 ps, but it explains only part of each miss, and most of none but one:
+
+- mux2_1 falling as the victim: 0.65 and 0.41 of the push-out's miss. The rising aggressors
+  kick the victim's output up early, which lifts the node by 44 and 85 mV, while in the quiet
+  run the falling output pulls it down by 41 and 23 mV; a table sees neither, so the two runs
+  move apart. The delays themselves move the other way from the model's;
+- mux2_1 falling as an aggressor: 0.15 and 0.20 of the delay's miss, 0.21 and 0.38 of the
+  push-out's; xor2_1 falling as an aggressor: 0.11 and 0.13, and 0.23 and 0.32;
+- buf_8 as the victim: its node departs as much in the quiet run as in the switching run, the
+  cell's own swing and not its neighbours', so replaying it moves both delays by up to
+  6.6 ps and the push-out by 1.2 ps at most. The model's falling buf_8 delays lie nearer the
+  free runs than the replays, so something else in the table takes up that motion.
+
+So the cause is real, and a two-stage driver should take up to two thirds of a falling
+mux2_1 victim's push-out miss, but 0.35 to 0.79 of each push-out miss at the falling mux2_1
+and xor2_1 points lies elsewhere.
+
+The held node depends on the level the output is held at, by up to 85 mV in mux2_1, 106 mV
+in buf_8 and 178 mV in xor2_1 over the levels the output passes through, so it is read at
+the output's own level. A replay is read at the free run's output, not its own: read at the
+replay's own output, the held node differs from the one played by 9 mV at most (buf_8
+falling) and 5 mV elsewhere, a tenth of the departures or less.
+
+What was not run: only the tt corner and these 16 points; the held node at the point's own
+slew, not the blend of the two fit slews the bench's tables read; no second pass of the
+replay on its own output; and no lone cell into a lumped load.
 
 Checks
 ------

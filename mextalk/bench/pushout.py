@@ -28,7 +28,7 @@ from mextalk.drivers.twostage import TwoStageDriver
 from mextalk.spice.deck import expand
 from mextalk.spice.pool import Point as Run
 from mextalk.spice.pool import Workers, jobs
-from mextalk.spice.session import SimulationError
+from mextalk.spice.session import SimulationError, ngspice_version
 from mextalk.xtalk import UnstableModel
 from mextalk.xtalk import pushout as model
 from mextalk.xtalk.quiet import CHORD
@@ -782,6 +782,8 @@ def evaluate(parts: Parts, settings: Settings, folder: Path, chord: str = CHORD,
             measured = workers.run([board.run(listed, kind) for kind, listed in batches])
         return [(kind, listed, result, board.tags) for (kind, listed), result in zip(batches, measured)]
 
+    # libngspice is loaded here, once, since threads that load it together can crash it
+    ngspice_version()
     simulated: dict[tuple[Point, str], dict] = {}
     with ThreadPoolExecutor(jobs()) as pool:
         for found_runs in pool.map(simulate, boards(settings)):
