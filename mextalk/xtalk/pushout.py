@@ -190,13 +190,6 @@ class Tabled:
         stages = self.stages
         return Staged(node, stages.first, stages.capacitance, stages.miller, stages.last, self.rs, self.before)
 
-    def held(self) -> "Tabled":
-        """The driver before its input moves: the first row of its table, or of its first stage's."""
-        stages = self.stages
-        if stages is not None:
-            stages = Stages(stages.first.first(), stages.capacitance, stages.miller, stages.last, stages.output_capacitance)
-        return Tabled(self.table.first(), self.capacitance, self.rs, self.before, self.before, stages)
-
 
 @dataclass(frozen=True)
 class Stages:

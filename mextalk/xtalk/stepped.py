@@ -89,8 +89,8 @@ class Staged:
     `capacitance` the internal node's to ground with the output held, which holds the
     Miller capacitance to the output. The current out of the pin is the last stage's DC
     current at both nodes plus the Miller capacitance's current into the output. Both are
-    taken by backward Euler over each step, and the internal node is one more unknown of
-    the step's Newton.
+    taken by the trapezoidal rule over each step, and the internal node is one more unknown
+    of the step's Newton.
     """
 
     node: str
