@@ -175,15 +175,47 @@ def _wire_rows(record: dict) -> list[str]:
     rows = []
     for kind in LAYOUTS:
         entry = record[kind]
-        second = entry["second_source"]
+        second, field, linearity = entry["second_source"], entry["field"], entry["matrix"]["linearity_err_pct"]
+        victim, sides = entry["victim"], len(entry["neighbours"])
+        cm_linearity = max(value for key, value in linearity.items() if key.startswith("cm:") and victim in key.split(":")[1:])
         status = "admitted" if entry["admitted"] else f"left out: {entry['reason']}"
+        total = {name: (values["c_per_um"] + sides * values["cm_per_um"]) * 1e18 for name, values in (("magic", entry), ("openrcx", second["openrcx"]), ("field", field))}
         rows += [
-            f"| {kind} | r (ohm/um) | {entry['r_per_um']:.4f} | {second['hand_r_per_um']:.4f} (sheet resistance over width) | {second['ratio_r']:.3f} | {entry['linearity_err_pct']['r']:.2f} | {status} |",
-            f"| {kind} | c (aF/um) | {entry['c_per_um'] * 1e18:.2f} | {second['openrcx']['c_per_um'] * 1e18:.2f} (OpenRCX) | {second['ratio_c']:.3f} | {entry['linearity_err_pct']['c']:.2f} | |",
-            f"| {kind} | cm (aF/um) | {entry['cm_per_um'] * 1e18:.2f} | {second['openrcx']['cm_per_um'] * 1e18:.2f} (OpenRCX) | {second['ratio_cm']:.3f} | "
-            f"{max(value for key, value in entry['linearity_err_pct'].items() if key.startswith('cm')):.2f} | |",
+            f"| {kind} | r (ohm/um) | {entry['r_per_um']:.4f} | {second['hand_r_per_um']:.4f} (hand) | | {second['ratio_r']:.3f} | {linearity[f'r:{victim}']:.2f} | {status} |",
+            f"| {kind} | c (aF/um) | {entry['c_per_um'] * 1e18:.2f} | {second['openrcx']['c_per_um'] * 1e18:.2f} | {field['c_per_um'] * 1e18:.2f} | {second['ratio_c']:.3f} | {linearity[f'c:{victim}']:.2f} | |",
+            f"| {kind} | cm (aF/um) | {entry['cm_per_um'] * 1e18:.2f} | {second['openrcx']['cm_per_um'] * 1e18:.2f} | {field['cm_per_um'] * 1e18:.2f} | {second['ratio_cm']:.3f} | {cm_linearity:.2f} | |",
+            f"| {kind} | c + {sides} cm (aF/um) | {total['magic']:.2f} | {total['openrcx']:.2f} | {total['field']:.2f} | {second['ratio_total_c']:.3f} | | |",
         ]
     return rows
+
+
+def _matrix_rows(entry: dict) -> list[str]:
+    """Every ground c and coupling of one layout from the three sources, in aF/um."""
+    sources = (entry["matrix"], entry["second_source"]["openrcx"]["matrix"], entry["field"]["matrix"])
+    rows = []
+    for key in (*[f"c:{wire}" for wire in sources[0]["c_per_um"]], *sorted({f"cm:{pair}" for source in sources for pair in source["cm_per_um"]})):
+        kind, name = key.split(":", 1)
+        values = [source[f"{kind}_per_um"].get(name) for source in sources]
+        shown = ["" if value is None else f"{value * 1e18:.2f}" for value in values]
+        linearity = entry["matrix"]["linearity_err_pct"].get(key)
+        label = f"ground c of {name}" if kind == "c" else f"cm {name.replace(':', '-')}"
+        rows.append(f"| {label} | {' | '.join(shown)} | {'' if linearity is None else f'{linearity:.2f}'} |")
+    return rows
+
+
+def _field_lines(record: dict) -> list[str]:
+    field, checks = record["field"], record["bus"]["field_checks"]
+    ratios = ", ".join(f"{quantity} {field[f'ratio_{quantity}_{source}']:.3f} of {name}'s" for quantity in ("c", "cm") for source, name in (("magic", "Magic"), ("openrcx", "OpenRCX")))
+    worst = {name: checks[f"worst_{name}"].replace(":", "-") for name in ("c", "next")}
+    return [
+        f"The field solve is a 2-D finite-element solve of the cross-section ({field['mesh']}), with the layer heights of the kit's Magic technology "
+        f"file and the permittivities of the case file `{field['stack']}`. On the pair its victim's figures are {ratios}.",
+        "",
+        f"On the bus, Magic's inner ground c lies at most {checks['c_err_af']:.2f} aF/um from the field solve ({worst['c']}), and its "
+        f"second-neighbour coupling at most {checks['next_err_af']:.2f} aF/um ({worst['next']}); the bar for each is {checks['limit_af']:g} aF/um. "
+        "A blank cell is a coupling that the source does not give; the checks read it as zero.",
+        "",
+    ]
 
 
 def write_drivers(corner_name: str, root: Path = Path("."), run: str = "a local `make check`") -> Path:
@@ -215,12 +247,19 @@ def write_drivers(corner_name: str, root: Path = Path("."), run: str = "a local 
         "## Wires",
         "",
         f"Per-um values of {wires['layer']} at {wires['width_um']:g} um width and {wires['spacing_um']:g} um spacing from Magic, "
-        "from the difference of the 100 um and 1000 um layouts, beside the second source. Linearity is the worst of the two lengths "
-        "against the per-um value. The bus row is the inner wire of five.",
+        "from the difference of the 100 um and 1000 um layouts, beside OpenRCX (r beside the sheet resistance over the width) and the field solve. "
+        "The ratio is Magic's over the second source; linearity is the worst of the two lengths against the per-um value. The bus rows are the inner wire of five.",
         "",
-        "| layout | figure | Magic | second source | ratio | linearity % | status |",
-        "| --- | --- | --- | --- | --- | --- | --- |",
+        "| layout | figure | Magic | OpenRCX or hand | field solve | ratio | linearity % | status |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- |",
         *_wire_rows(wires),
+        "",
+        "### The five-wire matrix",
+        "",
+        *_field_lines(wires),
+        "| entry | Magic | OpenRCX | field solve | Magic linearity % |",
+        "| --- | --- | --- | --- | --- |",
+        *_matrix_rows(wires["bus"]),
         "",
     ]
     return _write(root, "drivers.md", lines)

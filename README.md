@@ -2,7 +2,7 @@
 
 mextalk tells a macro integrator how much glitch and how much extra delay a neighbouring wire can put on each input pin of our memory macros. It answers with the closed-form coupled-line model of the crosstalk thesis, fed by met2 parasitics from Magic and by drivers measured in our own ngspice runs of sky130_fd_sc_hd cells (current tables, with the thesis's linear fit beside them), and hands the results over as Liberty, SPEF and per-pin tables that OpenSTA and Yosys read.
 
-What stands today is the first part of that data flow. The wires stage extracts met2 r, c and cm per um with Magic and holds them to OpenRCX and the sheet resistance. The cells stage characterises seven cells of sky130_fd_sc_hd at the tt corner in ngspice (inv_2, buf_8, nand3_1, a21oi_1, mux2_1, xor2_1 and nand2_1), the Liberty writer turns the results into `build/lib/tt/mextalk_tt.lib`, and the drivers stage fits the thesis's linear driver to each arc, side state and edge. Yosys maps two small designs onto that Liberty alone, and OpenSTA's arrival over them is held to ngspice runs of the same netlists at transistor level. The closed form of a victim beside one aggressor line or N of them (`mextalk/xtalk/`) is built and held to ngspice ladders of the same circuit, and both the glitch on a quiet victim (use case 1) and the push-out against one to four aggressors (use case 2) are held to ngspice runs of the kit's cells. For both the closed form's lines are driven by current tables of the cells measured in ngspice, since the linear drivers miss them; the linear answer is printed beside (`doc/glitch.rst`, `doc/pushout.rst`). The thesis's under-etch defect spread over the pair (use case 3) is held to ngspice runs with the real defect at the driver end, the middle and the receiver end, and its steady offset to ngspice's operating point (`doc/underetch.rst`). `signoff` judges the Liberty and runs our benches. Everything the plan holds beyond that is listed, row by row, in `signoff/pending`.
+What stands today is the first part of that data flow. The wires stage extracts the per-um matrix of met2 wires with Magic, as a pair and as a bus of five, and holds it to OpenRCX, the sheet resistance and a 2-D field solve of the cross-section. The cells stage characterises seven cells of sky130_fd_sc_hd at the tt corner in ngspice (inv_2, buf_8, nand3_1, a21oi_1, mux2_1, xor2_1 and nand2_1), the Liberty writer turns the results into `build/lib/tt/mextalk_tt.lib`, and the drivers stage fits the thesis's linear driver to each arc, side state and edge. Yosys maps two small designs onto that Liberty alone, and OpenSTA's arrival over them is held to ngspice runs of the same netlists at transistor level. The closed form of a victim beside one aggressor line or N of them (`mextalk/xtalk/`) is built and held to ngspice ladders of the same circuit, and both the glitch on a quiet victim (use case 1) and the push-out against one to four aggressors (use case 2) are held to ngspice runs of the kit's cells. For both the closed form's lines are driven by current tables of the cells measured in ngspice, since the linear drivers miss them; the linear answer is printed beside (`doc/glitch.rst`, `doc/pushout.rst`). The thesis's under-etch defect spread over the pair (use case 3) is held to ngspice runs with the real defect at the driver end, the middle and the receiver end, and its steady offset to ngspice's operating point (`doc/underetch.rst`). `signoff` judges the Liberty and runs our benches. Everything the plan holds beyond that is listed, row by row, in `signoff/pending`.
 
 ## Set-up
 
@@ -21,7 +21,7 @@ make check    # run the tests, then `signoff run signoff/mextalk.toml`, then tim
 
 | tool | used for |
 | --- | --- |
-| Python 3.11 | the package; `make` makes the venv and installs numpy, scipy, sympy, matplotlib, liberty-parser and pytest |
+| Python 3.11 | the package; `make` makes the venv and installs numpy, scipy, sympy, matplotlib, liberty-parser, scikit-fem and pytest |
 | ngspice 45 with `libngspice.so.0` | every simulation, through ctypes |
 | the sky130A kit under `$PDK_ROOT` | models (`libs.tech/combined`), the cells' SPICE netlists, Liberty and LEF |
 | Yosys | mapping two small designs onto our Liberty (`yosys/map.tcl`), and reading the Liberty in the tests |
@@ -35,7 +35,7 @@ make check    # run the tests, then `signoff run signoff/mextalk.toml`, then tim
 
 | stage | command | reads | writes |
 | --- | --- | --- | --- |
-| wires | `mextalk wires` | the kit's Magic technology, tech LEF and OpenRCX rules | `build/wires/met2.json`: met2 r, c and cm per um of a pair and of the inner wire of five, with the OpenRCX and sheet-resistance figures beside them |
+| wires | `mextalk wires` | the kit's Magic technology, tech LEF and OpenRCX rules; `tests/cases/wires/met2_stack.toml` | `build/wires/met2.json`: the per-um matrix of met2 r, ground c and couplings of a pair and of five wires, with the OpenRCX, sheet-resistance and field-solve figures beside them |
 | cells | `mextalk cells --corner tt` | the kit's netlists, models, Liberty header and LEF; `tests/cases/points/drivers.toml` | `build/cells/tt/CELL.json`: delay and slew tables on grids refined for the Liberty's and the drivers' lookups, pin capacitances, holding I-V curves, steady-state resistances, and ngspice at the drivers' unseen points |
 | drivers | `mextalk drivers --corner tt` | `build/cells/tt`, the kit's Liberty | `build/drivers/tt.json`: Rs, Cs and the source's td and tc per cell, arc, side state and edge, the fit points, the errors against the kit and at unseen points, and which drivers are admitted; it runs no simulation |
 | liberty | `mextalk liberty --corner tt` | `build/cells/tt` | `build/lib/tt/mextalk_tt.lib` |
@@ -50,7 +50,7 @@ Sign-off runs seven benches of ours, each a command that prints its figures (`py
 
 | bench | figures | compares |
 | --- | --- | --- |
-| wires | `linearity_err_pct`, `second_ratio_c`, `second_ratio_cm`, `second_ratio_r` | each length against the per-um value; Magic against OpenRCX and the sheet resistance |
+| wires | `linearity_err_pct`, `second_ratio_c`, `second_ratio_cm`, `second_ratio_r`, `second_ratio_total_c`, `field_ratio_c`, `field_ratio_cm` | each length against the per-um value; Magic against OpenRCX and the sheet resistance; the field solve against both extractors on the pair |
 | drivers | `kit_median_err_pct`, `unseen_err_over_bound`, `shape_err_pct`, `rejected_cases` | the fitted drivers against the kit's tables, and against ngspice at points off the fit grid, in delay and slew and over the whole edge |
 | ladder | `peak_err_pct`, `fine_peak_err_pct`, `delay_err_pct`, `rejected_cases` | the closed form against ngspice ladders of 20 and 200 blocks with the same linear drivers |
 | glitch | `peak_err_mv`, `t_peak_err_ps`, `linear_peak_err_mv`, `rejected_cases` | the closed form stepped with the aggressor's current table and the victim's held table against ngspice runs of the kit's cells on 50-block lines; the linear figure is the thesis's fitted drivers with the victim's holding chord, printed with no limit |
@@ -75,7 +75,7 @@ We read the kit's Liberty with liberty-parser: it parsed the whole tt library of
 | path | contents |
 | --- | --- |
 | `mextalk/spice/` | the ngspice session, worker pool, cache and deck expansion |
-| `mextalk/wires/` | the wires stage: Magic and OpenRCX runs, their readers and the per-um fit |
+| `mextalk/wires/` | the wires stage: Magic and OpenRCX runs, their readers, the per-um fit and the field solve |
 | `mextalk/cells/` | the cells stage: boards, measurements, grid refinement, holding curves |
 | `mextalk/drivers/` | the linear driver: its response, fit, the lookup check the cells stage refines for, effective capacitance and unseen points |
 | `mextalk/paths/` | the Yosys mapping and its netlist, the chain a flip sensitises, and OpenSTA's arrival |
