@@ -7,9 +7,9 @@ BIN := $(VENV)/bin
 INSTALLED := $(VENV)/installed
 SHELL := /bin/bash
 
-.PHONY: all wires cells drivers liberty map test signoff speed check full report clean
+.PHONY: all wires cells drivers liberty map receiver test signoff speed check full report clean
 
-all: wires drivers liberty map
+all: wires drivers liberty map receiver
 
 $(INSTALLED): pyproject.toml
 	$(PYTHON) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11) and "mextalk needs Python 3.11")'
@@ -31,6 +31,9 @@ liberty: cells
 
 map: liberty
 	time $(BIN)/python -m mextalk map --corner $(CORNER)
+
+receiver: $(INSTALLED)
+	time $(BIN)/python -m mextalk receiver --corner $(CORNER)
 
 test: $(INSTALLED)
 	time $(BIN)/pytest -q

@@ -12,6 +12,7 @@ from mextalk.kit import KitError
 from mextalk.liberty.reader import LibertyError
 from mextalk.paths.mapping import MappingError
 from mextalk.bench import BenchError
+from mextalk.receiver import MACRO, ReceiverError
 from mextalk.report import ReportError
 from mextalk.spice.deck import DeckError
 from mextalk.spice.session import SimulationError
@@ -73,6 +74,19 @@ def _drivers(arguments) -> int:
     return 0
 
 
+def _receiver(arguments) -> int:
+    from mextalk.receiver.stage import characterise, groups
+
+    started = time.monotonic()
+    record, record_path, library_path = characterise(arguments.corner, arguments.macro)
+    for group in groups(record):
+        spread = group["spread"]
+        figures = "  ".join(f"{name} {low:.4g}" + ("" if f"{high:.4g}" == f"{low:.4g}" else f" to {high:.4g}") for name, (low, high) in spread.items())
+        print(f"{len(group['pins'])} pins to {group['leaf']} ({group['stage']}): {figures}")
+    print(f"receiver of {record['macro']} at {arguments.corner}: {len(record['pins'])} pins; wrote {record_path} and {library_path}, {time.monotonic() - started:.0f} s")
+    return 0
+
+
 def _full_name(cell: str) -> str:
     from mextalk.kit import LIBRARY
 
@@ -109,7 +123,7 @@ def _glitch(arguments) -> int:
 
 
 def _report(arguments) -> int:
-    from mextalk.report import write_coverage, write_drivers, write_glitch, write_ladder, write_paths, write_pushout, write_study, write_underetch
+    from mextalk.report import write_coverage, write_drivers, write_glitch, write_ladder, write_paths, write_pushout, write_receiver, write_study, write_underetch
 
     if arguments.study:
         print(f"wrote {write_study(arguments.corner, run=arguments.run)}")
@@ -122,6 +136,7 @@ def _report(arguments) -> int:
     print(f"wrote {write_paths(arguments.corner, run=arguments.run)}")
     print(f"wrote {write_pushout(arguments.corner, run=arguments.run)}")
     print(f"wrote {write_underetch(arguments.corner, run=arguments.run)}")
+    print(f"wrote {write_receiver(arguments.corner, run=arguments.run)}")
     return 0
 
 
@@ -156,15 +171,21 @@ def _wires(arguments) -> int:
         ("c", "aF/um", 1e18, "c_per_um"),
         ("cm", "aF/um", 1e18, "cm_per_um"),
     ]
-    print(f"{'':12}" + "".join(f"{kind:>10}{'second':>10}{'ratio':>8}" for kind in LAYOUTS))
+    print(f"{'':12}" + "".join(f"{kind:>10}{'second':>10}{'ratio':>8}{'field':>10}" for kind in LAYOUTS))
     for name, unit, scale, key in rows:
         line = f"{name:4}{unit:8}"
         for kind in LAYOUTS:
             second = record[kind]["second_source"]
             reference = second["hand_r_per_um"] if name == "r" else second["openrcx"][key]
-            line += f"{record[kind][key] * scale:10.4g}{reference * scale:10.4g}{second[f'ratio_{name}']:8.3f}"
+            field = "" if name == "r" else f"{record[kind]['field'][key] * scale:.4g}"
+            line += f"{record[kind][key] * scale:10.4g}{reference * scale:10.4g}{second[f'ratio_{name}']:8.3f}{field:>10}"
         print(line)
-    print("second source: OpenRCX for c and cm, the tech LEF's sheet resistance over the width for r")
+    print("second source: OpenRCX for c and cm, the tech LEF's sheet resistance over the width for r; field: the 2-D field solve")
+    field = record["field"]
+    print("field solve over Magic and OpenRCX on the pair: " + ", ".join(f"{quantity} {field[f'ratio_{quantity}_magic']:.3f} and {field[f'ratio_{quantity}_openrcx']:.3f}" for quantity in ("c", "cm")))
+    checks = record["bus"]["field_checks"]
+    print(f"bus against the field solve: inner ground c {checks['c_err_af']:.2f} aF/um off ({checks['worst_c']}), "
+          f"second-neighbour coupling {checks['next_err_af']:.2f} aF/um off ({checks['worst_next']})")
     print(f"worst linearity {record['linearity_err_pct']:.2f} %")
     for kind in LAYOUTS:
         print(f"{kind}: {'admitted' if record[kind]['admitted'] else 'left out: ' + record[kind]['reason']}")
@@ -184,6 +205,10 @@ def main(argv: list[str] | None = None) -> int:
     drivers = commands.add_parser("drivers", help="fit the linear drivers of one corner to the cells stage")
     drivers.add_argument("--corner", required=True)
     drivers.set_defaults(handler=_drivers)
+    receiver = commands.add_parser("receiver", help="trace each input pin of the macro to its first stage and measure it in ngspice")
+    receiver.add_argument("--corner", required=True)
+    receiver.add_argument("--macro", default=MACRO, help="the macro, as the kit's netlist and Liberty name it")
+    receiver.set_defaults(handler=_receiver)
     mapper = commands.add_parser("map", help="map the small designs onto the Liberty of one corner with Yosys")
     mapper.add_argument("--corner", required=True)
     mapper.set_defaults(handler=_map)
@@ -215,7 +240,7 @@ def main(argv: list[str] | None = None) -> int:
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (BenchError, KitError, DriverError, LibertyError, DeckError, SimulationError, ReportError, WiresError, MappingError, FileNotFoundError) as error:
+    except (BenchError, KitError, ReceiverError, DriverError, LibertyError, DeckError, SimulationError, ReportError, WiresError, MappingError, FileNotFoundError) as error:
         print(f"mextalk {arguments.command}: {error}", file=sys.stderr)
         return 1
 

@@ -959,6 +959,55 @@ def write_underetch(corner_name: str, root: Path = Path("."), run: str = "a loca
     return _write(root, "underetch.md", lines)
 
 
+def _receiver_rows(groups: list[dict]) -> list[str]:
+    def shown(spread, digits):
+        low, high = spread
+        return f"{low:.{digits}f}" if f"{low:.{digits}f}" == f"{high:.{digits}f}" else f"{low:.{digits}f} to {high:.{digits}f}"
+
+    rows = []
+    for group in groups:
+        spread = group["spread"]
+        rows.append(
+            f"| {', '.join(group['pins'][:3])}{', ...' if len(group['pins']) > 3 else ''} | {len(group['pins'])} | {group['leaf']} | {group['stage']} "
+            f"| {shown(spread['rise_ff'], 3)} | {shown(spread['fall_ff'], 3)} | {shown(spread['kit_ff'], 2)} "
+            f"| {shown(spread['rise_ratio'], 3)} / {shown(spread['fall_ratio'], 3)} | {shown(spread['low_v'], 3)} | {shown(spread['high_v'], 3)} |"
+        )
+    return rows
+
+
+def write_receiver(corner_name: str, root: Path = Path("."), run: str = "a local `make check`") -> Path:
+    from mextalk.receiver import MACRO
+    from mextalk.receiver.stage import groups
+
+    source = root / "build/receiver" / corner_name / f"{MACRO}.json"
+    record = _read_built(source, f"mextalk receiver --corner {corner_name}")
+    try:
+        found = groups(record)
+        corner = record["corner"]
+    except (KeyError, TypeError) as error:
+        raise ReportError(f"{source} lacks {error}") from error
+    lines = [
+        "# The macro's receiver",
+        "",
+        f"Written by `mextalk report --corner {corner_name}` from `{source.relative_to(root)}` (`{record['generator']}`, {record['ngspice']}) "
+        f"of commit {commit_name(root)}, made by {run}; regenerate it after a run of the stage, never edit it.",
+        "",
+        f"Each input pin of {record['macro']}, traced down the kit's netlist of the macro to the first transistors it reaches, and that stage simulated "
+        f"at {corner['name']} ({corner['vdd']:g} V, {corner['temp']:g} C). Capacitance is the charge drawn over each edge of a full swing over VDD, the greater "
+        "of the held states of the stage's other inputs; the kit's figure is the macro's own Liberty at the same corner. The thresholds are the input levels "
+        "at which the deciding stage's output leaves its rail by 10 % of VDD, rising from 0 (low) and falling from VDD (high). Pins that reach the same "
+        "leaf port through the same kind of stage share a row, with the spread of their figures.",
+        "",
+        "| pins | count | leaf and port | first stage | rise (fF) | fall (fF) | kit (fF) | ours / kit, rise / fall | low threshold (V) | high threshold (V) |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+        *_receiver_rows(found),
+        "",
+        "`build/lib/tt/macro_pins_tt.lib` carries these capacitances, and nothing else, for OpenSTA.",
+        "",
+    ]
+    return _write(root, "receiver.md", lines)
+
+
 PATHS_CASE_KEYS = ("case", "input_edge", "output_edge", "kinds", "sta_path", "cells", "sta_ps", "wire_ff")
 
 

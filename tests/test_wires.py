@@ -7,6 +7,7 @@ import pytest
 
 from mextalk.bench import BenchError
 from mextalk.bench.wires import figures
+from mextalk.report import _field_lines, _matrix_rows, _wire_rows
 from mextalk.wires import Layout, Parasitics, WiresError, magic, openrcx
 from mextalk.wires.stage import (
     KIT_FILES, LAYOUT_RATIOS, coupling, extract, field_checks, field_ratios, fit_matrix, hand_r_per_um, judge, matrix_totals, past_bar, per_um,
@@ -287,3 +288,10 @@ def test_the_stage_end_to_end(tmp_path):
     assert sorted(bus["matrix"]["c_per_um"]) == ["w0", "w1", "w2", "w3", "w4"]
     assert {"w0:w1", "w1:w2", "w2:w3", "w3:w4"} <= set(bus["matrix"]["cm_per_um"])
     assert {"w0:w2", "w1:w3", "w2:w4"} <= set(bus["field"]["matrix"]["cm_per_um"])
+
+    # the report's tables read the record as the stage writes it
+    assert len(_wire_rows(record)) == 8
+    matrix = _matrix_rows(bus)
+    assert len(matrix) == 5 + 10
+    assert any(row.startswith("| cm w0-w2 |  |  | ") for row in matrix), matrix
+    assert "the bar for each is 2 aF/um" in " ".join(_field_lines(record))

@@ -2,14 +2,14 @@
 
 mextalk tells a macro integrator how much glitch and how much extra delay a neighbouring wire can put on each input pin of our memory macros. It answers with the closed-form coupled-line model of the crosstalk thesis, fed by met2 parasitics from Magic and by drivers measured in our own ngspice runs of sky130_fd_sc_hd cells (current tables, with the thesis's linear fit beside them), and hands the results over as Liberty, SPEF and per-pin tables that OpenSTA and Yosys read.
 
-What stands today is the first part of that data flow. The wires stage extracts the per-um matrix of met2 wires with Magic, as a pair and as a bus of five, and holds it to OpenRCX, the sheet resistance and a 2-D field solve of the cross-section. The cells stage characterises seven cells of sky130_fd_sc_hd at the tt corner in ngspice (inv_2, buf_8, nand3_1, a21oi_1, mux2_1, xor2_1 and nand2_1), the Liberty writer turns the results into `build/lib/tt/mextalk_tt.lib`, and the drivers stage fits the thesis's linear driver to each arc, side state and edge. Yosys maps two small designs onto that Liberty alone, and OpenSTA's arrival over them is held to ngspice runs of the same netlists at transistor level. The closed form of a victim beside one aggressor line or N of them (`mextalk/xtalk/`) is built and held to ngspice ladders of the same circuit, and both the glitch on a quiet victim (use case 1) and the push-out against one to four aggressors (use case 2) are held to ngspice runs of the kit's cells. For both the closed form's lines are driven by current tables of the cells measured in ngspice, since the linear drivers miss them; the linear answer is printed beside (`doc/glitch.rst`, `doc/pushout.rst`). The thesis's under-etch defect spread over the pair (use case 3) is held to ngspice runs with the real defect at the driver end, the middle and the receiver end, and its steady offset to ngspice's operating point (`doc/underetch.rst`). `signoff` judges the Liberty and runs our benches. Everything the plan holds beyond that is listed, row by row, in `signoff/pending`.
+What stands today is the first part of that data flow. The wires stage extracts the per-um matrix of met2 wires with Magic, as a pair and as a bus of five, and holds it to OpenRCX, the sheet resistance and a 2-D field solve of the cross-section. The cells stage characterises seven cells of sky130_fd_sc_hd at the tt corner in ngspice (inv_2, buf_8, nand3_1, a21oi_1, mux2_1, xor2_1 and nand2_1), the Liberty writer turns the results into `build/lib/tt/mextalk_tt.lib`, and the drivers stage fits the thesis's linear driver to each arc, side state and edge. Yosys maps two small designs onto that Liberty alone, and OpenSTA's arrival over them is held to ngspice runs of the same netlists at transistor level. The closed form of a victim beside one aggressor line or N of them (`mextalk/xtalk/`) is built and held to ngspice ladders of the same circuit, and both the glitch on a quiet victim (use case 1) and the push-out against one to four aggressors (use case 2) are held to ngspice runs of the kit's cells. For both the closed form's lines are driven by current tables of the cells measured in ngspice, since the linear drivers miss them; the linear answer is printed beside (`doc/glitch.rst`, `doc/pushout.rst`). The thesis's under-etch defect spread over the pair (use case 3) is held to ngspice runs with the real defect at the driver end, the middle and the receiver end, and its steady offset to ngspice's operating point (`doc/underetch.rst`). The receiver stage traces each input pin of our macro sky130_sram_1kbyte_1rw1r_32x256_8 down the kit's netlist to its first stage and measures that stage in ngspice, for a Liberty of the macro's pin capacitances that OpenSTA reads (`doc/receiver.rst`). `signoff` judges the Liberty and runs our benches. Everything the plan holds beyond that is listed, row by row, in `signoff/pending`.
 
 ## Set-up
 
 Two commands, from the project's root:
 
 ```
-make          # build the venv in .venv and run the main job at tt: wires, cells, drivers, Liberty and the Yosys mapping
+make          # build the venv in .venv and run the main job at tt: wires, cells, drivers, Liberty, the Yosys mapping and the macro's receiver
 make check    # run the tests, then `signoff run signoff/mextalk.toml`, then time the closed form against ngspice
 ```
 
@@ -39,10 +39,11 @@ make check    # run the tests, then `signoff run signoff/mextalk.toml`, then tim
 | cells | `mextalk cells --corner tt` | the kit's netlists, models, Liberty header and LEF; `tests/cases/points/drivers.toml` | `build/cells/tt/CELL.json`: delay and slew tables on grids refined for the Liberty's and the drivers' lookups, pin capacitances, holding I-V curves, steady-state resistances, and ngspice at the drivers' unseen points |
 | drivers | `mextalk drivers --corner tt` | `build/cells/tt`, the kit's Liberty | `build/drivers/tt.json`: Rs, Cs and the source's td and tc per cell, arc, side state and edge, the fit points, the errors against the kit and at unseen points, and which drivers are admitted; it runs no simulation |
 | liberty | `mextalk liberty --corner tt` | `build/cells/tt` | `build/lib/tt/mextalk_tt.lib` |
+| receiver | `mextalk receiver --corner tt` | the kit's SPICE netlist and Liberty of sky130_sram_1kbyte_1rw1r_32x256_8 | `build/receiver/tt/sky130_sram_1kbyte_1rw1r_32x256_8.json`: each input pin traced to its first stage, its capacitance per edge beside the kit's, and its thresholds; `build/lib/tt/macro_pins_tt.lib`: those capacitances alone, for OpenSTA |
 | map | `mextalk map --corner tt` | `build/lib/tt/mextalk_tt.lib`, `tests/cases/rtl/` | `build/paths/DESIGN.v` and `.json`: the 4-bit comparator and the larger-of-two select mapped onto our cells by Yosys's `abc -liberty`, with Yosys's log |
 | speed | `mextalk bench-speed --corner tt` | the ladder bench's inputs | `build/bench/speed/tt.json`: the closed form's and ngspice's time per ladder run, and their ratio |
 | study | `mextalk study --corner tt` | the cells records, the glitch bench's list | `build/study/tt/study.json`: each source shape by each holding chord, on the drivers' figures, the holder ladder and the glitch list, and the combination the drivers and the glitch bench take |
-| report | `mextalk report --corner tt` | the last sign-off run and the built records | `reports/coverage.md`, `reports/drivers.md`, `reports/ladder.md`, `reports/glitch.md` and `reports/pushout.md` with their histograms, `reports/paths.md`, `reports/underetch.md`; with `--study`, `reports/glitch_study.md` from the last study run |
+| report | `mextalk report --corner tt` | the last sign-off run and the built records | `reports/coverage.md`, `reports/drivers.md`, `reports/ladder.md`, `reports/glitch.md` and `reports/pushout.md` with their histograms, `reports/paths.md`, `reports/underetch.md`, `reports/receiver.md`; with `--study`, `reports/glitch_study.md` from the last study run |
 
 `mextalk glitch --aggressor buf_8 --victim inv_2 --length 1000 --edge rise --slew 0.1` measures the two cells' current tables in ngspice and prints the stepped closed form's glitch at the receiver and its time, the linear form's beside it, the aggressor's arc and the victim's holding state, for the victim held low and high (`--holds` takes one). With `--plot` it also runs ngspice on the kit's cells and writes both receivers and the victim's driver end, closed form beside ngspice, to `build/glitch/tt/`.
 
@@ -64,7 +65,7 @@ Three fault patches in `tests/faults/` plant bugs in the closed form and the def
 
 A driver, holding state or layout that misses a spec row is left out: it still runs and is printed, the gate counts the admitted ones, and it stands on `signoff/pending` as `left-out:BENCH:PART` with its measured error.
 
-`lib/mextalk_tt.lib` is a committed copy of the tt library; sign-off's `rebuilt` check holds it equal to the one just built. The method of the cells stage is in `doc/method.rst`, of the wires stage in `doc/wires.rst`, of the drivers in `doc/drivers.rst`, of the closed form and its ladder bench in `doc/closed_form.rst`, of the glitch on a quiet victim in `doc/glitch.rst`, of the push-out in `doc/pushout.rst`, of the under-etch defect in `doc/underetch.rst`, and of the mapping and the paths bench in `doc/paths.rst`; our record of the plan's design review is in `doc/design_review.rst`.
+`lib/mextalk_tt.lib` is a committed copy of the tt library; sign-off's `rebuilt` check holds it equal to the one just built. The method of the cells stage is in `doc/method.rst`, of the wires stage in `doc/wires.rst`, of the drivers in `doc/drivers.rst`, of the closed form and its ladder bench in `doc/closed_form.rst`, of the glitch on a quiet victim in `doc/glitch.rst`, of the push-out in `doc/pushout.rst`, of the under-etch defect in `doc/underetch.rst`, of the mapping and the paths bench in `doc/paths.rst`, and of the macro's receiver in `doc/receiver.rst`; our record of the plan's design review is in `doc/design_review.rst`.
 
 ## Reading the kit's Liberty
 
@@ -78,6 +79,7 @@ We read the kit's Liberty with liberty-parser: it parsed the whole tt library of
 | `mextalk/wires/` | the wires stage: Magic and OpenRCX runs, their readers, the per-um fit and the field solve |
 | `mextalk/cells/` | the cells stage: boards, measurements, grid refinement, holding curves |
 | `mextalk/drivers/` | the linear driver: its response, fit, the lookup check the cells stage refines for, effective capacitance and unseen points |
+| `mextalk/receiver/` | the macro's receiver: its netlist traced pin by pin, the board of first stages, and the macro pin Liberty |
 | `mextalk/paths/` | the Yosys mapping and its netlist, the chain a flip sensitises, and OpenSTA's arrival |
 | `mextalk/xtalk/` | the closed form: line modes, ports, poles and residues, peak and crossing, the quiet victim's holding chord, the under-etch spread and the levels a bridge holds |
 | `mextalk/bench/` | the benches that sign-off runs, and the speed run |
