@@ -135,8 +135,8 @@ def _report(arguments) -> int:
     print(f"wrote {write_glitch(arguments.corner, run=arguments.run)}")
     print(f"wrote {write_paths(arguments.corner, run=arguments.run)}")
     print(f"wrote {write_pushout(arguments.corner, run=arguments.run)}")
-    print(f"wrote {write_underetch(arguments.corner, run=arguments.run)}")
     print(f"wrote {write_receiver(arguments.corner, run=arguments.run)}")
+    print(f"wrote {write_underetch(arguments.corner, run=arguments.run)}")
     return 0
 
 

@@ -393,7 +393,7 @@ def test_report_command_writes_the_underetch_report_after_the_others(tmp_path, m
     root = project_copy(tmp_path, UNDERETCH_REPORT)
     underetch_record(root)
     monkeypatch.chdir(root)
-    for name in ("write_coverage", "write_drivers", "write_ladder", "write_glitch", "write_paths", "write_pushout"):
+    for name in ("write_coverage", "write_drivers", "write_ladder", "write_glitch", "write_paths", "write_pushout", "write_receiver"):
         monkeypatch.setattr(f"mextalk.report.{name}", lambda corner, run: Path("reports") / f"{corner}.md")
     assert cli.main(["report", "--corner", "tt"]) == 0
     assert capsys.readouterr().out.splitlines()[-1] == "wrote reports/underetch.md"
@@ -476,3 +476,35 @@ def test_a_fault_row_names_its_log_from_the_project_s_root(tmp_path, monkeypatch
     text = write_ladder("tt", root).read_text()
     assert "see build/signoff/mextalk/faults/defect_spread_division/run/spec/underetch/tt/command.log | pass |" in text
     assert str(root.resolve()) not in text
+
+
+def receiver_pin(leaf: str, port: str, kind: str, rise: float, fall: float, low: float, high: float) -> dict:
+    return {
+        "trace": {"reaches": [{"path": "x0", "leaf": leaf, "port": port, "device": "X1", "terminal": "gate"}], "pass_through": []},
+        "first_stage": [{"path": "x0", "leaf": leaf, "kind": kind}],
+        "capacitance_ff": {"rise": rise, "fall": fall}, "kit_ff": 6.89, "ratio": {"rise": rise / 6.89, "fall": fall / 6.89},
+        "thresholds": {"low_v": low, "high_v": high},
+    }
+
+
+def test_receiver_report_groups_pins_by_leaf_port_and_gives_their_spread(tmp_path, monkeypatch):
+    from mextalk.receiver import MACRO
+    from mextalk.report import write_receiver
+
+    monkeypatch.setattr("mextalk.report.commit_name", lambda root: "0000000")
+    pins = {
+        "din0[0]": receiver_pin("dff", "D", "clocked inverter", 4.70, 4.60, 0.84, 0.92),
+        "din0[1]": receiver_pin("dff", "D", "clocked inverter", 4.80, 4.60, 0.84, 0.92),
+        "clk0": receiver_pin("pinv_6", "A", "inverter", 1.84, 1.84, 0.81, 0.96),
+    }
+    record = {"generator": "mextalk receiver --corner tt", "ngspice": "ngspice-45", "macro": MACRO, "corner": {"name": "tt", "vdd": 1.8, "temp": 25.0}, "pins": pins}
+    path = tmp_path / "build/receiver/tt" / f"{MACRO}.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps(record))
+    text = write_receiver("tt", tmp_path, run="a test").read_text()
+    assert "| din0[0], din0[1] | 2 | dff D | clocked inverter | 4.700 to 4.800 | 4.600 | 6.89 | 0.682 to 0.697 / 0.668 | 0.840 | 0.920 |" in text
+    assert "| clk0 | 1 | pinv_6 A | inverter | 1.840 | 1.840 | 6.89 | 0.267 / 0.267 | 0.810 | 0.960 |" in text
+
+    path.unlink()
+    with pytest.raises(ReportError, match="mextalk receiver --corner tt"):
+        write_receiver("tt", tmp_path, run="a test")
