@@ -95,7 +95,8 @@ links a small Verilog design that places the macro with five pins connected, and
 Figures
 -------
 
-From the ``mextalk receiver --corner tt`` run of this tree (ngspice 45, tt, 1.8 V, 25 C).
+From the receiver stage of the CI run of 0048d7e on a clean clone (ngspice 45, tt, 1.8 V,
+25 C), as ``reports/receiver.md`` gives them.
 Rise and fall are the greater of the held states; the kit's Liberty gives 6.89 fF to every
 input pin.
 
@@ -119,7 +120,7 @@ pin, the stage behind the pin sits at its switching point at VDD/2, and the AC c
 carries its gate-drain capacitance times the stage's gain, which no swing average has (the
 same AC deck with CLK low gave us 9.56 fF).
 
-It misses the 5 % bar: the AC run gives 4.953 fF, and the test's one-pin board 4.429 fF
+It misses the 5 % bar. In the test's runs the AC deck gives 4.953 fF, and the one-pin board 4.429 fF
 rising and 4.387 fF falling with CLK high, 10.6 % and 11.4 % apart. At mid-swing both of
 D's devices are in inversion, while over the swing the n device is off until the input
 passes its threshold and the p device is off once the input comes within its threshold of

@@ -50,8 +50,9 @@ We put one wire at 1 V and the rest at 0, and take each wire's charge from the r
 stiffness matrix at its nodes, which gives the Maxwell matrix per um. The mesh is a tensor
 grid of quadratic triangles whose lines hold every wire edge and every interface, 0.5 nm wide
 at each and growing away from it, 40 um past the outer wires and 40 um high, with no flux
-through the sides and top. Doubling the domain moves the bus's middle ground c by
-0.005 aF/um and halving the cells by 0.0001 aF/um. A matrix that is not symmetric to 1e-6,
+through the sides and top. In two runs of the solver made while we built it, doubling the
+domain moved the bus's middle ground c by 0.005 aF/um and doubling the cell counts by
+0.0001 aF/um; ``tests/test_field.py`` repeats the first and holds it under 0.02 aF/um. A matrix that is not symmetric to 1e-6,
 has a negative ground c or a positive off-diagonal term fails the stage.
 
 Its tests hold it to a plate 1000 times wider than its height (0.59 % over eps W/h, where the
@@ -100,10 +101,10 @@ join the configuration when the bus is admitted (``signoff/pending`` names them)
 Where the bus stands
 --------------------
 
-On the field solve's own figures the three extractions disagree on the bus. The field puts
+In the CI run of 0048d7e (``reports/drivers.md`` gives every entry of the matrix from the
+three sources) the three sources disagree on the bus. The field solve puts
 the middle wire's ground c at 11.6 aF/um, between Magic's 4.8 and OpenRCX's 16.9, gives a
 second-neighbour coupling of 7.5 to 10.5 aF/um that neither extractor reports, and a larger
 adjacent coupling (123 aF/um against Magic's 114 and OpenRCX's 105). Magic's inner ground c
 also misses the linearity bar (2.20 %). So the bus stays left out, and the hand-off must not
-use it. ``reports/drivers.md`` gives every entry of the matrix from the three sources, from the
-run that made it.
+use it.

@@ -254,7 +254,7 @@ AC_FREQUENCY = 10e6
 AC_AMPLITUDE = 1e-3
 
 
-@pytest.mark.xfail(strict=True, reason=(
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
     "charge over the swing gives 4.429 fF rising and 4.387 fF falling with the clock high; the AC run at 0.9 V gives "
     "4.953 fF, 10.6 % and 11.4 % apart: at mid-swing both of D's devices are on, while over the swing each is off for part of it"))
 def test_one_pin_s_capacitance_against_an_ac_run_at_mid_swing(kit, tt, macro_plan, tmp_path):

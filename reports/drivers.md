@@ -1,6 +1,6 @@
 # Drivers and wires
 
-Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit d7e4494, made by the CI run of d7e4494 on a clean clone, 2 cores; regenerate it after a sign-off run, never edit it. The tables below are the built records `build/drivers/tt.json` and `build/wires/met2.json` of the same run.
+Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit 0048d7e, made by the CI run of 0048d7e on a clean clone (`.ci/run`, empty HOME, `taskset -c 0,1`); regenerate it after a sign-off run, never edit it. The tables below are the built records `build/drivers/tt.json` and `build/wires/met2.json` of the same run.
 
 ## Sign-off's verdict on our rows
 
@@ -13,6 +13,9 @@ Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` 
 | drivers_kit_median | 12.2886 (at most 25) at tt | pass |
 | drivers_unseen | 0.417884 (at most 1) at tt | pass |
 | drivers_rejected | 0 (at most 0) at tt | pass |
+| wires_ratio_total_c | 0.989898 (at least 0.7, at most 1.43) at tt | pass |
+| wires_field_ratio_c | 0.753916 (at least 0.7, at most 1.43) at tt; 2 values from 0.75392 to 0.94948 | pass |
+| wires_field_ratio_cm | 1.35193 (at least 0.7, at most 1.43) at tt; 2 values from 1.243 to 1.3519 | pass |
 
 ## Linear drivers
 
@@ -67,13 +70,39 @@ One driver per cell, arc and output edge at tt. Rs is the holding resistance at 
 
 ## Wires
 
-Per-um values of met2 at 0.14 um width and 0.14 um spacing from Magic, from the difference of the 100 um and 1000 um layouts, beside the second source. Linearity is the worst of the two lengths against the per-um value. The bus row is the inner wire of five.
+Per-um values of met2 at 0.14 um width and 0.14 um spacing from Magic, from the difference of the 100 um and 1000 um layouts, beside OpenRCX (r beside the sheet resistance over the width) and the field solve. The ratio is Magic's over the second source; linearity is the worst of the two lengths against the per-um value. The bus rows are the inner wire of five.
 
-| layout | figure | Magic | second source | ratio | linearity % | status |
-| --- | --- | --- | --- | --- | --- | --- |
-| pair | r (ohm/um) | 0.8933 | 0.8929 (sheet resistance over width) | 1.001 | 0.37 | admitted |
-| pair | c (aF/um) | 41.39 | 52.12 (OpenRCX) | 0.794 | 0.26 | |
-| pair | cm (aF/um) | 113.64 | 104.49 (OpenRCX) | 1.088 | 0.00 | |
-| bus | r (ohm/um) | 0.8933 | 0.8929 (sheet resistance over width) | 1.001 | 0.37 | left out: Magic bus c: X(L)/L lies 2.20 % from the per-um value, past 2 %; bus ratio_c 0.285 is under the limit of 0.7 |
-| bus | c (aF/um) | 4.80 | 16.87 (OpenRCX) | 0.285 | 2.20 | |
-| bus | cm (aF/um) | 113.64 | 104.49 (OpenRCX) | 1.088 | 0.00 | |
+| layout | figure | Magic | OpenRCX or hand | field solve | ratio | linearity % | status |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| pair | r (ohm/um) | 0.8933 | 0.8929 (hand) | | 1.001 | 0.37 | admitted |
+| pair | c (aF/um) | 41.39 | 52.12 | 39.30 | 0.794 | 0.26 | |
+| pair | cm (aF/um) | 113.64 | 104.49 | 141.26 | 1.088 | 0.00 | |
+| pair | c + 1 cm (aF/um) | 155.03 | 156.61 | 180.55 | 0.990 | | |
+| bus | r (ohm/um) | 0.8933 | 0.8929 (hand) | | 1.001 | 0.37 | left out: Magic bus c:w1: X(L)/L lies 2.20 % from the per-um value, past 2 %; Magic bus c:w2: X(L)/L lies 2.20 % from the per-um value, past 2 %; Magic bus c:w3: X(L)/L lies 2.20 % from the per-um value, past 2 %; bus ground c of w1 lies 7.89 aF/um from the field solve, past 2; bus second-neighbour coupling of w2:w4 lies 10.48 aF/um from the field solve, past 2 |
+| bus | c (aF/um) | 4.80 | 16.87 | 11.63 | 0.285 | 2.20 | |
+| bus | cm (aF/um) | 113.64 | 104.49 | 122.56 | 1.088 | 0.00 | |
+| bus | c + 2 cm (aF/um) | 232.08 | 225.85 | 256.75 | 1.028 | | |
+
+### The five-wire matrix
+
+The field solve is a 2-D finite-element solve of the cross-section (tensor grid of quadratic triangles, pair 193 x 99 grid lines, bus 385 x 99 grid lines, 40 um past the outer wires and 40 um high), with the layer heights of the kit's Magic technology file and the permittivities of the case file `tests/cases/wires/met2_stack.toml`. On the pair its victim's figures are c 0.949 of Magic's, c 0.754 of OpenRCX's, cm 1.243 of Magic's, cm 1.352 of OpenRCX's.
+
+On the bus, Magic's inner ground c lies at most 7.89 aF/um from the field solve (w1), and its second-neighbour coupling at most 10.48 aF/um (w2-w4); the bar for each is 2 aF/um. A blank cell is a coupling that the source does not give; the checks read it as zero.
+
+| entry | Magic | OpenRCX | field solve | Magic linearity % |
+| --- | --- | --- | --- | --- |
+| ground c of w0 | 41.39 | 52.12 | 32.49 | 0.26 |
+| ground c of w1 | 4.80 | 16.87 | 12.70 | 2.20 |
+| ground c of w2 | 4.80 | 16.87 | 11.63 | 2.20 |
+| ground c of w3 | 4.80 | 16.87 | 12.70 | 2.20 |
+| ground c of w4 | 41.39 | 52.12 | 32.49 | 0.26 |
+| cm w0-w1 | 113.64 | 104.49 | 129.36 | 0.00 |
+| cm w0-w2 |  |  | 10.48 |  |
+| cm w0-w3 |  |  | 5.11 |  |
+| cm w0-w4 |  |  | 5.52 |  |
+| cm w1-w2 | 113.64 | 104.49 | 122.56 | 0.00 |
+| cm w1-w3 |  |  | 7.48 |  |
+| cm w1-w4 |  |  | 5.11 |  |
+| cm w2-w3 | 113.64 | 104.49 | 122.56 | 0.00 |
+| cm w2-w4 |  |  | 10.48 |  |
+| cm w3-w4 | 113.64 | 104.49 | 129.36 | 0.00 |

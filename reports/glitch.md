@@ -1,21 +1,21 @@
 # Glitch on a quiet victim
 
-Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit d7e4494, made by the CI run of d7e4494 on a clean clone, 2 cores; regenerate it after a sign-off run, never edit it. The point tables are the glitch bench's record `build/signoff/mextalk/spec/glitch/tt/glitch.json` from that sign-off run.
+Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit 0048d7e, made by the CI run of 0048d7e on a clean clone (`.ci/run`, empty HOME, `taskset -c 0,1`); regenerate it after a sign-off run, never edit it. The point tables are the glitch bench's record `build/signoff/mextalk/spec/glitch/tt/glitch.json` from that sign-off run.
 
 ## Sign-off's verdict on our rows
 
 | row | figure | status |
 | --- | --- | --- |
-| glitch_peak | 21.5257 (at most 25) at tt | pass |
+| glitch_peak | 21.8641 (at most 25) at tt | pass |
 | glitch_rejected | 0 (at most 0) at tt | pass |
 
 ## What is compared
 
-Our answer is the closed form with n going to infinity, stepped in time with the aggressor on its arc's current table at the point's slew and the victim on its holding state's one-row held table. We compare it against ngspice runs of the kit's cells driving 20-block met2 ladders into the inv_2 receiver (4.11 fF). The thesis's linear form, with the fitted drivers, the aggressor's Ceff and the victim's holding chord, stands beside it in the `linear` columns and gates nothing. The points cover lengths of 150, 700, 1500 um and input slews of 0.04, 0.2, 0.7 ns. Errors are absolute, in mV of the receiver's peak; t_peak is taken from the aggressor input's threshold crossing. The limit is 25 mV. In ngspice the victim's driver end went 826 mV past its rail at most (buf_8 rise / a21oi_1 held high / 700 um / 0.04 ns).
+Our answer is the closed form with n going to infinity, stepped in time with the aggressor on its arc's current table at the point's slew and the victim on its holding state's one-row held table. We compare it against ngspice runs of the kit's cells driving 50-block met2 ladders into the inv_2 receiver (4.11 fF). The thesis's linear form, with the fitted drivers, the aggressor's Ceff and the victim's holding chord, stands beside it in the `linear` columns and gates nothing. The points cover lengths of 150, 700, 1500 um and input slews of 0.04, 0.2, 0.7 ns. Errors are absolute, in mV of the receiver's peak; t_peak is taken from the aggressor input's threshold crossing. The limit is 25 mV. In ngspice the victim's driver end went 827 mV past its rail at most (buf_8 rise / a21oi_1 held high / 700 um / 0.04 ns).
 
-Beside it, the linear form took every point; its worst error is 39.15 mV over all of them and 39.15 mV over the admitted ones.
+Beside it, the linear form took every point; its worst error is 38.99 mV over all of them and 38.99 mV over the admitted ones.
 
-In that run the bench took 287 s on the linear form, 1295 s measuring the current tables, 248 s on the stepped runs and 1434 s on the ngspice board.
+In that run the bench took 163 s on the linear form, 615 s measuring the current tables, 79 s on the stepped runs and 625 s on the ngspice board.
 
 ## Parts
 
@@ -23,86 +23,86 @@ Each part is an aggressor's switching arc or a victim's holding state, with its 
 
 | part | status | worst error (mV) | points |
 | --- | --- | --- | --- |
-| sky130_fd_sc_hd__inv_2/A-Y_rise/tt | admitted | 7.20 | 36 |
-| sky130_fd_sc_hd__inv_2/A-Y_fall/tt | admitted | 11.69 | 36 |
-| sky130_fd_sc_hd__buf_8/A-X_rise/tt | admitted | 21.53 | 57 |
-| sky130_fd_sc_hd__buf_8/A-X_fall/tt | left out: worst glitch peak error 25.31 mV over 57 points, past the limit of 25 mV | 25.31 | 57 |
-| sky130_fd_sc_hd__nand3_1/A-Y_rise_when_B&C/tt | admitted | 4.41 | 18 |
-| sky130_fd_sc_hd__nand3_1/A-Y_fall_when_B&C/tt | admitted | 7.46 | 6 |
-| sky130_fd_sc_hd__nand3_1/B-Y_rise_when_A&C/tt | admitted | 1.06 | 1 |
-| sky130_fd_sc_hd__nand3_1/B-Y_fall_when_A&C/tt | admitted | 2.25 | 1 |
-| sky130_fd_sc_hd__nand3_1/C-Y_rise_when_A&B/tt | admitted | 0.38 | 1 |
-| sky130_fd_sc_hd__nand3_1/C-Y_fall_when_A&B/tt | admitted | 10.99 | 12 |
-| sky130_fd_sc_hd__a21oi_1/A1-Y_rise_when_A2&!B1/tt | admitted | 0.01 | 1 |
-| sky130_fd_sc_hd__a21oi_1/A1-Y_fall_when_A2&!B1/tt | admitted | 0.05 | 1 |
-| sky130_fd_sc_hd__a21oi_1/A2-Y_rise_when_A1&!B1/tt | admitted | 0.38 | 1 |
-| sky130_fd_sc_hd__a21oi_1/A2-Y_fall_when_A1&!B1/tt | admitted | 0.04 | 1 |
-| sky130_fd_sc_hd__a21oi_1/B1-Y_rise_when_!A1&!A2/tt | admitted | 2.60 | 18 |
-| sky130_fd_sc_hd__a21oi_1/B1-Y_fall_when_!A1&!A2/tt | admitted | 10.26 | 18 |
-| sky130_fd_sc_hd__a21oi_1/B1-Y_rise_when_!A1&A2/tt | admitted | 0.00 | 1 |
-| sky130_fd_sc_hd__a21oi_1/B1-Y_fall_when_!A1&A2/tt | admitted | 1.09 | 1 |
-| sky130_fd_sc_hd__a21oi_1/B1-Y_rise_when_A1&!A2/tt | admitted | 0.38 | 1 |
-| sky130_fd_sc_hd__a21oi_1/B1-Y_fall_when_A1&!A2/tt | admitted | 0.59 | 1 |
-| sky130_fd_sc_hd__mux2_1/A0-X_rise_when_!A1&!S/tt | admitted | 3.46 | 6 |
-| sky130_fd_sc_hd__mux2_1/A0-X_fall_when_!A1&!S/tt | admitted | 2.51 | 1 |
-| sky130_fd_sc_hd__mux2_1/A0-X_rise_when_A1&!S/tt | admitted | 0.24 | 1 |
-| sky130_fd_sc_hd__mux2_1/A0-X_fall_when_A1&!S/tt | admitted | 3.89 | 1 |
-| sky130_fd_sc_hd__mux2_1/A1-X_rise_when_!A0&S/tt | admitted | 1.34 | 1 |
-| sky130_fd_sc_hd__mux2_1/A1-X_fall_when_!A0&S/tt | admitted | 12.33 | 6 |
-| sky130_fd_sc_hd__mux2_1/A1-X_rise_when_A0&S/tt | admitted | 1.74 | 1 |
-| sky130_fd_sc_hd__mux2_1/A1-X_fall_when_A0&S/tt | admitted | 3.96 | 1 |
-| sky130_fd_sc_hd__mux2_1/S-X_rise_when_!A0&A1/tt | admitted | 3.71 | 12 |
-| sky130_fd_sc_hd__mux2_1/S-X_fall_when_!A0&A1/tt | admitted | 4.13 | 1 |
-| sky130_fd_sc_hd__mux2_1/S-X_rise_when_A0&!A1/tt | admitted | 1.24 | 1 |
-| sky130_fd_sc_hd__mux2_1/S-X_fall_when_A0&!A1/tt | admitted | 9.98 | 12 |
-| sky130_fd_sc_hd__xor2_1/A-X_rise_when_!B/tt | admitted | 0.79 | 1 |
-| sky130_fd_sc_hd__xor2_1/A-X_fall_when_!B/tt | admitted | 6.31 | 1 |
-| sky130_fd_sc_hd__xor2_1/A-X_rise_when_B/tt | admitted | 0.73 | 1 |
-| sky130_fd_sc_hd__xor2_1/A-X_fall_when_B/tt | admitted | 6.76 | 8 |
-| sky130_fd_sc_hd__xor2_1/B-X_rise_when_!A/tt | admitted | 2.33 | 32 |
-| sky130_fd_sc_hd__xor2_1/B-X_fall_when_!A/tt | admitted | 6.19 | 24 |
-| sky130_fd_sc_hd__xor2_1/B-X_rise_when_A/tt | admitted | 3.26 | 4 |
-| sky130_fd_sc_hd__xor2_1/B-X_fall_when_A/tt | admitted | 5.65 | 4 |
-| sky130_fd_sc_hd__nand2_1/A-Y_rise_when_B/tt | admitted | 11.68 | 19 |
-| sky130_fd_sc_hd__nand2_1/A-Y_fall_when_B/tt | admitted | 4.46 | 7 |
-| sky130_fd_sc_hd__nand2_1/B-Y_rise_when_A/tt | admitted | 3.63 | 1 |
-| sky130_fd_sc_hd__nand2_1/B-Y_fall_when_A/tt | admitted | 15.03 | 12 |
-| sky130_fd_sc_hd__inv_2/Y_low_when_A/tt | admitted | 23.19 | 54 |
-| sky130_fd_sc_hd__inv_2/Y_high_when_!A/tt | admitted | 22.24 | 54 |
-| sky130_fd_sc_hd__buf_8/X_low_when_!A/tt | admitted | 11.69 | 36 |
-| sky130_fd_sc_hd__buf_8/X_high_when_A/tt | left out: worst glitch peak error 25.31 mV over 36 points, past the limit of 25 mV | 25.31 | 36 |
-| sky130_fd_sc_hd__nand3_1/Y_low_when_A&B&C/tt | admitted | 15.03 | 18 |
-| sky130_fd_sc_hd__nand3_1/Y_high_when_!A&!B&!C/tt | admitted | 4.99 | 1 |
-| sky130_fd_sc_hd__nand3_1/Y_high_when_!A&!B&C/tt | admitted | 1.86 | 1 |
-| sky130_fd_sc_hd__nand3_1/Y_high_when_!A&B&!C/tt | admitted | 2.73 | 1 |
-| sky130_fd_sc_hd__nand3_1/Y_high_when_!A&B&C/tt | admitted | 14.84 | 18 |
-| sky130_fd_sc_hd__nand3_1/Y_high_when_A&!B&!C/tt | admitted | 0.19 | 1 |
-| sky130_fd_sc_hd__nand3_1/Y_high_when_A&!B&C/tt | admitted | 3.64 | 1 |
-| sky130_fd_sc_hd__nand3_1/Y_high_when_A&B&!C/tt | admitted | 3.63 | 1 |
-| sky130_fd_sc_hd__a21oi_1/Y_low_when_!A1&!A2&B1/tt | admitted | 1.06 | 1 |
-| sky130_fd_sc_hd__a21oi_1/Y_low_when_!A1&A2&B1/tt | admitted | 0.38 | 1 |
-| sky130_fd_sc_hd__a21oi_1/Y_low_when_A1&!A2&B1/tt | admitted | 10.84 | 1 |
-| sky130_fd_sc_hd__a21oi_1/Y_low_when_A1&A2&!B1/tt | admitted | 18.72 | 36 |
-| sky130_fd_sc_hd__a21oi_1/Y_low_when_A1&A2&B1/tt | admitted | 5.49 | 1 |
-| sky130_fd_sc_hd__a21oi_1/Y_high_when_!A1&!A2&!B1/tt | admitted | 2.25 | 1 |
-| sky130_fd_sc_hd__a21oi_1/Y_high_when_!A1&A2&!B1/tt | admitted | 12.89 | 36 |
-| sky130_fd_sc_hd__a21oi_1/Y_high_when_A1&!A2&!B1/tt | admitted | 1.61 | 1 |
-| sky130_fd_sc_hd__mux2_1/X_low_when_!A0&!A1&!S/tt | admitted | 0.01 | 1 |
-| sky130_fd_sc_hd__mux2_1/X_low_when_!A0&!A1&S/tt | admitted | 0.38 | 1 |
-| sky130_fd_sc_hd__mux2_1/X_low_when_!A0&A1&!S/tt | admitted | 8.71 | 19 |
-| sky130_fd_sc_hd__mux2_1/X_low_when_A0&!A1&S/tt | admitted | 0.00 | 1 |
-| sky130_fd_sc_hd__mux2_1/X_high_when_!A0&A1&S/tt | admitted | 2.60 | 10 |
-| sky130_fd_sc_hd__mux2_1/X_high_when_A0&!A1&!S/tt | admitted | 10.26 | 10 |
-| sky130_fd_sc_hd__mux2_1/X_high_when_A0&A1&!S/tt | admitted | 0.05 | 1 |
-| sky130_fd_sc_hd__mux2_1/X_high_when_A0&A1&S/tt | admitted | 0.04 | 1 |
-| sky130_fd_sc_hd__xor2_1/X_low_when_!A&!B/tt | admitted | 2.51 | 2 |
-| sky130_fd_sc_hd__xor2_1/X_low_when_A&B/tt | admitted | 12.33 | 20 |
-| sky130_fd_sc_hd__xor2_1/X_high_when_!A&B/tt | admitted | 3.96 | 2 |
-| sky130_fd_sc_hd__xor2_1/X_high_when_A&!B/tt | admitted | 3.71 | 20 |
-| sky130_fd_sc_hd__nand2_1/Y_low_when_A&B/tt | admitted | 5.12 | 19 |
-| sky130_fd_sc_hd__nand2_1/Y_high_when_!A&!B/tt | admitted | 0.79 | 1 |
-| sky130_fd_sc_hd__nand2_1/Y_high_when_!A&B/tt | admitted | 6.76 | 18 |
-| sky130_fd_sc_hd__nand2_1/Y_high_when_A&!B/tt | admitted | 6.31 | 1 |
+| sky130_fd_sc_hd__inv_2/A-Y_rise/tt | admitted | 7.35 | 36 |
+| sky130_fd_sc_hd__inv_2/A-Y_fall/tt | admitted | 11.12 | 36 |
+| sky130_fd_sc_hd__buf_8/A-X_rise/tt | admitted | 21.86 | 57 |
+| sky130_fd_sc_hd__buf_8/A-X_fall/tt | left out: worst glitch peak error 25.82 mV over 57 points, past the limit of 25 mV | 25.82 | 57 |
+| sky130_fd_sc_hd__nand3_1/A-Y_rise_when_B&C/tt | admitted | 4.36 | 18 |
+| sky130_fd_sc_hd__nand3_1/A-Y_fall_when_B&C/tt | admitted | 7.47 | 6 |
+| sky130_fd_sc_hd__nand3_1/B-Y_rise_when_A&C/tt | admitted | 0.39 | 1 |
+| sky130_fd_sc_hd__nand3_1/B-Y_fall_when_A&C/tt | admitted | 2.33 | 1 |
+| sky130_fd_sc_hd__nand3_1/C-Y_rise_when_A&B/tt | admitted | 0.29 | 1 |
+| sky130_fd_sc_hd__nand3_1/C-Y_fall_when_A&B/tt | admitted | 11.01 | 12 |
+| sky130_fd_sc_hd__a21oi_1/A1-Y_rise_when_A2&!B1/tt | admitted | 0.39 | 1 |
+| sky130_fd_sc_hd__a21oi_1/A1-Y_fall_when_A2&!B1/tt | admitted | 0.09 | 1 |
+| sky130_fd_sc_hd__a21oi_1/A2-Y_rise_when_A1&!B1/tt | admitted | 0.76 | 1 |
+| sky130_fd_sc_hd__a21oi_1/A2-Y_fall_when_A1&!B1/tt | admitted | 0.10 | 1 |
+| sky130_fd_sc_hd__a21oi_1/B1-Y_rise_when_!A1&!A2/tt | admitted | 2.52 | 18 |
+| sky130_fd_sc_hd__a21oi_1/B1-Y_fall_when_!A1&!A2/tt | admitted | 10.31 | 18 |
+| sky130_fd_sc_hd__a21oi_1/B1-Y_rise_when_!A1&A2/tt | admitted | 0.39 | 1 |
+| sky130_fd_sc_hd__a21oi_1/B1-Y_fall_when_!A1&A2/tt | admitted | 1.52 | 1 |
+| sky130_fd_sc_hd__a21oi_1/B1-Y_rise_when_A1&!A2/tt | admitted | 0.76 | 1 |
+| sky130_fd_sc_hd__a21oi_1/B1-Y_fall_when_A1&!A2/tt | admitted | 0.17 | 1 |
+| sky130_fd_sc_hd__mux2_1/A0-X_rise_when_!A1&!S/tt | admitted | 3.52 | 6 |
+| sky130_fd_sc_hd__mux2_1/A0-X_fall_when_!A1&!S/tt | admitted | 1.21 | 1 |
+| sky130_fd_sc_hd__mux2_1/A0-X_rise_when_A1&!S/tt | admitted | 0.00 | 1 |
+| sky130_fd_sc_hd__mux2_1/A0-X_fall_when_A1&!S/tt | admitted | 4.74 | 1 |
+| sky130_fd_sc_hd__mux2_1/A1-X_rise_when_!A0&S/tt | admitted | 1.58 | 1 |
+| sky130_fd_sc_hd__mux2_1/A1-X_fall_when_!A0&S/tt | admitted | 12.49 | 6 |
+| sky130_fd_sc_hd__mux2_1/A1-X_rise_when_A0&S/tt | admitted | 1.06 | 1 |
+| sky130_fd_sc_hd__mux2_1/A1-X_fall_when_A0&S/tt | admitted | 4.50 | 1 |
+| sky130_fd_sc_hd__mux2_1/S-X_rise_when_!A0&A1/tt | admitted | 3.76 | 12 |
+| sky130_fd_sc_hd__mux2_1/S-X_fall_when_!A0&A1/tt | admitted | 4.98 | 1 |
+| sky130_fd_sc_hd__mux2_1/S-X_rise_when_A0&!A1/tt | admitted | 1.48 | 1 |
+| sky130_fd_sc_hd__mux2_1/S-X_fall_when_A0&!A1/tt | admitted | 10.13 | 12 |
+| sky130_fd_sc_hd__xor2_1/A-X_rise_when_!B/tt | admitted | 0.41 | 1 |
+| sky130_fd_sc_hd__xor2_1/A-X_fall_when_!B/tt | admitted | 6.73 | 1 |
+| sky130_fd_sc_hd__xor2_1/A-X_rise_when_B/tt | admitted | 0.38 | 1 |
+| sky130_fd_sc_hd__xor2_1/A-X_fall_when_B/tt | admitted | 6.82 | 8 |
+| sky130_fd_sc_hd__xor2_1/B-X_rise_when_!A/tt | admitted | 2.27 | 32 |
+| sky130_fd_sc_hd__xor2_1/B-X_fall_when_!A/tt | admitted | 5.76 | 24 |
+| sky130_fd_sc_hd__xor2_1/B-X_rise_when_A/tt | admitted | 3.19 | 4 |
+| sky130_fd_sc_hd__xor2_1/B-X_fall_when_A/tt | admitted | 5.50 | 4 |
+| sky130_fd_sc_hd__nand2_1/A-Y_rise_when_B/tt | admitted | 11.75 | 19 |
+| sky130_fd_sc_hd__nand2_1/A-Y_fall_when_B/tt | admitted | 4.52 | 7 |
+| sky130_fd_sc_hd__nand2_1/B-Y_rise_when_A/tt | admitted | 4.06 | 1 |
+| sky130_fd_sc_hd__nand2_1/B-Y_fall_when_A/tt | admitted | 15.12 | 12 |
+| sky130_fd_sc_hd__inv_2/Y_low_when_A/tt | admitted | 23.66 | 54 |
+| sky130_fd_sc_hd__inv_2/Y_high_when_!A/tt | admitted | 22.56 | 54 |
+| sky130_fd_sc_hd__buf_8/X_low_when_!A/tt | admitted | 9.25 | 36 |
+| sky130_fd_sc_hd__buf_8/X_high_when_A/tt | left out: worst glitch peak error 25.82 mV over 36 points, past the limit of 25 mV | 25.82 | 36 |
+| sky130_fd_sc_hd__nand3_1/Y_low_when_A&B&C/tt | admitted | 15.12 | 18 |
+| sky130_fd_sc_hd__nand3_1/Y_high_when_!A&!B&!C/tt | admitted | 1.88 | 1 |
+| sky130_fd_sc_hd__nand3_1/Y_high_when_!A&!B&C/tt | admitted | 1.22 | 1 |
+| sky130_fd_sc_hd__nand3_1/Y_high_when_!A&B&!C/tt | admitted | 1.96 | 1 |
+| sky130_fd_sc_hd__nand3_1/Y_high_when_!A&B&C/tt | admitted | 14.90 | 18 |
+| sky130_fd_sc_hd__nand3_1/Y_high_when_A&!B&!C/tt | admitted | 0.65 | 1 |
+| sky130_fd_sc_hd__nand3_1/Y_high_when_A&!B&C/tt | admitted | 1.92 | 1 |
+| sky130_fd_sc_hd__nand3_1/Y_high_when_A&B&!C/tt | admitted | 4.06 | 1 |
+| sky130_fd_sc_hd__a21oi_1/Y_low_when_!A1&!A2&B1/tt | admitted | 0.39 | 1 |
+| sky130_fd_sc_hd__a21oi_1/Y_low_when_!A1&A2&B1/tt | admitted | 0.29 | 1 |
+| sky130_fd_sc_hd__a21oi_1/Y_low_when_A1&!A2&B1/tt | admitted | 9.26 | 1 |
+| sky130_fd_sc_hd__a21oi_1/Y_low_when_A1&A2&!B1/tt | admitted | 18.91 | 36 |
+| sky130_fd_sc_hd__a21oi_1/Y_low_when_A1&A2&B1/tt | admitted | 3.83 | 1 |
+| sky130_fd_sc_hd__a21oi_1/Y_high_when_!A1&!A2&!B1/tt | admitted | 2.33 | 1 |
+| sky130_fd_sc_hd__a21oi_1/Y_high_when_!A1&A2&!B1/tt | admitted | 13.06 | 36 |
+| sky130_fd_sc_hd__a21oi_1/Y_high_when_A1&!A2&!B1/tt | admitted | 1.48 | 1 |
+| sky130_fd_sc_hd__mux2_1/X_low_when_!A0&!A1&!S/tt | admitted | 0.39 | 1 |
+| sky130_fd_sc_hd__mux2_1/X_low_when_!A0&!A1&S/tt | admitted | 0.76 | 1 |
+| sky130_fd_sc_hd__mux2_1/X_low_when_!A0&A1&!S/tt | admitted | 8.45 | 19 |
+| sky130_fd_sc_hd__mux2_1/X_low_when_A0&!A1&S/tt | admitted | 0.39 | 1 |
+| sky130_fd_sc_hd__mux2_1/X_high_when_!A0&A1&S/tt | admitted | 2.52 | 10 |
+| sky130_fd_sc_hd__mux2_1/X_high_when_A0&!A1&!S/tt | admitted | 10.31 | 10 |
+| sky130_fd_sc_hd__mux2_1/X_high_when_A0&A1&!S/tt | admitted | 0.09 | 1 |
+| sky130_fd_sc_hd__mux2_1/X_high_when_A0&A1&S/tt | admitted | 0.10 | 1 |
+| sky130_fd_sc_hd__xor2_1/X_low_when_!A&!B/tt | admitted | 1.21 | 2 |
+| sky130_fd_sc_hd__xor2_1/X_low_when_A&B/tt | admitted | 12.49 | 20 |
+| sky130_fd_sc_hd__xor2_1/X_high_when_!A&B/tt | admitted | 4.50 | 2 |
+| sky130_fd_sc_hd__xor2_1/X_high_when_A&!B/tt | admitted | 3.76 | 20 |
+| sky130_fd_sc_hd__nand2_1/Y_low_when_A&B/tt | admitted | 5.76 | 19 |
+| sky130_fd_sc_hd__nand2_1/Y_high_when_!A&!B/tt | admitted | 0.41 | 1 |
+| sky130_fd_sc_hd__nand2_1/Y_high_when_!A&B/tt | admitted | 6.82 | 18 |
+| sky130_fd_sc_hd__nand2_1/Y_high_when_A&!B/tt | admitted | 6.73 | 1 |
 
 ## Error by cell pair, edge and length
 
@@ -110,72 +110,72 @@ Each row is the worst over its points, which differ in the victim's level and th
 
 | aggressor | victim | aggressor edge | length (um) | worst error (mV) | worst t_peak error (ps) | points | all admitted |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| a21oi_1 | mux2_1 | fall | 150 | 10.26 | 15.7 | 6 | yes |
-| a21oi_1 | mux2_1 | fall | 700 | 4.70 | 38.8 | 6 | yes |
-| a21oi_1 | mux2_1 | fall | 1500 | 5.34 | 40.3 | 6 | yes |
-| a21oi_1 | mux2_1 | rise | 150 | 2.60 | 47.7 | 6 | no |
-| a21oi_1 | mux2_1 | rise | 700 | 1.00 | 84.2 | 6 | no |
-| a21oi_1 | mux2_1 | rise | 1500 | 1.40 | 99.7 | 6 | no |
-| buf_8 | a21oi_1 | fall | 150 | 18.35 | 17.2 | 6 | no |
-| buf_8 | a21oi_1 | fall | 700 | 8.05 | 19.8 | 6 | no |
-| buf_8 | a21oi_1 | fall | 1500 | 6.89 | 28.6 | 6 | no |
-| buf_8 | a21oi_1 | rise | 150 | 18.72 | 6.3 | 6 | yes |
-| buf_8 | a21oi_1 | rise | 700 | 11.41 | 9.6 | 6 | yes |
-| buf_8 | a21oi_1 | rise | 1500 | 8.92 | 12.1 | 6 | yes |
-| buf_8 | buf_8 | fall | 150 | 25.31 | 16.5 | 6 | no |
-| buf_8 | buf_8 | fall | 700 | 10.36 | 13.1 | 6 | no |
-| buf_8 | buf_8 | fall | 1500 | 6.57 | 13.3 | 6 | no |
-| buf_8 | buf_8 | rise | 150 | 10.88 | 6.7 | 6 | no |
-| buf_8 | buf_8 | rise | 700 | 9.12 | 6.9 | 6 | no |
-| buf_8 | buf_8 | rise | 1500 | 7.37 | 8.8 | 6 | no |
-| buf_8 | inv_2 | fall | 150 | 23.19 | 16.8 | 6 | no |
-| buf_8 | inv_2 | fall | 700 | 6.94 | 16.8 | 6 | no |
-| buf_8 | inv_2 | fall | 1500 | 10.20 | 19.4 | 6 | no |
-| buf_8 | inv_2 | rise | 150 | 21.53 | 6.3 | 6 | yes |
-| buf_8 | inv_2 | rise | 700 | 6.85 | 6.2 | 6 | yes |
-| buf_8 | inv_2 | rise | 1500 | 5.62 | 7.9 | 6 | yes |
-| inv_2 | buf_8 | fall | 150 | 4.58 | 13.7 | 6 | no |
-| inv_2 | buf_8 | fall | 700 | 6.25 | 7.1 | 6 | no |
-| inv_2 | buf_8 | fall | 1500 | 11.69 | 18.0 | 6 | no |
-| inv_2 | buf_8 | rise | 150 | 2.14 | 13.6 | 6 | no |
-| inv_2 | buf_8 | rise | 700 | 5.81 | 26.3 | 6 | no |
-| inv_2 | buf_8 | rise | 1500 | 5.48 | 23.3 | 6 | no |
-| inv_2 | inv_2 | fall | 150 | 11.00 | 12.3 | 6 | yes |
-| inv_2 | inv_2 | fall | 700 | 5.86 | 7.8 | 6 | yes |
-| inv_2 | inv_2 | fall | 1500 | 7.92 | 16.4 | 6 | yes |
-| inv_2 | inv_2 | rise | 150 | 7.20 | 19.0 | 6 | yes |
-| inv_2 | inv_2 | rise | 700 | 5.56 | 40.1 | 6 | yes |
-| inv_2 | inv_2 | rise | 1500 | 5.15 | 19.7 | 6 | yes |
-| mux2_1 | xor2_1 | fall | 150 | 12.33 | 14.0 | 6 | no |
-| mux2_1 | xor2_1 | fall | 700 | 4.97 | 9.2 | 6 | no |
-| mux2_1 | xor2_1 | fall | 1500 | 2.41 | 8.8 | 6 | no |
-| mux2_1 | xor2_1 | rise | 150 | 3.71 | 32.2 | 6 | yes |
-| mux2_1 | xor2_1 | rise | 700 | 1.39 | 64.4 | 6 | yes |
-| mux2_1 | xor2_1 | rise | 1500 | 0.71 | 110.2 | 6 | yes |
-| nand2_1 | nand3_1 | fall | 150 | 15.03 | 27.3 | 6 | yes |
-| nand2_1 | nand3_1 | fall | 700 | 4.31 | 50.9 | 6 | yes |
-| nand2_1 | nand3_1 | fall | 1500 | 1.28 | 47.7 | 6 | yes |
-| nand2_1 | nand3_1 | rise | 150 | 11.68 | 41.6 | 6 | yes |
-| nand2_1 | nand3_1 | rise | 700 | 3.89 | 96.5 | 6 | yes |
-| nand2_1 | nand3_1 | rise | 1500 | 1.07 | 52.9 | 6 | yes |
-| nand3_1 | a21oi_1 | fall | 150 | 10.99 | 40.9 | 6 | yes |
-| nand3_1 | a21oi_1 | fall | 700 | 3.51 | 44.2 | 6 | yes |
-| nand3_1 | a21oi_1 | fall | 1500 | 3.45 | 27.8 | 6 | yes |
-| nand3_1 | a21oi_1 | rise | 150 | 4.41 | 36.3 | 6 | yes |
-| nand3_1 | a21oi_1 | rise | 700 | 1.38 | 90.0 | 6 | yes |
-| nand3_1 | a21oi_1 | rise | 1500 | 0.72 | 118.5 | 6 | yes |
-| xor2_1 | inv_2 | fall | 150 | 5.65 | 26.2 | 6 | yes |
-| xor2_1 | inv_2 | fall | 700 | 3.98 | 29.6 | 6 | yes |
-| xor2_1 | inv_2 | fall | 1500 | 6.19 | 6.0 | 6 | yes |
-| xor2_1 | inv_2 | rise | 150 | 1.47 | 8.7 | 6 | yes |
-| xor2_1 | inv_2 | rise | 700 | 0.85 | 37.1 | 6 | yes |
-| xor2_1 | inv_2 | rise | 1500 | 1.00 | 49.4 | 6 | yes |
-| xor2_1 | nand2_1 | fall | 150 | 6.76 | 25.9 | 6 | yes |
-| xor2_1 | nand2_1 | fall | 700 | 4.90 | 10.6 | 6 | yes |
-| xor2_1 | nand2_1 | fall | 1500 | 0.98 | 9.5 | 6 | yes |
-| xor2_1 | nand2_1 | rise | 150 | 3.26 | 31.6 | 6 | yes |
-| xor2_1 | nand2_1 | rise | 700 | 0.80 | 29.6 | 6 | yes |
-| xor2_1 | nand2_1 | rise | 1500 | 1.37 | 33.2 | 6 | yes |
+| a21oi_1 | mux2_1 | fall | 150 | 10.31 | 15.7 | 6 | yes |
+| a21oi_1 | mux2_1 | fall | 700 | 3.37 | 38.9 | 6 | yes |
+| a21oi_1 | mux2_1 | fall | 1500 | 2.73 | 40.7 | 6 | yes |
+| a21oi_1 | mux2_1 | rise | 150 | 2.52 | 47.7 | 6 | no |
+| a21oi_1 | mux2_1 | rise | 700 | 0.60 | 84.6 | 6 | no |
+| a21oi_1 | mux2_1 | rise | 1500 | 0.48 | 102.1 | 6 | no |
+| buf_8 | a21oi_1 | fall | 150 | 18.33 | 17.1 | 6 | no |
+| buf_8 | a21oi_1 | fall | 700 | 7.02 | 18.6 | 6 | no |
+| buf_8 | a21oi_1 | fall | 1500 | 3.42 | 22.4 | 6 | no |
+| buf_8 | a21oi_1 | rise | 150 | 18.91 | 6.3 | 6 | yes |
+| buf_8 | a21oi_1 | rise | 700 | 9.77 | 9.2 | 6 | yes |
+| buf_8 | a21oi_1 | rise | 1500 | 5.29 | 9.8 | 6 | yes |
+| buf_8 | buf_8 | fall | 150 | 25.82 | 16.6 | 6 | no |
+| buf_8 | buf_8 | fall | 700 | 7.68 | 13.3 | 6 | no |
+| buf_8 | buf_8 | fall | 1500 | 2.68 | 12.4 | 6 | no |
+| buf_8 | buf_8 | rise | 150 | 11.39 | 6.7 | 6 | no |
+| buf_8 | buf_8 | rise | 700 | 5.32 | 7.0 | 6 | no |
+| buf_8 | buf_8 | rise | 1500 | 2.72 | 9.4 | 6 | no |
+| buf_8 | inv_2 | fall | 150 | 23.66 | 16.8 | 6 | no |
+| buf_8 | inv_2 | fall | 700 | 5.88 | 16.2 | 6 | no |
+| buf_8 | inv_2 | fall | 1500 | 4.89 | 16.3 | 6 | no |
+| buf_8 | inv_2 | rise | 150 | 21.86 | 6.3 | 6 | yes |
+| buf_8 | inv_2 | rise | 700 | 7.30 | 5.9 | 6 | yes |
+| buf_8 | inv_2 | rise | 1500 | 3.92 | 6.4 | 6 | yes |
+| inv_2 | buf_8 | fall | 150 | 4.82 | 13.8 | 6 | no |
+| inv_2 | buf_8 | fall | 700 | 5.04 | 7.8 | 6 | no |
+| inv_2 | buf_8 | fall | 1500 | 6.56 | 16.6 | 6 | no |
+| inv_2 | buf_8 | rise | 150 | 1.86 | 13.6 | 6 | no |
+| inv_2 | buf_8 | rise | 700 | 4.50 | 26.7 | 6 | no |
+| inv_2 | buf_8 | rise | 1500 | 2.71 | 25.7 | 6 | no |
+| inv_2 | inv_2 | fall | 150 | 11.12 | 12.3 | 6 | yes |
+| inv_2 | inv_2 | fall | 700 | 5.13 | 8.2 | 6 | yes |
+| inv_2 | inv_2 | fall | 1500 | 4.70 | 15.2 | 6 | yes |
+| inv_2 | inv_2 | rise | 150 | 7.35 | 19.0 | 6 | yes |
+| inv_2 | inv_2 | rise | 700 | 4.36 | 40.6 | 6 | yes |
+| inv_2 | inv_2 | rise | 1500 | 2.62 | 20.1 | 6 | yes |
+| mux2_1 | xor2_1 | fall | 150 | 12.49 | 14.0 | 6 | no |
+| mux2_1 | xor2_1 | fall | 700 | 5.81 | 9.5 | 6 | no |
+| mux2_1 | xor2_1 | fall | 1500 | 2.04 | 9.6 | 6 | no |
+| mux2_1 | xor2_1 | rise | 150 | 3.76 | 32.1 | 6 | yes |
+| mux2_1 | xor2_1 | rise | 700 | 1.63 | 64.7 | 6 | yes |
+| mux2_1 | xor2_1 | rise | 1500 | 1.17 | 111.7 | 6 | yes |
+| nand2_1 | nand3_1 | fall | 150 | 15.12 | 27.3 | 6 | yes |
+| nand2_1 | nand3_1 | fall | 700 | 4.86 | 51.0 | 6 | yes |
+| nand2_1 | nand3_1 | fall | 1500 | 2.41 | 47.4 | 6 | yes |
+| nand2_1 | nand3_1 | rise | 150 | 11.75 | 41.7 | 6 | yes |
+| nand2_1 | nand3_1 | rise | 700 | 4.32 | 96.8 | 6 | yes |
+| nand2_1 | nand3_1 | rise | 1500 | 2.08 | 50.6 | 6 | yes |
+| nand3_1 | a21oi_1 | fall | 150 | 11.01 | 40.9 | 6 | yes |
+| nand3_1 | a21oi_1 | fall | 700 | 2.86 | 44.7 | 6 | yes |
+| nand3_1 | a21oi_1 | fall | 1500 | 2.07 | 30.6 | 6 | yes |
+| nand3_1 | a21oi_1 | rise | 150 | 4.36 | 36.3 | 6 | yes |
+| nand3_1 | a21oi_1 | rise | 700 | 1.72 | 90.1 | 6 | yes |
+| nand3_1 | a21oi_1 | rise | 1500 | 1.18 | 120.2 | 6 | yes |
+| xor2_1 | inv_2 | fall | 150 | 5.50 | 26.2 | 6 | yes |
+| xor2_1 | inv_2 | fall | 700 | 4.58 | 30.7 | 6 | yes |
+| xor2_1 | inv_2 | fall | 1500 | 2.99 | 4.4 | 6 | yes |
+| xor2_1 | inv_2 | rise | 150 | 1.40 | 8.8 | 6 | yes |
+| xor2_1 | inv_2 | rise | 700 | 0.81 | 37.1 | 6 | yes |
+| xor2_1 | inv_2 | rise | 1500 | 0.49 | 69.9 | 6 | yes |
+| xor2_1 | nand2_1 | fall | 150 | 6.82 | 25.9 | 6 | yes |
+| xor2_1 | nand2_1 | fall | 700 | 5.76 | 10.8 | 6 | yes |
+| xor2_1 | nand2_1 | fall | 1500 | 2.06 | 10.5 | 6 | yes |
+| xor2_1 | nand2_1 | rise | 150 | 3.19 | 31.7 | 6 | yes |
+| xor2_1 | nand2_1 | rise | 700 | 0.46 | 31.0 | 6 | yes |
+| xor2_1 | nand2_1 | rise | 1500 | 0.61 | 37.9 | 6 | yes |
 
 ## Part points
 
@@ -183,52 +183,52 @@ The points that name their arc and holding state, so that every part takes part 
 
 | point | model peak (mV) | linear peak (mV) | ngspice peak (mV) | error (mV) | linear error (mV) | admitted |
 | --- | --- | --- | --- | --- | --- | --- |
-| mux2_1/A0-X_fall_when_!A1&!S / xor2_1/X_low_when_!A&!B / 700 um / 0.2 ns | -299.4 | -298.7 | -301.9 | 2.51 | 3.26 | yes |
-| buf_8/A-X_fall / nand3_1/Y_high_when_!A&!B&!C / 700 um / 0.2 ns | -941.2 | -943.8 | -936.3 | 4.99 | 7.52 | no |
-| mux2_1/A0-X_fall_when_A1&!S / xor2_1/X_low_when_A&B / 700 um / 0.2 ns | -472.2 | -469.0 | -468.3 | 3.89 | 0.64 | yes |
-| buf_8/A-X_fall / nand3_1/Y_high_when_A&!B&C / 700 um / 0.2 ns | -1110.0 | -1117.6 | -1106.4 | 3.64 | 11.26 | no |
-| nand3_1/B-Y_rise_when_A&C / a21oi_1/Y_low_when_!A1&!A2&B1 / 700 um / 0.2 ns | 153.9 | 137.9 | 154.9 | 1.06 | 17.03 | yes |
-| a21oi_1/A1-Y_rise_when_A2&!B1 / mux2_1/X_low_when_!A0&!A1&!S / 700 um / 0.2 ns | 76.4 | 69.6 | 76.4 | 0.01 | 6.82 | yes |
-| xor2_1/A-X_fall_when_!B / nand2_1/Y_high_when_A&!B / 700 um / 0.2 ns | -757.1 | -735.5 | -763.4 | 6.31 | 27.95 | yes |
-| nand2_1/B-Y_rise_when_A / nand3_1/Y_high_when_A&B&!C / 700 um / 0.2 ns | 322.7 | 311.8 | 319.1 | 3.63 | 7.27 | yes |
-| buf_8/A-X_fall / a21oi_1/Y_low_when_A1&A2&B1 / 700 um / 0.2 ns | -766.7 | -772.2 | -761.2 | 5.49 | 10.98 | no |
-| mux2_1/A1-X_fall_when_A0&S / xor2_1/X_high_when_!A&B / 700 um / 0.2 ns | -951.2 | -945.3 | -955.2 | 3.96 | 9.92 | yes |
-| nand3_1/C-Y_rise_when_A&B / a21oi_1/Y_low_when_!A1&A2&B1 / 700 um / 0.2 ns | 152.8 | 137.1 | 153.2 | 0.38 | 16.07 | yes |
-| a21oi_1/A2-Y_rise_when_A1&!B1 / mux2_1/X_low_when_!A0&!A1&S / 700 um / 0.2 ns | 75.8 | 69.1 | 75.5 | 0.38 | 6.33 | yes |
-| xor2_1/A-X_rise_when_B / nand2_1/Y_low_when_A&B / 700 um / 0.2 ns | 135.3 | 126.3 | 136.1 | 0.73 | 9.79 | yes |
-| nand2_1/A-Y_rise_when_B / nand3_1/Y_high_when_!A&!B&C / 700 um / 0.2 ns | 193.2 | 180.0 | 195.0 | 1.86 | 14.99 | yes |
-| mux2_1/S-X_fall_when_!A0&A1 / xor2_1/X_low_when_A&B / 700 um / 0.2 ns | -472.5 | -469.0 | -468.4 | 4.13 | 0.64 | yes |
-| a21oi_1/B1-Y_rise_when_!A1&A2 / mux2_1/X_low_when_A0&!A1&S / 700 um / 0.2 ns | 76.4 | 69.6 | 76.4 | 0.00 | 6.76 | yes |
-| mux2_1/S-X_rise_when_A0&!A1 / xor2_1/X_high_when_A&!B / 700 um / 0.2 ns | 508.2 | 503.0 | 507.0 | 1.24 | 4.02 | yes |
-| a21oi_1/B1-Y_rise_when_A1&!A2 / mux2_1/X_low_when_!A0&A1&!S / 700 um / 0.2 ns | 75.8 | 69.1 | 75.5 | 0.38 | 6.31 | yes |
-| buf_8/A-X_rise / nand3_1/Y_high_when_A&!B&!C / 700 um / 0.2 ns | 732.1 | 743.9 | 732.3 | 0.19 | 11.62 | yes |
-| nand3_1/B-Y_fall_when_A&C / a21oi_1/Y_high_when_!A1&!A2&!B1 / 700 um / 0.2 ns | -548.8 | -511.1 | -546.5 | 2.25 | 35.45 | yes |
-| a21oi_1/A1-Y_fall_when_A2&!B1 / mux2_1/X_high_when_A0&A1&!S / 700 um / 0.2 ns | -539.8 | -504.8 | -539.8 | 0.05 | 35.06 | yes |
-| xor2_1/A-X_rise_when_!B / nand2_1/Y_high_when_!A&!B / 700 um / 0.2 ns | 99.8 | 93.7 | 100.6 | 0.79 | 6.97 | yes |
-| nand2_1/A-Y_fall_when_B / nand3_1/Y_high_when_!A&B&!C / 700 um / 0.2 ns | -301.2 | -283.3 | -304.0 | 2.73 | 20.68 | yes |
-| buf_8/A-X_rise / a21oi_1/Y_low_when_A1&!A2&B1 / 700 um / 0.2 ns | 780.5 | 761.5 | 769.7 | 10.84 | 8.14 | yes |
-| a21oi_1/A2-Y_fall_when_A1&!B1 / mux2_1/X_high_when_A0&A1&S / 700 um / 0.2 ns | -540.3 | -504.8 | -540.4 | 0.04 | 35.58 | yes |
-| buf_8/A-X_rise / a21oi_1/Y_high_when_A1&!A2&!B1 / 700 um / 0.2 ns | 911.0 | 926.7 | 912.6 | 1.61 | 14.06 | yes |
-| a21oi_1/B1-Y_fall_when_!A1&A2 / mux2_1/X_high_when_!A0&A1&S / 700 um / 0.2 ns | -763.6 | -739.1 | -764.7 | 1.09 | 25.57 | yes |
-| mux2_1/A0-X_rise_when_A1&!S / xor2_1/X_high_when_!A&B / 700 um / 0.2 ns | 506.8 | 503.0 | 507.0 | 0.24 | 4.01 | yes |
-| a21oi_1/B1-Y_fall_when_A1&!A2 / mux2_1/X_high_when_A0&!A1&!S / 700 um / 0.2 ns | -760.3 | -735.0 | -759.7 | 0.59 | 24.76 | yes |
-| mux2_1/A1-X_rise_when_!A0&S / xor2_1/X_high_when_A&!B / 700 um / 0.2 ns | 508.3 | 502.9 | 507.0 | 1.34 | 4.03 | yes |
-| mux2_1/A1-X_rise_when_A0&S / xor2_1/X_low_when_!A&!B / 700 um / 0.2 ns | 155.5 | 139.2 | 157.3 | 1.74 | 18.08 | yes |
+| mux2_1/A0-X_fall_when_!A1&!S / xor2_1/X_low_when_!A&!B / 700 um / 0.2 ns | -299.4 | -298.7 | -300.6 | 1.21 | 1.96 | yes |
+| buf_8/A-X_fall / nand3_1/Y_high_when_!A&!B&!C / 700 um / 0.2 ns | -941.2 | -943.8 | -939.4 | 1.88 | 4.41 | no |
+| mux2_1/A0-X_fall_when_A1&!S / xor2_1/X_low_when_A&B / 700 um / 0.2 ns | -472.2 | -469.0 | -467.5 | 4.74 | 1.48 | yes |
+| buf_8/A-X_fall / nand3_1/Y_high_when_A&!B&C / 700 um / 0.2 ns | -1110.0 | -1117.6 | -1108.1 | 1.92 | 9.54 | no |
+| nand3_1/B-Y_rise_when_A&C / a21oi_1/Y_low_when_!A1&!A2&B1 / 700 um / 0.2 ns | 153.9 | 137.9 | 154.3 | 0.39 | 16.36 | yes |
+| a21oi_1/A1-Y_rise_when_A2&!B1 / mux2_1/X_low_when_!A0&!A1&!S / 700 um / 0.2 ns | 76.4 | 69.6 | 76.0 | 0.39 | 6.44 | yes |
+| xor2_1/A-X_fall_when_!B / nand2_1/Y_high_when_A&!B / 700 um / 0.2 ns | -757.1 | -735.5 | -763.8 | 6.73 | 28.37 | yes |
+| nand2_1/B-Y_rise_when_A / nand3_1/Y_high_when_A&B&!C / 700 um / 0.2 ns | 322.7 | 311.8 | 318.7 | 4.06 | 6.84 | yes |
+| buf_8/A-X_fall / a21oi_1/Y_low_when_A1&A2&B1 / 700 um / 0.2 ns | -766.7 | -772.2 | -762.8 | 3.83 | 9.33 | no |
+| mux2_1/A1-X_fall_when_A0&S / xor2_1/X_high_when_!A&B / 700 um / 0.2 ns | -951.2 | -945.3 | -955.7 | 4.50 | 10.47 | yes |
+| nand3_1/C-Y_rise_when_A&B / a21oi_1/Y_low_when_!A1&A2&B1 / 700 um / 0.2 ns | 152.8 | 137.1 | 152.5 | 0.29 | 15.40 | yes |
+| a21oi_1/A2-Y_rise_when_A1&!B1 / mux2_1/X_low_when_!A0&!A1&S / 700 um / 0.2 ns | 75.8 | 69.1 | 75.1 | 0.76 | 5.95 | yes |
+| xor2_1/A-X_rise_when_B / nand2_1/Y_low_when_A&B / 700 um / 0.2 ns | 135.3 | 126.3 | 135.7 | 0.38 | 9.44 | yes |
+| nand2_1/A-Y_rise_when_B / nand3_1/Y_high_when_!A&!B&C / 700 um / 0.2 ns | 193.2 | 180.0 | 194.4 | 1.22 | 14.35 | yes |
+| mux2_1/S-X_fall_when_!A0&A1 / xor2_1/X_low_when_A&B / 700 um / 0.2 ns | -472.5 | -469.0 | -467.5 | 4.98 | 1.49 | yes |
+| a21oi_1/B1-Y_rise_when_!A1&A2 / mux2_1/X_low_when_A0&!A1&S / 700 um / 0.2 ns | 76.4 | 69.6 | 76.0 | 0.39 | 6.38 | yes |
+| mux2_1/S-X_rise_when_A0&!A1 / xor2_1/X_high_when_A&!B / 700 um / 0.2 ns | 508.2 | 503.0 | 506.7 | 1.48 | 3.79 | yes |
+| a21oi_1/B1-Y_rise_when_A1&!A2 / mux2_1/X_low_when_!A0&A1&!S / 700 um / 0.2 ns | 75.8 | 69.1 | 75.1 | 0.76 | 5.94 | yes |
+| buf_8/A-X_rise / nand3_1/Y_high_when_A&!B&!C / 700 um / 0.2 ns | 732.1 | 743.9 | 732.8 | 0.65 | 11.15 | yes |
+| nand3_1/B-Y_fall_when_A&C / a21oi_1/Y_high_when_!A1&!A2&!B1 / 700 um / 0.2 ns | -548.8 | -511.1 | -546.4 | 2.33 | 35.37 | yes |
+| a21oi_1/A1-Y_fall_when_A2&!B1 / mux2_1/X_high_when_A0&A1&!S / 700 um / 0.2 ns | -539.8 | -504.8 | -539.7 | 0.09 | 34.92 | yes |
+| xor2_1/A-X_rise_when_!B / nand2_1/Y_high_when_!A&!B / 700 um / 0.2 ns | 99.8 | 93.7 | 100.3 | 0.41 | 6.60 | yes |
+| nand2_1/A-Y_fall_when_B / nand3_1/Y_high_when_!A&B&!C / 700 um / 0.2 ns | -301.2 | -283.3 | -303.2 | 1.96 | 19.91 | yes |
+| buf_8/A-X_rise / a21oi_1/Y_low_when_A1&!A2&B1 / 700 um / 0.2 ns | 780.5 | 761.5 | 771.3 | 9.26 | 9.73 | yes |
+| a21oi_1/A2-Y_fall_when_A1&!B1 / mux2_1/X_high_when_A0&A1&S / 700 um / 0.2 ns | -540.3 | -504.8 | -540.2 | 0.10 | 35.44 | yes |
+| buf_8/A-X_rise / a21oi_1/Y_high_when_A1&!A2&!B1 / 700 um / 0.2 ns | 911.0 | 926.7 | 912.5 | 1.48 | 14.20 | yes |
+| a21oi_1/B1-Y_fall_when_!A1&A2 / mux2_1/X_high_when_!A0&A1&S / 700 um / 0.2 ns | -763.6 | -739.1 | -765.1 | 1.52 | 26.00 | yes |
+| mux2_1/A0-X_rise_when_A1&!S / xor2_1/X_high_when_!A&B / 700 um / 0.2 ns | 506.8 | 503.0 | 506.8 | 0.00 | 3.77 | yes |
+| a21oi_1/B1-Y_fall_when_A1&!A2 / mux2_1/X_high_when_A0&!A1&!S / 700 um / 0.2 ns | -760.3 | -735.0 | -760.1 | 0.17 | 25.18 | yes |
+| mux2_1/A1-X_rise_when_!A0&S / xor2_1/X_high_when_A&!B / 700 um / 0.2 ns | 508.3 | 502.9 | 506.7 | 1.58 | 3.79 | yes |
+| mux2_1/A1-X_rise_when_A0&S / xor2_1/X_low_when_!A&!B / 700 um / 0.2 ns | 155.5 | 139.2 | 156.6 | 1.06 | 17.40 | yes |
 
 ## The worst points
 
 | point | model peak (mV) | linear peak (mV) | ngspice peak (mV) | error (mV) | linear error (mV) | model driver end (mV) | ngspice driver end (mV) | model t_peak (ps) | ngspice t_peak (ps) | admitted |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| buf_8 fall / buf_8 held high / 150 um / 0.7 ns | -282.5 | -248.3 | -257.2 | 25.31 | 8.95 | -254.4 | -229.7 | 336.9 | 353.4 | no |
-| buf_8 fall / inv_2 held low / 150 um / 0.7 ns | -326.4 | -292.7 | -303.2 | 23.19 | 10.46 | -297.9 | -275.7 | 335.7 | 352.5 | no |
-| buf_8 fall / inv_2 held high / 150 um / 0.2 ns | -768.7 | -775.9 | -791.0 | 22.24 | 15.08 | -754.6 | -776.2 | 192.1 | 192.9 | no |
-| buf_8 fall / inv_2 held high / 150 um / 0.7 ns | -700.3 | -657.2 | -678.2 | 22.11 | 21.05 | -686.8 | -664.3 | 342.4 | 358.1 | no |
-| buf_8 rise / inv_2 held low / 150 um / 0.7 ns | 297.4 | 276.7 | 275.9 | 21.53 | 0.83 | 275.8 | 254.8 | 184.0 | 187.0 | yes |
-| buf_8 rise / inv_2 held high / 150 um / 0.7 ns | 512.5 | 502.9 | 493.3 | 19.24 | 9.61 | 495.9 | 476.4 | 189.7 | 196.0 | yes |
-| buf_8 rise / a21oi_1 held low / 150 um / 0.04 ns | 708.8 | 718.8 | 727.6 | 18.72 | 8.73 | 698.6 | 717.1 | 110.5 | 108.0 | yes |
-| buf_8 fall / a21oi_1 held low / 150 um / 0.7 ns | -651.7 | -620.1 | -633.3 | 18.35 | 13.18 | -634.0 | -616.1 | 339.7 | 355.7 | no |
-| buf_8 fall / a21oi_1 held low / 150 um / 0.2 ns | -705.0 | -716.3 | -721.2 | 16.22 | 4.84 | -684.4 | -699.6 | 189.1 | 189.7 | no |
-| buf_8 fall / inv_2 held low / 150 um / 0.2 ns | -396.5 | -402.5 | -411.8 | 15.27 | 9.28 | -361.8 | -374.5 | 185.7 | 187.0 | no |
+| buf_8 fall / buf_8 held high / 150 um / 0.7 ns | -282.5 | -248.3 | -256.7 | 25.82 | 8.44 | -254.4 | -230.0 | 336.9 | 353.4 | no |
+| buf_8 fall / inv_2 held low / 150 um / 0.7 ns | -326.4 | -292.7 | -302.7 | 23.66 | 9.99 | -297.9 | -276.0 | 335.7 | 352.5 | no |
+| buf_8 fall / inv_2 held high / 150 um / 0.2 ns | -768.7 | -775.9 | -791.3 | 22.56 | 15.40 | -754.6 | -776.9 | 192.1 | 192.9 | no |
+| buf_8 fall / inv_2 held high / 150 um / 0.7 ns | -700.3 | -657.2 | -678.4 | 21.93 | 21.23 | -686.8 | -664.9 | 342.4 | 358.1 | no |
+| buf_8 rise / inv_2 held low / 150 um / 0.7 ns | 297.4 | 276.7 | 275.6 | 21.86 | 1.17 | 275.8 | 255.0 | 184.0 | 187.0 | yes |
+| buf_8 rise / inv_2 held high / 150 um / 0.7 ns | 512.5 | 502.9 | 493.2 | 19.35 | 9.71 | 495.9 | 476.8 | 189.7 | 196.0 | yes |
+| buf_8 rise / a21oi_1 held low / 150 um / 0.04 ns | 708.8 | 718.8 | 727.8 | 18.91 | 8.92 | 698.6 | 717.6 | 110.5 | 108.0 | yes |
+| buf_8 fall / a21oi_1 held low / 150 um / 0.7 ns | -651.7 | -620.1 | -633.3 | 18.33 | 13.20 | -634.0 | -616.6 | 339.7 | 355.7 | no |
+| buf_8 fall / a21oi_1 held low / 150 um / 0.2 ns | -705.0 | -716.3 | -721.2 | 16.28 | 4.90 | -684.4 | -700.3 | 189.1 | 189.7 | no |
+| nand2_1 fall / nand3_1 held low / 150 um / 0.7 ns | -274.7 | -266.7 | -259.6 | 15.12 | 7.15 | -270.2 | -255.2 | 403.1 | 375.9 | yes |
 
 ## Rejected points
 
@@ -236,7 +236,7 @@ None.
 
 ## Histograms
 
-The peak error of every point of each aggressor cell and edge, admitted or not, from the sign-off run made by the CI run of d7e4494 on a clean clone, 2 cores; the dashed line is the limit.
+The peak error of every point of each aggressor cell and edge, admitted or not, from the sign-off run made by the CI run of 0048d7e on a clean clone (`.ci/run`, empty HOME, `taskset -c 0,1`); the dashed line is the limit.
 
 ![a21oi_1 fall](glitch_a21oi_1_fall.png)
 ![a21oi_1 rise](glitch_a21oi_1_rise.png)

@@ -1,6 +1,6 @@
 # The closed form against the ladder
 
-Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit d7e4494, made by the CI run of d7e4494 on a clean clone, 2 cores; regenerate it after a sign-off run, never edit it. The case table is the ladder bench's record from that sign-off run; the speed table is `build/bench/speed/tt.json` of the same run.
+Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit 0048d7e, made by the CI run of 0048d7e on a clean clone (`.ci/run`, empty HOME, `taskset -c 0,1`); regenerate it after a sign-off run, never edit it. The case table is the ladder bench's record from that sign-off run; the speed table is `build/bench/speed/tt.json` of the same run.
 
 ## Sign-off's verdict on our rows
 
@@ -104,79 +104,79 @@ None.
 
 ## Speed
 
-Each time is the median of 5 runs on one machine, in one process. ngspice's time is alterparam, reset, the transient of the 20-block deck (relative tolerance 1e-6) and the measure, with the deck sourced once beforehand; the closed form's is building the pair, its poles and residues, and the same figure. The median ratio is 22.9.
+Each time is the median of 5 runs on one machine, in one process. ngspice's time is alterparam, reset, the transient of the 20-block deck (relative tolerance 1e-6) and the measure, with the deck sourced once beforehand; the closed form's is building the pair, its poles and residues, and the same figure. The median ratio is 24.5.
 
 | case | run | closed form (ms) | ngspice (ms) | ratio |
 | --- | --- | --- | --- | --- |
-| inv_2 rise / buf_8 held low / 150 um | glitch | 5.12 | 123.22 | 24.1 |
-| inv_2 rise / buf_8 held low / 700 um | glitch | 7.75 | 107.59 | 13.9 |
-| inv_2 rise / buf_8 held low / 1500 um | glitch | 4.76 | 116.98 | 24.6 |
-| inv_2 rise / buf_8 held high / 150 um | glitch | 8.44 | 111.51 | 13.2 |
-| inv_2 rise / buf_8 held high / 150 um | delay | 8.06 | 120.73 | 15.0 |
-| inv_2 rise / buf_8 held high / 700 um | glitch | 4.93 | 99.48 | 20.2 |
-| inv_2 rise / buf_8 held high / 700 um | delay | 8.03 | 102.03 | 12.7 |
-| inv_2 rise / buf_8 held high / 1500 um | glitch | 4.71 | 103.76 | 22.0 |
-| inv_2 rise / buf_8 held high / 1500 um | delay | 8.78 | 100.34 | 11.4 |
-| inv_2 fall / buf_8 held low / 150 um | glitch | 4.83 | 125.26 | 25.9 |
-| inv_2 fall / buf_8 held low / 150 um | delay | 8.30 | 126.33 | 15.2 |
-| inv_2 fall / buf_8 held low / 700 um | glitch | 4.80 | 106.48 | 22.2 |
-| inv_2 fall / buf_8 held low / 700 um | delay | 9.75 | 88.16 | 9.0 |
-| inv_2 fall / buf_8 held low / 1500 um | glitch | 4.93 | 80.26 | 16.3 |
-| inv_2 fall / buf_8 held low / 1500 um | delay | 9.04 | 78.84 | 8.7 |
-| inv_2 fall / buf_8 held high / 150 um | glitch | 5.06 | 136.34 | 27.0 |
-| inv_2 fall / buf_8 held high / 700 um | glitch | 4.95 | 109.23 | 22.1 |
-| inv_2 fall / buf_8 held high / 1500 um | glitch | 5.11 | 122.14 | 23.9 |
-| buf_8 rise / inv_2 held low / 150 um | glitch | 7.36 | 142.20 | 19.3 |
-| buf_8 rise / inv_2 held low / 700 um | glitch | 4.99 | 113.07 | 22.7 |
-| buf_8 rise / inv_2 held low / 1500 um | glitch | 5.03 | 108.48 | 21.6 |
-| buf_8 rise / inv_2 held high / 150 um | glitch | 5.19 | 121.53 | 23.4 |
-| buf_8 rise / inv_2 held high / 150 um | delay | 13.95 | 139.64 | 10.0 |
-| buf_8 rise / inv_2 held high / 700 um | glitch | 5.79 | 104.99 | 18.1 |
-| buf_8 rise / inv_2 held high / 700 um | delay | 7.95 | 161.49 | 20.3 |
-| buf_8 rise / inv_2 held high / 1500 um | glitch | 8.44 | 155.25 | 18.4 |
-| buf_8 rise / inv_2 held high / 1500 um | delay | 14.44 | 155.85 | 10.8 |
-| buf_8 fall / inv_2 held low / 150 um | glitch | 8.00 | 210.55 | 26.3 |
-| buf_8 fall / inv_2 held low / 150 um | delay | 13.33 | 168.60 | 12.7 |
-| buf_8 fall / inv_2 held low / 700 um | glitch | 8.77 | 132.44 | 15.1 |
-| buf_8 fall / inv_2 held low / 700 um | delay | 11.94 | 115.03 | 9.6 |
-| buf_8 fall / inv_2 held low / 1500 um | glitch | 5.12 | 106.06 | 20.7 |
-| buf_8 fall / inv_2 held low / 1500 um | delay | 8.90 | 106.00 | 11.9 |
-| buf_8 fall / inv_2 held high / 150 um | glitch | 6.58 | 135.30 | 20.6 |
-| buf_8 fall / inv_2 held high / 700 um | glitch | 8.00 | 106.40 | 13.3 |
-| buf_8 fall / inv_2 held high / 1500 um | glitch | 5.01 | 107.38 | 21.4 |
-| inv_2 rise / buf_8 held low / 150 um / 2 aggressors | glitch | 8.22 | 189.74 | 23.1 |
-| inv_2 rise / buf_8 held low / 700 um / 2 aggressors | glitch | 4.81 | 177.13 | 36.8 |
-| inv_2 rise / buf_8 held low / 1500 um / 2 aggressors | glitch | 5.21 | 166.25 | 31.9 |
-| inv_2 fall / buf_8 held low / 150 um / 2 aggressors | glitch | 4.94 | 205.35 | 41.6 |
-| inv_2 fall / buf_8 held low / 150 um / 2 aggressors | delay | 14.33 | 270.92 | 18.9 |
-| inv_2 fall / buf_8 held low / 700 um / 2 aggressors | glitch | 8.13 | 230.59 | 28.3 |
-| inv_2 fall / buf_8 held low / 700 um / 2 aggressors | delay | 8.26 | 179.87 | 21.8 |
-| inv_2 fall / buf_8 held low / 1500 um / 2 aggressors | glitch | 5.41 | 169.77 | 31.4 |
-| inv_2 fall / buf_8 held low / 1500 um / 2 aggressors | delay | 14.08 | 161.21 | 11.5 |
-| buf_8 fall / inv_2 held high / 150 um / 2 aggressors | glitch | 5.07 | 200.11 | 39.5 |
-| buf_8 fall / inv_2 held high / 700 um / 2 aggressors | glitch | 5.31 | 171.40 | 32.3 |
-| buf_8 fall / inv_2 held high / 1500 um / 2 aggressors | glitch | 5.06 | 185.32 | 36.6 |
-| buf_8 rise / inv_2 held high / 150 um / 2 aggressors | glitch | 8.04 | 197.08 | 24.5 |
-| buf_8 rise / inv_2 held high / 150 um / 2 aggressors | delay | 13.78 | 202.13 | 14.7 |
-| buf_8 rise / inv_2 held high / 700 um / 2 aggressors | glitch | 5.25 | 183.26 | 34.9 |
-| buf_8 rise / inv_2 held high / 700 um / 2 aggressors | delay | 8.17 | 154.69 | 18.9 |
-| buf_8 rise / inv_2 held high / 1500 um / 2 aggressors | glitch | 9.03 | 204.74 | 22.7 |
-| buf_8 rise / inv_2 held high / 1500 um / 2 aggressors | delay | 8.36 | 153.42 | 18.4 |
-| inv_2 fall / buf_8 held high / 150 um / 4 aggressors | glitch | 8.72 | 476.31 | 54.6 |
-| inv_2 fall / buf_8 held high / 700 um / 4 aggressors | glitch | 5.00 | 313.71 | 62.7 |
-| inv_2 fall / buf_8 held high / 1500 um / 4 aggressors | glitch | 4.97 | 269.28 | 54.2 |
-| inv_2 rise / buf_8 held high / 150 um / 4 aggressors | glitch | 5.41 | 369.53 | 68.3 |
-| inv_2 rise / buf_8 held high / 150 um / 4 aggressors | delay | 13.31 | 397.20 | 29.8 |
-| inv_2 rise / buf_8 held high / 700 um / 4 aggressors | glitch | 7.98 | 382.58 | 47.9 |
-| inv_2 rise / buf_8 held high / 700 um / 4 aggressors | delay | 13.37 | 384.95 | 28.8 |
-| inv_2 rise / buf_8 held high / 1500 um / 4 aggressors | glitch | 8.17 | 251.57 | 30.8 |
-| inv_2 rise / buf_8 held high / 1500 um / 4 aggressors | delay | 8.17 | 265.13 | 32.5 |
-| buf_8 rise / inv_2 held low / 150 um / 4 aggressors | glitch | 5.27 | 314.51 | 59.6 |
-| buf_8 rise / inv_2 held low / 700 um / 4 aggressors | glitch | 8.82 | 390.38 | 44.2 |
-| buf_8 rise / inv_2 held low / 1500 um / 4 aggressors | glitch | 8.23 | 375.24 | 45.6 |
-| buf_8 fall / inv_2 held low / 150 um / 4 aggressors | glitch | 8.59 | 469.02 | 54.6 |
-| buf_8 fall / inv_2 held low / 150 um / 4 aggressors | delay | 14.04 | 399.01 | 28.4 |
-| buf_8 fall / inv_2 held low / 700 um / 4 aggressors | glitch | 7.78 | 343.05 | 44.1 |
-| buf_8 fall / inv_2 held low / 700 um / 4 aggressors | delay | 8.07 | 283.65 | 35.1 |
-| buf_8 fall / inv_2 held low / 1500 um / 4 aggressors | glitch | 5.21 | 389.24 | 74.7 |
-| buf_8 fall / inv_2 held low / 1500 um / 4 aggressors | delay | 8.83 | 302.40 | 34.2 |
+| inv_2 rise / buf_8 held low / 150 um | glitch | 3.20 | 56.60 | 17.7 |
+| inv_2 rise / buf_8 held low / 700 um | glitch | 2.40 | 52.75 | 22.0 |
+| inv_2 rise / buf_8 held low / 1500 um | glitch | 2.44 | 52.49 | 21.5 |
+| inv_2 rise / buf_8 held high / 150 um | glitch | 2.55 | 57.07 | 22.4 |
+| inv_2 rise / buf_8 held high / 150 um | delay | 4.20 | 56.92 | 13.6 |
+| inv_2 rise / buf_8 held high / 700 um | glitch | 2.39 | 53.10 | 22.2 |
+| inv_2 rise / buf_8 held high / 700 um | delay | 3.98 | 53.34 | 13.4 |
+| inv_2 rise / buf_8 held high / 1500 um | glitch | 2.41 | 51.60 | 21.4 |
+| inv_2 rise / buf_8 held high / 1500 um | delay | 3.95 | 52.78 | 13.4 |
+| inv_2 fall / buf_8 held low / 150 um | glitch | 2.36 | 63.56 | 26.9 |
+| inv_2 fall / buf_8 held low / 150 um | delay | 4.09 | 63.03 | 15.4 |
+| inv_2 fall / buf_8 held low / 700 um | glitch | 2.33 | 54.49 | 23.4 |
+| inv_2 fall / buf_8 held low / 700 um | delay | 3.86 | 54.29 | 14.1 |
+| inv_2 fall / buf_8 held low / 1500 um | glitch | 2.27 | 53.02 | 23.4 |
+| inv_2 fall / buf_8 held low / 1500 um | delay | 4.15 | 52.86 | 12.7 |
+| inv_2 fall / buf_8 held high / 150 um | glitch | 2.47 | 63.80 | 25.8 |
+| inv_2 fall / buf_8 held high / 700 um | glitch | 2.30 | 54.31 | 23.6 |
+| inv_2 fall / buf_8 held high / 1500 um | glitch | 2.42 | 52.67 | 21.8 |
+| buf_8 rise / inv_2 held low / 150 um | glitch | 2.52 | 68.33 | 27.1 |
+| buf_8 rise / inv_2 held low / 700 um | glitch | 2.48 | 56.47 | 22.8 |
+| buf_8 rise / inv_2 held low / 1500 um | glitch | 2.41 | 53.05 | 22.0 |
+| buf_8 rise / inv_2 held high / 150 um | glitch | 2.58 | 63.27 | 24.5 |
+| buf_8 rise / inv_2 held high / 150 um | delay | 4.11 | 63.86 | 15.5 |
+| buf_8 rise / inv_2 held high / 700 um | glitch | 2.50 | 54.86 | 22.0 |
+| buf_8 rise / inv_2 held high / 700 um | delay | 3.88 | 54.80 | 14.1 |
+| buf_8 rise / inv_2 held high / 1500 um | glitch | 2.52 | 52.72 | 20.9 |
+| buf_8 rise / inv_2 held high / 1500 um | delay | 3.92 | 52.43 | 13.4 |
+| buf_8 fall / inv_2 held low / 150 um | glitch | 2.42 | 70.94 | 29.3 |
+| buf_8 fall / inv_2 held low / 150 um | delay | 4.27 | 57.00 | 13.3 |
+| buf_8 fall / inv_2 held low / 700 um | glitch | 2.52 | 57.31 | 22.8 |
+| buf_8 fall / inv_2 held low / 700 um | delay | 4.19 | 54.03 | 12.9 |
+| buf_8 fall / inv_2 held low / 1500 um | glitch | 2.44 | 54.97 | 22.5 |
+| buf_8 fall / inv_2 held low / 1500 um | delay | 3.98 | 54.06 | 13.6 |
+| buf_8 fall / inv_2 held high / 150 um | glitch | 2.56 | 63.18 | 24.7 |
+| buf_8 fall / inv_2 held high / 700 um | glitch | 2.60 | 56.18 | 21.6 |
+| buf_8 fall / inv_2 held high / 1500 um | glitch | 2.47 | 56.47 | 22.8 |
+| inv_2 rise / buf_8 held low / 150 um / 2 aggressors | glitch | 2.44 | 85.21 | 34.9 |
+| inv_2 rise / buf_8 held low / 700 um / 2 aggressors | glitch | 2.41 | 80.52 | 33.3 |
+| inv_2 rise / buf_8 held low / 1500 um / 2 aggressors | glitch | 2.46 | 79.90 | 32.5 |
+| inv_2 fall / buf_8 held low / 150 um / 2 aggressors | glitch | 2.43 | 98.58 | 40.6 |
+| inv_2 fall / buf_8 held low / 150 um / 2 aggressors | delay | 4.08 | 100.02 | 24.5 |
+| inv_2 fall / buf_8 held low / 700 um / 2 aggressors | glitch | 2.34 | 85.81 | 36.7 |
+| inv_2 fall / buf_8 held low / 700 um / 2 aggressors | delay | 4.05 | 84.63 | 20.9 |
+| inv_2 fall / buf_8 held low / 1500 um / 2 aggressors | glitch | 2.36 | 82.51 | 35.0 |
+| inv_2 fall / buf_8 held low / 1500 um / 2 aggressors | delay | 4.17 | 85.44 | 20.5 |
+| buf_8 fall / inv_2 held high / 150 um / 2 aggressors | glitch | 2.76 | 97.81 | 35.5 |
+| buf_8 fall / inv_2 held high / 700 um / 2 aggressors | glitch | 2.53 | 87.17 | 34.5 |
+| buf_8 fall / inv_2 held high / 1500 um / 2 aggressors | glitch | 2.55 | 87.40 | 34.3 |
+| buf_8 rise / inv_2 held high / 150 um / 2 aggressors | glitch | 2.75 | 96.45 | 35.0 |
+| buf_8 rise / inv_2 held high / 150 um / 2 aggressors | delay | 4.17 | 98.83 | 23.7 |
+| buf_8 rise / inv_2 held high / 700 um / 2 aggressors | glitch | 2.58 | 84.37 | 32.7 |
+| buf_8 rise / inv_2 held high / 700 um / 2 aggressors | delay | 4.11 | 85.10 | 20.7 |
+| buf_8 rise / inv_2 held high / 1500 um / 2 aggressors | glitch | 2.52 | 83.09 | 32.9 |
+| buf_8 rise / inv_2 held high / 1500 um / 2 aggressors | delay | 4.09 | 81.83 | 20.0 |
+| inv_2 fall / buf_8 held high / 150 um / 4 aggressors | glitch | 2.47 | 192.38 | 78.0 |
+| inv_2 fall / buf_8 held high / 700 um / 4 aggressors | glitch | 2.49 | 169.88 | 68.1 |
+| inv_2 fall / buf_8 held high / 1500 um / 4 aggressors | glitch | 2.38 | 168.70 | 70.9 |
+| inv_2 rise / buf_8 held high / 150 um / 4 aggressors | glitch | 2.43 | 178.07 | 73.3 |
+| inv_2 rise / buf_8 held high / 150 um / 4 aggressors | delay | 4.05 | 183.22 | 45.2 |
+| inv_2 rise / buf_8 held high / 700 um / 4 aggressors | glitch | 2.44 | 168.92 | 69.3 |
+| inv_2 rise / buf_8 held high / 700 um / 4 aggressors | delay | 3.96 | 172.78 | 43.6 |
+| inv_2 rise / buf_8 held high / 1500 um / 4 aggressors | glitch | 2.46 | 171.01 | 69.5 |
+| inv_2 rise / buf_8 held high / 1500 um / 4 aggressors | delay | 4.17 | 178.44 | 42.8 |
+| buf_8 rise / inv_2 held low / 150 um / 4 aggressors | glitch | 2.54 | 213.33 | 83.8 |
+| buf_8 rise / inv_2 held low / 700 um / 4 aggressors | glitch | 2.81 | 177.78 | 63.2 |
+| buf_8 rise / inv_2 held low / 1500 um / 4 aggressors | glitch | 2.51 | 169.28 | 67.3 |
+| buf_8 fall / inv_2 held low / 150 um / 4 aggressors | glitch | 2.46 | 221.54 | 90.1 |
+| buf_8 fall / inv_2 held low / 150 um / 4 aggressors | delay | 4.58 | 189.35 | 41.4 |
+| buf_8 fall / inv_2 held low / 700 um / 4 aggressors | glitch | 2.49 | 187.45 | 75.3 |
+| buf_8 fall / inv_2 held low / 700 um / 4 aggressors | delay | 7.24 | 300.99 | 41.6 |
+| buf_8 fall / inv_2 held low / 1500 um / 4 aggressors | glitch | 4.41 | 275.53 | 62.4 |
+| buf_8 fall / inv_2 held low / 1500 um / 4 aggressors | delay | 4.16 | 180.71 | 43.4 |
