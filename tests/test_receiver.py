@@ -340,7 +340,7 @@ def test_opensta_reads_our_macro_liberty_and_one_pin_s_capacitance(kit, tt, tmp_
 def test_the_command_fails_on_a_macro_the_kit_does_not_ship(capsys):
     from mextalk import cli
 
-    assert cli.main(["receiver", "--corner", "tt", "--macro", "nokit_sram"]) == 1
+    assert cli.main(["receiver", "--corner", "tt", "--macro", "nomacro"]) == 1
     assert "missing Liberty file" in capsys.readouterr().err
 
 
