@@ -53,8 +53,11 @@ keeps whichever side of its trip point ``a_11_624#`` is on.
 Capacitance
 -----------
 
-One board holds every pin's leaf instance side by side, each placed as the macro's netlist
-writes it, with its rails at VDD and 0. A port that reaches only gates (the flop's CLK) is
+One board holds the pins' leaf instances side by side, each placed as the macro's netlist
+writes it, with its rails at VDD and 0. Pins whose leaf instances are the same subcircuits
+with their ports tied the same way are one circuit, since the netlist carries no wiring, so
+the board holds one of them and each such pin takes its figures (the record names it under
+``simulated_as``): two fixtures for this macro's 57 pins. A port that reaches only gates (the flop's CLK) is
 held at a level, and a port the leaf drives (Q, the inverter's Z) is left open. Every pin
 follows one source through a unit voltage-controlled source of its own, whose current is
 the pin's: a 100 ps ramp from 0 to VDD and back, with 10 ns after each edge. The
@@ -107,8 +110,10 @@ din0, addr0, addr1, wmask0, csb0, csb1, web0     55    clocked inverter, flop D 
 clk0, clk1                                       2     inverter, first of the clock driver      1.842   1.842   6.89   0.267 / 0.267   0.810 0.957
 ================================================ ===== ======================================== ======= ======= ====== =============== ===== ======
 
-Within each group the figures agree to better than 1e-8 fF and 1e-13 V: every flop is the
-same subcircuit, and the netlist carries no wiring.
+That CI run still put every pin on the board; its figures agree within each group to better
+than 1e-8 fF and 1e-13 V. In local runs of the stage before and after pins came to share a
+fixture, no pin's capacitance or threshold moved by more than 1.4e-6 fF or V, and the stage
+took 8 s in place of about 100 s.
 
 The second simulation
 ---------------------

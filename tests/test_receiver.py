@@ -15,7 +15,7 @@ from mextalk.receiver import board
 from mextalk.receiver.board import ReceiverBoard, edge_capacitances, leaving_level
 from mextalk.receiver.liberty import read_macro_pins, render
 from mextalk.receiver.netlist import Tracer, first_stage, parse_netlist, read_netlist
-from mextalk.receiver.stage import checked, greatest, liberty_path, netlist_path, plan, run_board, worst_thresholds
+from mextalk.receiver.stage import as_pin, checked, greatest, liberty_path, netlist_path, plan, run_board, worst_thresholds
 from mextalk.spice.session import SimulationError
 from tests.conftest import CASES, in_worker
 
@@ -120,6 +120,21 @@ def test_the_macro_s_pins_reach_the_flop_or_the_clock_buffer(macro_plan):
     fixture, trace = planned["din0[0]"]
     assert fixture.placements[0].path == ("Xdata_dff0", "Xdff_r0_c0")
     assert trace.pass_throughs() == ["Xdata_dff0 (data_dff, port din_0)"]
+
+
+def test_pins_on_the_same_circuit_share_one_fixture_and_take_its_results(macro_plan):
+    netlist, planned = macro_plan
+    circuits = {}
+    for pin, (fixture, _) in planned.items():
+        circuits.setdefault(fixture.circuit(), []).append(pin)
+    assert sorted(len(pins) for pins in circuits.values()) == [2, 55]
+    assert planned["clk0"][0].circuit() == planned["clk1"][0].circuit() != planned["din0[0]"][0].circuit()
+
+    simulated, other = planned["din0[0]"][0], planned["csb0"][0]
+    results = [{simulated.tag: {"rise": 1.0}, "clk0": {"rise": 2.0}}, {simulated.tag: {"rise": 3.0}, "clk0": {"rise": 4.0}}]
+    assert as_pin(results, simulated, other) == [{other.tag: {"rise": 1.0}}, {other.tag: {"rise": 3.0}}]
+    with pytest.raises(KeyError):
+        as_pin(results, other, simulated)
 
 
 # The picks

@@ -61,6 +61,10 @@ class PinFixture:
     def tag(self) -> str:
         return tag_of(self.pin)
 
+    def circuit(self) -> tuple:
+        """What the board simulates for this pin: each leaf instance's subcircuit, port ties and stage, without its place."""
+        return tuple((placement.leaf, placement.roles, placement.stage) for placement in self.placements)
+
     def held(self) -> list[tuple[int, str]]:
         return [(k, port) for k, placement in enumerate(self.placements) for port, role in placement.roles if role == "held"]
 

@@ -68,6 +68,11 @@ def checked(results: list) -> list:
     return results
 
 
+def as_pin(results: list, simulated: PinFixture, fixture: PinFixture) -> list:
+    """The board's results of the fixture that was simulated, under the tag of a pin that shares its circuit."""
+    return [{fixture.tag: result[simulated.tag]} for result in results]
+
+
 def greatest(states: list[dict]) -> dict:
     """Per edge, the greatest capacitance over the held states, with the state that gives it."""
     if not states:
@@ -163,7 +168,12 @@ def characterise(corner_name: str, macro: str = MACRO, root: Path = Path(".")) -
         only_liberty = sorted(set(kit_pins.pins) - set(pins))
         raise ReceiverError(f"the netlist's inputs and the kit Liberty's differ: {only_netlist} only in the netlist, {only_liberty} only in the Liberty")
 
-    board = ReceiverBoard(kit, corner, macro, netlist, [fixture for fixture, _ in planned])
+    # Pins whose leaf instances are the same subcircuits tied the same way are one circuit, since
+    # the netlist carries no wiring; the board simulates each such circuit once.
+    shared = {}
+    for fixture, _ in planned:
+        shared.setdefault(fixture.circuit(), fixture)
+    board = ReceiverBoard(kit, corner, macro, netlist, list(shared.values()))
     (results,) = tasks(run_board, [(board, root / "build/run/receiver" / corner.name)], 1)
     checked(results)
 
@@ -175,7 +185,8 @@ def characterise(corner_name: str, macro: str = MACRO, root: Path = Path(".")) -
         "netlist": str(netlist_path(kit, macro)),
         "kit_liberty": str(liberty_path(kit, macro, corner)),
         "method": {"ramp_s": RAMP, "window_s": WINDOW, "sweep_step_v": SWEEP_STEP, "leave_share": LEAVE_SHARE},
-        "pins": {fixture.pin: pin_record(fixture, trace, results, kit_pins.capacitance[fixture.pin]) for fixture, trace in planned},
+        "pins": {fixture.pin: pin_record(fixture, trace, as_pin(results, shared[fixture.circuit()], fixture), kit_pins.capacitance[fixture.pin]) | {"simulated_as": shared[fixture.circuit()].pin}
+                 for fixture, trace in planned},
     }
     out = root / "build/receiver" / corner.name
     out.mkdir(parents=True, exist_ok=True)
