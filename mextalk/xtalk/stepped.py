@@ -13,6 +13,7 @@ from mextalk.drivers.shapes import Kernel
 from mextalk.drivers.twostage import StageTable
 from mextalk.spice.session import SimulationError
 from mextalk.xtalk import UnstableModel
+from mextalk.xtalk.lines import Lines
 from mextalk.xtalk.pair import NODES, Lone, Pair
 from mextalk.xtalk.waveform import residues
 
@@ -30,31 +31,70 @@ class SteppingError(UnstableModel):
     """A stepped run that fails: Newton does not settle, or a node leaves its driver's table."""
 
 
-@dataclass(frozen=True)
+@dataclass(frozen=True, eq=False)
 class Network:
-    """The closed form's transfer N / det(T) from each source to each node, and its poles."""
+    """Each node's response to a unit ramp on each source, k exp(p t) + c + l t on the lines' poles, and its DC gains.
 
-    determinant: np.ndarray
+    A node's level with the sources held is sum(gains[node, source] level[source]) / denominator,
+    N(0) / det(T(0)) for the pair and H(0) with a denominator of 1 for several lines.
+    """
+
+    nodes: tuple[str, ...]
     poles: np.ndarray
-    scale: float
-    numerators: dict[str, tuple[np.ndarray, ...]]
+    weights: np.ndarray
+    constants: np.ndarray
+    linear: np.ndarray
+    gains: np.ndarray
+    denominator: float
 
     @classmethod
     def of_pair(cls, pair: Pair) -> "Network":
         numerators = {node: tuple(pair.numerator(NODES.index(node), source) for source in range(2)) for node in NODES}
-        return cls(pair.determinant, pair.poles, pair.scale, numerators)
+        return cls.of_series(pair.determinant, pair.poles, pair.scale, numerators)
 
     @classmethod
     def of_lone(cls, lone: Lone) -> "Network":
-        return cls(lone.determinant, lone.poles, lone.scale, {node: (lone.numerator(node),) for node in ("victim", "victim_driver")})
+        return cls.of_series(lone.determinant, lone.poles, lone.scale, {node: (lone.numerator(node),) for node in ("victim", "victim_driver")})
+
+    @classmethod
+    def of_series(cls, determinant: np.ndarray, poles: np.ndarray, scale: float, numerators: dict[str, tuple[np.ndarray, ...]]) -> "Network":
+        """The network of a transfer N / det(T) from each source to each node, with det's poles in s times the scale."""
+        sources = range(len(next(iter(numerators.values()))))
+        found = [[residues(row[source], determinant, poles, RAMP, scale) for source in sources] for row in numerators.values()]
+        origin = np.abs(found[0][0][0]) == 0.0
+        return cls(
+            tuple(numerators),
+            found[0][0][0][~origin],
+            np.array([[entry[1][~origin] for entry in row] for row in found]),
+            np.array([[entry[1][origin].sum().real for entry in row] for row in found]),
+            np.array([[entry[2] for entry in row] for row in found]),
+            np.array([[row[source][0] for source in sources] for row in numerators.values()]),
+            determinant[0],
+        )
+
+    @classmethod
+    def of_lines(cls, lines: Lines) -> "Network":
+        """The network of several lines: receivers and driver ends as `lines.nodes`, one source per line."""
+        sources = range(lines.size)
+        found = [[lines.terms(node, source, RAMP) for source in sources] for node in lines.nodes]
+        origin = np.abs(found[0][0][0]) == 0.0
+        return cls(
+            lines.nodes,
+            found[0][0][0][~origin],
+            np.array([[entry[1][~origin] for entry in row] for row in found]),
+            np.array([[entry[1][origin].sum().real for entry in row] for row in found]),
+            np.array([[entry[2] for entry in row] for row in found]),
+            np.array([[lines.dc(node, np.eye(lines.size)[source]) for source in sources] for node in lines.nodes]),
+            1.0,
+        )
 
     @property
     def sources(self) -> int:
-        return len(next(iter(self.numerators.values())))
+        return self.weights.shape[1]
 
     def slowest(self) -> float:
         """The slowest time constant of the lines."""
-        return float(1.0 / np.min(np.abs((self.poles / self.scale).real)))
+        return float(1.0 / np.min(np.abs(self.poles.real)))
 
 
 @dataclass(frozen=True)
@@ -142,24 +182,20 @@ def run(network: Network, terminals: list[Terminal], start: float, stop: float, 
         raise SteppingError(f"the network has {network.sources} sources, not {len(terminals)}")
     if not stop > start + step:
         raise SteppingError(f"a stepped run needs its stop ({stop:.4g} s) after its start ({start:.4g} s)")
-    nodes = list(network.numerators)
+    nodes = list(network.nodes)
     sources = range(network.sources)
     held = [nodes.index(terminal.node) for terminal in terminals]
     staged = [k for k, terminal in enumerate(terminals) if isinstance(terminal, Staged)]
 
     # unit-ramp responses, k exp(p t) + c + l t, all sharing the lines' poles
-    found = [[residues(network.numerators[node][source], network.determinant, network.poles, RAMP, network.scale) for source in sources] for node in nodes]
-    origin = np.abs(found[0][0][0]) == 0.0
-    weights = np.array([[entry[1][~origin] for entry in row] for row in found])
-    constants = np.array([[entry[1][origin].sum().real for entry in row] for row in found])
-    linear = np.array([[entry[2] for entry in row] for row in found])
-    decay = np.exp(found[0][0][0][~origin] * step)
+    weights, constants, linear = network.weights, network.constants, network.linear
+    decay = np.exp(network.poles * step)
 
     # node = free + gain @ source at the end of each step
     lumped = (weights * decay).sum(axis=2).real + constants
     gain = lumped / step + linear
     before = np.array([terminal.level for terminal in terminals])
-    levels = np.array([sum(network.numerators[node][source][0] * before[source] for source in sources) / network.determinant[0] for node in nodes])
+    levels = np.array([sum(network.gains[k][source] * before[source] for source in sources) / network.denominator for k in range(len(nodes))])
     offset = levels - linear @ before
 
     times = np.arange(start, stop, step)
