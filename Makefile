@@ -7,9 +7,9 @@ BIN := $(VENV)/bin
 INSTALLED := $(VENV)/installed
 SHELL := /bin/bash
 
-.PHONY: all wires cells drivers liberty map receiver test signoff speed check full report clean
+.PHONY: all wires cells drivers liberty map receiver handoff test signoff speed check full report clean
 
-all: wires drivers liberty map receiver
+all: wires drivers liberty map receiver handoff
 
 $(INSTALLED): pyproject.toml
 	$(PYTHON) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11) and "mextalk needs Python 3.11")'
@@ -34,6 +34,9 @@ map: liberty
 
 receiver: $(INSTALLED)
 	time $(BIN)/python -m mextalk receiver --corner $(CORNER)
+
+handoff: wires drivers liberty receiver
+	time $(BIN)/python -m mextalk handoff tests/cases/buses/sram_din.toml --corner $(CORNER)
 
 test: $(INSTALLED)
 	time $(BIN)/pytest -q

@@ -8,6 +8,7 @@ import time
 from pathlib import Path
 
 from mextalk.drivers.model import DriverError
+from mextalk.handoff import HandoffError
 from mextalk.kit import KitError
 from mextalk.liberty.reader import LibertyError
 from mextalk.paths.mapping import MappingError
@@ -84,6 +85,22 @@ def _receiver(arguments) -> int:
         figures = "  ".join(f"{name} {low:.4g}" + ("" if f"{high:.4g}" == f"{low:.4g}" else f" to {high:.4g}") for name, (low, high) in spread.items())
         print(f"{len(group['pins'])} pins to {group['leaf']} ({group['stage']}): {figures}")
     print(f"receiver of {record['macro']} at {arguments.corner}: {len(record['pins'])} pins; wrote {record_path} and {library_path}, {time.monotonic() - started:.0f} s")
+    return 0
+
+
+def _handoff(arguments) -> int:
+    from mextalk.handoff.stage import build, write_views
+
+    started = time.monotonic()
+    record, path = build(Path(arguments.case), arguments.corner)
+    written = write_views(record, path.parent)
+    for row in record["pins"]:
+        values = row["values"]
+        figures = "  ".join(f"{name} {'-' if values[name] is None else f'{values[name]:.1f}'}" for name in ("glitch_low_mv", "glitch_high_mv", "pushout_rise_ps", "pushout_fall_ps", "margin_mv"))
+        print(f"{row['pin']:<10} {figures}")
+    if not record["bus_admitted"]:
+        print(f"the five-wire matrix is left out by the wires stage; these views are not for release: {record['bus_reason']}")
+    print(f"handoff of {record['macro']} at {arguments.corner}: {len(record['pins'])} pins; wrote {path} and {', '.join(str(item) for item in written)}, {time.monotonic() - started:.0f} s")
     return 0
 
 
@@ -209,6 +226,10 @@ def main(argv: list[str] | None = None) -> int:
     receiver.add_argument("--corner", required=True)
     receiver.add_argument("--macro", default=MACRO, help="the macro, as the kit's netlist and Liberty name it")
     receiver.set_defaults(handler=_receiver)
+    handoff = commands.add_parser("handoff", help="the bus's SPEF, Verilog and each macro pin's glitch and push-out table")
+    handoff.add_argument("case", help="the bus case, such as tests/cases/buses/sram_din.toml")
+    handoff.add_argument("--corner", default="tt")
+    handoff.set_defaults(handler=_handoff)
     mapper = commands.add_parser("map", help="map the small designs onto the Liberty of one corner with Yosys")
     mapper.add_argument("--corner", required=True)
     mapper.set_defaults(handler=_map)
@@ -240,7 +261,7 @@ def main(argv: list[str] | None = None) -> int:
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (BenchError, KitError, ReceiverError, DriverError, LibertyError, DeckError, SimulationError, ReportError, WiresError, MappingError, FileNotFoundError) as error:
+    except (BenchError, HandoffError, KitError, ReceiverError, DriverError, LibertyError, DeckError, SimulationError, ReportError, WiresError, MappingError, FileNotFoundError) as error:
         print(f"mextalk {arguments.command}: {error}", file=sys.stderr)
         return 1
 

@@ -13,6 +13,7 @@ from mextalk import kit
 from mextalk.drivers import stage as drivers_stage
 from mextalk.drivers.model import Driver
 from tests.conftest import ROOT, copy_signoff
+from tests.test_dcalc import bus_project, dcalc_figures
 
 INV = "sky130_fd_sc_hd__inv_2"
 BUF = "sky130_fd_sc_hd__buf_8"
@@ -222,7 +223,38 @@ def test_the_underetch_fault_fails_its_mid_row_and_the_clean_copy_passes_it(unde
     assert figure not in patched and patched["rejected_cases"] == 0
 
 
+# the coupling fault
+
+COUPLING_FAULT = "coupling_unit_scale"
+
+
+def test_the_coupling_fault_fails_the_dcalc_row_and_the_clean_copy_passes_it(tmp_path):
+    configuration = kit.configuration(ROOT)
+    listed = [entry for entry in configuration["fault"] if entry["name"] == COUPLING_FAULT]
+    assert len(listed) == 1, f"signoff/mextalk.toml must list the [[fault]] {COUPLING_FAULT} once"
+    row = listed[0]["fails"].split(":", 1)[1]
+    specs = [entry for entry in configuration["spec"] if entry["name"] == row]
+    assert len(specs) == 1 and specs[0]["figure"].startswith("dcalc."), f"the fault fails {row}, which must be one dcalc spec row"
+    spec = specs[0]
+    figure = spec["figure"].split(".", 1)[1]
+
+    project = bus_project(tmp_path / "clean", kit.Kit.from_environment(), kit.corner("tt", ROOT))
+    clean, _ = dcalc_figures(project)
+    assert clean[figure] <= spec["max"]
+
+    # The copy takes the clean run's ngspice cache, so only OpenSTA and the SPEF writer run again.
+    copy = tmp_path / "copy"
+    shutil.copytree(project, copy)
+    patch = (ROOT / listed[0]["patch"]).read_text()
+    assert patch.lower().startswith("deliberate test bug")
+    subprocess.run(["patch", "-p1", "--quiet"], cwd=copy, input=patch, text=True, check=True)
+    patched, record = dcalc_figures(copy)
+    assert patched[figure] > spec["max"]
+    assert patched["rejected_cases"] == 0
+    assert len(record["comparisons"]) == 8 * 2 * 2
+
+
 def test_every_listed_fault_has_a_test_that_applies_it():
     listed = [entry["name"] for entry in tomllib.loads((ROOT / "signoff/mextalk.toml").read_text())["fault"]]
-    applied = [entry["name"] for entry in faults()] + [UNDERETCH_FAULT]
+    applied = [entry["name"] for entry in faults()] + [UNDERETCH_FAULT, COUPLING_FAULT]
     assert sorted(listed) == sorted(applied)

@@ -82,7 +82,7 @@ def test_committed_list_passes():
     rows, found = pending.check(ROOT / "signoff/pending", ROOT / "signoff/mextalk.toml")
     assert found == []
     assert f"the list holds {len(rows)} rows" in result.stdout.splitlines()[-1]
-    assert "unbuilt:review:SR-4" in {row.key for row in rows}
+    assert "unbuilt:review:R2-4" in {row.key for row in rows}
 
 
 # accuracy checks

@@ -18,6 +18,8 @@ BENCHES = {
     "pushout": "mextalk.bench.pushout",
     "paths": "mextalk.bench.paths",
     "underetch": "mextalk.bench.underetch",
+    "dcalc": "mextalk.bench.dcalc",
+    "handoff": "mextalk.bench.handoff",
 }
 
 # Benches with a full run over every arc, beside the fixed list CI takes
