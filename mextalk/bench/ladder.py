@@ -393,6 +393,23 @@ def factors(aggressors: int, aggressor_lines: int = AGGRESSOR_LINES) -> list[tup
     return found
 
 
+def source_alters(who: str, line: str, end: End, source: Source, shape: Shape, origin: float, step: float) -> list[tuple[str, str]]:
+    """One line's driver in a deck: its Rs, Cs and CL and its source's levels and times, refused where the deck's source can't hold it."""
+    if source.change and source.shape != shape.name:
+        raise BenchError(f"{who} is of the {source.shape} shape, and the deck's are of the {shape.name}")
+    if source.change and not source.tc > 0:
+        raise BenchError(f"{who} is a step, which the deck's source can't hold")
+    return [
+        (f"rs_{line}", f"{end.rs:.12g}"),
+        (f"cs_{line}", f"{end.cs:.12g}"),
+        (f"cl_{line}", f"{end.cl:.12g}"),
+        (f"before_{line}", f"{source.before:.9g}"),
+        (f"after_{line}", f"{source.after:.9g}"),
+        (f"start_{line}", f"{origin + source.td:.12g}"),
+        (f"tc_{line}", f"{source.tc if source.tc > 0 else step:.12g}"),
+    ]
+
+
 def window(sources, slowest: float) -> tuple[float, float, float]:
     """The inputs' threshold crossing in the deck, the run's end and its step, for sources whose slowest time constant is bounded by `slowest`.
 
@@ -447,19 +464,7 @@ class LadderBoard:
         alters = [("length", f"{length:.9g}"), ("end", f"{end:.9g}"), ("threshold_victim", f"{run.threshold:.9g}"), ("rising_victim", "1" if run.rising else "0")]
         alters += factors(run.case.aggressors, self.aggressor_lines)
         for line, end_model, source in zip(("aggressor", "victim"), run.ends, run.sources):
-            if source.change and source.shape != self.shape.name:
-                raise BenchError(f"{run.label}: the {line} source is of the {source.shape} shape, and the deck's are of the {self.shape.name}")
-            if source.change and not source.tc > 0:
-                raise BenchError(f"{run.label}: the {line} source is a step, which the deck's source can't hold")
-            alters += [
-                (f"rs_{line}", f"{end_model.rs:.12g}"),
-                (f"cs_{line}", f"{end_model.cs:.12g}"),
-                (f"cl_{line}", f"{end_model.cl:.12g}"),
-                (f"before_{line}", f"{source.before:.9g}"),
-                (f"after_{line}", f"{source.after:.9g}"),
-                (f"start_{line}", f"{origin + source.td:.12g}"),
-                (f"tc_{line}", f"{source.tc if source.tc > 0 else step:.12g}"),
-            ]
+            alters += source_alters(f"{run.label}: the {line} source", line, end_model, source, self.shape, origin, step)
         return Point(tuple(alters), f"tran {step:.6g} {end:.9g} 0 {step:.6g}", settings=(("origin", origin),))
 
     def measure(self, session, point: Point) -> dict:
@@ -552,19 +557,7 @@ class LinesBoard:
         origin, end, step = window(run.sources, slowest)
         alters = [("length", f"{length:.9g}"), ("end", f"{end:.9g}"), ("watch", str(run.case.watch))]
         for line, (end_model, source) in enumerate(zip(run.ends, run.sources)):
-            if source.change and source.shape != self.shape.name:
-                raise BenchError(f"{run.label}: line w{line}'s source is of the {source.shape} shape, and the deck's are of the {self.shape.name}")
-            if source.change and not source.tc > 0:
-                raise BenchError(f"{run.label}: line w{line}'s source is a step, which the deck's source can't hold")
-            alters += [
-                (f"rs_{line}", f"{end_model.rs:.12g}"),
-                (f"cs_{line}", f"{end_model.cs:.12g}"),
-                (f"cl_{line}", f"{end_model.cl:.12g}"),
-                (f"before_{line}", f"{source.before:.9g}"),
-                (f"after_{line}", f"{source.after:.9g}"),
-                (f"start_{line}", f"{origin + source.td:.12g}"),
-                (f"tc_{line}", f"{source.tc if source.tc > 0 else step:.12g}"),
-            ]
+            alters += source_alters(f"{run.label}: line w{line}'s source", str(line), end_model, source, self.shape, origin, step)
         return Point(tuple(alters), f"tran {step:.6g} {end:.9g} 0 {step:.6g}", settings=(("origin", origin),))
 
     def measure(self, session, point: Point) -> dict:

@@ -13,7 +13,7 @@ from mextalk.drivers import shapes
 from mextalk.drivers.shapes import Kernel
 from mextalk.xtalk import UnstableModel
 from mextalk.xtalk.pair import End, Source
-from mextalk.xtalk.series import NEGLIGIBLE, ORDER, root_function_coefficients
+from mextalk.xtalk.series import ORDER, compose, root_function_coefficients
 from mextalk.xtalk.waveform import REPEATED, Change, Waveform
 
 # The poles are found with time in ps
@@ -130,8 +130,9 @@ class Lines:
         shunt = _linear(m.g, m.c)
         x = _product(impedance, shunt) * self.length**2
         cosh, sinh_over = root_function_coefficients()
-        a = _compose(cosh, x)
-        middle = _compose(sinh_over, x)
+        unit = _linear(np.eye(self.size), np.zeros((self.size, self.size)))
+        a = compose(cosh, x, unit, _product)
+        middle = compose(sinh_over, x, unit, _product)
         return a, _product(middle, impedance) * self.length, _product(shunt, middle) * self.length, a.transpose(0, 2, 1)
 
     @functools.cached_property
@@ -325,22 +326,6 @@ def _product(a: np.ndarray, b: np.ndarray) -> np.ndarray:
         for k in range(n + 1):
             found[n] += a[k] @ b[n - k]
     return found
-
-
-def _compose(coefficients: np.ndarray, x: np.ndarray) -> np.ndarray:
-    """The sum of coefficients[k] x^k for a matrix series x, term by term until the terms die out."""
-    size = x.shape[1]
-    total = np.zeros_like(x)
-    power = _linear(np.eye(size), np.zeros((size, size)))
-    for coefficient in coefficients:
-        term = coefficient * power
-        total += term
-        if not np.any(power):
-            return total
-        if np.all(np.abs(term) <= NEGLIGIBLE * np.maximum(np.abs(total), np.finfo(float).tiny)):
-            return total
-        power = _product(power, x)
-    raise UnstableModel(f"the lines' matrix series did not settle within {len(coefficients)} terms")
 
 
 def _at(series: np.ndarray, s: complex) -> np.ndarray:

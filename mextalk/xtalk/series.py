@@ -52,10 +52,10 @@ def root_function_coefficients() -> tuple[np.ndarray, np.ndarray]:
     return tuple(np.array([float(expansion.coeff(x, k)) for k in range(TERMS)]) for expansion in expansions)
 
 
-def compose(coefficients: np.ndarray, x: np.ndarray) -> np.ndarray:
-    """The sum of coefficients[k] x^k, where x is itself a series in s."""
-    total = np.zeros(ORDER + 1)
-    power = constant(1.0)
+def compose(coefficients: np.ndarray, x: np.ndarray, unit: np.ndarray | None = None, multiply=product) -> np.ndarray:
+    """The sum of coefficients[k] x^k, where x is itself a series in s, of numbers or, with their `unit` and `multiply`, of matrices."""
+    total = np.zeros_like(x, dtype=float)
+    power = constant(1.0) if unit is None else unit
     for coefficient in coefficients:
         term = coefficient * power
         total += term
@@ -63,8 +63,8 @@ def compose(coefficients: np.ndarray, x: np.ndarray) -> np.ndarray:
             return total
         if np.all(np.abs(term) <= NEGLIGIBLE * np.maximum(np.abs(total), np.finfo(float).tiny)):
             return total
-        power = product(power, x)
-    raise UnstableModel(f"the line series in x = {x[0]:.4g} + ... did not settle within {len(coefficients)} terms")
+        power = multiply(power, x)
+    raise UnstableModel(f"the line series did not settle within {len(coefficients)} terms")
 
 
 def cosh_root(x: np.ndarray) -> np.ndarray:
