@@ -3,14 +3,18 @@ Review findings
 
 This page is our own record of the findings raised against the plan, the mextalk
 architecture. The first table holds DR-1 to DR-10 from the design review of the plan;
-the second holds four cases, SR-1 to SR-4, from a second review, and the third R2-1 to
-R2-4 from the review of the current-table drivers. For each finding we give
-the failing case, the fix, the test or run that must cover it and where it stands. So
-far the cells stage, the Liberty, the wires stage and the linear drivers of seven cells
-at tt, the Yosys mapping and the paths bench, the closed form with its ladder bench, the
-current tables, and the glitch, push-out and under-etch benches are built. A fix that is
-not built yet stands on ``signoff/pending`` under its key until the part and the test that
-covers it land.
+the second holds four cases, SR-1 to SR-4, from a second review, the third R2-1 to
+R2-4 from the review of the current-table drivers, and the fourth TL-1 to TL-5 from the
+review of the hand-off's design. For each finding we give the failing case, the fix, the
+test or run that must cover it and where it stands. So far the cells stage, the Liberty,
+the wires stage and the linear drivers of seven cells at tt, the Yosys mapping and the
+paths bench, the closed form with its ladder bench, the current tables, the glitch,
+push-out and under-etch benches, the macro's receiver, the several-line form, and the
+hand-off with its dcalc and hand-off benches are built (``doc/handoff.rst``). The hand-off
+stands on a five-wire matrix that the wires stage leaves out, so its views are not for
+release yet. A fix that is not built yet stands on ``signoff/pending`` under its key until
+the part and the test that covers it land. We quote no bench figure of the hand-off here:
+so far only local runs have made them.
 
 Design review of the plan
 -------------------------
@@ -55,10 +59,11 @@ Design review of the plan
        unconverged cases there instead of raising. The fault entry names the row it fails.
      - A pytest that applies each fault patch to a copy and finds a failing figure, not an
        exception; signoff's ``faults`` check.
-     - Partly built: the drivers, ladder, glitch, push-out and under-etch benches print
-       ``rejected_cases``, and the two ladder faults and the under-etch spread fault fail
-       their rows in signoff's ``faults`` check and in ``tests/test_faults.py``. The
-       hand-off bench and its coupling fault are not built yet (``unbuilt:review:DR-2``).
+     - Built: the drivers, ladder, glitch, push-out, under-etch, paths, dcalc and hand-off
+       benches print ``rejected_cases``, and all four faults fail their rows in signoff's
+       ``faults`` check and in ``tests/test_faults.py``: the two ladder faults, the
+       under-etch spread fault, and the coupling fault, which scales the SPEF's couplings
+       by 1000 and fails ``dcalc_err`` with nothing rejected.
    * - DR-3
      - N aggressors were put into the two-line modes as N cm. For N = 4 that gives
        c + 8 cm where the thesis (Section 3.3) gives c + 5 cm, 55 % too much (30 % for
@@ -125,7 +130,13 @@ Design review of the plan
        through the aggressors' ground capacitance, and a bench compares each pin with a
        transistor-level five-line neighbourhood.
      - ``handoff.glitch_err_mv`` and ``handoff.pushout_err_over_bound``.
-     - Not built yet (``unbuilt:review:DR-7``).
+     - Built, with the reduction replaced: since TL-1 the hand-off reduces nothing and
+       solves each pin's five-line neighbourhood whole, every other bit switching with the
+       aggressors. The pin table states that bus state, and the hand-off bench runs each of
+       the sample bus's eight pins in it at transistor level, held low and high at the
+       table's skews and switching both ways, in ``handoff.glitch_err_mv`` and
+       ``handoff.pushout_err_over_bound``. Both hold the model to ngspice on the left-out
+       bus matrix (TL-3).
    * - DR-8
      - One linear Rs can't carry both delay and slew: an RC's slew over delay tends to
        2.0, while the kit's cells show 1.23 to 1.44. inv_2 A fall at 0.053 ns into 112 fF
@@ -211,14 +222,17 @@ rule is what the part must do when it is built.
      - A pin whose two neighbours have different drivers (buf_8 on the left and nand3_1 on
        the right of a pin driven by inv_2) can't be reduced to one equivalent aggressor,
        which assumes N aggressors with the same driver.
-     - not built yet
+     - built
      - The hand-off uses a three-line closed form with its own driver and termination for
        each neighbour, and the eight pins the hand-off bench checks include neighbours
-       with mixed drivers.
+       with mixed drivers. Since TL-1 it is the several-line form on the pin's whole
+       five-line neighbourhood.
      - The equivalent aggressor of the thesis (Section 3.3) scales one line by N, which
        holds only when every aggressor line carries the same waveform, and a buf_8 and a
        nand3_1 into the same line do not.
-     - ``unbuilt:review:SR-2``
+     - ``handoff.glitch_err_mv`` and ``handoff.pushout_err_over_bound`` over the sample
+       bus, whose every pin has unlike neighbours; the skew scan's pytest with buf_8 and
+       nand3_1 beside one pin (TL-2)
    * - SR-3
      - The push-out row checks only the switching delay, never the figure we report (the
        delay with opposing aggressors less the delay with quiet ones), and
@@ -235,13 +249,17 @@ rule is what the part must do when it is built.
      - ``margin_mv`` (threshold less glitch) is wrong for a pin held high. At VDD 1.8 V,
        with a receiver that leaves its low rail when its input falls to 1.0 V, a 0.9 V
        glitch on a pin held at 1 leaves -100 mV, but the formula gives +100 mV.
-     - not built yet
+     - built
      - Measure both thresholds, report the lesser of (low threshold - low glitch) and
        (VDD - high threshold - high glitch), and test one held-high pin against a second
        simulation.
      - The case's own arithmetic shows it: a pin held high has 1.8 - 1.0 = 0.8 V of room
        below VDD, and 0.8 - 0.9 V is -100 mV.
-     - ``unbuilt:review:SR-4``
+     - ``tests/test_handoff.py`` takes the review's case (-100 mV) and each side the lesser
+       in turn; the hand-off bench reads every pin's margin off the levels ngspice's peaks
+       reach, held low and held high, in ``handoff.margin_err_mv``, which is printed with no
+       limit. ``tests/test_handoff_bench.py`` checks that reading on a held-high pin, and
+       that a table which added the high glitch would stand 760 mV off
 
 The SR-1 study
 ~~~~~~~~~~~~~~
@@ -321,7 +339,14 @@ table.
        delay; a worst skew at an end of the grid is a rejected case.
      - A pytest with buf_8 and nand3_1 neighbours in both orders against a fine
        brute-force scan.
-     - Not built yet (``unbuilt:review:R2-2``); it comes with the hand-off.
+     - Built: the scan's range and the rejection of a worst skew at the grid's end are in
+       ``mextalk/handoff/pins.py``. ``tests/test_handoff.py`` finds the scan's worst skew
+       within one grid step of a brute-force scan of 201 skews with buf_8 and nand3_1 in
+       both orders, and rejects a grid that stops 10 % short of the worst skew while
+       keeping one 20 % past it. The review's shortfall itself did not show: on our three
+       lines the worst skew lies near 846 ps, inside the plain range of 937 ps, so the test
+       that sets out to show it stands as a strict expected failure
+       (``miss:handoff:r2_2_plain_range``). We keep the wider range.
    * - R2-3
      - A held driver was to take its table's first row, but six holding states start no
        arc (nand3_1 held high with two or three inputs low, a21oi_1 held low with all
@@ -345,7 +370,109 @@ table.
        a bench of its own.
      - ``.ci/run``'s printed step times in that landing, held to the share table.
      - Open (``unbuilt:review:R2-4``). The glitch board went from 100 to 50 blocks a line
-       on the study in ``doc/blocks.rst``; the same study keeps the push-out board at 100.
-       In the CI run of d7e4494 the whole run took 75 minutes on 2 cores of a host slower
-       than the one the share table was measured on, the glitch bench 54 and the push-out
-       bench 50 side by side, so the budget is not met.
+       on the study in ``doc/blocks.rst``, and the hand-off board takes 50 by the same
+       study; that study keeps the push-out board at 100. In the CI run of d7e4494 the
+       whole run took 75 minutes on 2 cores of a host slower than the one the share table
+       was measured on, the glitch bench 54 and the push-out bench 50 side by side, so the
+       budget is not met, and the share table is not rewritten from a CI run. dcalc is a
+       bench of its own, so the coupling fault reruns only OpenSTA and its short decks. No
+       CI run has timed the hand-off stage or its two benches yet; only local runs have.
+
+Review of the hand-off's design
+-------------------------------
+
+The five findings of the review of the hand-off's design, in the columns of the first table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 6 24 20 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - TL-1
+     - The reduction dropped each aggressor's coupling to its outer neighbour, as if the two
+       switched together. They don't: the outer bit has no quiet line beside it and drags
+       the aggressor along. With every bit inv_2 and the victim held through 1 kohm, the
+       reduced form read 40, 150 and 200 mV under the five-line ladder at 150, 700 and
+       1500 um, 340 mV under with buf_8 outer bits, and push-out missed by 4.2 to 16.6
+       times its bound.
+     - high
+     - No reduction: solve each pin's five-line neighbourhood whole with the several-line
+       form (matrix power series in the line basis, poles from the block companion).
+     - The several-line form against a 200-block ladder of five lines in the ladder bench;
+       ``handoff.glitch_err_mv`` and ``handoff.pushout_err_over_bound`` against the
+       transistor-level five-line neighbourhood.
+     - Built: ``mextalk/xtalk/lines.py``, with ``Network.of_lines`` stepping the five
+       current-table drivers together. ``tests/test_lines.py`` holds it to the two-line and
+       scaled forms, to a chain of right-L blocks of five unequal lines and to the DC
+       divider of leaky lines; the ladder bench's eight five-line cases at 150, 700 and
+       1500 um give ``ladder.lines_peak_err_pct``, which counts in
+       ``ladder.fine_peak_err_pct``; the hand-off bench runs all eight pins of the sample
+       bus. The stepped run's driver ends miss the form's own response by more than
+       20 uV (``miss:xtalk:stepped_driver_ends``); the hand-off reads only receivers.
+   * - TL-2
+     - "Worst glitch" assumed aligned inputs. With one buf_8 and one inv_2 neighbour rising
+       and the victim held through 1.2 kohm on 700 um, the glitch was 1066.9 mV aligned and
+       1096.4 mV with the buf_8 input 60 ps late; 30.5 mV more at 1500 um and 30.2 mV
+       falling.
+     - medium
+     - Compute each aggressor's response once, scan the skew of the two adjacent neighbours
+       on a fixed 41-step grid by superposition, redo the holding iteration at the worst
+       skew, and name the skew in the table.
+     - A pytest with two unequal neighbours in both orders that finds the worst skew; the
+       hand-off bench simulates the named skew.
+     - Built: ``mextalk/handoff/pins.py`` scans on the linear drivers, iterates the pin's
+       chord at the worst skew, and steps the current tables there and two grid steps each
+       side, walking on while the worst lies at an end. ``tests/test_handoff.py`` finds the
+       worst skew of buf_8 and nand3_1 neighbours in both orders within a grid step of a
+       brute-force scan; the table's skew columns name the skew and the hand-off bench runs
+       it. In local runs on the sample bus the linear scan's peaks lie far under the stepped
+       ones, and the stepped walk often moves several steps from the scan's worst
+       (``doc/handoff.rst``).
+   * - TL-3
+     - The bus check held Magic's inner ground c (4.80 aF/um) to OpenRCX's (16.87) by ratio,
+       which no third method can change, while c + 2 cm agree and the split moves the
+       five-line glitch by 45 to 155 mV.
+     - medium
+     - Hold cm and c + 2 cm to OpenRCX by ratio, and the inner ground c and the
+       second-neighbour coupling to a 2-D field solve within 2 aF/um each; the bus stays
+       left out until it passes.
+     - The wires bench's bus rows; a pytest of the field solve against a hand
+       parallel-plate case.
+     - Open: the field solve is built (``doc/wires.rst``; ``tests/test_field.py`` holds it
+       to a wide plate over ground and two slabs in series), and the bus fails it, so the
+       five-wire matrix is left out (``left-out:wires:met2/bus/nominal``). The stage applies
+       the bar to the bus's admission, and the two spec rows join the configuration when the
+       bus is admitted. The hand-off writes its SPEF, Verilog and pin table from the matrix
+       all the same, marks each one not for release, and its benches hold the model to
+       ngspice on the same wires; the plan's SPEF writer would refuse a left-out bus.
+   * - TL-4
+     - A pin whose neighbour's driver was left out still printed and gated figures made
+       with that driver, so one miss failed CI again through another row.
+     - medium
+     - A column that needs a left-out driver is blank and names it, and the pin stands as
+       ``left-out:handoff:PIN`` with cell, arc and error.
+     - A pytest with one left-out neighbour driver; the pending check.
+     - Partly built. ``tests/test_handoff.py`` blanks the columns a left-out neighbour's arc
+       feeds and none of a bit three tracks away, and the CSV and Markdown tables name the
+       arc; ``tests/test_handoff_bench.py`` keeps such a pin out of the gate figures. The
+       pending row is not built: a ``left-out:handoff:`` row takes the pending list's
+       CELL/ARC/CORNER form rather than a pin, and the pending check does not hold one to
+       the hand-off's records (``tests/test_pending.py``). No arc of the sample bus stands
+       on ``signoff/pending`` as left out, so no pin of it takes this path outside the
+       pytests.
+   * - TL-5
+     - Mutual inductance was to be added to fixed modes, but with lm2 different from lm the
+       inductance and capacitance matrices don't commute, so the modes change with s.
+     - medium
+     - The several-line form works in the line basis and needs no eigenvectors; only the
+       two-line form keeps its modes.
+     - The later release's ladder cases with mutual inductance.
+     - The line basis is built: ``Matrices`` takes a full L, and no eigenvector enters the
+       series, the poles or the residues. Mutual inductance itself is not
+       (``unbuilt:model:mutual_inductance``): no test or bench case gives the form an L, and
+       the benches' lines are RC.

@@ -140,7 +140,7 @@ def _glitch(arguments) -> int:
 
 
 def _report(arguments) -> int:
-    from mextalk.report import write_coverage, write_drivers, write_glitch, write_ladder, write_paths, write_pushout, write_receiver, write_study, write_underetch
+    from mextalk.report import write_coverage, write_drivers, write_glitch, write_handoff, write_ladder, write_paths, write_pushout, write_receiver, write_study, write_underetch
 
     if arguments.study:
         print(f"wrote {write_study(arguments.corner, run=arguments.run)}")
@@ -153,6 +153,7 @@ def _report(arguments) -> int:
     print(f"wrote {write_paths(arguments.corner, run=arguments.run)}")
     print(f"wrote {write_pushout(arguments.corner, run=arguments.run)}")
     print(f"wrote {write_receiver(arguments.corner, run=arguments.run)}")
+    print(f"wrote {write_handoff(arguments.corner, run=arguments.run)}")
     print(f"wrote {write_underetch(arguments.corner, run=arguments.run)}")
     return 0
 

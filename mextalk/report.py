@@ -1,4 +1,4 @@
-"""The short reports from the last sign-off run: coverage of the Liberty, the drivers and wires, the ladder, the glitch, the paths, the push-out and the under-etch."""
+"""The short reports from the last sign-off run: coverage of the Liberty, the drivers and wires, the ladder, the glitch, the paths, the push-out, the under-etch and the hand-off."""
 
 from __future__ import annotations
 
@@ -1006,6 +1006,248 @@ def write_receiver(corner_name: str, root: Path = Path("."), run: str = "a local
         "",
     ]
     return _write(root, "receiver.md", lines)
+
+
+HANDOFF_BENCH_KEYS = ("case", "bus_admitted", "pins", "rejected")
+HANDOFF_STAGE_KEYS = ("generator", "ngspice", "case", "macro", "corner", "length_um", "slew_s", "bus_admitted", "bus_reason", "bits", "pins")
+HANDOFF_BENCH_FIGURES = {
+    "glitch_low": ("skew_ps", "model_mv", "ngspice_mv", "err_mv"),
+    "glitch_high": ("skew_ps", "model_mv", "ngspice_mv", "err_mv"),
+    "margin": ("model_mv", "ngspice_mv", "err_mv"),
+    "pushout_rise": ("model_ps", "ngspice_ps", "err_over_bound", "delay_model_ps", "delay_ngspice_ps"),
+    "pushout_fall": ("model_ps", "ngspice_ps", "err_over_bound", "delay_model_ps", "delay_ngspice_ps"),
+}
+DCALC_KEYS = ("sta", "ngspice", "bus_admitted", "comparisons", "rejected")
+DCALC_ROW_KEYS = ("pin", "cell", "kind", "output_edge")
+HANDOFF_HEADS = {
+    "glitch_low_mv": "glitch low (mV)",
+    "glitch_high_mv": "glitch high (mV)",
+    "t_peak_ps": "t_peak (ps)",
+    "skew_low_ps": "skew low (ps)",
+    "skew_high_ps": "skew high (ps)",
+    "pushout_rise_ps": "push-out rise (ps)",
+    "pushout_fall_ps": "push-out fall (ps)",
+    "pushout_n4_ps": "push-out, 4 aggressors (ps)",
+    "margin_mv": "margin (mV)",
+}
+
+
+def _keyed(path: Path, command: str, keys: tuple[str, ...]) -> dict:
+    record = _read_built(path, command)
+    missing = _lacking(record, keys)
+    if missing:
+        raise ReportError(f"{path} has no {', '.join(missing)}")
+    return record
+
+
+def _handoff_records(root: Path, corner_name: str) -> tuple[dict, dict, dict, dict[str, Path]]:
+    """The hand-off bench's and the dcalc bench's records from the sign-off run, and the stage record the hand-off bench read."""
+    from mextalk.handoff.stage import COLUMNS
+
+    signoff = "signoff run signoff/mextalk.toml"
+    paths = {
+        "handoff": root / "build/signoff/mextalk/spec/handoff" / corner_name / "handoff.json",
+        "dcalc": root / "build/signoff/mextalk/spec/dcalc" / corner_name / "dcalc.json",
+    }
+    bench = _keyed(paths["handoff"], signoff, HANDOFF_BENCH_KEYS)
+    dcalc = _keyed(paths["dcalc"], signoff, DCALC_KEYS)
+    case = Path(bench["case"])
+    paths["stage"] = root / "build/handoff" / case.stem / f"{case.stem}.json"
+    stage = _keyed(paths["stage"], f"mextalk handoff {case} --corner {corner_name}", HANDOFF_STAGE_KEYS)
+
+    if stage["corner"].get("name") != corner_name:
+        raise ReportError(f"{paths['stage']} is for corner {stage['corner'].get('name')!r}, not {corner_name}")
+    if not stage["pins"]:
+        raise ReportError(f"{paths['stage']} holds no pin")
+    for row in stage["pins"]:
+        missing = _lacking(row, ("pin", "values", "left_out", "figures")) or _lacking(row["values"], COLUMNS)
+        if missing:
+            raise ReportError(f"{paths['stage']}: pin {row.get('pin', '?')!r} has no {', '.join(missing)}")
+    pins = [row["pin"] for row in stage["pins"]]
+    if [bit.get("pin") for bit in stage["bits"]] != pins:
+        raise ReportError(f"{paths['stage']}: its bits are not its pins in track order")
+    for name, record in (("handoff", bench), ("dcalc", dcalc)):
+        if record["bus_admitted"] != stage["bus_admitted"]:
+            raise ReportError(f"{paths[name]} and {paths['stage']} disagree on whether the bus is admitted, so they did not read the same wires record")
+    for row in bench["pins"]:
+        missing = _lacking(row, ("pin", "admitted", "left_out"))
+        missing += [f"{name} {key}" for name, keys in HANDOFF_BENCH_FIGURES.items() if name in row for key in _lacking(row[name], keys)]
+        if missing:
+            raise ReportError(f"{paths['handoff']}: pin {row.get('pin', '?')!r} has no {', '.join(missing)}")
+    if [row["pin"] for row in bench["pins"]] != pins:
+        raise ReportError(f"{paths['handoff']} compares the pins {[row['pin'] for row in bench['pins']]}, not the stage record's {pins}")
+    for row in dcalc["comparisons"]:
+        missing = _lacking(row, DCALC_ROW_KEYS + (("sta_ps", "ngspice_ps", "err_pct") if "err_pct" in row else ("rejected",)))
+        if missing:
+            raise ReportError(f"{paths['dcalc']}: a comparison of {row.get('pin', '?')!r} has no {', '.join(missing)}")
+        if row["pin"] not in pins:
+            raise ReportError(f"{paths['dcalc']} compares {row['pin']!r}, which is not a pin of the stage record")
+    return bench, dcalc, stage, paths
+
+
+def _handoff_cell(row: dict, column: str) -> str:
+    value = row["values"][column]
+    if value is not None:
+        return _millivolts(value)
+    return "left out" if row["left_out"].get(column) else "rejected"
+
+
+def _handoff_pin_rows(stage: dict, columns: tuple[str, ...]) -> tuple[list[str], list[str]]:
+    """The stage's table, one row per pin, and a note for each pin with a blank or rejected column."""
+    rows, notes = [], []
+    for bit, row in zip(stage["bits"], stage["pins"]):
+        driver = f"{_short(bit['cell'])} {bit['input']}" + (f" when {bit['when']}" if bit.get("when") else "")
+        rows.append(f"| {row['pin']} | {driver} | " + " | ".join(_handoff_cell(row, column) for column in columns) + " |")
+        for column, arcs in sorted(row["left_out"].items()):
+            notes.append(f"- {row['pin']}: {column} needs the left-out {', '.join(arcs)}.")
+        for entry in row["figures"].get("rejected", []):
+            notes.append(f"- {row['pin']}: {entry['figure']} rejected: {entry['reason']}.")
+    return rows, notes
+
+
+def _gated(row: dict) -> str:
+    if row["admitted"]:
+        return "yes"
+    return "no: " + "; ".join(f"{column} needs {', '.join(arcs)}" for column, arcs in sorted(row["left_out"].items()))
+
+
+def _handoff_glitch_rows(pins: list[dict]) -> list[str]:
+    rows = []
+    for row in pins:
+        cells = []
+        for name in ("glitch_low", "glitch_high"):
+            entry = row.get(name)
+            cells += ["-"] * 4 if entry is None else [_millivolts(entry["skew_ps"]), _millivolts(entry["model_mv"]), _millivolts(entry["ngspice_mv"]), f"{entry['err_mv']:.2f}"]
+        entry = row.get("margin")
+        cells += ["-"] * 3 if entry is None else [_millivolts(entry["model_mv"]), _millivolts(entry["ngspice_mv"]), f"{entry['err_mv']:.2f}"]
+        rows.append(f"| {row['pin']} | " + " | ".join(cells) + f" | {_gated(row)} |")
+    return rows
+
+
+def _handoff_pushout_rows(pins: list[dict]) -> list[str]:
+    rows = []
+    for row in pins:
+        cells = []
+        for edge in ("rise", "fall"):
+            entry = row.get(f"pushout_{edge}")
+            cells += ["-"] * 4 if entry is None else [
+                f"{entry['delay_model_ps']:.1f} / {entry['delay_ngspice_ps']:.1f}", f"{entry['model_ps']:.1f}", f"{entry['ngspice_ps']:.1f}", f"{entry['err_over_bound']:.2f}",
+            ]
+        rows.append(f"| {row['pin']} | " + " | ".join(cells) + f" | {_gated(row)} |")
+    return rows
+
+
+def _dcalc_rows(comparisons: list[dict], pins: list[str]) -> list[str]:
+    """Each pin's worst compared delay of its driver arcs and wire, with how many of its delays were compared."""
+    rows = []
+    for pin in pins:
+        own = [row for row in comparisons if row["pin"] == pin]
+        compared = [row for row in own if "err_pct" in row]
+        if not compared:
+            rows.append(f"| {pin} | {_short(own[0]['cell']) if own else ''} | 0 of {len(own)} | | | | |")
+            continue
+        worst = max(compared, key=lambda row: row["err_pct"])
+        rows.append(
+            f"| {pin} | {_short(worst['cell'])} | {len(compared)} of {len(own)} | {worst['kind']} {worst['output_edge']} "
+            f"| {worst['sta_ps']:.2f} | {worst['ngspice_ps']:.2f} | {worst['err_pct']:.2f} |"
+        )
+    return rows
+
+
+def write_handoff(corner_name: str, root: Path = Path("."), run: str = "a local `make check`") -> Path:
+    from mextalk.bench.handoff import FLOOR, SHARE
+    from mextalk.handoff.case import REACH
+    from mextalk.handoff.stage import COLUMNS
+
+    report = _signoff_report(root, ("spec",))
+    verdicts = _verdicts(report, ("handoff_", "dcalc_"))
+    bench, dcalc, stage, paths = _handoff_records(root, corner_name)
+    corner, pins = stage["corner"], [row["pin"] for row in stage["pins"]]
+    pin_rows, notes = _handoff_pin_rows(stage, COLUMNS)
+    shown = {name: path.relative_to(root) for name, path in paths.items()}
+
+    if stage["bus_admitted"]:
+        bus = ["The wires stage admits the five-wire matrix these figures stand on.", ""]
+    else:
+        rows, problems = pending.read(root / "signoff/pending")
+        if problems:
+            raise ReportError("; ".join(problems))
+        keys = [row.key for row in rows if row.key.startswith("left-out:wires:") and "/bus/" in row.key]
+        if not keys:
+            raise ReportError("the hand-off's bus is left out, but signoff/pending has no left-out:wires: row for it")
+        bus = [
+            f"**Not for release.** The wires stage leaves the five-wire matrix out (`{keys[0]}` on `signoff/pending`): {stage['bus_reason']}. "
+            "The stage writes its SPEF, Verilog and pin table from that matrix all the same, and says so in each; both benches hold the model "
+            "to ngspice on the same wires, so they show how well the model and the views follow those wires, not whether the wires are right.",
+            "",
+        ]
+
+    lines = [
+        "# The hand-off",
+        "",
+        _made_by(f"mextalk report --corner {corner_name}", report, root, run)
+        + f" The comparisons are the hand-off bench's record `{shown['handoff']}` and the dcalc bench's record `{shown['dcalc']}` from that sign-off run; "
+        f"the pin table is the stage record `{shown['stage']}` that the hand-off bench read (`{stage['generator']}`, {stage['ngspice']}).",
+        "",
+        *verdicts,
+        "## The bus",
+        "",
+        f"The case `{stage['case']}` puts {len(pins)} input pins of {stage['macro']}, {pins[0]} to {pins[-1]}, side by side on {stage['length_um']:g} um at "
+        f"{corner['name']} ({corner['vdd']:g} V, {corner['temp']:g} C), each driven by the cell input the case names with a {1e9 * stage['slew_s']:g} ns slew. "
+        f"A pin's figures come from its neighbourhood of the pin and {REACH} tracks on each side, fewer at the bus's edge, every line on its own driver's current tables "
+        "in the several-line closed form; every neighbour switches toward the other rail while the pin is held (glitch) or against the pin as it switches (push-out). "
+        "The glitch takes the worst skew of the right neighbours against the left from a scan on the linear drivers, refined by stepped runs (`doc/handoff.rst`).",
+        "",
+        *bus,
+        "## The pin table",
+        "",
+        "| pin | driver | " + " | ".join(HANDOFF_HEADS.get(column, column) for column in COLUMNS) + " |",
+        "| --- | --- | " + " | ".join("---:" for _ in COLUMNS) + " |",
+        *pin_rows,
+        "",
+        *(notes + [""] if notes else []),
+        "## Against ngspice",
+        "",
+        "The hand-off bench runs each pin's neighbourhood at transistor level, every line on its own kit cell, in the bus state and at the skew the table names. "
+        "Glitches are the signed move of the pin's receiver from the held rail, so a pin held high reads below zero; errors are absolute. "
+        "ngspice's margin is read off its own peaks against the pin's thresholds. "
+        f"A push-out's error is over max({100 * SHARE:g} % of ngspice's push-out, {1e12 * FLOOR:g} ps). "
+        "The gates count only the pins whose every figure stands on admitted drivers; the margin is printed with no limit.",
+        "",
+        "### Glitch and margin",
+        "",
+        "| pin | low: skew (ps) | model (mV) | ngspice (mV) | error (mV) | high: skew (ps) | model (mV) | ngspice (mV) | error (mV) | margin: model (mV) | ngspice (mV) | error (mV) | in the gates |",
+        "| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- |",
+        *_handoff_glitch_rows(bench["pins"]),
+        "",
+        "### Push-out",
+        "",
+        "The delay is the pin's receiver delay with every neighbour switching against it, model / ngspice; the push-out is that delay less the one with the neighbours held.",
+        "",
+        "| pin | rise: delay (ps) | push-out model (ps) | ngspice (ps) | error / bound | fall: delay (ps) | push-out model (ps) | ngspice (ps) | error / bound | in the gates |",
+        "| --- | --- | ---: | ---: | ---: | --- | ---: | ---: | ---: | --- |",
+        *_handoff_pushout_rows(bench["pins"]),
+        "",
+        "## OpenSTA's delay calculation",
+        "",
+        f"OpenSTA: {dcalc['sta']}. ngspice: {dcalc['ngspice']}. The error is the gap in % of ngspice's delay; each pin's row is the worst of its driver arcs and wire, both output edges.",
+        "",
+        "| pin | driver | compared | worst | OpenSTA (ps) | ngspice (ps) | error % |",
+        "| --- | --- | --- | --- | ---: | ---: | ---: |",
+        *_dcalc_rows(dcalc["comparisons"], pins),
+        "",
+        "## Rejected cases",
+        "",
+        "The hand-off bench:",
+        "",
+        *([f"- {entry['pin']} {entry['run']}: {entry['reason']}" for entry in bench["rejected"]] or ["None."]),
+        "",
+        "The dcalc bench:",
+        "",
+        *([f"- {entry['point']}: {entry['reason']}" for entry in dcalc["rejected"]] or ["None."]),
+        "",
+    ]
+    return _write(root, "handoff.md", lines)
 
 
 PATHS_CASE_KEYS = ("case", "input_edge", "output_edge", "kinds", "sta_path", "cells", "sta_ps", "wire_ff")

@@ -1,5 +1,7 @@
 """The transistor-level board of a pin's neighbourhood: its deck, its requests, its measure and one ngspice run."""
 
+import json
+
 import numpy as np
 import pytest
 
@@ -11,8 +13,8 @@ from mextalk.handoff.board import HandoffBoard, LineDrive, Neighbourhood, Reques
 from mextalk.handoff.case import BusWires, bus_wires
 from mextalk.spice.cache import Cache
 from mextalk.spice.session import SimulationError
-from mextalk.wires import stage as wires_stage
-from tests.conftest import ROOT
+from mextalk.drivers.model import Driver
+from tests.conftest import ROOT, copy_signoff
 
 INV = "sky130_fd_sc_hd__inv_2"
 NAND3 = "sky130_fd_sc_hd__nand3_1"
@@ -26,9 +28,39 @@ CELLS = (NAND3, A21OI, XOR2)
 SLEW = 0.2e-9
 
 
+FUNCTIONS = {INV: ("Y", "(!A)"), NAND3: ("Y", "(!A) | (!B) | (!C)"), A21OI: ("Y", "(!A1&!B1) | (!A2&!B1)"), XOR2: ("X", "(A&!B) | (!A&B)"), NAND2: ("Y", "(!A) | (!B)")}
+# near the weakest fitted arcs of these cells, so that the board's bound on its time constants stands
+ARC_RS = {"rise": 8500.0, "fall": 4300.0}
+
+
 @pytest.fixture(scope="module")
-def parts():
-    return Parts("tt", INV, ROOT)
+def parts(tmp_path_factory):
+    """A made-up project whose records give each cell its pins, function, arcs and holding curves, so that no build is needed."""
+    root = tmp_path_factory.mktemp("project")
+    copy_signoff(root, list(FUNCTIONS))
+    flat = ((20e-12, 20e-12), (20e-12, 20e-12))
+    voltage = [round(-0.9 + 0.01 * k, 6) for k in range(361)]
+    drivers, holders = [], []
+    for cell, (output, function) in FUNCTIONS.items():
+        pin, when = ARCS.get(cell, ("A", ""))
+        inputs = [pin] + [name.lstrip("!") for name in when.split("&") if name]
+        holding = {}
+        for level, at, rail in (("low", 0.0, 800.0), ("high", 1.8, 2000.0)):
+            current = [-(v - at) / (rail * (1 + abs(v - at) / 0.6)) for v in voltage]
+            holding[level] = {"voltage": voltage, "states": [{"when": "made_up", "current": current, "rail_resistance": rail}]}
+            holders.append({"key": f"{cell}/{output}_{level}_when_made_up/tt"})
+        record = {"inputs": {name: {"rise_capacitance": 0.0041, "fall_capacitance": 0.0041} for name in inputs}, "outputs": {output: function}, "holding": {output: holding}, "failures": []}
+        (root / "build/cells/tt").mkdir(parents=True, exist_ok=True)
+        (root / f"build/cells/tt/{cell}.json").write_text(json.dumps(record))
+        for edge, rs in ARC_RS.items():
+            driver = Driver(cell, pin, output, when, edge, rs, 2e-15, (1e-11, 2e-9), (1e-16, 1e-11), flat, flat)
+            key = f"{cell}/{pin}-{output}_{edge}" + (f"_when_{when}" if when else "") + "/tt"
+            drivers.append(driver.to_record() | {"key": key, "admitted": True, "reason": ""})
+    (root / "build/drivers").mkdir(parents=True)
+    (root / "build/drivers/tt.json").write_text(json.dumps({"corner": {"name": "tt"}, "shape": drivers[0]["shape"], "drivers": drivers, "holders": holders}))
+    (root / "build/wires").mkdir(parents=True)
+    (root / "build/wires/met2.json").write_text(json.dumps({"pair": {"r_per_um": 0.8933, "c_per_um": 41.39e-18, "cm_per_um": 113.64e-18, "admitted": True}, "bus": {"admitted": False}}))
+    return Parts("tt", INV, root)
 
 
 def made_up_wires(second: float) -> BusWires:
@@ -240,7 +272,8 @@ def test_three_lines_in_ngspice_glitch_within_the_hand_divider_and_switch_to_the
     """
     monkeypatch.setenv("MEXTALK_JOBS", "1")
     length = 700.0
-    matrix = wires_stage.read(ROOT)["bus"]["matrix"]
+    # the met2 bus of the CI run of 0048d7e: inner ground c and adjacent coupling per um
+    matrix = {"r_per_um": {f"w{k}": 0.8933 for k in range(5)}, "c_per_um": {"w0": 41.39e-18, "w1": 4.80e-18, "w2": 4.80e-18, "w3": 4.80e-18, "w4": 41.39e-18}, "cm_per_um": {f"w{k}:w{k + 1}": 113.64e-18 for k in range(4)}}
     wires = bus_wires(matrix, 5).part([1, 2, 3])
     c, cm = float(wires.ground[1]), float(wires.coupling[0][1])
     assert wires.coupling[0][2] == 0.0

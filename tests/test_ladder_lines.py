@@ -61,16 +61,28 @@ def test_the_committed_lines_cases_cover_every_length_both_edges_and_unlike_driv
     assert {(first, second) for first, second, _ in matrix.couplings} == {(k, k + 1) for k in range(4)} | {(k, k + 2) for k in range(3)}
 
 
-def test_the_committed_matrix_is_the_bus_record_s_with_the_field_solve_s_second_neighbours():
-    bus = json.loads((ROOT / "build/wires/met2.json").read_text())["bus"]
+def bus_record(matrix) -> dict:
+    """A wires record's bus entry that holds the matrix exactly, adjacent couplings in its matrix and the rest in its field solve."""
+    adjacent = {f"w{first}:w{second}": value for first, second, value in matrix.couplings if second == first + 1}
+    field = {f"w{first}:w{second}": value for first, second, value in matrix.couplings if second != first + 1}
+    return {
+        "matrix": {"r_per_um": {f"w{k}": matrix.r[k] for k in range(matrix.count)}, "c_per_um": {f"w{k}": matrix.ground[k] for k in range(matrix.count)}, "cm_per_um": adjacent},
+        "field": {"matrix": {"cm_per_um": field}},
+    }
+
+
+def test_the_committed_matrix_is_checked_against_the_wires_record_entry_by_entry():
     matrix = ladder.read_cases(ROOT / ladder.CASES).matrix
-    adjacent, field = bus["matrix"], bus["field"]["matrix"]["cm_per_um"]
-    for k in range(5):
-        assert matrix.r[k] == pytest.approx(adjacent["r_per_um"][f"w{k}"], rel=1e-6)
-        assert matrix.ground[k] == pytest.approx(adjacent["c_per_um"][f"w{k}"], rel=1e-6)
-    for first, second, value in matrix.couplings:
-        source = adjacent["cm_per_um"] if second == first + 1 else field
-        assert value == pytest.approx(source[f"w{first}:w{second}"], rel=1e-6)
+    bus = bus_record(matrix)
+    assert ladder.matrix_drift(matrix, bus) == []
+    bus["matrix"]["c_per_um"]["w2"] *= 1.00001
+    bus["field"]["matrix"]["cm_per_um"]["w1:w3"] *= 0.99999
+    drift = ladder.matrix_drift(matrix, bus)
+    assert len(drift) == 2 and drift[0].startswith("w2 ground c") and drift[1].startswith("w1:w3 coupling")
+    # just inside the tolerance
+    bus = bus_record(matrix)
+    bus["matrix"]["r_per_um"]["w0"] *= 1.0000005
+    assert ladder.matrix_drift(matrix, bus) == []
 
 
 def test_a_lines_table_is_read_against_its_matrix(tmp_path):
@@ -232,16 +244,20 @@ def test_the_fine_figure_takes_the_worse_of_the_pair_and_lines_runs_in_both_orde
     assert "# peak_err_pct: no admitted glitch run" in capsys.readouterr().out
 
 
-def test_one_lines_case_against_a_ngspice_ladder(tmp_path, monkeypatch):
-    monkeypatch.chdir(ROOT)
-    inputs = ladder.Inputs("tt", ROOT)
-    matrix = inputs.settings.matrix
-    # the 1500 um case whose nand3_1 reads a td of about -2.5 ns
-    (case,) = [case for case in inputs.settings.lines if case.length == 1500.0 and case.states == ("rise", "rise", "low", "rise", "rise")]
-    run = inputs.lines_run(case)
-    assert run.admitted and min(source.td for source in run.sources) < -ladder.ORIGIN
+def test_one_lines_case_against_a_ngspice_ladder(tmp_path):
+    # linear drivers near those of the 1500 um case in the list, whose nand3_1 reads a td of about -2.5 ns
+    matrix = ladder.read_cases(ROOT / ladder.CASES).matrix
+    (case,) = [case for case in ladder.read_cases(ROOT / ladder.CASES).lines if case.length == 1500.0 and case.states == ("rise", "rise", "low", "rise", "rise")]
+    shape = "raised_cosine"
+    ends = (End(2100.0, 2e-15, 4.1e-15), End(4200.0, 1.4e-15, 4.1e-15), End(700.0, 3e-15, 4.1e-15), End(180.0, 14e-15, 4.1e-15), End(2100.0, 2e-15, 4.1e-15))
+    sources = (
+        Source(0.0, 1.8, -0.7e-9, 1.6e-9, shape), Source(0.0, 1.8, -2.46e-9, 5.0e-9, shape), Source.held(0.0),
+        Source(0.0, 1.8, 0.12e-9, 0.2e-9, shape), Source(0.0, 1.8, -0.7e-9, 1.6e-9, shape),
+    )
+    run = ladder.LinesRun(case, ends, sources, case.cells, True)
+    assert min(source.td for source in run.sources) < -ladder.ORIGIN
 
-    board = ladder.LinesBoard(matrix, 20, inputs.shape)
+    board = ladder.LinesBoard(matrix, 20, shape)
     with Workers(board, 1, tmp_path / "run", Cache(tmp_path / "cache")) as workers:
         measured = workers.run([board.point(run)])
     rows, rejected = ladder.compare_lines(matrix, [run], measured)

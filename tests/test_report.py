@@ -1,6 +1,7 @@
 """The coverage report reads sign-off's report and fails on what it can't read."""
 
 import json
+import re
 import shutil
 from pathlib import Path
 
@@ -393,7 +394,7 @@ def test_report_command_writes_the_underetch_report_after_the_others(tmp_path, m
     root = project_copy(tmp_path, UNDERETCH_REPORT)
     underetch_record(root)
     monkeypatch.chdir(root)
-    for name in ("write_coverage", "write_drivers", "write_ladder", "write_glitch", "write_paths", "write_pushout", "write_receiver"):
+    for name in ("write_coverage", "write_drivers", "write_ladder", "write_glitch", "write_paths", "write_pushout", "write_receiver", "write_handoff"):
         monkeypatch.setattr(f"mextalk.report.{name}", lambda corner, run: Path("reports") / f"{corner}.md")
     assert cli.main(["report", "--corner", "tt"]) == 0
     assert capsys.readouterr().out.splitlines()[-1] == "wrote reports/underetch.md"
@@ -508,3 +509,213 @@ def test_receiver_report_groups_pins_by_leaf_port_and_gives_their_spread(tmp_pat
     path.unlink()
     with pytest.raises(ReportError, match="mextalk receiver --corner tt"):
         write_receiver("tt", tmp_path, run="a test")
+
+
+HANDOFF_REPORT = {
+    "version": "x",
+    "verdict": "SIGNOFF PASS",
+    "figures": {},
+    "checks": {"spec": {"items": [{"name": "handoff_glitch", "status": "pass", "text": "12.0 (at most 25) at tt"}, {"name": "dcalc_err", "status": "pass", "text": "2.50 (at most 10) at tt"}]}},
+}
+
+HANDOFF_COLUMNS = ("glitch_low_mv", "glitch_high_mv", "t_peak_ps", "skew_low_ps", "skew_high_ps", "pushout_rise_ps", "pushout_fall_ps", "pushout_n4_ps", "margin_mv")
+LEFT_OUT_ARC = "sky130_fd_sc_hd__inv_2/A-Y_fall/tt"
+
+
+def handoff_pin(pin, values, left_out=None, rejected=None):
+    return {"pin": pin, "values": dict(zip(HANDOFF_COLUMNS, values)), "left_out": left_out or {}, "figures": {"rejected": rejected or []}}
+
+
+def glitches(low, low_ngspice, high, high_ngspice, skew=0.0):
+    return {
+        "glitch_low": {"model_mv": low, "ngspice_mv": low_ngspice, "err_mv": abs(low - low_ngspice), "skew_ps": skew},
+        "glitch_high": {"model_mv": high, "ngspice_mv": high_ngspice, "err_mv": abs(high - high_ngspice), "skew_ps": -skew},
+    }
+
+
+def pushout(model, simulated, bound):
+    return {"model_ps": model, "ngspice_ps": simulated, "err_over_bound": abs(model - simulated) / bound, "delay_model_ps": 900.0 + model, "delay_ngspice_ps": 900.0 + simulated}
+
+
+def dcalc_row(pin, kind, edge, err=None, cell="sky130_fd_sc_hd__nand2_1"):
+    row = {"pin": pin, "cell": cell, "kind": kind, "output_edge": edge, "input_edge": "fall" if edge == "rise" else "rise"}
+    if err is None:
+        return row | {"rejected": "the driver pin or the macro pin does not toggle and settle in ngspice: no crossing"}
+    return row | {"sta_ps": 100.0 + err, "ngspice_ps": 100.0, "err_pct": err}
+
+
+def handoff_records(root, change=None):
+    """A three-pin hand-off: din0[1]'s rising push-out needs a left-out driver, and din0[2]'s high glitch was rejected."""
+    stage = {
+        "generator": "mextalk handoff tests/cases/buses/bus3.toml --corner tt", "ngspice": "ngspice-45", "case": "tests/cases/buses/bus3.toml",
+        "macro": "sky130_sram_1kbyte_1rw1r_32x256_8", "corner": {"name": "tt", "vdd": 1.8, "temp": 25.0}, "length_um": 700.0, "slew_s": 2e-10,
+        "bus_admitted": False, "bus_reason": "bus ground c of w1 lies 7.89 aF/um from the field solve, past 2",
+        "bits": [
+            {"pin": "din0[0]", "cell": "sky130_fd_sc_hd__nand3_1", "input": "C", "when": "A&B"},
+            {"pin": "din0[1]", "cell": "sky130_fd_sc_hd__inv_2", "input": "A", "when": ""},
+            {"pin": "din0[2]", "cell": "sky130_fd_sc_hd__nand2_1", "input": "B", "when": "A"},
+        ],
+        "pins": [
+            handoff_pin("din0[0]", (408.8, 832.6, 373.7, 0.0, 0.0, 1112.3, 626.6, 4134.6, 49.1)),
+            handoff_pin("din0[1]", (729.9, 1444.3, 1078.3, 236.7, 705.1, None, 1160.1, None, -562.7), {"pushout_rise_ps": [LEFT_OUT_ARC], "pushout_n4_ps": [LEFT_OUT_ARC]}),
+            handoff_pin("din0[2]", (565.3, None, None, 85.6, None, 3033.7, 578.1, 4972.0, None), rejected=[{"figure": "glitch_high", "reason": "the worst skew lies at the end of its grid"}]),
+        ],
+    }
+    bench = {
+        "generator": "python -m mextalk.bench handoff --corner tt", "case": stage["case"], "bus_admitted": False, "seconds": 1.0,
+        "pins": [
+            {"pin": "din0[0]", "admitted": True, "left_out": {}, **glitches(408.8, 410.2, -832.6, -848.0),
+             "margin": {"model_mv": 49.1, "ngspice_mv": 33.7, "err_mv": 15.4}, "pushout_rise": pushout(1112.3, 1114.7, 55.7), "pushout_fall": pushout(626.6, 627.5, 31.4)},
+            {"pin": "din0[1]", "admitted": False, "left_out": stage["pins"][1]["left_out"], **glitches(729.9, 738.5, -1444.3, -1441.7, 236.7), "pushout_fall": pushout(1160.1, 1163.1, 58.2)},
+            {"pin": "din0[2]", "admitted": True, "left_out": {}, "glitch_low": glitches(565.3, 566.2, 0.0, 0.0, 85.6)["glitch_low"]},
+        ],
+        "rejected": [{"pin": "din0[2]", "run": "glitch_high", "reason": "the worst skew lies at the end of its grid"}],
+    }
+    dcalc = {
+        "generator": "python -m mextalk.bench dcalc --corner tt", "case": stage["case"], "sta": "report_dcalc on each arc", "ngspice": "the kit's cells into pi sections",
+        "bus_admitted": False,
+        "comparisons": [
+            dcalc_row("din0[0]", "gate", "rise", 0.5, "sky130_fd_sc_hd__nand3_1"), dcalc_row("din0[0]", "wire", "fall", 2.5, "sky130_fd_sc_hd__nand3_1"),
+            dcalc_row("din0[1]", "wire", "rise", 2.25, "sky130_fd_sc_hd__inv_2"), dcalc_row("din0[1]", "gate", "fall", 0.75, "sky130_fd_sc_hd__inv_2"),
+            dcalc_row("din0[2]", "gate", "rise"), dcalc_row("din0[2]", "wire", "rise"),
+        ],
+        "rejected": [{"point": "din0[2] gate rise", "reason": "no crossing"}, {"point": "din0[2] wire rise", "reason": "no crossing"}],
+    }
+    if change:
+        change(stage, bench, dcalc)
+    (root / "signoff/pending").write_text(f"# pending\n\nleft-out:wires:met2/bus/nominal    {stage['bus_reason']}\n")
+    for path, record in (
+        ("build/handoff/bus3/bus3.json", stage),
+        ("build/signoff/mextalk/spec/handoff/tt/handoff.json", bench),
+        ("build/signoff/mextalk/spec/dcalc/tt/dcalc.json", dcalc),
+    ):
+        (root / path).parent.mkdir(parents=True, exist_ok=True)
+        (root / path).write_text(json.dumps(record))
+
+
+def test_handoff_report_gives_the_pin_table_both_comparisons_the_left_out_bus_and_the_rejected_cases(tmp_path, monkeypatch):
+    from mextalk.report import write_handoff
+
+    monkeypatch.setattr("mextalk.report.commit_name", lambda root: "0000000")
+    root = project_copy(tmp_path, HANDOFF_REPORT)
+    handoff_records(root)
+    text = write_handoff("tt", root, run="a test").read_text()
+    assert "made by a test" in text and "`build/handoff/bus3/bus3.json` that the hand-off bench read (`mextalk handoff tests/cases/buses/bus3.toml --corner tt`, ngspice-45)" in text
+    assert "| handoff_glitch | 12.0 (at most 25) at tt | pass |" in text and "| dcalc_err | 2.50 (at most 10) at tt | pass |" in text
+    assert "3 input pins of sky130_sram_1kbyte_1rw1r_32x256_8, din0[0] to din0[2], side by side on 700 um at tt (1.8 V, 25 C)" in text
+    assert "**Not for release.** The wires stage leaves the five-wire matrix out (`left-out:wires:met2/bus/nominal` on `signoff/pending`): bus ground c of w1 lies 7.89 aF/um" in text
+    assert "| din0[0] | nand3_1 C when A&B | 408.8 | 832.6 | 373.7 | 0.0 | 0.0 | 1112.3 | 626.6 | 4134.6 | 49.1 |" in text
+    assert "| din0[1] | inv_2 A | 729.9 | 1444.3 | 1078.3 | 236.7 | 705.1 | left out | 1160.1 | left out | -562.7 |" in text
+    assert "| din0[2] | nand2_1 B when A | 565.3 | rejected | rejected | 85.6 | rejected | 3033.7 | 578.1 | 4972.0 | rejected |" in text
+    assert f"- din0[1]: pushout_rise_ps needs the left-out {LEFT_OUT_ARC}." in text
+    assert "- din0[2]: glitch_high rejected: the worst skew lies at the end of its grid." in text
+    assert "max(5 % of ngspice's push-out, 2 ps)" in text
+    assert "| din0[0] | 0.0 | 408.8 | 410.2 | 1.40 | 0.0 | -832.6 | -848.0 | 15.40 | 49.1 | 33.7 | 15.40 | yes |" in text
+    assert f"| din0[1] | 236.7 | 729.9 | 738.5 | 8.60 | -236.7 | -1444.3 | -1441.7 | 2.60 | - | - | - | no: pushout_n4_ps needs {LEFT_OUT_ARC}; pushout_rise_ps needs {LEFT_OUT_ARC} |" in text
+    assert "| din0[2] | 85.6 | 565.3 | 566.2 | 0.90 | - | - | - | - | - | - | - | yes |" in text
+    assert "| din0[0] | 2012.3 / 2014.7 | 1112.3 | 1114.7 | 0.04 | 1526.6 / 1527.5 | 626.6 | 627.5 | 0.03 | yes |" in text
+    assert "| din0[1] | - | - | - | - | 2060.1 / 2063.1 | 1160.1 | 1163.1 | 0.05 | no:" in text
+    assert "| din0[0] | nand3_1 | 2 of 2 | wire fall | 102.50 | 100.00 | 2.50 |" in text
+    assert "| din0[1] | inv_2 | 2 of 2 | wire rise | 102.25 | 100.00 | 2.25 |" in text
+    assert "| din0[2] | nand2_1 | 0 of 2 | | | | |" in text
+    assert "The hand-off bench:\n\n- din0[2] glitch_high: the worst skew lies at the end of its grid\n" in text
+    assert "The dcalc bench:\n\n- din0[2] gate rise: no crossing\n- din0[2] wire rise: no crossing\n" in text
+
+
+def test_handoff_report_says_when_the_bus_is_admitted(tmp_path, monkeypatch):
+    from mextalk.report import write_handoff
+
+    monkeypatch.setattr("mextalk.report.commit_name", lambda root: "0000000")
+    root = project_copy(tmp_path, HANDOFF_REPORT)
+
+    def admit(stage, bench, dcalc):
+        for record in (stage, bench, dcalc):
+            record["bus_admitted"] = True
+
+    handoff_records(root, admit)
+    text = write_handoff("tt", root).read_text()
+    assert "The wires stage admits the five-wire matrix these figures stand on." in text and "Not for release" not in text
+
+
+def test_dcalc_rows_take_each_pin_s_worst_delay_in_either_order():
+    from mextalk.report import _dcalc_rows
+
+    small, large = dcalc_row("p", "gate", "rise", 1.5), dcalc_row("p", "wire", "fall", 3.5)
+    for rows in ([small, large], [large, small]):
+        assert _dcalc_rows(rows, ["p"]) == ["| p | nand2_1 | 2 of 2 | wire fall | 103.50 | 100.00 | 3.50 |"]
+
+
+@pytest.mark.parametrize(
+    "missing, says",
+    [
+        ("build/signoff/mextalk/spec/handoff/tt/handoff.json", "handoff/tt/handoff.json is missing; run `signoff run signoff/mextalk.toml` first"),
+        ("build/signoff/mextalk/spec/dcalc/tt/dcalc.json", "dcalc/tt/dcalc.json is missing; run `signoff run signoff/mextalk.toml` first"),
+        ("build/handoff/bus3/bus3.json", "bus3.json is missing; run `mextalk handoff tests/cases/buses/bus3.toml --corner tt` first"),
+    ],
+)
+def test_handoff_report_without_one_of_its_records_fails(tmp_path, missing, says):
+    from mextalk.report import write_handoff
+
+    root = project_copy(tmp_path, HANDOFF_REPORT)
+    handoff_records(root)
+    (root / missing).unlink()
+    with pytest.raises(ReportError, match=re.escape(says)):
+        write_handoff("tt", root)
+
+
+def swap_bench_pins(stage, bench, dcalc):
+    bench["pins"].reverse()
+
+
+@pytest.mark.parametrize(
+    "change, says",
+    [
+        (lambda stage, bench, dcalc: bench.pop("rejected"), "handoff.json has no rejected"),
+        (lambda stage, bench, dcalc: dcalc["comparisons"][0].pop("ngspice_ps"), "a comparison of 'din0[0]' has no ngspice_ps"),
+        (lambda stage, bench, dcalc: bench["pins"][0]["pushout_rise"].pop("err_over_bound"), "pin 'din0[0]' has no pushout_rise err_over_bound"),
+        (lambda stage, bench, dcalc: stage["pins"][1]["values"].pop("margin_mv"), "pin 'din0[1]' has no margin_mv"),
+        (swap_bench_pins, "compares the pins ['din0[2]', 'din0[1]', 'din0[0]'], not the stage record's"),
+        (lambda stage, bench, dcalc: dcalc.update(bus_admitted=True), "disagree on whether the bus is admitted"),
+        (lambda stage, bench, dcalc: stage["corner"].update(name="ss"), "is for corner 'ss', not tt"),
+        (lambda stage, bench, dcalc: dcalc["comparisons"].append(dcalc_row("din0[9]", "gate", "rise", 1.0)), "compares 'din0[9]', which is not a pin of the stage record"),
+    ],
+)
+def test_handoff_records_that_lack_a_figure_or_disagree_fail(tmp_path, change, says):
+    from mextalk.report import write_handoff
+
+    root = project_copy(tmp_path, HANDOFF_REPORT)
+    handoff_records(root, change)
+    with pytest.raises(ReportError, match=re.escape(says)):
+        write_handoff("tt", root)
+
+
+def test_handoff_report_of_a_left_out_bus_needs_its_pending_row(tmp_path):
+    from mextalk.report import write_handoff
+
+    root = project_copy(tmp_path, HANDOFF_REPORT)
+    handoff_records(root)
+    (root / "signoff/pending").write_text("# pending\n\nunbuilt:corner:ss    The ss corner has no Liberty yet.\n")
+    with pytest.raises(ReportError, match="signoff/pending has no left-out:wires: row"):
+        write_handoff("tt", root)
+
+
+def test_handoff_report_without_its_spec_rows_fails(tmp_path):
+    from mextalk.report import write_handoff
+
+    root = project_copy(tmp_path, LADDER_REPORT)
+    handoff_records(root)
+    with pytest.raises(ReportError, match="no spec row for handoff_, dcalc_"):
+        write_handoff("tt", root)
+
+
+def test_report_command_writes_the_handoff_report_after_the_receiver_s(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr("mextalk.report.commit_name", lambda root: "0000000")
+    root = project_copy(tmp_path, HANDOFF_REPORT)
+    handoff_records(root)
+    monkeypatch.chdir(root)
+    for name in ("write_coverage", "write_drivers", "write_ladder", "write_glitch", "write_paths", "write_pushout", "write_receiver", "write_underetch"):
+        monkeypatch.setattr(f"mextalk.report.{name}", lambda corner, run, name=name: Path("reports") / f"{name.removeprefix('write_')}.md")
+    assert cli.main(["report", "--corner", "tt"]) == 0
+    written = capsys.readouterr().out.splitlines()
+    assert written[-3:] == ["wrote reports/receiver.md", "wrote reports/handoff.md", "wrote reports/underetch.md"]
+    assert (root / "reports/handoff.md").read_text().startswith("# The hand-off\n")

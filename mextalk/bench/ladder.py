@@ -19,6 +19,7 @@ from mextalk.drivers.shapes import Shape
 from mextalk.spice.deck import expand
 from mextalk.spice.pool import Point, Workers, jobs
 from mextalk.spice.session import SimulationError
+from mextalk.wires import stage as wires_stage
 from mextalk.xtalk import UnstableModel
 from mextalk.xtalk.line import Wire
 from mextalk.xtalk.lines import Lines, Matrices
@@ -674,6 +675,26 @@ def figures(rows: list[dict]) -> list[tuple[str, float]]:
     return found
 
 
+def matrix_drift(matrix: Matrix, bus: dict) -> list[str]:
+    """Each entry of the [lines] matrix that differs by more than 1e-6 from the wires record it was copied from.
+
+    The matrix stands in the case list so that the cases do not move with each extraction; the
+    ladder check holds on whatever matrix it takes, so a drift is reported, not fatal.
+    """
+    adjacent, field = bus["matrix"], bus["field"]["matrix"]["cm_per_um"]
+    found = []
+    for k in range(matrix.count):
+        for name, ours, theirs in (("r", matrix.r[k], adjacent["r_per_um"][f"w{k}"]), ("ground c", matrix.ground[k], adjacent["c_per_um"][f"w{k}"])):
+            if abs(ours - theirs) > 1e-6 * abs(theirs):
+                found.append(f"w{k} {name} {ours:.6g} against {theirs:.6g}")
+    for first, second, value in matrix.couplings:
+        source = adjacent["cm_per_um"] if second == first + 1 else field
+        theirs = source[f"w{first}:w{second}"]
+        if abs(value - theirs) > 1e-6 * abs(theirs):
+            found.append(f"w{first}:w{second} coupling {value:.6g} against {theirs:.6g}")
+    return found
+
+
 def run(corner_name: str, folder: Path) -> list[tuple[str, float]]:
     inputs = Inputs(corner_name)
     runs, rejected = plan(inputs)
@@ -689,6 +710,8 @@ def run(corner_name: str, folder: Path) -> list[tuple[str, float]]:
     if matrix is None:
         print(f"# {CASES} has no [lines] table")
     else:
+        for drift in matrix_drift(matrix, wires_stage.read()["bus"]):
+            print(f"# the [lines] matrix is not the wires record's: {drift}")
         lines_runs, lines_rejected = plan_lines(inputs)
         lines_board = LinesBoard(matrix, FINE_BLOCKS, inputs.shape)
         (folder / "ladder_lines.sp").write_text(lines_board.text)
