@@ -6,8 +6,6 @@ import json
 import math
 import os
 import re
-import shutil
-import subprocess
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -25,6 +23,7 @@ from mextalk.handoff.verilog import MACRO_INSTANCE, Driver, write_verilog
 from mextalk.handoff.verilog import read_driver as read_bit_driver
 from mextalk.liberty.reader import KitLiberty, LibertyError, unit_value
 from mextalk.logic import FunctionError, parse_function, state_from_label
+from mextalk.paths.sta import StaError, run_script
 from mextalk.spice.deck import expand
 from mextalk.spice.pool import Point, Serial, tasks
 from mextalk.spice.session import SimulationError
@@ -154,9 +153,6 @@ def run_sta(folder: Path, liberty: Path, macro_liberty: Path, netlist: Path, spe
     for what, path in (("Liberty", liberty), ("macro pin Liberty", macro_liberty), ("netlist", netlist), ("SPEF", spef), ("script", SCRIPT)):
         if not Path(path).is_file():
             raise BenchError(f"missing {what} {path}")
-    sta = shutil.which("sta")
-    if sta is None:
-        raise BenchError("sta is not on PATH; the dcalc bench needs OpenSTA")
     sdc = folder / "dcalc.sdc"
     sdc.write_text(write_sdc(slew))
     bits = " ".join(f"{{{driver.instance}/{driver.input}}} {{{driver.instance}/{driver.output}}} {{{MACRO_INSTANCE}/{driver.pin}}}" for driver in drivers)
@@ -171,19 +167,10 @@ def run_sta(folder: Path, liberty: Path, macro_liberty: Path, netlist: Path, spe
         "TOP": top,
         "BITS": bits,
     }
-    log = folder / "sta.log"
     try:
-        result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(SCRIPT)], cwd=folder, env=environment,
-                                stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"sta did not finish within {TIMEOUT_S} s in {folder}") from error
-    except OSError as error:
-        raise BenchError(f"cannot run {sta}: {error}") from error
-    output = result.stdout + result.stderr
-    log.write_text(output)
-    if result.returncode != 0:
-        raise BenchError(f"sta exited with status {result.returncode} on {top}; see {log}")
-    return output
+        return run_script(SCRIPT, folder, environment, TIMEOUT_S, top)
+    except StaError as error:
+        raise BenchError(str(error)) from error
 
 
 def node_capacitances(wires: BusWires, index: int, length: float) -> list[float]:

@@ -80,7 +80,7 @@ def markdown_text(record: dict) -> str:
             notes.append(f"- {row['pin']}: rejected, {_rejected(row)}.")
     lines += [
         "",
-        "Glitches are the move toward the other rail at the pin's receiver; t_peak counts from the input crossing of the pin's left neighbours and belongs to the larger glitch. "
+        "Glitches are the move toward the other rail at the pin's receiver; t_peak counts from the input crossing of the pin's left neighbours (at the bus's edge, of its one side's) and belongs to the larger glitch. "
         "A skew is the right neighbours' input crossing less the left ones'. The margin is the lesser of (low threshold - low glitch) and (VDD - high threshold - high glitch), "
         "each threshold the input level at which the receiver's first stage leaves its rail by 10 % of VDD. The four-aggressor push-out is the thesis's column: four equal "
         "aggressors of the stronger adjacent neighbour's arc on the pin's own wire, the greater of the two edges.",

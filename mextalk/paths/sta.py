@@ -135,15 +135,10 @@ def arrival(liberty: Path, netlist: Path, top: str, case: Case, folder: Path, ti
     for what, path in (("Liberty", liberty), ("netlist", netlist), ("script", SCRIPT)):
         if not Path(path).is_file():
             raise StaError(f"missing {what} {path}")
-    sta = shutil.which("sta")
-    if sta is None:
-        raise StaError("sta is not on PATH; the paths bench needs OpenSTA")
-
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     sdc = folder / "case.sdc"
     sdc.write_text(write_sdc(case))
-    log = folder / "sta.log"
 
     # sta sees PATH and our variables only, so no setting of the caller's shell leaks in
     environment = {
@@ -157,8 +152,18 @@ def arrival(liberty: Path, netlist: Path, top: str, case: Case, folder: Path, ti
         "OUTPUT": object_name(case.output_port),
         "OUTPUT_EDGE": case.output_edge,
     }
+    output = run_script(SCRIPT, folder, environment, timeout_s, f"{top}, {case.describe()}")
+    return read_output(output, f"sta on {top}, {case.describe()} (see {folder / 'sta.log'})")
+
+
+def run_script(script: Path, folder: Path, environment: dict[str, str], timeout_s: float, what: str) -> str:
+    """OpenSTA's output from a Tcl script run in `folder` with `environment` alone, kept in folder/sta.log; a failed run raises."""
+    sta = shutil.which("sta")
+    if sta is None:
+        raise StaError("sta is not on PATH")
+    log = Path(folder) / "sta.log"
     try:
-        result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(SCRIPT)], cwd=folder, env=environment,
+        result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], cwd=folder, env=environment,
                                 stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=timeout_s)
     except subprocess.TimeoutExpired as error:
         log.write_text(f"sta did not finish within {timeout_s} s\n")
@@ -168,5 +173,5 @@ def arrival(liberty: Path, netlist: Path, top: str, case: Case, folder: Path, ti
     output = result.stdout + result.stderr
     log.write_text(output)
     if result.returncode != 0:
-        raise StaError(f"sta exited with status {result.returncode} on {top}, {case.describe()}; see {log}")
-    return read_output(output, f"sta on {top}, {case.describe()} (see {log})")
+        raise StaError(f"sta exited with status {result.returncode} on {what}; see {log}")
+    return output
