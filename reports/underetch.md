@@ -1,6 +1,6 @@
 # Under-etch
 
-Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit 0048d7e, made by the CI run of 0048d7e on a clean clone (`.ci/run`, empty HOME, `taskset -c 0,1`); regenerate it after a sign-off run, never edit it. The point tables are the under-etch bench's record `build/signoff/mextalk/spec/underetch/tt/underetch.json` from that sign-off run.
+Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit b5cbd90, made by the CI run of b5cbd90 on a clean clone (`.ci/run`, empty HOME, `taskset -c 0,1`); regenerate it after a sign-off run, never edit it. The point tables are the under-etch bench's record `build/signoff/mextalk/spec/underetch/tt/underetch.json` from that sign-off run.
 
 ## Sign-off's verdict on our rows
 
@@ -133,4 +133,4 @@ None.
 
 ## Time
 
-The bench's stages in that sign-off run: closed form 12 s, ngspice 73 s.
+The bench's stages in that sign-off run: closed form 9 s, ngspice 61 s.
