@@ -61,31 +61,29 @@ class Network:
         """The network of a transfer N / det(T) from each source to each node, with det's poles in s times the scale."""
         sources = range(len(next(iter(numerators.values()))))
         found = [[residues(row[source], determinant, poles, RAMP, scale) for source in sources] for row in numerators.values()]
-        origin = np.abs(found[0][0][0]) == 0.0
-        return cls(
-            tuple(numerators),
-            found[0][0][0][~origin],
-            np.array([[entry[1][~origin] for entry in row] for row in found]),
-            np.array([[entry[1][origin].sum().real for entry in row] for row in found]),
-            np.array([[entry[2] for entry in row] for row in found]),
-            np.array([[row[source][0] for source in sources] for row in numerators.values()]),
-            determinant[0],
-        )
+        gains = np.array([[row[source][0] for source in sources] for row in numerators.values()])
+        return cls.of_terms(tuple(numerators), found, gains, determinant[0])
 
     @classmethod
     def of_lines(cls, lines: Lines) -> "Network":
         """The network of several lines: receivers and driver ends as `lines.nodes`, one source per line."""
         sources = range(lines.size)
         found = [[lines.terms(node, source, RAMP) for source in sources] for node in lines.nodes]
+        gains = np.array([[lines.dc(node, np.eye(lines.size)[source]) for source in sources] for node in lines.nodes])
+        return cls.of_terms(lines.nodes, found, gains, 1.0)
+
+    @classmethod
+    def of_terms(cls, nodes: tuple[str, ...], found: list[list[tuple]], gains: np.ndarray, denominator: float) -> "Network":
+        """The network from each node's and source's ramp terms (poles, residues, slope), the origin's terms split off."""
         origin = np.abs(found[0][0][0]) == 0.0
         return cls(
-            lines.nodes,
+            nodes,
             found[0][0][0][~origin],
             np.array([[entry[1][~origin] for entry in row] for row in found]),
             np.array([[entry[1][origin].sum().real for entry in row] for row in found]),
             np.array([[entry[2] for entry in row] for row in found]),
-            np.array([[lines.dc(node, np.eye(lines.size)[source]) for source in sources] for node in lines.nodes]),
-            1.0,
+            gains,
+            denominator,
         )
 
     @property
