@@ -113,3 +113,20 @@ def project_root(monkeypatch):
     monkeypatch.chdir(ROOT)
     monkeypatch.setenv("OMP_NUM_THREADS", "1")
     yield ROOT
+
+
+def bench_figures(folder: Path, bench: str) -> dict[str, float]:
+    """The figures a bench prints when run in a copy of the project, its record in folder/bench."""
+    import os
+    import subprocess
+    import sys
+
+    environment = dict(os.environ, MEXTALK_JOBS="1", OMP_NUM_THREADS="1", SIGNOFF_DIR=str(folder / "bench"))
+    done = subprocess.run([sys.executable, "-m", "mextalk.bench", bench, "--corner", "tt"], cwd=folder, capture_output=True, text=True, env=environment, timeout=300)
+    assert done.returncode == 0, done.stderr
+    printed = {}
+    for line in done.stdout.splitlines():
+        if not line.startswith("#"):
+            name, value = line.split(" = ")
+            printed[name] = float(value)
+    return printed

@@ -1,10 +1,7 @@
 """The dcalc bench: reading OpenSTA's report, the worst pick, rejected runs, and a whole run in a copy."""
 
 import json
-import os
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -17,7 +14,7 @@ from mextalk.handoff.case import Bit, read_case
 from mextalk.liberty.reader import KitLiberty
 from mextalk.receiver import MACRO
 from mextalk.spice.session import SimulationError
-from tests.conftest import CASES, ROOT, copy_signoff
+from tests.conftest import CASES, ROOT, bench_figures, copy_signoff
 from tests.test_spef import LIBRARY, MATRIX, macro_pin_liberty, sample_bus
 
 XOR2 = "sky130_fd_sc_hd__xor2_1"
@@ -210,15 +207,7 @@ def bus_project(target: Path, kit, tt) -> Path:
 
 def dcalc_figures(folder: Path) -> tuple[dict[str, float], dict]:
     """The figures the bench printed in a copy, and its record."""
-    environment = dict(os.environ, MEXTALK_JOBS="1", OMP_NUM_THREADS="1", SIGNOFF_DIR=str(folder / "bench"))
-    done = subprocess.run([sys.executable, "-m", "mextalk.bench", "dcalc", "--corner", "tt"], cwd=folder, capture_output=True, text=True, env=environment, timeout=300)
-    assert done.returncode == 0, done.stderr
-    printed = {}
-    for line in done.stdout.splitlines():
-        if not line.startswith("#"):
-            name, value = line.split(" = ")
-            printed[name] = float(value)
-    return printed, json.loads((folder / "bench/dcalc.json").read_text())
+    return bench_figures(folder, "dcalc"), json.loads((folder / "bench/dcalc.json").read_text())
 
 
 def test_a_whole_run_compares_every_delay_of_the_bus_and_writes_its_views(kit, tt, tmp_path):

@@ -12,7 +12,7 @@ import pytest
 from mextalk import kit
 from mextalk.drivers import stage as drivers_stage
 from mextalk.drivers.model import Driver
-from tests.conftest import ROOT, copy_signoff
+from tests.conftest import ROOT, bench_figures, copy_signoff
 from tests.test_dcalc import bus_project, dcalc_figures
 
 INV = "sky130_fd_sc_hd__inv_2"
@@ -63,15 +63,7 @@ def project(tmp_path_factory):
 
 
 def figures(folder):
-    environment = dict(os.environ, MEXTALK_JOBS="1", SIGNOFF_DIR=str(folder / "bench"))
-    done = subprocess.run([sys.executable, "-m", "mextalk.bench", "ladder", "--corner", "tt"], cwd=folder, capture_output=True, text=True, env=environment, timeout=300)
-    assert done.returncode == 0, done.stderr
-    printed = {}
-    for line in done.stdout.splitlines():
-        if not line.startswith("#"):
-            name, value = line.split(" = ")
-            printed[name] = float(value)
-    return printed
+    return bench_figures(folder, "ladder")
 
 
 def limits():

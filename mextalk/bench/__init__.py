@@ -70,6 +70,19 @@ def read_points_record(path: Path, fields: tuple[str, ...], least: int, reader: 
     return data
 
 
+def error_pct(model: float, reference: float) -> float:
+    """A delay's error in % of the ngspice delay it is held to."""
+    if not reference > 0:
+        raise BenchError(f"an ngspice delay of {reference:g} can't weigh an error")
+    return 100.0 * abs(model - reference) / reference
+
+
+def worst(rows: list[dict]) -> float | None:
+    """The greatest err_pct of the rows that have one, or None where none has."""
+    errors = [row["err_pct"] for row in rows if "err_pct" in row]
+    return max(errors) if errors else None
+
+
 def write_record(path: Path, record: dict) -> None:
     """A crosstalk bench's record as JSON, then a line for each rejected point and each part left out or not judged."""
     path.write_text(json.dumps(record, indent=1) + "\n")

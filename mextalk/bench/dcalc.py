@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from mextalk import kit as kit_module
-from mextalk.bench import BenchError
+from mextalk.bench import BenchError, error_pct, worst
 from mextalk.cells import measure
 from mextalk.cells.board import RELTOL, TRTOL, instance_nodes, subcircuit_ports
 from mextalk.handoff import HandoffError
@@ -283,19 +283,6 @@ class DcalcBoard:
 def simulate(board: DcalcBoard, points: list[Point], run_dir: Path) -> list:
     with Serial(board, run_dir) as runner:
         return runner.run(points)
-
-
-def error_pct(sta_s: float, ngspice_s: float) -> float:
-    """OpenSTA's error in % of the ngspice delay."""
-    if not ngspice_s > 0:
-        raise BenchError(f"an ngspice delay of {ngspice_s} s can't weigh an error")
-    return 100.0 * abs(sta_s - ngspice_s) / ngspice_s
-
-
-def worst(rows: list[dict]) -> float | None:
-    """The greatest error of the compared delays, or None where none was compared."""
-    errors = [row["err_pct"] for row in rows if "err_pct" in row]
-    return max(errors) if errors else None
 
 
 def compare(drivers: list[Driver], sta_delays: dict, simulated: dict[str, object]) -> tuple[list[dict], list[dict]]:

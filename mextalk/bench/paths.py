@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from mextalk import kit as kit_module
-from mextalk.bench import BenchError, read_list
+from mextalk.bench import BenchError, error_pct, read_list, worst
 from mextalk.cells import measure
 from mextalk.cells.board import RELTOL, TRTOL, instance_nodes, subcircuit_ports
 from mextalk.liberty.reader import KitLiberty
@@ -186,19 +186,6 @@ def flip_delay(time, vin, vout, input_rises: bool, output_rises: bool, vdd: floa
     except SimulationError as error:
         return {"error": str(error)}
     return {"delay": t_out - t_in}
-
-
-def error_pct(sta_ps: float, ngspice_ps: float) -> float:
-    """OpenSTA's error in % of the ngspice delay."""
-    if not ngspice_ps > 0:
-        raise BenchError(f"an ngspice delay of {ngspice_ps} ps can't weigh an error")
-    return 100.0 * abs(sta_ps - ngspice_ps) / ngspice_ps
-
-
-def worst(rows: list[dict]) -> float | None:
-    """The greatest error of the timed cases, or None where none was timed."""
-    errors = [row["err_pct"] for row in rows if "err_pct" in row]
-    return max(errors) if errors else None
 
 
 def simulate_design(board: PathsBoard, points: list[Point], run_dir: Path) -> list:
