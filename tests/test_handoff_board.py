@@ -1,4 +1,4 @@
-"""The transistor-level board of a pin's neighbourhood: its deck, its requests, its measure and one ngspice run."""
+"""The transistor-level board of a bus: its deck, its requests, its measure and one ngspice run."""
 
 import json
 
@@ -9,7 +9,7 @@ from mextalk.bench.parts import Parts
 from mextalk.bench.states import switching_inputs
 from mextalk.handoff import HandoffError
 from mextalk.handoff import board as handoff
-from mextalk.handoff.board import HandoffBoard, LineDrive, Neighbourhood, Request
+from mextalk.handoff.board import HandoffBoard, LineDrive, Fixture, Request
 from mextalk.handoff.case import BusWires, bus_wires
 from mextalk.spice.cache import Cache
 from mextalk.spice.session import SimulationError
@@ -86,8 +86,8 @@ def glitch_low(parts, name: str, crossing: float = 0.0) -> Request:
 @pytest.fixture(scope="module")
 def board(parts):
     fixtures = [
-        Neighbourhood("second", made_up_wires(2e-18), 400.0, (4e-15, 5e-15, 6e-15), 1),
-        Neighbourhood("adjacent", made_up_wires(0.0), 400.0, (4e-15, 5e-15, 6e-15), 1),
+        Fixture("second", made_up_wires(2e-18), 400.0, (4e-15, 5e-15, 6e-15), 1),
+        Fixture("adjacent", made_up_wires(0.0), 400.0, (4e-15, 5e-15, 6e-15), 1),
     ]
     return HandoffBoard(parts, fixtures, {fixture.name: CELLS for fixture in fixtures}, blocks=4)
 
@@ -106,14 +106,14 @@ def test_the_deck_holds_each_line_s_cell_blocks_couplings_and_far_end_load(board
             assert f"r_{tag}_l{i}_5 " not in text
             assert f"\nc_{tag}_load_{i} {tag}_l{i}_4 0 {{cl_{tag}_{i}}}" in text
             assert f"cl_{tag}_{i}={(4 + i) * 1e-15:.12g}" in text
-        for pair in ("01", "12"):
+        for pair in ("0_1", "1_2"):
             assert text.count(f"\nc_{tag}_m{pair}_") == 4
-        assert f"c_{tag}_m01_3 {tag}_l0_3 {tag}_l1_3 {{cm_{tag}_0_1 * dx_{tag}}}" in text
+        assert f"c_{tag}_m0_1_3 {tag}_l0_3 {tag}_l1_3 {{cm_{tag}_0_1 * dx_{tag}}}" in text
 
     # the second neighbours are coupled where the matrix couples them, and only there
-    assert text.count("\nc_h0_m02_") == 4
-    assert "c_h0_m02_2 h0_l0_2 h0_l2_2 {cm_h0_0_2 * dx_h0}" in text and "cm_h0_0_2=2e-18" in text
-    assert "c_h1_m02_" not in text and "cm_h1_0_2" not in text
+    assert text.count("\nc_h0_m0_2_") == 4
+    assert "c_h0_m0_2_2 h0_l0_2 h0_l2_2 {cm_h0_0_2 * dx_h0}" in text and "cm_h0_0_2=2e-18" in text
+    assert "c_h1_m0_2_" not in text and "cm_h1_0_2" not in text
 
 
 def test_a_request_of_an_unknown_fixture_or_with_the_wrong_line_count_fails(parts, board):
@@ -140,15 +140,15 @@ def test_a_request_of_an_unknown_fixture_or_with_the_wrong_line_count_fails(part
         board.run([good, glitch_low(parts, "second", 1e-10)], SLEW)
 
 
-def test_a_fixture_past_five_lines_or_watching_a_line_it_lacks_is_refused():
-    def fixture(count: int, watched: int = 0, receivers: float = 4e-15, coupling: np.ndarray | None = None) -> Neighbourhood:
+def test_a_fixture_with_no_line_or_watching_a_line_it_lacks_is_refused():
+    def fixture(count: int, watched: int = 0, receivers: float = 4e-15, coupling: np.ndarray | None = None) -> Fixture:
         matrix = np.zeros((count, count)) if coupling is None else coupling
-        return Neighbourhood("n", BusWires(np.full(count, 0.9), np.full(count, 5e-18), matrix), 700.0, (receivers,) * count, watched)
+        return Fixture("n", BusWires(np.full(count, 0.9), np.full(count, 5e-18), matrix), 700.0, (receivers,) * count, watched)
 
-    handoff.check_fixture(fixture(5, 4))
+    handoff.check_fixture(fixture(8, 7))
     handoff.check_fixture(fixture(1))
     for made, message in (
-        (fixture(6), "1 to 5 lines, not 6"),
+        (Fixture("n", BusWires(np.zeros(0), np.zeros(0), np.zeros((0, 0))), 700.0, (), 0), "one line or more, not 0"),
         (fixture(3, 3), "watched line 3 is not one of its 3"),
         (fixture(3, -1), "watched line -1"),
         (fixture(3, "1"), "watched line 1 is not one of"),
@@ -157,7 +157,7 @@ def test_a_fixture_past_five_lines_or_watching_a_line_it_lacks_is_refused():
         (fixture(2, coupling=np.array([[0.0, 1e-16], [0.0, 0.0]])), "symmetric"),
         (fixture(2, coupling=np.array([[0.0, -1e-16], [-1e-16, 0.0]])), "zero or above"),
         (fixture(2, coupling=np.zeros((3, 3))), "a 2 by 2 coupling matrix"),
-        (Neighbourhood("n", BusWires(np.full(2, 0.9), np.array([5e-18, np.nan]), np.zeros((2, 2))), 700.0, (4e-15,) * 2, 0), "not finite"),
+        (Fixture("n", BusWires(np.full(2, 0.9), np.array([5e-18, np.nan]), np.zeros((2, 2))), 700.0, (4e-15,) * 2, 0), "not finite"),
     ):
         with pytest.raises(HandoffError, match=message):
             handoff.check_fixture(made)
@@ -214,7 +214,7 @@ def test_the_earliest_ramp_starts_at_the_lead_and_each_input_crosses_at_its_own_
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_the_span_comes_from_the_slowest_fixture_in_either_order(parts, order):
-    fixtures = [Neighbourhood(f"n{length:g}", made_up_wires(0.0), length, (4e-15,) * 3, 1) for length in (300.0, 700.0)][::order]
+    fixtures = [Fixture(f"n{length:g}", made_up_wires(0.0), length, (4e-15,) * 3, 1) for length in (300.0, 700.0)][::order]
     made = HandoffBoard(parts, fixtures, {fixture.name: CELLS for fixture in fixtures}, blocks=2)
     bounds = {fixture.name: made.bound(fixture) for fixture in fixtures}
     assert bounds["n700"] > bounds["n300"]
@@ -279,9 +279,9 @@ def test_three_lines_in_ngspice_glitch_within_the_hand_divider_and_switch_to_the
     assert wires.coupling[0][2] == 0.0
     loads = (parts.cl,) * 3
     fixtures = [
-        Neighbourhood("near", wires, length, loads, 1),
-        Neighbourhood("far", wires, length, loads, 2),
-        Neighbourhood("switch", wires, length, loads, 1),
+        Fixture("near", wires, length, loads, 1),
+        Fixture("far", wires, length, loads, 2),
+        Fixture("switch", wires, length, loads, 1),
     ]
     rising = Request("switch", (drive(parts, CELLS[0], "fall", held=True), drive(parts, CELLS[1], "rise"), drive(parts, CELLS[2], "fall", held=True)), 0.5 * parts.vdd, True)
     requests = [glitch_low(parts, "near"), glitch_low(parts, "far"), rising, glitch_low(parts, "near", 3e-10)]

@@ -1,4 +1,4 @@
-"""The pin table against transistor-level five-line neighbourhoods in the table's bus state and skew."""
+"""The pin table against the whole bus at transistor level, in the table's bus state and skew."""
 
 from __future__ import annotations
 
@@ -10,8 +10,9 @@ import numpy as np
 
 from mextalk.bench import BenchError
 from mextalk.bench.parts import Parts
-from mextalk.handoff.board import LineDrive, Neighbourhood, Request, simulate
-from mextalk.handoff.case import BusWires, neighbourhood
+from mextalk.bench.states import switching_inputs
+from mextalk.handoff.board import Fixture, LineDrive, Request, simulate
+from mextalk.handoff.case import BusWires
 from mextalk.handoff.stage import PARTS_RECEIVER
 from mextalk.spice.session import SimulationError
 
@@ -38,32 +39,75 @@ def read_record(case: Path = CASE, root: Path = Path(".")) -> dict:
     return record
 
 
-def fixtures(record: dict) -> list[Neighbourhood]:
+def fixtures(record: dict) -> list[Fixture]:
+    """One fixture of every line of the bus for each pin, with that pin's line watched."""
     wires = record["wires"]
     bus = BusWires(np.array(wires["r_per_um"]), np.array(wires["ground_per_um"]), np.array(wires["coupling_per_um"]))
-    count = len(record["bits"])
+    receivers = tuple(record["receivers_f"])
+    return [Fixture(bit["pin"], bus, record["length_um"], receivers, index) for index, bit in enumerate(record["bits"])]
+
+
+Inputs = tuple[tuple[str, float, float], ...]
+
+
+def bit_inputs(parts: Parts, record: dict) -> list[dict[str, Inputs]]:
+    """Each bit's inputs as (pin, before, after) for each edge of its arcs, from the drivers record."""
+    fitted = {entry.key: entry.driver for entry in parts.drivers}
     found = []
-    for index, bit in enumerate(record["bits"]):
-        indices = neighbourhood(count, index)
-        receivers = tuple(record["receivers_f"][k] for k in indices)
-        found.append(Neighbourhood(bit["pin"], bus.part(indices), record["length_um"], receivers, indices.index(index)))
+    for bit in record["bits"]:
+        missing = [key for key in bit["arcs"].values() if key not in fitted]
+        if missing:
+            raise BenchError(f"{bit['pin']}: the drivers record has no arc {', '.join(missing)}")
+        found.append({edge: switching_inputs(parts, fitted[key], edge) for edge, key in bit["arcs"].items()})
     return found
 
 
-def drives(record: dict, states: list[dict]) -> tuple[LineDrive, ...]:
-    """Each line's inputs and crossing, as the model's run took them."""
-    return tuple(LineDrive(record["bits"][state["bit"]]["cell"], tuple(tuple(entry) for entry in state["inputs"]), state["crossing_s"]) for state in states)
+def held(inputs: dict[str, Inputs], level: str) -> Inputs:
+    """A bit held low takes its inputs from before its rising edge, held high from before its falling one, as the table does."""
+    edge = "rise" if level == "low" else "fall"
+    return tuple((pin, before, before) for pin, before, _ in inputs[edge])
 
 
-def requests(record: dict) -> list[tuple[str, str, Request]]:
-    """Every pin's runs: each held level at the table's skew, and each edge switching and quiet."""
+def glitch_state(record: dict, inputs: list[dict[str, Inputs]], pin: int, level: str, skew: float) -> tuple[LineDrive, ...]:
+    """The pin held at `level`, every other bit switching toward the other rail, left of the pin at 0 and right of it at `skew`."""
+    edge = "rise" if level == "low" else "fall"
+    drives = []
+    for index, bit in enumerate(record["bits"]):
+        if index == pin:
+            drives.append(LineDrive(bit["cell"], held(inputs[index], level)))
+        else:
+            drives.append(LineDrive(bit["cell"], inputs[index][edge], skew if index > pin else 0.0))
+    return tuple(drives)
+
+
+def pushout_state(record: dict, inputs: list[dict[str, Inputs]], pin: int, edge: str, switching: bool) -> tuple[LineDrive, ...]:
+    """The pin switching to `edge` at 0, every other bit switching the other way at 0, or held where that edge starts."""
+    against = "fall" if edge == "rise" else "rise"
+    level = "high" if edge == "rise" else "low"
+    drives = []
+    for index, bit in enumerate(record["bits"]):
+        if index == pin:
+            drives.append(LineDrive(bit["cell"], inputs[index][edge]))
+        elif switching:
+            drives.append(LineDrive(bit["cell"], inputs[index][against]))
+        else:
+            drives.append(LineDrive(bit["cell"], held(inputs[index], level)))
+    return tuple(drives)
+
+
+def requests(record: dict, inputs: list[dict[str, Inputs]]) -> list[tuple[str, str, Request]]:
+    """Every pin's runs on the whole bus: each held level at the table's skew, and each edge against its neighbours switching and held."""
+    if len(inputs) != len(record["bits"]):
+        raise BenchError(f"{len(record['bits'])} bits need as many inputs, not {len(inputs)}")
+    if [pin["pin"] for pin in record["pins"]] != [bit["pin"] for bit in record["bits"]]:
+        raise BenchError("the record's pins and bits don't stand in the same order")
     vdd = record["corner"]["vdd"]
     found = []
-    for pin in record["pins"]:
+    for index, pin in enumerate(record["pins"]):
         figures = pin["figures"]
-        for name in GLITCHES:
+        for name, level in zip(GLITCHES, ("low", "high")):
             if name in figures:
-                found.append((pin["pin"], name, Request(pin["pin"], drives(record, figures[name]["states"]))))
+                found.append((pin["pin"], name, Request(pin["pin"], glitch_state(record, inputs, index, level, figures[name]["skew"]))))
         for edge in EDGES:
             name = f"pushout_{edge}"
             if name in figures:
@@ -71,7 +115,8 @@ def requests(record: dict) -> list[tuple[str, str, Request]]:
                 share = record["delay_share"][edge]
                 level = share * vdd if rising else vdd - share * vdd
                 for kind in ("switching", "quiet"):
-                    found.append((pin["pin"], f"{name}_{kind}", Request(pin["pin"], drives(record, figures[name][f"{kind}_states"]), level, rising)))
+                    drives = pushout_state(record, inputs, index, edge, kind == "switching")
+                    found.append((pin["pin"], f"{name}_{kind}", Request(pin["pin"], drives, level, rising)))
     return found
 
 
@@ -100,7 +145,10 @@ def compare(record: dict, named: list[tuple[str, str, Request]], results: list) 
                 sense = 1.0 if name == "glitch_low" else -1.0
                 ours = sense * figures[name]["glitch"]
                 theirs = simulated[name]["peak"]
-                row[name] = {"model_mv": 1e3 * ours, "ngspice_mv": 1e3 * theirs, "err_mv": 1e3 * abs(ours - theirs), "skew_ps": 1e12 * figures[name]["skew"]}
+                row[name] = {
+                    "model_mv": 1e3 * ours, "ngspice_mv": 1e3 * theirs, "err_mv": 1e3 * abs(ours - theirs), "skew_ps": 1e12 * figures[name]["skew"],
+                    "t_peak_model_ps": 1e12 * figures[name]["t_peak"], "t_peak_ngspice_ps": 1e12 * simulated[name]["t_peak"],
+                }
         if all(name in row for name in GLITCHES) and pin["values"]["margin_mv"] is not None:
             # the level each held pin reaches against its threshold, read off ngspice's peaks
             # directly rather than through the table's formula (design review SR-4)
@@ -152,7 +200,7 @@ def run(corner_name: str, folder: Path) -> list[tuple[str, float]]:
     if record["corner"]["name"] != corner_name:
         raise BenchError(f"the hand-off record is for corner {record['corner']['name']}, not {corner_name}")
     parts = Parts(corner_name, PARTS_RECEIVER)
-    named = requests(record)
+    named = requests(record, bit_inputs(parts, record))
     results = simulate(parts, fixtures(record), [request for _, _, request in named], record["slew_s"], folder)
     rows, rejected = compare(record, named, results)
     seconds = time.monotonic() - started

@@ -1,4 +1,4 @@
-"""The transistor-level reference of a pin's neighbourhood: each line's own kit cell, the whole coupling matrix and the pins' loads."""
+"""The transistor-level reference of a bus: each line's own kit cell, the whole coupling matrix and the pins' loads."""
 
 from __future__ import annotations
 
@@ -15,7 +15,7 @@ from mextalk.cells import measure
 from mextalk.cells.board import instance_nodes
 from mextalk.drivers.model import DriverError
 from mextalk.handoff import HandoffError
-from mextalk.handoff.case import WIRES, BusWires
+from mextalk.handoff.case import BusWires
 from mextalk.spice.cache import Cache
 from mextalk.spice.deck import expand
 from mextalk.spice.pool import Point as Run
@@ -59,8 +59,8 @@ class LineDrive:
 
 
 @dataclass(frozen=True)
-class Neighbourhood:
-    """A pin's lines in track order, their per-um wires, their length and each far end's capacitance, with the pin's line watched."""
+class Fixture:
+    """A fixture's lines in track order, their per-um wires, their length and each far end's capacitance, with one line watched."""
 
     name: str
     wires: BusWires
@@ -87,11 +87,11 @@ class Request:
     rising: bool | None = None
 
 
-def check_fixture(fixture: Neighbourhood) -> None:
-    """Refuse a neighbourhood whose counts, values or watched line don't fit together."""
+def check_fixture(fixture: Fixture) -> None:
+    """Refuse a fixture whose counts, values or watched line don't fit together."""
     name, wires, count = fixture.name, fixture.wires, fixture.count
-    if not 1 <= count <= WIRES:
-        raise HandoffError(f"{name}: a neighbourhood has 1 to {WIRES} lines, not {count}")
+    if count < 1:
+        raise HandoffError(f"{name}: a fixture has one line or more, not {count}")
     r, ground, coupling = (np.asarray(value, dtype=float) for value in (wires.r, wires.ground, wires.coupling))
     if r.shape != (count,) or ground.shape != (count,) or coupling.shape != (count, count):
         raise HandoffError(f"{name}: {count} receivers need {count} resistances, {count} ground capacitances and a {count} by {count} coupling matrix, not {r.shape}, {ground.shape} and {coupling.shape}")
@@ -109,7 +109,7 @@ def check_fixture(fixture: Neighbourhood) -> None:
         raise HandoffError(f"{name}: the watched line {fixture.watched} is not one of its {count}")
 
 
-def line_cells(fixtures: list[Neighbourhood], requests: list[Request]) -> dict[str, tuple[str, ...]]:
+def line_cells(fixtures: list[Fixture], requests: list[Request]) -> dict[str, tuple[str, ...]]:
     """Each requested fixture's driver cell of every line, which all its requests must agree on."""
     known = {fixture.name: fixture for fixture in fixtures}
     cells: dict[str, tuple[str, ...]] = {}
@@ -126,12 +126,12 @@ def line_cells(fixtures: list[Neighbourhood], requests: list[Request]) -> dict[s
 
 
 class HandoffBoard:
-    """One fixture per neighbourhood: every line's cell, its ladder, its couplings and its receiver's capacitance."""
+    """Each fixture's lines: every line's cell, its ladder, its couplings and its receiver's capacitance."""
 
     base = Path(".")
     measures = "handoff: the watched receiver's excursion from its first level, and its last crossing of the level"
 
-    def __init__(self, parts: Parts, fixtures: list[Neighbourhood], cells: dict[str, tuple[str, ...]], blocks: int = BLOCKS):
+    def __init__(self, parts: Parts, fixtures: list[Fixture], cells: dict[str, tuple[str, ...]], blocks: int = BLOCKS):
         if not blocks >= 1:
             raise HandoffError(f"a line takes one block or more, not {blocks}")
         names = [fixture.name for fixture in fixtures]
@@ -166,7 +166,7 @@ class HandoffBoard:
             step=f"{self.step:.6g}", end=f"{LEAD + self.span:.9g}",
         )
 
-    def _fixture(self, fixture: Neighbourhood, ports: dict[str, list[str]]) -> str:
+    def _fixture(self, fixture: Fixture, ports: dict[str, list[str]]) -> str:
         tag, blocks, records = self.tags[fixture.name], self.blocks, self.parts.records
         wires = fixture.wires
         count = fixture.count
@@ -207,7 +207,7 @@ class HandoffBoard:
                 if wires.ground[i] > 0:
                     ladders.append(f"c_{tag}_l{i}_{k} {tag}_l{i}_{k} 0 {{c_{tag}_{i} * dx_{tag}}}")
         for i, j in pairs:
-            ladders += [f"c_{tag}_m{i}{j}_{k} {tag}_l{i}_{k} {tag}_l{j}_{k} {{cm_{tag}_{i}_{j} * dx_{tag}}}" for k in range(1, blocks + 1)]
+            ladders += [f"c_{tag}_m{i}_{j}_{k} {tag}_l{i}_{k} {tag}_l{j}_{k} {{cm_{tag}_{i}_{j} * dx_{tag}}}" for k in range(1, blocks + 1)]
         loads = [f"c_{tag}_load_{i} {tag}_l{i}_{blocks} 0 {{cl_{tag}_{i}}}" for i in range(count)]
 
         return expand(
@@ -221,7 +221,7 @@ class HandoffBoard:
             loads="\n".join(loads),
         )
 
-    def bound(self, fixture: Neighbourhood) -> float:
+    def bound(self, fixture: Fixture) -> float:
         """A bound on the fixture's slowest time constant, from its cells' drivers and holding curves and its lines alone.
 
         The resistance is the weakest driver or holder half way off its rail, plus the longest
@@ -247,7 +247,7 @@ class HandoffBoard:
         lines = [(wires.ground[i] + 2.0 * coupling[i].sum()) * length + fixture.receivers[i] for i in range(fixture.count)]
         return (resistance + max(wires.r) * length) * (max(lines) + own)
 
-    def check(self, request: Request) -> Neighbourhood:
+    def check(self, request: Request) -> Fixture:
         """The request's fixture, once every line's drive fits its cell and the watched line fits the level asked."""
         fixture = self.fixtures.get(request.fixture)
         if fixture is None:
@@ -365,7 +365,7 @@ def slots(requests: list[Request]) -> list[list[int]]:
     return packed(by_fixture) if by_fixture else []
 
 
-def simulate(parts: Parts, fixtures: list[Neighbourhood], requests: list[Request], slew: float, folder: Path, cache: Cache | None = None, blocks: int = BLOCKS) -> list[dict | SimulationError]:
+def simulate(parts: Parts, fixtures: list[Fixture], requests: list[Request], slew: float, folder: Path, cache: Cache | None = None, blocks: int = BLOCKS) -> list[dict | SimulationError]:
     """ngspice's figures of the watched line for each request, in order, on one board of the requested fixtures.
 
     Each result is a dict of quiet (V, the watched receiver's level before any input moves),
