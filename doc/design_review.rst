@@ -131,10 +131,10 @@ Design review of the plan
        transistor-level five-line neighbourhood.
      - ``handoff.glitch_err_mv`` and ``handoff.pushout_err_over_bound``.
      - Built, with the reduction replaced: since TL-1 the hand-off reduces nothing and
-       solves each pin's five-line neighbourhood whole, every other bit switching with the
-       aggressors. The pin table states that bus state, and the hand-off bench runs each of
-       the sample bus's eight pins in it at transistor level, held low and high at the
-       table's skews and switching both ways, in ``handoff.glitch_err_mv`` and
+       solves every line of the bus whole for each pin, every other bit switching with the
+       aggressors. The pin table states that bus state, and the hand-off bench runs the
+       whole sample bus in it at transistor level for each of its eight pins, held low and
+       high at the table's skews and switching both ways, in ``handoff.glitch_err_mv`` and
        ``handoff.pushout_err_over_bound``. Both hold the model to ngspice on the left-out
        bus matrix (TL-3).
    * - DR-8
@@ -225,8 +225,8 @@ rule is what the part must do when it is built.
      - built
      - The hand-off uses a three-line closed form with its own driver and termination for
        each neighbour, and the eight pins the hand-off bench checks include neighbours
-       with mixed drivers. Since TL-1 it is the several-line form on the pin's whole
-       five-line neighbourhood.
+       with mixed drivers. Since TL-1 it is the several-line form on every line of the
+       bus.
      - The equivalent aggressor of the thesis (Section 3.3) scales one line by N, which
        holds only when every aggressor line carries the same waveform, and a buf_8 and a
        nand3_1 into the same line do not.
@@ -405,14 +405,16 @@ The five findings of the review of the hand-off's design, in the columns of the 
        form (matrix power series in the line basis, poles from the block companion).
      - The several-line form against a 200-block ladder of five lines in the ladder bench;
        ``handoff.glitch_err_mv`` and ``handoff.pushout_err_over_bound`` against the
-       transistor-level five-line neighbourhood.
-     - Built: ``mextalk/xtalk/lines.py``, with ``Network.of_lines`` stepping the five
-       current-table drivers together. ``tests/test_lines.py`` holds it to the two-line and
-       scaled forms, to a chain of right-L blocks of five unequal lines and to the DC
-       divider of leaky lines; the ladder bench's eight five-line cases at 150, 700 and
-       1500 um give ``ladder.lines_peak_err_pct``, which counts in
-       ``ladder.fine_peak_err_pct``; the hand-off bench runs all eight pins of the sample
-       bus. The stepped run's driver ends miss the form's own response by more than
+       whole bus at transistor level.
+     - Built: ``mextalk/xtalk/lines.py``, with ``Network.of_lines`` stepping every line's
+       current-table driver together. ``tests/test_lines.py`` holds it to the two-line and
+       scaled forms, to chains of right-L blocks of five and of eight unequal lines and to
+       the DC divider of leaky lines; the ladder bench's eight five-line cases at 150, 700
+       and 1500 um give ``ladder.lines_peak_err_pct``, which counts in
+       ``ladder.fine_peak_err_pct``. A five-line neighbourhood still missed the whole bus,
+       one ring further out: each second neighbour's coupling to the bit beyond sets its
+       edge. Each pin is now solved on every line of the bus, and the hand-off bench runs
+       the whole bus. The stepped run's driver ends miss the form's own response by more than
        20 uV (``miss:xtalk:stepped_driver_ends``); the hand-off reads only receivers.
    * - TL-2
      - "Worst glitch" assumed aligned inputs. With one buf_8 and one inv_2 neighbour rising
@@ -457,8 +459,8 @@ The five findings of the review of the hand-off's design, in the columns of the 
      - A column that needs a left-out driver is blank and names it, and the pin stands as
        ``left-out:handoff:PIN`` with cell, arc and error.
      - A pytest with one left-out neighbour driver; the pending check.
-     - Partly built. ``tests/test_handoff.py`` blanks the columns a left-out neighbour's arc
-       feeds and none of a bit three tracks away, and the CSV and Markdown tables name the
+     - Partly built. ``tests/test_handoff.py`` blanks the columns that a left-out arc of any
+       bit of the bus feeds, three tracks away as well, and the CSV and Markdown tables name the
        arc; ``tests/test_handoff_bench.py`` keeps such a pin out of the gate figures. The
        pending row is not built: a ``left-out:handoff:`` row takes the pending list's
        CELL/ARC/CORNER form rather than a pin, and the pending check does not hold one to

@@ -33,19 +33,18 @@ layout's edge, and a coupling the extractor gives no value for reads zero
 (``mextalk/handoff/case.py``). Each pin's receiver is the mean of its rise and fall
 capacitance from the receiver stage (``doc/receiver.rst``).
 
-Neighbourhood and bus state
----------------------------
+The bus state
+-------------
 
-A pin's figures come from its neighbourhood: the pin and two tracks on each side, fewer at
-the bus's edge. No line or coupling of it is dropped or merged (design review TL-1), and
-every line has its own driver and receiver. The bus state is the worst one, with every
-other bit switching with the aggressors:
+A pin's figures come from every line of the bus, solved whole. No line or coupling is
+dropped or merged (design review TL-1), and every line has its own driver and receiver.
+The bus state is the worst one, with every other bit switching with the aggressors:
 
 * glitch: the pin is held, low on the first row of its rising arc's current table or high
-  on its falling arc's, and every neighbour switches toward the other rail. The neighbours
-  on the pin's left cross at time 0 and those on its right at the skew of the scan below;
-* push-out: all inputs cross together, the pin switching and every neighbour switching
-  against it. The quiet run holds the neighbours at their levels before the edge, and the
+  on its falling arc's, and every other bit switches toward the other rail. The bits on the
+  pin's left cross at time 0 and those on its right at the skew of the scan below;
+* push-out: all inputs cross together, the pin switching and every other bit switching
+  against it. The quiet run holds the other bits at their levels before the edge, and the
   push-out is the delay less the quiet delay, both taken at the last crossing of the
   Liberty's delay threshold at the pin's receiver.
 
@@ -72,17 +71,17 @@ The skew scan
 Neighbours with different drivers peak at different times, so aligned inputs are not the
 worst glitch (design review TL-2). We find the worst skew in two passes.
 
-The first pass uses the fitted linear drivers, which superpose. Each side's neighbours
-switch together, and each side's response at the pin's receiver is computed once, each
+The first pass uses the fitted linear drivers, which superpose. The bits on each side of the
+pin switch together, and each side's response at the pin's receiver is computed once, each
 switching source read at its effective capacitance on its own line. The right side's
 response is then shifted and added to the left side's over a fixed grid of 41 skews from
-minus to plus (the gap between the two responses' peak times plus the larger of the two
-nearer neighbours' 50 % delays), as design review R2-2 asks. The pin is held through a chord
+minus to plus (the gap between the two responses' peak times plus the larger of the 50 %
+delays of the pin's two adjacent bits), as design review R2-2 asks. The pin is held through a chord
 of its holding curve, which starts at the rail's slope and is iterated at the worst skew to
 the chord at the peak of the pin's driver end. A worst skew at an end of the grid is a
 rejected case.
 
-The current tables don't superpose, so the second pass steps the whole neighbourhood on them
+The current tables don't superpose, so the second pass steps every line of the bus on them
 at the worst skew of the scan and at two grid steps on each side of it. Where the worst of
 those lies at an end of the stepped skews, the stepping goes on along the grid a step at a
 time until the worst lies inside them; a worst at an end of the grid is again a rejected
@@ -100,11 +99,13 @@ The columns
    * - ``glitch_low_mv``, ``glitch_high_mv``
      - the worst move of the pin's receiver toward the other rail, held low and held high
    * - ``t_peak_ps``
-     - the time of the larger glitch's peak after the left neighbours' inputs cross
+     - the time of the larger glitch's peak after the inputs of the bits on the pin's left
+       cross
    * - ``skew_low_ps``, ``skew_high_ps``
-     - the right neighbours' input crossing less the left ones', for each glitch
+     - the input crossing of the bits on the pin's right less that of those on its left, for
+       each glitch
    * - ``pushout_rise_ps``, ``pushout_fall_ps``
-     - the push-out with every neighbour switching against the pin
+     - the push-out with every other bit switching against the pin
    * - ``pushout_n4_ps``
      - the thesis's column: four equal aggressors of the stronger adjacent neighbour's arc on
        the pin's own wire with the larger of its two adjacent couplings, the greater of the
@@ -119,7 +120,7 @@ Markdown table carries the same with the bus state and units in words.
 Left-out columns
 ----------------
 
-A column stands on every driver arc it uses in the pin's neighbourhood. Where one of them is
+A column stands on every driver arc of the bus that it uses. Where one of them is
 left out, by the drivers record or by a ``left-out:`` row of any bench on
 ``signoff/pending``, the column is blank and the table names the arc (design review TL-4).
 The hand-off bench still runs such a pin, and its gates count only the pins with no blank
@@ -170,14 +171,18 @@ Two benches hold the hand-off to ngspice runs of the kit's cells.
    * - ``handoff.glitch_err_mv`` (25 mV), ``handoff.pushout_err_over_bound`` (1.0),
        ``handoff.rejected_cases`` (0)
      - each pin's glitches at the table's skews, and its push-outs, from the stage record
-     - the pin's whole neighbourhood at transistor level: each line's own kit cell driven
-       by the inputs and crossings the model's run took, 50-block lines with every coupling,
-       the pins' capacitances at the far ends; the push-out's error is over max(5 % of
-       ngspice's push-out, 2 ps)
+     - every line of the bus at transistor level in the table's bus state: each line's own
+       kit cell, its inputs set from the drivers record, the pin held and the other bits
+       switching, those on the pin's right at the table's skew; 50-block lines with every
+       coupling, the pins' capacitances at the far ends; the push-out's error is over max(5 %
+       of ngspice's push-out, 2 ps)
    * - ``handoff.margin_err_mv`` (printed, no limit)
      - each pin's margin
      - the levels ngspice's peaks reach against the same thresholds, read directly rather
        than through the table's formula
+   * - ``handoff.t_peak_err_ps`` (printed, no limit)
+     - the time of each glitch's peak
+     - the time of ngspice's peak in the same run
 
 Each bench counts what it could not compare in ``rejected_cases``: a failed ngspice run,
 a missing crossing, a delay OpenSTA did not report or a figure the stage rejected. The
@@ -206,14 +211,13 @@ with the reason in the SPEF's header and under the Markdown table, so that the v
 built and held to OpenSTA and ngspice while the matrix is open. Until the wires stage admits
 the matrix, nothing the hand-off writes is for release.
 
-*A pin at the bus's edge* has neighbours on one side only. They cross together, as the
-outer bits do beside their adjacent neighbour, so there is no skew to scan and the skew
-columns read 0.
+*A pin at the bus's edge* has bits on one side only. They cross together, so there is no
+skew to scan and the skew columns read 0.
 
 *The linear scan is a poor guide.* In our local runs of the stage on the sample bus, the
 linear form's summed peaks lie far under the stepped ones, and the stepped walk often moves
 several grid steps from the scan's worst skew; we have not traced why. Each step costs a
-stepped run of five lines. The walk climbs to the first maximum it meets, so a stepped curve
+stepped run of every line of the bus. The walk climbs to the first maximum it meets, so a stepped curve
 with two maxima would keep the nearer one.
 
 *Stepped driver ends.* A stepped run of five lines on linear tables meets the several-line

@@ -1156,7 +1156,6 @@ def _dcalc_rows(comparisons: list[dict], pins: list[str]) -> list[str]:
 
 def write_handoff(corner_name: str, root: Path = Path("."), run: str = "a local `make check`") -> Path:
     from mextalk.bench.handoff import FLOOR, SHARE
-    from mextalk.handoff.case import REACH
     from mextalk.handoff.stage import COLUMNS
 
     report = _signoff_report(root, ("spec",))
@@ -1194,9 +1193,9 @@ def write_handoff(corner_name: str, root: Path = Path("."), run: str = "a local 
         "",
         f"The case `{stage['case']}` puts {len(pins)} input pins of {stage['macro']}, {pins[0]} to {pins[-1]}, side by side on {stage['length_um']:g} um at "
         f"{corner['name']} ({corner['vdd']:g} V, {corner['temp']:g} C), each driven by the cell input the case names with a {1e9 * stage['slew_s']:g} ns slew. "
-        f"A pin's figures come from its neighbourhood of the pin and {REACH} tracks on each side, fewer at the bus's edge, every line on its own driver's current tables "
-        "in the several-line closed form; every neighbour switches toward the other rail while the pin is held (glitch) or against the pin as it switches (push-out). "
-        "The glitch takes the worst skew of the right neighbours against the left from a scan on the linear drivers, refined by stepped runs (`doc/handoff.rst`).",
+        "A pin's figures come from every line of the bus, each on its own driver's current tables, solved whole in the several-line closed form; "
+        "every other bit switches toward the other rail while the pin is held (glitch) or against the pin as it switches (push-out). "
+        "The glitch takes the worst skew of the bits on the pin's right against those on its left from a scan on the linear drivers, refined by stepped runs (`doc/handoff.rst`).",
         "",
         *bus,
         "## The pin table",
@@ -1208,7 +1207,7 @@ def write_handoff(corner_name: str, root: Path = Path("."), run: str = "a local 
         *(notes + [""] if notes else []),
         "## Against ngspice",
         "",
-        "The hand-off bench runs each pin's neighbourhood at transistor level, every line on its own kit cell, in the bus state and at the skew the table names. "
+        "The hand-off bench runs every line of the bus at transistor level for each pin, each line on its own kit cell, in the bus state and at the skew the table names. "
         "Glitches are the signed move of the pin's receiver from the held rail, so a pin held high reads below zero; errors are absolute. "
         "ngspice's margin is read off its own peaks against the pin's thresholds. "
         f"A push-out's error is over max({100 * SHARE:g} % of ngspice's push-out, {1e12 * FLOOR:g} ps). "
@@ -1222,7 +1221,7 @@ def write_handoff(corner_name: str, root: Path = Path("."), run: str = "a local 
         "",
         "### Push-out",
         "",
-        "The delay is the pin's receiver delay with every neighbour switching against it, model / ngspice; the push-out is that delay less the one with the neighbours held.",
+        "The delay is the pin's receiver delay with every other bit switching against it, model / ngspice; the push-out is that delay less the one with the other bits held.",
         "",
         "| pin | rise: delay (ps) | push-out model (ps) | ngspice (ps) | error / bound | fall: delay (ps) | push-out model (ps) | ngspice (ps) | error / bound | in the gates |",
         "| --- | --- | ---: | ---: | ---: | --- | ---: | ---: | ---: | --- |",

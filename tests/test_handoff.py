@@ -5,6 +5,7 @@ from __future__ import annotations
 import functools
 import json
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -135,8 +136,6 @@ def test_the_bus_takes_each_bit_s_wire_and_inner_couplings_take_the_inner_mean()
     assert wires.coupling[0, 2] == 0.0 and wires.coupling[0, 3] == 0.0
     assert wires.coupling[5, 6] == 114e-18 and wires.coupling[6, 7] == 116e-18
     assert np.array_equal(wires.coupling, wires.coupling.T)
-    part = wires.part(case_module.neighbourhood(8, 0))
-    assert part.coupling.shape == (3, 3) and part.coupling[0, 1] == 110e-18
 
 
 def test_a_narrow_bus_or_a_garbled_matrix_is_refused():
@@ -146,9 +145,17 @@ def test_a_narrow_bus_or_a_garbled_matrix_is_refused():
         case_module.bus_wires({"r_per_um": {}}, 6)
     with pytest.raises(HandoffError, match="below zero"):
         case_module.bus_wires(MATRIX | {"cm_per_um": {"w0:w1": -1e-18}}, 6)
-    with pytest.raises(HandoffError, match="outside"):
-        case_module.neighbourhood(8, 8)
-    assert case_module.neighbourhood(8, 1) == [0, 1, 2, 3]
+
+
+def test_a_pin_is_solved_with_every_line_of_the_bus_on_its_two_sides():
+    bus = SimpleNamespace(count=8)
+    assert pins.sides(bus, 3) == ([0, 1, 2], [4, 5, 6, 7])
+    assert pins.sides(bus, 0) == ([], [1, 2, 3, 4, 5, 6, 7])
+    assert pins.sides(bus, 7) == ([0, 1, 2, 3, 4, 5, 6], [])
+    # a run of the pin's five-line neighbourhood alone is refused
+    states = [SimpleNamespace(index=index) for index in range(1, 6)]
+    with pytest.raises(HandoffError, match="the bus's 8 lines in order"):
+        pins.step_states(bus, 3, states, pins.glitch_settled)
 
 
 # the skew scan of design review R2-2
@@ -258,7 +265,7 @@ def test_a_row_takes_the_larger_glitch_s_time_and_blanks_what_needs_a_left_out_d
     case = case_module.read_case(CASE)
     outputs = {bit.cell: "Y" for bit in case.bits}
     needs = stage.column_parts(case, outputs, "tt", 3)
-    assert len(needs["glitch_low_mv"]) == 5
+    assert len(needs["glitch_low_mv"]) == 8
     left_out = {case.bits[5].arc("Y", "fall", "tt"): "left out by the glitch bench"}
     row = stage.row_of("din0[3]", figures(), {"low_v": 0.84, "high_v": 0.92}, VDD, needs, left_out)
     values = row["values"]
@@ -267,9 +274,12 @@ def test_a_row_takes_the_larger_glitch_s_time_and_blanks_what_needs_a_left_out_d
     assert values["glitch_high_mv"] is None and values["pushout_rise_ps"] is None and values["margin_mv"] is None
     assert values["pushout_fall_ps"] == pytest.approx(150.0)
     assert set(row["left_out"]) >= {"glitch_high_mv", "pushout_rise_ps", "margin_mv", "t_peak_ps", "pushout_n4_ps"}
-    # bit 0 lies more than two tracks away, so its arcs blank nothing of pin 3
+    # every line of the bus is solved with the pin, so bit 0, three tracks away, blanks the same
+    # columns, and its rising arc those of the other edge
     row = stage.row_of("din0[3]", figures(), {"low_v": 0.84, "high_v": 0.92}, VDD, needs, {case.bits[0].arc("Y", "fall", "tt"): "x"})
-    assert not row["left_out"]
+    assert set(row["left_out"]) == {"glitch_high_mv", "skew_high_ps", "pushout_rise_ps", "margin_mv", "t_peak_ps", "pushout_n4_ps"}
+    row = stage.row_of("din0[3]", figures(), {"low_v": 0.84, "high_v": 0.92}, VDD, needs, {case.bits[0].arc("Y", "rise", "tt"): "x"})
+    assert set(row["left_out"]) == {"glitch_low_mv", "skew_low_ps", "pushout_fall_ps", "margin_mv", "t_peak_ps", "pushout_n4_ps"}
 
 
 @pytest.mark.parametrize("low, high, expected", [(0.3, 0.5, 500e-12), (0.5, 0.3, 300e-12)])

@@ -79,6 +79,16 @@ def test_the_worst_pin_counts_in_both_orders_and_a_left_out_pin_does_not(first, 
     assert figures["rejected_cases"] == 0.0
 
 
+@pytest.mark.parametrize("first, second", [(305e-12, 340e-12), (340e-12, 305e-12)])
+def test_the_worst_t_peak_counts_in_both_orders(first, second):
+    data = record(pin_entry("a", 0.1, 0.2, 100e-12), pin_entry("b", 0.1, 0.2, 100e-12))
+    results = simulated(0.1, -0.2, 1000e-12, 900e-12) + simulated(0.1, -0.2, 1000e-12, 900e-12)
+    results[0]["t_peak"], results[4]["t_peak"] = first, second
+    rows, rejected = handoff.compare(data, requests(data), results)
+    # the model's low glitch peaks at 300 ps, and the high ones agree within 10 ps
+    assert dict(handoff.figures_of(rows, rejected))["t_peak_err_ps"] == pytest.approx(40.0)
+
+
 def test_a_failed_run_or_a_missing_crossing_is_rejected_and_no_admitted_pin_gives_no_figure():
     data = record(pin_entry("p", 0.1, 0.2, 100e-12))
     named = requests(data)

@@ -10,7 +10,7 @@ from mextalk.bench.states import switching_inputs
 from mextalk.handoff import HandoffError
 from mextalk.handoff import board as handoff
 from mextalk.handoff.board import HandoffBoard, LineDrive, Fixture, Request
-from mextalk.handoff.case import BusWires, bus_wires
+from mextalk.handoff.case import BusWires
 from mextalk.spice.cache import Cache
 from mextalk.spice.session import SimulationError
 from mextalk.drivers.model import Driver
@@ -273,8 +273,8 @@ def test_three_lines_in_ngspice_glitch_within_the_hand_divider_and_switch_to_the
     monkeypatch.setenv("MEXTALK_JOBS", "1")
     length = 700.0
     # the met2 bus of the CI run of 0048d7e: inner ground c and adjacent coupling per um
-    matrix = {"r_per_um": {f"w{k}": 0.8933 for k in range(5)}, "c_per_um": {"w0": 41.39e-18, "w1": 4.80e-18, "w2": 4.80e-18, "w3": 4.80e-18, "w4": 41.39e-18}, "cm_per_um": {f"w{k}:w{k + 1}": 113.64e-18 for k in range(4)}}
-    wires = bus_wires(matrix, 5).part([1, 2, 3])
+    coupling = np.array([[0.0, 113.64e-18, 0.0], [113.64e-18, 0.0, 113.64e-18], [0.0, 113.64e-18, 0.0]])
+    wires = BusWires(np.full(3, 0.8933), np.full(3, 4.80e-18), coupling)
     c, cm = float(wires.ground[1]), float(wires.coupling[0][1])
     assert wires.coupling[0][2] == 0.0
     loads = (parts.cl,) * 3

@@ -1,4 +1,4 @@
-"""Several lines in the line basis: the two-line and scaled forms, a block chain, and the stepped form on five lines."""
+"""Several lines in the line basis: the two-line and scaled forms, block chains of five and eight lines, and the stepped form on five."""
 
 import functools
 
@@ -93,6 +93,42 @@ def test_five_unequal_lines_meet_a_chain_of_right_l_blocks():
     # the series cut after s^4 costs far less at this s.
     bound = abs(s) * max(R) * np.max(np.diag(m.c)) * LENGTH**2 / (2 * blocks)
     assert np.max(np.abs(at(found.t, s) - closed)) < bound * np.max(np.abs(closed))
+
+
+# eight lines of a coupling-dominated bus, as the hand-off solves it: 5 aF/um or so to ground
+# inside against some 110 aF/um to each side, every line's values its own
+EIGHT_R = [0.89, 0.91, 0.88, 0.90, 0.92, 0.87, 0.93, 0.90]
+EIGHT_GROUND = [40e-18, 6e-18, 4.8e-18, 5.1e-18, 4.6e-18, 5.4e-18, 6.3e-18, 39e-18]
+EIGHT_NEIGHBOURS = [112e-18, 114e-18, 113e-18, 115e-18, 111e-18, 116e-18, 110e-18]
+EIGHT_RS = [2500.0, 1400.0, 3300.0, 1900.0, 2800.0, 1500.0, 3600.0, 2100.0]
+EIGHT_CS = [1.1e-15, 1.6e-15, 1.3e-15, 2.0e-15, 1.2e-15, 1.8e-15, 1.4e-15, 1.5e-15]
+EIGHT_CL = [4.7e-15, 4.8e-15, 4.6e-15, 4.9e-15, 4.5e-15, 4.75e-15, 4.65e-15, 4.85e-15]
+
+
+def eight():
+    matrices = Matrices.from_grounds(EIGHT_R, EIGHT_GROUND, coupling_of(EIGHT_NEIGHBOURS))
+    return Lines(matrices, LENGTH, [End(*end) for end in zip(EIGHT_RS, EIGHT_CS, EIGHT_CL)])
+
+
+def test_eight_lines_of_a_bus_meet_a_chain_of_right_l_blocks_and_their_residues():
+    found = eight()
+    s, blocks = (1.0 + 1.0j) * 1e9, 4000
+    m = found.matrices
+    step = LENGTH / blocks
+    z, y = m.r + s * m.l, m.g + s * m.c
+    block = np.block([[np.eye(8) + z @ y * step**2, z * step], [y * step, np.eye(8)]])
+    chain = np.linalg.matrix_power(block, blocks)
+    gs, cs, cl = np.diag([1.0 / rs for rs in EIGHT_RS]), np.diag(EIGHT_CS), np.diag(EIGHT_CL)
+    closed = (gs + s * cs) @ (chain[:8, :8] + chain[:8, 8:] @ (s * cl)) + chain[8:, :8] + chain[8:, 8:] @ (s * cl)
+    bound = abs(s) * max(EIGHT_R) * np.max(np.diag(m.c)) * LENGTH**2 / (2 * blocks)
+    assert np.max(np.abs(at(found.t, s) - closed)) < bound * np.max(np.abs(closed))
+
+    assert len(found.poles) == 32 and np.all(found.poles.real < 0)
+    s = (3.0 + 4.0j) * 1e9
+    for line in range(8):
+        node = f"receiver{line}"
+        direct = found.transfer(node, s)
+        assert np.max(np.abs((found.residues(node) / (s - found.poles)[:, None]).sum(axis=0) - direct)) < 1e-9 * np.max(np.abs(direct))
 
 
 def test_five_unequal_lines_are_the_sum_of_their_residues():

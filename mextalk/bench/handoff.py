@@ -180,6 +180,7 @@ def figures_of(rows: list[dict], rejected: list[dict]) -> list[tuple[str, float]
     glitch = [row[name]["err_mv"] for row in admitted for name in GLITCHES if name in row]
     pushout = [row[f"pushout_{edge}"]["err_over_bound"] for row in admitted for edge in EDGES if f"pushout_{edge}" in row]
     margins = [row["margin"]["err_mv"] for row in admitted if "margin" in row]
+    times = [abs(row[name]["t_peak_model_ps"] - row[name]["t_peak_ngspice_ps"]) for row in admitted for name in GLITCHES if name in row]
     found = []
     if glitch:
         found.append(("glitch_err_mv", max(glitch)))
@@ -191,6 +192,8 @@ def figures_of(rows: list[dict], rejected: list[dict]) -> list[tuple[str, float]
         print("# pushout_err_over_bound: no admitted pin gave a figure")
     if margins:
         found.append(("margin_err_mv", max(margins)))
+    if times:
+        found.append(("t_peak_err_ps", max(times)))
     return found + [("rejected_cases", float(len(rejected)))]
 
 

@@ -23,17 +23,17 @@ from mextalk.spice.pool import Workers, jobs
 from mextalk.spice.session import SimulationError
 from mextalk.xtalk import UnstableModel
 
-# As the glitch board. Against 100 blocks, 50 moved no figure of the sram_din bus's four inner
-# pins at 700 um (held low and high, and switching against their neighbours) by more than
-# 0.39 mV of glitch or 1.03 ps of crossing.
+# As the glitch board. In a local run of the whole sram_din bus at 700 um, each of its eight
+# pins held low and high and switching against the other bits, 100 blocks moved no glitch by
+# more than 0.39 mV and no crossing by more than 1.01 ps against 50.
 BLOCKS = 50
 
 # The earliest input ramp of a request starts LEAD into the run. A run lasts SETTLE bounds on
 # the board's slowest time constant after its last ramp ends, with a step ceiling of 1/STEPS
 # of that span, and the watched receiver must then lie within SETTLED of VDD of where it
 # settles: its first level for a held line, the rail it switches to otherwise. On that bus the
-# span is 27.8 ns, and the slowest watched receiver came within 2 % of VDD of its end 11.8 ns
-# after its reference; halving the step ceiling moved no glitch by more than 0.11 mV.
+# span is 27.8 ns, and halving the step ceiling moved no glitch by more than 0.06 mV and no
+# crossing by more than 0.04 ps.
 LEAD = 0.1e-9
 SETTLE = 5.0
 STEPS = 4000

@@ -13,7 +13,7 @@ from mextalk.handoff import HandoffError
 CASE_KEYS = {"macro", "layer", "length_um", "slew_ns", "bit"}
 BIT_KEYS = {"pin", "cell", "input", "when"}
 
-# A pin's neighbourhood reaches this many tracks to each side, and the bus matrix as far.
+# The bus matrix couples each bit to this many tracks on each side.
 REACH = 2
 WIRES = 2 * REACH + 1
 EDGES = ("rise", "fall")
@@ -75,7 +75,7 @@ def read_case(path: Path) -> BusCase:
 
     entries = data["bit"]
     if not isinstance(entries, list) or len(entries) < WIRES:
-        raise HandoffError(f"{path}: a bus needs {WIRES} bits or more in [[bit]], so that an inner pin has its whole neighbourhood")
+        raise HandoffError(f"{path}: a bus needs {WIRES} bits or more in [[bit]], as many as the layout's wires")
     bits = []
     for number, entry in enumerate(entries):
         if not isinstance(entry, dict) or set(entry) - BIT_KEYS or not {"pin", "cell", "input"} <= set(entry):
@@ -110,13 +110,6 @@ def check_case(case: BusCase, macro_pins: dict[str, dict], drivers: dict[str, di
                 raise HandoffError(f"{case.name}: {bit.pin}'s driver has no arc {key} in the drivers record")
 
 
-def neighbourhood(count: int, index: int) -> list[int]:
-    """The bits within REACH tracks of `index`, in track order."""
-    if not 0 <= index < count:
-        raise HandoffError(f"bit {index} lies outside a bus of {count}")
-    return list(range(max(0, index - REACH), min(count, index + REACH + 1)))
-
-
 @dataclass(frozen=True)
 class BusWires:
     """Per-um r and ground c of each bit, and the coupling between each two bits, in SI units."""
@@ -124,10 +117,6 @@ class BusWires:
     r: np.ndarray
     ground: np.ndarray
     coupling: np.ndarray
-
-    def part(self, indices: list[int]) -> "BusWires":
-        chosen = np.ix_(indices, indices)
-        return BusWires(self.r[indices], self.ground[indices], self.coupling[chosen])
 
 
 def _position(count: int, index: int) -> int:

@@ -1,4 +1,4 @@
-"""Each macro pin's glitch and push-out in its five-line neighbourhood, with the skew of its two neighbours scanned."""
+"""Each macro pin's glitch and push-out on every line of the bus, with the skew of its two sides scanned."""
 
 from __future__ import annotations
 
@@ -12,7 +12,7 @@ from mextalk.drivers.ceff import RCLoad, effective_capacitance
 from mextalk.drivers.current import CurrentDriver, CurrentTable
 from mextalk.drivers.model import Driver, Levels
 from mextalk.handoff import HandoffError
-from mextalk.handoff.case import BusWires, neighbourhood
+from mextalk.handoff.case import BusWires
 from mextalk.xtalk import UnstableModel, quiet, stepped
 from mextalk.xtalk.line import Wire
 from mextalk.xtalk.lines import Lines, Matrices
@@ -85,9 +85,8 @@ def opposite(edge: str) -> str:
     return "fall" if edge == "rise" else "rise"
 
 
-def lines_of(bus: Bus, indices: list[int], ends: list[End]) -> Lines:
-    wires = bus.wires.part(indices)
-    return Lines(Matrices.from_grounds(wires.r, wires.ground, wires.coupling), bus.length, ends)
+def lines_of(bus: Bus, ends: list[End]) -> Lines:
+    return Lines(Matrices.from_grounds(bus.wires.r, bus.wires.ground, bus.wires.coupling), bus.length, ends)
 
 
 def linear_end(driver: Driver, receiver: float) -> End:
@@ -103,7 +102,7 @@ def line_capacitance(bus: Bus, index: int) -> float:
 
 @dataclass(frozen=True)
 class GroupResponse:
-    """The pin's receiver and driver end as one side's neighbours switch together, with the nearer one's 50 % delay."""
+    """The pin's receiver and driver end as one side's bits switch together, with the nearest one's 50 % delay."""
 
     wave: Waveform
     driver_end: Waveform
@@ -119,14 +118,12 @@ def group_response(bus: Bus, pin: int, group: list[int], edge: str, held: str, h
     two drivers switching together need not settle. The pin is held through the resistance
     `holding`, a switching line by its arc and a held one by the arc that ends at its level.
     """
-    indices = neighbourhood(bus.count, pin)
     rising = edge == "rise"
     start_level, end_level = (0.0, bus.vdd) if rising else (bus.vdd, 0.0)
     held_level = 0.0 if held == "low" else bus.vdd
     holding_edge = "fall" if held == "low" else "rise"
     ends, switched = [], {}
-    for place, index in enumerate(indices):
-        driver = bus.drivers[index]
+    for index, driver in enumerate(bus.drivers):
         if index == pin:
             ends.append(End(holding, driver.arc(holding_edge).cs, bus.receivers[index]))
         elif index in group:
@@ -134,21 +131,21 @@ def group_response(bus: Bus, pin: int, group: list[int], edge: str, held: str, h
             load = RCLoad.line(bus.wires.r[index], bus.wires.ground[index] + bus.wires.coupling[index].sum(), bus.length, CEFF_BLOCKS, bus.receivers[index])
             effective = effective_capacitance(driver.arc(edge), bus.slew, load, bus.delay_share[edge])
             td, tc = driver.arc(edge).source(bus.slew, effective.capacitance)
-            switched[place] = Source(start_level, end_level, td, tc, driver.arc(edge).shape)
+            switched[index] = Source(start_level, end_level, td, tc, driver.arc(edge).shape)
         else:
             ends.append(linear_end(driver.arc(opposite(edge)), bus.receivers[index]))
-    lines = lines_of(bus, indices, ends)
+    lines = lines_of(bus, ends)
     every = []
-    for place, index in enumerate(indices):
-        if place in switched:
-            every.append(switched[place])
+    for index in range(bus.count):
+        if index in switched:
+            every.append(switched[index])
         else:
             every.append(Source.held(held_level if index == pin else start_level))
-    wave = lines.response(f"receiver{indices.index(pin)}", every)
-    driver_end = lines.response(f"driver{indices.index(pin)}", every)
+    wave = lines.response(f"receiver{pin}", every)
+    driver_end = lines.response(f"driver{pin}", every)
     nearest = min(group, key=lambda index: abs(index - pin))
     threshold = start_level + bus.delay_share[edge].delay * (end_level - start_level)
-    delay = crossing(lines.response(f"receiver{indices.index(nearest)}", every), threshold, rising)
+    delay = crossing(lines.response(f"receiver{nearest}", every), threshold, rising)
     return GroupResponse(wave, driver_end, peak(wave)[1], delay)
 
 
@@ -207,9 +204,9 @@ class LineState:
     crossing: float
     inputs: tuple[tuple[str, float, float], ...]
 
-    def terminal(self, place: int) -> stepped.Terminal:
+    def terminal(self) -> stepped.Terminal:
         table = shifted(self.tabled.table, self.crossing)
-        return stepped.Terminal(f"driver{place}", table, self.tabled.rs, self.tabled.before)
+        return stepped.Terminal(f"driver{self.index}", table, self.tabled.rs, self.tabled.before)
 
     def record(self, bus: "Bus") -> dict:
         return {"bit": self.index, "crossing_s": self.crossing, "inputs": [list(entry) for entry in self.inputs]}
@@ -242,16 +239,14 @@ class Run:
 
 
 def step_states(bus: Bus, pin: int, states: list[LineState], settled) -> Run:
-    indices = neighbourhood(bus.count, pin)
-    if [state.index for state in states] != indices:
-        raise HandoffError(f"a run of pin {pin} takes the lines {indices} in order, not {[state.index for state in states]}")
+    if [state.index for state in states] != list(range(bus.count)):
+        raise HandoffError(f"a run of pin {pin} takes the bus's {bus.count} lines in order, not {[state.index for state in states]}")
     ends = [state.tabled.end(bus.receivers[state.index]) for state in states]
-    lines = lines_of(bus, indices, ends)
-    network = stepped.Network.of_lines(lines)
-    terminals = [state.terminal(place) for place, state in enumerate(states)]
+    network = stepped.Network.of_lines(lines_of(bus, ends))
+    terminals = [state.terminal() for state in states]
     start = min(terminal.start for terminal in terminals)
     stop = max(terminal.end for terminal in terminals) + SETTLE * network.slowest()
-    watched = f"receiver{indices.index(pin)}"
+    watched = f"receiver{pin}"
 
     def unsettled(times, nodes):
         return settled(times, nodes[watched])
@@ -283,11 +278,11 @@ class Glitch:
 
 
 def glitch_states(bus: Bus, pin: int, held: str, skew: float, sides: tuple[list[int], list[int]]) -> list[LineState]:
-    """Every line of the pin's neighbourhood: the pin held, the left side switching at 0 and the right side at `skew`."""
+    """Every line of the bus: the pin held, the left side switching at 0 and the right side at `skew`."""
     edge = "rise" if held == "low" else "fall"
     left, right = sides
     states = []
-    for index in neighbourhood(bus.count, pin):
+    for index in range(bus.count):
         if index == pin:
             states.append(held_state(bus, index, held))
         else:
@@ -296,8 +291,7 @@ def glitch_states(bus: Bus, pin: int, held: str, skew: float, sides: tuple[list[
 
 
 def sides(bus: Bus, pin: int) -> tuple[list[int], list[int]]:
-    indices = neighbourhood(bus.count, pin)
-    return [index for index in indices if index < pin], [index for index in indices if index > pin]
+    return list(range(pin)), list(range(pin + 1, bus.count))
 
 
 def scan(bus: Bus, pin: int, held: str, sides: tuple[list[int], list[int]]) -> tuple[np.ndarray, int, np.ndarray]:
@@ -326,14 +320,14 @@ def scan(bus: Bus, pin: int, held: str, sides: tuple[list[int], list[int]]) -> t
 
 
 def pin_glitch(bus: Bus, pin: int, held: str) -> Glitch:
-    """The pin's worst glitch held at `held`, every neighbour switching toward the other rail.
+    """The pin's worst glitch held at `held`, every other bit switching toward the other rail.
 
-    With neighbours on both sides the skew of the right side against the left is scanned on
+    With bits on both sides the skew of the right side against the left is scanned on
     the linear drivers, and the current tables are stepped at the worst skew and at two grid
     steps on each side of it. Where the worst of those lies at an end of the stepped steps, the
     stepping goes on along the grid, a step at a time, until one step is lower; a worst at an
     end of the grid is a rejected case. A pin at the bus's edge has one side, and its
-    neighbours cross together.
+    other bits cross together.
     """
     if held not in ("low", "high"):
         raise HandoffError(f"a pin is held low or high, not {held!r}")
@@ -373,7 +367,7 @@ def pin_glitch(bus: Bus, pin: int, held: str) -> Glitch:
 
 @dataclass(frozen=True)
 class Pushout:
-    """The pin's delay with every neighbour switching against it and with them held, and the thesis's four-aggressor column."""
+    """The pin's delay with every other bit switching against it and with them held, and the thesis's four-aggressor column."""
 
     edge: str
     switching: float
@@ -393,7 +387,7 @@ class Pushout:
 
 
 def pin_pushout(bus: Bus, pin: int, edge: str) -> Pushout:
-    """The pin's receiver delay to `edge`, all inputs crossing together, against its neighbours switching the other way and held."""
+    """The pin's receiver delay to `edge`, all inputs crossing together, against every other bit switching the other way and held."""
     rising = edge == "rise"
     start, end = (0.0, bus.vdd) if rising else (bus.vdd, 0.0)
     threshold = start + bus.delay_share[edge].delay * (end - start)
@@ -409,7 +403,7 @@ def pin_pushout(bus: Bus, pin: int, edge: str) -> Pushout:
         run = step_states(bus, pin, states, settled)
         return stepped.last_crossing(run.times, run.receiver, threshold, rising)
 
-    indices = neighbourhood(bus.count, pin)
+    indices = range(bus.count)
     moving = [switching_state(bus, index, edge if index == pin else against, 0.0) for index in indices]
     still = [switching_state(bus, index, edge, 0.0) if index == pin else held_state(bus, index, against_held) for index in indices]
     switching, quiet = delay_of(moving), delay_of(still)
@@ -419,7 +413,7 @@ def pin_pushout(bus: Bus, pin: int, edge: str) -> Pushout:
     strongest = min(adjacent, key=lambda index: (bus.drivers[index].arc(against).rs, index))
     couplings = [bus.wires.coupling[pin, index] for index in adjacent]
     wire = Wire(float(bus.wires.r[pin]), float(bus.wires.ground[pin]), float(max(couplings)))
-    victim = moving[indices.index(pin)].tabled
+    victim = moving[pin].tabled
     aggressor = switching_state(bus, strongest, against, 0.0).tabled
     holder = held_state(bus, strongest, against_held).tabled
     receiver = bus.receivers[pin]

@@ -15,7 +15,7 @@ from mextalk.bench.parts import Fitted, Parts, spread
 from mextalk.bench.states import Holder, holding_states, switching_inputs
 from mextalk.drivers.model import DriverError, Levels
 from mextalk.handoff import HandoffError
-from mextalk.handoff.case import EDGES, BusCase, BusWires, check_case, neighbourhood, read_case
+from mextalk.handoff.case import EDGES, BusCase, BusWires, check_case, read_case
 from mextalk.handoff.case import bus_wires as read_bus_wires
 from mextalk.handoff.pins import BitDriver, Bus, margin, pin_glitch, pin_pushout
 from mextalk.spice.session import ngspice_version
@@ -87,12 +87,10 @@ def bit_holders(parts: Parts, case: BusCase, drivers: list[BitDriver]) -> list[d
 
 
 def column_parts(case: BusCase, outputs: dict[str, str], corner: str, pin: int) -> dict[str, list[str]]:
-    """The driver arcs each column of a pin's row stands on: the pin's own and its neighbours' tables."""
-    count = len(case.bits)
-    indices = neighbourhood(count, pin)
+    """The driver arcs each column of a pin's row stands on: the pin's own tables and every other bit's."""
 
     def arcs(own: str, others: str) -> list[str]:
-        return [case.bits[index].arc(outputs[case.bits[index].cell], own if index == pin else others, corner) for index in indices]
+        return [bit.arc(outputs[bit.cell], own if index == pin else others, corner) for index, bit in enumerate(case.bits)]
 
     found = {
         "glitch_low_mv": arcs("rise", "rise"),

@@ -59,12 +59,12 @@ def markdown_text(record: dict) -> str:
         f"# Crosstalk at the pins of {record['macro']}",
         "",
         f"Each pin of the bus below is driven over {record['length_um']:g} um of met2 at {corner['name']} ({corner['vdd']:g} V, {corner['temp']:g} C), "
-        f"with a {1e9 * record['slew_s']:g} ns slew at each driver's input. A pin's figures come from its whole five-line neighbourhood "
-        "(the pin and two tracks on each side), every line on its own driver's current tables, solved by the several-line closed form.",
+        f"with a {1e9 * record['slew_s']:g} ns slew at each driver's input. A pin's figures come from every line of the bus, "
+        "each on its own driver's current tables, solved whole by the several-line closed form.",
         "",
-        "The bus state is the worst one: every other bit switches with the aggressors. For a glitch the pin is held and all its neighbours switch toward "
-        "the other rail; the neighbours on the pin's right switch at the skew the table names against those on its left, the worst of a 41-step scan. "
-        "For push-out all inputs cross together and every neighbour switches against the pin; the quiet case holds them at their levels before the edge.",
+        "The bus state is the worst one: every other bit switches with the aggressors. For a glitch the pin is held and every other bit switches toward "
+        "the other rail; the bits on the pin's right switch at the skew the table names against those on its left, the worst of a 41-step scan. "
+        "For push-out all inputs cross together and every other bit switches against the pin; the quiet case holds them at their levels before the edge.",
         "",
         "| pin | driver | glitch low (mV) | glitch high (mV) | t_peak (ps) | skew low (ps) | skew high (ps) | push-out rise (ps) | push-out fall (ps) | push-out, 4 aggressors (ps) | margin (mV) |",
         "| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |",
@@ -80,8 +80,8 @@ def markdown_text(record: dict) -> str:
             notes.append(f"- {row['pin']}: rejected, {_rejected(row)}.")
     lines += [
         "",
-        "Glitches are the move toward the other rail at the pin's receiver; t_peak counts from the input crossing of the pin's left neighbours (at the bus's edge, of its one side's) and belongs to the larger glitch. "
-        "A skew is the right neighbours' input crossing less the left ones'. The margin is the lesser of (low threshold - low glitch) and (VDD - high threshold - high glitch), "
+        "Glitches are the move toward the other rail at the pin's receiver; t_peak counts from the input crossing of the bits on the pin's left (at the bus's edge, of its one side's) and belongs to the larger glitch. "
+        "A skew is the input crossing of the bits on the pin's right less that of those on its left. The margin is the lesser of (low threshold - low glitch) and (VDD - high threshold - high glitch), "
         "each threshold the input level at which the receiver's first stage leaves its rail by 10 % of VDD. The four-aggressor push-out is the thesis's column: four equal "
         "aggressors of the stronger adjacent neighbour's arc on the pin's own wire, the greater of the two edges.",
     ]

@@ -2,7 +2,7 @@
 
 mextalk tells a macro integrator how much glitch and how much extra delay a neighbouring wire can put on each input pin of our memory macros. It answers with the closed-form coupled-line model of the crosstalk thesis, fed by met2 parasitics from Magic and by drivers measured in our own ngspice runs of sky130_fd_sc_hd cells (current tables, with the thesis's linear fit beside them), and hands the results over as Liberty, SPEF and per-pin tables that OpenSTA and Yosys read.
 
-What stands today is that data flow at the tt corner. The wires stage extracts the per-um matrix of met2 wires with Magic, as a pair and as a bus of five, and holds it to OpenRCX, the sheet resistance and a 2-D field solve of the cross-section. The cells stage characterises seven cells of sky130_fd_sc_hd at the tt corner in ngspice (inv_2, buf_8, nand3_1, a21oi_1, mux2_1, xor2_1 and nand2_1), the Liberty writer turns the results into `build/lib/tt/mextalk_tt.lib`, and the drivers stage fits the thesis's linear driver to each arc, side state and edge. Yosys maps two small designs onto that Liberty alone, and OpenSTA's arrival over them is held to ngspice runs of the same netlists at transistor level. The closed form of a victim beside one aggressor line or N of them (`mextalk/xtalk/`) is built and held to ngspice ladders of the same circuit, and both the glitch on a quiet victim (use case 1) and the push-out against one to four aggressors (use case 2) are held to ngspice runs of the kit's cells. For both the closed form's lines are driven by current tables of the cells measured in ngspice, since the linear drivers miss them; the linear answer is printed beside (`doc/glitch.rst`, `doc/pushout.rst`). The thesis's under-etch defect spread over the pair (use case 3) is held to ngspice runs with the real defect at the driver end, the middle and the receiver end, and its steady offset to ngspice's operating point (`doc/underetch.rst`). The receiver stage traces each input pin of our macro sky130_sram_1kbyte_1rw1r_32x256_8 down the kit's netlist to its first stage and measures that stage in ngspice, for a Liberty of the macro's pin capacitances that OpenSTA reads (`doc/receiver.rst`). The hand-off (use case 4) takes a bus of eight of the macro's data pins, solves each pin's five-line neighbourhood whole with the several-line form of the closed form on the cells' current tables, and writes a pin table of glitch, push-out and margin, a SPEF and a Verilog netlist of the bus; OpenSTA's delay calculation on that SPEF and each pin's figures are held to ngspice runs of the kit's cells (`doc/handoff.rst`). The five-wire matrix it stands on is left out by the wires stage, so its views are marked not for release. `signoff` judges the Liberty and runs our benches. Everything the plan holds beyond that is listed, row by row, in `signoff/pending`.
+What stands today is that data flow at the tt corner. The wires stage extracts the per-um matrix of met2 wires with Magic, as a pair and as a bus of five, and holds it to OpenRCX, the sheet resistance and a 2-D field solve of the cross-section. The cells stage characterises seven cells of sky130_fd_sc_hd at the tt corner in ngspice (inv_2, buf_8, nand3_1, a21oi_1, mux2_1, xor2_1 and nand2_1), the Liberty writer turns the results into `build/lib/tt/mextalk_tt.lib`, and the drivers stage fits the thesis's linear driver to each arc, side state and edge. Yosys maps two small designs onto that Liberty alone, and OpenSTA's arrival over them is held to ngspice runs of the same netlists at transistor level. The closed form of a victim beside one aggressor line or N of them (`mextalk/xtalk/`) is built and held to ngspice ladders of the same circuit, and both the glitch on a quiet victim (use case 1) and the push-out against one to four aggressors (use case 2) are held to ngspice runs of the kit's cells. For both the closed form's lines are driven by current tables of the cells measured in ngspice, since the linear drivers miss them; the linear answer is printed beside (`doc/glitch.rst`, `doc/pushout.rst`). The thesis's under-etch defect spread over the pair (use case 3) is held to ngspice runs with the real defect at the driver end, the middle and the receiver end, and its steady offset to ngspice's operating point (`doc/underetch.rst`). The receiver stage traces each input pin of our macro sky130_sram_1kbyte_1rw1r_32x256_8 down the kit's netlist to its first stage and measures that stage in ngspice, for a Liberty of the macro's pin capacitances that OpenSTA reads (`doc/receiver.rst`). The hand-off (use case 4) takes a bus of eight of the macro's data pins, solves every line of the bus whole for each pin with the several-line form of the closed form on the cells' current tables, and writes a pin table of glitch, push-out and margin, a SPEF and a Verilog netlist of the bus; OpenSTA's delay calculation on that SPEF and each pin's figures are held to ngspice runs of the kit's cells (`doc/handoff.rst`). The five-wire matrix it stands on is left out by the wires stage, so its views are marked not for release. `signoff` judges the Liberty and runs our benches. Everything the plan holds beyond that is listed, row by row, in `signoff/pending`.
 
 ## Set-up
 
@@ -60,7 +60,7 @@ Sign-off runs nine benches of ours, each a command that prints its figures (`pyt
 | paths | `err_pct`, `rejected_cases` | OpenSTA's arrival over the mapped designs, with one input flipping and the others held by `set_case_analysis`, against ngspice of the same netlists built from the kit's cells, with the same slew and the same lumped wire on each net |
 | underetch | `mid_peak_err_mv`, `near_peak_err_mv`, `far_peak_err_mv`, `offset_err_mv`, `rejected_cases` | the closed form with the thesis's defect spread over the pair, its drivers set to hold the bridged DC levels, against ngspice runs of the kit's cells on 100-block lines with the real defect in the middle (gated) and at either end (printed, no limit); the offset after the edge against ngspice's operating point |
 | dcalc | `err_pct`, `rejected_cases` | OpenSTA's `report_dcalc` on each bit's driver arc and wire, from our Liberty, the macro pin Liberty and the bus's Verilog and SPEF, against ngspice of the kit's driver cell into the wire model with the pin's measured capacitance; the bench writes the SPEF afresh, and its ngspice decks take the wires record, not the SPEF |
-| handoff | `glitch_err_mv`, `pushout_err_over_bound`, `margin_err_mv`, `rejected_cases` | each pin's glitches at the table's skews and its push-outs against ngspice of the pin's whole five-line neighbourhood, every line on its own kit cell and 50-block ladder; the margin is read off ngspice's peaks and printed with no limit. Both hand-off benches run on the left-out bus matrix |
+| handoff | `glitch_err_mv`, `pushout_err_over_bound`, `margin_err_mv`, `t_peak_err_ps`, `rejected_cases` | each pin's glitches at the table's skews and its push-outs against ngspice of every line of the bus in the table's bus state, each line on its own kit cell and 50-block ladder; the margin is read off ngspice's peaks, and it and t_peak are printed with no limit. Both hand-off benches run on the left-out bus matrix |
 
 `python -m mextalk.bench underetch --case FILE` runs a case file of one's own in place of the committed one, such as the probe `tests/cases/underetch/probe.toml`, into a folder of its own and without writing its verdicts into the drivers record.
 
@@ -82,7 +82,7 @@ We read the kit's Liberty with liberty-parser: it parsed the whole tt library of
 | `mextalk/wires/` | the wires stage: Magic and OpenRCX runs, their readers, the per-um fit and the field solve |
 | `mextalk/cells/` | the cells stage: boards, measurements, grid refinement, holding curves |
 | `mextalk/drivers/` | the linear driver: its response, fit, the lookup check the cells stage refines for, effective capacitance and unseen points |
-| `mextalk/handoff/` | the hand-off: the bus case, each pin's glitch with its skew scan, push-out and margin, the pin table, the SPEF and Verilog writers, and the transistor-level board of a pin's neighbourhood |
+| `mextalk/handoff/` | the hand-off: the bus case, each pin's glitch with its skew scan, push-out and margin, the pin table, the SPEF and Verilog writers, and the transistor-level board of the bus |
 | `mextalk/receiver/` | the macro's receiver: its netlist traced pin by pin, the board of first stages, and the macro pin Liberty |
 | `mextalk/paths/` | the Yosys mapping and its netlist, the chain a flip sensitises, and OpenSTA's arrival |
 | `mextalk/xtalk/` | the closed form: line modes, ports, poles and residues, the several-line form, peak and crossing, the quiet victim's holding chord, the under-etch spread and the levels a bridge holds |
