@@ -193,10 +193,10 @@ large and must fail ``dcalc_err``; ``tests/test_faults.py`` applies it to a copy
 project and finds the figure past its limit with nothing rejected.
 
 The several-line form has tests of its own in ``tests/test_lines.py`` (the two-line and
-scaled forms, a chain of right-L blocks of five unequal lines, the sum of residues, the DC
-divider of leaky lines, and refused unstable or garbled lines), and the ladder bench holds
-it to 200-block ngspice ladders of five lines with the linear drivers in eight cases at 150,
-700 and 1500 um, as ``ladder.lines_peak_err_pct``, which also counts in
+scaled forms, chains of right-L blocks of five and of eight unequal lines, the sum of
+residues, the DC divider of leaky lines, and refused unstable or garbled lines), and the
+ladder bench holds it to 200-block ngspice ladders of five lines with the linear drivers in
+eight cases at 150, 700 and 1500 um, as ``ladder.lines_peak_err_pct``, which also counts in
 ``ladder.fine_peak_err_pct``.
 
 This note carries no bench figures. ``mextalk report`` writes the stage's table and both
