@@ -107,9 +107,10 @@ The columns
    * - ``pushout_rise_ps``, ``pushout_fall_ps``
      - the push-out with every other bit switching against the pin
    * - ``pushout_n4_ps``
-     - the thesis's column: four equal aggressors of the stronger adjacent neighbour's arc on
-       the pin's own wire with the larger of its two adjacent couplings, the greater of the
-       two edges
+     - the thesis's column: four equal aggressors of the arc of the adjacent neighbour with
+       the lower fitted Rs for that edge (the other neighbour's arc can give a larger
+       push-out), on the pin's own wire with the larger of its two adjacent couplings, the
+       greater of the two edges
    * - ``margin_mv``
      - the lesser of (low threshold - ``glitch_low_mv``) and (VDD - high threshold -
        ``glitch_high_mv``), the thresholds from the receiver stage (design review SR-4)
@@ -166,8 +167,9 @@ Two benches hold the hand-off to ngspice runs of the kit's cells.
      - OpenSTA's gate and wire delay of every bit and output edge, from the SPEF and Verilog
        the bench writes afresh from the wires record
      - ngspice of the kit's driver cell into 20 pi sections per wire built from the same
-       matrix, not from the SPEF, with the neighbours quiet and the pin's measured
-       capacitance at the far end; the error is in % of ngspice's delay
+       matrix, not from the SPEF, with every coupling to ground in full, as read_spef counts
+       it, and the pin's measured capacitance at the far end; the error is in % of
+       ngspice's delay
    * - ``handoff.glitch_err_mv`` (25 mV), ``handoff.pushout_err_over_bound`` (1.0),
        ``handoff.rejected_cases`` (0)
      - each pin's glitches at the table's skews, and its push-outs, from the stage record
@@ -210,6 +212,10 @@ Special cases and known misses
 with the reason in the SPEF's header and under the Markdown table, so that the views can be
 built and held to OpenSTA and ngspice while the matrix is open. Until the wires stage admits
 the matrix, nothing the hand-off writes is for release.
+
+On the bus with each neighbour held by its own driver cell, as the Verilog connects them,
+ngspice's delay is lower than OpenSTA's by more than 10 %, so the dcalc row does not cover
+that case.
 
 *A pin at the bus's edge* has bits on one side only. They cross together, so there is no
 skew to scan and the skew columns read 0.

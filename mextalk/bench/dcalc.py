@@ -176,7 +176,7 @@ def run_sta(folder: Path, liberty: Path, macro_liberty: Path, netlist: Path, spe
 def node_capacitances(wires: BusWires, index: int, length: float) -> list[float]:
     """Each node's capacitance to ground on one bit's wire, the neighbours' couplings among it.
 
-    The neighbours are held quiet, so each coupling counts to ground in full. That is what
+    The neighbours are taken as ideal quiet nodes, so each coupling counts to ground in full. That is what
     OpenSTA 3.1.0 does with read_spef's defaults: it reads each bus net's wire capacitance as
     its ground c plus all its couplings (tests/test_spef.py).
     """
@@ -410,7 +410,7 @@ def run(corner_name: str, folder: Path, case_path: Path = CASE) -> list[tuple[st
         "case": str(case_path),
         "units": "picoseconds; gate delays from the switching input's threshold crossing to the driver pin's, wire delays from the driver pin's to the macro pin's",
         "sta": "report_dcalc for each driver arc and the wire edge's arc_delay, read_spef with its defaults, which count each coupling to ground in full",
-        "ngspice": f"the kit's transistor netlist of each driver into {SEGMENTS} pi sections per wire from the wires record's bus matrix, neighbours quiet, the macro pin's measured capacitance at the far end",
+        "ngspice": f"the kit's transistor netlist of each driver into {SEGMENTS} pi sections per wire from the wires record's bus matrix, every coupling to ground in full, the macro pin's measured capacitance at the far end",
         "bus_admitted": bus.get("admitted"),
         "bus_reason": bus.get("reason", ""),
         "comparisons": rows,

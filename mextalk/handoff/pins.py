@@ -408,7 +408,7 @@ def pin_pushout(bus: Bus, pin: int, edge: str) -> Pushout:
     still = [switching_state(bus, index, edge, 0.0) if index == pin else held_state(bus, index, against_held) for index in indices]
     switching, quiet = delay_of(moving), delay_of(still)
 
-    # the thesis's column: four equal aggressors of the stronger adjacent neighbour's arc
+    # the thesis's column: four equal aggressors of the adjacent neighbour's arc with the lower fitted Rs
     adjacent = [index for index in (pin - 1, pin + 1) if 0 <= index < bus.count]
     strongest = min(adjacent, key=lambda index: (bus.drivers[index].arc(against).rs, index))
     couplings = [bus.wires.coupling[pin, index] for index in adjacent]

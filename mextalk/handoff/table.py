@@ -83,7 +83,8 @@ def markdown_text(record: dict) -> str:
         "Glitches are the move toward the other rail at the pin's receiver; t_peak counts from the input crossing of the bits on the pin's left (at the bus's edge, of its one side's) and belongs to the larger glitch. "
         "A skew is the input crossing of the bits on the pin's right less that of those on its left. The margin is the lesser of (low threshold - low glitch) and (VDD - high threshold - high glitch), "
         "each threshold the input level at which the receiver's first stage leaves its rail by 10 % of VDD. The four-aggressor push-out is the thesis's column: four equal "
-        "aggressors of the stronger adjacent neighbour's arc on the pin's own wire, the greater of the two edges.",
+        "aggressors of the arc of the adjacent neighbour with the lower fitted Rs for that edge (the other neighbour's arc can give a larger push-out), "
+        "on the pin's own wire with the larger of its two adjacent couplings, the greater of the two edges.",
     ]
     if not record["bus_admitted"]:
         lines += ["", f"The five-wire matrix these figures stand on is left out by the wires stage: {record['bus_reason']}. Until it passes, this table is not for release."]

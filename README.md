@@ -59,7 +59,7 @@ Sign-off runs nine benches of ours, each a command that prints its figures (`pyt
 | pushout | `err_over_bound`, `diff_err_over_bound`, `miller_err_over_bound`, `miller_diff_err_over_bound`, `linear_err_over_bound`, `linear_diff_err_over_bound`, `rejected_cases` | the delay and push-out against one to four aggressors, from the closed form's lines driven by current tables of the kit's cells, against ngspice runs of the same cells on 100-block lines with the aggressors switching and held; the Miller-2 figures are a timer's estimate without a crosstalk model and the linear ones the thesis's fitted drivers, printed with no limit |
 | paths | `err_pct`, `rejected_cases` | OpenSTA's arrival over the mapped designs, with one input flipping and the others held by `set_case_analysis`, against ngspice of the same netlists built from the kit's cells, with the same slew and the same lumped wire on each net |
 | underetch | `mid_peak_err_mv`, `near_peak_err_mv`, `far_peak_err_mv`, `offset_err_mv`, `rejected_cases` | the closed form with the thesis's defect spread over the pair, its drivers set to hold the bridged DC levels, against ngspice runs of the kit's cells on 100-block lines with the real defect in the middle (gated) and at either end (printed, no limit); the offset after the edge against ngspice's operating point |
-| dcalc | `err_pct`, `rejected_cases` | OpenSTA's `report_dcalc` on each bit's driver arc and wire, from our Liberty, the macro pin Liberty and the bus's Verilog and SPEF, against ngspice of the kit's driver cell into the wire model with the pin's measured capacitance; the bench writes the SPEF afresh, and its ngspice decks take the wires record, not the SPEF |
+| dcalc | `err_pct`, `rejected_cases` | OpenSTA's `report_dcalc` on each bit's driver arc and wire, from our Liberty, the macro pin Liberty and the bus's Verilog and SPEF, against ngspice of the kit's driver cell into the wire model with every coupling grounded and the pin's measured capacitance; the bench writes the SPEF afresh, and its ngspice decks take the wires record, not the SPEF |
 | handoff | `glitch_err_mv`, `pushout_err_over_bound`, `margin_err_mv`, `t_peak_err_ps`, `rejected_cases` | each pin's glitches at the table's skews and its push-outs against ngspice of every line of the bus in the table's bus state, each line on its own kit cell and 50-block ladder; the margin is read off ngspice's peaks, and it and t_peak are printed with no limit. Both hand-off benches run on the left-out bus matrix |
 
 `python -m mextalk.bench underetch --case FILE` runs a case file of one's own in place of the committed one, such as the probe `tests/cases/underetch/probe.toml`, into a folder of its own and without writing its verdicts into the drivers record.
