@@ -78,21 +78,26 @@ def test_two_equal_neighbours_are_the_scaled_form():
         assert np.max(np.abs(found - pair.response(theirs, switching, held).value(TIMES))) < 1e-6 * SWING
 
 
-def test_five_unequal_lines_meet_a_chain_of_right_l_blocks():
-    found = five()
-    s, blocks = (1.0 + 1.0j) * 1e9, 4000
+def assert_meets_a_chain(found: Lines, rs: list[float], cs: list[float], cl: list[float]) -> None:
+    """The lines' T at one s against a chain of 4000 right-L blocks closed by the same ends."""
+    s, blocks, count = (1.0 + 1.0j) * 1e9, 4000, len(rs)
     m = found.matrices
     step = LENGTH / blocks
     z, y = m.r + s * m.l, m.g + s * m.c
-    block = np.block([[np.eye(5) + z @ y * step**2, z * step], [y * step, np.eye(5)]])
+    block = np.block([[np.eye(count) + z @ y * step**2, z * step], [y * step, np.eye(count)]])
     chain = np.linalg.matrix_power(block, blocks)
-    gs, cs, cl = np.diag([1.0 / rs for rs in RS]), np.diag(CS), np.diag(CL)
-    closed = (gs + s * cs) @ (chain[:5, :5] + chain[:5, 5:] @ (s * cl)) + chain[5:, :5] + chain[5:, 5:] @ (s * cl)
+    gs, cs, cl = np.diag([1.0 / value for value in rs]), np.diag(cs), np.diag(cl)
+    near, far = slice(0, count), slice(count, 2 * count)
+    closed = (gs + s * cs) @ (chain[near, near] + chain[near, far] @ (s * cl)) + chain[far, near] + chain[far, far] @ (s * cl)
 
     # A right-L chain of n blocks is off the line by a first-order term, about s r c L^2 / (2 n) of T;
     # the series cut after s^4 costs far less at this s.
-    bound = abs(s) * max(R) * np.max(np.diag(m.c)) * LENGTH**2 / (2 * blocks)
+    bound = abs(s) * np.max(np.diag(m.r)) * np.max(np.diag(m.c)) * LENGTH**2 / (2 * blocks)
     assert np.max(np.abs(at(found.t, s) - closed)) < bound * np.max(np.abs(closed))
+
+
+def test_five_unequal_lines_meet_a_chain_of_right_l_blocks():
+    assert_meets_a_chain(five(), RS, CS, CL)
 
 
 # eight lines of a coupling-dominated bus, as the hand-off solves it: 5 aF/um or so to ground
@@ -112,17 +117,7 @@ def eight():
 
 def test_eight_lines_of_a_bus_meet_a_chain_of_right_l_blocks_and_their_residues():
     found = eight()
-    s, blocks = (1.0 + 1.0j) * 1e9, 4000
-    m = found.matrices
-    step = LENGTH / blocks
-    z, y = m.r + s * m.l, m.g + s * m.c
-    block = np.block([[np.eye(8) + z @ y * step**2, z * step], [y * step, np.eye(8)]])
-    chain = np.linalg.matrix_power(block, blocks)
-    gs, cs, cl = np.diag([1.0 / rs for rs in EIGHT_RS]), np.diag(EIGHT_CS), np.diag(EIGHT_CL)
-    closed = (gs + s * cs) @ (chain[:8, :8] + chain[:8, 8:] @ (s * cl)) + chain[8:, :8] + chain[8:, 8:] @ (s * cl)
-    bound = abs(s) * max(EIGHT_R) * np.max(np.diag(m.c)) * LENGTH**2 / (2 * blocks)
-    assert np.max(np.abs(at(found.t, s) - closed)) < bound * np.max(np.abs(closed))
-
+    assert_meets_a_chain(found, EIGHT_RS, EIGHT_CS, EIGHT_CL)
     assert len(found.poles) == 32 and np.all(found.poles.real < 0)
     s = (3.0 + 4.0j) * 1e9
     for line in range(8):
