@@ -96,7 +96,7 @@ def pushout_state(record: dict, inputs: list[dict[str, Inputs]], pin: int, edge:
 
 
 def requests(record: dict, inputs: list[dict[str, Inputs]]) -> list[tuple[str, str, Request]]:
-    """Every pin's runs on the whole bus: each held level at the table's skew, and each edge against its neighbours switching and held."""
+    """Every pin's runs on the whole bus: each held level at the table's skew, and each edge against every other bit switching and held."""
     if len(inputs) != len(record["bits"]):
         raise BenchError(f"{len(record['bits'])} bits need as many inputs, not {len(inputs)}")
     if [pin["pin"] for pin in record["pins"]] != [bit["pin"] for bit in record["bits"]]:
