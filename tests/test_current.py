@@ -217,6 +217,33 @@ def test_newton_that_does_not_settle_fails(monkeypatch):
         stepped.run(network, [stepped.Terminal("victim_driver", victim, 300.0, 0.0)], -50e-12, 2e-9)
 
 
+def sloped_table(level: float, conductance: float) -> CurrentTable:
+    """A current of conductance (level - V) out of the pin at every time, on two rows."""
+    levels = np.linspace(-0.9, 2.7, 9)
+    return CurrentTable(0.0, 1e-10, levels, np.array([conductance * (level - levels)] * 2))
+
+
+def test_newton_on_three_table_ends_meets_the_linear_system_and_a_singular_one_fails():
+    rs = [700.0, 1500.0, 2400.0]
+    conductance = [1e-4, 3e-4, 2e-4]
+    level = [1.8, 0.0, 0.9]
+    terminals = [stepped.Terminal(f"driver{k}", sloped_table(level[k], conductance[k]), rs[k], 0.0) for k in range(3)]
+    rows = np.array([[0.30, 0.05, 0.01], [0.04, 0.25, 0.06], [0.02, 0.07, 0.35]])
+    free = [0.2, 0.5, 0.1]
+
+    # ends = free + rows (ends + rs g (level - ends)), worked as one linear system
+    share = np.array([1.0 - r * g for r, g in zip(rs, conductance)])
+    pushed = np.array([r * g * v for r, g, v in zip(rs, conductance, level)])
+    expected = np.linalg.solve(np.eye(3) - rows * share[None, :], np.array(free) + rows @ pushed)
+    drive, ends, _ = stepped.newton(terminals, 5e-11, free, rows, [0.0] * 3, [0.0] * 3, [], 1e-12)
+    assert ends == pytest.approx(list(expected), abs=1e-9)
+    assert drive == pytest.approx([e + r * g * (v - e) for e, r, g, v in zip(expected, rs, conductance, level)], abs=1e-9)
+
+    flat = [stepped.Terminal(f"driver{k}", sloped_table(level[k], 0.0), rs[k], 0.0) for k in range(3)]
+    with pytest.raises(stepped.SteppingError, match="singular"):
+        stepped.newton(flat, 5e-11, free, np.eye(3), [0.0] * 3, [0.0] * 3, [], 1e-12)
+
+
 def test_the_last_of_three_sampled_crossings_counts_and_none_fails():
     times = np.linspace(0.0, 6.0, 7)
     values = np.array([0.0, 1.0, 0.0, 1.0, 0.0, 1.0, 1.0])

@@ -256,7 +256,7 @@ def newton(terminals: list, time: float, free: list[float], rows: np.ndarray, gu
     size = len(unknowns)
     if size != count + len(staged):
         raise SteppingError(f"a step of {count} terminals, {len(staged)} of them two-stage, takes {count + len(staged)} unknowns, not {size}")
-    if not staged and count <= 2:
+    if not staged:
         return (*_plain_newton(terminals, time, free, rows, unknowns), memory)
     for _ in range(ITERATIONS):
         drive, by_end, by_internal, internal_rows, _ = _drives(terminals, staged, time, unknowns, last, memory, step)
@@ -285,8 +285,10 @@ def newton(terminals: list, time: float, free: list[float], rows: np.ndarray, gu
 
 
 def _plain_newton(terminals: list, time: float, free: list[float], rows: np.ndarray, ends: list[float]) -> tuple[list[float], list[float]]:
-    """One or two table terminals, solved in closed form at each iteration, which keeps the glitch's and push-out's runs fast."""
+    """Table terminals alone: one or two solved in closed form at each iteration, more by numpy's dense solve, which keeps the runs fast."""
     count = len(terminals)
+    if count > 2:
+        free_levels, identity = np.array(free), np.eye(count)
     for _ in range(ITERATIONS):
         drive, derivative = [], []
         for terminal, voltage in zip(terminals, ends):
@@ -299,13 +301,19 @@ def _plain_newton(terminals: list, time: float, free: list[float], rows: np.ndar
         if count == 1:
             residual = free[0] + rows[0, 0] * drive[0] - ends[0]
             changes = [-residual / (rows[0, 0] * derivative[0] - 1.0)]
-        else:
+        elif count == 2:
             first = free[0] + rows[0, 0] * drive[0] + rows[0, 1] * drive[1] - ends[0]
             second = free[1] + rows[1, 0] * drive[0] + rows[1, 1] * drive[1] - ends[1]
             a, b = rows[0, 0] * derivative[0] - 1.0, rows[0, 1] * derivative[1]
             c, d = rows[1, 0] * derivative[0], rows[1, 1] * derivative[1] - 1.0
             determinant = a * d - b * c
             changes = [(-first * d + second * b) / determinant, (-second * a + first * c) / determinant]
+        else:
+            residual = free_levels + rows @ np.array(drive) - np.array(ends)
+            try:
+                changes = np.linalg.solve(rows * np.array(derivative)[None, :] - identity, -residual).tolist()
+            except np.linalg.LinAlgError as error:
+                raise SteppingError("Newton's step meets a singular system") from error
         ends = [voltage + change for voltage, change in zip(ends, changes)]
         if max(abs(change) for change in changes) < TOLERANCE:
             break
