@@ -1,6 +1,6 @@
 # Glitch on a quiet victim
 
-Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit b5cbd90, made by the CI run of b5cbd90 on a clean clone (`.ci/run`, empty HOME, `taskset -c 0,1`); regenerate it after a sign-off run, never edit it. The point tables are the glitch bench's record `build/signoff/mextalk/spec/glitch/tt/glitch.json` from that sign-off run.
+Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit c44ee3f, made by the CI run of c44ee3f on a clean clone (`.ci/run`, empty HOME, `taskset -c 0,1`); regenerate it after a sign-off run, never edit it. The point tables are the glitch bench's record `build/signoff/mextalk/spec/glitch/tt/glitch.json` from that sign-off run.
 
 ## Sign-off's verdict on our rows
 
@@ -15,7 +15,7 @@ Our answer is the closed form with n going to infinity, stepped in time with the
 
 Beside it, the linear form took every point; its worst error is 38.99 mV over all of them and 38.99 mV over the admitted ones.
 
-In that run the bench took 128 s on the linear form, 539 s measuring the current tables, 118 s on the stepped runs and 639 s on the ngspice board.
+In that run the bench took 115 s on the linear form, 541 s measuring the current tables, 103 s on the stepped runs and 617 s on the ngspice board.
 
 ## Parts
 
@@ -236,7 +236,7 @@ None.
 
 ## Histograms
 
-The peak error of every point of each aggressor cell and edge, admitted or not, from the sign-off run made by the CI run of b5cbd90 on a clean clone (`.ci/run`, empty HOME, `taskset -c 0,1`); the dashed line is the limit.
+The peak error of every point of each aggressor cell and edge, admitted or not, from the sign-off run made by the CI run of c44ee3f on a clean clone (`.ci/run`, empty HOME, `taskset -c 0,1`); the dashed line is the limit.
 
 ![a21oi_1 fall](glitch_a21oi_1_fall.png)
 ![a21oi_1 rise](glitch_a21oi_1_rise.png)

@@ -1,6 +1,6 @@
 # The closed form against the ladder
 
-Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit b5cbd90, made by the CI run of b5cbd90 on a clean clone (`.ci/run`, empty HOME, `taskset -c 0,1`); regenerate it after a sign-off run, never edit it. The case table is the ladder bench's record from that sign-off run; the speed table is `build/bench/speed/tt.json` of the same run.
+Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit c44ee3f, made by the CI run of c44ee3f on a clean clone (`.ci/run`, empty HOME, `taskset -c 0,1`); regenerate it after a sign-off run, never edit it. The case table is the ladder bench's record from that sign-off run; the speed table is `build/bench/speed/tt.json` of the same run.
 
 ## Sign-off's verdict on our rows
 
@@ -105,79 +105,79 @@ None.
 
 ## Speed
 
-Each time is the median of 5 runs on one machine, in one process. ngspice's time is alterparam, reset, the transient of the 20-block deck (relative tolerance 1e-6) and the measure, with the deck sourced once beforehand; the closed form's is building the pair, its poles and residues, and the same figure. The median ratio is 28.9.
+Each time is the median of 5 runs on one machine, in one process. ngspice's time is alterparam, reset, the transient of the 20-block deck (relative tolerance 1e-6) and the measure, with the deck sourced once beforehand; the closed form's is building the pair, its poles and residues, and the same figure. The median ratio is 25.0.
 
 | case | run | closed form (ms) | ngspice (ms) | ratio |
 | --- | --- | --- | --- | --- |
-| inv_2 rise / buf_8 held low / 150 um | glitch | 2.85 | 67.97 | 23.8 |
-| inv_2 rise / buf_8 held low / 700 um | glitch | 2.35 | 62.34 | 26.5 |
-| inv_2 rise / buf_8 held low / 1500 um | glitch | 2.32 | 63.55 | 27.4 |
-| inv_2 rise / buf_8 held high / 150 um | glitch | 2.99 | 68.18 | 22.8 |
-| inv_2 rise / buf_8 held high / 150 um | delay | 4.34 | 68.86 | 15.9 |
-| inv_2 rise / buf_8 held high / 700 um | glitch | 2.47 | 86.83 | 35.2 |
-| inv_2 rise / buf_8 held high / 700 um | delay | 4.21 | 66.86 | 15.9 |
-| inv_2 rise / buf_8 held high / 1500 um | glitch | 2.44 | 68.37 | 28.0 |
-| inv_2 rise / buf_8 held high / 1500 um | delay | 6.37 | 67.74 | 10.6 |
-| inv_2 fall / buf_8 held low / 150 um | glitch | 2.47 | 76.68 | 31.1 |
-| inv_2 fall / buf_8 held low / 150 um | delay | 4.16 | 85.03 | 20.4 |
-| inv_2 fall / buf_8 held low / 700 um | glitch | 2.42 | 69.08 | 28.6 |
-| inv_2 fall / buf_8 held low / 700 um | delay | 3.98 | 80.60 | 20.2 |
-| inv_2 fall / buf_8 held low / 1500 um | glitch | 2.42 | 63.95 | 26.4 |
-| inv_2 fall / buf_8 held low / 1500 um | delay | 3.97 | 62.19 | 15.6 |
-| inv_2 fall / buf_8 held high / 150 um | glitch | 2.34 | 74.95 | 32.0 |
-| inv_2 fall / buf_8 held high / 700 um | glitch | 2.29 | 63.41 | 27.7 |
-| inv_2 fall / buf_8 held high / 1500 um | glitch | 2.29 | 64.98 | 28.3 |
-| buf_8 rise / inv_2 held low / 150 um | glitch | 2.68 | 83.04 | 31.0 |
-| buf_8 rise / inv_2 held low / 700 um | glitch | 2.26 | 65.61 | 29.1 |
-| buf_8 rise / inv_2 held low / 1500 um | glitch | 2.38 | 61.04 | 25.6 |
-| buf_8 rise / inv_2 held high / 150 um | glitch | 2.71 | 78.68 | 29.1 |
-| buf_8 rise / inv_2 held high / 150 um | delay | 4.09 | 73.02 | 17.9 |
-| buf_8 rise / inv_2 held high / 700 um | glitch | 2.66 | 67.54 | 25.4 |
-| buf_8 rise / inv_2 held high / 700 um | delay | 6.25 | 78.58 | 12.6 |
-| buf_8 rise / inv_2 held high / 1500 um | glitch | 3.86 | 69.17 | 17.9 |
-| buf_8 rise / inv_2 held high / 1500 um | delay | 4.49 | 67.25 | 15.0 |
-| buf_8 fall / inv_2 held low / 150 um | glitch | 2.52 | 86.66 | 34.3 |
-| buf_8 fall / inv_2 held low / 150 um | delay | 4.41 | 67.69 | 15.3 |
-| buf_8 fall / inv_2 held low / 700 um | glitch | 2.55 | 68.32 | 26.8 |
-| buf_8 fall / inv_2 held low / 700 um | delay | 4.24 | 64.77 | 15.3 |
-| buf_8 fall / inv_2 held low / 1500 um | glitch | 2.59 | 66.12 | 25.6 |
-| buf_8 fall / inv_2 held low / 1500 um | delay | 4.38 | 68.13 | 15.6 |
-| buf_8 fall / inv_2 held high / 150 um | glitch | 3.90 | 86.41 | 22.1 |
-| buf_8 fall / inv_2 held high / 700 um | glitch | 3.05 | 73.46 | 24.1 |
-| buf_8 fall / inv_2 held high / 1500 um | glitch | 2.71 | 67.97 | 25.1 |
-| inv_2 rise / buf_8 held low / 150 um / 2 aggressors | glitch | 2.69 | 103.06 | 38.3 |
-| inv_2 rise / buf_8 held low / 700 um / 2 aggressors | glitch | 2.38 | 100.31 | 42.1 |
-| inv_2 rise / buf_8 held low / 1500 um / 2 aggressors | glitch | 2.64 | 98.65 | 37.4 |
-| inv_2 fall / buf_8 held low / 150 um / 2 aggressors | glitch | 2.71 | 121.02 | 44.6 |
-| inv_2 fall / buf_8 held low / 150 um / 2 aggressors | delay | 6.79 | 158.29 | 23.3 |
-| inv_2 fall / buf_8 held low / 700 um / 2 aggressors | glitch | 4.16 | 138.62 | 33.3 |
-| inv_2 fall / buf_8 held low / 700 um / 2 aggressors | delay | 6.70 | 132.71 | 19.8 |
-| inv_2 fall / buf_8 held low / 1500 um / 2 aggressors | glitch | 3.97 | 130.58 | 32.9 |
-| inv_2 fall / buf_8 held low / 1500 um / 2 aggressors | delay | 6.48 | 131.26 | 20.3 |
-| buf_8 fall / inv_2 held high / 150 um / 2 aggressors | glitch | 4.25 | 155.01 | 36.5 |
-| buf_8 fall / inv_2 held high / 700 um / 2 aggressors | glitch | 4.43 | 104.95 | 23.7 |
-| buf_8 fall / inv_2 held high / 1500 um / 2 aggressors | glitch | 2.64 | 116.17 | 44.0 |
-| buf_8 rise / inv_2 held high / 150 um / 2 aggressors | glitch | 4.02 | 148.36 | 36.9 |
-| buf_8 rise / inv_2 held high / 150 um / 2 aggressors | delay | 4.04 | 116.16 | 28.8 |
-| buf_8 rise / inv_2 held high / 700 um / 2 aggressors | glitch | 2.52 | 100.12 | 39.7 |
-| buf_8 rise / inv_2 held high / 700 um / 2 aggressors | delay | 4.17 | 102.58 | 24.6 |
-| buf_8 rise / inv_2 held high / 1500 um / 2 aggressors | glitch | 2.55 | 99.18 | 38.8 |
-| buf_8 rise / inv_2 held high / 1500 um / 2 aggressors | delay | 4.19 | 105.19 | 25.1 |
-| inv_2 fall / buf_8 held high / 150 um / 4 aggressors | glitch | 2.82 | 232.10 | 82.2 |
-| inv_2 fall / buf_8 held high / 700 um / 4 aggressors | glitch | 3.05 | 208.85 | 68.4 |
-| inv_2 fall / buf_8 held high / 1500 um / 4 aggressors | glitch | 3.91 | 241.68 | 61.8 |
-| inv_2 rise / buf_8 held high / 150 um / 4 aggressors | glitch | 2.64 | 241.35 | 91.5 |
-| inv_2 rise / buf_8 held high / 150 um / 4 aggressors | delay | 4.42 | 212.35 | 48.0 |
-| inv_2 rise / buf_8 held high / 700 um / 4 aggressors | glitch | 2.69 | 259.60 | 96.7 |
-| inv_2 rise / buf_8 held high / 700 um / 4 aggressors | delay | 6.70 | 272.80 | 40.7 |
-| inv_2 rise / buf_8 held high / 1500 um / 4 aggressors | glitch | 2.67 | 214.75 | 80.5 |
-| inv_2 rise / buf_8 held high / 1500 um / 4 aggressors | delay | 4.50 | 235.38 | 52.3 |
-| buf_8 rise / inv_2 held low / 150 um / 4 aggressors | glitch | 3.13 | 260.49 | 83.3 |
-| buf_8 rise / inv_2 held low / 700 um / 4 aggressors | glitch | 2.69 | 228.62 | 85.0 |
-| buf_8 rise / inv_2 held low / 1500 um / 4 aggressors | glitch | 4.09 | 229.65 | 56.1 |
-| buf_8 fall / inv_2 held low / 150 um / 4 aggressors | glitch | 3.78 | 302.54 | 80.0 |
-| buf_8 fall / inv_2 held low / 150 um / 4 aggressors | delay | 5.34 | 242.42 | 45.4 |
-| buf_8 fall / inv_2 held low / 700 um / 4 aggressors | glitch | 3.94 | 291.98 | 74.0 |
-| buf_8 fall / inv_2 held low / 700 um / 4 aggressors | delay | 7.80 | 281.10 | 36.1 |
-| buf_8 fall / inv_2 held low / 1500 um / 4 aggressors | glitch | 2.53 | 206.73 | 81.6 |
-| buf_8 fall / inv_2 held low / 1500 um / 4 aggressors | delay | 5.70 | 217.28 | 38.1 |
+| inv_2 rise / buf_8 held low / 150 um | glitch | 2.35 | 56.54 | 24.0 |
+| inv_2 rise / buf_8 held low / 700 um | glitch | 2.30 | 53.41 | 23.2 |
+| inv_2 rise / buf_8 held low / 1500 um | glitch | 2.26 | 52.71 | 23.3 |
+| inv_2 rise / buf_8 held high / 150 um | glitch | 2.47 | 56.06 | 22.7 |
+| inv_2 rise / buf_8 held high / 150 um | delay | 3.96 | 55.98 | 14.1 |
+| inv_2 rise / buf_8 held high / 700 um | glitch | 2.26 | 52.30 | 23.1 |
+| inv_2 rise / buf_8 held high / 700 um | delay | 4.00 | 53.52 | 13.4 |
+| inv_2 rise / buf_8 held high / 1500 um | glitch | 2.33 | 52.72 | 22.7 |
+| inv_2 rise / buf_8 held high / 1500 um | delay | 4.22 | 55.98 | 13.3 |
+| inv_2 fall / buf_8 held low / 150 um | glitch | 2.30 | 65.74 | 28.6 |
+| inv_2 fall / buf_8 held low / 150 um | delay | 4.01 | 62.79 | 15.6 |
+| inv_2 fall / buf_8 held low / 700 um | glitch | 2.19 | 54.52 | 24.9 |
+| inv_2 fall / buf_8 held low / 700 um | delay | 3.71 | 55.63 | 15.0 |
+| inv_2 fall / buf_8 held low / 1500 um | glitch | 2.21 | 53.57 | 24.2 |
+| inv_2 fall / buf_8 held low / 1500 um | delay | 3.82 | 52.69 | 13.8 |
+| inv_2 fall / buf_8 held high / 150 um | glitch | 2.51 | 64.81 | 25.8 |
+| inv_2 fall / buf_8 held high / 700 um | glitch | 2.25 | 54.69 | 24.3 |
+| inv_2 fall / buf_8 held high / 1500 um | glitch | 2.18 | 52.55 | 24.1 |
+| buf_8 rise / inv_2 held low / 150 um | glitch | 2.29 | 67.25 | 29.3 |
+| buf_8 rise / inv_2 held low / 700 um | glitch | 2.22 | 55.78 | 25.2 |
+| buf_8 rise / inv_2 held low / 1500 um | glitch | 2.25 | 54.39 | 24.1 |
+| buf_8 rise / inv_2 held high / 150 um | glitch | 2.56 | 67.14 | 26.3 |
+| buf_8 rise / inv_2 held high / 150 um | delay | 4.53 | 75.98 | 16.8 |
+| buf_8 rise / inv_2 held high / 700 um | glitch | 2.73 | 56.09 | 20.6 |
+| buf_8 rise / inv_2 held high / 700 um | delay | 3.84 | 55.70 | 14.5 |
+| buf_8 rise / inv_2 held high / 1500 um | glitch | 2.40 | 54.04 | 22.5 |
+| buf_8 rise / inv_2 held high / 1500 um | delay | 3.83 | 52.40 | 13.7 |
+| buf_8 fall / inv_2 held low / 150 um | glitch | 2.29 | 70.07 | 30.6 |
+| buf_8 fall / inv_2 held low / 150 um | delay | 4.18 | 57.94 | 13.9 |
+| buf_8 fall / inv_2 held low / 700 um | glitch | 2.35 | 56.95 | 24.2 |
+| buf_8 fall / inv_2 held low / 700 um | delay | 3.94 | 54.25 | 13.8 |
+| buf_8 fall / inv_2 held low / 1500 um | glitch | 2.25 | 54.68 | 24.3 |
+| buf_8 fall / inv_2 held low / 1500 um | delay | 3.84 | 54.26 | 14.1 |
+| buf_8 fall / inv_2 held high / 150 um | glitch | 2.88 | 67.73 | 23.5 |
+| buf_8 fall / inv_2 held high / 700 um | glitch | 2.74 | 66.95 | 24.4 |
+| buf_8 fall / inv_2 held high / 1500 um | glitch | 2.65 | 57.41 | 21.6 |
+| inv_2 rise / buf_8 held low / 150 um / 2 aggressors | glitch | 2.34 | 85.31 | 36.4 |
+| inv_2 rise / buf_8 held low / 700 um / 2 aggressors | glitch | 2.24 | 80.99 | 36.2 |
+| inv_2 rise / buf_8 held low / 1500 um / 2 aggressors | glitch | 2.24 | 80.67 | 36.0 |
+| inv_2 fall / buf_8 held low / 150 um / 2 aggressors | glitch | 2.24 | 96.06 | 42.9 |
+| inv_2 fall / buf_8 held low / 150 um / 2 aggressors | delay | 3.81 | 97.99 | 25.7 |
+| inv_2 fall / buf_8 held low / 700 um / 2 aggressors | glitch | 2.20 | 84.11 | 38.2 |
+| inv_2 fall / buf_8 held low / 700 um / 2 aggressors | delay | 3.91 | 97.43 | 24.9 |
+| inv_2 fall / buf_8 held low / 1500 um / 2 aggressors | glitch | 3.98 | 83.04 | 20.9 |
+| inv_2 fall / buf_8 held low / 1500 um / 2 aggressors | delay | 4.03 | 82.38 | 20.4 |
+| buf_8 fall / inv_2 held high / 150 um / 2 aggressors | glitch | 2.65 | 95.17 | 35.9 |
+| buf_8 fall / inv_2 held high / 700 um / 2 aggressors | glitch | 2.49 | 85.11 | 34.2 |
+| buf_8 fall / inv_2 held high / 1500 um / 2 aggressors | glitch | 2.43 | 83.27 | 34.3 |
+| buf_8 rise / inv_2 held high / 150 um / 2 aggressors | glitch | 2.52 | 95.26 | 37.9 |
+| buf_8 rise / inv_2 held high / 150 um / 2 aggressors | delay | 3.99 | 98.77 | 24.8 |
+| buf_8 rise / inv_2 held high / 700 um / 2 aggressors | glitch | 2.44 | 83.12 | 34.1 |
+| buf_8 rise / inv_2 held high / 700 um / 2 aggressors | delay | 3.96 | 114.32 | 28.8 |
+| buf_8 rise / inv_2 held high / 1500 um / 2 aggressors | glitch | 4.02 | 82.36 | 20.5 |
+| buf_8 rise / inv_2 held high / 1500 um / 2 aggressors | delay | 3.83 | 81.70 | 21.3 |
+| inv_2 fall / buf_8 held high / 150 um / 4 aggressors | glitch | 2.30 | 190.05 | 82.6 |
+| inv_2 fall / buf_8 held high / 700 um / 4 aggressors | glitch | 2.33 | 168.40 | 72.4 |
+| inv_2 fall / buf_8 held high / 1500 um / 4 aggressors | glitch | 2.36 | 171.82 | 72.7 |
+| inv_2 rise / buf_8 held high / 150 um / 4 aggressors | glitch | 3.02 | 190.11 | 63.0 |
+| inv_2 rise / buf_8 held high / 150 um / 4 aggressors | delay | 3.96 | 180.20 | 45.5 |
+| inv_2 rise / buf_8 held high / 700 um / 4 aggressors | glitch | 2.31 | 168.64 | 73.0 |
+| inv_2 rise / buf_8 held high / 700 um / 4 aggressors | delay | 3.81 | 170.89 | 44.9 |
+| inv_2 rise / buf_8 held high / 1500 um / 4 aggressors | glitch | 2.54 | 189.56 | 74.7 |
+| inv_2 rise / buf_8 held high / 1500 um / 4 aggressors | delay | 3.93 | 172.52 | 43.9 |
+| buf_8 rise / inv_2 held low / 150 um / 4 aggressors | glitch | 2.56 | 206.09 | 80.6 |
+| buf_8 rise / inv_2 held low / 700 um / 4 aggressors | glitch | 2.49 | 173.07 | 69.6 |
+| buf_8 rise / inv_2 held low / 1500 um / 4 aggressors | glitch | 2.64 | 174.12 | 66.0 |
+| buf_8 fall / inv_2 held low / 150 um / 4 aggressors | glitch | 2.57 | 217.54 | 84.6 |
+| buf_8 fall / inv_2 held low / 150 um / 4 aggressors | delay | 4.32 | 190.85 | 44.2 |
+| buf_8 fall / inv_2 held low / 700 um / 4 aggressors | glitch | 2.43 | 176.42 | 72.6 |
+| buf_8 fall / inv_2 held low / 700 um / 4 aggressors | delay | 3.94 | 172.33 | 43.8 |
+| buf_8 fall / inv_2 held low / 1500 um / 4 aggressors | glitch | 2.37 | 171.65 | 72.5 |
+| buf_8 fall / inv_2 held low / 1500 um / 4 aggressors | delay | 4.04 | 174.38 | 43.1 |

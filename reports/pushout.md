@@ -1,6 +1,6 @@
 # Push-out against N aggressors
 
-Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit b5cbd90, made by the CI run of b5cbd90 on a clean clone (`.ci/run`, empty HOME, `taskset -c 0,1`); regenerate it after a sign-off run, never edit it. The point tables are the push-out bench's record `build/signoff/mextalk/spec/pushout/tt/pushout.json` from that sign-off run.
+Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit c44ee3f, made by the CI run of c44ee3f on a clean clone (`.ci/run`, empty HOME, `taskset -c 0,1`); regenerate it after a sign-off run, never edit it. The point tables are the push-out bench's record `build/signoff/mextalk/spec/pushout/tt/pushout.json` from that sign-off run.
 
 ## What is compared
 
@@ -138,7 +138,7 @@ The worst and, after the slash, the median error over the bound of every point w
 
 ## Histograms
 
-The delay and push-out errors over their bounds of every point of each victim cell and edge, admitted or not, ours filled and the linear drivers' and the Miller-2 estimate's outlined, from the sign-off run made by the CI run of b5cbd90 on a clean clone (`.ci/run`, empty HOME, `taskset -c 0,1`). The dashed line is the limit. The axes are logarithmic from 0.01 to 1000 times the limit, and a point outside is counted in the end bin.
+The delay and push-out errors over their bounds of every point of each victim cell and edge, admitted or not, ours filled and the linear drivers' and the Miller-2 estimate's outlined, from the sign-off run made by the CI run of c44ee3f on a clean clone (`.ci/run`, empty HOME, `taskset -c 0,1`). The dashed line is the limit. The axes are logarithmic from 0.01 to 1000 times the limit, and a point outside is counted in the end bin.
 
 ![a21oi_1 fall](pushout_a21oi_1_fall.png)
 ![a21oi_1 rise](pushout_a21oi_1_rise.png)

@@ -1,6 +1,6 @@
 # The macro's receiver
 
-Written by `mextalk report --corner tt` from `build/receiver/tt/sky130_sram_1kbyte_1rw1r_32x256_8.json` (`mextalk receiver --corner tt`, ngspice-45; Creation Date: Thu Jan  1 00:00:01 UTC 1970) of commit b5cbd90, made by the CI run of b5cbd90 on a clean clone (`.ci/run`, empty HOME, `taskset -c 0,1`); regenerate it after a run of the stage, never edit it.
+Written by `mextalk report --corner tt` from `build/receiver/tt/sky130_sram_1kbyte_1rw1r_32x256_8.json` (`mextalk receiver --corner tt`, ngspice-45; Creation Date: Thu Jan  1 00:00:01 UTC 1970) of commit c44ee3f, made by the CI run of c44ee3f on a clean clone (`.ci/run`, empty HOME, `taskset -c 0,1`); regenerate it after a run of the stage, never edit it.
 
 Each input pin of sky130_sram_1kbyte_1rw1r_32x256_8, traced down the kit's netlist of the macro to the first transistors it reaches, and that stage simulated at tt (1.8 V, 25 C). Capacitance is the charge drawn over each edge of a full swing over VDD, the greater of the held states of the stage's other inputs; the kit's figure is the macro's own Liberty at the same corner. The thresholds are the input levels at which the deciding stage's output leaves its rail by 10 % of VDD, rising from 0 (low) and falling from VDD (high). Pins that reach the same leaf port through the same kind of stage share a row, with the spread of their figures.
 

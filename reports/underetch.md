@@ -1,6 +1,6 @@
 # Under-etch
 
-Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit b5cbd90, made by the CI run of b5cbd90 on a clean clone (`.ci/run`, empty HOME, `taskset -c 0,1`); regenerate it after a sign-off run, never edit it. The point tables are the under-etch bench's record `build/signoff/mextalk/spec/underetch/tt/underetch.json` from that sign-off run.
+Written by `mextalk report --corner tt` from `signoff run signoff/mextalk.toml` (signoff 1.6c, verdict PASS) of commit c44ee3f, made by the CI run of c44ee3f on a clean clone (`.ci/run`, empty HOME, `taskset -c 0,1`); regenerate it after a sign-off run, never edit it. The point tables are the under-etch bench's record `build/signoff/mextalk/spec/underetch/tt/underetch.json` from that sign-off run.
 
 ## Sign-off's verdict on our rows
 
@@ -133,4 +133,4 @@ None.
 
 ## Time
 
-The bench's stages in that sign-off run: closed form 9 s, ngspice 61 s.
+The bench's stages in that sign-off run: closed form 13 s, ngspice 59 s.
