@@ -414,8 +414,8 @@ The five findings of the review of the hand-off's design, in the columns of the 
        ``ladder.fine_peak_err_pct``. A five-line neighbourhood still missed the whole bus,
        one ring further out: each second neighbour's coupling to the bit beyond sets its
        edge. Each pin is now solved on every line of the bus, and the hand-off bench runs
-       the whole bus. The stepped run's driver ends miss the form's own response by more than
-       20 uV (``miss:xtalk:stepped_driver_ends``); the hand-off reads only receivers.
+       the whole bus. The stepped run's driver ends miss the form's own response by more
+       than 20 uV (``miss:xtalk:stepped_driver_ends``); the hand-off reads only receivers.
    * - TL-2
      - "Worst glitch" assumed aligned inputs. With one buf_8 and one inv_2 neighbour rising
        and the victim held through 1.2 kohm on 700 um, the glitch was 1066.9 mV aligned and
@@ -460,8 +460,8 @@ The five findings of the review of the hand-off's design, in the columns of the 
        ``left-out:handoff:PIN`` with cell, arc and error.
      - A pytest with one left-out neighbour driver; the pending check.
      - Partly built. ``tests/test_handoff.py`` blanks the columns that a left-out arc of any
-       bit of the bus feeds, three tracks away as well, and the CSV and Markdown tables name the
-       arc; ``tests/test_handoff_bench.py`` keeps such a pin out of the gate figures. The
+       bit of the bus feeds, three tracks away as well, and the CSV and Markdown tables name
+       the arc; ``tests/test_handoff_bench.py`` keeps such a pin out of the gate figures. The
        pending row is not built: a ``left-out:handoff:`` row takes the pending list's
        CELL/ARC/CORNER form rather than a pin, and the pending check does not hold one to
        the hand-off's records (``tests/test_pending.py``). No arc of the sample bus stands

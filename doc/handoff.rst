@@ -223,8 +223,8 @@ skew to scan and the skew columns read 0.
 *The linear scan is a poor guide.* In our local runs of the stage on the sample bus, the
 linear form's summed peaks lie far under the stepped ones, and the stepped walk often moves
 several grid steps from the scan's worst skew; we have not traced why. Each step costs a
-stepped run of every line of the bus. The walk climbs to the first maximum it meets, so a stepped curve
-with two maxima would keep the nearer one.
+stepped run of every line of the bus. The walk climbs to the first maximum it meets, so a
+stepped curve with two maxima would keep the nearer one.
 
 *Stepped driver ends.* A stepped run of five lines on linear tables meets the several-line
 form's own response at the receivers, but misses at the driver ends by more than the test's

@@ -9,7 +9,7 @@ from mextalk.bench.parts import Parts
 from mextalk.bench.states import switching_inputs
 from mextalk.handoff import HandoffError
 from mextalk.handoff import board as handoff
-from mextalk.handoff.board import HandoffBoard, LineDrive, Fixture, Request
+from mextalk.handoff.board import Fixture, HandoffBoard, LineDrive, Request
 from mextalk.handoff.case import BusWires
 from mextalk.spice.cache import Cache
 from mextalk.spice.session import SimulationError

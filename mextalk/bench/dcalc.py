@@ -176,9 +176,9 @@ def run_sta(folder: Path, liberty: Path, macro_liberty: Path, netlist: Path, spe
 def node_capacitances(wires: BusWires, index: int, length: float) -> list[float]:
     """Each node's capacitance to ground on one bit's wire, the neighbours' couplings among it.
 
-    The neighbours are taken as ideal quiet nodes, so each coupling counts to ground in full. That is what
-    OpenSTA 3.1.0 does with read_spef's defaults: it reads each bus net's wire capacitance as
-    its ground c plus all its couplings (tests/test_spef.py).
+    The neighbours are taken as ideal quiet nodes, so each coupling counts to ground in full.
+    That is what OpenSTA 3.1.0 does with read_spef's defaults: it reads each bus net's wire
+    capacitance as its ground c plus all its couplings (tests/test_spef.py).
     """
     segment = length / SEGMENTS
     per_um = wires.ground[index] + float(np.sum(wires.coupling[index]))
